@@ -1,0 +1,1 @@
+"""Tervane: measurements, bench scripts and the loop model (Python, numpy and scipy)."""
