@@ -1,0 +1,20 @@
+# Measurements (model/measure.py): failures met
+
+**The injected cycle is not where the reference edge is, except at the mux output.**
+Symptom: on edges built as the ring makes them (free period 20 ps long over 8 cycles, the 8th
+edge injected), taking "the first output rising edge at or after the reference edge" as the end
+of the injected cycle gave the right -20 ps at the mux output `lin`, but +2.9 ps (slow/7, the
+wrong sign) on the same edges one period plus 150 ps later, as at `fbk` or at `clkout` behind
+a non-inverting buffer (test `test_injected_period_error_delay_picks_the_disturbed_cycle`, pytest,
+no simulation). Cause: the line inverts, so the injected rising edge at `lin` comes out of the line
+as a falling edge; the rising-edge period it shortens at `fbk` ends about one output period after
+the reference edge, and the edge found at the reference edge ends an undisturbed period. The
+short one then falls among the "other" periods. Fix: `injected_period_error(..., delay=)`: the
+injected edge is the first at or after t_ref + delay; delay 0 at `lin`, T/2 at `fbk` and at
+`clkout` behind a non-inverting buffer of less than T/2 delay, 0 behind an inverting one.
+
+**Counting edges at fbk flips between 7 and 9.** Symptom: fbk's rising edges sit within the
+residual error of the reference edges in lock; with edges 1 ps early and one 1 ps late, the
+half-open cycles [t_ref[k], t_ref[k+1]) counted 7 and 9 (test
+`test_edges_per_ref_half_open_and_delay`). Cause: the cycle bounds fall on the counted edges.
+Fix: `edges_per_ref(..., delay=T/4)` moves the bounds between edges, or count at `clkout`.
