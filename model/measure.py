@@ -227,7 +227,10 @@ def spur_sidebands(t_out_rise, f_ref, ratio_tol=1e-3):
     From the output rising edges: N = round(f_out / f_ref) with f_out the mean edge rate (the
     ratio must lie within RATIO_TOL * N of an integer, else the output is not locked to the
     reference and MeasureError is raised). The last M = K N edges, K = floor(len / N) >= 2
-    whole reference cycles, are fitted by least squares to the ideal grid a + b j (j = 0 .. M-1):
+    whole reference cycles, give the ideal grid a + b j (j = 0 .. M-1), a least-squares line in
+    the edge index through each reference cycle's mean edge index and mean edge time (so a TIE
+    that repeats every reference cycle adds the same to every point and leaves the slope alone;
+    a line through the single edges would take a share of it, falling as 1/K^2):
 
         TIE_j = t_j - (a + b j),    f_out = 1 / b,    phi_j = 2 pi f_out TIE_j,
         X_m = (2 / M) sum_j phi_j exp(-i 2 pi m f_ref t_j),
@@ -235,11 +238,11 @@ def spur_sidebands(t_out_rise, f_ref, ratio_tol=1e-3):
 
     A sine TIE of amplitude A at m f_ref gives 20 log10(pi f_out A). A sawtooth TIE rising by t
     over each reference cycle and falling back at the injection gives about 20 log10(t f_out) at
-    m = 1 (exactly 20 log10(pi f_out t / (N sin(pi / N))) for N edges a cycle: +0.22 dB at N = 8).
-    The grid fit also takes a small share of any TIE that correlates with j; it falls as 1/M^2
-    (a sine reads 0.014 dB low over 20 reference cycles at N = 8, a sawtooth 0.05 dB): measure
-    over 20 cycles or more. At m = N/2 (f_out / 2) the edges sample only the cosine part, and the
-    formula counts it at twice its share: up to 6 dB pessimistic there.
+    m = 1 (20 log10(pi f_out t / (N sin(pi / N))) for N edges a cycle, +0.22 dB at N = 8; the
+    DFT taken at the edge times rather than the grid's moves it by about 2 pi f_ref t, 0.03 dB
+    at 20 ps).
+    At m = N/2 (f_out / 2) the edges sample only the cosine part, and the formula counts it at
+    twice its share: up to 6 dB pessimistic there.
     Returns (m, S_m) as two arrays.
     """
     f_ref = _scalar(f_ref, "f_ref", positive=True)
@@ -257,9 +260,12 @@ def spur_sidebands(t_out_rise, f_ref, ratio_tol=1e-3):
     m_edges = k * n
     t = t[-m_edges:]
     j = np.arange(m_edges, dtype=float)
-    dj, dt = j - j.mean(), t - t.mean()
-    b = np.dot(dj, dt) / np.dot(dj, dj)       # least-squares slope: the mean period
-    tie = dt - b * dj                         # residual from the fitted grid a + b j
+    t_rel = t - t[0]
+    jc = j.reshape(k, n).mean(axis=1)         # each reference cycle's mean edge index
+    tc = t_rel.reshape(k, n).mean(axis=1)     # and mean edge time
+    b = np.dot(jc - jc.mean(), tc - tc.mean()) / np.dot(jc - jc.mean(), jc - jc.mean())
+    a = tc.mean() - b * jc.mean()
+    tie = t_rel - (a + b * j)                 # the time-interval error against the grid
     f_out = 1.0 / b
     phi = 2 * np.pi * f_out * tie
     harmonics = np.arange(1, n // 2 + 1)      # m f_ref up to f_out / 2
@@ -308,19 +314,12 @@ def loop_beta(e, first=6, floor=0.5e-12):
 
 # ---- duty, power, window ---------------------------------------------------------------------
 
-Duty = namedtuple("Duty", "cycles worst low high")
-Duty.__doc__ = """Duty per cycle (high time / period, a fraction), the worst (farthest from 0.5)
-and both extremes (lowest, highest)."""
-
-
-def duty(t_rise, t_fall):
+def duty_cycles(t_rise, t_fall):
     """High time / period of each cycle from interpolated rising and falling crossings.
 
-    Cycle k runs from rising edge r[k] to r[k+1] and must hold exactly one falling edge f:
-    d[k] = (f - r[k]) / (r[k+1] - r[k]). Falls before the first rise or after the last are
-    ignored. Returns Duty(cycles, worst, low, high): worst is the cycle farthest from 0.5 (the
-    lower one on a tie), low and high the smallest and largest. The narrowest half-period is
-    min(low, 1 - high).
+    Cycle k runs from rising edge r[k] to r[k+1] and must hold exactly one falling edge f
+    (else MeasureError): d[k] = (f - r[k]) / (r[k+1] - r[k]), a fraction. Falls before the first
+    rise or after the last are ignored.
     """
     r = _times(t_rise, "t_rise", 2)
     f = _times(t_fall, "t_fall", 1)
@@ -332,10 +331,23 @@ def duty(t_rise, t_fall):
         k = bad[0]
         raise MeasureError("cycle %d (from %.6g s) holds %d falling edges, expected 1"
                            % (k, r[k], hi[k] - lo[k]))
-    d = (f[lo] - r[:-1]) / np.diff(r)
+    return (f[lo] - r[:-1]) / np.diff(r)
+
+
+Duty = namedtuple("Duty", "worst low high")
+Duty.__doc__ = """The worst duty (farthest from 0.5) and both extremes, as fractions."""
+
+
+def duty(t_rise, t_fall):
+    """Duty of the cycles of duty_cycles: Duty(worst, low, high).
+
+    worst is the cycle farthest from 0.5 (the lower one on a tie), low and high the smallest and
+    largest. The narrowest half-period is min(low, 1 - high).
+    """
+    d = duty_cycles(t_rise, t_fall)
     far = np.abs(d - 0.5)
     worst = d[far == far.max()].min()
-    return Duty(d, float(worst), float(d.min()), float(d.max()))
+    return Duty(float(worst), float(d.min()), float(d.max()))
 
 
 def mean_power(t, i_supply, vdd, t0, t1, delivering_sign=-1):

@@ -218,11 +218,10 @@ def test_spur_sine_exact():
     t = _edges_with_tie(lambda j: a * np.sin(2 * np.pi * j / N + 0.3))
     m, s = ms.spur_sidebands(t, F_REF)
     assert list(m) == [1, 2, 3, 4]
-    # the grid fit takes a share of the sine falling as 1/M^2: 0.014 dB over 20 cycles
-    assert s[0] == pytest.approx(20 * np.log10(np.pi * f_out * a), abs=0.03)
-    assert ms.spur_dbc(t, F_REF) == pytest.approx(20 * np.log10(np.pi * f_out * a), abs=0.03)
-    t80 = _edges_with_tie(lambda j: a * np.sin(2 * np.pi * j / N + 0.3), cycles=80)
-    assert ms.spur_dbc(t80, F_REF) == pytest.approx(20 * np.log10(np.pi * f_out * a), abs=0.002)
+    assert s[0] == pytest.approx(20 * np.log10(np.pi * f_out * a), abs=0.001)
+    assert ms.spur_dbc(t, F_REF) == pytest.approx(20 * np.log10(np.pi * f_out * a), abs=0.001)
+    t2 = _edges_with_tie(lambda j: a * np.sin(2 * np.pi * j / N + 0.3), cycles=2)
+    assert ms.spur_dbc(t2, F_REF) == pytest.approx(20 * np.log10(np.pi * f_out * a), abs=0.001)
     assert np.all(s[1:] < s[0] - 40)
 
 
@@ -231,9 +230,12 @@ def test_spur_sawtooth_rule():
     f_out = N * F_REF
     t = _edges_with_tie(lambda j: step * (j % N) / N)
     s = ms.spur_dbc(t, F_REF)
-    # exact for N samples of the ramp, less the grid fit's share (0.05 dB over 20 cycles)
+    # N samples of a ramp a cycle: 0.22 dB above the continuous sawtooth's rule; the DFT at the
+    # edge times (not the grid's) moves it by 2 pi f_ref TIE, 0.03 dB here
     assert s == pytest.approx(20 * np.log10(np.pi * f_out * step / (N * np.sin(np.pi / N))),
-                              abs=0.08)
+                              abs=0.05)
+    drift = _edges_with_tie(lambda j: step * (j % N) / N + 3e-3 * PS * j, cycles=10)
+    assert ms.spur_dbc(drift, F_REF) == pytest.approx(s, abs=0.001)   # a drift is fitted out
     assert s == pytest.approx(20 * np.log10(step * f_out), abs=0.3)   # -37.9 dBc
     assert -38.2 < s < -37.3
 
@@ -299,9 +301,8 @@ def test_loop_beta_bad_input_raises():
 def test_duty_known_and_not_swapped():
     r = np.arange(4) * T_OUT
     f = r[:-1] + 0.4 * T_OUT
-    d = ms.duty(r, f)
-    assert d.cycles == pytest.approx([0.4, 0.4, 0.4])
-    assert d.worst == pytest.approx(0.4)
+    assert ms.duty_cycles(r, f) == pytest.approx([0.4, 0.4, 0.4])
+    assert ms.duty(r, f).worst == pytest.approx(0.4)
     assert ms.duty(f, r[1:]).worst == pytest.approx(0.6)    # the complement
 
 
@@ -314,9 +315,10 @@ def test_duty_known_and_not_swapped():
 def test_duty_worst_both_orders(duties, worst, low, high):
     r = np.arange(len(duties) + 1) * T_OUT
     f = r[:-1] + np.array(duties) * T_OUT
-    d = ms.duty(np.r_[r, r[-1] + T_OUT], np.r_[-0.5 * T_OUT, f, r[-1] + 0.5 * T_OUT])
-    assert d.worst == pytest.approx(worst)
-    assert (d.low, d.high) == pytest.approx((low, high))
+    d_worst, d_low, d_high = ms.duty(np.r_[r, r[-1] + T_OUT],
+                                     np.r_[-0.5 * T_OUT, f, r[-1] + 0.5 * T_OUT])
+    assert d_worst == pytest.approx(worst)
+    assert (d_low, d_high) == pytest.approx((low, high))
 
 
 def test_duty_bad_input_raises():

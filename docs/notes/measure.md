@@ -12,6 +12,7 @@ the reference edge, and the edge found at the reference edge ends an undisturbed
 short one then falls among the "other" periods. Fix: `injected_period_error(..., delay=)`: the
 injected edge is the first at or after t_ref + delay; delay 0 at `lin`, T/2 at `fbk` and at
 `clkout` behind a non-inverting buffer of less than T/2 delay, 0 behind an inverting one.
+`tv_outbuf` is two inverters driven from `fbk`, so the loop bench's `clkout` needs delay = T/2.
 
 **Counting edges at fbk flips between 7 and 9.** Symptom: fbk's rising edges sit within the
 residual error of the reference edges in lock; with edges 1 ps early and one 1 ps late, the
