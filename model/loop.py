@@ -230,16 +230,21 @@ def main():
 
     print("first_error_ps = %.3f" % e_ps[0])
     print("lock_residual_ps = %.4f" % (measure.residual_pp(e, last=10) * 1e12))
-    counts = measure.edges_per_ref(t_out_r, t_ref)[-10:]
-    print("edges_per_ref = %d" % int(np.min(counts)))
-    print("edges_per_ref = %d" % int(np.max(counts)))
-    spo = measure.injected_period_error(t_out_r, t_ref, n=N)[-10:]
+    # clkout follows fbk (the line inverts, the output buffer does not): the injected edge leaves
+    # the line as fbk's falling edge, and the rising-edge period it shortens ends about one output
+    # period after the reference edge. Cycle bounds half a period after the reference edges keep
+    # them away from the counted edges.
+    counts = measure.edges_per_ref(t_out_r, t_ref, delay=T_OUT / 2)
+    fewest, most = measure.edge_count_extremes(counts, last=10)
+    print("edges_per_ref = %d" % fewest)
+    print("edges_per_ref = %d" % most)
+    spo = measure.injected_period_error(t_out_r, t_ref, n=N, delay=T_OUT / 2)[-10:]
     spo_mean = float(np.mean(spo))
     print("spo_ps = %.3f" % abs(spo_mean * 1e12))
     log("static offset sign: injected cycle %s by %.3f ps" % (
         "short" if spo_mean < 0 else "long", abs(spo_mean) * 1e12))
     t_a, t_b = t_ref[-11], t_ref[-1]
-    sel = (t_out_r >= t_a) & (t_out_r < t_b)
+    sel = (t_out_r >= t_a + T_OUT / 2) & (t_out_r < t_b + T_OUT / 2)
     print("spur_dbc = %.2f" % measure.spur_dbc(t_out_r[sel], F_REF))
     p = measure.mean_power(t, idd, vdd, t_a, t_b)
     print("power_mw = %.4f" % (p * 1e3))
