@@ -1,0 +1,213 @@
+"""Line bench: the delay line closed into the ring through the mux, over every band.
+
+Ring: tv_mux out -> tv_line in, tv_line out -> tv_mux fbk; win = 0, force = 0, ref held high (so
+the force flop stays clear and the mux passes fbk). Loads are the next stages' inputs as wire-load
+capacitors: 10 fF on each tap (the divider's four TSPC clock inputs), 10 fF on fbk (the output
+buffer's input, beside the mux's own gates), 5 fF on ref_pd and fb_pd (the PFD), 10 fF on frcb
+(the divider's reset). Each point is a short transient from an .ic kick; the frequency is the
+inverse of the mean period over NPER periods after SKIP, from interpolated rising crossings of
+fbk at vdd/2.
+
+Run by signoff once a corner (`python3 -m model.line_bench`, SIGNOFF_* set): 16 bands x vctl 0.4
+and 1.3 V, at most WORKERS simulations at a time, one ngspice thread each, each in its own
+folder under $SIGNOFF_DIR. Prints fmin_mhz, fmax_mhz, overlap_min_pct and the band table; exits
+non-zero when a simulation fails.
+
+The loop script uses ring_frequency() and ring_period_slope() for single points.
+"""
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import spice
+
+VCTL_LO = 0.4          # V, slow end of the control range
+VCTL_HI = 1.3          # V, fast end
+BANDS = tuple(range(16))
+SKIP = 3               # periods skipped after the kick
+NPER = 10              # periods averaged
+WORKERS = 2            # simulations at a time
+TMAX = 5e-12           # s, largest time step: >= 100 steps a period up to 2 GHz
+TSTOP_FIRST = 40e-9    # s, first try: 14 periods down to 350 MHz; slower points are rerun longer
+TRIES = 4              # runs at most for one point
+
+
+# ---- measurement (pure functions) -------------------------------------------------------------
+
+def crossings(t, v, level, rising=True):
+    """Times where V crosses LEVEL (rising or falling), linearly interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("crossings: t and v must be 1-D arrays of equal length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("crossings: non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("crossings: time does not increase")
+    below = v < level
+    if rising:
+        idx = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        idx = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (level - v0) * (t[idx + 1] - t[idx]) / (v1 - v0)
+
+
+def mean_period(t, v, level, skip=SKIP, count=NPER):
+    """Mean period over COUNT periods of the rising crossings of LEVEL, after SKIP crossings.
+
+    Raises ValueError when the waveform holds fewer than skip + count + 1 rising crossings.
+    """
+    c = crossings(t, v, level, rising=True)
+    if c.size < skip + count + 1:
+        raise ValueError("mean_period: %d rising crossings, need %d" % (c.size, skip + count + 1))
+    return (c[skip + count] - c[skip]) / count
+
+
+def band_overlap_pct(a, b):
+    """Overlap of two bands (f_lo, f_hi) as a share of the narrower band's span, in %.
+
+    Symmetric in its arguments. For band k and the faster band k+1 it is
+    (f(k, 1.3 V) - f(k+1, 0.4 V)) / min(span_k, span_k+1) * 100; negative for a gap.
+    """
+    (alo, ahi), (blo, bhi) = _band(a), _band(b)
+    span = min(ahi - alo, bhi - blo)
+    return (min(ahi, bhi) - max(alo, blo)) / span * 100.0
+
+
+def overlap_min_pct(bands):
+    """Smallest overlap of adjacent bands (in code order) and the lower code of that pair."""
+    bands = [_band(x) for x in bands]
+    if len(bands) < 2:
+        raise ValueError("overlap_min_pct: need at least two bands")
+    ov = [band_overlap_pct(bands[k], bands[k + 1]) for k in range(len(bands) - 1)]
+    k = int(np.argmin(ov))
+    return ov[k], k
+
+
+def _band(x):
+    lo, hi = (float(y) for y in x)
+    if not (math.isfinite(lo) and math.isfinite(hi)) or lo <= 0 or hi <= lo:
+        raise ValueError("band (%r, %r): need 0 < f_lo < f_hi" % (lo, hi))
+    return lo, hi
+
+
+# ---- simulation ---------------------------------------------------------------------------------
+
+def ring_deck(env, band, vctl, tstop):
+    """The ring deck for one band and control voltage; writes fbk and i(Vdd) to ring.txt."""
+    if band not in BANDS:
+        raise ValueError("band %r outside 0..15" % (band,))
+    bits = "".join("Vb%d bs%d vss {%s}\nRb%d bs%d b%d 300\n"
+                   % (k, k, "vdd" if (band >> k) & 1 else "0", k, k, k) for k in range(4))
+    return """* line bench: ring of tv_mux and tv_line, band %d, vctl %.4f V
+%s.options method=trap
+Vdd vdd vss {vdd}
+Vss vss 0 0
+Vctl vctl vss %.6f
+* ref held high, win and force low, through a source resistance
+Vref refs vss {vdd}
+Rref refs ref 300
+Vwin wins vss 0
+Rwin wins win 300
+Vfor fors vss 0
+Rfor fors force 300
+%sXmux vdd vss ref fbk win force lin ref_pd fb_pd frcb tv_mux
+Xline vdd vss lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line
+* next stages: PFD inputs, divider reset and clocks, output buffer input
+Cw1 ref_pd vss 5f
+Cw2 fb_pd vss 5f
+Cw3 frcb vss 10f
+Cw4 tap1 vss 10f
+Cw5 tap2 vss 10f
+Cw6 fbk vss 10f
+* kick: one inconsistent stage so the ring starts at once
+.ic v(lin)=0 v(xline.s1)={vdd} v(xline.s2)=0 v(xline.s3)={vdd} v(xline.s4)=0 v(fbk)={vdd}
+.control
+tran %g %g 0 %g
+wrdata ring.txt v(fbk) i(Vdd)
+.endc
+.end
+""" % (band, vctl, spice.preamble(env), vctl, bits, TMAX, tstop, TMAX)
+
+
+def ring_run(env, band, vctl, folder):
+    """Simulate the ring at one point: returns (period s, mean supply power W of line + mux)."""
+    folder = Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    tstop = TSTOP_FIRST
+    for _ in range(TRIES):
+        out = folder / "ring.txt"
+        if out.exists():
+            out.unlink()
+        spice.run(ring_deck(env, band, vctl, tstop), folder, "ring")
+        t, (v, i) = spice.read_wrdata(out, 2)
+        c = crossings(t, v, vdd / 2)
+        if c.size >= SKIP + NPER + 1:
+            per = (c[SKIP + NPER] - c[SKIP]) / NPER
+            m = (t >= c[SKIP]) & (t <= c[SKIP + NPER])
+            power = -vdd * np.trapezoid(i[m], t[m]) / (c[SKIP + NPER] - c[SKIP])
+            return per, power
+        if c.size >= 3:
+            est = (c[-1] - c[0]) / (c.size - 1)
+            tstop = c[0] + (SKIP + NPER + 3) * est * 1.2
+        else:
+            tstop *= 4
+    raise spice.SimError("ring in %s: too few cycles (%d rising crossings) at band %d, vctl %.3f V"
+                         % (folder, c.size, band, vctl))
+
+
+def ring_frequency(env, band, vctl, folder):
+    """Ring frequency in Hz at one band and control voltage (one simulation in FOLDER)."""
+    return 1.0 / ring_run(env, band, vctl, folder)[0]
+
+
+def ring_period_slope(env, band, vctl, folder, dv=0.02):
+    """(T, dT/dvctl) at one point: T at vctl, slope by central difference over +-dv (s, s/V)."""
+    folder = Path(folder)
+    t0 = ring_run(env, band, vctl, folder / "mid")[0]
+    tp = ring_run(env, band, vctl + dv, folder / "up")[0]
+    tm = ring_run(env, band, vctl - dv, folder / "dn")[0]
+    return t0, (tp - tm) / (2 * dv)
+
+
+def band_table(env, root, workers=WORKERS):
+    """Frequencies (Hz) of every band at VCTL_LO and VCTL_HI: list of (f_lo, f_hi) by code."""
+    root = Path(root)
+    points = [(b, v) for b in BANDS for v in (VCTL_LO, VCTL_HI)]
+
+    def one(p):
+        b, v = p
+        return ring_frequency(env, b, v, root / ("b%02d_v%03d" % (b, round(v * 100))))
+
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        f = list(ex.map(one, points))
+    return [(f[2 * k], f[2 * k + 1]) for k in range(len(BANDS))]
+
+
+def main():
+    start = time.time()
+    try:
+        env = spice.signoff_env()
+        table = band_table(env, Path(env["SIGNOFF_DIR"]) / "line")
+        ov, k = overlap_min_pct(table)
+    except (spice.SimError, ValueError) as exc:
+        print("line bench failed: %s" % exc, file=sys.stderr)
+        return 1
+    print("fmin_mhz = %.1f" % (min(lo for lo, _ in table) / 1e6))
+    print("fmax_mhz = %.1f" % (max(hi for _, hi in table) / 1e6))
+    print("overlap_min_pct = %.1f" % ov)
+    print("# corner %s, vctl %.1f .. %.1f V; narrowest overlap between bands %d and %d"
+          % (env["SIGNOFF_CORNER"], VCTL_LO, VCTL_HI, k, k + 1))
+    for b, (lo, hi) in zip(BANDS, table):
+        print("band %d: %.1f .. %.1f MHz" % (b, lo / 1e6, hi / 1e6))
+    print("# wall time %.0f s" % (time.time() - start))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
