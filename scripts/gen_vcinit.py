@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Write spice/tv_vcinit.spice: the vctl preset ladder of the band and tap search.
+
+A sky130_fd_pr__res_high_po string from vdd to vss, on only while en is high (a PMOS in series at
+the top, an NMOS at the bottom), with 64 taps over 0.4-1.3 V at 1.8 V. CMOS transmission gates
+pass the tap chosen by t5..t0 (t0 the LSB) onto vctl: a one-hot gate of eight onto a group bus
+(decoded from t2..t0), a one-hot gate of eight onto the root (from t5..t3), and one gate on en
+onto vctl, so with en low vctl sees a single off transmission gate.
+
+    python3 scripts/gen_vcinit.py            # writes spice/tv_vcinit.spice
+    python3 scripts/gen_vcinit.py --stdout   # prints it
+
+Every size is set here; the .spice file is generated and is not edited by hand.
+"""
+import sys
+from pathlib import Path
+
+NBITS = 6
+NTAPS = 1 << NBITS                  # 64 taps, code k on tap k
+# Ladder in identical units, so the tap voltages are ratios of equal devices at every corner and
+# temperature (an end resistor of another shape would carry a different head share and drift).
+# 0.4 V : 0.9 V : 0.5 V of 1.8 V is 28 : 63 : 35 units; two units at each end are taken by the
+# enable switch (sized near two units' resistance: a 16 um pfet measured 207 ohm, 2.6 units, and
+# left code 63 at 1287 mV at tt).
+# A unit is two w=5.73 l=1.5 segments in parallel (m=2): (59 ohm head + 99 ohm body) / 2 = 79 ohm
+# at tt, so the ladder is near 10 kohm (about 180 uA): its Thevenin resistance, 2.0-2.5 kohm,
+# is half of the 100 ns settling budget on 3.6 pF. (A single w=5.73 l=0.5 unit, 100 ohm, left
+# vctl 100 ns from 0 to code 63 at tt.)
+UNIT_W, UNIT_L, UNIT_M = 5.73, 1.5, 2
+N_BOT = 28 - 2                      # units from tap 0 down to the bottom switch
+N_TOP = 35 - 2                      # units from the top switch down to tap 63
+# enable switches: about two units (160 ohm) each when on
+SW_N = dict(w=5.0, l=0.15)
+SW_P = dict(w=21.0, l=0.15)
+# Selection in two decoded levels and a series enable gate: 64 gates at the taps (one-hot on
+# t2..t0) onto 8 group buses, 8 gates (one-hot on t5..t3) onto the root node, one gate (en) onto
+# vctl. Three gates in series, not six: a CMOS gate at mid-rail (0.85 V) is weak in both halves
+# (body effect), and a six-deep binary tree of 2/4 um gates measured 11 kohm there at tt.
+TG_TAP = dict(wn=6.0, wp=12.0, l=0.15)
+TG_GRP = dict(wn=12.0, wp=24.0, l=0.15)
+# The enable gate is the only device on vctl. Long channels cut its subthreshold leakage at
+# ss_hot: with l=0.15 (wn=10, wp=20) it leaked 0.8-2 nA onto vctl; with nfet l=0.5 and pfet
+# l=0.35 about 0.13 nA remains (junctions). The pfet carries the upper taps alone (the nfet is
+# near cut-off above 1.1 V), hence its width: 540 ohm at code 63, tt.
+TG_EN = dict(wn=30.0, ln=0.5, wp=60.0, lp=0.35)
+# logic: input inverters, NAND3 + inverter for each one-hot line
+INV_SIZE = dict(wn=0.84, wp=1.68)       # a one-hot line drives 8 gates (or 16 for t's literals)
+NAND3_SIZE = dict(wn=1.26, wp=0.84)     # three in series: 1.5x the inverter's NMOS
+
+
+def mos(name, d, g, s, b, kind, w, l):
+    a = round(w * 0.29, 4)
+    p = round(2 * (w + 0.29), 4)
+    return ("%s %s %s %s %s sky130_fd_pr__%s_01v8 w=%g l=%g ad=%g as=%g pd=%g ps=%g"
+            % (name, d, g, s, b, kind, w, l, a, a, p, p))
+
+
+def tgate(name, a, b, gn, gp, size):
+    ln = size.get("ln", size.get("l"))
+    lp = size.get("lp", size.get("l"))
+    return [mos("XN" + name, a, gn, b, "vss", "nfet", size["wn"], ln),
+            mos("XP" + name, a, gp, b, "vdd", "pfet", size["wp"], lp)]
+
+
+def inv(name, a, y, size):
+    return [mos("XN" + name, y, a, "vss", "vss", "nfet", size["wn"], 0.15),
+            mos("XP" + name, y, a, "vdd", "vdd", "pfet", size["wp"], 0.15)]
+
+
+def nand3(name, a, b, c, y, size):
+    return [mos("XN%sa" % name, y, a, "x%s1" % name, "vss", "nfet", size["wn"], 0.15),
+            mos("XN%sb" % name, "x%s1" % name, b, "x%s2" % name, "vss", "nfet", size["wn"], 0.15),
+            mos("XN%sc" % name, "x%s2" % name, c, "vss", "vss", "nfet", size["wn"], 0.15),
+            mos("XP%sa" % name, y, a, "vdd", "vdd", "pfet", size["wp"], 0.15),
+            mos("XP%sb" % name, y, b, "vdd", "vdd", "pfet", size["wp"], 0.15),
+            mos("XP%sc" % name, y, c, "vdd", "vdd", "pfet", size["wp"], 0.15)]
+
+
+def decoder(prefix, bits, out):
+    """3-to-8 one-hot: line <prefix><k> high (and <prefix>b<k> low) when bits read k."""
+    lines = []
+    for k in range(8):
+        lit = [bits[i] if (k >> i) & 1 else bits[i] + "b" for i in range(3)]
+        lines += nand3("D%s%d" % (prefix, k), lit[0], lit[1], lit[2], "%sb%d" % (prefix, k),
+                       NAND3_SIZE)
+        lines += inv("D%s%di" % (prefix, k), "%sb%d" % (prefix, k), "%s%d" % (prefix, k),
+                     INV_SIZE)
+    out.extend(lines)
+
+
+def res(name, a, b):
+    return ("%s %s %s vss sky130_fd_pr__res_high_po w=%g l=%g m=%d"
+            % (name, a, b, UNIT_W, UNIT_L, UNIT_M))
+
+
+def netlist():
+    out = []
+    w = out.append
+    w("* tv_vcinit: GENERATED by scripts/gen_vcinit.py; edit the script, not this file.")
+    w("* vctl preset for the band and tap search: res_high_po ladder 0.4-1.3 V (at 1.8 V; taps are")
+    w("* fixed fractions of vdd), 64 taps, code t5..t0 (t0 LSB; 0 -> 0.4 V, 63 -> 1.3 V, 14.3 mV a")
+    w("* step), the chosen tap passed onto vctl through three CMOS transmission gates while en is")
+    w("* high (tap gate, one of 64, by t2..t0; group gate, one of 8, by t5..t3; enable gate).")
+    w("* en low: the ladder's PMOS (top) and NMOS (bottom) switches are off, so it draws no")
+    w("* current, and the enable gate is off: vctl sees one off gate.")
+    w("* Ladder: %d identical units (each m=%d parallel w=%g l=%g um segments, about 79 ohm at tt):"
+      % (N_TOP + N_BOT + NTAPS - 1, UNIT_M, UNIT_W, UNIT_L))
+    w("* %d from the top switch to" % N_TOP)
+    w("* tap 63, 63 between taps, %d from tap 0 to the bottom switch; each switch stands for two units."
+      % N_BOT)
+    w("* Low-resistance units keep the ladder near 10 kohm: its Thevenin resistance (at most a")
+    w("* quarter of that) plus three gates in series settles 3.6 pF within 100 ns; the ladder")
+    w("* draws about 180 uA (0.33 mW) at tt while en is high, during the search only.")
+    ntg = 2 * (NTAPS + 8 + 1)
+    nlog = 2 * 7 + 2 * 8 * (6 + 2)
+    w("* Transistors: %d (gates %d, enable switches 2, logic %d)." % (ntg + 2 + nlog, ntg, nlog))
+    w(".subckt tv_vcinit vdd vss en t0 t1 t2 t3 t4 t5 vctl")
+    w("* --- enable switches, two units' resistance each when on")
+    w(mos("XMSP", "ltop", "enb", "vdd", "vdd", "pfet", SW_P["w"], SW_P["l"]))
+    w(mos("XMSN", "lbot", "en", "vss", "vss", "nfet", SW_N["w"], SW_N["l"]))
+    w("* --- ladder: top end, taps 63..0, bottom end (body terminal on vss)")
+    nodes = ["ltop"] + ["lt%d" % i for i in range(1, N_TOP)] + ["tap%d" % k
+                                                                for k in range(NTAPS - 1, -1, -1)]
+    nodes += ["lb%d" % i for i in range(1, N_BOT)] + ["lbot"]
+    for i in range(len(nodes) - 1):
+        w(res("XR%d" % i, nodes[i], nodes[i + 1]))
+    w("* --- control: complements, and two 3-to-8 one-hot decoders (lo: t2..t0, hi: t5..t3)")
+    out.extend(inv("I_en", "en", "enb", INV_SIZE))
+    for k in range(NBITS):
+        out.extend(inv("I_t%d" % k, "t%d" % k, "t%db" % k, INV_SIZE))
+    decoder("lo", ["t0", "t1", "t2"], out)
+    decoder("hi", ["t3", "t4", "t5"], out)
+    w("* --- tap gates: tap 8g+k onto bus g when t2..t0 = k; wn=%g wp=%g l=%g"
+      % (TG_TAP["wn"], TG_TAP["wp"], TG_TAP["l"]))
+    for g in range(8):
+        for k in range(8):
+            out.extend(tgate("T%d" % (8 * g + k), "tap%d" % (8 * g + k), "bus%d" % g,
+                             "lo%d" % k, "lob%d" % k, TG_TAP))
+    w("* --- group gates: bus g onto the root when t5..t3 = g; wn=%g wp=%g l=%g"
+      % (TG_GRP["wn"], TG_GRP["wp"], TG_GRP["l"]))
+    for g in range(8):
+        out.extend(tgate("G%d" % g, "bus%d" % g, "root", "hi%d" % g, "hib%d" % g, TG_GRP))
+    w("* --- enable gate: the root onto vctl while en is high, the only device on vctl;")
+    w("* nfet w=%g l=%g, pfet w=%g l=%g (long: leakage)"
+      % (TG_EN["wn"], TG_EN["ln"], TG_EN["wp"], TG_EN["lp"]))
+    out.extend(tgate("E", "root", "vctl", "en", "enb", TG_EN))
+    w(".ends tv_vcinit")
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    text = netlist()
+    if "--stdout" in argv:
+        sys.stdout.write(text)
+        return 0
+    path = Path(__file__).resolve().parent.parent / "spice" / "tv_vcinit.spice"
+    path.write_text(text)
+    print("wrote", path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
