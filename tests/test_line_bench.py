@@ -1,0 +1,115 @@
+"""Known-answer tests of the line bench's measurements (periods, crossings, band overlap)."""
+import math
+import re
+
+import numpy as np
+import pytest
+
+from model import line_bench as lb
+
+
+def _sine(period, n_periods=20, phase=0.3, amp=0.9, offset=0.9, seed=1):
+    # irregular time steps (as a variable-step simulator gives), about 60 a period
+    rng = np.random.default_rng(seed)
+    dt = period / 60 * rng.uniform(0.5, 1.5, size=int(n_periods * 60 * 1.2))
+    t = np.concatenate([[0.0], np.cumsum(dt)])
+    t = t[t <= n_periods * period]
+    return t, offset + amp * np.sin(2 * math.pi * t / period + phase)
+
+
+def test_mean_period_of_a_sine():
+    period = 1.5625e-9
+    t, v = _sine(period)
+    got = lb.mean_period(t, v, 0.9, skip=3, count=10)
+    assert got == pytest.approx(period, rel=2e-3)
+
+
+def test_mean_period_counts_rising_edges_only():
+    # a factor of 2 (both edges counted) or a wrong level must show
+    period = 2.5e-9
+    t, v = _sine(period, n_periods=16)
+    assert lb.mean_period(t, v, 0.9) == pytest.approx(period, rel=2e-3)
+    assert lb.mean_period(t, v, 1.2) == pytest.approx(period, rel=2e-3)
+
+
+def test_crossings_interpolate_and_tell_edges_apart():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert lb.crossings(t, v, 0.25, rising=True) == pytest.approx([0.25])
+    assert lb.crossings(t, v, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def test_mean_period_too_few_cycles_raises():
+    t, v = _sine(1e-9, n_periods=8)
+    with pytest.raises(ValueError):
+        lb.mean_period(t, v, 0.9, skip=3, count=10)
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.array([]), np.array([])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0])),
+    (np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),
+])
+def test_garbled_waveform_raises(t, v):
+    with pytest.raises(ValueError):
+        lb.mean_period(t, v, 0.5, skip=0, count=1)
+
+
+def test_flat_waveform_has_no_period():
+    t = np.linspace(0, 1e-8, 500)
+    with pytest.raises(ValueError):
+        lb.mean_period(t, np.full_like(t, 1.8), 0.9)
+
+
+def test_band_overlap_known_answer_both_orders():
+    slow, fast = (400e6, 600e6), (500e6, 800e6)        # spans 200 and 300 MHz, 100 MHz common
+    assert lb.band_overlap_pct(slow, fast) == pytest.approx(50.0)
+    assert lb.band_overlap_pct(fast, slow) == pytest.approx(50.0)
+
+
+def test_band_overlap_uses_the_narrower_span():
+    # same common part (100 MHz), narrower band first or second
+    assert lb.band_overlap_pct((450e6, 600e6), (500e6, 900e6)) == pytest.approx(100 / 150 * 100)
+    assert lb.band_overlap_pct((300e6, 600e6), (500e6, 650e6)) == pytest.approx(100 / 150 * 100)
+
+
+def test_band_gap_is_negative():
+    assert lb.band_overlap_pct((400e6, 500e6), (550e6, 700e6)) == pytest.approx(-50.0)
+
+
+def test_overlap_min_finds_the_worst_pair_first_or_last():
+    good = [(100.0, 200.0), (150.0, 250.0), (200.0, 300.0), (250.0, 350.0)]   # 50, 50, 50 %
+    worst_first = [(100.0, 200.0), (190.0, 290.0)] + good[2:]                  # 10 % at pair 0
+    worst_last = good[:3] + [(290.0, 390.0)]                                   # 10 % at pair 2
+    assert lb.overlap_min_pct(good) == (pytest.approx(50.0), 0)
+    assert lb.overlap_min_pct(worst_first) == (pytest.approx(10.0), 0)
+    assert lb.overlap_min_pct(worst_last) == (pytest.approx(10.0), 2)
+    # same bands listed fastest first: same worst value
+    assert lb.overlap_min_pct(worst_last[::-1])[0] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("bands", [
+    [],
+    [(400e6, 600e6)],
+    [(400e6, 600e6), (700e6, 650e6)],          # 1.3 V slower than 0.4 V: wrong sense
+    [(400e6, 600e6), (float("nan"), 900e6)],
+    [(0.0, 600e6), (500e6, 900e6)],
+    [(400e6, 600e6), ("x", 900e6)],
+])
+def test_garbled_bands_raise(bands):
+    with pytest.raises(ValueError):
+        lb.overlap_min_pct(bands)
+
+
+def test_ring_deck_sets_band_bits_and_loads():
+    env = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice"}
+    deck = lb.ring_deck(env, 5, 0.85, 40e-9)                 # 5 = b3..b0 0101
+    bits = dict(re.findall(r"^Vb(\d) bs\d vss \{(\w+)\}", deck, re.MULTILINE))
+    assert bits == {"0": "vdd", "1": "0", "2": "vdd", "3": "0"}
+    assert "Vctl vctl vss 0.850000" in deck
+    assert ".include /h.spice" in deck and ".include /n.spice" in deck
+    assert "Xline vdd vss lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line" in deck
+    assert "Xmux vdd vss ref fbk win force lin ref_pd fb_pd frcb tv_mux" in deck
+    with pytest.raises(ValueError):
+        lb.ring_deck(env, 16, 0.85, 40e-9)
