@@ -38,11 +38,12 @@ SW_P = dict(w=21.0, l=0.15)
 # (body effect), and a six-deep binary tree of 2/4 um gates measured 11 kohm there at tt.
 TG_TAP = dict(wn=6.0, wp=12.0, l=0.15)
 TG_GRP = dict(wn=12.0, wp=24.0, l=0.15)
-# The enable gate is the only device on vctl. Long channels cut its subthreshold leakage at
-# ss_hot: with l=0.15 (wn=10, wp=20) it leaked 0.8-2 nA onto vctl; with nfet l=0.5 and pfet
-# l=0.35 about 0.13 nA remains (junctions). The pfet carries the upper taps alone (the nfet is
-# near cut-off above 1.1 V), hence its width: 540 ohm at code 63, tt.
-TG_EN = dict(wn=30.0, ln=0.5, wp=60.0, lp=0.35)
+# The enable gate is the only device on vctl. Longer channels cut its subthreshold leakage:
+# with l=0.15 (nfet 10, pfet 20 um) it leaked 0.8-2 nA onto vctl at ss_hot, and a 60 um l=0.15
+# pfet 53-75 nA at ff 125 C. The pfet's threshold rises with length in this kit: at l=0.35 it
+# measured 22.8 kohm at code 63 at ss 1.71 V -40 C (the nfet is cut off up there), so the pfet
+# stays at l=0.25: 215 ohm at code 63 at tt, 1.1 kohm at ss -40 C, 0.29 nA leakage at ss_hot.
+TG_EN = dict(wn=30.0, ln=0.5, wp=80.0, lp=0.25)
 # logic: input inverters, NAND3 + inverter for each one-hot line
 INV_SIZE = dict(wn=0.84, wp=1.68)       # a one-hot line drives 8 gates (or 16 for t's literals)
 NAND3_SIZE = dict(wn=1.26, wp=0.84)     # three in series: 1.5x the inverter's NMOS
@@ -103,14 +104,16 @@ def netlist():
     w("* high (tap gate, one of 64, by t2..t0; group gate, one of 8, by t5..t3; enable gate).")
     w("* en low: the ladder's PMOS (top) and NMOS (bottom) switches are off, so it draws no")
     w("* current, and the enable gate is off: vctl sees one off gate.")
-    w("* Ladder: %d identical units (each m=%d parallel w=%g l=%g um segments, about 79 ohm at tt):"
+    w("* Ladder: %d identical units, each m=%d parallel w=%g l=%g um segments (79 ohm at tt):"
       % (N_TOP + N_BOT + NTAPS - 1, UNIT_M, UNIT_W, UNIT_L))
-    w("* %d from the top switch to" % N_TOP)
-    w("* tap 63, 63 between taps, %d from tap 0 to the bottom switch; each switch stands for two units."
-      % N_BOT)
-    w("* Low-resistance units keep the ladder near 10 kohm: its Thevenin resistance (at most a")
-    w("* quarter of that) plus three gates in series settles 3.6 pF within 100 ns; the ladder")
-    w("* draws about 180 uA (0.33 mW) at tt while en is high, during the search only.")
+    w("* %d from the top switch to tap 63, 63 between taps, %d from tap 0 to the bottom switch;"
+      % (N_TOP, N_BOT))
+    w("* each switch stands for two units. The ladder is near 10 kohm: its Thevenin resistance")
+    w("* (at most a quarter of that) plus three gates in series settles 3.6 pF within 100 ns.")
+    w("* Bring-up deck vcinit.sp (schematic): taps 399.6 / 842.6 / 1300.0 mV at codes 0/31/63 at")
+    w("* tt; 3.6 pF from 0 V to within 0.5 LSB of code 63 in 76 ns at tt (93 ns ss_hot, 166 ns at")
+    w("* the ss 1.71 V -40 C crossing); ladder 181 uA (0.33 mW) at tt while en is high, during the")
+    w("* search only; en low: 0.29 nA onto vctl at ss_hot (125 C), about 1 pA at tt.")
     ntg = 2 * (NTAPS + 8 + 1)
     nlog = 2 * 7 + 2 * 8 * (6 + 2)
     w("* Transistors: %d (gates %d, enable switches 2, logic %d)." % (ntg + 2 + nlog, ntg, nlog))

@@ -1,6 +1,7 @@
 #!/bin/sh
 # Bring-up runner for the decks in benches/dev (not a sign-off bench).
-#   benches/dev/run.sh DECK.sp CORNER      (from the repository's root; CORNER = tt|ss_hot|ff_cold)
+#   benches/dev/run.sh DECK.sp CORNER      (from the repository's root; CORNER = tt|ss_hot|ff_cold,
+#                                           or the crossings ss_cold|ff_hot)
 # Writes build/dev/<deck>_<corner>/ with header.inc (the kit's models for the corner, the same
 # .include lines as the kit's .lib section with the corner's resistor and capacitor sets, the
 # temperature and a parameter vsup), netlist.inc (the small blocks and the kit's standard
@@ -14,6 +15,9 @@ case $corner in
   tt)      fet=tt; res=typical; cap=typical; rp=nom;  cp=nom;  temp=27;  vsup=1.8 ;;
   ss_hot)  fet=ss; res=high;    cap=high;    rp=high; cp=high; temp=125; vsup=1.71 ;;
   ff_cold) fet=ff; res=low;     cap=low;     rp=low;  cp=low;  temp=-40; vsup=1.89 ;;
+  # crossings the specification's ranges allow, outside the three sign-off corners
+  ss_cold) fet=ss; res=high;    cap=high;    rp=high; cp=high; temp=-40; vsup=1.71 ;;
+  ff_hot)  fet=ff; res=low;     cap=low;     rp=low;  cp=low;  temp=125; vsup=1.71 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 root=$(pwd)
