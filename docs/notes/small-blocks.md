@@ -109,7 +109,7 @@ ends, with 15.7 mV steps).
   enable gate (three gates deep), for about the same transistor count (290 against 280).
 - **tv_vcinit, still at the limit.** With 100 ohm units (a single 5.73 x 0.5 um segment) and 3/6 um
   tap gates, settling to code 63 took 100 ns at tt. Fix: 79 ohm units (two 5.73 x 1.5 um segments in
-  parallel, 181 uA during the search) and 6/12 um tap gates: 76 ns.
+  parallel, 181 uA during the search), 6/12 um tap gates and the enable gate below: 76 ns.
 - **tv_vcinit, leakage onto vctl.** With the root gates at l = 0.15 vctl leaked 0.8-2 nA at ss_hot
   (DC, en low), a large share of the 3.6 nA that the holdover budget allows for all of vctl. Cause:
   subthreshold conduction across the off gate, whose far side floats with the ladder near the supply
