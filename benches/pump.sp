@@ -1,0 +1,52 @@
+* Tervane pump bench: tv_pump fed by tv_bias, vctl held by a voltage source
+* 1) DC sweep of vctl 0.4 -> 1.3 V with UP only (upb low, dn low), then DN only (upb high,
+*    dn high), one sample, so UP and DN carry the same mismatch:
+*      mismatch_pct   max over the sweep of |Iup - Idn| / mean(Iup, Idn) * 100
+*      icp_ua         mean over the sweep of (Iup + Idn)/2
+*      pump_power_mw  tv_pump's supply power (op-amp inside), the larger of the two states
+* 2) In lock UP and DN are both on for the PFD's reset pulse each reference period: 200 ps
+*    pulses (260 ps at half swing) on both, every 12.5 ns, through 300 ohm with 60 ps edges,
+*    vctl at 0.85 V; the net charge into vctl over the fourth period, as a time at Icp:
+*      pulse_offset_ps  net charge / Icp (positive: UP gives more)
+* Fails when a sweep, a transient or a measurement fails (signoff voids the run).
+Vdd vdd 0 {vdd}
+Vdp vddp 0 {vdd}
+Ven en 0 {vdd}
+* switch drives: DC levels for the sweeps; 200 ps pulses for the transient
+Vupb ubs 0 dc 0 pulse({vdd} 0 2n 60p 60p 200p 12.5n)
+Vdn dns 0 dc 0 pulse(0 {vdd} 2n 60p 60p 200p 12.5n)
+Rupb ubs upb 300
+Rdn dns dn 300
+* PFD-to-pump wires (about 40 um of metal 1 each)
+Cwup upb 0 4f
+Cwdn dn 0 4f
+Vctl vctl 0 0.85
+XB vdd 0 en ib_cp ib_op tv_bias
+XP vddp 0 upb dn en ib_cp ib_op vctl tv_pump
+.options method=trap
+.csparam vs={vdd}
+.control
+* UP only: upb low, dn low
+dc Vctl 0.4 1.3 0.01
+* DN only: upb high, dn high
+alter Vupb dc=$&vs
+alter Vdn dc=$&vs
+dc Vctl 0.4 1.3 0.01
+let iup = dc1.i(vctl)
+let idn = -i(vctl)
+let mmv = 200*abs(iup - idn)/(iup + idn)
+let icv = (iup + idn)/2*1e6
+let pup = -dc1.i(vdp)*vs*1e3
+let pdn = -i(vdp)*vs*1e3
+let pwv = (pup + pdn + abs(pup - pdn))/2
+meas dc mismatch_pct max mmv
+meas dc icp_ua avg icv
+meas dc pump_power_mw max pwv
+* save from 39.5 ns: the fourth period, pulse and tail (the first three settle the nodes)
+tran 2p 52n 39.5n 5p
+let qv = integ(i(vctl))
+let nq = length(qv)
+let pulse_offset_ps = qv[nq-1]/(dc2.icp_ua*1e-6)*1e12
+print pulse_offset_ps
+.endc
+.end

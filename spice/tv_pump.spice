@@ -1,0 +1,108 @@
+* tv_pump: Tervane's low-spur charge pump, Icp = 100 uA.
+* After "A Charge Pump Design for Low-Spur PLL" (sections 3.2 and 3.3):
+* - the UP switch (PMOS, gate upb, active low) and the DN switch (NMOS, gate dn, active high)
+*   sit at the sources of the cascode devices, between each mirror and its cascode, away from
+*   vctl: vctl sees only the cascodes' drains;
+* - discharge devices on the switches' source nodes (bu, bd): when a switch opens, its mirror's
+*   current leaves through a second path (a switch and cascode of the same size into the
+*   opposite rail), so bu and bd stay at their on-voltages and the big mirrors never turn off;
+* - a replica branch (MP1X/MPTX/SWX/MP2X over MN2X/SWNX/MN1X), node vx, equal device for device
+*   to the UP and DN branches; the op-amp (tv_pump_opamp) holds vx at vctl by trimming the PMOS
+*   side, so the UP branch (same gates, same drain voltage as the replica's PMOS side) carries
+*   exactly the DN branch's current at every vctl;
+* - self-biased high-swing cascode mirrors (RN, RP set each mirror's Vds at about 0.2 V).
+* Bias: ib_cp sinks 10 uA from the input diode MPI (mirrored up to 100 uA); ib_op sinks the
+* op-amp's 10 uA through this block. en low: both bias inputs opened, every mirror gate pulled
+* off, the cascodes off: no current, vctl floating.
+* Supply current about 0.4 mA (both branches run all the time, through switch or discharge
+* path; replica; references; op-amp). vctl range 0.4-1.3 V; at 1.71 V and vctl = 1.3 V the PMOS
+* stack (mirror, switch, cascode) has 0.41 V.
+.subckt tv_pump vdd vss upb dn en ib_cp ib_op vctl
+* ---- logic: enable and the switch complements (static CMOS, no DC current) ----
+XIEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The PFD's upb and dn each see one small inverter (equal loads, about 3 fF). Each side: two
+* inverters of gain, then a complementary pair made at the same instant, an inverter and an
+* always-on transmission gate of equal delay, so the main switch and its discharge switch
+* change over at the crossing of their gate signals. UP: upi drives the discharge switch
+* (high = UP on), upbi the main switch; DN: dnbi the discharge switch, dni the main switch.
+* The two sides are the same circuit, so the PFD's edges reach both switches alike.
+XIU0N u1 upb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XIU0P u1 upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XIU1N u2 u1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIU1P u2 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XIU2N up u2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIU2P up u2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTU2N upbi vdd u2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTU2P upbi vss u2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XID0N d1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XID0P d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XID1N d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XID1P d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XID2N dnbi d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XID2P dnbi d2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTD2N dni vdd d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTD2P dni vss d2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ---- bias input: ib_cp sinks 10 uA from the PMOS diode MPI, through MEI (open when en low) ----
+XMEI vpi en ib_cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPI vpi vpi vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* the op-amp's bias, opened when en is low
+XMEO opib en ib_op vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- NMOS self-biased high-swing cascode reference, 10 uA ----
+XMPIO vbnc vpi vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XRN vbnc vbn vss sky130_fd_pr__res_high_po w=0.69 l=46
+XMN2R vbn vbnc s2r vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSWNR s2r en s1r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1R s1r vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ---- PMOS self-biased high-swing cascode reference, 10 uA sunk by an NMOS copy ----
+XMNS2 vbpc vbnc ss2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNS1 ss2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRP vbp vbpc vss sky130_fd_pr__res_high_po w=0.69 l=46
+XMP2R vbp vbpc p2r vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSWPR p2r enb p1r vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMP1R p1r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* ---- trim gate a: PMOS diode MPTD (30 uA nominal) less what the op-amp sources into a ----
+XMPTD a a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMNA2 a vbnc sa vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMNA1 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* ---- enable: hold every mirror gate off when en is low ----
+XOF1 vpi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOF2 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOF3 vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOF4 a en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOF5 vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOF6 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- UP branch: mirror (main 70 uA + trim 30 uA), switch, cascode ----
+* main mirror 7x MP1R: 210 um x 1.5 um by area for matching (Vt sigma about 0.4 mV)
+XMP1 bu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 ad=81.2 as=81.2 pd=560.58 ps=560.58
+XMPT bu a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* UP switch at the cascode's source: about 50 mV at 100 uA
+XSW cu upbi bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP2 vctl vbpc cu vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* UP discharge path: same switch and cascode into vss, on while UP is off
+XSWD cud up bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP2D vss vbpc cud vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* ---- DN branch: mirror 10x MN1R (100 um x 2 um), switch, cascode ----
+XMN1 bd vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XSWN cd dni bd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2 vctl vbnc cd vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* DN discharge path into vdd, on while DN is off
+XSWND cdd dnbi bd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2D vdd vbnc cdd vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* ---- replica branch, device for device (switches held on while en is high) ----
+XMP1X bx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 ad=81.2 as=81.2 pd=560.58 ps=560.58
+XMPTX bx a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XSWX cx enb bx vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP2X vx vbpc cx vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMN2X vx vbnc cnx vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XSWNX cnx en bnx vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN1X bnx vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* replica node compensation (the replica loop's dominant pole, with a zero from RZ)
+XRZ vx vz vss sky130_fd_pr__res_high_po w=0.69 l=7
+XCX vz vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* ---- the op-amp: holds vx at vctl (inp = vx, inn = vctl; out sources into a when vx > vctl,
+* which lowers the trim current and so vx) ----
+XOP vdd vss vx vctl a opib tv_pump_opamp
+Cwvctl vctl vss 5f
+Cwa a vss 2f
+.ends tv_pump
