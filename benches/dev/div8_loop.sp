@@ -5,7 +5,7 @@
 * set by bisection, with inj_en low, so the free ring's period is 1/(8 fref) over the first
 * 8 cycles; then inj_en high, and the window's edges are measured against fbk's 8th and 16th
 * rising edges after the restart, in fractions of T (mean fbk period of the 8 cycles before).
-* Parameters: fref (reference), bnd (band code 0..15).
+* Parameters: fref (reference), bnd (band code 0..15), vfix (> 0: vctl given, no bisection).
 .include header.inc
 .include netlist.inc
 .include ../../../spice/tv_line.spice
@@ -13,7 +13,7 @@
 .include ../../../spice/tv_pfd.spice
 .include ../../../spice/tv_div8.spice
 .options method=trap
-.param fref=80e6 bnd=11
+.param fref=80e6 bnd=11 vfix=0.891528
 .param tref={1/fref}
 .param t0=1n
 Vdd vdd 0 {vsup}
@@ -55,15 +55,22 @@ Cwdn dn 0 4f
 .csparam vs={vsup}
 .csparam t0c={t0}
 .csparam tr={tref}
+.csparam vfixc={vfix}
 .control
 let vh = vs/2
 let tgt = tr/8
 * ---- bisection of vctl, injection off, over 9 periods after the restart ----
 set lo = 0.4
 set hi = 1.3
+set nbis = 11
+if vfixc > 0
+  set lo = "$&vfixc"
+  set hi = "$&vfixc"
+  set nbis = 0
+end
 let tstop1 = t0c + 9.5*tgt
 set tstop1 = "$&tstop1"
-repeat 11
+repeat $nbis
   let mid = ($lo + $hi)/2
   alter vvctl dc = $&mid
   tran 2p $tstop1
