@@ -14,6 +14,10 @@ folder under $SIGNOFF_DIR. Prints fmin_mhz, fmax_mhz, overlap_min_pct and the ba
 non-zero when a simulation fails.
 
 The loop script uses ring_frequency() and ring_period_slope() for single points.
+
+`python3 -m model.line_bench --mux` (same environment) runs the mux checks instead: path match
+(ref->out against fbk->out, ref->ref_pd against fbk->fb_pd, equal drivers and loads) and the
+force flop's hold, release and set in the ring.
 """
 import math
 import sys
@@ -189,8 +193,171 @@ def band_table(env, root, workers=WORKERS):
     return [(f[2 * k], f[2 * k + 1]) for k in range(len(BANDS))]
 
 
+# ---- mux checks (run by hand: python3 -m model.line_bench --mux) -------------------------------
+
+MUX_BAND = 11          # band and control voltage of the force check: about 640 MHz at tt
+MUX_VCTL = 0.91
+
+
+def mux_force_deck(env):
+    """Ring held by frc (preset by .ic, ref low), released by ref's rise at 5 ns; force rises at
+    13 ns with the ring running; ref rises again at 17.5 ns."""
+    bits = "".join("Vb%d b%d vss {%s}\n" % (k, k, "vdd" if (MUX_BAND >> k) & 1 else "0")
+                   for k in range(4))
+    return """* mux check: force flop hold, release and set in the ring
+%s.options method=trap
+Vdd vdd vss {vdd}
+Vss vss 0 0
+Vctl vctl vss %.4f
+Vref refs vss PWL(0 0 5n 0 5.07n {vdd} 11.25n {vdd} 11.32n 0 17.5n 0 17.57n {vdd} 23.75n {vdd} 23.82n 0)
+Rref refs ref 300
+Vwin wins vss 0
+Rwin wins win 300
+Vfor fors vss PWL(0 0 13n 0 13.07n {vdd})
+Rfor fors force 300
+%sXmux vdd vss ref fbk win force lin ref_pd fb_pd frcb tv_mux
+Xline vdd vss lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line
+Cw1 ref_pd vss 5f
+Cw2 fb_pd vss 5f
+Cw3 frcb vss 10f
+Cw4 tap1 vss 10f
+Cw5 tap2 vss 10f
+Cw6 fbk vss 10f
+.ic v(xmux.frc)={vdd} v(xmux.sa)=0
+.control
+tran 2p 25n 0 5p
+wrdata force.txt v(ref) v(lin) v(fbk) v(xmux.frc)
+.endc
+.end
+""" % (spice.preamble(env), MUX_VCTL, bits)
+
+
+def mux_match_deck(env):
+    """Three muxes, equal kit-inverter drivers (70 ps edges through 300 ohm), each into a real
+    tv_line input: A passes ref (win high), B passes fbk (win low), C has win high and both pins
+    driven for the PFD gates."""
+    return """* mux check: path match
+%s.options method=trap
+Vdd vdd vss {vdd}
+Vss vss 0 0
+Vctl vctl vss %.4f
+Vhi hi vss {vdd}
+Vp ps vss PWL(0 {vdd} 2n {vdd} 2.07n 0 4n 0 4.07n {vdd})
+.subckt tv_mux_check_drv vdd vss a y
+Ra a ai 300
+XMN y ai vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP y ai vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tv_mux_check_drv
+XdAr vdd vss ps refA tv_mux_check_drv
+XdAf vdd vss hi fbkA tv_mux_check_drv
+XmA vdd vss refA fbkA hi vss outA rpA fpA frcbA tv_mux
+XlA vdd vss outA oA t1A t2A vctl hi hi vss hi tv_line
+XdBr vdd vss hi refB tv_mux_check_drv
+XdBf vdd vss ps fbkB tv_mux_check_drv
+XmB vdd vss refB fbkB vss vss outB rpB fpB frcbB tv_mux
+XlB vdd vss outB oB t1B t2B vctl hi hi vss hi tv_line
+XdCr vdd vss ps refC tv_mux_check_drv
+XdCf vdd vss ps fbkC tv_mux_check_drv
+XmC vdd vss refC fbkC hi vss outC rpC fpC frcbC tv_mux
+XlC vdd vss outC oC t1C t2C vctl hi hi vss hi tv_line
+Cw1 rpA vss 5f
+Cw2 fpA vss 5f
+Cw3 rpB vss 5f
+Cw4 fpB vss 5f
+Cw5 rpC vss 5f
+Cw6 fpC vss 5f
+Cw7 frcbA vss 10f
+Cw8 frcbB vss 10f
+Cw9 frcbC vss 10f
+.ic v(xmb.frc)=0 v(xmb.m)=0 v(xmb.ma)={vdd} v(xmb.sa)={vdd}
+.control
+tran 1p 6n 0 2p
+wrdata match.txt v(refA) v(outA) v(fbkB) v(outB) v(refC) v(rpC) v(fbkC) v(fpC)
+.endc
+.end
+""" % (spice.preamble(env), MUX_VCTL)
+
+
+def edge_delay(t, a, b, level, rising):
+    """Delay from A's first crossing of LEVEL to B's first crossing after it (same sense)."""
+    ca = crossings(t, a, level, rising)
+    if ca.size == 0:
+        raise ValueError("edge_delay: no %s edge at the input" % ("rising" if rising else "falling"))
+    cb = crossings(t, b, level, rising)
+    cb = cb[cb > ca[0]]
+    if cb.size == 0:
+        raise ValueError("edge_delay: no %s edge at the output" % ("rising" if rising else "falling"))
+    return cb[0] - ca[0]
+
+
+def mux_check(env, folder):
+    """Run both mux checks; returns (lines of text, number of failed checks)."""
+    folder = Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    h = vdd / 2
+    lines, fails = [], 0
+
+    spice.run(mux_match_deck(env), folder / "match", "match")
+    t, (ra, oa, fb, ob, rc, rpc, fc, fpc) = spice.read_wrdata(folder / "match" / "match.txt", 8)
+    for rising, name in ((True, "rise"), (False, "fall")):
+        d_ref = edge_delay(t, ra, oa, h, rising)
+        d_fbk = edge_delay(t, fb, ob, h, rising)
+        d_rpd = edge_delay(t, rc, rpc, h, rising)
+        d_fpd = edge_delay(t, fc, fpc, h, rising)
+        ok1, ok2 = abs(d_ref - d_fbk) <= 3e-12, abs(d_rpd - d_fpd) <= 2e-12
+        fails += (not ok1) + (not ok2)
+        lines.append("mux %s: ref->out %.1f ps, fbk->out %.1f ps, mismatch %+.2f ps (limit 3) %s"
+                     % (name, d_ref * 1e12, d_fbk * 1e12, (d_ref - d_fbk) * 1e12, "ok" if ok1 else "FAIL"))
+        lines.append("mux %s: ref->ref_pd %.1f ps, fbk->fb_pd %.1f ps, mismatch %+.2f ps (limit 2) %s"
+                     % (name, d_rpd * 1e12, d_fpd * 1e12, (d_rpd - d_fpd) * 1e12, "ok" if ok2 else "FAIL"))
+
+    spice.run(mux_force_deck(env), folder / "force", "force")
+    t, (ref, lin, fbk, frc) = spice.read_wrdata(folder / "force" / "force.txt", 4)
+    t_ref = crossings(t, ref, h, True)
+    hold = (t > 0.5e-9) & (t < t_ref[0])
+    held = lin[hold].max() < 0.1 * vdd and fbk[hold].min() > 0.9 * vdd
+    t_lin = crossings(t, lin, h, True)
+    t_lin = t_lin[t_lin > t_ref[0]][0]
+    t_clr = crossings(t, frc, h, False)[0]
+    t_fbk = crossings(t, fbk, h, False)
+    t_fbk = t_fbk[t_fbk > t_ref[0]][0]
+    # after out has risen (100 ps past its crossing) it must stay high until fbk falls
+    keep = (t > t_lin + 100e-12) & (t < t_fbk)
+    lin_low = lin[keep].min()
+    released = t_clr > t_lin and lin_low > 0.9 * vdd
+    t_set = crossings(t, frc, h, True)
+    t_set = t_set[t_set > 13e-9]
+    t_ref2 = t_ref[t_ref > 13e-9]
+    set_ok = False
+    if t_set.size and t_ref2.size and t_set[0] < t_ref2[0]:
+        fall = crossings(t, fbk, h, False)
+        fall = fall[(fall > 13e-9) & (fall < t_set[0])]
+        after = (t > t_set[0] + 1e-9) & (t < t_ref2[0])
+        set_ok = fall.size > 0 and lin[after].max() < 0.1 * vdd and fbk[after].min() > 0.9 * vdd
+    fails += (not held) + (not released) + (not set_ok)
+    lines.append("force: frc preset high with ref low holds the line (out low, fbk high): %s"
+                 % ("ok" if held else "FAIL"))
+    lines.append("force: ref rises -> out rises after %.0f ps, frc clears after %.0f ps, out stays "
+                 "above %.2f V until fbk falls %.0f ps after ref: %s"
+                 % ((t_lin - t_ref[0]) * 1e12, (t_clr - t_ref[0]) * 1e12, lin_low,
+                    (t_fbk - t_ref[0]) * 1e12, "ok" if released else "FAIL"))
+    lines.append("force: force high, ref low -> frc sets on a falling edge of fbk and holds the "
+                 "line: %s" % ("ok" if set_ok else "FAIL"))
+    return lines, fails
+
+
 def main():
     start = time.time()
+    if sys.argv[1:] == ["--mux"]:
+        try:
+            env = spice.signoff_env()
+            lines, fails = mux_check(env, Path(env["SIGNOFF_DIR"]) / "mux")
+        except (spice.SimError, ValueError, IndexError) as exc:
+            print("mux check failed: %s" % exc, file=sys.stderr)
+            return 1
+        print("# mux checks, corner %s" % env["SIGNOFF_CORNER"])
+        print("\n".join(lines))
+        return 1 if fails else 0
     try:
         env = spice.signoff_env()
         table = band_table(env, Path(env["SIGNOFF_DIR"]) / "line")

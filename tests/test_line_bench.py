@@ -113,3 +113,29 @@ def test_ring_deck_sets_band_bits_and_loads():
     assert "Xmux vdd vss ref fbk win force lin ref_pd fb_pd frcb tv_mux" in deck
     with pytest.raises(ValueError):
         lb.ring_deck(env, 16, 0.85, 40e-9)
+
+
+def _step(t, t0, rising, vdd=1.8, edge=70e-12):
+    x = np.clip((t - t0) / edge, 0.0, 1.0)
+    return vdd * (x if rising else 1.0 - x)
+
+
+def test_edge_delay_known_answer_and_sense():
+    t = np.linspace(0, 4e-9, 4001)
+    a = _step(t, 1.0e-9, True) - _step(t, 2.0e-9, True) + 0.0     # pulse: rises 1 ns, falls 2 ns
+    b = _step(t, 1.030e-9, True) - _step(t, 2.045e-9, True)       # 30 ps and 45 ps later
+    assert lb.edge_delay(t, a, b, 0.9, True) == pytest.approx(30e-12, abs=0.5e-12)
+    assert lb.edge_delay(t, a, b, 0.9, False) == pytest.approx(45e-12, abs=0.5e-12)
+    # swapped input and output: the output edge before the input is not taken
+    with pytest.raises(ValueError):
+        lb.edge_delay(t, b, a, 0.9, True)
+
+
+def test_edge_delay_missing_edge_raises():
+    t = np.linspace(0, 4e-9, 401)
+    flat = np.zeros_like(t)
+    a = _step(t, 1e-9, True)
+    with pytest.raises(ValueError):
+        lb.edge_delay(t, flat, a, 0.9, True)
+    with pytest.raises(ValueError):
+        lb.edge_delay(t, a, flat, 0.9, True)
