@@ -1,32 +1,41 @@
-* tv_pump: Tervane's low-spur charge pump, Icp = 100 uA.
+* tv_pump: Tervane's low-spur charge pump, Icp = 100 uA (98 uA at tt from tv_bias's 9.6 uA).
 * After "A Charge Pump Design for Low-Spur PLL" (sections 3.2 and 3.3):
-* - the UP switch (PMOS, gate upb, active low) and the DN switch (NMOS, gate dn, active high)
-*   sit at the sources of the cascode devices, between each mirror and its cascode, away from
-*   vctl: vctl sees only the cascodes' drains;
-* - discharge devices on the switches' source nodes (bu, bd): when a switch opens, its mirror's
-*   current leaves through a second path (a switch and cascode of the same size into the
-*   opposite rail), so bu and bd stay at their on-voltages and the big mirrors never turn off;
-* - a replica branch (MP1X/MPTX/SWX/MP2X over MN2X/SWNX/MN1X), node vx, equal device for device
-*   to the UP and DN branches; the op-amp (tv_pump_opamp) holds vx at vctl by trimming the PMOS
-*   side, so the UP branch (same gates, same drain voltage as the replica's PMOS side) carries
-*   exactly the DN branch's current at every vctl;
-* - self-biased high-swing cascode mirrors (RN, RP set each mirror's Vds at about 0.2 V).
-* Bias: ib_cp sinks 10 uA from the input diode MPI (mirrored up to 100 uA); ib_op sinks the
-* op-amp's 10 uA through this block. en low: both bias inputs opened, every mirror gate pulled
-* off, the cascodes off: no current, vctl floating.
-* Supply current about 0.4 mA (both branches run all the time, through switch or discharge
-* path; replica; references; op-amp). vctl range 0.4-1.3 V; at 1.71 V and vctl = 1.3 V the PMOS
-* stack (mirror, switch, cascode) has 0.41 V.
+* - Switches at the mirrors' sources, away from vctl. UP: PMOS mirror MP1+MPT, node bu, UP
+*   switch SW (PMOS, driven from upb, active low), node cu, cascode MP2, vctl. DN: NMOS mirror
+*   MN1, node bd, DN switch SWN (NMOS, driven from dn, active high), node cd, cascode MN2, vctl.
+*   vctl sees only the cascodes' drains.
+* - Discharge devices on the switches' source nodes: SWD (UP) and SWND (DN), each with a
+*   cascode of the same size into the other rail (MP2D, MN2D). While a switch is open its
+*   mirror's current leaves bu (bd) through this second path, so the big mirrors never turn
+*   off and bu, bd stay near their on-voltages; SW and SWD (SWN and SWND) change over at the
+*   crossing of complementary gate signals.
+* - Replica branch MP1X/MPTX/SWX/MP2X over MN2X/SWNX/MN1X, node vx, device for device equal to
+*   the UP and DN branches, switches held on. The op-amp (tv_pump_opamp, XOP) holds vx at vctl
+*   by setting the trim gate a of MPTX and MPT: the replica's PMOS side then carries its NMOS
+*   side's current at drain voltage vctl, and so does the UP branch (same gates, same drain
+*   voltage), at every vctl: Iup = Idn.
+* - Self-biased high-swing cascode mirrors: RN and RP (res_high_po, 10 uA) set the mirrors'
+*   drain-source voltage at about 0.2 V (bd = 0.18 V, vdd - bu = 0.19 V at tt).
+* Headroom: at 1.71 V and vctl = 1.3 V the PMOS stack (MP1, SW, MP2) has 0.41 V: MP1 0.19 V,
+*   SW 0.07 V, MP2 0.15 V. At vctl = 0.4 V the NMOS stack has 0.4 V.
+* Matching (kit _mm sections): by area. MP1 280/2 (70 uA), MPT 60/2 (30 uA), MN1 120/4
+*   (100 uA), and the same in the replica. Worst of 30 seeds 0.95 % (sigma 0.24 %) at tt.
+* Bias: ib_cp sinks 9.6 uA (tt) from the input diode MPI; ib_op sinks the op-amp's bias through
+*   MEO. en low: both bias inputs opened, every mirror and cascode gate pulled off: no current
+*   (3 nA at tt), vctl floating.
+* Supply current 0.46 mA at tt with the op-amp (0.83 mW; 1.07 mW at ff_cold, of which the
+*   op-amp 0.25 mW): UP and DN mirrors run all the time, through switch or discharge path,
+*   plus replica, references, op-amp.
+* The PFD sees one small inverter on upb and on dn (about 3 fF each, equal).
 .subckt tv_pump vdd vss upb dn en ib_cp ib_op vctl
-* ---- logic: enable and the switch complements (static CMOS, no DC current) ----
+* ---- logic: enable and the switch drives (static CMOS, no DC current) ----
 XIEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The PFD's upb and dn each see one small inverter (equal loads, about 3 fF). Each side: two
-* inverters of gain, then a complementary pair made at the same instant, an inverter and an
-* always-on transmission gate of equal delay, so the main switch and its discharge switch
-* change over at the crossing of their gate signals. UP: upi drives the discharge switch
-* (high = UP on), upbi the main switch; DN: dnbi the discharge switch, dni the main switch.
-* The two sides are the same circuit, so the PFD's edges reach both switches alike.
+* Each side: a small input inverter (the PFD's load), a x3 inverter, then a complementary pair
+* made at the same instant by an inverter and an always-on transmission gate of equal delay,
+* so the main switch and its discharge switch change over at the crossing of their gates.
+* UP: up drives the discharge switch (high while UP is on), upbi the main switch; DN: dnbi
+* the discharge switch, dni the main switch. The two sides are the same circuit.
 XIU0N u1 upb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XIU0P u1 upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XIU1N u2 u1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,25 +52,29 @@ XID2N dnbi d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XID2P dnbi d2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XTD2N dni vdd d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTD2P dni vss d2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* ---- bias input: ib_cp sinks 10 uA from the PMOS diode MPI, through MEI (open when en low) ----
+* ---- bias input: ib_cp sinks about 10 uA from the PMOS diode MPI through MEI (open when en low) ----
 XMEI vpi en ib_cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPI vpi vpi vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * the op-amp's bias, opened when en is low
 XMEO opib en ib_op vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- NMOS self-biased high-swing cascode reference, 10 uA ----
+* ---- NMOS self-biased high-swing cascode reference, 10 uA: vbnc = vbn + 10 uA x RN ----
 XMPIO vbnc vpi vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XRN vbnc vbn vss sky130_fd_pr__res_high_po w=0.69 l=46
 XMN2R vbn vbnc s2r vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSWNR s2r en s1r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN1R s1r vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* ---- PMOS self-biased high-swing cascode reference, 10 uA sunk by an NMOS copy ----
+* ---- PMOS self-biased high-swing cascode reference, 10 uA sunk by an NMOS copy; the stack
+* has a copy of the UP switch (SWPR) so MP1R sees MP1's drain voltage ----
 XMNS2 vbpc vbnc ss2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNS1 ss2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRP vbp vbpc vss sky130_fd_pr__res_high_po w=0.69 l=46
 XMP2R vbp vbpc p2r vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSWPR p2r enb p1r vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMP1R p1r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* ---- trim gate a: PMOS diode MPTD (30 uA nominal) less what the op-amp sources into a ----
+* ---- trim gate a: PMOS diode MPTD carries 30 uA from the sink MNA1/MNA2 less what the op-amp
+* sources into a. The diode makes a a low-impedance node, so the loop has one integrator (vx);
+* RZ's zero at vx offsets the pole at a. The op-amp sources or sinks 31 uA or more (every
+* corner, 0.4-1.3 V input), enough for a trim of 0-60 uA. ----
 XMPTD a a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMNA2 a vbnc sa vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMNA1 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -73,20 +86,21 @@ XOF4 a en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XOF5 vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOF6 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- UP branch: mirror (main 70 uA + trim 30 uA), switch, cascode ----
-* main mirror 7x MP1R: 210 um x 1.5 um by area for matching (Vt sigma about 0.4 mV)
+* main mirror 7x MP1R, 280/2 by area (Vt sigma 0.25 mV); trim MPT 60/2 (1:1 with MPTD)
 XMP1 bu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 ad=81.2 as=81.2 pd=560.58 ps=560.58
 XMPT bu a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* UP switch at the cascode's source: about 50 mV at 100 uA
+* UP switch at the cascode's source: 70 mV at 100 uA; cascode 60/0.3 (Vdsat about 0.12 V)
 XSW cu upbi bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP2 vctl vbpc cu vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* UP discharge path: same switch and cascode into vss, on while UP is off
+* UP discharge device and its cascode into vss (same sizes), on while UP is off
 XSWD cud up bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP2D vss vbpc cud vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* ---- DN branch: mirror 10x MN1R (100 um x 2 um), switch, cascode ----
+* ---- DN branch: mirror 10x MN1R, 120/4 by area (Vt sigma 0.15 mV), switch, cascode ----
+* SWN 10/0.15: its size also sets the DN edge charge; 10 um balances the UP side's (see notes)
 XMN1 bd vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XSWN cd dni bd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 vctl vbnc cd vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* DN discharge path into vdd, on while DN is off
+* DN discharge device and its cascode into vdd (same sizes), on while DN is off
 XSWND cdd dnbi bd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2D vdd vbnc cdd vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * ---- replica branch, device for device (switches held on while en is high) ----
@@ -97,7 +111,8 @@ XMP2X vx vbpc cx vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.5
 XMN2X vx vbnc cnx vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XSWNX cnx en bnx vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN1X bnx vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
-* replica node compensation (the replica loop's dominant pole, with a zero from RZ)
+* replica node: the replica loop's dominant pole (CX, MIM 36x36, about 2.6 pF) with a zero
+* from RZ (about 4 kohm): phase margin 59-94 deg, crossover 13-65 MHz over corners and vctl
 XRZ vx vz vss sky130_fd_pr__res_high_po w=0.69 l=7
 XCX vz vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * ---- the op-amp: holds vx at vctl (inp = vx, inn = vctl; out sources into a when vx > vctl,
