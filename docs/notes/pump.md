@@ -131,7 +131,7 @@ sources and sinks at least 31 uA at every corner and input level; its supply cur
 
 ## Open
 
-- **Turn-on time.** The brief's goal is the current within about 100 ps of the switch turning
+- **Turn-on time.** The design goal is the current at its value within about 100 ps of the switch turning
   on; the pump reaches about 75 % in 80 ps, and 80-94 % of its DC value after 1 ns. Cause: with the
   switch at the cascode's source, the cascode's source node (cu, cd) droops about 0.3 V while the
   switch is open (the cascode's subthreshold current into vctl); at turn-on it charges from bu
