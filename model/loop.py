@@ -122,7 +122,7 @@ xc vctl 0 tv_loopcap
 .control
 ac lin 1 1e6 1e6
 let cap = abs(imag(i(Vc)))/(2*pi*1e6)
-echo "cap_f $&cap[0]"
+echo "cap_f $&cap"
 .endc
 .end
 """.format(pre=spice.preamble(env))
