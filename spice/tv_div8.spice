@@ -13,7 +13,10 @@
 *   reset state and again the state after edge 7: armed = S0, so the window surrounds fbk's
 *   8th rising edge after the restart (and every 8th after).
 * The window gate is one NOR3 stage: opening = tap2's fall + one gate (the opening must lead
-* fbk by 0.03-0.05 T, and a tap edge leads it by only a stage less the tap buffer).
+* fbk by 0.03-0.05 T, and a tap edge leads it by only a stage less the tap buffer). On the
+* line and mux of this writing the opening comes about 0.04 T AFTER fbk's rising edge and the
+* closing about 0.41 T after it (640 MHz, tt): the tap buffer (~116 ps) nearly cancels the
+* stage (~123 ps). The fix needs the line (see the divider's design notes).
 * inj_en is retimed by a flop on div's rise (entry to state S4, mid-way between windows); that
 * flop is cleared by rstb, so no window opens at the restart (state S0 with both taps low).
 * Johnson feedback d0 = NOR(q3, q1b.q2) (equal to q3b on the 8 valid states): every one of the
@@ -84,7 +87,7 @@ XR6 arm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XR7 c arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XR8 c arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* ---- window: win = NOR3(c, tap1, tap2), one stage into ~15 fF ----
+* ---- window: win = NOR3(c, tap1, tap2), one stage into ~35 fF (mux select, PFD gates, PFD) ----
 * pull-up: c (static while the window is open) at the supply, wide; tap1 (low for 0.2 T
 * before the opening) next; tap2 (the opening edge) at the output, so the stack's inner
 * nodes are already high when tap2 falls. Pull-down: tap1's rise closes the window.

@@ -59,7 +59,8 @@ Cwdn dn 0 4f
 .control
 let vh = vs/2
 let tgt = tr/8
-* ---- bisection of vctl, injection off, over 9 periods after the restart ----
+* ---- bisection of vctl, injection off, periods 1..8 after the restart (room for a ring
+* down to 0.65 of the target) ----
 set lo = 0.4
 set hi = 1.3
 set nbis = 11
@@ -68,7 +69,7 @@ if vfixc > 0
   set hi = "$&vfixc"
   set nbis = 0
 end
-let tstop1 = t0c + 9.5*tgt
+let tstop1 = t0c + 14*tgt
 set tstop1 = "$&tstop1"
 repeat $nbis
   let mid = ($lo + $hi)/2

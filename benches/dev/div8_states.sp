@@ -1,6 +1,6 @@
-* tv_div8: recovery from all 16 power-up states. Sixteen dividers share one clock: tap2 and
-* tap1 from 640 MHz sources (300 ohm, 80 ps edges, through kit inverters; tap1 leads tap2 by
-* 0.18 T as on the line), rstb high (no reset), inj_en high. Each divider starts, by .ic, in one
+* tv_div8: recovery from all 16 power-up states. Sixteen dividers, one clock: tap2 and
+* tap1 from 640 MHz sources (80 ps edges; each divider has its own 300 ohm and two kit
+* inverters; tap1 leads tap2 by 0.18 T as on the line), rstb high (no reset), inj_en high. Each divider starts, by .ic, in one
 * of the 16 Johnson states (q0..q3 and the flops' inner qb nodes). After 10 clocks each must be
 * in the valid sequence: q3's next three rising edges 8 clocks apart, high for 4 clocks (the
 * counter is a shift register, so q2..q0 then follow), and win's next three openings 8 clocks
@@ -14,15 +14,15 @@
 Vdd vdd 0 {vsup}
 V2 s2 0 pulse(0 {vsup} {0.5*tc} 80p 80p {tc/2-80p} {tc})
 V1 s1 0 pulse(0 {vsup} {0.32*tc} 80p 80p {tc/2-80p} {tc})
-R2 s2 a2 300
-R1 s1 a1 300
-XB1 a2 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_2
-XB2 b2 0 0 vdd vdd tap2 sky130_fd_sc_hd__inv_4
-XB3 a1 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_2
-XB4 b1 0 0 vdd vdd tap1 sky130_fd_sc_hd__inv_4
 Vr rstb 0 {vsup}
 Vi inj_en 0 {vsup}
-Xd0 vdd 0 tap1 tap2 rstb inj_en w0 dv0 q0_0 q1_0 q2_0 q3_0 tv_div8
+R2_0 s2 a2_0 300
+R1_0 s1 a1_0 300
+XB1_0 a2_0 0 0 vdd vdd b2_0 sky130_fd_sc_hd__inv_1
+XB2_0 b2_0 0 0 vdd vdd t2_0 sky130_fd_sc_hd__inv_2
+XB3_0 a1_0 0 0 vdd vdd b1_0 sky130_fd_sc_hd__inv_1
+XB4_0 b1_0 0 0 vdd vdd t1_0 sky130_fd_sc_hd__inv_2
+Xd0 vdd 0 t1_0 t2_0 rstb inj_en w0 dv0 q0_0 q1_0 q2_0 q3_0 tv_div8
 Cw0 w0 0 10f
 Cdv0 dv0 0 10f
 Cq0_0 q0_0 0 10f
@@ -30,7 +30,13 @@ Cq1_0 q1_0 0 10f
 Cq2_0 q2_0 0 10f
 Cq3_0 q3_0 0 10f
 .ic v(q0_0)=0 v(xd0.qb0)={vsup} v(q1_0)=0 v(xd0.qb1)={vsup} v(q2_0)=0 v(xd0.qb2)={vsup} v(q3_0)=0 v(xd0.qb3)={vsup}
-Xd1 vdd 0 tap1 tap2 rstb inj_en w1 dv1 q0_1 q1_1 q2_1 q3_1 tv_div8
+R2_1 s2 a2_1 300
+R1_1 s1 a1_1 300
+XB1_1 a2_1 0 0 vdd vdd b2_1 sky130_fd_sc_hd__inv_1
+XB2_1 b2_1 0 0 vdd vdd t2_1 sky130_fd_sc_hd__inv_2
+XB3_1 a1_1 0 0 vdd vdd b1_1 sky130_fd_sc_hd__inv_1
+XB4_1 b1_1 0 0 vdd vdd t1_1 sky130_fd_sc_hd__inv_2
+Xd1 vdd 0 t1_1 t2_1 rstb inj_en w1 dv1 q0_1 q1_1 q2_1 q3_1 tv_div8
 Cw1 w1 0 10f
 Cdv1 dv1 0 10f
 Cq0_1 q0_1 0 10f
@@ -38,7 +44,13 @@ Cq1_1 q1_1 0 10f
 Cq2_1 q2_1 0 10f
 Cq3_1 q3_1 0 10f
 .ic v(q0_1)=0 v(xd1.qb0)={vsup} v(q1_1)=0 v(xd1.qb1)={vsup} v(q2_1)=0 v(xd1.qb2)={vsup} v(q3_1)={vsup} v(xd1.qb3)=0
-Xd2 vdd 0 tap1 tap2 rstb inj_en w2 dv2 q0_2 q1_2 q2_2 q3_2 tv_div8
+R2_2 s2 a2_2 300
+R1_2 s1 a1_2 300
+XB1_2 a2_2 0 0 vdd vdd b2_2 sky130_fd_sc_hd__inv_1
+XB2_2 b2_2 0 0 vdd vdd t2_2 sky130_fd_sc_hd__inv_2
+XB3_2 a1_2 0 0 vdd vdd b1_2 sky130_fd_sc_hd__inv_1
+XB4_2 b1_2 0 0 vdd vdd t1_2 sky130_fd_sc_hd__inv_2
+Xd2 vdd 0 t1_2 t2_2 rstb inj_en w2 dv2 q0_2 q1_2 q2_2 q3_2 tv_div8
 Cw2 w2 0 10f
 Cdv2 dv2 0 10f
 Cq0_2 q0_2 0 10f
@@ -46,7 +58,13 @@ Cq1_2 q1_2 0 10f
 Cq2_2 q2_2 0 10f
 Cq3_2 q3_2 0 10f
 .ic v(q0_2)=0 v(xd2.qb0)={vsup} v(q1_2)=0 v(xd2.qb1)={vsup} v(q2_2)={vsup} v(xd2.qb2)=0 v(q3_2)=0 v(xd2.qb3)={vsup}
-Xd3 vdd 0 tap1 tap2 rstb inj_en w3 dv3 q0_3 q1_3 q2_3 q3_3 tv_div8
+R2_3 s2 a2_3 300
+R1_3 s1 a1_3 300
+XB1_3 a2_3 0 0 vdd vdd b2_3 sky130_fd_sc_hd__inv_1
+XB2_3 b2_3 0 0 vdd vdd t2_3 sky130_fd_sc_hd__inv_2
+XB3_3 a1_3 0 0 vdd vdd b1_3 sky130_fd_sc_hd__inv_1
+XB4_3 b1_3 0 0 vdd vdd t1_3 sky130_fd_sc_hd__inv_2
+Xd3 vdd 0 t1_3 t2_3 rstb inj_en w3 dv3 q0_3 q1_3 q2_3 q3_3 tv_div8
 Cw3 w3 0 10f
 Cdv3 dv3 0 10f
 Cq0_3 q0_3 0 10f
@@ -54,7 +72,13 @@ Cq1_3 q1_3 0 10f
 Cq2_3 q2_3 0 10f
 Cq3_3 q3_3 0 10f
 .ic v(q0_3)=0 v(xd3.qb0)={vsup} v(q1_3)=0 v(xd3.qb1)={vsup} v(q2_3)={vsup} v(xd3.qb2)=0 v(q3_3)={vsup} v(xd3.qb3)=0
-Xd4 vdd 0 tap1 tap2 rstb inj_en w4 dv4 q0_4 q1_4 q2_4 q3_4 tv_div8
+R2_4 s2 a2_4 300
+R1_4 s1 a1_4 300
+XB1_4 a2_4 0 0 vdd vdd b2_4 sky130_fd_sc_hd__inv_1
+XB2_4 b2_4 0 0 vdd vdd t2_4 sky130_fd_sc_hd__inv_2
+XB3_4 a1_4 0 0 vdd vdd b1_4 sky130_fd_sc_hd__inv_1
+XB4_4 b1_4 0 0 vdd vdd t1_4 sky130_fd_sc_hd__inv_2
+Xd4 vdd 0 t1_4 t2_4 rstb inj_en w4 dv4 q0_4 q1_4 q2_4 q3_4 tv_div8
 Cw4 w4 0 10f
 Cdv4 dv4 0 10f
 Cq0_4 q0_4 0 10f
@@ -62,7 +86,13 @@ Cq1_4 q1_4 0 10f
 Cq2_4 q2_4 0 10f
 Cq3_4 q3_4 0 10f
 .ic v(q0_4)=0 v(xd4.qb0)={vsup} v(q1_4)={vsup} v(xd4.qb1)=0 v(q2_4)=0 v(xd4.qb2)={vsup} v(q3_4)=0 v(xd4.qb3)={vsup}
-Xd5 vdd 0 tap1 tap2 rstb inj_en w5 dv5 q0_5 q1_5 q2_5 q3_5 tv_div8
+R2_5 s2 a2_5 300
+R1_5 s1 a1_5 300
+XB1_5 a2_5 0 0 vdd vdd b2_5 sky130_fd_sc_hd__inv_1
+XB2_5 b2_5 0 0 vdd vdd t2_5 sky130_fd_sc_hd__inv_2
+XB3_5 a1_5 0 0 vdd vdd b1_5 sky130_fd_sc_hd__inv_1
+XB4_5 b1_5 0 0 vdd vdd t1_5 sky130_fd_sc_hd__inv_2
+Xd5 vdd 0 t1_5 t2_5 rstb inj_en w5 dv5 q0_5 q1_5 q2_5 q3_5 tv_div8
 Cw5 w5 0 10f
 Cdv5 dv5 0 10f
 Cq0_5 q0_5 0 10f
@@ -70,7 +100,13 @@ Cq1_5 q1_5 0 10f
 Cq2_5 q2_5 0 10f
 Cq3_5 q3_5 0 10f
 .ic v(q0_5)=0 v(xd5.qb0)={vsup} v(q1_5)={vsup} v(xd5.qb1)=0 v(q2_5)=0 v(xd5.qb2)={vsup} v(q3_5)={vsup} v(xd5.qb3)=0
-Xd6 vdd 0 tap1 tap2 rstb inj_en w6 dv6 q0_6 q1_6 q2_6 q3_6 tv_div8
+R2_6 s2 a2_6 300
+R1_6 s1 a1_6 300
+XB1_6 a2_6 0 0 vdd vdd b2_6 sky130_fd_sc_hd__inv_1
+XB2_6 b2_6 0 0 vdd vdd t2_6 sky130_fd_sc_hd__inv_2
+XB3_6 a1_6 0 0 vdd vdd b1_6 sky130_fd_sc_hd__inv_1
+XB4_6 b1_6 0 0 vdd vdd t1_6 sky130_fd_sc_hd__inv_2
+Xd6 vdd 0 t1_6 t2_6 rstb inj_en w6 dv6 q0_6 q1_6 q2_6 q3_6 tv_div8
 Cw6 w6 0 10f
 Cdv6 dv6 0 10f
 Cq0_6 q0_6 0 10f
@@ -78,7 +114,13 @@ Cq1_6 q1_6 0 10f
 Cq2_6 q2_6 0 10f
 Cq3_6 q3_6 0 10f
 .ic v(q0_6)=0 v(xd6.qb0)={vsup} v(q1_6)={vsup} v(xd6.qb1)=0 v(q2_6)={vsup} v(xd6.qb2)=0 v(q3_6)=0 v(xd6.qb3)={vsup}
-Xd7 vdd 0 tap1 tap2 rstb inj_en w7 dv7 q0_7 q1_7 q2_7 q3_7 tv_div8
+R2_7 s2 a2_7 300
+R1_7 s1 a1_7 300
+XB1_7 a2_7 0 0 vdd vdd b2_7 sky130_fd_sc_hd__inv_1
+XB2_7 b2_7 0 0 vdd vdd t2_7 sky130_fd_sc_hd__inv_2
+XB3_7 a1_7 0 0 vdd vdd b1_7 sky130_fd_sc_hd__inv_1
+XB4_7 b1_7 0 0 vdd vdd t1_7 sky130_fd_sc_hd__inv_2
+Xd7 vdd 0 t1_7 t2_7 rstb inj_en w7 dv7 q0_7 q1_7 q2_7 q3_7 tv_div8
 Cw7 w7 0 10f
 Cdv7 dv7 0 10f
 Cq0_7 q0_7 0 10f
@@ -86,7 +128,13 @@ Cq1_7 q1_7 0 10f
 Cq2_7 q2_7 0 10f
 Cq3_7 q3_7 0 10f
 .ic v(q0_7)=0 v(xd7.qb0)={vsup} v(q1_7)={vsup} v(xd7.qb1)=0 v(q2_7)={vsup} v(xd7.qb2)=0 v(q3_7)={vsup} v(xd7.qb3)=0
-Xd8 vdd 0 tap1 tap2 rstb inj_en w8 dv8 q0_8 q1_8 q2_8 q3_8 tv_div8
+R2_8 s2 a2_8 300
+R1_8 s1 a1_8 300
+XB1_8 a2_8 0 0 vdd vdd b2_8 sky130_fd_sc_hd__inv_1
+XB2_8 b2_8 0 0 vdd vdd t2_8 sky130_fd_sc_hd__inv_2
+XB3_8 a1_8 0 0 vdd vdd b1_8 sky130_fd_sc_hd__inv_1
+XB4_8 b1_8 0 0 vdd vdd t1_8 sky130_fd_sc_hd__inv_2
+Xd8 vdd 0 t1_8 t2_8 rstb inj_en w8 dv8 q0_8 q1_8 q2_8 q3_8 tv_div8
 Cw8 w8 0 10f
 Cdv8 dv8 0 10f
 Cq0_8 q0_8 0 10f
@@ -94,7 +142,13 @@ Cq1_8 q1_8 0 10f
 Cq2_8 q2_8 0 10f
 Cq3_8 q3_8 0 10f
 .ic v(q0_8)={vsup} v(xd8.qb0)=0 v(q1_8)=0 v(xd8.qb1)={vsup} v(q2_8)=0 v(xd8.qb2)={vsup} v(q3_8)=0 v(xd8.qb3)={vsup}
-Xd9 vdd 0 tap1 tap2 rstb inj_en w9 dv9 q0_9 q1_9 q2_9 q3_9 tv_div8
+R2_9 s2 a2_9 300
+R1_9 s1 a1_9 300
+XB1_9 a2_9 0 0 vdd vdd b2_9 sky130_fd_sc_hd__inv_1
+XB2_9 b2_9 0 0 vdd vdd t2_9 sky130_fd_sc_hd__inv_2
+XB3_9 a1_9 0 0 vdd vdd b1_9 sky130_fd_sc_hd__inv_1
+XB4_9 b1_9 0 0 vdd vdd t1_9 sky130_fd_sc_hd__inv_2
+Xd9 vdd 0 t1_9 t2_9 rstb inj_en w9 dv9 q0_9 q1_9 q2_9 q3_9 tv_div8
 Cw9 w9 0 10f
 Cdv9 dv9 0 10f
 Cq0_9 q0_9 0 10f
@@ -102,7 +156,13 @@ Cq1_9 q1_9 0 10f
 Cq2_9 q2_9 0 10f
 Cq3_9 q3_9 0 10f
 .ic v(q0_9)={vsup} v(xd9.qb0)=0 v(q1_9)=0 v(xd9.qb1)={vsup} v(q2_9)=0 v(xd9.qb2)={vsup} v(q3_9)={vsup} v(xd9.qb3)=0
-Xd10 vdd 0 tap1 tap2 rstb inj_en w10 dv10 q0_10 q1_10 q2_10 q3_10 tv_div8
+R2_10 s2 a2_10 300
+R1_10 s1 a1_10 300
+XB1_10 a2_10 0 0 vdd vdd b2_10 sky130_fd_sc_hd__inv_1
+XB2_10 b2_10 0 0 vdd vdd t2_10 sky130_fd_sc_hd__inv_2
+XB3_10 a1_10 0 0 vdd vdd b1_10 sky130_fd_sc_hd__inv_1
+XB4_10 b1_10 0 0 vdd vdd t1_10 sky130_fd_sc_hd__inv_2
+Xd10 vdd 0 t1_10 t2_10 rstb inj_en w10 dv10 q0_10 q1_10 q2_10 q3_10 tv_div8
 Cw10 w10 0 10f
 Cdv10 dv10 0 10f
 Cq0_10 q0_10 0 10f
@@ -110,7 +170,13 @@ Cq1_10 q1_10 0 10f
 Cq2_10 q2_10 0 10f
 Cq3_10 q3_10 0 10f
 .ic v(q0_10)={vsup} v(xd10.qb0)=0 v(q1_10)=0 v(xd10.qb1)={vsup} v(q2_10)={vsup} v(xd10.qb2)=0 v(q3_10)=0 v(xd10.qb3)={vsup}
-Xd11 vdd 0 tap1 tap2 rstb inj_en w11 dv11 q0_11 q1_11 q2_11 q3_11 tv_div8
+R2_11 s2 a2_11 300
+R1_11 s1 a1_11 300
+XB1_11 a2_11 0 0 vdd vdd b2_11 sky130_fd_sc_hd__inv_1
+XB2_11 b2_11 0 0 vdd vdd t2_11 sky130_fd_sc_hd__inv_2
+XB3_11 a1_11 0 0 vdd vdd b1_11 sky130_fd_sc_hd__inv_1
+XB4_11 b1_11 0 0 vdd vdd t1_11 sky130_fd_sc_hd__inv_2
+Xd11 vdd 0 t1_11 t2_11 rstb inj_en w11 dv11 q0_11 q1_11 q2_11 q3_11 tv_div8
 Cw11 w11 0 10f
 Cdv11 dv11 0 10f
 Cq0_11 q0_11 0 10f
@@ -118,7 +184,13 @@ Cq1_11 q1_11 0 10f
 Cq2_11 q2_11 0 10f
 Cq3_11 q3_11 0 10f
 .ic v(q0_11)={vsup} v(xd11.qb0)=0 v(q1_11)=0 v(xd11.qb1)={vsup} v(q2_11)={vsup} v(xd11.qb2)=0 v(q3_11)={vsup} v(xd11.qb3)=0
-Xd12 vdd 0 tap1 tap2 rstb inj_en w12 dv12 q0_12 q1_12 q2_12 q3_12 tv_div8
+R2_12 s2 a2_12 300
+R1_12 s1 a1_12 300
+XB1_12 a2_12 0 0 vdd vdd b2_12 sky130_fd_sc_hd__inv_1
+XB2_12 b2_12 0 0 vdd vdd t2_12 sky130_fd_sc_hd__inv_2
+XB3_12 a1_12 0 0 vdd vdd b1_12 sky130_fd_sc_hd__inv_1
+XB4_12 b1_12 0 0 vdd vdd t1_12 sky130_fd_sc_hd__inv_2
+Xd12 vdd 0 t1_12 t2_12 rstb inj_en w12 dv12 q0_12 q1_12 q2_12 q3_12 tv_div8
 Cw12 w12 0 10f
 Cdv12 dv12 0 10f
 Cq0_12 q0_12 0 10f
@@ -126,7 +198,13 @@ Cq1_12 q1_12 0 10f
 Cq2_12 q2_12 0 10f
 Cq3_12 q3_12 0 10f
 .ic v(q0_12)={vsup} v(xd12.qb0)=0 v(q1_12)={vsup} v(xd12.qb1)=0 v(q2_12)=0 v(xd12.qb2)={vsup} v(q3_12)=0 v(xd12.qb3)={vsup}
-Xd13 vdd 0 tap1 tap2 rstb inj_en w13 dv13 q0_13 q1_13 q2_13 q3_13 tv_div8
+R2_13 s2 a2_13 300
+R1_13 s1 a1_13 300
+XB1_13 a2_13 0 0 vdd vdd b2_13 sky130_fd_sc_hd__inv_1
+XB2_13 b2_13 0 0 vdd vdd t2_13 sky130_fd_sc_hd__inv_2
+XB3_13 a1_13 0 0 vdd vdd b1_13 sky130_fd_sc_hd__inv_1
+XB4_13 b1_13 0 0 vdd vdd t1_13 sky130_fd_sc_hd__inv_2
+Xd13 vdd 0 t1_13 t2_13 rstb inj_en w13 dv13 q0_13 q1_13 q2_13 q3_13 tv_div8
 Cw13 w13 0 10f
 Cdv13 dv13 0 10f
 Cq0_13 q0_13 0 10f
@@ -134,7 +212,13 @@ Cq1_13 q1_13 0 10f
 Cq2_13 q2_13 0 10f
 Cq3_13 q3_13 0 10f
 .ic v(q0_13)={vsup} v(xd13.qb0)=0 v(q1_13)={vsup} v(xd13.qb1)=0 v(q2_13)=0 v(xd13.qb2)={vsup} v(q3_13)={vsup} v(xd13.qb3)=0
-Xd14 vdd 0 tap1 tap2 rstb inj_en w14 dv14 q0_14 q1_14 q2_14 q3_14 tv_div8
+R2_14 s2 a2_14 300
+R1_14 s1 a1_14 300
+XB1_14 a2_14 0 0 vdd vdd b2_14 sky130_fd_sc_hd__inv_1
+XB2_14 b2_14 0 0 vdd vdd t2_14 sky130_fd_sc_hd__inv_2
+XB3_14 a1_14 0 0 vdd vdd b1_14 sky130_fd_sc_hd__inv_1
+XB4_14 b1_14 0 0 vdd vdd t1_14 sky130_fd_sc_hd__inv_2
+Xd14 vdd 0 t1_14 t2_14 rstb inj_en w14 dv14 q0_14 q1_14 q2_14 q3_14 tv_div8
 Cw14 w14 0 10f
 Cdv14 dv14 0 10f
 Cq0_14 q0_14 0 10f
@@ -142,7 +226,13 @@ Cq1_14 q1_14 0 10f
 Cq2_14 q2_14 0 10f
 Cq3_14 q3_14 0 10f
 .ic v(q0_14)={vsup} v(xd14.qb0)=0 v(q1_14)={vsup} v(xd14.qb1)=0 v(q2_14)={vsup} v(xd14.qb2)=0 v(q3_14)=0 v(xd14.qb3)={vsup}
-Xd15 vdd 0 tap1 tap2 rstb inj_en w15 dv15 q0_15 q1_15 q2_15 q3_15 tv_div8
+R2_15 s2 a2_15 300
+R1_15 s1 a1_15 300
+XB1_15 a2_15 0 0 vdd vdd b2_15 sky130_fd_sc_hd__inv_1
+XB2_15 b2_15 0 0 vdd vdd t2_15 sky130_fd_sc_hd__inv_2
+XB3_15 a1_15 0 0 vdd vdd b1_15 sky130_fd_sc_hd__inv_1
+XB4_15 b1_15 0 0 vdd vdd t1_15 sky130_fd_sc_hd__inv_2
+Xd15 vdd 0 t1_15 t2_15 rstb inj_en w15 dv15 q0_15 q1_15 q2_15 q3_15 tv_div8
 Cw15 w15 0 10f
 Cdv15 dv15 0 10f
 Cq0_15 q0_15 0 10f

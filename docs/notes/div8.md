@@ -1,0 +1,154 @@
+# Timing blocks: tv_pfd and tv_div8 (notes)
+
+All figures below are from the schematic (no layout), ngspice 45, trap integration, run with
+`benches/dev/run.sh DECK CORNER` (the corner header: tt 1.8 V 27 C; ss_hot ss, 1.71 V, 125 C,
+res/cap high; ff_cold ff, 1.89 V, -40 C, res/cap low). Edges are interpolated crossings at half
+supply. None of these decks is a sign-off bench.
+
+## Ports and polarities
+
+| block | port | direction | polarity / meaning |
+|---|---|---|---|
+| tv_pfd | ref | in | the mux's `ref_pd` (ref AND win); rising edge sets UP |
+| tv_pfd | fb | in | the mux's `fb_pd` (fbk AND win); rising edge sets DN |
+| tv_pfd | win | in | window, active high; low holds both halves off (no pumping outside the window) |
+| tv_pfd | upb | out | UP, **active low** (pump's PMOS switch gate) |
+| tv_pfd | dn | out | DN, **active high** (pump's NMOS switch gate) |
+| tv_div8 | tap1, tap2 | in | line taps s2, s4 buffered, polarity of the line's input; tap2's rise clocks the counter |
+| tv_div8 | rstb | in | active low (the mux's `frcb`); low: q0..q3 = 0000, retimed inj_en cleared |
+| tv_div8 | inj_en | in | active high; retimed on div's rise (entry to state 1111), so it acts between windows |
+| tv_div8 | win | out | window, active high: high from tap2's fall to tap1's rise, in state 0000 with injection on |
+| tv_div8 | div | out | divided clock, 50 %, same polarity as q3 (rises on entry to 1111, falls on entry to 0000) |
+| tv_div8 | q0..q3 | out | Johnson state, active high: 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001 (q0 first) |
+
+## tv_pfd
+
+Dynamic edge-set cell per side (x precharged, y set by clk AND x AND win); reset = NOR(yu, yd)
+and two inverters back to both x nodes; win in each y stack, so the window's close resets the
+PFD and an early reference (ref_pd rising with win) sets UP at the opening. Output paths from a
+two-inverter buffer of y: UP = inverter, inverter; DN = pass gate, inverter (one PMOS-led and one
+NMOS-led stage each way, so they track); each side carries the other path as a dummy.
+
+Deck `benches/dev/pfd.sp` (schematic): six 80 MHz cycles through a kit-gate stand-in of the mux's
+AND gates, 300 ohm sources with 80 ps edges, each output loaded with a pump switch gate (upb: pfet
+4/0.15, dn: nfet 2/0.15) and 4 fF. Onset skew = t(dn rise) - t(upb fall) for simultaneous ref and
+fb; release skew = t(dn fall) - t(upb rise). Widths are the time each output is active.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| both-on (reset) pulse, UP / DN (ps) | 217.3 / 217.6 | 273.2 / 273.5 | 166.6 / 166.6 |
+| onset skew (ps) | +1.22 | +1.02 | +0.53 |
+| release skew (ps) | +1.48 | +1.35 | +0.46 |
+| ref leads fb by 100 ps: UP / DN width (ps) | 295.8 / 195.6 | 329.2 / 226.8 | 253.9 / 153.4 |
+| fb leads ref by 100 ps: UP / DN width (ps) | 205.1 / 306.2 | 235.0 / 338.1 | 165.5 / 266.0 |
+| early ref (high before the window): UP width (ps) | 292.2 | 348.1 | 245.3 |
+| late ref (after the close): DN ends after win falls (ps) | 244.9 | 305.4 | 199.1 |
+| supply power, 80 MHz, six windows (uW) | 52.8 | 49.6 | 56.7 |
+
+Between windows upb stays at 1.80 V and dn at 0 V (tt). The reset pulse meets 150-250 ps at tt;
+it scales with the gates (273 ps at ss_hot, 167 ps at ff_cold). Not run: mismatch seeds (skew
+spread), the real pump's switch gates (the dummies Cwdumu/Cwdumd carry 12 fF; set them to the
+pump's switch gate plus wire once the pump is fixed).
+
+### Failures met (PFD)
+- **Reset pulse 450 ps.** Symptom: both-on 520 ps, the window's close (not UP AND DN) ended
+  the pulses. Cause: four inverters of l = 0.5 um in the reset chain (about 110 ps each). Fix:
+  two minimum-length inverters; the NOR and the cells make up the rest (217 ps at tt).
+- **Output edges of 150 ps and 18 ps skew.** Symptom: dn rose 18 ps before upb fell. Cause: the
+  first inverter (1/2.5 um) drove the second inverter, a pass gate and a 12 fF dummy; the pass
+  gate path was much faster than the inverter path. Fix: a two-inverter buffer of y, then the
+  split, sized below.
+- **Skew moved 9 ps over the corners.** Symptom: with DN = inverter + pass gate and UP = two
+  inverters the onset skew spanned -3.6..+1.8 ps and the release -0.3..+6.6 ps over tt, ss_hot,
+  ff_cold; a cross-coupled pair between the complementary outputs made it worse (3.7..18 ps).
+  Cause: the DN path had two PMOS-led stages for its set edge and the UP path one PMOS- and one
+  NMOS-led stage. Fix: DN = pass gate then inverter (NMOS-led then PMOS-led), UP = inverter,
+  inverter (PMOS-led then NMOS-led); the eight sizes of the two paths from two Newton steps on
+  the six skews (three corners, onset and release): all within 1.5 ps.
+- **Late reference pumped UP.** Symptom: upb fell in the "late reference" cycle. Cause: a bench
+  error (the reference edge was placed inside the window). Fix: the bench's edge moved after the
+  close.
+
+## tv_div8
+
+TSPC flops (9 devices plus a reset PMOS and series reset NMOS on qb, and a static q driver),
+clocked by tap2 through two inverters. Johnson feedback d0 = NOR(q3, qb1 AND q2) (AOI21): equal
+to NOT q3 on the eight valid states; the eight others reach the valid cycle within 5 clocks.
+arm = NOR3(q0, q3, enb) (state 0000 and injection on); win = NOR3(NOT arm, tap1, tap2) in one
+stage, tap2's PMOS at the output. The retiming flop of inj_en clocks on q3's rise and is cleared
+by rstb, so no window opens during the restart (state 0000 with both taps low).
+
+Edges (T = output period, fbk rising at 0): tap2 falls one stage minus the tap buffer before fbk
+rises (the opening), tap1 rises dm + 2 stages + the tap buffer after (the closing), tap2 rises
+about 0.45-0.55 T after (the counter's clock: state changes only while tap2 is high, when the
+window gate is shut). Clock edge k after the restart gives state k+1 mod 8, so state 0000
+returns after the 8th clock and the window surrounds fbk's 8th rising edge.
+
+### Recovery from the 16 power-up states
+Deck `benches/dev/div8_states.sp` (schematic): 16 dividers at 640 MHz clocks, each preset by .ic
+to one state, rstb high; after 10 clocks each must show q3 rising every 8 clocks, high 4, and win
+opening every 8 clocks. Result: states_failing = 0 at tt, ss_hot and ff_cold (the ff_cold run
+used the first version of the deck, one shared clock driver).
+
+### Window on the real ring
+Deck `benches/dev/div8_loop.sp` (schematic: tv_refbuf, tv_mux, tv_line, tv_div8, tv_pfd,
+tv_outbuf with 60 fF): xmux.frc preset by .ic, released by the reference's rising edge; vctl
+bisected (inj_en low) so that the free ring's period over cycles 1-8 is 1/(8 fref); then inj_en
+high; window edges against fbk's 8th (and 16th) rising edge after the restart.
+
+Runs (deck `benches/dev/div8_loop.sp`, schematic, tv_line at commit 05ebc56, tv_mux at 91334b0;
+band as given, vctl from the bisection; opening = lead of win's rise before fbk's 8th rising
+edge, negative = after it; closing = lag of win's fall after that edge; T = fbk's mean period):
+
+| corner | f_out (MHz) | band | vctl (V) | opening (T) | opening (ps) | closing (T) | divider power (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | 640.0 | 11 | 0.940 | -0.043 | -67 | 0.410 | 142 |
+| tt | 799.9 | 13 | 0.777 | -0.083 | -104 | 0.422 | 180 |
+| ff_cold | 640.0 | 6 | 1.293 | -0.005 | -7 | 0.361 | 156 |
+PENDING_ROWS
+
+The second window (fbk's 16th edge) repeats the first within 0.001 T in every run. Target:
+opening +0.03..+0.05 T, closing 0.2..0.35 T. **Neither is met at 640 MHz tt.**
+Other figures of the 640 MHz tt run: div duty 50.1 %, div period 1.003 reference periods (over
+the first divided cycle, which holds the 199 ps longer first ring period), frcb rises 244 ps after
+the reference edge, the first counter clock (tap2's rise) comes 0.58 T after the reference edge.
+
+
+### Failures met (divider)
+- **The window opens after fbk's edge.** Symptom: on the real ring at 640 MHz tt the window
+  opened 97 ps after fbk's 8th rising edge (first gate) and 70 ps after it (final gate), where it
+  must lead by 47-78 ps. Cause: the opening is tap2's fall plus the window gate; tap2 falls
+  only 7 ps before fbk rises, because the line's tap buffer (0.42/0.84 then 0.84/1.68 um into
+  this block's ~13 fF) takes about 116 ps while a stage takes about 123 ps; the window gate adds
+  about 75 ps into ~35 fF (the mux's select and PFD gates and the PFD's win input). A
+  3-stage gate (small NOR3, two inverters) was slower (-131 to -144 ps); a NOR3 twice as wide
+  gained 27 ps but slowed tap1 and the closing. A what-if with a tap buffer of 1/3 then 3/6 um
+  (not the line's design; a copy in build/) still opened 26 ps late. Not fixed in this block:
+  see "What would change".
+- **The first cycle after the restart is 186 ps long.** Symptom: fbk's first rising edge after
+  the restart came 1748 ps after the reference edge (T = 1562.5 ps at 640 MHz) while the next
+  seven periods were 1562 ps; the reference edge then falls 187 ps (0.12 T) before fbk's 8th
+  rising edge, before the window. Cause: in tv_line/tv_mux, not in this block: the line's
+  first edge after being held (lin rise to fbk fall 786 ps against 616 ps later) and the mux's
+  first fbk-to-out edge (220 ps against 163 ps). Reported to the line and mux, not fixed here.
+- **16-state bench: windows twice per 8 clocks at ss_hot.** Symptom: 13 of 16 dividers opened
+  the window every 4 clocks. Cause: the bench drove all 16 dividers' taps from one kit inv_4;
+  at ss_hot the tap edges were too slow for the one-stage window gate. Fix: each divider gets its
+  own 300 ohm and two kit inverters; all 16 recover.
+- **Bisection converged to vctl = 0.4 V.** Symptom: vctl_set 0.40 with meas errors "out of
+  interval". Cause: a ring too slow for 8 rising edges inside the run counted as fast. Fix: the
+  bisection run is 14 target periods long.
+
+### What would change
+The opening cannot track the period: its lead is one stage (about (T/2 - dm)/5) less fixed
+delays (tap buffer, window gate), so its share of T falls toward 800 MHz and rises toward
+400 MHz, and the fixed part moves with the corner. To bring it into 0.03-0.05 T:
+1. Put the same fixed delay in the feedback path: a non-inverting buffer between s5 and the
+   mux's fbk pin (or an s5 stage loaded so that it is slower by the tap buffer plus the window
+   gate) leaves the lead at about one stage less (tap buffer + gate - fbk buffer), which then
+   scales with T. This is a line change.
+2. Faster tap buffers (50 ps into 15 fF) and a tap buffer whose first inverter switches early on
+   s4's fall; a faster mux (its fbk-to-out delay is about 150 ps: it also pushes the closing to
+   0.40 T, past 0.35 T).
+3. In this block: a lighter window load (the PFD's win devices), or win gating that takes s4
+   itself (a port change).
