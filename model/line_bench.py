@@ -158,7 +158,9 @@ def ring_run(env, band, vctl, folder):
             return per, power
         if c.size >= 3:
             est = (c[-1] - c[0]) / (c.size - 1)
-            tstop = c[0] + (SKIP + NPER + 3) * est * 1.2
+            # whole nanoseconds: a stop time a hair past a step point has made ngspice end in
+            # 'timestep too small' at tstop
+            tstop = math.ceil((c[0] + (SKIP + NPER + 3) * est * 1.2) * 1e9) * 1e-9
         else:
             tstop *= 4
     raise spice.SimError("ring in %s: too few cycles (%d rising crossings) at band %d, vctl %.3f V"

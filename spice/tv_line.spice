@@ -5,11 +5,11 @@
 * bias branch feeds a diode PMOS (vbp) that sets the PMOS starving devices to the same current,
 * so rising and falling edges stay symmetric. Higher vctl = more current = faster line
 * (Kt = dT/dvctl < 0). An always-on NMOS (gate at vdd) beside each starving device carries a
-* floor current: the line is starved lightly, each band spans about 1.3-1.6x over vctl 0.4-1.3 V
+* floor current: the line is starved lightly, each band spans about 1.2-1.5x over vctl 0.4-1.3 V
 * and the range comes from the bands. The starving devices are low-Vt (vctl acts from about
 * 0.5 V, not 0.65 V) at 0.35 um, over twice the core minimum length, for flicker noise.
 *
-* Bands. Each stage output carries four MIM capacitors of 1, 2, 4, 8 units (about 13.5 fF a unit),
+* Bands. Each stage output carries four MIM capacitors of 1, 2, 4, 8 units (about 16 fF a unit),
 * each through an NMOS switch to vss sized with its capacitor (same RC per bit). A capacitor is in
 * when its bit is 0: code b3..b0 = 0 is the slowest band, 15 the fastest.
 *
@@ -17,13 +17,12 @@
 * divider's clock inputs (about 10 fF). s1 and s3 carry an equal dummy buffer so every stage sees
 * the same load; s5 (= out) drives the mux and the output buffer outside the line.
 .subckt tv_line vdd vss in out tap1 tap2 vctl b0 b1 b2 b3
-* bias replica of one stage's starving pair at 1/8 (vctl device 8 -> 1 um; always-on 2.4/0.35 ->
-* 0.6/0.7, the same W/L over 8); ~0.1 mA at vctl = 1.3 V, tt
+* bias replica of one stage's starving pair at 1/8 (vctl device 8 -> 1 um; always-on 3/0.35 ->
+* 0.75/0.7, the same W/L over 8); ~0.1 mA at vctl = 1.3 V, tt
 XMNB vbp vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB0 vbp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.7 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* diode PMOS, 1/8 of a stage's PMOS starving device (24 -> 3 um); wide enough that the PMOS
-* starving devices stay in saturation at vctl = 1.3 V
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB0 vbp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.7 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* diode PMOS, 1/8 of a stage's PMOS starving device (36 -> 4.5 um)
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58
 * band bits inverted: a switch conducts (capacitor in) when its bit is 0; static, small
 XMBN0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP0 bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -52,21 +51,22 @@ Xd3 vdd vss s3 dum3 tv_line_tapbuf
 * there), low-Vt so that control starts near 0.5 V
 XMNS ns vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * always-on floor current (gate at vdd): sets the slow end of each band and bounds Kt there
-XMNS0 ns vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.35 ad=0.7 as=0.7 pd=5.38 ps=5.38
-* PMOS starving device, mirror of the bias diode x8
-XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* switching inverter at minimum length (speed at ss_hot); 2:1 P/N
+XMNS0 ns vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* PMOS starving device, mirror of the bias diode x8; wide (36 um) with the 12 um inverter PMOS
+* so the rising edge matches the falling one (duty at fbk within about 1.3 points)
+XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* switching inverter at minimum length (speed at ss_hot); 3:1 P/N for equal rise and fall
 XMN y a ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP y a ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* capacitor bank, 1-2-4-8 units of MIM 2 x 3 um; switch 0.42 um a unit (RC ~ 50 ps, small
+XMP y a ps vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* capacitor bank, 1-2-4-8 units of MIM 2 x 3.7 um; switch 0.42 um a unit (RC ~ 60 ps, small
 * against the slow bands where the capacitors are in; small drain cap when off)
-XC0 y c0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3
+XC0 y c0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.7
 XMW0 c0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1 y c1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6
+XC1 y c1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7.4
 XMW1 c1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XC2 y c2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12
+XC2 y c2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14.8
 XMW2 c2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XC3 y c3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
+XC3 y c3 sky130_fd_pr__cap_mim_m3_1 w=2 l=29.6
 XMW3 c3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 .ends tv_line_stage
 
