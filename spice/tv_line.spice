@@ -70,10 +70,11 @@ XC3 y c3 sky130_fd_pr__cap_mim_m3_1 w=2 l=29.6
 XMW3 c3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 .ends tv_line_stage
 
-* Tap buffer: a small first inverter (light load on the stage), a 2x second one for ~10 fF.
+* Tap buffer: a small first inverter (light load on the stage), a 2x second one for ~10 fF;
+* 3:1 P/N so the tap's rising and falling edges match (about 70 ps 10-90 % at tt)
 .subckt tv_line_tapbuf vdd vss a y
 XMN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 .ends tv_line_tapbuf
