@@ -4,10 +4,12 @@
 * inj_en (injection on, active high); win (window, active high: to the mux's select and the
 * PFD); div (divided clock, 50 %, = q3); q0..q3 (Johnson state, 0000 after reset).
 *
-* Timing (ring edges, T = output period, fbk rising at 0): tap2 falls about one stage before
-* fbk rises and rises about 0.44 T after; tap1 rises about 0.26 T after. NOR(tap1, tap2) is
-* high from tap2's fall to tap1's rise each period: the window, armed one period in eight.
-* The counter clocks on tap2's rise (about 0.45 T after fbk's rise, far from both window edges),
+* Timing (ring edges, T = output period, fbk rising at 0): tap2 falls one stage less its buffer
+* before fbk rises and rises about 0.5 T after; tap1 rises about 0.33 T after (640 MHz, tt, on
+* the line and mux of this writing: mux about 150 ps, stage 123 ps, tap buffer 116 ps).
+* NOR(tap1, tap2) is high from tap2's fall to tap1's rise each period: the window, armed one
+* period in eight.
+* The counter clocks on tap2's rise (about 0.5 T after fbk's rise, far from both window edges),
 * so the arming state changes only while tap2 is high and the window gate is shut.
 *   clock edge k (k = 0 is the first after the restart) -> state S(k+1); S0 = 0000 is the
 *   reset state and again the state after edge 7: armed = S0, so the window surrounds fbk's
@@ -15,7 +17,7 @@
 * The window gate is one NOR3 stage: opening = tap2's fall + one gate (the opening must lead
 * fbk by 0.03-0.05 T, and a tap edge leads it by only a stage less the tap buffer). On the
 * line and mux of this writing the opening comes about 0.04 T AFTER fbk's rising edge and the
-* closing about 0.41 T after it (640 MHz, tt): the tap buffer (~116 ps) nearly cancels the
+* closing about 0.40 T after it (640 MHz, tt): the tap buffer (~116 ps) nearly cancels the
 * stage (~123 ps). The fix needs the line (see the divider's design notes).
 * inj_en is retimed by a flop on div's rise (entry to state S4, mid-way between windows); that
 * flop is cleared by rstb, so no window opens at the restart (state S0 with both taps low).
@@ -43,17 +45,17 @@ XM9 qb clk n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XM10 n3 b n4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM11 n4 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * q driver: 10 fF of output load plus the next flop and the decode
-XM12 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XM12 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XM13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 .ends tv_div8_tspc
 
 .subckt tv_div8 vdd vss tap1 tap2 rstb inj_en win div q0 q1 q2 q3
 
-* ---- counter clock: tap2 buffered (tap2 sees one small inverter; clk drives 4 flops) ----
-XC1 clkb tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2 clkb tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XC3 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XC4 clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ---- counter clock: tap2 buffered (tap2 sees one inverter; clk drives 5 flops) ----
+XC1 clkb tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XC2 clkb tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XC3 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XC4 clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Cwclk clk vss 4f
 
 * ---- Johnson counter: q0 <- d0, q1 <- q0, q2 <- q1, q3 <- q2 ----
@@ -77,15 +79,15 @@ XD2 div qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 * ---- inj_en retimed on q3's rise (entry to S4), cleared by rstb ----
 XFE vdd vss inj_en q3 rstb en enb tv_div8_tspc
 
-* ---- arming: arm = NOR3(q0, q3, enb) = state S0 and injection enabled; c = not arm ----
-XR1 ar1 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XR2 ar2 q3 ar1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XR3 arm enb ar2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XR4 arm q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR5 arm q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR6 arm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR7 c arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XR8 c arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* ---- arming: c = NAND3(qb0, qb3, en) = not (state S0 and injection enabled), straight from
+* the flops' qb nodes (one stage earlier than q) so that tap2 rise -> clk -> qb -> c settles
+* within T/2 (500 ps at 1 GHz, ss_hot). c drives the window gate's 16 um PMOS.
+XR1 c qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XR2 c qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XR3 c en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XR4 c qb0 ar1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR5 ar1 qb3 ar2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR6 ar2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- window: win = NOR3(c, tap1, tap2), one stage into ~35 fF (mux select, PFD gates, PFD) ----
 * pull-up: c (static while the window is open) at the supply, wide; tap1 (low for 0.2 T

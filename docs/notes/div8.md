@@ -87,8 +87,14 @@ returns after the 8th clock and the window surrounds fbk's 8th rising edge.
 ### Recovery from the 16 power-up states
 Deck `benches/dev/div8_states.sp` (schematic): 16 dividers at 640 MHz clocks, each preset by .ic
 to one state, rstb high; after 10 clocks each must show q3 rising every 8 clocks, high 4, and win
-opening every 8 clocks. Result: states_failing = 0 at tt, ss_hot and ff_cold (the ff_cold run
-used the first version of the deck, one shared clock driver).
+opening every 8 clocks. Each divider has its own tap drivers. Result (final circuit): states_failing = 0 at tt, ss_hot
+and ff_cold; all 16 states reach the valid sequence (the last within 5 clocks by the feedback's
+truth table) and the window opens once per 8 clocks.
+
+Input loads this block puts on the line (gate widths): tap2 11.4 um (clock inverter 0.84/1.68,
+window NOR3 8 um PMOS and 0.84 um NMOS), tap1 11 um (8 um PMOS, 3 um NMOS), about 17-20 fF
+each with the wire; the line's tap buffers (0.84/1.68 um output stage) were sized for 10 fF.
+rstb: 5 flops' reset PMOS and NMOS (about 6 um); inj_en: one flop input (1.4 um).
 
 ### Window on the real ring
 Deck `benches/dev/div8_loop.sp` (schematic: tv_refbuf, tv_mux, tv_line, tv_div8, tv_pfd,
@@ -102,21 +108,29 @@ edge, negative = after it; closing = lag of win's fall after that edge; T = fbk'
 
 | corner | f_out (MHz) | band | vctl (V) | opening (T) | opening (ps) | closing (T) | divider power (uW) |
 |---|---|---|---|---|---|---|---|
-| tt | 640.0 | 11 | 0.940 | -0.043 | -67 | 0.410 | 142 |
-| tt | 799.9 | 13 | 0.777 | -0.083 | -104 | 0.422 | 180 |
-| ff_cold | 640.0 | 6 | 1.293 | -0.005 | -7 | 0.361 | 156 |
-PENDING_ROWS
+| tt | 640.0 | 11 | 0.940 | -0.046 | -72 | 0.401 | 159 |
+| tt | 799.9 | 13 | 0.777 | -0.085 | -106 | 0.422 | 199 |
+| tt | 393.0 (band 5 at 1.30 V; 400 not reached) | 5 | 1.300 | +0.011 | +28 | 0.310 | 99 |
+| ss_hot | 640.0 | 13 | 0.888 | -0.091 | -143 | 0.440 | 148 |
+| ff_cold | 640.0 | 6 | 1.293 | -0.007 | -11 | 0.363 | 174 |
+
+vctl came from the bisection runs of the same deck (inj_en low) on the circuit before the last
+change of the arming path; the final runs were made with `vfix` at those values (the arming
+path does not load the ring). fout is the measured mean over cycles 1-8.
 
 The second window (fbk's 16th edge) repeats the first within 0.001 T in every run. Target:
 opening +0.03..+0.05 T, closing 0.2..0.35 T. **Neither is met at 640 MHz tt.**
-Other figures of the 640 MHz tt run: div duty 50.1 %, div period 1.003 reference periods (over
-the first divided cycle, which holds the 199 ps longer first ring period), frcb rises 244 ps after
-the reference edge, the first counter clock (tap2's rise) comes 0.58 T after the reference edge.
+Other figures of the 640 MHz tt run: div duty 50.2 %; frcb rises 244 ps after the reference
+edge (343 ps at ss_hot) and the first counter clock (tap2's rise) comes 0.58 T after it (0.72 T
+at ss_hot), so the release always precedes the first clock. The reference edge arrives before
+fbk's 8th rising edge by 199 ps (tt 640), 277 ps (tt 800), 447 ps (ss_hot), 38 ps (ff_cold),
+with the ring's free period tuned to 1/(8 fref): the ring's first period after the restart is
+long (see the failures).
 
 
 ### Failures met (divider)
 - **The window opens after fbk's edge.** Symptom: on the real ring at 640 MHz tt the window
-  opened 97 ps after fbk's 8th rising edge (first gate) and 70 ps after it (final gate), where it
+  opened 97 ps after fbk's 8th rising edge (first gate) and 72 ps after it (final circuit), where it
   must lead by 47-78 ps. Cause: the opening is tap2's fall plus the window gate; tap2 falls
   only 7 ps before fbk rises, because the line's tap buffer (0.42/0.84 then 0.84/1.68 um into
   this block's ~13 fF) takes about 116 ps while a stage takes about 123 ps; the window gate adds
@@ -135,9 +149,23 @@ the reference edge, the first counter clock (tap2's rise) comes 0.58 T after the
   the window every 4 clocks. Cause: the bench drove all 16 dividers' taps from one kit inv_4;
   at ss_hot the tap edges were too slow for the one-stage window gate. Fix: each divider gets its
   own 300 ohm and two kit inverters; all 16 recover.
+- **1 GHz at ss_hot: a runt and a second window every 8 clocks.** Symptom (deck
+  `benches/dev/div8_freq.sp`, tc = 1 ns, ss_hot): the window opened twice per 8 clocks; q0..q3
+  were right. Cause: the arming path tap2 rise -> clk -> q3 -> arm (NOR3) -> c (inverter into
+  the 16 um PMOS) took 688 ps, past T/2 = 500 ps, so c changed after tap2 had fallen, inside the
+  next NOR(tap1, tap2) pulse. Fix: c = NAND3(qb0, qb3, en) straight from the flops' qb nodes
+  (one stage earlier than q, no inverter), a stronger clock buffer (0.84/1.68 then 2.5/5 um) and
+  q drivers (1.26/2.52 um): 428 ps (entry) and 432 ps (exit), 92 and 76 ps before tap2 falls.
 - **Bisection converged to vctl = 0.4 V.** Symptom: vctl_set 0.40 with meas errors "out of
   interval". Cause: a ring too slow for 8 rising edges inside the run counted as fast. Fix: the
   bisection run is 14 target periods long.
+
+### Clock range
+Deck `benches/dev/div8_freq.sp` (schematic, one divider from the invalid state 0101, taps from
+sources through two kit inverters): at 1 GHz (tc = 1 ns) and 300 MHz (tc = 3.333 ns), at ss_hot
+and ff_cold, q3 has period 8.000 clocks, high 4.01-4.05 clocks, and the window opens once every
+8 clocks (final circuit). The ring itself was not run at 300 MHz or 1 GHz (outside the line's
+400-800 MHz range).
 
 ### What would change
 The opening cannot track the period: its lead is one stage (about (T/2 - dm)/5) less fixed
