@@ -118,6 +118,10 @@ vctl came from the bisection runs of the same deck (inj_en low) on the circuit b
 change of the arming path; the final runs were made with `vfix` at those values (the arming
 path does not load the ring). fout is the measured mean over cycles 1-8.
 
+One run on the next line commit (tv_line b9dab57, 3:1 tap buffers; tv_mux 91334b0), tt,
+640.1 MHz, band 11, vctl 0.923 V (bisected): opening -0.058 T (-91 ps), closing 0.387 T,
+divider 159 uW; the reference edge 216 ps before fbk's 8th rising edge.
+
 The second window (fbk's 16th edge) repeats the first within 0.001 T in every run. Target:
 opening +0.03..+0.05 T, closing 0.2..0.35 T. **Neither is met at 640 MHz tt.**
 Other figures of the 640 MHz tt run: div duty 50.2 %; frcb rises 244 ps after the reference
