@@ -61,15 +61,21 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v0) * (t[idx + 1] - t[idx]) / (v1 - v0)
 
 
-def mean_period(t, v, level, skip=SKIP, count=NPER):
-    """Mean period over COUNT periods of the rising crossings of LEVEL, after SKIP crossings.
+def period_window(t, v, level, skip=SKIP, count=NPER):
+    """(t_start, t_end): the rising crossings of LEVEL number SKIP and SKIP + COUNT.
 
     Raises ValueError when the waveform holds fewer than skip + count + 1 rising crossings.
     """
     c = crossings(t, v, level, rising=True)
     if c.size < skip + count + 1:
-        raise ValueError("mean_period: %d rising crossings, need %d" % (c.size, skip + count + 1))
-    return (c[skip + count] - c[skip]) / count
+        raise ValueError("%d rising crossings, need %d" % (c.size, skip + count + 1))
+    return c[skip], c[skip + count]
+
+
+def mean_period(t, v, level, skip=SKIP, count=NPER):
+    """Mean period over COUNT periods of the rising crossings of LEVEL, after SKIP crossings."""
+    t0, t1 = period_window(t, v, level, skip, count)
+    return (t1 - t0) / count
 
 
 def band_overlap_pct(a, b):
@@ -152,10 +158,9 @@ def ring_run(env, band, vctl, folder):
         t, (v, i) = spice.read_wrdata(out, 2)
         c = crossings(t, v, vdd / 2)
         if c.size >= SKIP + NPER + 1:
-            per = (c[SKIP + NPER] - c[SKIP]) / NPER
-            m = (t >= c[SKIP]) & (t <= c[SKIP + NPER])
-            power = -vdd * np.trapezoid(i[m], t[m]) / (c[SKIP + NPER] - c[SKIP])
-            return per, power
+            t0, t1 = period_window(t, v, vdd / 2)
+            m = (t >= t0) & (t <= t1)
+            return (t1 - t0) / NPER, -vdd * np.trapezoid(i[m], t[m]) / (t1 - t0)
         if c.size >= 3:
             est = (c[-1] - c[0]) / (c.size - 1)
             # whole nanoseconds: a stop time a hair past a step point has made ngspice end in

@@ -139,3 +139,13 @@ def test_edge_delay_missing_edge_raises():
         lb.edge_delay(t, flat, a, 0.9, True)
     with pytest.raises(ValueError):
         lb.edge_delay(t, a, flat, 0.9, True)
+
+
+def test_period_window_brackets_count_periods():
+    period = 1.25e-9
+    t, v = _sine(period, n_periods=20, phase=-0.3)
+    t0, t1 = lb.period_window(t, v, 0.9, skip=3, count=10)
+    # rising crossings of the offset at (k + 0.3 / 2 pi) * period, k = 0, 1, ...
+    first = 0.3 / (2 * math.pi) * period
+    assert t0 == pytest.approx(first + 3 * period, abs=period * 2e-3)
+    assert t1 == pytest.approx(first + 13 * period, abs=period * 2e-3)
