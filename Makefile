@@ -5,7 +5,7 @@ PY      ?= python3
 CONFIG  := signoff/tervane.toml
 CORNER  ?= tt
 
-.PHONY: all check test signoff pending loop line pump bias clean
+.PHONY: all check test signoff pending loop line pump bias plots clean
 
 all: check
 
@@ -24,6 +24,11 @@ pending:
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
 loop line pump bias:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The README's plots (generated; each PNG names its generator): after `make line` and `make loop` at tt.
+plots:
+	$(PY) scripts/plot_tuning.py
+	$(PY) scripts/plot_lock.py
 
 clean:
 	rm -rf build
