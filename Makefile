@@ -4,6 +4,7 @@
 PY      ?= python3
 CONFIG  := signoff/tervane.toml
 CORNER  ?= tt
+JOBS    ?= $(shell nproc)
 
 .PHONY: all check test signoff pending loop line pump bias plots clean
 
@@ -15,7 +16,7 @@ test:
 	$(PY) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "---- signoff/pending: open items (unmet rows, parts not built) ----"
