@@ -2,7 +2,8 @@
 
 Ring: tv_mux out -> tv_line in, tv_line out -> tv_mux fbk; win = 0, force = 0, ref held high (so
 the force flop stays clear and the mux passes fbk). Loads are the next stages' inputs as wire-load
-capacitors: 10 fF on each tap (the divider's four TSPC clock inputs), 10 fF on fbk (the output
+capacitors: 18 fF on each tap (the divider's clock inverter
+and window gate), 10 fF on fbk (the output
 buffer's input, beside the mux's own gates), 5 fF on ref_pd and fb_pd (the PFD), 10 fF on frcb
 (the divider's reset). Each point is a short transient from an .ic kick; the frequency is the
 inverse of the mean period over NPER periods after SKIP, from interpolated rising crossings of
@@ -132,11 +133,11 @@ Xline vdd vss lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line
 Cw1 ref_pd vss 5f
 Cw2 fb_pd vss 5f
 Cw3 frcb vss 10f
-Cw4 tap1 vss 10f
-Cw5 tap2 vss 10f
+Cw4 tap1 vss 18f
+Cw5 tap2 vss 18f
 Cw6 fbk vss 10f
 * kick: one inconsistent stage so the ring starts at once
-.ic v(lin)=0 v(xline.s1)={vdd} v(xline.s2)=0 v(xline.s3)={vdd} v(xline.s4)=0 v(fbk)={vdd}
+.ic v(lin)=0 v(xline.s1)={vdd} v(xline.s2)=0 v(xline.s3)={vdd} v(xline.s4)=0 v(xline.s5)={vdd} v(fbk)={vdd}
 .control
 tran %g %g 0 %g
 wrdata ring.txt v(fbk) i(Vdd)

@@ -14,8 +14,15 @@
 * when its bit is 0: code b3..b0 = 0 is the slowest band, 15 the fastest.
 *
 * Taps. tap1 = s2 and tap2 = s4 (same polarity as in), each through a two-inverter buffer for the
-* divider's clock inputs (about 10 fF). s1 and s3 carry an equal dummy buffer so every stage sees
-* the same load; s5 (= out) drives the mux and the output buffer outside the line.
+* divider's inputs (about 18 fF); out = s5 through the same buffer (the mux's fbk pin and the
+* output buffer). s1 and s3 carry a dummy buffer, so all five stages see the same input load.
+*
+* Switched-out capacitors. A capacitor's bottom plate, with its switch off, would float: held at
+* 0 V by the switch's leakage while the line is held (force), it is pulled below ground by the
+* stage's first falling edge, the switch conducts and the capacitor loads the stage until the plate
+* has pumped up (the first period after a restart was 186 ps long at tt, band 11). A small NMOS
+* (gate = the bit) shorts each switched-out capacitor, so its plate follows the stage output from
+* the first edge on.
 .subckt tv_line vdd vss in out tap1 tap2 vctl b0 b1 b2 b3
 * bias replica of one stage's starving pair at 1/8 (vctl device 8 -> 1 um; always-on 3/0.35 ->
 * 0.75/0.7, the same W/L over 8); ~0.1 mA at vctl = 1.3 V, tt
@@ -33,20 +40,24 @@ XMBP2 bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMBN3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBP3 bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * the five stages
-Xs1 vdd vss in s1 vctl vbp bb0 bb1 bb2 bb3 tv_line_stage
-Xs2 vdd vss s1 s2 vctl vbp bb0 bb1 bb2 bb3 tv_line_stage
-Xs3 vdd vss s2 s3 vctl vbp bb0 bb1 bb2 bb3 tv_line_stage
-Xs4 vdd vss s3 s4 vctl vbp bb0 bb1 bb2 bb3 tv_line_stage
-Xs5 vdd vss s4 out vctl vbp bb0 bb1 bb2 bb3 tv_line_stage
-* tap buffers on s2, s4; equal dummies on s1, s3 (outputs left open)
-Xt1 vdd vss s2 tap1 tv_line_tapbuf
-Xt2 vdd vss s4 tap2 tv_line_tapbuf
+Xs1 vdd vss in s1 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
+Xs2 vdd vss s1 s2 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
+Xs3 vdd vss s2 s3 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
+Xs4 vdd vss s3 s4 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
+Xs5 vdd vss s4 s5 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
+* out = s5 through the tap buffer, so fbk at the mux pin carries the same fixed delay as the taps
+* (the window's lead on fbk is then one stage less the window gate) and an edge as sharp as the
+* reference's (the mux's ref and fbk paths see like edges); tap1 and tap2 through buffers of the
+* same input size, skewed for the edge the window uses; equal dummies on s1, s3 (outputs open)
+Xt5 vdd vss s5 out tv_line_tapbuf
+Xt1 vdd vss s2 tap1 tv_line_tap1buf
+Xt2 vdd vss s4 tap2 tv_line_tap2buf
 Xd1 vdd vss s1 dum1 tv_line_tapbuf
 Xd3 vdd vss s3 dum3 tv_line_tapbuf
 .ends tv_line
 
 * One starved stage with its capacitor bank.
-.subckt tv_line_stage vdd vss a y vctl vbp bb0 bb1 bb2 bb3
+.subckt tv_line_stage vdd vss a y vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3
 * NMOS starving device driven by vctl: 8 um sets the top speed at vctl = 1.3 V (inverter-limited
 * there), low-Vt so that control starts near 0.5 V
 XMNS ns vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -59,22 +70,47 @@ XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.5
 XMN y a ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP y a ps vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * capacitor bank, 1-2-4-8 units of MIM 2 x 3.7 um; switch 0.42 um a unit (RC ~ 60 ps, small
-* against the slow bands where the capacitors are in; small drain cap when off)
+* against the slow bands where the capacitors are in; small drain cap when off); XMKn (minimum
+* size, gate = bit n) shorts capacitor n while it is out, so its plate never floats
 XC0 y c0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.7
 XMW0 c0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK0 y b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1 y c1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7.4
 XMW1 c1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMK1 y b1 c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2 y c2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14.8
 XMW2 c2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMK2 y b2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC3 y c3 sky130_fd_pr__cap_mim_m3_1 w=2 l=29.6
 XMW3 c3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMK3 y b3 c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tv_line_stage
 
-* Tap buffer: a small first inverter (light load on the stage), a 2x second one for ~10 fF;
-* 3:1 P/N so the tap's rising and falling edges match (about 70 ps 10-90 % at tt)
+* Tap buffer (out = s5, and the dummies on s1, s3): a first inverter of 3.36 um (the input load
+* of every buffer, equal on all stages), a 3x second one for fbk's 15-20 fF (the mux's fbk pin
+* and the output buffer) with an edge close to the reference buffer's; 3:1 P/N, even edges
 .subckt tv_line_tapbuf vdd vss a y
-XMN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XMN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMN2 y m vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.192 as=2.192 pd=15.7 ps=15.7
 .ends tv_line_tapbuf
+
+
+* tap2 buffer: skewed for a fast fall (the window's opening: s4 falls, m rises on a strong PMOS,
+* tap2 falls on a strong NMOS); the rise (the divider's clock) is slower. Same input size (3.36 um).
+.subckt tv_line_tap2buf vdd vss a y
+XMN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.85 as=0.85 pd=6.46 ps=6.46
+XMN2 y m vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+.ends tv_line_tap2buf
+
+* tap1 buffer: skewed for a fast rise (the window's close: s2 rises, m falls on the NMOS, tap1
+* rises on a strong PMOS). Same input size (3.36 um).
+.subckt tv_line_tap1buf vdd vss a y
+XMN1 m a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78
+XMN2 y m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=8.82 l=0.15 ad=2.56 as=2.56 pd=18.22 ps=18.22
+.ends tv_line_tap1buf

@@ -13,7 +13,7 @@
 .include ../../../spice/tv_pfd.spice
 .include ../../../spice/tv_div8.spice
 .options method=trap
-.param fref=80e6 bnd=11 vfix=0.891528
+.param fref=80e6 bnd=11 vfix=0.923
 .param tref={1/fref}
 .param t0=1n
 Vdd vdd 0 {vsup}
@@ -69,7 +69,8 @@ if vfixc > 0
   set hi = "$&vfixc"
   set nbis = 0
 end
-let tstop1 = t0c + 14*tgt
+* stop times in whole ns (ngspice can end with 'timestep too small' at an odd stop time)
+let tstop1 = 1e-9*ceil(1e9*(t0c + 14*tgt))
 set tstop1 = "$&tstop1"
 repeat $nbis
   let mid = ($lo + $hi)/2
@@ -91,12 +92,16 @@ alter vvctl dc = $vset
 tran 2p $tstop1
 meas tran f_f1 when v(fbk)=$&const.vh rise=1 td=$&const.t0c
 meas tran f_f8 when v(fbk)=$&const.vh rise=8 td=$&const.t0c
+meas tran f_r1 when v(ref)=$&const.vh rise=1 td=$&const.t0c
 let tfree = (f_f8 - f_f1)/7
+* the first period after the restart (reference edge to fbk's first rise) less the steady one
+let first_extra_ps = (f_f1 - f_r1 - tfree)*1e12
+set firstx = "$&first_extra_ps"
 let ffree_mhz = 1e-6/tfree
 set ffree = "$&ffree_mhz"
 * ---- injection on: windows around the 8th and 16th rising edges ----
 alter vinj dc = $&const.vs
-let tstop2 = const.t0c + 2.4*const.tr
+let tstop2 = 1e-9*ceil(1e9*(const.t0c + 2.4*const.tr))
 set tstop2 = "$&tstop2"
 tran 2p $tstop2
 meas tran fb1 when v(fbk)=$&const.vh rise=1 td=$&const.t0c
@@ -133,6 +138,7 @@ let div_period_ref = (dvr2 - dvr)/const.tr
 let p_div_uw = -idiv*const.vs*1e6
 echo "vctl_set = $vset"
 echo "ffree_mhz = $ffree"
+echo "first_extra_ps = $firstx"
 print fout_mhz open1_t close1_t open2_t close2_t open1_ps close1_ps
 print ref2_minus_fb8_ps rstb_after_ref_ps tap2_first_after_ref_t div_duty_pct div_period_ref p_div_uw
 wrdata loop.txt v(fbk) v(win) v(tap1) v(tap2) v(q0) v(q3) v(div) v(frcb) v(lin) v(ref) v(upb) v(dn)
