@@ -184,3 +184,19 @@ delays (tap buffer, window gate), so its share of T falls toward 800 MHz and ris
    0.40 T, past 0.35 T).
 3. In this block: a lighter window load (the PFD's win devices), or win gating that takes s4
    itself (a port change).
+
+### Window after the line's fbk buffer (tv_line commit 68cc1cc)
+The line's `out` now passes s5 through the tap buffer, tap2's buffer is skewed for its fall and
+tap1's for its rise; this block's window gate has 12 um tap PMOS (8 before). Deck
+`benches/dev/div8_loop.sp` (schematic; stop times now whole ns; it also prints the first
+period's excess after the restart). Per corner and frequency: see the ring's notes, section
+"Window timing and the restart". At 640 MHz tt, band 12, vctl 0.881 V: opening +0.039 T
+(61.6 ps), closing 0.325 T, tap2 fall -> win rise 61 ps, tap1 rise -> win fall 47 ps, divider
+164 uW; the reference edge 3 ps after fbk's 8th rising edge (first period -3.5 ps from the
+steady one). In the loop bench at tt: opening 0.045 T before fbk, closing 0.317 T.
+
+### Failures met (divider, continued)
+- **Deck ended with 'timestep too small'** at the free-ring run's stop time (t0 + 14 T, not a
+  whole ns). Fix: stop times rounded up to whole ns.
+- **A `let` after a later `tran` was empty** (the first-period figure): vectors from `let` belong
+  to the plot of their run. Fix: kept in a `set` variable, echoed at the end.

@@ -147,3 +147,85 @@ falling edge of fbk and holds the line.
   beta over all bands must come from measured Kt (`ring_period_slope`).
 - The tv_mux's out drives s1 (a 4 / 12 um inverter): 125 ps select delay at tt, part of the
   ring's fixed delay; a larger output NAND would buy top speed.
+
+## Window timing and the restart (tv_line after commit 1c8129f)
+
+Changes: `out` = s5 through the tap buffer (fbk at the mux pin now carries the taps' fixed delay
+and an edge about as sharp as the reference buffer's); tap buffers with a 0.84/2.52 um input
+inverter on every stage (s1, s3 dummies; s2, s4 taps; s5 to out) and a 3x output stage; tap2's
+buffer skewed for a fast fall (the window's opening), tap1's for a fast rise (the close); a
+minimum NMOS (gate = the bit) across each band capacitor, which shorts it while it is switched
+out. tv_mux unchanged (a 2x select path was tried: slower, see failures). Line bench: tap loads
+18 fF (the divider's clock inverter and window gate), s5 in the kick.
+
+Runs, schematic, `benches/dev/run.sh` on copies of `benches/dev/div8_loop.sp` (band as given,
+vctl bisected with injection off so the free ring's period over cycles 1-8 is 1/(8 fref)):
+opening = lead of win's rise before fbk's 8th rising edge after the restart, closing = lag of
+win's fall after it, T = fbk's mean period; first-period excess = (reference edge to fbk's
+first rise) - T.
+
+| corner | f_out (MHz) | band | vctl (V) | opening (T) | closing (T) | first-period excess (ps) |
+|---|---|---|---|---|---|---|
+| tt | 640.0 | 12 | 0.881 | +0.039 | 0.325 | -3.5 |
+| ss_hot | 640.0 | 14 | 0.813 | +0.020 | 0.407 | +2.8 |
+| ff_cold | 640.0 | 9 | 0.837 | +0.056 | 0.283 | -5.1 |
+| tt | 800.0 | 14 | 0.691 | +0.014 | 0.396 | -1.6 |
+| tt | 392.7 (band 6 at 1.30 V; 400 not reached, band 7 not run) | 6 | 1.300 | +0.073 | 0.218 | -2.7 |
+
+Targets: opening +0.03..+0.05 T, closing 0.20..0.35 T: met at 640 MHz tt only. The lead is one
+stage plus (fbk buffer - tap2 buffer - window gate); the fixed part does not scale with T, so the
+lead's share of T falls toward 800 MHz and at ss_hot (slower gates, fewer ps of stage), and
+rises at ff_cold; the closing is the mux, two stages, tap1's buffer and the gate, mostly fixed.
+
+Line bench, `signoff sim signoff/tervane.toml line --corner C` on commit 68cc1cc (schematic):
+
+| corner | fmin_mhz | fmax_mhz | overlap_min_pct | wall time |
+|---|---|---|---|---|
+| tt | 191.7 | 1069.2 | 35.1 | 110 s |
+| ss_hot | 123.8 | 803.8 | 40.9 | 153 s |
+| ff_cold | 306.1 | 1434 | 31.7 | 72 s |
+
+All three rows met at every corner, but **the top margin at ss_hot is gone** (1022 MHz before): the fbk buffer (about 2 x 50 ps at ss_hot) sits
+in the ring, the larger tap-buffer inputs load every stage, and the shorting devices add about
+4.5 % (band 15, ss_hot: 842.8 MHz without them).
+
+Loop bench, `signoff sim signoff/tervane.toml loop --corner tt` (schematic, commit 68cc1cc,
+197 s wall): band 12, v_lock 0.904 V, Kt 0.759 ns/V, beta from blocks 0.148; lock_residual_ps
+1.45, edges_per_ref 8, spo_ps 17.6 (injected cycle long), spur_dbc -38.3, measured beta 0.075,
+window open 0.045 T before fbk and closing 0.317 T after (the bench's own measure), duty 49.6-50.2 %,
+model_error_pct 53.7. Errors settle monotonically from -95 ps to -17 ps (42 cycles).
+
+### Failures met (window and restart)
+
+9. **The window opened after fbk's edge** (-0.058 T at 640 MHz tt, band 11). Cause: fbk was s5
+   itself while the taps came through ~116 ps buffers, so tap2's fall led fbk's rise by one
+   stage less a buffer, and the window gate (~64 ps) ate the rest. Fix: out = s5 through the
+   same buffer as the taps; tap2's buffer skewed for its fall, tap1's for its rise; the window
+   gate's tap PMOS 8 -> 12 um (in tv_div8): +0.039 T / 0.325 T at tt.
+10. **The first period after a restart was 186-217 ps long** (tt, band 11). Cause, checked by
+   removing it: the switched-out band capacitors' bottom plates floated on an off NMOS; held at
+   0 V by leakage during the hold, the first falling edge of each stage held high (s1, s3, s5)
+   pulled them below ground, the switch conducted and 11 units (176 fF) loaded the stage until
+   the plates pumped up. With the plates shorted to the stage output while out, the excess was
+   -39 ps: the rest was the mux, whose ref->out (119 ps, the reference buffer's sharp edge) beat
+   fbk->out (152 ps, a starved stage's 260 ps edge). With fbk buffered: -3.5 ps (tt), +2.8
+   (ss_hot), -5.1 (ff_cold).
+11. **A 2x mux select path was slower** (fbk->out 126 / 148 ps rise / fall against 118 / 122
+   ps): the larger NAND inputs loaded the fbk buffer; reverted.
+12. **A four-inverter fbk buffer** (lead +0.038 T without the tap skew) cost the ring 200 ps a
+   period at ss_hot: band 15 at 1.3 V fell to 724 MHz. Replaced by the two-inverter buffer and the
+   skewed taps.
+
+### Open
+
+- Window at ss_hot (opening 0.020 T, closing 0.407 T) and at 800 MHz tt (0.014 T, 0.396 T) out
+  of the target; ff_cold opens 0.056 T early. A lead that scales with T needs the interpolated
+  opening between s4 and s5 (about 0.4 of a stage), not a fixed buffer.
+- fmax at ss_hot about 804 MHz (schematic): no margin for the drawn line.
+- Loop at tt: measured beta 0.075 against 0.148 from the blocks, and a settled error of -17 ps.
+  Seen in loop.dat (scratch analysis): per window, UP about 206-213 ps, DN 221-307 ps; vctl falls
+  1.7 mV across the first window (2.3 mV expected from 94 ps x 98.4 uA / 4.05 pF) and still 1.1
+  mV across the last ones (0.37 mV expected from 15 ps), then rises about 0.2 mV in the 9 ns
+  between windows: a net DN charge of a few fC per window that does not come from the width
+  difference, balanced by the settled error. The pump's short-pulse charge is the first
+  place to look; not in the line, mux or divider.
