@@ -1,0 +1,268 @@
+# Tervane design notes
+
+This is the project's one log of the design failures met so far, each as a short note: the block,
+the symptom with the run that showed it (deck or bench, corner), the cause and the fix. Every figure
+is from the schematic (hand-written SPICE with junction areas and estimated wire loads, no
+extraction), unless the note says it came from a test without simulation. The notes are grouped by
+block, after the failures met in the whole transistor loop. The block notes in docs/notes/ keep the
+full figures, the run conditions and the open items: "The low-spur charge pump: tv_pump,
+tv_pump_opamp, tv_bias"; "The ring: tv_line, tv_mux and the line bench"; "Timing blocks: tv_pfd and
+tv_div8 (notes)"; "Small analog blocks: tv_refbuf, tv_outbuf, tv_loopcap, tv_vcinit"; and
+"Measurements (model/measure.py): failures met".
+
+## Loop integration
+
+Met in the whole transistor loop: loop bench, `signoff sim signoff/tervane.toml loop --corner tt`,
+schematic, at 640 MHz. The figures after the fixes in 1 (tt) and 2 (three corners) come from the
+deck `benches/dev/div8_loop.sp` (reference buffer, ring, divider, PFD and output buffer, vctl held
+at the bisected value, band per corner), schematic; in the loop bench at tt the window then opened
+0.045 T before fbk and closed 0.317 T after it.
+
+1. **Windows held no fbk rising edge:** they opened 0.046 T after fbk's 8th rise; both PFD inputs
+   rose with the window, the loop wandered (errors -260..+100 ps). Cause: the opening's advance was
+   one stage minus the tap buffer (nearly equal to it) and window gate. Fix: out = s5 via the taps'
+   buffer (fbk carries their delay), skewed tap buffers: win 0.039 T before fbk to 0.325 T after.
+
+2. **The first period after the align restart was ~186-217 ps long** at tt. Cause: the switched-out
+   band capacitors' floating bottom plates, pulled below ground by the first swings, and the
+   reference's sharp edge against the unbuffered fbk's slow one at the mux. Fix: a minimum NMOS
+   shorts each out-capacitor; fbk buffered. Now within -3.5 ps (tt), +2.8 (ss_hot), -5.1 (ff_cold).
+
+3. **Loop gain off its target.** The loop capacitor gave beta 0.173-0.272 with the measured line
+   gain (first 1.245, then 0.792 ns/V). Cause: C was sized for |Kt| = 0.7 ns/V. Fix: tv_loopcap with
+   9 MIM units, 4.05 pF (beta 0.148 from DC Icp).
+
+4. **The model from DC Icp predicted twice the measured loop gain** (model error 53.7 % of the
+   step). Cause: PFD and pump deliver only 66 % of Icp a unit of phase error and null at -15.4 ps
+   (short-pulse charge). Fix in the model: gain and null from the loop bench's run of PFD and pump
+   at three skews (model error 4.5 %); the pump's short-pulse charge itself is under work.
+
+5. **The loop bench's loop-capacitor run failed** ('&cap[0]: no such variable'). Cause: ngspice's
+   echo does not take an index. Fix: echo the whole vector.
+
+## Pump and bias
+
+From "The low-spur charge pump: tv_pump, tv_pump_opamp, tv_bias", section "Failures met". Scratch
+decks are the pump note's single-purpose decks on signoff's corner models (not kept).
+
+1. **tv_bias did not start.** DC run, schematic: outputs at pA. Cause: the plain pfet_01v8 needs
+   1.1-1.4 V of Vsg at these densities, so the PMOS gate P sat below X + Vds(MN2) and MN2 could not
+   conduct; the first M20 (from P to X) also clamped P to X in a stuck state. Fix: lvt PMOS for
+   MP3/MP4 (Vsg 0.5-0.7 V), M20 from P to vss, weak (1/1).
+
+2. **tv_bias core oscillated.** Bias bench transient, tt: a relaxation every 0.3 us (S kicked to
+   2.6-3 V). Cause: about 5.5 pF of output-mirror and start-up gates on X, no dominant pole in the
+   X-Y loop. Fix: outputs and M19 on a copy branch (MP5 into MN5), only MN1's gate on X, 0.8 pF MIM
+   on Y as the dominant pole; stable at every corner since.
+
+3. **tv_bias start-up too slow.** Bias bench, three corners: startup_us 0.98-1.09. Cause: with
+   MP3/MP4/MP5 at 40/6 the current overshot by 20-30 % during the ramp and settled only after it.
+   Fix: 20/3: 0.80-0.83 us. The slow-cold crossing was then headroom-limited (Y = X + Vgs2 near vdd
+   during the ramp); MN1 moved to lvt (X 0.54 V at tt): 0.999 us there.
+
+4. **tv_bias drew 0.5 mA with en low.** Scratch run, tt. Cause: with P held at vdd and X at vss, Y
+   floated high and MN2 conducted from P to X. Fix: XMOFY holds Y low too; 0.4 nA now.
+
+5. **tv_pump: unequal UP and DN charge for short pulses.** Scratch pulse deck, tt: UP 30.4 fC, DN
+   22.6 fC for 200 ps, net +7.8 fC (78 ps at Icp). Cause: the switches' handover at different edge
+   levels on the two sides; slow driver rises set UP's turn-off but DN's turn-on. Fix: both sides
+   buffered alike, NMOS switch 5 -> 10 um: +0.9 fC (pump bench 8.7 ps tt, 3.9 ss_hot, -2.0 ff_cold).
+
+6. **tv_pump: short cascodes broke matching.** Scratch DC deck: L = 0.15 (and 20/0.3, 10/0.3)
+   cascodes, tried to speed the turn-on, gave mismatch 2.7 % at tt and 5.5 % at ss_hot. Cause: the
+   current moved 18 % over the range and the trim ran out. Fix: back to 60/0.3 and 30/0.3.
+
+7. **tv_pump: the first sizing missed the design target on mismatch.** Scratch 30-seed DC run, tt:
+   sigma 0.67 %, worst of 30 seeds 2.33 %. Cause: the devices' area (mismatch falls with area). Fix:
+   by area, MP1 280/2, MPT 60/2, MN1 120/4 (and the replica): worst 0.957 % (pump bench, 30 seeds,
+   tt).
+
+8. **tv_pump: replica loop phase margin fell to 40 deg.** Scratch loop run, ff_cold, vctl 0.85 V.
+   Cause: the op-amp's gm raised for its GBW. Fix: CX 30x30 -> 36x36 um, RZ 10 -> 7 um long: 56 deg
+   or more at every corner and vctl.
+
+9. **tv_pump_opamp: GBW 16-19 MHz at 0.4 V input.** Scratch op-amp run, ss_hot. Cause: the PMOS pair
+   neared triode on regular-Vt NMOS diode loads. Fix: lvt diode loads and a 24 uA tail: 24 MHz.
+
+## Line and mux
+
+From "The ring: tv_line, tv_mux and the line bench", sections "Failures met (symptom, cause, fix)"
+and "Failures met (window and restart)".
+
+1. **tv_line: the ring stood still at vctl 0.4 V.** Ring from an .ic kick, tt, band 0 (first cut:
+   nfet_01v8 starvers, L = 0.3, no floor): fbk stayed high for 600 ns. Cause: at 0.4 V that device
+   is deep in subthreshold (12 nA for 4 um). Fix: an always-on floor device beside each starver (and
+   in the bias replica, same W/L ratio): every band runs at 0.4 V.
+
+2. **tv_line: Kt 2.4 ns/V at 640 MHz, flat lower third.** nfet_01v8 starvers, band 12, tt: flat from
+   0.4 to 0.7 V, 17 % per 0.1 V near 0.85 V. Cause: threshold near 0.65 V at 0.3 um. Fix:
+   nfet_01v8_lvt starvers (L = 0.35); floor 1.2 -> 1.8 -> 2.4 -> 3 um, a larger bank each time (the
+   old bank left ff_cold 5.7 % overlap): Kt 2.4 -> 1.2 -> 0.77 ns/V (scratch script, tt).
+
+3. **tv_line: 640 MHz at tt cannot sit in band 7 or 8 at mid vctl.** Line bench, three corners.
+   Cause: the period is linear in the binary code; with ss_hot's top >= 950 MHz and ff_cold's bottom
+   <= 350 MHz the bands span about 6x and band 7.5 at tt falls near 450 MHz. Kept: 640 MHz tt is
+   band 11 at 0.95 V (band 12 at 0.69 V); ss_hot band 13 only, ff_cold bands 7-9.
+
+4. **tv_mux: 12 ps between the paths.** First match deck, tt: ref->out 109.6, fbk->out 122.3 ps.
+   Cause: 10 fF on fbk only; with equal loads 1.4 ps remained (1.3 ps at the PFD gates): an NMOS
+   atop a stack shows more gate charge when the one below conducts. Fix: ref and fbk on the lower,
+   source-grounded NMOS of every NAND, equal flop-input loads: 0.6 ps / 0.4 ps.
+
+5. **tv_mux: a copy in the match deck ignored fbk.** Match deck. Cause: its force flop came out of
+   the operating point set (the master's state is arbitrary there) and held sel high. Fix in the
+   deck: .ic on the master and slave nodes; in the ring, force = 0 clears the flop at fbk's first
+   falling edge.
+
+6. **tv_line: duty at fbk 47.8 % at ff_cold.** Scratch script on the line bench's functions. Cause:
+   with 2:1 P/N each stage rose 26 ps slower than it fell (tpLH 146, tpHL 120 ps, tt, band 11), left
+   at every odd node of an odd ring; more PMOS mirror current alone moved it 0.1-0.5 points. Fix:
+   PMOS inverter 8 -> 12 um, PMOS starver 24 -> 36 um (diode 3 -> 4.5 um): 48.5-50.7 %.
+
+7. **Line bench: ngspice ended with 'timestep too small' at the stop time.** ss_hot, band 11, 0.4 V:
+   the rerun with a stop time computed from the first run's period died at exactly tstop. Cause: a
+   stop time off the whole nanosecond. Fix: the bench rounds stop times to whole nanoseconds.
+
+8. **tv_line: 'could not find a valid modelname'.** ngspice on the line's netlist. Cause: a 0.25 um
+   wide bias device; the kit's bins start at 0.42 um. Fix: a longer L (0.7 um) gives the small W/L
+   instead.
+
+9. **tv_line: the window opened after fbk's edge** (-0.058 T; `div8_loop.sp`, 640 MHz tt, band 11).
+   Cause: fbk was s5 itself while the taps came through ~116 ps buffers; the window gate (~64 ps)
+   ate the rest of the stage. Fix: out = s5 through the taps' buffer, tap2's skewed for its fall,
+   tap1's for its rise, window gate tap PMOS 8 -> 12 um (tv_div8): +0.039 T / 0.325 T at tt.
+
+10. **tv_line, tv_mux: a restart's first period 186-217 ps long** (`div8_loop.sp`, tt, band 11).
+    Cause: floating bottom plates of switched-out capacitors, pulled below ground, let 11 units (176
+    fF) load the stage (-39 ps once shorted); then the mux, ref->out 119 ps, fbk->out 152 ps (260 ps
+    edge). Fix: plates shorted while out, fbk buffered: -3.5 ps (tt), +2.8 (ss_hot), -5.1 (ff_cold).
+
+11. **tv_mux: a 2x select path was slower.** Ring runs, schematic (the block note names no deck):
+    fbk->out 126 / 148 ps rise / fall against 118 / 122 ps. Cause: the larger NAND inputs loaded the
+    fbk buffer. Fix: reverted.
+
+12. **tv_line: a four-inverter fbk buffer cost the ring 200 ps a period at ss_hot** (opening +0.038
+    T without the tap skew; ring runs, ss_hot): band 15 at 1.3 V fell to 724 MHz. Cause: the
+    buffer's delay sits in the ring. Fix: the two-inverter buffer and the skewed taps.
+
+## Divider and window
+
+From "Timing blocks: tv_pfd and tv_div8 (notes)", sections "Failures met (divider)" and "Failures
+met (divider, continued)".
+
+1. **tv_div8: the window opens after fbk's edge.** `div8_loop.sp`, 640 MHz tt: 97 ps after fbk's 8th
+   rise (first gate), 72 ps (final circuit); it must open 47-78 ps before it. Cause: tap2 falls only
+   7 ps before fbk (tap buffer ~116 ps, stage ~123 ps); the gate adds ~75 ps. A 3-stage gate (-131
+   to -144 ps) and a NOR3 twice as wide (27 ps gained) failed; fixed in the line (Line and mux, 9).
+
+2. **tv_div8: the first cycle after the restart is 186 ps long.** `div8_loop.sp`, 640 MHz tt: fbk's
+   first rise 1748 ps after the reference edge (T = 1562.5 ps), the next seven 1562 ps. Cause:
+   tv_line's first edge after the hold (786 ps against 616 ps) and tv_mux's first fbk-to-out edge
+   (220 against 163 ps), not this block. Fix: in the line and mux (Line and mux, 10).
+
+3. **16-state deck: windows twice per 8 clocks at ss_hot.** Deck `benches/dev/div8_states.sp`,
+   ss_hot: 13 of 16 dividers opened the window every 4 clocks. Cause: one kit inv_4 drove all 16
+   dividers' taps, too slowly for the one-stage window gate. Fix: each divider gets its own 300 ohm
+   and two kit inverters; all 16 recover.
+
+4. **tv_div8: a runt and a second window every 8 clocks at 1 GHz.** Deck `benches/dev/div8_freq.sp`,
+   tc = 1 ns, ss_hot. Cause: the arming path took 688 ps, past T/2 = 500 ps, so c changed inside the
+   next NOR(tap1, tap2) pulse. Fix: c = NAND3(qb0, qb3, en) from the flops' qb nodes, a stronger
+   clock buffer and q drivers: 428 ps (entry) and 432 ps (exit), 92 and 76 ps before tap2 falls.
+
+5. **div8_loop deck: the bisection converged to vctl = 0.4 V.** vctl_set 0.40 with meas errors "out
+   of interval". Cause: a ring too slow for 8 rising edges inside the run counted as fast. Fix: the
+   bisection run is 14 target periods long.
+
+6. **div8_loop deck: 'timestep too small'** at the free-ring run's stop time (t0 + 14 T, not a whole
+   ns). Fix: stop times rounded up to whole ns.
+
+7. **div8_loop deck: a `let` after a later `tran` was empty** (the first-period figure). Cause:
+   vectors from `let` belong to the plot of their run. Fix: kept in a `set` variable, echoed at the
+   end.
+
+## PFD
+
+From "Timing blocks: tv_pfd and tv_div8 (notes)", section "Failures met (PFD)".
+
+1. **tv_pfd: reset pulse 450 ps.** Deck `benches/dev/pfd.sp`: both-on 520 ps, ended by the window's
+   close, not by UP AND DN. Cause: four inverters of l = 0.5 um in the reset chain (about 110 ps
+   each). Fix: two minimum-length inverters: 217 ps at tt.
+
+2. **tv_pfd: output edges of 150 ps and 18 ps skew.** Deck `benches/dev/pfd.sp`: dn rose 18 ps
+   before upb fell. Cause: the first inverter (1/2.5 um) drove the second inverter, a pass gate and
+   a 12 fF dummy, and the pass-gate path was much faster. Fix: a two-inverter buffer of y, then the
+   split.
+
+3. **tv_pfd: skew moved 9 ps over the corners.** Deck `benches/dev/pfd.sp`, tt, ss_hot, ff_cold:
+   onset -3.6..+1.8 ps, release -0.3..+6.6 ps (a cross-coupled pair: 3.7..18 ps). Cause: DN's set
+   edge had two PMOS-led stages, UP's one PMOS- and one NMOS-led. Fix: DN = pass gate then inverter,
+   UP = inverter, inverter, sizes from two Newton steps on the six skews: all within 1.5 ps.
+
+4. **tv_pfd deck: a late reference pumped UP.** Deck `benches/dev/pfd.sp`: upb fell in the "late
+   reference" cycle. Cause: a bench error, the reference edge inside the window. Fix: the edge moved
+   after the close.
+
+## Small blocks
+
+From "Small analog blocks: tv_refbuf, tv_outbuf, tv_loopcap, tv_vcinit", section "Failures met
+(symptom, cause, fix)"; bring-up decks in `benches/dev/`.
+
+1. **tv_refbuf: uneven edges.** Deck `refbuf.sp`, tt (first cut, P/N 2:1 in both stages): ref rose
+   in 47 ps and fell in 35 ps, the edges' delays 7 ps apart. Cause: the pfet's lower mobility. Fix:
+   P/N 3.1 in the first stage, 3.2 in the second: 36 / 34 ps, delays within 0.4 ps at tt.
+
+2. **tv_outbuf: duty across corners.** Decks `outbuf.sp`, `outbuf_slow.sp`: first-stage P/N 2.75
+   gave 50.9 % at ff_cold, 800 MHz (fall 11.5 ps after the rise; 5.5 ps at tt), 3.4 gave 48.5 % at
+   ss_hot. Cause: the first stage's threshold against a slow input ramp moves with the P/N strength
+   ratio, which differs between ss and ff. Fix: P/N 3.1: 49.1-50.9 % everywhere.
+
+3. **tv_vcinit: six-deep binary tree too slow.** Deck `vcinit.sp`, tt: 126 transmission gates
+   settled 3.6 pF from 0 V to code 63 in 223 ns. Cause: CMOS gates near mid-rail are weak in both
+   halves (body effect): 7.3 kohm at code 63, 11 kohm at 31, against a 2.3-2.7 kohm ladder. Fix: two
+   decoded one-of-eight levels and an enable gate, three deep (290 transistors against 280).
+
+4. **tv_vcinit: settling still at the limit.** Deck `vcinit.sp`, tt: 100 ns to code 63 with 100 ohm
+   units (one 5.73 x 0.5 um segment) and 3/6 um tap gates. Cause: the ladder's and gates'
+   resistance. Fix: 79 ohm units (two 5.73 x 1.5 um segments in parallel, 181 uA during the search),
+   6/12 um tap gates and the enable gate: 76 ns.
+
+5. **tv_vcinit: leakage onto vctl.** Deck `vcinit.sp`, ss_hot, DC, en low: 0.8-2 nA with the root
+   gates at l = 0.15, against 3.6 nA of holdover budget for all of vctl. Cause: subthreshold
+   conduction across the off gate, whose far side floats with the ladder near the supply (1.64 V).
+   Fix: one enable gate alone on vctl, nfet l = 0.5: 0.13-0.29 nA remains.
+
+6. **tv_vcinit: long pfet dead at cold.** `vcinit.sp`, ss 1.71 V -40 C crossing: enable pfet at l =
+   0.35 gave 22.8 kohm at code 63, settling 229 ns. Cause: pfet threshold rises with length, and
+   above 1.1 V the pfet alone passes (l = 0.15 leaked 53-75 nA at ff_hot). Fix: l = 0.25, 80 um: 1.1
+   kohm, 0.29 nA ss_hot, 0.47 nA ff_hot; settling 166 ns at the crossing (still open).
+
+7. **tv_vcinit: taps low at the top.** Deck `vcinit.sp`, tt: code 63 read 1287 mV with the end
+   switches standing for one unit each. Cause: the 16 um top pfet measured 207 ohm (2.6 units). Fix:
+   two units removed at each end, switches near two units (21 um pfet, 5 um nfet): 1300.0 mV.
+
+8. **vcinit deck: leakage read in a transient.** An off copy's supply current read 0.58 uA at tt at
+   400 ns. Cause: the floating ladder of an off copy is far from its DC state then. Fix: leakage and
+   off current from an operating point before the transient (8 nA at tt).
+
+9. **vcinit deck: ladder current read at one point.** 146 uA at 400 ns, 188 uA at 300 ns (tt).
+   Cause: a source current into capacitive nodes rings from point to point under trapezoidal
+   integration. Fix: the average over 300-400 ns (181 uA, equal to the DC value).
+
+10. **Bring-up deck: parameters in the control block.** `let vh = vsup/2` failed. Cause: a `.param`
+    is not visible to ngspice's control language. Fix: `.csparam`.
+
+## Measurements
+
+From "Measurements (model/measure.py): failures met". These came from pytest tests on constructed
+edge lists, without simulation.
+
+1. **model/measure.py: the injected cycle is not at the reference edge except at the mux output**
+   (test `test_injected_period_error_delay_picks_the_disturbed_cycle`): the right -20 ps at `lin`,
+   +2.9 ps (slow/7, wrong sign) at `fbk` or `clkout`. Cause: the line inverts; the short period at
+   `fbk` ends about T after the reference edge. Fix: `injected_period_error(..., delay=T/2)` there.
+
+2. **model/measure.py: counting edges at fbk flips between 7 and 9.** Test
+   `test_edges_per_ref_half_open_and_delay`: with edges 1 ps early and one 1 ps late the half-open
+   cycles counted 7 and 9. Cause: the cycle bounds fall on the counted edges. Fix:
+   `edges_per_ref(..., delay=T/4)` moves the bounds between edges, or count at `clkout`.
