@@ -7,12 +7,14 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
     Kt = dT/dvctl per output period there;
  2. the pump (with its bias) at v_lock: I_up and I_dn;
  3. the loop capacitor: C by a 1 MHz AC run;
- 4. beta = N Icp |Kt| / C, the loop gain per reference cycle (architecture, section 1);
+ 4. the PFD and pump together, pulsed at three skews: the charge a unit of phase error really
+    delivers (G) and the skew where it nulls (e_ss); beta = N G |Kt| / C, the loop gain per
+    reference cycle (architecture, section 1, with G in place of Icp);
  5. the whole tv_mdll on transistors, started in align (force flop preset, divider in reset)
     with vctl preset to v_lock - (50 ps / N) / |Kt|, so that the ring's 8th edge is 50 ps late
     every cycle until the pump corrects it (only the pump can), for N_CYC reference cycles;
  6. measurements (model/measure.py) and the first-order sampled model
-    e[k+1] = (1 - beta) e[k], from the transistors' first error, compared with them.
+    e[k+1] - e_ss = (1 - beta) (e[k] - e_ss), from the transistors' first error, compared with them.
 Figures are printed as 'name = number'; everything else is plain text. Any failed simulation or
 measurement exits non-zero.
 """
@@ -113,6 +115,67 @@ echo "idn_a $&i(Vc2)"
     return i_up, i_dn
 
 
+PD_SKEWS_PS = (-60.0, 0.0, 60.0)   # reference edge before (+) or after (-) the feedback edge
+PD_CYCLES = 5                      # reference periods a run; the last 3 are averaged
+
+
+def pd_pump_charge(env, vctl, cap, folder):
+    """The phase detector and pump together, as the loop uses them: tv_pfd driving tv_pump (with
+    tv_bias) into tv_loopcap at vctl, the PFD's inputs and window from 300 ohm sources with 50 ps
+    edges, once a reference period. For each skew x (ref_pd leading fb_pd by x) the change of
+    vctl per period, averaged over the last 3 of PD_CYCLES, gives the charge a period Q(x) = C dv.
+    Returns (gain, offset): the least-squares slope dQ/dx (A: the pump current that a picosecond
+    of phase error really delivers, turn-on and charge sharing included) and the skew at which
+    Q = 0 (s: the static error the pump and PFD alone would hold)."""
+    q = []
+    for x in PD_SKEWS_PS:
+        t_ref = 2000.0 - x / 2.0              # ps into each period: x > 0, reference first
+        t_fb = 2000.0 + x / 2.0
+        deck = """* PFD and pump, reference leading by {x:g} ps, vctl {v:.4f} V
+{pre}
+.options method=trap
+Vdd vdd 0 {{vdd}}
+xb vdd 0 vdd ibcp ibop tv_bias
+xpfd vdd 0 rpd fpd win upb dn tv_pfd
+xp vdd 0 upb dn vdd ibcp ibop vctl tv_pump
+xc vctl 0 tv_loopcap
+Cwup upb 0 4f
+Cwdn dn 0 4f
+* the window: opens 150 ps before the later edge's nominal time, closes 500 ps after
+Vw ws 0 pulse(0 {{vdd}} 1850p 50p 50p 600p {tref}p)
+Rw ws win 300
+Vr rs 0 pulse(0 {{vdd}} {tr}p 50p 50p 400p {tref}p)
+Rr rs rpd 300
+Vf fs 0 pulse(0 {{vdd}} {tf}p 50p 50p 400p {tref}p)
+Rf fs fpd 300
+.ic v(vctl)={v:.5f}
+.tran 1p {tstop}p 0 5p
+.control
+run
+meas tran va find v(vctl) at={ta}p
+meas tran vb find v(vctl) at={tb}p
+echo "dvcyc_v $&vb $&va"
+.endc
+.end
+""".format(x=x, v=vctl, pre=spice.preamble(env), tref=T_REF * 1e12, tr=t_ref, tf=t_fb,
+           tstop=PD_CYCLES * T_REF * 1e12, ta=(PD_CYCLES - 3) * T_REF * 1e12 + 1500,
+           tb=PD_CYCLES * T_REF * 1e12 - 1)
+        out = spice.run(deck, folder / ("x%+d" % int(x)), "pdpump")
+        vals = None
+        for line in out.splitlines():
+            parts = line.split()
+            if len(parts) == 3 and parts[0] == "dvcyc_v":
+                vals = float(parts[1]), float(parts[2])
+        if vals is None:
+            raise spice.SimError("PFD and pump run gave no vctl values; see %s" % folder)
+        q.append(cap * (vals[0] - vals[1]) / 3.0)
+    x = np.array(PD_SKEWS_PS) * 1e-12
+    gain, q0 = np.polyfit(x, np.array(q), 1)
+    if gain <= 0:
+        raise spice.SimError("PFD and pump charge falls as the reference leads: gain %.3g A" % gain)
+    return float(gain), float(-q0 / gain)
+
+
 def loop_capacitance(env, folder):
     """The loop capacitor's value from a 1 MHz AC run: C = |Im I| / (2 pi f V)."""
     deck = """* loop capacitor
@@ -137,8 +200,9 @@ echo "cap_f $&cap"
     raise spice.SimError("loop capacitor run gave no value; see %s" % folder)
 
 
-def loop_deck(env, band, v0, tstop):
-    """The whole MDLL on transistors, with the serializer load and a real reference source."""
+def loop_deck(env, band, v0, tstop, inject=True):
+    """The whole MDLL on transistors, with the serializer load and a real reference source.
+    inject=False holds inj_en low: no window, so the ring runs free from the align restart."""
     bits = ["vdd" if (band >> k) & 1 else "0" for k in range(4)]
     return """* Tervane loop at {corner}: band {band}, vctl preset {v0:.4f} V
 {pre}
@@ -160,8 +224,8 @@ Cq0 q0 0 5f
 Cq1 q1 0 5f
 Cq2 q2 0 5f
 Cq3 q3 0 5f
-* static controls: bias on, band {band}, ladder off, pump on, injection on, no align request
-xdut vdd 0 refin clkout vdd {b0} {b1} {b2} {b3} 0 0 0 0 0 0 0 vdd vdd 0 div q0 q1 q2 q3 tv_mdll
+* static controls: bias on, band {band}, ladder off, pump on, injection {inj_word}, no align request
+xdut vdd 0 refin clkout vdd {b0} {b1} {b2} {b3} 0 0 0 0 0 0 0 vdd {inj} 0 div q0 q1 q2 q3 tv_mdll
 * preset: vctl, and the force flop set (line held on the reference, divider in reset)
 .ic v(xdut.vctl)={v0:.5f} v(xdut.xmux.frc)={{vdd}}
 .tran 1p {tstop} 0 {tmax}
@@ -173,7 +237,21 @@ wrdata loop.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd
 """.format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env), root=ROOT,
            kit=KIT_HD, t0="%gn" % (T_START * 1e9), th="%gp" % (T_REF / 2 * 1e12 - 100),
            tref="%gn" % (T_REF * 1e9), b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
-           tstop="%gn" % (tstop * 1e9), tmax="%gp" % (T_OUT / 200 * 1e12))
+           tstop="%gn" % (tstop * 1e9), tmax="%gp" % (T_OUT / 200 * 1e12),
+           inj="vdd" if inject else "0", inj_word="on" if inject else "off")
+
+
+def free_first_error(env, band, v0, folder):
+    """The first error the loop would see from the preset: the whole MDLL deck with injection
+    off, restarted by the reference edge from the force flop; the ring's 8th rising edge at fbk
+    against the next reference edge (positive = the ring late)."""
+    tstop = T_START + T_REF + 0.4 * T_REF
+    spice.run(loop_deck(env, band, v0, tstop, inject=False), folder, "free")
+    t, vecs = spice.read_wrdata(folder / "loop.dat", 8)
+    ref, fbk = vecs[0], vecs[1]
+    t_ref = measure.crossings(t, ref, float(env["SIGNOFF_VDD"]) / 2, "rise", at_least=2)
+    t_fbk = measure.crossings(t, fbk, float(env["SIGNOFF_VDD"]) / 2, "rise")
+    return float(measure.pair_errors(t_ref[1:2], t_fbk, T_OUT)[0])
 
 
 def model_errors(e0, e_ss, beta, n):
@@ -197,18 +275,36 @@ def main():
     i_up, i_dn = pump_currents(env, v_lock, folder / "pump")
     icp = 0.5 * (i_up + i_dn)
     cap = loop_capacitance(env, folder / "cap")
-    beta_pred = N * icp * kt / cap
-    log("Icp up %.2f uA, dn %.2f uA; C %.3f pF; beta from blocks %.4f" % (
-        i_up * 1e6, i_dn * 1e6, cap * 1e12, beta_pred))
+    gain, e_ss = pd_pump_charge(env, v_lock, cap, folder / "pdpump")
+    beta_dc = N * icp * kt / cap
+    beta_pred = N * gain * kt / cap
+    log("Icp up %.2f uA, dn %.2f uA; C %.3f pF; beta from DC Icp %.4f" % (
+        i_up * 1e6, i_dn * 1e6, cap * 1e12, beta_dc))
+    log("PFD and pump: %.2f uA a unit of phase error (%.0f %% of Icp), null at %.2f ps; beta %.4f" % (
+        gain * 1e6, 100 * gain / icp, e_ss * 1e12, beta_pred))
     print("beta_blocks = %.4f" % beta_pred)
+    print("pd_gain_ua = %.3f" % (gain * 1e6))
+    print("pd_null_ps = %.3f" % (e_ss * 1e12))
     print("kt_ns_per_v = %.4f" % (kt * 1e9))
     print("icp_ua = %.3f" % (icp * 1e6))
     print("cap_pf = %.4f" % (cap * 1e12))
     print("band = %d" % band)
     print("vlock_v = %.4f" % v_lock)
 
-    # preset: the ring slow by STEP_PS over N periods -> reference first -> UP
+    # preset: the ring slow by STEP_PS over N periods -> reference first -> UP. The ring bench's
+    # v_lock sets the first guess; Newton steps on the loop's own deck with injection off (its
+    # loads, its restart) set the preset so that the first error is STEP_PS.
     v0 = v_lock - (STEP_PS * 1e-12 / N) / kt
+    for k in range(3):
+        e_free = free_first_error(env, band, v0, folder / ("free%d" % k))
+        log("preset %.5f V: first error with injection off %.2f ps" % (v0, e_free * 1e12))
+        if abs(e_free * 1e12 - STEP_PS) < 2.0:
+            break
+        v0 = v0 + (e_free - STEP_PS * 1e-12) / (N * kt)
+    else:
+        raise spice.SimError("no preset within 2 ps of a %.0f ps first error after 3 steps" % STEP_PS)
+    print("preset_error_ps = %.3f" % (e_free * 1e12))
+    print("vpreset_v = %.5f" % v0)
     tstop = T_START + N_CYC * T_REF + 0.3 * T_REF
     t_sim = time.time()
     spice.run(loop_deck(env, band, v0, tstop), folder / "mdll", "mdll")
@@ -248,7 +344,8 @@ def main():
     print("spur_dbc = %.2f" % measure.spur_dbc(t_out_r[sel], F_REF))
     p = measure.mean_power(t, idd, vdd, t_a, t_b)
     print("power_mw = %.4f" % (p * 1e3))
-    beta_meas = measure.loop_beta(e)
+    # measured loop gain: the first cycles' decay toward the error the run settles to (its last 10)
+    beta_meas = measure.loop_beta(e, e_ss=measure.mean_last(e, last=10))
     print("beta = %.4f" % beta_meas)
     if not 0.0 < beta_meas < 1.0:
         # design review R1: a loop gain outside (0, 1) is a wrong sense or an unstable loop
@@ -261,12 +358,13 @@ def main():
     print("duty_min_pct = %.3f" % (d_min * 100))
     print("duty_max_pct = %.3f" % (d_max * 100))
 
-    # The first-order model settles to zero error: it knows no static offset, so a pump that
-    # does nothing (a constant error) differs from it by the whole step.
-    e_mod = model_errors(float(e[0]), 0.0, beta_pred, len(e))
+    # The first-order model, all from the block runs: the loop gain from the PFD-and-pump charge
+    # per unit of phase error, the line gain and C, settling to the PFD-and-pump null. A pump that
+    # does nothing gives a block gain of zero, and the bench fails on beta (above).
+    e_mod = model_errors(float(e[0]), e_ss, beta_pred, len(e))
     diff = np.max(np.abs(e_mod - np.asarray(e))) * 1e12
     print("model_error_pct = %.3f" % (100.0 * diff / STEP_PS))
-    log("model (first-order, beta from blocks, settling to zero) vs transistors, ps: "
+    log("model (first-order, beta and null from the block runs) vs transistors, ps: "
         + " ".join("%.2f/%.2f" % (a * 1e12, b) for a, b in zip(e_mod, e_ps)))
     log("loop bench wall time %.0f s" % (time.time() - t_wall))
     return 0

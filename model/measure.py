@@ -286,14 +286,15 @@ def spur_dbc(t_out_rise, f_ref):
 
 # ---- loop gain -------------------------------------------------------------------------------
 
-def loop_beta(e, first=6, floor=0.5e-12):
+def loop_beta(e, first=6, floor=0.5e-12, e_ss=0.0):
     """Loop gain per reference cycle from the first errors of a settling run.
 
-    Least squares through the origin of e[k+1] = (1 - beta) e[k] over the first FIRST pairs
-    (k = 0 .. first-1, so e needs first + 1 values), skipping each pair whose e[k] is below the
-    noise floor |e[k]| < FLOOR (seconds, default 0.5 ps):
+    Least squares through the settled point of e[k+1] - e_ss = (1 - beta) (e[k] - e_ss) over the
+    first FIRST pairs (k = 0 .. first-1, so e needs first + 1 values), skipping each pair whose
+    distance from the settled error is below the noise floor |e[k] - e_ss| < FLOOR (seconds,
+    default 0.5 ps). E_SS is the error the loop settles to (its static offset; default 0):
 
-        1 - beta = sum(e[k] e[k+1]) / sum(e[k]^2).
+        x = e[k] - e_ss, y = e[k+1] - e_ss,  1 - beta = sum(x y) / sum(x^2).
 
     beta in (0, 1): settles; beta < 0: the error grows (the wrong sense), returned as it is;
     beta > 1: it overshoots. Raises MeasureError when no pair is above the floor.
@@ -303,6 +304,7 @@ def loop_beta(e, first=6, floor=0.5e-12):
     floor = _scalar(floor, "floor")
     if floor < 0:
         raise MeasureError("floor must not be negative, is %g" % floor)
+    e = e - _scalar(e_ss, "e_ss")
     x, y = e[:-1], e[1:]
     use = np.abs(x) >= floor
     if not np.any(use):

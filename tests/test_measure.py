@@ -279,6 +279,17 @@ def test_loop_beta_known(ratio, beta):
     assert ms.loop_beta(-e) == pytest.approx(beta, abs=1e-9)      # either sign of step
 
 
+def test_loop_beta_about_a_settled_offset():
+    # a decay of ratio 0.9 toward -17 ps from -95 ps: beta 0.1 only when fitted about -17 ps
+    e = (-17 + (-95 + 17) * 0.9 ** np.arange(12)) * PS
+    assert ms.loop_beta(e, e_ss=-17 * PS) == pytest.approx(0.1, abs=1e-9)
+    assert ms.loop_beta(e) < 0.09                               # through zero it reads low
+    # the offset's sign matters: +17 ps is the wrong settled point for this run
+    assert ms.loop_beta(e, e_ss=17 * PS) < 0.07
+    with pytest.raises(MeasureError):
+        ms.loop_beta(e, e_ss=np.nan)
+
+
 def test_loop_beta_skips_the_noise_floor():
     e = np.array([20, 10, 5, 0.4, -8]) * PS
     assert ms.loop_beta(e, first=4) == pytest.approx(1 - 252 / 525, abs=1e-9)
