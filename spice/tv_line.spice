@@ -13,9 +13,15 @@
 * each through an NMOS switch to vss sized with its capacitor (same RC per bit). A capacitor is in
 * when its bit is 0: code b3..b0 = 0 is the slowest band, 15 the fastest.
 *
-* Taps. tap1 = s2 and tap2 = s4 (same polarity as in), each through a two-inverter buffer for the
-* divider's inputs (about 18 fF); out = s5 through the same buffer (the mux's fbk pin and the
-* output buffer). s1 and s3 carry a dummy buffer, so all five stages see the same input load.
+* Taps. tap1 = s2 through a two-inverter buffer, tap2 = s3 through three inverters (both with the
+* polarity of in: tap2 falls one stage and a buffer before fbk rises), for the divider's inputs
+* (about 18 fF); out = s5 through the two-inverter buffer (the mux's fbk pin and the output
+* buffer). s1 and s4 carry a dummy buffer, so all five stages see the same input load (3.36 um of
+* gate). tap2 comes from s3, not s4: the window's select path in the mux (win -> NOR -> inverter
+* -> NAND -> NAND) is about 80 ps slower than the fbk data path, so with the opening one stage
+* before fbk (from s4) an early reference was injected only after the ring's own edge and the
+* error grew from a 50 ps start (loop bench, tt, schematic); from s3 the window opens 0.13 T before
+* fbk at the gate, about 0.08 T before it at the mux's output.
 *
 * Switched-out capacitors. A capacitor's bottom plate, with its switch off, would float: held at
 * 0 V by the switch's leakage while the line is held (force), it is pulled below ground by the
@@ -48,12 +54,12 @@ Xs5 vdd vss s4 s5 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 * out = s5 through the tap buffer, so fbk at the mux pin carries the same fixed delay as the taps
 * (the window's lead on fbk is then one stage less the window gate) and an edge as sharp as the
 * reference's (the mux's ref and fbk paths see like edges); tap1 and tap2 through buffers of the
-* same input size, skewed for the edge the window uses; equal dummies on s1, s3 (outputs open)
+* same input size, skewed for the edge the window uses; equal dummies on s1, s4 (outputs open)
 Xt5 vdd vss s5 out tv_line_tapbuf
 Xt1 vdd vss s2 tap1 tv_line_tap1buf
-Xt2 vdd vss s4 tap2 tv_line_tap2buf
+Xt2 vdd vss s3 tap2 tv_line_tap2buf
 Xd1 vdd vss s1 dum1 tv_line_tapbuf
-Xd3 vdd vss s3 dum3 tv_line_tapbuf
+Xd4 vdd vss s4 dum4 tv_line_tapbuf
 .ends tv_line
 
 * One starved stage with its capacitor bank.
@@ -97,13 +103,19 @@ XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.192 as=2.192 pd=15.7
 .ends tv_line_tapbuf
 
 
-* tap2 buffer: skewed for a fast fall (the window's opening: s4 falls, m rises on a strong PMOS,
-* tap2 falls on a strong NMOS); the rise (the divider's clock) is slower. Same input size (3.36 um).
+* tap2 buffer: three inverters from s3 (inverting: tap2 falls as s3 rises), skewed for a fast
+* fall (the window's opening): s3 rises, m1 falls on a strong NMOS, m2 rises on a strong PMOS,
+* tap2 falls on a strong NMOS into the divider's ~18 fF; its rise (the divider's clock) is slower.
+* Input 2.52 + 0.84 um, the same 3.36 um of gate as the other buffers.
 .subckt tv_line_tap2buf vdd vss a y
-XMN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.85 as=0.85 pd=6.46 ps=6.46
-XMN2 y m vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-XMP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+XMN1 m1 a vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMP1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* second inverter: strong PMOS for m2's rise, small NMOS (light load on m1)
+XMN2 m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP2 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+* output: 5.04 um NMOS for the fast fall into the divider's window gate and clock buffer
+XMN3 y m2 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+XMP3 y m2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
 .ends tv_line_tap2buf
 
 * tap1 buffer: skewed for a fast rise (the window's close: s2 rises, m falls on the NMOS, tap1
