@@ -8,11 +8,13 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
  2. the pump (with its bias) at v_lock: I_up and I_dn;
  3. the loop capacitor: C by a 1 MHz AC run;
  4. the PFD and pump together, pulsed at three skews: the charge a unit of phase error really
-    delivers (G) and the skew where it nulls (e_ss); beta = N G |Kt| / C, the loop gain per
-    reference cycle (architecture, section 1, with G in place of Icp);
+    delivers (G) and the skew where it nulls (e_ss);
  5. the whole tv_mdll on transistors, started in align (force flop preset, divider in reset)
-    with vctl preset to v_lock - (50 ps / N) / |Kt|, so that the ring's 8th edge is 50 ps late
-    every cycle until the pump corrects it (only the pump can), for N_CYC reference cycles;
+    with vctl preset so that the ring's 8th edge is 50 ps late every cycle until the pump corrects
+    it (only the pump can): Newton steps from v_lock - (50 ps / N) / |Kt| on the same deck with
+    injection off, whose last two points also give the line gain in place, Kt_loop; then
+    beta = N G |Kt_loop| / C, the loop gain per reference cycle (architecture, section 1, with G
+    in place of Icp); the loop runs N_CYC reference cycles;
  6. measurements (model/measure.py) and the first-order sampled model
     e[k+1] - e_ss = (1 - beta) (e[k] - e_ss), from the transistors' first error, compared with them.
 Figures are printed as 'name = number'; everything else is plain text. Any failed simulation or
@@ -280,9 +282,8 @@ def main():
     beta_pred = N * gain * kt / cap
     log("Icp up %.2f uA, dn %.2f uA; C %.3f pF; beta from DC Icp %.4f" % (
         i_up * 1e6, i_dn * 1e6, cap * 1e12, beta_dc))
-    log("PFD and pump: %.2f uA a unit of phase error (%.0f %% of Icp), null at %.2f ps; beta %.4f" % (
+    log("PFD and pump: %.2f uA a unit of phase error (%.0f %% of Icp), null at %.2f ps; beta with the ring bench's gain %.4f" % (
         gain * 1e6, 100 * gain / icp, e_ss * 1e12, beta_pred))
-    print("beta_blocks = %.4f" % beta_pred)
     print("pd_gain_ua = %.3f" % (gain * 1e6))
     print("pd_null_ps = %.3f" % (e_ss * 1e12))
     print("kt_ns_per_v = %.4f" % (kt * 1e9))
@@ -295,14 +296,29 @@ def main():
     # v_lock sets the first guess; Newton steps on the loop's own deck with injection off (its
     # loads, its restart) set the preset so that the first error is STEP_PS.
     v0 = v_lock - (STEP_PS * 1e-12 / N) / kt
+    pts = []
     for k in range(3):
         e_free = free_first_error(env, band, v0, folder / ("free%d" % k))
+        pts.append((v0, e_free))
         log("preset %.5f V: first error with injection off %.2f ps" % (v0, e_free * 1e12))
         if abs(e_free * 1e12 - STEP_PS) < 2.0:
             break
         v0 = v0 + (e_free - STEP_PS * 1e-12) / (N * kt)
     else:
         raise spice.SimError("no preset within 2 ps of a %.0f ps first error after 3 steps" % STEP_PS)
+    if len(pts) < 2:
+        pts.append((v0 - 0.005, free_first_error(env, band, v0 - 0.005, folder / "free_kt")))
+    # the line gain in its place in the loop (its real loads), from the last two presets
+    (va, ea), (vb, eb) = pts[-2], pts[-1]
+    kt_loop = abs((eb - ea) / (vb - va)) / N
+    if not 0.2 < kt_loop / kt < 5:
+        raise spice.SimError("line gain in the loop %.3g s/V against %.3g s/V on the ring bench"
+                             % (kt_loop, kt))
+    beta_pred = N * gain * kt_loop / cap
+    log("line gain in the loop %.3f ns/V (ring bench %.3f); beta from the blocks %.4f" % (
+        kt_loop * 1e9, kt * 1e9, beta_pred))
+    print("kt_loop_ns_per_v = %.4f" % (kt_loop * 1e9))
+    print("beta_blocks = %.4f" % beta_pred)
     print("preset_error_ps = %.3f" % (e_free * 1e12))
     print("vpreset_v = %.5f" % v0)
     tstop = T_START + N_CYC * T_REF + 0.3 * T_REF

@@ -18,16 +18,28 @@
 * and clears it. frc is the output of a static latch (NOR with a clocked keeper), so a bench may
 * preset it with .ic. frcb = NOT frc drives the divider's active-low reset (about 10 fF).
 .subckt tv_mux vdd vss ref fbk win force out ref_pd fb_pd frcb
-* ---- select: input NANDs, equal; ref / fbk on the lower (source-grounded) NMOS so that a pin's
-* load does not change with sel (in the window both pins feed the PFD gates and must match)
+* ---- select: input gates, equal; ref / fbk on the lower (source-grounded) NMOS so that a pin's
+* load does not change with sel (in the window both pins feed the PFD gates and must match).
+* n1 = NOT(ref AND (win OR sel)): win acts on n1 directly, so a reference already high when the
+* window opens reaches out through two gates, as fbk does, not through the NOR, the inverter and
+* two gates (about 80 ps later at tt; the ring's own edge then won and the error grew from a 50 ps
+* start at ss_hot, loop bench, schematic). sel holds n1 on after win falls, so the break of the
+* reference path still follows the make of the fbk path (selb, the NOR, first).
+* n2 = NOT(fbk AND (selb OR selb)): the same devices, both parallel NMOS and both series PMOS on
+* selb, so n1 and n2 are alike whenever they pass (equal path delays).
 XMN1a n1 sel x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMN1w n1 win x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMN1b x1 ref vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMP1a n1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMP1b n1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* series pair, twice the width of a single pull-up: on only when both win and sel are low
+XMP1b n1 sel xp1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XMP1w xp1 win vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 XMN2a n2 selb x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMN2s n2 selb x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMN2b x2 fbk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMP2a n2 fbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMP2b n2 selb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMP2b n2 selb xp2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XMP2s xp2 selb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 * ---- output NAND into the line's first stage (~20 fF): pull-down split in two half stacks,
 * n1 over n2 and n2 over n1, so both inputs are symmetric
 XMN3a out n1 x3a vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
