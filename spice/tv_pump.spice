@@ -19,13 +19,16 @@
 * Headroom: at 1.71 V and vctl = 1.3 V the PMOS stack (MP1, SW, MP2) has 0.41 V: MP1 0.19 V,
 *   SW 0.07 V, MP2 0.15 V. At vctl = 0.4 V the NMOS stack has 0.4 V.
 * Matching (kit _mm sections): by area. MP1 280/2 (70 uA), MPT 60/2 (30 uA), MN1 120/4
-*   (100 uA), and the same in the replica. Worst of 30 seeds 0.95 % (sigma 0.24 %) at tt.
+*   (100 uA), and the same in the replica. Worst of 30 seeds 1.30 % (sigma 0.28 %) at tt,
+*   1.60 % at ss_hot.
 * Bias: ib_cp sinks 9.6 uA (tt) from the input diode MPI; ib_op sinks the op-amp's bias through
 *   MEO. en low: both bias inputs opened, every mirror and cascode gate pulled off: no current
 *   (3 nA at tt), vctl floating.
-* Supply current 0.46 mA at tt with the op-amp (0.83 mW; 1.07 mW at ff_cold, of which the
+* Supply current 0.47 mA at tt with the op-amp (0.85 mW; 1.08 mW at ff_cold, of which the
 *   op-amp 0.25 mW): UP and DN mirrors run all the time, through switch or discharge path,
 *   plus replica, references, op-amp.
+* Short pulses (tv_pfd driving, into tv_loopcap): a unit of phase error gives 86 % of Icp at tt
+*   (83 % ff_cold, 89 % ss_hot); null +1.3 ps at tt, +11.5 ps ff_cold, -5.5 ps ss_hot.
 * The PFD sees one small inverter on upb and on dn (about 3 fF each, equal).
 .subckt tv_pump vdd vss upb dn en ib_cp ib_op vctl
 * ---- logic: enable and the switch drives (static CMOS, no DC current) ----
@@ -60,15 +63,15 @@ XMEO opib en ib_op vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * ---- NMOS self-biased high-swing cascode reference, 10 uA: vbnc = vbn + 10 uA x RN ----
 XMPIO vbnc vpi vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XRN vbnc vbn vss sky130_fd_pr__res_high_po w=0.69 l=46
-XMN2R vbn vbnc s2r vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN2R vbn vbnc s2r vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XSWNR s2r en s1r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN1R s1r vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * ---- PMOS self-biased high-swing cascode reference, 10 uA sunk by an NMOS copy; the stack
 * has a copy of the UP switch (SWPR) so MP1R sees MP1's drain voltage ----
-XMNS2 vbpc vbnc ss2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNS2 vbpc vbnc ss2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMNS1 ss2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRP vbp vbpc vss sky130_fd_pr__res_high_po w=0.69 l=46
-XMP2R vbp vbpc p2r vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP2R vbp vbpc p2r vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSWPR p2r enb p1r vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMP1R p1r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ---- trim gate a: PMOS diode MPTD carries 30 uA from the sink MNA1/MNA2 less what the op-amp
@@ -76,7 +79,7 @@ XMP1R p1r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 
 * RZ's zero at vx offsets the pole at a. The op-amp sources or sinks 31 uA or more (every
 * corner, 0.4-1.3 V input), enough for a trim of 0-60 uA. ----
 XMPTD a a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMNA2 a vbnc sa vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMNA2 a vbnc sa vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMNA1 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * ---- enable: hold every mirror gate off when en is low ----
 XOF1 vpi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,27 +92,30 @@ XOF6 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * main mirror 7x MP1R, 280/2 by area (Vt sigma 0.25 mV); trim MPT 60/2 (1:1 with MPTD)
 XMP1 bu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 ad=81.2 as=81.2 pd=560.58 ps=560.58
 XMPT bu a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* UP switch at the cascode's source: 70 mV at 100 uA; cascode 60/0.3 (Vdsat about 0.12 V)
+* UP switch at the cascode's source: 70 mV at 100 uA; cascode 30/0.3: half the width of the first
+* cut halves the charge its source node cu gives back at each turn-on (cu sags about 0.3 V while
+* the switch is open); 20/0.3 broke matching at 1.3 V (see notes)
 XSW cu upbi bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP2 vctl vbpc cu vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMP2 vctl vbpc cu vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * UP discharge device and its cascode into vss (same sizes), on while UP is off
 XSWD cud up bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP2D vss vbpc cud vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMP2D vss vbpc cud vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * ---- DN branch: mirror 10x MN1R, 120/4 by area (Vt sigma 0.15 mV), switch, cascode ----
-* SWN 10/0.15: its size also sets the DN edge charge; 10 um balances the UP side's (see notes)
+* SWN 7/0.15: its size also sets the DN edge charge; 7 um balances the UP side's with the PFD
+* driving (null of the PFD and pump within 1.3 ps at tt; see notes); cascode MN2 15/0.3
 XMN1 bd vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XSWN cd dni bd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2 vctl vbnc cd vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XSWN cd dni bd vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMN2 vctl vbnc cd vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * DN discharge device and its cascode into vdd (same sizes), on while DN is off
-XSWND cdd dnbi bd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2D vdd vbnc cdd vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XSWND cdd dnbi bd vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMN2D vdd vbnc cdd vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * ---- replica branch, device for device (switches held on while en is high) ----
 XMP1X bx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 ad=81.2 as=81.2 pd=560.58 ps=560.58
 XMPTX bx a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XSWX cx enb bx vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP2X vx vbpc cx vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMN2X vx vbnc cnx vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XSWNX cnx en bnx vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2X vx vbpc cx vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMN2X vx vbnc cnx vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XSWNX cnx en bnx vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMN1X bnx vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * replica node: the replica loop's dominant pole (CX, MIM 36x36, about 2.6 pF) with a zero
 * from RZ (about 4 kohm): phase margin 59-94 deg, crossover 13-65 MHz over corners and vctl
@@ -118,6 +124,12 @@ XCX vz vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * ---- the op-amp: holds vx at vctl (inp = vx, inn = vctl; out sources into a when vx > vctl,
 * which lowers the trim current and so vx) ----
 XOP vdd vss vx vctl a opib tv_pump_opamp
+* ---- cascode gate decoupling: the switch nodes cu, cd swing 0.2-0.3 V at each edge and, through
+* the cascodes' Cgs, kicked vbpc and vbnc, which are fed by 10 uA only: the current then took
+* about 1 ns to settle and a unit of phase error gave 66 % of Icp. MIM 30x30 (about 1.8 pF) on
+* each holds them: 86 % at tt. Both or neither: each alone moves the null by 25-60 ps. ----
+XCVP vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCVN vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cwvctl vctl vss 5f
 Cwa a vss 2f
 .ends tv_pump

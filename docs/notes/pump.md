@@ -21,13 +21,15 @@ no extraction). Two kinds of run made them:
   PMOS-lvt pair side by side, each with its own x2 symmetrical mirror output, for an input
   common mode of 0.4-1.3 V; ib is a PMOS diode that tv_bias's ib_op sinks.
 - `tv_pump vdd vss upb dn en ib_cp ib_op vctl`: UP mirror MP1 (280/2, 70 uA) plus trim MPT
-  (60/2, 30 uA) -> bu -> UP switch SW -> cu -> cascode MP2 -> vctl; DN mirror MN1 (120/4) -> bd
-  -> DN switch SWN -> cd -> cascode MN2 -> vctl. Discharge devices SWD and SWND on bu and bd, each
-  into a cascode of the same size to the other rail, so the mirrors never turn off. A replica
-  branch of the same devices, node vx; the op-amp holds vx at vctl by setting the trim gate a
-  (a PMOS diode node, so the op-amp sets a current). Self-biased high-swing cascode references
-  (RN, RP). Each side drives its switch pair through a small input inverter, a x3 inverter and a
-  complementary inverter / transmission-gate pair. Loop-node wire estimate Cwvctl 5 fF only.
+  (60/2, 30 uA) -> bu -> UP switch SW (6/0.15) -> cu -> cascode MP2 (30/0.3) -> vctl; DN mirror
+  MN1 (120/4) -> bd -> DN switch SWN (7/0.15) -> cd -> cascode MN2 (15/0.3) -> vctl. Discharge
+  devices SWD and SWND on bu and bd, each into a cascode of the same size to the other rail, so
+  the mirrors never turn off. A replica branch of the same devices, node vx; the op-amp holds vx
+  at vctl by setting the trim gate a (a PMOS diode node, so the op-amp sets a current).
+  Self-biased high-swing cascode references (RN, RP; their cascodes scaled with MP2 and MN2 to
+  1/10), with a 30x30 MIM (about 1.8 pF) on each cascode gate, vbpc and vbnc. Each side drives
+  its switch pair through a small input inverter, a x3 inverter and a complementary inverter /
+  transmission-gate pair. Loop-node wire estimate Cwvctl 5 fF only.
 
 ## Figures
 
@@ -39,12 +41,38 @@ half swing, 300 ohm, 60 ps edges), divided by Icp.
 
 | run | mismatch_pct | icp_ua | pump_power_mw (with op-amp) | pulse_offset_ps |
 |---|---|---|---|---|
-| `pump --corner tt` | 0.056 | 98.3 | 0.83 | 8.7 |
-| `pump --corner ss_hot` | 0.107 | 79.4 | 0.63 | 3.9 |
-| `pump --corner ff_cold` | 0.037 | 120.2 | 1.07 | -2.0 |
-| `pump --corner tt`, 30 seeds | worst 0.957 (seed 6), sigma 0.25 | 95.2-104.2 | 0.81-0.87 | 1.9 to 17.5, sigma 4.3 |
-| `pump --corner ss_hot --at temp=-40` (crossing) | 0.057 | 95.7 | 0.76 | -5.5 |
-| `pump --corner ff_cold --at temp=125 --at vdd=1.71` (crossing) | 0.149 | 96.2 | 0.78 | 4.6 |
+| `pump --corner tt --samples 0` | 0.202 | 100.3 | 0.85 | -5.5 |
+| `pump --corner ss_hot --samples 0` | 0.689 | 81.4 | 0.65 | -0.9 |
+| `pump --corner ff_cold --samples 0` | 0.124 | 121.8 | 1.08 | -13.7 |
+| `pump --corner tt`, 30 seeds | worst 1.30 (seed 10), sigma 0.28 | 95.1-108.0 | 0.82-0.90 | -17.2 to 9.1 |
+| `pump --corner ss_hot`, 30 seeds | worst 1.60 (seed 10), sigma 0.38 | | | |
+
+These are for the current sizes (cascodes 30/0.3 and 15/0.3, SWN 7 um, cascode gates
+decoupled). The first cut (cascodes 60/0.3 and 30/0.3, SWN 10 um) gave 0.056 / 0.107 / 0.037 %,
+98.3 / 79.4 / 120.2 uA, 0.83 / 0.63 / 1.07 mW and a worst seed of 0.957 % at tt. The ff_cold
+30-seed run was stopped after 7 seeds (time); it was not repeated. Wall time of
+`pump bias --corner tt,ss_hot,ff_cold --samples 0 -j 2`: 30 s.
+
+### PFD and pump together (bring-up deck `benches/dev/pdpump.sp`), schematic
+
+The loop bench's phase-detector measurement, copied: tv_pfd driving tv_pump (with tv_bias) into
+tv_loopcap, the reference leading by -60, 0, +60 ps once a period, three copies in one
+transient; gain = dQ/dx over the DC Icp at the same vctl, null = the skew where Q = 0
+(`benches/dev/run.sh benches/dev/pdpump.sp CORNER`, vctl set in the deck; 18 s a corner).
+
+| corner, vctl | first cut: gain (% of Icp), null (ps) | now: gain, null |
+|---|---|---|
+| tt, 0.904 V | 66.4, -15.4 | 86.5, +1.3 |
+| tt, 0.7 / 1.1 V | 65.9 / 66.8, -23.8 / -7.5 | 85.8 / 86.9, -5.5 / +7.5 |
+| ss_hot, 0.81 V | 68.7, -15.3 | 89.0, -5.5 |
+| ss_hot, 0.904 V | 68.8, -11.0 | 89.2, -2.3 |
+| ff_cold, 0.84 V | 64.8, -1.4 | 83.2, +11.5 |
+| ff_cold, 0.904 V | 65.0, +0.8 | 83.4, +13.6 |
+
+0.81 and 0.84 V are the lock voltages the line notes give for 640 MHz at ss_hot and ff_cold.
+The loop bench at tt (`loop --corner tt -j 1`, 4 min 29 s, with the working tree's tv_mux as it
+stood) measured pd_gain_ua 87.1 (86.5 % of 100.7 uA) and pd_null_ps 2.3 at its v_lock of 0.936 V,
+and spo_ps 2.37 (first cut: 17.6), lock_residual_ps 0.30, spur_dbc -57.2, model_error_pct 11.1.
 
 The op-amp's share of the power is 0.12-0.25 mW (scratch op-amp runs with tv_bias's current:
 67-131 uA), so the pump without it is at most 0.82 mW (ff_cold). Wall time of the bench at tt: 12 s (one run, `-j 1`);
@@ -66,6 +94,8 @@ marginal below.
 
 ### Replica loop and op-amp (scratch decks), schematic
 
+First cut (cascodes 60/0.3 and 30/0.3); not re-run on the current sizes.
+
 Loop gain with tv_bias feeding the pump; op-amp alone with its bias at tv_bias's ib_op current
 for the corner (9.54, 7.43, 11.9 uA), output held at 0.6 V, GBW = gm / (2 pi 2.1 pF).
 
@@ -81,6 +111,8 @@ sources and sinks at least 31 uA at every corner and input level; its supply cur
 0.4 V input by a hair (20.0 MHz), because tv_bias gives 7.4 uA there.
 
 ### Other checks (scratch decks), schematic
+
+First cut; not re-run on the current sizes.
 
 - en low, tt: pump supply 3 nA, vctl leakage 1.6 pA; bias 0.4 nA. ss_hot: pump 72 nA, vctl
   178 pA, bias 9 nA.
@@ -129,20 +161,45 @@ sources and sinks at least 31 uA at every corner and input level; its supply cur
 9. **Op-amp GBW 16-19 MHz at 0.4 V input, ss_hot** (scratch op-amp run). Cause: the PMOS pair
    neared triode on regular-Vt NMOS diode loads. Fix: lvt diode loads and a 24 uA tail; 24 MHz.
 
+10. **Short-pulse charge 66 % of Icp, null -15 ps** (PFD-and-pump deck, tt; the loop's static
+    offset 17.6 ps). Causes, found by probing the deck: (a) the switch nodes cu and cd swing
+    0.2-0.3 V at each edge (the cascode's source sags while its switch is open) and the
+    cascodes' Cgs kicked their gates vbpc and vbnc, which only 10 uA feeds: the current then
+    settled over about 1 ns; (b) the charge that cu and cd take back at each turn-on, which is
+    in proportion to the cascodes' width. Fix: a 30x30 MIM on each cascode gate (66 -> 76 %),
+    cascodes halved to 30/0.3 and 15/0.3 with their references scaled (86 %), and SWN 10 -> 7 um
+    to balance the edge charge with the PFD driving (null +1.3 ps at tt). Caps on the mirror
+    gates vbp and vbn, or 3.2 pF on bu and bd, changed nothing (67-68 %). A cap on only one of
+    vbpc and vbnc moves the null by 25-60 ps: both or neither.
+11. **Steering at the cascodes' drains (tried, not kept).** Cascodes always on, a transmission-
+    gate pair at each cascode's drain steering the current into vctl or into a dummy node held
+    at vctl by a second tv_pump_opamp (2.5 uA bias). Gain 100-105 % at every corner, mismatch
+    0.05 % at tt, but the null moved from -61 ps at vctl 0.7 V to +38 ps at 1.1 V (tt), with an
+    ideal dummy-node source too: the gates' channel charge, which changes with vctl as the
+    NMOS and PMOS halves trade places, lands on vctl. Half-size dummies, lvt NMOS halves, other
+    widths and re-timed complementary drives did not flatten it, and the gates dropped 0.1-0.23 V
+    at 100 uA. It also puts the switches at the output, which the paper's technique avoids.
+12. **Cascodes 24/0.3 and 12/0.3 with a 4 um UP switch:** gain 89-93 %, but mismatch 4.7 % at
+    ss_hot and 1.7 % at tt at vctl 1.3 V (headroom: the narrower cascode and switch take more of
+    the 0.41 V). 20/0.3 and 10/0.3 gave 1.56 % at tt. Kept at 30/0.3 and 15/0.3.
+13. **Null spread over corners** (open): with the switch widths as knobs, ss_hot and ff_cold
+    move together (ss_hot about twice as far per um), so widths centre one corner at a time:
+    SW 4 / SWN 7 gave ff_cold +19.7, ss_hot +10.5 ps; SW 6 / SWN 7 +11.5, -5.5; SW 9 / SWN 7
+    +5.7, -20.9; SW 4 / SWN 5 +10.5, -7.4 (cascodes 24/12 or 30/15, lock voltages). Not fixed.
+
 ## Open
 
-- **Turn-on time.** The design goal is the current at its value within about 100 ps of the switch turning
-  on; the pump reaches about 75 % in 80 ps, and 80-94 % of its DC value after 1 ns. Cause: with the
-  switch at the cascode's source, the cascode's source node (cu, cd) droops about 0.3 V while the
-  switch is open (the cascode's subthreshold current into vctl); at turn-on it charges from bu
-  (bd), which then recovers through the cascode with a time constant of about
-  (C_bu + C_cu)/gm(MP2), 0.3 ns, set mostly by the big mirror's drain. UP and DN rise alike
-  (within 6 ps at 90 %, every corner). The charge is not lost:
-  it arrives as a tail after turn-off, so the net charge in lock stays within 9 ps at the three
-  corners (pulse_offset_ps) and within 17.5 ps over 30 seeds at tt. Smaller cascodes were faster
-  but broke matching (failure 6); this is not fixed.
-- **pulse_offset_ps over seeds:** 1.9 to 17.5 ps at tt (sigma 4.3 ps), against 6 ps of the
-  static-offset budget for the pump; its source among the devices was not isolated.
+- **Null at ff_cold: +11.5 ps** at its lock voltage (first cut: -1.4 ps), against +-5 ps; ss_hot
+  -5.5 ps. The gain there is 83.2 % (85 % wanted). See failure 13: the switch widths move both
+  corners together; a knob that moves them apart is still to be found.
+- **Worst seed 1.30 % at tt, 1.60 % at ss_hot** (first cut 0.957 % at tt): the halved cascodes
+  cost matching margin; the 3 % row holds, the 1 % design target does not.
+- **pump_power_mw 1.08 mW at ff_cold** with the op-amp (first cut 1.07); the pump alone is under
+  the 1 mW budget, the op-amp's share is at most 0.25 mW.
+- **Not re-run since the cascodes changed:** the replica loop's phase margin (scratch AC
+  deck), en-low leakage, and the pump's own settling after en (the 1.8 pF cascode-gate caps
+  charge through the 10 uA references: about 0.2 us, estimate).
+- **pulse_offset_ps over seeds:** -17.2 to 9.1 ps at tt (the pump bench's ideal 200 ps pulses).
 - **Bias start-up at the slow-cold crossing:** 0.999 us against the 1 us row (met by 1 ns).
 - Icp follows tv_bias: 79 uA at ss_hot, 120 uA at ff_cold (the loop model takes the measured
   value at each corner).
