@@ -64,14 +64,16 @@ Xd4 vdd vss s4 dum4 tv_line_tapbuf
 
 * One starved stage with its capacitor bank.
 .subckt tv_line_stage vdd vss a y vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3
-* NMOS starving device driven by vctl: 8 um sets the top speed at vctl = 1.3 V (inverter-limited
-* there), low-Vt so that control starts near 0.5 V
-XMNS ns vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS starving device driven by vctl: 9.5 um sets the top speed at vctl = 1.3 V, low-Vt so that
+* control starts near 0.5 V. 8 um gave 792 MHz in the fastest band at ss_hot once the mux's window
+* gate grew (line bench, schematic); 9.5 um with the PMOS below gives 819 MHz (the bias copy is
+* unchanged, so both starving devices carry 9.5/8 of the earlier current)
+XMNS ns vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=9.5 l=0.35 ad=2.76 as=2.76 pd=19.58 ps=19.58
 * always-on floor current (gate at vdd): sets the slow end of each band and bounds Kt there
 XMNS0 ns vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* PMOS starving device, mirror of the bias diode x8; wide (36 um) with the 12 um inverter PMOS
-* so the rising edge matches the falling one (duty at fbk within about 1.3 points)
-XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* PMOS starving device, mirror of the bias diode x9.5 (42.75 um against its 4.5 um), in step with
+* the NMOS; wide with the 12 um inverter PMOS so the rising edge matches the falling one
+XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42.75 l=0.3 ad=12.4 as=12.4 pd=86.08 ps=86.08
 * switching inverter at minimum length (speed at ss_hot); 3:1 P/N for equal rise and fall
 XMN y a ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP y a ps vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
