@@ -40,6 +40,27 @@ at the bisected value, band per corner), schematic; in the loop bench at tt the 
 5. **The loop bench's loop-capacitor run failed** ('&cap[0]: no such variable'). Cause: ngspice's
    echo does not take an index. Fix: echo the whole vector.
 
+6. **An early reference was injected only after the ring's own edge** (loop bench, tt, preset
+   +49 ps): the error grew to +330 ps before it turned. Cause: with the opening one stage before
+   fbk (tap2 from s4), a reference already high reached the line only through the mux's select path
+   (NOR, inverter, two NANDs), about 80 ps slower than fbk's two gates. Fix: tap2 from s3 through
+   three inverters: the window opens 0.13 T before fbk at the gate; the error then fell at once.
+
+7. **At ss_hot the error still grew first** (48.8 -> 90.3 ps over four cycles) and the bench's
+   loop-gain check failed (beta -0.014; design review R1). Cause: the select path, slower at ss_hot.
+   Fix: win acts on the reference gate n1 directly (n1 = NOT(ref AND (win OR sel))), sel holding it
+   after the close: ss_hot beta 0.062, then settled (residual 1.13 ps).
+
+8. **The mux change cost the top band 2 %:** line bench ss_hot fmax 786.7 MHz, under 800. Cause: the
+   devices added on n1 and n2. Fix: small series pull-ups (792.2 MHz), then the line's starving
+   devices 9.5/8 wider (NMOS 9.5 um, PMOS 42.75 um): 818.8 MHz.
+
+9. **The ring bench's v_lock gave a first error of -95 ps, not +50 ps** (loop bench, tt): in its
+   place (divider, PFD gate and output buffer as loads, the real mux) the ring ran about 18 ps a
+   period faster than on the ring bench at the same vctl. Fix: the preset is set by Newton steps on
+   the loop's own deck with injection off (first error 49.2 ps), whose last two points also give the
+   line gain in place (0.76 against 0.69 ns/V on the ring bench, tt).
+
 ## Pump and bias
 
 From "The low-spur charge pump: tv_pump, tv_pump_opamp, tv_bias", section "Failures met". Scratch
@@ -83,6 +104,23 @@ decks are the pump note's single-purpose decks on signoff's corner models (not k
 
 9. **tv_pump_opamp: GBW 16-19 MHz at 0.4 V input.** Scratch op-amp run, ss_hot. Cause: the PMOS pair
    neared triode on regular-Vt NMOS diode loads. Fix: lvt diode loads and a 24 uA tail: 24 MHz.
+
+10. **tv_pump short-pulse charge 66 % of Icp, null -15 ps** (PFD-and-pump deck
+    `benches/dev/pdpump.sp`, tt; the loop's static offset 17.6 ps). Cause: the switch nodes swing
+    0.2-0.3 V at each edge and kick the cascode gates, fed by only 10 uA, so the current settled
+    over about 1 ns; and the charge cu and cd take back at turn-on. Fix: a 30x30 MIM on each cascode
+    gate, cascodes halved to 30/0.3 and 15/0.3, SWN 10 -> 7 um: 86 %, null +1.3 ps at tt.
+
+11. **tv_pump steering at the cascodes' drains (tried, not kept).** Gain 100-105 %, but the null
+    moved from -61 ps at 0.7 V to +38 ps at 1.1 V (tt): the transmission gates' channel charge lands
+    on vctl. Also puts the switches at the output, which the paper's technique avoids.
+
+12. **tv_pump cascodes 24/0.3 and 12/0.3 with a 4 um UP switch:** mismatch 4.7 % at ss_hot and
+    1.7 % at tt at vctl 1.3 V. Cause: headroom (the narrower cascode and switch take more of the
+    0.41 V). Fix: kept at 30/0.3 and 15/0.3.
+
+13. **tv_pump null spread over corners (open):** the switch widths move the ss_hot and ff_cold nulls
+    together, so they centre one corner at a time (now +11.5 ps ff_cold, -5.5 ps ss_hot). Not fixed.
 
 ## Line and mux
 
