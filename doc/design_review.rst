@@ -25,7 +25,9 @@ any of 16 states, and 8 of them lie outside the Johnson sequence (0010 -> 1001 -
 edges and the search reads three times the frequency. **Held for the plan.** Fix: the Johnson
 feedback gets a self-correcting gate, so every power-up state joins the 8-state sequence within a
 few edges (divider bench, all 16 states preset); the reset held while the bias is off belongs with
-the start-up logic. **Status:** see the review table.
+the start-up logic. **Status:** fixed in part: the self-correcting feedback is built and all 16
+states recover within 10 clocks at the three corners (the divider bench, a row of the project's
+configuration, schematic); the reset while the bias is off comes with the start-up logic and is listed.
 
 S3. The window's opening cannot hold 0.03-0.05 T over 400-800 MHz
 ------------------------------------------------------------------
@@ -34,7 +36,13 @@ holding 0.03-0.05 T over 400-800 MHz needs d under about 50 ps, against roughly 
 At 800 MHz the window can open after the ring's edge, and then both PFD inputs rise with the
 window, so a slow ring reads as zero error. **Held for the plan.** The divider's window is measured
 at 400, 640 and 800 MHz at each corner; the opening that tracks (a line edge through gates matched to
-the feedback's path sets the opening, so gate delay cancels) is the fix. **Status:** see the review table.
+the feedback's path sets the opening, so gate delay cancels) is the fix. **Status:** still open and
+listed. The feedback now carries the taps' buffer, the opening comes from an earlier stage, and the
+window acts directly on the mux's reference gate, so the loop takes the 50 ps step at all three
+corners at 640 MHz; but the opening at the window gate is 0.125 T (tt), 0.078 T (ss_hot) and
+0.152 T (ff_cold) before the feedback's edge, and at ss_hot the reference's path through the mux is
+still about 28 ps slow in the window (loop bench, schematic). The check at 400 and 800 MHz on the
+whole loop is not yet run.
 
 S4. vctl floats in holdover and bypass
 ---------------------------------------

@@ -55,7 +55,9 @@ side: 15.0 um effective, 450 fF a unit), top plate vctl, bottom plate vss; 1764 
 parameters sit in one `.param` line in the cell. Deck `loopcap.sp` (1 uA for 1 us, C = I t / V):
 3.600 pF tt, 4.065 pF ss_hot and ss_cold (high cap set), 3.164 pF ff_cold and ff_hot (low set).
 The kit's MIM model has no leakage term; the leakage on vctl is the switches' (tv_vcinit below,
-the pump).
+the pump). The figures above are of the first 8-unit array; the loop's measured line gain then set
+`nu` = 9 (4.05 pF at tt; the loop bench's AC run reads 4.050 pF tt, 4.573 pF ss_hot, 3.559 pF
+ff_cold, schematic).
 
 ## tv_vcinit (vdd vss en t0 t1 t2 t3 t4 t5 vctl)
 
