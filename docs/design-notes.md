@@ -61,6 +61,17 @@ at the bisected value, band per corner), schematic; in the loop bench at tt the 
    the loop's own deck with injection off (first error 49.2 ps), whose last two points also give the
    line gain in place (0.76 against 0.69 ns/V on the ring bench, tt).
 
+10. **At ss_hot the injected edge still lands about 28 ps after the reference** (loop bench,
+    ss_hot: static offset 35.1 ps, spur -32.4 dBc, model error 53.1 %; tt and ff_cold met). Cause, as
+    far as found: at ss_hot the window opens only 0.078 T before fbk at the gate, so when the
+    reference rises the mux's reference gate is not yet fully on (sel, through the NOR and the
+    inverter, still rising; win itself still slewing). Tried, not kept: (a) the sel device in n1 at
+    0.42 um with a matching off device in n2: the align restart's edge slowed and the first step
+    jumped from +50 to -10 ps at tt (beta 1.08); (b) frc in place of sel in n1, so that the window's
+    path does not wait on sel: ss_hot 27.6 ps, -34.4 dBc, 43.6 % (still failing), tt model error up to
+    12.5 %. Open: the opening must move earlier at the slow corner, which is the second design
+    review's case S3 (a window that tracks the corner); listed.
+
 ## Pump and bias
 
 From "The low-spur charge pump: tv_pump, tv_pump_opamp, tv_bias", section "Failures met". Scratch
