@@ -124,7 +124,7 @@ PD_CYCLES = 5                      # reference periods a run; the last 3 are ave
 def pd_pump_charge(env, vctl, cap, folder):
     """The phase detector and pump together, as the loop uses them: tv_pfd driving tv_pump (with
     tv_bias) into tv_loopcap at vctl, the PFD's inputs and window from 300 ohm sources with 50 ps
-    edges, once a reference period. For each skew x (ref_pd leading fb_pd by x) the change of
+    edges, once a reference period. For each skew x (ref_pd preceding fb_pd by x) the change of
     vctl per period, averaged over the last 3 of PD_CYCLES, gives the charge a period Q(x) = C dv.
     Returns (gain, offset): the least-squares slope dQ/dx (A: the pump current that a picosecond
     of phase error really delivers, turn-on and charge sharing included) and the skew at which
@@ -133,7 +133,7 @@ def pd_pump_charge(env, vctl, cap, folder):
     for x in PD_SKEWS_PS:
         t_ref = 2000.0 - x / 2.0              # ps into each period: x > 0, reference first
         t_fb = 2000.0 + x / 2.0
-        deck = """* PFD and pump, reference leading by {x:g} ps, vctl {v:.4f} V
+        deck = """* PFD and pump, reference preceding by {x:g} ps, vctl {v:.4f} V
 {pre}
 .options method=trap
 Vdd vdd 0 {{vdd}}
@@ -174,7 +174,7 @@ echo "dvcyc_v $&vb $&va"
     x = np.array(PD_SKEWS_PS) * 1e-12
     gain, q0 = np.polyfit(x, np.array(q), 1)
     if gain <= 0:
-        raise spice.SimError("PFD and pump charge falls as the reference leads: gain %.3g A" % gain)
+        raise spice.SimError("PFD and pump charge falls as the reference precedes: gain %.3g A" % gain)
     return float(gain), float(-q0 / gain)
 
 

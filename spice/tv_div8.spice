@@ -14,8 +14,8 @@
 *   clock edge k (k = 0 is the first after the restart) -> state S(k+1); S0 = 0000 is the
 *   reset state and again the state after edge 7: armed = S0, so the window surrounds fbk's
 *   8th rising edge after the restart (and every 8th after).
-* The window gate is one NOR3 stage: opening = tap2's fall + one gate (the opening must lead
-* fbk by 0.03-0.05 T, and a tap edge leads it by only a stage less the tap buffer). On the
+* The window gate is one NOR3 stage: opening = tap2's fall + one gate (the opening must precede
+* fbk by 0.03-0.05 T, and a tap edge precedes it by only a stage less the tap buffer). On the
 * line and mux of this writing the opening comes about 0.04 T AFTER fbk's rising edge and the
 * closing about 0.40 T after it (640 MHz, tt): the tap buffer (~116 ps) nearly cancels the
 * stage (~123 ps). The fix needs the line (see the divider's design notes).

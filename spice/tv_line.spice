@@ -52,7 +52,7 @@ Xs3 vdd vss s2 s3 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs4 vdd vss s3 s4 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs5 vdd vss s4 s5 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 * out = s5 through the tap buffer, so fbk at the mux pin carries the same fixed delay as the taps
-* (the window's lead on fbk is then one stage less the window gate) and an edge as sharp as the
+* (the window's advance on fbk is then one stage less the window gate) and an edge as sharp as the
 * reference's (the mux's ref and fbk paths see like edges); tap1 and tap2 through buffers of the
 * same input size, skewed for the edge the window uses; equal dummies on s1, s4 (outputs open)
 Xt5 vdd vss s5 out tv_line_tapbuf

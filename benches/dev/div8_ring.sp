@@ -4,7 +4,7 @@
 * The reference (fref, 300 ohm source, kit inverters) is held on the line by frc until
 * trel, just after a reference rising edge; frcb = not frc is the divider's rstb.
 * Measures, against fbk's 8th and 16th rising edges after the restart: the window's opening
-* lead and closing lag in fractions of T (T = the mean fbk period over the first 8 cycles).
+* advance and closing lag in fractions of T (T = the mean fbk period over the first 8 cycles).
 * Parameters: fref, cs (set by the caller for the frequency), inj (1 = inj_en high).
 .include header.inc
 .include netlist.inc

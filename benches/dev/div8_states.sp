@@ -1,6 +1,6 @@
 * tv_div8: recovery from all 16 power-up states. Sixteen dividers, one clock: tap2 and
 * tap1 from 640 MHz sources (80 ps edges; each divider has its own 300 ohm and two kit
-* inverters; tap1 leads tap2 by 0.18 T as on the line), rstb high (no reset), inj_en high. Each divider starts, by .ic, in one
+* inverters; tap1 precedes tap2 by 0.18 T as on the line), rstb high (no reset), inj_en high. Each divider starts, by .ic, in one
 * of the 16 Johnson states (q0..q3 and the flops' inner qb nodes). After 10 clocks each must be
 * in the valid sequence: q3's next three rising edges 8 clocks apart, high for 4 clocks (the
 * counter is a shift register, so q2..q0 then follow), and win's next three openings 8 clocks

@@ -1,12 +1,12 @@
 * tv_pfd + tv_pump (+ tv_bias) into tv_loopcap, as the loop bench's PFD-and-pump run uses them:
-* three copies side by side in one transient, the reference leading the feedback by -60, 0 and
+* three copies side by side in one transient, the reference preceding the feedback by -60, 0 and
 * +60 ps, once a reference period (12.5 ns), PFD inputs and window from 300 ohm sources with
 * 50 ps edges, vctl preset to vlk (the loop's lock voltage at tt). For each copy the change of
 * vctl per period, averaged over periods 3-5, gives Q(x) = C dv; the slope over x is the charge
 * a unit of phase error delivers and the skew where Q = 0 is the pump and PFD's own null.
 * Two more pumps with vctl held at vlk give the DC UP and DN currents for the ratio.
 *   pd_gain_ua   dQ/dx (uA)               pd_gain_pct  that over the DC Icp (%)
-*   pd_null_ps   skew where Q = 0 (ps; positive: the loop would hold the reference leading)
+*   pd_null_ps   skew where Q = 0 (ps; positive: the loop would hold the reference preceding)
 *   pd_icp_ua    DC (Iup + Idn)/2 at vlk  pd_tail_mv   vctl's rise 0.5 ns -> 10 ns after the
 *                                                       zero-skew window (charge flowing back)
 * Runs with benches/dev/run.sh benches/dev/pdpump.sp CORNER (schematic, bring-up only).

@@ -3,7 +3,7 @@
 * sources of 300 ohm with 80 ps edges. Outputs loaded with a pump switch gate each
 * (upb: pfet 4/0.15; dn: nfet 2/0.15) and 4 fF of wire.
 * Cycles (window from c to c+500p):
-*  0 lock: ref and fbk at c+100p        1 ref leads by 100 ps      2 fbk leads by 100 ps
+*  0 lock: ref and fbk at c+100p        1 ref precedes by 100 ps      2 fbk precedes by 100 ps
 *  3 early ref (rises 300 ps before the window; UP from the opening)
 *  4 late ref (after the close; DN until the close)          5 lock again
 * Runs with benches/dev/run.sh benches/dev/pfd.sp CORNER.
@@ -61,12 +61,12 @@ meas tran u0f when v(upb)=$&vh fall=1 from=1.5n to=14n
 meas tran u0r when v(upb)=$&vh rise=1 from=1.5n to=14n
 meas tran d0r when v(dn)=$&vh rise=1 from=1.5n to=14n
 meas tran d0f when v(dn)=$&vh fall=1 from=1.5n to=14n
-* cycle 1: ref leads
+* cycle 1: ref precedes
 meas tran u1f when v(upb)=$&vh fall=1 from=14n to=26.5n
 meas tran u1r when v(upb)=$&vh rise=1 from=14n to=26.5n
 meas tran d1r when v(dn)=$&vh rise=1 from=14n to=26.5n
 meas tran d1f when v(dn)=$&vh fall=1 from=14n to=26.5n
-* cycle 2: fbk leads
+* cycle 2: fbk precedes
 meas tran u2f when v(upb)=$&vh fall=1 from=26.5n to=39n
 meas tran u2r when v(upb)=$&vh rise=1 from=26.5n to=39n
 meas tran d2r when v(dn)=$&vh rise=1 from=26.5n to=39n

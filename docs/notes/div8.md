@@ -39,8 +39,8 @@ fb; release skew = t(dn fall) - t(upb rise). Widths are the time each output is 
 | both-on (reset) pulse, UP / DN (ps) | 217.3 / 217.6 | 273.2 / 273.5 | 166.6 / 166.6 |
 | onset skew (ps) | +1.22 | +1.02 | +0.53 |
 | release skew (ps) | +1.48 | +1.35 | +0.46 |
-| ref leads fb by 100 ps: UP / DN width (ps) | 295.8 / 195.6 | 329.2 / 226.8 | 253.9 / 153.4 |
-| fb leads ref by 100 ps: UP / DN width (ps) | 205.1 / 306.2 | 235.0 / 338.1 | 165.5 / 266.0 |
+| ref precedes fb by 100 ps: UP / DN width (ps) | 295.8 / 195.6 | 329.2 / 226.8 | 253.9 / 153.4 |
+| fb precedes ref by 100 ps: UP / DN width (ps) | 205.1 / 306.2 | 235.0 / 338.1 | 165.5 / 266.0 |
 | early ref (high before the window): UP width (ps) | 292.2 | 348.1 | 245.3 |
 | late ref (after the close): DN ends after win falls (ps) | 244.9 | 305.4 | 199.1 |
 | supply power, 80 MHz, six windows (uW) | 52.8 | 49.6 | 56.7 |
@@ -103,7 +103,7 @@ bisected (inj_en low) so that the free ring's period over cycles 1-8 is 1/(8 fre
 high; window edges against fbk's 8th (and 16th) rising edge after the restart.
 
 Runs (deck `benches/dev/div8_loop.sp`, schematic, tv_line at commit 05ebc56, tv_mux at 91334b0;
-band as given, vctl from the bisection; opening = lead of win's rise before fbk's 8th rising
+band as given, vctl from the bisection; opening = advance of win's rise before fbk's 8th rising
 edge, negative = after it; closing = lag of win's fall after that edge; T = fbk's mean period):
 
 | corner | f_out (MHz) | band | vctl (V) | opening (T) | opening (ps) | closing (T) | divider power (uW) |
@@ -135,7 +135,7 @@ long (see the failures).
 ### Failures met (divider)
 - **The window opens after fbk's edge.** Symptom: on the real ring at 640 MHz tt the window
   opened 97 ps after fbk's 8th rising edge (first gate) and 72 ps after it (final circuit), where it
-  must lead by 47-78 ps. Cause: the opening is tap2's fall plus the window gate; tap2 falls
+  must precede by 47-78 ps. Cause: the opening is tap2's fall plus the window gate; tap2 falls
   only 7 ps before fbk rises, because the line's tap buffer (0.42/0.84 then 0.84/1.68 um into
   this block's ~13 fF) takes about 116 ps while a stage takes about 123 ps; the window gate adds
   about 75 ps into ~35 fF (the mux's select and PFD gates and the PFD's win input). A
@@ -172,12 +172,12 @@ and ff_cold, q3 has period 8.000 clocks, high 4.01-4.05 clocks, and the window o
 400-800 MHz range).
 
 ### What would change
-The opening cannot track the period: its lead is one stage (about (T/2 - dm)/5) less fixed
+The opening cannot track the period: its advance is one stage (about (T/2 - dm)/5) less fixed
 delays (tap buffer, window gate), so its share of T falls toward 800 MHz and rises toward
 400 MHz, and the fixed part moves with the corner. To bring it into 0.03-0.05 T:
 1. Put the same fixed delay in the feedback path: a non-inverting buffer between s5 and the
    mux's fbk pin (or an s5 stage loaded so that it is slower by the tap buffer plus the window
-   gate) leaves the lead at about one stage less (tap buffer + gate - fbk buffer), which then
+   gate) leaves the advance at about one stage less (tap buffer + gate - fbk buffer), which then
    scales with T. This is a line change.
 2. Faster tap buffers (50 ps into 15 fF) and a tap buffer whose first inverter switches early on
    s4's fall; a faster mux (its fbk-to-out delay is about 150 ps: it also pushes the closing to

@@ -160,7 +160,7 @@ out. tv_mux unchanged (a 2x select path was tried: slower, see failures). Line b
 
 Runs, schematic, `benches/dev/run.sh` on copies of `benches/dev/div8_loop.sp` (band as given,
 vctl bisected with injection off so the free ring's period over cycles 1-8 is 1/(8 fref)):
-opening = lead of win's rise before fbk's 8th rising edge after the restart, closing = lag of
+opening = advance of win's rise before fbk's 8th rising edge after the restart, closing = lag of
 win's fall after it, T = fbk's mean period; first-period excess = (reference edge to fbk's
 first rise) - T.
 
@@ -172,9 +172,9 @@ first rise) - T.
 | tt | 800.0 | 14 | 0.691 | +0.014 | 0.396 | -1.6 |
 | tt | 392.7 (band 6 at 1.30 V; 400 not reached, band 7 not run) | 6 | 1.300 | +0.073 | 0.218 | -2.7 |
 
-Targets: opening +0.03..+0.05 T, closing 0.20..0.35 T: met at 640 MHz tt only. The lead is one
+Targets: opening +0.03..+0.05 T, closing 0.20..0.35 T: met at 640 MHz tt only. The advance is one
 stage plus (fbk buffer - tap2 buffer - window gate); the fixed part does not scale with T, so the
-lead's share of T falls toward 800 MHz and at ss_hot (slower gates, fewer ps of stage), and
+advance's share of T falls toward 800 MHz and at ss_hot (slower gates, fewer ps of stage), and
 rises at ff_cold; the closing is the mux, two stages, tap1's buffer and the gate, mostly fixed.
 
 Line bench, `signoff sim signoff/tervane.toml line --corner C` on commit 68cc1cc (schematic):
@@ -212,14 +212,14 @@ model_error_pct 53.7. Errors settle monotonically from -95 ps to -17 ps (42 cycl
    (ss_hot), -5.1 (ff_cold).
 11. **A 2x mux select path was slower** (fbk->out 126 / 148 ps rise / fall against 118 / 122
    ps): the larger NAND inputs loaded the fbk buffer; reverted.
-12. **A four-inverter fbk buffer** (lead +0.038 T without the tap skew) cost the ring 200 ps a
+12. **A four-inverter fbk buffer** (advance +0.038 T without the tap skew) cost the ring 200 ps a
    period at ss_hot: band 15 at 1.3 V fell to 724 MHz. Replaced by the two-inverter buffer and the
    skewed taps.
 
 ### Open
 
 - Window at ss_hot (opening 0.020 T, closing 0.407 T) and at 800 MHz tt (0.014 T, 0.396 T) out
-  of the target; ff_cold opens 0.056 T early. A lead that scales with T needs the interpolated
+  of the target; ff_cold opens 0.056 T early. An advance that scales with T needs the interpolated
   opening between s4 and s5 (about 0.4 of a stage), not a fixed buffer.
 - fmax at ss_hot about 804 MHz (schematic): no margin for the drawn line.
 - Loop at tt: measured beta 0.075 against 0.148 from the blocks, and a settled error of -17 ps.

@@ -56,7 +56,7 @@ decoupled). The first cut (cascodes 60/0.3 and 30/0.3, SWN 10 um) gave 0.056 / 0
 ### PFD and pump together (bring-up deck `benches/dev/pdpump.sp`), schematic
 
 The loop bench's phase-detector measurement, copied: tv_pfd driving tv_pump (with tv_bias) into
-tv_loopcap, the reference leading by -60, 0, +60 ps once a period, three copies in one
+tv_loopcap, the reference preceding by -60, 0, +60 ps once a period, three copies in one
 transient; gain = dQ/dx over the DC Icp at the same vctl, null = the skew where Q = 0
 (`benches/dev/run.sh benches/dev/pdpump.sp CORNER`, vctl set in the deck; 18 s a corner).
 
