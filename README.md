@@ -73,7 +73,9 @@ Two commands, from the repository's root:
   and control voltage with the ring 50 ps slow per reference cycle, and prints its figures
   (residual, edges per reference cycle, static offset, spur, power, loop gain, model agreement).
 - `make check` passes the tests: the Python tests, then `signoff run signoff/tervane.toml`, whole,
-  then the pending list. This is what CI runs (`.ci/run` installs what it needs first).
+  then the pending list. This is what CI runs (`.ci/run` installs what it needs first); on a fresh
+  clone with 8 cores it took 4 min 48 s (26 min of CPU). Bench wall times at tt: loop 180 s,
+  line 98 s, div8 about 140 s, pump 12 s (30 seeds about 4 min on 2 cores), bias under 2 s.
 
 One bench at one corner while designing: `make line CORNER=ss_hot` (also `pump`, `bias`, `loop`).
 
