@@ -277,7 +277,7 @@ Cw6 fpC vss 5f
 Cw7 frcbA vss 10f
 Cw8 frcbB vss 10f
 Cw9 frcbC vss 10f
-.ic v(xmb.frc)=0 v(xmb.m)=0 v(xmb.ma)={vdd} v(xmb.sa)={vdd}
+.ic v(xma.frc)=0 v(xma.m)=0 v(xma.ma)={vdd} v(xma.sa)={vdd} v(xmb.frc)=0 v(xmb.m)=0 v(xmb.ma)={vdd} v(xmb.sa)={vdd} v(xmc.frc)=0 v(xmc.m)=0 v(xmc.ma)={vdd} v(xmc.sa)={vdd}
 .control
 tran 1p 6n 0 2p
 wrdata match.txt v(refA) v(outA) v(fbkB) v(outB) v(refC) v(rpC) v(fbkC) v(fpC)
