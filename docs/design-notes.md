@@ -194,6 +194,12 @@ and "Failures met (window and restart)".
     T without the tap skew; ring runs, ss_hot): band 15 at 1.3 V fell to 724 MHz. Cause: the
     buffer's delay sits in the ring. Fix: the two-inverter buffer and the skewed taps.
 
+13. **Line bench mux check read a 7.4 ps path mismatch** (rise, tt, `python3 -m model.line_bench
+    --mux`, a trial mux with frc in place of sel in the reference gate). Cause: the check preset the
+    force flop of only one of its three muxes; the path-match mux's flop woke set at DC, so its
+    reference gate had two devices on. Fix: all three flops preset clear; the committed mux reads
+    0.10 ps (rise) and 0.04 ps (fall).
+
 ## Divider and window
 
 From "Timing blocks: tv_pfd and tv_div8 (notes)", sections "Failures met (divider)" and "Failures
