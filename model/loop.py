@@ -375,8 +375,9 @@ def main():
     print("duty_max_pct = %.3f" % (d_max * 100))
 
     # The first-order model, all from the block runs: the loop gain from the PFD-and-pump charge
-    # per unit of phase error, the line gain and C, settling to the PFD-and-pump null. A pump that
-    # does nothing gives a block gain of zero, and the bench fails on beta (above).
+    # per unit of phase error, the line gain in place and C, settling to the PFD-and-pump null. A
+    # pump that does nothing fails twice before this: its block gain is not positive
+    # (pd_pump_charge raises) and the transistors' measured beta is not above zero.
     e_mod = model_errors(float(e[0]), e_ss, beta_pred, len(e))
     diff = np.max(np.abs(e_mod - np.asarray(e))) * 1e12
     print("model_error_pct = %.3f" % (100.0 * diff / STEP_PS))

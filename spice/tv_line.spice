@@ -30,11 +30,12 @@
 * (gate = the bit) shorts each switched-out capacitor, so its plate follows the stage output from
 * the first edge on.
 .subckt tv_line vdd vss in out tap1 tap2 vctl b0 b1 b2 b3
-* bias replica of one stage's starving pair at 1/8 (vctl device 8 -> 1 um; always-on 3/0.35 ->
-* 0.75/0.7, the same W/L over 8); ~0.1 mA at vctl = 1.3 V, tt
+* bias replica of one stage's starving pair at 1/9.5 (vctl device 9.5 -> 1 um; always-on
+* 3/0.35 -> 0.63/0.7, the same W/L over 9.5), so the PMOS starving devices (x9.5) carry the NMOS
+* side's current at every vctl; ~0.1 mA at vctl = 1.3 V, tt
 XMNB vbp vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB0 vbp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.7 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* diode PMOS, 1/8 of a stage's PMOS starving device (36 -> 4.5 um)
+XMNB0 vbp vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.7 ad=0.18 as=0.18 pd=1.84 ps=1.84
+* diode PMOS, 1/9.5 of a stage's PMOS starving device (42.75 -> 4.5 um)
 XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.3 ad=1.31 as=1.31 pd=9.58 ps=9.58
 * band bits inverted: a switch conducts (capacitor in) when its bit is 0; static, small
 XMBN0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -66,8 +67,8 @@ Xd4 vdd vss s4 dum4 tv_line_tapbuf
 .subckt tv_line_stage vdd vss a y vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3
 * NMOS starving device driven by vctl: 9.5 um sets the top speed at vctl = 1.3 V, low-Vt so that
 * control starts near 0.5 V. 8 um gave 792 MHz in the fastest band at ss_hot once the mux's window
-* gate grew (line bench, schematic); 9.5 um with the PMOS below gives 819 MHz (the bias copy is
-* unchanged, so both starving devices carry 9.5/8 of the earlier current)
+* gate grew (line bench, schematic); 9.5 um with the PMOS below gives 819 MHz (the bias copy's
+* vctl device is unchanged, so both starving devices carry 9.5/8 of the earlier vctl current)
 XMNS ns vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=9.5 l=0.35 ad=2.76 as=2.76 pd=19.58 ps=19.58
 * always-on floor current (gate at vdd): sets the slow end of each band and bounds Kt there
 XMNS0 ns vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -72,6 +72,16 @@ at the bisected value, band per corner), schematic; in the loop bench at tt the 
     12.5 %. Open: the opening must move earlier at the slow corner, which is the second design
     review's case S3 (a window that tracks the corner); listed.
 
+11. **The PFD-and-pump run read the same charge at -60 and +60 ps** (loop bench, tt: gain
+    -0.17 uA, the bench stopped). Cause: the skew's formula put the reference first in both runs
+    (the later edge moved, not the order). Fix: the reference at 2000 - x/2 ps and the feedback at
+    2000 + x/2 ps; gain 65.3 uA then (66 % of Icp, before the pump's short-pulse fix).
+
+12. **The measured loop gain read low** (loop bench, tt: 0.075 against 0.098 from the blocks), since
+    it was fitted through zero error while the loop settled to -17 ps. Fix: loop_beta fits the decay
+    about the settled error (the mean of the last 10 cycles), with a known-answer test (a 0.9 decay
+    toward -17 ps reads beta 0.1 about -17 ps, under 0.09 through zero).
+
 ## Pump and bias
 
 From "The low-spur charge pump: tv_pump, tv_pump_opamp, tv_bias", section "Failures met". Scratch
