@@ -39,8 +39,8 @@ at 400, 640 and 800 MHz at each corner; the opening that tracks (a line edge thr
 the feedback's path sets the opening, so gate delay cancels) is the fix. **Status:** still open and
 listed. The feedback now carries the taps' buffer, the opening comes from an earlier stage, and the
 window acts directly on the mux's reference gate, so the loop takes the 50 ps step at all three
-corners at 640 MHz; but the opening at the window gate is 0.125 T (tt), 0.078 T (ss_hot) and
-0.152 T (ff_cold) before the feedback's edge, and at ss_hot the reference's path through the mux is
+corners at 640 MHz; but the opening at the window gate is 0.126 T (tt), 0.079 T (ss_hot) and
+0.150 T (ff_cold) before the feedback's edge, and at ss_hot the reference's path through the mux is
 still about 28 ps slow in the window (loop bench, schematic). The check at 400 and 800 MHz on the
 whole loop is not yet run.
 

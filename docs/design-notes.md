@@ -210,6 +210,13 @@ and "Failures met (window and restart)".
     reference gate had two devices on. Fix: all three flops preset clear; the committed mux reads
     0.10 ps (rise) and 0.04 ps (fall).
 
+14. **tv_line's PMOS starving devices carried more than the NMOS side at low vctl** (found reading
+    the netlist, after the starving devices were widened 9.5/8 for the ss_hot top band). Cause: the
+    bias copy's always-on device stayed at 1/8 of a stage's while the PMOS mirror ratio became 9.5,
+    so the floor current's PMOS share was 9.5/8 of the NMOS share. Fix: the copy's floor device at
+    1/9.5 (0.63/0.7 um). Line bench after it: fmax 816.6 MHz at ss_hot, overlap >= 37.2 %; loop bench
+    duty at the load 49.2 % at tt (schematic).
+
 ## Divider and window
 
 From "Timing blocks: tv_pfd and tv_div8 (notes)", sections "Failures met (divider)" and "Failures
