@@ -1,8 +1,10 @@
 * tv_mux: edge-select mux of the ring, its PFD gates and the force flop.
 *
 * Select (non-inverting): out = fbk when sel = 0, out = ref when sel = 1, sel = win OR frc.
-* NAND-NAND: n1 = NAND(ref, sel), n2 = NAND(fbk, selb), out = NAND(n1, n2). The two input NANDs
-* are equal, with ref and fbk on the same (lower) stack input; the output NAND's pull-down is split
+* Two gate levels: n1 = NOT(ref AND (win OR sel)), n2 = NOT(fbk AND selb), out = NAND(n1, n2);
+* win acts on n1 directly so an early reference passes at the window's opening in two gates (see
+* the select section). The two input gates are built alike, with ref and fbk on the same (lower)
+* stack input; the output NAND's pull-down is split
 * into two half stacks with the inputs in both orders, so n1 and n2 see the same gate and the same
 * stack position. ref and fbk each load: one select NAND, one PFD NAND, one flop inverter (equal).
 * sel/selb make before break when sel falls (selb = NOR first, sel after an inverter): both NANDs
