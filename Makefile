@@ -1,21 +1,36 @@
 # Tervane: build and check targets. Everything runs from the repository's root.
 #   make loop     the main job: the whole transistor loop at the typical corner, with its figures
 #   make check    what CI runs: the tests, then the whole sign-off, then the pending list
-PY      ?= python3
+# Every Python target first makes the project's own environment (build/venv: numpy, scipy,
+# matplotlib, pytest, cocotb from the Python package registry) and puts it first on PATH, so the
+# benches that signoff starts as 'python3 -m benches.NAME' find their packages on any machine.
+PYBASE  ?= $(shell command -v python3.11 || command -v python3)
+VENV    := build/venv
+PY      := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG  := signoff/tervane.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
+PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all check test signoff pending loop line pump bias plots clean
+.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic plots clean
 
 all: check
 
+$(VENV)/.done:
+	$(PYBASE) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check $(PIPPKGS)
+	$(PY) -c "import numpy, scipy, matplotlib, pytest, cocotb"
+	touch $@
+
+venv: $(VENV)/.done
+
 check: test signoff pending
 
-test:
+test: venv
 	$(PY) -m pytest -q tests
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
@@ -23,11 +38,11 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
-loop line pump bias:
+loop line pump bias div8 window modes model logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The README's plots (generated; each PNG names its generator): after `make line` and `make loop` at tt.
-plots:
+plots: venv
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
 

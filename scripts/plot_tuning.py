@@ -1,6 +1,6 @@
 """Tuning curves of the ring (tv_line closed through tv_mux), schematic, for the README.
 
-Generates docs/img/tuning_tt.png. It reuses the corner header and cell netlist that the last
+Generates doc/img/tuning_tt.png. It reuses the corner header and cell netlist that the last
 `make line CORNER=tt` (signoff sim) wrote, and runs its own ring simulations through the line
 bench's ring_frequency(): bands 8-14 at ten control voltages over 0.4-1.3 V.
 Usage: python3 scripts/plot_tuning.py [RUN_FOLDER]   (default build/signoff/tervane.sim.line/spec/line/tt)
@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.line_bench import ring_frequency  # noqa: E402
+from benches.line import ring_frequency  # noqa: E402
 
 BANDS = range(8, 15)
 VCTL = np.linspace(0.4, 1.3, 10)
@@ -46,7 +46,7 @@ def main():
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    out = Path("docs/img/tuning_tt.png")
+    out = Path("doc/img/tuning_tt.png")
     fig.savefig(out)
     print("wrote %s" % out)
 

@@ -1,13 +1,13 @@
-"""Known-answer tests of model/measure.py: each catches a factor of 2, a swapped edge or sign;
+"""Known-answer tests of benches/measure.py: each catches a factor of 2, a swapped edge or sign;
 each worst-picker sees unequal values in both orders; bad input must raise."""
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import measure as ms
-from model.measure import MeasureError
-from model.spice import SimError, read_wrdata
+from benches import measure as ms
+from benches.measure import MeasureError
+from benches.spice import SimError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 F_REF = 80e6

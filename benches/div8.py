@@ -1,6 +1,6 @@
 """The `div8` bench: tv_div8's recovery from all 16 power-up states, at one corner.
 
-Run by signoff once a corner (python3 -m model.div8_bench). The deck benches/dev/div8_states.sp
+Run by signoff once a corner (python3 -m benches.div8). The deck benches/dev/div8_states.sp
 holds sixteen dividers, each preset by .ic to one of the 16 states of its four flops, clocked at
 640 MHz through kit inverters with rstb and inj_en high; after 10 clocks each must run the 8-state
 Johnson sequence (q3 every 8 clocks, high 4; one window every 8 clocks). This script runs that deck
@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from model import spice
+from benches import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dev" / "div8_states.sp"

@@ -9,14 +9,14 @@ buffer's input, beside the mux's own gates), 5 fF on ref_pd and fb_pd (the PFD),
 inverse of the mean period over NPER periods after SKIP, from interpolated rising crossings of
 fbk at vdd/2.
 
-Run by signoff once a corner (`python3 -m model.line_bench`, SIGNOFF_* set): 16 bands x vctl 0.4
+Run by signoff once a corner (`python3 -m benches.line`, SIGNOFF_* set): 16 bands x vctl 0.4
 and 1.3 V, at most WORKERS simulations at a time, one ngspice thread each, each in its own
 folder under $SIGNOFF_DIR. Prints fmin_mhz, fmax_mhz, overlap_min_pct and the band table; exits
 non-zero when a simulation fails.
 
 The loop script uses ring_frequency() and ring_period_slope() for single points.
 
-`python3 -m model.line_bench --mux` (same environment) runs the mux checks instead: path match
+`python3 -m benches.line --mux` (same environment) runs the mux checks instead: path match
 (ref->out against fbk->out, ref->ref_pd against fbk->fb_pd, equal drivers and loads) and the
 force flop's hold, release and set in the ring.
 """
@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from benches import spice
 
 VCTL_LO = 0.4          # V, slow end of the control range
 VCTL_HI = 1.3          # V, fast end
@@ -201,7 +201,7 @@ def band_table(env, root, workers=WORKERS):
     return [(f[2 * k], f[2 * k + 1]) for k in range(len(BANDS))]
 
 
-# ---- mux checks (run by hand: python3 -m model.line_bench --mux) -------------------------------
+# ---- mux checks (run by hand: python3 -m benches.line --mux) -------------------------------
 
 MUX_BAND = 11          # band and control voltage of the force check: about 640 MHz at tt
 MUX_VCTL = 0.91

@@ -1,6 +1,6 @@
 """The `loop` bench: Tervane's whole transistor loop at one corner, from a preset state.
 
-Run by signoff once a corner (python3 -m model.loop). Steps, each an ngspice run at this corner
+Run by signoff once a corner (python3 -m benches.loop). Steps, each an ngspice run at this corner
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
  1. the ring (line closed through the mux): pick the band as the search would (binary search
     at mid control voltage), then the control voltage v_lock for N f_ref, and the line gain
@@ -15,7 +15,7 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
     injection off, whose last two points also give the line gain in place, Kt_loop; then
     beta = N G |Kt_loop| / C, the loop gain per reference cycle (architecture, section 1, with G
     in place of Icp); the loop runs N_CYC reference cycles;
- 6. measurements (model/measure.py) and the first-order sampled model
+ 6. measurements (benches/measure.py) and the first-order sampled model
     e[k+1] - e_ss = (1 - beta) (e[k] - e_ss), from the transistors' first error, compared with them.
 Figures are printed as 'name = number'; everything else is plain text. Any failed simulation or
 measurement exits non-zero.
@@ -27,8 +27,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
-from model.line_bench import ring_frequency, ring_period_slope
+from benches import measure, spice
+from benches.line import ring_frequency, ring_period_slope
 
 N = 8                      # multiply ratio
 F_REF = 80e6               # reference, Hz

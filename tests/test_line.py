@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from model import line_bench as lb
+from benches import line as lb
 
 
 def _sine(period, n_periods=20, phase=0.3, amp=0.9, offset=0.9, seed=1):

@@ -1,1 +1,0 @@
-"""Tervane: measurements, bench scripts and the loop model (Python, numpy and scipy)."""

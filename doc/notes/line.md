@@ -4,12 +4,12 @@ All figures are **schematic** (hand-written SPICE with junction areas and estima
 no extraction, no mismatch samples). Two kinds of run made them:
 
 - **The line bench**, `signoff sim signoff/tervane.toml line --corner C` (`python3 -m
-  model.line_bench`): the ring of tv_mux and tv_line, win = 0, force = 0, ref held high through
+  benches.line`): the ring of tv_mux and tv_line, win = 0, force = 0, ref held high through
   300 ohm; loads as wire-load capacitors for the next stages (10 fF on each tap, 10 fF on fbk for
   the output buffer, 5 fF on ref_pd and fb_pd, 10 fF on frcb). Each of the 32 points is a
   transient from an .ic kick, the mean period over 10 periods after 3, from interpolated rising
   crossings of fbk at vdd/2; two simulations at a time, one ngspice thread each.
-- **The mux checks**, `python3 -m model.line_bench --mux` with the same SIGNOFF_* environment
+- **The mux checks**, `python3 -m benches.line --mux` with the same SIGNOFF_* environment
   (the header and cell netlist that a line run leaves under build/signoff), and **scratch
   scripts** (not kept) that call the bench's own functions (`ring_run`, `ring_period_slope`,
   `crossings`) on signoff's corner headers: the 640 MHz point, Kt, power, duty, tap edges.
@@ -83,7 +83,7 @@ resize, which does not load fbk). Taps at band 11, 0.94 V: 10-90 % edges 70 / 63
 ps (ss_hot), 58 / 47 ps (ff_cold) into 10 fF; s2 -> tap1 135 / 126 ps at tt. fbk's own edges are
 about 260 / 210 ps 10-90 % at tt (a starved stage into the mux and 10 fF).
 
-### Mux checks (`python3 -m model.line_bench --mux`), schematic
+### Mux checks (`python3 -m benches.line --mux`), schematic
 
 Equal drivers (kit inverter 1/2 um behind 300 ohm from 70 ps edges) on ref and fbk, out into a
 real tv_line input, PFD gates into 5 fF; delays pin to pin at vdd/2.

@@ -1,4 +1,4 @@
-# Measurements (model/measure.py): failures met
+# Measurements (benches/measure.py): failures met
 
 **The injected cycle is not where the reference edge is, except at the mux output.**
 Symptom: on edges built as the ring makes them (free period 20 ps long over 8 cycles, the 8th

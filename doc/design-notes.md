@@ -4,11 +4,11 @@ This is the project's one log of the design failures met so far, each as a short
 the symptom with the run that showed it (deck or bench, corner), the cause and the fix. Every figure
 is from the schematic (hand-written SPICE with junction areas and estimated wire loads, no
 extraction), unless the note says it came from a test without simulation. The notes are grouped by
-block, after the failures met in the whole transistor loop. The block notes in docs/notes/ keep the
+block, after the failures met in the whole transistor loop. The block notes in doc/notes/ keep the
 full figures, the run conditions and the open items: "The low-spur charge pump: tv_pump,
 tv_pump_opamp, tv_bias"; "The ring: tv_line, tv_mux and the line bench"; "Timing blocks: tv_pfd and
 tv_div8 (notes)"; "Small analog blocks: tv_refbuf, tv_outbuf, tv_loopcap, tv_vcinit"; and
-"Measurements (model/measure.py): failures met".
+"Measurements (benches/measure.py): failures met".
 
 ## Loop integration
 
@@ -204,7 +204,7 @@ and "Failures met (window and restart)".
     T without the tap skew; ring runs, ss_hot): band 15 at 1.3 V fell to 724 MHz. Cause: the
     buffer's delay sits in the ring. Fix: the two-inverter buffer and the skewed taps.
 
-13. **Line bench mux check read a 7.4 ps path mismatch** (rise, tt, `python3 -m model.line_bench
+13. **Line bench mux check read a 7.4 ps path mismatch** (rise, tt, `python3 -m benches.line
     --mux`, a trial mux with frc in place of sel in the reference gate). Cause: the check preset the
     force flop of only one of its three muxes; the path-match mux's flop woke set at DC, so its
     reference gate had two devices on. Fix: all three flops preset clear; the committed mux reads
@@ -326,15 +326,15 @@ From "Small analog blocks: tv_refbuf, tv_outbuf, tv_loopcap, tv_vcinit", section
 
 ## Measurements
 
-From "Measurements (model/measure.py): failures met". These came from pytest tests on constructed
+From "Measurements (benches/measure.py): failures met". These came from pytest tests on constructed
 edge lists, without simulation.
 
-1. **model/measure.py: the injected cycle is not at the reference edge except at the mux output**
+1. **benches/measure.py: the injected cycle is not at the reference edge except at the mux output**
    (test `test_injected_period_error_delay_picks_the_disturbed_cycle`): the right -20 ps at `lin`,
    +2.9 ps (slow/7, wrong sign) at `fbk` or `clkout`. Cause: the line inverts; the short period at
    `fbk` ends about T after the reference edge. Fix: `injected_period_error(..., delay=T/2)` there.
 
-2. **model/measure.py: counting edges at fbk flips between 7 and 9.** Test
+2. **benches/measure.py: counting edges at fbk flips between 7 and 9.** Test
    `test_edges_per_ref_half_open_and_delay`: with edges 1 ps early and one 1 ps late the half-open
    cycles counted 7 and 9. Cause: the cycle bounds fall on the counted edges. Fix:
    `edges_per_ref(..., delay=T/4)` moves the bounds between edges, or count at `clkout`.
