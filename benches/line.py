@@ -127,8 +127,9 @@ Vwin wins vss 0
 Rwin wins win 300
 Vfor fors vss 0
 Rfor fors force 300
-%sXmux vdd vss ref fbk win force lin ref_pd fb_pd frcb tv_mux
-Xline vdd vss lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line
+Rbyp byp vss 300
+%sXmux vdd vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
+Xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 * next stages: PFD inputs, divider reset and clocks, output buffer input
 Cw1 ref_pd vss 5f
 Cw2 fb_pd vss 5f
@@ -136,6 +137,8 @@ Cw3 frcb vss 10f
 Cw4 tap1 vss 18f
 Cw5 tap2 vss 18f
 Cw6 fbk vss 10f
+Cw7 taps1 vss 10f
+Cw8 taps4 vss 10f
 * kick: one inconsistent stage so the ring starts at once
 .ic v(lin)=0 v(xline.s1)={vdd} v(xline.s2)=0 v(xline.s3)={vdd} v(xline.s4)=0 v(xline.s5)={vdd} v(fbk)={vdd}
 .control
@@ -223,14 +226,17 @@ Vwin wins vss 0
 Rwin wins win 300
 Vfor fors vss PWL(0 0 13n 0 13.07n {vdd})
 Rfor fors force 300
-%sXmux vdd vss ref fbk win force lin ref_pd fb_pd frcb tv_mux
-Xline vdd vss lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line
+Rbyp byp vss 300
+%sXmux vdd vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
+Xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 Cw1 ref_pd vss 5f
 Cw2 fb_pd vss 5f
 Cw3 frcb vss 10f
 Cw4 tap1 vss 10f
 Cw5 tap2 vss 10f
 Cw6 fbk vss 10f
+Cw7 taps1 vss 10f
+Cw8 taps4 vss 10f
 .ic v(xmux.frc)={vdd} v(xmux.sa)=0
 .control
 tran 2p 25n 0 5p
@@ -258,16 +264,16 @@ XMP y ai vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 .ends tv_mux_check_drv
 XdAr vdd vss ps refA tv_mux_check_drv
 XdAf vdd vss hi fbkA tv_mux_check_drv
-XmA vdd vss refA fbkA hi vss outA rpA fpA frcbA tv_mux
-XlA vdd vss outA oA t1A t2A vctl hi hi vss hi tv_line
+XmA vdd vss refA fbkA hi vss vss outA rpA fpA frcbA tv_mux
+XlA vdd vss outA oA t1A t2A s1A s4A vctl hi hi vss hi tv_line
 XdBr vdd vss hi refB tv_mux_check_drv
 XdBf vdd vss ps fbkB tv_mux_check_drv
-XmB vdd vss refB fbkB vss vss outB rpB fpB frcbB tv_mux
-XlB vdd vss outB oB t1B t2B vctl hi hi vss hi tv_line
+XmB vdd vss refB fbkB vss vss vss outB rpB fpB frcbB tv_mux
+XlB vdd vss outB oB t1B t2B s1B s4B vctl hi hi vss hi tv_line
 XdCr vdd vss ps refC tv_mux_check_drv
 XdCf vdd vss ps fbkC tv_mux_check_drv
-XmC vdd vss refC fbkC hi vss outC rpC fpC frcbC tv_mux
-XlC vdd vss outC oC t1C t2C vctl hi hi vss hi tv_line
+XmC vdd vss refC fbkC hi vss vss outC rpC fpC frcbC tv_mux
+XlC vdd vss outC oC t1C t2C s1C s4C vctl hi hi vss hi tv_line
 Cw1 rpA vss 5f
 Cw2 fpA vss 5f
 Cw3 rpB vss 5f

@@ -29,7 +29,7 @@
 * has pumped up (the first period after a restart was 186 ps long at tt, band 11). A small NMOS
 * (gate = the bit) shorts each switched-out capacitor, so its plate follows the stage output from
 * the first edge on.
-.subckt tv_line vdd vss in out tap1 tap2 vctl b0 b1 b2 b3
+.subckt tv_line vdd vss in out tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3
 * bias replica of one stage's starving pair at 1/9.5 (vctl device 9.5 -> 1 um; always-on
 * 3/0.35 -> 0.63/0.7, the same W/L over 9.5), so the PMOS starving devices (x9.5) carry the NMOS
 * side's current at every vctl; ~0.1 mA at vctl = 1.3 V, tt
@@ -55,12 +55,14 @@ Xs5 vdd vss s4 s5 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 * out = s5 through the tap buffer, so fbk at the mux pin carries the same fixed delay as the taps
 * (the window's advance on fbk is then one stage less the window gate) and an edge as sharp as the
 * reference's (the mux's ref and fbk paths see like edges); tap1 and tap2 through buffers of the
-* same input size, skewed for the edge the window uses; equal dummies on s1, s4 (outputs open)
+* same input size, skewed for the edge the window uses; s1 and s4 through the same buffer as out,
+* brought out as taps1 and taps4 (the lock-window sampler's inputs), so every stage sees the same
+* input load
 Xt5 vdd vss s5 out tv_line_tapbuf
 Xt1 vdd vss s2 tap1 tv_line_tap1buf
 Xt2 vdd vss s3 tap2 tv_line_tap2buf
-Xd1 vdd vss s1 dum1 tv_line_tapbuf
-Xd4 vdd vss s4 dum4 tv_line_tapbuf
+Xd1 vdd vss s1 taps1 tv_line_tapbuf
+Xd4 vdd vss s4 taps4 tv_line_tapbuf
 .ends tv_line
 
 * One starved stage with its capacitor bank.

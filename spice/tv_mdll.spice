@@ -14,8 +14,8 @@
 .subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en inj_en
 + align div q0 q1 q2 q3
 xref  vdd vss refin ref tv_refbuf
-xmux  vdd vss ref fbk win align lin ref_pd fb_pd frcb tv_mux
-xline vdd vss lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line
+xmux  vdd vss ref fbk win align 0 lin ref_pd fb_pd frcb tv_mux
+xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 xdiv  vdd vss tap1 tap2 frcb inj_en win div q0 q1 q2 q3 tv_div8
 xpfd  vdd vss ref_pd fb_pd win upb dn tv_pfd
 xbias vdd vss bias_en ib_cp ib_op tv_bias

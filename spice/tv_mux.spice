@@ -1,6 +1,8 @@
 * tv_mux: edge-select mux of the ring, its PFD gates and the force flop.
 *
-* Select (non-inverting): out = fbk when sel = 0, out = ref when sel = 1, sel = win OR frc.
+* Select (non-inverting): out = fbk when sel = 0, out = ref when sel = 1, sel = win OR frc OR byp
+* (byp: bypass, active high, the reference passes to the line continuously; the logic switches it
+* between windows).
 * Two gate levels: n1 = NOT(ref AND (win OR sel)), n2 = NOT(fbk AND selb), out = NAND(n1, n2);
 * win acts on n1 directly so an early reference passes at the window's opening in two gates (see
 * the select section). The two input gates are built alike, with ref and fbk on the same (lower)
@@ -19,7 +21,7 @@
 * while the reference is low; the reference's next rising edge passes through the select to out
 * and clears it. frc is the output of a static latch (NOR with a clocked keeper), so a bench may
 * preset it with .ic. frcb = NOT frc drives the divider's active-low reset (about 10 fF).
-.subckt tv_mux vdd vss ref fbk win force out ref_pd fb_pd frcb
+.subckt tv_mux vdd vss ref fbk win force byp out ref_pd fb_pd frcb
 * ---- select: input gates, equal; ref / fbk on the lower (source-grounded) NMOS so that a pin's
 * load does not change with sel (in the window both pins feed the PFD gates and must match).
 * n1 = NOT(ref AND (win OR sel)): win acts on n1 directly, so a reference already high when the
@@ -112,11 +114,14 @@ XMP17b xp17 fbkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * frcb for the divider's reset (~10 fF)
 XMN18 frcb frc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP18 frcb frc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* ---- select: selb = NOR(win, frc) first, sel = NOT selb after it (make before break on release)
+* ---- select: selb = NOR(win, frc, byp) first, sel = NOT selb after it (make before break on
+* release); byp (bypass, static between windows) holds sel on like frc
 XMN19a selb win vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN19b selb frc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN19c selb byp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP19c x19c byp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMP19a selb win x19 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMP19b x19 frc vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMP19b x19 frc x19c vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMN20 sel selb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP20 sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends tv_mux

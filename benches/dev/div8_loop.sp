@@ -29,8 +29,8 @@ Vb2 b2 0 {vsup*(floor(bnd/4)-2*floor(bnd/8))}
 Vb3 b3 0 {vsup*(floor(bnd/8)-2*floor(bnd/16))}
 Vinj sinj 0 0
 Rinj sinj inj_en 300
-Xmux vdd 0 ref fbk win 0 lin ref_pd fb_pd frcb tv_mux
-Xline vdd 0 lin fbk tap1 tap2 vctl b0 b1 b2 b3 tv_line
+Xmux vdd 0 ref fbk win 0 0 lin ref_pd fb_pd frcb tv_mux
+Xline vdd 0 lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 Xdiv vddiv 0 tap1 tap2 frcb inj_en win div q0 q1 q2 q3 tv_div8
 Xpfd vdd 0 ref_pd fb_pd win upb dn tv_pfd
 Xob vdd 0 fbk clkout tv_outbuf
