@@ -5,26 +5,46 @@
 * reference first (ring slow) = UP = vctl up.
 *
 * Ports: supplies; refin (reference from the pad or the PHY's clock tree); clkout (to the
-* serializer); bias_en (bias on; the pump needs it); b0..b3 (band, 15 = fastest);
-* vc_en, t0..t5 (the control-voltage ladder, on during the search only); cp_en (pump on);
-* inj_en (injection on); align (force request: hold the line on the reference until its
-* next rising edge, which restarts ring and divider in phase); div, q0..q3 (divided clock
-* and Johnson state, for the logic's counter).
-* Not yet here: bypass, the lock window (early, late): see the pending list.
+* serializer); bias_en (bias on; the pump needs it; while it is low the divider is held in
+* reset); b0..b3 (band, 15 = fastest); vc_en, t0..t5 (the control-voltage ladder: on during the
+* search, and in holdover and bypass, where the logic holds vc_en and the tap so that the ladder
+* drives vctl with the pump off); cp_en (pump on); inj_en (injection on); align (force request:
+* hold the line on the reference until its next rising edge, which restarts ring and divider in
+* phase); bypass (active high: the mux's select held on, the output is the reference through
+* line and buffer; the logic switches it between windows, with the force flop set); div, q0..q3
+* (divided clock and Johnson state, for the logic's counter); early, late (the lock window's
+* flags: levels updated once a reference period at the armed edge, to be synchronised in the
+* reference domain).
+* The logic keeps vc_en and cp_en from being on together (the ladder and the pump would fight
+* on vctl); every block here allows vc_en with the pump off.
 .subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en inj_en
-+ align div q0 q1 q2 q3
++ align bypass div q0 q1 q2 q3 early late
 xref  vdd vss refin ref tv_refbuf
-xmux  vdd vss ref fbk win align 0 lin ref_pd fb_pd frcb tv_mux
+xmux  vdd vss ref fbk win align bypass lin ref_pd fb_pd frcb tv_mux
 xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
-xdiv  vdd vss tap1 tap2 frcb inj_en win div q0 q1 q2 q3 tv_div8
+xdiv  vdd vss tap1 tap2 rstd inj_en win div q0 q1 q2 q3 tv_div8
+xlw   vdd vss ref fbk taps4 win early late tv_lockwin
 xpfd  vdd vss ref_pd fb_pd win upb dn tv_pfd
 xbias vdd vss bias_en ib_cp ib_op tv_bias
 xpump vdd vss upb dn cp_en ib_cp ib_op vctl tv_pump
 xcap  vctl vss tv_loopcap
 xvci  vdd vss vc_en t0 t1 t2 t3 t4 t5 vctl tv_vcinit
 xout  vdd vss fbk clkout tv_outbuf
-* Wire estimates between blocks (removed once the blocks are drawn): PFD to pump, equal
-* lengths for UP and DN (about 40 um of metal 1 each).
+* The divider's reset (second design review, S2): rstd = frcb AND bias_en, so the divider is held
+* in 0000 while the bias is off and released by align's restart as before. NAND2 then inverter;
+* rstd drives the divider's five reset inputs (about 6 um of gate, 10 fF with wire): the
+* inverter's 0.84/1.68 um gives a rise of about 40 ps, so the release still precedes the first
+* counter clock (tap2's rise, about 0.5 T after the reference edge) by far.
+XMRN1 rstn frcb xrst vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRN2 xrst bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRP1 rstn frcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRP2 rstn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRN3 rstd rstn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRP3 rstd rstn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* Wire estimates between blocks (removed once the blocks are drawn; length x about 0.1 fF/um of
+* metal 1): PFD to pump, equal lengths for UP and DN (about 40 um each); the reset from the
+* mux to the divider through the gate (about 40 um)
 Cwup upb vss 4f
 Cwdn dn vss 4f
+Cwrst rstd vss 4f
 .ends tv_mdll
