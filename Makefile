@@ -1,6 +1,7 @@
 # Tervane: build and check targets. Everything runs from the repository's root.
 #   make loop     the main job: the whole transistor loop at the typical corner, with its figures
-#   make check    what CI runs: the tests, then the whole sign-off, then the pending list
+#   make check    what CI runs: the tests, then the whole sign-off of every configuration in
+#                 signoff/, then the pending list
 # Every Python target first makes the project's own environment (build/venv: numpy, scipy,
 # matplotlib, pytest, cocotb from the Python package registry) and puts it first on PATH, so the
 # benches that signoff starts as 'python3 -m benches.NAME' find their packages on any machine.
@@ -9,6 +10,8 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG  := signoff/tervane.toml
+# every configuration in signoff/ (the locked limits files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 PIPPKGS := numpy scipy matplotlib pytest cocotb
@@ -31,7 +34,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 signoff: venv
-	signoff run $(CONFIG) -j $(JOBS)
+	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c -j $(JOBS); done
 
 pending:
 	@echo "---- signoff/pending: open items (unmet rows, parts not built) ----"
