@@ -1,0 +1,241 @@
+"""The parameters file: the block figures the model runs on, at one corner.
+
+A parameters file is JSON, written by the model and loop benches from transistor runs at one
+corner (or by hand, for an example, with `source` saying so). Every key below is required
+except `noise`; an unknown key, a missing key, a wrong length, a non-finite or out-of-range
+number, or a file that is not JSON raises ParamsError naming the file and the key.
+
+    corner, vdd, temp_c, source    where the figures come from ("schematic", "extracted layout",
+                                   or an "example ..." written by hand)
+    n                              the multiply ratio N
+    ring.vctl_v[m]                 control voltages, strictly ascending
+    ring.period_s[16][m]           free-running output period of the ring at each vctl, bands 0..15
+    pump.gain_a, null_s            PFD and pump: charge a window Q = G (e - e0)
+    pump.icp_a, leak_a             DC pump current; leakage off vctl while the pump is off
+    cap_f                          the loop capacitor C
+    ladder.v_tap_v[64], tau_s      the start-up ladder's tap voltages (ascending) and its settling
+    window.freq_hz[j], open_frac[j], close_frac[j]
+                                   the window around the ring's own 8th rising edge, by frequency
+    inject.path_s                  ref->out less fbk->out in the window
+    lockwin.tol_frac               the lock window's tolerance, a fraction of T
+    bias.startup_s                 pump usable this long after bias_en rises
+    noise.{f0_hz, ring_thermal_l1mhz, ring_flicker_l1mhz, pump_white_a2_hz, pump_flicker_a2,
+           pump_on_s, refbuf_sigma_s, outbuf_sigma_s}   (optional) the jitter estimate's inputs
+"""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+N_BANDS = 16
+N_TAPS = 64
+NOISE_KEYS = ("f0_hz", "ring_thermal_l1mhz", "ring_flicker_l1mhz", "pump_white_a2_hz",
+              "pump_flicker_a2", "pump_on_s", "refbuf_sigma_s", "outbuf_sigma_s")
+TOP_KEYS = ("corner", "vdd", "temp_c", "source", "n", "ring", "pump", "cap_f", "ladder",
+            "window", "inject", "lockwin", "bias")
+SECTIONS = {
+    "ring": ("vctl_v", "period_s"),
+    "pump": ("gain_a", "null_s", "icp_a", "leak_a"),
+    "ladder": ("v_tap_v", "tau_s"),
+    "window": ("freq_hz", "open_frac", "close_frac"),
+    "inject": ("path_s",),
+    "lockwin": ("tol_frac",),
+    "bias": ("startup_s",),
+    "noise": NOISE_KEYS,
+}
+COMMENT_KEY = "about"   # free text allowed at the top level and in every section
+
+
+class ParamsError(ValueError):
+    """A parameters file that is missing, not JSON, or not as the model reads it."""
+
+
+def _num(where, key, x, lo=None, hi=None, lo_open=False, hi_open=False):
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise ParamsError("%s: '%s' must be a number, got %r" % (where, key, x))
+    x = float(x)
+    if not math.isfinite(x):
+        raise ParamsError("%s: '%s' must be finite, got %r" % (where, key, x))
+    if lo is not None and (x <= lo if lo_open else x < lo):
+        raise ParamsError("%s: '%s' = %g must be %s %g" % (where, key, x, ">" if lo_open else ">=", lo))
+    if hi is not None and (x >= hi if hi_open else x > hi):
+        raise ParamsError("%s: '%s' = %g must be %s %g" % (where, key, x, "<" if hi_open else "<=", hi))
+    return x
+
+
+def _vec(where, key, x, length=None, ascending=False, lo=None, lo_open=False):
+    if not isinstance(x, (list, tuple)) or not x:
+        raise ParamsError("%s: '%s' must be a non-empty list of numbers" % (where, key))
+    v = np.array([_num(where, "%s[%d]" % (key, i), xi, lo=lo, lo_open=lo_open)
+                  for i, xi in enumerate(x)])
+    if length is not None and len(v) != length:
+        raise ParamsError("%s: '%s' has %d values, %d expected" % (where, key, len(v), length))
+    if ascending and np.any(np.diff(v) <= 0):
+        raise ParamsError("%s: '%s' must be strictly ascending" % (where, key))
+    return v
+
+
+def _section(where, d, name, required=True):
+    if name not in d:
+        if required:
+            raise ParamsError("%s: section '%s' missing" % (where, name))
+        return None
+    s = d[name]
+    if not isinstance(s, dict):
+        raise ParamsError("%s: '%s' must be an object" % (where, name))
+    keys = SECTIONS[name]
+    for k in keys:
+        if k not in s:
+            raise ParamsError("%s: '%s.%s' missing" % (where, name, k))
+    extra = sorted(set(s) - set(keys) - {COMMENT_KEY})
+    if extra:
+        raise ParamsError("%s: unknown key(s) in '%s': %s" % (where, name, ", ".join(extra)))
+    return s
+
+
+class Params:
+    """The model's parameters at one corner (see the module's docstring for the file)."""
+
+    def __init__(self, d, where="parameters"):
+        if not isinstance(d, dict):
+            raise ParamsError("%s: the top level must be a JSON object" % where)
+        for k in TOP_KEYS:
+            if k not in d:
+                raise ParamsError("%s: '%s' missing" % (where, k))
+        extra = sorted(set(d) - set(TOP_KEYS) - {"noise", COMMENT_KEY})
+        if extra:
+            raise ParamsError("%s: unknown key(s): %s" % (where, ", ".join(extra)))
+        for k in ("corner", "source"):
+            if not isinstance(d[k], str) or not d[k].strip():
+                raise ParamsError("%s: '%s' must be a non-empty string" % (where, k))
+        self.where = where
+        self.about = d.get(COMMENT_KEY)
+        self.corner = d["corner"]
+        self.source = d["source"]
+        self.vdd = _num(where, "vdd", d["vdd"], lo=0, lo_open=True)
+        self.temp_c = _num(where, "temp_c", d["temp_c"], lo=-273.15)
+        n = d["n"]
+        if isinstance(n, bool) or not isinstance(n, int) or n < 2:
+            raise ParamsError("%s: 'n' must be an integer >= 2, got %r" % (where, n))
+        self.n = n
+
+        s = _section(where, d, "ring")
+        self.ring_vctl = _vec(where, "ring.vctl_v", s["vctl_v"], ascending=True)
+        if len(self.ring_vctl) < 2:
+            raise ParamsError("%s: 'ring.vctl_v' needs at least 2 points" % where)
+        rows = s["period_s"]
+        if not isinstance(rows, (list, tuple)) or len(rows) != N_BANDS:
+            raise ParamsError("%s: 'ring.period_s' must hold %d bands" % (where, N_BANDS))
+        self.ring_period = np.array([
+            _vec(where, "ring.period_s[%d]" % b, r, length=len(self.ring_vctl), lo=0, lo_open=True)
+            for b, r in enumerate(rows)])
+
+        s = _section(where, d, "pump")
+        self.pump_gain = _num(where, "pump.gain_a", s["gain_a"])
+        self.pump_null = _num(where, "pump.null_s", s["null_s"])
+        self.icp = _num(where, "pump.icp_a", s["icp_a"], lo=0)
+        self.leak = _num(where, "pump.leak_a", s["leak_a"])
+
+        self.cap = _num(where, "cap_f", d["cap_f"], lo=0, lo_open=True)
+
+        s = _section(where, d, "ladder")
+        self.ladder_v = _vec(where, "ladder.v_tap_v", s["v_tap_v"], length=N_TAPS, ascending=True)
+        self.ladder_tau = _num(where, "ladder.tau_s", s["tau_s"], lo=0, lo_open=True)
+
+        s = _section(where, d, "window")
+        self.win_freq = _vec(where, "window.freq_hz", s["freq_hz"], ascending=True, lo=0, lo_open=True)
+        m = len(self.win_freq)
+        self.win_open = _vec(where, "window.open_frac", s["open_frac"], length=m, lo=0, lo_open=True)
+        self.win_close = _vec(where, "window.close_frac", s["close_frac"], length=m, lo=0, lo_open=True)
+        if np.any(self.win_open >= 0.5) or np.any(self.win_close >= 0.5):
+            raise ParamsError("%s: window fractions must be below 0.5 of T (the divider's clock "
+                              "comes about 0.5 T after fbk's rise)" % where)
+
+        s = _section(where, d, "inject")
+        self.inject_path = _num(where, "inject.path_s", s["path_s"])
+
+        s = _section(where, d, "lockwin")
+        self.lock_tol = _num(where, "lockwin.tol_frac", s["tol_frac"], lo=0, hi=0.5, lo_open=True, hi_open=True)
+        if np.any(self.lock_tol >= self.win_close) or np.any(self.lock_tol >= self.win_open):
+            raise ParamsError("%s: 'lockwin.tol_frac' must lie inside the window" % where)
+
+        s = _section(where, d, "bias")
+        self.bias_startup = _num(where, "bias.startup_s", s["startup_s"], lo=0)
+
+        s = _section(where, d, "noise", required=False)
+        if s is None:
+            self.noise = None
+        else:
+            nz = {k: _num(where, "noise." + k, s[k], lo=0) for k in NOISE_KEYS}
+            if nz["f0_hz"] <= 0:
+                raise ParamsError("%s: 'noise.f0_hz' must be > 0" % where)
+            self.noise = nz
+
+    # ---- reading and writing ------------------------------------------------------------------
+
+    @classmethod
+    def from_json(cls, path_or_dict):
+        """Read a parameters file (a path) or an already-parsed dict; raise ParamsError if bad."""
+        if isinstance(path_or_dict, dict):
+            return cls(path_or_dict)
+        if not isinstance(path_or_dict, (str, Path)):
+            raise ParamsError("parameters: expected a path or a dict, got %r" % type(path_or_dict))
+        path = Path(path_or_dict)
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise ParamsError("%s: parameters file not found" % path) from None
+        except OSError as e:
+            raise ParamsError("%s: cannot read the parameters file (%s)" % (path, e)) from None
+        try:
+            d = json.loads(text)
+        except json.JSONDecodeError as e:
+            raise ParamsError("%s: not JSON (line %d, column %d: %s)" % (path, e.lineno, e.colno, e.msg)) from None
+        return cls(d, where=str(path))
+
+    def to_dict(self):
+        d = {
+            "corner": self.corner, "vdd": self.vdd, "temp_c": self.temp_c, "source": self.source,
+            "n": self.n,
+            "ring": {"vctl_v": self.ring_vctl.tolist(), "period_s": self.ring_period.tolist()},
+            "pump": {"gain_a": self.pump_gain, "null_s": self.pump_null, "icp_a": self.icp,
+                     "leak_a": self.leak},
+            "cap_f": self.cap,
+            "ladder": {"v_tap_v": self.ladder_v.tolist(), "tau_s": self.ladder_tau},
+            "window": {"freq_hz": self.win_freq.tolist(), "open_frac": self.win_open.tolist(),
+                       "close_frac": self.win_close.tolist()},
+            "inject": {"path_s": self.inject_path},
+            "lockwin": {"tol_frac": self.lock_tol},
+            "bias": {"startup_s": self.bias_startup},
+        }
+        if self.about is not None:
+            d["about"] = self.about
+        if self.noise is not None:
+            d["noise"] = dict(self.noise)
+        return d
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    def replace(self, **changes):
+        """A copy with some top-level or dotted keys changed: p.replace(**{"pump.gain_a": 0})."""
+        d = self.to_dict()
+        for key, val in changes.items():
+            node = d
+            parts = key.split(".")
+            for part in parts[:-1]:
+                node = node[part]
+            node[parts[-1]] = val
+        return Params(d, where=self.where + " (modified)")
+
+    # ---- derived figures -----------------------------------------------------------------------
+
+    def window_fracs(self, f_out):
+        """(open_frac, close_frac) at output frequency f_out, linear in frequency between the
+        table's points and held at its ends."""
+        return (float(np.interp(f_out, self.win_freq, self.win_open)),
+                float(np.interp(f_out, self.win_freq, self.win_close)))
+
+    def __repr__(self):
+        return "Params(corner=%r, source=%r, n=%d)" % (self.corner, self.source, self.n)
