@@ -1,25 +1,30 @@
-"""The `loop` bench: Tervane's whole transistor loop at one corner, from a preset state.
+"""The `loop` bench: Tervane's whole transistor loop at one corner, from a preset state, against
+the edge-by-edge model.
 
-Run by signoff once a corner (python3 -m benches.loop). Steps, each an ngspice run at this corner
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
- 1. the ring (line closed through the mux): pick the band as the search would (binary search
-    at mid control voltage), then the control voltage v_lock for N f_ref, and the line gain
-    Kt = dT/dvctl per output period there;
- 2. the pump (with its bias) at v_lock: I_up and I_dn;
- 3. the loop capacitor: C by a 1 MHz AC run;
- 4. the PFD and pump together, pulsed at three skews: the charge a unit of phase error really
-    delivers (G) and the skew where it nulls (e_ss);
- 5. the whole tv_mdll on transistors, started in align (force flop preset, divider in reset)
-    with vctl preset so that the ring's 8th edge is 50 ps late every cycle until the pump corrects
-    it (only the pump can): Newton steps from v_lock - (50 ps / N) / |Kt| on the same deck with
-    injection off, whose last two points also give the line gain in place, Kt_loop; then
-    beta = N G |Kt_loop| / C, the loop gain per reference cycle (architecture, section 1, with G
-    in place of Icp); the loop runs N_CYC reference cycles;
- 6. measurements (benches/measure.py) and the first-order sampled model
-    e[k+1] - e_ss = (1 - beta) (e[k] - e_ss), from the transistors' first error, compared with them.
-Figures are printed as 'name = number'; everything else is plain text. Any failed simulation or
-measurement exits non-zero.
+Run by signoff once a corner (python3 -m benches.loop), every block as transistors through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
+ 1. the block measurements of benches/blocks.py, as the model bench makes them (ring period
+    table, pump, leakage, loop capacitor, PFD and pump gain and null, ladder, window and
+    injection path, bias start-up), the model's parameters file params.json in $SIGNOFF_DIR, and
+    the search's band and control voltage for 640 MHz on the model's ring;
+ 2. the preset: the whole tv_mdll deck with injection off, restarted from the force flop, run
+    for one reference cycle; Newton steps on vctl until the ring's 8th rising edge at fbk comes
+    STEP_PS late against the reference (only the pump can remove that error); the last two
+    points give the line gain in place;
+ 3. the whole tv_mdll on transistors from that preset (force flop set, vctl preset, injection
+    and pump on), run until settled (design review T7): 1 + 5 / beta reference cycles from the
+    blocks' loop gain, at least MIN_CYC; if then neither 5 / beta cycles of the measured loop
+    gain have passed nor has the error moved under DRIFT_PS over the last 10 cycles, again
+    longer, up to MAX_CYC, where an unsettled run fails;
+ 4. the measurements of benches/measure.py (residual, edges per reference cycle, static offset,
+    spur, power, loop gain, window, duty) and the model's track() from the same preset state
+    (the same first error), compared cycle by cycle: model_error_pct.
+The loop bench does not run the cold starts or the jitter estimate: those are the model bench's
+rows. Figures are printed as 'name = number'; everything else is plain text. A failed simulation
+or measurement, or a loop gain outside 0..1, exits non-zero; without the model package the
+transistor figures are printed and model_error_pct is not, and the bench exits non-zero.
 """
+import math
 import os
 import sys
 import time
@@ -27,188 +32,51 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice
-from benches.line import ring_frequency, ring_period_slope
+from benches import blocks, measure, spice
+from benches.blocks import log
+from benches.model import print_block_figures
 
-N = 8                      # multiply ratio
-F_REF = 80e6               # reference, Hz
+N = blocks.N
+F_REF = blocks.F_REF
 T_REF = 1.0 / F_REF
 T_OUT = T_REF / N
 STEP_PS = 50.0             # the preset phase error, ps (specification: 50 ps)
-N_CYC = 42                 # reference cycles simulated (the specification's rows use the last 10)
+MIN_CYC = 30               # reference cycles of the run at least
+MAX_CYC = 160              # and at most: an unsettled run there fails (T7)
+DRIFT_PS = 0.2             # settled: the error moves less than this over the last 10 cycles
 T_START = 2e-9             # first reference rising edge: releases the force flop and the divider
-VC_MID = 0.85              # middle of the 0.4-1.3 V control range
-ROOT = Path(__file__).resolve().parent.parent
-KIT_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_HD = blocks.KIT_HD
 
 
-def log(msg):
-    """Plain text for the bench log (never in 'name = number' form)."""
-    print(msg.replace("=", ":"), flush=True)
-
-
-def pick_band(env, folder):
-    """Binary search of the 4-bit band at VC_MID, as the logic's search does; returns the band
-    whose frequency at VC_MID is nearest N f_ref, and the table of trials."""
-    target = N * F_REF
-    lo, hi, tried = 0, 15, {}
-    while lo <= hi:
-        b = (lo + hi) // 2
-        tried[b] = ring_frequency(env, b, VC_MID, folder / ("band%d" % b))
-        if tried[b] < target:
-            lo = b + 1
-        else:
-            hi = b - 1
-    band = min(tried, key=lambda b: abs(tried[b] - target))
-    return band, tried
-
-
-def find_vlock(env, band, folder):
-    """Newton steps on T(vctl) for T = T_OUT, from VC_MID; returns (v_lock, T, dT/dv)."""
-    v = VC_MID
+def mdll_instance(band, inject=True, mdll_text=None):
+    """The tv_mdll instance, its ports connected by name: bias on, band BAND, ladder off, pump
+    on, injection on (or off), no align request, no bypass; the outputs to their loads."""
+    ports, _, _ = blocks.mdll_parts(mdll_text)
+    conn = {"vdd": "vdd", "vss": "0", "refin": "refin", "clkout": "clkout", "bias_en": "vdd",
+            "vc_en": "0", "cp_en": "vdd", "inj_en": "vdd" if inject else "0", "align": "0",
+            "bypass": "0", "div": "div", "early": "early", "late": "late"}
     for k in range(4):
-        t, slope = ring_period_slope(env, band, v, folder / ("vl%d" % k))
-        if slope >= 0:
-            raise spice.SimError("line gain has the wrong sign at band %d, %.3f V: dT/dv = %.3g s/V"
-                                 % (band, v, slope))
-        if abs(t - T_OUT) < 0.05e-12 * N:
-            return v, t, slope
-        v = v + (T_OUT - t) / slope
-        if not 0.35 <= v <= 1.35:
-            raise spice.SimError("no control voltage in 0.4-1.3 V gives %.0f MHz in band %d (step to %.3f V)"
-                                 % (N * F_REF / 1e6, band, v))
-    return v, t, slope
-
-
-def pump_currents(env, vctl, folder):
-    """I_up and I_dn of the pump with its bias at vctl (DC operating point)."""
-    deck = """* pump currents at vctl = {v:.4f} V
-{pre}
-.options method=trap
-Vdd vdd 0 {{vdd}}
-* UP on (upb low, dn low)
-xb1 vdd 0 vdd ibcp1 ibop1 tv_bias
-xp1 vdd 0 0 0 vdd ibcp1 ibop1 vc1 tv_pump
-Vc1 vc1 0 {v:.5f}
-* DN on (upb high, dn high)
-xb2 vdd 0 vdd ibcp2 ibop2 tv_bias
-xp2 vdd 0 vdd vdd vdd ibcp2 ibop2 vc2 tv_pump
-Vc2 vc2 0 {v:.5f}
-.control
-op
-echo "iup_a $&i(Vc1)"
-echo "idn_a $&i(Vc2)"
-.endc
-.end
-""".format(v=vctl, pre=spice.preamble(env))
-    out = spice.run(deck, folder, "pump_op")
-    vals = {}
-    for line in out.splitlines():
-        parts = line.split()
-        if len(parts) == 2 and parts[0] in ("iup_a", "idn_a"):
-            vals[parts[0]] = float(parts[1])
-    if len(vals) != 2:
-        raise spice.SimError("pump operating point gave no currents; see %s" % folder)
-    # ngspice: a source's current is positive flowing into its + node from the circuit.
-    # UP pushes current into vc1, which flows into Vc1's + terminal: positive.
-    i_up, i_dn = vals["iup_a"], -vals["idn_a"]
-    if i_up <= 0 or i_dn <= 0:
-        raise spice.SimError("pump currents have the wrong sign: up %.3g A, dn %.3g A" % (i_up, i_dn))
-    return i_up, i_dn
-
-
-PD_SKEWS_PS = (-60.0, 0.0, 60.0)   # reference edge before (+) or after (-) the feedback edge
-PD_CYCLES = 5                      # reference periods a run; the last 3 are averaged
-
-
-def pd_pump_charge(env, vctl, cap, folder):
-    """The phase detector and pump together, as the loop uses them: tv_pfd driving tv_pump (with
-    tv_bias) into tv_loopcap at vctl, the PFD's inputs and window from 300 ohm sources with 50 ps
-    edges, once a reference period. For each skew x (ref_pd preceding fb_pd by x) the change of
-    vctl per period, averaged over the last 3 of PD_CYCLES, gives the charge a period Q(x) = C dv.
-    Returns (gain, offset): the least-squares slope dQ/dx (A: the pump current that a picosecond
-    of phase error really delivers, turn-on and charge sharing included) and the skew at which
-    Q = 0 (s: the static error the pump and PFD alone would hold)."""
-    q = []
-    for x in PD_SKEWS_PS:
-        t_ref = 2000.0 - x / 2.0              # ps into each period: x > 0, reference first
-        t_fb = 2000.0 + x / 2.0
-        deck = """* PFD and pump, reference preceding by {x:g} ps, vctl {v:.4f} V
-{pre}
-.options method=trap
-Vdd vdd 0 {{vdd}}
-xb vdd 0 vdd ibcp ibop tv_bias
-xpfd vdd 0 rpd fpd win upb dn tv_pfd
-xp vdd 0 upb dn vdd ibcp ibop vctl tv_pump
-xc vctl 0 tv_loopcap
-Cwup upb 0 4f
-Cwdn dn 0 4f
-* the window: opens 150 ps before the later edge's nominal time, closes 500 ps after
-Vw ws 0 pulse(0 {{vdd}} 1850p 50p 50p 600p {tref}p)
-Rw ws win 300
-Vr rs 0 pulse(0 {{vdd}} {tr}p 50p 50p 400p {tref}p)
-Rr rs rpd 300
-Vf fs 0 pulse(0 {{vdd}} {tf}p 50p 50p 400p {tref}p)
-Rf fs fpd 300
-.ic v(vctl)={v:.5f}
-.tran 1p {tstop}p 0 5p
-.control
-run
-meas tran va find v(vctl) at={ta}p
-meas tran vb find v(vctl) at={tb}p
-echo "dvcyc_v $&vb $&va"
-.endc
-.end
-""".format(x=x, v=vctl, pre=spice.preamble(env), tref=T_REF * 1e12, tr=t_ref, tf=t_fb,
-           tstop=PD_CYCLES * T_REF * 1e12, ta=(PD_CYCLES - 3) * T_REF * 1e12 + 1500,
-           tb=PD_CYCLES * T_REF * 1e12 - 1)
-        out = spice.run(deck, folder / ("x%+d" % int(x)), "pdpump")
-        vals = None
-        for line in out.splitlines():
-            parts = line.split()
-            if len(parts) == 3 and parts[0] == "dvcyc_v":
-                vals = float(parts[1]), float(parts[2])
-        if vals is None:
-            raise spice.SimError("PFD and pump run gave no vctl values; see %s" % folder)
-        q.append(cap * (vals[0] - vals[1]) / 3.0)
-    x = np.array(PD_SKEWS_PS) * 1e-12
-    gain, q0 = np.polyfit(x, np.array(q), 1)
-    if gain <= 0:
-        raise spice.SimError("PFD and pump charge falls as the reference precedes: gain %.3g A" % gain)
-    return float(gain), float(-q0 / gain)
-
-
-def loop_capacitance(env, folder):
-    """The loop capacitor's value from a 1 MHz AC run: C = |Im I| / (2 pi f V)."""
-    deck = """* loop capacitor
-{pre}
-Vc vctl 0 dc 0.85 ac 1
-xc vctl 0 tv_loopcap
-.control
-ac lin 1 1e6 1e6
-let cap = abs(imag(i(Vc)))/(2*pi*1e6)
-echo "cap_f $&cap"
-.endc
-.end
-""".format(pre=spice.preamble(env))
-    out = spice.run(deck, folder, "loopcap")
-    for line in out.splitlines():
-        parts = line.split()
-        if len(parts) == 2 and parts[0] == "cap_f":
-            c = float(parts[1])
-            if not 0.1e-12 < c < 100e-12:
-                raise spice.SimError("loop capacitance out of any sense: %.3g F" % c)
-            return c
-    raise spice.SimError("loop capacitor run gave no value; see %s" % folder)
+        conn["b%d" % k] = "vdd" if (band >> k) & 1 else "0"
+    for k in range(6):
+        conn["t%d" % k] = "0"
+    for k in range(4):
+        conn["q%d" % k] = "q%d" % k
+    return blocks.instance("xdut", "tv_mdll", ports, conn), ports
 
 
 def loop_deck(env, band, v0, tstop, inject=True):
     """The whole MDLL on transistors, with the serializer load and a real reference source.
     inject=False holds inj_en low: no window, so the ring runs free from the align restart."""
-    bits = ["vdd" if (band >> k) & 1 else "0" for k in range(4)]
+    _, insts, _ = blocks.mdll_parts()
+    blocks.require_cells(env, [x[1] for x in insts])
+    mux = [x[0] for x in insts if x[1] == "tv_mux"]
+    if len(mux) != 1:
+        raise spice.SimError("tv_mdll holds %d tv_mux instances, expected 1" % len(mux))
+    inst, ports = mdll_instance(band, inject)
+    loads = "\n".join("C_%s %s 0 %s" % (p, p, "10f" if p == "div" else "5f")
+                      for p in ("div", "q0", "q1", "q2", "q3", "early", "late") if p in ports)
     return """* Tervane loop at {corner}: band {band}, vctl preset {v0:.4f} V
-{pre}
-.include {root}/spice/tv_mdll.spice
+{pre}.include {root}/spice/tv_mdll.spice
 .include {kit}
 .options method=trap reltol=1e-4
 Vdd vdd 0 {{vdd}}
@@ -220,27 +88,23 @@ Vser vser 0 {{vdd}}
 xser clkout 0 0 vser vser serck sky130_fd_sc_hd__clkbuf_16
 Cser serck 0 20f
 Cwout clkout 0 50f
-* the logic's inputs on the divided clock and state
-Cdiv div 0 10f
-Cq0 q0 0 5f
-Cq1 q1 0 5f
-Cq2 q2 0 5f
-Cq3 q3 0 5f
-* static controls: bias on, band {band}, ladder off, pump on, injection {inj_word}, no align request
-xdut vdd 0 refin clkout vdd {b0} {b1} {b2} {b3} 0 0 0 0 0 0 0 vdd {inj} 0 div q0 q1 q2 q3 tv_mdll
+* the logic's inputs: divided clock, state, lock-window flags
+{loads}
+* static controls: bias on, band {band}, ladder off, pump on, injection {inj_word}, no align, no bypass
+{inst}
 * preset: vctl, and the force flop set (line held on the reference, divider in reset)
-.ic v(xdut.vctl)={v0:.5f} v(xdut.xmux.frc)={{vdd}}
+.ic v(xdut.vctl)={v0:.5f} v(xdut.{mux}.frc)={{vdd}}
 .tran 1p {tstop} 0 {tmax}
 .control
 run
 wrdata loop.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd) v(xdut.upb) v(xdut.dn)
 .endc
 .end
-""".format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env), root=ROOT,
-           kit=KIT_HD, t0="%gn" % (T_START * 1e9), th="%gp" % (T_REF / 2 * 1e12 - 100),
-           tref="%gn" % (T_REF * 1e9), b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
-           tstop="%gn" % (tstop * 1e9), tmax="%gp" % (T_OUT / 200 * 1e12),
-           inj="vdd" if inject else "0", inj_word="on" if inject else "off")
+""".format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
+           root=blocks.ROOT, kit=KIT_HD, t0="%gn" % (T_START * 1e9),
+           th="%gp" % (T_REF / 2 * 1e12 - 100), tref="%gn" % (T_REF * 1e9), loads=loads,
+           inst=inst, mux=mux[0], tstop="%gn" % (tstop * 1e9),
+           tmax="%gp" % (T_OUT / 200 * 1e12), inj_word="on" if inject else "off")
 
 
 def free_first_error(env, band, v0, folder):
@@ -248,57 +112,23 @@ def free_first_error(env, band, v0, folder):
     off, restarted by the reference edge from the force flop; the ring's 8th rising edge at fbk
     against the next reference edge (positive = the ring late)."""
     tstop = T_START + T_REF + 0.4 * T_REF
-    spice.run(loop_deck(env, band, v0, tstop, inject=False), folder, "free")
-    t, vecs = spice.read_wrdata(folder / "loop.dat", 8)
+    blocks.run(loop_deck(env, band, v0, tstop, inject=False), folder, "free")
+    t, vecs = spice.read_wrdata(Path(folder) / "loop.dat", 8)
     ref, fbk = vecs[0], vecs[1]
-    t_ref = measure.crossings(t, ref, float(env["SIGNOFF_VDD"]) / 2, "rise", at_least=2)
-    t_fbk = measure.crossings(t, fbk, float(env["SIGNOFF_VDD"]) / 2, "rise")
+    half = float(env["SIGNOFF_VDD"]) / 2
+    t_ref = measure.crossings(t, ref, half, "rise", at_least=2)
+    t_fbk = measure.crossings(t, fbk, half, "rise")
     return float(measure.pair_errors(t_ref[1:2], t_fbk, T_OUT)[0])
 
 
-def model_errors(e0, e_ss, beta, n):
-    """First-order sampled loop: e[k] = e_ss + (1 - beta)^k (e0 - e_ss)."""
-    k = np.arange(n)
-    return e_ss + (1.0 - beta) ** k * (e0 - e_ss)
-
-
-def main():
-    t_wall = time.time()
-    env = spice.signoff_env()
-    folder = Path(env["SIGNOFF_DIR"]) / "loop"
-    vdd = float(env["SIGNOFF_VDD"])
-
-    band, tried = pick_band(env, folder / "ring")
-    log("band search at %.2f V: %s -> band %d" % (
-        VC_MID, ", ".join("b%d %.1f MHz" % (b, f / 1e6) for b, f in sorted(tried.items())), band))
-    v_lock, t_lock, dtdv = find_vlock(env, band, folder / "ring")
-    kt = abs(dtdv)
-    log("v_lock %.4f V, T %.2f ps, Kt %.3f ns/V per output period" % (v_lock, t_lock * 1e12, kt * 1e9))
-    i_up, i_dn = pump_currents(env, v_lock, folder / "pump")
-    icp = 0.5 * (i_up + i_dn)
-    cap = loop_capacitance(env, folder / "cap")
-    gain, e_ss = pd_pump_charge(env, v_lock, cap, folder / "pdpump")
-    beta_dc = N * icp * kt / cap
-    beta_pred = N * gain * kt / cap
-    log("Icp up %.2f uA, dn %.2f uA; C %.3f pF; beta from DC Icp %.4f" % (
-        i_up * 1e6, i_dn * 1e6, cap * 1e12, beta_dc))
-    log("PFD and pump: %.2f uA a unit of phase error (%.0f %% of Icp), null at %.2f ps; beta with the ring bench's gain %.4f" % (
-        gain * 1e6, 100 * gain / icp, e_ss * 1e12, beta_pred))
-    print("pd_gain_ua = %.3f" % (gain * 1e6))
-    print("pd_null_ps = %.3f" % (e_ss * 1e12))
-    print("kt_ns_per_v = %.4f" % (kt * 1e9))
-    print("icp_ua = %.3f" % (icp * 1e6))
-    print("cap_pf = %.4f" % (cap * 1e12))
-    print("band = %d" % band)
-    print("vlock_v = %.4f" % v_lock)
-
-    # preset: the ring slow by STEP_PS over N periods -> reference first -> UP. The ring bench's
-    # v_lock sets the first guess; Newton steps on the loop's own deck with injection off (its
-    # loads, its restart) set the preset so that the first error is STEP_PS.
-    v0 = v_lock - (STEP_PS * 1e-12 / N) / kt
+def preset(env, band, v_guess, kt, folder):
+    """Newton steps on vctl until the first error with injection off is STEP_PS (within 2 ps,
+    at most 3 runs); returns (v0, e_free, kt_loop) with kt_loop the line gain in place from the
+    last two points (a fourth run 5 mV off when one step sufficed)."""
+    v0 = v_guess - (STEP_PS * 1e-12 / N) / kt
     pts = []
     for k in range(3):
-        e_free = free_first_error(env, band, v0, folder / ("free%d" % k))
+        e_free = free_first_error(env, band, v0, Path(folder) / ("free%d" % k))
         pts.append((v0, e_free))
         log("preset %.5f V: first error with injection off %.2f ps" % (v0, e_free * 1e12))
         if abs(e_free * 1e12 - STEP_PS) < 2.0:
@@ -307,41 +137,98 @@ def main():
     else:
         raise spice.SimError("no preset within 2 ps of a %.0f ps first error after 3 steps" % STEP_PS)
     if len(pts) < 2:
-        pts.append((v0 - 0.005, free_first_error(env, band, v0 - 0.005, folder / "free_kt")))
-    # the line gain in its place in the loop (its real loads), from the last two presets
+        pts.append((v0 - 0.005, free_first_error(env, band, v0 - 0.005, Path(folder) / "free_kt")))
     (va, ea), (vb, eb) = pts[-2], pts[-1]
     kt_loop = abs((eb - ea) / (vb - va)) / N
     if not 0.2 < kt_loop / kt < 5:
-        raise spice.SimError("line gain in the loop %.3g s/V against %.3g s/V on the ring bench"
+        raise spice.SimError("line gain in the loop %.3g s/V against %.3g s/V from the table"
                              % (kt_loop, kt))
-    beta_pred = N * gain * kt_loop / cap
-    log("line gain in the loop %.3f ns/V (ring bench %.3f); beta from the blocks %.4f" % (
-        kt_loop * 1e9, kt * 1e9, beta_pred))
+    return v0, e_free, kt_loop
+
+
+def settled(e, beta_meas):
+    """(settled, drift): the error's move over the last 10 cycles, e[-1] - e[-11], and whether
+    the run counts as settled (T7): at least 5 / beta cycles past the first, or |drift| under
+    DRIFT_PS."""
+    e = np.asarray(e, dtype=float)
+    if e.size < 11:
+        raise measure.MeasureError("%d cycles: the drift needs 11" % e.size)
+    drift = float(e[-1] - e[-11])
+    enough = 0 < beta_meas < 1 and (e.size - 1) >= 5.0 / beta_meas
+    return bool(enough or abs(drift) < DRIFT_PS * 1e-12), drift
+
+
+def run_loop(env, band, v0, n_cyc, folder):
+    """The transistor loop for N_CYC reference cycles; returns its waveforms."""
+    tstop = T_START + n_cyc * T_REF + 0.3 * T_REF
+    t_sim = time.time()
+    blocks.run(loop_deck(env, band, v0, tstop), folder, "mdll")
+    log("transistor loop, %d reference cycles: %.0f s of wall time" % (n_cyc, time.time() - t_sim))
+    return spice.read_wrdata(Path(folder) / "loop.dat", 8)
+
+
+def main():
+    t_wall = time.time()
+    env = spice.signoff_env()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    os.environ["TERVANE_BENCH"] = "loop"
+    params, info = blocks.measure_blocks(env, folder / "blocks")
+    path = blocks.write_params(params, folder)
+    log("parameters file %s" % path)
+    blocks.print_params(params)
+    print_block_figures(params, info)
+    band, v_op = info["band"], info["v_op"]
+    tm = blocks.model_module()
+    p = tm.Params.from_json(params) if tm is not None else None
+    pump, cap = params["pump"], params["cap_f"]
+    if p is not None:
+        kt = abs(tm.line_gain(p, band, v_op))
+    else:
+        vg, row = params["ring"]["vctl_v"], params["ring"]["period_s"][band]
+        kt = abs(blocks.table_period(vg, row, v_op + 0.01) - blocks.table_period(vg, row, v_op - 0.01)) / 0.02
+    print("kt_ns_per_v = %.4f" % (kt * 1e9))
+    log("block runs: %.0f s of wall time; line gain at 640 MHz %.3f ns/V (%s)"
+        % (time.time() - t_wall, kt * 1e9, info["interp"]))
+
+    v0, e_free, kt_loop = preset(env, band, v_op, kt, folder / "loop")
+    beta_pred = N * pump["gain_a"] * kt_loop / cap
+    log("line gain in the loop %.3f ns/V (table %.3f); beta from the blocks %.4f"
+        % (kt_loop * 1e9, kt * 1e9, beta_pred))
     print("kt_loop_ns_per_v = %.4f" % (kt_loop * 1e9))
     print("beta_blocks = %.4f" % beta_pred)
     print("preset_error_ps = %.3f" % (e_free * 1e12))
     print("vpreset_v = %.5f" % v0)
-    tstop = T_START + N_CYC * T_REF + 0.3 * T_REF
-    t_sim = time.time()
-    spice.run(loop_deck(env, band, v0, tstop), folder / "mdll", "mdll")
-    log("transistor loop: %.0f s of wall time" % (time.time() - t_sim))
-    t, (ref, fbk, out, win, vctl, idd, upb, dn) = spice.read_wrdata(folder / "mdll" / "loop.dat", 8)
+    if not 0 < beta_pred < 1:
+        log("loop gain from the blocks %.4f lies outside 0..1 (design review R1)" % beta_pred)
+        return 1
 
+    n_cyc = min(MAX_CYC, max(MIN_CYC, 1 + int(math.ceil(5.0 / beta_pred))))
     half = vdd / 2
-    t_ref = measure.crossings(t, ref, half, "rise")
-    t_fbk = measure.crossings(t, fbk, half, "rise")
+    while True:
+        t, (ref, fbk, out, win, vctl, idd, upb, dn) = run_loop(env, band, v0, n_cyc,
+                                                               folder / "loop" / "mdll")
+        t_ref = measure.crossings(t, ref, half, "rise")[1:]   # the first releases the align
+        t_fbk = measure.crossings(t, fbk, half, "rise")
+        e = np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
+        beta_meas = measure.loop_beta(e, e_ss=measure.mean_last(e, last=10))
+        ok, drift = settled(e, beta_meas)
+        if ok or n_cyc >= MAX_CYC:
+            break
+        log("not settled after %d cycles (drift %.3f ps over the last 10, beta %.4f): again longer"
+            % (n_cyc, drift * 1e12, beta_meas))
+        n_cyc = min(MAX_CYC, 2 * n_cyc)
+    e_ps = e * 1e12
+    log("errors per reference cycle, ps: " + " ".join("%.2f" % x for x in e_ps))
+    print("cycles = %d" % len(e))
+    print("first_error_ps = %.3f" % e_ps[0])
+    print("drift_last10_ps = %.4f" % (drift * 1e12))
+    print("lock_residual_ps = %.4f" % (measure.residual_pp(e, last=10) * 1e12))
+
     t_out_r = measure.crossings(t, out, half, "rise")
     t_out_f = measure.crossings(t, out, half, "fall")
     t_win_r = measure.crossings(t, win, half, "rise")
     t_win_f = measure.crossings(t, win, half, "fall")
-    # the first reference edge releases the align; windows begin at the second
-    t_ref = t_ref[1:]
-    e = np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
-    e_ps = np.asarray(e) * 1e12
-    log("errors per reference cycle, ps: " + " ".join("%.2f" % x for x in e_ps))
-
-    print("first_error_ps = %.3f" % e_ps[0])
-    print("lock_residual_ps = %.4f" % (measure.residual_pp(e, last=10) * 1e12))
     # clkout follows fbk (the line inverts, the output buffer does not): the injected edge leaves
     # the line as fbk's falling edge, and the rising-edge period it shortens ends about one output
     # period after the reference edge. Cycle bounds half a period after the reference edges keep
@@ -358,33 +245,45 @@ def main():
     t_a, t_b = t_ref[-11], t_ref[-1]
     sel = (t_out_r >= t_a + T_OUT / 2) & (t_out_r < t_b + T_OUT / 2)
     print("spur_dbc = %.2f" % measure.spur_dbc(t_out_r[sel], F_REF))
-    p = measure.mean_power(t, idd, vdd, t_a, t_b)
-    print("power_mw = %.4f" % (p * 1e3))
-    # measured loop gain: the first cycles' decay toward the error the run settles to (its last 10)
-    beta_meas = measure.loop_beta(e, e_ss=measure.mean_last(e, last=10))
+    print("power_mw = %.4f" % (measure.mean_power(t, idd, vdd, t_a, t_b) * 1e3))
     print("beta = %.4f" % beta_meas)
-    if not 0.0 < beta_meas < 1.0:
-        # design review R1: a loop gain outside (0, 1) is a wrong sense or an unstable loop
-        log("measured loop gain %.4f lies outside 0..1: the loop's sense or gain is wrong" % beta_meas)
-        return 1
     wo, wc = measure.window_edges(t_win_r, t_win_f, t_fbk, T_OUT)
     print("win_open_frac = %.4f" % float(np.mean(wo[-10:])))
     print("win_close_frac = %.4f" % float(np.mean(wc[-10:])))
-    d_worst, d_min, d_max = measure.duty(t_out_r[t_out_r > t_a], t_out_f[t_out_f > t_a])
+    _, d_min, d_max = measure.duty(t_out_r[t_out_r > t_a], t_out_f[t_out_f > t_a])
     print("duty_min_pct = %.3f" % (d_min * 100))
     print("duty_max_pct = %.3f" % (d_max * 100))
+    status = 0
+    if not 0.0 < beta_meas < 1.0:
+        # design review R1: a loop gain outside (0, 1) is a wrong sense or an unstable loop
+        log("measured loop gain %.4f lies outside 0..1: the loop's sense or gain is wrong" % beta_meas)
+        status = 1
+    if not ok:
+        log("the loop did not settle within %d reference cycles (drift %.3f ps over the last 10)"
+            % (MAX_CYC, drift * 1e12))
+        status = 1
 
-    # The first-order model, all from the block runs: the loop gain from the PFD-and-pump charge
-    # per unit of phase error, the line gain in place and C, settling to the PFD-and-pump null. A
-    # pump that does nothing fails twice before this: its block gain is not positive
-    # (pd_pump_charge raises) and the transistors' measured beta is not above zero.
-    e_mod = model_errors(float(e[0]), e_ss, beta_pred, len(e))
-    diff = np.max(np.abs(e_mod - np.asarray(e))) * 1e12
+    # the model from the same preset state: the same first error at the first window. The
+    # model's vctl is where its own ring (the table) gives that first error, so that the
+    # comparison is of the loop's response, not of the table's absolute period (0.1 %).
+    if tm is None or not hasattr(tm, "track"):
+        log("model comparison not made: the model package or its track() is missing")
+        return 1
+    vm0 = tm.vctl_for_period(p, band, (T_REF + e[0] - p.inject_path) / N)
+    if vm0 is None:
+        raise measure.MeasureError("the model's ring in band %d does not give the first error "
+                                   "%.2f ps" % (band, e_ps[0]))
+    tr = tm.track(p, band, vm0, float(e[0]), len(e), F_REF)
+    e_mod = np.asarray(tr[0], dtype=float)
+    if e_mod.shape != e.shape:
+        raise measure.MeasureError("track() gave %d cycles for %d" % (e_mod.size, e.size))
+    diff = np.max(np.abs(e_mod - e)) * 1e12
     print("model_error_pct = %.3f" % (100.0 * diff / STEP_PS))
-    log("model (first-order, beta and null from the block runs) vs transistors, ps: "
+    log("model vctl at the preset %.5f V (the deck's %.5f V)" % (vm0, v0))
+    log("model (edge-by-edge, blocks' parameters) vs transistors, ps: "
         + " ".join("%.2f/%.2f" % (a * 1e12, b) for a, b in zip(e_mod, e_ps)))
     log("loop bench wall time %.0f s" % (time.time() - t_wall))
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -1,0 +1,994 @@
+"""Block measurements of the `model` and `loop` benches, at one corner, on transistors.
+
+Each measurement is an ngspice run (or a few) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
+its own folder under the bench's, one ngspice thread, at most WORKERS at a time. Together they
+give the model's parameters file (the contract in model/README.md), `params.json` in
+$SIGNOFF_DIR:
+
+- ring: the free-running output period T(band, vctl) of the ring as it sits in tv_mdll (mux,
+  line, and every block that loads them there: divider, PFD gates, output buffer with the
+  serializer's input, lock window if present), restarted from the force flop as align does,
+  for all 16 bands at VCTL_POINTS control voltages spanning 0.4-1.3 V and the ladder's reach
+  (the tuning curve's foot is in the grid: design review, T3);
+- pump: Icp (DC, UP then DN, with tv_bias) and the leakage that drifts vctl while the pump is
+  off (pump and ladder disabled, bias on);
+- cap: the loop capacitor (AC);
+- gain, null: the PFD and pump together, pulsed at three skews into the loop capacitor;
+- ladder: tv_vcinit's 64 tap voltages (DC) and the time constant of one step onto tv_loopcap;
+- window, inject: the window's opening and closing against fbk at 400, 640 and 800 MHz and the
+  reference's path against fbk's in the window, from the window bench's measuring functions
+  (benches/window.py) when that module is present; otherwise the bench says so and fails;
+- lockwin: the lock window's tolerance, 0.05 T, as the architecture sets it (section 2): there
+  is no tv_lockwin cell to measure yet, and the parameters file says so;
+- bias: the time from bias_en's rise until the pump's current is within 5 % of its final value.
+
+Sense (architecture, section 1): higher vctl, faster line; the reference first, UP, vctl up.
+Every time is in seconds, voltage in volts, current in amperes, capacitance in farads.
+A failed simulation or measurement raises spice.SimError or measure.MeasureError.
+"""
+import json
+import math
+import os
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, spice
+
+N = 8                      # multiply ratio
+F_REF = 80e6               # the specification's reference, Hz
+T_REF = 1.0 / F_REF
+BANDS = tuple(range(16))   # band 15 fastest
+VCTL_LO, VCTL_HI = 0.4, 1.3
+VCTL_POINTS = 5            # control voltages a band (design review T3: enough to follow the foot;
+                           # 0.4 and 0.625 V bound it at tt)
+WORKERS = 2                # ngspice processes at a time
+RING_TMAX = 20e-12         # s, largest step (and at most T/70): the period reads 0.2 % long
+                           # against 5 ps (tt, band 11; 0.05 % at 10 ps), the same at every
+                           # point, so the line gain is kept
+RING_SKIP = 2              # periods skipped after a vctl step (tt, band 11: the first is 0.5 %
+                           # off, the second 0.06 %, then within 0.01 %)
+RING_COUNT = 2             # periods averaged (they alternate by about 0.1 ps)
+RING_TRIES = 4
+SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
+FIRST_GUESS = 5.5e-9       # s, period guess of a chain's first band at 0.4 V (lengthened if
+                           # short; tt band 0: 5.1 ns at 0.4 V)
+T_RESTART = 0.3e-9         # the reference's rise that releases the force flop
+LOCKWIN_TOL = 0.05         # architecture, section 2 (no tv_lockwin cell yet)
+ROOT = Path(__file__).resolve().parent.parent
+MDLL = ROOT / "spice" / "tv_mdll.spice"
+KIT_HD = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+          / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# the control-voltage side of tv_mdll: left out of the ring deck, where a source sets vctl
+CONTROL_CELLS = ("tv_bias", "tv_pump", "tv_pump_opamp", "tv_loopcap", "tv_vcinit")
+
+
+_SLOTS = threading.BoundedSemaphore(WORKERS)
+
+
+def log(msg):
+    """Plain text for the bench log (never in 'name = number' form)."""
+    print(msg.replace("=", ":"), flush=True)
+
+
+def run(deck, folder, name):
+    """spice.run, at most WORKERS at a time in this process (whatever the threads)."""
+    with _SLOTS:
+        return spice.run(deck, folder, name)
+
+
+# ---- netlist reading -------------------------------------------------------------------------
+
+def _logical_lines(text):
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise spice.SimError("netlist starts with a continuation line")
+            out[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckt(text, name):
+    """(ports, body lines) of subcircuit NAME in netlist TEXT; SimError if absent or unclosed."""
+    lines = _logical_lines(text)
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name.lower():
+            ports = [p for p in tok[2:] if "=" not in p]
+            body = []
+            for inner in lines[i + 1:]:
+                if inner.split()[0].lower() == ".ends":
+                    return ports, body
+                body.append(inner)
+            raise spice.SimError("subcircuit %s has no .ends" % name)
+    raise spice.SimError("no subcircuit %s" % name)
+
+
+def instance(inst, cell, ports, conn):
+    """An instance line of CELL with PORTS, each connected by name from CONN (a dict).
+
+    A port that CONN does not name raises SimError: a cell whose ports changed must not be
+    wired by position."""
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        raise spice.SimError("%s: the bench does not know port(s) %s of %s"
+                             % (inst, ", ".join(missing), cell))
+    return "%s %s %s" % (inst, " ".join(conn[p] for p in ports), cell)
+
+
+def mdll_parts(mdll_text=None):
+    """tv_mdll read by names: (ports, instances, capacitors). instances: list of (name, cell,
+    nets, line); capacitors: list of (nets, line) of its wire loads (C lines). The text is
+    spice/tv_mdll.spice unless MDLL_TEXT (or the environment's TERVANE_MDLL, a path) names
+    another."""
+    if mdll_text is None:
+        alt = os.environ.get("TERVANE_MDLL")
+        text = Path(alt).read_text() if alt else MDLL.read_text()
+    else:
+        text = mdll_text
+    ports, body = subckt(text, "tv_mdll")
+    insts, caps = [], []
+    for line in body:
+        tok = line.split()
+        kind = tok[0][0].lower()
+        if kind == "x":
+            nets = [t for t in tok[1:-1] if "=" not in t]
+            cell = [t for t in tok[1:] if "=" not in t][-1]
+            insts.append((tok[0], cell, nets, line))
+        elif kind == "c":
+            caps.append((tok[1:3], line))
+        elif kind in "r":
+            raise spice.SimError("tv_mdll holds a resistor line the ring deck can't place: %s" % line)
+    return ports, insts, caps
+
+
+def require_cells(env, cells):
+    """SimError unless every cell in CELLS is defined in signoff's netlist of this run."""
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    have = set(m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    missing = sorted(set(c for c in cells if c.lower().startswith("tv_") and c.lower() not in have))
+    if missing:
+        raise spice.SimError("tv_mdll uses %s, not among the cells signoff supplies (%s)"
+                             % (", ".join(missing), env["SIGNOFF_NETLIST"]))
+
+
+# ---- the ring: free-running period ----------------------------------------------------------
+
+def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save="v(fbk)",
+              out="ring.txt", mdll_text=None):
+    """The ring as tv_mdll builds it, control side removed and vctl set by a source.
+
+    Every tv_mdll instance except the control-voltage cells is kept, with its wire loads, so the
+    line sees the divider, the PFD gates, the lock window and the output buffer it drives in the
+    loop. Ports: refin from a pad source (100 ps edges behind 300 ohm; by default low until
+    T_RESTART and then held high: the force flop, preset, holds the line, the reference's rise
+    restarts ring and divider as align does, and held high the flop stays clear, so the mux
+    passes fbk); bias_en high; band bits, inj_en (low unless INJECT), align, bypass through
+    300 ohm; clkout into a kit clkbuf_16 and 50 fF; div, q, early, late into small loads.
+    VCTL_SRC: the source's value (a number or 'pwl(..)'); REF_SRC: the reference source's value
+    in place of the default. SAVE: the vectors written to OUT."""
+    ports, insts, caps = mdll_parts(mdll_text)
+    keep = [x for x in insts if x[1] not in CONTROL_CELLS]
+    used = set(n for x in keep for n in x[2])
+    for need in ("vctl", "fbk", "ref"):
+        if need not in used:
+            raise spice.SimError("tv_mdll's ring holds no net %s" % need)
+    mux = [x[0] for x in keep if x[1] == "tv_mux"]
+    if len(mux) != 1:
+        raise spice.SimError("tv_mdll holds %d tv_mux instances, expected 1" % len(mux))
+    require_cells(env, [x[1] for x in keep])
+    lines = []
+    statics = {"bias_en": "vdd", "inj_en": "vdd" if inject else "0", "align": "0",
+               "bypass": "0", "vc_en": "0", "cp_en": "0"}
+    for k in range(4):
+        statics["b%d" % k] = "vdd" if (band >> k) & 1 else "0"
+    for k in range(6):
+        statics["t%d" % k] = "0"
+    loads = {"div": "10f", "q0": "5f", "q1": "5f", "q2": "5f", "q3": "5f", "early": "5f",
+             "late": "5f"}
+    for p in ports:
+        if p in ("vdd", "vss", "refin", "clkout"):
+            continue
+        if p in statics:
+            if p in used:
+                lines.append("V_%s s_%s vss {%s}\nR_%s s_%s %s 300"
+                             % (p, p, "vdd" if statics[p] == "vdd" else "0", p, p, p))
+        elif p in loads:
+            if p in used:
+                lines.append("C_%s %s vss %s" % (p, p, loads[p]))
+        elif p in used:
+            raise spice.SimError("the ring deck does not know tv_mdll's port %s" % p)
+    wires = [c[1] for c in caps if all(n in used or n in ("vss", "0", "vdd") for n in c[0])]
+    if ref_src is None:
+        ref_src = "pwl(0 0 %gn 0 %gn {vdd})" % (T_RESTART * 1e9, T_RESTART * 1e9 + 0.1)
+    return """* ring as in tv_mdll: band {band}, corner {corner}
+{pre}.include {kit}
+.options method=trap
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vctl vctl vss {vsrc}
+* the reference, from a pad source behind 300 ohm
+Vrs refs vss {rsrc}
+Rrs refs refin 300
+{statics}
+* the serializer's clock input on its own supply, plus 50 fF of wire
+Vser vser 0 {{vdd}}
+xser clkout vss vss vser vser serck sky130_fd_sc_hd__clkbuf_16
+Cser serck vss 20f
+Cwout clkout vss 50f
+* tv_mdll's ring and its loads
+{insts}
+{wires}
+.ic v({mux}.frc)={{vdd}}
+.control
+tran {tmax:g}p {tstop:g}n 0 {tmax:g}p
+wrdata {out} {save}
+.endc
+.end
+""".format(band=band, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), kit=KIT_HD,
+           vsrc=vctl_src, rsrc=ref_src, statics="\n".join(lines),
+           insts="\n".join(x[3] for x in keep), wires="\n".join(wires), mux=mux[0],
+           tmax=tmax * 1e12, tstop=tstop * 1e9, out=out, save=save)
+
+
+def stepped_vctl(vgrid, seg_starts):
+    """A pwl source value: vgrid[0] from the start, stepping to vgrid[i] at seg_starts[i] in
+    SEG_RAMP."""
+    if len(seg_starts) != len(vgrid):
+        raise spice.SimError("%d segment starts for %d control voltages"
+                             % (len(seg_starts), len(vgrid)))
+    pwl = ["0 %.6f" % vgrid[0]]
+    for i in range(1, len(vgrid)):
+        pwl.append("%.4fn %.6f %.4fn %.6f" % (seg_starts[i] * 1e9, vgrid[i - 1],
+                                              (seg_starts[i] + SEG_RAMP) * 1e9, vgrid[i]))
+    return "pwl(%s)" % " ".join(pwl)
+
+
+def segment_periods(t_rise, seg_starts, seg_ends, skip=RING_SKIP, count=RING_COUNT):
+    """Mean period in each segment [seg_starts[i] + SEG_RAMP, seg_ends[i]) of rising edges
+    T_RISE: the first edge in the segment ends a period that may hold the step, so periods are
+    counted from it: skip SKIP periods (the line's bias settling after the step), then the mean
+    of the next COUNT, (t[skip + count] - t[skip]) / count. Returns a list, one per segment;
+    MeasureError names the first segment with too few edges (with the edges it holds)."""
+    t = measure._times(t_rise, "t_rise", 1)
+    s = measure._times(seg_starts, "seg_starts", 1)
+    e = measure._times(seg_ends, "seg_ends", 1)
+    skip = measure._count(skip, "skip", 0)
+    count = measure._count(count, "count", 1)
+    if s.size != e.size or np.any(e <= s):
+        raise measure.MeasureError("segments must pair a start with a later end")
+    out = []
+    for i, (a, b) in enumerate(zip(s, e)):
+        edges = t[(t >= a + SEG_RAMP) & (t < b)]
+        if edges.size < skip + count + 1:
+            raise SegmentShort(i, edges)
+        out.append(float((edges[skip + count] - edges[skip]) / count))
+    return out
+
+
+class SegmentShort(measure.MeasureError):
+    """A segment of the stepped ring run holds too few edges."""
+
+    def __init__(self, index, edges):
+        super().__init__("segment %d holds %d rising edges, needs %d"
+                         % (index, len(edges), RING_SKIP + RING_COUNT + 1))
+        self.index = index
+        self.edges = np.asarray(edges, dtype=float)
+
+
+def band_periods(env, band, vgrid, folder, guess):
+    """Free-running period at BAND for every vgrid point (s), stepped runs in FOLDER.
+
+    GUESS: a period at each point no shorter than the real one (from a slower band); a segment
+    lasts (SKIP + COUNT + 2) guessed periods. When a segment holds too few edges, the segments
+    before it are kept and the rest runs again from it, lengthened from the edges it held (at
+    most RING_TRIES runs)."""
+    folder = Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    g = [float(x) for x in guess]
+    done = []
+    for attempt in range(RING_TRIES):
+        first = len(done)
+        pts, gs = vgrid[first:], g[first:]
+        lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 2.0) * gi for gi in gs]
+        starts = [T_RESTART + 0.2e-9]
+        for ln in lens[:-1]:
+            starts.append(starts[-1] + ln)
+        starts = [math.ceil(x * 1e11) * 1e-11 for x in starts]
+        tstop = math.ceil((starts[-1] + lens[-1]) * 1e10) * 1e-10
+        ends = starts[1:] + [tstop]
+        tmax = min(RING_TMAX, min(gs) / 70.0)
+        sub = folder / ("run%d" % attempt)
+        out = sub / "ring.txt"
+        run(ring_deck(env, band, stepped_vctl(pts, starts), tstop, tmax), sub, "ring")
+        t, (fbk,) = spice.read_wrdata(out, 1)
+        c = measure.crossings(t, fbk, vdd / 2, "rise", at_least=0)
+        try:
+            return done + segment_periods(c, starts, ends)
+        except SegmentShort as short:
+            i, edges = short.index, short.edges
+            if i > 0:
+                done += segment_periods(c, starts[:i], ends[:i])
+            est = float(np.mean(np.diff(edges))) if edges.size >= 2 else 2.5 * gs[i]
+            # the short point and every later (faster) one get at least the estimate
+            g = [max(gj, 1.2 * est) if j >= first + i else gj for j, gj in enumerate(g)]
+            log("ring band %d: the %.3f V point held %d edges; the rest again, longer"
+                % (band, vgrid[first + i], edges.size))
+    raise spice.SimError("ring at band %d: too few edges after %d runs in %s"
+                         % (band, RING_TRIES, folder))
+
+
+def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
+    """Control voltages of the period table: POINTS evenly over [min(0.4, tap 0), max(1.3,
+    tap 63)], so the table holds the whole control range and every ladder tap."""
+    lo = min(VCTL_LO, float(v_tap0))
+    hi = max(VCTL_HI, float(v_tap63))
+    return [round(float(v), 4) for v in np.linspace(lo, hi, points)]
+
+
+def period_table(env, folder, vgrid, workers=WORKERS):
+    """T[band][i] at every band and vgrid[i]: WORKERS chains of bands (0, 2, 4, .. and 1, 3,
+    ..), one stepped run a band, each run's segments sized from the chain's previous (slower)
+    band."""
+    folder = Path(folder)
+    table = [None] * len(BANDS)
+
+    def chain(bands):
+        # the chain's first band: from FIRST_GUESS at the lowest vctl to half of it at the highest
+        guess = list(np.linspace(FIRST_GUESS, FIRST_GUESS / 2, len(vgrid)))
+        for b in bands:
+            table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess)
+            guess = table[b]
+
+    groups = [BANDS[k::workers] for k in range(workers)]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        for f in [ex.submit(chain, g) for g in groups]:
+            f.result()
+    return table
+
+
+def table_period(vgrid, periods, v):
+    """T at V by linear interpolation in one band's row (clipped at the grid's ends)."""
+    return float(np.interp(v, vgrid, periods))
+
+
+# ---- cells by port name ------------------------------------------------------------------------
+
+def cell_line(env, inst, cell, conn):
+    """An instance line of CELL as signoff's netlist defines it, its ports by name (CONN)."""
+    ports, _ = subckt(Path(env["SIGNOFF_NETLIST"]).read_text(), cell)
+    return instance(inst, cell, ports, conn)
+
+
+def _echo_values(out, names, folder):
+    """The numbers of echo lines 'NAME value' in an ngspice log, for each of NAMES."""
+    vals = {}
+    for line in out.splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0] in names:
+            try:
+                vals[parts[0]] = float(parts[1])
+            except ValueError:
+                raise spice.SimError("garbled value on '%s' in %s" % (line, folder)) from None
+    missing = [n for n in names if n not in vals]
+    if missing:
+        raise spice.SimError("no value for %s; see %s" % (", ".join(missing), folder))
+    return vals
+
+
+# ---- pump: DC current and leakage --------------------------------------------------------------
+
+def pump_currents(env, vctl, folder):
+    """(I_up, I_dn) of tv_pump fed by tv_bias at vctl, DC: UP on (upb low, dn low) in one copy,
+    DN on (upb high, dn high) in the other; both positive in the loop's sense."""
+    vdd = float(env["SIGNOFF_VDD"])
+    b1 = cell_line(env, "xb1", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
+                                            "ib_cp": "ibcp1", "ib_op": "ibop1"})
+    p1 = cell_line(env, "xp1", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "0", "dn": "0",
+                                            "en": "vdd", "ib_cp": "ibcp1", "ib_op": "ibop1",
+                                            "vctl": "vc1"})
+    b2 = cell_line(env, "xb2", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
+                                            "ib_cp": "ibcp2", "ib_op": "ibop2"})
+    p2 = cell_line(env, "xp2", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "vdd", "dn": "vdd",
+                                            "en": "vdd", "ib_cp": "ibcp2", "ib_op": "ibop2",
+                                            "vctl": "vc2"})
+    deck = """* pump currents at vctl = {v:.4f} V
+{pre}.options method=trap
+Vdd vdd 0 {vdd}
+* UP on (upb low, dn low)
+{b1}
+{p1}
+Vc1 vc1 0 {v:.5f}
+* DN on (upb high, dn high)
+{b2}
+{p2}
+Vc2 vc2 0 {v:.5f}
+.control
+op
+echo "iup_a $&i(Vc1)"
+echo "idn_a $&i(Vc2)"
+.endc
+.end
+""".format(v=vctl, pre=spice.preamble(env), vdd=vdd, b1=b1, p1=p1, b2=b2, p2=p2)
+    out = run(deck, folder, "pump_op")
+    vals = _echo_values(out, ("iup_a", "idn_a"), folder)
+    # ngspice: a source's current is positive flowing into its + node from the circuit; UP
+    # pushes current into vc1 and so into Vc1's + terminal: positive. DN draws it out.
+    i_up, i_dn = vals["iup_a"], -vals["idn_a"]
+    if i_up <= 0 or i_dn <= 0:
+        raise spice.SimError("pump currents have the wrong sign: up %.3g A, dn %.3g A" % (i_up, i_dn))
+    return i_up, i_dn
+
+
+def vctl_leak(env, vctl, folder):
+    """The current that leaks off vctl while the pump is off (A, positive = discharging vctl):
+    everything on vctl in tv_mdll with the bias on, the pump disabled (en low, switches off),
+    the ladder disabled (en low, code 32), the loop capacitor, held at VCTL by a source; DC, so
+    the drift in the loop is leak / C (a transient of pA on pF would sit under the solver's
+    tolerance)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [
+        cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
+                                          "ib_cp": "ibcp", "ib_op": "ibop"}),
+        cell_line(env, "xp", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "vdd", "dn": "0",
+                                          "en": "0", "ib_cp": "ibcp", "ib_op": "ibop",
+                                          "vctl": "vctl"}),
+        cell_line(env, "xv", "tv_vcinit", dict({"vdd": "vdd", "vss": "0", "en": "0",
+                                                 "vctl": "vctl"},
+                                                **{"t%d" % k: ("vdd" if k == 5 else "0")
+                                                   for k in range(6)})),
+        cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
+    ]
+    deck = """* leakage off vctl, pump and ladder off, at vctl = {v:.4f} V
+{pre}Vdd vdd 0 {vdd}
+{body}
+Vc vctl 0 {v:.5f}
+.control
+op
+echo "ileak_a $&i(Vc)"
+.endc
+.end
+""".format(v=vctl, pre=spice.preamble(env), vdd=vdd, body="\n".join(lines))
+    out = run(deck, folder, "leak")
+    # Vc holds vctl: a circuit that discharges vctl draws current out of Vc's + node, which
+    # ngspice reports as negative: leak = -i(Vc)
+    return -_echo_values(out, ("ileak_a",), folder)["ileak_a"]
+
+
+# ---- loop capacitor, PFD and pump --------------------------------------------------------------
+
+def loop_capacitance(env, folder):
+    """The loop capacitor's value from a 1 MHz AC run: C = |Im I| / (2 pi f V)."""
+    deck = """* loop capacitor
+{pre}Vc vctl 0 dc 0.85 ac 1
+{cap}
+.control
+ac lin 1 1e6 1e6
+let cap = abs(imag(i(Vc)))/(2*pi*1e6)
+echo "cap_f $&cap"
+.endc
+.end
+""".format(pre=spice.preamble(env), cap=cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}))
+    out = run(deck, folder, "loopcap")
+    c = _echo_values(out, ("cap_f",), folder)["cap_f"]
+    if not 0.1e-12 < c < 100e-12:
+        raise spice.SimError("loop capacitance out of any sense: %.3g F" % c)
+    return c
+
+
+PD_SKEWS_PS = (-60.0, 0.0, 60.0)   # reference edge before (+) or after (-) the feedback edge
+PD_CYCLES = 5                      # reference periods a run; the last 3 are averaged
+
+
+def pd_pump_deck(env, vctl, x_ps):
+    """tv_pfd driving tv_pump (with tv_bias) into tv_loopcap at vctl, the PFD's inputs and window
+    from 300 ohm sources with 50 ps edges once a reference period, the reference preceding the
+    feedback by X_PS; writes the vctl values at the start and end of the last 3 periods."""
+    t_ref = 2000.0 - x_ps / 2.0              # ps into each period: x > 0, reference first
+    t_fb = 2000.0 + x_ps / 2.0
+    lines = [
+        cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
+                                          "ib_cp": "ibcp", "ib_op": "ibop"}),
+        cell_line(env, "xpfd", "tv_pfd", {"vdd": "vdd", "vss": "0", "ref": "rpd", "fb": "fpd",
+                                           "win": "win", "upb": "upb", "dn": "dn"}),
+        cell_line(env, "xp", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "upb", "dn": "dn",
+                                          "en": "vdd", "ib_cp": "ibcp", "ib_op": "ibop",
+                                          "vctl": "vctl"}),
+        cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
+    ]
+    return """* PFD and pump, reference preceding by {x:g} ps, vctl {v:.4f} V
+{pre}.options method=trap
+Vdd vdd 0 {{vdd}}
+{body}
+Cwup upb 0 4f
+Cwdn dn 0 4f
+* the window: opens 150 ps before the later edge's nominal time, closes 500 ps after
+Vw ws 0 pulse(0 {{vdd}} 1850p 50p 50p 600p {tref}p)
+Rw ws win 300
+Vr rs 0 pulse(0 {{vdd}} {tr}p 50p 50p 400p {tref}p)
+Rr rs rpd 300
+Vf fs 0 pulse(0 {{vdd}} {tf}p 50p 50p 400p {tref}p)
+Rf fs fpd 300
+.ic v(vctl)={v:.5f}
+.tran 1p {tstop}p 0 5p
+.control
+run
+meas tran va find v(vctl) at={ta}p
+meas tran vb find v(vctl) at={tb}p
+echo "dv_start_v $&va"
+echo "dv_end_v $&vb"
+.endc
+.end
+""".format(x=x_ps, v=vctl, pre=spice.preamble(env), body="\n".join(lines), tref=T_REF * 1e12,
+           tr=t_ref, tf=t_fb, tstop=PD_CYCLES * T_REF * 1e12,
+           ta=(PD_CYCLES - 3) * T_REF * 1e12 + 1500, tb=PD_CYCLES * T_REF * 1e12 - 1)
+
+
+def pd_charge(env, vctl, cap, x_ps, folder):
+    """The charge a period (C) that the PFD and pump deliver at skew X_PS: C dv over the last 3
+    of PD_CYCLES periods, / 3."""
+    out = run(pd_pump_deck(env, vctl, x_ps), folder, "pdpump")
+    v = _echo_values(out, ("dv_start_v", "dv_end_v"), folder)
+    return cap * (v["dv_end_v"] - v["dv_start_v"]) / 3.0
+
+
+def gain_null(skews_s, charges_c):
+    """(G, e0): least-squares line Q = G (x - e0) through the charge a period Q at each skew x
+    (reference preceding, s). G > 0 in the loop's sense; a falling line raises MeasureError."""
+    x = measure._array(skews_s, "skews", 2)
+    q = measure._array(charges_c, "charges", 2)
+    if x.size != q.size:
+        raise measure.MeasureError("%d skews for %d charges" % (x.size, q.size))
+    if np.ptp(x) <= 0:
+        raise measure.MeasureError("the skews must differ")
+    g, q0 = np.polyfit(x, q, 1)
+    if not g > 0:
+        raise measure.MeasureError("PFD and pump charge falls as the reference precedes: "
+                                   "gain %.3g A" % g)
+    return float(g), float(-q0 / g)
+
+
+# ---- ladder ------------------------------------------------------------------------------------
+
+def ladder_taps(env, folder):
+    """tv_vcinit's 64 tap voltages onto vctl (DC, en high, vctl loaded by tv_loopcap only), code
+    t5..t0 = 0..63, one operating point a code in one ngspice run."""
+    vdd = float(env["SIGNOFF_VDD"])
+    conn = {"vdd": "vdd", "vss": "0", "en": "en", "vctl": "vctl"}
+    conn.update({"t%d" % k: "t%d" % k for k in range(6)})
+    ctrl = []
+    for code in range(64):
+        for k in range(6):
+            ctrl.append("alter Vt%d dc=%g" % (k, vdd if (code >> k) & 1 else 0.0))
+        ctrl.append("op")
+        ctrl.append("let vt = v(vctl)")
+        ctrl.append('echo "tap%02d_v $&vt"' % code)
+    deck = """* ladder taps, DC
+{pre}Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{src}
+{lad}
+{cap}
+.control
+{ctrl}
+.endc
+.end
+""".format(pre=spice.preamble(env), vdd=vdd,
+           src="\n".join("Vt%d t%d 0 0" % (k, k) for k in range(6)),
+           lad=cell_line(env, "xv", "tv_vcinit", conn),
+           cap=cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
+           ctrl="\n".join(ctrl))
+    out = run(deck, folder, "taps")
+    names = ["tap%02d_v" % c for c in range(64)]
+    vals = _echo_values(out, names, folder)
+    v = [vals[n] for n in names]
+    if np.any(np.diff(v) <= 0):
+        raise spice.SimError("ladder taps do not ascend with the code; see %s" % folder)
+    return v
+
+
+def settle_tau(t, v, t0, lo=0.02, hi=0.3):
+    """Time constant of a settling step: v from its value at T0 toward its final value v[-1].
+
+    With r(t) = |v(t) - v_final| and the step s = |v(t0) - v_final|, the samples after T0 with
+    lo s <= r <= hi s (the tail, past the gates' slewing) are fitted as ln r = a - t / tau by
+    least squares; returns tau (s). Either sense of step. MeasureError when the tail holds fewer
+    than 5 samples or does not decay."""
+    t = measure._times(t, "t", 3)
+    v = measure._array(v, "v", 3)
+    if v.size != t.size:
+        raise measure.MeasureError("t and v differ in length (%d, %d)" % (t.size, v.size))
+    t0 = measure._scalar(t0, "t0")
+    if not t[0] <= t0 < t[-1]:
+        raise measure.MeasureError("t0 %.4g s is outside the record" % t0)
+    v_final = v[-1]
+    step = abs(np.interp(t0, t, v) - v_final)
+    if step <= 0:
+        raise measure.MeasureError("no step to settle")
+    r = np.abs(v - v_final)
+    use = (t > t0) & (r >= lo * step) & (r <= hi * step)
+    if np.count_nonzero(use) < 5:
+        raise measure.MeasureError("the settling tail holds %d samples" % np.count_nonzero(use))
+    slope = np.polyfit(t[use], np.log(r[use]), 1)[0]
+    if not slope < 0:
+        raise measure.MeasureError("the step does not settle (slope %.3g /s)" % slope)
+    return float(-1.0 / slope)
+
+
+def ladder_tau(env, v_from, folder):
+    """The ladder's settling time constant onto vctl (tv_loopcap, and the disabled pump on it):
+    vctl preset at V_FROM (tap 0), code 63, en rising at 2 ns through 300 ohm with a 100 ps edge;
+    settle_tau of the step from en's rise, over 400 ns."""
+    vdd = float(env["SIGNOFF_VDD"])
+    conn = {"vdd": "vdd", "vss": "0", "en": "en", "vctl": "vctl"}
+    conn.update({"t%d" % k: "vdd" for k in range(6)})
+    lines = [
+        cell_line(env, "xv", "tv_vcinit", conn),
+        cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
+        cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
+                                          "ib_cp": "ibcp", "ib_op": "ibop"}),
+        cell_line(env, "xp", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "vdd", "dn": "0",
+                                          "en": "0", "ib_cp": "ibcp", "ib_op": "ibop",
+                                          "vctl": "vctl"}),
+    ]
+    deck = """* ladder step onto vctl: tap 0 -> tap 63
+{pre}.options method=trap
+Vdd vdd 0 {vdd}
+Vens ens 0 pwl(0 0 2n 0 2.1n {vdd})
+Rens ens en 300
+{body}
+.ic v(vctl)={v0:.5f}
+.control
+tran 0.2n 400n 0 0.5n
+wrdata step.txt v(vctl)
+.endc
+.end
+""".format(pre=spice.preamble(env), vdd=vdd, body="\n".join(lines), v0=v_from)
+    run(deck, folder, "step")
+    t, (v,) = spice.read_wrdata(Path(folder) / "step.txt", 1)
+    return settle_tau(t, v, 2.05e-9)
+
+
+# ---- bias start-up -----------------------------------------------------------------------------
+
+def settle_time(t, x, t0, tol=0.05, tail=0.05):
+    """Time from T0 after which X stays within TOL of its final value (the mean of the record's
+    last TAIL share, which must itself lie within TOL / 5 of that mean): the last crossing of the
+    band, interpolated; 0 if X never leaves it after T0. MeasureError on a zero final value, a
+    record that has not settled, or bad input."""
+    t = measure._times(t, "t", 3)
+    x = measure._array(x, "x", 3)
+    if x.size != t.size:
+        raise measure.MeasureError("t and x differ in length (%d, %d)" % (t.size, x.size))
+    t0 = measure._scalar(t0, "t0")
+    if not t[0] <= t0 < t[-1]:
+        raise measure.MeasureError("t0 %.4g s is outside the record" % t0)
+    last = x[t >= t[-1] - tail * (t[-1] - t[0])]
+    final = float(np.mean(last))
+    if final == 0:
+        raise measure.MeasureError("the final value is zero")
+    if np.max(np.abs(last / final - 1.0)) > tol / 5:
+        raise measure.MeasureError("not settled by the record's end: the last %g of the record "
+                                   "spans %.3g of its mean" % (tail, np.ptp(last) / abs(final)))
+    dev = np.abs(x / final - 1.0) - tol          # > 0 outside the band
+    after = t >= t0
+    out = np.flatnonzero(after & (dev > 0))
+    if out.size == 0:
+        return 0.0
+    i = out[-1]
+    if i + 1 >= t.size:
+        raise measure.MeasureError("still outside the band at the record's end")
+    # crossing between samples i (outside) and i+1 (inside)
+    ti = t[i] + dev[i] / (dev[i] - dev[i + 1]) * (t[i + 1] - t[i])
+    return float(ti - t0)
+
+
+def bias_startup(env, folder):
+    """Time from bias_en's rise (2 ns, through 300 ohm, 100 ps edge, supply on) until the pump's
+    UP current into vctl (0.85 V, a source) is within 5 % of its final value (s): tv_bias
+    feeding tv_pump with its switches set for UP and en high, as the sequencer starts them."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [
+        cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "en",
+                                          "ib_cp": "ibcp", "ib_op": "ibop"}),
+        cell_line(env, "xp", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "0", "dn": "0",
+                                          "en": "vdd", "ib_cp": "ibcp", "ib_op": "ibop",
+                                          "vctl": "vctl"}),
+    ]
+    deck = """* bias start-up from bias_en, supply on
+{pre}.options method=trap
+Vdd vdd 0 {vdd}
+Vens ens 0 pwl(0 0 2n 0 2.1n {vdd})
+Rens ens en 300
+{body}
+Vc vctl 0 0.85
+.control
+tran 1n 3u 0 2n
+wrdata bias.txt i(Vc)
+.endc
+.end
+""".format(pre=spice.preamble(env), vdd=vdd, body="\n".join(lines))
+    run(deck, folder, "bias")
+    t, (i,) = spice.read_wrdata(Path(folder) / "bias.txt", 1)
+    if np.mean(i[-20:]) <= 0:
+        raise spice.SimError("the pump's UP current is not positive after start-up; see %s" % folder)
+    return settle_time(t, i, 2.05e-9)
+
+
+# ---- the search, as the architecture's section 2 runs it ---------------------------------------
+
+def sar(trial_fast, bits):
+    """Successive approximation of a BITS-bit code, MSB first: each bit is set and kept unless
+    trial_fast(code) says the ring runs faster than the target (more edges than expected).
+    Returns the largest code that is not fast (0 if every code is fast), for a ring whose
+    frequency rises with the code."""
+    code = 0
+    for k in reversed(range(bits)):
+        trial = code | (1 << k)
+        if not trial_fast(trial):
+            code = trial
+    return code
+
+
+def search(period_fn, v_taps, f_target, mid_tap=32):
+    """The start-up search on a period function period_fn(band, vctl) (s): band by SAR with vctl
+    at the ladder's middle tap MID_TAP, then the tap by SAR in that band. Returns (band, tap,
+    f at the chosen band and tap)."""
+    if len(v_taps) != 64:
+        raise measure.MeasureError("the ladder needs 64 taps, has %d" % len(v_taps))
+    f_target = measure._scalar(f_target, "f_target", positive=True)
+    v_mid = float(v_taps[mid_tap])
+    band = sar(lambda b: 1.0 / period_fn(b, v_mid) > f_target, 4)
+    tap = sar(lambda k: 1.0 / period_fn(band, float(v_taps[k])) > f_target, 6)
+    return band, tap, 1.0 / period_fn(band, float(v_taps[tap]))
+
+
+# ---- window and injection path ----------------------------------------------------------------
+
+def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=4):
+    """The window against fbk at one frequency, in the ring of tv_mdll with injection on: vctl at
+    VCTL (where the free ring runs at N f_ref), a reference at F_REF from the restart (pad
+    source, 100 ps edges, 300 ohm). Returns (open_frac, close_frac), means over the windows
+    after the first: opening before fbk's rising edge in the window and closing after it, as
+    fractions of the output period (both positive when the window surrounds the edge)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    t_ref = 1.0 / f_ref
+    t_out = t_ref / N
+    tr = 100e-12
+    src = "pulse(0 {vdd} %gn %gp %gp %gp %gn)" % (T_RESTART * 1e9, tr * 1e12, tr * 1e12,
+                                                 (t_ref / 2 - tr) * 1e12, t_ref * 1e9)
+    tstop = T_RESTART + (cycles + 0.4) * t_ref
+    deck = ring_deck(env, band, "%.6f" % vctl, math.ceil(tstop * 1e10) * 1e-10,
+                     min(5e-12, t_out / 200), ref_src=src, inject=True,
+                     save="v(fbk) v(win)", out="win.txt")
+    run(deck, folder, "win")
+    t, (fbk, win) = spice.read_wrdata(Path(folder) / "win.txt", 2)
+    wr = measure.crossings(t, win, vdd / 2, "rise", at_least=2)
+    wf = measure.crossings(t, win, vdd / 2, "fall", at_least=2)
+    tf = measure.crossings(t, fbk, vdd / 2, "rise", at_least=8)
+    we = measure.window_edges(wr, wf, tf, t_out)
+    return float(-np.mean(we.opening[1:])), float(np.mean(we.closing[1:]))
+
+
+def window_params(env, folder, period_fn, v_taps, workers=WORKERS):
+    """The window at 400, 640 and 800 MHz and the injection path: from benches/window.py's
+    measuring functions when that module offers them; otherwise the window in the ring at 640 MHz
+    alone (window_in_ring) and the path from the line bench's mux match check, each said so in
+    the log and in the returned 'about' text. Returns (window dict, inject dict, about)."""
+    try:
+        from benches import window as wb          # the window bench's measurements
+    except ImportError:
+        wb = None
+    if wb is not None and hasattr(wb, "window_figures"):
+        fig = wb.window_figures(env, Path(folder))
+        return ({"freq_hz": fig["freq_hz"], "open_frac": fig["open_frac"],
+                 "close_frac": fig["close_frac"]},
+                {"path_s": fig["path_s"]},
+                "window and injection path from benches/window.py at %s MHz"
+                % ", ".join("%.0f" % (f / 1e6) for f in fig["freq_hz"]))
+    band, _, _ = search(period_fn, v_taps, N * F_REF)
+    vl = vctl_at(period_fn, band, 1.0 / (N * F_REF), v_taps[0], v_taps[-1])
+    o, c = window_in_ring(env, band, vl, Path(folder) / "w640")
+    from benches import line
+    run(line.mux_match_deck(env), Path(folder) / "match", "match")
+    t, vecs = spice.read_wrdata(Path(folder) / "match" / "match.txt", 8)
+    h = float(env["SIGNOFF_VDD"]) / 2
+    d = line.edge_delay(t, vecs[0], vecs[1], h, True) - line.edge_delay(t, vecs[2], vecs[3], h, True)
+    about = ("window at 640 MHz only (benches/window.py offers no measuring function yet), in the "
+             "ring with injection on at band %d, %.3f V; injection path from the line bench's mux "
+             "match check (static window), rising edges" % (band, vl))
+    log(about)
+    return ({"freq_hz": [640e6], "open_frac": [o], "close_frac": [c]}, {"path_s": d}, about)
+
+
+def vctl_at(period_fn, band, period, v_lo, v_hi):
+    """The vctl in [V_LO, V_HI] where period_fn(band, v) = PERIOD, by bisection (the period
+    falls as vctl rises); MeasureError when the band does not reach it there."""
+    f_lo = period_fn(band, v_lo) - period
+    f_hi = period_fn(band, v_hi) - period
+    if f_lo < 0 or f_hi > 0:
+        raise measure.MeasureError("band %d does not reach a period of %.2f ps over %.3f-%.3f V"
+                                   % (band, period * 1e12, v_lo, v_hi))
+    lo, hi = float(v_lo), float(v_hi)
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if period_fn(band, mid) > period:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+# ---- all of it: the parameters file ------------------------------------------------------------
+
+def model_module():
+    """The model package (model/tervane_model), or None when it can't be imported."""
+    import sys
+    path = str(ROOT / "model")
+    if path not in sys.path:
+        sys.path.insert(0, path)
+    try:
+        import tervane_model
+    except ImportError as exc:
+        log("the model package can't be imported: %s" % exc)
+        return None
+    return tervane_model
+
+
+def measure_blocks(env, folder, workers=WORKERS, noise=False):
+    """Every block measurement at this corner; returns (params dict, info dict).
+
+    Phase 1, at most WORKERS ngspice runs at a time: the ladder's taps (first: they set the
+    period table's grid), then its step, the loop capacitor, the bias start-up and the ring's
+    period table. Phase 2, at the 640 MHz operating point that the search picks on the table:
+    the window and injection path, the pump's DC currents, the leakage, and the PFD and pump at
+    three skews; with NOISE, then benches/noise.py's measure_noise at that point. info holds the operating point, the measured figures for the log,
+    and info["noise_error"] when the noise measurement failed (params then has no "noise")."""
+    folder = Path(folder)
+    info = {}
+    v_taps = ladder_taps(env, folder / "ladder")
+    vgrid = vctl_grid(v_taps[0], v_taps[-1])
+    log("ladder: tap 0 %.4f V, tap 32 %.4f V, tap 63 %.4f V; period table at %s V"
+        % (v_taps[0], v_taps[32], v_taps[-1], ", ".join("%.3f" % v for v in vgrid)))
+    results = {}
+    # threads wait on the WORKERS ngspice slots (run()), so at most WORKERS runs at a time
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        jobs = {
+            "tau": ex.submit(ladder_tau, env, v_taps[0], folder / "ladder_step"),
+            "cap": ex.submit(loop_capacitance, env, folder / "cap"),
+            "bias": ex.submit(bias_startup, env, folder / "bias"),
+            "table": ex.submit(period_table, env, folder / "ring", vgrid, workers),
+        }
+        for k, f in jobs.items():
+            results[k] = f.result()
+    table = results["table"]
+    cap = results["cap"]
+    tm = model_module()
+    if tm is not None:
+        p0 = tm.Params.from_json(provisional(env, vgrid, table, v_taps, results, cap))
+        period_fn = lambda b, v: tm.ring_period(p0, b, v)           # noqa: E731
+        interp = "the model's interpolation of the table"
+    else:
+        period_fn = lambda b, v: table_period(vgrid, table[b], v)   # noqa: E731
+        interp = "linear interpolation of the table (the model package is missing)"
+    band, tap, f_tap = search(period_fn, v_taps, N * F_REF)
+    v_op = vctl_at(period_fn, band, 1.0 / (N * F_REF), vgrid[0], vgrid[-1])
+    info.update(band=band, tap=tap, f_tap=f_tap, v_op=v_op, interp=interp)
+    log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
+        "%.4f V (%s)" % (band, tap, f_tap / 1e6, v_op, interp))
+    with ThreadPoolExecutor(max_workers=6) as ex:
+        fw = ex.submit(window_params, env, folder / "window", period_fn, v_taps, workers)
+        fi = ex.submit(pump_currents, env, v_op, folder / "pump")
+        fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
+        fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
+              for x in PD_SKEWS_PS]
+        window, inject, win_about = fw.result()
+        i_up, i_dn = fi.result()
+        leak = fl.result()
+        q = [f.result() for f in fq]
+    if noise:
+        # after the pool: benches/noise.py runs up to its own WORKERS (2) at a time
+        try:
+            info["noise"] = noise_at(env, folder / "noise", band, v_op)
+        except Exception as exc:                  # reported; the jitter figure then fails
+            info["noise_error"] = "%s: %s" % (type(exc).__name__, exc)
+    gain, null = gain_null(np.array(PD_SKEWS_PS) * 1e-12, q)
+    icp = 0.5 * (i_up + i_dn)
+    info.update(i_up=i_up, i_dn=i_dn, charges=q)
+    params = {
+        "about": ("block measurements on transistors (schematic) at corner %s by the %s bench; "
+                  "ring table at %d control voltages, stepped runs of %d periods each"
+                  % (env["SIGNOFF_CORNER"], os.environ.get("TERVANE_BENCH", "model"),
+                     len(vgrid), RING_COUNT)),
+        "corner": env["SIGNOFF_CORNER"],
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "temp_c": float(env["SIGNOFF_TEMP"]),
+        "source": "schematic",
+        "n": N,
+        "ring": {"vctl_v": vgrid, "period_s": table},
+        "pump": {"gain_a": gain, "null_s": null, "icp_a": icp, "leak_a": leak,
+                 "about": "Icp DC at %.4f V (up %.3f uA, dn %.3f uA); gain and null from the PFD "
+                          "and pump pulsed at %s ps; leakage DC with pump and ladder off"
+                          % (v_op, i_up * 1e6, i_dn * 1e6,
+                             ", ".join("%+g" % x for x in PD_SKEWS_PS))},
+        "cap_f": cap,
+        "ladder": {"v_tap_v": v_taps, "tau_s": results["tau"]},
+        "window": dict(window, about=win_about),
+        "inject": inject,
+        "lockwin": {"tol_frac": LOCKWIN_TOL,
+                    "about": "the architecture's tolerance (section 2), not a measurement: the "
+                             "lock window's tolerances are the modes bench's"},
+        "bias": {"startup_s": results["bias"]},
+    }
+    if "noise" in info:
+        params["noise"] = dict(info["noise"])
+    return params, info
+
+
+def noise_at(env, folder, band, vctl):
+    """benches/noise.py's measure_noise at BAND and VCTL (ImportError when the module is
+    missing). Run alone: it holds up to its own WORKERS ngspice runs."""
+    from benches import noise as nb
+    if getattr(nb, "WORKERS", 1) > WORKERS:
+        raise spice.SimError("benches/noise.py runs %d ngspice processes at a time, over %d"
+                             % (nb.WORKERS, WORKERS))
+    return nb.measure_noise(env, Path(folder), band, vctl)
+
+
+def provisional(env, vgrid, table, v_taps, results, cap):
+    """A parameters dict with the measured ring, ladder and capacitor and placeholders where the
+    operating point's runs are still to come: for the model's ring interpolation only (the
+    search's choice of band and vctl); never written or printed."""
+    return {"corner": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]),
+            "temp_c": float(env["SIGNOFF_TEMP"]), "source": "schematic (provisional)", "n": N,
+            "ring": {"vctl_v": vgrid, "period_s": table},
+            "pump": {"gain_a": 1e-4, "null_s": 0.0, "icp_a": 1e-4, "leak_a": 0.0},
+            "cap_f": cap, "ladder": {"v_tap_v": v_taps, "tau_s": results["tau"]},
+            "window": {"freq_hz": [640e6], "open_frac": [0.3], "close_frac": [0.3]},
+            "inject": {"path_s": 0.0}, "lockwin": {"tol_frac": LOCKWIN_TOL},
+            "bias": {"startup_s": results["bias"]}}
+
+
+def write_params(params, folder):
+    """params.json in FOLDER; returns its path."""
+    path = Path(folder) / "params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    return path
+
+
+def print_params(params):
+    """What the parameters file holds, as plain text (no 'name = number' lines)."""
+    r = params["ring"]
+    log("parameters (%s, corner %s, %.3f V, %g C):" % (params["source"], params["corner"],
+                                                      params["vdd"], params["temp_c"]))
+    log("  ring period table, MHz, vctl " + " ".join("%.3f" % v for v in r["vctl_v"]))
+    for b, row in enumerate(r["period_s"]):
+        log("    band %2d: %s" % (b, " ".join("%7.1f" % (1e-6 / t) for t in row)))
+    p = params["pump"]
+    log("  pump: gain %.3f uA (%.1f %% of Icp), null %+.2f ps, Icp %.3f uA, leakage %.3g A"
+        % (p["gain_a"] * 1e6, 100 * p["gain_a"] / p["icp_a"], p["null_s"] * 1e12,
+           p["icp_a"] * 1e6, p["leak_a"]))
+    log("  loop capacitor %.4f pF" % (params["cap_f"] * 1e12))
+    lad = params["ladder"]
+    log("  ladder: taps %.4f .. %.4f V (tap 32 %.4f V), settling tau %.2f ns"
+        % (lad["v_tap_v"][0], lad["v_tap_v"][-1], lad["v_tap_v"][32], lad["tau_s"] * 1e9))
+    w = params["window"]
+    log("  window: " + "; ".join("%.0f MHz opens %.3f T before, closes %.3f T after"
+                                 % (f / 1e6, o, c) for f, o, c in
+                                 zip(w["freq_hz"], w["open_frac"], w["close_frac"])))
+    log("  injection path %+.2f ps; lock-window tolerance %.3f T; bias start-up %.1f ns"
+        % (params["inject"]["path_s"] * 1e12, params["lockwin"]["tol_frac"],
+           params["bias"]["startup_s"] * 1e9))
+    if "noise" in params:
+        log("  noise (estimate): " + ", ".join("%s %.4g" % kv for kv in params["noise"].items()
+                                               if kv[0] != "about"))

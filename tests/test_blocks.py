@@ -1,0 +1,306 @@
+"""Known-answer tests of the block measurements in benches/blocks.py (no simulation): each catches
+a factor of 2, a swapped edge or sign; a worst or best pick sees unequal values in both orders;
+missing or garbled input must raise."""
+import math
+
+import numpy as np
+import pytest
+
+from benches import blocks as bl
+from benches.measure import MeasureError
+from benches.spice import SimError
+
+NS = 1e-9
+PS = 1e-12
+
+
+# ---- netlist reading ---------------------------------------------------------------------------
+
+MDLL = """* a top level
+.subckt tv_mdll vdd vss refin clkout b0
++ vctl_out
+xref vdd vss refin ref tv_refbuf
+xl vdd vss ref fbk vctl b0 tv_line   ; a comment
+* a comment line
+xp vdd vss vctl tv_pump
+Cw1 fbk vss 4f
+.ends tv_mdll
+.subckt other a b
+.ends
+"""
+
+
+def test_subckt_joins_continuations_and_drops_comments():
+    ports, body = bl.subckt(MDLL, "tv_mdll")
+    assert ports == ["vdd", "vss", "refin", "clkout", "b0", "vctl_out"]
+    assert body[1] == "xl vdd vss ref fbk vctl b0 tv_line"
+    assert len(body) == 4
+
+
+def test_mdll_parts_names_cells_and_nets():
+    ports, insts, caps = bl.mdll_parts(MDLL)
+    assert [(x[0], x[1]) for x in insts] == [("xref", "tv_refbuf"), ("xl", "tv_line"),
+                                              ("xp", "tv_pump")]
+    assert insts[1][2] == ["vdd", "vss", "ref", "fbk", "vctl", "b0"]
+    assert caps == [(["fbk", "vss"], "Cw1 fbk vss 4f")]
+
+
+def test_subckt_missing_or_unclosed_raises():
+    with pytest.raises(SimError):
+        bl.subckt(MDLL, "tv_none")
+    with pytest.raises(SimError):
+        bl.subckt(".subckt tv_a x y\nR1 x y 1k\n", "tv_a")
+
+
+def test_instance_by_name_not_position():
+    line = bl.instance("x1", "tv_a", ["vdd", "vss", "in", "out"],
+                       {"out": "o", "in": "i", "vss": "0", "vdd": "vdd"})
+    assert line == "x1 vdd 0 i o tv_a"
+    with pytest.raises(SimError, match="byp"):
+        bl.instance("x1", "tv_mux", ["vdd", "byp"], {"vdd": "vdd"})
+
+
+# ---- ring periods --------------------------------------------------------------------------------
+
+def _edges(segments, t0=0.3 * NS):
+    """Rising edges of a ring stepping through SEGMENTS [(length, period)], the first period
+    after each step 1 % long and the second 0.1 % long (the bias settling)."""
+    t, out, starts = t0, [], []
+    for length, per in segments:
+        starts.append(t)
+        end = t + length
+        e = t + 0.05 * NS + 0.3 * per
+        k = 0
+        while e < end:
+            out.append(e)
+            e += per * (1.01 if k == 0 else 1.001 if k == 1 else 1.0)
+            k += 1
+        t = end
+    return np.array(out), np.array(starts)
+
+
+def test_segment_periods_known_answer_skips_settling():
+    per = [2.0 * NS, 1.5 * NS]
+    edges, starts = _edges([(16 * NS, per[0]), (12 * NS, per[1])])
+    ends = np.r_[starts[1:], starts[-1] + 12 * NS]
+    got = bl.segment_periods(edges, starts, ends, skip=2, count=3)
+    assert got == pytest.approx(per, rel=1e-9)
+    raw = bl.segment_periods(edges, starts, ends, skip=0, count=3)
+    assert raw[0] > per[0] * 1.003                 # the settling periods, if not skipped
+
+
+def test_segment_periods_too_few_edges_names_the_segment():
+    edges, starts = _edges([(16 * NS, 2 * NS), (5 * NS, 1.5 * NS)])
+    ends = np.r_[starts[1:], starts[-1] + 5 * NS]
+    with pytest.raises(bl.SegmentShort) as exc:
+        bl.segment_periods(edges, starts, ends, skip=2, count=3)
+    assert exc.value.index == 1 and exc.value.edges.size == 3
+
+
+@pytest.mark.parametrize("edges, starts, ends", [
+    (None, [0.0], [1.0]),
+    ([0.0, np.nan, 2.0], [0.0], [3.0]),
+    ([0.0, 2.0, 1.0], [0.0], [3.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], [3.0]),        # a start without its end
+    ([0.0, 1.0, 2.0], [2.0], [1.0]),             # an end before its start
+    (["a", "b"], [0.0], [1.0]),
+])
+def test_segment_periods_bad_input_raises(edges, starts, ends):
+    with pytest.raises(MeasureError):
+        bl.segment_periods(edges, starts, ends)
+
+
+def test_stepped_vctl_steps_at_the_starts():
+    s = bl.stepped_vctl([0.4, 0.85, 1.3], [0.0, 10 * NS, 20 * NS])
+    assert s == ("pwl(0 0.400000 10.0000n 0.400000 10.1000n 0.850000 "
+                 "20.0000n 0.850000 20.1000n 1.300000)")
+    with pytest.raises(SimError):
+        bl.stepped_vctl([0.4, 0.85], [0.0])
+
+
+def test_vctl_grid_spans_range_and_ladder():
+    assert bl.vctl_grid(0.3996, 1.3, 6) == pytest.approx([0.3996, 0.5797, 0.7598, 0.9398,
+                                                          1.1199, 1.3], abs=1e-4)
+    g = bl.vctl_grid(0.415, 1.3634, 5)               # ff_cold: the ladder reaches past 1.3 V
+    assert g[0] == 0.4 and g[-1] == pytest.approx(1.3634)
+    g = bl.vctl_grid(0.385, 1.2367, 5)               # ss_hot: the range's end stays in
+    assert g[0] == pytest.approx(0.385) and g[-1] == 1.3
+
+
+# ---- PFD and pump: gain and null -----------------------------------------------------------------
+
+def test_gain_null_known_answer_and_sign():
+    x = np.array([-60, 0, 60]) * PS
+    g, e0 = 86e-6, 1.3 * PS
+    q = g * (x - e0)
+    assert bl.gain_null(x, q) == pytest.approx((g, e0), rel=1e-9)
+    assert bl.gain_null(x[::-1], q[::-1]) == pytest.approx((g, e0), rel=1e-9)
+    g2, e2 = bl.gain_null(x, g * (x + e0))
+    assert e2 == pytest.approx(-e0, rel=1e-9)        # a null on the other side
+    with pytest.raises(MeasureError):                 # the charge falls: the wrong sense
+        bl.gain_null(x, -q)
+
+
+@pytest.mark.parametrize("x, q", [([0.0], [1.0]), ([0.0, 0.0], [1.0, 2.0]), ([0.0, 1.0], [1.0]),
+                                  ([0.0, 1.0], [np.nan, 1.0]), (None, [1.0, 2.0])])
+def test_gain_null_bad_input_raises(x, q):
+    with pytest.raises(MeasureError):
+        bl.gain_null(x, q)
+
+
+# ---- ladder settling, bias start-up --------------------------------------------------------------
+
+def _step(t, t0, v0, v1, tau, slew_until=0.0):
+    return np.where(t < t0, v0, v1 + (v0 - v1) * np.exp(-(t - t0) / tau))
+
+
+@pytest.mark.parametrize("v0, v1", [(0.4, 1.3), (1.3, 0.4)])
+def test_settle_tau_known_answer_both_senses(v0, v1):
+    t = np.linspace(0, 400 * NS, 4001)
+    v = _step(t, 2 * NS, v0, v1, 15 * NS)
+    assert bl.settle_tau(t, v, 2 * NS) == pytest.approx(15 * NS, rel=1e-3)
+    v = _step(t, 2 * NS, v0, v1, 30 * NS)
+    assert bl.settle_tau(t, v, 2 * NS) == pytest.approx(30 * NS, rel=1e-3)
+
+
+def test_settle_tau_ignores_the_slewing_head():
+    t = np.linspace(0, 400 * NS, 4001)
+    tail = _step(t, 2 * NS, 0.4, 1.3, 15 * NS)
+    v = np.where(t < 20 * NS, np.minimum(0.4 + (t - 2 * NS).clip(0) * 0.02e9, tail), tail)
+    assert bl.settle_tau(t, v, 2 * NS) == pytest.approx(15 * NS, rel=2e-3)
+
+
+def test_settle_tau_bad_input_raises():
+    t = np.linspace(0, 400 * NS, 401)
+    with pytest.raises(MeasureError):
+        bl.settle_tau(t, np.full(t.size, 0.85), 2 * NS)         # no step
+    with pytest.raises(MeasureError):
+        bl.settle_tau(t, _step(t, 2 * NS, 0.4, 1.3, 15 * NS), 500 * NS)
+    with pytest.raises(MeasureError):
+        bl.settle_tau(t[:2], [0.4, 1.3], 0.0)
+    with pytest.raises(MeasureError):
+        bl.settle_tau(t, np.r_[_step(t, 2 * NS, 0.4, 1.3, 15 * NS)[:-1], np.nan], 2 * NS)
+
+
+def test_settle_time_known_answer():
+    t = np.linspace(0, 3000 * NS, 30001)
+    x = _step(t, 2 * NS, 0.0, 98e-6, 100 * NS)
+    # within 5 %: exp(-dt / tau) = 0.05
+    assert bl.settle_time(t, x, 2 * NS) == pytest.approx(100 * NS * math.log(20), rel=1e-3)
+    assert bl.settle_time(t, x, 2 * NS, tol=0.1) == pytest.approx(100 * NS * math.log(10), rel=1e-3)
+
+
+def test_settle_time_overshoot_counts_the_last_exit():
+    t = np.linspace(0, 3000 * NS, 30001)
+    x = np.full(t.size, 1.0)
+    x[(t > 100 * NS) & (t < 300 * NS)] = 1.2        # leaves the band late, from above
+    assert bl.settle_time(t, x, 0.0) == pytest.approx(300 * NS, abs=0.2 * NS)
+    assert bl.settle_time(t, np.ones(t.size), 0.0) == 0.0
+
+
+def test_settle_time_bad_input_raises():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        bl.settle_time(t, np.zeros(11), 0.0)
+    with pytest.raises(MeasureError):
+        bl.settle_time(t, np.r_[np.ones(10), np.nan], 0.0)
+    with pytest.raises(MeasureError):
+        bl.settle_time(t, np.ones(11), 2.0)
+    t = np.linspace(0, 1, 101)
+    with pytest.raises(MeasureError, match="not settled"):   # still ramping at the end
+        bl.settle_time(t, 1.0 + t, 0.0)
+
+
+# ---- the search ----------------------------------------------------------------------------------
+
+def _ring(band, v):
+    """A ring whose frequency rises with band and vctl: f = 400 MHz * (1 + 0.06 band) * (0.8 + 0.4 v)."""
+    return 1.0 / (400e6 * (1 + 0.06 * band) * (0.8 + 0.4 * v))
+
+
+TAPS = list(np.linspace(0.4, 1.3, 64))
+
+
+def test_sar_finds_the_largest_code_not_fast():
+    for want in (0, 1, 7, 8, 9, 14, 15):
+        assert bl.sar(lambda c: c > want, 4) == want
+    assert bl.sar(lambda c: True, 4) == 0            # every code fast
+    assert bl.sar(lambda c: False, 6) == 63          # none fast
+
+
+def test_search_band_at_the_middle_tap_then_the_tap():
+    f = 640e6
+    band, tap, f_tap = bl.search(_ring, TAPS, f)
+    v_mid = TAPS[32]
+    assert 1 / _ring(band, v_mid) <= f < 1 / _ring(band + 1, v_mid)
+    assert f_tap <= f < 1 / _ring(band, TAPS[tap + 1])
+    assert f_tap == pytest.approx(1 / _ring(band, TAPS[tap]))
+    # a faster ring picks a slower band
+    band2, _, _ = bl.search(lambda b, v: _ring(b, v) / 1.2, TAPS, f)
+    assert band2 < band
+    with pytest.raises(MeasureError):
+        bl.search(_ring, TAPS[:63], f)
+
+
+def test_vctl_at_inverts_the_period_and_refuses_out_of_reach():
+    band = 9
+    v = bl.vctl_at(_ring, band, _ring(band, 0.9), 0.4, 1.3)
+    assert v == pytest.approx(0.9, abs=1e-9)
+    v = bl.vctl_at(_ring, band, _ring(band, 0.5), 0.4, 1.3)
+    assert v == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(MeasureError):
+        bl.vctl_at(_ring, band, _ring(band, 1.5), 0.4, 1.3)
+    with pytest.raises(MeasureError):
+        bl.vctl_at(_ring, band, _ring(band, 0.2), 0.4, 1.3)
+
+
+def test_table_period_interpolates_linearly():
+    vg = [0.4, 0.85, 1.3]
+    row = [2.0 * NS, 1.6 * NS, 1.4 * NS]
+    assert bl.table_period(vg, row, 0.625) == pytest.approx(1.8 * NS)
+    assert bl.table_period(vg, row, 1.075) == pytest.approx(1.5 * NS)
+
+
+# ---- the loop bench: settling rule, the top level by port names -----------------------------------
+
+def test_settled_by_drift_or_by_cycles():
+    from benches import loop
+    k = np.arange(40)
+    e = 50 * PS * 0.8 ** k                       # beta 0.2: 5 / beta = 25 cycles
+    ok, drift = loop.settled(e, 0.2)
+    assert ok and drift == pytest.approx(e[-1] - e[-11])
+    assert drift < 0                             # falling toward the null: negative
+    ok, drift = loop.settled(e[:20], 0.2)        # 19 cycles past the first: too few, and
+    assert not ok and abs(drift) > 0.2 * PS      # still moving
+    ramp = np.linspace(0, 3, 40) * PS            # still drifting 0.77 ps over 10 cycles
+    ok, drift = loop.settled(ramp, 0.05)         # 5 / beta = 100 cycles not reached
+    assert not ok and drift == pytest.approx(30 / 39 * PS)
+    ok, drift = loop.settled(-ramp, 0.05)
+    assert not ok and drift == pytest.approx(-30 / 39 * PS)
+    assert loop.settled(np.full(12, 7 * PS), -0.1)[0]   # flat: settled, whatever beta
+    assert not loop.settled(np.linspace(0, 12, 12) * PS, 1.5)[0]
+    with pytest.raises(MeasureError):
+        loop.settled(e[:10], 0.2)
+
+
+MDLL_PORTS = """.subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en
++ inj_en align bypass div q0 q1 q2 q3 early late
+.ends tv_mdll
+"""
+
+
+def test_mdll_instance_by_port_names():
+    from benches import loop
+    line, ports = loop.mdll_instance(11, inject=True, mdll_text=MDLL_PORTS)
+    tok = line.split()
+    conn = dict(zip(ports, tok[1:-1]))
+    assert tok[0] == "xdut" and tok[-1] == "tv_mdll"
+    assert [conn["b%d" % k] for k in range(4)] == ["vdd", "vdd", "0", "vdd"]   # 11 = 1011
+    assert conn["inj_en"] == "vdd" and conn["cp_en"] == "vdd" and conn["vc_en"] == "0"
+    assert conn["align"] == "0" and conn["bypass"] == "0" and conn["vss"] == "0"
+    off, _ = loop.mdll_instance(4, inject=False, mdll_text=MDLL_PORTS)
+    conn = dict(zip(ports, off.split()[1:-1]))
+    assert conn["inj_en"] == "0" and conn["b2"] == "vdd" and conn["b0"] == "0"
+    # a port the bench does not know fails, never wired by position
+    with pytest.raises(SimError, match="trim"):
+        loop.mdll_instance(4, mdll_text=MDLL_PORTS.replace("early late", "early late trim"))
