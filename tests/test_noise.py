@@ -1,0 +1,265 @@
+"""Known-answer tests of the noise estimate's arithmetic (benches/noise.py): the ISF from edges
+with known shifts, the phase-noise formula on numbers worked by hand (and against a seeded random
+walk, for its factors of 2), the fit of w + k/f, the buffer's sigma, and ngspice noise output
+that is missing or garbled, which must fail."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import noise as nz
+from benches.measure import MeasureError
+from benches.spice import SimError
+
+CASES = Path(__file__).parent / "cases"
+T = 1.5e-9
+PS = 1e-12
+DW2 = (2 * np.pi * 1e6) ** 2          # (2 pi x 1 MHz)^2 = 3.9478e13
+
+
+# ---- impulse sensitivity from edges ------------------------------------------------------------
+
+def _edges(shifts, kicks, n=60, period=T, t0=0.3e-9):
+    """Rising edges of a ring of period T whose phase jumps by shifts[j] at kicks[j]."""
+    e = t0 + period * np.arange(n)
+    for s, k in zip(shifts, kicks):
+        e[e > k] += s
+    return e
+
+
+def test_kick_shifts_known_answer_and_sign():
+    kicks = np.array([10.3, 22.6, 35.1]) * T
+    shifts = np.array([-1.0, 0.5, -2.0]) * PS          # unequal, both signs
+    per, got, res = nz.kick_shifts(_edges(shifts, kicks), kicks, settle=2 * T)
+    assert per == pytest.approx(T, rel=1e-9)
+    assert got == pytest.approx(shifts, abs=1e-16)
+    assert res < 1e-16
+    # the same shifts in the other order come back in that order
+    per, got, _ = nz.kick_shifts(_edges(shifts[::-1], kicks), kicks, settle=2 * T)
+    assert got == pytest.approx(shifts[::-1], abs=1e-16)
+
+
+def test_kick_shifts_settle_drops_the_disturbed_edges():
+    kicks = np.array([10.3, 22.6]) * T
+    e = _edges([-1 * PS, -1 * PS], kicks)
+    # the first edge after each kick is disturbed by a further 0.3 ps (amplitude settling)
+    for k in kicks:
+        i = np.searchsorted(e, k)
+        e[i] += 0.3 * PS
+    _, got, _ = nz.kick_shifts(e, kicks, settle=2 * T)
+    assert got == pytest.approx([-1 * PS, -1 * PS], abs=1e-16)
+
+
+def test_kick_shifts_bad_input_fails():
+    kicks = np.array([10.3]) * T
+    with pytest.raises(MeasureError):
+        nz.kick_shifts(None, kicks, 0)
+    with pytest.raises(MeasureError):
+        nz.kick_shifts([1e-9, np.nan, 3e-9, 4e-9], kicks, 0)
+    with pytest.raises(MeasureError):          # an interval with fewer than 2 edges
+        nz.kick_shifts(_edges([0], kicks, n=11), kicks, settle=2 * T)
+
+
+def test_isf_sign_and_scale():
+    # a 1 ps advance from 1 fC in a 1.5 ns period: +2 pi 1e-12 / 1.5e-9 / 1e-15 rad/C
+    h = nz.isf([-1 * PS, +2 * PS], 1e-15, T)
+    assert h == pytest.approx([4.18879e12, -8.37758e12], rel=1e-5)
+    with pytest.raises(MeasureError):
+        nz.isf([1 * PS], 0.0, T)
+
+
+def test_kick_phases():
+    rises = np.array([0.0, 1.0, 2.0, 3.0]) * T
+    kicks = np.array([0.25, 2.9]) * T
+    assert nz.kick_phases(rises, kicks, T) == pytest.approx([0.25, 0.9])
+    with pytest.raises(MeasureError):
+        nz.kick_phases(rises, [-0.1 * T], T)
+
+
+def test_periodic_interp_wraps():
+    x = np.array([0.1, 0.4, 0.9])
+    y = np.array([1.0, 4.0, 9.0])
+    # 0.0 lies between 0.9 (9) and 1.1 (1): 0.1 of 0.2 past 0.9 -> 9 - 0.5 * 8 = 5
+    assert nz.periodic_interp(x, y, [0.0, 0.25, 1.25]) == pytest.approx([5.0, 2.5, 2.5])
+    assert nz.periodic_interp(x[::-1], y[::-1], [0.0]) == pytest.approx([5.0])
+
+
+# ---- phase noise from the ISF and the device noise ---------------------------------------------
+
+def test_ring_l_hand_worked():
+    x = np.arange(64) / 64
+    h_flat = np.full(64, 1e12)                          # rad/C
+    s_th = np.full(64, 1e-22)                           # A^2/Hz
+    # thermal, 5 stages: 5 x (1e24 x 1e-22) / 2 / (2 pi 1e6)^2 = 250 / 3.9478e13 = 6.3326e-12
+    th, fl = nz.ring_l(h_flat, s_th, [], [], [], 5, 1e6)
+    assert th == pytest.approx(6.3326e-12, rel=1e-4)
+    assert fl == 0
+    # flicker: h = 1e12 cos(2 pi x) + 2e11, S = 4e-22 (sqrt 2e-11): <h sqrt S> = 4, squared / 2 = 8;
+    # local x 5 = 40 -> 1.0132e-12; common x 25 = 200 -> 5.0661e-12
+    h = 1e12 * np.cos(2 * np.pi * x) + 2e11
+    s_fl = np.full(64, 4e-22)
+    _, fl = nz.ring_l(h, np.zeros(64), [s_fl], [], [], 5, 1e6)
+    assert fl == pytest.approx(1.0132e-12, rel=1e-4)
+    _, fl = nz.ring_l(h, np.zeros(64), [], [], [s_fl], 5, 1e6)
+    assert fl == pytest.approx(5.0661e-12, rel=1e-4)
+    # an ISF with no DC part up-converts no flicker of a steady source
+    _, fl = nz.ring_l(h - 2e11, np.zeros(64), [s_fl], [], [], 5, 1e6)
+    assert fl == pytest.approx(0.0, abs=1e-20)
+    # L falls as 1/f^2: at 2 MHz a quarter
+    th2, _ = nz.ring_l(h_flat, s_th, [], [], [], 5, 2e6)
+    assert th2 == pytest.approx(6.3326e-12 / 4, rel=1e-4)
+
+
+def test_ring_l_against_a_seeded_random_walk():
+    """The factor of 2: a white current of single-sided PSD S through h gives a phase random walk
+    with per-period variance <h^2> S T / 2; L(f) = f0^3 sigma_T^2 / f^2 must equal ring_l's."""
+    rng = np.random.default_rng(7)
+    f0, s = 1 / T, 1e-22
+    m = 256                                            # steps a period
+    dt = T / m
+    x = (np.arange(m) + 0.5) / m
+    h = 3e12 * np.sin(2 * np.pi * x) ** 2 + 1e12 * np.cos(2 * np.pi * x)
+    # two-sided S/2 -> variance (S / 2) / dt a sample
+    i = rng.normal(0.0, np.sqrt(s / 2 / dt), size=(4000, m))
+    dphi = (i * h).sum(axis=1) * dt
+    sigma_t2 = np.var(dphi) * (T / (2 * np.pi)) ** 2
+    l_walk = f0 ** 3 * sigma_t2 / 1e6 ** 2
+    th, _ = nz.ring_l(h, np.full(m, s), [], [], [], 1, 1e6)
+    assert th == pytest.approx(l_walk, rel=0.06)
+
+
+def test_ring_l_bad_input_fails():
+    with pytest.raises(MeasureError):
+        nz.ring_l(np.ones(8), -np.ones(8), [], [], [], 5, 1e6)
+    with pytest.raises(MeasureError):
+        nz.ring_l(np.ones(8), np.ones(7), [], [], [], 5, 1e6)
+    with pytest.raises(MeasureError):
+        nz.ring_l(np.ones(8), np.ones(8), [np.full(8, np.nan)], [], [], 5, 1e6)
+
+
+# ---- pump fit, buffers, pulses -------------------------------------------------------------------
+
+def test_fit_white_flicker_known_answer():
+    f = np.logspace(4, np.log10(4e7), 37)
+    w, k, err = nz.fit_white_flicker(f, 1e-24 + 2e-19 / f)
+    assert w == pytest.approx(1e-24, rel=1e-6)
+    assert k == pytest.approx(2e-19, rel=1e-6)
+    assert err < 1e-9
+    w, k, _ = nz.fit_white_flicker(f, 3e-24 + 0 / f)
+    assert w == pytest.approx(3e-24, rel=1e-6) and k == pytest.approx(0, abs=1e-30)
+
+
+def test_fit_white_flicker_bad_input_fails():
+    f = np.logspace(4, 7, 10)
+    with pytest.raises(MeasureError):
+        nz.fit_white_flicker(f, -np.ones(10))
+    with pytest.raises(MeasureError):
+        nz.fit_white_flicker(f, np.ones(9))
+    with pytest.raises(MeasureError):
+        nz.fit_white_flicker(None, np.ones(10))
+
+
+def test_integrate_and_buffer_sigma():
+    f = np.logspace(3, 11, 81)
+    s = np.full(81, 1e-18)                              # V^2/Hz
+    assert nz.integrate_psd(f, s, 1e10) == pytest.approx(1e-18 * (1e10 - 1e3), rel=1e-9)
+    # 35 ps rise -> B = 10 GHz -> 0.1 mV rms; slew 10 V/ns -> 10 fs
+    assert nz.buffer_sigma(f, s, 35e-12, 1e10) == pytest.approx(1e-14, rel=1e-6)
+    # half the slew, twice the jitter
+    assert nz.buffer_sigma(f, s, 35e-12, 5e9) == pytest.approx(2e-14, rel=1e-6)
+    with pytest.raises(MeasureError):
+        nz.integrate_psd(f, s, 1e12)                   # beyond the data
+    with pytest.raises(MeasureError):
+        nz.buffer_sigma(f, s, 0.0, 1e10)
+
+
+def test_edge_slew_rise_of_a_ramp():
+    t = np.linspace(0, 400e-12, 401)
+    v = np.clip((t - 100e-12) / 100e-12, 0, 1) * 1.8  # 0 -> 1.8 V in 100 ps
+    tr, slew = nz.edge_slew_rise(t, v, 1.8)
+    assert tr == pytest.approx(80e-12, rel=1e-6)
+    assert slew == pytest.approx(1.8e10, rel=1e-6)
+
+
+def test_pulse_widths_low_and_high():
+    t = np.linspace(0, 10e-9, 10001)
+    up = np.where(((t > 1e-9) & (t < 1.2e-9)) | ((t > 5e-9) & (t < 5.25e-9)), 0.0, 1.8)
+    w = nz.pulse_widths(t, up, 0.9, high=False)
+    assert w == pytest.approx([0.2e-9, 0.25e-9], abs=2e-12)
+    dn = 1.8 - up
+    assert nz.pulse_widths(t, dn, 0.9, high=True) == pytest.approx([0.2e-9, 0.25e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        nz.pulse_widths(t, np.full(t.size, 1.8), 0.9, high=False)
+
+
+# ---- ngspice noise output ----------------------------------------------------------------------
+
+def test_parse_and_split_device_noise():
+    vec = nz.parse_ascii_raw((CASES / "noise_two_devices.raw").read_text())
+    assert vec["frequency"] == pytest.approx([1e6, 1e7])
+    dev = nz.device_noise(vec)
+    assert set(dev) == {"m.xa.xmn.msky130_fd_pr__nfet_01v8", "rs"}
+    tot, fl = dev["m.xa.xmn.msky130_fd_pr__nfet_01v8"]
+    assert tot == pytest.approx([25e-24, 13e-24])       # 5e-12^2, sqrt(13)e-12^2
+    assert fl == pytest.approx([16e-24, 4e-24])
+    # the resistor named like a MOSFET's source term ('rs') is a device, not a term
+    tot_r, fl_r = dev["rs"]
+    assert tot_r == pytest.approx([1e-24, 1e-24]) and fl_r == pytest.approx([0, 0])
+
+
+def test_garbled_or_missing_noise_output_fails():
+    text = (CASES / "noise_two_devices.raw").read_text()
+    with pytest.raises(SimError):
+        nz.parse_ascii_raw("")
+    with pytest.raises(SimError):
+        nz.parse_ascii_raw(text[: len(text) - 40])       # cut short
+    with pytest.raises(SimError):
+        nz.parse_ascii_raw(text.replace("4.000000e-12", "4.0x0e-12"))
+    vec = nz.parse_ascii_raw(text)
+    bad = dict(vec)
+    del bad["onoise_spectrum"]
+    with pytest.raises(SimError):
+        nz.device_noise(bad)
+    bad = dict(vec)
+    bad["onoise.m.xa.xmn.msky130_fd_pr__nfet_01v8.1overf"] = np.array([6e-12, 2e-12])
+    with pytest.raises(SimError):                      # flicker above the device's total
+        nz.device_noise(bad)
+    bad = dict(vec)
+    bad["onoise_spectrum"] = vec["onoise_spectrum"] * 2
+    with pytest.raises(SimError):                      # devices do not add up
+        nz.device_noise(bad)
+    bad = dict(vec)
+    bad["onoise_rs"] = -vec["onoise_rs"]
+    with pytest.raises(SimError):
+        nz.device_noise(bad)
+
+
+def test_solver_check():
+    nz.check_solver("Using SPARSE 1.3 as Direct Linear Solver\n")
+    with pytest.raises(SimError):
+        nz.check_solver("Using KLU as Direct Linear Solver\n")
+    with pytest.raises(SimError):
+        nz.check_solver("no solver named\n")
+
+
+def test_classify():
+    assert nz.classify("m.xline.xs3.xmn.msky130_fd_pr__nfet_01v8") == "local"
+    assert nz.classify("m.xline.xmnb.msky130_fd_pr__nfet_01v8_lvt") == "common"
+    assert nz.classify("m.xline.xs4.xmn.msky130_fd_pr__nfet_01v8") == "other"
+    assert nz.classify("m.xline.xt2.xmn1.msky130_fd_pr__nfet_01v8") == "other"
+    assert nz.classify("m.xmux.xmn1a.msky130_fd_pr__nfet_01v8") == "other"
+
+
+def test_fit_white_flicker_band_keeps_the_integral():
+    f = np.logspace(4, np.log10(4e7), 37)
+    # exact data come back with the band constraint too
+    w, k, _ = nz.fit_white_flicker(f, 1e-24 + 2e-19 / f, band=(1e4, 2e6))
+    assert w == pytest.approx(1e-24, rel=1e-6) and k == pytest.approx(2e-19, rel=1e-6)
+    # data steeper than 1/f: the fit keeps the band's integral (same rule), not the shape
+    s = 1e-24 + 1e-14 / f ** 2
+    w, k, err = nz.fit_white_flicker(f, s, band=(1e4, 2e6))
+    m = f <= 2e6 * (1 + 1e-9)
+    assert nz._trapz_ln(f[m], w + k / f[m]) == pytest.approx(nz._trapz_ln(f[m], s[m]), rel=1e-9)
+    assert err > 0.05
+    with pytest.raises(MeasureError):
+        nz.fit_white_flicker(f, s, band=(1e9, 2e9))    # no point in the band
