@@ -385,7 +385,7 @@ class Mdll:
         tf = te + T
         if q == 0 and self._inj_r:
             o, c = self.p.window_fracs(1.0 / T)
-            self._push(tf - o * T, _P_INT, "open", (tf, T, o, c))
+            self._push(max(tf - o * T, tc), _P_INT, "open", (tf, T, o, c))
         else:
             self._push(tf + T / 2, _P_INT, "clk", (tf, T))
 
