@@ -1,12 +1,189 @@
-# tervane_model
+# tervane_model: the edge-by-edge model of the Tervane MDLL
 
-The edge-by-edge time-domain model of the Tervane MDLL, in Python with numpy and scipy only
-(no simulator). `pip install ./model` gives the package `tervane_model`. The equations, the
-parameters file and the API are described below; the full text follows with the jitter
-estimate.
+The Tervane MDLL (SKY130, 1.8 V; 640 MHz from 80 MHz, N = 8; 400-800 MHz from 50-100 MHz) as a
+time-domain model, edge by edge: the ring's edges from its period at the present control
+voltage, the divider and its window, the injection of the reference, the PFD clipped to the
+window, the pump's charge on the loop capacitor, leakage, the start-up ladder, the bias start-up,
+the lock window's flags, align, bypass and a stuck reference. Pure Python with numpy and scipy
+(no circuit simulator), for the chip team and for the project's logic bench.
 
-- `Params.from_json(path_or_dict)`, `Params.to_json(path)`: the parameters file of one corner.
-- `ring_period(p, band, vctl)`, `line_gain(p, band, vctl)`, `loop_gain(p, band, vctl)`,
-  `bandwidth_hz(beta, f_ref)`.
-- `track(p, band, vctl0, e0_s, n_cycles, f_ref)`: the loop from a preset state.
-- `Mdll(p, f_ref_hz, seed=0)`: the event model (`next_event()`).
+    pip install ./model            # gives the package tervane_model
+
+Every figure the model gives is a **model** figure; it is only as good as its parameters file,
+which the project's model and loop benches write from transistor runs at one corner (its
+`source` says schematic or extracted layout). The jitter figure is an **estimate** from
+simulated noise sensitivities and device noise, and says so.
+
+## The equations
+
+Times are those at the mux's pins. A ring period runs from an edge at the line's input, t_e (a
+fbk edge passed by the mux, an injected reference edge, or a restart), to the ring's own next
+rising edge at fbk, t_f = t_e + T, with
+
+    T = T(band, vctl)            the parameters' table, monotone cubic (PCHIP) in vctl per band,
+                                 held at the end values outside the table (Kt = 0 there)
+    Kt = dT/dvctl < 0            a higher vctl makes the line faster (the architecture's sense)
+
+evaluated at mid-period. The divider (a Johnson counter, bit k = q_k: 0, 1, 3, 7, 15, 14, 12, 8)
+clocks on tap2's rise, modelled at t_e + T/2; it is held at 0000 while bias_en is low or the line
+is forced. inj_en is retimed on the entry to 1111, so it acts between windows. State 0000 with
+injection on arms the window around the next fbk rise:
+
+    t_open = t_f - o T,   t_close = t_f + c T,    (o, c) from the window table at 1/T,
+                                                 linear in frequency, held at the ends
+
+Inside the window the mux passes the reference in place of fbk (d = inject.path_s):
+
+| reference | the line's next edge | the PFD's reference edge |
+|---|---|---|
+| already high at the opening (early) | t_e = t_open + d | t_open |
+| rises at t_ref inside the window | t_e = t_ref + d | t_ref |
+| still low at the close (late) | t_e = t_close (the line's own edge) | t_close |
+
+The PFD sees e = t_f - t_ref_pd (positive when the reference comes first: the ring is slow) and
+is reset at the close; once both edges are in, the pump puts
+
+    Q = G (e - e0)       onto C:   vctl += Q / C        (while cp_en, once the bias has started)
+
+So with the reference inside the window, cycle after cycle (the architecture, section 1):
+
+    e[k+1] = d + N T(vctl[k+1]) - T_ref,    vctl[k+1] = vctl[k] + G (e[k] - e0) / C
+    e[k+1] - e0 = (1 - beta) (e[k] - e0),   beta = N G |Kt| / C,   f_bw = beta f_ref / (2 pi)
+
+The loop settles on the pump's null e0; the ring's period then is (T_ref + e0 - d) / N.
+
+Between windows vctl is pulled to the ladder's tap, vctl -> v_tap + (vctl - v_tap) exp(-t / tau),
+while vc_en; held while the pump is on; and discharged at leak_a / C otherwise (also while
+cp_en waits for the bias start-up). vctl stays within 0..vdd.
+
+Lock window: a window's cycle is early when the reference is already high tol T before t_f,
+late when it is still low tol T after t_f; each flag is a pulse from t_f + tol T lasting 4 ring
+periods. Align: with align high, the first line fall (at the divider's clock) that finds the
+reference low sets the force flop: line and divider are held (q = 0000); the next reference rise
+releases both and is the line's edge 0 (t_e = t_ref + d), so the window surrounds the 8th rising
+edge after it. Bypass: the output follows the reference, ring and divider are held (q = 0, div =
+0); on leaving it the ring runs on from the reference's last edge. A reference stuck high acts as
+an early one (injected at each opening, UP), stuck low as a late one (the line's edge at each
+close, DN), each bounded by the window.
+
+## The parameters file
+
+JSON, one corner. Every key is required except `noise`; `about` (free text) is allowed at the top
+and in every section; any other key, a missing key, a wrong length, a non-finite number or a file
+that is not JSON raises `ParamsError` naming the file and the key.
+
+```
+{ "corner": "tt", "vdd": 1.8, "temp_c": 27, "source": "schematic",
+  "n": 8,
+  "ring":   {"vctl_v": [ascending control voltages], "period_s": [[T at each vctl] for band 0..15]},
+            # free-running output period of the ring (line closed through the mux, with the divider's
+            # and output buffer's loads); band 15 fastest; higher vctl = shorter T
+  "pump":   {"gain_a": G, "null_s": e0, "icp_a": Icp, "leak_a": I_leak},
+            # charge a window: Q = G * (e - e0), e = t(fb_pd) - t(ref_pd) > 0 when the reference
+            # comes first; both edges clipped to the window; leak_a > 0 discharges vctl while the
+            # pump is off
+  "cap_f":  C,
+  "ladder": {"v_tap_v": [64 voltages, tap 0..63 ascending], "tau_s": settling onto vctl while vc_en},
+  "window": {"freq_hz": [400e6, 640e6, 800e6], "open_frac": [..], "close_frac": [..]},
+            # opens open_frac*T before the ring's own 8th rising edge at fbk, closes close_frac*T after
+  "inject": {"path_s": d},       # ref->out less fbk->out in the window
+  "lockwin":{"tol_frac": 0.05},  # early: reference high tol*T before fbk's rise; late: low tol*T after
+  "bias":   {"startup_s": t},    # pump usable this long after bias_en rises
+  "noise":  {"f0_hz": 640e6, "ring_thermal_l1mhz": a, "ring_flicker_l1mhz": b,
+             "pump_white_a2_hz": w, "pump_flicker_a2": k, "pump_on_s": ton,
+             "refbuf_sigma_s": s1, "outbuf_sigma_s": s2} }
+```
+
+`icp_a` is the pump's DC current, kept for reference: the loop uses the short-pulse gain G. The
+window fractions must be below 0.5 (the divider's clock comes about 0.5 T after fbk's rise) and
+the lock window's tolerance inside the window.
+
+## The jitter estimate
+
+`jitter()` draws seeded noise per edge, each source from its own stream, into the loop linearised
+about lock, and integrates the output's time-error spectrum from 10 kHz to 40 MHz:
+
+- ring thermal: white period noise, sigma_T^2 = c T with c = a (1 MHz)^2 / f0^2 (Hajimiri's
+  L(f) = f0^2 c / f^2);
+- ring flicker: each period T (1 + y_n), y a fractional-frequency noise of two-sided density
+  h / |f|, h = b (1 MHz)^3 / f0^2 (so that L(f) = b (1 MHz / f)^3);
+- pump: S_i = w + k/f (one-sided) while on for t_on a window: a charge q_k of variance w t_on / 2
+  plus t_on times a 1/f sequence of density k / (2 |f|) below f_ref / 2 (flicker above it, up to
+  1 / (2 t_on), folded in as white), into vctl as q_k / C and into the period through Kt;
+- reference buffer: white on each reference edge (injected edge and PFD alike);
+- output buffer: white on each output edge.
+
+With S_k = N Kt dvctl_k, U_k the ring's noise summed over cycle k and r_k the reference edge's
+jitter: x[8k + j] = r_k + (j / N) S_k + (ring noise of periods 0..j-1 of the cycle);
+e[k+1] = r_k - r_{k+1} + S_k + U_k; S[k+1] = S_k - beta e[k+1] + N Kt q_{k+1} / C. The spectrum
+is Welch's (Hann, 2^16 reference cycles, resolution under 5 kHz); L(f) = (2 pi f_out)^2 S_x / 2.
+c and h are taken at the parameters' f0 and kept at other bands; the reference source itself is
+noiseless.
+
+## API
+
+| call | returns |
+|---|---|
+| `Params.from_json(path_or_dict)`, `p.to_json(path)`, `p.to_dict()`, `p.replace(**{"pump.gain_a": g})` | the parameters (`ParamsError` if bad) |
+| `ring_period(p, band, vctl)`, `line_gain(p, band, vctl)` | T (s), Kt = dT/dvctl (s/V, negative) |
+| `loop_gain(p, band, vctl)`, `bandwidth_hz(beta, f_ref)` | beta = N G \|Kt\| / C (negative with a wrong sense), beta f_ref / (2 pi) |
+| `beta_range(p, f_lo=400e6, f_hi=800e6)` | (beta_min, beta_max, (band, vctl) of each) over every band where f lies in the range |
+| `lock_vctl(p, band, f_ref)`, `vctl_for_error(p, band, f_ref, e_s)`, `vctl_for_period(p, band, T)` | vctl (None if the band does not reach it) |
+| `sampled_step(e_start, e_null, beta, n)`, `settle_cycles(beta, e_from, e_to)` | the hand-check forms |
+| `track(p, band, vctl0, e0_s, n_cycles, f_ref)` | (e, vctl): the PFD's error at each window (s, positive = ring late, clipped to the window) and vctl before its charge, from the preset (injection and pump on, the ring's 8th edge e0_s late at the first window) |
+| `jitter(p, band, vctl, f_ref, seed, by_source=False)` | rms jitter (s), an estimate; with by_source `(total, info)`: `info["sources"]` each source alone, `info["offset_hz"]`, `info["l_dbc_hz"][name or "total"]`, `info["label"]`; vctl None = the lock voltage |
+| `Mdll(p, f_ref_hz, seed=0)` | the event model (below) |
+
+`Mdll` controls (attributes, or `m.set(**controls)`), set whenever the logic's outputs change:
+`bias_en, band (0..15), vc_en, tap (0..63), cp_en, inj_en, align, bypass`, `ref_mode` ("run",
+"high", "low"), `f_ref_hz`. `m.next_event()` returns the next `(t_s, name, value)` in time order,
+given the controls as they stand: "ref" 0/1 (the reference at the logic's clock pin), "div" 0/1
+(q3), "q" 0..15, "early"/"late" 1 then 0. `m.next_event(until=t)` returns None, with m.t moved to
+t, when nothing comes before t; `m.advance_to(t)` returns the list of events up to t. Without
+`until`, None means nothing can happen under the present controls (bypass with a stuck
+reference). State: `m.t`, `m.vctl`, `m.errors` [(t_f, e_s) at each window], `m.q`, `m.div`,
+`m.ref`. Options: `vctl0` (0 V: the capacitor empty at power-up), `ref_phase_s` (the reference's
+first rise; half a period), `ring_jitter` (white period noise from the noise terms, seeded; off).
+The seed also sets the ring's phase at power-up. `m.preset_track(band, vctl, e_s)` puts the model
+in track now, the ring's own edge e_s after the reference's next rise at the first window.
+
+## Worked example
+
+`tests/cases/params_example_tt.json` is an **example** written by hand from the schematic figures
+of the project's notes (not a run; its `about` says how). Run here with it, model figures:
+
+```python
+import tervane_model as tm
+p = tm.Params.from_json("tests/cases/params_example_tt.json")
+v = tm.lock_vctl(p, 11, 80e6)          # 0.9876 V: T = (12.5 ns - 0.6 ps - 0.6 ps) / 8 = 1.5623 ns
+tm.line_gain(p, 11, v)                 # -0.7665 ns/V
+beta = tm.loop_gain(p, 11, v)          # 8 x 86 uA x 0.7665 ns/V / 4.05 pF = 0.1302
+tm.bandwidth_hz(beta, 80e6)            # 1.658 MHz
+v0 = tm.vctl_for_error(p, 11, 80e6, 50e-12)            # 0.97942 V: the ring 50 ps slow a cycle
+e, vc = tm.track(p, 11, v0, 50e-12, 40, 80e6)          # 50.00, 43.27, 37.45, 32.42 ... ps
+tm.settle_cycles(beta, 50.6e-12, 1e-12)                 # 29 cycles to within 1 ps of the null
+tm.jitter(p, 11, v, 80e6, seed=1, by_source=True)      # 1.552 ps (example noise terms): ring
+                                                        # thermal 1.544, flicker 0.124, pump 0.074,
+                                                        # reference buffer 0.047, output buffer 0.035
+m = tm.Mdll(p, 80e6)
+m.preset_track(11, v0, 50e-12)
+m.next_event()                          # (6.25e-09, 'ref', 1)
+m.next_event()                          # (7.03e-09, 'q', 1) ...
+```
+
+A cold start is the logic's: raise `bias_en`, search band and tap with `vc_en` on and injection
+off (counting `div` edges against `ref`), then `align` for one reference cycle, then `inj_en` and
+`cp_en` with `vc_en` off. At 80 MHz some 19,000 events (12,800 divider states) cover 20 us; on
+this machine they took about 0.17 s.
+
+## What the model does not hold
+
+- The first ring period after a hold (align, bypass) is taken equal to the later ones, and the
+  select path's own delay at the window's opening and close is not in the parameters (the in-window
+  path d is used at the opening; none at the close).
+- The PFD's charge is linear in the error at every width (also for the long pulses of a stuck
+  reference, where it tends to Icp times the width); it lands on C at once when both edges are in.
+- One tolerance for early and late; vctl ripple, the pump's settling after cp_en, supply noise,
+  duty cycle and half-periods are not modelled; outside the table's vctl range the ring is held.
+- Noise: c and h from f0 are kept at every band; the ring's noise enters as period noise (no
+  phase dependence inside a period); the reference source is noiseless.
