@@ -1,0 +1,510 @@
+"""The logic's self-checking bench: tv_logic around the event model (cocotb, Icarus).
+
+Cases (each counts its own failed checks; the architecture, section 2; the design reviews R2,
+R6, R10, S4, S5):
+  cold_start       from power-up at 50, 80 and 100 MHz at every corner's parameters: locked,
+                   the search's residual within +-0.6 % of N f_ref, lock time printed
+  count_sign       a ring 0.5 % and 1.6 % fast and slow read with the right sign by the count
+                   (holdover exit's count check: 0.5 % aligns, 1.6 % searches again) (R2)
+  cal_fail         references the ring cannot reach (too high, too low): cal_fail, injection and
+                   pump off, the logic still answers and a restart searches again
+  lor_high, lor_low  the reference stuck high / low in lock: lor, injection and pump masked in
+                   the same instant, the reference back at a seeded random phase, align, relock (R6)
+  holdover         locked -> holdover (100 us) -> locked, through the exit's count check (R10, S4)
+  bypass           locked -> bypass -> locked, through the exit's count check
+  reset_search     a reset in the middle of the search, then lock
+  registers        unknown addresses and reserved values written: ignored, read back 0
+  count_states     counts opened at all 8 Johnson states, each exact (S5)
+Every count that tv_count makes in any case is compared with the ring edges the bench saw between
+the gate's two reference edges, and the output invariants are watched at every event.
+
+Environment: TV_PARAMS (parameter files, os.pathsep-separated; the first is the typical one),
+TV_RESULTS (a JSON-lines file, one record a case), TV_CASES (optional: names to run),
+TV_FREF, TV_SEED (cold start alone, for tb/coldstart.py).
+"""
+import math
+import os
+import random
+
+import cocotb
+
+from harness import Checks, JIDX, Loop, ST_CODE, TARGET, load_params
+
+PARAM_FILES = [f for f in os.environ.get("TV_PARAMS", "").split(os.pathsep) if f]
+RESULTS = os.environ.get("TV_RESULTS", "results.jsonl")
+ONLY = set(x for x in os.environ.get("TV_CASES", "").split(",") if x)
+LOCK_BOUND = 4000          # reference cycles from reset release to locked
+MODE_LOCKED, MODE_HOLD, MODE_BYPASS = 0, 1, 2
+A_CTRL, A_STATUS, A_BAND, A_TAP, A_COUNT = 0, 1, 2, 3, 4
+
+
+def params():
+    if not PARAM_FILES:
+        raise RuntimeError("TV_PARAMS names no parameter file")
+    return [load_params(f) for f in PARAM_FILES]
+
+
+def wanted(name):
+    return not ONLY or name in ONLY
+
+
+def s8(x):
+    return x - 256 if x >= 128 else x
+
+
+async def case(dut, name, body):
+    """Run one case's body with its Checks; an exception is a failed check, never a pass."""
+    c = Checks(name, dut._log)
+    try:
+        await body(c)
+    except Exception as exc:           # noqa: BLE001 - counted as a failure and reported
+        c.check("case ran to its end", False, "%s: %s" % (type(exc).__name__, exc))
+        raise
+    finally:
+        c.write(RESULTS)
+
+
+def residual_hook(L):
+    """Record the ring's free-running frequency error when the align request rises."""
+    L.align_residuals = []
+
+    def hook(s, t):
+        if s.out.get("align") == 1 and not getattr(s, "_align_prev", 0):
+            f = s.ring_freq()
+            s.align_residuals.append((t, f / (s.p.n * s.m.f_ref_hz) - 1.0))
+        s._align_prev = s.out.get("align", 0)
+    L.hooks.append(hook)
+
+
+async def lock(L, bound=LOCK_BOUND):
+    return await L.run(until=lambda s: s.out.get("locked") == 1 or s.out.get("cal_fail") == 1,
+                       ref_cycles=bound) and L.out.get("locked") == 1
+
+
+async def stay_locked(L, c, cycles, what):
+    t0 = L.m.t
+    n0 = len(L.m.errors)
+    dropped = await L.run(until=lambda s: s.out.get("locked") != 1, ref_cycles=cycles)
+    c.check("stays locked %d cycles %s" % (cycles, what), not dropped,
+            "left lock at %.3f us" % (L.m.t * 1e6) if dropped else "")
+    errs = [e for tf, e in L.m.errors[n0:]]
+    if errs:
+        T = 1.0 / (L.p.n * L.m.f_ref_hz)
+        worst = max(abs(e) for e in errs[-16:])
+        c.check("in-lock error within the lock window's tolerance %s" % what,
+                worst < L.p.lock_tol * T, "last 16 windows: worst |e| %.1f ps, tolerance %.1f ps"
+                % (worst * 1e12, L.p.lock_tol * T * 1e12))
+
+
+async def locked_loop(dut, c, p, f_ref, seed):
+    L = Loop(dut, p, f_ref, seed=seed, checks=c)
+    residual_hook(L)
+    await L.start()
+    ok = await lock(L)
+    c.check("locks from reset at %.0f MHz" % (f_ref / 1e6), ok,
+            "state %s after %d reference cycles" % (L.st, L.ref_rises))
+    return L, ok
+
+
+# ---------------- cases ----------------
+
+async def cold_start_one(dut, c, p, f_ref, seed):
+    L = Loop(dut, p, f_ref, seed=seed, checks=c)
+    residual_hook(L)
+    await L.start()
+    ok = await lock(L)
+    tag = "%s %.0f MHz" % (p.corner, f_ref / 1e6)
+    c.check("locks from power-up (%s) within %d reference cycles" % (tag, LOCK_BOUND), ok,
+            "state %s, cal_fail %s" % (L.st, L.out.get("cal_fail")))
+    if ok:
+        t_lock = L.m.t - L.t_release
+        c.figure("lock_time_us %s" % tag, round(t_lock * 1e6, 3))
+        res = L.align_residuals[-1][1] if L.align_residuals else None
+        c.check("search leaves the ring within 0.6 %% of N f_ref (%s)" % tag,
+                res is not None and abs(res) <= 0.006,
+                "residual %s" % ("none" if res is None else "%+.3f %%" % (res * 100)))
+        if res is not None:
+            c.figure("search_residual_pct %s" % tag, round(res * 100, 3))
+        c.check("no cal_fail and no loss of lock on the way (%s)" % tag,
+                not any(n in ("cal_fail", "lol") and v for _, n, v in L.changes))
+        await stay_locked(L, c, 200, "after cold start (%s)" % tag)
+    L.report_violations()
+    L.report_counts()
+    return L
+
+
+@cocotb.test()
+async def cold_start(dut):
+    if not wanted("cold_start"):
+        return
+    async def body(c):
+        if os.environ.get("TV_FREF"):
+            L = await cold_start_one(dut, c, params()[0], float(os.environ["TV_FREF"]),
+                                     int(os.environ.get("TV_SEED", "0")))
+            return
+        for k, p in enumerate(params()):
+            for f in (50e6, 80e6, 100e6):
+                await cold_start_one(dut, c, p, f, seed=11 + k)
+    await case(dut, "cold_start", body)
+
+
+@cocotb.test()
+async def count_sign(dut):
+    if not wanted("count_sign"):
+        return
+    async def body(c):
+        p = params()[0]
+        L, ok = await locked_loop(dut, c, p, 80e6, seed=21)
+        if not ok:
+            return
+        for delta in (+0.005, -0.005, +0.016, -0.016):
+            tag = "ring %+.1f %%" % (delta * 100)
+            await L.write(A_CTRL, MODE_HOLD)
+            await L.run(until=lambda s: s.st == "HOLD", ref_cycles=8)
+            await L.run(ref_cycles=40)                       # vctl onto the held tap
+            band0, tap0 = L.m.band, L.m.tap
+            f_ring = L.ring_freq()
+            L.m.f_ref_hz = f_ring / (p.n * (1.0 + delta))
+            await L.run(ref_cycles=4)
+            await L.write(A_CTRL, MODE_LOCKED)
+            n_states = len(L.states)
+            left = await L.run(until=lambda s: s.st not in ("HOLD", "CHECK"), ref_cycles=200)
+            nxt = L.st
+            err = s8(await L.read(A_COUNT))
+            want = delta * TARGET
+            c.check("count reads the sign of a %s" % tag, left and (err > 0) == (delta > 0) and err != 0,
+                    "count less target %+d, expected about %+.1f" % (err, want))
+            c.check("count within one edge of the ring's %s" % tag, abs(err - want) <= 1.0 + 1e-9,
+                    "%+d against %+.2f" % (err, want))
+            expect = "ALIGN" if abs(delta) < 0.006 else "SEARCH"
+            c.check("exit check with a %s goes to %s" % (tag, expect), nxt == expect,
+                    "went to %s" % nxt)
+            ok = await lock(L)
+            c.check("locks again after the %s" % tag, ok, "state %s" % L.st)
+            if expect == "ALIGN":
+                c.check("codes kept through the check (%s)" % tag,
+                        (L.m.band, L.m.tap) == (band0, tap0))
+            if not ok:
+                break
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "count_sign", body)
+
+
+@cocotb.test()
+async def cal_fail(dut):
+    if not wanted("cal_fail"):
+        return
+    async def body(c):
+        p = params()[0]
+        fastest = 1.0 / min(p.ring_period[15])
+        slowest = 1.0 / max(p.ring_period[0])
+        for tag, f_ref in (("above the fastest band", 1.25 * fastest / p.n),
+                           ("below the slowest band", 0.8 * slowest / p.n)):
+            L = Loop(dut, p, f_ref, seed=31, checks=c)
+            await L.start()
+            got = await L.run(until=lambda s: s.out.get("cal_fail") == 1, ref_cycles=6000)
+            c.check("cal_fail for a reference %s (%.1f MHz)" % (tag, f_ref / 1e6), got,
+                    "state %s" % L.st)
+            if not got:
+                continue
+            c.check("cal_fail with injection and pump off (%s)" % tag,
+                    L.out["inj_en"] == 0 and L.out["cp_en"] == 0)
+            n0 = len(L.changes)
+            await L.run(ref_cycles=300)
+            on = [(t, n, v) for t, n, v in L.changes[n0:] if n in ("inj_en", "cp_en", "locked") and v]
+            c.check("injection, pump and locked stay off in cal_fail (%s)" % tag, not on,
+                    "%s" % on[:2])
+            status = await L.read(A_STATUS)
+            c.check("status reads cal_fail in its safe state (%s)" % tag,
+                    (status & 0x08) and (status >> 4) == ST_CODE["CALFAIL"] and not status & 1,
+                    "status 0x%02x" % status)
+            await L.write(A_CTRL, 0x80)                     # restart: search again
+            again = await L.run(until=lambda s: s.st == "SEARCH", ref_cycles=8)
+            back = await L.run(until=lambda s: s.out.get("cal_fail") == 1, ref_cycles=6000)
+            c.check("answers a restart: searches again and returns to cal_fail (%s)" % tag,
+                    again and back, "state %s" % L.st)
+            L.report_violations()
+            L.report_counts()
+    await case(dut, "cal_fail", body)
+
+
+async def lor_case(dut, c, level, seed):
+    p = params()[0]
+    rng = random.Random(seed)
+    f0 = 80e6
+    L, ok = await locked_loop(dut, c, p, f0, seed=seed)
+    if not ok:
+        return
+    # stop the reference at a seeded moment of a cycle
+    await L.run(ref_cycles=rng.randint(5, 20))
+    await L.run(t_max=rng.uniform(0.0, 1.0 / f0))
+    t_stop = L.m.t
+    t_last_ref = L.t_ref_rise
+    L.m.ref_mode = level
+    seen = {}
+
+    def hook(s, t):
+        if "lor" not in seen and s.out.get("lor") == 1:
+            seen["lor"] = (t, s.out["inj_en"], s.out["cp_en"])
+    L.hooks.append(hook)
+    await L.run(until=lambda s: "lor" in seen, t_max=40.0 / f0)
+    c.check("lor flags a reference stuck %s" % level, "lor" in seen,
+            "no flag %.2f us after the stop" % ((L.m.t - t_stop) * 1e6))
+    if "lor" in seen:
+        t_lor, inj, cp = seen["lor"]
+        c.check("injection and pump masked in the instant lor rises (stuck %s)" % level,
+                inj == 0 and cp == 0, "inj_en %s cp_en %s" % (inj, cp))
+        t_div = 1.0 / f0
+        c.figure("lor_delay_div_cycles stuck %s" % level, round((t_lor - t_last_ref) / t_div, 2))
+        c.check("lor within 6 divided cycles of the last reference edge (stuck %s)" % level,
+                (t_lor - t_last_ref) <= 6.0 * t_div, "%.2f cycles" % ((t_lor - t_last_ref) / t_div))
+    n0 = len(L.changes)
+    hold = rng.uniform(10.0, 40.0) / f0
+    await L.run(t_max=hold)
+    on = [(t, n) for t, n, v in L.changes[n0:] if n in ("inj_en", "cp_en") and v]
+    c.check("injection and pump stay masked while the reference is stuck %s" % level, not on)
+    c.check("lor held while the reference is stuck %s" % level, L.out.get("lor") == 1)
+    # the reference returns at a seeded random phase: its grid moved on at a slightly other rate
+    L.m.f_ref_hz = f0 * (1.0 + rng.uniform(-0.02, 0.02))
+    L.m.ref_mode = "run"
+    L.m.f_ref_hz = f0
+    t_back = L.m.t
+    left = await L.run(until=lambda s: s.st != "LOCKED", ref_cycles=16)
+    c.check("the reference domain leaves lock once the reference is back (stuck %s)" % level,
+            left, "state %s" % L.st)
+    aligned = {}
+
+    def hook2(s, t):
+        if s.out.get("align") == 1 and "align" not in aligned and t > t_back:
+            aligned["align"] = t
+    L.hooks.append(hook2)
+    ok = await lock(L)
+    srch = L.first_state_after("SEARCH", t_back)
+    c.check("relock path after the reference returns (stuck %s): search, align, locked" % level,
+            ok and srch is not None and "align" in aligned and aligned["align"] > srch,
+            "state %s, search at %s, align at %s" % (L.st, srch, aligned.get("align")))
+    if ok:
+        c.figure("relock_time_us stuck %s" % level, round((L.m.t - t_back) * 1e6, 3))
+        c.check("lor cleared after relock (stuck %s)" % level, L.out.get("lor") == 0)
+        status = await L.read(A_STATUS)
+        c.check("status keeps the sticky lor bit (stuck %s)" % level, bool(status & 0x04),
+                "status 0x%02x" % status)
+        await L.write(A_STATUS, 0x04)
+        status = await L.read(A_STATUS)
+        c.check("sticky lor bit cleared by writing 1 (stuck %s)" % level, not status & 0x04,
+                "status 0x%02x" % status)
+        await stay_locked(L, c, 100, "after the reference returned (stuck %s)" % level)
+    L.report_violations()
+    L.report_counts()
+
+
+@cocotb.test()
+async def lor_high(dut):
+    if not wanted("lor_high"):
+        return
+    async def body(c):
+        await lor_case(dut, c, "high", seed=41)
+    await case(dut, "lor_high", body)
+
+
+@cocotb.test()
+async def lor_low(dut):
+    if not wanted("lor_low"):
+        return
+    async def body(c):
+        await lor_case(dut, c, "low", seed=42)
+    await case(dut, "lor_low", body)
+
+
+def switch_hook(L, names=("inj_en", "cp_en", "vc_en", "bypass")):
+    """Record the reference's level at each change of the analog controls (between windows:
+    the reference's falling half, away from its rising edge where the window sits in lock)."""
+    L.switches = []
+
+    def hook(s, t):
+        for n in names:
+            v = s.out.get(n)
+            prev = s._sw_prev.get(n) if hasattr(s, "_sw_prev") else None
+            if prev is not None and v != prev:
+                s.switches.append((t, n, v, s.m.ref, t - (s.t_ref_rise or 0.0)))
+        s._sw_prev = {n: s.out.get(n) for n in names}
+    L.hooks.append(hook)
+
+
+def check_between_windows(L, c, what):
+    T = 1.0 / L.m.f_ref_hz
+    bad = [x for x in L.switches if not (0.25 * T <= x[4] <= 0.75 * T)]
+    c.check("every switch between windows (%s): %d switches" % (what, len(L.switches)), not bad,
+            "first at %.3f us, %.2f T after the reference's rise" % (bad[0][0] * 1e6, bad[0][4] / T)
+            if bad else "")
+
+
+async def mode_case(dut, c, mode, hold_s):
+    p = params()[0]
+    name = {MODE_HOLD: "holdover", MODE_BYPASS: "bypass"}[mode]
+    st_name = {MODE_HOLD: "HOLD", MODE_BYPASS: "BYPASS"}[mode]
+    L, ok = await locked_loop(dut, c, p, 80e6, seed=51 + mode)
+    if not ok:
+        return
+    switch_hook(L)
+    band0, tap0 = L.out["b"], L.out["t"]
+    await L.write(A_CTRL, mode)
+    got = await L.run(until=lambda s: s.st == st_name, ref_cycles=8)
+    await L.run(ref_cycles=2)
+    o = L.out
+    c.check("locked -> %s" % name, got, "state %s" % L.st)
+    c.check("%s: injection and pump off, ladder on at the held band and tap" % name,
+            o["inj_en"] == 0 and o["cp_en"] == 0 and o["vc_en"] == 1 and (o["b"], o["t"]) == (band0, tap0)
+            and o["locked"] == 0,
+            "inj %s cp %s vc %s band %s tap %s (held %s %s)" % (o["inj_en"], o["cp_en"], o["vc_en"],
+                                                               o["b"], o["t"], band0, tap0))
+    c.check("%s: bypass output %s" % (name, "high" if mode == MODE_BYPASS else "low"),
+            o["bypass"] == (1 if mode == MODE_BYPASS else 0))
+    n_div = [0]
+
+    def hook(s, t):
+        pass
+    q_changes0 = L.m.q
+    await L.run(t_max=hold_s)
+    if mode == MODE_BYPASS:
+        c.check("bypass: divider held", L.m.q == 0 and L.m.div == 0, "q %d" % L.m.q)
+    c.check("%s held for %.0f us" % (name, hold_s * 1e6), L.st == st_name, "state %s" % L.st)
+    t_exit = L.m.t
+    await L.write(A_CTRL, MODE_LOCKED)
+    ok = await lock(L)
+    chk = L.first_state_after("CHECK", t_exit)
+    al = L.first_state_after("ALIGN", t_exit)
+    sr = L.first_state_after("SEARCH", t_exit)
+    err = s8(await L.read(A_COUNT))
+    c.check("%s -> locked through the count check, then align" % name,
+            ok and chk is not None and al is not None and al > chk and (sr is None or sr > al),
+            "check %s align %s search %s, state %s" % (chk, al, sr, L.st))
+    c.check("%s exit count within 0.6 %%" % name, abs(err) <= 3, "count less target %+d" % err)
+    check_between_windows(L, c, name)
+    await stay_locked(L, c, 100, "after leaving %s" % name)
+    L.report_violations()
+    L.report_counts()
+
+
+@cocotb.test()
+async def holdover(dut):
+    if not wanted("holdover"):
+        return
+    async def body(c):
+        await mode_case(dut, c, MODE_HOLD, 100e-6)
+    await case(dut, "holdover", body)
+
+
+@cocotb.test()
+async def bypass(dut):
+    if not wanted("bypass"):
+        return
+    async def body(c):
+        await mode_case(dut, c, MODE_BYPASS, 5e-6)
+    await case(dut, "bypass", body)
+
+
+@cocotb.test()
+async def reset_search(dut):
+    if not wanted("reset_search"):
+        return
+    async def body(c):
+        p = params()[0]
+        L = Loop(dut, p, 80e6, seed=61, checks=c)
+        await L.start()
+        await L.run(until=lambda s: s.st == "SEARCH", ref_cycles=400)
+        await L.run(ref_cycles=300)                          # some trials into the search
+        c.check("in the search before the reset", L.st == "SEARCH", "state %s" % L.st)
+        await L.run(until=lambda s: s.m.ref == 0)
+        await L.reset()
+        await L.run(ref_cycles=3)
+        o = L.out
+        c.check("reset: every control off, codes at mid-range",
+                (o["bias_en"], o["vc_en"], o["cp_en"], o["inj_en"], o["align"], o["bypass"],
+                 o["locked"], o["cal_fail"], o["b"], o["t"]) == (0, 0, 0, 0, 0, 0, 0, 0, 8, 32),
+                str({k: o[k] for k in ("bias_en", "vc_en", "cp_en", "inj_en", "b", "t")}))
+        await L.run(until=lambda s: s.m.ref == 0)
+        await L.release()
+        ok = await lock(L)
+        c.check("locks after a reset in the middle of the search", ok, "state %s" % L.st)
+        if ok:
+            c.figure("lock_time_after_reset_us", round((L.m.t - L.t_release) * 1e6, 3))
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "reset_search", body)
+
+
+@cocotb.test()
+async def registers(dut):
+    if not wanted("registers"):
+        return
+    async def body(c):
+        p = params()[0]
+        L, ok = await locked_loop(dut, c, p, 80e6, seed=71)
+        if not ok:
+            return
+        band0, tap0 = L.out["b"], L.out["t"]
+        for a in (5, 6, 7):
+            await L.write(a, 0xFF)
+            c.check("unknown address %d reads 0 after a write" % a, await L.read(a) == 0)
+        await L.write(A_CTRL, 0x03)                          # reserved mode
+        c.check("reserved mode 3 ignored", (await L.read(A_CTRL)) == MODE_LOCKED)
+        await L.write(A_CTRL, 0x7C)                          # reserved bits, mode 0
+        c.check("reserved control bits read 0", (await L.read(A_CTRL)) == 0)
+        for a in (A_BAND, A_TAP, A_COUNT):
+            await L.write(a, 0x55)                           # read-only registers
+        c.check("band and tap kept through writes to read-only registers",
+                (await L.read(A_BAND), await L.read(A_TAP)) == (band0, tap0))
+        status = await L.read(A_STATUS)
+        c.check("status after the writes: locked, state LOCKED",
+                status & 1 and (status >> 4) == ST_CODE["LOCKED"], "status 0x%02x" % status)
+        await stay_locked(L, c, 200, "through the unknown writes")
+        L.report_violations()
+    await case(dut, "registers", body)
+
+
+@cocotb.test()
+async def count_states(dut):
+    if not wanted("count_states"):
+        return
+    async def body(c):
+        p = params()[0]
+        f0 = 80e6
+        L, ok = await locked_loop(dut, c, p, f0, seed=81)
+        if not ok:
+            return
+        seen = {}
+        for k in range(24):
+            await L.write(A_CTRL, MODE_HOLD)
+            await L.run(until=lambda s: s.st == "HOLD", ref_cycles=8)
+            await L.run(ref_cycles=40)
+            f_ring = L.ring_freq()
+            T = 1.0 / f_ring
+            # move the ring's phase at the reference's rise to the middle of Johnson state
+            # (k mod 8) + 1/2 ring period, by a reference a little slower for 32 cycles
+            want = (k % 8) + 0.5
+            await L.run(until=lambda s: s.last_ev is not None and s.last_ev[1] == "ref"
+                        and s.last_ev[2] == 1, ref_cycles=2)
+            phase = JIDX.get(L.last_q, 0) + (L.t_ref_rise - L.t_last_q) / T
+            shift = (want - phase) % 8
+            f_ref = f_ring / (p.n * (1.0 + 0.001))           # ring 0.1 % fast in the counts
+            L.m.f_ref_hz = 32.0 / (32.0 / f_ref + shift * T)
+            await L.run(ref_cycles=32)
+            L.m.f_ref_hz = f_ref
+            n0 = len(L.counts)
+            await L.write(A_CTRL, MODE_LOCKED)
+            ok = await lock(L)
+            for ta, ja, e, r in L.counts[n0:]:
+                seen.setdefault(ja, []).append((e, r))
+            if not ok or len(seen) == 8 and k >= 7:
+                break
+        c.check("counts opened at all 8 Johnson states", sorted(seen) == list(range(8)),
+                "states seen %s" % sorted(seen))
+        for j in sorted(seen):
+            bad = [(e, r) for e, r in seen[j] if e != r]
+            c.check("count exact from Johnson state %d (%d counts)" % (j, len(seen[j])), not bad,
+                    "bench %s rtl %s" % bad[0] if bad else "")
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "count_states", body)
