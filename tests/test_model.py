@@ -553,6 +553,19 @@ def test_jitter_ring_thermal_alone_follows_the_closed_form():
     assert want == approx(2.70e-12, rel=0.01)
 
 
+@pytest.mark.parametrize("f_ref", [50e6, 100e6])
+def test_jitter_ring_thermal_at_the_ends_of_the_reference_range(f_ref):
+    """The same closed form at 400 MHz and 800 MHz out (fs = 8 f_ref, sigma_T^2 = c / fs with c
+    from the same L at the parameters' f0 of 640 MHz), 10 kHz-40 MHz, within 3 %."""
+    nz = dict(NOISE0, ring_thermal_l1mhz=1e-9)
+    p = linear(g=1e-12, noise=nz, t04=1 / (8 * f_ref) + 0.79e-9 * 0.4)
+    fs = 8 * f_ref
+    assert tm.ring_period(p, 8, 0.8) == approx(1 / fs, rel=1e-12)
+    sigma2 = 1e-9 * 1e12 / FS ** 2 / fs
+    want = math.sqrt(_thermal_closed_form(sigma2, fs=fs))
+    assert tm.jitter(p, 8, 0.8, f_ref, seed=10) == approx(want, rel=0.03)
+
+
 def test_jitter_buffers_alone_follow_closed_forms():
     """Output buffer only (100 fs white a edge): the one-sided PSD is 2 s^2 / fs, so in band
     s sqrt(2 (f2 - f1) / fs) = 100 fs x sqrt(0.124969) = 35.35 fs. Reference buffer only (100 fs a

@@ -135,10 +135,9 @@ def jitter(p, band, vctl, f_ref, seed, by_source=False, n_ref_cycles=1 << 16):
     beta = -N * p.pump_gain * kt / p.cap
     if not 0.0 < beta < 2.0:
         raise JitterError("loop gain %.4g at band %d, vctl %.4g V: no stable lock to estimate" % (beta, band, vctl))
-    nperseg = 1 << int(math.ceil(math.log2(2.0 * fs / F_LO)))
-    k_drop = int(min(math.ceil(20.0 / beta), K // 8))
-    if N * (K - k_drop) < 2 * nperseg:
-        raise JitterError("record of %d reference cycles too short for a %g Hz resolution" % (K, fs / nperseg))
+    nperseg = 1 << int(math.ceil(math.log2(1.5 * fs / F_LO)))     # resolution <= F_LO / 1.5
+    K = max(K, int(math.ceil(4.0 * nperseg / N)))                  # at least 6 Welch segments
+    k_drop = int(min(math.ceil(20.0 / beta), K // 8))              # the loop's start, dropped
 
     streams = [np.random.default_rng(s) for s in np.random.SeedSequence(seed).spawn(7)]
     th, fl = ring_period_noise(nz, T0, K * N, streams[0], streams[1])
