@@ -173,8 +173,9 @@ m.next_event()                          # (7.03e-09, 'q', 1) ...
 
 A cold start is the logic's: raise `bias_en`, search band and tap with `vc_en` on and injection
 off (counting `div` edges against `ref`), then `align` for one reference cycle, then `inj_en` and
-`cp_en` with `vc_en` off. At 80 MHz some 19,000 events (12,800 divider states) cover 20 us; on
-this machine they took about 0.17 s.
+`cp_en` with `vc_en` off. A scripted driver of that order (not kept; band and tap set by hand)
+ran 20 us at 80 MHz as 19,189 events (12,792 divider states) in 0.17 s on this machine, and at
+50 MHz as 11,993 events in 0.10 s; `jitter()` with `by_source` takes about 1 s.
 
 ## What the model does not hold
 
