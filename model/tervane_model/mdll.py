@@ -150,7 +150,7 @@ class Mdll:
         self._seq = 0
         self._gen = 0
         T = self._tab.period(0, self._v)
-        te = -float(self._rng.uniform(0.0, T))    # the ring runs from power-up, at a seeded phase
+        te = -float(self._rng.uniform(0.0, T / 2))   # the ring runs from power-up, seeded phase
         self._push(te + T / 2, _P_INT, "clk", (te, T))
 
     # ---- controls ----------------------------------------------------------------------------
