@@ -338,3 +338,40 @@ edge lists, without simulation.
    `test_edges_per_ref_half_open_and_delay`: with edges 1 ps early and one 1 ps late the half-open
    cycles counted 7 and 9. Cause: the cycle bounds fall on the counted edges. Fix:
    `edges_per_ref(..., delay=T/4)` moves the bounds between edges, or count at `clkout`.
+
+## Model
+
+The edge-by-edge model, `model/tervane_model/` (numpy and scipy only), and its known-answer tests
+in `tests/test_model.py`. Every failure below came from those pytest tests or from a planted
+change to a copy of the package (a sign flipped, a factor of 2 put in) run against them; no
+simulator was involved.
+
+1. **Sub-picosecond comparisons passed whatever the value.** A pump-noise figure that was off by
+   sqrt(2) (planted: charge variance w t_on for w t_on / 2) still passed against the closed form.
+   Cause: `pytest.approx` keeps its 1e-12 absolute tolerance even with `rel` given, so every time in
+   seconds below a picosecond matched. Fix: the tests' own `approx` with no absolute tolerance;
+   each planted sign and factor of 2 now fails a test.
+2. **Loop gain 7/8 of N G |Kt| / C (found in design, before the code ran).** With each period taken
+   at its start, the period right after an injected edge used vctl from before the window's charge,
+   which lands once both PFD edges are in. Fix: the period at mid-period (the divider's clock), after
+   the charge; `track` and the event model then agree to 1e-15 s and follow (1 - beta)^k.
+3. **The early injection came after the divider's clock (found in design).** Deciding the window at
+   fbk's own edge is too late when the reference is high at the opening: the injected edge is then
+   at t_open + d, and its half-period clock can precede the close. Fix: the window is an event at
+   its opening; the injection is decided there or at the reference's rise.
+4. **Record too short at 100 MHz.** The jitter estimate refused 800 MHz outputs: the Welch segment
+   for 5 kHz at 800 MHz left under two segments in 2^16 reference cycles. Fix: the resolution set
+   to 10 kHz / 1.5 and the record lengthened to six segments at least (tests at 50 and 100 MHz).
+5. **Test inputs.** The linear test ring scaled each band's periods, so Kt differed by band and the
+   loop-gain range test read 0.1248 for 0.1342 (fix: bands offset, not scaled); the stuck-reference
+   test counted 10 windows in 10 reference periods where stuck high gives 11 (each opening pulls the
+   ring in by 0.35 T) and stuck low 9 (fix: one flag per window counted); the pump-flicker figure
+   scatters by a few % a seed (its power sits in the lowest bins): 10 % tolerance, against 41 % for
+   a factor of 2 in k.
+
+Open: the built lock-window sampler (tv_lockwin) gives early and late as levels held until the
+next window, and its late tolerance is two gate delays rather than a fraction of T; the model
+gives one pulse a flagged window (4 ring periods) with one tolerance, as the model's interface
+states. The first ring period after a hold, the select path's delay at the window's edges, the
+pump's charge for long pulses (linear in G, never Icp), supply noise and duty cycle are not held
+(model README, "What the model does not hold").
