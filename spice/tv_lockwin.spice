@@ -15,16 +15,19 @@
 * low: late). No window (injection off: search, holdover, bypass), no sample: the flags keep
 * their last values, and they are unknown after power-up until the first window.
 *
-* Outputs: early, late, active-high LEVELS, static, updated once a reference period at the
-* armed edge (in lock within about 0.2 ns of the reference's rising edge at the mux) and held
-* until the next window. The reference-domain logic takes them through a two-flop synchroniser
-* (out of lock the update is asynchronous to the reference); in lock, sampling them on the
-* reference's falling edge leaves half a reference period of margin.
-*
+* Outputs: early, late, active-high PULSES, one a dirty reference period: each flop holds its
+* sample (updated inside the window, about 0.05 T after fbk's armed edge) and its output is that
+* sample gated by NOT win, so it is high from the window's close to the next window's opening
+* (about 7.5 T) in each period whose armed edge was early (late), and low otherwise. Gated so,
+* the output never changes while a sample is taken (no glitch), and a run of dirty periods gives
+* one rising edge each: the logic's counters (tv_lockdet) clock on those edges in the ring's
+* domain and the reference domain reads the counts through synchronisers. With no window
+* (injection off: search, holdover, bypass) an output holds its last level and gives no edge.
 * Ports: ref (tv_refbuf's output, the mux's ref pin), fbk (the line's out, the mux's fbk pin),
 * taps4 (the line's buffered s4), win (the divider's window), early, late.
 * Loads on the mux's pins: ref and fbk each see one equal minimum inverter, like the mux's own
-* flop inverters, so the pins' match is kept; win sees one inverter (about 2 fF).
+* flop inverters, so the pins' match is kept; win sees one
+* minimum inverter (about 2 fF with its wire).
 * Power: at 640 MHz, tt, about 10 uW (the input inverters and clock gates toggle with the ring;
 * the flops once a reference period); budget 0.05 mW.
 .subckt tv_lockwin vdd vss ref fbk taps4 win early late
@@ -37,6 +40,9 @@ XMPF fbkb fbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * winb = NOT win (static while a window is open: not a timed edge, minimum)
 XMNW winb win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPW winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* wind = NOT winb, win for the output gates, so win itself sees one minimum inverter only
+XMND wind winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD wind winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ---- clock gates: cke = NOR(taps4, winb) rises at taps4's fall inside the window; ckl =
 * NOR(fbkb, winb) rises at fbk's rise inside the window. The timing input's PMOS at the output
 * end of the series pair (winb's, low all window, at the supply end), 2x PMOS for a fast rise
@@ -53,14 +59,18 @@ XMNL2 ckl winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * reference was high), late = refb at ckl's rise (the reference was still low)
 Xfe vdd vss refb cke qe tv_lockwin_dff
 Xfl vdd vss refb ckl ql tv_lockwin_dff
-* output drivers: early = NOT qe, late = ql through two inverters (logic input and 20 um of
-* wire, about 5 fF)
+* output gates: early = NOR(qe, wind) (the sample, NOT qe, outside the window), late =
+* NOR(qlb, wind) with qlb = NOT ql; into the logic's counter clock and 20 um of wire (about 5 fF)
 XMNO1 early qe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPO1 early qe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNO2 qlb ql vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPO2 qlb ql vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNO3 late qlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPO3 late qlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNO2 early wind vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPO1 xpo1 wind vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPO2 early qe xpo1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNO3 qlb ql vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPO3 qlb ql vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNO4 late qlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNO5 late wind vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPO4 xpo2 wind vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPO5 late qlb xpo2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * ---- wire estimates (length x about 0.1 fF/um for metal 1 at minimum width, area and fringe):
 * ref and fbk from the mux's pins, 20 um each (equal, so the pins stay matched); taps4 from the
 * line's s4 buffer, 20 um; win from the divider, 20 um; the clocks inside the cell, 10 um

@@ -13,8 +13,9 @@
 * phase); bypass (active high: the mux's select held on, the output is the reference through
 * line and buffer; the logic switches it between windows, with the force flop set); div, q0..q3
 * (divided clock and Johnson state, for the logic's counter); early, late (the lock window's
-* flags: levels updated once a reference period at the armed edge, to be synchronised in the
-* reference domain).
+* flags: a pulse from the window's close to the next window's opening in each reference period
+* whose armed edge was early or late, in the ring's domain: the logic counts the pulses and
+* reads the counts through synchronisers).
 * The logic keeps vc_en and cp_en from being on together (the ladder and the pump would fight
 * on vctl); every block here allows vc_en with the pump off.
 .subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en inj_en

@@ -1,0 +1,634 @@
+"""The `modes` bench: the ring through every mode switch, on transistors, at one corner.
+
+Run by signoff once a corner (python3 -m benches.modes). Every run is an ngspice transient
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST of: tv_refbuf (the reference from a pulse source
+with 100 ps edges behind 300 ohm), tv_mux, tv_line, tv_div8, tv_lockwin, tv_outbuf into the
+serializer's input (a kit sky130_fd_sc_hd__clkbuf_16 and 50 fF of wire, as the loop bench),
+tv_vcinit and tv_loopcap on vctl, and the top level's divider-reset gate read from
+spice/tv_mdll.spice (bias_en held high). The PFD's inputs are capacitor estimates (5 fF on
+ref_pd and fb_pd, 8 fF on win: its win devices and wire). There is no pump: vctl sits on the
+loop capacitor, preset to the control voltage at which the free ring's 8th edge meets the next
+reference edge (found first, below), and the ladder drives it in holdover and bypass (second
+design review S4). So "locked" here is injection on at a held vctl, not the pump's tracking.
+
+The logic is not in this bench: its controls (force = the align request, byp, inj_en, vc_en)
+come from sources with 100 ps edges behind 300 ohm, timed from the bench's own reference as the
+reference-domain logic would time them, between windows. Cases (r_k: the k-th reference rising
+edge; r_0 releases the force flop, preset by .ic, and restarts ring and divider):
+  holdover       locked -> holdover (inj_en low, ladder on at the tap nearest vctl) -> align ->
+                 locked
+  holdover_early the same with the reference stepped 0.1 T early during holdover (design review
+                 R10): the exit goes through align
+  bypass         locked -> bypass (force flop set, then byp held; the ladder on) -> align ->
+                 locked
+  align_PP       the ring free (injection off) with the reference PP/100 of T out of phase, then
+                 an align request of one reference period (design review R7): every half-period
+                 >= 40 %, and the first window holds fbk's 8th rising edge after the restart
+  stuck_high     in lock, the reference stops high (design review R6)
+  stuck_low      in lock, the reference stops low
+  flags          in lock, the reference stepped early and late by a few tolerances, beyond the
+                 window's close, and back (the lock window's flags)
+  tol_early, tol_late  the reference stepped early (late) by growing steps, one a cycle: the
+                 lock window's tolerance on each side, as a fraction of T
+Figures: min_half_period_pct (narrowest half-period at clkout, over every case but flags and
+tol_*, which place the reference where no mode switch does, as a share of the locked period T);
+duty_min_pct, duty_max_pct (at clkout, in lock before any switch); lockwin_wrong_flags (cycles
+flagged wrongly or missed, flags and tol_* runs, judged cycles only); lockwin_tol_early_frac,
+lockwin_tol_late_frac; align_window_misses; and per-case figures. Any failed simulation or
+measurement exits non-zero.
+"""
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import lockwin, measure, spice
+from benches.loop import KIT_HD
+from benches.measure import MeasureError
+
+N = 8
+F_REF = 80e6
+T_REF = 1.0 / F_REF
+T_OUT = T_REF / N
+T0 = 2e-9                  # first reference edge (ramp start): releases the preset force flop
+EDGE = 100e-12             # reference and control edges, 0-100 %
+R_SRC = 300                # source impedance of the reference and of every control
+TMAX = 10e-12              # largest time step (T/156 at 640 MHz)
+VC_MID = 0.85              # the band search's control voltage (middle of 0.4-1.3 V)
+WORKERS = 2                # ngspice processes at a time
+CLK_Q = 0.3e-9             # the logic's clock-to-output after a reference edge
+CLEAN_MAX = 20e-12         # |e| judged clean (the in-lock offset bound)
+FLAG_MIN_FRAC = 0.12       # |e| >= 0.12 T judged flagged (about 2.5 tolerances of 0.05 T)
+ALIGN_PHASES = (0, 17, 33, 50, 67, 83)   # the reference's delay against the ring, % of T
+ROOT = Path(__file__).resolve().parent.parent
+MDLL = ROOT / "spice" / "tv_mdll.spice"
+
+PORTS = {
+    "tv_refbuf": "vdd vss refin ref",
+    "tv_mux": "vdd vss ref fbk win force byp out ref_pd fb_pd frcb",
+    "tv_line": "vdd vss in out tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3",
+    "tv_div8": "vdd vss tap1 tap2 rstb inj_en win div q0 q1 q2 q3",
+    "tv_lockwin": "vdd vss ref fbk taps4 win early late",
+    "tv_outbuf": "vdd vss in out",
+    "tv_vcinit": "vdd vss en t0 t1 t2 t3 t4 t5 vctl",
+    "tv_loopcap": "vctl vss",
+}
+COLUMNS = ("ref", "fbk", "clkout", "win", "early", "late", "frcb", "vctl")
+
+
+def log(msg):
+    """Plain text for the bench log (never in 'name = number' form)."""
+    print(msg.replace("=", ":"), flush=True)
+
+
+# ---- measurements ------------------------------------------------------------------------------
+
+def half_periods(t_rise, t_fall):
+    """Every half-period between consecutive crossings of one signal: an array of durations.
+
+    Rising and falling crossings are merged in time order; they must alternate (else
+    MeasureError: a missed or doubled crossing). The first half-period starts at the first
+    crossing and the last ends at the last one, so the record's partial ends do not count.
+    """
+    r = measure._times(t_rise, "t_rise", 1)
+    f = measure._times(t_fall, "t_fall", 1)
+    t = np.concatenate((r, f))
+    kind = np.concatenate((np.ones(r.size, int), np.zeros(f.size, int)))
+    order = np.argsort(t, kind="stable")
+    t, kind = t[order], kind[order]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("a rising and a falling crossing coincide")
+    if np.any(kind[1:] == kind[:-1]):
+        k = int(np.flatnonzero(kind[1:] == kind[:-1])[0])
+        raise MeasureError("two %s crossings in a row at %.6g s" %
+                           ("rising" if kind[k] else "falling", t[k]))
+    if t.size < 2:
+        raise MeasureError("fewer than two crossings: no half-period")
+    return np.diff(t)
+
+
+def narrowest_half_period(t_rise, t_fall, period):
+    """(share, time): the narrowest half-period of half_periods as a fraction of PERIOD (the
+    locked output period), and the time at which it starts."""
+    per = measure._scalar(period, "period", positive=True)
+    hp = half_periods(t_rise, t_fall)
+    t = np.sort(np.concatenate((measure._times(t_rise, "t_rise", 1),
+                                measure._times(t_fall, "t_fall", 1))))
+    k = int(np.argmin(hp))
+    return float(hp[k] / per), float(t[k])
+
+
+def first_window_holds(t_release, t_fbk_rise, t_win_rise, t_win_fall, n=N):
+    """Whether the first window after the restart holds fbk's N-th rising edge after it.
+
+    T_RELEASE: the restart (the reference's rising crossing that releases the force flop).
+    Returns (holds, t_n): the N-th rising edge of fbk after T_RELEASE, and whether the first
+    window opening after T_RELEASE opens before it and closes after it. Too few edges, or no
+    window, raise MeasureError.
+    """
+    t_rel = measure._scalar(t_release, "t_release")
+    tf = measure._times(t_fbk_rise, "t_fbk_rise", 1)
+    wr = measure._times(t_win_rise, "t_win_rise", 1)
+    wf = measure._times(t_win_fall, "t_win_fall", 1)
+    n = measure._count(n, "n", 1)
+    after = tf[tf > t_rel]
+    if after.size < n:
+        raise MeasureError("%d fbk rising edges after the restart, need %d" % (after.size, n))
+    t_n = float(after[n - 1])
+    opens = wr[wr > t_rel]
+    if opens.size == 0:
+        raise MeasureError("no window opens after the restart at %.6g s" % t_rel)
+    closes = wf[wf > opens[0]]
+    if closes.size == 0:
+        raise MeasureError("the first window after the restart does not close")
+    return bool(opens[0] < t_n < closes[0]), t_n
+
+
+def duty_pct(t_rise, t_fall):
+    """(min, max) duty at clkout over the given crossings, in % (measure.duty)."""
+    d = measure.duty(t_rise, t_fall)
+    return 100.0 * d.low, 100.0 * d.high
+
+
+# ---- the deck ----------------------------------------------------------------------------------
+
+def pwl(changes, vdd_expr="{vdd}", initial=0):
+    """A PWL source's points from (t, level) changes (level 0 or 1), EDGE-long ramps."""
+    pts = ["0 %s" % (vdd_expr if initial else "0")]
+    level = initial
+    for t, new in sorted(changes):
+        if new == level:
+            continue
+        a, b = (vdd_expr, "0") if level else ("0", vdd_expr)
+        pts.append("%.6gn %s" % (t * 1e9, a))
+        pts.append("%.6gn %s" % ((t + EDGE) * 1e9, b))
+        level = new
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def ref_changes(rises, stuck_high_at=None, stuck_low_after=None, falls=None):
+    """Reference transitions: each rise at r (ramp start), its fall at r + T_REF / 2 (or at
+    FALLS[k], a dict by index). A stuck reference: STUCK_HIGH_AT, the index of the rise after
+    which it stays high; STUCK_LOW_AFTER, the index of the rise whose fall is the last edge."""
+    ch = []
+    falls = falls or {}
+    for k, r in enumerate(rises):
+        ch.append((r, 1))
+        if stuck_high_at is not None and k >= stuck_high_at:
+            break
+        ch.append((falls.get(k, r + T_REF / 2), 0))
+        if stuck_low_after is not None and k >= stuck_low_after:
+            break
+    return ch
+
+
+def netlist_ports(env):
+    """{cell: ports} of the .subckt lines of $SIGNOFF_NETLIST; SimError where a cell the bench
+    wires is missing or its ports differ from PORTS (a cell is never wired by a stale order)."""
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    found = {}
+    for m in re.finditer(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)", text, re.IGNORECASE | re.MULTILINE):
+        found[m.group(1).lower()] = " ".join(p for p in m.group(2).split() if "=" not in p)
+    for cell, ports in PORTS.items():
+        if cell not in found:
+            raise spice.SimError("the netlist holds no cell %s" % cell)
+        if found[cell] != ports:
+            raise spice.SimError("%s has ports '%s'; the bench wires '%s'" % (cell, found[cell], ports))
+    return found
+
+
+def reset_gate_lines():
+    """The top level's divider-reset gate (rstd = frcb AND bias_en) and its wire, read from
+    tv_mdll: its devices XMR* and Cwrst, as they stand there."""
+    body, inside = [], False
+    for line in MDLL.read_text().splitlines():
+        s = line.strip()
+        if s.lower().startswith(".subckt tv_mdll"):
+            inside = True
+        elif s.lower().startswith(".ends"):
+            inside = False
+        elif inside and (s.startswith("XMR") or s.startswith("Cwrst")):
+            body.append(s)
+    if not any(s.startswith("XMR") for s in body) or not any("rstd" in s.split()[1:4] for s in body):
+        raise spice.SimError("tv_mdll holds no divider-reset gate driving rstd")
+    return "\n".join(body)
+
+
+def tap_code(v, vdd):
+    """The ladder's tap nearest V: taps at about (0.222 + 0.00794 code) vdd (tv_vcinit)."""
+    return int(min(63, max(0, round((v / vdd - 0.222) / 0.00794))))
+
+
+def deck(env, band, v0, rises, controls, tstop, stuck=None, code=None, title="modes",
+         ref_falls=None):
+    """One run. CONTROLS: {name: (initial, [(t, level), ...])} for force, byp, inj_en, vc_en.
+    CODE: the ladder's tap, or None for a run in which the ladder stays off: tv_vcinit is then
+    left out (its one off gate on vctl is a load of well under 1 fF against the loop
+    capacitor's 4 pF, and it halves the run's time). REF_FALLS: {k: t} fall times in place of
+    r_k + T_REF / 2."""
+    bits = ["vdd" if (band >> k) & 1 else "vss" for k in range(4)]
+    if code is None:
+        vci = "* the ladder stays off in this run: tv_vcinit left out"
+        if "vc_en" in controls:
+            raise spice.SimError("a run without the ladder cannot switch vc_en")
+    else:
+        tb = ["vdd" if (code >> k) & 1 else "vss" for k in range(6)]
+        vci = "xvci  vdd vss vc_en %s vctl tv_vcinit" % " ".join(tb)
+    kw = {}
+    if stuck == "high":
+        kw["stuck_high_at"] = len(rises) - 1
+    elif stuck == "low":
+        kw["stuck_low_after"] = len(rises) - 1
+    src = ["Vref refsrc vss %s" % pwl(ref_changes(rises, falls=ref_falls, **kw)),
+           "Rref refsrc refin %d" % R_SRC]
+    for name in ("force", "byp", "inj_en") + (("vc_en",) if code is not None else ()):
+        init, ch = controls.get(name, (0, []))
+        src.append("V%s s%s vss %s" % (name, name, pwl(ch, initial=init)))
+        src.append("R%s s%s %s %d" % (name, name, name, R_SRC))
+    return """* Tervane modes bench, {title}: corner {corner}, band {band}, vctl preset {v0:.5f} V
+{pre}
+.include {kit}
+.options method=trap
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vbias sbias vss {{vdd}}
+Rbias sbias bias_en {rsrc}
+* the reference (a pad driver: 100 ps edges behind {rsrc} ohm) and the logic's controls
+{src}
+xref  vdd vss refin ref tv_refbuf
+xmux  vdd vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
+xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl {b0} {b1} {b2} {b3} tv_line
+xdiv  vdd vss tap1 tap2 rstd inj_en win div q0 q1 q2 q3 tv_div8
+xlw   vdd vss ref fbk taps4 win early late tv_lockwin
+xout  vdd vss fbk clkout tv_outbuf
+{vci}
+xcap  vctl vss tv_loopcap
+* the top level's divider reset, from tv_mdll
+{rst}
+* the PFD's inputs (estimates: its input gates and wire); the logic's inputs
+Cpr ref_pd vss 5f
+Cpf fb_pd vss 5f
+Cpw win vss 8f
+Cdiv div vss 10f
+Cq0 q0 vss 5f
+Cq1 q1 vss 5f
+Cq2 q2 vss 5f
+Cq3 q3 vss 5f
+Ce early vss 5f
+Cl late vss 5f
+Cs1 taps1 vss 2f
+* the serializer's clock input: a kit clkbuf_16 on its own supply, plus 50 fF of wire
+Vser vser 0 {{vdd}}
+xser clkout vss vss vser vser serck sky130_fd_sc_hd__clkbuf_16
+Cser serck vss 20f
+Cwout clkout vss 50f
+.ic v(vctl)={v0:.6f} v(xmux.frc)={{vdd}}
+.tran 1p {tstop:.6g}n 0 {tmax:g}p
+.control
+run
+wrdata modes.dat {cols}
+.endc
+.end
+""".format(title=title, corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
+           kit=KIT_HD, rsrc=R_SRC, src="\n".join(src), b0=bits[0], b1=bits[1], b2=bits[2],
+           b3=bits[3], vci=vci,
+           rst=reset_gate_lines(), tstop=tstop * 1e9, tmax=TMAX * 1e12,
+           cols=" ".join("v(%s)" % c for c in COLUMNS))
+
+
+def run_case(env, folder, text):
+    """Run one deck in FOLDER; returns (t, {column: vector})."""
+    spice.run(text, folder, "modes")
+    t, vecs = spice.read_wrdata(Path(folder) / "modes.dat", len(COLUMNS))
+    return t, dict(zip(COLUMNS, vecs))
+
+
+def edges(t, w, name, vdd, edge, at_least=0):
+    return measure.crossings(t, w[name], vdd / 2, edge, at_least=at_least)
+
+
+# ---- setting the ring up -------------------------------------------------------------------------
+
+def free_run(env, folder, band, v, period_only=False):
+    """The ring restarted by the reference with injection off: (first error, mean period).
+
+    first error = fbk's 8th rising edge after the restart less the next reference edge at the
+    mux's pins (positive: the ring late, slow); the mean period of fbk's rising edges 2..8.
+    PERIOD_ONLY: a run of 0.6 reference periods, for the period alone (first error None)."""
+    rises = [T0, T0 + T_REF]
+    tstop = T0 + (0.6 if period_only else 1.15) * T_REF
+    t, w = run_case(env, folder, deck(env, band, v, rises, {}, tstop, title="free ring"))
+    vdd = float(env["SIGNOFF_VDD"])
+    tr = edges(t, w, "ref", vdd, "rise", 1 if period_only else 2)
+    tf = edges(t, w, "fbk", vdd, "rise")
+    after = tf[tf > tr[0]]
+    if after.size < 3:
+        raise spice.SimError("the free ring gave %d rising edges in %.1f ns at band %d, %.3f V"
+                             % (after.size, (tstop - T0) * 1e9, band, v))
+    period = float(np.mean(np.diff(after[1:N])))
+    if period_only or after.size < N:
+        return None, period         # a ring too slow for 8 edges: its period only
+    return float(after[N - 1] - tr[1]), period
+
+
+def set_up_ring(env, folder):
+    """Band by binary search at VC_MID (nearest N f_ref), then vctl by secant steps on the first
+    error until it is within 2 ps; returns (band, v0, kt) with kt = |dT/dvctl| per period."""
+    target = T_OUT
+    lo, hi, tried = 0, 15, {}
+    while lo <= hi:
+        b = (lo + hi) // 2
+        tried[b] = free_run(env, folder / ("band%d" % b), b, VC_MID, period_only=True)[1]
+        if tried[b] > target:       # too slow: a faster band
+            lo = b + 1
+        else:
+            hi = b - 1
+    band = min(tried, key=lambda b: abs(tried[b] - target))
+    log("band search at %.2f V: %s -> band %d" % (VC_MID, ", ".join(
+        "b%d %.1f MHz" % (b, 1e-6 / p) for b, p in sorted(tried.items())), band))
+    va, vb = VC_MID, VC_MID + 0.04
+    with ThreadPoolExecutor(WORKERS) as ex:
+        fa = ex.submit(free_run, env, folder / "v0", band, va)
+        fb = ex.submit(free_run, env, folder / "v1", band, vb)
+        ea, eb = fa.result()[0], fb.result()[0]
+    if ea is None or eb is None:
+        raise spice.SimError("the free ring is too slow for 8 edges at band %d near %.2f V"
+                             % (band, VC_MID))
+    for k in range(2, 8):
+        if eb == ea:
+            raise spice.SimError("the first error does not move with vctl (band %d)" % band)
+        vn = vb - eb * (vb - va) / (eb - ea)
+        if not 0.35 <= vn <= 1.35:
+            raise spice.SimError("no control voltage in 0.4-1.3 V puts the free ring's 8th edge "
+                                 "on the reference (band %d, step to %.3f V)" % (band, vn))
+        va, ea = vb, eb
+        vb, eb = vn, free_run(env, folder / ("v%d" % k), band, vn)[0]
+        if eb is None:
+            raise spice.SimError("the free ring is too slow for 8 edges at band %d, %.3f V"
+                                 % (band, vn))
+        log("vctl %.5f V: first error %.2f ps" % (vb, eb * 1e12))
+        if abs(eb) < 2e-12:
+            kt = abs((eb - ea) / (vb - va)) / N
+            return band, vb, kt
+    raise spice.SimError("no vctl within 2 ps of lock after 6 secant steps (band %d)" % band)
+
+
+# ---- the cases -----------------------------------------------------------------------------------
+
+def rises_from(phases):
+    """Reference rising edges r_k = T0 + k T_REF + phase_k (phase in seconds)."""
+    return [T0 + k * T_REF + p for k, p in enumerate(phases)]
+
+
+def case_holdover(early_frac=0.1):
+    """Locked for 2 windows (r_1, r_2); holdover from r_2 + T_REF/2 (inj_en low, the ladder on
+    at the tap nearest vctl: second design review S4); the reference EARLY_FRAC of T early
+    from r_4 on (design review R10: the reference back early after drift); exit: the ladder off
+    at r_3 + 3/4 T_REF, align requested for r_4..r_5 (the force flop sets on the ring's first
+    falling edge after the reference falls, the reference's rise at r_5 restarts ring and
+    divider), inj_en high at r_5 + T_REF/2; locked windows at r_6 and r_7."""
+    ph = [0.0] * 4 + [-early_frac * T_OUT] * 4
+    r = rises_from(ph)
+    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[5] + T_REF / 2, 1)]),
+         "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[3] + 0.75 * T_REF, 0)]),
+         "force": (0, [(r[4] + CLK_Q, 1), (r[5] + CLK_Q, 0)])}
+    return r, c, r[7] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "exit_check": 4, "ladder": True}
+
+
+def case_bypass():
+    """Locked for 2 windows; inj_en low and the ladder on at r_2 + T_REF/2; align requested for
+    r_3..r_4 and byp high at r_3 + 3/4 T_REF (the force flop set, the line on the low
+    reference): bypass from r_4 (the output is the reference through line and buffer); exit:
+    align for r_4..r_5, byp low and the ladder off at r_4 + 3/4 T_REF, release at r_5, inj_en
+    high at r_5 + T_REF/2; locked windows at r_6 and r_7."""
+    r = rises_from([0.0] * 8)
+    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[5] + T_REF / 2, 1)]),
+         "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[4] + 0.75 * T_REF, 0)]),
+         "force": (0, [(r[3] + CLK_Q, 1), (r[5] + CLK_Q, 0)]),
+         "byp": (0, [(r[3] + 0.75 * T_REF, 1), (r[4] + 0.75 * T_REF, 0)])}
+    return r, c, r[7] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "ladder": True}
+
+
+def case_align(pct):
+    """Align against an asynchronous reference (design review R7): the force flop's release at
+    r_0 restarts the ring free (injection off) and align is requested at once, for r_0..r_1;
+    the reference's first fall comes PCT % of T late (and every later edge with it), so the
+    ring's falling edge that sets the flop, and the release at r_1, meet the ring at that
+    phase; inj_en high at r_1 + T_REF/2; the first window at r_2."""
+    d = pct / 100.0 * T_OUT
+    r = rises_from([0.0] + [d] * 3)
+    c = {"inj_en": (0, [(r[1] + T_REF / 2, 1)]),
+         "force": (0, [(r[0] + CLK_Q, 1), (r[1] + CLK_Q, 0)])}
+    return r, c, r[2] + 0.45 * T_REF, {"release": 1, "falls": {0: r[0] + T_REF / 2 + d}}
+
+
+def case_stuck(level):
+    """Locked for 2 windows; the reference stops high at r_3 (or low after r_2's fall), and the
+    run goes on for 3 more windows' time (design review R6; loss of reference, which would mask
+    injection after 4 divided cycles, is the logic's and not in this bench)."""
+    r = rises_from([0.0] * 4)
+    if level == "low":
+        r = r[:3]
+    c = {"inj_en": (1, [])}
+    return r, c, T0 + 6.5 * T_REF, {"stuck": level}
+
+
+FLAG_STEPS = (0, 0, -0.15, -0.15, 0, 0, 0.45, 0, 0, -0.5, -0.5)
+
+
+def case_flags():
+    """In lock, the reference's phase (fractions of T) per period: FLAG_STEPS. A step injected
+    moves the ring with it: -0.15 is one early cycle, the step back one late cycle of 0.15 T;
+    +0.45 lies past the window's close (not injected: the ring keeps its phase) and the step
+    back is clean; -0.5 lies before the window's opening (the reference already high there)."""
+    r = rises_from([f * T_OUT for f in FLAG_STEPS])
+    return r, {"inj_en": (1, [])}, r[-1] + 0.45 * T_REF, {}
+
+
+TOL_STEPS = ((0.02, 0.04, 0.06, 0.08), (0.03, 0.05, 0.07, 0.09))
+
+
+def case_tol(steps):
+    """In lock for one window, then for each step a: the reference a T early for one period and
+    back the next, so one cycle reads e = -a and the next +a (the injected edge takes the ring
+    along): both tolerances from one run."""
+    ph = [0.0, 0.0]
+    for a in steps:
+        ph += [-a * T_OUT, 0.0]
+    r = rises_from(ph)
+    return r, {"inj_en": (1, [])}, r[-1] + 0.45 * T_REF, {}
+
+
+# ---- reading a run -------------------------------------------------------------------------------
+
+def read_flags(t, w, vdd):
+    """(t_f, e, early, late) per complete window of the run (lockwin.armed_errors), the flags
+    read 2 T after the window's close (after the samplers' update, long before the next
+    window)."""
+    wr, wf = edges(t, w, "win", vdd, "rise", 1), edges(t, w, "win", vdd, "fall", 1)
+    tf = edges(t, w, "fbk", vdd, "rise", 1)
+    tr = edges(t, w, "ref", vdd, "rise", 0)
+    t_f, e, t_close = lockwin.armed_errors(wr, wf, tf, tr, T_OUT)
+    when = t_close + 2 * T_OUT
+    keep = when < t[-1]
+    t_f, e, when = t_f[keep], e[keep], when[keep]
+    return (t_f, e, lockwin.levels_at(t, w["early"], when, vdd),
+            lockwin.levels_at(t, w["late"], when, vdd))
+
+
+def main():
+    t_wall = time.time()
+    env = spice.signoff_env()
+    netlist_ports(env)
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(env["SIGNOFF_DIR"]) / "modes"
+    band, v0, kt = set_up_ring(env, folder / "setup")
+    code = tap_code(v0, vdd)
+    log("band %d, vctl %.5f V (ladder tap %d in holdover and bypass), Kt %.3f ns/V" % (
+        band, v0, code, kt * 1e9))
+    print("band = %d" % band)
+    print("vlock_v = %.5f" % v0)
+    print("kt_ns_per_v = %.4f" % (kt * 1e9))
+
+    cases = {"holdover": case_holdover(), "bypass": case_bypass(),
+             "stuck_high": case_stuck("high"), "stuck_low": case_stuck("low"),
+             "flags": case_flags()}
+    for k, steps in enumerate(TOL_STEPS):
+        cases["tol_%d" % k] = case_tol(steps)
+    for p in ALIGN_PHASES:
+        cases["align_%02d" % p] = case_align(p)
+    t_sim = time.time()
+
+    def one(name):
+        r, c, tstop, meta = cases[name]
+        text = deck(env, band, v0, r, c, tstop, stuck=meta.get("stuck"),
+                    code=code if meta.get("ladder") else None, title=name,
+                    ref_falls=meta.get("falls"))
+        return run_case(env, folder / name, text)
+
+    # the longest runs first, so that two workers finish together
+    order = sorted(cases, key=lambda n: -(cases[n][2]))
+    with ThreadPoolExecutor(WORKERS) as ex:
+        futs = {n: ex.submit(one, n) for n in order}
+        runs = {n: futs[n].result() for n in order}
+    log("%d runs: %.0f s of wall time with %d ngspice processes" % (len(runs), time.time() - t_sim,
+                                                                     WORKERS))
+
+    # half-periods at clkout over every mode-switch case
+    worst = (1e9, "")
+    for name in cases:
+        if name == "flags" or name.startswith("tol_"):
+            continue        # the reference placed where no mode switch puts it
+        t, w = runs[name]
+        share, at = narrowest_half_period(edges(t, w, "clkout", vdd, "rise", 2),
+                                          edges(t, w, "clkout", vdd, "fall", 2), T_OUT)
+        log("%s: narrowest half-period at clkout %.2f %% of T, at %.3f ns" % (name, 100 * share,
+                                                                             at * 1e9))
+        print("hp_%s_pct = %.3f" % (name, 100 * share))
+        if share < worst[0]:
+            worst = (share, name)
+    print("min_half_period_pct = %.3f" % (100 * worst[0]))
+    log("narrowest half-period in %s" % worst[1])
+
+    # duty in lock, before any switch: holdover and bypass runs, reference periods 1..2
+    lows, highs = [], []
+    for name in ("holdover", "bypass"):
+        t, w = runs[name]
+        r = cases[name][0]
+        a, b = r[cases[name][3]["lock"][0]], r[cases[name][3]["lock"][1] + 1]
+        rr, ff = edges(t, w, "clkout", vdd, "rise", 2), edges(t, w, "clkout", vdd, "fall", 2)
+        lo, hi = duty_pct(rr[(rr > a) & (rr < b)], ff[(ff > a) & (ff < b)])
+        lows.append(lo)
+        highs.append(hi)
+    print("duty_min_pct = %.3f" % min(lows))
+    print("duty_max_pct = %.3f" % max(highs))
+
+    # align: the first window after each restart holds the restart's 8th edge (R7)
+    misses = 0
+    for name in cases:
+        if not (name.startswith("align_") or name in ("holdover", "bypass")):
+            continue
+        t, w = runs[name]
+        meta = cases[name][3]
+        tr = edges(t, w, "ref", vdd, "rise", meta["release"] + 1)
+        t_rel = tr[meta["release"]]
+        holds, t8 = first_window_holds(t_rel, edges(t, w, "fbk", vdd, "rise", 1),
+                                       edges(t, w, "win", vdd, "rise", 1),
+                                       edges(t, w, "win", vdd, "fall", 1))
+        log("%s: restart at %.3f ns, 8th edge %.3f ns, first window %s it" % (
+            name, t_rel * 1e9, t8 * 1e9, "holds" if holds else "MISSES"))
+        misses += 0 if holds else 1
+    print("align_window_misses = %d" % misses)
+
+    # holdover exit: where the reference stood against the ring when the exit was requested
+    t, w = runs["holdover"]
+    tr = edges(t, w, "ref", vdd, "rise", 8)
+    tf = edges(t, w, "fbk", vdd, "rise", 1)
+    k = cases["holdover"][3]["exit_check"]
+    e_exit = float(measure.pair_errors(tr[k:k + 1], tf, T_OUT)[0])
+    print("holdover_exit_ref_frac = %.4f" % (-e_exit / T_OUT))
+    log("holdover exit: the reference %.3f T %s than the ring's edge" % (
+        abs(e_exit) / T_OUT, "earlier" if e_exit > 0 else "later"))
+
+    # stuck reference: the ring keeps running (edges per reference period after the stop)
+    for name in ("stuck_high", "stuck_low"):
+        t, w = runs[name]
+        rr = edges(t, w, "clkout", vdd, "rise", 2)
+        t_last = T0 + 3 * T_REF
+        bounds = t_last + T_REF * np.arange(0, 4)
+        counts = np.diff(np.searchsorted(rr, bounds))
+        print("%s_edges_min = %d" % (name, int(counts.min())))
+        print("%s_edges_max = %d" % (name, int(counts.max())))
+
+    # the lock window's flags
+    wrong, judged = 0, 0
+    sweep = {}
+    for name in ["flags"] + ["tol_%d" % k for k in range(len(TOL_STEPS))]:
+        t, w = runs[name]
+        _, e, early, late = read_flags(t, w, vdd)
+        log("%s: e/T and flags (E early, L late): %s" % (name, " ".join(
+            "%+.3f%s%s" % (x / T_OUT, "E" if a else "", "L" if b else "")
+            for x, a, b in zip(e, early, late))))
+        wn, jn = lockwin.wrong_flags(e, early, late, CLEAN_MAX, FLAG_MIN_FRAC * T_OUT)
+        wrong, judged = wrong + wn, judged + jn
+        sweep[name] = (e, early, late)
+    # a stuck reference must read early (stuck high) or late (stuck low) at every window that
+    # follows its last edge by over a period
+    for name, last_edge in (("stuck_high", T0 + 3 * T_REF), ("stuck_low", T0 + 2.5 * T_REF)):
+        t, w = runs[name]
+        t_f, e, early, late = read_flags(t, w, vdd)
+        sel = t_f > last_edge + T_OUT
+        want_e = name == "stuck_high"
+        if not np.any(sel):
+            raise MeasureError("%s: no window after the reference stopped" % name)
+        bad = int(np.sum((early[sel] != want_e) | (late[sel] == want_e)))
+        log("%s: %d windows after the stop, flags %s" % (name, int(np.sum(sel)), " ".join(
+            "%s%s" % ("E" if a else "-", "L" if b else "-") for a, b in zip(early[sel], late[sel]))))
+        wrong, judged = wrong + bad, judged + int(np.sum(sel))
+    print("lockwin_wrong_flags = %d" % wrong)
+    print("lockwin_judged_cycles = %d" % judged)
+    e = np.concatenate([sweep[n][0] for n in sweep])
+    early = np.concatenate([sweep[n][1] for n in sweep])
+    late = np.concatenate([sweep[n][2] for n in sweep])
+    ok = np.isfinite(e)
+    tol_e, res_e = lockwin.tolerance(e[ok], early[ok], "early")
+    tol_l, res_l = lockwin.tolerance(e[ok], late[ok], "late")
+    print("lockwin_tol_early_frac = %.4f" % (tol_e / T_OUT))
+    print("lockwin_tol_late_frac = %.4f" % (tol_l / T_OUT))
+    print("lockwin_tol_early_ps = %.2f" % (tol_e * 1e12))
+    print("lockwin_tol_late_ps = %.2f" % (tol_l * 1e12))
+    log("tolerance bracket widths: early %.2f ps, late %.2f ps" % (res_e * 1e12, res_l * 1e12))
+    log("modes bench wall time %.0f s" % (time.time() - t_wall))
+    return 0
+
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, measure.MeasureError) as exc:
+        print("modes bench failed: %s" % str(exc).replace("=", ":"), file=sys.stderr)
+        sys.exit(1)
