@@ -4,7 +4,8 @@
 //           100 MHz, the fastest reference), then SEARCH.
 //   SEARCH  pump and injection off, ladder on. Binary search of the 4-bit band with the ladder at
 //           tap 32, then of the 6-bit tap, each trial a count of ring edges over M reference
-//           cycles (tv_count) against 8 M; a trial that reads fast clears its bit. The nearest of
+//           cycles (tv_count) against 8 M; a trial that reads fast clears its bit (the band's last
+//           trial, if kept, serves as the tap search's first: the same codes). The nearest of
 //           the tap search's codes is kept (in a binary search the code above the result is
 //           always among the trials). If the band's taps do not reach the target (slow at tap 63
 //           or fast at tap 0 by more than TOL edges), the next band that way is searched, one way
@@ -148,6 +149,11 @@ module tv_seq #(
   logic        bias_r, vc_r, cp_r, inj_r, byp_r;
   logic [3:0]  band_next;
   logic [5:0]  tap_next;
+  logic        reuse, trial_done;
+
+  // the band search's last trial, when it keeps its bit, is the tap search's first (tap 32 in
+  // the band found): its count (held in tv_count) is taken again, one trial saved
+  assign trial_done = tr_done | reuse;
 
   assign state     = st;
   assign best_now  = (aerr < best_err) ? t_r : best_tap;
@@ -286,8 +292,10 @@ module tv_seq #(
       err8     <= 8'd0;
       tr_start <= 1'b0;
       tr_long  <= 1'b0;
+      reuse    <= 1'b0;
     end else begin
       tr_start <= 1'b0;
+      reuse    <= 1'b0;
       ev_lol   <= 1'b0;
       ev_lor   <= 1'b0;
       align    <= 1'b0;
@@ -314,11 +322,16 @@ module tv_seq #(
                 n_tmo <= n_tmo + 3'd1;
                 start_search();
               end
-            end else if (tr_done) begin
+            end else if (trial_done) begin
               case (ph)
                 PH_BAND: begin
-                  if (bi == 3'd0) start_tap_search(band_next);
-                  else begin
+                  if (bi == 3'd0) begin
+                    start_tap_search(band_next);
+                    if (!fast) begin
+                      tr_start <= 1'b0;
+                      reuse    <= 1'b1;
+                    end
+                  end else begin
                     band_res <= band_next;
                     bi       <= bi - 3'd1;
                     b_r      <= band_next | (4'd1 << (bi - 3'd1));
