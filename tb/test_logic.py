@@ -250,7 +250,8 @@ async def lor_case(dut, c, level, seed):
     L.hooks.append(hook)
     await L.run(until=lambda s: "lor" in seen, t_max=40.0 / f0)
     c.check("lor flags a reference stuck %s" % level, "lor" in seen,
-            "no flag %.2f us after the stop" % ((L.m.t - t_stop) * 1e6))
+            "flag %.3f us after the stop" % ((seen["lor"][0] - t_stop) * 1e6) if "lor" in seen
+            else "no flag %.2f us after the stop" % ((L.m.t - t_stop) * 1e6))
     if "lor" in seen:
         t_lor, inj, cp = seen["lor"]
         c.check("injection and pump masked in the instant lor rises (stuck %s)" % level,

@@ -1,0 +1,172 @@
+# The logic: tv_logic and its bench (notes)
+
+SystemVerilog in `rtl/`, one module a file: `tv_logic` (top), `tv_seq` (sequencer, search,
+modes), `tv_count` (the search's edge counter), `tv_lockdet`, `tv_lor`, `tv_regs`, and two small
+helpers, `tv_sync` (two-flop synchroniser) and `tv_rst_sync` (a domain's reset). The plan is the
+architecture, section 2; the ports are its section 3. Figures below say which run made them; all
+come from the event model (`tervane_model.Mdll`) with the RTL in Icarus 13, not from transistors.
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| ref_clk | in | the reference (logic's clock pin) |
+| rst_n | in | asynchronous reset, active low; each clock domain leaves it through its own synchroniser |
+| div, q[3:0] | in | the divider's divided clock and Johnson state (bit k = q_k), asynchronous to ref_clk |
+| early, late | in | the lock window's pulses (one a window cycle at most), asynchronous to ref_clk |
+| reg_wr, reg_addr[2:0], reg_wdata[7:0] | in | register write port, sampled on ref_clk's rise |
+| reg_rdata[7:0] | out | register read, a combinational read of reg_addr |
+| bias_en, b[3:0], vc_en, t[5:0], cp_en, inj_en, bypass | out | the analog blocks' controls, retimed on ref_clk's fall (mid-way between windows in lock) |
+| align | out | the align request, high from one ref_clk rise to the next |
+| locked, lol, lor, cal_fail | out | status: locked; lost lock (from a loss of lock until lock again); no reference (tv_lor's flag, live); calibration failed |
+
+inj_en and cp_en are ANDed with tv_lor's flag after their flops: the mask has no clock in its path.
+
+## Sequence (tv_seq)
+
+| state (code) | controls | leaves to |
+|---|---|---|
+| BIAS (1) | bias_en, ladder on at tap 32, band 8 | SEARCH after 104 reference cycles (1.04 us at 100 MHz, the fastest reference; 2.08 us at 50 MHz) |
+| SEARCH (2) | ladder on, pump and injection off | ALIGN (or HOLD/BYPASS if that mode is set); CALFAIL |
+| CALFAIL (3) | cal_fail; ladder on at tap 32; pump, injection off | SEARCH on a restart command; BYPASS if that mode is set |
+| ALIGN (4) | ladder on at the kept tap for 16 cycles, then align for one reference cycle | TRACK |
+| TRACK (5) | ladder off; pump, injection, lock detector on | LOCKED after 64 clean cycles; SEARCH on loss of reference or after 1000 cycles unlocked |
+| LOCKED (6) | locked | SEARCH after 4 dirty cycles in a row (lol) or on loss of reference; HOLD, BYPASS by mode |
+| HOLD (7) | injection and pump off; ladder on at the held band and tap | CHECK (mode locked), BYPASS |
+| BYPASS (8) | bypass; injection and pump off; ladder on at the held tap | CHECK (mode locked), HOLD |
+| CHECK (9) | one count with the held codes, injection and pump off | ALIGN within 3 edges of 512 (0.59 %), else SEARCH |
+
+**Search.** Binary search of the band with the ladder at tap 32, then of the tap in that band,
+each trial a count of ring edges over M = 64 reference cycles against 8 M = 512. A trial that
+reads fast (count > 512) clears its bit. In a binary search the code just above the result is
+always among the trials, so the nearest of the tap trials is kept (a tap step of the example
+ladder is up to 0.96 % of frequency at the tuning curve's steepest, so the result alone could
+sit a whole step off). The band's last trial, when it keeps its bit, is the tap search's first
+(same band, tap 32) and is not repeated. If every tap trial reads slow and tap 63 is more than
+3 edges slow, the band above is searched (fast at tap 0: the band below), one way only; past
+band 15 or 0 the search ends in CALFAIL. Trials: 4 band + 6 tap (+ 1 for tap 0, + 7 a band
+retried); each is a settle (4 cycles after a band change, 16 after a tap change: the ladder's
+settling), the counter's handshake and 66 cycles of count.
+
+**Time-outs (second design review, S4).** The wait for the counters' handshake (128 cycles) and
+for a count's end (80 cycles) are timed out: in SEARCH the search restarts, the fourth in a row
+ends in CALFAIL (a ring that does not run); in CHECK it goes to SEARCH. TRACK not locked in 1000
+cycles goes to SEARCH. No state waits on the divided line without a bound.
+
+**Modes** are taken from the register between windows: the state changes on a reference rise
+and the controls follow on the next fall. A mode written during a search acts when the search
+ends. On loss of reference the logic does not enter holdover: the mask holds injection and pump
+off at once while the reference is gone (the reference domain has no clock then), and once the
+reference is back the relock path runs (search, align, track); the ladder is not driven while
+the reference is absent.
+
+## The count (tv_count; the design review R2, the second design review S5)
+
+Two coarse counters in the divided-line domain, enabled by `run` through a two-flop
+synchroniser on div and held at zero while it is low: g counts div's rises (Johnson index 3 -> 4),
+h its falls (index 7 -> 0). The reference domain samples q, g and h together at every reference
+edge (two flops each). With index j of the sampled q, the ring edges since the counters started
+are 8 h + j, read for j in 2..5, or 8 (g + [j < 4]) + j, read for j in 6, 7, 0, 1: the counter read
+is never the one in motion (at least two ring periods from its change), and its carry comes from
+the same sample of q. The count is E(B) - E(A) over the gate's two reference edges A and B = A + 64,
+exact to one ring edge in 512 from all 8 starting states. The handshake is four-phase: `run` is
+raised again only after the divided-line domain has acknowledged its lowering, so a quick off and
+on can never read counters that were cleared behind a stale acknowledgement.
+
+Why two counters: a single counter gated by a synchronised enable starts on the first or the
+second div rise after the gate's edge, depending on how its synchroniser resolves, and that choice
+cannot be read from a separate sample of q (another flop, another instant): plus or minus 8 edges.
+Sampling a running counter instead leaves one Johnson state (the one just after its clock) where
+the counter may or may not have moved; a second counter on the other edge of div is still there.
+
+For the flow: div clocks g (rise) and h (fall); the reference domain's first sampling flops of g
+and h need their bits' skew held under about one ring period at 880 MHz (a max-delay constraint
+on those paths); q needs none (one bit moves at a time).
+
+## Loss of reference (tv_lor), lock detector (tv_lockdet)
+
+tv_lor: a toggle at every reference rise, sampled on div's rise through two flops; two div
+periods in a row without a change (armed: align, track, locked) set the flag, on the 5th divided
+rise after the last reference edge (4 whole divided cycles, two of them in the synchroniser). The
+flag clears when the reference domain disarms it, at the start of the relock search.
+
+tv_lockdet: early and late each clock a 2-bit Gray counter; the reference domain samples both
+through two flops, and a cycle is dirty when either moved since the last sample (up to three
+pulses between samples still read as a change). 64 clean cycles in a row: lock; 4 dirty in a row:
+lost.
+
+## Registers (tv_regs)
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | CTRL | RW | [1:0] mode: 0 locked (normal), 1 holdover, 2 bypass; a write of 3 (reserved) leaves the mode unchanged. [7] write 1: search again (clears cal_fail). Other bits read 0 |
+| 1 | STATUS | R, W1C | [0] locked, [1] lol (sticky), [2] lor (sticky), [3] cal_fail, [7:4] state (codes above); write 1 to bit 1 or 2 to clear it |
+| 2 | BAND | R | [3:0] band in use |
+| 3 | TAP | R | [5:0] ladder tap in use |
+| 4 | COUNT | R | last count less 512, two's complement, saturated at +-127 |
+| 5-7 | - | - | read 0; writes ignored |
+
+Writes to read-only registers and unknown addresses change nothing. Every register resets.
+
+## The bench (tb/, benches/logic.py)
+
+`python3 -m benches.logic` (signoff's `logic` bench): the reset test in Icarus, then tv_logic
+built once and the cocotb cases in two simulations side by side, the RTL closed through
+`tervane_model.Mdll`. Each case counts its failed checks; an exception, a missing case or a
+failed cocotb test with no failed check is a failure; a simulation that cannot run or a garbled
+result exits non-zero. What benches/logic.py reads is tested in tests/test_logic_parse.py.
+Watched at every event of every case: injection and pump never on with lor, cal_fail or bypass;
+ladder and pump never on together; no output unknown after the reset; and every count of tv_count
+equals the ring edges that the bench saw between the gate's two reference edges.
+
+Parameters: tt is the model's example (tests/cases/params_example_tt.json); ss_hot and ff_cold are
+examples generated by scripts/gen_logic_params.py from it and the line notes' band tables
+(schematic). None is a measured file; the model bench runs tb/coldstart.py on the files it
+measures at each corner.
+
+Run: `python3 -m benches.logic` by hand on commit c1b0aa2, build/logic, 2 simulations side by side
+on a loaded 8-core machine, 80 s wall (signoff sim signoff/tervane.toml logic on commit 2c073f4:
+110 s, rows logic_bench and logic_reset met). Model with the RTL, example parameters:
+
+| case | checks | failed | figures |
+|---|---|---|---|
+| cold_start (3 corners x 50, 80, 100 MHz) | 63 | 0 | lock time below; search residual -0.24..+0.42 % |
+| count_sign: ring +-0.5 %, +-1.6 % (R2) | 21 | 0 | count less target read +2/-3 and +8/-8 (expected +-2.56, +-8.19); 0.5 % aligns, 1.6 % searches |
+| cal_fail: reference 1.25x above the fastest band, 0.8x below the slowest | 14 | 0 | cal_fail, injection and pump off 300 cycles, restart answered |
+| lor_high, lor_low (R6) | 15 + 15 | 0 | lor 4.2 / 4.6 divided cycles after the last reference edge, mask in the same instant; relock 10.5 us |
+| holdover: 100 us, exit's count check (R10, S4) | 12 | 0 | exit count within 3 edges; every switch 0.25-0.75 T_ref after the reference's rise |
+| bypass: 5 us, exit's count check | 13 | 0 | divider held; exit through check and align |
+| reset_search | 5 | 0 | controls off in reset; lock 11.8 us after the release |
+| registers | 11 | 0 | unknown addresses read 0; reserved mode ignored; lock kept |
+| count_states (S5) | 12 | 0 | counts opened at all 8 Johnson states, every one exact |
+
+Lock time from rst_n's release to locked (model with the RTL, example parameters):
+
+| corner | 50 MHz | 80 MHz | 100 MHz |
+|---|---|---|---|
+| tt | 18.99 us | 11.82 us | 10.33 us |
+| ss_hot | 20.65 us | 11.82 us | 10.33 us |
+| ff_cold | 18.91 us | 12.91 us | 10.33 us |
+
+At 50 MHz the search is most of it: 10 trials of about 75-86 reference cycles (1.5-1.7 us each)
+and the 2.08 us bias wait; a band retried would add about 7 trials (12 us at 50 MHz).
+
+Reset test (tb/tv_reset_tb.sv, same run): 28 output bits checked after 4 reference cycles of
+reset, with the analog-side inputs low and again with them unknown: reset_unknown_outputs = 0.
+Checked once by hand on a copy of the RTL with one flop's reset removed (bypass): it counted 2
+(both phases); that copy was not kept.
+
+Synthesis: `yosys -p "read_slang rtl/*.sv; synth -top tv_logic"` runs with no warning and no
+latch: 1530 generic cells, 274 flops; mapped once to sky130_fd_sc_hd (tt Liberty, dfflibmap and
+abc, no placement): 1293 cells, 12 553 um2 of cells. The OpenROAD flow is not run here.
+
+Planted fault: tests/faults/logic_search_compare_inverted.patch (the search's compare inverted),
+aimed at the row logic_bench. Run by hand on a patched copy, tb/coldstart.py at 80 MHz (tt) did
+not lock in 4000 reference cycles (still searching) and exited 1.
+
+## Open
+
+- The corner parameters of the bench are examples, not measured; the measured files exist only in
+  the model bench's run folders.
+- The flow's constraints (the clocks div, early and late; the synchronisers; the max-delay on the
+  sampled counters) belong with the flow script, not yet written.
