@@ -22,10 +22,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 CASES = ("cold_start", "count_sign", "cal_fail", "lor_high", "lor_low", "holdover", "bypass",
-         "reset_search", "registers", "count_states")
+         "reset_search", "registers", "count_states", "lol", "ring_stopped")
 # two simulations side by side, about equal in length
-PARTS = (("cold_start", "holdover", "count_states"),
-         ("count_sign", "cal_fail", "lor_high", "lor_low", "bypass", "reset_search", "registers"))
+PARTS = (("cold_start", "holdover", "count_states", "lol"),
+         ("count_sign", "cal_fail", "lor_high", "lor_low", "bypass", "reset_search", "registers",
+          "ring_stopped"))
 # the model's parameters at each corner: the first is the typical one (all cases); the others
 # add the cold starts. Examples, not measured (each file's 'source' and 'about' say how written).
 CORNER_PARAMS = (("tt", "tests/cases/params_example_tt.json"),

@@ -100,6 +100,7 @@ class Loop:
         self.rst_n = 0
         self.mode_rtl = 0
         self.hooks = []
+        self.override = {}         # model controls the bench holds itself (a fault of the analog side)
         self.last_q = 0
         self.t_last_q = None
         self.last_ev = None
@@ -195,7 +196,7 @@ class Loop:
                     self._violate("output %s unknown (%s)" % (name, v), t)
         for o, ctl in CONTROLS:
             v = new[o]
-            if v is not None and self.out.get(o) != v:
+            if v is not None and self.out.get(o) != v and ctl not in self.override:
                 setattr(m, ctl, v)
         for name, v in new.items():
             if self.out.get(name) != v:
@@ -310,6 +311,18 @@ class Loop:
         while self.rdata is None:
             await self.step()
         return self.rdata
+
+    def hold_control(self, ctl, value):
+        """Hold a model control at value, whatever the RTL drives (an analog-side fault)."""
+        self.override[ctl] = value
+        setattr(self.m, ctl, value)
+
+    def release_control(self, ctl):
+        """Give a held control back to the RTL's output."""
+        self.override.pop(ctl, None)
+        for o, c in CONTROLS:
+            if c == ctl and self.out.get(o) is not None:
+                setattr(self.m, ctl, self.out[o])
 
     # ---- looking ---------------------------------------------------------------------------
 

@@ -15,6 +15,10 @@ R6, R10, S4, S5):
   reset_search     a reset in the middle of the search, then lock
   registers        unknown addresses and reserved values written: ignored, read back 0
   count_states     counts opened at all 8 Johnson states, each exact (S5)
+  lol              the reference steps 5 % in lock: loss of lock, lol, search, lock again
+  ring_stopped     the divided line does not run: every count handshake times out, the search
+                   restarts, cal_fail after four in a row, no hang; once the line runs, a
+                   restart locks (S4)
 Every count that tv_count makes in any case is compared with the ring edges the bench saw between
 the gate's two reference edges, and the output invariants are watched at every event.
 
@@ -509,3 +513,78 @@ async def count_states(dut):
         L.report_violations()
         L.report_counts()
     await case(dut, "count_states", body)
+
+
+@cocotb.test()
+async def lol(dut):
+    if not wanted("lol"):
+        return
+    async def body(c):
+        p = params()[0]
+        f0 = 80e6
+        L, ok = await locked_loop(dut, c, p, f0, seed=91)
+        if not ok:
+            return
+        t_step = L.m.t
+        L.m.f_ref_hz = f0 * 1.05
+        got = await L.run(until=lambda s: s.out.get("lol") == 1, ref_cycles=64)
+        c.check("loss of lock after a 5 % reference step", got, "state %s" % L.st)
+        if got:
+            t_lol = L.m.t
+            c.figure("lol_after_step_ref_cycles", round((t_lol - t_step) * f0 * 1.05, 1))
+            c.check("loss of lock takes the search again", L.first_state_after("SEARCH", t_step)
+                    is not None or await L.run(until=lambda s: s.st == "SEARCH", ref_cycles=4))
+            ok = await lock(L)
+            c.check("locks again at the new reference", ok, "state %s" % L.st)
+            if ok:
+                c.check("lol output cleared once locked again", L.out.get("lol") == 0)
+                status = await L.read(A_STATUS)
+                c.check("status keeps the sticky lol bit", bool(status & 0x02), "status 0x%02x" % status)
+                await stay_locked(L, c, 100, "after the reference step")
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "lol", body)
+
+
+@cocotb.test()
+async def ring_stopped(dut):
+    if not wanted("ring_stopped"):
+        return
+    async def body(c):
+        p = params()[0]
+        L = Loop(dut, p, 80e6, seed=95, checks=c)
+        L.hold_control("bypass", 1)          # ring and divider held whatever the logic asks
+        tmo = {"n": 0, "prev": 0}
+
+        def hook(s, t):
+            v = int(s.dut.u_seq.tr_tmo.value)
+            tmo["n"] += v and not tmo["prev"]
+            tmo["prev"] = v
+        L.hooks.append(hook)
+        await L.start()
+        got = await L.run(until=lambda s: s.out.get("cal_fail") == 1, ref_cycles=3000)
+        n_search = tmo["n"]
+        c.check("divided line stopped: cal_fail after the count handshakes time out", got,
+                "state %s after %d reference cycles" % (L.st, L.ref_rises))
+        c.check("four count handshakes timed out before cal_fail", n_search == 4,
+                "%d time-outs" % n_search)
+        if got:
+            c.figure("calfail_after_ref_cycles", L.ref_rises)
+            n0 = len(L.changes)
+            await L.run(ref_cycles=200)
+            on = [(t, n) for t, n, v in L.changes[n0:] if n in ("inj_en", "cp_en", "locked") and v]
+            c.check("injection, pump and locked stay off with the line stopped", not on)
+            status = await L.read(A_STATUS)
+            c.check("answers its registers in cal_fail", (status >> 4) == ST_CODE["CALFAIL"],
+                    "status 0x%02x" % status)
+            L.release_control("bypass")
+            await L.run(ref_cycles=4)
+            await L.write(A_CTRL, 0x80)
+            t_r = L.m.t
+            await L.run(until=lambda s: s.st == "SEARCH", ref_cycles=4)
+            ok = await lock(L)
+            c.check("once the line runs, a restart locks", ok, "state %s; states since: %s" % (
+                L.st, [(round(t * 1e6, 2), s) for t, s in L.states if t >= t_r][:12]))
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "ring_stopped", body)
