@@ -375,3 +375,28 @@ gives one pulse a flagged window (4 ring periods) with one tolerance, as the mod
 states. The first ring period after a hold, the select path's delay at the window's edges, the
 pump's charge for long pulses (linear in G, never Icp), supply noise and duty cycle are not held
 (model README, "What the model does not hold").
+
+## The logic and its bench
+
+Met while bringing up the cocotb bench of tv_logic around the event model (tb/, `python3 -m
+benches.logic` and `python3 tb/run.py`, model with the RTL in Icarus, example parameters). No
+failure of the RTL itself was met in these runs; each below was the bench's, and each fix is in
+the bench (the logic notes hold the figures).
+
+1. **The second case of a run stopped with "setting a value during the ReadOnly phase".** Cause:
+   the previous case ended in cocotb's read-only phase and the next one drove its pins at once.
+   Fix: a 1 ps step before a case drives its first values.
+2. **The relock checks after a stuck reference judged the old lock.** `locked` still read high
+   when the reference came back (the reference domain had had no clock), so the wait for lock
+   returned at once. Fix: wait for the reference domain to leave LOCKED (bounded), then for lock.
+3. **count_states ran 520 s until the outer time-out.** Cause: its wait compared the model's time
+   with the last reference rise, but the sweep of same-instant events moves the model's time 0.4 ps
+   on, so the wait never ended and had no bound. Fix: the bench records its last event, and every
+   wait has a bound (20 000 reference cycles or 1 ms of model time unless given).
+4. **A case run from a shell found no test module, and the simulator exited 0.** Cause: cocotb's
+   runner hands the simulator the caller's sys.path, not the PYTHONPATH given to it, and that path
+   was relative. It was caught because the bench needs one record a case. Fix: tb/run.py puts the
+   absolute tb/ path on sys.path.
+5. **ring_stopped read cal_fail before its restart acted, and counted one search for four.** A
+   register write ends one cycle before the sequencer takes it, and a restart of the search does
+   not change the state code. Fix: wait for SEARCH after the write; count the time-out pulses.
