@@ -89,6 +89,9 @@ F_OFF = 1e6            # Hz, the offset of the L(f) terms
 PUMP_FIT = (1e4, 4e7)  # Hz, the fit range of w + k/f (the jitter's integration band)
 PUMP_BAND = (1e4, 2e6) # Hz, the band whose integral the fit keeps (up to the loop bandwidth)
 N_STAGES = 5
+WALK_S = 1e-20         # A^2/Hz, one-sided, of the check's random current (100x the stage's)
+WALK_STEP = 5e-12      # s, its step (flat to 5 GHz within 0.1 %)
+WALK_PERIODS = 200
 RING_LOADS = {         # next stages as wire-load capacitors, as in the line bench
     "ref_pd": "5f", "fb_pd": "5f", "frcb": "10f", "tap1": "18f", "tap2": "18f", "fbk": "10f",
     "taps1": "10f", "taps4": "10f"}
@@ -454,14 +457,18 @@ Rbyp byp vss 300
          instance(env, "Xline", "tv_line", line), loads)
 
 
-def tran_deck(env, band, vctl, tstop, tmax, kick=None):
+def tran_deck(env, band, vctl, tstop, tmax, kick=None, walk=None):
     """Ring transient from an .ic kick; writes fbk, s2, s3 to ring.txt. kick = (amplitude A,
-    first s, period s) adds the current pulses into s3."""
+    first s, period s) adds the current pulses into s3; walk = (rms A, step s) adds a seeded
+    random current into s3 instead, a new Gaussian value every step (ngspice's trrandom, from the
+    header's seed)."""
     ik = ""
     if kick:
         amp, td, per = kick
         ik = "Ikick vss xline.s3 pulse(0 %.6e %.6e %g %g %g %.6e)\n" % (
             amp, td, KICK_TR, KICK_TR, KICK_PW, per)
+    if walk:
+        ik = "Iwalk vss xline.s3 dc 0 trrandom(2 %g 0 %.6e 0)\n" % (walk[1], walk[0])
     return """* noise: ring of tv_mux and tv_line, band %d, vctl %.4f V%s
 %s.options method=trap reltol=1e-4
 %s%s.ic v(lin)=0 v(xline.s1)={vdd} v(xline.s2)=0 v(xline.s3)={vdd} v(xline.s4)=0 v(xline.s5)={vdd} v(fbk)={vdd}
@@ -470,7 +477,8 @@ tran %g %g 0 %g
 wrdata ring.txt v(fbk) v(xline.s2) v(xline.s3)
 .endc
 .end
-""" % (band, vctl, ", charge kicks into s3" if kick else "", spice.preamble(env),
+""" % (band, vctl, ", charge kicks into s3" if kick else (", random current into s3" if walk
+                                                                  else ""), spice.preamble(env),
        ring_core(env, band, vctl), ik, tmax / 2, tstop, tmax)
 
 
@@ -793,6 +801,39 @@ def ring_terms(h_b, per_dev):
             local_th + (sum(common_th) if common_th else 0.0))
 
 
+def walk_prediction(x, h, s_i, period):
+    """Per-period variance (s^2) of a ring whose node of ISF h(x) (rad/C, at phases x) takes a
+    white current of one-sided PSD s_i: <h^2> s_i T / 2 rad^2 a period, times (T / 2 pi)^2."""
+    xs = (np.arange(512) + 0.5) / 512
+    hx = periodic_interp(x, h, xs)
+    return float(np.mean(hx ** 2)) * s_i * period / 2.0 * (period / (2 * np.pi)) ** 2
+
+
+def period_variance(edges, skip):
+    """Variance (s^2) of the periods between rising edges, after SKIP edges."""
+    e = _finite(edges, "edges", min_len=skip + 12)
+    return float(np.var(np.diff(e[skip:]), ddof=1))
+
+
+def walk_check(env, band, vctl, folder):
+    """The ISF against a noisy transient: a seeded white current (WALK_S, 100x the devices'
+    level) into s3 for WALK_PERIODS periods; returns (measured, predicted) per-period variance."""
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(folder)
+    period, _, _, _ = free_ring(env, band, vctl, folder / "free")
+    sigma = math.sqrt(WALK_S / (2 * WALK_STEP))        # one-sided S = 2 sigma^2 step
+    tstop = math.ceil((WALK_PERIODS + 6) * period * 1e9) * 1e-9
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        fk = ex.submit(kick_run, env, band, vctl, period, KICK_Q, folder / "kick")
+        fw = ex.submit(spice.run, tran_deck(env, band, vctl, tstop, WALK_STEP, walk=(sigma, WALK_STEP)),
+                       folder / "walk", "walk")
+        x, h, _, t_fit, _ = fk.result()
+        fw.result()
+    t, (fbk, _, _) = spice.read_wrdata(folder / "walk" / "ring.txt", 3)
+    return period_variance(crossings(t, fbk, vdd / 2, "rise"), 6), walk_prediction(x, h, WALK_S,
+                                                                                   t_fit)
+
+
 def measure_noise(env, folder, band, vctl, details=None):
     """The parameters file's "noise" dict at this corner, band and vctl (estimates; see the
     module's text). DETAILS, if a dict, receives the ISF and each source's figures."""
@@ -814,9 +855,10 @@ def measure_noise(env, folder, band, vctl, details=None):
         r = {k: j.result() for k, j in jobs.items()}
     x, h, res, t_fit, cnode = r["kick"]
     xh, hh, resh, _, _ = r["half"]
-    hh_on_x = periodic_interp(xh, hh, x)
-    slope = float(np.dot(hh_on_x, h) / np.dot(h, h))
-    lin = float(np.sqrt(np.mean((hh_on_x - h) ** 2)) / np.sqrt(np.mean(h ** 2)))
+    # the full run's ISF (the denser) at the half run's phases
+    h_on_xh = periodic_interp(x, h, xh)
+    slope = float(np.dot(hh, h_on_xh) / np.dot(h_on_xh, h_on_xh))
+    lin = float(np.sqrt(np.mean((hh - h_on_xh) ** 2)) / np.sqrt(np.mean(h_on_xh ** 2)))
     if abs(slope - 1.0) > LIN_TOL:
         raise spice.SimError("kicks not linear: the half-charge ISF is %.3f of the full one"
                              % slope)
@@ -856,7 +898,25 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--band", type=int, default=12)
     ap.add_argument("--vctl", type=float, default=0.90)
+    ap.add_argument("--walk", action="store_true",
+                    help="check the ISF against a seeded noisy transient instead")
     args = ap.parse_args()
+    if args.walk:
+        try:
+            env = spice.signoff_env()
+            t0 = time.time()
+            got, want = walk_check(env, args.band, args.vctl, Path(env["SIGNOFF_DIR"]) / "walk")
+        except (spice.SimError, MeasureError, ValueError) as exc:
+            print("walk check failed: %s" % exc, file=sys.stderr)
+            return 1
+        print("# a seeded white current of %.3g A^2/Hz into s3, %d periods, corner %s, band %d, "
+              "vctl %.3f V" % (WALK_S, WALK_PERIODS, env["SIGNOFF_CORNER"], args.band, args.vctl))
+        print("walk_sigma_t_ps = %.4f" % (math.sqrt(got) * 1e12))
+        print("isf_sigma_t_ps = %.4f" % (math.sqrt(want) * 1e12))
+        print("# ratio of variances %.3f (statistical spread of %d periods about +-%.0f %%); "
+              "wall time %.0f s" % (got / want, WALK_PERIODS, 100 * math.sqrt(2 / WALK_PERIODS),
+                                    time.time() - t0))
+        return 0
     try:
         env = spice.signoff_env()
         det = {}

@@ -263,3 +263,16 @@ def test_fit_white_flicker_band_keeps_the_integral():
     assert err > 0.05
     with pytest.raises(MeasureError):
         nz.fit_white_flicker(f, s, band=(1e9, 2e9))    # no point in the band
+
+
+def test_walk_prediction_and_period_variance():
+    # h = 1e12 rad/C flat, S = 1e-20, T = 1.5 ns: 1e24 x 1e-20 x 1.5e-9 / 2 = 7.5e-6 rad^2,
+    # x (1.5e-9 / 2 pi)^2 = 5.699e-20 -> 4.274e-25 s^2 (0.654 ps)
+    x = np.linspace(0, 1, 16, endpoint=False)
+    assert nz.walk_prediction(x, np.full(16, 1e12), 1e-20, T) == pytest.approx(4.2744e-25,
+                                                                               rel=1e-4)
+    # periods alternating T +- 1 ps: variance (1 ps)^2 (n / (n - 1))
+    e = np.cumsum(np.concatenate(([0.0], T + PS * (-1.0) ** np.arange(40))))
+    assert nz.period_variance(e, 0) == pytest.approx(PS ** 2 * 40 / 39, rel=1e-9)
+    with pytest.raises(MeasureError):
+        nz.period_variance(e[:10], 0)
