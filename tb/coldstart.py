@@ -1,13 +1,14 @@
 """Cold start of the logic around the model: tv_logic from power-up, in Icarus, closed through
 tervane_model.Mdll at one reference frequency and one corner's parameters.
 
-    python3 tb/coldstart.py --params FILE --fref HZ --seed S --dir DIR
+    python3 tb/coldstart.py --params FILE --fref HZ --seed S --dir DIR [--trace FILE]
 
 Prints `lock_time_us = X`, the time from rst_n's release to `locked`. Exits non-zero if the
 logic does not lock within the bench's bound (4000 reference cycles from the release), reports
 cal_fail, fails any other check of the cold-start case (tb/test_logic.py: the search's residual
 within 0.6 %, lock held 200 cycles, the output invariants, every count exact), or the simulation
-does not run. Run folder DIR: sim_build, sim.log, results.jsonl.
+does not run. Run folder DIR: sim_build, sim.log, results.jsonl. --trace writes the state, codes,
+vctl and the ring's frequency error at each reference rise (scripts/plot_coldstart.py plots it).
 """
 import argparse
 import json
@@ -24,6 +25,7 @@ def main():
     ap.add_argument("--fref", type=float, required=True)
     ap.add_argument("--seed", type=int, default=0)
     ap.add_argument("--dir", required=True)
+    ap.add_argument("--trace")
     a = ap.parse_args()
     if not Path(a.params).is_file():
         print("coldstart: no parameters file %s" % a.params, file=sys.stderr)
@@ -32,7 +34,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         tbrun.build(folder / "sim_build", log_file=folder / "build.log")
-        res = tbrun.run(folder, [a.params], ["cold_start"], fref=a.fref, seed=a.seed)
+        res = tbrun.run(folder, [a.params], ["cold_start"], fref=a.fref, seed=a.seed, trace=a.trace)
     except SystemExit as exc:
         print("coldstart: the simulation failed (%s); see %s" % (exc, folder / "sim.log"), file=sys.stderr)
         return 1

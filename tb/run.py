@@ -30,7 +30,7 @@ def build(build_dir, log_file=None):
             timescale=("1ns", "1ps"), always=True, log_file=log_file)
 
 
-def run(folder, params, cases=None, fref=None, seed=None, build_dir=None):
+def run(folder, params, cases=None, fref=None, seed=None, build_dir=None, trace=None):
     """Run the cases in folder; returns the path of the JSON-lines records."""
     from cocotb_tools.runner import get_runner
     folder = Path(folder).resolve()
@@ -46,6 +46,8 @@ def run(folder, params, cases=None, fref=None, seed=None, build_dir=None):
     if fref is not None:
         env["TV_FREF"] = "%.9g" % fref
         env["TV_SEED"] = str(seed or 0)
+    if trace:
+        env["TV_TRACE"] = str(Path(trace).resolve())
     r = get_runner("icarus")
     r.test(test_module="test_logic", hdl_toplevel="tv_logic", hdl_toplevel_lang="verilog",
            build_dir=build_dir,

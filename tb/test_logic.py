@@ -112,9 +112,21 @@ async def locked_loop(dut, c, p, f_ref, seed):
 
 # ---------------- cases ----------------
 
+def trace_hook(L, rows):
+    """At each reference rise: time, state, band, tap, vctl and the ring's free-running error."""
+    def hook(s, t):
+        if s.last_ev is not None and s.last_ev[1] == "ref" and s.last_ev[2] == 1:
+            err = s.ring_freq() / (s.p.n * s.m.f_ref_hz) - 1.0
+            rows.append((t, s.st, s.m.band, s.m.tap, s.m.vctl, err, s.out.get("locked")))
+    L.hooks.append(hook)
+
+
 async def cold_start_one(dut, c, p, f_ref, seed):
     L = Loop(dut, p, f_ref, seed=seed, checks=c)
     residual_hook(L)
+    rows = []
+    if os.environ.get("TV_TRACE"):
+        trace_hook(L, rows)
     await L.start()
     ok = await lock(L)
     tag = "%s %.0f MHz" % (p.corner, f_ref / 1e6)
@@ -132,6 +144,14 @@ async def cold_start_one(dut, c, p, f_ref, seed):
         c.check("no cal_fail and no loss of lock on the way (%s)" % tag,
                 not any(n in ("cal_fail", "lol") and v for _, n, v in L.changes))
         await stay_locked(L, c, 200, "after cold start (%s)" % tag)
+    if rows:
+        with open(os.environ["TV_TRACE"], "w") as f:
+            f.write("# cold start, model with the RTL (tb/test_logic.py): %s, seed %d, parameters %s\n"
+                    % (tag, seed, p.source))
+            f.write("# t_s state band tap vctl_v ring_err locked (at each reference rise; ring_err: "
+                    "free-running frequency at band and vctl over N f_ref, less 1)\n")
+            for r in rows:
+                f.write("%.9e %s %d %d %.5f %.6f %s\n" % r)
     L.report_violations()
     L.report_counts()
     return L
