@@ -17,7 +17,9 @@ $SIGNOFF_DIR:
 - ladder: tv_vcinit's 64 tap voltages (DC) and the time constant of one step onto tv_loopcap;
 - window, inject: the window's opening and closing against fbk at 400, 640 and 800 MHz and the
   reference's path against fbk's in the window, from the window bench's measuring functions
-  (benches/window.py) when that module is present; otherwise the bench says so and fails;
+  (benches/window.py) when that module offers them; otherwise the window at 640 MHz alone, in
+  the ring with injection on, and the path from the line bench's static mux match check, each
+  said so in the log and in the parameters file's "about" text;
 - lockwin: the lock window's tolerance, 0.05 T, as the architecture sets it (section 2): there
   is no tv_lockwin cell to measure yet, and the parameters file says so;
 - bias: the time from bias_en's rise until the pump's current is within 5 % of its final value.
@@ -46,11 +48,12 @@ VCTL_LO, VCTL_HI = 0.4, 1.3
 VCTL_POINTS = 5            # control voltages a band (design review T3: enough to follow the foot;
                            # 0.4 and 0.625 V bound it at tt)
 WORKERS = 2                # ngspice processes at a time
-RING_TMAX = 20e-12         # s, largest step (and at most T/70): the period reads 0.2 % long
-                           # against 5 ps (tt, band 11; 0.05 % at 10 ps), the same at every
-                           # point, so the line gain is kept
-RING_SKIP = 2              # periods skipped after a vctl step (tt, band 11: the first is 0.5 %
-                           # off, the second 0.06 %, then within 0.01 %)
+RING_STEPS = 100           # largest time step: the band's shortest guessed period / 100; the
+                           # period reads about 0.15 % long against 5 ps steps (tt, band 11:
+                           # 0.2 % at 90 steps a period, 0.05 % at 180), the same share at
+                           # every point, so the line gain is kept
+RING_SKIP = 1              # periods skipped after a vctl step (tt, band 11, a 0.18 V step: the
+                           # first is 0.5 % off, the second 0.06 %, then within 0.01 %)
 RING_COUNT = 2             # periods averaged (they alternate by about 0.1 ps)
 RING_TRIES = 4
 SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
@@ -129,13 +132,8 @@ def instance(inst, cell, ports, conn):
 def mdll_parts(mdll_text=None):
     """tv_mdll read by names: (ports, instances, capacitors). instances: list of (name, cell,
     nets, line); capacitors: list of (nets, line) of its wire loads (C lines). The text is
-    spice/tv_mdll.spice unless MDLL_TEXT (or the environment's TERVANE_MDLL, a path) names
-    another."""
-    if mdll_text is None:
-        alt = os.environ.get("TERVANE_MDLL")
-        text = Path(alt).read_text() if alt else MDLL.read_text()
-    else:
-        text = mdll_text
+    spice/tv_mdll.spice's unless MDLL_TEXT is given."""
+    text = MDLL.read_text() if mdll_text is None else mdll_text
     ports, body = subckt(text, "tv_mdll")
     insts, caps = [], []
     for line in body:
@@ -290,7 +288,7 @@ def band_periods(env, band, vgrid, folder, guess):
     """Free-running period at BAND for every vgrid point (s), stepped runs in FOLDER.
 
     GUESS: a period at each point no shorter than the real one (from a slower band); a segment
-    lasts (SKIP + COUNT + 2) guessed periods. When a segment holds too few edges, the segments
+    lasts (SKIP + COUNT + 1.6) guessed periods. When a segment holds too few edges, the segments
     before it are kept and the rest runs again from it, lengthened from the edges it held (at
     most RING_TRIES runs)."""
     folder = Path(folder)
@@ -300,14 +298,14 @@ def band_periods(env, band, vgrid, folder, guess):
     for attempt in range(RING_TRIES):
         first = len(done)
         pts, gs = vgrid[first:], g[first:]
-        lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 2.0) * gi for gi in gs]
+        lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 1.6) * gi for gi in gs]
         starts = [T_RESTART + 0.2e-9]
         for ln in lens[:-1]:
             starts.append(starts[-1] + ln)
         starts = [math.ceil(x * 1e11) * 1e-11 for x in starts]
         tstop = math.ceil((starts[-1] + lens[-1]) * 1e10) * 1e-10
         ends = starts[1:] + [tstop]
-        tmax = min(RING_TMAX, min(gs) / 70.0)
+        tmax = min(gs) / RING_STEPS
         sub = folder / ("run%d" % attempt)
         out = sub / "ring.txt"
         run(ring_deck(env, band, stepped_vctl(pts, starts), tstop, tmax), sub, "ring")
@@ -344,8 +342,8 @@ def period_table(env, folder, vgrid, workers=WORKERS):
     table = [None] * len(BANDS)
 
     def chain(bands):
-        # the chain's first band: from FIRST_GUESS at the lowest vctl to half of it at the highest
-        guess = list(np.linspace(FIRST_GUESS, FIRST_GUESS / 2, len(vgrid)))
+        # the chain's first band: from FIRST_GUESS at the lowest vctl to 2/3 of it at the highest
+        guess = list(np.linspace(FIRST_GUESS, FIRST_GUESS / 1.5, len(vgrid)))
         for b in bands:
             table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess)
             guess = table[b]
@@ -693,10 +691,30 @@ def settle_time(t, x, t0, tol=0.05, tail=0.05):
     return float(ti - t0)
 
 
+def box_mean(t, x, width):
+    """X averaged over consecutive windows of WIDTH (s) from t[0]: (window mid-times, means),
+    each mean the trapezoidal integral over the window / WIDTH (so a trapezoidal solver's
+    sample-to-sample ringing of a current through a source averages out). MeasureError when
+    the record holds fewer than 3 windows."""
+    t = measure._times(t, "t", 2)
+    x = measure._array(x, "x", 2)
+    if x.size != t.size:
+        raise measure.MeasureError("t and x differ in length (%d, %d)" % (t.size, x.size))
+    width = measure._scalar(width, "width", positive=True)
+    n = int((t[-1] - t[0]) / width)
+    if n < 3:
+        raise measure.MeasureError("the record holds %d windows of %g s" % (n, width))
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t))))
+    edges = t[0] + width * np.arange(n + 1)
+    qe = np.interp(edges, t, q)
+    return edges[:-1] + width / 2, np.diff(qe) / width
+
+
 def bias_startup(env, folder):
     """Time from bias_en's rise (2 ns, through 300 ohm, 100 ps edge, supply on) until the pump's
     UP current into vctl (0.85 V, a source) is within 5 % of its final value (s): tv_bias
-    feeding tv_pump with its switches set for UP and en high, as the sequencer starts them."""
+    feeding tv_pump with its switches set for UP and en high, as the sequencer starts them. The
+    current is taken in 10 ns means (box_mean), 3 us in all."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "en",
@@ -720,9 +738,11 @@ wrdata bias.txt i(Vc)
 """.format(pre=spice.preamble(env), vdd=vdd, body="\n".join(lines))
     run(deck, folder, "bias")
     t, (i,) = spice.read_wrdata(Path(folder) / "bias.txt", 1)
-    if np.mean(i[-20:]) <= 0:
+    tm, im = box_mean(t, i, 10e-9)        # the source's current rings sample to sample (trap)
+    if np.mean(im[-10:]) <= 0:
         raise spice.SimError("the pump's UP current is not positive after start-up; see %s" % folder)
-    return settle_time(t, i, 2.05e-9)
+    t_en = 2.05e-9                       # bias_en's mid-crossing
+    return settle_time(tm, im, tm[0]) + (tm[0] - t_en)
 
 
 # ---- the search, as the architecture's section 2 runs it ---------------------------------------
@@ -740,75 +760,130 @@ def sar(trial_fast, bits):
     return code
 
 
-def search(period_fn, v_taps, f_target, mid_tap=32):
-    """The start-up search on a period function period_fn(band, vctl) (s): band by SAR with vctl
-    at the ladder's middle tap MID_TAP, then the tap by SAR in that band. Returns (band, tap,
-    f at the chosen band and tap)."""
+def search(period_fn, v_taps, f_target, mid_tap=32, tol=0.006):
+    """The start-up search (architecture, section 2, as tv_seq runs it) on a period function
+    period_fn(band, vctl) (s): the band by SAR with vctl at the ladder's middle tap MID_TAP; then
+    the tap by SAR in that band, keeping the nearest of the tap search's trials; if the band's
+    taps do not reach the target (slow at tap 63, or fast at tap 0, by more than TOL), the next
+    band that way, one way only. Returns (band, tap, f at the chosen band and tap)."""
     if len(v_taps) != 64:
         raise measure.MeasureError("the ladder needs 64 taps, has %d" % len(v_taps))
     f_target = measure._scalar(f_target, "f_target", positive=True)
     v_mid = float(v_taps[mid_tap])
     band = sar(lambda b: 1.0 / period_fn(b, v_mid) > f_target, 4)
-    tap = sar(lambda k: 1.0 / period_fn(band, float(v_taps[k])) > f_target, 6)
-    return band, tap, 1.0 / period_fn(band, float(v_taps[tap]))
+    way = 0
+    while True:
+        f = lambda k: 1.0 / period_fn(band, float(v_taps[k]))      # noqa: E731
+        trials = {}
+
+        def fast(k):
+            trials[k] = f(k)
+            return trials[k] > f_target
+        floor = sar(fast, 6)
+        trials.setdefault(floor, f(floor))
+        tap = min(trials, key=lambda k: (abs(trials[k] - f_target), k))
+        if tap == 63 and trials[63] < f_target * (1 - tol) and band < 15 and way >= 0:
+            band, way = band + 1, 1
+        elif floor == 0 and trials[0] > f_target * (1 + tol) and band > 0 and way <= 0:
+            band, way = band - 1, -1
+        else:
+            return band, tap, trials[tap]
 
 
 # ---- window and injection path ----------------------------------------------------------------
 
-def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=4):
-    """The window against fbk at one frequency, in the ring of tv_mdll with injection on: vctl at
-    VCTL (where the free ring runs at N f_ref), a reference at F_REF from the restart (pad
-    source, 100 ps edges, 300 ohm). Returns (open_frac, close_frac), means over the windows
-    after the first: opening before fbk's rising edge in the window and closing after it, as
-    fractions of the output period (both positive when the window surrounds the edge)."""
-    vdd = float(env["SIGNOFF_VDD"])
+def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2):
+    """The ring of tv_mdll with injection on at VCTL (where the free ring runs at N f_ref), a
+    reference at F_REF (pad source, 100 ps edges, 300 ohm) whose first rising edge restarts ring
+    and divider from the preset force flop; CYCLES reference cycles, time step T / 250. Returns
+    (t, ref, fbk, lin, win)."""
     t_ref = 1.0 / f_ref
     t_out = t_ref / N
     tr = 100e-12
     src = "pulse(0 {vdd} %gn %gp %gp %gp %gn)" % (T_RESTART * 1e9, tr * 1e12, tr * 1e12,
                                                  (t_ref / 2 - tr) * 1e12, t_ref * 1e9)
-    tstop = T_RESTART + (cycles + 0.4) * t_ref
-    deck = ring_deck(env, band, "%.6f" % vctl, math.ceil(tstop * 1e10) * 1e-10,
-                     min(5e-12, t_out / 200), ref_src=src, inject=True,
-                     save="v(fbk) v(win)", out="win.txt")
+    tstop = math.ceil((T_RESTART + cycles * t_ref + 0.6 * t_out) * 1e10) * 1e-10
+    deck = ring_deck(env, band, "%.6f" % vctl, tstop, t_out / 250, ref_src=src, inject=True,
+                     save="v(ref) v(fbk) v(lin) v(win)", out="win.txt")
     run(deck, folder, "win")
-    t, (fbk, win) = spice.read_wrdata(Path(folder) / "win.txt", 2)
-    wr = measure.crossings(t, win, vdd / 2, "rise", at_least=2)
-    wf = measure.crossings(t, win, vdd / 2, "fall", at_least=2)
-    tf = measure.crossings(t, fbk, vdd / 2, "rise", at_least=8)
-    we = measure.window_edges(wr, wf, tf, t_out)
-    return float(-np.mean(we.opening[1:])), float(np.mean(we.closing[1:]))
+    t, (ref, fbk, lin, win) = spice.read_wrdata(Path(folder) / "win.txt", 4)
+    return t, ref, fbk, lin, win
 
 
-def window_params(env, folder, period_fn, v_taps, workers=WORKERS):
-    """The window at 400, 640 and 800 MHz and the injection path: from benches/window.py's
-    measuring functions when that module offers them; otherwise the window in the ring at 640 MHz
-    alone (window_in_ring) and the path from the line bench's mux match check, each said so in
-    the log and in the returned 'about' text. Returns (window dict, inject dict, about)."""
+def window_figures(env, t, ref, fbk, lin, win, t_out, wb):
+    """(open_frac, close_frac, path_s) of one window run: means over its windows, measured by
+    benches/window.py's functions (module WB) as its own bench measures them: the opening and
+    closing against fbk's rising edge in the window in periods of the fbk cycles before it, the
+    path ref->out less fbk->out. With WB None: the window by measure.window_edges at T_OUT and
+    no path (None)."""
+    h = float(env["SIGNOFF_VDD"]) / 2
+    r_fbk = measure.crossings(t, fbk, h, "rise", 2 * N)
+    r_win = measure.crossings(t, win, h, "rise", 1)
+    f_win = measure.crossings(t, win, h, "fall", 1)
+    if wb is None:
+        we = measure.window_edges(r_win, f_win, r_fbk, t_out)
+        return float(-np.mean(we.opening)), float(np.mean(we.closing)), None
+    r_ref = measure.crossings(t, ref, h, "rise", 2)
+    # tv_mux is non-inverting (tt: lin rises 116 ps after fbk's rise, and 117 ps after the
+    # injected reference's): the injected edge at the mux's out is a rising one, so out's
+    # rising edges go where window_paths names out's edges
+    r_lin = measure.crossings(t, lin, h, "rise", 2 * N)
+    per = wb.periods_before(r_fbk, r_win)
+    o, c = wb.window_fracs(r_win, f_win, r_fbk, per)
+    d_ref, d_fbk = wb.window_paths(r_ref, r_fbk, r_lin, r_win, f_win)
+    return float(np.mean(o)), float(np.mean(c)), float(np.mean(np.asarray(d_ref) - np.asarray(d_fbk)))
+
+
+WINDOW_REFS = (50e6, 80e6, 100e6)   # the window's references: 400, 640 and 800 MHz out
+
+
+def window_params(env, folder, period_fn, v_taps, vgrid):
+    """The window at 400, 640 and 800 MHz and the injection path, in the ring as tv_mdll loads it
+    (window_in_ring: injection on, two reference cycles from the restart) at the band the search
+    picks on PERIOD_FN and the vctl where the free ring runs at N f_ref (over VGRID), measured
+    by benches/window.py's functions as the window bench measures them; the path is the 640 MHz
+    run's. When window.py offers no such functions: the window by measure.window_edges and the
+    path from the line bench's static mux match check, said so. Returns (window, inject, about)."""
     try:
         from benches import window as wb          # the window bench's measurements
+        if not all(hasattr(wb, f) for f in ("periods_before", "window_fracs", "window_paths")):
+            wb = None
     except ImportError:
         wb = None
-    if wb is not None and hasattr(wb, "window_figures"):
-        fig = wb.window_figures(env, Path(folder))
-        return ({"freq_hz": fig["freq_hz"], "open_frac": fig["open_frac"],
-                 "close_frac": fig["close_frac"]},
-                {"path_s": fig["path_s"]},
-                "window and injection path from benches/window.py at %s MHz"
-                % ", ".join("%.0f" % (f / 1e6) for f in fig["freq_hz"]))
-    band, _, _ = search(period_fn, v_taps, N * F_REF)
-    vl = vctl_at(period_fn, band, 1.0 / (N * F_REF), v_taps[0], v_taps[-1])
-    o, c = window_in_ring(env, band, vl, Path(folder) / "w640")
-    from benches import line
-    run(line.mux_match_deck(env), Path(folder) / "match", "match")
-    t, vecs = spice.read_wrdata(Path(folder) / "match" / "match.txt", 8)
-    h = float(env["SIGNOFF_VDD"]) / 2
-    d = line.edge_delay(t, vecs[0], vecs[1], h, True) - line.edge_delay(t, vecs[2], vecs[3], h, True)
-    about = ("window at 640 MHz only (benches/window.py offers no measuring function yet), in the "
-             "ring with injection on at band %d, %.3f V; injection path from the line bench's mux "
-             "match check (static window), rising edges" % (band, vl))
-    log(about)
-    return ({"freq_hz": [640e6], "open_frac": [o], "close_frac": [c]}, {"path_s": d}, about)
+    points = []
+    for f_ref in WINDOW_REFS:
+        band, _, _ = search(period_fn, v_taps, N * f_ref)
+        points.append((f_ref, band, vctl_at(period_fn, band, 1.0 / (N * f_ref), vgrid[0], vgrid[-1])))
+
+    def one(pt):
+        f_ref, band, v = pt
+        w = window_in_ring(env, band, v, Path(folder) / ("f%03d" % round(f_ref / 1e6)), f_ref)
+        return window_figures(env, *w, t_out=1.0 / (N * f_ref), wb=wb)
+
+    with ThreadPoolExecutor(max_workers=len(points)) as ex:
+        res = list(ex.map(one, points))
+    for (f_ref, band, v), (o, c, d) in zip(points, res):
+        log("window at %.0f MHz (band %d, %.4f V): opens %.4f T before fbk, closes %.4f T after%s"
+            % (N * f_ref / 1e6, band, v, o, c,
+               "" if d is None else "; ref->out less fbk->out %+.2f ps" % (d * 1e12)))
+    about = ("window at %s MHz in the ring as tv_mdll loads it, injection on, at the band and vctl "
+             "the search picks on the model's ring; measured by benches/window.py's functions"
+             % ", ".join("%.0f" % (N * f / 1e6) for f in WINDOW_REFS))
+    path = res[WINDOW_REFS.index(F_REF)][2]
+    if path is None:
+        from benches import line
+        run(line.mux_match_deck(env), Path(folder) / "match", "match")
+        t, vecs = spice.read_wrdata(Path(folder) / "match" / "match.txt", 8)
+        h = float(env["SIGNOFF_VDD"]) / 2
+        path = (line.edge_delay(t, vecs[0], vecs[1], h, True)
+                - line.edge_delay(t, vecs[2], vecs[3], h, True))
+        about = ("window at %s MHz in the ring as tv_mdll loads it (measure.window_edges: "
+                 "benches/window.py offers no measuring functions); injection path from the line "
+                 "bench's static mux match check, rising edges"
+                 % ", ".join("%.0f" % (N * f / 1e6) for f in WINDOW_REFS))
+        log(about)
+    return ({"freq_hz": [N * f for f in WINDOW_REFS], "open_frac": [r[0] for r in res],
+             "close_frac": [r[1] for r in res]}, {"path_s": path}, about)
 
 
 def vctl_at(period_fn, band, period, v_lo, v_hi):
@@ -887,7 +962,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
         "%.4f V (%s)" % (band, tap, f_tap / 1e6, v_op, interp))
     with ThreadPoolExecutor(max_workers=6) as ex:
-        fw = ex.submit(window_params, env, folder / "window", period_fn, v_taps, workers)
+        fw = ex.submit(window_params, env, folder / "window", period_fn, v_taps, vgrid)
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))

@@ -233,13 +233,29 @@ def test_search_band_at_the_middle_tap_then_the_tap():
     band, tap, f_tap = bl.search(_ring, TAPS, f)
     v_mid = TAPS[32]
     assert 1 / _ring(band, v_mid) <= f < 1 / _ring(band + 1, v_mid)
-    assert f_tap <= f < 1 / _ring(band, TAPS[tap + 1])
+    f_lo, f_hi = 1 / _ring(band, TAPS[tap - 1]), 1 / _ring(band, TAPS[tap + 1])
+    assert f_lo < f < f_hi                           # the nearest tap: its neighbours bracket f
     assert f_tap == pytest.approx(1 / _ring(band, TAPS[tap]))
+    assert abs(f_tap - f) <= min(abs(f_lo - f), abs(f_hi - f))
     # a faster ring picks a slower band
     band2, _, _ = bl.search(lambda b, v: _ring(b, v) / 1.2, TAPS, f)
     assert band2 < band
     with pytest.raises(MeasureError):
         bl.search(_ring, TAPS[:63], f)
+
+
+def test_search_moves_one_band_when_the_taps_do_not_reach():
+    # bands 0.25 apart spanning 9 %: band 6 tops out at 1080 MHz, band 7 starts at 1089 MHz
+    def gappy(band, v):
+        return 1.0 / (400e6 * (1 + 0.25 * band) * (0.95 + 0.1 * v))
+    assert 1 / gappy(6, 1.3) == pytest.approx(1080e6) and 1 / gappy(7, 0.4) == pytest.approx(1089e6)
+    band, tap, f_tap = bl.search(gappy, TAPS, 1085e6)     # 0.46 % slow at the top: kept
+    assert (band, tap) == (6, 63)
+    band, tap, f_tap = bl.search(gappy, TAPS, 1087e6)     # 0.64 % slow: the band above,
+    assert (band, tap) == (7, 0)                           # and no way back down
+    assert f_tap == pytest.approx(1089e6)
+    band, tap, f_tap = bl.search(gappy, TAPS, 1070e6)
+    assert band == 6 and abs(f_tap / 1070e6 - 1) < 0.002
 
 
 def test_vctl_at_inverts_the_period_and_refuses_out_of_reach():
@@ -304,3 +320,18 @@ def test_mdll_instance_by_port_names():
     # a port the bench does not know fails, never wired by position
     with pytest.raises(SimError, match="trim"):
         loop.mdll_instance(4, mdll_text=MDLL_PORTS.replace("early late", "early late trim"))
+
+
+def test_box_mean_removes_trap_ringing():
+    t = np.arange(0, 3001) * 2 * NS
+    x = 100e-6 + np.where(np.arange(t.size) % 2, -4e-6, 4e-6)
+    tm, m = bl.box_mean(t, x, 10 * NS)
+    assert m == pytest.approx(np.full(m.size, 100e-6), rel=2e-3)
+    assert tm[0] == pytest.approx(5 * NS) and tm[1] - tm[0] == pytest.approx(10 * NS)
+    ramp = t * 1e3                                   # a ramp: the mean is the mid value
+    tm, m = bl.box_mean(t, ramp, 10 * NS)
+    assert m == pytest.approx(tm * 1e3, rel=1e-9)
+    with pytest.raises(MeasureError):
+        bl.box_mean(t[:5], x[:5], 10 * NS)
+    with pytest.raises(MeasureError):
+        bl.box_mean(t, x[:-1], 10 * NS)

@@ -1,0 +1,68 @@
+# The model and loop benches (benches/blocks.py, benches/model.py, benches/loop.py)
+
+One script in three files. `benches/blocks.py` holds the block measurements that both benches
+make at their corner (each bench measures what it needs: benches share no results and write no
+cache); `python3 -m benches.model` adds the model's figures; `python3 -m benches.loop` adds the
+whole transistor loop and its comparison with the model. Every run is schematic until a block is
+drawn (hand-written SPICE, junction areas, estimated wire loads).
+
+## The block measurements
+
+| parameter | how (deck written by blocks.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) |
+|---|---|
+| ring.period_s | the ring as tv_mdll builds it: every instance of tv_mdll except the control-voltage cells (tv_bias, tv_pump, tv_pump_opamp, tv_loopcap, tv_vcinit), with tv_mdll's own wire loads, so the line drives the divider, the PFD gates, the lock window, the divider's reset gate and the output buffer (into a kit clkbuf_16 and 50 fF) that it drives in the loop; read from spice/tv_mdll.spice by port and net names, never by position. vctl from a source, stepped through the grid in one run a band; the force flop preset and the reference's rise restart ring and divider as align does, the reference then held high. Per point: skip 1 period after the step, mean of the next 2. |
+| ring.vctl_v | 5 points evenly over min(0.4 V, tap 0) .. max(1.3 V, tap 63): the control range and the ladder's reach (0.4-1.3636 V at ff_cold). 0.4 and 0.625 V bound the tuning curve's foot at tt. |
+| pump.icp_a | tv_pump fed by tv_bias, DC, UP on in one copy and DN on in another, vctl held at the 640 MHz operating point: (I_up + I_dn) / 2 |
+| pump.gain_a, null_s | tv_pfd driving tv_pump into tv_loopcap at that vctl, window and inputs from 300 ohm sources with 50 ps edges, the reference preceding by -60, 0 and +60 ps; the change of vctl over the last 3 of 5 reference periods gives the charge a period; a least-squares line Q = G (x - e0) |
+| pump.leak_a | DC at that vctl: bias on, pump disabled (en low, switches off), ladder disabled (en low), loop capacitor; the current drawn off vctl (positive = discharging). A transient drift of pA on pF would sit under the solver's tolerance, so the drift in the loop is leak / C. |
+| cap_f | tv_loopcap, 1 MHz AC |
+| ladder.v_tap_v | tv_vcinit, en high, one operating point a code, 64 codes in one run |
+| ladder.tau_s | vctl (tv_loopcap, the disabled pump) preset at tap 0, code 63, en rising through 300 ohm: ln of the distance to the final value fitted over 30 % .. 2 % of the step |
+| window, inject.path_s | benches/window.py's window_run (its deck: ring, divider, injection on, two reference cycles from the restart) at 400, 640 and 800 MHz, at the band the search picks on the model's ring and the vctl where the free ring runs at N f_ref; the path is the 640 MHz run's mean ref->out less fbk->out |
+| lockwin.tol_frac | 0.05, the architecture's tolerance (section 2); not a measurement: tv_lockwin's tolerances are the modes bench's |
+| bias.startup_s | bias_en rising with the supply on, tv_bias feeding tv_pump (UP on) into a 0.85 V source: the time until the pump's current, in 10 ns means, stays within 5 % of its final value (3 us run) |
+
+At most two ngspice processes run at a time (one semaphore in blocks.py for every run, the window
+bench's included); the noise measurement (benches/noise.py, model bench only) runs after them,
+alone, with its own two.
+
+## The search and the figures of the model bench
+
+The search of the architecture's section 2 is emulated on the model's ring (the model's PCHIP
+interpolation of the measured table): the band by successive approximation, MSB first, with vctl
+at the ladder's middle tap (32), a trial's bit kept unless the ring runs faster than the target;
+then the tap the same way in that band. That leaves the ring at or below the target by less than
+one tap. The loop then settles where the model's ring gives the lock period (the model's
+`lock_vctl`), and the loop gain there is beta = N G |Kt| / C with G the PFD and pump's measured
+charge a unit of phase error. Targets every 5 MHz from 400 to 800 MHz (reference = f / 8):
+beta_min, beta_max; bandwidth_mhz = beta f_ref / 2 pi at 640 MHz from 80 MHz. The lock times are
+the RTL's own (tb/coldstart.py around the model's Mdll, the one source of the sequence), at 80, 50
+and 100 MHz. jitter_rms_ps is the model's estimate from the noise inputs, at the 640 MHz band and
+lock vctl, printed with each source alone and labelled an estimate.
+
+## The loop run
+
+The preset is the first milestone's: the force flop set, vctl preset by Newton steps on the whole
+tv_mdll deck with injection off until the ring's 8th rising edge at fbk comes 50 ps late against
+the reference (the last two points give the line gain in place). The run then lasts 1 + 5 / beta
+reference cycles from the blocks' loop gain (at least 30); if neither 5 / beta cycles of the
+measured loop gain have passed nor has the error moved under 0.2 ps over the last 10 cycles
+(`drift_last10_ps`), it runs again twice as long, up to 160 cycles, where an unsettled run fails
+(design review, T7).
+
+The model's `track` starts from the same state: the same first error at the first window. Its vctl
+is where the model's own ring gives that first error (T = (T_ref + e0 - d) / N), not the deck's
+preset voltage: the table's absolute period reads about 0.15 % long (time step, below) and is
+taken with the ring's loads rather than in the loop, and 0.15 % of a period is 15 ps over 8
+periods, a third of the step; the comparison is of the loop's response, and both voltages are
+printed. model_error_pct is the largest difference of the two error sequences over the whole run
+as a share of the 50 ps step.
+
+## Accuracy and run time of the period table
+
+Time step: the band's shortest guessed period / 100. Against 5 ps steps (tt, band 11, 0.85 V) the
+period read 0.05 % long at 10 ps (180 steps a period) and 0.2 % at 20 ps (90 steps); the share is
+the same at every point of a band, so the line gain keeps its value. After a 0.18 V step of vctl
+the first period was 0.5 % off, the second 0.06 %, the later ones within 0.01 % (the line's bias
+node settling): one period is skipped. A separate run a point cost 4.2 s of start-up each (the
+corner's model files), so a band is one run.
