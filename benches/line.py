@@ -17,8 +17,8 @@ non-zero when a simulation fails.
 The loop script uses ring_frequency() and ring_period_slope() for single points.
 
 `python3 -m benches.line --mux` (same environment) runs the mux checks instead: path match
-(ref->out against fbk->out, ref->ref_pd against fbk->fb_pd, equal drivers and loads) and the
-force flop's hold, release and set in the ring.
+(ref->out against fbk->out through the inverting select, ref->ref_pd against fbk->fb_pd, equal
+drivers and loads) and the force flop's hold, release and set in the ring.
 """
 import math
 import sys
@@ -292,15 +292,17 @@ wrdata match.txt v(refA) v(outA) v(fbkB) v(outB) v(refC) v(rpC) v(fbkC) v(fpC)
 """ % (spice.preamble(env), MUX_VCTL)
 
 
-def edge_delay(t, a, b, level, rising):
-    """Delay from A's first crossing of LEVEL to B's first crossing after it (same sense)."""
+def edge_delay(t, a, b, level, rising, inverting=False):
+    """Delay from A's first crossing of LEVEL (rising or falling) to B's first crossing after it,
+    of the same sense, or of the other sense when INVERTING (an inverting gate from A to B)."""
     ca = crossings(t, a, level, rising)
     if ca.size == 0:
         raise ValueError("edge_delay: no %s edge at the input" % ("rising" if rising else "falling"))
-    cb = crossings(t, b, level, rising)
+    out_rising = rising != bool(inverting)
+    cb = crossings(t, b, level, out_rising)
     cb = cb[cb > ca[0]]
     if cb.size == 0:
-        raise ValueError("edge_delay: no %s edge at the output" % ("rising" if rising else "falling"))
+        raise ValueError("edge_delay: no %s edge at the output" % ("rising" if out_rising else "falling"))
     return cb[0] - ca[0]
 
 
@@ -314,8 +316,8 @@ def mux_check(env, folder):
     spice.run(mux_match_deck(env), folder / "match", "match")
     t, (ra, oa, fb, ob, rc, rpc, fc, fpc) = spice.read_wrdata(folder / "match" / "match.txt", 8)
     for rising, name in ((True, "rise"), (False, "fall")):
-        d_ref = edge_delay(t, ra, oa, h, rising)
-        d_fbk = edge_delay(t, fb, ob, h, rising)
+        d_ref = edge_delay(t, ra, oa, h, rising, inverting=True)
+        d_fbk = edge_delay(t, fb, ob, h, rising, inverting=True)
         d_rpd = edge_delay(t, rc, rpc, h, rising)
         d_fpd = edge_delay(t, fc, fpc, h, rising)
         ok1, ok2 = abs(d_ref - d_fbk) <= 3e-12, abs(d_rpd - d_fpd) <= 2e-12
@@ -328,17 +330,18 @@ def mux_check(env, folder):
     spice.run(mux_force_deck(env), folder / "force", "force")
     t, (ref, lin, fbk, frc) = spice.read_wrdata(folder / "force" / "force.txt", 4)
     t_ref = crossings(t, ref, h, True)
+    # held: the mux inverts, so out (lin) sits high on the low reference and fbk high
     hold = (t > 0.5e-9) & (t < t_ref[0])
-    held = lin[hold].max() < 0.1 * vdd and fbk[hold].min() > 0.9 * vdd
-    t_lin = crossings(t, lin, h, True)
+    held = lin[hold].min() > 0.9 * vdd and fbk[hold].min() > 0.9 * vdd
+    t_lin = crossings(t, lin, h, False)
     t_lin = t_lin[t_lin > t_ref[0]][0]
     t_clr = crossings(t, frc, h, False)[0]
     t_fbk = crossings(t, fbk, h, False)
     t_fbk = t_fbk[t_fbk > t_ref[0]][0]
-    # after out has risen (100 ps past its crossing) it must stay high until fbk falls
+    # after out has fallen (100 ps past its crossing) it must stay low until fbk falls
     keep = (t > t_lin + 100e-12) & (t < t_fbk)
-    lin_low = lin[keep].min()
-    released = t_clr > t_lin and lin_low > 0.9 * vdd
+    lin_low = lin[keep].max()
+    released = t_clr > t_lin and lin_low < 0.1 * vdd
     t_set = crossings(t, frc, h, True)
     t_set = t_set[t_set > 13e-9]
     t_ref2 = t_ref[t_ref > 13e-9]
@@ -347,12 +350,12 @@ def mux_check(env, folder):
         fall = crossings(t, fbk, h, False)
         fall = fall[(fall > 13e-9) & (fall < t_set[0])]
         after = (t > t_set[0] + 1e-9) & (t < t_ref2[0])
-        set_ok = fall.size > 0 and lin[after].max() < 0.1 * vdd and fbk[after].min() > 0.9 * vdd
+        set_ok = fall.size > 0 and lin[after].min() > 0.9 * vdd and fbk[after].min() > 0.9 * vdd
     fails += (not held) + (not released) + (not set_ok)
-    lines.append("force: frc preset high with ref low holds the line (out low, fbk high): %s"
+    lines.append("force: frc preset high with ref low holds the line (out high, fbk high): %s"
                  % ("ok" if held else "FAIL"))
-    lines.append("force: ref rises -> out rises after %.0f ps, frc clears after %.0f ps, out stays "
-                 "above %.2f V until fbk falls %.0f ps after ref: %s"
+    lines.append("force: ref rises -> out falls after %.0f ps, frc clears after %.0f ps, out stays "
+                 "below %.2f V until fbk falls %.0f ps after ref: %s"
                  % ((t_lin - t_ref[0]) * 1e12, (t_clr - t_ref[0]) * 1e12, lin_low,
                     (t_fbk - t_ref[0]) * 1e12, "ok" if released else "FAIL"))
     lines.append("force: force high, ref low -> frc sets on a falling edge of fbk and holds the "

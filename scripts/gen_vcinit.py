@@ -47,6 +47,18 @@ TG_EN = dict(wn=30.0, ln=0.5, wp=80.0, lp=0.25)
 # logic: input inverters, NAND3 + inverter for each one-hot line
 INV_SIZE = dict(wn=0.84, wp=1.68)       # a one-hot line drives 8 gates (or 16 for t's literals)
 NAND3_SIZE = dict(wn=1.26, wp=0.84)     # three in series: 1.5x the inverter's NMOS
+# Wire estimates (Cw*, removed once drawn): metal 1 / 2 at 0.16 fF/um (a 0.14 um wire over
+# substrate with one neighbour at 0.3 um, from the kit's Magic tech file; the line's header gives
+# the sums). Lengths from a floor plan of the ladder as 8 rows of 8 taps (about 8 um a unit), the
+# tap gates beside their taps, the group gates and decoders at the row ends.
+C_PER_UM = 0.16e-15
+L_LADDER = 8      # um, unit to unit and into its tap gate (each ladder node)
+L_BUS = 70        # um, a group bus along its row of eight tap gates and to its group gate
+L_ROOT = 70       # um, the root along the eight group gates to the enable gate
+L_VCTL = 50       # um, the enable gate to the block's vctl pin
+L_ONEHOT = 70     # um, a one-hot line (and its complement) along the eight gates it drives
+L_LITERAL = 40    # um, a t bit or its complement to its decoder's NAND3s
+L_LOCAL = 3       # um, a gate's inner node
 
 
 def mos(name, d, g, s, b, kind, w, l):
@@ -94,6 +106,36 @@ def res(name, a, b):
             % (name, a, b, UNIT_W, UNIT_L, UNIT_M))
 
 
+def cw(name, node, length_um):
+    """A wire estimate: LENGTH_UM of metal 1 / 2 at C_PER_UM."""
+    return "Cw%s %s vss %.3gf" % (name, node, length_um * C_PER_UM * 1e15)
+
+
+def wires(ladder_nodes):
+    """Wire estimates of every node that a wire joins (static nodes too)."""
+    out = ["* --- wire estimates (see the script's C_PER_UM and lengths): ladder nodes %d um, group"
+           " buses %d um, root %d um, vctl %d um, one-hot lines %d um, bits %d um, inner nodes %d um"
+           % (L_LADDER, L_BUS, L_ROOT, L_VCTL, L_ONEHOT, L_LITERAL, L_LOCAL)]
+    for n in ladder_nodes:
+        out.append(cw(n, n, L_LADDER))
+    for g in range(8):
+        out.append(cw("bus%d" % g, "bus%d" % g, L_BUS))
+    out.append(cw("root", "root", L_ROOT))
+    out.append(cw("vctl", "vctl", L_VCTL))
+    for pre in ("lo", "hi"):
+        for k in range(8):
+            out.append(cw("%s%d" % (pre, k), "%s%d" % (pre, k), L_ONEHOT))
+            out.append(cw("%sb%d" % (pre, k), "%sb%d" % (pre, k), L_ONEHOT))
+            out.append(cw("x%s%d" % (pre, k), "xD%s%d1" % (pre, k), L_LOCAL))
+            out.append(cw("y%s%d" % (pre, k), "xD%s%d2" % (pre, k), L_LOCAL))
+    for k in range(NBITS):
+        out.append(cw("t%d" % k, "t%d" % k, L_LITERAL))
+        out.append(cw("t%db" % k, "t%db" % k, L_LITERAL))
+    out.append(cw("en", "en", L_LITERAL))
+    out.append(cw("enb", "enb", L_ONEHOT))
+    return out
+
+
 def netlist():
     out = []
     w = out.append
@@ -113,7 +155,9 @@ def netlist():
     w("* Bring-up deck vcinit.sp (schematic): taps 399.6 / 842.6 / 1300.0 mV at codes 0/31/63 at")
     w("* tt; 3.6 pF from 0 V to within 0.5 LSB of code 63 in 76 ns at tt (93 ns ss_hot, 166 ns at")
     w("* the ss 1.71 V -40 C crossing); ladder 181 uA (0.33 mW) at tt while en is high, during the")
-    w("* search only; en low: 0.29 nA onto vctl at ss_hot (125 C), about 1 pA at tt.")
+    w("* search only; en low: 0.29 nA onto vctl at ss_hot (125 C), about 1 pA at tt (figures of the")
+    w("* ladder before its wire estimates; the estimates, at the end, add about %.0f fF in all)."
+      % (sum(float(x.split()[-1][:-1]) for x in wires(["n"] * (N_TOP + N_BOT + NTAPS + 1))[1:])))
     ntg = 2 * (NTAPS + 8 + 1)
     nlog = 2 * 7 + 2 * 8 * (6 + 2)
     w("* Transistors: %d (gates %d, enable switches 2, logic %d)." % (ntg + 2 + nlog, ntg, nlog))
@@ -147,6 +191,7 @@ def netlist():
     w("* nfet w=%g l=%g, pfet w=%g l=%g (long: leakage)"
       % (TG_EN["wn"], TG_EN["ln"], TG_EN["wp"], TG_EN["lp"]))
     out.extend(tgate("E", "root", "vctl", "en", "enb", TG_EN))
+    out.extend(wires(nodes))
     w(".ends tv_vcinit")
     return "\n".join(out) + "\n"
 

@@ -1,26 +1,30 @@
 * tv_div8: TSPC Johnson divide-by-8 on the line's taps, with the injection window.
-* Ports: tap1, tap2 = buffered s2, s4 of the line (polarity of the line's input); rstb (active
-* low: the mux's frcb, released at the reference's rising edge that restarts the ring);
-* inj_en (injection on, active high); win (window, active high: to the mux's select and the
-* PFD); div (divided clock, 50 %, = q3); q0..q3 (Johnson state, 0000 after reset).
+* Ports: tap1, tap2 = the line's window taps (tv_line: tap2 from fbk through one replica stage
+* and an inverter, tap1 through two replica stages and a buffer); rstb (active low: the mux's
+* frcb, released at the reference's rising edge that restarts the ring); inj_en (injection on,
+* active high); win (window, active high: to the mux's select and the PFD); div (divided clock,
+* 50 %, = q3); q0..q3 (Johnson state, 0000 after reset).
 *
-* Timing (ring edges, T = output period, fbk rising at 0): tap2 falls one stage less its buffer
-* before fbk rises and rises about 0.5 T after; tap1 rises about 0.33 T after (640 MHz, tt, on
-* the line and mux of this writing: mux about 150 ps, stage 123 ps, tap buffer 116 ps).
-* NOR(tap1, tap2) is high from tap2's fall to tap1's rise each period: the window, armed one
-* period in eight.
-* The counter clocks on tap2's rise (about 0.5 T after fbk's rise, far from both window edges),
-* so the arming state changes only while tap2 is high and the window gate is shut.
-*   clock edge k (k = 0 is the first after the restart) -> state S(k+1); S0 = 0000 is the
-*   reset state and again the state after edge 7: armed = S0, so the window surrounds fbk's
-*   8th rising edge after the restart (and every 8th after).
-* The window gate is one NOR3 stage: opening = tap2's fall + one gate (the opening must precede
-* fbk by 0.03-0.05 T, and a tap edge precedes it by only a stage less the tap buffer). On the
-* line and mux of this writing the opening comes about 0.04 T AFTER fbk's rising edge and the
-* closing about 0.40 T after it (640 MHz, tt): the tap buffer (~116 ps) nearly cancels the
-* stage (~123 ps). The fix needs the line (see the divider's design notes).
-* inj_en is retimed by a flop on div's rise (entry to state S4, mid-way between windows); that
-* flop is cleared by rstb, so no window opens at the restart (state S0 with both taps low).
+* Timing (T = output period, fbk rising at 0; architecture, section 1):
+*   tap2 falls about 0.36 T before fbk rises (a stage and an inverter after fbk's fall) and rises
+*   as long after fbk rises; tap1 rises about 0.25 T after fbk rises (two stages and a buffer)
+*   and falls half a period later. "tap2 low OR tap1 low" covers -0.36 T .. +0.25 T, longer than
+*   the half-period a gate of two 50 % signals could give, with no gap (tap1 falls before tap2
+*   rises).
+*   win = NOT(armb OR (tap2 AND tap1)), one AOI21: it opens on tap2's fall and closes on tap1's
+*   rise in the armed period only. Both taps come from fbk's own edges, launched before the
+*   window: a late or missing reference cannot hold the window open.
+*   The counter clocks on tap2's fall (clk = NOT tap2, at the opening of every period's window
+*   slot); the arming flop clocks on tap1's rise (the close) and holds armb from one close to
+*   the next, so armb changes only in the gap between the close and the next opening (about
+*   0.4 T) and is stable across every window. Its D is S7 AND en: the counter reaches S7 at the
+*   opening of fbk's 7th period after the restart (clock k, k = 1.., gives state k mod 8; the
+*   first clock is about 0.64 T after the restart, well after the reset's release), the arming
+*   flop takes it at the close after fbk's 7th rising edge, and the window surrounds fbk's 8th
+*   rising edge (and every 8th after); at the next close it reads S0 and disarms.
+* inj_en is retimed by a flop on q3's rise (entry to S4, mid-way between windows); that flop and
+* the arming flop are cleared by rstb (armb high), so no window opens during the hold and the
+* restart.
 * Johnson feedback d0 = NOR(q3, q1b.q2) (equal to q3b on the 8 valid states): every one of the
 * 16 power-up states reaches the valid sequence within 5 clocks.
 
@@ -47,16 +51,23 @@ XM11 n4 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * q driver: 10 fF of output load plus the next flop and the decode
 XM12 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XM13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* wire estimates: inner nodes 2 um (0.3 fF), qb 5 um (0.8 fF); q's 10 um is at the divider's
+* level (a flop's q there, or the output port's wire)
+Cwa a vss 0.3f
+Cwb b vss 0.3f
+Cwqb qb vss 0.8f
 .ends tv_div8_tspc
 
 .subckt tv_div8 vdd vss tap1 tap2 rstb inj_en win div q0 q1 q2 q3
 
-* ---- counter clock: tap2 buffered (tap2 sees one inverter; clk drives 5 flops) ----
-XC1 clkb tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XC2 clkb tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XC3 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XC4 clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Cwclk clk vss 4f
+* ---- counter clock: clk = NOT tap2 through three inverters (tap2 sees 2.5 um; clk drives the
+* four counter flops, 15 um of gate, with edges of a few tens of ps)
+XC1 ck1 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XC2 ck1 tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XC3 ck2 ck1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XC4 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XC5 clk ck2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XC6 clk ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * ---- Johnson counter: q0 <- d0, q1 <- q0, q2 <- q1, q3 <- q2 ----
 XF0 vdd vss d0 clk rstb q0 qb0 tv_div8_tspc
@@ -79,28 +90,59 @@ XD2 div qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 * ---- inj_en retimed on q3's rise (entry to S4), cleared by rstb ----
 XFE vdd vss inj_en q3 rstb en enb tv_div8_tspc
 
-* ---- arming: c = NAND3(qb0, qb3, en) = not (state S0 and injection enabled), straight from
-* the flops' qb nodes (one stage earlier than q) so that tap2 rise -> clk -> qb -> c settles
-* within T/2 (500 ps at 1 GHz, ss_hot). c drives the window gate's 16 um PMOS.
-XR1 c qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XR2 c qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XR3 c en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XR4 c qb0 ar1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR5 ar1 qb3 ar2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR6 ar2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- arming: D = S7 AND en = q3 AND qb2 AND en (NAND3 + inverter; settled half a period
+* before the arming clock), flop on tap1's rise (the close), armb = NOT q. Reset gives q = 0,
+* armb high: disarmed.
+XR1 an q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XR2 an qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XR3 an en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XR4 an q3 ar1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XR5 ar1 qb2 ar2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XR6 ar2 en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XR7 armd an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR8 armd an vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* arming clock: tap1 through two inverters (tap1 sees 2.5 um)
+XK1 ak1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK2 ak1 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK3 ack ak1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XK4 ack ak1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XFA vdd vss armd ack rstb arm armqb tv_div8_tspc
+* armb driver: the window gate's 12 um PMOS and 0.84 um NMOS
+XR9 armb arm vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XR10 armb arm vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
-* ---- window: win = NOR3(c, tap1, tap2), one stage into ~35 fF (mux select, PFD gates, PFD) ----
-* pull-up: c (static while the window is open) at the supply, wide; tap1 (low for 0.2 T
-* before the opening) next; tap2 (the opening edge) at the output, so the stack's inner
-* nodes are already high when tap2 falls. Pull-down: tap1's rise closes the window.
-XW1 w1 c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XW2 w2 tap1 w1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XW3 win tap2 w2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XW4 win c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XW5 win tap1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XW6 win tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* wire estimates: the decode and the window gate sit beside the flops
+* ---- window: win = NOT(armb OR (tap2 AND tap1)), one AOI21 into ~35 fF (the mux's select
+* NOR and PFD gates, the PFD's win input, the wire). Pull-up: armb (static through the window)
+* at the supply, wide; tap2 (the opening edge) and tap1 (holds win after tap2 rises) in
+* parallel at the output. Pull-down: tap1 (the closing edge) at the output over tap2 (high
+* since 0.14 T); armb (disarmed periods) beside them.
+XW1 w1 armb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XW2 win tap2 w1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XW3 win tap1 w1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XW4 win tap1 w2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XW5 w2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XW6 win armb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ---- wire estimates (removed once drawn): metal 1 / 2 at 0.16 fF/um (the line's header gives
+* the basis). clk: 25 um along the four counter flops; ack: 5 um to the arming flop; the clock
+* buffers' inner nodes, the decode and the window gate's inner nodes 2-5 um; each flop's q to
+* the next flop and the decode 10 um, qb 5 um (in the flop cell); armb 10 um; win: 40 um to the
+* mux's select and PFD gates and the PFD; div and q0..q3: 30 um each toward the logic.
+Cwclk clk vss 4f
+Cwck1 ck1 vss 0.5f
+Cwck2 ck2 vss 0.8f
+Cwak1 ak1 vss 0.5f
+Cwack ack vss 0.8f
 Cwd0 d0 vss 1f
-Cwarm c vss 2f
-Cwwin win vss 2f
+Cwan an vss 0.8f
+Cwarmd armd vss 0.5f
+Cwarm arm vss 0.8f
+Cwarmb armb vss 1.6f
+Cwen en vss 1.6f
+Cwwin win vss 6.4f
+Cwdiv div vss 4.8f
+Cwq0 q0 vss 4.8f
+Cwq1 q1 vss 4.8f
+Cwq2 q2 vss 4.8f
+Cwq3 q3 vss 4.8f
 .ends tv_div8

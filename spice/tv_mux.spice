@@ -1,59 +1,41 @@
 * tv_mux: edge-select mux of the ring, its PFD gates and the force flop.
 *
-* Select (non-inverting): out = fbk when sel = 0, out = ref when sel = 1, sel = win OR frc OR byp
-* (byp: bypass, active high, the reference passes to the line continuously; the logic switches it
-* between windows).
-* Two gate levels: n1 = NOT(ref AND (win OR sel)), n2 = NOT(fbk AND selb), out = NAND(n1, n2);
-* win acts on n1 directly so an early reference passes at the window's opening in two gates (see
-* the select section). The two input gates are built alike, with ref and fbk on the same (lower)
-* stack input; the output NAND's pull-down is split
-* into two half stacks with the inputs in both orders, so n1 and n2 see the same gate and the same
-* stack position. ref and fbk each load: one select NAND, one PFD NAND, one flop inverter (equal).
-* sel/selb make before break when sel falls (selb = NOR first, sel after an inverter): both NANDs
-* pass for a moment, out = ref OR fbk, so the release of the force flop (ref high, fbk high)
-* leaves no glitch.
+* Select (inverting, one gate of two tristate inverters): out = NOT fbk when sel = 0, out = NOT
+* ref when sel = 1,
+* sel = win OR frc OR byp (byp: bypass, active high, the reference passes to the line
+* continuously; the logic switches it between windows). The line inverts an odd number of times
+* more, so mux and line close into a ring. ref and fbk each load one tristate's data pair, one
+* PFD NAND and one flop inverter (equal, about 21 um of gate each). sel/selb make
+* before break when sel falls (selb = NOR first, sel after an inverter): at the force flop's
+* release and at the window's close ref and fbk are both high, so out stays low throughout.
 *
 * PFD gates: ref_pd = ref AND win, fb_pd = fbk AND win, identical NAND + inverter taken at the
 * mux's own input pins, each for the PFD's input (about 5 fF).
 *
 * Force flop (node frc): master-slave, clocked by the falling edge of fbk, D = force, cleared
 * asynchronously while ref is high (NOR gates in both latches). It sets on a ring falling edge
-* while the reference is low; the reference's next rising edge passes through the select to out
-* and clears it. frc is the output of a static latch (NOR with a clocked keeper), so a bench may
+* while the reference is low (out is then held high, the line static with fbk high); the
+* reference's next rising edge passes through the select to out (out falls) and clears it. frc is the output of a static latch (NOR with a clocked keeper), so a bench may
 * preset it with .ic. frcb = NOT frc drives the divider's active-low reset (about 10 fF).
 .subckt tv_mux vdd vss ref fbk win force byp out ref_pd fb_pd frcb
-* ---- select: input gates, equal; ref / fbk on the lower (source-grounded) NMOS so that a pin's
-* load does not change with sel (in the window both pins feed the PFD gates and must match).
-* n1 = NOT(ref AND (win OR sel)): win acts on n1 directly, so a reference already high when the
-* window opens reaches out through two gates, as fbk does, not through the NOR, the inverter and
-* two gates (about 80 ps later at tt; the ring's own edge then won and the error grew from a 50 ps
-* start at ss_hot, loop bench, schematic). sel holds n1 on after win falls, so the break of the
-* reference path still follows the make of the fbk path (selb, the NOR, first).
-* n2 = NOT(fbk AND (selb OR selb)): the same devices, both parallel NMOS and both series PMOS on
-* selb, so n1 and n2 are alike whenever they pass (equal path delays).
-XMN1a n1 sel x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMN1w n1 win x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMN1b x1 ref vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMP1a n1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-* series pair, on only when both win and sel are low: it raises n1 only after the window has
-* closed (ref path break after the fbk path's make), not a timed edge, so small (0.84 um): less
-* capacitance on n1, which the fbk edge also sees through the output NAND's load
-XMP1b n1 sel xp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP1w xp1 win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN2a n2 selb x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMN2s n2 selb x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMN2b x2 fbk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMP2a n2 fbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMP2b n2 selb xp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2s xp2 selb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* ---- output NAND into the line's first stage (~20 fF): pull-down split in two half stacks,
-* n1 over n2 and n2 over n1, so both inputs are symmetric
-XMN3a out n1 x3a vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMN3b x3a n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMN3c out n2 x3c vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMN3d x3c n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMP3a out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP3b out n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ---- select: two tristate inverters onto out, out = NOT ref while sel, NOT fbk while selb
+* (sel, selb complementary: the function of an AOI22). Each path is its own stack, the data
+* device at the rail and the select device at out: ref: PMOS ref - PMOS selb - out - NMOS sel -
+* NMOS ref; fbk: PMOS fbk - PMOS sel - out - NMOS selb - NMOS fbk. The stack that is off is cut
+* from out by its select devices, so one path's delay does not depend on the other input's level
+* (an AOI22 with a series-parallel pull-up made the ref path 10 ps faster than fbk's while fbk
+* was high and ref low: window bench, tt, schematic). sel and selb are static while an edge
+* passes (the window opens 0.25-0.45 T before it). NMOS 5 um, PMOS 13 um (two in series each)
+* into the line's first stage (16 um of gate, about 25 fF with the wire): the mux is one gate of
+* the ring's half-period.
+XMNr1 out sel xr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNr0 xr ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPr1 out selb yr vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMPr0 yr ref vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMNf1 out selb xf vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNf0 xf fbk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPf1 out sel yf vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMPf0 yf fbk vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * ---- PFD gates, identical: ref_pd = ref AND win, fb_pd = fbk AND win. ref / fbk on the lower
 * (source-grounded) NMOS, so the pin's load does not change with win (the select path's edge
 * passes with win high for ref and low for fbk)
@@ -114,14 +96,47 @@ XMP17b xp17 fbkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * frcb for the divider's reset (~10 fF)
 XMN18 frcb frc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP18 frcb frc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* ---- select: selb = NOR(win, frc, byp) first, sel = NOT selb after it (make before break on
-* release); byp (bypass, static between windows) holds sel on like frc
-XMN19a selb win vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN19b selb frc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN19c selb byp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP19c x19c byp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMP19a selb win x19 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMP19b x19 frc x19c vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMN20 sel selb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP20 sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* ---- select: selb = NOR(win, frc, byp) first, sel = NOT selb after it, so on release (frc
+* falls) and at the window's close the fbk path makes before the ref path breaks; at the opening
+* both inputs are low and the AOI's output is high whatever sel is. byp (bypass, static between
+* windows) holds sel on like frc. Each of sel, selb drives 18 um of the tristates: NOR 2.1 / 3 x 8.4 um,
+* inverter 2.1 / 4.2 um (not in any edge's path: the select settles 0.25 T before the edges).
+XMN19a selb win vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMN19b selb frc vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMN19c selb byp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMP19c x19c byp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMP19b x19 frc x19c vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMP19a selb win x19 vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMN20 sel selb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMP20 sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* ---- wire estimates (removed once drawn): metal 1 / 2 at 0.16 fF/um (the line's header gives
+* the basis). out: 15 um to the line's first stage; ref and fbk: 10 um each inside the cell to
+* their gates (equal); the AOI's inner nodes 2-3 um; sel, selb: 10 um to the tristates; win: 10 um to the select and PFD gates; ref_pd, fb_pd: 20 um each to the PFD
+* (equal); frcb: 30 um to the divider's reset; the flop's inner nodes 3 um each
+Cwout out vss 2.4f
+Cwref ref vss 1.6f
+Cwfbk fbk vss 1.6f
+Cwyr yr vss 0.5f
+Cwyf yf vss 0.5f
+Cwxr xr vss 0.3f
+Cwxf xf vss 0.3f
+Cwsel sel vss 1.6f
+Cwselb selb vss 1.6f
+Cwwin win vss 1.6f
+Cwrpd ref_pd vss 3.2f
+Cwfpd fb_pd vss 3.2f
+Cwrp rp vss 0.5f
+Cwfp fp vss 0.5f
+Cwfrcb frcb vss 4.8f
+Cwfrc frc vss 1f
+Cwclr clr vss 1f
+Cwfbkd fbkd vss 1f
+Cwfbkn fbkn vss 1f
+Cwrefb refb vss 0.5f
+Cwfbkb fbkb vss 0.5f
+Cwma ma vss 0.5f
+Cwm m vss 0.5f
+Cwsa sa vss 0.5f
+Cwbyp byp vss 1.6f
+Cwforce force vss 1.6f
 .ends tv_mux

@@ -131,6 +131,17 @@ def test_edge_delay_known_answer_and_sense():
         lb.edge_delay(t, b, a, 0.9, True)
 
 
+def test_edge_delay_inverting_takes_the_other_sense():
+    t = np.linspace(0, 4e-9, 4001)
+    a = _step(t, 1.0e-9, True) - _step(t, 2.0e-9, True)          # rises 1 ns, falls 2 ns
+    b = 1.8 - (_step(t, 1.040e-9, True) - _step(t, 2.025e-9, True))   # falls 40 ps, rises 25 ps later
+    assert lb.edge_delay(t, a, b, 0.9, True, inverting=True) == pytest.approx(40e-12, abs=0.5e-12)
+    assert lb.edge_delay(t, a, b, 0.9, False, inverting=True) == pytest.approx(25e-12, abs=0.5e-12)
+    # the same sense on an inverted output takes the wrong edge: a rise of b after a's rise is
+    # its second edge, 1.025 ns later
+    assert lb.edge_delay(t, a, b, 0.9, True) == pytest.approx(1.025e-9, abs=0.5e-12)
+
+
 def test_edge_delay_missing_edge_raises():
     t = np.linspace(0, 4e-9, 401)
     flat = np.zeros_like(t)

@@ -1,6 +1,7 @@
 * tv_div8: recovery from all 16 power-up states. Sixteen dividers, one clock: tap2 and
 * tap1 from 640 MHz sources (80 ps edges; each divider has its own 300 ohm and two kit
-* inverters; tap1 precedes tap2 by 0.18 T as on the line), rstb high (no reset), inj_en high. Each divider starts, by .ic, in one
+* inverters; as on the line, tap2 rises 0.14 T and tap1 0.25 T after fbk's rise, both high
+* for half a period), rstb high (no reset), inj_en high. Each divider starts, by .ic, in one
 * of the 16 Johnson states (q0..q3 and the flops' inner qb nodes). After 10 clocks each must be
 * in the valid sequence: q3's next three rising edges 8 clocks apart, high for 4 clocks (the
 * counter is a shift register, so q2..q0 then follow), and win's next three openings 8 clocks
@@ -12,8 +13,8 @@
 .options method=trap
 .param tc=1.5625n
 Vdd vdd 0 {vsup}
-V2 s2 0 pulse(0 {vsup} {0.5*tc} 80p 80p {tc/2-80p} {tc})
-V1 s1 0 pulse(0 {vsup} {0.32*tc} 80p 80p {tc/2-80p} {tc})
+V2 s2 0 pulse(0 {vsup} {0.14*tc} 80p 80p {tc/2-80p} {tc})
+V1 s1 0 pulse(0 {vsup} {0.25*tc} 80p 80p {tc/2-80p} {tc})
 Vr rstb 0 {vsup}
 Vi inj_en 0 {vsup}
 R2_0 s2 a2_0 300
