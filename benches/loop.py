@@ -19,8 +19,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
  4. the measurements of benches/measure.py (residual, edges per reference cycle, static offset,
     spur, power, loop gain, window, duty) and the model's track() from the same preset state
     (the same first error), compared cycle by cycle: model_error_pct.
-The loop bench does not run the cold starts or the jitter estimate: those are the model bench's
-rows. Figures are printed as 'name = number'; everything else is plain text. A failed simulation
+The loop bench also prints the model's loop-gain figures on its parameters (bandwidth_mhz,
+beta_min, beta_max: rows of the model bench, printed here for the record); it does not run the
+cold starts or the jitter estimate, which are the model bench's alone. Figures are printed as 'name = number'; everything else is plain text. A failed simulation
 or measurement, or a loop gain outside 0..1, exits non-zero; without the model package the
 transistor figures are printed and model_error_pct is not, and the bench exits non-zero.
 """
@@ -34,7 +35,7 @@ import numpy as np
 
 from benches import blocks, measure, spice
 from benches.blocks import log
-from benches.model import print_block_figures
+from benches.model import print_block_figures, run_model
 
 N = blocks.N
 F_REF = blocks.F_REF
@@ -178,6 +179,8 @@ def main():
     log("parameters file %s" % path)
     blocks.print_params(params)
     print_block_figures(params, info)
+    # the model's loop-gain figures on these parameters (pure Python; no cold start, no jitter)
+    run_model(env, folder, params, info, jitter=False, lock=False)
     band, v_op = info["band"], info["v_op"]
     tm = blocks.model_module()
     p = tm.Params.from_json(params) if tm is not None else None
