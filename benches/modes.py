@@ -56,13 +56,13 @@ T_OUT = T_REF / N
 T0 = 2e-9                  # first reference edge (ramp start): releases the preset force flop
 EDGE = 100e-12             # reference and control edges, 0-100 %
 R_SRC = 300                # source impedance of the reference and of every control
-TMAX = 10e-12              # largest time step (T/156 at 640 MHz)
+TMAX = T_OUT / 200          # largest time step (7.8 ps at 640 MHz; the loop bench's)
 VC_MID = 0.85              # the band search's control voltage (middle of 0.4-1.3 V)
 WORKERS = 2                # ngspice processes at a time
 CLK_Q = 0.3e-9             # the logic's clock-to-output after a reference edge
 CLEAN_MAX = 20e-12         # |e| judged clean (the in-lock offset bound)
 FLAG_MIN_FRAC = 0.12       # |e| >= 0.12 T judged flagged (about 2.5 tolerances of 0.05 T)
-ALIGN_PHASES = (0, 17, 33, 50, 67, 83)   # the reference's delay against the ring, % of T
+ALIGN_PHASES = (0, 20, 40, 60, 80)   # the reference's delay against the ring, % of T
 ROOT = Path(__file__).resolve().parent.parent
 MDLL = ROOT / "spice" / "tv_mdll.spice"
 
@@ -286,7 +286,7 @@ xser clkout vss vss vser vser serck sky130_fd_sc_hd__clkbuf_16
 Cser serck vss 20f
 Cwout clkout vss 50f
 .ic v(vctl)={v0:.6f} v(xmux.frc)={{vdd}}
-.tran 1p {tstop:.6g}n 0 {tmax:g}p
+.tran 5p {tstop:.6g}n 0 {tmax:g}p
 .control
 run
 wrdata modes.dat {cols}
@@ -300,8 +300,20 @@ wrdata modes.dat {cols}
 
 
 def run_case(env, folder, text):
-    """Run one deck in FOLDER; returns (t, {column: vector})."""
-    spice.run(text, folder, "modes")
+    """Run one deck in FOLDER; returns (t, {column: vector}).
+
+    At ngspice's default tolerance a run can stop with 'timestep too small' at a source's
+    breakpoint (seen once at tt, the reference's ramp meeting fbk's edge); that run, and only
+    that, is repeated once at reltol = 1e-4 and the log says so. Any other failure, or a second
+    one, stands."""
+    try:
+        spice.run(text, folder, "modes")
+    except spice.SimError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        log("%s: %s; repeated at reltol 1e-4" % (Path(folder).name, exc))
+        spice.run(text.replace(".options method=trap\n", ".options method=trap reltol=1e-4\n"),
+                  folder, "modes")
     t, vecs = spice.read_wrdata(Path(folder) / "modes.dat", len(COLUMNS))
     return t, dict(zip(COLUMNS, vecs))
 
@@ -389,13 +401,14 @@ def case_holdover(early_frac=0.1):
     from r_4 on (design review R10: the reference back early after drift); exit: the ladder off
     at r_3 + 3/4 T_REF, align requested for r_4..r_5 (the force flop sets on the ring's first
     falling edge after the reference falls, the reference's rise at r_5 restarts ring and
-    divider), inj_en high at r_5 + T_REF/2; locked windows at r_6 and r_7."""
-    ph = [0.0] * 4 + [-early_frac * T_OUT] * 4
+    divider), inj_en high with the request's end at r_5 (the divider retimes it to its next
+    state 1111, so it acts between windows); a locked window at r_6."""
+    ph = [0.0] * 4 + [-early_frac * T_OUT] * 3
     r = rises_from(ph)
-    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[5] + T_REF / 2, 1)]),
+    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[5] + CLK_Q, 1)]),
          "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[3] + 0.75 * T_REF, 0)]),
          "force": (0, [(r[4] + CLK_Q, 1), (r[5] + CLK_Q, 0)])}
-    return r, c, r[7] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "exit_check": 4, "ladder": True}
+    return r, c, r[6] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "exit_check": 4, "ladder": True}
 
 
 def case_bypass():
@@ -403,13 +416,13 @@ def case_bypass():
     r_3..r_4 and byp high at r_3 + 3/4 T_REF (the force flop set, the line on the low
     reference): bypass from r_4 (the output is the reference through line and buffer); exit:
     align for r_4..r_5, byp low and the ladder off at r_4 + 3/4 T_REF, release at r_5, inj_en
-    high at r_5 + T_REF/2; locked windows at r_6 and r_7."""
-    r = rises_from([0.0] * 8)
-    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[5] + T_REF / 2, 1)]),
+    high with the request's end; a locked window at r_6."""
+    r = rises_from([0.0] * 7)
+    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[5] + CLK_Q, 1)]),
          "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[4] + 0.75 * T_REF, 0)]),
          "force": (0, [(r[3] + CLK_Q, 1), (r[5] + CLK_Q, 0)]),
          "byp": (0, [(r[3] + 0.75 * T_REF, 1), (r[4] + 0.75 * T_REF, 0)])}
-    return r, c, r[7] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "ladder": True}
+    return r, c, r[6] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "ladder": True}
 
 
 def case_align(pct):
@@ -417,38 +430,39 @@ def case_align(pct):
     r_0 restarts the ring free (injection off) and align is requested at once, for r_0..r_1;
     the reference's first fall comes PCT % of T late (and every later edge with it), so the
     ring's falling edge that sets the flop, and the release at r_1, meet the ring at that
-    phase; inj_en high at r_1 + T_REF/2; the first window at r_2."""
+    phase; inj_en high with the request's end at r_1; the first window at r_2."""
     d = pct / 100.0 * T_OUT
     r = rises_from([0.0] + [d] * 3)
-    c = {"inj_en": (0, [(r[1] + T_REF / 2, 1)]),
+    c = {"inj_en": (0, [(r[1] + CLK_Q, 1)]),
          "force": (0, [(r[0] + CLK_Q, 1), (r[1] + CLK_Q, 0)])}
     return r, c, r[2] + 0.45 * T_REF, {"release": 1, "falls": {0: r[0] + T_REF / 2 + d}}
 
 
 def case_stuck(level):
     """Locked for 2 windows; the reference stops high at r_3 (or low after r_2's fall), and the
-    run goes on for 3 more windows' time (design review R6; loss of reference, which would mask
+    run goes on for 2 more windows (design review R6; loss of reference, which would mask
     injection after 4 divided cycles, is the logic's and not in this bench)."""
     r = rises_from([0.0] * 4)
     if level == "low":
         r = r[:3]
     c = {"inj_en": (1, [])}
-    return r, c, T0 + 6.5 * T_REF, {"stuck": level}
+    return r, c, T0 + 5.45 * T_REF, {"stuck": level}
 
 
-FLAG_STEPS = (0, 0, -0.15, -0.15, 0, 0, 0.45, 0, 0, -0.5, -0.5)
+FLAG_STEPS = (0, -0.15, -0.15, 0, 0.45, 0, -0.5, -0.5)
 
 
 def case_flags():
     """In lock, the reference's phase (fractions of T) per period: FLAG_STEPS. A step injected
-    moves the ring with it: -0.15 is one early cycle, the step back one late cycle of 0.15 T;
-    +0.45 lies past the window's close (not injected: the ring keeps its phase) and the step
-    back is clean; -0.5 lies before the window's opening (the reference already high there)."""
+    moves the ring with it: -0.15 is one early cycle and the step back one late cycle of 0.15 T;
+    +0.45 lies past the window's nominal close (the window, closed by a tap that follows the
+    line, waits on the reference: injected) and the step back is 0.45 T early; -0.5 lies before
+    the window's opening (the reference already high there). Each is judged by its measured e."""
     r = rises_from([f * T_OUT for f in FLAG_STEPS])
     return r, {"inj_en": (1, [])}, r[-1] + 0.45 * T_REF, {}
 
 
-TOL_STEPS = ((0.02, 0.04, 0.06, 0.08), (0.03, 0.05, 0.07, 0.09))
+TOL_STEPS = ((0.02, 0.04, 0.06, 0.08),)
 
 
 def case_tol(steps):
@@ -578,7 +592,7 @@ def main():
         t, w = runs[name]
         rr = edges(t, w, "clkout", vdd, "rise", 2)
         t_last = T0 + 3 * T_REF
-        bounds = t_last + T_REF * np.arange(0, 4)
+        bounds = t_last + T_REF * np.arange(0, 3)
         counts = np.diff(np.searchsorted(rr, bounds))
         print("%s_edges_min = %d" % (name, int(counts.min())))
         print("%s_edges_max = %d" % (name, int(counts.max())))

@@ -1,8 +1,9 @@
 * tv_lockwin: lock-window sampler (architecture, section 2; second design review S1).
 * Clocked from the ring, once a window, it samples the reference itself (not the PFD's outputs):
 *   early = the reference already high a tolerance before fbk's rising edge: sampled on taps4's
-*           falling edge (the line's buffered s4, one stage before fbk's rise; taps4 and fbk
-*           come through equal tap buffers, so the stage s5 sets the tolerance and tracks T);
+*           rising edge (the line's buffered s4, a stage and a buffer less the out inverter
+*           before fbk's rise: s4's rise makes s5 fall and the out inverter raise fbk), so the
+*           stage s5 sets the tolerance and it tracks T;
 *   late  = the reference still low a tolerance after fbk's rising edge: sampled on fbk's rise
 *           through one inverter and the clock gate. This edge must be the ring's own: every
 *           line tap after fbk's edge follows the injected (reference) edge inside the window,
@@ -25,42 +26,47 @@
 * (injection off: search, holdover, bypass) an output holds its last level and gives no edge.
 * Ports: ref (tv_refbuf's output, the mux's ref pin), fbk (the line's out, the mux's fbk pin),
 * taps4 (the line's buffered s4), win (the divider's window), early, late.
-* Loads on the mux's pins: ref and fbk each see one equal minimum inverter, like the mux's own
-* flop inverters, so the pins' match is kept; win sees one
+* Loads on the mux's pins: ref and fbk each see one equal inverter (0.84/1.68 um), so the pins'
+* match is kept; win sees one
 * minimum inverter (about 2 fF with its wire).
 * Power: at 640 MHz, tt, about 10 uW (the input inverters and clock gates toggle with the ring;
 * the flops once a reference period); budget 0.05 mW.
 .subckt tv_lockwin vdd vss ref fbk taps4 win early late
-* ---- input inverters, equal on ref and fbk (minimum, 0.42/0.84 um: the same load as the mux's
-* flop inverters on the same pins)
-XMNR refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPR refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNF fbkb fbk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPF fbkb fbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ---- input inverters, equal on ref and fbk (0.84/1.68 um, about 3.5 fF on each pin, the same on
+* both, so the mux's pins stay matched). refb drives both flops' masters: with a minimum
+* inverter its edge took 64 ps and an early reference 0.08 T ahead reached the master too late
+* (modes bench, tt); fbkb drives the late clock gate
+XMNR refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPR refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNF fbkb fbk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPF fbkb fbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * winb = NOT win (static while a window is open: not a timed edge, minimum)
 XMNW winb win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPW winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * wind = NOT winb, win for the output gates, so win itself sees one minimum inverter only
 XMND wind winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPD wind winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* ---- clock gates: cke = NOR(taps4, winb) rises at taps4's fall inside the window; ckl =
-* NOR(fbkb, winb) rises at fbk's rise inside the window. The timing input's PMOS at the output
-* end of the series pair (winb's, low all window, at the supply end), 2x PMOS for a fast rise
-* into the flop's clock inverter
+* ---- clock gates: cke = NOR(t4b, winb) with t4b = NOT taps4 rises at taps4's rise inside the
+* window; ckl = NOR(fbkb, winb) rises at fbk's rise inside the window: the same two gates in
+* each clock path. The timing input's PMOS at the output end of the series pair (winb's, low all
+* window, at the supply end), 2x PMOS for a fast rise into the flop's clock inverter
+XMNT t4b taps4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPT t4b taps4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMPE1 xpe winb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMPE2 cke taps4 xpe vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNE1 cke taps4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPE2 cke t4b xpe vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNE1 cke t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNE2 cke winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPL1 xpl winb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMPL2 ckl fbkb xpl vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMNL1 ckl fbkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNL2 ckl winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ---- the two samplers, the same static flop: D = refb; early = NOT refb at cke's rise (the
-* reference was high), late = refb at ckl's rise (the reference was still low)
+* ---- the two samplers, the same static flop, D = refb (NOT the reference): qe = refb at cke's
+* rise (low: the reference was high, early), ql = refb at ckl's rise (high: the reference was
+* still low, late)
 Xfe vdd vss refb cke qe tv_lockwin_dff
 Xfl vdd vss refb ckl ql tv_lockwin_dff
-* output gates: early = NOR(qe, wind) (the sample, NOT qe, outside the window), late =
-* NOR(qlb, wind) with qlb = NOT ql; into the logic's counter clock and 20 um of wire (about 5 fF)
+* output gates: early = NOR(qe, wind) (the sample outside the window), late = NOR(qlb, wind) with
+* qlb = NOT ql; into the logic's counter clock and 20 um of wire (about 5 fF)
 XMNO1 early qe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNO2 early wind vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO1 xpo1 wind vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -72,11 +78,10 @@ XMNO5 late wind vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMPO4 xpo2 wind vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMPO5 late qlb xpo2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * ---- wire estimates (length x about 0.1 fF/um for metal 1 at minimum width, area and fringe):
-* ref and fbk from the mux's pins, 20 um each (equal, so the pins stay matched); taps4 from the
-* line's s4 buffer, 20 um; win from the divider, 20 um; the clocks inside the cell, 10 um
+* ref and fbk from the mux's pins, 20 um each (equal, so the pins stay matched); win from the
+* divider, 20 um; the clocks inside the cell, 10 um (taps4's wire is in tv_line's estimates)
 Cwref ref vss 2f
 Cwfbk fbk vss 2f
-Cwt4 taps4 vss 2f
 Cwwin win vss 2f
 Cwcke cke vss 1f
 Cwckl ckl vss 1f
@@ -84,27 +89,34 @@ Cwckl ckl vss 1f
 
 * Static master-slave D flop, rising edge, q = d at the clock's rise (transmission gates, clocked
 * keepers). Master transparent while ck is low (node a follows d), slave while ck is high.
-* The master's gate closes one inverter (ckb) after ck rises: that inverter and the refb input
-* inverter set the aperture, equal for both samplers. Minimum devices: it clocks once a
-* reference period and drives only the output inverter.
+* The master's gate closes one inverter (ckb) after ck rises: that inverter and the input
+* inverter (refb) set the aperture, equal for both samplers. Small devices: it clocks once
+* a reference period and drives only the output gate.
 .subckt tv_lockwin_dff vdd vss d ck q
-* local clocks: ckb = NOT ck, ckd = NOT ckb
+* local clocks: ckb = NOT ck, ckd = NOT ckb, cki = NOT ckd (the master keeper's PMOS enable,
+* falling only after the master's gate is off: with that PMOS on ckb it turned on as the gate
+* began to close and pulled a marginal sample back, modes bench, tt)
 XMC1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMC2 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMC3 ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMC4 ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* master gate d -> a, on while ck is low (NMOS gate ckb, PMOS gate ckd)
-XMT1 d ckb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMT2 d ckd a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC5 cki ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC6 cki ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* master gate d -> a, on while ck is low (NMOS gate ckb, PMOS gate ckd); 0.84 um, so a follows d
+* closely and a sample is decided by the gate's close, not by a's lag
+XMT1 d ckb a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMT2 d ckd a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ab = NOT a
 XMI1 ab a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI2 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* master keeper ab -> a while ck is high (clocked inverter, weak: long devices so d overrides it
-* at once when the gate reopens)
-XMK1 a ab xk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* master keeper ab -> a while ck is high (clocked inverter, weak: 0.42/1 um devices, so that it
+* holds a but cannot pull back a sample that a has just taken; at 0.42/0.3 it pulled a marginal
+* sample back while ab was still switching and an early reference 0.08 T ahead read clean:
+* modes bench, tt)
+XMK1 a ab xk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK2 xk1 ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMK3 a ab xk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMK4 xk2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK3 a ab xk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK4 xk2 cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * slave gate ab -> s, on while ck is high (NMOS gate ckd, PMOS gate ckb)
 XMT3 ab ckd s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMT4 ab ckb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -112,8 +124,8 @@ XMT4 ab ckb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XMI3 q s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI4 q s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * slave keeper q -> s while ck is low
-XMK5 s q xk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK5 s q xk3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK6 xk3 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMK7 s q xk4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK7 s q xk4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK8 xk4 ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tv_lockwin_dff
