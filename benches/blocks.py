@@ -824,14 +824,32 @@ def window_figures(env, t, ref, fbk, lin, win, t_out, wb):
         we = measure.window_edges(r_win, f_win, r_fbk, t_out)
         return float(-np.mean(we.opening)), float(np.mean(we.closing)), None
     r_ref = measure.crossings(t, ref, h, "rise", 2)
-    # tv_mux is non-inverting (tt: lin rises 116 ps after fbk's rise, and 117 ps after the
-    # injected reference's): the injected edge at the mux's out is a rising one, so out's
-    # rising edges go where window_paths names out's edges
-    r_lin = measure.crossings(t, lin, h, "rise", 2 * N)
+    # the mux's out edge that follows fbk's rise: falling through an inverting mux, rising
+    # through a non-inverting one (read from the run, not assumed)
+    out_edges = {e: measure.crossings(t, lin, h, e, 2 * N) for e in ("rise", "fall")}
+    sense = following_edge(r_fbk[:-N], out_edges["rise"], out_edges["fall"])
     per = wb.periods_before(r_fbk, r_win)
     o, c = wb.window_fracs(r_win, f_win, r_fbk, per)
-    d_ref, d_fbk = wb.window_paths(r_ref, r_fbk, r_lin, r_win, f_win)
+    d_ref, d_fbk = wb.window_paths(r_ref, r_fbk, out_edges[sense], r_win, f_win)
     return float(np.mean(o)), float(np.mean(c)), float(np.mean(np.asarray(d_ref) - np.asarray(d_fbk)))
+
+
+def following_edge(t_in_rise, t_out_rise, t_out_fall):
+    """'rise' or 'fall': the sense of the output edge that follows each input rising edge first
+    (the smaller median delay from an input rise to the next output edge of that sense); a
+    gate's output edge follows its input's within a fraction of the period, the other sense
+    only half a period later. MeasureError when the medians are equal or an input is bad."""
+    t_in = measure._times(t_in_rise, "t_in_rise", 1)
+    d = {}
+    for name, t_out in (("rise", t_out_rise), ("fall", t_out_fall)):
+        t_out = measure._times(t_out, "t_out_" + name, 1)
+        j = np.searchsorted(t_out, t_in, side="right")
+        if np.any(j >= t_out.size):
+            raise measure.MeasureError("an input edge has no later output %s" % name)
+        d[name] = float(np.median(t_out[j] - t_in))
+    if d["rise"] == d["fall"]:
+        raise measure.MeasureError("output rises and falls equally long after the input")
+    return "rise" if d["rise"] < d["fall"] else "fall"
 
 
 WINDOW_REFS = (50e6, 80e6, 100e6)   # the window's references: 400, 640 and 800 MHz out

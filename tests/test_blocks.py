@@ -335,3 +335,16 @@ def test_box_mean_removes_trap_ringing():
         bl.box_mean(t[:5], x[:5], 10 * NS)
     with pytest.raises(MeasureError):
         bl.box_mean(t, x[:-1], 10 * NS)
+
+
+def test_following_edge_reads_the_gate_sense():
+    t_in = np.arange(10) * 1.5 * NS
+    rise_after, fall_after = t_in + 0.1 * NS, t_in + 0.85 * NS    # non-inverting: rise first
+    assert bl.following_edge(t_in, rise_after, fall_after) == "rise"
+    assert bl.following_edge(t_in, fall_after, rise_after) == "fall"   # inverting
+    with pytest.raises(MeasureError):
+        bl.following_edge(t_in, rise_after[:-1], fall_after)            # the last has none
+    with pytest.raises(MeasureError):
+        bl.following_edge(t_in, rise_after, rise_after.copy())
+    with pytest.raises(MeasureError):
+        bl.following_edge([], rise_after, fall_after)
