@@ -24,7 +24,9 @@ from benches.measure import MeasureError
 def armed_errors(t_win_rise, t_win_fall, t_fbk_rise, t_ref_rise, period, reach=4.0):
     """Per complete window: (t_f, e, t_close).
 
-    t_f: the one rising edge of fbk inside [rise, fall] of win (none or two: MeasureError);
+    t_f: the one rising edge of fbk inside [rise, fall] of win; a window holding none (a runt
+    window) gives NaN for t_f and e, for the caller to count and report; two or more raise
+    MeasureError;
     e = t_ref - t_f with t_ref the reference rising edge nearest t_f, which must lie within
     REACH periods of it (else e is NaN: no reference edge near this window, e.g. a stuck
     reference); t_close: the window's fall. PERIOD: the output period T (positive).
@@ -42,20 +44,21 @@ def armed_errors(t_win_rise, t_win_fall, t_fbk_rise, t_ref_rise, period, reach=4
         raise MeasureError("win's rising and falling edges do not alternate")
     lo = np.searchsorted(tf, wr, side="left")
     hi = np.searchsorted(tf, wf, side="right")
-    bad = np.flatnonzero(hi - lo != 1)
+    bad = np.flatnonzero(hi - lo > 1)
     if bad.size:
         k = bad[0]
         raise MeasureError("window %d [%.6g, %.6g] s holds %d fbk rising edges, expected 1"
                            % (k, wr[k], wf[k], hi[k] - lo[k]))
-    t_f = tf[lo]
+    one = hi - lo == 1
+    t_f = np.where(one, tf[np.clip(lo, 0, tf.size - 1)], np.nan)
     e = np.full(t_f.size, np.nan)
-    if tr.size:
-        j = np.searchsorted(tr, t_f)
+    if tr.size and np.any(one):
+        j = np.searchsorted(tr, np.where(one, t_f, 0.0))
         before = tr[np.clip(j - 1, 0, tr.size - 1)]
         after = tr[np.clip(j, 0, tr.size - 1)]
         near = np.where(np.abs(after - t_f) < np.abs(before - t_f), after, before)
-        d = near - t_f
-        ok = np.abs(d) <= reach * per
+        d = near - np.where(one, t_f, 0.0)
+        ok = one & (np.abs(np.where(one, d, np.inf)) <= reach * per)
         e[ok] = d[ok]
     return t_f, e, wf
 

@@ -449,15 +449,16 @@ def case_stuck(level):
     return r, c, T0 + 5.45 * T_REF, {"stuck": level}
 
 
-FLAG_STEPS = (0, -0.15, -0.15, 0, 0.45, 0, -0.5, -0.5)
+FLAG_STEPS = (0, -0.15, -0.15, 0, 0.45, 0.30, 0.15, 0, 0)
 
 
 def case_flags():
-    """In lock, the reference's phase (fractions of T) per period: FLAG_STEPS. A step injected
+    """In lock, the reference's phase (fractions of T) per period: FLAG_STEPS. An injected step
     moves the ring with it: -0.15 is one early cycle and the step back one late cycle of 0.15 T;
-    +0.45 lies past the window's nominal close (the window, closed by a tap that follows the
-    line, waits on the reference: injected) and the step back is 0.45 T early; -0.5 lies before
-    the window's opening (the reference already high there). Each is judged by its measured e."""
+    +0.45 lies past the window's close (not injected: the ring keeps its phase), +0.30 too, and
+    the steps back come in 0.15 T, a few tolerances each, as in track (a larger early step would
+    be injected at the window's opening and cut a half-period short: the architecture sends every
+    larger step through align). Each cycle is judged by its measured error e."""
     r = rises_from([f * T_OUT for f in FLAG_STEPS])
     return r, {"inj_en": (1, [])}, r[-1] + 0.45 * T_REF, {}
 
@@ -579,9 +580,9 @@ def main():
 
     # holdover exit: where the reference stood against the ring when the exit was requested
     t, w = runs["holdover"]
-    tr = edges(t, w, "ref", vdd, "rise", 8)
-    tf = edges(t, w, "fbk", vdd, "rise", 1)
     k = cases["holdover"][3]["exit_check"]
+    tr = edges(t, w, "ref", vdd, "rise", k + 1)
+    tf = edges(t, w, "fbk", vdd, "rise", 1)
     e_exit = float(measure.pair_errors(tr[k:k + 1], tf, T_OUT)[0])
     print("holdover_exit_ref_frac = %.4f" % (-e_exit / T_OUT))
     log("holdover exit: the reference %.3f T %s than the ring's edge" % (
@@ -596,6 +597,21 @@ def main():
         counts = np.diff(np.searchsorted(rr, bounds))
         print("%s_edges_min = %d" % (name, int(counts.min())))
         print("%s_edges_max = %d" % (name, int(counts.max())))
+
+    # windows holding no fbk rising edge (runt windows), in every run
+    runts = 0
+    for name in cases:
+        t, w = runs[name]
+        wr, wf = edges(t, w, "win", vdd, "rise", 0), edges(t, w, "win", vdd, "fall", 0)
+        if wr.size == 0 or wf.size == 0 or wf[-1] <= wr[0]:
+            continue
+        t_f = lockwin.armed_errors(wr, wf, edges(t, w, "fbk", vdd, "rise", 1),
+                                   edges(t, w, "ref", vdd, "rise", 0), T_OUT)[0]
+        n = int(np.sum(np.isnan(t_f)))
+        if n:
+            log("%s: %d window(s) holding no fbk rising edge" % (name, n))
+        runts += n
+    print("runt_windows = %d" % runts)
 
     # the lock window's flags
     wrong, judged = 0, 0

@@ -5,11 +5,13 @@
 *           before fbk's rise: s4's rise makes s5 fall and the out inverter raise fbk), so the
 *           stage s5 sets the tolerance and it tracks T;
 *   late  = the reference still low a tolerance after fbk's rising edge: sampled on fbk's rise
-*           through one inverter and the clock gate. This edge must be the ring's own: every
+*           through three inverters and the clock gate. This edge must be the ring's own: every
 *           line tap after fbk's edge follows the injected (reference) edge inside the window,
-*           so a tap after fbk would never see a late reference. Its tolerance is two gate
+*           so a tap after fbk would never see a late reference. Its tolerance is gate
 *           delays and the flop's aperture, not a stage: it does not scale with T (the modes
-*           bench measures both tolerances per corner as fractions of T).
+*           bench measures both tolerances per corner as fractions of T). With one inverter it
+*           was 0.026 T (40 ps) at tt, too near the 20 ps in-lock offset; two more inverters
+*           bring it near the early side's 0.05 T.
 * Both clocks are gated by win (high 0.25-0.45 T before to 0.2-0.35 T after fbk's armed edge),
 * so each flop samples once a reference period, at the armed edge, whatever the reference does:
 * a reference anywhere in or out of the window, or stuck, is seen (stuck high: early; stuck
@@ -40,6 +42,11 @@ XMNR refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XMPR refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMNF fbkb fbk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMPF fbkb fbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* the late clock's delay: fbkb through two minimum inverters (fbk2, fbk3 = NOT fbk), about 45 ps
+XMNF2 fbk2 fbkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPF2 fbk2 fbkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNF3 fbk3 fbk2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPF3 fbk3 fbk2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * winb = NOT win (static while a window is open: not a timed edge, minimum)
 XMNW winb win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPW winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -47,8 +54,8 @@ XMPW winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XMND wind winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPD wind winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ---- clock gates: cke = NOR(t4b, winb) with t4b = NOT taps4 rises at taps4's rise inside the
-* window; ckl = NOR(fbkb, winb) rises at fbk's rise inside the window: the same two gates in
-* each clock path. The timing input's PMOS at the output end of the series pair (winb's, low all
+* window; ckl = NOR(fbk3, winb) rises at fbk's rise inside the window. The timing input's PMOS
+* at the output end of the series pair (winb's, low all
 * window, at the supply end), 2x PMOS for a fast rise into the flop's clock inverter
 XMNT t4b taps4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMPT t4b taps4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -57,8 +64,8 @@ XMPE2 cke t4b xpe vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 XMNE1 cke t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNE2 cke winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPL1 xpl winb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMPL2 ckl fbkb xpl vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNL1 ckl fbkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPL2 ckl fbk3 xpl vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNL1 ckl fbk3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNL2 ckl winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- the two samplers, the same static flop, D = refb (NOT the reference): qe = refb at cke's
 * rise (low: the reference was high, early), ql = refb at ckl's rise (high: the reference was

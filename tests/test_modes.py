@@ -114,8 +114,9 @@ def test_armed_errors_reject_bad_windows():
     fbk = np.arange(0, 20) * T
     with pytest.raises(MeasureError):           # a window holding two fbk edges
         lockwin.armed_errors([7.5 * T], [9.2 * T], fbk, [8 * T], T)
-    with pytest.raises(MeasureError):           # a window holding none
-        lockwin.armed_errors([8.1 * T], [8.6 * T], fbk, [8 * T], T)
+    # a runt window holding no fbk edge: NaN, for the bench to count
+    t_f, e, _ = lockwin.armed_errors([7.7 * T, 8.45 * T], [8.3 * T, 8.55 * T], fbk, [8 * T], T)
+    assert t_f[0] == pytest.approx(8 * T) and np.isnan(t_f[1]) and np.isnan(e[1])
     with pytest.raises(MeasureError):
         lockwin.armed_errors([7.7 * T], [8.3 * T], None, [8 * T], T)
     with pytest.raises(MeasureError):
