@@ -33,11 +33,11 @@ from benches import spice
 VCTL_LO = 0.4          # V, slow end of the control range
 VCTL_HI = 1.3          # V, fast end
 BANDS = tuple(range(16))
-SKIP = 3               # periods skipped after the kick
-NPER = 10              # periods averaged
+SKIP = 2               # periods skipped after the kick
+NPER = 6               # periods averaged (a noiseless ring: the mean of 6 holds to 1e-4)
 WORKERS = 2            # simulations at a time
-TMAX = 5e-12           # s, largest time step: >= 100 steps a period up to 2 GHz
-TSTOP_FIRST = 40e-9    # s, first try: 14 periods down to 350 MHz; slower points are rerun longer
+TMAX = 8e-12           # s, largest time step of a first run: >= 100 steps a period up to 1.25 GHz
+TSTOP_FIRST = 25e-9    # s, first try: 9 periods down to 360 MHz; slower points are rerun longer
 TRIES = 4              # runs at most for one point
 
 
@@ -109,8 +109,9 @@ def _band(x):
 
 # ---- simulation ---------------------------------------------------------------------------------
 
-def ring_deck(env, band, vctl, tstop):
-    """The ring deck for one band and control voltage; writes fbk and i(Vdd) to ring.txt."""
+def ring_deck(env, band, vctl, tstop, tmax=TMAX):
+    """The ring deck for one band and control voltage; writes fbk and i(Vdd) to ring.txt.
+    TMAX: the largest time step (default TMAX; a rerun of a slow ring passes period / 200)."""
     if band not in BANDS:
         raise ValueError("band %r outside 0..15" % (band,))
     bits = "".join("Vb%d bs%d vss {%s}\nRb%d bs%d b%d 300\n"
@@ -146,19 +147,19 @@ tran %g %g 0 %g
 wrdata ring.txt v(fbk) i(Vdd)
 .endc
 .end
-""" % (band, vctl, spice.preamble(env), vctl, bits, TMAX, tstop, TMAX)
+""" % (band, vctl, spice.preamble(env), vctl, bits, tmax, tstop, tmax)
 
 
 def ring_run(env, band, vctl, folder):
     """Simulate the ring at one point: returns (period s, mean supply power W of line + mux)."""
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
-    tstop = TSTOP_FIRST
+    tstop, tmax = TSTOP_FIRST, TMAX
     for _ in range(TRIES):
         out = folder / "ring.txt"
         if out.exists():
             out.unlink()
-        spice.run(ring_deck(env, band, vctl, tstop), folder, "ring")
+        spice.run(ring_deck(env, band, vctl, tstop, tmax), folder, "ring")
         t, (v, i) = spice.read_wrdata(out, 2)
         c = crossings(t, v, vdd / 2)
         if c.size >= SKIP + NPER + 1:
@@ -170,6 +171,8 @@ def ring_run(env, band, vctl, folder):
             # whole nanoseconds: a stop time a hair past a step point has made ngspice end in
             # 'timestep too small' at tstop
             tstop = math.ceil((c[0] + (SKIP + NPER + 3) * est * 1.2) * 1e9) * 1e-9
+            # at least 200 steps a period (a slow ring needs no 5 ps steps)
+            tmax = max(TMAX, est / 200)
         else:
             tstop *= 4
     raise spice.SimError("ring in %s: too few cycles (%d rising crossings) at band %d, vctl %.3f V"
