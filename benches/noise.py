@@ -87,6 +87,8 @@ LIN_TOL = 0.10         # half-charge run: least-squares ratio of its h to the fu
 N_BIAS = 24            # bias points of the cycle for the stage's .noise
 F_OFF = 1e6            # Hz, the offset of the L(f) terms
 PUMP_FIT = (1e4, 4e7)  # Hz, the fit range of w + k/f (the jitter's integration band)
+PUMP_I_MIN = 20e-6     # A, least current of UP alone and of DN alone in the pump's noise deck
+PUMP_I_RATIO = 1.5
 PUMP_BAND = (1e4, 2e6) # Hz, the band whose integral the fit keeps (up to the loop bandwidth)
 N_STAGES = 5
 WALK_S = 1e-20         # A^2/Hz, one-sided, of the check's random current (100x the stage's)
@@ -488,8 +490,8 @@ def stage_noise_deck(env, band, vctl, points):
     ctl = []
     for k, (a, y) in enumerate(points):
         ctl.append("alter Vh2 dc = %.6f\nalter Vh3 dc = %.6f\n"
-                   "noise v(ys) Vctl dec 1 1e5 1e9 1\nsetplot noise%d\n"
-                   "write nz_%d.raw all\nsetplot const" % (a, y, 2 * k + 1, k))
+                   "noise v(ys) Vctl dec 1 1e5 1e9 1\nsetplot previous\n"
+                   "write nz_%d.raw all" % (a, y, k))
     return """* noise: the stage's device noise, s2 and s3 held along the cycle, band %d, vctl %.4f V
 %s.options method=trap
 %s
@@ -505,10 +507,12 @@ set filetype=ascii
 
 
 def pump_deck(env, vctl):
-    """.noise of tv_pump with tv_bias, UP and DN held on, vctl held; output current sensed."""
-    bias = instance(env, "XB", "tv_bias", {"vdd": "vdd", "vss": "vss", "en": "vdd",
+    """.noise of tv_pump with tv_bias, UP and DN held on, vctl held; output current sensed.
+    Before it, the DC current into vctl with UP alone (iup) and DN alone (idn), which shows the
+    drives and the bias in the states intended."""
+    bias = instance(env, "XB", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                            "ib_cp": "ib_cp", "ib_op": "ib_op"})
-    pump = instance(env, "XP", "tv_pump", {"vdd": "vdd", "vss": "vss", "upb": "upb", "dn": "dn",
+    pump = instance(env, "XP", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "upb", "dn": "dn",
                                            "en": "vdd", "ib_cp": "ib_cp", "ib_op": "ib_op",
                                            "vctl": "vctl"})
     return """* noise: tv_pump with tv_bias, UP and DN on, vctl held at %.4f V
@@ -516,7 +520,7 @@ def pump_deck(env, vctl):
 Vdd vdd 0 {vdd}
 Vupb ubs 0 0
 Rupb ubs upb 300
-Vdn dns 0 {vdd}
+Vdn dns 0 0
 Rdn dns dn 300
 Cwup upb 0 4f
 Cwdn dn 0 4f
@@ -527,13 +531,20 @@ Hs ys 0 Vctl 1
 .control
 set filetype=ascii
 op
-print i(Vctl)
+let iup = vctl#branch
+print iup
+alter Vupb dc = %s
+alter Vdn dc = %s
+op
+let idn = vctl#branch
+print idn
+alter Vupb dc = 0
 noise v(ys) Vctl dec 10 1e4 4e7 1
-setplot noise1
+setplot previous
 write pump_noise.raw all
 .endc
 .end
-""" % (vctl, spice.preamble(env), vctl, bias, pump)
+""" % (vctl, spice.preamble(env), vctl, bias, pump, env["SIGNOFF_VDD"], env["SIGNOFF_VDD"])
 
 
 def pfd_deck(env, vctl):
@@ -614,7 +625,7 @@ Rs s in 300
 .control
 set filetype=ascii
 noise v(out) Vs dec 10 1e3 1e11 1
-setplot noise1
+setplot previous
 write buf_noise.raw all
 .endc
 .end
@@ -713,21 +724,36 @@ def stage_noise(env, band, vctl, s2, s3, folder):
 
 
 def classify(dev):
-    """'local' for stage 3's devices, 'common' for tv_line's bias and bit devices, else 'other'."""
-    m = re.match(r"^(?:m|r_?)\.?(.*)$", dev)
-    path = m.group(1) if m else dev
-    if ".xline.xs3." in "." + path:
+    """'local' for stage 3's devices (xline.xs3.*), 'common' for tv_line's own devices (bias
+    replica, bit inverters: xline.<device>), 'other' for devices of other instances (the other
+    stages, buffers, replica stages, the mux)."""
+    m = re.match(r"^(?:m|r_?)\.(.*)$", dev)
+    parts = (m.group(1) if m else dev).split(".")
+    if parts[:2] == ["xline", "xs3"]:
         return "local"
-    if re.match(r"^xline\.(xs\d|xt\d|xd\d)\.", path):
-        return "other"
-    if path.startswith("xline."):
+    if parts[0] == "xline" and len(parts) == 3:
         return "common"
     return "other"
 
 
+def check_pump_currents(iup, idn, lo=PUMP_I_MIN, ratio=PUMP_I_RATIO):
+    """UP alone must source and DN alone sink at least LO each, within RATIO of each other: else
+    the drives or the bias are not in the states the noise run assumes."""
+    if not (iup >= lo and idn >= lo):
+        raise spice.SimError("pump: UP alone gives %.3g A, DN alone %.3g A (need >= %.3g A each): "
+                             "the pump is not on" % (iup, idn, lo))
+    if max(iup, idn) > ratio * min(iup, idn):
+        raise spice.SimError("pump: UP %.3g A and DN %.3g A differ by more than %gx"
+                             % (iup, idn, ratio))
+
+
 def pump_noise(env, vctl, folder):
     """(w, k, rms relative fit error) of the pump's output noise current, UP and DN on."""
-    _run_noise(pump_deck(env, vctl), folder, "pump")
+    log = _run_noise(pump_deck(env, vctl), folder, "pump")
+    # ngspice's branch current flows into the source's + node: UP sourcing into vctl reads
+    # positive, DN sinking negative
+    iup, idn = spice.measured(log, "iup"), -spice.measured(log, "idn")
+    check_pump_currents(iup, idn)
     vec = parse_ascii_raw((Path(folder) / "pump_noise.raw").read_text())
     f, s = vec["frequency"], vec["onoise_spectrum"] ** 2
     m = (f >= PUMP_FIT[0] * 0.999) & (f <= PUMP_FIT[1] * 1.001)

@@ -276,3 +276,24 @@ def test_walk_prediction_and_period_variance():
     assert nz.period_variance(e, 0) == pytest.approx(PS ** 2 * 40 / 39, rel=1e-9)
     with pytest.raises(MeasureError):
         nz.period_variance(e[:10], 0)
+
+
+def test_classify_replica_and_output_stages_are_not_common():
+    assert nz.classify("m.xline.xr1.xmn.msky130_fd_pr__nfet_01v8") == "other"
+    assert nz.classify("m.xline.xo5.xmn.msky130_fd_pr__nfet_01v8") == "other"
+    assert nz.classify("m.xline.xmpd.msky130_fd_pr__pfet_01v8") == "common"
+    assert nz.classify("r.xline.xr1.xrz.rbody") == "other"
+    assert nz.classify("r.xline.xrb.rbody") == "common"     # a kit resistor of tv_line itself
+
+
+def test_check_pump_currents():
+    nz.check_pump_currents(98e-6, 99e-6)
+    nz.check_pump_currents(99e-6, 98e-6)
+    for up, dn in ((98e-6, 4e-6), (4e-6, 98e-6)):          # one side off, both orders
+        with pytest.raises(SimError):
+            nz.check_pump_currents(up, dn)
+    for up, dn in ((100e-6, 40e-6), (40e-6, 100e-6)):      # 2.5x apart, both orders
+        with pytest.raises(SimError):
+            nz.check_pump_currents(up, dn)
+    with pytest.raises(SimError):                          # DN read with the wrong sign
+        nz.check_pump_currents(98e-6, -98e-6)
