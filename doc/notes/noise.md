@@ -63,7 +63,8 @@ value); a common device's thermal noise keeps only its slow part (the DC term), 
 
 **3. Pump.** `.noise` of tv_pump with tv_bias (the op-amp inside), UP and DN on (switch gates
 driven from DC levels through 300 ohm, 4 fF of wire each), vctl held by a source at its value: the
-output noise current. S_i(f) = w + k/f is fitted on the relative error over 10 kHz-40 MHz under one
+output noise current. The same deck first measures the DC current into vctl with UP alone and DN
+alone and fails unless each is at least 20 uA and within 1.5x of the other. S_i(f) = w + k/f is fitted on the relative error over 10 kHz-40 MHz under one
 constraint: the integral over 10 kHz-2 MHz (the loop's passband, where the pump's noise reaches
 the output) equals the measured one. `pump_on_s`: a short transient of tv_pfd with ref and fb
 rising together through 300 ohm with 60 ps edges (lock), win open around them, the real tv_pump
@@ -80,56 +81,78 @@ left out; with flicker the figure doubles (below). This static method holds the 
 high-gain midpoint, where the first stage's noise is amplified by the second's full small-signal
 gain; an edge passes that point in tens of ps, so the method is an upper estimate.
 
+**Check of the ISF against a noisy transient** (`python3 -m benches.noise --walk`, not part of
+`measure_noise`): a seeded random current (ngspice's trrandom, Gaussian, a new value every 5 ps,
+one-sided 1e-20 A^2/Hz: a hundred times the stage's own thermal level, flat to 5 GHz within
+0.1 %) into s3 of the free-running ring for 200 periods; the measured variance of fbk's periods
+against <h^2> S T / 2 (T / 2 pi)^2 from the kick run's ISF. At tt (band 12, 0.90 V, ring before
+the window revision of tv_line and tv_mux): 1.527 ps measured, 1.493 ps from the ISF, variance
+ratio 1.047 against a statistical spread of about +-10 % for 200 periods (a factor of 2 in the
+formula would show as 0.5 or 2). Wall time 17 min (5 ps steps): a design check, run once.
+
 ## Figures (schematic)
 
 Development runs, `python3 -m benches.noise --band B --vctl V` with the SIGNOFF_* variables set by
-hand: signoff's corner headers (copied from the header that `signoff sim signoff/tervane.toml line
+hand: signoff's corner headers (copied from the headers that `signoff sim signoff/tervane.toml line
 --corner tt` and `bias --corner ss_hot|ff_cold` left under build/signoff) and every block's
-schematic as the cells netlist, sources of this commit's working tree. The band and vctl are near
-640 MHz (the model and loop benches give their own); f0 is the ring's measured frequency there.
-Wall time with two ngspice processes on a machine shared by other runs (load 7-11 on 8 cores).
+schematic as the cells netlist, on the sources of commit acb52ba (the ring on the revised window)
+with benches/noise.py of commit 473c3d5. tt: band 11 at 0.945 V, the model bench's 640 MHz point
+(its search on the ring table); ss_hot and ff_cold: a band and vctl found by free-ring runs near
+640 MHz. Wall time with two ngspice processes on a machine shared by other runs (load 7-11 on 8
+cores).
 
-| term | tt (band 12, 0.90 V) | ss_hot (band 14, 0.80 V) | ff_cold (band 9, 0.85 V) |
+| term | tt (band 11, 0.945 V) | ss_hot (band 13, 1.00 V) | ff_cold (band 8, 0.75 V) |
 |---|---|---|---|
-| f0_hz | 659.4 MHz | 641.0 MHz | 658.1 MHz |
-| ring_thermal_l1mhz | 1.26e-11 (-109.0 dBc/Hz) | 3.01e-11 (-105.2) | 7.68e-12 (-111.1) |
-| ring_flicker_l1mhz | 5.74e-11 (-102.4 dBc/Hz) | 5.86e-11 (-102.3) | 5.12e-11 (-102.9) |
-| pump_white_a2_hz | 1.11e-24 | 2.14e-24 | 1.35e-24 |
-| pump_flicker_a2 | 1.89e-19 | 1.49e-17 | 2.86e-19 |
+| f0_hz | 641.9 MHz | 640.7 MHz | 635.0 MHz |
+| ring_thermal_l1mhz | 1.09e-11 (-109.6 dBc/Hz) | 2.00e-11 (-107.0) | 8.18e-12 (-110.9) |
+| ring_flicker_l1mhz | 5.75e-11 (-102.4 dBc/Hz) | 6.43e-11 (-101.9) | 5.48e-11 (-102.6) |
+| pump_white_a2_hz | 9.14e-23 | 8.23e-23 | 1.01e-22 |
+| pump_flicker_a2 | 2.20e-17 | 2.63e-17 | 1.87e-17 |
+| w + k/f misfit, rms relative | 9 % | 22 % | 6 % |
 | pump_on_s | 210.6 ps (UP 210.9, DN 210.2) | 284.4 ps | 161.0 ps |
-| refbuf_sigma_s | 0.468 ps (0.945 with flicker) | 1.020 ps (1.902) | 0.219 ps (0.461) |
+| refbuf_sigma_s | 0.746 ps (1.632 with flicker) | 1.505 ps (3.003) | 0.358 ps (0.831) |
+| refbuf: t_r, slew at vdd/2, v_n,rms | 77.4 ps, 21.9 V/ns, 16.3 mV | 95.8 ps, 17.5 V/ns, 26.3 mV | 62.9 ps, 27.5 V/ns, 9.8 mV |
 | outbuf_sigma_s | 0.741 ps (1.694 with flicker) | 1.476 ps (3.142) | 0.361 ps (0.863) |
-| Gamma_rms / Gamma_dc | 0.302 / -0.010 | 0.352 / -0.025 | 0.322 / +0.003 |
-| C_node (s3), q_max | 72.1 fF, 130 fC | 60.4 fF, 103 fC | 101.1 fF, 191 fC |
-| kick fit residual | 0.015 ps | 0.020 ps | 0.040 ps |
-| half-charge ratio (rms apart) | 1.027 (9.0 %) | 1.038 (7.1 %) | 0.995 (12.7 %) |
-| thermal period jitter sqrt(L df^2 / f0^3) | 0.210 ps | 0.338 ps | 0.164 ps |
-| wall time | 199 s (24-kick check run) | 118 s | 155 s |
+| Gamma_rms / Gamma_dc | 0.315 / -0.008 | 0.348 / -0.022 | 0.337 / -0.019 |
+| ISF peaks (phase) | +0.69 (0.99), -0.57 (0.48) | +0.70 (0.98), -0.72 (0.50) | +0.67 (1.00), -0.64 (0.48) |
+| C_node (s3), q_max | 82.7 fF, 149 fC | 69.7 fF, 119 fC | 104.2 fF, 197 fC |
+| kick fit residual | 0.012 ps | 0.011 ps | 0.001 ps |
+| half-charge ratio (rms apart) | 1.005 (9.1 %) | 1.065 (9.2 %) | 0.981 (7.0 %) |
+| thermal period jitter sqrt(L df^2 / f0^3) | 0.203 ps | 0.275 ps | 0.179 ps |
+| stage thermal PSD, 1 GHz / 1 MHz | 0.88 | 0.90 | 0.81 |
+| wall time | 147 s | 155 s | 119 s |
 
-The tt run used a 24-kick half-charge run (the check has 12 kicks since); its terms do not depend
-on it. The ISF is positive around s3's rising crossing (peak +0.71 at x = 0.98, tt), negative
-around its falling one (-0.61 at x = 0.48) and zero within 0.02 while the node sits at a rail.
+Gamma is positive around s3's rising crossing (phase 0), negative around its falling one, and
+within 0.02 of zero while the node sits at a rail.
 
 Where the ring's noise comes from (tt; L at 1 MHz, thermal / flicker): stage 3's switching NMOS
-XMN (4/0.15) 1.9e-12 / 3.7e-11, the bias replica's floor device XMNB0 1.1e-12 / 1.2e-11, the bias
-diode XMPD 1.7e-12 / 4.3e-12, XMNB 1.3e-12 / 2.7e-12, the PMOS starver XMPS 2.6e-12 / 0.07e-12,
-the switching PMOS XMP 1.8e-12 / 0.36e-12, the NMOS starvers XMNS0 0.9e-12 / 0.9e-12 and XMNS
-1.4e-12 / 0.3e-12. Flicker is four fifths of the ring's L at 1 MHz, and two thirds of it is the
-minimum-length switching NMOS; the common bias replica gives a third. At ss_hot the same
-devices lead. The other blocks' devices reach s3 with 1e-9 of the stage's PSD.
+XMN (4/0.15) 1.9e-12 / 4.2e-11, the bias replica's floor device XMNB0 0.8e-12 / 8.0e-12, the bias
+diode XMPD 1.3e-12 / 3.2e-12, XMNB 1.0e-12 / 2.8e-12, the switching PMOS XMP 2.1e-12 / 0.5e-12,
+the PMOS starver XMPS 2.0e-12 / 0.04e-12, the NMOS starvers XMNS 1.2e-12 / 0.3e-12 and XMNS0
+0.6e-12 / 0.6e-12. Flicker is 84 % of the ring's L at 1 MHz, and three quarters of it is the
+minimum-length switching NMOS; the common bias replica gives a quarter. The same devices lead at
+ss_hot and ff_cold. The other blocks' devices reach s3 with 1e-9 of the stage's PSD.
 
-Pump: at tt the spectrum falls as about f^-2.3 from 1.3e-22 A^2/Hz at 10 kHz to a floor of
-1.05e-24 near 1-5 MHz and rises to 1.7e-24 at 40 MHz (the replica loop); below 50 kHz it is the
-flicker of XMN2R (1.5/0.3, the NMOS cascode reference's device, which sets vbn); above, the bias
-resistor, tv_bias's copy device and the DN cascode. At ss_hot XMN2R's flicker is ten times
-higher (1.4e-21 at 10 kHz), hence k = 1.5e-17. w + k/f misses the shape by 35 % rms (tt) in the
-relative sense; the band integral to 2 MHz is kept.
+Pump (tt, 0.945 V; UP alone 100.7 uA, DN alone 100.8 uA in the same deck): from 1.9e-21 A^2/Hz
+at 10 kHz to 1.0e-22 at 1-6 MHz and 7.5e-23 at 40 MHz. Below about 1 MHz it is the flicker of the
+DN cascode MN2 (15/0.3) and of its replica MN2X, whose noise the op-amp copies into the UP side
+through the trim gate; above, the thermal noise of the DN mirror MN1 and its replica MN1X and of
+the UP mirror MP1. The fit keeps the 10 kHz-2 MHz integral; at ss_hot the spectrum falls faster
+than 1/f below 50 kHz (22 % misfit).
+
+**Jitter from these terms** (model, `scripts/plot_phase_noise.py`, doc/img/phase_noise_tt.png):
+with the tt terms above and the loop parameters of the hand-written example
+(tests/cases/params_example_tt.json: band 12, vctl 0.718 V, beta 0.141), seed 1, the model's
+estimate is 0.83 ps rms over 10 kHz-40 MHz: reference buffer 0.70, ring thermal 0.29, output
+buffer 0.26, ring flicker 0.17, pump and bias 0.14 ps, each alone. The loop parameters there are
+not a transistor run's; the plot is to be made again from the model bench's params.json (which
+holds these terms from the same function) once that bench runs through.
 
 ## Left out, or estimated more roughly
 
-- The mux's gates (select NAND, output NAND) and the fbk tap buffer, which are in the ring's loop
-  path, are not kicked: only stage 3 is, and the sum is 5 x stage 3. They switch in a few tens of
-  ps against the starved stages' 200-260 ps edges; their share is not measured.
+- The mux's gate (two tristate inverters) and tv_line's output inverter (s5 to out = fbk), which
+  are in the ring's loop path, are not kicked: only stage 3 is, and the sum is 5 x stage 3. Both
+  are unstarved gates with faster edges than the starved stages; their share is not measured.
 - Filtering of the stages' thermal noise near the harmonics of f0 (an upper estimate), and the
   harmonics of a common source (DC term only).
 - The buffers' flicker and any time variation of their gain (the static method: upper estimate);
@@ -139,23 +162,33 @@ relative sense; the band integral to 2 MHz is kept.
 
 ## Failures met (cause, fix)
 
-1. **Buffer jitter of 0.95 ps (tv_refbuf, tt).** Cause: the integrated output noise held the
+1. **The pump's noise read 100 times low and moved 100 times with vctl.** Cause: the noise deck
+   gave tv_pump and tv_bias a vss net that no source held; the devices found a floating DC state
+   with UP and DN carrying 0.01-18 uA instead of 100 uA, without any ngspice error. Fix: the
+   deck's ground as vss, and the deck now measures UP alone and DN alone first and fails unless
+   each carries at least 20 uA and within 1.5x of the other (tt: 100.7 and 100.8 uA).
+
+2. **Buffer jitter of 0.95 ps (tv_refbuf, tt).** Cause: the integrated output noise held the
    bench's 300 ohm source resistor and the first stage's flicker (1/f below 1 MHz at the high-gain
    midpoint), neither of them the buffer's white jitter. Fix: the buffer's own devices only,
    thermal part: 0.47 ps.
-2. **A resistor named `rs` vanished from the device list.** Cause: the parser took any name
+3. **A resistor named `rs` vanished from the device list.** Cause: the parser took any name
    ending in `.rs` or `rs` for a MOSFET's source-resistance term. Fix: a name is a term only when
    the name before its last `.` or `_` is itself a device in the plot.
-3. **Half-charge check failed at ss_hot (ratio 0.884).** Cause: the full run's 24-point ISF was
+4. **Half-charge check failed at ss_hot (ratio 0.884).** Cause: the full run's 24-point ISF was
    compared with the 12-point one interpolated at the denser phases, which cuts the peaks. Fix:
    the denser ISF interpolated at the sparser phases: 1.038.
-4. **w + k/f missed the pump's noise by a factor 8 at 10 kHz.** Cause: below 50 kHz the spectrum
-   falls faster than 1/f (XMN2R's flicker through the mirror gate). Fix: the fit keeps the
-   integral over the loop's passband (10 kHz-2 MHz) and fits the shape under that constraint.
-5. **'timestep too small' at the output buffer's edge run.** Cause: a 1.5625 ns source period
+5. **w + k/f missed the pump's noise by a factor 8 at 10 kHz** (in the floating run of item 1,
+   where the spectrum fell faster than 1/f). Fix kept: the fit holds the integral over the loop's
+   passband (10 kHz-2 MHz) and fits the shape under that constraint (misfit 6-22 % now).
+6. **'timestep too small' at the output buffer's edge run.** Cause: a 1.5625 ns source period
    with a 1 ps step limit failed at the source's fall breakpoint. Fix: 1.6 ns, 2 ps step.
-6. **'Bad syntax' in `dc Vs 0 {vdd} 0.001`.** Cause: braces are not expanded in the control
+7. **'Bad syntax' in `dc Vs 0 {vdd} 0.001`.** Cause: braces are not expanded in the control
    section. Fix: the supply's value is written into the line.
-7. **Kick runs of 150 s each.** Cause: 30 kicks 8 periods apart at T/300 steps with reltol 1e-5.
+8. **'no such plot named noise1' in the pump deck.** Cause: ngspice numbers the plots of all
+   analyses in one run, so after two operating points the spectrum was noise2. Fix: `setplot
+   previous` after each noise analysis (the spectrum precedes the integrated plot), in every
+   noise deck; a raw file without frequency or onoise_spectrum fails.
+9. **Kick runs of 150 s each.** Cause: 30 kicks 8 periods apart at T/300 steps with reltol 1e-5.
    Fix: 24 kicks 5 periods apart (the phase settles within 2), T/150 steps, reltol 1e-4, a
    12-kick check run: fit residual 0.015-0.040 ps, wall time 2-3 minutes with two processes.
