@@ -400,3 +400,34 @@ the bench (the logic notes hold the figures).
 5. **ring_stopped read cal_fail before its restart acted, and counted one search for four.** A
    register write ends one cycle before the sequencer takes it, and a restart of the search does
    not change the state code. Fix: wait for SEARCH after the write; count the time-out pulses.
+
+## Noise estimate's inputs
+
+Met while building benches/noise.py (development runs `python3 -m benches.noise` at tt, ss_hot and
+ff_cold, schematic; the block note on noise holds the figures). Each was the bench's; the fix is
+in the bench.
+
+1. **The pump's noise read 100 times low and moved 100 times with vctl.** Cause: the noise deck
+   left tv_pump's and tv_bias's vss on a net that no source held; they found a floating DC state
+   with UP and DN at 0.01-18 uA, and ngspice reported nothing. Fix: vss on the deck's ground, and
+   the deck measures UP alone and DN alone first and fails unless each carries at least 20 uA,
+   within 1.5x of the other (tt: 100.7 and 100.8 uA).
+2. **Buffer jitter of 0.95 ps (tv_refbuf, tt).** Cause: the integrated output noise held the
+   bench's 300 ohm source resistor and the buffer's flicker, neither of them its white jitter.
+   Fix: the buffer's own devices, thermal part only.
+3. **A resistor named `rs` vanished from the noise's device list.** Cause: a name ending in `rs`
+   was taken for a MOSFET's source-resistance term. Fix: a name is a term only when the name
+   before its last `.` or `_` is a device of the same plot.
+4. **The half-charge linearity check failed at ss_hot (ratio 0.884).** Cause: the 24-point ISF was
+   compared with the 12-point one interpolated at the denser phases, which cuts the peaks. Fix:
+   the denser one interpolated at the sparser phases (1.038).
+5. **w + k/f missed the pump's noise by a factor 8 at 10 kHz.** Cause: a spectrum steeper than
+   1/f. Fix: the fit keeps the integral over the loop's passband (10 kHz-2 MHz).
+6. **'timestep too small' in the output buffer's edge run** (1.5625 ns source period, 1 ps step,
+   at the source's breakpoint). Fix: 1.6 ns and a 2 ps step.
+7. **'Bad syntax' in a control-section `dc` line with `{vdd}`.** Fix: the value written in.
+8. **'no such plot named noise1'.** Cause: ngspice numbers the plots of every analysis of a run.
+   Fix: `setplot previous` after each noise analysis; a raw file without a spectrum fails.
+9. **Kick transients of 150 s each.** Cause: 30 kicks 8 periods apart, T/300 steps, reltol 1e-5.
+   Fix: 24 kicks 5 periods apart, T/150, reltol 1e-4, a 12-kick half-charge run: fit residual
+   0.001-0.012 ps, 2-2.6 minutes with two processes.
