@@ -47,7 +47,11 @@ BANDS = tuple(range(16))   # band 15 fastest
 VCTL_LO, VCTL_HI = 0.4, 1.3
 VCTL_POINTS = 5            # control voltages a band (design review T3: enough to follow the foot;
                            # 0.4 and 0.625 V bound it at tt)
-WORKERS = 2                # ngspice processes at a time
+WORKERS = 2                # ngspice processes at a time (TERVANE_WORKERS=1 in the environment
+                           # halves it, for two benches side by side on a shared machine)
+if os.environ.get("TERVANE_WORKERS", "2") not in ("1", "2"):
+    raise RuntimeError("TERVANE_WORKERS must be 1 or 2")
+WORKERS = int(os.environ.get("TERVANE_WORKERS", "2"))
 RING_STEPS = 100           # largest time step: the band's shortest guessed period / 100; the
                            # period reads about 0.15 % long against 5 ps steps (tt, band 11:
                            # 0.2 % at 90 steps a period, 0.05 % at 180), the same share at
