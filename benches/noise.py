@@ -63,6 +63,7 @@ and prints the terms as 'name = number' lines with the ISF's figures.
 import argparse
 import json
 import math
+import os
 import re
 import sys
 import time
@@ -74,7 +75,11 @@ import numpy as np
 from benches import spice
 from benches.measure import MeasureError, crossings
 
-WORKERS = 2            # ngspice processes at a time
+WORKERS = 2            # ngspice processes at a time; TERVANE_WORKERS=1 halves it (as in
+                       # benches/blocks.py, for two benches side by side on a shared machine)
+if os.environ.get("TERVANE_WORKERS", "2") not in ("1", "2"):
+    raise RuntimeError("TERVANE_WORKERS must be 1 or 2")
+WORKERS = int(os.environ.get("TERVANE_WORKERS", "2"))
 N_KICK = 24            # charge kicks in one transient
 KICK_GAP = 5           # periods from one kick to the next (the phase settles in about 2)
 KICK_SETTLE = 2        # periods after a kick before fbk's edges enter the fit
@@ -91,6 +96,8 @@ PUMP_I_MIN = 20e-6     # A, least current of UP alone and of DN alone in the pum
 PUMP_I_RATIO = 1.5
 PUMP_BAND = (1e4, 2e6) # Hz, the band whose integral the fit keeps (up to the loop bandwidth)
 N_STAGES = 5
+KIT_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WALK_S = 1e-20         # A^2/Hz, one-sided, of the check's random current (100x the stage's)
 WALK_STEP = 5e-12      # s, its step (flat to 5 GHz within 0.1 %)
 WALK_PERIODS = 200
@@ -633,8 +640,6 @@ write buf_noise.raw all
     return tran, noise
 
 
-KIT_HD = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # ---- runs --------------------------------------------------------------------------------------
