@@ -39,6 +39,12 @@
 * s2 and s3 carry dummy tap buffers and s5 the out inverter (16.8 um, about a stage's input and
 * a tap buffer), so all five stages see nearly the same load.
 *
+* s5 has no bank (tv_line_stage5), and the other four stages' capacitors are 1.25x the area, so
+* the bands span what five banked stages gave: s5's edge, which the out inverter turns into fbk's,
+* then stays sharp in the slow bands. With a bank on s5 fbk's edge slowed with the band and the
+* reference's path through the mux (a 300 ohm, 100 ps source) came 4.7 ps faster than fbk's at
+* 400 MHz, tt (window bench, schematic); without it +1.9 ps at tt and -1.7 ps at ss_hot.
+*
 * Switched-out capacitors. A capacitor's bottom plate, with its switch off, would float: held at
 * 0 V by the switch's leakage while the line is held (force), it is pulled below ground by the
 * stage's first falling edge, the switch conducts and the capacitor loads the stage until the plate
@@ -68,7 +74,7 @@ Xs1 vdd vss in s1 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs2 vdd vss s1 s2 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs3 vdd vss s2 s3 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs4 vdd vss s3 s4 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
-Xs5 vdd vss s4 s5 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
+Xs5 vdd vss s4 s5 vctl vbp tv_line_stage5
 * out = s5 through one inverter sized for fbk's load (the mux's fbk gates, the PFD gate, the
 * force flop, the output buffer, the replica stage and 6.4 fF of wire: about 45 fF)
 Xo5 vdd vss s5 out tv_line_outinv
@@ -127,21 +133,21 @@ XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=51.75 l=0.3 ad=15.007 as=15.007 pd
 * switching inverter at minimum length (speed at ss_hot); 3:1 P/N for equal rise and fall
 XMN y a ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP y a ps vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* capacitor bank, 1-2-4-8 units of MIM (about 16.5 fF a unit), near-square plates (2.72, 3.85,
-* 5.44, 7.69 um a side: the least perimeter, so the least bottom-plate fringe on the bank nodes,
+* capacitor bank, 1-2-4-8 units of MIM (about 20.4 fF a unit), near-square plates (3.04, 4.3,
+* 6.08, 8.6 um a side: the least perimeter, so the least bottom-plate fringe on the bank nodes,
 * which load y in the fast bands where a capacitor is shorted out); switch 0.42 um a unit (RC ~
 * 60 ps, small against the slow bands where the capacitors are in; small drain cap when off);
 * XMKn (minimum size, gate = bit n) shorts capacitor n while it is out, so its plate never floats
-XC0 y c0 sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
+XC0 y c0 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XMW0 c0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK0 y b0 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC1 y c1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+XC1 y c1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XMW1 c1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMK1 y b1 c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2 y c2 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+XC2 y c2 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XMW2 c2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMK2 y b2 c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC3 y c3 sky130_fd_pr__cap_mim_m3_1 w=7.69 l=7.69
+XC3 y c3 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XMW3 c3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMK3 y b3 c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wire estimates (removed once drawn; 0.16 fF/um of met1/met2, see the header):
@@ -152,12 +158,35 @@ Cwns ns vss 0.5f
 Cwps ps vss 0.5f
 * bank nodes: 4 um from the switch to the bottom plate (0.64 fF) plus the met3 plate's own
 * capacitance to substrate (12.37 aF/um2 and 40.99 aF/um of perimeter, the kit's Magic tech
-* values): c0 0.54, c1 0.81, c2 1.26, c3 1.99 fF
-Cwc0 c0 vss 1.2f
-Cwc1 c1 vss 1.5f
-Cwc2 c2 vss 1.9f
-Cwc3 c3 vss 2.6f
+* values): c0 0.61, c1 0.93, c2 1.45, c3 2.33 fF
+Cwc0 c0 vss 1.3f
+Cwc1 c1 vss 1.6f
+Cwc2 c2 vss 2.1f
+Cwc3 c3 vss 3.0f
 .ends tv_line_stage
+
+* The last stage, s5: the same starved inverter without a bank (see the header).
+.subckt tv_line_stage5 vdd vss a y vctl vbp
+* NMOS starving device driven by vctl: 9.5 um sets the top speed at vctl = 1.3 V, low-Vt so that
+* control starts near 0.5 V. 8 um gave 792 MHz in the fastest band at ss_hot once the mux's window
+* gate grew (line bench, schematic); 9.5 um with the PMOS below gives 819 MHz (the bias copy's
+* vctl device is unchanged, so both starving devices carry 9.5/8 of the earlier vctl current)
+XMNS ns vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=11.5 l=0.35 ad=3.335 as=3.335 pd=23.58 ps=23.58
+* always-on floor current (gate at vdd): sets the slow end of each band and bounds Kt there
+XMNS0 ns vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* PMOS starving device, mirror of the bias diode x9.5 (42.75 um against its 4.5 um), in step with
+* the NMOS; wide with the 12 um inverter PMOS so the rising edge matches the falling one
+XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=51.75 l=0.3 ad=15.007 as=15.007 pd=104.08 ps=104.08
+* switching inverter at minimum length (speed at ss_hot); 3:1 P/N for equal rise and fall
+XMN y a ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP y a ps vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* wire estimates (removed once drawn; 0.16 fF/um of met1/met2, see the header):
+* y: 20 um from the inverter's drains to the next stage, the tap buffer and the bank's plates
+Cwy y vss 3.2f
+* ns, ps: starving device to inverter source, 3 um each
+Cwns ns vss 0.5f
+Cwps ps vss 0.5f
+.ends tv_line_stage5
 
 * Tap buffer (taps1, taps4 and the dummies on s2, s3): a first inverter of 3.36 um (the input
 * load of every buffer, equal on all stages), a 3x second one for the lock-window sampler's
