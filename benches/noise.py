@@ -865,6 +865,66 @@ def walk_check(env, band, vctl, folder):
                                                                                    t_fit)
 
 
+BUF_INNER = {"ref": "refb", "out": "n1"}   # each buffer's node between its two inverters
+BUF_WALK_SCALE = 100.0   # the check's noise currents are this many times the devices' PSD
+BUF_WALK_EDGES = 150
+
+
+def buffer_walk(env, which, folder):
+    """A second estimate of a buffer's edge jitter, with the gain as it varies along the edge:
+    the short-circuit thermal noise current of the buffer's devices into its two nodes (both
+    held at their values at the 50 % point), injected in a transient as seeded white currents of
+    BUF_WALK_SCALE times that PSD (trrandom, 5 ps steps) while the buffer switches; the rms of
+    the output's rising edges about a straight line, over sqrt(BUF_WALK_SCALE). The noise PSD at
+    the 50 % point is used all along the cycle. Returns (sigma s, S_inner, S_out A^2/Hz)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(folder)
+    inner = "xu." + BUF_INNER[which]
+    tran, _ = buffer_decks(env, which)
+    spice.run(tran, folder / "edge", "edge")
+    vin, (vo,) = spice.read_wrdata(folder / "edge" / "dc.txt", 1)
+    c = crossings(vin, vo, vdd / 2, "rise", at_least=0)
+    if c.size != 1:
+        raise spice.SimError("%s buffer: %d input levels give vdd/2" % (which, c.size))
+    _, noise = buffer_decks(env, which, float(c[0]))
+    head, _, _ = noise.partition(".control")
+    op = head + ".control\nop\nlet vi = v(%s)\nlet vo = v(out)\nprint vi vo\n.endc\n.end\n" % inner
+    log = spice.run(op, folder / "op", "op")
+    v_in, v_out = spice.measured(log, "vi"), spice.measured(log, "vo")
+    hold = head + ("Vhi %s 0 dc %.6f\nVho out 0 dc %.6f\nHsi ysi 0 Vhi 1\nHso yso 0 Vho 1\n"
+                   ".control\nset filetype=ascii\n"
+                   "noise v(ysi) Vs dec 1 1e5 1e9 1\nsetplot previous\nwrite ni.raw all\n"
+                   "noise v(yso) Vs dec 1 1e5 1e9 1\nsetplot previous\nwrite no.raw all\n"
+                   ".endc\n.end\n" % (inner, v_in, v_out))
+    _run_noise(hold, folder / "hold", "hold")
+    s_node = []
+    for name in ("ni.raw", "no.raw"):
+        vec = parse_ascii_raw((folder / "hold" / name).read_text())
+        i1 = int(np.argmin(abs(np.log(vec["frequency"] / F_OFF))))
+        own = [t[i1] - f[i1] for k, (t, f) in device_noise(vec).items() if k.startswith("m.xu.")]
+        if not own:
+            raise spice.SimError("%s buffer: no device of the buffer in %s" % (which, name))
+        s_node.append(float(sum(own)))
+    step = 5e-12
+    sig = [math.sqrt(BUF_WALK_SCALE * sn / (2 * step)) for sn in s_node]
+    per = 1.6e-9 if which == "out" else 3.2e-9
+    src = "pulse(0 {vdd} 1n %s %s %gn %gn)" % ("60p" if which == "out" else "100p",
+                                              "60p" if which == "out" else "100p",
+                                              per / 2 * 1e9 - 0.08, per * 1e9)
+    walk = tran.split(".control")[0]
+    walk = re.sub(r"^Vs s 0 .*$", "Vs s 0 %s" % src, walk, flags=re.MULTILINE)
+    tstop = math.ceil((1e-9 + (BUF_WALK_EDGES + 1) * per) * 1e9) * 1e-9
+    walk += ("Iwi 0 %s dc 0 trrandom(2 %g 0 %.6e 0)\nIwo 0 out dc 0 trrandom(2 %g 0 %.6e 0)\n"
+             ".control\ntran 1p %g 0 %g\nwrdata walk.txt v(out)\n.endc\n.end\n"
+             % (inner, step, sig[0], step, sig[1], tstop, step))
+    spice.run(walk, folder / "walk", "walk")
+    t, (v,) = spice.read_wrdata(folder / "walk" / "walk.txt", 1)
+    e = crossings(t, v, vdd / 2, "rise", at_least=BUF_WALK_EDGES // 2)
+    n = np.arange(e.size)
+    res = e - np.polyval(np.polyfit(n, e, 1), n)
+    return float(np.std(res, ddof=2) / math.sqrt(BUF_WALK_SCALE)), s_node[0], s_node[1]
+
+
 def measure_noise(env, folder, band, vctl, details=None):
     """The parameters file's "noise" dict at this corner, band and vctl (estimates; see the
     module's text). DETAILS, if a dict, receives the ISF and each source's figures."""
@@ -931,7 +991,23 @@ def main():
     ap.add_argument("--vctl", type=float, default=0.90)
     ap.add_argument("--walk", action="store_true",
                     help="check the ISF against a seeded noisy transient instead")
+    ap.add_argument("--buffer-walk", action="store_true",
+                    help="the buffers' jitter from seeded noise currents while they switch")
     args = ap.parse_args()
+    if args.buffer_walk:
+        try:
+            env = spice.signoff_env()
+            t0 = time.time()
+            for which in ("ref", "out"):
+                sig, si, so = buffer_walk(env, which, Path(env["SIGNOFF_DIR"]) / ("bw_" + which))
+                print("%sbuf_walk_sigma_ps = %.4f" % (which, sig * 1e12))
+                print("# %sbuf: thermal noise current %.3g A^2/Hz into its inner node, %.3g into "
+                      "its output, at the 50 %% point" % (which, si, so))
+        except (spice.SimError, MeasureError, ValueError) as exc:
+            print("buffer walk failed: %s" % exc, file=sys.stderr)
+            return 1
+        print("# corner %s, wall time %.0f s" % (env["SIGNOFF_CORNER"], time.time() - t0))
+        return 0
     if args.walk:
         try:
             env = spice.signoff_env()

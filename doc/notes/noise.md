@@ -90,6 +90,18 @@ the window revision of tv_line and tv_mux): 1.527 ps measured, 1.493 ps from the
 ratio 1.047 against a statistical spread of about +-10 % for 200 periods (a factor of 2 in the
 formula would show as 0.5 or 2). Wall time 17 min (5 ps steps): a design check, run once.
 
+**A second estimate of the buffers' jitter, with the gain as it varies along the edge**
+(`python3 -m benches.noise --buffer-walk`, not part of `measure_noise`): the short-circuit thermal
+noise current of each buffer's own devices into its two nodes (both held at their values at the
+50 % point, `.noise` at 1 MHz) is injected as seeded white currents of 100 times that PSD
+(trrandom, 5 ps steps) while the buffer switches (refbuf: 100 ps input edges every 3.2 ns into a
+tv_mux; outbuf: 60 ps edges every 1.6 ns into a clkbuf_16 and 50 fF; 150 edges); the rms of the
+output's rising edges about a straight line, over 10. At tt (sources as in the table below):
+refbuf 0.078 ps, outbuf 0.062 ps, about a tenth of the static figures in the table (0.746 and
+0.741 ps); noise currents 6.9e-24 and 2.2e-23 A^2/Hz (refbuf's inner node and output), 8.5e-24 and
+3.4e-23 (outbuf). The static figures stay in the parameters file, as the upper estimate. Wall
+time 401 s, one ngspice process.
+
 ## Figures (schematic)
 
 Development runs, `python3 -m benches.noise --band B --vctl V` with the SIGNOFF_* variables set by
@@ -155,7 +167,8 @@ holds these terms from the same function) once that bench runs through.
   are unstarved gates with faster edges than the starved stages; their share is not measured.
 - Filtering of the stages' thermal noise near the harmonics of f0 (an upper estimate), and the
   harmonics of a common source (DC term only).
-- The buffers' flicker and any time variation of their gain (the static method: upper estimate);
+- The buffers' flicker, and in the parameters file the time variation of their gain (the static
+  method: an upper estimate, about ten times the switching estimate above);
   the reference source's own noise (not part of the IP); supply and substrate noise; the ladder
   (off in lock); the loop capacitor (a MIM, no noise model).
 - The PFD's own jitter and the mux's path into the PFD: not estimated.
