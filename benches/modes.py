@@ -62,7 +62,9 @@ WORKERS = 2                # ngspice processes at a time
 CLK_Q = 0.3e-9             # the logic's clock-to-output after a reference edge
 CLEAN_MAX = 20e-12         # |e| judged clean (the in-lock offset bound)
 FLAG_MIN_FRAC = 0.12       # |e| >= 0.12 T judged flagged (about 2.5 tolerances of 0.05 T)
-ALIGN_PHASES = (0, 20, 40, 60, 80)   # the reference's delay against the ring, % of T
+ALIGN_PHASES = (0, 20, 40, 60, 80, 90)   # the reference's delay against the ring, % of T;
+# 90: the reference 0.1 T early against the ring's edge when align is requested (design review
+# R10: the exit from holdover with the reference back early, through align)
 ROOT = Path(__file__).resolve().parent.parent
 MDLL = ROOT / "spice" / "tv_mdll.spice"
 
@@ -76,7 +78,8 @@ PORTS = {
     "tv_vcinit": "vdd vss en t0 t1 t2 t3 t4 t5 vctl",
     "tv_loopcap": "vctl vss",
 }
-COLUMNS = ("ref", "fbk", "clkout", "win", "early", "late", "frcb", "vctl")
+COLUMNS = ("ref", "fbk", "clkout", "win", "early", "late", "frcb", "vctl", "ilw")
+PROBES = {"ilw": "i(Vlw)"}     # the lock window's own supply current
 
 
 def log(msg):
@@ -262,7 +265,9 @@ xref  vdd vss refin ref tv_refbuf
 xmux  vdd vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
 xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl {b0} {b1} {b2} {b3} tv_line
 xdiv  vdd vss tap1 tap2 rstd inj_en win div q0 q1 q2 q3 tv_div8
-xlw   vdd vss ref fbk taps4 win early late tv_lockwin
+* the lock window on its own source from the same supply, so that its power can be read
+Vlw vlw 0 {{vdd}}
+xlw   vlw vss ref fbk taps4 win early late tv_lockwin
 xout  vdd vss fbk clkout tv_outbuf
 {vci}
 xcap  vctl vss tv_loopcap
@@ -296,7 +301,7 @@ wrdata modes.dat {cols}
            kit=KIT_HD, rsrc=R_SRC, src="\n".join(src), b0=bits[0], b1=bits[1], b2=bits[2],
            b3=bits[3], vci=vci,
            rst=reset_gate_lines(), tstop=tstop * 1e9, tmax=TMAX * 1e12,
-           cols=" ".join("v(%s)" % c for c in COLUMNS))
+           cols=" ".join(PROBES.get(c, "v(%s)" % c) for c in COLUMNS))
 
 
 def run_case(env, folder, text):
@@ -337,6 +342,12 @@ def free_run(env, folder, band, v, period_only=False):
     tr = edges(t, w, "ref", vdd, "rise", 1 if period_only else 2)
     tf = edges(t, w, "fbk", vdd, "rise")
     after = tf[tf > tr[0]]
+    if period_only and after.size < 3:
+        # a band far slower than N f_ref (ss_hot's slow bands): its period is at least the run
+        # over the edges seen, enough for the search to go faster
+        log("band %d at %.3f V: %d rising edges in %.1f ns, slower than %.0f MHz" % (
+            band, v, after.size, (tstop - tr[0]) * 1e9, 1e-6 * (after.size + 1) / (tstop - tr[0])))
+        return None, float((tstop - tr[0]) / (after.size + 1))
     if after.size < 3:
         raise spice.SimError("the free ring gave %d rising edges in %.1f ns at band %d, %.3f V"
                              % (after.size, (tstop - T0) * 1e9, band, v))
@@ -558,6 +569,11 @@ def main():
         lo, hi = duty_pct(rr[(rr > a) & (rr < b)], ff[(ff > a) & (ff < b)])
         lows.append(lo)
         highs.append(hi)
+    # the lock window's power, in lock (holdover run, reference periods 1..2: two windows)
+    t, w = runs["holdover"]
+    r = cases["holdover"][0]
+    p_lw = measure.mean_power(t, w["ilw"], vdd, r[1], r[3])
+    print("lockwin_power_uw = %.3f" % (p_lw * 1e6))
     print("duty_min_pct = %.3f" % min(lows))
     print("duty_max_pct = %.3f" % max(highs))
 

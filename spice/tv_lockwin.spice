@@ -2,10 +2,12 @@
 * Clocked from the ring, once a window, it samples the reference itself (not the PFD's outputs):
 *   early = the reference already high a tolerance before fbk's rising edge: sampled on taps4's
 *           rising edge (the line's buffered s4, a stage and a buffer less the out inverter
-*           before fbk's rise: s4's rise makes s5 fall and the out inverter raise fbk), so the
-*           stage s5 sets the tolerance and it tracks T;
+*           before fbk's rise: s4's rise makes s5 fall and the out inverter raise fbk), through
+*           a NAND with win and an inverter, with the reference through two more inverters:
+*           since s5 has no bank the tap's advance is small (about 20 ps at tt) and the
+*           tolerance is mostly gate delay;
 *   late  = the reference still low a tolerance after fbk's rising edge: sampled on fbk's rise
-*           through three inverters and the clock gate. This edge must be the ring's own: every
+*           through a NAND with win and five inverters. This edge must be the ring's own: every
 *           line tap after fbk's edge follows the injected (reference) edge inside the window,
 *           so a tap after fbk would never see a late reference. Its tolerance is gate
 *           delays and the flop's aperture, not a stage: it does not scale with T (the modes
@@ -28,50 +30,67 @@
 * (injection off: search, holdover, bypass) an output holds its last level and gives no edge.
 * Ports: ref (tv_refbuf's output, the mux's ref pin), fbk (the line's out, the mux's fbk pin),
 * taps4 (the line's buffered s4), win (the divider's window), early, late.
-* Loads on the mux's pins: ref and fbk each see one equal inverter (0.84/1.68 um), so the pins'
-* match is kept; win sees one
-* minimum inverter (about 2 fF with its wire).
-* Power: at 640 MHz, tt, about 10 uW (the input inverters and clock gates toggle with the ring;
-* the flops once a reference period); budget 0.05 mW.
+* Loads on the mux's pins: ref and fbk each see one equal NAND2 input (0.84/1.68 um), so the
+* pins' match is kept in the window; win sees one minimum inverter (about 2 fF with its wire).
+* Power: the cell's gates switch once a reference period (inside the window) and the pins' gate
+* capacitance with the ring; the modes bench measures the cell's supply on its own source
+* (lockwin_power_uw); budget 0.05 mW.
 .subckt tv_lockwin vdd vss ref fbk taps4 win early late
-* ---- input inverters, equal on ref and fbk (0.84/1.68 um, about 3.5 fF on each pin, the same on
-* both, so the mux's pins stay matched). refb drives both flops' masters: with a minimum
-* inverter its edge took 64 ps and an early reference 0.08 T ahead reached the master too late
-* (modes bench, tt); fbkb drives the late clock gate
-XMNR refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPR refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNF fbkb fbk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPF fbkb fbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* the late clock's delay: fbkb through two minimum inverters (fbk2, fbk3 = NOT fbk), about 45 ps
-XMNF2 fbk2 fbkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPF2 fbk2 fbkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNF3 fbk3 fbk2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPF3 fbk3 fbk2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* winb = NOT win (static while a window is open: not a timed edge, minimum)
+* ---- window: winb = NOT win (win's one load, minimum), wind = NOT winb (win buffered, for the
+* gates below; static while a window is open, not a timed edge)
 XMNW winb win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPW winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* wind = NOT winb, win for the output gates, so win itself sees one minimum inverter only
-XMND wind winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPD wind winb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* ---- clock gates: cke = NOR(t4b, winb) with t4b = NOT taps4 rises at taps4's rise inside the
-* window; ckl = NOR(fbk3, winb) rises at fbk's rise inside the window. The timing input's PMOS
-* at the output end of the series pair (winb's, low all
-* window, at the supply end), 2x PMOS for a fast rise into the flop's clock inverter
-XMNT t4b taps4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPT t4b taps4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMPE1 xpe winb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMPE2 cke t4b xpe vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNE1 cke t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNE2 cke winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPL1 xpl winb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMPL2 ckl fbk3 xpl vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNL1 ckl fbk3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNL2 ckl winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ---- the two samplers, the same static flop, D = refb (NOT the reference): qe = refb at cke's
-* rise (low: the reference was high, early), ql = refb at ckl's rise (high: the reference was
+XMND wind winb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPD wind winb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* ---- input gates, equal on ref and fbk: NAND2 of 0.84/1.68 um, the pin on the lower
+* (source-grounded) NMOS, so the pin's load hardly depends on the other input; fbk's other input
+* is wind (fbkn toggles only inside a window: the ring's 640 MHz edges do not run through the
+* cell; with inverters on fbk and taps4 the cell's switched capacitance gave an estimate near
+* the 0.05 mW budget), ref's is tied high (about 3.5 fF on each pin, the same on both in the
+* window, where the mux's pins must match). refn drives both flops' masters: with a minimum
+* inverter its edge took 64 ps and an early reference 0.08 T ahead reached the master too late
+* (modes bench, tt)
+XMNR1 refn vdd xr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNR2 xr ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPR1 refn ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPR2 refn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNF1 fbkn wind xf vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNF2 xf fbk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPF1 fbkn fbk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPF2 fbkn wind vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* the late clock: fbkn (falls at fbk's rise inside the window) through five minimum inverters,
+* ckl = NOT fbk5 rises; the delay sets the late tolerance near 0.05 T at tt (with one gate it was
+* 0.026 T, too near the 20 ps in-lock offset; with three, on the line whose s5 has no bank, 0.027 T)
+XMNF3 fbk2 fbkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPF3 fbk2 fbkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNF4 fbk3 fbk2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPF4 fbk3 fbk2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNF5 fbk4 fbk3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPF5 fbk4 fbk3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNF6 fbk5 fbk4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPF6 fbk5 fbk4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNL ckl fbk5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPL ckl fbk5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* the early clock: t4n = NAND(taps4, wind) falls at taps4's rise inside the window (taps4 is low
+* when the window opens), cke = NOT t4n rises: two gates, as the late clock's first and last
+XMNT1 t4n wind xt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNT2 xt taps4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPT1 t4n taps4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMPT2 t4n wind vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNE cke t4n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPE cke t4n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* ---- the two samplers, the same static flop, D = NOT the reference: qe = refe at cke's
+* rise (low: the reference was high, early), ql = refn at ckl's rise (high: the reference was
 * still low, late)
-Xfe vdd vss refb cke qe tv_lockwin_dff
-Xfl vdd vss refb ckl ql tv_lockwin_dff
+* the early sampler's D through two more inverters (refe, about 45 ps at tt): with s5 built
+* without a bank, taps4 rises only about 20 ps before fbk and the early tolerance read 0.016 T
+* at tt, under the 20 ps in-lock offset; the delay moves the early sample that much earlier
+XMNE1 refe1 refn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPE1 refe1 refn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNE2 refe refe1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPE2 refe refe1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Xfe vdd vss refe cke qe tv_lockwin_dff
+Xfl vdd vss refn ckl ql tv_lockwin_dff
 * output gates: early = NOR(qe, wind) (the sample outside the window), late = NOR(qlb, wind) with
 * qlb = NOT ql; into the logic's counter clock and 20 um of wire (about 5 fF)
 XMNO1 early qe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -97,7 +116,7 @@ Cwckl ckl vss 1f
 * Static master-slave D flop, rising edge, q = d at the clock's rise (transmission gates, clocked
 * keepers). Master transparent while ck is low (node a follows d), slave while ck is high.
 * The master's gate closes one inverter (ckb) after ck rises: that inverter and the input
-* inverter (refb) set the aperture, equal for both samplers. Small devices: it clocks once
+* gate (refn) set the aperture, equal for both samplers. Small devices: it clocks once
 * a reference period and drives only the output gate.
 .subckt tv_lockwin_dff vdd vss d ck q
 * local clocks: ckb = NOT ck, ckd = NOT ckb, cki = NOT ckd (the master keeper's PMOS enable,
