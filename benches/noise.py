@@ -925,6 +925,125 @@ def buffer_walk(env, which, folder):
     return float(np.std(res, ddof=2) / math.sqrt(BUF_WALK_SCALE)), s_node[0], s_node[1]
 
 
+FAST_GATES = (("fbk", "xline.s5"), ("lin", "fbk"))   # (output, input) of tv_line's output
+                                                     # inverter and of the mux's fbk gate
+FAST_Q = 1e-15          # C, kick into a fast node (about 20-30 fF)
+FAST_OFFSETS = np.linspace(-1.0, 3.0, 9)              # kick times about a crossing, in t_10-90
+
+
+def _trapz_window(x, y):
+    """Integral over phase of samples Y at phases X (one window, sorted), closed by zeros one
+    spacing beyond its ends."""
+    o = np.argsort(x)
+    x, y = np.asarray(x)[o], np.asarray(y)[o]
+    dx0, dx1 = (x[1] - x[0]), (x[-1] - x[-2])
+    xx = np.concatenate(([x[0] - dx0], x, [x[-1] + dx1]))
+    yy = np.concatenate(([0.0], y, [0.0]))
+    return float(np.trapezoid(yy, xx))
+
+
+def fast_gates(env, band, vctl, folder):
+    """A one-off estimate of the ring's two unstarved gates in its loop path (tv_line's output
+    inverter, the mux's fbk gate): kicks of FAST_Q into each gate's output at 9 times across each
+    of its edges (FAST_OFFSETS x its 10-90 % time about its crossing) in one transient, the ISF
+    taken as zero elsewhere; `.noise` with each gate's input and output held at those points; L
+    at 1 MHz as for the stages (one gate each). Returns {gate: (L_thermal, L_flicker)}."""
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(folder)
+    vec5 = "wrdata ring.txt v(fbk) v(xline.s2) v(xline.s3) v(xline.s5) v(lin)"
+    base = tran_deck(env, band, vctl, 20e-9, 4e-12).replace(
+        "wrdata ring.txt v(fbk) v(xline.s2) v(xline.s3)", vec5)
+    spice.run(base, folder / "free", "free")
+    t, (fbk, _, s3, s5, lin) = spice.read_wrdata(folder / "free" / "ring.txt", 5)
+    wave = {"fbk": fbk, "lin": lin, "xline.s5": s5}
+    rf = crossings(t, fbk, vdd / 2, "rise", at_least=10)
+    period = float(np.mean(np.diff(rf[-6:])))
+    r3 = crossings(t, s3, vdd / 2, "rise", at_least=3)
+    r0 = r3[-3]
+    plan = []                                    # (node, phase offset from r0 in s)
+    for node, _ in FAST_GATES:
+        v = wave[node]
+        for edge in ("rise", "fall"):
+            c = crossings(t, v, vdd / 2, edge)
+            c = c[(c > r0) & (c <= r0 + period)][0]
+            lo, hi = (0.1, 0.9) if edge == "rise" else (0.9, 0.1)
+            a = crossings(t, v, lo * vdd, edge)
+            b = crossings(t, v, hi * vdd, edge)
+            a, b = a[a < c][-1], b[b > c][0]
+            plan += [(node, c - r0 + k * (b - a)) for k in FAST_OFFSETS]
+    n_k = len(plan)
+    kicks = np.array([r0 + (KICK_FIRST + KICK_GAP * m) * period + off
+                      for m, (_, off) in enumerate(plan)])
+    amp = FAST_Q / (KICK_PW + KICK_TR)
+    src = []
+    for node, _ in FAST_GATES:
+        pts = ["0 0"]
+        for tk, (nd, _) in zip(kicks, plan):
+            if nd == node:
+                t0 = tk - KICK_PW / 2 - KICK_TR
+                pts += ["%.6e 0" % t0, "%.6e %.6e" % (t0 + KICK_TR, amp),
+                        "%.6e %.6e" % (t0 + KICK_TR + KICK_PW, amp),
+                        "%.6e 0" % (t0 + 2 * KICK_TR + KICK_PW)]
+        src.append("Ik_%s vss %s pwl(%s)" % (node.replace(".", "_"), node, " ".join(pts)))
+    tstop = math.ceil((kicks[-1] + KICK_GAP * period) * 1e9) * 1e-9
+    deck = tran_deck(env, band, vctl, tstop, period / KICK_STEPS).replace(
+        "wrdata ring.txt v(fbk) v(xline.s2) v(xline.s3)", vec5).replace(
+        ".ic ", "\n".join(src) + "\n.ic ", 1)
+    spice.run(deck, folder / "kick", "kick")
+    tk_, (fbk2, _, s32, _, _) = spice.read_wrdata(folder / "kick" / "ring.txt", 5)
+    edges = crossings(tk_, fbk2, vdd / 2, "rise", at_least=10)
+    t_fit, shifts, res = kick_shifts(edges[edges > 5 * period], kicks, KICK_SETTLE * period)
+    x = kick_phases(crossings(tk_, s32, vdd / 2, "rise"), kicks, t_fit)
+    h = isf(shifts, FAST_Q, t_fit)
+    # noise at the same points of the free cycle, each gate's input and output held
+    out = {}
+    dw2 = (2 * np.pi * F_OFF) ** 2
+    for node, inp in FAST_GATES:
+        idx = [m for m, (nd, _) in enumerate(plan) if nd == node]
+        ts = [r0 + plan[m][1] for m in idx]
+        pts = [(float(np.interp(tt, t, wave[inp])), float(np.interp(tt, t, wave[node])))
+               for tt in ts]
+        ctl = "\n".join("alter Vhi dc = %.6f\nalter Vho dc = %.6f\nnoise v(ys) Vctl dec 1 1e5 1e7 1"
+                        "\nsetplot previous\nwrite nz_%d.raw all" % (a, y, k)
+                        for k, (a, y) in enumerate(pts))
+        nd = """* noise: %s held with its input %s, band %d, vctl %.4f V
+%s.options method=trap
+%s
+Vhi %s vss dc 0
+Vho %s vss dc 0
+Hs ys vss Vho 1
+.control
+set filetype=ascii
+%s
+.endc
+.end
+""" % (node, inp, band, vctl, spice.preamble(env), ring_core(env, band, vctl, vctl_ac=True),
+       inp, node, ctl)
+        sub = folder / ("noise_" + node.replace(".", "_"))
+        _run_noise(nd, sub, "hold")
+        th = np.zeros(len(idx))
+        fl = {}
+        for k in range(len(idx)):
+            vec = parse_ascii_raw((sub / ("nz_%d.raw" % k)).read_text())
+            i1 = int(np.argmin(abs(np.log(vec["frequency"] / F_OFF))))
+            for dev, (tot, f) in device_noise(vec).items():
+                th[k] += tot[i1] - f[i1]
+                fl.setdefault(dev, np.zeros(len(idx)))[k] = f[i1]
+        hx, xx = h[idx], x[idx]
+        l_th = 0.0
+        l_fl = 0.0
+        nw = len(FAST_OFFSETS)
+        for w0 in (0, nw):                       # the rising and the falling edge's windows
+            sl = slice(w0, w0 + nw)
+            l_th += _trapz_window(xx[sl], hx[sl] ** 2 * th[sl]) / 2 / dw2
+        for f in fl.values():
+            m = sum(_trapz_window(xx[w0:w0 + nw], hx[w0:w0 + nw] * np.sqrt(f[w0:w0 + nw]))
+                    for w0 in (0, nw))
+            l_fl += m ** 2 / 2 / dw2
+        out[node] = (l_th, l_fl, float(np.max(np.abs(hx))) , res)
+    return out
+
+
 def measure_noise(env, folder, band, vctl, details=None):
     """The parameters file's "noise" dict at this corner, band and vctl (estimates; see the
     module's text). DETAILS, if a dict, receives the ISF and each source's figures."""
@@ -991,9 +1110,25 @@ def main():
     ap.add_argument("--vctl", type=float, default=0.90)
     ap.add_argument("--walk", action="store_true",
                     help="check the ISF against a seeded noisy transient instead")
+    ap.add_argument("--fast-gates", action="store_true",
+                    help="a one-off estimate of the ring's unstarved gates in its loop path")
     ap.add_argument("--buffer-walk", action="store_true",
                     help="the buffers' jitter from seeded noise currents while they switch")
     args = ap.parse_args()
+    if args.fast_gates:
+        try:
+            env = spice.signoff_env()
+            t0 = time.time()
+            r = fast_gates(env, args.band, args.vctl, Path(env["SIGNOFF_DIR"]) / "fast")
+        except (spice.SimError, MeasureError, ValueError, IndexError) as exc:
+            print("fast gates failed: %s" % exc, file=sys.stderr)
+            return 1
+        for node, (a, b, hmax, res) in r.items():
+            print("# gate driving %s: L(1 MHz) thermal %.3g, flicker %.3g; |h| up to %.3g rad/C; "
+                  "fit residual %.3f ps" % (node, a, b, hmax, res * 1e12))
+        print("# corner %s, band %d, vctl %.3f V, wall time %.0f s"
+              % (env["SIGNOFF_CORNER"], args.band, args.vctl, time.time() - t0))
+        return 0
     if args.buffer_walk:
         try:
             env = spice.signoff_env()

@@ -297,3 +297,9 @@ def test_check_pump_currents():
             nz.check_pump_currents(up, dn)
     with pytest.raises(SimError):                          # DN read with the wrong sign
         nz.check_pump_currents(98e-6, -98e-6)
+
+
+def test_trapz_window_closes_with_zeros():
+    # 0 at 0.0, 1 at 0.1, 2 at 0.2, 1 at 0.3, 0 at 0.4: area 0.05 + 0.15 + 0.15 + 0.05 = 0.4
+    assert nz._trapz_window([0.1, 0.2, 0.3], [1.0, 2.0, 1.0]) == pytest.approx(0.4)
+    assert nz._trapz_window([0.3, 0.1, 0.2], [1.0, 1.0, 2.0]) == pytest.approx(0.4)

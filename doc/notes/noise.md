@@ -162,9 +162,17 @@ holds these terms from the same function) once that bench runs through.
 
 ## Left out, or estimated more roughly
 
-- The mux's gate (two tristate inverters) and tv_line's output inverter (s5 to out = fbk), which
-  are in the ring's loop path, are not kicked: only stage 3 is, and the sum is 5 x stage 3. Both
-  are unstarved gates with faster edges than the starved stages; their share is not measured.
+- The mux's fbk gate (a tristate inverter) and tv_line's output inverter (s5 to out = fbk), which
+  are in the ring's loop path, are not in the parameters file's terms: only stage 3 is kicked,
+  and the sum is 5 x stage 3. A one-off estimate (`python3 -m benches.noise --fast-gates`, tt,
+  band 11, 0.945 V, 149 s): 1 fC kicks into fbk and lin at 9 times across each edge (from -1 to +3
+  times the node's 10-90 % time about its crossing; the ISF taken as zero elsewhere), `.noise` with
+  each gate's input and output held there, L at 1 MHz as for a stage. Output inverter: thermal
+  8.2e-13, flicker 2.7e-12; mux gate: 7.2e-13, 0.8e-13; together about +14 % on the ring's thermal
+  term (1.09e-11) and +5 % on its flicker (5.75e-11). The windows do not close fully (the mux
+  gate's ISF is still half its peak at the late end of its falling edge, the inverter's a quarter
+  at the early end of its rising edge), so this is a lower estimate of their share; +25 % on the
+  thermal term is a fair bound from the shape.
 - Filtering of the stages' thermal noise near the harmonics of f0 (an upper estimate), and the
   harmonics of a common source (DC term only).
 - The buffers' flicker, and in the parameters file the time variation of their gain (the static
