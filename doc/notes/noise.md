@@ -213,3 +213,7 @@ holds these terms from the same function) once that bench runs through.
 9. **Kick runs of 150 s each.** Cause: 30 kicks 8 periods apart at T/300 steps with reltol 1e-5.
    Fix: 24 kicks 5 periods apart (the phase settles within 2), T/150 steps, reltol 1e-4, a
    12-kick check run: fit residual 0.015-0.040 ps, wall time 2-3 minutes with two processes.
+10. **The fast gates' first estimate cut their ISF short.** Cause: kicks from -1.5 to +0.75 times
+   the node's 10-90 % time about its crossing; the ISF was still at its peak at the late end (the
+   next stage responds after the crossing). Fix: -1 to +3 times; still not fully closed for the
+   mux gate's falling edge (stated above as a lower estimate).
