@@ -75,8 +75,7 @@ Xs2 vdd vss s1 s2 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs3 vdd vss s2 s3 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs4 vdd vss s3 s4 vctl vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 tv_line_stage
 Xs5 vdd vss s4 s5 vctl vbp tv_line_stage5
-* out = s5 through one inverter sized for fbk's load (the mux's fbk gates, the PFD gate, the
-* force flop, the output buffer, the replica stage and 6.4 fF of wire: about 45 fF)
+* out = s5 through one inverter (tv_line_outinv, sized for fbk's edge)
 Xo5 vdd vss s5 out tv_line_outinv
 * taps for the lock-window sampler and dummies (equal stage loads)
 Xd1 vdd vss s1 taps1 tv_line_tapbuf
@@ -201,11 +200,15 @@ Cwm m vss 0.5f
 .ends tv_line_tapbuf
 
 
-* out inverter: s5 -> out, one stage into fbk's ~45 fF; input 16.8 um (a line stage's 16 um of
-* input and about a tap buffer's), so s5 sees the load of the other stages; 3:1 P/N
+* out inverter: s5 -> out, one stage into fbk's ~60 fF (the mux, the PFD gate, the force flop,
+* the output buffer, the replica stage r1, the wire); 3:1 P/N. 3.8 / 11.4 um: fbk's edge (20-80 %)
+* then lies between the corners' like edges of a reference through 300 ohm with 100 ps edges, and
+* the mux's paths (whose delay grows about 0.1 ps a ps of input edge) match within 3 ps at
+* ss_hot and ff_cold; at 4.2 / 12.6 um fbk's edge was the sharper at ff_cold and the reference's
+* path 3.9 ps the slower there (window bench, schematic)
 .subckt tv_line_outinv vdd vss a y
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=11.4 l=0.15 ad=3.306 as=3.306 pd=23.38 ps=23.38
 .ends tv_line_outinv
 
 * tap1 buffer: skewed for a fast rise (the window's close: r2 rises, m falls on the NMOS, tap1

@@ -25,15 +25,17 @@
 * from out by its select devices, so one path's delay does not depend on the other input's level
 * (an AOI22 with a series-parallel pull-up made the ref path 10 ps faster than fbk's while fbk
 * was high and ref low: window bench, tt, schematic). sel and selb are static while an edge
-* passes (the window opens 0.25-0.45 T before it). NMOS 5 um, PMOS 13 um (two in series each)
+* passes (the window opens 0.25-0.45 T before it). NMOS 7.5 um, PMOS 13 um (two in series each;
+* the NMOS at 7.5 um, not 5, for the injected edge, a rising input: its delay then grows less
+* with the input's edge)
 * into the line's first stage (16 um of gate, about 25 fF with the wire): the mux is one gate of
 * the ring's half-period.
-XMNr1 out sel xr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNr0 xr ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNr1 out sel xr vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNr0 xr ref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMPr1 out selb yr vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XMPr0 yr ref vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMNf1 out selb xf vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNf0 xf fbk vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNf1 out selb xf vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNf0 xf fbk vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMPf1 out sel yf vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XMPf0 yf fbk vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * ---- PFD gates, identical: ref_pd = ref AND win, fb_pd = fbk AND win. ref / fbk on the lower
