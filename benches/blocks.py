@@ -339,9 +339,9 @@ def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
 
 
 def period_table(env, folder, vgrid, workers=WORKERS):
-    """T[band][i] at every band and vgrid[i]: WORKERS chains of bands (0, 2, 4, .. and 1, 3,
-    ..), one stepped run a band, each run's segments sized from the chain's previous (slower)
-    band."""
+    """T[band][i] at every band and vgrid[i]: two chains of bands (0, 2, 4, .. and 1, 3, ..), on
+    WORKERS threads, one stepped run a band, each run's segments and time step sized from the
+    chain's previous (slower) band."""
     folder = Path(folder)
     table = [None] * len(BANDS)
 
@@ -352,7 +352,9 @@ def period_table(env, folder, vgrid, workers=WORKERS):
             table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess)
             guess = table[b]
 
-    groups = [BANDS[k::workers] for k in range(workers)]
+    # always the same two chains, whatever the workers, so the time steps (from each chain's
+    # previous band) and so the table do not depend on how many run at once
+    groups = [BANDS[0::2], BANDS[1::2]]
     with ThreadPoolExecutor(max_workers=workers) as ex:
         for f in [ex.submit(chain, g) for g in groups]:
             f.result()
