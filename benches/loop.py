@@ -8,9 +8,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
     injection path, bias start-up), the model's parameters file params.json in $SIGNOFF_DIR, and
     the search's band and control voltage for 640 MHz on the model's ring;
  2. the preset: the whole tv_mdll deck with injection off, restarted from the force flop, run
-    for one reference cycle; Newton steps on vctl until the ring's 8th rising edge at fbk comes
-    STEP_PS late against the reference (only the pump can remove that error); the last two
-    points give the line gain in place;
+    for one reference cycle; steps on vctl (the first from the table's line gain, then secant)
+    until the ring's 8th rising edge at fbk comes STEP_PS late against the reference (only the
+    pump can remove that error); the last two points give the line gain in place;
  3. the whole tv_mdll on transistors from that preset (force flop set, vctl preset, injection
     and pump on), run until settled (design review T7): 1 + 5 / beta reference cycles from the
     blocks' loop gain, at least MIN_CYC; if then neither 5 / beta cycles of the measured loop
@@ -122,21 +122,28 @@ def free_first_error(env, band, v0, folder):
     return float(measure.pair_errors(t_ref[1:2], t_fbk, T_OUT)[0])
 
 
-def preset(env, band, v_guess, kt, folder):
-    """Newton steps on vctl until the first error with injection off is STEP_PS (within 2 ps,
-    at most 3 runs); returns (v0, e_free, kt_loop) with kt_loop the line gain in place from the
-    last two points (a fourth run 5 mV off when one step sufficed)."""
+def preset(env, band, v_guess, kt, folder, tries=4):
+    """Steps on vctl until the first error with injection off is STEP_PS (within 2 ps, at most
+    TRIES runs): the first from the table's line gain KT, the later ones secant steps through
+    the last two points; returns (v0, e_free, kt_loop) with kt_loop the line gain in place from
+    the last two points (a further run 5 mV off when one step sufficed)."""
     v0 = v_guess - (STEP_PS * 1e-12 / N) / kt
     pts = []
-    for k in range(3):
+    for k in range(tries):
         e_free = free_first_error(env, band, v0, Path(folder) / ("free%d" % k))
         pts.append((v0, e_free))
         log("preset %.5f V: first error with injection off %.2f ps" % (v0, e_free * 1e12))
         if abs(e_free * 1e12 - STEP_PS) < 2.0:
             break
-        v0 = v0 + (e_free - STEP_PS * 1e-12) / (N * kt)
+        slope = N * kt                                  # d(error)/d(vctl) is -N |Kt|
+        if len(pts) >= 2:
+            (va, ea), (vb, eb) = pts[-2], pts[-1]
+            if vb != va and (eb - ea) / (vb - va) < 0:
+                slope = -(eb - ea) / (vb - va)
+        v0 = v0 + (e_free - STEP_PS * 1e-12) / slope
     else:
-        raise spice.SimError("no preset within 2 ps of a %.0f ps first error after 3 steps" % STEP_PS)
+        raise spice.SimError("no preset within 2 ps of a %.0f ps first error after %d runs"
+                             % (STEP_PS, tries))
     if len(pts) < 2:
         pts.append((v0 - 0.005, free_first_error(env, band, v0 - 0.005, Path(folder) / "free_kt")))
     (va, ea), (vb, eb) = pts[-2], pts[-1]
