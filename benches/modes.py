@@ -649,7 +649,11 @@ def main():
         sel = t_f > last_edge + T_OUT
         want_e = name == "stuck_high"
         if not np.any(sel):
-            raise MeasureError("%s: no window after the reference stopped" % name)
+            # no window came after the stop (the ring or the divider stopped): the flags keep
+            # the last clean sample, so the stuck reference is missed: one wrong period
+            log("%s: no window after the reference stopped: the stuck reference is missed" % name)
+            wrong, judged = wrong + 1, judged + 1
+            continue
         bad = int(np.sum((early[sel] != want_e) | (late[sel] == want_e)))
         log("%s: %d windows after the stop, flags %s" % (name, int(np.sum(sel)), " ".join(
             "%s%s" % ("E" if a else "-", "L" if b else "-") for a, b in zip(early[sel], late[sel]))))
