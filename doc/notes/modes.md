@@ -1,0 +1,108 @@
+# Modes on transistors: tv_lockwin, the top level's new ports and the modes bench
+
+All figures here are **schematic** (hand-written SPICE with junction areas and estimated wire
+loads, no extraction, no mismatch samples), from `signoff sim signoff/tervane.toml modes
+--corner C` (`python3 -m benches.modes`), two ngspice processes, one thread each. The bench and
+its cases are described in the module's docstring; the measurements are `benches/modes.py`
+(half-periods, the first window after a restart) and `benches/lockwin.py` (errors per window,
+flags, tolerance), with known-answer tests in `tests/test_modes.py`.
+
+## What was built
+
+- `tv_lockwin vdd vss ref fbk taps4 win early late` (architecture, section 2; second design
+  review S1). Clocked from the ring, once a window, it samples the reference itself:
+  - early: the reference already high at taps4's rise inside the window (the line's buffered s4,
+    one stage s5 and the out inverter less a buffer before fbk's rise), through one inverter and
+    a NOR with NOT win;
+  - late: the reference still low at fbk's rise inside the window, through three inverters and
+    a NOR with NOT win. The late clock must be the ring's own edge: inside the window every line
+    tap after fbk follows the injected (reference) edge, so a tap after fbk never sees a late
+    reference. Its tolerance is gate delay, not a stage: it does not scale with T.
+  - two equal static master-slave flops (transmission gates, clocked keepers), D = NOT ref.
+  - outputs: **pulses**, each flop's sample gated by NOT win: high from the window's close to the
+    next window's opening in each reference period whose armed edge was early (late), so a run
+    of dirty periods gives one rising edge each (the logic's tv_lockdet counts them with Gray
+    counters and reads the counts through synchronisers). No window (injection off), no sample:
+    an output holds its last level. Unknown after power-up until the first window.
+  - loads: ref and fbk each see one equal 0.84/1.68 um inverter (the mux's pins stay matched);
+    win one minimum inverter; taps4 one 0.84/1.68 um inverter. Wire estimates Cw* (length x
+    about 0.1 fF/um of metal 1): 2 fF on ref, fbk and win, 1 fF on each clock.
+- `tv_mdll` ports: `vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en inj_en
+  align bypass div q0 q1 q2 q3 early late`. bypass drives tv_mux's byp; the divider's reset is
+  rstd = frcb AND bias_en (NAND2 and inverter in the top level, second design review S2), so the
+  divider is held in 0000 while the bias is off; xlw is the lock window on ref, fbk, taps4, win.
+  Holdover and bypass (second design review S4): the transistor side lets vc_en drive vctl from
+  the ladder with the pump off; the logic holds vc_en and the tap and keeps vc_en and cp_en from
+  being on together.
+
+## The modes bench
+
+Reference buffer, mux, line, divider, lock window and output buffer into the serializer's input
+(a kit clkbuf_16 and 50 fF), the ladder and the loop capacitor on vctl, the top level's reset
+gate read from tv_mdll; a reference with 100 ps edges through 300 ohm; the PFD's inputs as
+capacitor estimates. No pump: vctl sits on the loop capacitor, preset by secant steps to the
+control voltage at which the free ring's 8th edge meets the next reference edge (within 2 ps),
+and the ladder drives it in holdover and bypass. The logic is not in the bench: force (align),
+byp, inj_en and vc_en come from sources with 100 ps edges through 300 ohm, timed from the
+bench's own reference between windows. "Locked" in this bench is injection at a held vctl.
+
+Figures of the bench (rows: half_period, min 40 %, from the specification; lockwin_flags,
+max 0, the project's):
+
+Runs: tt on the circuits of commit 0ef608e (tv_line after 4ba45c1, s5 without a bank), 01:33-01:50
+UTC, 990 s wall; ss_hot and ff_cold on the same circuits with the bench of commit df03bb0 (CORNER_RUNS).
+The tt run's bench stopped at its last step ("stuck_high: no window after the reference
+stopped"); every figure below it printed is in the table, and lockwin_wrong_flags is the count
+that the bench of df03bb0 makes of that run's printed flags (the circuits are the same).
+T = 1.5625 ns; e = the reference's edge less fbk's armed edge at the mux's pins.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctl for 640 MHz, Kt | 11, 0.8596 V, 1.025 ns/V | SS_BAND | FF_BAND |
+| window (these runs): opens before / closes after fbk | 0.319 T / 0.278 T | SS_WIN | FF_WIN |
+| narrowest half-period at clkout, holdover and bypass (%) | 47.69 | SS_HB | FF_HB |
+| narrowest half-period, align at 6 phases incl. the reference 0.1 T early (%) | 48.84 | SS_AL | FF_AL |
+| first window after each restart holds its 8th edge (8 restarts) | 8 of 8 | SS_MISS | FF_MISS |
+| narrowest half-period, reference stuck low (%) / output edges a period | 48.56 / 8-8 | SS_SL | FF_SL |
+| narrowest half-period, reference stuck high (%) / output edges a period | **14.22** / **1**-8 | SS_SH | FF_SH |
+| min_half_period_pct (row half_period, min 40) | **14.22, missed** (stuck high) | SS_MIN | FF_MIN |
+| duty at clkout in lock (%) | 48.79-49.19 | SS_DUTY | FF_DUTY |
+| lock window: early tolerance (fraction of T, ps) | 0.052 (81 ps), bracket 0.045-0.059 | SS_TE | FF_TE |
+| lock window: late tolerance | 0.072 (112 ps), bracket 0.060-0.084 | SS_TL | FF_TL |
+| lockwin_wrong_flags (row lockwin_flags, max 0) | **1** (stuck high: no window after the stop) | SS_WF | FF_WF |
+| lock window's power, own supply, in lock (uW; budget 50) | 30.4 | SS_PW | FF_PW |
+| holdover exit: the reference against the ring at the request | 0.080 T late | SS_EX | FF_EX |
+
+Cycles judged by the flags at tt (e/T, E early, L late): flags run -0.150E -0.021 +0.146L
++0.444L -0.059E -0.151E -0.172E -0.043; tolerance run +0.000 -0.025 +0.016 -0.045 +0.037
+-0.065E +0.060 -0.085E +0.084L; stuck low: late at the 3 windows after the stop; stuck high: no
+window came after the stop.
+
+## Design failures met
+
+See the design notes, section "Modes, the lock window and the modes bench".
+
+## Open
+
+- **Reference stuck high** (design review R6): at tt the output's low half-period is cut to
+  14 % and the output then stops for most of a reference period (1 rising edge in one period),
+  and no window follows, so the lock window keeps its last clean sample (a miss). The window
+  opens 0.32 T before fbk's edge with the reference already high and the mux passes it at the
+  opening. Proposed (tv_mux, not this note's file): pass the reference in a window only if it was
+  low when the window opened (a latch on the opening), else let fbk through; the lock window
+  still flags the cycle early. The half_period and lockwin_flags rows stay missed until then.
+- **Holdover's vctl kick:** switching the ladder on at the tap nearest vctl moved vctl by about
+  +32 mV within 5 ns (tt), then settled slowly (the ladder's 100 ns settling): the ring ran about
+  2 % fast during the bench's short holdover, and the exit request found the reference 0.08 T
+  late instead of the 0.1 T early the case set. The exit goes through align, so the half-periods
+  hold (47.7 %); the R10 case proper is align_90 (the reference 0.1 T early at the request).
+  The ladder's charge onto vctl at enable is for tv_vcinit's generator.
+- **Both tolerances are gate delays.** With s5 unbanked, taps4 leads fbk by about 20 ps; the
+  early tolerance comes from two extra inverters, the late from five; neither scales with T
+  (at 400 MHz the fractions fall by 0.625, at 800 MHz rise by 1.25). A buffered s3 tap would let
+  the early one track T.
+- **Not run:** 400 and 800 MHz; mismatch seeds; the pump in the loop (vctl held); the logic; the
+  PFD (capacitor estimates on its inputs); a holdover longer than 16 ns.
+- **Wall time:** about 16.5 minutes a corner with 2 ngspice processes (the aim was under 8):
+  12 transients of 2.5-8.5 reference periods at 25-30 s a period, and a sequential set-up of
+  about 3.5 minutes.
