@@ -431,3 +431,58 @@ in the bench.
 9. **Kick transients of 150 s each.** Cause: 30 kicks 8 periods apart, T/300 steps, reltol 1e-5.
    Fix: 24 kicks 5 periods apart, T/150, reltol 1e-4, a 12-kick half-charge run: fit residual
    0.001-0.012 ps, 2-2.6 minutes with two processes.
+
+## The model and loop benches
+
+Met while bringing up the block measurements (benches/blocks.py) and the model and loop benches
+(`signoff sim` of `model` and `loop`, schematic). Figures and methods are in the loop note.
+
+1. **A ring table of one run a point would have taken the bench's whole time.** One point (band
+   11, 0.85 V, 40 ns at 5 ps steps) took 17.6 s, of which 4.2 s was the corner's model files
+   loading; 16 bands at 7 control voltages, 112 runs, came to about 16 minutes on two workers.
+   Fix: one run a band with vctl stepped through the grid (5 points), one period skipped after
+   each step, a time step of a hundredth of the band's shortest period. Still 10-12 minutes of
+   the model bench at a load of about 8 on the machine's 8 cores (model bench at tt: 823 s in all).
+2. **The first vctl step's period is not the ring's.** After a 0.18 V step the first period read
+   0.5 % off, the second 0.06 % (the line's bias node settling). Fix: skip one period after the
+   step's ramp (tested in tests/test_blocks.py).
+3. **Bias start-up read as never settled.** The pump's current into a source rang 96.3 / 104.5 uA
+   on alternate 2 ns samples to the end of the run (trapezoidal ringing of a capacitive current
+   through an ideal source). Fix: 10 ns means from the integral (box_mean) before the 5 % test.
+   The start-up from bias_en with the supply on is 1.23 us at tt (schematic), over the bias
+   budget's 1 us (architecture, section 3), which the bias bench judges from a supply ramp
+   (0.82 us); the model takes the 1.23 us.
+4. **The window run at 800 MHz failed: "the injected edge comes after the close".** The window
+   bench's deck (its stand-in gate loads) at the table's vctl ran 0.8 % (640 MHz) and 1.3 % (800
+   MHz) faster than the ring as tv_mdll loads it, so its reference was 90-120 ps late at the
+   first window; and its path measure takes the mux's out falling edge, which was the wrong edge
+   of a non-inverting mux. Fix: the window run in the ring as tv_mdll loads it (the table's own
+   deck, injection on), measured by the window bench's functions, with the sense of the edge
+   that follows fbk read from the run (the mux has since become inverting).
+5. **The bench could not build the ring once tv_lockwin joined tv_mdll.** tv_lockwin is not in
+   the model and loop benches' cell lists of the sign-off configuration, so signoff's netlist
+   holds no such subcircuit; the bench fails saying so (not wired by position, not left out).
+   Open: the configuration's lists need tv_lockwin; the runs here used a copy with it added.
+6. **The bandwidth row missed at tt on the ring before the revised window: 0.61 MHz.** The
+   search picked band 11 for 640 MHz with its lock at 1.245 V, where the tuning curve flattens
+   (Kt 0.3 ns/V, beta 0.048); band 12 would have locked at 0.837 V with beta 0.155 (1.97 MHz).
+   Every band's curve is flat at both ends (tt: 3 % over 0.4-0.625 V, 4-5 % over 1.075-1.3 V).
+   On the revised ring the search picks band 11 at 0.949 V: 1.75 MHz (met); beta 0.062-0.248
+   over 400-800 MHz, the smallest at 790 MHz (band 12 locked at 1.142 V). A band choice that
+   keeps the nearest band at the middle tap (as the tap search keeps its nearest) would hold
+   every lock near mid-range; the emulation follows tv_seq as built.
+7. **The loop run did not finish within the bench's 30 minutes at tt.** Table 12.5 minutes,
+   phase 2 and preset 5, then 38 reference cycles of the whole tv_mdll (1 + 5 / beta, beta 0.136)
+   were still running after 14 minutes, at a machine load of about 8. Open: the loop bench needs
+   about 45-60 minutes on a loaded machine; the runs here used a configuration copy with 90.
+8. **The preset's steps overshot at ff_cold: -31.3 ps, then +93.4 ps.** The steps used the
+   table's line gain throughout (0.62 ns/V from a linear interpolation), while the loop deck's was
+   0.95 ns/V there; the third step would have left 27 ps and the bench failed after three. Fix:
+   secant steps through the last two points after the first, four runs at most.
+9. **The table's lock voltage is not the loop deck's.** At tt the table put 640 MHz at 0.9486 V,
+   but the whole tv_mdll, restarted from the force flop with injection off, needed about 0.933 V
+   for a zero first error (-48 ps at 0.9405 V): about 100 ps over the 8 periods, of which the
+   table's time step accounts for about 19 ps. The rest is the first cycle after a restart and
+   what the loop deck adds to the ring (the reference toggling at the mux, the lock window and the
+   pump on vctl). The preset is set on the loop deck itself, and the model's track starts from
+   the same first error, so neither figure carries it.
