@@ -50,7 +50,9 @@ Figures of the bench (rows: half_period, min 40 %, from the specification; lockw
 max 0, the project's):
 
 Runs: tt on the circuits of commit 0ef608e (tv_line after 4ba45c1, s5 without a bank), 01:33-01:50
-UTC, 990 s wall; ss_hot and ff_cold on the same circuits with the bench of commit df03bb0 (CORNER_RUNS).
+UTC, 990 s wall; ss_hot and ff_cold on the same circuits with the bench of commit df03bb0 (ss_hot 01:51-02:06 UTC, 867 s wall; ff_cold after it); the ring of
+64aa155 (tv_mux's tristate NMOS 7.5 um, tv_line's out inverter 3.8/11.4 um) landed between
+the tt run and the others, so tt's ring is the one before it.
 The tt run's bench stopped at its last step ("stuck_high: no window after the reference
 stopped"); every figure below it printed is in the table, and lockwin_wrong_flags is the count
 that the bench of df03bb0 makes of that run's printed flags (the circuits are the same).
@@ -58,25 +60,30 @@ T = 1.5625 ns; e = the reference's edge less fbk's armed edge at the mux's pins.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctl for 640 MHz, Kt | 11, 0.8596 V, 1.025 ns/V | SS_BAND | FF_BAND |
-| window (these runs): opens before / closes after fbk | 0.319 T / 0.278 T | SS_WIN | FF_WIN |
-| narrowest half-period at clkout, holdover and bypass (%) | 47.69 | SS_HB | FF_HB |
-| narrowest half-period, align at 6 phases incl. the reference 0.1 T early (%) | 48.84 | SS_AL | FF_AL |
-| first window after each restart holds its 8th edge (8 restarts) | 8 of 8 | SS_MISS | FF_MISS |
-| narrowest half-period, reference stuck low (%) / output edges a period | 48.56 / 8-8 | SS_SL | FF_SL |
-| narrowest half-period, reference stuck high (%) / output edges a period | **14.22** / **1**-8 | SS_SH | FF_SH |
-| min_half_period_pct (row half_period, min 40) | **14.22, missed** (stuck high) | SS_MIN | FF_MIN |
-| duty at clkout in lock (%) | 48.79-49.19 | SS_DUTY | FF_DUTY |
-| lock window: early tolerance (fraction of T, ps) | 0.052 (81 ps), bracket 0.045-0.059 | SS_TE | FF_TE |
-| lock window: late tolerance | 0.072 (112 ps), bracket 0.060-0.084 | SS_TL | FF_TL |
-| lockwin_wrong_flags (row lockwin_flags, max 0) | **1** (stuck high: no window after the stop) | SS_WF | FF_WF |
-| lock window's power, own supply, in lock (uW; budget 50) | 30.4 | SS_PW | FF_PW |
-| holdover exit: the reference against the ring at the request | 0.080 T late | SS_EX | FF_EX |
+| band, vctl for 640 MHz, Kt | 11, 0.8596 V, 1.025 ns/V | 13, 0.8716 V, 0.960 ns/V | FF_BAND |
+| window (these runs): opens before / closes after fbk | 0.319 T / 0.278 T | not read | FF_WIN |
+| narrowest half-period at clkout, holdover and bypass (%) | 47.69 | 43.73 | FF_HB |
+| narrowest half-period, align at 6 phases incl. the reference 0.1 T early (%) | 48.84 | 47.27 | FF_AL |
+| first window after each restart holds its 8th edge (8 restarts) | 8 of 8 | 8 of 8 | FF_MISS |
+| narrowest half-period, reference stuck low (%) / output edges a period | 48.56 / 8-8 | 47.28 / 7-8 | FF_SL |
+| narrowest half-period, reference stuck high (%) / output edges a period | **14.22** / **1**-8 | **19.16** / 8-8 | FF_SH |
+| min_half_period_pct (row half_period, min 40) | **14.22, missed** (stuck high) | **19.16, missed** (stuck high) | FF_MIN |
+| duty at clkout in lock (%) | 48.79-49.19 | 47.43-48.15 | FF_DUTY |
+| lock window: early tolerance (fraction of T, ps) | 0.052 (81 ps), bracket 0.045-0.059 | 0.074 (116 ps), bracket 32 ps wide | FF_TE |
+| lock window: late tolerance | 0.072 (112 ps), bracket 0.060-0.084 | 0.093 (145 ps), bracket 106 ps wide | FF_TL |
+| lockwin_wrong_flags (row lockwin_flags, max 0) | **1** (stuck high: no window after the stop) | 0 | FF_WF |
+| lock window's power, own supply, in lock (uW; budget 50) | 30.4 | 29.5 | FF_PW |
+| holdover exit: the reference against the ring at the request | 0.080 T late | 0.461 T early | FF_EX |
 
 Cycles judged by the flags at tt (e/T, E early, L late): flags run -0.150E -0.021 +0.146L
 +0.444L -0.059E -0.151E -0.172E -0.043; tolerance run +0.000 -0.025 +0.016 -0.045 +0.037
 -0.065E +0.060 -0.085E +0.084L; stuck low: late at the 3 windows after the stop; stuck high: no
 window came after the stop.
+At ss_hot: flags run -0.151E -0.087E +0.127L +0.443L -0.100E -0.186E, then three windows holding
+no fbk edge and -0.508E -0.767E (the ring, stepped 0.15 T early twice, followed the injected edge
+only in part and fell into a run of runts: the flags were right, the half-periods of that run are
+not a mode switch's); tolerance run +0.000 -0.018 +0.026 -0.042 +0.048 -0.064 +0.057 -0.084E
++0.059; stuck high early and stuck low late at every window after the stop.
 
 ## Design failures met
 
