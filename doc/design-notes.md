@@ -486,3 +486,69 @@ Met while bringing up the block measurements (benches/blocks.py) and the model a
    what the loop deck adds to the ring (the reference toggling at the mux, the lock window and the
    pump on vctl). The preset is set on the loop deck itself, and the model's track starts from
    the same first error, so neither figure carries it.
+
+## Modes, the lock window and the modes bench
+
+Met while building tv_lockwin, the top level's new ports and the modes bench (`signoff sim
+signoff/tervane.toml modes --corner C`, schematic, two ngspice processes; the block note "Modes
+on transistors" holds the figures). Items 1-3 are the bench's, the rest the circuits'.
+
+1. **The band search stopped at band 7** ("the free ring gave 6 rising edges in a reference
+   period", tt; "2 rising edges in 7.5 ns", ss_hot). Cause: a slow band cannot give 8 edges in
+   the run. Fix: the search's runs read the period only, and a band with too few edges reads as
+   slower than the edges seen.
+2. **'timestep too small' at a reference breakpoint** (tt, default tolerance, a case with the
+   reference 0.08 T early then late). Fix: that run, and only that, is repeated once at reltol
+   1e-4 and the log says so; the time step is T/200 as in the loop bench.
+3. **The first window after every align missed the restart's 8th edge** (holdover and bypass,
+   tt). Cause: the bench raised inj_en half a reference period after the release, the instant
+   at which the divider retimes it (its state 1111, 4 T after the restart), so the retiming took
+   it one divided period late. Fix: inj_en rises with the align request's end, as the logic
+   raises it.
+4. **A late reference could not be seen from a line tap.** Found by reading the ring: inside the
+   window every tap after fbk's edge follows the injected edge, so a sampler clocked by a tap
+   after fbk always finds the reference high. Fix: the late clock is fbk's own rise through a
+   gate delay (its tolerance does not scale with T).
+5. **An early reference 0.06-0.08 T ahead read clean** (tol run, tt: the early tolerance over
+   0.078 T). Cause: the master latch's node lagged its input by about 50 ps behind a minimum
+   input inverter, and the master keeper, enabled by the first clock phase, switched on while the
+   gate was still closing and pulled a marginal sample back. Fix: 2x input gates (equal on ref
+   and fbk), a 0.84 um master gate, the keeper's PMOS enabled by a third clock phase and its data
+   devices at L = 1 um.
+6. **Levels where the logic counts pulses.** tv_lockdet clocks Gray counters on early and late;
+   a held level gives one edge for a run of dirty periods. Fix: each sample gated by NOT win, a
+   pulse from the window's close to the next opening in every dirty period.
+7. **taps4 changed polarity** when the line's output became one inverter (the ring's revision):
+   the early clock, on taps4's fall, sampled half a period away. Fix: the early clock on taps4's
+   rise.
+8. **The late tolerance was 0.026 T (40 ps) at tt** with one inverter before the clock gate, and
+   0.027 T after the line's s5 lost its bank. Fix: five inverters.
+9. **The early tolerance fell to 0.016 T** (25 ps, tt) when s5 lost its bank: taps4 then leads
+   fbk by about 20 ps, not a stage. Fix: the early sampler's reference through two more
+   inverters. Both tolerances are now gate delays; a tap a stage ahead of s4 (s3) would make the
+   early one track T again (the line's).
+10. **The cell's switched capacitance estimated near the 0.05 mW budget** (input inverters on fbk
+   and taps4 and the late clock's chain toggling at 640 MHz). Fix: NAND gates with win at the
+   fbk and taps4 inputs, so only the pins toggle with the ring; the bench measures the cell on
+   its own supply source.
+11. **With the reference stuck low the ring stopped** (tt, on the ring before its revision: the
+   window, closed by a tap that followed the line, never closed and the mux held the line on the
+   low reference; the divided clock stopped with it, so the loss-of-reference detector could not
+   fire). Fixed in the ring's revision (the window's ends from replica stages on fbk); the bench
+   now shows 8 output edges a reference period with the reference stuck low.
+12. **With the reference stuck high, half-periods of 14 % at the output** (tt, the revised ring;
+   38 % on the window of the first milestone, which opened 0.12 T ahead): the window opens
+   0.32 T before fbk's edge with the reference already high, the mux passes it at the opening and
+   cuts the line's low half short; then the output stopped for most of a reference period and
+   no window followed, so the lock window kept its last clean sample. Not fixed (the mux's
+   select; the proposal is in the block note's open list); the half_period row is missed at tt.
+13. **Two early steps of 0.15 T threw the ring into runts at ss_hot** (flags run): the ring
+   followed the first injected edge only in part (the next cycle read -0.087 T, not 0), the
+   second came 0.186 T early, and three windows then held no fbk edge while the reference read
+   0.5-0.8 T early. The flags stayed right; 0.15 T is three times what track allows (0.05 T) and
+   larger steps go through align (architecture, section 1). Not a circuit change; recorded.
+14. **The ladder kicked vctl by about +32 mV when holdover switched it on** (tt; more at ss_hot,
+   where the exit request found the reference 0.46 T early): the ladder's buses, floating while
+   it is off, share their charge with the loop capacitor at enable, and the 100 ns settling is
+   longer than the bench's 16 ns holdover. The exit goes through align, so no half-period
+   suffers; the charge at enable is for tv_vcinit's generator (recorded in the block note).
