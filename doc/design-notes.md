@@ -548,7 +548,8 @@ on transistors" holds the figures). Items 1-3 are the bench's, the rest the circ
    0.5-0.8 T early. The flags stayed right; 0.15 T is three times what track allows (0.05 T) and
    larger steps go through align (architecture, section 1). Not a circuit change; recorded.
 14. **The ladder kicked vctl by about +32 mV when holdover switched it on** (tt; more at ss_hot,
-   where the exit request found the reference 0.46 T early): the ladder's buses, floating while
-   it is off, share their charge with the loop capacitor at enable, and the 100 ns settling is
+   where the exit request found the reference 0.46 T early). Likely cause, not checked: the
+   ladder's buses, floating while it is off, share their charge with the loop capacitor at
+   enable; the ladder's 100 ns settling is
    longer than the bench's 16 ns holdover. The exit goes through align, so no half-period
    suffers; the charge at enable is for tv_vcinit's generator (recorded in the block note).
