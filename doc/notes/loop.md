@@ -66,3 +66,25 @@ the same at every point of a band, so the line gain keeps its value. After a 0.1
 the first period was 0.5 % off, the second 0.06 %, the later ones within 0.01 % (the line's bias
 node settling): one period is skipped. A separate run a point cost 4.2 s of start-up each (the
 corner's model files), so a band is one run.
+
+## Runs (schematic)
+
+All with `signoff sim` on a copy of the sign-off configuration that lists tv_lockwin among the
+model and loop benches' cells (the configuration itself does not yet) and gives the loop bench 90
+minutes; the machine's load was 5-10 on its 8 cores throughout.
+
+**Model bench, tt** (00:26-00:40 UTC, two ngspice workers, 823 s; on the ring before the revised
+window landed): bandwidth 0.614 MHz (row 1.6-2.4: missed), beta at 640 MHz 0.048 (band 11 at
+1.245 V, where the tuning curve flattens), beta 0.027-0.239 over 400-800 MHz, lock times 11.82 /
+18.91 / 9.46 us at 80 / 50 / 100 MHz (RTL around the model), jitter 0.574 ps rms (estimate: ring
+thermal 0.234, ring flicker 0.166, pump 0.001, reference buffer 0.420, output buffer 0.261 ps
+alone), Icp 101.5 uA, PFD and pump 87.75 uA a unit of error (86.4 %), null +13.9 ps at 1.245 V,
+C 4.050 pF, leakage 1.5 pA, ladder tau 16.7 ns, bias start-up 1233 ns.
+
+**Loop bench, tt, block part** (01:18-01:38 UTC, one worker; on the revised ring): the search
+picks band 11, tap 38 for 640 MHz, free ring at 640 MHz at 0.9485 V; bandwidth 1.726 MHz, beta
+0.056-0.246 over 400-800 MHz (smallest at 700 MHz: band 11 at 1.207 V); window 0.357 / 0.329 /
+0.314 T before fbk and 0.228 / 0.254 / 0.274 T after at 400 / 640 / 800 MHz; injection path
+-2.4 ps; PFD and pump null +2.7 ps; preset 0.92501 V for a 50.5 ps first error; line gain in place
+0.790 ns/V; beta from the blocks 0.136. The cold starts on this run's parameters file (tb/coldstart.py,
+by hand, the model bench's code): 11.82 / 20.65 / 9.50 us at 80 / 50 / 100 MHz.
