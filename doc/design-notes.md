@@ -553,3 +553,32 @@ on transistors" holds the figures). Items 1-3 are the bench's, the rest the circ
    enable; the ladder's 100 ns settling is
    longer than the bench's 16 ns holdover. The exit goes through align, so no half-period
    suffers; the charge at enable is for tv_vcinit's generator (recorded in the block note).
+
+## The ring on the revised window: wire estimates, one-gate ends, replica window taps
+
+Met while adding the wire estimates (design review, T2) and building the window of the revised
+architecture (section 1; design review, T1) in tv_line, tv_mux and tv_div8, with the window bench.
+All schematic; the runs are named in the ring's and the divider's notes.
+
+1. **The wire estimates took the fastest band at ss_hot from 816 to 722 MHz.** Cause: the ring's
+   fixed ends, a NAND-NAND mux (150-180 ps) and a two-inverter fbk buffer (about 140 ps), were
+   290 of 612 ps of the half-period, and the estimates slowed every stage. A 2x mux reached 747
+   MHz; stronger stages alone (starvers 13 um, inverter 1.25x) 795 MHz, each stage's larger
+   input loading the one before. Fix: one inverting gate at each end (the mux as two tristate
+   inverters, out = NOT s5 through one inverter), starvers 11.5 um, no bank on s5: 916 MHz.
+2. **A window closed by a line tap would wait for the reference.** The first plan closed it from
+   s2, which in the injected cycle follows the reference's edge: a reference stuck low would hold
+   the window open, the line static and the divided clock stopped. Fix: both window taps from two
+   replica stages on fbk.
+3. **An AOI22 mux put 10 ps between its paths** (window bench, tt, 640 MHz): its series-parallel
+   pull-up let the other input's level set how hard the pull-up fought the switching edge. Fix:
+   two tristate inverters, each path cut from out by its own select devices.
+4. **The mux's paths follow their input edges** (about 0.1 ps a ps of 20-80 % edge). With a bank
+   on s5 fbk's edge slowed in the slow bands: the reference's path came 4.7 ps faster at 400 MHz,
+   tt; with the out inverter at 4.2 / 12.6 um fbk's edge beat the bench's fixed 100 ps reference
+   at ff_cold: +3.9 ps. Fix: s5 without a bank (the other banks 1.25x), the out inverter 3.8 /
+   11.4 um, the mux's NMOS 7.5 um: -2.64 ps (ss_hot) to +2.87 ps (ff_cold), thin at both ends.
+5. **The line bench ran out of its 20 minutes at ss_hot** (5 ps steps over 150 ns in the slowest
+   bands). Fix: 8 ps steps, 2 + 6 periods, slow rings rerun at a period / 200: 4-6 minutes.
+6. **The window bench's gate-load subcircuit had bare parameter names** ("too few parameters").
+   Fix: defaults on its .subckt line.

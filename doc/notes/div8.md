@@ -3,7 +3,8 @@
 All figures below are from the schematic (no layout), ngspice 45, trap integration, run with
 `benches/dev/run.sh DECK CORNER` (the corner header: tt 1.8 V 27 C; ss_hot ss, 1.71 V, 125 C,
 res/cap high; ff_cold ff, 1.89 V, -40 C, res/cap low). Edges are interpolated crossings at half
-supply. None of these decks is a sign-off bench.
+supply. None of these decks is a sign-off bench; the divider's own sign-off benches are `div8`
+(recovery) and `window` (the window on the ring), below.
 
 ## Ports and polarities
 
@@ -14,10 +15,11 @@ supply. None of these decks is a sign-off bench.
 | tv_pfd | win | in | window, active high; low holds both halves off (no pumping outside the window) |
 | tv_pfd | upb | out | UP, **active low** (pump's PMOS switch gate) |
 | tv_pfd | dn | out | DN, **active high** (pump's NMOS switch gate) |
-| tv_div8 | tap1, tap2 | in | line taps s2, s4 buffered, polarity of the line's input; tap2's rise clocks the counter |
-| tv_div8 | rstb | in | active low (the mux's `frcb`); low: q0..q3 = 0000, retimed inj_en cleared |
-| tv_div8 | inj_en | in | active high; retimed on div's rise (entry to state 1111), so it acts between windows |
-| tv_div8 | win | out | window, active high: high from tap2's fall to tap1's rise, in state 0000 with injection on |
+| tv_div8 | tap2 | in | the line's window tap: fbk through one replica stage and an inverter; its fall opens the window and clocks the counter |
+| tv_div8 | tap1 | in | the line's window tap: fbk through two replica stages and a buffer; its rise closes the window and clocks the arming flop |
+| tv_div8 | rstb | in | active low (the mux's `frcb`); low: q0..q3 = 0000, retimed inj_en and the arming flop cleared (no window) |
+| tv_div8 | inj_en | in | active high; retimed on q3's rise (entry to state 1111), so it acts between windows |
+| tv_div8 | win | out | window, active high: from tap2's fall to tap1's rise in the armed period (fbk's 8th rising edge after the restart, and every 8th) |
 | tv_div8 | div | out | divided clock, 50 %, same polarity as q3 (rises on entry to 1111, falls on entry to 0000) |
 | tv_div8 | q0..q3 | out | Johnson state, active high: 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001 (q0 first) |
 
@@ -70,6 +72,90 @@ pump's switch gate plus wire once the pump is fixed).
   close.
 
 ## tv_div8
+
+TSPC flops (9 devices plus a reset PMOS and series reset NMOS on qb, and a static q driver).
+Johnson counter of four flops clocked by clk = NOT tap2 (three inverters): it steps at the
+opening of every period's window slot. Feedback d0 = NOR(q3, qb1 AND q2) (AOI21): equal to NOT q3
+on the eight valid states; the eight others reach the valid cycle within 5 clocks. inj_en is
+retimed by a flop on q3's rise (entry to 1111) and cleared by rstb.
+
+The window (architecture, section 1, revised at the design review, T1). Both taps come from the
+line's replica stages on fbk (see the ring's notes), so both ends track the period and both come
+from the ring's own edges, launched before the window opens:
+
+- tap2 falls a stage and an inverter after fbk's fall (about 0.36-0.40 T before fbk rises) and
+  rises as long after fbk rises; tap1 rises two stages and a buffer after fbk rises (about
+  0.20-0.24 T) and falls half a period later. "tap2 low or tap1 low" covers the whole window
+  without a gap (tap1 falls before tap2 rises): more than the half-period that a gate of two
+  50 % ring signals can give.
+- win = NOT(armb OR (tap2 AND tap1)), one AOI21 into the mux's select NOR, its PFD gates and the
+  PFD (armb PMOS 12 um at the supply, tap2 PMOS 8 um at the output; tap1 NMOS 3 um over tap2's).
+- The arming flop clocks on tap1's rise (the close, through two inverters), D = S7 AND en (q3 AND
+  qb2 AND en), armb = NOT q: armb changes only in the gap from one close to the next opening
+  (about 0.4 T), so it is stable across every window slot; reset gives armb high (disarmed).
+  Counting: the first counter clock comes about 0.64 T after the restart's reference edge (the
+  reset is released about 0.2 T after it); clock k gives state k mod 8, the counter reads S7
+  after the opening of fbk's 7th period, the arming flop takes it at the close after fbk's 7th
+  rising edge, and the window surrounds fbk's 8th rising edge; at the next close it reads S0.
+- A late or missing reference: the close does not wait for the injected edge (it comes from
+  fbk's rise through the replica stages), so the mux returns to fbk and the line's own edge
+  follows (a longer half-period), and the PFD is reset at the close.
+
+Wire estimates: clk 25 um (4 fF), win 40 um to the mux and the PFD (6.4 fF), div and q0..q3 30 um
+toward the logic (4.8 fF each), armb 10 um, the flops' qb 5 um and inner nodes 2 um, the decode
+and clock buffers' nodes 2-5 um (0.16 fF/um; the ring's notes give the basis).
+
+### Recovery from the 16 power-up states (row div8_recovery)
+
+`python3 -m benches.div8` writes its own decks (four decks of four dividers, two at a time): each
+divider preset by .ic to one state of its four counter flops, clocked at 640 MHz (tap2 and tap1
+from 80 ps sources through 300 ohm and two kit inverters each, tap2 rising 0.14 T and tap1 0.25 T
+after the phase of fbk's rise, as on the line), rstb and inj_en high; after 10 clocks q3's next
+three rising edges must be 8 clocks apart, q3 high 4 clocks, and win's first and third openings 16
+clocks apart (0.05 clock tolerance). Schematic:
+
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| states_failing | 0 | 0 | 0 |
+| how | all 16 in one deck (the bring-up deck the bench used to read, same dividers and drive; 42 min wall) | the bench's four decks of four, one at a time (294-342 s each) | the bench's four decks of four, one at a time (307-368 s each) |
+
+All on the present tv_div8 (commit acb52ba), schematic, with corner headers written here in the
+form of signoff's (the kit's model files for the corner, its temperature and supply). The bench
+itself (`signoff sim signoff/tervane.toml div8 --corner C`) was not run on the present circuit:
+a four-divider deck takes 5-6 minutes on this machine under its present load, so the bench about
+11-12 minutes a corner with two workers.
+
+Input loads this block puts on the line: tap2 2.5 um (clock inverter) + the window gate's 8 um
+PMOS and 3 um NMOS; tap1 2.5 um (arming clock) + 3 um PMOS and 3 um NMOS; rstb six flops' reset
+devices; inj_en one flop input.
+
+### The window on the ring (rows window_path, window_open_*, window_close_*)
+
+See the ring's notes, section "The window" (window bench, schematic, three corners, 400, 640 and
+800 MHz).
+
+### Failures met (divider, this circuit)
+
+- **A window closed by a tap of the line would wait for the reference.** The first plan took the
+  close from s2 (tap1 = s2 buffered): in the injected cycle s2 follows the reference's edge, so a
+  reference stuck low would hold the window open, the line static, and the divided clock (and
+  the loss-of-reference detector on it) stopped. Fix: both window taps from replica stages on
+  fbk (tv_line).
+- **The counter's clock could not stay where it was.** The old window (NOR3 of two taps and the
+  arming decode) needed the state stable from the opening to the close; the new window spans
+  0.55-0.8 T, and the counter's old clock (tap2's rise, about 0.5 T after fbk) would have fallen
+  near its ends. Fix: the counter clocks on the opening edge itself and an arming flop on the
+  closing edge holds armb across the window slot.
+
+### Earlier circuits
+
+The bring-up decks `benches/dev/div8_loop.sp`, `div8_ring.sp` and `div8_freq.sp` and the figures
+of the sections below were made on the earlier divider (NOR3 window of the line's s2 and s3
+taps, counter on tap2's rise); they were not rerun on the present circuit and are kept as the
+record of that design. The 16-state deck `benches/dev/div8_states.sp` named there is gone: the
+div8 bench writes its decks itself.
+
+## tv_div8 before the revised window (record)
 
 TSPC flops (9 devices plus a reset PMOS and series reset NMOS on qb, and a static q driver),
 clocked by tap2 through two inverters. Johnson feedback d0 = NOR(q3, qb1 AND q2) (AOI21): equal

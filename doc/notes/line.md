@@ -1,106 +1,177 @@
 # The ring: tv_line, tv_mux and the line bench
 
-All figures are **schematic** (hand-written SPICE with junction areas and estimated wire loads,
-no extraction, no mismatch samples). Two kinds of run made them:
+All figures are **schematic** (hand-written SPICE with junction areas and the wire estimates
+`Cw*` in the cells, no extraction, no mismatch samples). The runs that made them:
 
 - **The line bench**, `signoff sim signoff/tervane.toml line --corner C` (`python3 -m
-  benches.line`): the ring of tv_mux and tv_line, win = 0, force = 0, ref held high through
-  300 ohm; loads as wire-load capacitors for the next stages (10 fF on each tap, 10 fF on fbk for
-  the output buffer, 5 fF on ref_pd and fb_pd, 10 fF on frcb). Each of the 32 points is a
-  transient from an .ic kick, the mean period over 10 periods after 3, from interpolated rising
-  crossings of fbk at vdd/2; two simulations at a time, one ngspice thread each.
-- **The mux checks**, `python3 -m benches.line --mux` with the same SIGNOFF_* environment
-  (the header and cell netlist that a line run leaves under build/signoff), and **scratch
-  scripts** (not kept) that call the bench's own functions (`ring_run`, `ring_period_slope`,
-  `crossings`) on signoff's corner headers: the 640 MHz point, Kt, power, duty, tap edges.
+  benches.line`): the ring of tv_mux and tv_line, win = force = byp = 0, ref held high through
+  300 ohm; next stages as capacitors (18 fF on tap1 and tap2, 10 fF on fbk, taps1, taps4 and
+  frcb, 5 fF on ref_pd and fb_pd). Each of the 32 points is a transient from an .ic kick, the mean
+  period over 6 periods after 2, from interpolated rising crossings of fbk at vdd/2.
+- **The window bench**, `signoff sim signoff/tervane.toml window --corner C` (`python3 -m
+  benches.window`; its measurements are tested in tests/test_window.py): see "The window" below.
+- **Scratch scripts** (not kept) on the bench's own functions (`ring_run`, `crossings`,
+  `measure.mean_power`) with the corner headers that signoff writes: power split between line
+  and mux, tap timings, single points while designing. Their figures say so.
 
 ## What was built
 
-- `tv_line vdd vss in out tap1 tap2 vctl b0 b1 b2 b3`: five current-starved inverting stages
-  (in -> s1 -> ... -> s5 = out). Per stage: NMOS starver nfet_01v8_lvt 8/0.35 on vctl, an
-  always-on floor nfet_01v8_lvt 3/0.35 (gate at vdd) beside it, PMOS starver 36/0.3 on vbp,
-  switching inverter 4 / 12 um at 0.15 um. Bias: a 1/8 replica of the NMOS pair (1/0.35 on vctl,
-  0.75/0.7 always-on) into a diode PMOS 4.5/0.3 (vbp). Bank per stage: MIM 2 x 3.7, 2 x 7.4,
-  2 x 14.8, 2 x 29.6 um (about 16 fF a unit) each through an NMOS switch of 0.42 um a unit to
-  vss; a capacitor is in when its bit is 0 (code 0 slowest, 15 fastest). tap1 = s2, tap2 = s4
-  through two-inverter buffers (0.42/1.26, 0.84/2.52); equal dummy buffers on s1 and s3.
-- `tv_mux vdd vss ref fbk win force out ref_pd fb_pd frcb`: NAND-NAND select (sel = win OR frc,
-  selb = NOR(win, frc) first so the release is make-before-break), output NAND with its pull-down
-  split into two half stacks in both orders; PFD gates NAND + inverter, identical; force flop:
-  master-slave on the falling edge of fbk, D = force, NOR latches cleared while ref is high,
-  storage node `frc`; frcb = NOT frc. ref and fbk each load one select NAND, one PFD NAND and one
-  minimum inverter, always on the source-grounded (lower) NMOS of each NAND.
+- `tv_line vdd vss in out tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3`: five current-starved inverting
+  stages, in -> s1 -> ... -> s5, and out = NOT s5 through one inverter (3.8 / 11.4 um). Per stage:
+  NMOS starver nfet_01v8_lvt 11.5/0.35 on vctl, an always-on floor nfet_01v8_lvt 3/0.35 beside
+  it, PMOS starver 51.75/0.3 on vbp, switching inverter 4 / 12 um at 0.15 um. Bias: the replica
+  of the NMOS pair at 1/11.5 (1/0.35 on vctl, 0.63/0.7 always-on) into a diode PMOS 4.5/0.3 (vbp).
+  Bank on s1..s4: MIM 3.04, 4.3, 6.08, 8.6 um squares (1, 2, 4, 8 units of about 20.4 fF), each
+  through an NMOS switch of 0.42 um a unit to vss, a minimum NMOS across each capacitor while it
+  is out; a capacitor is in when its bit is 0 (code 0 slowest, 15 fastest). s5 has no bank.
+  Taps: taps1, taps4 = s1, s4 through a two-inverter buffer (0.84/2.52, 2.52/7.56 um); equal dummy
+  buffers on s2, s3. Window taps from two replica stages (copies of a banked stage on the same
+  vctl, vbp and bits) driven by out: tap2 = NOT r1 (one inverter 1.26/2.1 um), tap1 = r2 through a
+  two-inverter buffer skewed for its rise (1.26/2.1, 1.26/8.82 um).
+- `tv_mux vdd vss ref fbk win force byp out ref_pd fb_pd frcb`: the select is two tristate
+  inverters onto out (out = NOT ref while sel, NOT fbk while selb; data device at the rail, select
+  device at out; NMOS 7.5 um, PMOS 13 um, two in series each), sel = win OR frc OR byp from selb =
+  NOR3 (make before break at every release), PFD gates ref_pd = ref AND win, fb_pd = fbk AND win
+  (identical NAND + inverter at the mux pins), the force flop as before (master-slave on fbk's
+  fall, cleared while ref is high, frcb for the divider's reset).
+- Wire estimates: metal 1 / 2 at 0.16 fF/um (0.14 um wire with one neighbour at 0.3 um, from the
+  kit's Magic tech file: met1 25.78 aF/um2, 40.57 aF/um fringe an edge, sidewall 44 aF/um /
+  (s + 0.25 um); met2 17.5, 37.76, 50 / (s + 0.3)), lengths from a floor plan of stage cells of
+  about 15 x 40 um in a U: stage outputs 20 um (3.2 fF), bank nodes 4 um plus the met3 plate's own
+  capacitance (1.3 to 3.0 fF), out 40 um (6.4 fF), each tap 30 um (4.8 fF), static vctl, vbp and
+  bit lines 100 um; in the mux out 15 um, ref and fbk 10 um each, sel, selb, win 10 um, ref_pd
+  and fb_pd 20 um, frcb 30 um.
+
+Why this ring (see the failures): with the wire estimates in, the earlier ring (NAND-NAND mux,
+two-inverter out buffer) reached 722 MHz at ss_hot; its fixed ends were 290 of 612 ps of the
+half-period. One inverting gate at each end, starvers 11.5 um wide and no bank on s5 bring the
+fastest band back above 880 MHz (916 MHz).
 
 ## Figures
 
 ### Band table, line bench, schematic
 
-Runs: `signoff sim signoff/tervane.toml line --corner C` on the sources of commit
-"tv_line: 3:1 tap buffers (matched tap edges)". MHz at vctl 0.4 .. 1.3 V.
+Runs: `signoff sim signoff/tervane.toml line --corner C` on commit 64aa155 (the present ring).
+MHz at vctl 0.4 .. 1.3 V.
 
 | band | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 198.8 .. 284.3 | 127.7 .. 194.9 | 320.1 .. 438.0 |
-| 1 | 210.7 .. 301.0 | 135.7 .. 206.7 | 338.2 .. 462.1 |
-| 2 | 223.8 .. 319.3 | 144.5 .. 219.9 | 358.6 .. 489.3 |
-| 3 | 239.0 .. 340.4 | 154.8 .. 235.0 | 381.5 .. 519.6 |
-| 4 | 255.7 .. 363.9 | 165.9 .. 252.0 | 407.5 .. 554.4 |
-| 5 | 275.7 .. 391.4 | 179.5 .. 272.1 | 437.4 .. 593.6 |
-| 6 | 298.7 .. 423.3 | 195.3 .. 295.5 | 472.2 .. 639.5 |
-| 7 | 326.2 .. 460.9 | 214.2 .. 323.0 | 512.7 .. 692.1 |
-| 8 | 358.0 .. 505.5 | 236.6 .. 358.2 | 560.3 .. 754.3 |
-| 9 | 398.3 .. 560.0 | 265.1 .. 399.5 | 617.9 .. 828.2 |
-| 10 | 448.6 .. 628.7 | 301.6 .. 454.2 | 690.2 .. 921.3 |
-| 11 | 512.7 .. 713.3 | 348.1 .. 519.6 | 778.8 .. 1032.3 |
-| 12 | 601.5 .. 835.9 | 418.1 .. 629.0 | 899.8 .. 1186.5 |
-| 13 | 718.6 .. 984.0 | 507.6 .. 743.7 | 1052.1 .. 1371.2 |
-| 14 | 890.7 .. 1182.1 | 647.2 .. 901.6 | 1269.4 .. 1614.0 |
-| 15 | 1084.3 .. 1363.6 | 783.5 .. 1022.1 | 1514.9 .. 1846.2 |
-| fmin_mhz | 198.8 | 127.7 | 320.1 |
-| fmax_mhz | 1363.6 | 1022.1 | 1846.2 |
-| overlap_min_pct | 35.0 (bands 14/15) | 40.9 (bands 13/14) | 29.9 (bands 14/15) |
-| bench wall time | 89 s | 128 s | 65 s |
+| 0 | 221.7 .. 329.3 | 145.3 .. 232.4 | 351.7 .. 497.6 |
+| 1 | 233.5 .. 346.3 | 153.6 .. 245.1 | 368.9 .. 521.0 |
+| 2 | 247.3 .. 366.3 | 163.1 .. 260.0 | 390.0 .. 549.9 |
+| 3 | 262.1 .. 387.1 | 173.6 .. 275.9 | 411.2 .. 578.6 |
+| 4 | 280.2 .. 413.6 | 185.8 .. 295.6 | 439.9 .. 618.2 |
+| 5 | 299.2 .. 440.3 | 199.4 .. 316.0 | 467.0 .. 654.5 |
+| 6 | 322.4 .. 473.3 | 215.9 .. 341.7 | 501.4 .. 701.1 |
+| 7 | 347.7 .. 508.1 | 234.2 .. 368.5 | 536.7 .. 747.9 |
+| 8 | 381.6 .. 558.0 | 257.3 .. 408.2 | 590.6 .. 821.0 |
+| 9 | 417.3 .. 606.9 | 283.7 .. 447.1 | 639.9 .. 885.3 |
+| 10 | 464.1 .. 672.4 | 318.9 .. 501.8 | 706.5 .. 973.4 |
+| 11 | 516.5 .. 741.9 | 358.7 .. 556.9 | 776.8 .. 1062.9 |
+| 12 | 597.4 .. 856.8 | 423.2 .. 660.9 | 889.8 .. 1211.6 |
+| 13 | 682.4 .. 961.2 | 489.3 .. 739.2 | 999.3 .. 1343.5 |
+| 14 | 805.1 .. 1099.9 | 589.1 .. 848.8 | 1158.1 .. 1520.1 |
+| 15 | 919.9 .. 1205.7 | 670.7 .. 916.4 | 1305.4 .. 1659.9 |
+| fmin_mhz | 221.7 | 145.3 | 351.7 |
+| fmax_mhz | 1205.7 | 916.4 | 1659.9 |
+| overlap_min_pct | 56.0 | 60.1 | 53.9 |
+| narrowest pair | 13/14 | 13/14 | 13/14 |
+| bench wall time (2 workers) | 301 s | 331 s | 228 s |
 
-Margin: ss_hot's fastest band reaches 1022 MHz (a drawn line at 0.8 of its schematic still
-passes 800 MHz; at 0.45 it would not) and ff_cold's slowest starts at 320 MHz.
+Margins (the line's budget, stretch rows range_high_margin >= 880 MHz, range_low_margin <= 360
+MHz): ss_hot's fastest band 916.4 MHz (a drawn line at 0.96 of the schematic still reaches 880 MHz, at 0.87 still 800 MHz; the kit note's 0.45-0.8 for a drawn ring would miss it), ff_cold's slowest 351.7 MHz (8.3 MHz inside the 360 MHz margin).
 
-### At 640 MHz, tt (scratch script on the bench's functions), schematic
+### The window (window bench), schematic
 
-| band | vctl for 640 MHz | Kt = dT/dvctl (per output period, +-0.02 V) | line + mux power |
+Runs: `signoff sim signoff/tervane.toml window --corner C` on commit 64aa155. For each reference
+(50, 80, 100 MHz) the bench tunes the free ring (line bench deck) to 8 f_ref (band from bands 0 and
+15 at 0.85 V, vctl by secant steps, within 0.2 %), then runs mux, line and tv_div8 from the force
+flop's release for two reference cycles with injection on: the reference through 300 ohm with
+100 ps edges straight onto the mux's ref pin (with 6.4 fF of wire), the next stages as the gate
+loads of their input devices (the PFD on ref_pd, fb_pd and win, the output buffer on fbk, the
+lock-window sampler on taps1, taps4, the logic on div and q0..q3). Opening and closing at the
+mux's win pin against fbk's rising edge in the window (fbk's 8th and 16th after the restart), in
+T = the mean fbk period of the five periods before the window; path = reference rising edge at
+the pin to the injected edge at out (a falling crossing) less fbk's rising edge to out's falling
+edge, averaged over the three cycles before the window (same run, select static in both), all
+interpolated crossings at vdd/2. Both windows of a run agree within 0.001 T and 0.1 ps; the first
+is printed.
+
+| figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 11 | 0.949 V | -0.77 ns/V | 1.52 mW (line 1.41, mux 0.11) |
-| 12 | 0.691 V | -0.93 ns/V | 1.31 mW |
+| 400 MHz: band, vctl | band 6, 0.8549 V | band 10, 0.7958 V | band 0, 0.7831 V |
+| 400 MHz: opening / closing (T) | 0.3481 / 0.2602 | 0.3443 / 0.2722 | 0.3549 / 0.2544 |
+| 400 MHz: ref path less fbk path (ps) | 1.34 | -2.12 | 2.78 |
+| 640 MHz: band, vctl | band 11, 0.8650 V | band 14, 0.6548 V | band 7, 0.8521 V |
+| 640 MHz: opening / closing (T) | 0.3288 / 0.2780 | 0.3262 / 0.2996 | 0.3359 / 0.2686 |
+| 640 MHz: ref path less fbk path (ps) | 1.30 | -2.64 | 2.87 |
+| 800 MHz: band, vctl | band 13, 0.7968 V | band 15, 0.8150 V | band 10, 0.7844 V |
+| 800 MHz: opening / closing (T) | 0.3208 / 0.2917 | 0.2959 / 0.3143 | 0.3302 / 0.2782 |
+| 800 MHz: ref path less fbk path (ps) | 1.13 | -2.18 | 2.76 |
+| path_diff_ps | 1.34 | 2.64 | 2.87 |
+| open_frac_min | 0.3206 | 0.2958 | 0.3301 |
+| open_frac_max | 0.3481 | 0.3443 | 0.3549 |
+| close_frac_min | 0.2601 | 0.2721 | 0.2544 |
+| close_frac_max | 0.2917 | 0.3143 | 0.2782 |
+| bench wall time (2 workers) | 202 s | 210 s | 186 s |
 
-Shape of f(vctl) in one band (band 8 and 11, 0.05 V steps): d ln f / dvctl peaks at 0.67/V (tt),
-0.81/V (ss_hot), 0.62/V (ff_cold) near 0.75-0.8 V and falls to about 0.2/V at 1.3 V; below
-about 0.55 V (0.6 V at ff_cold) the low-Vt starvers are off and the floor current alone sets the
-frequency (d ln f / dvctl < 0.1/V): a dead zone of the control range. The largest |Kt| at
-400 MHz is therefore about 2.5 ns x 0.81/V = 2.0 ns/V (ss_hot).
+Limits: opening 0.25-0.45 T, closing 0.2-0.35 T, path within 3 ps. The path difference follows
+the two pins' edges: the mux's delay grows about 0.1 ps for each ps of input edge (20-80 %), the
+bench's reference edge is the same 60 ps at every corner while fbk's scales with the corner, so
+ss_hot reads negative and ff_cold positive. With equal drivers on both pins (the mux check of the
+line bench, `python3 -m benches.line --mux` code, scratch run at tt on the tristate mux with 5 um
+NMOS) the two paths differ by +0.18 ps (rising input) and -0.06 ps (falling). On the chip the
+reference comes from tv_refbuf: its edge at the mux pin should be like fbk's at every corner
+(about 60-70 ps 20-80 % at tt) for this figure to hold there.
 
-Duty at fbk (high time / period, vdd/2), bands 0 / 11 / 15 at 0.4 / 0.95 / 1.3 V: tt 49.1 /
-49.4 / 50.1 %, ss_hot 49.8 / 50.1 / 50.7 %, ff_cold 48.5 / 48.9 / 49.4 % (before the tap-buffer
-resize, which does not load fbk). Taps at band 11, 0.94 V: 10-90 % edges 70 / 63 ps (tt), 92 / 91
-ps (ss_hot), 58 / 47 ps (ff_cold) into 10 fF; s2 -> tap1 135 / 126 ps at tt. fbk's own edges are
-about 260 / 210 ps 10-90 % at tt (a starved stage into the mux and 10 fF).
+### Tap timing and power
 
-### Mux checks (`python3 -m benches.line --mux`), schematic
+Scratch script on the line bench's ring deck (next stages as its capacitors; separate supplies
+for line and mux), schematic, the present ring (commit 64aa155); fbk rising at 0, interpolated
+crossings at vdd/2, fractions of T:
 
-Equal drivers (kit inverter 1/2 um behind 300 ohm from 70 ps edges) on ref and fbk, out into a
-real tv_line input, PFD gates into 5 fF; delays pin to pin at vdd/2.
+| node, edge | tt, 640 MHz (band 11, 0.865 V) | tt, 653 MHz (band 12, 0.70 V) | ss_hot, 799 MHz (band 15, 0.815 V) |
+|---|---|---|---|
+| taps1 rise / fall | +0.187 / -0.296 | +0.182 / -0.291 | +0.237 / -0.242 |
+| taps4 rise / fall | +0.006 / -0.516 | -0.002 / -0.520 | -0.001 / -0.531 |
+| tap1 rise / fall | +0.246 / -0.218 | +0.246 / -0.220 | +0.252 / -0.196 |
+| tap2 rise / fall | +0.161 / -0.377 | +0.171 / -0.387 | +0.179 / -0.365 |
+| out (lin) fall, the mux's output | +0.034 | +0.035 | +0.060 |
+| fbk fall: duty at fbk | -0.517: 48.3 % | -0.520: 48.0 % | -0.521: 47.9 % |
+| line / mux power | 2.49 / 0.20 mW | 2.27 / 0.20 mW | 1.73 / 0.24 mW |
 
-| corner | ref->out / fbk->out rise | mismatch rise / fall | ref->ref_pd / fbk->fb_pd rise | mismatch rise / fall |
-|---|---|---|---|---|
-| tt | 125.0 / 124.4 ps | +0.62 / +0.06 ps | 80.6 / 80.2 ps | +0.44 / -0.02 ps |
-| ss_hot | 163.5 / 162.8 ps | +0.68 / +0.09 ps | 109.5 / 109.0 ps | +0.49 / -0.01 ps |
-| ff_cold | 99.0 / 98.5 ps | +0.51 / +0.02 ps | 61.5 / 61.2 ps | +0.36 / -0.07 ps |
-
-Force flop in the ring (band 11, 0.91 V, frc preset by .ic, ref low): the line holds (out low,
-fbk high) at all three corners; ref's rise reaches out after 123 ps (tt; 159 ss_hot, 99 ff_cold),
-frc clears 182 ps after ref (258, 138), out stays above 1.76 V (1.64, 1.84) until fbk falls
-949 ps after ref (1442, 625): no glitch. With force high and ref low, frc sets on the next
-falling edge of fbk and holds the line.
+taps4 rises with fbk (s4 through the two-inverter buffer takes as long as s5 and the out
+inverter), not a stage before it; taps1 rises a mux, a stage and a buffer after it (after the
+reference's edge in the injected cycle). The budgets at 640 MHz, tt: line 2.5 mW, mux 0.3 mW. fbk's
+duty is 48-48.3 % (the line and mux's share of the half-period budget is +-2 points). ff_cold was
+not run for this table.
 
 ## Failures met (symptom, cause, fix)
+
+On the present circuit (wire estimates, one-gate ends, replica window taps):
+
+13. **The wire estimates took the fastest band at ss_hot from 816 to 722 MHz** (scratch runs of
+   the line bench's points): the NAND-NAND mux (150-180 ps, mostly its first gate's 115 ps rising
+   edge) and the two-inverter fbk buffer (about 140 ps) were 290 of 612 ps of the half-period.
+   A 2x mux: 747 MHz. Stronger stages alone (starvers 13 um, inverter 1.25x): 795 MHz, each
+   stage's larger input loading the one before. Fix: one inverting gate at each end and
+   starvers 11.5 um (885 MHz; 920 MHz once s5 lost its bank).
+14. **An AOI22 mux, 10 ps between its paths** in the window bench (tt, 640 MHz): its
+   series-parallel pull-up let the other input's level (fbk high in the window, the reference low
+   before it) set how hard the pull-up fought the switching edge. Fix: two tristate inverters;
+   fbk's delay then reads 68.1-68.2 ps in every cycle whatever the reference's level.
+15. **The close from s2 would wait for the reference**: in the injected cycle the line's nodes
+   follow the reference's edge, so a stuck reference would hold the window open and the line
+   static. Fix: the window taps from replica stages on fbk.
+16. **fbk's edge slowed in the slow bands** (s5 banked like the others): the reference's path came
+   4.7 ps faster than fbk's at 400 MHz, tt. Fix: s5 without a bank, the other banks 1.25x.
+17. **fbk's edge sharper than the bench's reference at ff_cold** (out inverter 4.2 / 12.6 um):
+   +3.9 ps at ff_cold, -2.1 ps at ss_hot. Fix: the out inverter 3.8 / 11.4 um and the mux's NMOS
+   7.5 um (scratch window runs at 640 MHz: +2.9 ps at ff_cold, -2.6 ps at ss_hot).
+18. **The line bench ran out of its 20 minutes at ss_hot**: 5 ps steps over 150 ns for the slowest
+   bands. Fix: 8 ps steps, 2 + 6 periods, reruns of slow rings at a period / 200.
+
+### On the earlier circuits (NAND-NAND mux, five banked stages, two-inverter out buffer)
 
 1. **The ring stood still at vctl 0.4 V.** First cut with nfet_01v8 starvers (L = 0.3) and no
    floor: at tt, band 0, fbk stayed high for 600 ns after the kick. Cause: at 0.4 V that device is
@@ -138,64 +209,6 @@ falling edge of fbk and holds the line.
 8. **'could not find a valid modelname'.** A 0.25 um wide bias device: the kit's bins start at
    0.42 um. Longer L (0.7 um) gives the small W/L instead.
 
-## Not run, open
-
-- No mismatch samples (`--samples`), no noise (`.noise`, flicker of the starvers), no extraction.
-  A drawn line at 0.45 of the schematic would miss 800 MHz at ss_hot; the range margin covers
-  0.8 only.
-- Kt falls toward 0 in the dead zone below about 0.55 V and to about 0.2/V x T at 1.3 V; the loop's
-  beta over all bands must come from measured Kt (`ring_period_slope`).
-- The tv_mux's out drives s1 (a 4 / 12 um inverter): 125 ps select delay at tt, part of the
-  ring's fixed delay; a larger output NAND would buy top speed.
-
-## Window timing and the restart (tv_line after commit 1c8129f)
-
-Changes: `out` = s5 through the tap buffer (fbk at the mux pin now carries the taps' fixed delay
-and an edge about as sharp as the reference buffer's); tap buffers with a 0.84/2.52 um input
-inverter on every stage (s1, s3 dummies; s2, s4 taps; s5 to out) and a 3x output stage; tap2's
-buffer skewed for a fast fall (the window's opening), tap1's for a fast rise (the close); a
-minimum NMOS (gate = the bit) across each band capacitor, which shorts it while it is switched
-out. tv_mux unchanged (a 2x select path was tried: slower, see failures). Line bench: tap loads
-18 fF (the divider's clock inverter and window gate), s5 in the kick.
-
-Runs, schematic, `benches/dev/run.sh` on copies of `benches/dev/div8_loop.sp` (band as given,
-vctl bisected with injection off so the free ring's period over cycles 1-8 is 1/(8 fref)):
-opening = advance of win's rise before fbk's 8th rising edge after the restart, closing = lag of
-win's fall after it, T = fbk's mean period; first-period excess = (reference edge to fbk's
-first rise) - T.
-
-| corner | f_out (MHz) | band | vctl (V) | opening (T) | closing (T) | first-period excess (ps) |
-|---|---|---|---|---|---|---|
-| tt | 640.0 | 12 | 0.881 | +0.039 | 0.325 | -3.5 |
-| ss_hot | 640.0 | 14 | 0.813 | +0.020 | 0.407 | +2.8 |
-| ff_cold | 640.0 | 9 | 0.837 | +0.056 | 0.283 | -5.1 |
-| tt | 800.0 | 14 | 0.691 | +0.014 | 0.396 | -1.6 |
-| tt | 392.7 (band 6 at 1.30 V; 400 not reached, band 7 not run) | 6 | 1.300 | +0.073 | 0.218 | -2.7 |
-
-Targets: opening +0.03..+0.05 T, closing 0.20..0.35 T: met at 640 MHz tt only. The advance is one
-stage plus (fbk buffer - tap2 buffer - window gate); the fixed part does not scale with T, so the
-advance's share of T falls toward 800 MHz and at ss_hot (slower gates, fewer ps of stage), and
-rises at ff_cold; the closing is the mux, two stages, tap1's buffer and the gate, mostly fixed.
-
-Line bench, `signoff sim signoff/tervane.toml line --corner C` on commit 68cc1cc (schematic):
-
-| corner | fmin_mhz | fmax_mhz | overlap_min_pct | wall time |
-|---|---|---|---|---|
-| tt | 191.7 | 1069.2 | 35.1 | 110 s |
-| ss_hot | 123.8 | 803.8 | 40.9 | 153 s |
-| ff_cold | 306.1 | 1434 | 31.7 | 72 s |
-
-All three rows met at every corner, but **the top margin at ss_hot is gone** (1022 MHz before): the fbk buffer (about 2 x 50 ps at ss_hot) sits
-in the ring, the larger tap-buffer inputs load every stage, and the shorting devices add about
-4.5 % (band 15, ss_hot: 842.8 MHz without them).
-
-Loop bench, `signoff sim signoff/tervane.toml loop --corner tt` (schematic, commit 68cc1cc,
-197 s wall): band 12, v_lock 0.904 V, Kt 0.759 ns/V, beta from blocks 0.148; lock_residual_ps
-1.45, edges_per_ref 8, spo_ps 17.6 (injected cycle long), spur_dbc -38.3, measured beta 0.075,
-window open 0.045 T before fbk and closing 0.317 T after (the bench's own measure), duty 49.6-50.2 %,
-model_error_pct 53.7. Errors settle monotonically from -95 ps to -17 ps (42 cycles).
-
-### Failures met (window and restart)
 
 9. **The window opened after fbk's edge** (-0.058 T at 640 MHz tt, band 11). Cause: fbk was s5
    itself while the taps came through ~116 ps buffers, so tap2's fall led fbk's rise by one
@@ -216,16 +229,22 @@ model_error_pct 53.7. Errors settle monotonically from -95 ps to -17 ps (42 cycl
    period at ss_hot: band 15 at 1.3 V fell to 724 MHz. Replaced by the two-inverter buffer and the
    skewed taps.
 
-### Open
 
-- Window at ss_hot (opening 0.020 T, closing 0.407 T) and at 800 MHz tt (0.014 T, 0.396 T) out
-  of the target; ff_cold opens 0.056 T early. An advance that scales with T needs the interpolated
-  opening between s4 and s5 (about 0.4 of a stage), not a fixed buffer.
-- fmax at ss_hot about 804 MHz (schematic): no margin for the drawn line.
-- Loop at tt: measured beta 0.075 against 0.148 from the blocks, and a settled error of -17 ps.
-  Seen in loop.dat (scratch analysis): per window, UP about 206-213 ps, DN 221-307 ps; vctl falls
-  1.7 mV across the first window (2.3 mV expected from 94 ps x 98.4 uA / 4.05 pF) and still 1.1
-  mV across the last ones (0.37 mV expected from 15 ps), then rises about 0.2 mV in the 9 ns
-  between windows: a net DN charge of a few fC per window that does not come from the width
-  difference, balanced by the settled error. The pump's short-pulse charge is the first
-  place to look; not in the line, mux or divider.
+## Not run, open
+
+- No mismatch samples, no noise (`.noise`, flicker of the starvers), no extraction. The range
+  margin at ss_hot is 4 % over 880 MHz: a drawn line that runs under 0.87 of the schematic misses
+  800 MHz there.
+- The window bench's path figure is thin at the corners (-2.64 ps at ss_hot, +2.87 ps at
+  ff_cold against 3 ps): it follows the edge of the bench's reference (60 ps at every corner)
+  against fbk's (which scales with the corner). On the chip the reference buffer's edge at the
+  mux pin decides it.
+- fbk's duty is 48-48.3 % at tt and ss_hot (one inverting gate at each end; no stage trimmed for
+  it); the half-period row (modes bench) judges it at the output buffer.
+- The mux checks (`python3 -m benches.line --mux`) were rerun at tt on the tristate mux with 5 um
+  NMOS only (+0.18 / -0.06 ps); the force flop's hold, release and set were not rerun on the
+  present mux (its code was brought to the inverting mux: out high while held, falling at the
+  release). The force flop's release in the window bench (every run starts from it) restarts
+  the ring at every corner.
+- The line's ports changed (taps1, taps4); tv_mux gained byp: the top level ties byp to 0 until
+  the logic drives it.
