@@ -221,7 +221,9 @@ def main():
         t_ref = measure.crossings(t, ref, half, "rise")[1:]   # the first releases the align
         t_fbk = measure.crossings(t, fbk, half, "rise")
         e = np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
-        beta_meas = measure.loop_beta(e, e_ss=measure.mean_last(e, last=10))
+        # the first cycle after the restart from the force flop is not the loop's own (tt: the
+        # error grew 49.96 -> 52.57 ps there, then fell by 13 % a cycle): fit from the second on
+        beta_meas = measure.loop_beta(e[1:], e_ss=measure.mean_last(e, last=10))
         ok, drift = settled(e, beta_meas)
         if ok or n_cyc >= MAX_CYC:
             break

@@ -88,3 +88,16 @@ picks band 11, tap 38 for 640 MHz, free ring at 640 MHz at 0.9485 V; bandwidth 1
 -2.4 ps; PFD and pump null +2.7 ps; preset 0.92501 V for a 50.5 ps first error; line gain in place
 0.790 ns/V; beta from the blocks 0.136. The cold starts on this run's parameters file (tb/coldstart.py,
 by hand, the model bench's code): 11.82 / 20.65 / 9.50 us at 80 / 50 / 100 MHz.
+
+**Loop bench, tt, transistor loop** (01:41-02:13 UTC, one ngspice process, 1909 s for 38
+reference cycles; the bench's second, longer run was stopped unfinished, so these figures are
+the 38-cycle record measured by hand with the bench's own functions): errors 49.96, 52.57, 45.54,
+39.49 .. -1.13 ps; residual over the last 10 cycles 0.815 ps; 8 output edges in each of the last
+10 cycles; static offset 3.14 ps (injected cycle short); spur -54.4 dBc; power 4.09 mW; window
+0.330 T before fbk, 0.254 T after; duty at the load 48.78-48.85 %; the model's track from the same
+first error 18.2 % of the step at its largest (cycle 1: 43.45 against 52.57 ps), settling to +2.9 ps
+against the transistors' -1.1 ps. Not settled by the rule of the design review's T7: the error
+still moved -0.97 ps over the last 10 cycles, and the loop gain fitted over the first 6 pairs read
+0.0905 (5 / beta = 55 cycles), because the first cycle after the restart is not the loop's own
+(the error grew by 2.6 ps there, then fell by about 13 % a cycle); the fit now starts at the
+second cycle (0.135 on this record, 37 cycles). ss_hot and ff_cold were not run to the end.
