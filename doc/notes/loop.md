@@ -100,4 +100,4 @@ against the transistors' -1.1 ps. Not settled by the rule of the design review's
 still moved -0.97 ps over the last 10 cycles, and the loop gain fitted over the first 6 pairs read
 0.0905 (5 / beta = 55 cycles), because the first cycle after the restart is not the loop's own
 (the error grew by 2.6 ps there, then fell by about 13 % a cycle); the fit now starts at the
-second cycle (0.135 on this record, 37 cycles). ss_hot and ff_cold were not run to the end.
+second cycle (0.133 on this record: 5 / beta = 38 cycles past the first). ss_hot and ff_cold were not run to the end.
