@@ -1,25 +1,34 @@
 # Tervane review table
 
-Each finding of the design review of the architecture (R1-R10) and of its second round (S1-S6),
-with the test or run that guards it, the corners it runs at, and its status. "First milestone"
-is the transistor loop at typical; "second milestone" adds the logic, the model, the modes bench
-and every corner.
+Each finding of the design review of the architecture (R1-R10), of its second round (S1-S6) and
+of the review of the first milestone (T1-T7), with the test or run that guards it, the corners it
+runs at, and its status. Figures are from the sign-off run named in the README's results table
+(`signoff run signoff/tervane.toml`, schematic unless it says model) unless a status names
+another run. A row of the specification named here is judged by signoff; "listed" means the
+item stands in `signoff/pending` with its reason.
 
 | finding | guarded by | corner | status |
 |---|---|---|---|
-| R1 loop sense and gain (beta) | `loop` bench: beta from the first measured cycles, bench fails outside 0 < beta < 1; beta from the blocks (N Icp \|Kt\| / C) printed beside it; rows `loop_gain_min`, `loop_gain_max` (model bench) | loop: every corner that runs | guarded: measured beta 0.162 (tt), 0.052 (ss_hot), 0.189 (ff_cold), blocks' 0.172 / 0.122 / 0.222 (loop bench, schematic); the model rows wait on the model bench, listed |
-| R2 search counted in the wrong domain | cocotb cases, ring +-0.5 % and +-1.6 % off | - | not built: second milestone (logic), listed |
-| R3 window edges on the feedback's own edges | window from line taps in `tv_div8`; `loop` bench prints the window's opening and closing against fbk (fractions of T) | loop: tt | window from line taps built; opening 0.126 T before fbk at the gate, closing 0.304 T (tt, loop bench, schematic); the 0.03-0.05 T opening is not held over corners (see S3); modes bench: second milestone, listed |
-| R4 residual outside the window after the search | `tv_vcinit` ladder (built); PFD held reset outside the window (built); model at +-0.6 % and the modes bench, 0.1 T early/late | - | ladder and PFD built; tests come with the model and the modes bench (second milestone), listed |
-| R5 lock detector inside the PFD's reset pulse | PFD bench: reset pulse per corner; lock-window sampler | - | sampler not built: second milestone, listed (see S1) |
-| R6 pump on after loss of reference | PFD held in reset while the window is low (built, `tv_pfd`); `tv_lor`; transistor case with the reference stuck | - | PFD part built; `tv_lor` and the stuck-reference case: second milestone, listed |
-| R7 align timed by reference-domain logic | force flop in `tv_mux` (set on a ring falling edge while the reference is low, cleared by the reference); the `loop` bench starts from it: the first reference edge restarts ring and divider in phase | loop: tt | force flop built and used: every loop run starts from it, and the first error with injection off is set to 49-50 ps at each corner (loop bench, schematic); the request-phase sweep comes with the modes bench, listed |
-| R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; model lock-time rows at 50 and 100 MHz | - | ladder built; lock-time rows: second milestone, listed |
-| R9 no half-period budget | `loop` bench prints the output duty at the serializer's load; modes bench | loop: tt | output duty at the load 49.2 % (tt), 48.4-49.0 % (ss_hot), 49.0-49.4 % (ff_cold) in lock (loop bench, schematic); mode switches: modes bench, second milestone, listed |
-| R10 holdover exit with an early edge | model holdover case; modes bench exit with the reference 0.1 T early | - | not built: second milestone, listed |
-| S1 lock sampler blind to dirty cycles | rule for `tv_lockwin` in the pending list; transistor bench of both errors | - | not built: second milestone, listed |
-| S2 divider not reset before the search | self-correcting Johnson feedback in `tv_div8`; divider bench from all 16 states | tt, ss_hot, ff_cold | self-correcting feedback built; row div8_recovery (divider bench, all 16 states, schematic) in the project's configuration; the reset while bias_en is low comes with the start-up logic, listed |
-| S3 window opening does not scale with T | divider window measured at 400, 640 and 800 MHz | tt, ss_hot, ff_cold (640 MHz) | still open, listed: fbk buffered like the taps, tap2 from s3 and win acting directly on the mux's reference gate make the loop take the 50 ps step at all three corners, but the opening at the gate is 0.126 T (tt), 0.079 T (ss_hot), 0.150 T (ff_cold) before fbk, and at ss_hot the reference's path is still about 28 ps slow in the window (static offset 35 ps there) |
-| S4 vctl floats in holdover and bypass | rule for the modes in the pending list | - | not built: second milestone, listed |
-| S5 search count ignores the divider's phase at the gate's opening | rule for `tv_count` in the pending list; 8 starting states | - | not built: second milestone, listed |
-| S6 loop rows pass with a dead pump | `loop` bench preset: vctl below lock by (50 ps / N) / \|Kt\|, so only the pump removes the error; model settles to zero; static offset row | loop: tt | fixed: the first error with injection off is 49-50 ps at every corner, the pump removes it (tt: 49.5 -> 41.9 -> 34.5 ps ...), the model settles to the PFD-and-pump null from its own block run |
+| R1 loop sense and gain (beta) | `loop` bench: beta from the measured cycles, the bench fails outside 0 < beta < 1; rows `loop_gain_min`, `loop_gain_max` (model bench: beta over every band the search picks from 400 to 800 MHz, measured table) | tt, ss_hot, ff_cold | guarded: rows measured at every corner (README results table) |
+| R2 search counted in the wrong domain | `tv_count` counts in the divided-line domain; cocotb case `count_sign` (ring 0.5 % and 1.6 % fast and slow), row `logic_bench` | logic bench (model parameters per corner) | fixed: both signs read (+2/-3 edges at 0.5 %, +8/-8 at 1.6 %), logic bench, model and RTL |
+| R3 window edges on the feedback's own edges | window from line taps and replica stages in `tv_div8` and `tv_line`; `window` bench at 400, 640 and 800 MHz, rows `window_open_early`, `window_open_late`, `window_close_early`, `window_close_late` | tt, ss_hot, ff_cold | guarded by the window rows (README results table) |
+| R4 residual outside the window after the search | `tv_vcinit` ladder; the search keeps the nearest measured tap; the model's search emulation prints `search_residual_max_pct` over 400-800 MHz; cocotb cold starts at 50, 80, 100 MHz; modes bench align with the reference 0.1 T early | model bench, logic bench, modes bench at every corner | guarded: residual within +-0.6 % in the model bench's search at every corner (README); the reference 0.1 T early case in the modes bench |
+| R5 lock detector inside the PFD's reset pulse | `tv_lockwin` samples the reference itself on ring edges, not UP and DN (see S1) | modes bench, every corner | replaced by the S1 sampler; row `lockwin_flags` |
+| R6 pump on after loss of reference | PFD reset at each window close (`tv_pfd`); `tv_lor` masks injection and pump at once (cocotb cases `lor_high`, `lor_low`); modes bench: the reference stuck high and stuck low on transistors | logic bench; modes bench every corner | logic part fixed (flag 4.2-4.6 divided cycles after the last edge, mask in the same instant, relock). Transistor part open: with the reference stuck high the window opens with the reference already high, the mux passes it at the opening and the output's half-period is cut (14 % at tt); listed under `half_period` |
+| R7 align timed by reference-domain logic | force flop in `tv_mux`; modes bench: align at six request phases against an asynchronous reference, the first window holds the restart's 8th edge | modes bench, every corner | guarded: `align_window_misses` 0 and half-periods over 48 % at the align phases (modes bench, schematic) |
+| R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded by the lock-time rows (README results table) |
+| R9 no half-period budget | modes bench: duty at the serializer's load in lock, row `half_period`; loop bench duty | every corner | duty in lock 48.5-49.2 % (modes bench); row `half_period` listed for the stuck-high case (R6) |
+| R10 holdover exit with an early edge | cocotb case `holdover` (100 us, exit through the count check and align); modes bench align with the reference 0.1 T early | logic bench; modes bench every corner | guarded: the exit goes through the count check and align in the RTL; on transistors the align at 0.1 T early keeps every half-period over 48 % (modes bench) |
+| S1 lock sampler blind to dirty cycles | `tv_lockwin`: early on a ring edge a stage before fbk, late on fbk's rise, once a window, pulses counted by `tv_lockdet`; row `lockwin_flags` (modes bench: reference early and late by several tolerances, and in lock) | every corner | built; row `lockwin_flags` (README results table). The late tolerance is gate delay, not a line stage, so it does not scale with T (open, in the block note) |
+| S2 divider not reset before the search | self-correcting Johnson feedback; row `div8_recovery` (all 16 states); the divider held in reset while bias_en is low (tv_mdll: rstb = frcb AND bias_en) | every corner | fixed: both parts built; `div8_recovery` at every corner |
+| S3 window opening does not scale with T | the revised window (architecture, section 1) from ring edges; `window` bench at 400, 640, 800 MHz | every corner | fixed by the revised window: see T1 |
+| S4 vctl floats in holdover and bypass | the logic holds vc_en and the held tap in holdover and bypass; count handshakes timed out (cocotb cases `holdover`, `bypass`, `ring_stopped`); on transistors the ladder drives vctl with the pump off (modes bench) | logic bench; modes bench | fixed; the ladder's switch-on kicks vctl by about 32 mV at tt (modes bench), noted in the modes note |
+| S5 search count ignores the divider's phase | `tv_count`: Johnson state and two coarse counters sampled together at both gate edges; cocotb case `count_states` (all 8 starting states) | logic bench | fixed: every count exact from all 8 states (logic bench) |
+| S6 loop rows pass with a dead pump | `loop` bench preset: the ring's 8th edge 50 ps late with injection off, set on the loop's own deck; the model settles to the PFD-and-pump null | every corner | guarded: preset error printed at every corner (`preset_error_ps`), loop bench |
+| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | see the README results table for the window rows and the ss_hot loop rows |
+| T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | wire estimates in; line rows and margins in the README results table |
+| T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded by those rows (README results table) |
+| T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | quoted in the README with the machine and its load |
+| T5 folders hide the architecture | the architecture's section 6 folders: `benches/` (command benches, runner, measurements), `model/tervane_model/` (numpy and scipy only), one `doc/` | - | done; to be read at the next review |
+| T6 the main command needs numpy on the machine | make's Python targets make `build/venv` first (numpy, scipy, matplotlib, pytest, cocotb) and put it first on PATH | - | done: `make loop` from a fresh clone with an empty HOME makes its environment first |
+| T7 the loop run is not run until settled | loop bench: run length from the measured beta (at least 5/beta cycles past the first) or until the error moves under 0.2 ps over 10 cycles, bounded; prints `drift_last10_ps` | every corner | guarded: drift printed at every corner (README results table) |
