@@ -50,7 +50,7 @@ Figures of the bench (rows: half_period, min 40 %, from the specification; lockw
 max 0, the project's):
 
 Runs: tt on the circuits of commit 0ef608e (tv_line after 4ba45c1, s5 without a bank), 01:33-01:50
-UTC, 990 s wall; ss_hot and ff_cold on the same circuits with the bench of commit df03bb0 (ss_hot 01:51-02:06 UTC, 867 s wall; ff_cold after it); the ring of
+UTC, 990 s wall; ss_hot and ff_cold on the same circuits with the bench of commit df03bb0 (ss_hot 01:51-02:06 UTC, 867 s wall; ff_cold 02:06-02:21 UTC, 923 s wall); the ring of
 64aa155 (tv_mux's tristate NMOS 7.5 um, tv_line's out inverter 3.8/11.4 um) landed between
 the tt run and the others, so tt's ring is the one before it.
 The tt run's bench stopped at its last step ("stuck_high: no window after the reference
@@ -60,20 +60,20 @@ T = 1.5625 ns; e = the reference's edge less fbk's armed edge at the mux's pins.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctl for 640 MHz, Kt | 11, 0.8596 V, 1.025 ns/V | 13, 0.8716 V, 0.960 ns/V | FF_BAND |
-| window (these runs): opens before / closes after fbk | 0.319 T / 0.278 T | not read | FF_WIN |
-| narrowest half-period at clkout, holdover and bypass (%) | 47.69 | 43.73 | FF_HB |
-| narrowest half-period, align at 6 phases incl. the reference 0.1 T early (%) | 48.84 | 47.27 | FF_AL |
-| first window after each restart holds its 8th edge (8 restarts) | 8 of 8 | 8 of 8 | FF_MISS |
-| narrowest half-period, reference stuck low (%) / output edges a period | 48.56 / 8-8 | 47.28 / 7-8 | FF_SL |
-| narrowest half-period, reference stuck high (%) / output edges a period | **14.22** / **1**-8 | **19.16** / 8-8 | FF_SH |
-| min_half_period_pct (row half_period, min 40) | **14.22, missed** (stuck high) | **19.16, missed** (stuck high) | FF_MIN |
-| duty at clkout in lock (%) | 48.79-49.19 | 47.43-48.15 | FF_DUTY |
-| lock window: early tolerance (fraction of T, ps) | 0.052 (81 ps), bracket 0.045-0.059 | 0.074 (116 ps), bracket 32 ps wide | FF_TE |
-| lock window: late tolerance | 0.072 (112 ps), bracket 0.060-0.084 | 0.093 (145 ps), bracket 106 ps wide | FF_TL |
-| lockwin_wrong_flags (row lockwin_flags, max 0) | **1** (stuck high: no window after the stop) | 0 | FF_WF |
-| lock window's power, own supply, in lock (uW; budget 50) | 30.4 | 29.5 | FF_PW |
-| holdover exit: the reference against the ring at the request | 0.080 T late | 0.461 T early | FF_EX |
+| band, vctl for 640 MHz, Kt | 11, 0.8596 V, 1.025 ns/V | 13, 0.8716 V, 0.960 ns/V | 7, 0.8481 V, 1.001 ns/V |
+| window (these runs): opens before / closes after fbk | 0.319 T / 0.278 T | not read | not read |
+| narrowest half-period at clkout, holdover and bypass (%) | 47.69 | 43.73 | 48.11 |
+| narrowest half-period, align at 6 phases incl. the reference 0.1 T early (%) | 48.84 | 47.27 | 48.60 |
+| first window after each restart holds its 8th edge (8 restarts) | 8 of 8 | 8 of 8 | 8 of 8 |
+| narrowest half-period, reference stuck low (%) / output edges a period | 48.56 / 8-8 | 47.28 / 7-8 | 48.26 / 8-8 |
+| narrowest half-period, reference stuck high (%) / output edges a period | **14.22** / **1**-8 | **19.16** / 8-8 | 48.26 / **0**-8 (the output stopped) |
+| min_half_period_pct (row half_period, min 40) | **14.22, missed** (stuck high) | **19.16, missed** (stuck high) | 48.11, met (but stuck high stops the output) |
+| duty at clkout in lock (%) | 48.79-49.19 | 47.43-48.15 | 48.48-48.80 |
+| lock window: early tolerance (fraction of T, ps) | 0.052 (81 ps), bracket 0.045-0.059 | 0.074 (116 ps), bracket 32 ps wide | 0.040 (62 ps), bracket 17 ps wide |
+| lock window: late tolerance | 0.072 (112 ps), bracket 0.060-0.084 | 0.093 (145 ps), bracket 106 ps wide | 0.048 (75 ps), bracket 34 ps wide |
+| lockwin_wrong_flags (row lockwin_flags, max 0) | **1** (stuck high: no window after the stop) | 0 | **1** (stuck high: no window after the stop) |
+| lock window's power, own supply, in lock (uW; budget 50) | 30.4 | 29.5 | 32.7 |
+| holdover exit: the reference against the ring at the request | 0.080 T late | 0.461 T early | 0.061 T early |
 
 Cycles judged by the flags at tt (e/T, E early, L late): flags run -0.150E -0.021 +0.146L
 +0.444L -0.059E -0.151E -0.172E -0.043; tolerance run +0.000 -0.025 +0.016 -0.045 +0.037
@@ -84,6 +84,10 @@ no fbk edge and -0.508E -0.767E (the ring, stepped 0.15 T early twice, followed 
 only in part and fell into a run of runts: the flags were right, the half-periods of that run are
 not a mode switch's); tolerance run +0.000 -0.018 +0.026 -0.042 +0.048 -0.064 +0.057 -0.084E
 +0.059; stuck high early and stuck low late at every window after the stop.
+At ff_cold: flags run -0.149E -0.005 +0.145L +0.444L -0.035 -0.153E -0.158E -0.013; tolerance run
+-0.000 -0.025 +0.016 -0.045E +0.037 -0.065E +0.059L -0.085E +0.081L; stuck low late at the 3
+windows after the stop; stuck high: the output stopped (no rising edge in one reference period)
+and no window came, a missed flag.
 
 ## Design failures met
 
@@ -91,9 +95,11 @@ See the design notes, section "Modes, the lock window and the modes bench".
 
 ## Open
 
-- **Reference stuck high** (design review R6): at tt the output's low half-period is cut to
-  14 % and the output then stops for most of a reference period (1 rising edge in one period),
-  and no window follows, so the lock window keeps its last clean sample (a miss). The window
+- **Reference stuck high** (design review R6): the output's low half-period is cut to 14 % (tt)
+  and 19 % (ss_hot), and at tt and ff_cold the output then stops (1 and 0 rising edges in a
+  reference period) with no window after, so the lock window keeps its last clean sample (a
+  miss; row lockwin_flags missed at tt and ff_cold, met at ss_hot). A stopped ring also stops
+  the divided clock that the loss-of-reference detector runs on. The window
   opens 0.32 T before fbk's edge with the reference already high and the mux passes it at the
   opening. Proposed (tv_mux, not this note's file): pass the reference in a window only if it was
   low when the window opened (a latch on the opening), else let fbk through; the lock window
