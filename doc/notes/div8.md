@@ -121,9 +121,9 @@ clocks apart (0.05 clock tolerance). Schematic:
 
 All on the present tv_div8 (commit acb52ba), schematic, with corner headers written here in the
 form of signoff's (the kit's model files for the corner, its temperature and supply). The bench
-itself (`signoff sim signoff/tervane.toml div8 --corner C`) was not run on the present circuit:
-a four-divider deck takes 5-6 minutes on this machine under its present load, so the bench about
-11-12 minutes a corner with two workers.
+itself, `signoff sim signoff/tervane.toml div8 --corner tt` on commit 5357065: states_failing = 0
+in 594 s with two workers (about 5 minutes a four-divider deck under this machine's load); not
+run through signoff at ss_hot and ff_cold.
 
 Input loads this block puts on the line: tap2 2.5 um (clock inverter) + the window gate's 8 um
 PMOS and 3 um NMOS; tap1 2.5 um (arming clock) + 3 um PMOS and 3 um NMOS; rstb six flops' reset
