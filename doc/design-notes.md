@@ -1,14 +1,18 @@
 # Tervane design notes
 
 This is the project's one log of the design failures met so far, each as a short note: the block,
-the symptom with the run that showed it (deck or bench, corner), the cause and the fix. Every figure
-is from the schematic (hand-written SPICE with junction areas and estimated wire loads, no
-extraction), unless the note says it came from a test without simulation. The notes are grouped by
-block, after the failures met in the whole transistor loop. The block notes in doc/notes/ keep the
-full figures, the run conditions and the open items: "The low-spur charge pump: tv_pump,
-tv_pump_opamp, tv_bias"; "The ring: tv_line, tv_mux and the line bench"; "Timing blocks: tv_pfd and
-tv_div8 (notes)"; "Small analog blocks: tv_refbuf, tv_outbuf, tv_loopcap, tv_vcinit"; and
-"Measurements (benches/measure.py): failures met".
+the symptom with the run that showed it (deck or bench, corner), the cause and the fix. Every
+transistor figure is from the schematic (hand-written SPICE with junction areas and estimated wire
+loads, no extraction); figures of the model, the logic and the noise estimate say so. The notes
+are grouped by block, the first milestone's first (loop integration, pump and bias, line and mux,
+divider and window, PFD, small blocks, measurements), then the second milestone's: the model, the
+logic and its bench, the noise estimate's inputs, the model and loop benches, the modes and the
+lock window, the ring on the revised window. The block notes in doc/notes/ keep the full figures,
+the run conditions and the open items: "The low-spur charge pump: tv_pump, tv_pump_opamp,
+tv_bias"; "The ring: tv_line, tv_mux and the line bench"; "Timing blocks: tv_pfd and tv_div8
+(notes)"; "Small analog blocks: tv_refbuf, tv_outbuf, tv_loopcap, tv_vcinit"; "Measurements
+(benches/measure.py): failures met"; the loop, modes, noise and logic notes; and the model's own
+README (model/README.md).
 
 ## Loop integration
 
