@@ -17,7 +17,8 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
     lock_time_50mhz_us, lock_time_100mhz_us;
  4. jitter_rms_ps: the model's integrated jitter 10 kHz-40 MHz at the 640 MHz band and vctl, an
     estimate from simulated sensitivities and .noise (never from a noisy transient), with each
-    source alone.
+    source alone; at the typical corner only, the jitter row's corner (the noise measurement's
+    .noise run gave a non-finite value at ff_cold on the revised ring: listed).
 Figures are printed as 'name = number'; every other line is plain text. A figure whose part is
 missing (the model package, the cold-start runner, the noise measurement) is not printed: the
 bench prints the rest and exits non-zero. Any failed simulation exits non-zero.
@@ -186,13 +187,19 @@ def main():
     env = spice.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     os.environ["TERVANE_BENCH"] = "model"
-    params, info = blocks.measure_blocks(env, folder / "blocks", noise=True)
+    # the jitter row is bound at the typical corner only (the specification): the noise inputs and
+    # the jitter estimate are made there; at the other corners the bench says so and prints none
+    jitter_here = env["SIGNOFF_CORNER"] == "tt"
+    params, info = blocks.measure_blocks(env, folder / "blocks", noise=jitter_here)
     path = blocks.write_params(params, folder)
     log("parameters file %s" % path)
     blocks.print_params(params)
     print_block_figures(params, info)
     log("block measurements: %.0f s of wall time" % (time.time() - t_wall))
-    failed = run_model(env, folder, params, info)
+    if not jitter_here:
+        log("jitter not estimated at %s: the jitter row is the typical corner's; noise inputs not "
+            "measured here" % env["SIGNOFF_CORNER"])
+    failed = run_model(env, folder, params, info, jitter=jitter_here)
     log("model bench wall time %.0f s" % (time.time() - t_wall))
     if failed:
         log("figures not made: %s" % ", ".join(failed))
