@@ -586,3 +586,20 @@ All schematic; the runs are named in the ring's and the divider's notes.
    bands). Fix: 8 ps steps, 2 + 6 periods, slow rings rerun at a period / 200: 4-6 minutes.
 6. **The window bench's gate-load subcircuit had bare parameter names** ("too few parameters").
    Fix: defaults on its .subckt line.
+
+## The second milestone's sign-off run
+
+Met in the whole `.ci/run` on a fresh clone of commit c3b0f37 (8 cores, nothing else running).
+
+1. **The model bench failed at ff_cold for its jitter figure alone.** `.noise` of the line stage
+   gave non-finite values at several of its bias points (the noise measurement's stage runs,
+   ff_cold, schematic, on the revised ring; the same measurement had run clean at ff_cold on the
+   ring before its revision). The bench then exited non-zero, which fails every model row at that
+   corner although its other figures were made (lock times 12.91 / 20.65 / 9.50 us, beta
+   0.091-0.517). Cause: not found yet (not analysed). Fix: the noise inputs and the jitter
+   estimate are made at the typical corner only, the jitter row's corner; the ff_cold noise run
+   stays listed as open.
+2. **The lock window's flags and the logic's counters disagreed** (found while the blocks were
+   put together: tv_lockwin gave levels held until the next window, tv_lockdet counts rising
+   edges, so a run of dirty periods would have read as one). Fix: tv_lockwin's flags are pulses,
+   one a dirty reference period (see "Modes, the lock window and the modes bench").
