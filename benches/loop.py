@@ -13,9 +13,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
     pump can remove that error); the last two points give the line gain in place;
  3. the whole tv_mdll on transistors from that preset (force flop set, vctl preset, injection
     and pump on), run until settled (design review T7): 1 + 5 / beta reference cycles from the
-    blocks' loop gain, at least MIN_CYC; if then neither 5 / beta cycles of the measured loop
-    gain have passed nor has the error moved under DRIFT_PS over the last 10 cycles, again
-    longer, up to MAX_CYC, where an unsettled run fails;
+    blocks' loop gain, at least MIN_CYC, at most MAX_CYC, in one run; if then neither 5 / beta
+    cycles of the measured loop gain have passed nor has the error moved under DRIFT_PS over the
+    last 10 cycles, the run fails (figures printed, exit non-zero);
  4. the measurements of benches/measure.py (residual, edges per reference cycle, static offset,
     spur, power, loop gain, window, duty) and the model's track() from the same preset state
     (the same first error), compared cycle by cycle: model_error_pct.
@@ -213,23 +213,20 @@ def main():
         log("loop gain from the blocks %.4f lies outside 0..1 (design review R1)" % beta_pred)
         return 1
 
+    # one run, its length from the blocks' loop gain, bounded by MAX_CYC; an unsettled run fails
+    # (design review T7). A second, twice as long run is not made: at three corners in parallel
+    # it took CI past its time (the transistor loop runs about a minute a reference cycle there).
     n_cyc = min(MAX_CYC, max(MIN_CYC, 1 + int(math.ceil(5.0 / beta_pred))))
     half = vdd / 2
-    while True:
-        t, (ref, fbk, out, win, vctl, idd, upb, dn) = run_loop(env, band, v0, n_cyc,
-                                                               folder / "loop" / "mdll")
-        t_ref = measure.crossings(t, ref, half, "rise")[1:]   # the first releases the align
-        t_fbk = measure.crossings(t, fbk, half, "rise")
-        e = np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
-        # the first cycle after the restart from the force flop is not the loop's own (tt: the
-        # error grew 49.96 -> 52.57 ps there, then fell by 13 % a cycle): fit from the second on
-        beta_meas = measure.loop_beta(e[1:], e_ss=measure.mean_last(e, last=10))
-        ok, drift = settled(e, beta_meas)
-        if ok or n_cyc >= MAX_CYC:
-            break
-        log("not settled after %d cycles (drift %.3f ps over the last 10, beta %.4f): again longer"
-            % (n_cyc, drift * 1e12, beta_meas))
-        n_cyc = min(MAX_CYC, 2 * n_cyc)
+    t, (ref, fbk, out, win, vctl, idd, upb, dn) = run_loop(env, band, v0, n_cyc,
+                                                           folder / "loop" / "mdll")
+    t_ref = measure.crossings(t, ref, half, "rise")[1:]   # the first releases the align
+    t_fbk = measure.crossings(t, fbk, half, "rise")
+    e = np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
+    # the first cycle after the restart from the force flop is not the loop's own (tt: the
+    # error grew 49.96 -> 52.57 ps there, then fell by 13 % a cycle): fit from the second on
+    beta_meas = measure.loop_beta(e[1:], e_ss=measure.mean_last(e, last=10))
+    ok, drift = settled(e, beta_meas)
     e_ps = e * 1e12
     log("errors per reference cycle, ps: " + " ".join("%.2f" % x for x in e_ps))
     print("cycles = %d" % len(e))
@@ -271,8 +268,8 @@ def main():
         log("measured loop gain %.4f lies outside 0..1: the loop's sense or gain is wrong" % beta_meas)
         status = 1
     if not ok:
-        log("the loop did not settle within %d reference cycles (drift %.3f ps over the last 10)"
-            % (MAX_CYC, drift * 1e12))
+        log("the loop did not settle within its %d reference cycles (drift %.3f ps over the last "
+            "10, beta %.4f: 5 / beta cycles past the first needed)" % (n_cyc, drift * 1e12, beta_meas))
         status = 1
 
     # the model from the same preset state: the same first error at the first window. The
