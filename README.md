@@ -12,89 +12,133 @@ ring's own would have. It ships to a chip team as IP with its start-up sequence,
             +--------------------------------------------- fbk ---------------+
             |                                                                 |
 refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-> [outbuf] -> clkout
-                          ^ win, frc     ^ vctl            ^ b[3:0]           |      (serializer load)
-                          |   ref_pd, fb_pd                                   | tap1, tap2
-                          |      v                                            v
-                          |    [pfd] -upb/dn-> [pump] -> vctl <- [loopcap]  [div8: TSPC Johnson /8]
-                          |                      ^ ib_cp, ib_op  ^ t[5:0]     | win, div, q[3:0]
-                          +----------------------|---------------|------------+
-                                              [bias]        [vcinit ladder]
+            |             ^ win, frc, byp  ^ vctl          ^ b[3:0]           |      (serializer load)
+            |             |   ref_pd, fb_pd                                   | tap1, tap2 (window)
+            |             |      v                                            v
+            |             |    [pfd] -upb/dn-> [pump] -> vctl <- [loopcap]  [div8: TSPC Johnson /8]
+            |             |                      ^ ib_cp, ib_op  ^ t[5:0]     | win, div, q[3:0]
+            |             +----------------------|---------------|------------+
+            |                                 [bias]        [vcinit ladder]     [lockwin] -> early, late
+            +--> [tv_logic (RTL)]: sequencer and search, counter on div, lock detector,
+                 loss of reference, registers (modes locked, holdover, bypass)
 ```
 
 ## Results
 
-First milestone: the whole loop on transistors (schematic: hand-written SPICE with junction areas
-and estimated wire loads, no layout yet), at 80 MHz in and 640 MHz out. Every figure below comes
-from `signoff run signoff/tervane.toml` (the runs of CI, `make check`), bench named in the run
+Second milestone: the loop starts itself. The logic (SystemVerilog) runs the start-up sequence
+around the edge-by-edge model; the transistor loop, the ring with its revised window, the lock
+window and the modes are simulated at every corner; the model gives lock time, bandwidth, loop
+gain and the jitter estimate. Every figure below comes from one run of `.ci/run` on a fresh clone
+of commit c3b0f37 (`signoff run signoff/tervane.toml`, the runs of CI), bench named in the run
 column, at the three corners of the locked rows: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high
-R and C), ff_cold (ff, 1.89 V, -40 C, low R and C). A row marked *pending* stands in
-`signoff/pending` with its reason; nothing is signed off until the last line reads SIGNOFF PASS.
+R and C), ff_cold (ff, 1.89 V, -40 C, low R and C). "schematic" is hand-written SPICE with
+junction areas and estimated wire loads (no layout yet); "model" is `tervane_model` with the
+parameters that the same bench measured on the schematic at that corner. A row marked *pending*
+stands in `signoff/pending` with its reason; nothing is signed off until the last line reads
+SIGNOFF PASS. Two bench changes came after that run and were not re-run whole: the model bench
+makes the noise inputs and the jitter estimate at tt only (at ff_cold its `.noise` run gave a
+non-finite value, which failed the bench there), and the loop bench makes one bounded run and
+fails it when unsettled, where it used to run again twice as long (the second runs took CI past
+its time); the figures below are those the run printed.
 
 | row (limit) | tt | ss_hot | ff_cold | run | kind |
 |---|---|---|---|---|---|
-| lock_tt / lock_corners: residual, last 10 cycles (<= 2 ps) | 0.10 ps | 0.58 ps | 0.43 ps | loop | schematic |
-| edge_count: output edges a reference cycle (8) | 8 | 8 | 8 | loop | schematic |
-| spo: static phase offset (<= 20 ps) | 2.6 ps | **35.1 ps, pending** | 9.8 ps | loop | schematic |
-| spur: reference spur (<= -35 dBc; stretch -40) | -51.3 dBc | **-32.4 dBc, pending** | -44.2 dBc | loop | schematic |
-| model_agreement: first-order model vs transistors (<= 20 %) | 3.5 % | **60.6 %, pending** | 6.6 % | loop | model and schematic |
-| power, in lock, buffer and load included (<= 12 mW, tt) | 2.90 mW | (2.23 mW) | (3.75 mW) | loop | schematic |
-| range_low: lowest frequency (<= 400 MHz) | 195.0 MHz | 125.4 MHz | 311.9 MHz | line | schematic |
-| range_high: highest frequency (>= 800 MHz) | 1081.5 MHz | 816.6 MHz | 1441.8 MHz | line | schematic |
-| band_overlap: narrowest overlap (>= 10 %) | 40.6 % | 46.1 % | 37.2 % | line | schematic |
+| lock_tt / lock_corners: residual, last 10 cycles (<= 2 ps) | **not settled, pending** | **not settled, pending** | **not settled, pending** | loop | schematic |
+| edge_count, spo (<= 20 ps), spur (<= -35 dBc), model_agreement (<= 20 %), power (<= 12 mW, tt) | **pending** (loop bench fails by T7) | **pending** | **pending** | loop | schematic |
+| bandwidth: at 80 MHz (1.6-2.4 MHz, tt) | 1.94 MHz | (1.40 MHz) | (2.16 MHz) | model | model |
+| loop_gain_min: smallest beta over every band the search picks, 400-800 MHz (> 0) | 0.052 | 0.053 | 0.091 | model | model |
+| loop_gain_max: largest beta, 400-800 MHz (< 1) | 0.262 | 0.243 | 0.517 | model | model |
+| lock_time: from power-up at 80 MHz (<= 25 us) | 11.82 us | 11.82 us | 12.91 us | model (the RTL around the model) | model |
+| lock_time_50mhz (<= 25 us) | 20.65 us | 18.91 us | 20.65 us | model | model |
+| lock_time_100mhz (<= 25 us) | 10.33 us | 9.46 us | 9.50 us | model | model |
+| jitter: integrated 10 kHz-40 MHz (<= 8 ps rms, tt) | 0.92 ps, estimate | (1.67 ps) | (not estimated: listed) | model | model, estimate |
+| half_period: narrowest output half-period over every mode switch and a stuck reference (>= 40 %) | 46.7 % | **19.2 %, pending** (reference stuck high) | 48.1 % | modes | schematic |
+| range_low: lowest frequency (<= 400 MHz) | 221.7 MHz | 145.3 MHz | 351.7 MHz | line | schematic |
+| range_high: highest frequency (>= 800 MHz) | 1205.7 MHz | 916.4 MHz | 1659.9 MHz | line | schematic |
+| band_overlap: narrowest overlap (>= 10 %) | 56.0 % | 60.1 % | 53.9 % | line | schematic |
 | pump_mismatch: UP/DN over 0.4-1.3 V (<= 3 %) | 0.20 % | 0.69 % | 0.12 % | pump | schematic |
 | pump_mismatch_seeds: worst of 30 seeds (<= 3 %) | 1.30 % | - | - | pump | schematic |
 | bias_startup: to 5 % after a 1 us ramp (<= 1 us) | 0.82 us | 0.83 us | 0.80 us | bias | schematic |
-| div8_recovery: dividers of 16 power-up states not recovered (0; the project's row) | 0 | 0 | 0 | div8 | schematic |
-| jitter, lock time, bandwidth, loop gain over all bands, half-period, the logic and its flow | *pending: second milestone* | | | model, modes, logic, flow | - |
+| logic_bench: failed checks (0) | 0 of 198 (12 cases) | - | - | logic (RTL in Icarus around the model) | model |
+| logic_reset: outputs unknown after reset (0) | 0 of 28 bits | - | - | logic | RTL |
+| setup_slack, hold_slack, route_violations | *pending: the flow is the fourth milestone's* | | | flow | - |
+| window_path: ref->out less fbk->out in the window, 400/640/800 MHz (<= 3 ps; the project's) | 1.34 ps | 2.64 ps | 2.87 ps | window | schematic |
+| window opening before fbk, 400-800 MHz (0.25-0.45 T; the project's) | 0.321-0.348 T | 0.296-0.344 T | 0.330-0.355 T | window | schematic |
+| window closing after fbk, 400-800 MHz (0.2-0.35 T; the project's) | 0.260-0.292 T | 0.272-0.314 T | 0.254-0.278 T | window | schematic |
+| lockwin_flags: periods flagged wrongly or missed (0; the project's) | **1, pending** | 0 | **1, pending** | modes | schematic |
+| div8_recovery: dividers of 16 power-up states not recovered (0; the project's) | 0 | 0 | 0 | div8 | schematic |
 
-Loop bench figures that are no row (same runs): loop gain per reference cycle measured from the
-first cycles, beta = 0.162 / 0.052 / 0.189 (from the block runs: 0.172 / 0.122 / 0.222; beta f_ref / 2 pi is
-about 2.2 MHz of bandwidth at tt); band 12 / 14 / 9 at 640 MHz; the PFD and pump deliver 86 / 89 / 83 %
-of their DC current a unit of phase error and null at -0.6 / -6.0 / +10.4 ps; the window opens
-0.126 / 0.079 / 0.150 T before fbk's edge at the gate and closes 0.304 / 0.350 / 0.270 T after; output
-duty at the load 49.2 / 48.4-49.0 / 49.0-49.4 %. The preset puts the ring's 8th edge 49-50 ps late
-(measured with injection off) and only the pump removes it.
 
-Open at this milestone (all in `signoff/pending`): at ss_hot the reference's path through the mux is
-about 28 ps slower than fbk's in the window, because the window opens too close to the edge there
-(second design review, case S3), so the static offset, spur and model rows fail at ss_hot only; the
-fastest band reaches 816.6 MHz at ss_hot on the schematic, a thin margin against a drawn line's
-slowdown; the pump's null moves from -6 ps (ss_hot) to +10 ps (ff_cold).
+Stretch rows (printed, gating nothing): reference spur at or below -40 dBc (loop bench, above);
+range margins 880 MHz at the top and 360 MHz at the bottom (line bench: 1205.7 / 916.4 / 1659.9
+MHz and 221.7 / 145.3 / 351.7 MHz, met at every corner); supply-induced jitter: no supply bench yet
+(fourth milestone).
 
-![Lock from a 50 ps step at tt, transistors against the first-order model (generated by scripts/plot_lock.py)](docs/img/lock_tt.png)
-![Ring tuning at tt (generated by scripts/plot_tuning.py)](docs/img/tuning_tt.png)
+Figures of the same runs that are no row: the loop bench's one run of 1 + 5 / beta reference cycles (design review T7) left the
+transistor loop still drifting at tt (-1.64 ps over the last 10 of 30 cycles, measured beta
+0.163) and ss_hot (-1.17 ps over the last 10 of 41, beta 0.093) and ff_cold (-0.93 ps over the last 10
+of 31, beta 0.166), so the bench fails at
+every corner and its rows are pending; the slow component is not yet found. Block figures of the
+model bench (tt / ss_hot / ff_cold): Icp 100.5 / 81.7 / 122.2 uA; the PFD and pump deliver 86.8 /
+72.9 / 102.1 uA a unit of phase error and null at +0.3 / -2.7 / +15.9 ps; C 4.05 / 4.57 / 3.56 pF;
+the search picks band 11 / 13 / 6 for 640 MHz, lock at 0.873 / 0.894 / 0.978 V, search residual at
+most 0.41 / 0.46 / 0.48 % over 400-800 MHz. Jitter by source at tt (estimate): reference buffer
+0.76, ring thermal 0.36, output buffer 0.26, ring flicker 0.20, pump and bias 0.14 ps rms. Modes
+bench: holdover and bypass 46.7 / 43.7 / 48.1 %, align at six request phases 47.9 / 47.3 / 48.6 %,
+duty in lock 47.9-48.2 / 47.4-48.1 / 48.5-48.8 %; the lock window's tolerances 0.053 / 0.074 /
+0.040 T early and 0.075 / 0.093 / 0.048 T late. Bench wall times in this run (8 cores, all benches of CI side by side): line
+6-7 min, window 5 min, div8 about 10 min, modes 24-33 min, model 30-33 min, loop blocks 25-29 min
+before its transistor run (30-41 cycles, 33-36 min), logic under 2 min. The run was stopped
+at 83 min, in the loop benches' second runs (since removed), before the planted faults ran: the
+whole `.ci/run` with the present benches has not been timed.
+
+Open at this milestone (all in `signoff/pending`): the transistor loop does not settle within
+its bounded run (above); a reference stuck high in lock (design review
+R6) reaches the line at the window's opening and cuts the output's half-period at ss_hot (19.2 %),
+and the lock window then misses one flag at tt; the fix (pass the reference in a window only if it
+was low at the opening) is a tv_mux change still to build. The logic's flow, the supply bench, the
+crossings, the PFD and pump layout and the release documents are later milestones.
+
+![Lock from a 50 ps step at tt, transistors against the model (generated by scripts/plot_lock.py)](doc/img/lock_tt.png)
+![Ring tuning at tt (generated by scripts/plot_tuning.py)](doc/img/tuning_tt.png)
+![Phase noise by source at tt, an estimate (generated by scripts/plot_phase_noise.py)](doc/img/phase_noise_tt.png)
+![Cold start at 80 MHz, tt: the logic around the model (generated by scripts/plot_coldstart.py)](doc/img/coldstart_tt_80mhz.png)
 
 
 ## Use
 
-Two commands, from the repository's root:
+From the repository's root (every Python target first makes the project's environment,
+`build/venv`, from the Python package registry, so a machine needs no numpy of its own):
 
-- `make loop` runs the main job: the whole transistor loop at the typical corner, from a preset band
-  and control voltage with the ring 50 ps slow per reference cycle, and prints its figures
-  (residual, edges per reference cycle, static offset, spur, power, loop gain, model agreement).
-- `make check` passes the tests: the Python tests, then `signoff run signoff/tervane.toml`, whole,
-  then the pending list. This is what CI runs (`.ci/run` installs what it needs first); on a fresh
-  clone with 8 cores it took 5 min 19 s. Bench wall times at tt: loop 212 s,
-  line 108 s, div8 about 140 s, pump 12 s (30 seeds about 4 min on 2 cores), bias under 2 s.
-
-One bench at one corner while designing: `make line CORNER=ss_hot` (also `pump`, `bias`, `loop`).
+- `make loop` runs the main job: the block measurements at the typical corner, the model, then the
+  whole transistor loop from a preset band and control voltage with the ring 50 ps slow a reference
+  cycle, run until settled, and prints its figures (residual, edges a reference cycle, static
+  offset, spur, power, loop gain, drift, model agreement).
+- `make check` is what CI runs (`.ci/run` checks the tools first): the Python tests, then
+  `signoff run` on every configuration in `signoff/`, whole, then the pending list.
+- One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
+  `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners).
+- The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on its machines (`signoff help`). It runs
 the benches at the typical, slow-hot and fast-cold corners and holds every figure to the locked rows
-of the specification (`signoff/tervane.limits.toml`, an unchanged copy). Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, the one list of unmet rows and unbuilt parts, which CI prints.
+of the specification (`signoff/tervane.limits.toml`, an unchanged copy), plus the project's own
+rows in `signoff/tervane.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the one list of
+unmet rows and unbuilt parts, which CI prints.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `tv_mdll.spice` is the top level |
-| `benches/` | plain ngspice decks of the pump and bias benches; `benches/dev/` bring-up decks (not sign-off benches) |
-| `model/` | the command benches (`line_bench`, `loop`, `div8_bench`), the measurements, the ngspice runner |
-| `scripts/` | generators: the ladder's netlist (`gen_vcinit.py`), the README's plots |
-| `tests/` | pytest tests of the measurements; `tests/faults/` the planted faults |
+| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, model, loop, logic), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
+| `model/` | `tervane_model`, the edge-by-edge model (numpy and scipy only), with its `pyproject.toml` and README |
+| `rtl/` | the logic, SystemVerilog, one module a file (`tv_logic` top) |
+| `tb/` | the cocotb bench of the logic around the model, the Icarus reset test, the cold-start runner |
 | `signoff/` | the sign-off configuration, the locked rows, the pending list |
-| `docs/` | review table, design notes (every failure met), block notes; `doc/` the second design review |
+| `tests/` | pytest tests of the measurements, the model and the logic bench's reading; `tests/cases/` inputs written here; `tests/faults/` the planted faults |
+| `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots |
+| `doc/` | review table, design notes (every failure met), block notes, the second design review, images |
