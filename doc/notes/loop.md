@@ -47,8 +47,12 @@ tv_mdll deck with injection off until the ring's 8th rising edge at fbk comes 50
 the reference (the last two points give the line gain in place). The run then lasts 1 + 5 / beta
 reference cycles from the blocks' loop gain (at least 30); if neither 5 / beta cycles of the
 measured loop gain have passed nor has the error moved under 0.2 ps over the last 10 cycles
-(`drift_last10_ps`), it runs again twice as long, up to 160 cycles, where an unsettled run fails
-(design review, T7).
+(`drift_last10_ps`), the run fails (design review, T7): one run, bounded at 160 cycles. A second
+run twice as long was made at first; in the fresh-clone CI run of c3b0f37 the first runs (30 / 41 /
+31 cycles at tt / ss_hot / ff_cold, 33-36 min each with every bench of CI side by side on 8 cores)
+all ended unsettled (drift -1.64 / -1.17 / -0.93 ps over the last 10 cycles, measured beta 0.163 /
+0.093 / 0.166) and the second runs would have taken CI past its time, so the second run was
+removed: the loop rows stay pending until the slow drift is found.
 
 The model's `track` starts from the same state: the same first error at the first window. Its vctl
 is where the model's own ring gives that first error (T = (T_ref + e0 - d) / N), not the deck's
