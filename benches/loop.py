@@ -1,29 +1,35 @@
-"""The `loop` bench: Tervane's whole transistor loop at one corner, from a preset state, against
-the edge-by-edge model.
+"""The `loop` bench: Tervane's closed loop at one corner, from preset states, against the
+edge-by-edge model.
 
-Run by signoff once a corner (python3 -m benches.loop), every block as transistors through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
+Run by signoff once a corner (python3 -m benches.loop), every transistor block through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). The whole tv_mdll deck
+runs about a minute a reference cycle, and settling by the design review's T7 (5 / beta cycles,
+beta 0.09-0.17) would take 30-60 minutes a corner; so, as the specification's sign-off section
+allows where a corner takes over 30 minutes, two runs serve in its place, and each figure below
+names its run. Steps:
  1. the block measurements of benches/blocks.py, as the model bench makes them (ring period
     table, pump, leakage, loop capacitor, PFD and pump gain and null, ladder, window and
     injection path, bias start-up), the model's parameters file params.json in $SIGNOFF_DIR, and
     the search's band and control voltage for 640 MHz on the model's ring;
- 2. the preset: the whole tv_mdll deck with injection off, restarted from the force flop, run
-    for one reference cycle; steps on vctl (the first from the table's line gain, then secant)
-    until the ring's 8th rising edge at fbk comes STEP_PS late against the reference (only the
-    pump can remove that error); the last two points give the line gain in place;
- 3. the whole tv_mdll on transistors from that preset (force flop set, vctl preset, injection
-    and pump on), run until settled (design review T7): 1 + 5 / beta reference cycles from the
-    blocks' loop gain, at least MIN_CYC, at most MAX_CYC, in one run; if then neither 5 / beta
-    cycles of the measured loop gain have passed nor has the error moved under DRIFT_PS over the
-    last 10 cycles, the run fails (figures printed, exit non-zero);
- 4. the measurements of benches/measure.py (residual, edges per reference cycle, static offset,
-    spur, power, loop gain, window, duty) and the model's track() from the same preset state
-    (the same first error), compared cycle by cycle: model_error_pct.
+ 2. the settling run (benches/settle.py): PFD, pump, bias, loop capacitor and the mux on
+    transistors, the ring and divider behavioural, fitted to this corner's block runs; from a
+    STEP_PS first error for 1 + SETTLE_SPAN / beta cycles of the blocks' loop gain (at least
+    MIN_CYC, at most MAX_CYC). Unsettled by T7 (neither 5 / beta of its measured loop gain
+    past the first cycle, nor a move under DRIFT_PS over the last 10) fails the bench.
+    Figures: lock_residual_ps, drift_last10_ps, settle_*;
+ 3. two runs of the whole tv_mdll on transistors, ten reference cycles each after the force
+    flop's restart, side by side, each from a preset found by steps on vctl until the first
+    injected cycle's error is its target (two-cycle runs, the secant): the step run, from a
+    STEP_PS error (edge counts, the correction's sign, the measured loop gain `beta` and the
+    model's agreement `model_error_pct`: track() from the same first injected error), and the
+    lock run, from the settling run's settled error (edge counts, static offset, spur, power,
+    window, duty, lock_hold_pp_ps).
 The loop bench also prints the model's loop-gain figures on its parameters (bandwidth_mhz,
 beta_min, beta_max: rows of the model bench, printed here for the record); it does not run the
-cold starts or the jitter estimate, which are the model bench's alone. Figures are printed as 'name = number'; everything else is plain text. A failed simulation
-or measurement, or a loop gain outside 0..1, exits non-zero; without the model package the
-transistor figures are printed and model_error_pct is not, and the bench exits non-zero.
+cold starts or the jitter estimate, which are the model bench's alone. Figures are printed as
+'name = number'; everything else is plain text. A failed simulation or measurement, a loop gain
+outside 0..1, a correction of the wrong sign or an unsettled settling run exits non-zero; without
+the model package the bench exits non-zero (the settling run needs the model's ring table).
 """
 import math
 import os
@@ -31,9 +37,11 @@ import sys
 import time
 from pathlib import Path
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from benches import blocks, measure, spice
+from benches import blocks, measure, settle, spice
 from benches.blocks import log
 from benches.model import print_block_figures, run_model
 
@@ -42,8 +50,14 @@ F_REF = blocks.F_REF
 T_REF = 1.0 / F_REF
 T_OUT = T_REF / N
 STEP_PS = 50.0             # the preset phase error, ps (specification: 50 ps)
-MIN_CYC = 30               # reference cycles of the run at least
+MIN_CYC = 30               # reference cycles of the settling run at least
 MAX_CYC = 160              # and at most: an unsettled run there fails (T7)
+SETTLE_SPAN = 8.0          # the settling run lasts 1 + SETTLE_SPAN / beta cycles of the blocks'
+                           # loop gain: T7 asks 5 / beta of the measured one, which read 8-25 %
+                           # under the blocks' (tt 0.163 against 0.1775, ss_hot 0.093)
+TR_CYC = 11                # transistor runs: the restart cycle, then ten reference cycles
+PRESET_TOL = 1e-12         # s, the preset's first injected error within this of its target
+PRESET_TRIES = 4
 DRIFT_PS = 0.2             # settled: the error moves less than this over the last 10 cycles
 T_START = 2e-9             # first reference rising edge: releases the force flop and the divider
 KIT_HD = blocks.KIT_HD
@@ -108,50 +122,50 @@ wrdata loop.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd
            tmax="%gp" % (T_OUT / 200 * 1e12), inj_word="on" if inject else "off")
 
 
-def free_first_error(env, band, v0, folder):
-    """The first error the loop would see from the preset: the whole MDLL deck with injection
-    off, restarted by the reference edge from the force flop; the ring's 8th rising edge at fbk
-    against the next reference edge (positive = the ring late)."""
-    tstop = T_START + T_REF + 0.4 * T_REF
-    blocks.run(loop_deck(env, band, v0, tstop, inject=False), folder, "free")
-    t, vecs = spice.read_wrdata(Path(folder) / "loop.dat", 8)
-    ref, fbk = vecs[0], vecs[1]
+def first_errors(env, band, v0, cycles, folder):
+    """The whole MDLL on transistors from the preset V0 (injection and pump on) for CYCLES
+    reference cycles: the errors at each reference edge after the restart (s)."""
+    t, vecs = run_loop(env, band, v0, cycles, folder, quiet=True)
     half = float(env["SIGNOFF_VDD"]) / 2
-    t_ref = measure.crossings(t, ref, half, "rise", at_least=2)
-    t_fbk = measure.crossings(t, fbk, half, "rise")
-    return float(measure.pair_errors(t_ref[1:2], t_fbk, T_OUT)[0])
+    t_ref = measure.crossings(t, vecs[0], half, "rise", at_least=cycles + 1)[1:]
+    t_fbk = measure.crossings(t, vecs[1], half, "rise")
+    return np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
 
 
-def preset(env, band, v_guess, kt, folder, tries=4):
-    """Steps on vctl until the first error with injection off is STEP_PS (within 2 ps, at most
-    TRIES runs): the first from the table's line gain KT, the later ones secant steps through
-    the last two points; returns (v0, e_free, kt_loop) with kt_loop the line gain in place from
-    the last two points (a further run 5 mV off when one step sufficed)."""
-    v0 = v_guess - (STEP_PS * 1e-12 / N) / kt
-    pts = []
-    for k in range(tries):
-        e_free = free_first_error(env, band, v0, Path(folder) / ("free%d" % k))
-        pts.append((v0, e_free))
-        log("preset %.5f V: first error with injection off %.2f ps" % (v0, e_free * 1e12))
-        if abs(e_free * 1e12 - STEP_PS) < 2.0:
-            break
-        slope = N * kt                                  # d(error)/d(vctl) is -N |Kt|
-        if len(pts) >= 2:
-            (va, ea), (vb, eb) = pts[-2], pts[-1]
-            if vb != va and (eb - ea) / (vb - va) < 0:
-                slope = -(eb - ea) / (vb - va)
-        v0 = v0 + (e_free - STEP_PS * 1e-12) / slope
+def preset(env, band, v_guess, kt, target, folder, pts=None, tries=PRESET_TRIES):
+    """Steps on vctl until the first injected cycle's error, e[1] of a two-cycle run of the
+    whole loop (injection and pump on, from the force flop's restart), is TARGET (s) within
+    PRESET_TOL: the first step from the table's line gain KT (de[1]/dvctl is about -N |Kt|),
+    the later ones secant through the last two points. PTS: earlier (v, e1) points of the same
+    function, used for the first secant step. Returns (v0, e1, points)."""
+    pts = list(pts or [])
+    if len(pts) >= 2:
+        v0 = _secant(pts, target, kt)
     else:
-        raise spice.SimError("no preset within 2 ps of a %.0f ps first error after %d runs"
-                             % (STEP_PS, tries))
-    if len(pts) < 2:
-        pts.append((v0 - 0.005, free_first_error(env, band, v0 - 0.005, Path(folder) / "free_kt")))
-    (va, ea), (vb, eb) = pts[-2], pts[-1]
-    kt_loop = abs((eb - ea) / (vb - va)) / N
-    if not 0.2 < kt_loop / kt < 5:
-        raise spice.SimError("line gain in the loop %.3g s/V against %.3g s/V from the table"
-                             % (kt_loop, kt))
-    return v0, e_free, kt_loop
+        v0 = v_guess - (target / N) / kt
+    for k in range(tries):
+        e = first_errors(env, band, v0, 2, Path(folder) / ("preset%d" % k))
+        pts.append((v0, float(e[1])))
+        log("preset %.5f V: restart cycle %.2f ps, first injected cycle %.2f ps (target %.2f)"
+            % (v0, e[0] * 1e12, e[1] * 1e12, target * 1e12))
+        if abs(e[1] - target) < PRESET_TOL:
+            return v0, float(e[1]), pts
+        v0 = _secant(pts, target, kt)
+    raise spice.SimError("no preset within %.1f ps of a %.1f ps first injected error after %d "
+                         "runs" % (PRESET_TOL * 1e12, target * 1e12, tries))
+
+
+def _secant(pts, target, kt):
+    """The next vctl towards TARGET: secant through the two points of PTS nearest the target
+    when their slope has the loop's sign (the error falls as vctl rises), else the line gain."""
+    near = sorted(pts, key=lambda q: abs(q[1] - target))[:2]
+    slope = -N * kt
+    if len(near) == 2:
+        (va, ea), (vb, eb) = near
+        if vb != va and (eb - ea) / (vb - va) < 0:
+            slope = (eb - ea) / (vb - va)
+    v, e = near[0]
+    return v + (target - e) / slope
 
 
 def settled(e, beta_meas):
@@ -166,20 +180,51 @@ def settled(e, beta_meas):
     return bool(enough or abs(drift) < DRIFT_PS * 1e-12), drift
 
 
-def run_loop(env, band, v0, n_cyc, folder):
-    """The transistor loop for N_CYC reference cycles; returns its waveforms."""
+def run_loop(env, band, v0, n_cyc, folder, quiet=False):
+    """The transistor loop for N_CYC reference cycles after the restart; returns its waveforms."""
     tstop = T_START + n_cyc * T_REF + 0.3 * T_REF
     t_sim = time.time()
     blocks.run(loop_deck(env, band, v0, tstop), folder, "mdll")
-    log("transistor loop, %d reference cycles: %.0f s of wall time" % (n_cyc, time.time() - t_sim))
+    if not quiet:
+        log("transistor loop, %d reference cycles: %.0f s of wall time"
+            % (n_cyc, time.time() - t_sim))
     return spice.read_wrdata(Path(folder) / "loop.dat", 8)
+
+
+def settling(env, p, band, folder):
+    """The settling run (benches/settle.py) from the behavioural ring's vctl for a STEP_PS first
+    error, its length from the blocks' loop gain: (errors, v0, n_cyc)."""
+    tm = blocks.model_module()
+    beta_b = tm.loop_gain(p, band, tm.lock_vctl(p, band, F_REF))
+    n_cyc = min(MAX_CYC, max(MIN_CYC, 1 + int(math.ceil(SETTLE_SPAN / beta_b))))
+    v0 = tm.vctl_for_period(p, band, (T_REF + STEP_PS * 1e-12 - p.inject_path) / N)
+    if v0 is None:
+        raise measure.MeasureError("the model's ring in band %d does not give a %.0f ps error"
+                                   % (band, STEP_PS))
+    e, _, _, _ = settle.run_settle(env, p, band, v0, n_cyc, Path(folder))
+    return e, v0, n_cyc
+
+
+def cycle_figures(t, ref, fbk, out, half):
+    """(t_ref, errors, rising and falling output edges, edge counts) of a transistor run, the
+    restart's reference edge dropped."""
+    t_ref = measure.crossings(t, ref, half, "rise")[1:]   # the first releases the align
+    t_fbk = measure.crossings(t, fbk, half, "rise")
+    e = np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
+    t_out_r = measure.crossings(t, out, half, "rise")
+    t_out_f = measure.crossings(t, out, half, "fall")
+    # clkout follows fbk (the line inverts, the output buffer does not): the injected edge leaves
+    # the line as fbk's falling edge, and the rising-edge period it shortens ends about one output
+    # period after the reference edge. Cycle bounds half a period after the reference edges keep
+    # them away from the counted edges.
+    counts = measure.edges_per_ref(t_out_r, t_ref, delay=T_OUT / 2)
+    return t_ref, e, t_out_r, t_out_f, counts
 
 
 def main():
     t_wall = time.time()
     env = spice.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
     os.environ["TERVANE_BENCH"] = "loop"
     params, info = blocks.measure_blocks(env, folder / "blocks")
     path = blocks.write_params(params, folder)
@@ -188,64 +233,112 @@ def main():
     print_block_figures(params, info)
     # the model's loop-gain figures on these parameters (pure Python; no cold start, no jitter)
     run_model(env, folder, params, info, jitter=False, lock=False)
-    band, v_op = info["band"], info["v_op"]
-    tm = blocks.model_module()
-    p = tm.Params.from_json(params) if tm is not None else None
-    pump, cap = params["pump"], params["cap_f"]
-    if p is not None:
-        kt = abs(tm.line_gain(p, band, v_op))
-    else:
-        vg, row = params["ring"]["vctl_v"], params["ring"]["period_s"][band]
-        kt = abs(blocks.table_period(vg, row, v_op + 0.01) - blocks.table_period(vg, row, v_op - 0.01)) / 0.02
-    print("kt_ns_per_v = %.4f" % (kt * 1e9))
-    log("block runs: %.0f s of wall time; line gain at 640 MHz %.3f ns/V (%s)"
-        % (time.time() - t_wall, kt * 1e9, info["interp"]))
+    return loop_runs(env, folder, params, info["band"], info["v_op"], info["interp"], t_wall)
 
-    v0, e_free, kt_loop = preset(env, band, v_op, kt, folder / "loop")
-    beta_pred = N * pump["gain_a"] * kt_loop / cap
-    log("line gain in the loop %.3f ns/V (table %.3f); beta from the blocks %.4f"
-        % (kt_loop * 1e9, kt * 1e9, beta_pred))
-    print("kt_loop_ns_per_v = %.4f" % (kt_loop * 1e9))
-    print("beta_blocks = %.4f" % beta_pred)
-    print("preset_error_ps = %.3f" % (e_free * 1e12))
-    print("vpreset_v = %.5f" % v0)
-    if not 0 < beta_pred < 1:
-        log("loop gain from the blocks %.4f lies outside 0..1 (design review R1)" % beta_pred)
+
+def loop_runs(env, folder, params, band, v_op, interp, t_wall):
+    """Everything after the block measurements: the settling run, the step and lock runs on
+    transistors, their figures and the comparison with the model. Returns the exit status."""
+    vdd = float(env["SIGNOFF_VDD"])
+    half = vdd / 2
+    tm = blocks.model_module()
+    if tm is None or not hasattr(tm, "track"):
+        log("the model package or its track() is missing: the settling run and the comparison "
+            "need it")
+        return 1
+    p = tm.Params.from_json(params)
+    kt = abs(tm.line_gain(p, band, v_op))
+    beta_b = tm.loop_gain(p, band, tm.lock_vctl(p, band, F_REF))
+    print("kt_ns_per_v = %.4f" % (kt * 1e9))
+    print("beta_blocks = %.4f" % beta_b)
+    log("block runs: %.0f s of wall time; line gain at 640 MHz %.3f ns/V (%s); beta from the "
+        "blocks %.4f" % (time.time() - t_wall, kt * 1e9, interp, beta_b))
+    if not 0 < beta_b < 1:
+        log("loop gain from the blocks %.4f lies outside 0..1 (design review R1)" % beta_b)
         return 1
 
-    # one run, its length from the blocks' loop gain, bounded by MAX_CYC; an unsettled run fails
-    # (design review T7). A second, twice as long run is not made: at three corners in parallel
-    # it took CI past its time (the transistor loop runs about a minute a reference cycle there).
-    n_cyc = min(MAX_CYC, max(MIN_CYC, 1 + int(math.ceil(5.0 / beta_pred))))
-    half = vdd / 2
-    t, (ref, fbk, out, win, vctl, idd, upb, dn) = run_loop(env, band, v0, n_cyc,
-                                                           folder / "loop" / "mdll")
-    t_ref = measure.crossings(t, ref, half, "rise")[1:]   # the first releases the align
-    t_fbk = measure.crossings(t, fbk, half, "rise")
-    e = np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
-    # the first cycle after the restart from the force flop is not the loop's own (tt: the
-    # error grew 49.96 -> 52.57 ps there, then fell by 13 % a cycle): fit from the second on
-    beta_meas = measure.loop_beta(e[1:], e_ss=measure.mean_last(e, last=10))
-    ok, drift = settled(e, beta_meas)
-    e_ps = e * 1e12
-    log("errors per reference cycle, ps: " + " ".join("%.2f" % x for x in e_ps))
-    print("cycles = %d" % len(e))
-    print("first_error_ps = %.3f" % e_ps[0])
-    print("drift_last10_ps = %.4f" % (drift * 1e12))
-    print("lock_residual_ps = %.4f" % (measure.residual_pp(e, last=10) * 1e12))
+    # Two runs in place of one transistor run until settled (specification, sign-off): the
+    # settling run (behavioural ring and divider) and ten reference cycles on transistors, here
+    # two such runs side by side: the 50 ps step (the correction's sign, the model's agreement)
+    # and, from the settling run's settled error, the loop in lock (count, offset, spur, power).
+    step = STEP_PS * 1e-12
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_settle = ex.submit(settling, env, p, band, folder / "settle")
+        v_step, e1_step, pts = preset(env, band, v_op, kt, step, folder / "step")
+        f_step = ex.submit(run_loop, env, band, v_step, TR_CYC, folder / "step" / "mdll")
+        e_a, v_a, n_a = f_settle.result()
+        e_ss = measure.mean_last(e_a, last=10)
+        v_lock, e1_lock, _ = preset(env, band, v_step, kt, e_ss, folder / "lock", pts=pts)
+        f_lock = ex.submit(run_loop, env, band, v_lock, TR_CYC, folder / "lock" / "mdll")
+        w_step, w_lock = f_step.result(), f_lock.result()
+    status = 0
 
-    t_out_r = measure.crossings(t, out, half, "rise")
-    t_out_f = measure.crossings(t, out, half, "fall")
-    t_win_r = measure.crossings(t, win, half, "rise")
-    t_win_f = measure.crossings(t, win, half, "fall")
-    # clkout follows fbk (the line inverts, the output buffer does not): the injected edge leaves
-    # the line as fbk's falling edge, and the rising-edge period it shortens ends about one output
-    # period after the reference edge. Cycle bounds half a period after the reference edges keep
-    # them away from the counted edges.
-    counts = measure.edges_per_ref(t_out_r, t_ref, delay=T_OUT / 2)
-    fewest, most = measure.edge_count_extremes(counts, last=10)
-    print("edges_per_ref = %d" % fewest)
-    print("edges_per_ref = %d" % most)
+    # ---- the settling run: residual, drift, loop gain (T7) ----
+    beta_a = measure.loop_beta(e_a, e_ss=e_ss)
+    ok, drift = settled(e_a, beta_a)
+    log("settling run (behavioural ring and divider, the rest transistors), errors per reference "
+        "cycle, ps: " + " ".join("%.2f" % x for x in e_a * 1e12))
+    print("settle_cycles = %d" % len(e_a))
+    print("settle_first_error_ps = %.3f" % (e_a[0] * 1e12))
+    print("settle_beta = %.4f" % beta_a)
+    print("settle_error_ps = %.3f" % (e_ss * 1e12))
+    print("drift_last10_ps = %.4f" % (drift * 1e12))
+    print("lock_residual_ps = %.4f" % (measure.residual_pp(e_a, last=10) * 1e12))
+    e_mod_a = np.asarray(tm.track(p, band, v_a, float(e_a[0]), len(e_a), F_REF)[0], dtype=float)
+    print("settle_model_error_pct = %.3f" % (100.0 * np.max(np.abs(e_mod_a - e_a)) * 1e12 / STEP_PS))
+    log("model (edge-by-edge, blocks' parameters) vs the settling run, ps: "
+        + " ".join("%.2f/%.2f" % (a * 1e12, b * 1e12) for a, b in zip(e_mod_a, e_a)))
+    if not 0.0 < beta_a < 1.0:
+        log("settling run's loop gain %.4f lies outside 0..1: the loop's sense or gain is wrong"
+            % beta_a)
+        status = 1
+    if not ok:
+        log("the settling run did not settle within its %d reference cycles (drift %.3f ps over "
+            "the last 10, beta %.4f: 5 / beta cycles past the first needed)"
+            % (n_a, drift * 1e12, beta_a))
+        status = 1
+
+    # ---- the step run on transistors: count, the correction's sign, loop gain, model ----
+    t, (ref, fbk, out, win, vctl, idd, upb, dn) = w_step
+    _, e_s, _, _, counts_s = cycle_figures(t, ref, fbk, out, half)
+    es = e_s[1:]                  # from the first injected cycle, the preset's STEP_PS
+    log("step run (transistors), errors per reference cycle, ps: restart %.2f, then %s"
+        % (e_s[0] * 1e12, " ".join("%.2f" % x for x in es * 1e12)))
+    print("step_first_error_ps = %.3f" % (es[0] * 1e12))
+    beta_s = measure.loop_beta(es, e_ss=e_ss)
+    print("beta = %.4f" % beta_s)
+    right = settle.correction_sign_ok(es, e_ss)
+    print("step_correction_ok = %d" % int(right))
+    if not right:
+        log("the step run's error does not fall towards the settled error %.2f ps: the "
+            "correction's sign is wrong" % (e_ss * 1e12))
+        status = 1
+    if not 0.0 < beta_s < 1.0:
+        log("measured loop gain %.4f lies outside 0..1: the loop's sense or gain is wrong" % beta_s)
+        status = 1
+    vm0 = tm.vctl_for_period(p, band, (T_REF + es[0] - p.inject_path) / N)
+    if vm0 is None:
+        raise measure.MeasureError("the model's ring in band %d does not give the first error "
+                                   "%.2f ps" % (band, es[0] * 1e12))
+    e_mod = np.asarray(tm.track(p, band, vm0, float(es[0]), len(es), F_REF)[0], dtype=float)
+    print("model_error_pct = %.3f" % (100.0 * np.max(np.abs(e_mod - es)) * 1e12 / STEP_PS))
+    log("model (edge-by-edge, blocks' parameters) vs transistors from the first injected cycle, "
+        "ps: " + " ".join("%.2f/%.2f" % (a * 1e12, b * 1e12) for a, b in zip(e_mod, es)))
+
+    # ---- the lock run on transistors: count, static offset, spur, power ----
+    t, (ref, fbk, out, win, vctl, idd, upb, dn) = w_lock
+    t_ref, e_l, t_out_r, t_out_f, counts_l = cycle_figures(t, ref, fbk, out, half)
+    log("lock run (transistors), errors per reference cycle, ps: restart %.2f, then %s"
+        % (e_l[0] * 1e12, " ".join("%.2f" % x for x in e_l[1:] * 1e12)))
+    print("lock_start_error_ps = %.3f" % (e_l[1] * 1e12))
+    print("lock_hold_pp_ps = %.4f" % (measure.residual_pp(e_l[1:], last=10) * 1e12))
+    fewest, most = [], []
+    for c in (counts_s, counts_l):
+        a, b = measure.edge_count_extremes(c, last=10)
+        fewest.append(a)
+        most.append(b)
+    print("edges_per_ref = %d" % min(fewest))
+    print("edges_per_ref = %d" % max(most))
     spo = measure.injected_period_error(t_out_r, t_ref, n=N, delay=T_OUT / 2)[-10:]
     spo_mean = float(np.mean(spo))
     print("spo_ps = %.3f" % abs(spo_mean * 1e12))
@@ -255,42 +348,14 @@ def main():
     sel = (t_out_r >= t_a + T_OUT / 2) & (t_out_r < t_b + T_OUT / 2)
     print("spur_dbc = %.2f" % measure.spur_dbc(t_out_r[sel], F_REF))
     print("power_mw = %.4f" % (measure.mean_power(t, idd, vdd, t_a, t_b) * 1e3))
-    print("beta = %.4f" % beta_meas)
-    wo, wc = measure.window_edges(t_win_r, t_win_f, t_fbk, T_OUT)
+    t_fbk = measure.crossings(t, fbk, half, "rise")
+    wo, wc = measure.window_edges(measure.crossings(t, win, half, "rise"),
+                                  measure.crossings(t, win, half, "fall"), t_fbk, T_OUT)
     print("win_open_frac = %.4f" % float(np.mean(wo[-10:])))
     print("win_close_frac = %.4f" % float(np.mean(wc[-10:])))
     _, d_min, d_max = measure.duty(t_out_r[t_out_r > t_a], t_out_f[t_out_f > t_a])
     print("duty_min_pct = %.3f" % (d_min * 100))
     print("duty_max_pct = %.3f" % (d_max * 100))
-    status = 0
-    if not 0.0 < beta_meas < 1.0:
-        # design review R1: a loop gain outside (0, 1) is a wrong sense or an unstable loop
-        log("measured loop gain %.4f lies outside 0..1: the loop's sense or gain is wrong" % beta_meas)
-        status = 1
-    if not ok:
-        log("the loop did not settle within its %d reference cycles (drift %.3f ps over the last "
-            "10, beta %.4f: 5 / beta cycles past the first needed)" % (n_cyc, drift * 1e12, beta_meas))
-        status = 1
-
-    # the model from the same preset state: the same first error at the first window. The
-    # model's vctl is where its own ring (the table) gives that first error, so that the
-    # comparison is of the loop's response, not of the table's absolute period (0.1 %).
-    if tm is None or not hasattr(tm, "track"):
-        log("model comparison not made: the model package or its track() is missing")
-        return 1
-    vm0 = tm.vctl_for_period(p, band, (T_REF + e[0] - p.inject_path) / N)
-    if vm0 is None:
-        raise measure.MeasureError("the model's ring in band %d does not give the first error "
-                                   "%.2f ps" % (band, e_ps[0]))
-    tr = tm.track(p, band, vm0, float(e[0]), len(e), F_REF)
-    e_mod = np.asarray(tr[0], dtype=float)
-    if e_mod.shape != e.shape:
-        raise measure.MeasureError("track() gave %d cycles for %d" % (e_mod.size, e.size))
-    diff = np.max(np.abs(e_mod - e)) * 1e12
-    print("model_error_pct = %.3f" % (100.0 * diff / STEP_PS))
-    log("model vctl at the preset %.5f V (the deck's %.5f V)" % (vm0, v0))
-    log("model (edge-by-edge, blocks' parameters) vs transistors, ps: "
-        + " ".join("%.2f/%.2f" % (a * 1e12, b) for a, b in zip(e_mod, e_ps)))
     log("loop bench wall time %.0f s" % (time.time() - t_wall))
     return status
 
