@@ -603,3 +603,40 @@ Met in the whole `.ci/run` on a fresh clone of commit c3b0f37 (8 cores, nothing 
    put together: tv_lockwin gave levels held until the next window, tv_lockdet counts rising
    edges, so a run of dirty periods would have read as one). Fix: tv_lockwin's flags are pulses,
    one a dirty reference period (see "Modes, the lock window and the modes bench").
+
+## The loop in two runs
+
+Met while building the loop bench's settling run and its two transistor runs (benches/settle.py,
+benches/loop.py; bring-up runs at tt through loop_runs on the bench's own block measurements,
+schematic). Figures and methods are in the loop note.
+
+1. **The "slow drift" of the transistor loop was the loop's own decay.** The second milestone's
+   sign-off run left the error moving -1.64 / -1.17 / -0.93 ps over the last 10 of 30 / 41 / 31
+   cycles (tt / ss_hot / ff_cold), read then as a second, slow time constant. A first-order loop
+   at the measured beta (0.163 / 0.093 / 0.166) leaves about 1.4 / 1.7 / 1.1 ps there: the run
+   was a few cycles shorter than T7's 5 / beta of the measured gain, because its length came from
+   the blocks' beta (0.1775 at tt), which reads 8-25 % high. A 60-cycle run of the PFD and pump
+   alone at a fixed skew showed no drift either: their charge a period settled within 10 cycles
+   (-0.125 to -0.119 fC at zero skew, tt). Fix: the settling run lasts 1 + 8 / beta of the blocks'
+   gain and T7 is judged on its own measured gain; at tt it settled to -1.03 ps with 0.008 ps
+   peak-to-peak over the last 10 of 55 cycles (drift -0.014 ps).
+2. **A transistor run until settled would take 30-60 minutes a corner.** The whole tv_mdll deck
+   ran 11 cycles in 630 s at tt (load about 6 on 8 cores). Fix: the specification's two runs,
+   a settling run with the ring and divider behavioural (54 cycles in 269 s at tt) and ten cycles
+   on transistors, here a step run and a lock run side by side.
+3. **The ladder tripled the settling run's time.** tv_vcinit's 412 devices (64 switches and
+   their decoder) took 6 cycles from 36 s to 116 s. Fix: the disabled ladder is left out of the
+   settling run (its effect on the first six errors was at most 0.12 ps); it stays in the
+   transistor runs.
+4. **The restart cycle is not the loop's own.** After the force flop's restart the reference
+   leaves through the flop's path, not the window's, so the first cycle's error differs from an
+   injected one at the same vctl (tt: 51.80 against 49.83 ps, the pump's first correction of
+   about -7.5 ps between them). The first milestone's preset set the restart cycle to 50 ps and
+   the model's comparison started there, so its largest difference (18.2 %) came from the
+   restart. Fix: the presets set the first injected cycle's error (two-cycle runs with injection
+   and pump on, secant steps), and the model starts from that cycle: 1.8 % at tt.
+5. **The first preset step missed by 74 ps.** The table put 640 MHz at 0.8728 V, but the first
+   injected cycle of the whole deck was -24.07 ps there against a 50 ps target (tt). The
+   table's ring is measured with the control side replaced by a source, from a restart, at a
+   time step of a hundredth of the period (about 0.15 % long); the secant's second step came
+   within 5.2 ps and its third within 0.2 ps.

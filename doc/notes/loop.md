@@ -40,27 +40,53 @@ the RTL's own (tb/coldstart.py around the model's Mdll, the one source of the se
 and 100 MHz. jitter_rms_ps is the model's estimate from the noise inputs, at the 640 MHz band and
 lock vctl, printed with each source alone and labelled an estimate.
 
-## The loop run
+## The loop run: a settling run and two transistor runs
 
-The preset is the first milestone's: the force flop set, vctl preset by Newton steps on the whole
-tv_mdll deck with injection off until the ring's 8th rising edge at fbk comes 50 ps late against
-the reference (the last two points give the line gain in place). The run then lasts 1 + 5 / beta
-reference cycles from the blocks' loop gain (at least 30); if neither 5 / beta cycles of the
-measured loop gain have passed nor has the error moved under 0.2 ps over the last 10 cycles
-(`drift_last10_ps`), the run fails (design review, T7): one run, bounded at 160 cycles. A second
-run twice as long was made at first; in the fresh-clone CI run of c3b0f37 the first runs (30 / 41 /
-31 cycles at tt / ss_hot / ff_cold, 33-36 min each with every bench of CI side by side on 8 cores)
-all ended unsettled (drift -1.64 / -1.17 / -0.93 ps over the last 10 cycles, measured beta 0.163 /
-0.093 / 0.166) and the second runs would have taken CI past its time, so the second run was
-removed: the loop rows stay pending until the slow drift is found.
+The specification's sign-off section asks for the closed loop on transistors, from preset codes
+and voltages with a phase error, run until settled; where that takes over 30 minutes a corner,
+two runs serve in its place: a settling run with behavioural oscillator and dividers fitted to
+their benches at that corner, and ten reference cycles on transistors alone, started in lock,
+showing the right count and a correction of the right sign. The whole tv_mdll deck runs about a
+minute a reference cycle on a loaded machine (tt: 11 cycles in 630 s at a load of about 6), and
+T7's 5 / beta is 30-55 cycles, so every corner takes the two runs (benches/loop.py):
 
-The model's `track` starts from the same state: the same first error at the first window. Its vctl
-is where the model's own ring gives that first error (T = (T_ref + e0 - d) / N), not the deck's
-preset voltage: the table's absolute period reads about 0.15 % long (time step, below) and is
-taken with the ring's loads rather than in the loop, and 0.15 % of a period is 15 ps over 8
-periods, a third of the step; the comparison is of the loop's response, and both voltages are
-printed. model_error_pct is the largest difference of the two error sequences over the whole run
-as a share of the 50 ps step.
+- **Settling run** (benches/settle.py): tv_mdll's mux, PFD, pump with its op-amp, bias and loop
+  capacitor as transistors with their wire loads; the reference an ideal 50 ps edge at the mux;
+  the ring and divider behavioural: the ring's period T(vctl) in the loop's band is the block
+  measurements' table through the model's interpolation (a pwl of vctl every 2 mV), fbk's rising
+  edges come at t_k + d + j T after reference edge k (d: the window bench's injection path),
+  and the window opens and closes at the window bench's fractions of T at this frequency. It
+  starts with the ring's 8th edge 50 ps late and runs 1 + 8 / beta cycles of the blocks' loop
+  gain (at least 30, at most 160); T7 is then judged on its own measured loop gain (5 / beta
+  cycles past the first, or a move under 0.2 ps over the last 10), and an unsettled run fails
+  the bench. lock_residual_ps (rows lock_tt, lock_corners) is its peak-to-peak error over the
+  last 10 cycles; settle_model_error_pct compares the model's track() from the same state.
+  The ladder (tv_vcinit), disabled in lock, is left out: its 412 devices tripled the run's time
+  (6 cycles in 116 s against 36 s), and with it in the first six errors differed by at most
+  0.12 ps (tt, on the example parameters of tests/cases).
+- **Step run**: the whole tv_mdll on transistors (serializer load, real reference source),
+  preset so that its first injected cycle's error is 50 ps, then ten reference cycles: the
+  edge count, the correction's sign (the error's distance from the settling run's settled
+  error shrinks, and no step over 0.5 ps points away from it), the measured loop gain `beta`,
+  and model_error_pct: the model's track() from the same first injected error, the largest
+  difference over the ten cycles as a share of the 50 ps step.
+- **Lock run**: the same deck preset so that its first injected cycle's error is the settling
+  run's settled error, then ten reference cycles: the edge count, the static offset (spo: the
+  injected cycle's period error, mean of the ten), the spur, the power, the window, the duty
+  and lock_hold_pp_ps (its peak-to-peak error over the ten, printed for the record).
+
+The presets: two-cycle runs of the same deck with injection and pump on, from the force flop's
+restart; the second cycle is the first injected one. The first step uses the table's line gain,
+the later ones a secant (four runs at most, 1 ps). The restart cycle is not the loop's own (its
+edge leaves through the force flop's path, not the window's: at tt the restart cycle read 51.80
+ps and the first injected one 49.83 ps at the same vctl, with the pump's first correction of
+about -7.5 ps between them), so neither the figures nor the model's comparison use it.
+
+A first-order loop leaves e0 (1 - beta)^k of the step after k cycles; at beta 0.16 and the
+single run of 30 cycles that CI made at the second milestone's sign-off, the last 10 cycles still
+moved about 1.4-1.7 ps (beta 0.155-0.163), which is what that run showed (-1.64 ps at tt): the "slow drift" that
+left the loop rows pending was the first-order decay of a run a few cycles shorter than T7 asks
+at the measured loop gain (0.163 against the blocks' 0.1775), not a second time constant.
 
 ## Accuracy and run time of the period table
 
