@@ -1,10 +1,15 @@
-"""Lock transient of the whole transistor loop, schematic, for the README.
+"""Lock transient of the loop bench at tt, schematic, for the README.
 
-Generates doc/img/lock_tt.png from the last `make loop` run (signoff sim of the loop bench at tt):
-the phase error per reference cycle on transistors against the edge-by-edge model's track() from
-the same preset (both from the bench's log line "model (...) vs transistors, ps: m/t ..."), and
-vctl over time (the run's loop.dat). The figure's title names the run folder it was made from.
-Usage: python3 scripts/plot_lock.py [RUN_FOLDER]   (default build/signoff/tervane.sim.loop/spec/loop/tt)
+Generates doc/img/lock_tt.png from a loop bench run's log (signoff sim of the loop bench at tt,
+or the bench's command.log in a signoff run): the settling run (ring and divider behavioural,
+PFD, pump and loop capacitor on transistors) and the model's track() from the same state, the
+step run on the whole transistor deck (ten cycles from a 50 ps first injected error) with the
+model's track from that error, and the lock run's ten cycles on transistors. Every number comes
+from the log lines the bench writes ("model (...) vs the settling run, ps: m/s ...", "model (...)
+vs transistors from the first injected cycle, ps: m/t ...", "lock run (transistors), errors per
+reference cycle, ps: restart x, then ..."). The figure's title names the log it was made from.
+Usage: python3 scripts/plot_lock.py [COMMAND_LOG]
+       (default build/signoff/tervane.sim.loop/spec/loop/tt/command.log)
 """
 import re
 import sys
@@ -14,37 +19,48 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spice  # noqa: E402
+
+def pairs(log, head):
+    """The model/run pairs of the one log line that starts with HEAD."""
+    m = re.findall(r"^%s, ps: (.*)$" % re.escape(head), log, re.MULTILINE)
+    if len(m) != 1:
+        sys.exit("%d lines '%s' in the log, expected 1" % (len(m), head))
+    p = [x.split("/") for x in m[0].split()]
+    if not p or any(len(x) != 2 for x in p):
+        sys.exit("garbled line '%s'" % head)
+    return [float(a) for a, b in p], [float(b) for a, b in p]
 
 
 def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tervane.sim.loop/spec/loop/tt")
-    log = (run / "command.log").read_text()
-    m = re.findall(r"^model \(.*?\) vs transistors, ps: (.*)$", log, re.MULTILINE)
-    if len(m) != 1:
-        sys.exit("%d model comparison lines in %s, expected 1" % (len(m), run / "command.log"))
-    pairs = [p.split("/") for p in m[0].split()]
-    if not pairs or any(len(p) != 2 for p in pairs):
-        sys.exit("garbled model comparison line in %s" % (run / "command.log"))
-    e_mod = [float(a) for a, b in pairs]
-    e_tr = [float(b) for a, b in pairs]
-    t, (ref, fbk, out, win, vctl, idd, upb, dn) = spice.read_wrdata(run / "loop" / "mdll" / "loop.dat", 8)
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
-    k = range(1, len(e_tr) + 1)
-    a1.plot(k, e_tr, "o-", ms=3, label="transistors")
-    a1.plot(k, e_mod, "s--", ms=3, label="edge-by-edge model (track, block parameters)")
+    path = Path(sys.argv[1] if len(sys.argv) > 1
+                else "build/signoff/tervane.sim.loop/spec/loop/tt/command.log")
+    log = path.read_text()
+    m_set, e_set = pairs(log, "model (edge-by-edge, blocks' parameters) vs the settling run")
+    m_stp, e_stp = pairs(log, "model (edge-by-edge, blocks' parameters) vs transistors from "
+                              "the first injected cycle")
+    lk = re.findall(r"^lock run \(transistors\), errors per reference cycle, ps: restart "
+                    r"\S+, then (.*)$", log, re.MULTILINE)
+    if len(lk) != 1:
+        sys.exit("%d lock run lines in the log, expected 1" % len(lk))
+    e_lock = [float(x) for x in lk[0].split()]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5.4), dpi=100)
+    a1.plot(range(len(e_set)), e_set, "-", lw=1.2,
+            label="settling run (ring, divider behavioural; PFD, pump, C transistors)")
+    a1.plot(range(len(m_set)), m_set, "--", lw=1, label="edge-by-edge model, same state")
+    a1.plot(range(len(e_stp)), e_stp, "o", ms=4, label="step run, whole loop on transistors")
+    a1.plot(range(len(m_stp)), m_stp, "s", ms=3, mfc="none", label="model from the step run's first error")
     a1.axhline(0, color="k", lw=0.6)
     a1.set_xlabel("reference cycle")
     a1.set_ylabel("phase error e[k] (ps)")
-    a1.legend(fontsize=8)
+    a1.legend(fontsize=7)
     a1.grid(alpha=0.3)
-    a2.plot(t * 1e9, vctl * 1e3, lw=0.8)
-    a2.set_xlabel("time (ns)")
-    a2.set_ylabel("vctl (mV)")
+    a2.plot(range(1, len(e_lock) + 1), e_lock, "o-", ms=3)
+    a2.set_xlabel("reference cycle of the lock run")
+    a2.set_ylabel("phase error e[k] (ps)")
+    a2.set_title("lock run: whole loop on transistors from the settled error", fontsize=8)
     a2.grid(alpha=0.3)
-    fig.suptitle("Tervane lock from a 50 ps step, tt, schematic; run %s\n(generated by "
-                 "scripts/plot_lock.py)" % run, fontsize=7)
+    fig.suptitle("Tervane loop from a 50 ps step, tt, schematic; %s\n(generated by "
+                 "scripts/plot_lock.py)" % path, fontsize=7)
     fig.tight_layout()
     out_png = Path("doc/img/lock_tt.png")
     fig.savefig(out_png)

@@ -111,9 +111,12 @@ From the repository's root (every Python target first makes the project's enviro
 `build/venv`, from the Python package registry, so a machine needs no numpy of its own):
 
 - `make loop` runs the main job: the block measurements at the typical corner, the model, then the
-  whole transistor loop from a preset band and control voltage with the ring 50 ps slow a reference
-  cycle, run until settled, and prints its figures (residual, edges a reference cycle, static
-  offset, spur, power, loop gain, drift, model agreement).
+  loop from a 50 ps step in two runs (the specification's sign-off section allows them where a
+  transistor run until settled would take over 30 minutes a corner): a settling run with the ring
+  and divider behavioural, fitted to the block runs, and the PFD, pump and loop capacitor on
+  transistors, until settled; and ten reference cycles of the whole loop on transistors twice,
+  from the step and from the settled error. It prints their figures (residual, drift, edges a
+  reference cycle, static offset, spur, power, loop gain, model agreement), each naming its run.
 - `make check` is what CI runs (`.ci/run` checks the tools first): the Python tests, then
   `signoff run` on every configuration in `signoff/`, whole, then the pending list.
 - One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
