@@ -56,8 +56,12 @@ SETTLE_SPAN = 8.0          # the settling run lasts 1 + SETTLE_SPAN / beta cycle
                            # loop gain: T7 asks 5 / beta of the measured one, which read 8-25 %
                            # under the blocks' (tt 0.163 against 0.1775, ss_hot 0.093)
 TR_CYC = 11                # transistor runs: the restart cycle, then ten reference cycles
-PRESET_TOL = 1e-12         # s, the preset's first injected error within this of its target
-PRESET_TRIES = 4
+PRESET_TOL_STEP = 2e-12    # s, the step run's first injected error within this of 50 ps (the
+                           # model starts from the error the run gives, so 2 ps is only the step's size)
+PRESET_TOL_LOCK = 1e-12    # s, the lock run's within this of the settled error (a 1 ps start
+                           # decays at beta a cycle: under 0.5 ps on the mean of the ten cycles)
+PRESET_TRIES = 6           # two-cycle runs at most (ss_hot: e[1] moves 8-9 ps a mV; the table's
+                           # line gain put the first guess 142 ps off there)
 DRIFT_PS = 0.2             # settled: the error moves less than this over the last 10 cycles
 T_START = 2e-9             # first reference rising edge: releases the force flop and the divider
 KIT_HD = blocks.KIT_HD
@@ -132,10 +136,10 @@ def first_errors(env, band, v0, cycles, folder):
     return np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
 
 
-def preset(env, band, v_guess, kt, target, folder, pts=None, tries=PRESET_TRIES):
+def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=PRESET_TRIES):
     """Steps on vctl until the first injected cycle's error, e[1] of a two-cycle run of the
     whole loop (injection and pump on, from the force flop's restart), is TARGET (s) within
-    PRESET_TOL: the first step from the table's line gain KT (de[1]/dvctl is about -N |Kt|),
+    TOL (s): the first step from the table's line gain KT (de[1]/dvctl is about -N |Kt|),
     the later ones secant through the last two points. PTS: earlier (v, e1) points of the same
     function, used for the first secant step. Returns (v0, e1, points)."""
     pts = list(pts or [])
@@ -148,11 +152,11 @@ def preset(env, band, v_guess, kt, target, folder, pts=None, tries=PRESET_TRIES)
         pts.append((v0, float(e[1])))
         log("preset %.5f V: restart cycle %.2f ps, first injected cycle %.2f ps (target %.2f)"
             % (v0, e[0] * 1e12, e[1] * 1e12, target * 1e12))
-        if abs(e[1] - target) < PRESET_TOL:
+        if abs(e[1] - target) < tol:
             return v0, float(e[1]), pts
         v0 = _secant(pts, target, kt)
     raise spice.SimError("no preset within %.1f ps of a %.1f ps first injected error after %d "
-                         "runs" % (PRESET_TOL * 1e12, target * 1e12, tries))
+                         "runs" % (tol * 1e12, target * 1e12, tries))
 
 
 def _secant(pts, target, kt):
@@ -264,11 +268,12 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall):
     step = STEP_PS * 1e-12
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_settle = ex.submit(settling, env, p, band, folder / "settle")
-        v_step, e1_step, pts = preset(env, band, v_op, kt, step, folder / "step")
+        v_step, e1_step, pts = preset(env, band, v_op, kt, step, PRESET_TOL_STEP, folder / "step")
         f_step = ex.submit(run_loop, env, band, v_step, TR_CYC, folder / "step" / "mdll")
         e_a, v_a, n_a = f_settle.result()
         e_ss = measure.mean_last(e_a, last=10)
-        v_lock, e1_lock, _ = preset(env, band, v_step, kt, e_ss, folder / "lock", pts=pts)
+        v_lock, e1_lock, _ = preset(env, band, v_step, kt, e_ss, PRESET_TOL_LOCK, folder / "lock",
+                                   pts=pts)
         f_lock = ex.submit(run_loop, env, band, v_lock, TR_CYC, folder / "lock" / "mdll")
         w_step, w_lock = f_step.result(), f_lock.result()
     status = 0
