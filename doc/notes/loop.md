@@ -88,6 +88,33 @@ moved about 1.4-1.7 ps (beta 0.155-0.163), which is what that run showed (-1.64 
 left the loop rows pending was the first-order decay of a run a few cycles shorter than T7 asks
 at the measured loop gain (0.163 against the blocks' 0.1775), not a second time constant.
 
+### Bring-up runs of the two-run loop (schematic)
+
+benches/loop.py's loop_runs on the block measurements of the same run (benches/blocks.py's
+measure_blocks), called by a throw-away driver with the corner header of benches/dev/run.sh in
+place of signoff's, on commits 96b3500 (tt, ff_cold) and its preset tolerance change (ss_hot); two
+ngspice workers each, two corners side by side with the other work on the machine (load 5-9 on 8
+cores). tt / ss_hot / ff_cold:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, beta of the blocks | 11, 0.153 | 13, 0.110 | 6, 0.169 |
+| settling run: cycles, measured beta, settled error | 55, 0.151, -1.03 ps | 75, 0.111, -4.36 ps | 50, 0.164, +14.58 ps |
+| lock_residual_ps (last 10), drift_last10_ps | 0.008, -0.014 | 0.018, -0.001 | 0.054, +0.029 |
+| settle_model_error_pct | 3.1 % | 4.1 % | 2.8 % |
+| step run: first injected error, beta, model_error_pct | 49.83 ps, 0.153, 1.8 % | 48.71 ps, 0.105, 2.3 % | 50.17 ps, 0.159, 0.8 % |
+| lock run: first error, hold (pp of 10) | -0.84 ps, 0.75 ps | -4.20 ps, 0.85 ps | +14.69 ps, 0.33 ps |
+| edges_per_ref (both runs) | 8 / 8 | 8 / 8 | 8 / 8 |
+| spo_ps (injected cycle short) | 0.78 | 5.34 | 15.08 |
+| spur_dbc | -66.8 | -49.8 | -40.2 |
+| power_mw | 4.12 | 3.27 | 5.72 |
+| wall time: blocks, settling run, each transistor run, bench | 611 s, 269 s, 630 s, 1801 s | 844 s, 600-803 s, 482 s, - | 932 s, 631 s, 775-787 s, 2590 s |
+
+The static offset follows the PFD and pump's null (block figure +15.9 ps at ff_cold in the
+second milestone's sign-off run): the loop settles where the pump's charge a period is zero,
+and the injected cycle absorbs that error. At ff_cold it is 75 % of the 20 ps limit and sets the
+spur at -40.2 dBc; the PFD and pump's null over corners is the next thing to tighten.
+
 ## Accuracy and run time of the period table
 
 Time step: the band's shortest guessed period / 100. Against 5 ps steps (tt, band 11, 0.85 V) the
