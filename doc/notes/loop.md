@@ -108,7 +108,7 @@ cores). tt / ss_hot / ff_cold:
 | spo_ps (injected cycle short) | 0.78 | 5.34 | 15.08 |
 | spur_dbc | -66.8 | -49.8 | -40.2 |
 | power_mw | 4.12 | 3.27 | 5.72 |
-| wall time: blocks, settling run, each transistor run, bench | 611 s, 269 s, 630 s, 1801 s | 844 s, 600-803 s, 482 s, - | 932 s, 631 s, 775-787 s, 2590 s |
+| wall time: blocks; settling run; each transistor run; all after the blocks | 611 s; 269 s; 630 s; 1190 s | 844 s; 600-803 s; 482 s; 1435 s | 932 s; 631 s; 775-787 s; 1658 s |
 
 The static offset follows the PFD and pump's null (block figure +15.9 ps at ff_cold in the
 second milestone's sign-off run): the loop settles where the pump's charge a period is zero,
