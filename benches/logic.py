@@ -28,10 +28,11 @@ PARTS = (("cold_start", "holdover", "count_states", "lol"),
          ("count_sign", "cal_fail", "lor_high", "lor_low", "bypass", "reset_search", "registers",
           "ring_stopped"))
 # the model's parameters at each corner: the first is the typical one (all cases); the others
-# add the cold starts. Examples, not measured (each file's 'source' and 'about' say how written).
-CORNER_PARAMS = (("tt", "tests/cases/params_example_tt.json"),
-                 ("ss_hot", "tests/cases/logic_params_ss_hot.json"),
-                 ("ff_cold", "tests/cases/logic_params_ff_cold.json"))
+# add the cold starts. Each file is a block-measurement run's parameters at that corner, copied
+# by scripts/take_params.py (its 'about' names the run).
+CORNER_PARAMS = (("tt", "tests/cases/params_tt.json"),
+                 ("ss_hot", "tests/cases/params_ss_hot.json"),
+                 ("ff_cold", "tests/cases/params_ff_cold.json"))
 RESET_OUTPUT_BITS = 28
 
 
