@@ -22,11 +22,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 CASES = ("cold_start", "count_sign", "cal_fail", "lor_high", "lor_low", "holdover", "bypass",
-         "reset_search", "registers", "count_states", "lol", "ring_stopped")
+         "reset_search", "registers", "count_states", "count_ties", "lol", "ring_stopped")
 # two simulations side by side, about equal in length
 PARTS = (("cold_start", "holdover", "count_states", "lol"),
          ("count_sign", "cal_fail", "lor_high", "lor_low", "bypass", "reset_search", "registers",
-          "ring_stopped"))
+          "count_ties", "ring_stopped"))
 # the model's parameters at each corner: the first is the typical one (all cases); the others
 # add the cold starts. Each file is a block-measurement run's parameters at that corner, copied
 # by scripts/take_params.py (its 'about' names the run).

@@ -21,6 +21,7 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from tervane_model import Mdll, Params, ring_period, JOHNSON_CYCLE  # noqa: E402
+from gate import gate_count  # noqa: E402
 
 # RTL output -> model control
 CONTROLS = (("bias_en", "bias_en"), ("b", "band"), ("vc_en", "vc_en"), ("t", "tap"),
@@ -96,6 +97,8 @@ class Loop:
         self.q_edges = []          # times of the ring's divider clocks (q changes) in the window of interest
         self.counts = []           # tv_count monitor: (t_A, j_A, bench count, RTL count)
         self._cnt_open = None
+        self.now_ps = None         # the simulator's instant (ps) of the step being driven
+        self._rose = False         # a reference rise was driven in this step
         self._busy = 0
         self.rst_n = 0
         self.mode_rtl = 0
@@ -127,7 +130,7 @@ class Loop:
             if val == 1:
                 self.ref_rises += 1
                 self.t_ref_rise = t
-                self._count_edge_ref(t)
+                self._rose = True
             else:
                 self._reg_phase()
         elif name == "q":
@@ -135,7 +138,7 @@ class Loop:
             self.last_q = val
             self.t_last_q = t
             if self._cnt_open is not None:
-                self._cnt_open["edges"] += 1
+                self._cnt_open["q_at"].append(self.now_ps)
         elif name == "div":
             d.div.value = val
         elif name == "early":
@@ -157,21 +160,27 @@ class Loop:
             self._wr_phase = 1
 
     # ---- tv_count monitor: the ring edges between the gate's reference edges ----------------
+    # Run once a step, after all of the step's events are driven and the RTL has settled: the
+    # edges driven in the instant of a reference rise are before its sample (tb/gate.py).
 
-    def _count_edge_ref(self, t):
+    def _count_edge_ref(self):
         o = self._cnt_open
-        if o is not None:
+        if o is not None and o["t_b"] is None:
             o["rises"] += 1
             if o["rises"] == 64:
-                o["t_b"] = t
-                o["closed_edges"] = o["edges"]
+                o["t_b"] = self.t_ref_rise
+                o["closed_edges"] = gate_count(o["q_at"], o["a"], self.now_ps)
 
     def _monitor_count(self, t):
         cnt = self.dut.u_count
         busy = int(cnt.busy.value)
-        if busy and not self._busy and self.t_ref_rise is not None and abs(self.t_ref_rise - t) < 1e-15:
-            # meas taken at this reference edge: the gate opens here (A)
-            self._cnt_open = {"t_a": t, "j_a": JIDX.get(self.last_q, -1), "edges": 0,
+        rose, self._rose = self._rose, False
+        if rose:
+            self._count_edge_ref()
+        if busy and not self._busy and rose:
+            # meas taken at this step's reference rise: the gate opens here (A)
+            self._cnt_open = {"t_a": self.t_ref_rise, "a": self.now_ps,
+                              "j_a": JIDX.get(self.last_q, -1), "q_at": [],
                               "rises": 0, "t_b": None, "closed_edges": None}
         if int(cnt.done.value) and self._cnt_open is not None and self._cnt_open["t_b"] is not None:
             o = self._cnt_open
@@ -239,6 +248,8 @@ class Loop:
         t, name, val = ev
         self.last_ev = ev
         await self._goto(t)
+        self.now_ps = get_sim_time("ps")
+        self._rose = False
         self._apply(t, name, val)
         while True:
             e2 = self.m.next_event(until=t + 0.4e-12)

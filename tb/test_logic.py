@@ -15,6 +15,9 @@ R6, R10, S4, S5):
   reset_search     a reset in the middle of the search, then lock
   registers        unknown addresses and reserved values written: ignored, read back 0
   count_states     counts opened at all 8 Johnson states, each exact (S5)
+  count_ties       known answers: the exit check's count with a ring edge on a gate edge or 1 ps
+                   before or after it (at A, at B, at both), for each of the 8 Johnson edges;
+                   the RTL and the bench each read the answer (S5)
   lol              the reference steps 5 % in lock: loss of lock, lol, search, lock again
   ring_stopped     the divided line does not run: every count handshake times out, the search
                    restarts, cal_fail after four in a row, no hang; once the line runs, a
@@ -40,6 +43,20 @@ ONLY = set(x for x in os.environ.get("TV_CASES", "").split(",") if x)
 LOCK_BOUND = 4000          # reference cycles from reset release to locked
 MODE_LOCKED, MODE_HOLD, MODE_BYPASS = 0, 1, 2
 A_CTRL, A_STATUS, A_BAND, A_TAP, A_COUNT = 0, 1, 2, 3, 4
+
+
+# count_ties: (tie at, Johnson state of the edge, rise's offset from the edge in ps: 0 on it,
+# +1 the edge 1 ps before the rise, -1 the edge 1 ps after it)
+TIE_WHERE = {"both": "ties at A and B", "A": "tie at A", "B": "tie at B"}
+TIE_SIDE = {0.0: "on the gate edge", 1.0: "1 ps before the gate edge", -1.0: "1 ps after the gate edge"}
+TIE_ROUNDS = ([("both", j, 0.0) for j in range(8)] +
+              [(w, j, d) for w in ("A", "B") for j in range(8) for d in (0.0, 1.0, -1.0)])
+# the known answers: ring edges in (A, B], an edge on a gate edge belonging to that edge's sample.
+# both: B = A + 512 T, every rise on an edge; A: B = A + 512.5 T; B: A half a ring period after
+# an edge, B = A + 511.5 T + offset
+TIE_ANSWER = {("both", 0.0): 512,
+              ("A", 0.0): 512, ("A", 1.0): 512, ("A", -1.0): 513,
+              ("B", 0.0): 512, ("B", 1.0): 512, ("B", -1.0): 511}
 
 
 def params():
@@ -533,6 +550,88 @@ async def count_states(dut):
         L.report_violations()
         L.report_counts()
     await case(dut, "count_states", body)
+
+
+@cocotb.test()
+async def count_ties(dut):
+    if not wanted("count_ties"):
+        return
+    async def body(c):
+        p = params()[0]
+        f0 = 80e6
+        L, ok = await locked_loop(dut, c, p, f0, seed=111)
+        if not ok:
+            return
+        ring = []                                     # (time, Johnson index) of the last ring edges
+
+        def hook(s, t):
+            if s.t_last_q is not None and (not ring or ring[-1][0] != s.t_last_q):
+                ring.append((s.t_last_q, JIDX.get(s.last_q, -1)))
+                del ring[:-600]
+        L.hooks.append(hook)
+        gate = {}
+
+        def at_open(s, t):
+            # the step of the gate's opening A: the fall after it is already in the model's grid;
+            # the other 127 half-periods put B where the round wants it
+            if s._cnt_open is not None and gate.get("todo"):
+                gate["todo"] = False
+                t_fall = s.t_ref_rise + 0.5 / s.m.f_ref_hz
+                s.m.f_ref_hz = 0.5 / ((s.t_ref_rise + gate["b_after_a"] - t_fall) / 127.0)
+        L.hooks.append(at_open)
+        worst = 0.0
+        for where, j, d_ps in TIE_ROUNDS:
+            tag = "%s, edge into state %d %s" % (TIE_WHERE[where], j, TIE_SIDE[d_ps])
+            await L.write(A_CTRL, MODE_HOLD)
+            await L.run(until=lambda s: s.st == "HOLD", ref_cycles=8)
+            await L.run(ref_cycles=40)                # the ladder settles: 40 cycles are ~30 of its tau
+            T = 1.0 / L.ring_freq()
+            d = d_ps * 1e-12
+            # every rise on the edge into state j (+d), or half a ring period after it (tie at B)
+            off = T / 2 if where == "B" else d
+            gate["b_after_a"] = {"both": 512 * T, "A": 512.5 * T, "B": 511.5 * T + d}[where]
+            gate["todo"] = where != "both"
+            r0 = L.ref_rises
+            await L.run(until=lambda s: s.ref_rises > r0, ref_cycles=2)
+            t_fall = L.t_ref_rise + 0.5 / L.m.f_ref_hz          # already in the model's grid
+            t_q, jq = L.t_last_q, JIDX.get(L.last_q, 0)
+            k = max(0, math.ceil((t_fall + 1.2 * T - t_q) / T))
+            k += (j - jq - k) % 8
+            L.m.f_ref_hz = 0.5 / (t_q + k * T + off - t_fall)   # this one rise moved
+            await L.run(until=lambda s: s.m.ref == 0, ref_cycles=2)
+            L.m.f_ref_hz = 1.0 / (8.0 * T)                      # then every rise 8 ring periods on
+            n0 = len(L.counts)
+            await L.write(A_CTRL, MODE_LOCKED)
+            got = await L.run(until=lambda s: len(s.counts) > n0, ref_cycles=300)
+            gate["todo"] = False
+            L.m.f_ref_hz = 1.0 / (8.0 * T)
+            if not c.check("exit check's count made (%s)" % tag, got, "state %s" % L.st):
+                break
+            t_a, j_a, bench, rtl = L.counts[n0]
+            t_b = t_a + gate["b_after_a"]
+            # where the gate's edges fell against the ring: the nearest edge (offset, state)
+            pl = []
+            for t_g in (t_a, t_b):
+                te, je = min(ring, key=lambda r: abs(r[0] - t_g))
+                pl.append(((t_g - te) * 1e12, je))
+            tie = {"both": (0, 1), "A": (0,), "B": (1,)}[where]
+            far = [g for g in (0, 1) if g not in tie]
+            placed = all(abs(pl[g][0] - d_ps) < 0.05 and pl[g][1] == j for g in tie) and \
+                all(abs(pl[g][0]) > 0.4 * T * 1e12 for g in far)
+            worst = max([worst] + [abs(pl[g][0] - d_ps) for g in tie])
+            c.check("tie placed (%s)" % tag, placed,
+                    "A %+.3f ps from the edge into state %d, B %+.3f ps from the edge into state %d"
+                    % (pl[0][0], pl[0][1], pl[1][0], pl[1][1]))
+            want = TIE_ANSWER[(where, d_ps)]
+            c.check("count %d (%s)" % (want, tag), rtl == want and bench == want,
+                    "rtl %d bench %d" % (rtl, bench))
+            ok = await lock(L)
+            if not c.check("locks again (%s)" % tag, ok, "state %s" % L.st):
+                break
+        c.figure("tie_placement_worst_ps", round(worst, 4))
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "count_ties", body)
 
 
 @cocotb.test()

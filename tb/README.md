@@ -5,6 +5,7 @@ architecture, section 5; the logic's notes, "The logic: tv_logic and its bench")
 
 | file | what |
 |---|---|
+| `gate.py` | the count tv_count must read over a gate, from the instants the bench drove the ring's edges: an edge in the instant of a reference rise is before that rise's sample (tests/test_gate.py) |
 | `harness.py` | the loop: each `tervane_model.Mdll` event drives an input pin of the RTL at its time (1 ps), and after the RTL settles its outputs set the model's controls at that instant; a monitor of every tv_count count; the output invariants; `Checks`, one case's self-checks |
 | `test_logic.py` | the cases (cocotb tests), each writing one JSON record of its checks and figures |
 | `run.py` | builds tv_logic for Icarus (cocotb's Python runner) and runs cases in a folder |
@@ -18,7 +19,7 @@ bench): the reset test, one build, the cases in two simulations side by side, th
     python3 tb/run.py --dir build/tb --params tests/cases/params_example_tt.json --cases count_sign
 
 Cases: cold_start, count_sign, cal_fail, lor_high, lor_low, holdover, bypass, reset_search,
-registers, count_states (what each checks: the docstring of test_logic.py). Environment of the
+registers, count_states, count_ties, lol, ring_stopped (what each checks: the docstring of test_logic.py). Environment of the
 cocotb run: TV_PARAMS (parameter files, os.pathsep-separated, typical first), TV_RESULTS (the
 records), TV_CASES, and TV_FREF and TV_SEED for a single cold start. Run folders (sim_build,
 results.xml, sim.log, results.jsonl) go under build/ or the bench's run folder, never into git.
