@@ -406,11 +406,12 @@ the bench (the logic notes hold the figures).
    not change the state code. Fix: wait for SEARCH after the write; count the time-out pulses.
 6. **cal_fail read one count wrong once the bench ran on measured parameters: bench 407, RTL 408**
    (a reference of 188.3 MHz, the gate opened at 8.929 us in state 0; `signoff sim` of the logic
-   bench, commit a20bf77). The ring's edge into state 0 came 0.04 fs after the reference rise that
+   bench, commit a20bf77). The ring's edge into state 0 came 0.04 ps after the reference rise that
    closed the gate, so both were driven in the same simulator instant. Cause: the bench's
    reference count closed the gate at the rise itself, before the rest of that instant's events,
    but opened it after all of its instant's events: a ring edge on A was before A's sample and one
-   on B after B's sample, and which came first in the sweep hung on float rounding. The RTL's
+   on B after B's sample, and the order of the two in the sweep decided the count (at an exact tie,
+   float rounding). The RTL's
    sample held the edge at both (408). The RTL was right: a chip's flops resolve such an edge either
    way, 407 or 408, each exact for its side, and the S5 rule keeps the counter read out of motion
    (never 400 or 416). Fix: one rule at both gate edges (tb/gate.py, tests/test_gate.py): an edge
