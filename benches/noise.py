@@ -54,11 +54,17 @@ the jitter of a noisy run. `measure_noise(env, folder, band, vctl)` returns the 
    the 40 % and 60 % crossings): sigma = v_n,rms / slew.
 
 Noise runs use ngspice's default sparse solver (KLU breaks `.noise`); a run that reports KLU
-fails. Any failed run, missing vector, negative or non-finite noise density raises spice.SimError
-(or MeasureError from the arithmetic). At most WORKERS ngspice processes at a time.
+fails. Every noise deck sets `sqrnoise`, so ngspice writes power densities with their signs (not
+their square roots, which turn a negative term into NaN). Any failed run, missing vector,
+non-finite value, negative noise density (a MOSFET's channel term '.id' is judged with the
+source-side share that the kit's model moves to '.rs' / '.rd': see device_noise) raises
+spice.SimError (or MeasureError from the arithmetic). At most WORKERS ngspice processes at a time.
 
 `python3 -m benches.noise [--band B] [--vctl V]` (SIGNOFF_* set as signoff sets them) runs it once
-and prints the terms as 'name = number' lines with the ISF's figures.
+and prints the terms as 'name = number' lines with the ISF's figures. `--params FILE` (a model
+bench's parameters file of the same corner) runs it at that corner's 640 MHz point instead and
+prints the model's jitter estimate there, total and each source alone (jitter_at_corner): the
+estimate at the corners whose jitter the model bench does not make.
 """
 import argparse
 import json
@@ -366,41 +372,77 @@ def parse_ascii_raw(text):
     return out
 
 
+SQR_PLOT = "Noise Spectral Density Curves - (V^2 or A^2)/Hz"   # the spectrum under sqrnoise
+SQR_NOISE = "set sqrnoise"     # in every noise deck's control section, before its noise lines
+
+
+def parse_noise_raw(text):
+    """The spectrum of a noise run written under `set sqrnoise`: dict name -> power densities
+    (V^2/Hz or A^2/Hz), each term with the sign that ngspice computed. Without sqrnoise ngspice
+    writes the square root of each density, and a term whose power is negative comes out as NaN:
+    a spectrum of any other plot name fails, as does any non-finite value (parse_ascii_raw)."""
+    m = re.search(r"^Plotname:[ \t]*(.*?)[ \t]*$", text or "", re.MULTILINE)
+    if not m or m.group(1) != SQR_PLOT:
+        raise spice.SimError("not a noise spectrum of power densities (written without '%s'?): "
+                             "plot '%s'" % (SQR_NOISE, m.group(1) if m else None))
+    return parse_ascii_raw(text)
+
+
 def device_noise(vectors):
-    """Per-device output noise PSDs from a noise1 plot: dict device -> (total, flicker), squares of
-    ngspice's densities (units^2/Hz). Devices are named as ngspice names them without the
-    'onoise.' / 'onoise_' prefix. Fails on a negative density, a flicker term above its total,
-    a device sum that misses onoise_spectrum, or no device at all."""
+    """Per-device output noise PSDs from a spectrum of parse_noise_raw: dict device -> (total,
+    flicker), units^2/Hz. Devices are named as ngspice names them without the 'onoise.' /
+    'onoise_' prefix; a device's terms are its name plus '.term' (MOSFETs) or '_term'
+    (resistors), flicker the '1overf' term.
+
+    Every term is a non-negative density except a MOSFET's channel term '.id': the kit's BSIM4
+    thermal-noise model (tnoiMod = 1) puts a share theta^2 of the channel noise in series with
+    the source (ngspice adds it to the '.rs' term, to '.rd' when vds < 0) and leaves the rest,
+    (beta gm + gds)^2 - theta^2 (gm + gds)^2 over Ids / Vds, on the drain; where theta > 1
+    (strong inversion at zero drain current, cold: the mux's stacked devices at ff_cold) that
+    rest is negative, and at low frequency '.id' and the source-side share add to the Johnson
+    noise of the channel and its series resistance. So '.id' may be negative when '.id' + '.rs'
+    + '.rd' is not. Fails on any other negative term or total, a flicker term above its total,
+    a device's terms that miss its total, device totals that miss onoise_spectrum, or no device.
+    """
     if "onoise_spectrum" not in vectors or "frequency" not in vectors:
         raise spice.SimError("noise plot without frequency or onoise_spectrum")
-    keys = {}
-    for name, v in vectors.items():
-        if not name.startswith("onoise") or name == "onoise_spectrum":
-            continue
-        if np.any(v < 0):
-            raise spice.SimError("negative noise density in %s" % name)
-        keys[name[len("onoise") + 1:]] = v
-    tot, fl = {}, {}
+    keys = {name[len("onoise") + 1:]: np.asarray(v, dtype=float) for name, v in vectors.items()
+            if name.startswith("onoise") and name != "onoise_spectrum"}
+    tot, terms = {}, {}
     for key, v in keys.items():
-        # a term of a device (flicker, or one of its thermal parts) is named as the device
-        # plus '.term' (MOSFETs) or '_term' (resistors)
         base = re.match(r"^(.*)[._]([^._]+)$", key)
         if base and base.group(1) in keys:
-            if base.group(2) == "1overf":
-                fl[base.group(1)] = v ** 2
-            continue
-        tot[key] = v ** 2
+            terms.setdefault(base.group(1), {})[base.group(2)] = v
+        else:
+            tot[key] = v
     if not tot:
         raise spice.SimError("noise plot holds no device")
     out = {}
     for key, t in tot.items():
-        f = fl.get(key, np.zeros_like(t))
-        if np.any(f > t * (1 + 1e-6) + 1e-40):
+        parts = terms.get(key, {})
+        for name, v in parts.items():
+            if name != "id" and np.any(v < 0):
+                raise spice.SimError("negative noise density in %s's term %s" % (key, name))
+        if "id" in parts:
+            chan = parts["id"] + parts.get("rs", 0.0) + parts.get("rd", 0.0)
+            tol = 1e-6 * (np.abs(parts["id"]) + parts.get("rs", 0.0) + parts.get("rd", 0.0))
+            if np.any(chan < -tol):
+                raise spice.SimError("negative channel noise of %s: .id %s with .rs + .rd %s"
+                                     % (key, parts["id"], chan - parts["id"]))
+        if np.any(t < 0):
+            raise spice.SimError("negative noise density in %s" % key)
+        if parts:
+            s = sum(parts.values())
+            tol = 1e-6 * sum(np.abs(v) for v in parts.values()) + 1e-300
+            if np.any(np.abs(s - t) > tol):
+                raise spice.SimError("the terms of %s do not add up to its total" % key)
+        f = parts.get("1overf", np.zeros_like(t))
+        if np.any(f > t * (1 + 1e-6) + 1e-300):
             raise spice.SimError("flicker above the total for %s" % key)
         out[key] = (t, np.minimum(f, t))
     s = sum(t for t, _ in out.values())
-    total = vectors["onoise_spectrum"] ** 2
-    if not np.allclose(s, total, rtol=1e-3, atol=1e-40):
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float)
+    if not np.allclose(s, total, rtol=1e-6, atol=1e-300):
         raise spice.SimError("device noise does not add up to onoise_spectrum")
     return out
 
@@ -507,6 +549,7 @@ Vh3 xline.s3 vss dc 0
 Hs ys vss Vh3 1
 .control
 set filetype=ascii
+set sqrnoise
 %s
 .endc
 .end
@@ -537,6 +580,7 @@ Hs ys 0 Vctl 1
 %s
 .control
 set filetype=ascii
+set sqrnoise
 op
 let iup = vctl#branch
 print iup
@@ -631,6 +675,7 @@ Rs s in 300
 %s
 .control
 set filetype=ascii
+set sqrnoise
 noise v(out) Vs dec 10 1e3 1e11 1
 setplot previous
 write buf_noise.raw all
@@ -715,7 +760,7 @@ def stage_noise(env, band, vctl, s2, s3, folder):
         path = Path(folder) / ("nz_%d.raw" % k)
         if not path.is_file():
             raise spice.SimError("no noise output %s" % path)
-        vec = parse_ascii_raw(path.read_text())
+        vec = parse_noise_raw(path.read_text())
         f = vec["frequency"]
         i1 = int(np.argmin(abs(np.log(f / F_OFF))))
         ig = int(np.argmin(abs(np.log(f / 1e9))))
@@ -759,8 +804,8 @@ def pump_noise(env, vctl, folder):
     # positive, DN sinking negative
     iup, idn = spice.measured(log, "iup"), -spice.measured(log, "idn")
     check_pump_currents(iup, idn)
-    vec = parse_ascii_raw((Path(folder) / "pump_noise.raw").read_text())
-    f, s = vec["frequency"], vec["onoise_spectrum"] ** 2
+    vec = parse_noise_raw((Path(folder) / "pump_noise.raw").read_text())
+    f, s = vec["frequency"], vec["onoise_spectrum"]
     m = (f >= PUMP_FIT[0] * 0.999) & (f <= PUMP_FIT[1] * 1.001)
     return fit_white_flicker(f[m], s[m], PUMP_BAND) + (f, s)
 
@@ -791,7 +836,7 @@ def buffer_noise(env, which, folder):
         raise spice.SimError("%s buffer: %d input levels give vdd/2 at the output" % (which, c.size))
     _, noise = buffer_decks(env, which, float(c[0]))
     _run_noise(noise, folder, "noise")
-    vec = parse_ascii_raw((Path(folder) / "buf_noise.raw").read_text())
+    vec = parse_noise_raw((Path(folder) / "buf_noise.raw").read_text())
     f = vec["frequency"]
     own = {k: v for k, v in device_noise(vec).items() if k.startswith("m.xu.")}
     if not own:
@@ -892,14 +937,14 @@ def buffer_walk(env, which, folder):
     log = spice.run(op, folder / "op", "op")
     v_in, v_out = spice.measured(log, "vi"), spice.measured(log, "vo")
     hold = head + ("Vhi %s 0 dc %.6f\nVho out 0 dc %.6f\nHsi ysi 0 Vhi 1\nHso yso 0 Vho 1\n"
-                   ".control\nset filetype=ascii\n"
+                   ".control\nset filetype=ascii\nset sqrnoise\n"
                    "noise v(ysi) Vs dec 1 1e5 1e9 1\nsetplot previous\nwrite ni.raw all\n"
                    "noise v(yso) Vs dec 1 1e5 1e9 1\nsetplot previous\nwrite no.raw all\n"
                    ".endc\n.end\n" % (inner, v_in, v_out))
     _run_noise(hold, folder / "hold", "hold")
     s_node = []
     for name in ("ni.raw", "no.raw"):
-        vec = parse_ascii_raw((folder / "hold" / name).read_text())
+        vec = parse_noise_raw((folder / "hold" / name).read_text())
         i1 = int(np.argmin(abs(np.log(vec["frequency"] / F_OFF))))
         own = [t[i1] - f[i1] for k, (t, f) in device_noise(vec).items() if k.startswith("m.xu.")]
         if not own:
@@ -1014,6 +1059,7 @@ Vho %s vss dc 0
 Hs ys vss Vho 1
 .control
 set filetype=ascii
+set sqrnoise
 %s
 .endc
 .end
@@ -1024,7 +1070,7 @@ set filetype=ascii
         th = np.zeros(len(idx))
         fl = {}
         for k in range(len(idx)):
-            vec = parse_ascii_raw((sub / ("nz_%d.raw" % k)).read_text())
+            vec = parse_noise_raw((sub / ("nz_%d.raw" % k)).read_text())
             i1 = int(np.argmin(abs(np.log(vec["frequency"] / F_OFF))))
             for dev, (tot, f) in device_noise(vec).items():
                 th[k] += tot[i1] - f[i1]
@@ -1104,6 +1150,31 @@ def measure_noise(env, folder, band, vctl, details=None):
     return out
 
 
+def jitter_at_corner(env, params, folder, details=None):
+    """The noise terms and the model's jitter estimate at the 640 MHz point of a corner whose
+    block measurements are PARAMS (a model bench's parameters file, same corner as ENV): the
+    model bench's search on the model's ring picks the band and the lock vctl (benches/model.py's
+    operating_points), measure_noise runs there, and the model's jitter (seed JITTER_SEED of the
+    model bench) integrates 10 kHz-40 MHz. Returns (noise dict, total s, {source: s alone}, band,
+    vctl). An estimate, schematic; the model bench bounds it at the typical corner only."""
+    from benches import blocks, model as mb
+    if params.get("corner") != env["SIGNOFF_CORNER"]:
+        raise spice.SimError("parameters of corner %r, environment of %r"
+                             % (params.get("corner"), env["SIGNOFF_CORNER"]))
+    tm = blocks.model_module()
+    if tm is None:
+        raise spice.SimError("the model package can't be imported")
+    rows = mb.operating_points(tm, tm.Params.from_json(params), params["ladder"]["v_tap_v"])
+    mid = [r for r in rows if abs(r[0] - 640e6) < 1.0]
+    if len(mid) != 1:
+        raise MeasureError("no 640 MHz row in the search")
+    band, vctl = mid[0][1], mid[0][4]
+    nz = measure_noise(env, folder, band, vctl, details)
+    p = tm.Params.from_json(dict(params, noise=nz))
+    total, info = tm.jitter(p, band, vctl, blocks.F_REF, mb.JITTER_SEED, by_source=True)
+    return nz, total, dict(info["sources"]), band, vctl
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--band", type=int, default=12)
@@ -1114,7 +1185,40 @@ def main():
                     help="a one-off estimate of the ring's unstarved gates in its loop path")
     ap.add_argument("--buffer-walk", action="store_true",
                     help="the buffers' jitter from seeded noise currents while they switch")
+    ap.add_argument("--params", type=Path,
+                    help="a model bench's parameters file of this corner: measure the noise at "
+                         "its 640 MHz point and print the model's jitter estimate there")
     args = ap.parse_args()
+    if args.params:
+        try:
+            env = spice.signoff_env()
+            params = json.loads(args.params.read_text())
+            det = {}
+            nz, total, srcs, band, vctl = jitter_at_corner(
+                env, params, Path(env["SIGNOFF_DIR"]) / "noise", det)
+        except (spice.SimError, MeasureError, ValueError, KeyError, OSError) as exc:
+            print("noise and jitter estimate failed: %s: %s" % (type(exc).__name__, exc),
+                  file=sys.stderr)
+            return 1
+        (Path(env["SIGNOFF_DIR"]) / "noise" / "noise.json").write_text(
+            json.dumps({"noise": nz, "details": det, "jitter_estimate_s": total,
+                        "jitter_by_source_s": srcs, "band": band, "vctl_v": vctl}, indent=1))
+        print("# estimates from simulated sensitivities and .noise (schematic), corner %s, 640 MHz: "
+              "band %d, lock vctl %.4f V (the model's search on %s)"
+              % (env["SIGNOFF_CORNER"], band, vctl, args.params))
+        for key, v in nz.items():
+            print("%s = %.6g" % (key, v))
+        print("jitter_estimate_ps = %.4f" % (total * 1e12))
+        for key, v in srcs.items():
+            print("jitter_estimate_%s_ps = %.4f" % (key, v * 1e12))
+        for dev, (a, b) in det["ring_l1mhz_by_device"].items():
+            print("# L(1 MHz) of %s: thermal %.3g, flicker %.3g" % (dev, a, b))
+        print("# gamma_rms %.4f, gamma_dc %.4f, node C %.1f fF, kick fit residual %.3f ps, "
+              "half-charge ISF %.3f of the full one (%.1f %% rms apart); wall time %.0f s"
+              % (det["gamma_rms"], det["gamma_dc"], det["node_c_f"] * 1e15,
+                 det["kick_fit_residual_s"] * 1e12, det["half_charge_slope"],
+                 det["half_charge_rms_diff"] * 100, det["wall_s"]))
+        return 0
     if args.fast_gates:
         try:
             env = spice.signoff_env()

@@ -195,42 +195,82 @@ def test_pulse_widths_low_and_high():
 # ---- ngspice noise output ----------------------------------------------------------------------
 
 def test_parse_and_split_device_noise():
-    vec = nz.parse_ascii_raw((CASES / "noise_two_devices.raw").read_text())
+    vec = nz.parse_noise_raw((CASES / "noise_two_devices.raw").read_text())
     assert vec["frequency"] == pytest.approx([1e6, 1e7])
     dev = nz.device_noise(vec)
     assert set(dev) == {"m.xa.xmn.msky130_fd_pr__nfet_01v8", "rs"}
     tot, fl = dev["m.xa.xmn.msky130_fd_pr__nfet_01v8"]
-    assert tot == pytest.approx([25e-24, 13e-24])       # 5e-12^2, sqrt(13)e-12^2
-    assert fl == pytest.approx([16e-24, 4e-24])
+    # powers as written (sqrnoise), not squared again: 16 + (-2) + 11 and 4 + 9 + 0 (1e-24)
+    assert tot == pytest.approx([25e-24, 13e-24], rel=1e-9)
+    assert fl == pytest.approx([16e-24, 4e-24], rel=1e-9)
+    assert tot - fl == pytest.approx([9e-24, 9e-24], rel=1e-9)   # thermal: .id and .rs together
     # the resistor named like a MOSFET's source term ('rs') is a device, not a term
     tot_r, fl_r = dev["rs"]
     assert tot_r == pytest.approx([1e-24, 1e-24]) and fl_r == pytest.approx([0, 0])
 
 
+def _with_value(text, point, var, value):
+    """TEXT with the value of variable VAR (its index) at POINT replaced."""
+    head, _, body = text.partition("Values:\n")
+    rows = body.split("\n")
+    nv = int(head.split("No. Variables:")[1].split()[0])
+    k = point * nv + var
+    rows[k] = ("%d\t%s" % (point, value)) if var == 0 else "\t%s" % value
+    return head + "Values:\n" + "\n".join(rows)
+
+
 def test_garbled_or_missing_noise_output_fails():
     text = (CASES / "noise_two_devices.raw").read_text()
-    with pytest.raises(SimError):
-        nz.parse_ascii_raw("")
-    with pytest.raises(SimError):
-        nz.parse_ascii_raw(text[: len(text) - 40])       # cut short
-    with pytest.raises(SimError):
-        nz.parse_ascii_raw(text.replace("4.000000e-12", "4.0x0e-12"))
-    vec = nz.parse_ascii_raw(text)
+    for bad_text in ("", text[: len(text) - 40],                     # empty, cut short
+                     text.replace("1.600000e-23", "1.6x0e-23"),         # garbled number
+                     _with_value(text, 0, 4, "-nan"),                   # ngspice's NaN
+                     _with_value(text, 1, 1, "inf"),
+                     # amplitudes (a deck without sqrnoise): read as powers, they would be wrong
+                     text.replace(nz.SQR_PLOT, "Noise Spectral Density Curves")):
+        with pytest.raises(SimError):
+            nz.device_noise(nz.parse_noise_raw(bad_text))
+    vec = nz.parse_noise_raw(text)
+    dev = "onoise.m.xa.xmn.msky130_fd_pr__nfet_01v8"
     bad = dict(vec)
     del bad["onoise_spectrum"]
     with pytest.raises(SimError):
         nz.device_noise(bad)
-    bad = dict(vec)
-    bad["onoise.m.xa.xmn.msky130_fd_pr__nfet_01v8.1overf"] = np.array([6e-12, 2e-12])
-    with pytest.raises(SimError):                      # flicker above the device's total
-        nz.device_noise(bad)
-    bad = dict(vec)
-    bad["onoise_spectrum"] = vec["onoise_spectrum"] * 2
-    with pytest.raises(SimError):                      # devices do not add up
-        nz.device_noise(bad)
-    bad = dict(vec)
-    bad["onoise_rs"] = -vec["onoise_rs"]
+    bad = dict(vec)                                    # flicker above the device's total (so
+    bad[dev + ".1overf"] = np.array([30e-24, 4e-24])   # its .id below what .rs makes good)
+    bad[dev + ".id"] = np.array([-16e-24, 9e-24])
     with pytest.raises(SimError):
+        nz.device_noise(bad)
+    bad = dict(vec)                                    # .id below what .rs makes good
+    bad[dev + ".rs"] = np.array([1e-24, 0.0])
+    bad[dev] = np.array([15e-24, 13e-24])
+    bad["onoise_spectrum"] = np.array([16e-24, 14e-24])
+    with pytest.raises(SimError, match="negative channel noise"):
+        nz.device_noise(bad)
+    bad = dict(vec)                                    # a device's terms miss its total
+    bad[dev] = np.array([50e-24, 13e-24])
+    bad["onoise_spectrum"] = np.array([51e-24, 14e-24])
+    with pytest.raises(SimError):
+        nz.device_noise(bad)
+    bad = dict(vec)                                    # devices do not add up
+    bad["onoise_spectrum"] = vec["onoise_spectrum"] * 2
+    with pytest.raises(SimError):
+        nz.device_noise(bad)
+    bad = dict(vec)                                    # a negative term other than .id
+    bad["onoise_rs_thermal"] = -vec["onoise_rs_thermal"]
+    bad["onoise_rs"] = -vec["onoise_rs"]
+    bad["onoise_spectrum"] = vec["onoise_spectrum"] - 2 * vec["onoise_rs"]
+    with pytest.raises(SimError, match="term thermal"):
+        nz.device_noise(bad)
+    bad = dict(vec)                                    # a negative source-side term
+    bad[dev + ".rs"] = np.array([-11e-24, 0.0])
+    bad[dev] = np.array([3e-24, 13e-24])
+    bad["onoise_spectrum"] = np.array([4e-24, 14e-24])
+    with pytest.raises(SimError, match="term rs"):
+        nz.device_noise(bad)
+    bad = {k: v for k, v in vec.items() if not k.startswith("onoise_rs_")}
+    bad["onoise_rs"] = -vec["onoise_rs"]               # a negative total (a device without terms)
+    bad["onoise_spectrum"] = vec["onoise_spectrum"] - 2 * vec["onoise_rs"]
+    with pytest.raises(SimError, match="negative noise density in rs"):
         nz.device_noise(bad)
 
 
@@ -303,3 +343,11 @@ def test_trapz_window_closes_with_zeros():
     # 0 at 0.0, 1 at 0.1, 2 at 0.2, 1 at 0.3, 0 at 0.4: area 0.05 + 0.15 + 0.15 + 0.05 = 0.4
     assert nz._trapz_window([0.1, 0.2, 0.3], [1.0, 2.0, 1.0]) == pytest.approx(0.4)
     assert nz._trapz_window([0.3, 0.1, 0.2], [1.0, 1.0, 2.0]) == pytest.approx(0.4)
+
+
+def test_jitter_at_corner_refuses_another_corners_parameters():
+    # the parameters file and the environment must be of one corner (checked before any run)
+    with pytest.raises(SimError, match="corner"):
+        nz.jitter_at_corner({"SIGNOFF_CORNER": "ff_cold"}, {"corner": "tt"}, "/nonexistent")
+    with pytest.raises(SimError, match="corner"):
+        nz.jitter_at_corner({"SIGNOFF_CORNER": "ff_cold"}, {}, "/nonexistent")
