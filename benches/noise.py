@@ -56,8 +56,8 @@ the jitter of a noisy run. `measure_noise(env, folder, band, vctl)` returns the 
 Noise runs use ngspice's default sparse solver (KLU breaks `.noise`); a run that reports KLU
 fails. Every noise deck sets `sqrnoise`, so ngspice writes power densities with their signs (not
 their square roots, which turn a negative term into NaN). Any failed run, missing vector,
-non-finite value, negative noise density (a MOSFET's channel term '.id' is judged with the
-source-side share that the kit's model moves to '.rs' / '.rd': see device_noise) raises
+non-finite value, negative noise density (but for a MOSFET's channel term '.id' where the kit's
+model makes it negative and it stays below NEG_SHARE of the spectrum: see device_noise) raises
 spice.SimError (or MeasureError from the arithmetic). At most WORKERS ngspice processes at a time.
 
 `python3 -m benches.noise [--band B] [--vctl V]` (SIGNOFF_* set as signoff sets them) runs it once
@@ -388,21 +388,27 @@ def parse_noise_raw(text):
     return parse_ascii_raw(text)
 
 
+NEG_SHARE = 1e-6        # the most that a MOSFET's negative channel terms (device_noise) may add up
+                        # to, as a share of onoise_spectrum at any frequency
+
+
 def device_noise(vectors):
     """Per-device output noise PSDs from a spectrum of parse_noise_raw: dict device -> (total,
-    flicker), units^2/Hz. Devices are named as ngspice names them without the 'onoise.' /
-    'onoise_' prefix; a device's terms are its name plus '.term' (MOSFETs) or '_term'
-    (resistors), flicker the '1overf' term.
+    flicker), units^2/Hz, as the kit's models give them. Devices are named as ngspice names them
+    without the 'onoise.' / 'onoise_' prefix; a device's terms are its name plus '.term'
+    (MOSFETs) or '_term' (resistors), flicker the '1overf' term.
 
-    Every term is a non-negative density except a MOSFET's channel term '.id': the kit's BSIM4
-    thermal-noise model (tnoiMod = 1) puts a share theta^2 of the channel noise in series with
-    the source (ngspice adds it to the '.rs' term, to '.rd' when vds < 0) and leaves the rest,
-    (beta gm + gds)^2 - theta^2 (gm + gds)^2 over Ids / Vds, on the drain; where theta > 1
-    (strong inversion at zero drain current, cold: the mux's stacked devices at ff_cold) that
-    rest is negative, and at low frequency '.id' and the source-side share add to the Johnson
-    noise of the channel and its series resistance. So '.id' may be negative when '.id' + '.rs'
-    + '.rd' is not. Fails on any other negative term or total, a flicker term above its total,
-    a device's terms that miss its total, device totals that miss onoise_spectrum, or no device.
+    Every term and every device total is a non-negative density, with one exception kept as the
+    kit gives it: a MOSFET's channel term '.id'. The kit's BSIM4 4.5 thermal-noise model (tnoiMod
+    = 1) writes it as ((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2) / (Ids / Vds),
+    with theta = rnoib (1 + tnoib Leff (Vgsteff / EsatL)^2) not bounded; fully on at zero drain
+    current (gm = 0) that is gds (1 - theta^2), negative where theta > 1 (the mux's stacked
+    devices at ff_cold), where the channel's true noise is its Johnson noise 4kT gds. A negative
+    '.id' is accepted only while the device's total stays non-negative and all negative '.id'
+    terms together are at most NEG_SHARE of onoise_spectrum at every frequency: then no figure
+    can show it. Fails on any other negative term or total, a flicker term above the device's
+    non-negative terms, a device's terms that miss its total, device totals that miss
+    onoise_spectrum, or no device.
     """
     if "onoise_spectrum" not in vectors or "frequency" not in vectors:
         raise spice.SimError("noise plot without frequency or onoise_spectrum")
@@ -417,18 +423,14 @@ def device_noise(vectors):
             tot[key] = v
     if not tot:
         raise spice.SimError("noise plot holds no device")
+    spectrum = np.asarray(vectors["onoise_spectrum"], dtype=float)
+    negative = np.zeros_like(spectrum)
     out = {}
     for key, t in tot.items():
         parts = terms.get(key, {})
         for name, v in parts.items():
             if name != "id" and np.any(v < 0):
                 raise spice.SimError("negative noise density in %s's term %s" % (key, name))
-        if "id" in parts:
-            chan = parts["id"] + parts.get("rs", 0.0) + parts.get("rd", 0.0)
-            tol = 1e-6 * (np.abs(parts["id"]) + parts.get("rs", 0.0) + parts.get("rd", 0.0))
-            if np.any(chan < -tol):
-                raise spice.SimError("negative channel noise of %s: .id %s with .rs + .rd %s"
-                                     % (key, parts["id"], chan - parts["id"]))
         if np.any(t < 0):
             raise spice.SimError("negative noise density in %s" % key)
         if parts:
@@ -436,13 +438,19 @@ def device_noise(vectors):
             tol = 1e-6 * sum(np.abs(v) for v in parts.values()) + 1e-300
             if np.any(np.abs(s - t) > tol):
                 raise spice.SimError("the terms of %s do not add up to its total" % key)
+        neg = np.minimum(parts.get("id", 0.0), 0.0)
+        negative = negative - neg
         f = parts.get("1overf", np.zeros_like(t))
-        if np.any(f > t * (1 + 1e-6) + 1e-300):
+        if np.any(f > (t - neg) * (1 + 1e-6) + 1e-300):
             raise spice.SimError("flicker above the total for %s" % key)
         out[key] = (t, np.minimum(f, t))
+    if np.any(negative > NEG_SHARE * spectrum):
+        worst = float(np.max(negative / np.maximum(spectrum, 1e-300)))
+        raise spice.SimError("negative channel noise (.id) of %s: %.3g of the spectrum, over %g"
+                             % (", ".join(k for k in tot if np.any(terms.get(k, {}).get(
+                                 "id", np.zeros(1)) < 0)), worst, NEG_SHARE))
     s = sum(t for t, _ in out.values())
-    total = np.asarray(vectors["onoise_spectrum"], dtype=float)
-    if not np.allclose(s, total, rtol=1e-6, atol=1e-300):
+    if not np.allclose(s, spectrum, rtol=1e-6, atol=1e-300):
         raise spice.SimError("device noise does not add up to onoise_spectrum")
     return out
 

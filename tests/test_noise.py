@@ -198,15 +198,18 @@ def test_parse_and_split_device_noise():
     vec = nz.parse_noise_raw((CASES / "noise_two_devices.raw").read_text())
     assert vec["frequency"] == pytest.approx([1e6, 1e7])
     dev = nz.device_noise(vec)
-    assert set(dev) == {"m.xa.xmn.msky130_fd_pr__nfet_01v8", "rs"}
+    assert set(dev) == {"m.xa.xmn.msky130_fd_pr__nfet_01v8", "rs", "m.xb.xmn.msky130_fd_pr__nfet_01v8"}
     tot, fl = dev["m.xa.xmn.msky130_fd_pr__nfet_01v8"]
-    # powers as written (sqrnoise), not squared again: 16 + (-2) + 11 and 4 + 9 + 0 (1e-24)
+    # powers as written (sqrnoise), not squared again: 16 + 9 and 4 + 9 (1e-24)
     assert tot == pytest.approx([25e-24, 13e-24], rel=1e-9)
     assert fl == pytest.approx([16e-24, 4e-24], rel=1e-9)
-    assert tot - fl == pytest.approx([9e-24, 9e-24], rel=1e-9)   # thermal: .id and .rs together
+    assert tot - fl == pytest.approx([9e-24, 9e-24], rel=1e-9)
     # the resistor named like a MOSFET's source term ('rs') is a device, not a term
     tot_r, fl_r = dev["rs"]
     assert tot_r == pytest.approx([1e-24, 1e-24]) and fl_r == pytest.approx([0, 0])
+    # a channel term the kit gives negative (-2e-31, 8e-9 of the spectrum) is kept as given
+    tot_b, fl_b = dev["m.xb.xmn.msky130_fd_pr__nfet_01v8"]
+    assert tot_b == pytest.approx([1e-31, 1e-31], rel=1e-9) and fl_b == pytest.approx([0, 0])
 
 
 def _with_value(text, point, var, value):
@@ -223,7 +226,7 @@ def test_garbled_or_missing_noise_output_fails():
     text = (CASES / "noise_two_devices.raw").read_text()
     for bad_text in ("", text[: len(text) - 40],                     # empty, cut short
                      text.replace("1.600000e-23", "1.6x0e-23"),         # garbled number
-                     _with_value(text, 0, 4, "-nan"),                   # ngspice's NaN
+                     _with_value(text, 0, 10, "-nan"),                  # ngspice's NaN
                      _with_value(text, 1, 1, "inf"),
                      # amplitudes (a deck without sqrnoise): read as powers, they would be wrong
                      text.replace(nz.SQR_PLOT, "Noise Spectral Density Curves")):
@@ -231,47 +234,51 @@ def test_garbled_or_missing_noise_output_fails():
             nz.device_noise(nz.parse_noise_raw(bad_text))
     vec = nz.parse_noise_raw(text)
     dev = "onoise.m.xa.xmn.msky130_fd_pr__nfet_01v8"
+    neg = "onoise.m.xb.xmn.msky130_fd_pr__nfet_01v8"
+
+    def fails(bad, match):
+        with pytest.raises(SimError, match=match):
+            nz.device_noise(bad)
+
     bad = dict(vec)
     del bad["onoise_spectrum"]
-    with pytest.raises(SimError):
-        nz.device_noise(bad)
-    bad = dict(vec)                                    # flicker above the device's total (so
-    bad[dev + ".1overf"] = np.array([30e-24, 4e-24])   # its .id below what .rs makes good)
-    bad[dev + ".id"] = np.array([-16e-24, 9e-24])
-    with pytest.raises(SimError):
-        nz.device_noise(bad)
-    bad = dict(vec)                                    # .id below what .rs makes good
-    bad[dev + ".rs"] = np.array([1e-24, 0.0])
-    bad[dev] = np.array([15e-24, 13e-24])
-    bad["onoise_spectrum"] = np.array([16e-24, 14e-24])
-    with pytest.raises(SimError, match="negative channel noise"):
-        nz.device_noise(bad)
+    fails(bad, "without")
+    bad = dict(vec)                                    # flicker above the total (only with a
+                                                       # negative .id, which fails first)
+    bad[dev + ".1overf"] = np.array([30e-24, 4e-24])
+    bad[dev + ".id"] = np.array([-5e-24, 9e-24])
+    fails(bad, "flicker above|negative channel")
+    bad = dict(vec)                                    # a negative channel term that is not
+    bad[neg + ".id"] = np.array([-2e-28, 1e-31])       # negligible (8e-6 of the spectrum)
+    bad[neg + ".rs"] = np.array([3e-28, 0.0])
+    bad[neg] = np.array([1e-28, 1e-31])
+    bad["onoise_spectrum"] = np.array([26e-24 + 1e-28, 14e-24 + 1e-31])
+    fails(bad, "negative channel noise")
+    bad = dict(vec)                                    # the kit's negative term leaves the
+    bad[neg + ".id"] = np.array([-4e-31, 1e-31])       # device's total negative
+    bad[neg] = np.array([-1e-31, 1e-31])
+    bad["onoise_spectrum"] = np.array([26e-24 - 1e-31, 14e-24 + 1e-31])
+    fails(bad, "negative noise density in m.xb")
     bad = dict(vec)                                    # a device's terms miss its total
     bad[dev] = np.array([50e-24, 13e-24])
     bad["onoise_spectrum"] = np.array([51e-24, 14e-24])
-    with pytest.raises(SimError):
-        nz.device_noise(bad)
+    fails(bad, "do not add up to its total")
     bad = dict(vec)                                    # devices do not add up
     bad["onoise_spectrum"] = vec["onoise_spectrum"] * 2
-    with pytest.raises(SimError):
-        nz.device_noise(bad)
+    fails(bad, "onoise_spectrum")
     bad = dict(vec)                                    # a negative term other than .id
     bad["onoise_rs_thermal"] = -vec["onoise_rs_thermal"]
     bad["onoise_rs"] = -vec["onoise_rs"]
     bad["onoise_spectrum"] = vec["onoise_spectrum"] - 2 * vec["onoise_rs"]
-    with pytest.raises(SimError, match="term thermal"):
-        nz.device_noise(bad)
+    fails(bad, "term thermal")
     bad = dict(vec)                                    # a negative source-side term
-    bad[dev + ".rs"] = np.array([-11e-24, 0.0])
-    bad[dev] = np.array([3e-24, 13e-24])
-    bad["onoise_spectrum"] = np.array([4e-24, 14e-24])
-    with pytest.raises(SimError, match="term rs"):
-        nz.device_noise(bad)
+    bad[neg + ".rs"] = np.array([-3e-31, 0.0])
+    bad[neg + ".id"] = np.array([4e-31, 1e-31])
+    fails(bad, "term rs")
     bad = {k: v for k, v in vec.items() if not k.startswith("onoise_rs_")}
     bad["onoise_rs"] = -vec["onoise_rs"]               # a negative total (a device without terms)
     bad["onoise_spectrum"] = vec["onoise_spectrum"] - 2 * vec["onoise_rs"]
-    with pytest.raises(SimError, match="negative noise density in rs"):
-        nz.device_noise(bad)
+    fails(bad, "negative noise density in rs")
 
 
 def test_solver_check():
