@@ -17,8 +17,8 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
     lock_time_50mhz_us, lock_time_100mhz_us;
  4. jitter_rms_ps: the model's integrated jitter 10 kHz-40 MHz at the 640 MHz band and vctl, an
     estimate from simulated sensitivities and .noise (never from a noisy transient), with each
-    source alone; at the typical corner only, the jitter row's corner (the noise measurement's
-    .noise run gave a non-finite value at ff_cold on the revised ring: listed).
+    source alone; at the typical corner only, the jitter row's corner (`python3 -m benches.noise
+    --params` makes the estimate at the other corners from this bench's parameters file).
 Figures are printed as 'name = number'; every other line is plain text. A figure whose part is
 missing (the model package, the cold-start runner, the noise measurement) is not printed: the
 bench prints the rest and exits non-zero. Any failed simulation exits non-zero.

@@ -435,6 +435,8 @@ in the bench.
 9. **Kick transients of 150 s each.** Cause: 30 kicks 8 periods apart, T/300 steps, reltol 1e-5.
    Fix: 24 kicks 5 periods apart, T/150, reltol 1e-4, a 12-kick half-charge run: fit residual
    0.001-0.012 ps, 2-2.6 minutes with two processes.
+10. **Non-finite `.noise` values at ff_cold on the revised ring.** A negative channel term of
+   the kit's model, written as a square root: see "The second milestone's sign-off run", item 1.
 
 ## The model and loop benches
 
@@ -592,13 +594,24 @@ All schematic; the runs are named in the ring's and the divider's notes.
 Met in the whole `.ci/run` on a fresh clone of commit c3b0f37 (8 cores, nothing else running).
 
 1. **The model bench failed at ff_cold for its jitter figure alone.** `.noise` of the line stage
-   gave non-finite values at several of its bias points (the noise measurement's stage runs,
-   ff_cold, schematic, on the revised ring; the same measurement had run clean at ff_cold on the
-   ring before its revision). The bench then exited non-zero, which fails every model row at that
-   corner although its other figures were made (lock times 12.91 / 20.65 / 9.50 us, beta
-   0.091-0.517). Cause: not found yet (not analysed). Fix: the noise inputs and the jitter
-   estimate are made at the typical corner only, the jitter row's corner; the ff_cold noise run
-   stays listed as open.
+   gave non-finite values at all of its bias points (the noise measurement's stage runs, ff_cold,
+   schematic, on the revised ring). The bench then exited non-zero, which fails every model row at
+   that corner although its other figures were made (lock times 12.91 / 20.65 / 9.50 us, beta
+   0.091-0.517). Cause: ngspice writes each noise term as the square root of its power density,
+   and three of tv_mux's tristate NMOS (XMNr0 at every bias point, XMNf0 and XMNf1 at 11 of 24),
+   fully on at zero drain current under an off select device (Vgs 1.89 V, Vds 2e-14 V, gds
+   25.5 mS), get a negative channel term `.id` from the kit's BSIM4 4.5 model (tnoiMod = 1):
+   gds (1 - theta^2) with theta above 1 at -40 C, the model's noise partition taken beyond its
+   range (the device's true channel noise is 4kT gds; one such device alone: `.id` / 4kT gds =
+   -0.015 at ff_cold, +0.35 at 5 um, its width before commit 64aa155, another bin of the kit's
+   model). Its square root is NaN; the device's total and the spectrum stayed finite, and the
+   negative terms are at most 8e-10 of the noise at s3. The failed measurement left the model
+   bench without noise inputs, and so without its jitter figure, at that corner. Fix (in the measurement, benches/noise.py): every noise deck sets `sqrnoise`, so the
+   spectrum holds power densities with their signs; a negative `.id` is kept as the kit gives it
+   while its device's total stays non-negative and all such terms stay below 1e-6 of the
+   spectrum; any other negative term or total, a non-finite value, or a spectrum written without
+   sqrnoise fails. The model bench keeps making the jitter figure at tt only, the row's corner;
+   the noise note holds the estimate at all three corners (`python3 -m benches.noise --params`).
 2. **The lock window's flags and the logic's counters disagreed** (found while the blocks were
    put together: tv_lockwin gave levels held until the next window, tv_lockdet counts rising
    edges, so a run of dirty periods would have read as one). Fix: tv_lockwin's flags are pulses,

@@ -9,9 +9,11 @@ no extraction, no mismatch samples).
 `measure_noise(env, folder, band, vctl)` in `benches/noise.py` returns the parameters file's
 `"noise"` dict (the model's README): `f0_hz`, `ring_thermal_l1mhz`, `ring_flicker_l1mhz`,
 `pump_white_a2_hz`, `pump_flicker_a2`, `pump_on_s`, `refbuf_sigma_s`, `outbuf_sigma_s`. The model
-and loop benches call it at the 640 MHz band and vctl of their corner; the model turns the terms
-into seeded per-edge noise and the integrated jitter (`tervane_model.jitter`). At most two ngspice
-processes run at a time. The arithmetic has known-answer tests in `tests/test_noise.py`.
+bench calls it at the 640 MHz band and vctl of the typical corner, the jitter row's only corner;
+`python3 -m benches.noise --params FILE` calls it at any corner's 640 MHz point from that corner's
+model-bench parameters file and prints the model's estimate there. The model turns the terms into
+seeded per-edge noise and the integrated jitter (`tervane_model.jitter`). At most two ngspice
+processes run at a time (one with TERVANE_WORKERS=1). The arithmetic has known-answer tests in `tests/test_noise.py`.
 
 ## Method
 
@@ -35,13 +37,23 @@ output) held by voltage sources at 24 points of the free-running cycle, vctl at 
 short-circuit noise current into s3, sensed through the holding source by a current-controlled
 voltage source (1 V/A). ngspice 45 prints, for each BSIM4 device of the kit, its total and the
 terms `.1overf` (flicker), `.id` (channel thermal), `.rd`, `.rs`, `.rg`, the body resistances
-`.rb*` and the gate currents `.ig*`; resistors give `_thermal` and `_1overf`. Flicker is the
-`.1overf` term, thermal the device's total less its flicker. Stage 3's devices are local (one set a
-stage, uncorrelated between stages); tv_line's bias replica (XMNB, XMNB0, XMPD: vbp) and its bit
-inverters are common to all five stages. Any negative or non-finite density, a flicker term above
-its total, device terms that miss the total, or a run on KLU fails. The design holds no
-nfet_g5v0d10v5 (whose fully-on thermal noise the kit gives negative); every density of the
-01v8 devices here, the fully-on band switches included, was non-negative at all three corners.
+`.rb*` and the gate currents `.ig*`; resistors give `_thermal` and `_1overf`. Every noise deck sets
+`sqrnoise`, so these are power densities with the sign ngspice computed (without it ngspice writes
+their square roots, and a negative one as NaN); a spectrum of another plot name fails. Flicker is
+the `.1overf` term, thermal the device's total less its flicker. Stage 3's devices are local (one
+set a stage, uncorrelated between stages); tv_line's bias replica (XMNB, XMNB0, XMPD: vbp) and its
+bit inverters are common to all five stages. A non-finite value, a negative term or device total,
+a flicker term above its device's other terms, a device's terms that miss its total, device totals
+that miss the spectrum, or a run on KLU fails, with one exception kept as the kit gives it: a
+MOSFET's channel term `.id`. The kit's BSIM4 4.5 model (tnoiMod = 1) writes it as
+((beta (gm + gmbs) + gds)^2 - theta^2 (gm + gmbs + gds)^2) / (Ids / Vds) with theta =
+rnoib (1 + tnoib Leff (Vgsteff / EsatL)^2) unbounded (later BSIM4 versions bound it below 0.9); a
+device fully on at zero drain current (gm = 0) gets gds (1 - theta^2), negative where theta > 1,
+where the channel's true noise is its Johnson noise 4kT gds. This happens at ff_cold in the mux's
+tristate stacks (below). A negative `.id` passes only while its device's total stays non-negative
+and all such terms together stay below 1e-6 of the spectrum at every frequency (`NEG_SHARE`), so
+that no figure can show it. The design holds no nfet_g5v0d10v5 (whose fully-on thermal noise the
+kit gives negative).
 
 Phase noise, after Hajimiri and Lee ("A general theory of phase noise in electrical
 oscillators"), with one-sided PSDs S (A^2/Hz), offset df, dw = 2 pi df and <.> the mean over one
@@ -102,7 +114,71 @@ refbuf 0.078 ps, outbuf 0.062 ps, about a tenth of the static figures in the tab
 3.4e-23 (outbuf). The static figures stay in the parameters file, as the upper estimate. Wall
 time 401 s, one ngspice process.
 
-## Figures (schematic)
+## The estimate at the three corners (schematic)
+
+Every figure here is an **estimate** (simulated sensitivities and `.noise`, no noisy transient),
+on the **schematic**, commit 006a5a5 (circuits as at 4d7e4d5), one ngspice process at a time
+(TERVANE_WORKERS=1) on a machine shared by other runs (load about 5 on 8 cores). Runs:
+
+- tt: `signoff sim build/cfg/tervane_noise_tt.toml model --corner tt` (a copy of the project's
+  configuration; 1155 s), which makes the noise inputs and `jitter_rms_ps = 0.9179` (the jitter row,
+  met); then `python3 -m benches.noise --params <that run's params.json>` with the SIGNOFF_*
+  variables of that run (181 s), for the details in the table: 0.919 ps, at the lock vctl of the
+  model's search (0.8729 V) where the bench measured at 0.8728 V.
+- ss_hot and ff_cold: `signoff sim build/cfg/tervane_noise_<ss|ff>.toml model --corner
+  ss_hot|ff_cold` (1495 s and 1565 s; block measurements and the model, no noise inputs: the model
+  bench bounds jitter at tt only), then `python3 -m benches.noise --params <its params.json>` with
+  that run's SIGNOFF_* variables (187 s and 355 s). (The ff_cold model-bench run was on commit
+  5ccface, which differs from 006a5a5 only in benches/noise.py, not run by that bench there.)
+
+| term | tt (band 11, 0.873 V) | ss_hot (band 13, 0.894 V) | ff_cold (band 6, 0.975 V) |
+|---|---|---|---|
+| f0_hz | 643.1 MHz | 646.7 MHz | 643.0 MHz |
+| ring_thermal_l1mhz | 1.70e-11 (-107.7 dBc/Hz) | 3.31e-11 (-104.8) | 7.75e-12 (-111.1) |
+| ring_flicker_l1mhz | 8.78e-11 (-100.6 dBc/Hz) | 9.89e-11 (-100.0) | 7.19e-11 (-101.4) |
+| flicker's share of the ring's L at 1 MHz | 84 % | 75 % | 90 % |
+| thermal period jitter sqrt(L df^2 / f0^3) | 0.252 ps | 0.350 ps | 0.171 ps |
+| pump_white_a2_hz, pump_flicker_a2 | 9.14e-23, 2.22e-17 | 8.23e-23, 2.59e-17 | 1.01e-22, 1.80e-17 |
+| w + k/f misfit, rms relative | 9 % | 21 % | 6 % |
+| pump_on_s (UP, DN) | 210.6 ps (210.9, 210.2) | 284.4 ps (285.0, 283.9) | 161.0 ps (161.3, 160.6) |
+| refbuf_sigma_s | 0.814 ps (1.803 with flicker) | 1.599 ps (3.223) | 0.394 ps (0.928) |
+| refbuf: t_r, slew at vdd/2, v_n,rms | 84.6 ps, 19.7 V/ns, 16.0 mV | 102.5 ps, 16.2 V/ns, 25.9 mV | 69.9 ps, 24.4 V/ns, 9.6 mV |
+| outbuf_sigma_s | 0.741 ps (1.694 with flicker) | 1.476 ps (3.142) | 0.361 ps (0.863) |
+| Gamma_rms / Gamma_dc | 0.368 / -0.021 | 0.429 / -0.049 | 0.386 / -0.003 |
+| ISF peaks (phase) | +0.72 (0.00), -0.67 (0.52) | +0.86 (0.98), -0.84 (0.52) | +0.71 (0.00), -0.63 (0.47) |
+| C_node (s3), q_max | 82.5 fF, 149 fC | 70.6 fF, 121 fC | 124.5 fF, 235 fC |
+| kick fit residual | 0.007 ps | 0.025 ps | 0.013 ps |
+| half-charge ratio (rms apart) | 1.034 (7.5 %) | 0.987 (4.3 %) | 1.059 (9.7 %) |
+| stage thermal PSD, 1 GHz / 1 MHz | 0.83 | 0.84 | 0.90 |
+| negative channel terms `.id` (share of the spectrum) | none | none | tv_mux XMNr0 (24 of 24 points), XMNf0, XMNf1 (11 of 24): at most 8.3e-10 |
+| **jitter estimate, 10 kHz-40 MHz** (model, seed 1) | **0.919 ps** | **1.665 ps** | **0.511 ps** |
+| reference buffer alone (share of the variance) | 0.764 ps (69 %) | 1.476 ps (79 %) | 0.373 ps (53 %) |
+| ring thermal alone | 0.357 ps (15 %) | 0.493 ps (9 %) | 0.242 ps (22 %) |
+| output buffer alone | 0.261 ps (8 %) | 0.520 ps (10 %) | 0.127 ps (6 %) |
+| ring flicker alone | 0.202 ps (5 %) | 0.222 ps (2 %) | 0.180 ps (12 %) |
+| pump and bias alone | 0.141 ps (2 %) | 0.157 ps (1 %) | 0.116 ps (5 %) |
+
+The sources alone add in power to within 0.6 % of each total (0.996, 0.997, 0.994 of its
+square). The specification bounds jitter at tt only (at most 8 ps); the ss_hot and ff_cold figures
+are recorded here, not judged. At every corner the reference buffer leads, and its figure is the
+static method's upper estimate (about ten times the switching estimate at tt, above); ss_hot is
+the worst corner by 1.8x, from the buffers' slower edges and the ring's thermal noise. The same
+devices lead the ring's noise at all three corners: stage 3's switching NMOS XMN (flicker 5.7e-11,
+5.6e-11 and 6.6e-11 of L at 1 MHz at tt, ff_cold and ss_hot), then the common bias replica
+(XMNB0, XMPD, XMNB).
+
+**The negative channel terms at ff_cold.** tv_mux's tristate NMOS XMNr0 (gate on ref, held high)
+sits fully on under its select device XMNr1 (off): Vgs 1.89 V, Vds 2e-14 V, Id 6e-16 A, gds
+25.5 mS; XMNf0 and XMNf1 likewise while fbk is high. One such device alone (7.5/0.15, gate at
+vdd, drain and source held at 0 V, a throw-away deck on each corner's header) gives `.id` / 4kT gds
+= +0.56 at tt, +0.68 at ss_hot and -0.015 at ff_cold (theta about 1.007), while a 5/0.15 device,
+the width of these NMOS before commit 64aa155, gives +0.35 at ff_cold (theta about 0.81): the two
+widths fall in different bins of the kit's model, consistent with the clean ff_cold runs of the
+ring before that commit. Where theta^2 - 1 = 0.015 the channel's Johnson noise is about 70 times the magnitude of
+the kit's negative term, so these devices' true channel noise at s3 is at most about 6e-8 of the
+spectrum: no figure above can show it either way.
+
+## Development figures (schematic, sources of commit acb52ba)
 
 Development runs, `python3 -m benches.noise --band B --vctl V` with the SIGNOFF_* variables set by
 hand: signoff's corner headers (copied from the headers that `signoff sim signoff/tervane.toml line
@@ -152,7 +228,8 @@ through the trim gate; above, the thermal noise of the DN mirror MN1 and its rep
 the UP mirror MP1. The fit keeps the 10 kHz-2 MHz integral; at ss_hot the spectrum falls faster
 than 1/f below 50 kHz (22 % misfit).
 
-**Jitter from these terms** (model, `scripts/plot_phase_noise.py`, doc/img/phase_noise_tt.png):
+**Jitter from these terms** (model, `scripts/plot_phase_noise.py`, doc/img/phase_noise_tt.png;
+superseded by the model bench's own runs above):
 with the tt terms above and the loop parameters of the hand-written example
 (tests/cases/params_example_tt.json: band 12, vctl 0.718 V, beta 0.141), seed 1, the model's
 estimate is 0.83 ps rms over 10 kHz-40 MHz: reference buffer 0.70, ring thermal 0.29, output
@@ -217,3 +294,11 @@ holds these terms from the same function) once that bench runs through.
    the node's 10-90 % time about its crossing; the ISF was still at its peak at the late end (the
    next stage responds after the crossing). Fix: -1 to +3 times; still not fully closed for the
    mux gate's falling edge (stated above as a lower estimate).
+11. **Non-finite `.noise` values at every bias point of the stage run at ff_cold** (revised ring;
+   the model bench then exited non-zero at that corner). Cause: ngspice writes each noise term as the
+   square root of its power density, and the kit's channel term `.id` of three of tv_mux's
+   tristate NMOS, fully on at zero current, is negative there (theta just above 1, see "The
+   negative channel terms at ff_cold"): its square root is NaN. Fix: `set sqrnoise` in every noise
+   deck (power densities with their signs; a spectrum written without it fails), and a negative
+   `.id` kept as the kit gives it while its device's total is non-negative and all such terms stay
+   below 1e-6 of the spectrum; any other negative term or total still fails.
