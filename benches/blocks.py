@@ -20,8 +20,10 @@ $SIGNOFF_DIR:
   (benches/window.py) when that module offers them; otherwise the window at 640 MHz alone, in
   the ring with injection on, and the path from the line bench's static mux match check, each
   said so in the log and in the parameters file's "about" text;
-- lockwin: the lock window's tolerance, 0.05 T, as the architecture sets it (section 2): there
-  is no tv_lockwin cell to measure yet, and the parameters file says so;
+- lockwin: tv_lockwin's early and late tolerances at 400, 640 and 800 MHz, each the
+  reference's offset at which the flag starts, from benches/lockwin.py's lockwin_params (a
+  window of the ring as tv_mdll builds it, replayed into copies of the cell with the reference
+  moved, bisected to 0.001 T);
 - bias: the time from bias_en's rise until the pump's current is within 5 % of its final value.
 
 Sense (architecture, section 1): higher vctl, faster line; the reference first, UP, vctl up.
@@ -38,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, spice
+from benches import lockwin, measure, spice
 
 N = 8                      # multiply ratio
 F_REF = 80e6               # the specification's reference, Hz
@@ -64,7 +66,8 @@ SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
 FIRST_GUESS = 5.5e-9       # s, period guess of a chain's first band at 0.4 V (lengthened if
                            # short; tt band 0: 5.1 ns at 0.4 V)
 T_RESTART = 0.3e-9         # the reference's rise that releases the force flop
-LOCKWIN_TOL = 0.05         # architecture, section 2 (no tv_lockwin cell yet)
+LOCKWIN_TOL = 0.05         # the architecture's tolerance (section 2): a placeholder in the
+                           # provisional parameters only; the file holds tv_lockwin's measured ones
 ROOT = Path(__file__).resolve().parent.parent
 MDLL = ROOT / "spice" / "tv_mdll.spice"
 KIT_HD = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -950,9 +953,11 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     Phase 1, at most WORKERS ngspice runs at a time: the ladder's taps (first: they set the
     period table's grid), then its step, the loop capacitor, the bias start-up and the ring's
     period table. Phase 2, at the 640 MHz operating point that the search picks on the table:
-    the window and injection path, the pump's DC currents, the leakage, and the PFD and pump at
-    three skews; with NOISE, then benches/noise.py's measure_noise at that point. info holds the operating point, the measured figures for the log,
-    and info["noise_error"] when the noise measurement failed (params then has no "noise")."""
+    the window and injection path, the lock window's tolerances (400, 640, 800 MHz), the pump's
+    DC currents, the leakage, and the PFD and pump at three skews; with NOISE, then
+    benches/noise.py's measure_noise at that point. info holds the operating point, the
+    measured figures for the log, and info["noise_error"] when the noise measurement failed
+    (params then has no "noise")."""
     folder = Path(folder)
     info = {}
     v_taps = ladder_taps(env, folder / "ladder")
@@ -985,13 +990,17 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     info.update(band=band, tap=tap, f_tap=f_tap, v_op=v_op, interp=interp)
     log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
         "%.4f V (%s)" % (band, tap, f_tap / 1e6, v_op, interp))
-    with ThreadPoolExecutor(max_workers=6) as ex:
+    with ThreadPoolExecutor(max_workers=7) as ex:
         fw = ex.submit(window_params, env, folder / "window", period_fn, v_taps, vgrid)
+        flw = ex.submit(lockwin.lockwin_params, env, folder / "lockwin", period_fn, v_taps, vgrid)
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
               for x in PD_SKEWS_PS]
         window, inject, win_about = fw.result()
+        lockwin_section, lockwin_notes = flw.result()
+        for note in lockwin_notes:
+            log(note)
         i_up, i_dn = fi.result()
         leak = fl.result()
         q = [f.result() for f in fq]
@@ -1024,9 +1033,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         "ladder": {"v_tap_v": v_taps, "tau_s": results["tau"]},
         "window": dict(window, about=win_about),
         "inject": inject,
-        "lockwin": {"tol_frac": LOCKWIN_TOL,
-                    "about": "the architecture's tolerance (section 2), not a measurement: the "
-                             "lock window's tolerances are the modes bench's"},
+        "lockwin": lockwin_section,
         "bias": {"startup_s": results["bias"]},
     }
     if "noise" in info:
@@ -1054,7 +1061,8 @@ def provisional(env, vgrid, table, v_taps, results, cap):
             "pump": {"gain_a": 1e-4, "null_s": 0.0, "icp_a": 1e-4, "leak_a": 0.0},
             "cap_f": cap, "ladder": {"v_tap_v": v_taps, "tau_s": results["tau"]},
             "window": {"freq_hz": [640e6], "open_frac": [0.3], "close_frac": [0.3]},
-            "inject": {"path_s": 0.0}, "lockwin": {"tol_frac": LOCKWIN_TOL},
+            "inject": {"path_s": 0.0},
+            "lockwin": {"tol_early_frac": LOCKWIN_TOL, "tol_late_frac": LOCKWIN_TOL},
             "bias": {"startup_s": results["bias"]}}
 
 
@@ -1085,9 +1093,12 @@ def print_params(params):
     log("  window: " + "; ".join("%.0f MHz opens %.3f T before, closes %.3f T after"
                                  % (f / 1e6, o, c) for f, o, c in
                                  zip(w["freq_hz"], w["open_frac"], w["close_frac"])))
-    log("  injection path %+.2f ps; lock-window tolerance %.3f T; bias start-up %.1f ns"
-        % (params["inject"]["path_s"] * 1e12, params["lockwin"]["tol_frac"],
-           params["bias"]["startup_s"] * 1e9))
+    log("  injection path %+.2f ps; bias start-up %.1f ns"
+        % (params["inject"]["path_s"] * 1e12, params["bias"]["startup_s"] * 1e9))
+    lw = params["lockwin"]
+    log("  lock window: " + "; ".join("%.0f MHz early %.4f T, late %.4f T" % (f / 1e6, a, b)
+                                      for f, a, b in zip(lw["freq_hz"], lw["tol_early_frac"],
+                                                         lw["tol_late_frac"])))
     if "noise" in params:
         log("  noise (estimate): " + ", ".join("%s %.4g" % kv for kv in params["noise"].items()
                                                if kv[0] != "about"))
