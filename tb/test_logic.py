@@ -94,10 +94,13 @@ async def stay_locked(L, c, cycles, what):
     errs = [e for tf, e in L.m.errors[n0:]]
     if errs:
         T = 1.0 / (L.p.n * L.m.f_ref_hz)
-        worst = max(abs(e) for e in errs[-16:])
-        c.check("in-lock error within the lock window's tolerance %s" % what,
-                worst < L.p.lock_tol * T, "last 16 windows: worst |e| %.1f ps, tolerance %.1f ps"
-                % (worst * 1e12, L.p.lock_tol * T * 1e12))
+        # e > 0: the ring's edge late, the reference early (the early side's tolerance)
+        te, tl = (x * T for x in L.p.lockwin_tols(1.0 / T))
+        early, late = max(errs[-16:]), -min(errs[-16:])
+        c.check("in-lock error within the lock window's tolerances %s" % what,
+                early < te and late < tl,
+                "last 16 windows: reference up to %.1f ps early (tolerance %.1f ps), %.1f ps late "
+                "(tolerance %.1f ps)" % (early * 1e12, te * 1e12, late * 1e12, tl * 1e12))
 
 
 async def locked_loop(dut, c, p, f_ref, seed):

@@ -357,17 +357,91 @@ def test_stuck_reference_high_and_low():
         assert not [1 for t, n, x in evs if n == "ref" and t > 4 * T_REF + 1e-15]
 
 
-def test_lock_window_flags_early_and_late_by_the_tolerance():
-    """tol 0.05 T: a ring 0.1 T late (reference early) flags early, 0.1 T early flags late,
-    0.02 T either way flags nothing (G tiny, so the error is held by the preset alone)."""
-    p = linear(g=1e-15)
+def _flag_read(p, frac):
+    """The flags raised in the first window with the ring's own edge FRAC T after the
+    reference's rise (band 8, 0.8 V: 640 MHz on the linear ring; G tiny, so the error is held
+    by the preset alone)."""
     T = tm.ring_period(p, 8, 0.8)
+    m = Mdll(p, F_REF)
+    m.preset_track(8, 0.8, frac * T)
+    evs = m.advance_to(0.9 * T_REF)
+    return [n for t, n, v in evs if n in ("early", "late") and v == 1]
+
+
+def test_lock_window_flags_early_and_late_by_the_tolerance():
+    """One tolerance of 0.05 T both sides: a ring 0.1 T late (reference early) flags early,
+    0.1 T early flags late, 0.02 T either way flags nothing."""
+    p = linear(g=1e-15).replace(**{"lockwin": {"tol_early_frac": 0.05, "tol_late_frac": 0.05}})
     for frac, want in ((0.1, "early"), (-0.1, "late"), (0.02, None), (-0.02, None)):
-        m = Mdll(p, F_REF)
-        m.preset_track(8, 0.8, frac * T)
-        evs = m.advance_to(0.9 * T_REF)
-        got = [n for t, n, v in evs if n in ("early", "late") and v == 1]
-        assert got == ([want] if want else []), frac
+        assert _flag_read(p, frac) == ([want] if want else []), frac
+
+
+def test_lock_window_uses_each_side_its_own_tolerance():
+    """Early from 0.03 T, late from 0.08 T: the reference 0.05 T early (ring late) flags early,
+    0.05 T late does not flag, 0.09 T late flags late, 0.025 T early does not; with the two
+    tolerances swapped, each answer turns round."""
+    p = linear(g=1e-15).replace(**{"lockwin": {"tol_early_frac": 0.03, "tol_late_frac": 0.08}})
+    for frac, want in ((0.05, ["early"]), (-0.05, []), (-0.09, ["late"]), (0.025, [])):
+        assert _flag_read(p, frac) == want, frac
+    q = p.replace(**{"lockwin": {"tol_early_frac": 0.08, "tol_late_frac": 0.03}})
+    for frac, want in ((0.05, []), (-0.05, ["late"]), (0.09, ["early"]), (-0.025, [])):
+        assert _flag_read(q, frac) == want, frac
+
+
+def test_lock_window_tolerance_follows_frequency():
+    """Tolerances by frequency, early 0.04 / 0.064 / 0.08 T and late 0.05 / 0.08 / 0.10 T at
+    400 / 640 / 800 MHz (a fixed delay, 100 and 125 ps): at 640 MHz a reference 0.07 T early
+    flags early (0.064) and 0.07 T late does not (0.08); between the points linear, at 520 MHz
+    0.052 T and 0.065 T; held at the ends."""
+    lw = {"freq_hz": [400e6, 640e6, 800e6], "tol_early_frac": [0.04, 0.064, 0.08],
+          "tol_late_frac": [0.05, 0.08, 0.10]}
+    p = linear(g=1e-15).replace(lockwin=lw)
+    assert p.lockwin_tols(520e6) == (approx(0.052), approx(0.065))
+    assert p.lockwin_tols(300e6) == (approx(0.04), approx(0.05))
+    assert p.lockwin_tols(900e6) == (approx(0.08), approx(0.10))
+    assert _flag_read(p, 0.07) == ["early"]
+    assert _flag_read(p, -0.07) == []
+    assert _flag_read(p, -0.085) == ["late"]
+    assert _flag_read(p, 0.06) == []
+
+
+def test_params_lockwin_forms_and_an_older_single_tolerance():
+    """Numbers without frequencies hold at every frequency; an older file's single tol_frac is
+    read as both tolerances and written back in the two-key form."""
+    d = example_dict()
+    d["lockwin"] = {"tol_early_frac": 0.045, "tol_late_frac": 0.07, "about": "text"}
+    p = Params.from_json(d)
+    assert p.lockwin_tols(400e6) == (0.045, 0.07) and p.lockwin_tols(800e6) == (0.045, 0.07)
+    d["lockwin"] = {"tol_frac": 0.05}
+    p = Params.from_json(d)
+    assert p.lockwin_tols(640e6) == (0.05, 0.05)
+    assert p.to_dict()["lockwin"] == {"tol_early_frac": 0.05, "tol_late_frac": 0.05}
+    assert Params.from_json(p.to_dict()).lockwin_tols(500e6) == (0.05, 0.05)
+
+
+@pytest.mark.parametrize("lw, key", [
+    ({"tol_frac": 0.05, "tol_early_frac": 0.05}, "stands alone"),
+    ({"tol_early_frac": 0.05}, "tol_late_frac' missing"),
+    ({"tol_early_frac": 0.05, "tol_late_frac": 0.05, "tol": 0.05}, "unknown key"),
+    ({"tol_early_frac": 0.5, "tol_late_frac": 0.05}, "tol_early_frac"),
+    ({"tol_early_frac": 0.05, "tol_late_frac": -0.01}, "tol_late_frac"),
+    ({"tol_early_frac": 0.40, "tol_late_frac": 0.05}, "inside the window"),
+    ({"tol_early_frac": 0.05, "tol_late_frac": 0.30}, "inside the window"),
+    ({"freq_hz": [400e6, 800e6], "tol_early_frac": [0.04, 0.08, 0.1],
+      "tol_late_frac": [0.05, 0.1]}, "3 values, 2 expected"),
+    ({"freq_hz": [800e6, 400e6], "tol_early_frac": [0.04, 0.08],
+      "tol_late_frac": [0.05, 0.1]}, "ascending"),
+    ({"freq_hz": [400e6, 800e6], "tol_early_frac": [0.04, 0.08],
+      "tol_late_frac": [0.05, 0.29]}, "at 800 MHz"),
+    ({"freq_hz": [400e6, 800e6], "tol_early_frac": 0.04, "tol_late_frac": [0.05, 0.1]},
+     "list of numbers"),
+    ("0.05", "must be an object"),
+])
+def test_params_garbled_lockwin_fails(lw, key):
+    d = example_dict()
+    d["lockwin"] = lw
+    with pytest.raises(ParamsError, match=key):
+        Params.from_json(d)
 
 
 def test_align_holds_the_line_and_restarts_on_the_reference():

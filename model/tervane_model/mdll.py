@@ -20,8 +20,10 @@ PFD, clipped to the window and reset at its close: e = t_f - t_ref_pd, t_ref_pd 
 rise clipped to [t_open, t_close]; charge Q = G (e - e0) onto C once both edges are in (at the
 close if the reference never came), while cp_en and the bias has started. vctl: pulled to the
 ladder's tap with tau while vc_en; held between windows while the pump is on; discharged by
-leak_a otherwise. Lock window: early when the reference is already high tol T before t_f, late
-when it is still low tol T after; each flag a pulse from t_f + tol T lasting 4 ring periods.
+leak_a otherwise. Lock window, with its two tolerances at 1/T (te, tl: the parameters' table,
+linear in frequency): early when the reference is already high te T before t_f, late when it
+is still low tl T after; each flag a pulse from the late sample, t_f + tl T, lasting 4 ring
+periods.
 Align: with align high, the first line fall (at the divider's clock) that finds the reference
 low sets the force flop: the line and divider are held; the next reference rise releases both
 and is the line's edge 0. Bypass: the output follows the reference; ring and divider held.
@@ -390,14 +392,16 @@ class Mdll:
             self._push(tf + T / 2, _P_INT, "clk", (tf, T))
 
     def _open(self, t_open, tf, T, o, c):
+        te, tl = self.p.lockwin_tols(1.0 / T)
         w = {"t_open": t_open, "t_f": tf, "t_close": tf + c * T, "T": T, "inj": False,
-             "t_rp": None, "fb": False, "charged": False}
+             "t_rp": None, "fb": False, "charged": False, "tol_early": te * T,
+             "tol_late": tl * T}
         self._win = w
         if self._ref_level(t_open) == 1:                  # early: injected at the opening
             w["t_rp"] = t_open
             self._inject(w, t_open + self.p.inject_path)
         self._push(tf, _P_INT, "fb", None)
-        self._push(tf + self.p.lock_tol * T, _P_INT, "sample", None)
+        self._push(tf + w["tol_late"], _P_INT, "sample", None)
         self._push(w["t_close"], _P_INT, "close", None)
 
     def _inject(self, w, te):
@@ -429,9 +433,9 @@ class Mdll:
             if w["t_rp"] is not None:
                 self._charge(w, t)
         elif kind == "sample":
-            tf, tol = w["t_f"], self.p.lock_tol * w["T"]
+            tf = w["t_f"]
             width = FLAG_PERIODS * w["T"]
-            if self._ref_level(tf - tol) == 1:
+            if self._ref_level(tf - w["tol_early"]) == 1:
                 self._push(t, _P_EXT, "early", 1, gen=False)
                 self._push(t + width, _P_EXT, "early", 0, gen=False)
             elif self._ref_level(t) == 0:

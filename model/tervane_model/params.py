@@ -17,7 +17,13 @@ number, or a file that is not JSON raises ParamsError naming the file and the ke
     window.freq_hz[j], open_frac[j], close_frac[j]
                                    the window around the ring's own 8th rising edge, by frequency
     inject.path_s                  ref->out less fbk->out in the window
-    lockwin.tol_frac               the lock window's tolerance, a fraction of T
+    lockwin.tol_early_frac, tol_late_frac
+                                   the lock window's tolerances, fractions of T: early when the
+                                   reference is high tol_early T before the ring's own edge at
+                                   fbk, late when it is still low tol_late T after it; numbers,
+                                   or lists by frequency with
+    lockwin.freq_hz[j]             (optional) the frequencies of those lists, ascending
+                                   (an older file's single lockwin.tol_frac is read as both)
     bias.startup_s                 pump usable this long after bias_en rises
     noise.{f0_hz, ring_thermal_l1mhz, ring_flicker_l1mhz, pump_white_a2_hz, pump_flicker_a2,
            pump_on_s, refbuf_sigma_s, outbuf_sigma_s}   (optional) the jitter estimate's inputs
@@ -40,7 +46,6 @@ SECTIONS = {
     "ladder": ("v_tap_v", "tau_s"),
     "window": ("freq_hz", "open_frac", "close_frac"),
     "inject": ("path_s",),
-    "lockwin": ("tol_frac",),
     "bias": ("startup_s",),
     "noise": NOISE_KEYS,
 }
@@ -92,6 +97,41 @@ def _section(where, d, name, required=True):
     if extra:
         raise ParamsError("%s: unknown key(s) in '%s': %s" % (where, name, ", ".join(extra)))
     return s
+
+
+def _lockwin(where, d):
+    """The lockwin section as (freq or None, early[], late[]): tol_early_frac and tol_late_frac,
+    numbers or lists as long as freq_hz; or an older file's single tol_frac, alone, for both."""
+    s = d.get("lockwin")
+    if s is None:
+        raise ParamsError("%s: section 'lockwin' missing" % where)
+    if not isinstance(s, dict):
+        raise ParamsError("%s: 'lockwin' must be an object" % where)
+    keys = set(s) - {COMMENT_KEY}
+    if "tol_frac" in keys:
+        if keys != {"tol_frac"}:
+            raise ParamsError("%s: 'lockwin.tol_frac' (one tolerance for both sides) stands alone,"
+                              " without %s" % (where, ", ".join(sorted(keys - {"tol_frac"}))))
+        x = _num(where, "lockwin.tol_frac", s["tol_frac"], lo=0, hi=0.5, lo_open=True,
+                 hi_open=True)
+        return None, np.array([x]), np.array([x])
+    extra = sorted(keys - {"tol_early_frac", "tol_late_frac", "freq_hz"})
+    if extra:
+        raise ParamsError("%s: unknown key(s) in 'lockwin': %s" % (where, ", ".join(extra)))
+    for k in ("tol_early_frac", "tol_late_frac"):
+        if k not in s:
+            raise ParamsError("%s: 'lockwin.%s' missing" % (where, k))
+    if "freq_hz" not in s:
+        return None, *(np.array([_num(where, "lockwin." + k, s[k], lo=0, hi=0.5, lo_open=True,
+                                      hi_open=True)]) for k in ("tol_early_frac", "tol_late_frac"))
+    freq = _vec(where, "lockwin.freq_hz", s["freq_hz"], ascending=True, lo=0, lo_open=True)
+    out = [freq]
+    for k in ("tol_early_frac", "tol_late_frac"):
+        v = _vec(where, "lockwin." + k, s[k], length=len(freq), lo=0, lo_open=True)
+        if np.any(v >= 0.5):
+            raise ParamsError("%s: 'lockwin.%s' must be below 0.5 of T" % (where, k))
+        out.append(v)
+    return tuple(out)
 
 
 class Params:
@@ -155,10 +195,18 @@ class Params:
         s = _section(where, d, "inject")
         self.inject_path = _num(where, "inject.path_s", s["path_s"])
 
-        s = _section(where, d, "lockwin")
-        self.lock_tol = _num(where, "lockwin.tol_frac", s["tol_frac"], lo=0, hi=0.5, lo_open=True, hi_open=True)
-        if np.any(self.lock_tol >= self.win_close) or np.any(self.lock_tol >= self.win_open):
-            raise ParamsError("%s: 'lockwin.tol_frac' must lie inside the window" % where)
+        self.lw_freq, self.lw_early, self.lw_late = _lockwin(where, d)
+        # both tolerances inside the window at every frequency: the four lines are piecewise
+        # linear in frequency and held at their ends, so their breakpoints are enough
+        grid = self.win_freq if self.lw_freq is None else np.union1d(self.win_freq, self.lw_freq)
+        for f in grid:
+            te, tl = self.lockwin_tols(f)
+            o, c = self.window_fracs(f)
+            if te >= o or tl >= c:
+                raise ParamsError("%s: the lock window's tolerances must lie inside the window: "
+                                  "at %.0f MHz early %.4f T against the opening's %.4f T, late "
+                                  "%.4f T against the close's %.4f T"
+                                  % (where, f / 1e6, te, o, tl, c))
 
         s = _section(where, d, "bias")
         self.bias_startup = _num(where, "bias.startup_s", s["startup_s"], lo=0)
@@ -206,7 +254,7 @@ class Params:
             "window": {"freq_hz": self.win_freq.tolist(), "open_frac": self.win_open.tolist(),
                        "close_frac": self.win_close.tolist()},
             "inject": {"path_s": self.inject_path},
-            "lockwin": {"tol_frac": self.lock_tol},
+            "lockwin": self._lockwin_dict(),
             "bias": {"startup_s": self.bias_startup},
         }
         if self.about is not None:
@@ -230,6 +278,22 @@ class Params:
         return Params(d, where=self.where + " (modified)")
 
     # ---- derived figures -----------------------------------------------------------------------
+
+    def _lockwin_dict(self):
+        if self.lw_freq is None:
+            return {"tol_early_frac": float(self.lw_early[0]),
+                    "tol_late_frac": float(self.lw_late[0])}
+        return {"freq_hz": self.lw_freq.tolist(), "tol_early_frac": self.lw_early.tolist(),
+                "tol_late_frac": self.lw_late.tolist()}
+
+    def lockwin_tols(self, f_out):
+        """(early, late): the lock window's tolerances at output frequency f_out, fractions of
+        T; linear in frequency between the table's points and held at its ends (a fraction
+        linear in f is a fixed delay: the sampler's gate delays do not scale with T)."""
+        if self.lw_freq is None:
+            return float(self.lw_early[0]), float(self.lw_late[0])
+        return (float(np.interp(f_out, self.lw_freq, self.lw_early)),
+                float(np.interp(f_out, self.lw_freq, self.lw_late)))
 
     def window_fracs(self, f_out):
         """(open_frac, close_frac) at output frequency f_out, linear in frequency between the

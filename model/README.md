@@ -56,9 +56,14 @@ Between windows vctl is pulled to the ladder's tap, vctl -> v_tap + (vctl - v_ta
 while vc_en; held while the pump is on; and discharged at leak_a / C otherwise (also while
 cp_en waits for the bias start-up). vctl stays within 0..vdd.
 
-Lock window: a window's cycle is early when the reference is already high tol T before t_f,
-late when it is still low tol T after t_f; each flag is a pulse from t_f + tol T lasting 4 ring
-periods. Align: with align high, the first line fall (at the divider's clock) that finds the
+Lock window, with its two tolerances at the ring's frequency 1/T,
+
+    (te, tl) = the parameters' lockwin table at 1/T, linear in frequency, held at the ends
+
+(a tolerance linear in frequency is a fixed delay: tv_lockwin's are gate delays, not a share of
+the period): a window's cycle is early when the reference is already high te T before t_f,
+late when it is still low tl T after t_f; each flag is a pulse from the late sample, t_f + tl T,
+lasting 4 ring periods. Align: with align high, the first line fall (at the divider's clock) that finds the
 reference low sets the force flop: line and divider are held (q = 0000); the next reference rise
 releases both and is the line's edge 0 (t_e = t_ref + d), so the window surrounds the 8th rising
 edge after it. Bypass: the output follows the reference, ring and divider are held (q = 0, div =
@@ -87,7 +92,9 @@ that is not JSON raises `ParamsError` naming the file and the key.
   "window": {"freq_hz": [400e6, 640e6, 800e6], "open_frac": [..], "close_frac": [..]},
             # opens open_frac*T before the ring's own 8th rising edge at fbk, closes close_frac*T after
   "inject": {"path_s": d},       # ref->out less fbk->out in the window
-  "lockwin":{"tol_frac": 0.05},  # early: reference high tol*T before fbk's rise; late: low tol*T after
+  "lockwin":{"freq_hz": [400e6, 640e6, 800e6], "tol_early_frac": [..], "tol_late_frac": [..]},
+            # early: the reference high tol_early*T before fbk's rise; late: still low tol_late*T
+            # after it; freq_hz may be left out, with two numbers that hold at every frequency
   "bias":   {"startup_s": t},    # pump usable this long after bias_en rises
   "noise":  {"f0_hz": 640e6, "ring_thermal_l1mhz": a, "ring_flicker_l1mhz": b,
              "pump_white_a2_hz": w, "pump_flicker_a2": k, "pump_on_s": ton,
@@ -96,7 +103,12 @@ that is not JSON raises `ParamsError` naming the file and the key.
 
 `icp_a` is the pump's DC current, kept for reference: the loop uses the short-pulse gain G. The
 window fractions must be below 0.5 (the divider's clock comes about 0.5 T after fbk's rise) and
-the lock window's tolerance inside the window.
+the lock window's tolerances inside the window at every frequency (early below the opening's
+fraction, late below the close's). The model bench writes `lockwin` from tv_lockwin on
+transistors at its corner: at 400, 640 and 800 MHz, each tolerance the reference's offset at the
+cell's ref pin from fbk's armed rising edge at which the flag starts, bisected to 0.001 T (its
+`about` says how). An older file's single `"lockwin": {"tol_frac": x}` is still read, as both
+tolerances at every frequency, and is written back in the two-key form.
 
 ## The jitter estimate
 
@@ -125,6 +137,7 @@ noiseless.
 | call | returns |
 |---|---|
 | `Params.from_json(path_or_dict)`, `p.to_json(path)`, `p.to_dict()`, `p.replace(**{"pump.gain_a": g})` | the parameters (`ParamsError` if bad) |
+| `p.window_fracs(f_out)`, `p.lockwin_tols(f_out)` | (open, close) and (early, late), fractions of T at f_out, linear in frequency |
 | `ring_period(p, band, vctl)`, `line_gain(p, band, vctl)` | T (s), Kt = dT/dvctl (s/V, negative) |
 | `loop_gain(p, band, vctl)`, `bandwidth_hz(beta, f_ref)` | beta = N G \|Kt\| / C (negative with a wrong sense), beta f_ref / (2 pi) |
 | `beta_range(p, f_lo=400e6, f_hi=800e6)` | (beta_min, beta_max, (band, vctl) of each) over every band where f lies in the range |
@@ -184,7 +197,10 @@ ran 20 us at 80 MHz as 19,189 events (12,792 divider states) in 0.17 s on this m
   path d is used at the opening; none at the close).
 - The PFD's charge is linear in the error at every width (also for the long pulses of a stuck
   reference, where it tends to Icp times the width); it lands on C at once when both edges are in.
-- One tolerance for early and late; vctl ripple, the pump's settling after cp_en, supply noise,
-  duty cycle and half-periods are not modelled; outside the table's vctl range the ring is held.
+- The lock window's flags are pulses from the late sample (t_f + tl T), not from the window's
+  close to the next opening as tv_lockwin's are; a reference within a few ps of a tolerance, where
+  the cell's sampler has not resolved by the close, reads as one side of it. vctl ripple, the
+  pump's settling after cp_en, supply noise, duty cycle and half-periods are not modelled;
+  outside the table's vctl range the ring is held.
 - Noise: c and h from f0 are kept at every band; the ring's noise enters as period noise (no
   phase dependence inside a period); the reference source is noiseless.
