@@ -185,7 +185,8 @@ MAX_RUNS = 10           # replay runs a frequency, at most
 SEG_BEFORE = 0.05       # the replay runs from 0.05 T before the window opens
 SEG_AFTER = 0.25        # to 0.25 T after it closes
 READ_AFTER = 0.15       # flags read 0.15 T after the window's close (the output NORs settled)
-REPLAY_TMAX_S = 2e-12   # the replay's largest time step (0.0016 T at 800 MHz)
+REPLAY_TMAX_S = 2e-12   # the replay's largest time step (0.0016 T at 800 MHz; at 0.5 ps steps
+                        # and 0.5 mV sources both tolerances moved under 0.0001 T: tt, 640 MHz)
 AGREE_MAX = 0.002       # replay and ring: cke, ckl and refe within 0.002 T of each other
 REPLAY_TOL_V = 2e-3     # the replay's sources within 2 mV of the record (at an edge's 45 mV/ps,
                         # 0.05 ps)
@@ -331,8 +332,8 @@ def replay_flags(t, early_waves, late_waves, t_read, vdd):
     """Each copy's early and late flags at T_READ: (early, late, mid), two bool arrays (True:
     above vdd / 2) and the number of copies with a flag between 0.3 and 0.7 vdd. A flag is
     read at half the supply here, not as levels_at's logic level: a copy within about 1 ps of
-    a sampler's threshold has not resolved by the read (tt, 640 MHz: the flag rose from 0.3 to
-    1.5 V over 0.7 ps of offset), and that is where the flag starts. EARLY_WAVES, LATE_WAVES:
+    a sampler's threshold has not resolved by the read (tt, 640 MHz: the flag read 0.3 to
+    1.5 V over 1.2 ps of offset), and that is where the flag starts. EARLY_WAVES, LATE_WAVES:
     one vector a copy, each as long as T."""
     t = measure._times(t, "t", 2)
     vdd = measure._scalar(vdd, "vdd", positive=True)

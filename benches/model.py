@@ -3,7 +3,8 @@
 Run by signoff once a corner (python3 -m benches.model), every block as transistors through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
  1. the block measurements of benches/blocks.py (ring period table of all 16 bands, pump, leakage,
-    loop capacitor, PFD and pump gain and null, ladder, window and injection path, bias start-up)
+    loop capacitor, PFD and pump gain and null, ladder, window and injection path, the lock
+    window's early and late tolerances at 400, 640 and 800 MHz, bias start-up)
     and the noise estimate's inputs (benches/noise.py) at the 640 MHz operating point; the model's
     parameters file, params.json in $SIGNOFF_DIR, printed;
  2. the search of the architecture (section 2) emulated on the model's ring: the band by
