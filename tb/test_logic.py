@@ -96,11 +96,12 @@ async def stay_locked(L, c, cycles, what):
         T = 1.0 / (L.p.n * L.m.f_ref_hz)
         # e > 0: the ring's edge late, the reference early (the early side's tolerance)
         te, tl = (x * T for x in L.p.lockwin_tols(1.0 / T))
-        early, late = max(errs[-16:]), -min(errs[-16:])
+        hi, lo = max(errs[-16:]), min(errs[-16:])
         c.check("in-lock error within the lock window's tolerances %s" % what,
-                early < te and late < tl,
-                "last 16 windows: reference up to %.1f ps early (tolerance %.1f ps), %.1f ps late "
-                "(tolerance %.1f ps)" % (early * 1e12, te * 1e12, late * 1e12, tl * 1e12))
+                hi < te and -lo < tl,
+                "last 16 windows: errors %+.1f .. %+.1f ps (positive: the reference early), "
+                "tolerances %.1f ps early, %.1f ps late" % (lo * 1e12, hi * 1e12, te * 1e12,
+                                                            tl * 1e12))
 
 
 async def locked_loop(dut, c, p, f_ref, seed):
