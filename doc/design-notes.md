@@ -373,10 +373,11 @@ simulator was involved.
    scatters by a few % a seed (its power sits in the lowest bins): 10 % tolerance, against 41 % for
    a factor of 2 in k.
 
-Open: the built lock-window sampler (tv_lockwin) gives early and late as levels held until the
-next window, and its late tolerance is two gate delays rather than a fraction of T; the model
-gives one pulse a flagged window (4 ring periods) with one tolerance, as the model's interface
-states. The first ring period after a hold, the select path's delay at the window's edges, the
+Open: the built lock-window sampler (tv_lockwin) gives early and late as pulses from the
+window's close to the next opening, and both its tolerances are gate delays rather than fractions
+of T; the model gives one pulse a flagged window (4 ring periods), with the early and late
+tolerances that the model bench measures on tv_lockwin at 400, 640 and 800 MHz (section "The lock
+window's tolerances in the model"). The first ring period after a hold, the select path's delay at the window's edges, the
 pump's charge for long pulses (linear in G, never Icp), supply noise and duty cycle are not held
 (model README, "What the model does not hold").
 
@@ -603,3 +604,31 @@ Met in the whole `.ci/run` on a fresh clone of commit c3b0f37 (8 cores, nothing 
    put together: tv_lockwin gave levels held until the next window, tv_lockdet counts rising
    edges, so a run of dirty periods would have read as one). Fix: tv_lockwin's flags are pulses,
    one a dirty reference period (see "Modes, the lock window and the modes bench").
+
+## The lock window's tolerances in the model
+
+Met while building the model bench's measurement of tv_lockwin's early and late tolerances
+(benches/lockwin.py; its measuring function run alone through `signoff sim` on a copy of the
+configuration, tt, 640 MHz, band 11, schematic, one ngspice process; the loop note's block table
+says how the measurement goes).
+
+1. **The first replay ran for minutes.** 41 copies of tv_lockwin in one deck, one reference offset
+   each (every 0.01 T over +-0.2 T), each source a PWL of every recorded sample: stopped after 9
+   minutes at 4 GB. With the sources cut to within 2 mV of the record (20-40 points an edge) it
+   still ran past 9 minutes; 6 copies took 53 s and 12 copies 118 s, of which set-up 15 and 43 s.
+   Cause: the run's time grows faster than its count of copies (not analysed further), and a sweep
+   pays for every offset. Fix: two copies a run, one early and one late, each side bisected from
+   (0, 0.2) T: eight runs of about 5 s to a bracket of 0.001 T.
+2. **The replay's sampled reference missed the ring's by 32 ps**, while its two clocks agreed
+   within 0.5 ps (a ring run at a stale vctl, the reference 0.38 T late and past the close; the
+   copy's reference moved 754 ps earlier, inside the window). Cause: refe follows ref through three
+   gates whose load includes the samplers' master gates: 119 ps with the masters shut (ring,
+   after the close), 151 ps with them open (copy, before the sampling clocks). Fix: the first run
+   holds a copy at the ring's own offset, held to the ring on its flags, both clocks and refe
+   (0.0005 T apart since); later runs hold their clocks, which do not depend on the reference.
+3. **Flags near a threshold had no logic level** (the bisection taken to 0.0005 T): copies
+   0.0001 T apart read 0.32, 0.71 and 1.03 V 0.15 T after the close, and levels_at failed. Cause:
+   a sampler within about 1 ps of its threshold has not resolved by then (weak keepers, as
+   tv_lockwin's notes give them). Fix: the replay reads a flag at half the supply and counts the
+   copies between 0.3 and 0.7 vdd; 0.3 to 1.5 V spans 1.2 ps of offset, under the 0.001 T bracket
+   (1.6 ps at 640 MHz).

@@ -19,7 +19,7 @@ drawn (hand-written SPICE, junction areas, estimated wire loads).
 | ladder.v_tap_v | tv_vcinit, en high, one operating point a code, 64 codes in one run |
 | ladder.tau_s | vctl (tv_loopcap, the disabled pump) preset at tap 0, code 63, en rising through 300 ohm: ln of the distance to the final value fitted over 30 % .. 2 % of the step |
 | window, inject.path_s | benches/window.py's window_run (its deck: ring, divider, injection on, two reference cycles from the restart) at 400, 640 and 800 MHz, at the band the search picks on the model's ring and the vctl where the free ring runs at N f_ref; the path is the 640 MHz run's mean ref->out less fbk->out |
-| lockwin.tol_frac | 0.05, the architecture's tolerance (section 2); not a measurement: tv_lockwin's tolerances are the modes bench's |
+| lockwin.freq_hz, tol_early_frac, tol_late_frac | benches/lockwin.py's lockwin_params at 400, 640 and 800 MHz, each at the band the search picks on the model's ring and the vctl where the free ring runs at N f_ref. The record: the ring deck above with injection on, the reference from the pad source, one reference cycle from the restart (time step T / 250); its first window is kept at tv_lockwin's pins (ref, fbk, taps4, win). The replay: two copies of tv_lockwin driven by the record at fbk, taps4 and win (PWL within 2 mV, 2 ps steps) and at ref by the recorded reference moved in time, one early and one late, 5 fF on each output; each side bisected from (0, 0.2) T to a bracket under 0.001 T (8 runs), a flag read at half the supply 0.15 T after the close; the tolerance is the bracket's middle, the reference's offset e = t_ref - t_fbk at the cell's pins at which the flag starts. Moving the reference is all an offset changes at the pins: fbk, taps4 and win carry the ring's own edges, launched before the window opens. The first run holds a copy at the ring's own offset, which must give the ring's flags and whose two sampling clocks and sampled reference must cross within 0.002 T of the ring's cell's; every later run's first copy holds its clocks to the ring's. |
 | bias.startup_s | bias_en rising with the supply on, tv_bias feeding tv_pump (UP on) into a 0.85 V source: the time until the pump's current, in 10 ns means, stays within 5 % of its final value (3 us run) |
 
 At most two ngspice processes run at a time (one semaphore in blocks.py for every run, the window
@@ -84,6 +84,21 @@ window landed): bandwidth 0.614 MHz (row 1.6-2.4: missed), beta at 640 MHz 0.048
 thermal 0.234, ring flicker 0.166, pump 0.001, reference buffer 0.420, output buffer 0.261 ps
 alone), Icp 101.5 uA, PFD and pump 87.75 uA a unit of error (86.4 %), null +13.9 ps at 1.245 V,
 C 4.050 pF, leakage 1.5 pA, ladder tau 16.7 ns, bias start-up 1233 ns.
+
+**Model bench, tt, with tv_lockwin's measured tolerances** (commit dbe25a3, `signoff sim` on a
+copy of signoff/tervane.toml, TERVANE_WORKERS=1: one ngspice process; 06:46-07:17 UTC, 1825 s,
+the machine's load 5-9 on its 8 cores): lock-window tolerances early 0.0324 / 0.0590 / 0.0746 T
+(81.1 / 92.2 / 93.3 ps) and late 0.0438 / 0.0702 / 0.0911 T (109.4 / 109.8 / 113.9 ps) at 400 /
+640 / 800 MHz (bands 6, 11, 12), brackets at most 0.0008 T, the replay within 0.0007 T of the
+ring's cell, the ring's own first window clean at +0.034 / +0.057 / +0.037 T; their ngspice runs
+took 288 s of the blocks' 1790 s. Lock times 11.819 / 20.65 / 10.325 us at 80 / 50 / 100 MHz (RTL
+around the model, seed 1): the same cold starts on the same file with the architecture's single
+0.05 T give the same three times (tb/coldstart.py by hand; with 0.003 T the 80 MHz one moves to
+11.931 us): the measured tolerances do not move the lock times at tt. Bandwidth 1.945
+MHz, beta 0.052-0.262 (0.1528 at 640 MHz: band 11, tap 33, 0.8728 V), search residual 0.41 % at
+most, jitter 0.918 ps rms (estimate), Icp 100.55 uA, PFD and pump 86.76 uA a unit of error, null
++0.30 ps, C 4.05 pF, leakage 0.03 pA, ladder tau 16.72 ns, bias start-up 1233 ns, injection path
++0.91 ps; window 0.346 / 0.326 / 0.312 T before fbk and 0.261 / 0.280 / 0.291 T after.
 
 **Loop bench, tt, block part** (01:18-01:38 UTC, one worker; on the revised ring): the search
 picks band 11, tap 38 for 640 MHz, free ring at 640 MHz at 0.9485 V; bandwidth 1.726 MHz, beta

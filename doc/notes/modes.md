@@ -113,7 +113,20 @@ See the design notes, section "Modes, the lock window and the modes bench".
 - **Both tolerances are gate delays.** With s5 unbanked, taps4 leads fbk by about 20 ps; the
   early tolerance comes from two extra inverters, the late from five; neither scales with T
   (at 400 MHz the fractions fall by 0.625, at 800 MHz rise by 1.25). A buffered s3 tap would let
-  the early one track T.
+  the early one track T. The model bench measures both at its corner at 400, 640 and 800 MHz
+  (benches/lockwin.py: a window of the ring as tv_mdll builds it, replayed into copies of the
+  cell with the reference moved, bisected to 0.001 T; the loop note's block table), and the
+  model takes them by frequency. At tt (`signoff sim` model bench, commit dbe25a3, schematic):
+  early 81.1 / 92.2 / 93.3 ps (0.0324 / 0.0590 / 0.0746 T), late 109.4 / 109.8 / 113.9 ps
+  (0.0438 / 0.0702 / 0.0911 T) at 400 / 640 / 800 MHz, brackets at most 0.0008 T: nearly fixed
+  delays, the early one 11 ps shorter at 400 MHz. Read off that run's ring records (the first
+  window after the restart), taps4 no longer leads fbk on the revised ring: it rises 10.7 / 2.4 /
+  4.0 ps after fbk's armed edge at 400 / 640 / 800 MHz, and cke 80.1 / 69.8 / 71.1 ps after it
+  (ckl 186-188 ps; refe 143 ps after ref), so at 400 MHz the early sample comes 10 ps later; the
+  20 ps lead above is the modes runs' ring's.
+  This bench's own tt sweep (on the ring before 64aa155, steps of 0.02 T) read clean at 0.045 T
+  and flagged at 0.059 T early, clean at 0.060 T and flagged at 0.084 T late: the late figure
+  lies inside, the early one at the bracket's edge.
 - **Not run:** 400 and 800 MHz; mismatch seeds; the pump in the loop (vctl held); the logic; the
   PFD (capacitor estimates on its inputs); a holdover longer than 16 ns.
 - **Wall time:** about 16.5 minutes a corner with 2 ngspice processes (the aim was under 8):
