@@ -183,8 +183,9 @@ RESOLUTION = 0.001      # a side's bracket at the end, fraction of T (0.2 / 2^8 
                         # about 5 s each; the record takes about 45 s at tt)
 MAX_RUNS = 10           # replay runs a frequency, at most
 SEG_BEFORE = 0.05       # the replay runs from 0.05 T before the window opens
-SEG_AFTER = 0.25        # to 0.25 T after it closes
-READ_AFTER = 0.15       # flags read 0.15 T after the window's close (the output NORs settled)
+SEG_AFTER = 0.6         # to 0.6 T after it closes
+READ_AFTER = 0.5        # flags read 0.5 T after the window's close (at ss_hot, 640 MHz, they rise
+                        # 0.1-0.2 T after it: wind's two gates and the output NORs)
 REPLAY_TMAX_S = 2e-12   # the replay's largest time step (0.0016 T at 800 MHz; at 0.5 ps steps
                         # and 0.5 mV sources both tolerances moved under 0.0001 T: tt, 640 MHz)
 AGREE_MAX = 0.002       # replay and ring: cke, ckl and refe within 0.002 T of each other
@@ -267,15 +268,16 @@ def pwl_text(times, values):
 def record_deck(env, band, vctl, f_ref):
     """The ring deck of blocks.py (tv_mdll's ring, injection on) at BAND and VCTL, a reference
     at F_REF from the pad source (100 ps edges, 300 ohm) whose first rise restarts ring and
-    divider; one reference cycle and one output period, so that the first window closes
-    inside it; tv_lockwin's pins, outputs, sampling clocks and sampled reference written."""
+    divider; one reference cycle and 1.5 output periods, so that the first window and the
+    flags' read after it lie inside; tv_lockwin's pins, outputs, sampling clocks and sampled
+    reference written."""
     from benches import blocks
     t_ref = 1.0 / f_ref
     t_out = t_ref / blocks.N
     src = "pulse(0 {vdd} %gn %gp %gp %gp %gn)" % (blocks.T_RESTART * 1e9, EDGE_S * 1e12,
                                                  EDGE_S * 1e12, (t_ref / 2 - EDGE_S) * 1e12,
                                                  t_ref * 1e9)
-    tstop = math.ceil((blocks.T_RESTART + t_ref + t_out) * 1e10) * 1e-10
+    tstop = math.ceil((blocks.T_RESTART + t_ref + 1.5 * t_out) * 1e10) * 1e-10
     return blocks.ring_deck(env, band, "%.6f" % vctl, tstop, t_out / REC_STEPS, ref_src=src,
                             inject=True, out="rec.txt",
                             save=" ".join("v(xlw.%s)" % c if c in ("cke", "ckl", "refe")
@@ -332,8 +334,9 @@ def replay_flags(t, early_waves, late_waves, t_read, vdd):
     """Each copy's early and late flags at T_READ: (early, late, mid), two bool arrays (True:
     above vdd / 2) and the number of copies with a flag between 0.3 and 0.7 vdd. A flag is
     read at half the supply here, not as levels_at's logic level: a copy within about 1 ps of
-    a sampler's threshold has not resolved by the read (tt, 640 MHz: the flag read 0.3 to
-    1.5 V over 1.2 ps of offset), and that is where the flag starts. EARLY_WAVES, LATE_WAVES:
+    a sampler's threshold has not resolved by the read (tt, 640 MHz, read 0.15 T after the
+    close: 0.3 to 1.5 V over 1.2 ps of offset), and that is where the flag starts. EARLY_WAVES,
+    LATE_WAVES:
     one vector a copy, each as long as T."""
     t = measure._times(t, "t", 2)
     vdd = measure._scalar(vdd, "vdd", positive=True)
@@ -414,7 +417,8 @@ def measure_tolerance(env, band, vctl, f_ref, folder):
     N f_ref): the record, then the replay's bisection (see above). Returns a dict: early_frac,
     late_frac and their brackets (fractions of T = 1 / (N f_ref)), e0_frac and ring_flags (the
     recorded window's offset and the ring's flags there), agree_frac (the largest difference
-    of the replay's internal crossings from the ring's), runs (replay runs)."""
+    of the replay's internal crossings from the ring's), runs (replay runs), mid_levels (flags
+    read between 0.3 and 0.7 vdd: copies at a threshold)."""
     from benches import blocks
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
@@ -544,12 +548,13 @@ def lockwin_params(env, folder, period_fn, v_taps, vgrid):
         t_ps = 1e12 / (blocks.N * f_ref)
         notes.append("lock window at %.0f MHz (band %d, %.4f V): early %.4f T (%.1f ps, bracket "
                      "%.4f T), late %.4f T (%.1f ps, bracket %.4f T); the ring's window at "
-                     "%+.4f T reads %s; %d replay runs, within %.4f T of the ring's cell"
+                     "%+.4f T reads %s; %d replay runs (%d flags read between levels), within "
+                     "%.4f T of the ring's cell"
                      % (blocks.N * f_ref / 1e6, band, v, r["early_frac"], r["early_frac"] * t_ps,
                         r["early_bracket"], r["late_frac"], r["late_frac"] * t_ps,
                         r["late_bracket"], r["e0_frac"],
                         " ".join(n for n, f in zip(("early", "late"), r["ring_flags"]) if f)
-                        or "clean", r["runs"], r["agree_frac"]))
+                        or "clean", r["runs"], r["mid_levels"], r["agree_frac"]))
     width = max(max(r["early_bracket"], r["late_bracket"]) for r in res)
     section = {"freq_hz": [blocks.N * f for f in TOL_REFS],
                "tol_early_frac": [round(r["early_frac"], 5) for r in res],

@@ -632,3 +632,9 @@ says how the measurement goes).
    tv_lockwin's notes give them). Fix: the replay reads a flag at half the supply and counts the
    copies between 0.3 and 0.7 vdd; 0.3 to 1.5 V spans 1.2 ps of offset, under the 0.001 T bracket
    (1.6 ps at 640 MHz).
+4. **No early flag at ss_hot even 0.2 T early** (640 MHz, band 13): every copy read 0.79 V on
+   early at the read, 0.15 T after the window's close, under half of the 1.71 V supply. Cause:
+   at ss_hot the flags rise 0.1-0.2 T after the close (wind's two gates, then the output NORs);
+   the read came in the middle of that edge. Fix: the flags are read 0.5 T after the close (the
+   replay runs to 0.6 T after it, the record 1.5 T past the reference cycle): early 0.0801 T,
+   late 0.0926 T there; at tt the late tolerance moved by 0.0005 T, inside its bracket.

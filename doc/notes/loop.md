@@ -19,7 +19,7 @@ drawn (hand-written SPICE, junction areas, estimated wire loads).
 | ladder.v_tap_v | tv_vcinit, en high, one operating point a code, 64 codes in one run |
 | ladder.tau_s | vctl (tv_loopcap, the disabled pump) preset at tap 0, code 63, en rising through 300 ohm: ln of the distance to the final value fitted over 30 % .. 2 % of the step |
 | window, inject.path_s | benches/window.py's window_run (its deck: ring, divider, injection on, two reference cycles from the restart) at 400, 640 and 800 MHz, at the band the search picks on the model's ring and the vctl where the free ring runs at N f_ref; the path is the 640 MHz run's mean ref->out less fbk->out |
-| lockwin.freq_hz, tol_early_frac, tol_late_frac | benches/lockwin.py's lockwin_params at 400, 640 and 800 MHz, each at the band the search picks on the model's ring and the vctl where the free ring runs at N f_ref. The record: the ring deck above with injection on, the reference from the pad source, one reference cycle from the restart (time step T / 250); its first window is kept at tv_lockwin's pins (ref, fbk, taps4, win). The replay: two copies of tv_lockwin driven by the record at fbk, taps4 and win (PWL within 2 mV, 2 ps steps) and at ref by the recorded reference moved in time, one early and one late, 5 fF on each output; each side bisected from (0, 0.2) T to a bracket under 0.001 T (8 runs), a flag read at half the supply 0.15 T after the close; the tolerance is the bracket's middle, the reference's offset e = t_ref - t_fbk at the cell's pins at which the flag starts. Moving the reference is all an offset changes at the pins: fbk, taps4 and win carry the ring's own edges, launched before the window opens. The first run holds a copy at the ring's own offset, which must give the ring's flags and whose two sampling clocks and sampled reference must cross within 0.002 T of the ring's cell's; every later run's first copy holds its clocks to the ring's. |
+| lockwin.freq_hz, tol_early_frac, tol_late_frac | benches/lockwin.py's lockwin_params at 400, 640 and 800 MHz, each at the band the search picks on the model's ring and the vctl where the free ring runs at N f_ref. The record: the ring deck above with injection on, the reference from the pad source, one reference cycle and 1.5 T from the restart (time step T / 250); its first window is kept at tv_lockwin's pins (ref, fbk, taps4, win). The replay: two copies of tv_lockwin driven by the record at fbk, taps4 and win (PWL within 2 mV, 2 ps steps) and at ref by the recorded reference moved in time, one early and one late, 5 fF on each output; each side bisected from (0, 0.2) T to a bracket under 0.001 T (8 runs), a flag read at half the supply 0.5 T after the close; the tolerance is the bracket's middle, the reference's offset e = t_ref - t_fbk at the cell's pins at which the flag starts. Moving the reference is all an offset changes at the pins: fbk, taps4 and win carry the ring's own edges, launched before the window opens. The first run holds a copy at the ring's own offset, which must give the ring's flags and whose two sampling clocks and sampled reference must cross within 0.002 T of the ring's cell's; every later run's first copy holds its clocks to the ring's. |
 | bias.startup_s | bias_en rising with the supply on, tv_bias feeding tv_pump (UP on) into a 0.85 V source: the time until the pump's current, in 10 ns means, stays within 5 % of its final value (3 us run) |
 
 At most two ngspice processes run at a time (one semaphore in blocks.py for every run, the window
