@@ -220,3 +220,36 @@ def test_narrow():
     assert lockwin.narrow((0.0, 0.2), 0.1, False) == (0.1, 0.2)
     with pytest.raises(MeasureError):
         lockwin.narrow((0.05, 0.1), 0.12, False)
+
+
+# ---- the replay's deck -----------------------------------------------------------------------------
+
+def test_replay_deck_wires_each_copy_by_port_name(tmp_path):
+    """Two shifts: two reference sources and two cells, each cell's pins by name (the netlist's
+    port order, not the bench's), copy 0's clocks and sampled reference saved, then both copies'
+    flags; the second source's edge moved by the shift."""
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt tv_lockwin vss vdd fbk ref win taps4 late early\n.ends\n")
+    head = tmp_path / "header.spice"
+    head.write_text("* header\n")
+    env = {"SIGNOFF_NETLIST": str(net), "SIGNOFF_HEADER": str(head), "SIGNOFF_CORNER": "tt"}
+    t = np.linspace(0, 2e-9, 2001)
+    rec = {"t": t, "fbk": _edge(t, 1.0e-9), "taps4": _edge(t, 0.99e-9),
+           "win": _edge(t, 0.6e-9) - _edge(t, 1.4e-9), "ref": _edge(t, 1.01e-9)}
+    text = lockwin.replay_deck(env, rec, (0.5e-9, 1.8e-9), [0.0, -50 * PS], "test")
+    lines = text.splitlines()
+    cells = [x for x in lines if x.startswith("xlw")]
+    assert cells == ["xlw0 vss vdd fbk ref0 win taps4 l0 e0 tv_lockwin",
+                     "xlw1 vss vdd fbk ref1 win taps4 l1 e1 tv_lockwin"]
+    saves = [x for x in lines if x.startswith("save ")]
+    assert saves == ["save v(xlw0.cke) v(xlw0.ckl) v(xlw0.refe) v(e0) v(l0) v(e1) v(l1)"]
+    assert ".include %s" % head in text and ".include %s" % net in text
+
+    def pwl_of(name):
+        start = text.index("\n%s " % name) + 1
+        body = text[text.index("pwl(", start) + 4:text.index(")", start)]
+        x = np.array([float(v) for v in body.replace("\n+ ", " ").split()])
+        return x[::2], x[1::2]
+    for name, want in (("Vr0", 0.51e-9), ("Vr1", 0.46e-9), ("Vfbk", 0.5e-9)):
+        tt, vv = pwl_of(name)
+        assert np.interp(0.9, vv, tt) == pytest.approx(want, abs=0.05 * PS), name

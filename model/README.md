@@ -198,8 +198,8 @@ ran 20 us at 80 MHz as 19,189 events (12,792 divider states) in 0.17 s on this m
 - The PFD's charge is linear in the error at every width (also for the long pulses of a stuck
   reference, where it tends to Icp times the width); it lands on C at once when both edges are in.
 - The lock window's flags are pulses from the late sample (t_f + tl T), not from the window's
-  close to the next opening as tv_lockwin's are; a reference within a few ps of a tolerance, where
-  the cell's sampler has not resolved by the close, reads as one side of it. vctl ripple, the
+  close to the next opening as tv_lockwin's are, and they switch sharply at each tolerance, where
+  the cell's flag, not yet resolved, spreads over about a picosecond of offset. vctl ripple, the
   pump's settling after cp_en, supply noise, duty cycle and half-periods are not modelled;
   outside the table's vctl range the ring is held.
 - Noise: c and h from f0 are kept at every band; the ring's noise enters as period noise (no
