@@ -85,13 +85,15 @@ thermal 0.234, ring flicker 0.166, pump 0.001, reference buffer 0.420, output bu
 alone), Icp 101.5 uA, PFD and pump 87.75 uA a unit of error (86.4 %), null +13.9 ps at 1.245 V,
 C 4.050 pF, leakage 1.5 pA, ladder tau 16.7 ns, bias start-up 1233 ns.
 
-**Model bench, tt, with tv_lockwin's measured tolerances** (commit dbe25a3, `signoff sim` on a
-copy of signoff/tervane.toml, TERVANE_WORKERS=1: one ngspice process; 06:46-07:17 UTC, 1825 s,
-the machine's load 5-9 on its 8 cores): lock-window tolerances early 0.0324 / 0.0590 / 0.0746 T
-(81.1 / 92.2 / 93.3 ps) and late 0.0438 / 0.0702 / 0.0911 T (109.4 / 109.8 / 113.9 ps) at 400 /
-640 / 800 MHz (bands 6, 11, 12), brackets at most 0.0008 T, the replay within 0.0007 T of the
-ring's cell, the ring's own first window clean at +0.034 / +0.057 / +0.037 T; their ngspice runs
-took 288 s of the blocks' 1790 s. Lock times 11.819 / 20.65 / 10.325 us at 80 / 50 / 100 MHz (RTL
+**Model bench, tt, with tv_lockwin's measured tolerances** (commit ac112f1, `signoff sim` on a
+copy of signoff/tervane.toml, TERVANE_WORKERS=1: one ngspice process; 07:34-07:54 UTC, 1151 s,
+the machine's load 1-5 on its 8 cores): lock-window tolerances early 0.0324 / 0.0590 / 0.0730 T
+(81.1 / 92.2 / 91.3 ps) and late 0.0438 / 0.0697 / 0.0873 T (109.4 / 108.9 / 109.1 ps) at 400 /
+640 / 800 MHz (bands 6, 11, 12), brackets at most 0.0008 T, no flag read between levels, the
+replay within 0.0007 T of the ring's cell, the ring's own first window clean at +0.034 / +0.057 /
++0.037 T; their ngspice runs took 177 s of the blocks' 1134 s. (The same bench at dbe25a3, flags
+read 0.15 T after the close, gave the same at 400 MHz and 0.0702 / 0.0746 / 0.0911 T at 640 late,
+800 early and late: at 800 MHz the read caught the flags still rising.) Lock times 11.819 / 20.65 / 10.325 us at 80 / 50 / 100 MHz (RTL
 around the model, seed 1): the same cold starts on the same file with the architecture's single
 0.05 T give the same three times (tb/coldstart.py by hand; with 0.003 T the 80 MHz one moves to
 11.931 us): the measured tolerances do not move the lock times at tt. Bandwidth 1.945

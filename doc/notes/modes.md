@@ -116,10 +116,12 @@ See the design notes, section "Modes, the lock window and the modes bench".
   the early one track T. The model bench measures both at its corner at 400, 640 and 800 MHz
   (benches/lockwin.py: a window of the ring as tv_mdll builds it, replayed into copies of the
   cell with the reference moved, bisected to 0.001 T; the loop note's block table), and the
-  model takes them by frequency. At tt (`signoff sim` model bench, commit dbe25a3, schematic):
-  early 81.1 / 92.2 / 93.3 ps (0.0324 / 0.0590 / 0.0746 T), late 109.4 / 109.8 / 113.9 ps
-  (0.0438 / 0.0702 / 0.0911 T) at 400 / 640 / 800 MHz, brackets at most 0.0008 T: nearly fixed
-  delays, the early one 11 ps shorter at 400 MHz. Read off that run's ring records (the first
+  model takes them by frequency. At tt (`signoff sim` model bench, commit ac112f1, schematic):
+  early 81.1 / 92.2 / 91.3 ps (0.0324 / 0.0590 / 0.0730 T), late 109.4 / 108.9 / 109.1 ps
+  (0.0438 / 0.0697 / 0.0873 T) at 400 / 640 / 800 MHz, brackets at most 0.0008 T: nearly fixed
+  delays, the early one 11 ps shorter at 400 MHz. At 640 MHz the same measurement run alone
+  (schematic, band and vctl from the modes runs) read early 0.0801 T, late 0.0926 T at ss_hot
+  and early 0.0374 T, late 0.0527 T at ff_cold. Read off that run's ring records (the first
   window after the restart), taps4 no longer leads fbk on the revised ring: it rises 10.7 / 2.4 /
   4.0 ps after fbk's armed edge at 400 / 640 / 800 MHz, and cke 80.1 / 69.8 / 71.1 ps after it
   (ckl 186-188 ps; refe 143 ps after ref), so at 400 MHz the early sample comes 10 ps later; the
