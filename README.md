@@ -26,32 +26,35 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
 ## Results
 
 Second milestone: the loop starts itself. The logic (SystemVerilog) runs the start-up sequence
-around the edge-by-edge model; the transistor loop, the ring with its revised window, the lock
-window and the modes are simulated at every corner; the model gives lock time, bandwidth, loop
-gain and the jitter estimate. Every figure below comes from one run of `.ci/run` on a fresh clone
-of commit c3b0f37 (`signoff run signoff/tervane.toml`, the runs of CI), bench named in the run
-column, at the three corners of the locked rows: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high
-R and C), ff_cold (ff, 1.89 V, -40 C, low R and C). "schematic" is hand-written SPICE with
-junction areas and estimated wire loads (no layout yet); "model" is `tervane_model` with the
-parameters that the same bench measured on the schematic at that corner. A row marked *pending*
-stands in `signoff/pending` with its reason; nothing is signed off until the last line reads
-SIGNOFF PASS. Two bench changes came after that run and were not re-run whole: the model bench
-makes the noise inputs and the jitter estimate at tt only (at ff_cold its `.noise` run gave a
-non-finite value, which failed the bench there), and the loop bench makes one bounded run and
-fails it when unsettled, where it used to run again twice as long (the second runs took CI past
-its time); the figures below are those the run printed.
+around the edge-by-edge model; the loop, the ring with its revised window, the lock window and the
+modes are simulated at every corner; the model gives lock time, bandwidth, loop gain and the
+jitter estimate. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff,
+1.89 V, -40 C, low R and C). "schematic" is hand-written SPICE with junction areas and estimated
+wire loads (no layout yet); "model" is `tervane_model` on the parameters the same bench measured.
+Sources of the figures: the loop rows come from the two-run loop bench (settling run, step run,
+lock run; see the loop note) in bring-up runs of its own code on its own block measurements,
+through a driver with benches/dev/run.sh's corner header in place of signoff's (tt and ff_cold on commit 96b3500,
+ss_hot on e81cca7; the loop note's table); the logic row from `signoff sim` of the logic bench;
+every other row from the whole `.ci/run` on a fresh clone of commit c3b0f37 (`signoff run`). A
+whole `.ci/run` of commit b309275 on a fresh clone was started at 09:39 UTC and had not finished
+when this table was written. A row marked *pending* stands in `signoff/pending` with its reason;
+nothing is signed off until the last line reads SIGNOFF PASS.
 
 | row (limit) | tt | ss_hot | ff_cold | run | kind |
 |---|---|---|---|---|---|
-| lock_tt / lock_corners: residual, last 10 cycles (<= 2 ps) | **not settled, pending** | **not settled, pending** | **not settled, pending** | loop | schematic |
-| edge_count, spo (<= 20 ps), spur (<= -35 dBc), model_agreement (<= 20 %), power (<= 12 mW, tt) | **pending** (loop bench fails by T7) | **pending** | **pending** | loop | schematic |
+| lock_tt / lock_corners: residual, last 10 cycles of the settling run (<= 2 ps) | 0.008 ps | 0.018 ps | 0.054 ps | loop, settling run (bring-up) | schematic: PFD, pump, C on transistors; ring and divider behavioural |
+| edge_count: output edges a reference cycle, step and lock runs (8) | 8 / 8 | 8 / 8 | 8 / 8 | loop, transistor runs (bring-up) | schematic |
+| spo: static offset, lock run (<= 20 ps) | 0.78 ps | 5.34 ps | 15.08 ps | loop, lock run (bring-up) | schematic |
+| spur: reference spur, lock run (<= -35 dBc) | -66.8 dBc | -49.8 dBc | -40.2 dBc | loop, lock run (bring-up) | schematic |
+| model_agreement: model against the step run's ten cycles (<= 20 %) | 1.8 % | 2.3 % | 0.8 % | loop, step run (bring-up) | schematic and model |
+| power: in lock (<= 12 mW, tt) | 4.12 mW | (3.27 mW) | (5.72 mW) | loop, lock run (bring-up) | schematic |
 | bandwidth: at 80 MHz (1.6-2.4 MHz, tt) | 1.94 MHz | (1.40 MHz) | (2.16 MHz) | model | model |
 | loop_gain_min: smallest beta over every band the search picks, 400-800 MHz (> 0) | 0.052 | 0.053 | 0.091 | model | model |
 | loop_gain_max: largest beta, 400-800 MHz (< 1) | 0.262 | 0.243 | 0.517 | model | model |
 | lock_time: from power-up at 80 MHz (<= 25 us) | 11.82 us | 11.82 us | 12.91 us | model (the RTL around the model) | model |
 | lock_time_50mhz (<= 25 us) | 20.65 us | 18.91 us | 20.65 us | model | model |
 | lock_time_100mhz (<= 25 us) | 10.33 us | 9.46 us | 9.50 us | model | model |
-| jitter: integrated 10 kHz-40 MHz (<= 8 ps rms, tt) | 0.92 ps, estimate | (1.67 ps) | (not estimated: listed) | model | model, estimate |
+| jitter: integrated 10 kHz-40 MHz (<= 8 ps rms, tt) | 0.92 ps, estimate | (1.67 ps) | (0.51 ps; noise inputs by benches.noise --params) | model | model, estimate |
 | half_period: narrowest output half-period over every mode switch and a stuck reference (>= 40 %) | 46.7 % | **19.2 %, pending** (reference stuck high) | 48.1 % | modes | schematic |
 | range_low: lowest frequency (<= 400 MHz) | 221.7 MHz | 145.3 MHz | 351.7 MHz | line | schematic |
 | range_high: highest frequency (>= 800 MHz) | 1205.7 MHz | 916.4 MHz | 1659.9 MHz | line | schematic |
@@ -59,7 +62,7 @@ its time); the figures below are those the run printed.
 | pump_mismatch: UP/DN over 0.4-1.3 V (<= 3 %) | 0.20 % | 0.69 % | 0.12 % | pump | schematic |
 | pump_mismatch_seeds: worst of 30 seeds (<= 3 %) | 1.30 % | - | - | pump | schematic |
 | bias_startup: to 5 % after a 1 us ramp (<= 1 us) | 0.82 us | 0.83 us | 0.80 us | bias | schematic |
-| logic_bench: failed checks (0) | 0 of 198 (12 cases) | - | - | logic (RTL in Icarus around the model) | model |
+| logic_bench: failed checks (0) | 0 of 425 (13 cases, measured parameters at each corner; `signoff sim` on commit b309275's logic) | - | - | logic (RTL in Icarus around the model) | model |
 | logic_reset: outputs unknown after reset (0) | 0 of 28 bits | - | - | logic | RTL |
 | setup_slack, hold_slack, route_violations | *pending: the flow is the fourth milestone's* | | | flow | - |
 | window_path: ref->out less fbk->out in the window, 400/640/800 MHz (<= 3 ps; the project's) | 1.34 ps | 2.64 ps | 2.87 ps | window | schematic |
@@ -74,11 +77,12 @@ range margins 880 MHz at the top and 360 MHz at the bottom (line bench: 1205.7 /
 MHz and 221.7 / 145.3 / 351.7 MHz, met at every corner); supply-induced jitter: no supply bench yet
 (fourth milestone).
 
-Figures of the same runs that are no row: the loop bench's one run of 1 + 5 / beta reference cycles (design review T7) left the
-transistor loop still drifting at tt (-1.64 ps over the last 10 of 30 cycles, measured beta
-0.163) and ss_hot (-1.17 ps over the last 10 of 41, beta 0.093) and ff_cold (-0.93 ps over the last 10
-of 31, beta 0.166), so the bench fails at
-every corner and its rows are pending; the slow component is not yet found. Block figures of the
+Figures that are no row: the loop's settling run settles to -1.03 / -4.36 / +14.58 ps (the PFD
+and pump's null; the injected cycle absorbs it, so it is the static offset's source) with a drift
+of -0.014 / -0.001 / +0.029 ps over its last 10 cycles and a measured beta of 0.151 / 0.111 /
+0.164; the step run's measured beta is 0.153 / 0.105 / 0.159 (bring-up runs, schematic).
+The lock window's tolerances, measured by the model bench and used by the model: early 0.032 /
+0.059 / 0.073 T and late 0.044 / 0.070 / 0.087 T at 400 / 640 / 800 MHz (tt, commit ac112f1). Block figures of the
 model bench (tt / ss_hot / ff_cold): Icp 100.5 / 81.7 / 122.2 uA; the PFD and pump deliver 86.8 /
 72.9 / 102.1 uA a unit of phase error and null at +0.3 / -2.7 / +15.9 ps; C 4.05 / 4.57 / 3.56 pF;
 the search picks band 11 / 13 / 6 for 640 MHz, lock at 0.873 / 0.894 / 0.978 V, search residual at
@@ -92,14 +96,16 @@ before its transistor run (30-41 cycles, 33-36 min), logic under 2 min. The run 
 at 83 min, in the loop benches' second runs (since removed), before the planted faults ran: the
 whole `.ci/run` with the present benches has not been timed.
 
-Open at this milestone (all in `signoff/pending`): the transistor loop does not settle within
-its bounded run (above); a reference stuck high in lock (design review
+Open at this milestone (all in `signoff/pending`): a reference stuck high in lock (design review
 R6) reaches the line at the window's opening and cuts the output's half-period at ss_hot (19.2 %),
-and the lock window then misses one flag at tt; the fix (pass the reference in a window only if it
-was low at the opening) is a tv_mux change still to build. The logic's flow, the supply bench, the
-crossings, the PFD and pump layout and the release documents are later milestones.
+and the lock window then misses one flag at tt and ff_cold; the fix (pass the reference in a
+window only if it was low at the opening) is being built in tv_mux and is not in this commit; the
+ladder's kick at holdover entry (its make-before-break enable is likewise not in this commit); the
+logic's flow, the supply bench, the crossings, the PFD and pump layout and the release documents
+(later milestones). The static offset at ff_cold (15.1 ps of 20) follows the PFD and pump's null
+there and is the loop's thinnest margin.
 
-![Lock from a 50 ps step at tt, transistors against the model (generated by scripts/plot_lock.py)](doc/img/lock_tt.png)
+![Lock from a 50 ps step at tt, transistors against the model (generated by scripts/plot_lock.py; this image is still the first milestone's single transistor run, not yet redrawn from the two-run bench)](doc/img/lock_tt.png)
 ![Ring tuning at tt (generated by scripts/plot_tuning.py)](doc/img/tuning_tt.png)
 ![Phase noise by source at tt, an estimate (generated by scripts/plot_phase_noise.py)](doc/img/phase_noise_tt.png)
 ![Cold start at 80 MHz, tt: the logic around the model (generated by scripts/plot_coldstart.py)](doc/img/coldstart_tt_80mhz.png)

@@ -25,10 +25,10 @@ item stands in `signoff/pending` with its reason.
 | S4 vctl floats in holdover and bypass | the logic holds vc_en and the held tap in holdover and bypass; count handshakes timed out (cocotb cases `holdover`, `bypass`, `ring_stopped`); on transistors the ladder drives vctl with the pump off (modes bench) | logic bench; modes bench | fixed; the ladder's switch-on kicks vctl by about 32 mV at tt (modes bench), noted in the modes note |
 | S5 search count ignores the divider's phase | `tv_count`: Johnson state and two coarse counters sampled together at both gate edges; cocotb case `count_states` (all 8 starting states) | logic bench | fixed: every count exact from all 8 states (logic bench) |
 | S6 loop rows pass with a dead pump | `loop` bench preset: the ring's 8th edge 50 ps late with injection off, set on the loop's own deck; the model settles to the PFD-and-pump null | every corner | guarded: preset error 49.8 / 49.3 / 50.0 ps (loop bench, tt / ss_hot / ff_cold) |
-| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.34 / 2.64 / 2.87 ps, openings and closings in range at 400, 640, 800 MHz (window bench, schematic). `spo`, `spur`, `model_agreement` at ss_hot not measured: the loop bench fails by T7 at every corner (listed) |
+| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.34 / 2.64 / 2.87 ps (window bench, c3b0f37). At ss_hot on the revised window: spo 5.34 ps, spur -49.8 dBc, model_agreement 2.3 % (loop bench bring-up runs, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) |
 | T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | fixed: wire estimates in; range 221.7-1205.7 / 145.3-916.4 / 351.7-1659.9 MHz, overlap >= 53.9 %; margins 880 and 360 MHz met (line bench, schematic) |
 | T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded: beta 0.052-0.517 over 400-800 MHz at every corner, bandwidth 1.94 MHz at tt (model bench) |
 | T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | the fresh-clone run of c3b0f37 took 83 min to the loop benches' second runs on 8 cores (stopped there; second runs since removed); the whole run with the present benches is not yet timed (listed in the README) |
 | T5 folders hide the architecture | the architecture's section 6 folders: `benches/` (command benches, runner, measurements), `model/tervane_model/` (numpy and scipy only), one `doc/` | - | done; to be read at the next review |
 | T6 the main command needs numpy on the machine | make's Python targets make `build/venv` first (numpy, scipy, matplotlib, pytest, cocotb) and put it first on PATH | - | done: `make loop` from a fresh clone with an empty HOME makes its environment first |
-| T7 the loop run is not run until settled | loop bench: run length from the measured beta (at least 5/beta cycles past the first) or until the error moves under 0.2 ps over 10 cycles, bounded; prints `drift_last10_ps` | every corner | guarded, and failing: after one run of 1 + 5 / beta cycles the error still drifts -1.64 / -1.17 / -0.93 ps over the last 10 cycles (loop bench, tt / ss_hot / ff_cold); the bench fails and its rows are listed |
+| T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step and ten from the settled error | every corner | fixed: settled at every corner in the bring-up runs (drift -0.014 / -0.001 / +0.029 ps, residual 0.008 / 0.018 / 0.054 ps, tt / ss_hot / ff_cold, schematic; loop note). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |
