@@ -704,3 +704,10 @@ says how the measurement goes).
    the read came in the middle of that edge. Fix: the flags are read 0.5 T after the close (the
    replay runs to 0.6 T after it, the record 1.5 T past the reference cycle): early 0.0801 T,
    late 0.0926 T there; at tt the late tolerance moved by 0.0005 T, inside its bracket.
+
+## The fresh-clone CI run of b309275
+
+1. **The divider bench ran out of its 30 minutes at tt** (1 h 40 min CI on 8 cores, load about 16
+   with the loop benches' transistor runs side by side; the bench took about 10 minutes in the run
+   of c3b0f37). Every loop row was met in the same run. Fix: the bench's time-out raised to 60
+   minutes in the configuration; not re-run.
