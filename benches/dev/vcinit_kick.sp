@@ -1,0 +1,116 @@
+* tv_vcinit at holdover entry and exit: the kick on vctl when the ladder is switched onto the
+* loop capacitor (tv_loopcap) that the pump left at a locked value (second design review S4).
+*  Cases (one tv_vcinit and one tv_loopcap each; vctl preset, then left floating from 1 ns):
+*   K0, K32, K63: codes 0, 32 (the modes bench's holdover tap at tt) and 63, vctl preset to
+*                 the tap's own voltage, so any move of vctl is the block's, not quantisation.
+*   H32:          code 32, vctl preset half a step above its tap (the worst quantisation):
+*                 vctl must go to the tap without overshoot.
+*   S32:          code 32, vctl preset one step above its tap: the time constant into the loop
+*                 capacitor, from the decay of its error between 45 and 85 ns.
+*  The tap voltages come from static copies (R0, R32, R63: en high, no load), so the presets are
+*  exact at every corner. The operating point is taken with en low and vctl held at the preset:
+*  the floating ladder, buses and root of a long lock. The tap code is static, as the logic
+*  holds it (tv_seq keeps t through lock and holdover).
+*  en rises at 2 ns and falls at 102 ns, 100 ps edges through 300 ohm (the modes bench's
+*  control sources); run to 150 ns.
+* Figures (mV unless named): float_root_mv, float_bus4_mv, float_tap32_mv: K32's root, group
+*  bus 4 and tap 32 at the operating point (en low); kick_<case>_mv: the largest |vctl - tap|
+*  from en's rise to its fall (K cases); k32_peak_mv, k32_trough_mv: its signed extremes at code
+*  32; over_h32_mv: H32's largest excursion above its start or below its tap (0: straight to
+*  the tap); exit_<case>_mv: vctl 40 ns after en's fall less vctl just before it (what the
+*  gate's opening leaves on vctl); tau_ns.
+.include header.inc
+.include netlist.inc
+.options method=trap
+.csparam vs={vsup}
+Vdd vdd 0 {vsup}
+Ven sen 0 pulse(0 {vsup} 2n 100p 100p 100n 1u)
+Ren sen en 300
+Vhi shi 0 {vsup}
+Rhi shi hi 300
+Rlo 0 lo 300
+* preset release: the ideal switches open at 1 ns (an ideal switch holds no charge)
+Vpre spre 0 pulse({vsup} 0 1n 10p 10p 1u 2u)
+.model swpre sw vt={vsup/2} vh=0 ron=1 roff=1e15
+* static references: en high, the tap onto an unloaded pin
+VddR vddR 0 {vsup}
+XR0 vddR 0 vddR lo lo lo lo lo lo vr0 tv_vcinit
+XR32 vddR 0 vddR lo lo lo lo lo hi vr32 tv_vcinit
+XR63 vddR 0 vddR hi hi hi hi hi hi vr63 tv_vcinit
+* one step: (code 63 - code 0) / 63
+Elsb lsb 0 vol='(v(vr63)-v(vr0))/63'
+* K0: code 0
+XK0 vdd 0 en lo lo lo lo lo lo vk0 tv_vcinit
+XCK0 vk0 0 tv_loopcap
+SK0 vk0 vr0 spre 0 swpre
+* K32: code 32 = 100000
+XK32 vdd 0 en lo lo lo lo lo hi vk32 tv_vcinit
+XCK32 vk32 0 tv_loopcap
+SK32 vk32 vr32 spre 0 swpre
+* K63: code 63
+XK63 vdd 0 en hi hi hi hi hi hi vk63 tv_vcinit
+XCK63 vk63 0 tv_loopcap
+SK63 vk63 vr63 spre 0 swpre
+* H32: code 32, half a step above
+XH32 vdd 0 en lo lo lo lo lo hi vh32 tv_vcinit
+XCH32 vh32 0 tv_loopcap
+Eh32 ph32 0 vol='v(vr32)+0.5*v(lsb)'
+SH32 vh32 ph32 spre 0 swpre
+* S32: code 32, one step above
+XS32 vdd 0 en lo lo lo lo lo hi vs32 tv_vcinit
+XCS32 vs32 0 tv_loopcap
+Es32 ps32 0 vol='v(vr32)+v(lsb)'
+SS32 vs32 ps32 spre 0 swpre
+.control
+op
+let float_root_mv = v(xk32.root)*1e3
+let float_bus4_mv = v(xk32.bus4)*1e3
+let float_tap32_mv = v(xk32.tap32)*1e3
+print float_root_mv float_bus4_mv float_tap32_mv
+tran 200p 150n
+let vh = vs/2
+meas tran ten when v(en)=$&vh rise=1
+meas tran toff when v(en)=$&vh fall=1
+meas tran lsb_v find v(lsb) at=1n
+let dk0 = v(vk0) - v(vr0)
+let dk32 = v(vk32) - v(vr32)
+let dk63 = v(vk63) - v(vr63)
+let dh32 = v(vh32) - v(vr32)
+let ds32 = v(vs32) - v(vr32)
+meas tran k0max max dk0 from=$&ten to=$&toff
+meas tran k0min min dk0 from=$&ten to=$&toff
+meas tran k32max max dk32 from=$&ten to=$&toff
+meas tran k32min min dk32 from=$&ten to=$&toff
+meas tran k63max max dk63 from=$&ten to=$&toff
+meas tran k63min min dk63 from=$&ten to=$&toff
+meas tran h32max max dh32 from=$&ten to=$&toff
+meas tran h32min min dh32 from=$&ten to=$&toff
+meas tran h32start find dh32 at=$&ten
+meas tran e45 find ds32 at=45n
+meas tran e85 find ds32 at=85n
+let tb = toff - 0.1n
+let ta = toff + 40n
+meas tran x0a find v(vk0) at=$&tb
+meas tran x0b find v(vk0) at=$&ta
+meas tran x32a find v(vk32) at=$&tb
+meas tran x32b find v(vk32) at=$&ta
+meas tran x63a find v(vk63) at=$&tb
+meas tran x63b find v(vk63) at=$&ta
+let lsb_mv = lsb_v*1e3
+let kick_k0_mv = max(abs(k0max), abs(k0min))*1e3
+let kick_k32_mv = max(abs(k32max), abs(k32min))*1e3
+let kick_k63_mv = max(abs(k63max), abs(k63min))*1e3
+let k32_peak_mv = k32max*1e3
+let k32_trough_mv = k32min*1e3
+let over_h32_mv = max(h32max - h32start, -h32min)*1e3
+let over_h32_mv = max(over_h32_mv, 0)
+let exit_k0_mv = (x0b - x0a)*1e3
+let exit_k32_mv = (x32b - x32a)*1e3
+let exit_k63_mv = (x63b - x63a)*1e3
+let tau_ns = 40/ln(e45/e85)
+print lsb_mv kick_k0_mv kick_k32_mv kick_k63_mv k32_peak_mv k32_trough_mv
+print over_h32_mv tau_ns
+print exit_k0_mv exit_k32_mv exit_k63_mv
+wrdata vcinit_kick.dat v(en) dk0 dk32 dk63 dh32 v(xk32.root) v(xk0.root) v(xk63.root)
+.endc
+.end
