@@ -4,8 +4,11 @@
 A sky130_fd_pr__res_high_po string from vdd to vss, on only while en is high (a PMOS in series at
 the top, an NMOS at the bottom), with 64 taps over 0.4-1.3 V at 1.8 V. CMOS transmission gates
 pass the tap chosen by t5..t0 (t0 the LSB) onto vctl: a one-hot gate of eight onto a group bus
-(decoded from t2..t0), a one-hot gate of eight onto the root (from t5..t3), and one gate on en
-onto vctl, so with en low vctl sees a single off transmission gate.
+(decoded from t2..t0), a one-hot gate of eight onto the root (from t5..t3), and one enable gate
+onto vctl, so with en low vctl sees a single off transmission gate. Make before break: en turns
+the ladder on at once and the enable gate only after a delay (a res_high_po RC, so it tracks the
+ladder's own settling), once ladder, buses and root stand at the tap; en low opens the gate at
+once.
 
     python3 scripts/gen_vcinit.py            # writes spice/tv_vcinit.spice
     python3 scripts/gen_vcinit.py --stdout   # prints it
@@ -38,12 +41,44 @@ SW_P = dict(w=21.0, l=0.15)
 # (body effect), and a six-deep binary tree of 2/4 um gates measured 11 kohm there at tt.
 TG_TAP = dict(wn=6.0, wp=12.0, l=0.15)
 TG_GRP = dict(wn=12.0, wp=24.0, l=0.15)
-# The enable gate is the only device on vctl. Longer channels cut its subthreshold leakage:
-# with l=0.15 (nfet 10, pfet 20 um) it leaked 0.8-2 nA onto vctl at ss_hot, and a 60 um l=0.15
-# pfet 53-75 nA at ff 125 C. The pfet's threshold rises with length in this kit: at l=0.35 it
-# measured 22.8 kohm at code 63 at ss 1.71 V -40 C (the nfet is cut off up there), so the pfet
-# stays at l=0.25: 215 ohm at code 63 at tt, 1.1 kohm at ss -40 C, 0.29 nA leakage at ss_hot.
-TG_EN = dict(wn=30.0, ln=0.5, wp=80.0, lp=0.25)
+# The enable gate is the only path onto vctl (its dummies, below, have source and drain on vctl).
+# Longer channels cut its subthreshold leakage: with l=0.15 (nfet 10, pfet 20 um) it leaked
+# 0.8-2 nA onto vctl at ss_hot, and a 60 um l=0.15 pfet 53-75 nA at ff 125 C. The pfet's
+# threshold rises with length in this kit: at l=0.35 it measured 22.8 kohm at code 63 at ss
+# 1.71 V -40 C (the nfet is cut off up there), so the pfet stays at l=0.25 (at 80 um: 215 ohm at
+# code 63 at tt, 1.1 kohm at ss -40 C, 0.29 nA leakage at ss_hot). Its widths are set below.
+# Make before break at enable. With en low the ladder floats (its switches off) and leakage
+# leaves its taps, buses and root near 1.13 V at tt. Closing the enable gate together with the
+# ladder's switches shared that charge with the loop capacitor before the ladder had settled
+# (the ladder's slowest mode, about 4.4 ns at tt, through 3-4 pF of resistor body, tap-gate
+# junctions and the eight group buses that t2..t0 hang on it): vctl kicked +49 mV at code 32 and
+# +111 mV at code 0 at tt (deck vcinit_kick.sp). So the gate closes only after a delay: a pfet
+# (gate enb) charges node dly through a res_high_po (R_DLY, the ladder's material, so the delay
+# follows the ladder's resistance over corners) onto an nfet gate capacitor (C_DLY); three
+# inverters square the slow ramp, and s = NOR(enb, NOT dly) is high once en is high and the
+# delay is over. en low discharges dly at once through an nfet and opens the gate five gate
+# delays after en falls (the ladder, off by then, holds its charge for that time).
+R_DLY = dict(w=0.35, l=100.0)          # res_high_po, about 100 kohm at tt
+C_DLY = dict(w=8.0, l=8.0)             # nfet gate capacitor, about 530 fF on: 25 ns at tt, about
+#                                        six of the ladder's time constants (0.73 V to 2 mV)
+DLY_PN = dict(wn=0.84, wp=1.68)        # the charge / discharge pair on dly
+NOR_S = dict(wn=0.84, wp=3.36)         # s: two pfets in series, twice the inverter's
+# The enable gate's own channel charge: closing, it draws the channel's charge from vctl (vctl's
+# 4 pF against the root's 0.3 pF); opening, it gives back about half to vctl, for good. With the
+# first enable gate (nfet 30 x 0.5, pfet 80 x 0.25 um) that was +15 mV at code 0 (nfet) and
+# -10 mV at code 63 (pfet) closing, -12 / +5 mV opening, at tt. Two measures: a smaller gate
+# (the ladder's Thevenin resistance and the tap and group gates set the time constant into the
+# loop capacitor, the enable gate little of it), and half-size dummies on vctl (source and drain
+# both on vctl, the gates on the opposite phase), which take back the half that opening leaves
+# and half of what closing draws. The dummies need the two phases at the same instant: gn from s
+# through two inverters, gp from s through an always-on transmission gate and one inverter (the
+# gate stands for the first inverter's delay).
+TG_EN = dict(wn=10.0, ln=0.5, wp=40.0, lp=0.25)
+TG_DUM = dict(wn=5.0, wp=20.0)         # half the enable gate's widths, its lengths
+INV_G1 = dict(wn=0.84, wp=1.68)        # s -> sb, the first of gn's two inverters
+TG_G1 = dict(wn=0.84, wp=1.68, l=0.15) # s -> sp, gp's path (gates tied on), as INV_G1's delay
+INV_GN = dict(wn=2.0, wp=4.0)          # sb -> gn: the enable nfet and the dummy pfet (about 70 fF)
+INV_GP = dict(wn=3.0, wp=4.0)          # sp -> gp: the enable pfet and the dummy nfet (about 100 fF)
 # logic: input inverters, NAND3 + inverter for each one-hot line
 INV_SIZE = dict(wn=0.84, wp=1.68)       # a one-hot line drives 8 gates (or 16 for t's literals)
 NAND3_SIZE = dict(wn=1.26, wp=0.84)     # three in series: 1.5x the inverter's NMOS
@@ -59,6 +94,7 @@ L_VCTL = 50       # um, the enable gate to the block's vctl pin
 L_ONEHOT = 70     # um, a one-hot line (and its complement) along the eight gates it drives
 L_LITERAL = 40    # um, a t bit or its complement to its decoder's NAND3s
 L_LOCAL = 3       # um, a gate's inner node
+L_GATE = 20       # um, the delay's drivers to the enable gate's nfet and pfet
 
 
 def mos(name, d, g, s, b, kind, w, l):
@@ -87,6 +123,31 @@ def nand3(name, a, b, c, y, size):
             mos("XP%sa" % name, y, a, "vdd", "vdd", "pfet", size["wp"], 0.15),
             mos("XP%sb" % name, y, b, "vdd", "vdd", "pfet", size["wp"], 0.15),
             mos("XP%sc" % name, y, c, "vdd", "vdd", "pfet", size["wp"], 0.15)]
+
+
+def nor2(name, a, b, y, size):
+    return [mos("XN%sa" % name, y, a, "vss", "vss", "nfet", size["wn"], 0.15),
+            mos("XN%sb" % name, y, b, "vss", "vss", "nfet", size["wn"], 0.15),
+            mos("XP%sa" % name, "x%s1" % name, a, "vdd", "vdd", "pfet", size["wp"], 0.15),
+            mos("XP%sb" % name, y, b, "x%s1" % name, "vdd", "pfet", size["wp"], 0.15)]
+
+
+def enable_delay(out):
+    """en high: dly rises through R_DLY onto C_DLY; once it is past the inverters' threshold,
+    s = NOR(enb, NOT dly) rises and gn rises and gp falls together. en low: s, gn fall and gp
+    rises within a few gate delays, and dly is discharged at once."""
+    out.append(mos("XPDL", "dlr", "enb", "vdd", "vdd", "pfet", DLY_PN["wp"], 0.15))
+    out.append("XRDL dlr dly vss sky130_fd_pr__res_high_po w=%g l=%g" % (R_DLY["w"], R_DLY["l"]))
+    out.append(mos("XNDL", "dly", "enb", "vss", "vss", "nfet", DLY_PN["wn"], 0.15))
+    out.append(mos("XCDL", "vss", "dly", "vss", "vss", "nfet", C_DLY["w"], C_DLY["l"]))
+    out.extend(inv("I_d1", "dly", "dl1", INV_SIZE))
+    out.extend(inv("I_d2", "dl1", "dl2", INV_SIZE))
+    out.extend(inv("I_d3", "dl2", "dlyb", INV_SIZE))
+    out.extend(nor2("N_s", "enb", "dlyb", "sen", NOR_S))
+    out.extend(inv("I_g1", "sen", "senb", INV_G1))
+    out.extend(inv("I_gn", "senb", "gn", INV_GN))
+    out.extend(tgate("GP1", "sen", "senp", "vdd", "vss", TG_G1))
+    out.extend(inv("I_gp", "senp", "gp", INV_GP))
 
 
 def decoder(prefix, bits, out):
@@ -133,6 +194,10 @@ def wires(ladder_nodes):
         out.append(cw("t%db" % k, "t%db" % k, L_LITERAL))
     out.append(cw("en", "en", L_LITERAL))
     out.append(cw("enb", "enb", L_ONEHOT))
+    for n in ("dlr", "dly", "dl1", "dl2", "dlyb", "xN_s1", "sen", "senb", "senp"):
+        out.append(cw(n, n, L_LOCAL))
+    out.append(cw("gn", "gn", L_GATE))
+    out.append(cw("gp", "gp", L_GATE))
     return out
 
 
@@ -144,23 +209,32 @@ def netlist():
     w("* fixed fractions of vdd), 64 taps, code t5..t0 (t0 LSB; 0 -> 0.4 V, 63 -> 1.3 V, 14.3 mV a")
     w("* step), the chosen tap passed onto vctl through three CMOS transmission gates while en is")
     w("* high (tap gate, one of 64, by t2..t0; group gate, one of 8, by t5..t3; enable gate).")
-    w("* en low: the ladder's PMOS (top) and NMOS (bottom) switches are off, so it draws no")
-    w("* current, and the enable gate is off: vctl sees one off gate.")
+    w("* Make before break: en high turns the ladder on at once and closes the enable gate a")
+    w("* res_high_po RC delay later (24 ns at tt), once ladder, buses and root stand at the tap;")
+    w("* half-size dummies on vctl take back the enable gate's channel charge. en low opens the")
+    w("* gate within 0.6 ns and turns the ladder's PMOS (top) and NMOS (bottom) switches off, so it")
+    w("* draws no current: vctl then sees one off gate and the two dummies (source and drain on")
+    w("* vctl).")
     w("* Ladder: %d identical units, each m=%d parallel w=%g l=%g um segments (79 ohm at tt):"
       % (N_TOP + N_BOT + NTAPS - 1, UNIT_M, UNIT_W, UNIT_L))
     w("* %d from the top switch to tap 63, 63 between taps, %d from tap 0 to the bottom switch;"
       % (N_TOP, N_BOT))
     w("* each switch stands for two units. The ladder is near 10 kohm: its Thevenin resistance")
     w("* (at most a quarter of that) plus three gates in series settles 3.6 pF within 100 ns.")
-    w("* Bring-up deck vcinit.sp (schematic): taps 399.6 / 842.6 / 1300.0 mV at codes 0/31/63 at")
-    w("* tt; 3.6 pF from 0 V to within 0.5 LSB of code 63 in 76 ns at tt (93 ns ss_hot, 166 ns at")
-    w("* the ss 1.71 V -40 C crossing); ladder 181 uA (0.33 mW) at tt while en is high, during the")
-    w("* search only; en low: 0.29 nA onto vctl at ss_hot (125 C), about 1 pA at tt (figures of the")
-    w("* ladder before its wire estimates; the estimates, at the end, add about %.0f fF in all)."
+    w("* Deck vcinit_kick.sp (schematic; vctl on tv_loopcap preset to the tap, codes 0, 32, 63):")
+    w("* vctl moves at most 2.5 mV (tt), 2.3 (ss_hot), 3.5 (ff_cold) when en rises, against a half")
+    w("* step of 6.8-7.5 mV (+111 mV at code 0 and +49 mV at code 32 at tt before make before")
+    w("* break); at most 4.5 mV when en falls (ff_cold, code 0); time constant into the loop")
+    w("* capacitor 23 ns at tt (15 ff_cold, 34 ss_hot). Taps, settling, current and leakage of the")
+    w("* deck vcinit.sp: the block note. Wire estimates (Cw*, at the end) add about %.0f fF in all."
       % (sum(float(x.split()[-1][:-1]) for x in wires(["n"] * (N_TOP + N_BOT + NTAPS + 1))[1:])))
     ntg = 2 * (NTAPS + 8 + 1)
     nlog = 2 * 7 + 2 * 8 * (6 + 2)
-    w("* Transistors: %d (gates %d, enable switches 2, logic %d)." % (ntg + 2 + nlog, ntg, nlog))
+    ndly = 3 + 2 * 3 + 4 + 2 * 4        # RC pair and capacitor, three inverters, NOR2, drivers
+    ndum = 2 if TG_DUM else 0
+    w("* Transistors: %d (gates %d, dummies %d, enable switches 2, decoders and inverters %d,"
+      % (ntg + ndum + 2 + nlog + ndly, ntg, ndum, nlog))
+    w("* enable delay and drivers %d with its gate capacitor)." % ndly)
     w(".subckt tv_vcinit vdd vss en t0 t1 t2 t3 t4 t5 vctl")
     w("* --- enable switches, two units' resistance each when on")
     w(mos("XMSP", "ltop", "enb", "vdd", "vdd", "pfet", SW_P["w"], SW_P["l"]))
@@ -187,10 +261,17 @@ def netlist():
       % (TG_GRP["wn"], TG_GRP["wp"], TG_GRP["l"]))
     for g in range(8):
         out.extend(tgate("G%d" % g, "bus%d" % g, "root", "hi%d" % g, "hib%d" % g, TG_GRP))
-    w("* --- enable gate: the root onto vctl while en is high, the only device on vctl;")
-    w("* nfet w=%g l=%g, pfet w=%g l=%g (long: leakage)"
+    w("* --- enable gate: the root onto vctl while gn is high (gp low), the only path onto vctl;")
+    w("* nfet w=%g l=%g, pfet w=%g l=%g (long: leakage; narrow: channel charge)"
       % (TG_EN["wn"], TG_EN["ln"], TG_EN["wp"], TG_EN["lp"]))
-    out.extend(tgate("E", "root", "vctl", "en", "enb", TG_EN))
+    w("* --- make before break: the enable gate closes a delay after the ladder switches on")
+    enable_delay(out)
+    out.extend(tgate("E", "root", "vctl", "gn", "gp", TG_EN))
+    if TG_DUM:
+        w("* --- dummies: wn=%g wp=%g (the enable gate's lengths), source and drain on vctl"
+          % (TG_DUM["wn"], TG_DUM["wp"]))
+        out.extend(tgate("DUM", "vctl", "vctl", "gp", "gn",
+                         dict(wn=TG_DUM["wn"], wp=TG_DUM["wp"], ln=TG_EN["ln"], lp=TG_EN["lp"])))
     out.extend(wires(nodes))
     w(".ends tv_vcinit")
     return "\n".join(out) + "\n"

@@ -2,11 +2,14 @@
 *  A: code 0,  vctl (tv_loopcap) preset to the supply: settling down to the bottom tap.
 *  B: code 31, vctl preset to 0: settling to mid-range, where the gates are weakest.
 *  C: code 63, vctl preset to 0: settling up to the top tap (the largest upward step).
+*  D: en high throughout, the code stepped from 0 to 63 at 200 ns: a search trial's tap change
+*     (no enable delay in it), settling from the bits' crossing of vsup/2.
 *  L1-L3: en low, vctl held at 0.4, 0.85 and 1.3 V by sources: leakage onto vctl.
 * en rises at 1 ns through 300 ohm with a 100 ps edge; code bits are static, through 300 ohm.
 * Tap voltages are read at 400 ns (settled); the ladder current is the average over 300-400 ns
 * (a point value rings under trapezoidal integration: 146 and 188 uA at 400 and 300 ns at tt).
-* Settling time: from en's crossing of vsup/2 to vctl within 0.5 LSB (7.1 mV) of its final value, interpolated.
+* Settling time (A-C): from en's crossing of vsup/2 to vctl within 0.5 LSB (7.1 mV) of its final
+* value, interpolated; it holds the enable gate's make-before-break delay.
 * Leakage and the off current are DC (op before the transient, en low everywhere): a transient
 * leaves the floating ladder of an off instance far from its DC state, and read 0.58 uA at tt.
 * Leakage sign: positive charges vctl.
@@ -32,6 +35,12 @@ XCB vcB 0 tv_loopcap
 VddC vddC 0 {vsup}
 XC vddC 0 en hi hi hi hi hi hi vcC tv_vcinit
 XCC vcC 0 tv_loopcap
+* D: code 0 then 63 from 200 ns, en high
+VddD vddD 0 {vsup}
+Vcd scd 0 pulse(0 {vsup} 200n 100p 100p 1u 2u)
+Rcd scd cd 300
+XD vddD 0 hi cd cd cd cd cd cd vcD tv_vcinit
+XCD vcD 0 tv_loopcap
 * leakage, en low, codes 63, 0 and 21
 VddL vddL 0 {vsup}
 XL1 vddL 0 lo hi hi hi hi hi hi vl1 tv_vcinit
@@ -40,7 +49,7 @@ XL3 vddL 0 lo hi lo hi lo hi lo vl3 tv_vcinit
 Vl1 vl1 0 0.4
 Vl2 vl2 0 0.85
 Vl3 vl3 0 1.3
-.ic v(vcA)={vsup} v(vcB)=0 v(vcC)=0
+.ic v(vcA)={vsup} v(vcB)=0 v(vcC)=0 v(vcD)=0.4
 .control
 op
 let leak_0v4_pa = i(Vl1)*1e12
@@ -62,6 +71,8 @@ let thB = vcode31 - lsb/2
 meas tran tsA when v(vcA)=$&thA fall=1
 meas tran tsC when v(vcC)=$&thC rise=1
 meas tran tsB when v(vcB)=$&thB rise=1
+meas tran tcd when v(cd)=$&vh rise=1
+meas tran tsD when v(vcD)=$&thC rise=1
 meas tran iddA avg i(VddA) from=300n to=400n
 meas tran iddC avg i(VddC) from=300n to=400n
 let v_code0_mv = vcode0*1e3
@@ -71,9 +82,11 @@ let step_mv = (vcode63 - vcode0)/63*1e3
 let settle_up_ns = (tsC - ten)*1e9
 let settle_down_ns = (tsA - ten)*1e9
 let settle_mid_ns = (tsB - ten)*1e9
+let settle_step_ns = (tsD - tcd)*1e9
 let i_ladder_ua = -iddC*1e6
 let p_ladder_uw = -iddC*vs*1e6
 print v_code0_mv v_code31_mv v_code63_mv step_mv settle_up_ns settle_down_ns settle_mid_ns
+print settle_step_ns
 print i_ladder_ua p_ladder_uw
 .endc
 .end

@@ -18,7 +18,9 @@
 *  from en's rise to its fall (K cases); k32_peak_mv, k32_trough_mv: its signed extremes at code
 *  32; over_h32_mv: H32's largest excursion above its start or below its tap (0: straight to
 *  the tap); exit_<case>_mv: vctl 40 ns after en's fall less vctl just before it (what the
-*  gate's opening leaves on vctl); tau_ns.
+*  gate's opening leaves on vctl); tau_ns; delay_ns: en's rise to the enable gate's nfet gate
+*  (gn) at vsup/2 (make before break); skew_on_ps, skew_off_ps: gp's crossing less gn's as the
+*  gate closes and opens (the dummies' timing); open_ns: en's fall to gn's fall.
 .include header.inc
 .include netlist.inc
 .options method=trap
@@ -86,6 +88,10 @@ meas tran k63min min dk63 from=$&ten to=$&toff
 meas tran h32max max dh32 from=$&ten to=$&toff
 meas tran h32min min dh32 from=$&ten to=$&toff
 meas tran h32start find dh32 at=$&ten
+meas tran gnon when v(xk32.gn)=$&vh rise=1
+meas tran gpon when v(xk32.gp)=$&vh fall=1
+meas tran gnoff when v(xk32.gn)=$&vh fall=1
+meas tran gpoff when v(xk32.gp)=$&vh rise=1
 meas tran e45 find ds32 at=45n
 meas tran e85 find ds32 at=85n
 let tb = toff - 0.1n
@@ -108,9 +114,14 @@ let exit_k0_mv = (x0b - x0a)*1e3
 let exit_k32_mv = (x32b - x32a)*1e3
 let exit_k63_mv = (x63b - x63a)*1e3
 let tau_ns = 40/ln(e45/e85)
+let delay_ns = (gnon - ten)*1e9
+let skew_on_ps = (gpon - gnon)*1e12
+let skew_off_ps = (gpoff - gnoff)*1e12
+let open_ns = (gnoff - toff)*1e9
 print lsb_mv kick_k0_mv kick_k32_mv kick_k63_mv k32_peak_mv k32_trough_mv
 print over_h32_mv tau_ns
+print delay_ns skew_on_ps skew_off_ps open_ns
 print exit_k0_mv exit_k32_mv exit_k63_mv
-wrdata vcinit_kick.dat v(en) dk0 dk32 dk63 dh32 v(xk32.root) v(xk0.root) v(xk63.root)
+wrdata vcinit_kick.dat v(en) dk0 dk32 dk63 dh32 v(xk32.root) v(xk0.root) v(xk63.root) v(xk32.gn) v(xk32.gp)
 .endc
 .end
