@@ -34,9 +34,11 @@ Figures: min_half_period_pct (narrowest half-period at clkout, over every case b
 tol_*, which place the reference where no mode switch does, as a share of the locked period T);
 duty_min_pct, duty_max_pct (at clkout, in lock before any switch); lockwin_wrong_flags (cycles
 flagged wrongly or missed, flags and tol_* runs, judged cycles only); lockwin_tol_early_frac,
-lockwin_tol_late_frac; align_window_misses; and per-case figures. Any failed simulation or
-measurement exits non-zero.
+lockwin_tol_late_frac; align_window_misses; holdover_vctl_excursion_mv and
+bypass_vctl_excursion_mv (vctl's largest move while the ladder is on); and per-case figures. Any
+failed simulation or measurement exits non-zero.
 """
+import os
 import re
 import sys
 import time
@@ -58,10 +60,14 @@ EDGE = 100e-12             # reference and control edges, 0-100 %
 R_SRC = 300                # source impedance of the reference and of every control
 TMAX = T_OUT / 200          # largest time step (7.8 ps at 640 MHz; the loop bench's)
 VC_MID = 0.85              # the band search's control voltage (middle of 0.4-1.3 V)
-WORKERS = 2                # ngspice processes at a time
+WORKERS = int(os.environ.get("TERVANE_BENCH_PROCS", "2"))   # ngspice processes at a time
 CLK_Q = 0.3e-9             # the logic's clock-to-output after a reference edge
 CLEAN_MAX = 20e-12         # |e| judged clean (the in-lock offset bound)
 FLAG_MIN_FRAC = 0.12       # |e| >= 0.12 T judged flagged (about 2.5 tolerances of 0.05 T)
+HOLD_PERIODS = 5           # reference periods with the ladder on in the holdover case: tv_vcinit
+#                            closes its enable gate 19-33 ns after vc_en rises (make before break),
+#                            so the case holds it for 5.25 periods (66 ns), the closing and 1-2 of
+#                            its time constants into the loop capacitor
 ALIGN_PHASES = (0, 20, 40, 60, 80, 90)   # the reference's delay against the ring, % of T;
 # 90: the reference 0.1 T early against the ring's edge when align is requested (design review
 # R10: the exit from holdover with the reference back early, through align)
@@ -154,6 +160,27 @@ def duty_pct(t_rise, t_fall):
     """(min, max) duty at clkout over the given crossings, in % (measure.duty)."""
     d = measure.duty(t_rise, t_fall)
     return 100.0 * d.low, 100.0 * d.high
+
+
+def vctl_excursion(t, v, t_on, t_off):
+    """(dv, t_x): the signed excursion dv = v(t_x) - v(t_on) of largest magnitude over
+    [T_ON, T_OFF], V (vctl) interpolated linearly at both ends, which must lie within the
+    record. While the ladder drives vctl this is the tap's quantisation (vctl going to the
+    tap, at most half a step) plus the kick of the ladder's switching on."""
+    t = measure._times(t, "t", 2)
+    v = measure._array(v, "v", 2)
+    if v.size != t.size:
+        raise MeasureError("t and v differ in length (%d, %d)" % (t.size, v.size))
+    t_on, t_off = measure._scalar(t_on, "t_on"), measure._scalar(t_off, "t_off")
+    if not t[0] <= t_on < t_off <= t[-1]:
+        raise MeasureError("window [%g, %g] s is empty or outside the record [%g, %g] s"
+                           % (t_on, t_off, t[0], t[-1]))
+    inside = (t > t_on) & (t < t_off)
+    v0 = np.interp(t_on, t, v)
+    tw = np.concatenate(([t_on], t[inside], [t_off]))
+    d = np.concatenate(([v0], v[inside], [np.interp(t_off, t, v)])) - v0
+    k = int(np.argmax(np.abs(d)))
+    return float(d[k]), float(tw[k])
 
 
 # ---- the deck ----------------------------------------------------------------------------------
@@ -406,20 +433,22 @@ def rises_from(phases):
     return [T0 + k * T_REF + p for k, p in enumerate(phases)]
 
 
-def case_holdover(early_frac=0.1):
+def case_holdover(early_frac=0.1, n=HOLD_PERIODS):
     """Locked for 2 windows (r_1, r_2); holdover from r_2 + T_REF/2 (inj_en low, the ladder on
     at the tap nearest vctl: second design review S4); the reference EARLY_FRAC of T early
-    from r_4 on (design review R10: the reference back early after drift); exit: the ladder off
-    at r_3 + 3/4 T_REF, align requested for r_4..r_5 (the force flop sets on the ring's first
-    falling edge after the reference falls, the reference's rise at r_5 restarts ring and
-    divider), inj_en high with the request's end at r_5 (the divider retimes it to its next
-    state 1111, so it acts between windows); a locked window at r_6."""
-    ph = [0.0] * 4 + [-early_frac * T_OUT] * 3
+    from r_(3+N) on (design review R10: the reference back early after drift); exit: the ladder
+    off at r_(2+N) + 3/4 T_REF, align requested for r_(3+N)..r_(4+N) (the force flop sets on the
+    ring's first falling edge after the reference falls, the reference's rise at r_(4+N)
+    restarts ring and divider), inj_en high with the request's end at r_(4+N) (the divider
+    retimes it to its next state 1111, so it acts between windows); a locked window at
+    r_(5+N)."""
+    ph = [0.0] * (3 + n) + [-early_frac * T_OUT] * 3
     r = rises_from(ph)
-    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[5] + CLK_Q, 1)]),
-         "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[3] + 0.75 * T_REF, 0)]),
-         "force": (0, [(r[4] + CLK_Q, 1), (r[5] + CLK_Q, 0)])}
-    return r, c, r[6] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "exit_check": 4, "ladder": True}
+    c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[4 + n] + CLK_Q, 1)]),
+         "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[2 + n] + 0.75 * T_REF, 0)]),
+         "force": (0, [(r[3 + n] + CLK_Q, 1), (r[4 + n] + CLK_Q, 0)])}
+    return r, c, r[5 + n] + 0.4 * T_REF, {"release": 4 + n, "lock": (1, 2), "exit_check": 3 + n,
+                                          "ladder": True}
 
 
 def case_bypass():
@@ -603,6 +632,15 @@ def main():
     print("holdover_exit_ref_frac = %.4f" % (-e_exit / T_OUT))
     log("holdover exit: the reference %.3f T %s than the ring's edge" % (
         abs(e_exit) / T_OUT, "earlier" if e_exit > 0 else "later"))
+
+    # vctl while the ladder is on (holdover, bypass): quantisation and the switching-on kick
+    for name in ("holdover", "bypass"):
+        t, w = runs[name]
+        on, off = [x for x, _ in cases[name][1]["vc_en"][1]]
+        dv, t_x = vctl_excursion(t, w["vctl"], on, off)
+        print("%s_vctl_excursion_mv = %.3f" % (name, dv * 1e3))
+        log("%s: vctl moved at most %+.2f mV (at %.2f ns) while the ladder was on, %.2f-%.2f ns" % (
+            name, dv * 1e3, t_x * 1e9, on * 1e9, off * 1e9))
 
     # stuck reference: the ring keeps running (edges per reference period after the stop)
     for name in ("stuck_high", "stuck_low"):

@@ -218,3 +218,53 @@ def test_tap_code():
     assert modes.tap_code((0.222 + 0.00794 * 31) * 1.8, 1.8) == 31
     assert modes.tap_code((0.222 + 0.00794 * 31) * 1.71, 1.71) == 31
     assert modes.tap_code(2.0, 1.8) == 63
+
+
+# ---- vctl while the ladder is on -----------------------------------------------------------------
+
+def test_vctl_excursion_known_answer_both_signs():
+    t = np.linspace(0.0, 100e-9, 1001)
+    base = 0.86 - 2.7e-3 * (t > 30e-9) * (1 - np.exp(-(t - 30e-9) / 23e-9))   # to the tap
+    kick = 32e-3 * (t > 26e-9) * np.exp(-np.clip(t - 26e-9, 0, None) / 20e-9)
+    peak = 32e-3 * np.exp(-0.1 / 20)             # the first sample after 26 ns, at 26.1 ns
+    dv, t_x = modes.vctl_excursion(t, base + kick, 20e-9, 80e-9)
+    assert dv == pytest.approx(peak, rel=1e-6) and t_x == pytest.approx(26.1e-9, abs=1e-12)
+    dv, _ = modes.vctl_excursion(t, base - kick, 20e-9, 80e-9)
+    assert dv == pytest.approx(-peak, rel=1e-6)
+    # quantisation alone: vctl goes to the tap, the end of the window is the largest move
+    dv, t_x = modes.vctl_excursion(t, base, 20e-9, 80e-9)
+    assert dv == pytest.approx(-2.7e-3 * (1 - np.exp(-50 / 23)), rel=1e-3)
+    assert t_x == pytest.approx(80e-9)
+    # measured from v(t_on), not from the record's start
+    dv, _ = modes.vctl_excursion(t, base + 0.1, 20e-9, 80e-9)
+    assert dv == pytest.approx(-2.7e-3 * (1 - np.exp(-50 / 23)), rel=1e-3)
+
+
+def test_vctl_excursion_rejects_bad_input():
+    t = np.linspace(0.0, 100e-9, 101)
+    v = np.full(t.size, 0.86)
+    for args in ((t, v, 50e-9, 50e-9), (t, v, 60e-9, 50e-9), (t, v, -1e-9, 50e-9),
+                 (t, v, 10e-9, 101e-9), (t, v[:-1], 10e-9, 50e-9), (t[::-1], v, 10e-9, 50e-9),
+                 (t, np.where(t > 40e-9, np.nan, v), 10e-9, 50e-9), (t, "vctl", 10e-9, 50e-9),
+                 (t, v, None, 50e-9)):
+        with pytest.raises(MeasureError):
+            modes.vctl_excursion(*args)
+
+
+def test_holdover_case_holds_the_ladder_past_its_enable_delay():
+    r, c, tstop, meta = modes.case_holdover()
+    (t_on, up), (t_off, down) = c["vc_en"][1]
+    assert (up, down) == (1, 0)
+    assert t_off - t_on == pytest.approx((modes.HOLD_PERIODS + 0.25) * modes.T_REF)
+    assert t_off - t_on > 60e-9                    # 33 ns to the gate's closing at ss_hot, then tau
+    # the exit: the ladder off before the align request, the request's reference edge early
+    k = meta["exit_check"]
+    assert r[k] > t_off and meta["release"] == k + 1
+    assert r[k] - (modes.T0 + k * modes.T_REF) == pytest.approx(-0.1 * modes.T_OUT)
+    assert r[k - 1] == pytest.approx(modes.T0 + (k - 1) * modes.T_REF)
+    assert c["force"][1] == [(r[k] + modes.CLK_Q, 1), (r[k + 1] + modes.CLK_Q, 0)]
+    assert tstop == pytest.approx(r[k + 2] + 0.4 * modes.T_REF)
+    # one period of holdover gives the former case
+    r1, c1, _, m1 = modes.case_holdover(n=1)
+    assert m1["exit_check"] == 4 and m1["release"] == 5
+    assert c1["vc_en"][1][1][0] == pytest.approx(r1[3] + 0.75 * modes.T_REF)
