@@ -2,7 +2,7 @@
 *  A: code 0,  vctl (tv_loopcap) preset to the supply: settling down to the bottom tap.
 *  B: code 31, vctl preset to 0: settling to mid-range, where the gates are weakest.
 *  C: code 63, vctl preset to 0: settling up to the top tap (the largest upward step).
-*  D: en high throughout, the code stepped from 0 to 63 at 200 ns: a search trial's tap change
+*  D: en high throughout, the code stepped from 0 to 63 at 100 ns: a search trial's tap change
 *     (no enable delay in it), settling from the bits' crossing of vsup/2.
 *  L1-L3: en low, vctl held at 0.4, 0.85 and 1.3 V by sources: leakage onto vctl.
 * en rises at 1 ns through 300 ohm with a 100 ps edge; code bits are static, through 300 ohm.
@@ -35,9 +35,9 @@ XCB vcB 0 tv_loopcap
 VddC vddC 0 {vsup}
 XC vddC 0 en hi hi hi hi hi hi vcC tv_vcinit
 XCC vcC 0 tv_loopcap
-* D: code 0 then 63 from 200 ns, en high
+* D: code 0 then 63 from 100 ns, en high
 VddD vddD 0 {vsup}
-Vcd scd 0 pulse(0 {vsup} 200n 100p 100p 1u 2u)
+Vcd scd 0 pulse(0 {vsup} 100n 100p 100p 1u 2u)
 Rcd scd cd 300
 XD vddD 0 hi cd cd cd cd cd cd vcD tv_vcinit
 XCD vcD 0 tv_loopcap
