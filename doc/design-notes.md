@@ -328,6 +328,20 @@ From "Small analog blocks: tv_refbuf, tv_outbuf, tv_loopcap, tv_vcinit", section
 10. **Bring-up deck: parameters in the control block.** `let vh = vsup/2` failed. Cause: a `.param`
     is not visible to ngspice's control language. Fix: `.csparam`.
 
+11. **tv_vcinit: kick on vctl at holdover entry.** Deck `vcinit_kick.sp` (commit 452804e on the
+    cell of 4d7e4d5), vctl preset to the tap: +111 / +49 / +20 mV at codes 0 / 32 / 63 at tt,
+    +205 / +183 / +125 mV at ss_hot (the modes bench's +32 mV at tt). Cause: with en low the
+    ladder, its eight live group buses and the root float near 1.13 V at tt (1.66 V ss_hot); the
+    enable gate closed with en, before the ladder had settled from that state, and about 0.7 pF
+    of its charge went onto the loop capacitor. Not the tap (the nearest, 2.7 mV off vctl in the
+    modes bench), nor the decoders (static codes). Then the enable gate's own channel charge: +15 /
+    -10 mV closing, -12 / +5 mV opening (codes 0 / 63, tt). Fix (1ed0fd4): make before break (the
+    gate closes a res_high_po RC delay, 19-33 ns, after the ladder's switches), a narrower gate
+    (10 / 40 um) with half-size dummies on vctl, their two phases squared and aligned. After, at
+    commit 30a7f57: at most 2.5 / 2.3 / 3.5 mV closing (tt / ss_hot / ff_cold), 4.5 mV opening,
+    under half a step everywhere. Cost: the time constant into the loop capacitor +10 % (23 ns at
+    tt), the tap step 110 ns at ss_hot and 213 ns at the ss_cold crossing (open, in the block note).
+
 ## Measurements
 
 From "Measurements (benches/measure.py): failures met". These came from pytest tests on constructed
@@ -557,6 +571,7 @@ on transistors" holds the figures). Items 1-3 are the bench's, the rest the circ
    enable; the ladder's 100 ns settling is
    longer than the bench's 16 ns holdover. The exit goes through align, so no half-period
    suffers; the charge at enable is for tv_vcinit's generator (recorded in the block note).
+   Cause found and fixed since: section "Small blocks", item 11.
 
 ## The ring on the revised window: wire estimates, one-gate ends, replica window taps
 
