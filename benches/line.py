@@ -252,7 +252,9 @@ wrdata force.txt v(ref) v(lin) v(fbk) v(xmux.frc)
 def mux_match_deck(env):
     """Three muxes, equal kit-inverter drivers (70 ps edges through 300 ohm), each into a real
     tv_line input: A passes ref (win high), B passes fbk (win low), C has win high and both pins
-    driven for the PFD gates."""
+    driven for the PFD gates. With win held high from the start, A's and C's reference-low
+    latches (tv_mux's la) hold whatever the operating point gives them; they are preset to the
+    state of a window that opened with the reference low (la = 0), as a window does in the ring."""
     return """* mux check: path match
 %s.options method=trap
 Vdd vdd vss {vdd}
@@ -286,7 +288,7 @@ Cw6 fpC vss 5f
 Cw7 frcbA vss 10f
 Cw8 frcbB vss 10f
 Cw9 frcbC vss 10f
-.ic v(xma.frc)=0 v(xma.m)=0 v(xma.ma)={vdd} v(xma.sa)={vdd} v(xmb.frc)=0 v(xmb.m)=0 v(xmb.ma)={vdd} v(xmb.sa)={vdd} v(xmc.frc)=0 v(xmc.m)=0 v(xmc.ma)={vdd} v(xmc.sa)={vdd}
+.ic v(xma.la)=0 v(xmc.la)=0 v(xma.frc)=0 v(xma.m)=0 v(xma.ma)={vdd} v(xma.sa)={vdd} v(xmb.frc)=0 v(xmb.m)=0 v(xmb.ma)={vdd} v(xmb.sa)={vdd} v(xmc.frc)=0 v(xmc.m)=0 v(xmc.ma)={vdd} v(xmc.sa)={vdd}
 .control
 tran 1p 6n 0 2p
 wrdata match.txt v(refA) v(outA) v(fbkB) v(outB) v(refC) v(rpC) v(fbkC) v(fpC)

@@ -2,12 +2,28 @@
 *
 * Select (inverting, one gate of two tristate inverters): out = NOT fbk when sel = 0, out = NOT
 * ref when sel = 1,
-* sel = win OR frc OR byp (byp: bypass, active high, the reference passes to the line
-* continuously; the logic switches it between windows). The line inverts an odd number of times
-* more, so mux and line close into a ring. ref and fbk each load one tristate's data pair, one
-* PFD NAND and one flop inverter (equal, about 21 um of gate each). sel/selb make
-* before break when sel falls (selb = NOR first, sel after an inverter): at the force flop's
-* release and at the window's close ref and fbk are both high, so out stays low throughout.
+* sel = (win AND ok) OR frc OR byp (byp: bypass, active high, the reference passes to the line
+* continuously; the logic switches it between windows). ok: the reference was low when the
+* window opened (design review R6): a latch on the reference, transparent while win is low and
+* held while it is high, so a reference already high at the opening (stuck high, or so early
+* that it rose before the window) is not injected: fbk passes through that window and the ring
+* runs on, while the PFD (ref_pd) and the lock window (its own sample) still see the reference.
+* The line inverts an odd number of times more, so mux and line close into a ring. ref and fbk
+* each load one tristate's data pair, one PFD NAND, one flop inverter and one latch inverter
+* (rd on ref; an equal inverter with an equal load, fd, on fbk): equal, about 22 um of gate
+* each. sel/selb make before break when sel falls (selb first, sel after an inverter): at the
+* force flop's release and at the window's close ref and fbk are both high, so out stays low
+* throughout.
+*
+* The latch's keeper turns on through its NMOS enable as win rises through the NMOS threshold,
+* when the select's win NMOS does, so ok is settled before the select moves: near the boundary
+* sel rose late but whole, or not at all (at most 0.11 V), with no runt (scratch deck of single
+* muxes, the reference stepped against win in 5-10 ps steps, each corner). A reference that rose
+* more than about 0.21 ns (tt), 0.26 ns (ss_hot), 0.17 ns (ff_cold) before win's 50 % crossing
+* reads high and is not injected (same deck, win from an inverter, about 150 ps edges); one
+* that rises inside that setup is injected as the select opens, as every early reference was
+* before. The select's timing is that of the NOR3 it replaces (window bench deck, ss_hot, 800
+* MHz: sel at 98 % 247 ps after win against 255 ps).
 *
 * PFD gates: ref_pd = ref AND win, fb_pd = fbk AND win, identical NAND + inverter taken at the
 * mux's own input pins, each for the PFD's input (about 5 fF).
@@ -98,23 +114,60 @@ XMP17b xp17 fbkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * frcb for the divider's reset (~10 fF)
 XMN18 frcb frc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP18 frcb frc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* ---- select: selb = NOR(win, frc, byp) first, sel = NOT selb after it, so on release (frc
-* falls) and at the window's close the fbk path makes before the ref path breaks; at the opening
-* both inputs are low and the AOI's output is high whatever sel is. byp (bypass, static between
-* windows) holds sel on like frc. Each of sel, selb drives 18 um of the tristates: NOR 2.1 / 3 x 8.4 um,
-* inverter 2.1 / 4.2 um (not in any edge's path: the select settles 0.25 T before the edges).
-XMN19a selb win vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* ---- the reference-low latch (design review R6). rd = NOT ref from its own minimum inverter on
+* the pin (not from refb or clr: loading the flop's chain made frc clear later and stretched the
+* ring's first half-period after a release by 35 ps, window-bench deck, ss_hot), with an equal
+* inverter and load on the fbk pin (fd), so the pins stay matched
+XMN22 rd ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP22 rd ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN23 fd fbk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP23 fd fbk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* fd's load: the gate area of the latch's data pair on rd (NMOS 0.42, PMOS 0.84), as MOS capacitors
+XMN24 vss fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP24 vdd fd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* wb = NOT win, the latch's other clock phase (minimum: two gates of 0.42 um)
+XMNw1 wb win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPw1 wb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* input clocked inverter rd -> la (la = ref while win is low; la high: the reference was high),
+* PMOS enable on win itself (shuts as win rises: a rising reference pulls la up through it),
+* NMOS enable on wb
+XMPl1 yl rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPl2 la win yl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNl2 la wb xl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNl1 xl rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ok = NOT la, into the select's AND (6.3 um NMOS, 2.1 um PMOS); keeper ok -> la while win is
+* high (clocked inverter, minimum: the input gate is off then)
+XMNok ok la vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPok ok la vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPk1 yk ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPk2 la wb yk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNk2 la win xk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNk1 xk ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- select: selb = NOT((win AND ok) OR frc OR byp) first, sel = NOT selb after it, so on
+* release (frc falls) and at the window's close the fbk path makes before the ref path breaks; at
+* the opening both inputs are low and out is high whatever sel is. byp (bypass, static between
+* windows) holds sel on like frc. Each of sel, selb drives 18 um of the tristates. Pull-down:
+* win 3.15 um over ok 6.3 um (together the NOR3's 2.1 um: the select opens as fast as before; a
+* wider win device lengthened the close's fight with the pull-up), frc and byp 2.1 um; pull-up
+* byp - frc - (win | ok), 8.4 um each in series as the NOR3's, ok's 2.1 um (it only holds selb
+* high through a window whose reference was already high); inverter 2.1 / 4.2 um (not in any
+* edge's path: the select settles 0.25 T before the edges).
+XMN19a selb win n19a vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.913 as=0.913 pd=6.88 ps=6.88
+XMN19e n19a ok vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 XMN19b selb frc vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMN19c selb byp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMP19c x19c byp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 XMP19b x19 frc x19c vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 XMP19a selb win x19 vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMP19e selb ok x19 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMN20 sel selb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMP20 sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 * ---- wire estimates (removed once drawn): metal 1 / 2 at 0.16 fF/um (the line's header gives
 * the basis). out: 15 um to the line's first stage; ref and fbk: 10 um each inside the cell to
 * their gates (equal); the AOI's inner nodes 2-3 um; sel, selb: 10 um to the tristates; win: 10 um to the select and PFD gates; ref_pd, fb_pd: 20 um each to the PFD
-* (equal); frcb: 30 um to the divider's reset; the flop's inner nodes 3 um each
+* (equal); frcb: 30 um to the divider's reset; the flop's inner nodes 3 um each; the latch
+* beside the select gate: rd and fd 5 um each (equal), wb 5 um, la 4 um, ok 10 um to the select
+* gate, the latch's and the select gate's stack nodes 2 um
 Cwout out vss 2.4f
 Cwref ref vss 1.6f
 Cwfbk fbk vss 1.6f
@@ -141,4 +194,14 @@ Cwm m vss 0.5f
 Cwsa sa vss 0.5f
 Cwbyp byp vss 1.6f
 Cwforce force vss 1.6f
+Cwrd rd vss 0.8f
+Cwfd fd vss 0.8f
+Cwwb wb vss 0.8f
+Cwla la vss 0.6f
+Cwok ok vss 1.6f
+Cwxl xl vss 0.3f
+Cwyl yl vss 0.3f
+Cwxk xk vss 0.3f
+Cwyk yk vss 0.3f
+Cwn19a n19a vss 0.3f
 .ends tv_mux
