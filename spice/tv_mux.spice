@@ -147,8 +147,9 @@ XMNk1 xk ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * release (frc falls) and at the window's close the fbk path makes before the ref path breaks; at
 * the opening both inputs are low and out is high whatever sel is. byp (bypass, static between
 * windows) holds sel on like frc. Each of sel, selb drives 18 um of the tristates. Pull-down:
-* win 3.15 um over ok 6.3 um (together the NOR3's 2.1 um: the select opens as fast as before; a
-* wider win device lengthened the close's fight with the pull-up), frc and byp 2.1 um; pull-up
+* win 3.15 um over ok 6.3 um (together the NOR3's 2.1 um: the select opens as fast as before;
+* win 2.1 over ok 8.4 um put sel's 98 % point 27 ps later and the path 0.3 ps nearer its limit
+* for 5 ps at the close: window bench deck, ss_hot, 800 MHz), frc and byp 2.1 um; pull-up
 * byp - frc - (win | ok), 8.4 um each in series as the NOR3's, ok's 2.1 um (it only holds selb
 * high through a window whose reference was already high); inverter 2.1 / 4.2 um (not in any
 * edge's path: the select settles 0.25 T before the edges).
