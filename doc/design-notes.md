@@ -579,6 +579,7 @@ on transistors" holds the figures). Items 1-3 are the bench's, the rest the circ
    cuts the line's low half short; then the output stopped for most of a reference period and
    no window followed, so the lock window kept its last clean sample. Not fixed (the mux's
    select; the proposal is in the block note's open list); the half_period row is missed at tt.
+   Fixed since: section "The reference-low latch in the mux".
 13. **Two early steps of 0.15 T threw the ring into runts at ss_hot** (flags run): the ring
    followed the first injected edge only in part (the next cycle read -0.087 T, not 0), the
    second came 0.186 T early, and three windows then held no fbk edge while the reference read
@@ -591,6 +592,45 @@ on transistors" holds the figures). Items 1-3 are the bench's, the rest the circ
    longer than the bench's 16 ns holdover. The exit goes through align, so no half-period
    suffers; the charge at enable is for tv_vcinit's generator (recorded in the block note).
    Cause found and fixed since: section "Small blocks", item 11.
+
+## The reference-low latch in the mux
+
+Met while mending the stuck-high reference (design review R6; item 12 above) in tv_mux (commits
+67124e7 and 19c817b) and re-running the benches it touches (`signoff sim signoff/tervane.toml
+BENCH --corner C` on commit c869f4d, schematic, two ngspice processes a run, four runs side by
+side on 8 cores).
+
+1. **A reference already high at the window's opening was injected at the opening.** Cause: the
+   select opened on win alone, so the mux passed whatever level the reference had; stuck high,
+   it cut the line's low half-period (14.2 % at tt, 19.2 % at ss_hot) and at tt and ff_cold the
+   output then stopped with no window after it, so the lock window missed a flag. Fix: a latch on
+   the reference (its own inverter on the pin, an equal inverter and load on fbk so the pins stay
+   matched), transparent while win is low and held while it is high, gates the select's win
+   input: sel = (win AND ok) OR frc OR byp. A reference that was high when the window opened is
+   not injected; fbk passes and the ring runs on, while the PFD and the lock window still see
+   the reference. After (modes bench): the narrowest half-period over every mode switch and both
+   stuck references 45.27 / 46.87 / 48.32 % (tt / ss_hot / ff_cold; row half_period, at least
+   40); 8 output edges in every reference period after either stop; the lock window flags both
+   windows after a stuck-high stop early and the three after a stuck-low stop late, and
+   lockwin_wrong_flags is 0 at every corner.
+2. **Loading the force flop's chain for the latch's input stretched the first half-period after
+   a release by 35 ps** (ss_hot, window bench deck). Cause: taking the latch's data from the
+   flop's inverted reference slowed frc's clear. Fix: the latch's own minimum inverter on the pin.
+3. **A wider win device in the select's pull-down moved the select's close.** Win 2.1 um over ok
+   8.4 um put sel's 98 % point 27 ps later and the reference's path 0.3 ps nearer its limit for
+   5 ps at the close (window bench deck, ss_hot, 800 MHz). Fix: win 3.15 um over ok 6.3 um, which
+   together match the NOR3's 2.1 um device it replaces (sel at 98 % 247 ps after win against
+   255 ps before).
+
+The window after the latch (window bench): path difference 1.17 / 2.73 / 2.76 ps (row
+window_path, at most 3; before the latch 1.34 / 2.64 / 2.87 ps), opening 0.317-0.347 /
+0.292-0.342 / 0.327-0.354 T before fbk, closing 0.262-0.295 / 0.275-0.320 / 0.256-0.281 T after,
+400-800 MHz. The line bench at ss_hot (its mux check presets the latch of the copies that hold
+win high from the start): 145.2-914.6 MHz, overlap 60.1 %. The path difference at ss_hot and
+ff_cold is the window's thinnest margin (0.24-0.27 ps). The same modes runs read the ladder's
+move on vctl while it is switched on at -5.84 / -2.09 / +2.00 mV in holdover and -1.52 / +0.70
+/ -2.23 mV in bypass (the make-before-break enable of section "Small blocks", item 11; 32 mV at
+tt before it).
 
 ## The ring on the revised window: wire estimates, one-gate ends, replica window taps
 

@@ -11,21 +11,21 @@ item stands in `signoff/pending` with its reason.
 |---|---|---|---|
 | R1 loop sense and gain (beta) | `loop` bench: beta from the measured cycles, the bench fails outside 0 < beta < 1; rows `loop_gain_min`, `loop_gain_max` (model bench: beta over every band the search picks from 400 to 800 MHz, measured table) | tt, ss_hot, ff_cold | guarded: beta 0.052-0.262 (tt), 0.053-0.243 (ss_hot), 0.091-0.517 (ff_cold), model bench on measured blocks; the loop bench's measured beta 0.163 / 0.093 / 0.166 |
 | R2 search counted in the wrong domain | `tv_count` counts in the divided-line domain; cocotb case `count_sign` (ring 0.5 % and 1.6 % fast and slow), row `logic_bench` | logic bench (model parameters per corner) | fixed: both signs read (+2/-3 edges at 0.5 %, +8/-8 at 1.6 %), logic bench, model and RTL |
-| R3 window edges on the feedback's own edges | window from line taps and replica stages in `tv_div8` and `tv_line`; `window` bench at 400, 640 and 800 MHz, rows `window_open_early`, `window_open_late`, `window_close_early`, `window_close_late` | tt, ss_hot, ff_cold | fixed: opening 0.321-0.348 / 0.296-0.344 / 0.330-0.355 T before fbk, closing 0.260-0.292 / 0.272-0.314 / 0.254-0.278 T after, 400-800 MHz (window bench, schematic, tt / ss_hot / ff_cold) |
+| R3 window edges on the feedback's own edges | window from line taps and replica stages in `tv_div8` and `tv_line`; `window` bench at 400, 640 and 800 MHz, rows `window_open_early`, `window_open_late`, `window_close_early`, `window_close_late` | tt, ss_hot, ff_cold | fixed: opening 0.317-0.347 / 0.292-0.342 / 0.327-0.354 T before fbk, closing 0.262-0.295 / 0.275-0.320 / 0.256-0.281 T after, 400-800 MHz (window bench, schematic, tt / ss_hot / ff_cold, commit c869f4d) |
 | R4 residual outside the window after the search | `tv_vcinit` ladder; the search keeps the nearest measured tap; the model's search emulation prints `search_residual_max_pct` over 400-800 MHz; cocotb cold starts at 50, 80, 100 MHz; modes bench align with the reference 0.1 T early | model bench, logic bench, modes bench at every corner | guarded: search residual at most 0.41 / 0.46 / 0.48 % over 400-800 MHz (model bench); align with the reference 0.1 T early keeps 47.3 % or more (modes bench) |
 | R5 lock detector inside the PFD's reset pulse | `tv_lockwin` samples the reference itself on ring edges, not UP and DN (see S1) | modes bench, every corner | replaced by the S1 sampler; row `lockwin_flags` |
-| R6 pump on after loss of reference | PFD reset at each window close (`tv_pfd`); `tv_lor` masks injection and pump at once (cocotb cases `lor_high`, `lor_low`); modes bench: the reference stuck high and stuck low on transistors | logic bench; modes bench every corner | logic part fixed (flag 4.2-4.6 divided cycles after the last edge, mask in the same instant, relock). Transistor part open: with the reference stuck high the window opens with the reference already high, the mux passes it at the opening and the output's half-period is cut (14 % at tt); listed under `half_period` |
+| R6 pump on after loss of reference | PFD reset at each window close (`tv_pfd`); `tv_lor` masks injection and pump at once (cocotb cases `lor_high`, `lor_low`); modes bench: the reference stuck high and stuck low on transistors | logic bench; modes bench every corner | fixed: logic part (flag 4.2-4.6 divided cycles after the last edge, mask in the same instant, relock); transistor part by the mux's reference-low latch (a reference high when the window opened is not injected): stuck high and stuck low keep 47.3 % or more and 8 edges a period, flagged early / late (modes bench, commit c869f4d; 14 % at tt before the latch) |
 | R7 align timed by reference-domain logic | force flop in `tv_mux`; modes bench: align at six request phases against an asynchronous reference, the first window holds the restart's 8th edge | modes bench, every corner | guarded: `align_window_misses` 0 and half-periods over 48 % at the align phases (modes bench, schematic) |
 | R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded: lock at 50 MHz in 20.65 / 18.91 / 20.65 us, at 100 MHz in 10.33 / 9.46 / 9.50 us (model bench, the RTL around the model) |
-| R9 no half-period budget | modes bench: duty at the serializer's load in lock, row `half_period`; loop bench duty | every corner | duty in lock 48.5-49.2 % (modes bench); row `half_period` listed for the stuck-high case (R6) |
+| R9 no half-period budget | modes bench: duty at the serializer's load in lock, row `half_period`; loop bench duty | every corner | guarded: row `half_period` met, 45.27 / 46.87 / 48.32 % over every mode switch and both stuck references; duty in lock 47.4-48.8 % (modes bench, commit c869f4d) |
 | R10 holdover exit with an early edge | cocotb case `holdover` (100 us, exit through the count check and align); modes bench align with the reference 0.1 T early | logic bench; modes bench every corner | guarded: the exit goes through the count check and align in the RTL; on transistors the align at 0.1 T early keeps every half-period over 48 % (modes bench) |
-| S1 lock sampler blind to dirty cycles | `tv_lockwin`: early on a ring edge a stage before fbk, late on fbk's rise, once a window, pulses counted by `tv_lockdet`; row `lockwin_flags` (modes bench: reference early and late by several tolerances, and in lock) | every corner | built; row `lockwin_flags` met at ss_hot, one missed flag at tt and ff_cold with the reference stuck high (listed). Both tolerances are gate delays that do not scale with T (listed) |
+| S1 lock sampler blind to dirty cycles | `tv_lockwin`: early on a ring edge a stage before fbk, late on fbk's rise, once a window, pulses counted by `tv_lockdet`; row `lockwin_flags` (modes bench: reference early and late by several tolerances, and in lock) | every corner | guarded: row `lockwin_flags` 0 at every corner (modes bench, commit c869f4d; the stuck-high miss at tt and ff_cold went with the mux's latch, R6). Both tolerances are gate delays that do not scale with T: the model takes them by frequency from the model bench's measurement |
 | S2 divider not reset before the search | self-correcting Johnson feedback; row `div8_recovery` (all 16 states); the divider held in reset while bias_en is low (tv_mdll: rstb = frcb AND bias_en) | every corner | fixed: both parts built; `div8_recovery` 0 at every corner (div8 bench) |
 | S3 window opening does not scale with T | the revised window (architecture, section 1) from ring edges; `window` bench at 400, 640, 800 MHz | every corner | fixed by the revised window: see T1 |
-| S4 vctl floats in holdover and bypass | the logic holds vc_en and the held tap in holdover and bypass; count handshakes timed out (cocotb cases `holdover`, `bypass`, `ring_stopped`); on transistors the ladder drives vctl with the pump off (modes bench) | logic bench; modes bench | fixed; the ladder's switch-on kicks vctl by about 32 mV at tt (modes bench), noted in the modes note |
+| S4 vctl floats in holdover and bypass | the logic holds vc_en and the held tap in holdover and bypass; count handshakes timed out (cocotb cases `holdover`, `bypass`, `ring_stopped`); on transistors the ladder drives vctl with the pump off (modes bench) | logic bench; modes bench | fixed: the ladder's make-before-break enable; vctl moves at most -5.84 / -2.09 / +2.00 mV in holdover while the ladder is on (modes bench, commit c869f4d; 32 mV at tt before) |
 | S5 search count ignores the divider's phase | `tv_count`: Johnson state and two coarse counters sampled together at both gate edges; cocotb case `count_states` (all 8 starting states) | logic bench | fixed: every count exact from all 8 states (logic bench) |
 | S6 loop rows pass with a dead pump | `loop` bench preset: the ring's 8th edge 50 ps late with injection off, set on the loop's own deck; the model settles to the PFD-and-pump null | every corner | guarded: preset error 49.8 / 49.3 / 50.0 ps (loop bench, tt / ss_hot / ff_cold) |
-| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.34 / 2.64 / 2.87 ps (window bench, c3b0f37). At ss_hot on the revised window: spo 5.34 ps, spur -49.8 dBc, model_agreement 2.3 % (loop bench bring-up runs, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) |
+| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.17 / 2.73 / 2.76 ps (window bench, commit c869f4d, with the mux's latch). At ss_hot on the revised window: spo 5.34 ps, spur -49.8 dBc, model_agreement 2.3 % (loop bench bring-up runs, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) |
 | T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | fixed: wire estimates in; range 221.7-1205.7 / 145.3-916.4 / 351.7-1659.9 MHz, overlap >= 53.9 %; margins 880 and 360 MHz met (line bench, schematic) |
 | T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded: beta 0.052-0.517 over 400-800 MHz at every corner, bandwidth 1.94 MHz at tt (model bench) |
 | T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | the fresh-clone run of c3b0f37 took 83 min to the loop benches' second runs on 8 cores (stopped there; second runs since removed); the whole run with the present benches is not yet timed (listed in the README) |

@@ -89,27 +89,44 @@ At ff_cold: flags run -0.149E -0.005 +0.145L +0.444L -0.035 -0.153E -0.158E -0.0
 windows after the stop; stuck high: the output stopped (no rising edge in one reference period)
 and no window came, a missed flag.
 
+## Runs on the latched select and the make-before-break ladder
+
+The reference-low latch in tv_mux (design notes, "The reference-low latch in the mux") and
+tv_vcinit's make-before-break enable (design notes, "Small blocks", item 11), with the bench of
+commit a6dab95 (holdover holds the ladder on for 5.25 reference periods; vctl's largest move
+while the ladder is on). Runs: `signoff sim signoff/tervane.toml modes --corner C` on commit
+c869f4d, schematic, two ngspice processes, 278 / 278 / 290 s wall (tt / ss_hot / ff_cold), side
+by side with three other benches on 8 cores.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctl for 640 MHz, Kt | 11, 0.8630 V, 0.992 ns/V | 13, 0.8742 V, 0.954 ns/V | 7, 0.8499 V, 0.998 ns/V |
+| narrowest half-period, holdover / bypass (%) | 45.27 / 47.48 | 46.87 / 47.26 | 48.32 / 48.32 |
+| narrowest half-period, align at 6 phases incl. the reference 0.1 T early (%) | 47.86 | 47.26 | 48.59 |
+| narrowest half-period, reference stuck high / stuck low (%) | 47.69 / 47.69 | 47.26 / 47.26 | 48.33 / 48.33 |
+| output edges a reference period after the stop, stuck high / stuck low | 8-8 / 8-8 | 8-8 / 7-8 | 8-8 / 8-8 |
+| min_half_period_pct (row half_period, min 40) | 45.27, met | 46.87, met | 48.32, met |
+| flags after the stop: stuck high / stuck low | E E / L L L | E E / L L L | E E / L L L |
+| lockwin_wrong_flags (row lockwin_flags, max 0) | 0, met | 0, met | 0, met |
+| lock window's tolerances, early / late (fraction of T; ps) | 0.056 / 0.075 (87 / 118) | 0.090 / 0.079 (141 / 123; late bracket 89 ps wide) | 0.031 / 0.049 (49 / 76) |
+| vctl's largest move while the ladder is on, holdover / bypass (mV) | -5.84 / -1.52 | -2.09 / +0.70 | +2.00 / -2.23 |
+| holdover exit: the reference against the ring at the request | 0.189 T early | 0.122 T early | 0.103 T early |
+| duty at clkout in lock (%) | 47.90-48.11 | 47.43-47.98 | 48.51-48.77 |
+| lock window's power (uW; budget 50) | 30.3 | 27.6 | 32.7 |
+| windows holding no fbk edge (all runs) | 0 | 1 (flags run, after two 0.15 T early steps, as before) | 0 |
+
+With the reference stuck high the mux no longer injects it (it was high when the window opened):
+fbk passes, the ring runs on at 8 edges a period, and the lock window flags both windows after
+the stop early. The stuck-low ss_hot count of 7 is a free-running ring drifting against the
+reference's grid. The ladder's switch-on moves vctl by at most 5.8 mV (under half a tap step,
+14.3 mV at tt) where it moved 32 mV before.
+
 ## Design failures met
 
 See the design notes, section "Modes, the lock window and the modes bench".
 
 ## Open
 
-- **Reference stuck high** (design review R6): the output's low half-period is cut to 14 % (tt)
-  and 19 % (ss_hot), and at tt and ff_cold the output then stops (1 and 0 rising edges in a
-  reference period) with no window after, so the lock window keeps its last clean sample (a
-  miss; row lockwin_flags missed at tt and ff_cold, met at ss_hot). A stopped ring also stops
-  the divided clock that the loss-of-reference detector runs on. The window
-  opens 0.32 T before fbk's edge with the reference already high and the mux passes it at the
-  opening. Proposed (tv_mux, not this note's file): pass the reference in a window only if it was
-  low when the window opened (a latch on the opening), else let fbk through; the lock window
-  still flags the cycle early. The half_period and lockwin_flags rows stay missed until then.
-- **Holdover's vctl kick:** switching the ladder on at the tap nearest vctl moved vctl by about
-  +32 mV within 5 ns (tt), then settled slowly (the ladder's 100 ns settling): the ring ran about
-  2 % fast during the bench's short holdover, and the exit request found the reference 0.08 T
-  late instead of the 0.1 T early the case set. The exit goes through align, so the half-periods
-  hold (47.7 %); the R10 case proper is align_90 (the reference 0.1 T early at the request).
-  The ladder's charge onto vctl at enable is for tv_vcinit's generator.
 - **Both tolerances are gate delays.** With s5 unbanked, taps4 leads fbk by about 20 ps; the
   early tolerance comes from two extra inverters, the late from five; neither scales with T
   (at 400 MHz the fractions fall by 0.625, at 800 MHz rise by 1.25). A buffered s3 tap would let
@@ -130,7 +147,8 @@ See the design notes, section "Modes, the lock window and the modes bench".
   and flagged at 0.059 T early, clean at 0.060 T and flagged at 0.084 T late: the late figure
   lies inside, the early one at the bracket's edge.
 - **Not run:** 400 and 800 MHz; mismatch seeds; the pump in the loop (vctl held); the logic; the
-  PFD (capacitor estimates on its inputs); a holdover longer than 16 ns.
-- **Wall time:** about 16.5 minutes a corner with 2 ngspice processes (the aim was under 8):
-  12 transients of 2.5-8.5 reference periods at 25-30 s a period, and a sequential set-up of
-  about 3.5 minutes.
+  PFD (capacitor estimates on its inputs); a holdover longer than 5.25 reference periods.
+- **Wall time:** about 16.5 minutes a corner with 2 ngspice processes in the first runs (12
+  transients of 2.5-8.5 reference periods at 25-30 s a period, and a sequential set-up of
+  about 3.5 minutes); 4.6-4.8 minutes a corner in the runs on commit c869f4d (the same 12
+  transients in 231-241 s).
