@@ -31,84 +31,87 @@ modes are simulated at every corner; the model gives lock time, bandwidth, loop 
 jitter estimate. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff,
 1.89 V, -40 C, low R and C). "schematic" is hand-written SPICE with junction areas and estimated
 wire loads (no layout yet); "model" is `tervane_model` on the parameters the same bench measured.
-Sources of the figures: the loop rows come from the two-run loop bench (settling run, step run,
-lock run; see the loop note) in bring-up runs of its own code on its own block measurements,
-through a driver with benches/dev/run.sh's corner header in place of signoff's (tt and ff_cold on commit 96b3500,
-ss_hot on e81cca7; the loop note's table); the logic row from `signoff sim` of the logic bench;
-every other row from the whole `.ci/run` on a fresh clone of commit c3b0f37 (`signoff run`). A
-whole `.ci/run` of commit b309275 on a fresh clone was started at 09:39 UTC and had not finished
-when this table was written. A row marked *pending* stands in `signoff/pending` with its reason;
+Source of every figure in the table: the whole `.ci/run` on a fresh clone of commit 368a1a6
+(`signoff run signoff/tervane.toml`, 22 December 2026, 13:35-14:05 UTC: 30 minutes on 8 cores with
+nothing else running; last line SIGNOFF OPEN, every failed item on the pending list, the three
+planted faults caught). The loop rows come from its two-run loop bench (settling run, step run,
+lock run; see the loop note). A row marked *pending* stands in `signoff/pending` with its reason;
 nothing is signed off until the last line reads SIGNOFF PASS.
 
-| row (limit) | tt | ss_hot | ff_cold | run | kind |
+| row (limit) | tt | ss_hot | ff_cold | bench | kind |
 |---|---|---|---|---|---|
-| lock_tt / lock_corners: residual, last 10 cycles of the settling run (<= 2 ps) | 0.008 ps | 0.018 ps | 0.054 ps | loop, settling run (bring-up) | schematic: PFD, pump, C on transistors; ring and divider behavioural |
-| edge_count: output edges a reference cycle, step and lock runs (8) | 8 / 8 | 8 / 8 | 8 / 8 | loop, transistor runs (bring-up) | schematic |
-| spo: static offset, lock run (<= 20 ps) | 0.78 ps | 5.34 ps | 15.08 ps | loop, lock run (bring-up) | schematic |
-| spur: reference spur, lock run (<= -35 dBc) | -66.8 dBc | -49.8 dBc | -40.2 dBc | loop, lock run (bring-up) | schematic |
-| model_agreement: model against the step run's ten cycles (<= 20 %) | 1.8 % | 2.3 % | 0.8 % | loop, step run (bring-up) | schematic and model |
-| power: in lock (<= 12 mW, tt) | 4.12 mW | (3.27 mW) | (5.72 mW) | loop, lock run (bring-up) | schematic |
-| bandwidth: at 80 MHz (1.6-2.4 MHz, tt) | 1.94 MHz | (1.40 MHz) | (2.16 MHz) | model | model |
-| loop_gain_min: smallest beta over every band the search picks, 400-800 MHz (> 0) | 0.052 | 0.053 | 0.091 | model | model |
-| loop_gain_max: largest beta, 400-800 MHz (< 1) | 0.262 | 0.243 | 0.517 | model | model |
-| lock_time: from power-up at 80 MHz (<= 25 us) | 11.82 us | 11.82 us | 12.91 us | model (the RTL around the model) | model |
+| lock_tt / lock_corners: residual, last 10 cycles of the settling run (<= 2 ps) | 0.0032 ps | 0.0187 ps | 0.0491 ps | loop, settling run | schematic: PFD, pump, C on transistors; ring and divider behavioural |
+| edge_count: output edges a reference cycle, step and lock runs (8) | 8 / 8 | 8 / 8 | 8 / 8 | loop, transistor runs | schematic |
+| spo: static offset, lock run (<= 20 ps) | 1.03 ps | 7.65 ps | 14.82 ps | loop, lock run | schematic |
+| spur: reference spur, lock run (<= -35 dBc) | -65.7 dBc | -46.6 dBc | -40.4 dBc | loop, lock run | schematic |
+| model_agreement: model against the step run's ten cycles (<= 20 %) | 0.6 % | 7.8 % | 1.5 % | loop, step run | schematic and model |
+| power: in lock (<= 12 mW, tt) | 4.14 mW | (3.29 mW) | (5.74 mW) | loop, lock run | schematic |
+| bandwidth: at 80 MHz (1.6-2.4 MHz, tt) | 1.94 MHz | (1.39 MHz) | (2.16 MHz) | model | model |
+| loop_gain_min: smallest beta over every band the search picks, 400-800 MHz (> 0) | 0.050 | 0.053 | 0.089 | model | model |
+| loop_gain_max: largest beta, 400-800 MHz (< 1) | 0.262 | 0.240 | 0.523 | model | model |
+| lock_time: from power-up at 80 MHz (<= 25 us) | 11.82 us | 11.82 us | 12.96 us | model (the RTL around the model) | model |
 | lock_time_50mhz (<= 25 us) | 20.65 us | 18.91 us | 20.65 us | model | model |
-| lock_time_100mhz (<= 25 us) | 10.33 us | 9.46 us | 9.50 us | model | model |
-| jitter: integrated 10 kHz-40 MHz (<= 8 ps rms, tt) | 0.92 ps, estimate | (1.67 ps) | (0.51 ps; noise inputs by benches.noise --params) | model | model, estimate |
-| half_period: narrowest output half-period over every mode switch and a stuck reference (>= 40 %) | 46.7 % | **19.2 %, pending** (reference stuck high) | 48.1 % | modes | schematic |
-| range_low: lowest frequency (<= 400 MHz) | 221.7 MHz | 145.3 MHz | 351.7 MHz | line | schematic |
-| range_high: highest frequency (>= 800 MHz) | 1205.7 MHz | 916.4 MHz | 1659.9 MHz | line | schematic |
-| band_overlap: narrowest overlap (>= 10 %) | 56.0 % | 60.1 % | 53.9 % | line | schematic |
+| lock_time_100mhz (<= 25 us) | 10.33 us | 9.46 us | 9.51 us | model | model |
+| jitter: integrated 10 kHz-40 MHz (<= 8 ps rms, tt) | 0.93 ps, estimate | (1.67 ps) | (0.51 ps) | model | model, estimate |
+| half_period: narrowest output half-period over every mode switch and a stuck reference (>= 40 %) | 45.3 % | 46.9 % | 48.3 % | modes | schematic |
+| range_low: lowest frequency (<= 400 MHz) | 221.6 MHz | 145.2 MHz | 351.5 MHz | line | schematic |
+| range_high: highest frequency (>= 800 MHz) | 1202.9 MHz | 914.6 MHz | 1655.5 MHz | line | schematic |
+| band_overlap: narrowest overlap (>= 10 %) | 56.0 % | 60.1 % | 53.8 % | line | schematic |
 | pump_mismatch: UP/DN over 0.4-1.3 V (<= 3 %) | 0.20 % | 0.69 % | 0.12 % | pump | schematic |
 | pump_mismatch_seeds: worst of 30 seeds (<= 3 %) | 1.30 % | - | - | pump | schematic |
 | bias_startup: to 5 % after a 1 us ramp (<= 1 us) | 0.82 us | 0.83 us | 0.80 us | bias | schematic |
-| logic_bench: failed checks (0) | 0 of 425 (13 cases, measured parameters at each corner; `signoff sim` on commit b309275's logic) | - | - | logic (RTL in Icarus around the model) | model |
+| logic_bench: failed checks (0) | 0 of 425 (13 cases, each corner's measured parameters) | - | - | logic (RTL in Icarus around the model) | model |
 | logic_reset: outputs unknown after reset (0) | 0 of 28 bits | - | - | logic | RTL |
 | setup_slack, hold_slack, route_violations | *pending: the flow is the fourth milestone's* | | | flow | - |
-| window_path: ref->out less fbk->out in the window, 400/640/800 MHz (<= 3 ps; the project's) | 1.34 ps | 2.64 ps | 2.87 ps | window | schematic |
-| window opening before fbk, 400-800 MHz (0.25-0.45 T; the project's) | 0.321-0.348 T | 0.296-0.344 T | 0.330-0.355 T | window | schematic |
-| window closing after fbk, 400-800 MHz (0.2-0.35 T; the project's) | 0.260-0.292 T | 0.272-0.314 T | 0.254-0.278 T | window | schematic |
-| lockwin_flags: periods flagged wrongly or missed (0; the project's) | **1, pending** | 0 | **1, pending** | modes | schematic |
+| window_path: ref->out less fbk->out in the window, 400/640/800 MHz (<= 3 ps; the project's) | 1.17 ps | 2.73 ps | 2.76 ps | window | schematic |
+| window opening before fbk, 400-800 MHz (0.25-0.45 T; the project's) | 0.317-0.347 T | 0.292-0.342 T | 0.327-0.354 T | window | schematic |
+| window closing after fbk, 400-800 MHz (0.2-0.35 T; the project's) | 0.262-0.295 T | 0.275-0.320 T | 0.256-0.281 T | window | schematic |
+| lockwin_flags: periods flagged wrongly or missed (0; the project's) | 0 | 0 | 0 | modes | schematic |
 | div8_recovery: dividers of 16 power-up states not recovered (0; the project's) | 0 | 0 | 0 | div8 | schematic |
 
+Figures in brackets are printed at corners the specification does not bound. The jitter at
+ss_hot and ff_cold is not run by CI (the row is bound at tt): it comes from the model bench and
+`python3 -m benches.noise --params` runs on commit 006a5a5 (the noise note's table).
 
-Stretch rows (printed, gating nothing): reference spur at or below -40 dBc (loop bench, above);
-range margins 880 MHz at the top and 360 MHz at the bottom (line bench: 1205.7 / 916.4 / 1659.9
-MHz and 221.7 / 145.3 / 351.7 MHz, met at every corner); supply-induced jitter: no supply bench yet
-(fourth milestone).
+Stretch rows (printed, gating nothing): reference spur at or below -40 dBc (loop bench, above:
+met at every corner, -40.37 dBc at ff_cold); range margins 880 MHz at the top and 360 MHz at the
+bottom (line bench: 914.6 MHz at ss_hot and 351.5 MHz at ff_cold, met); supply-induced jitter: no
+supply bench yet (fourth milestone).
 
-Figures that are no row: the loop's settling run settles to -1.03 / -4.36 / +14.58 ps (the PFD
-and pump's null; the injected cycle absorbs it, so it is the static offset's source) with a drift
-of -0.014 / -0.001 / +0.029 ps over its last 10 cycles and a measured beta of 0.151 / 0.111 /
-0.164; the step run's measured beta is 0.153 / 0.105 / 0.159 (bring-up runs, schematic).
-The lock window's tolerances, measured by the model bench and used by the model: early 0.032 /
-0.059 / 0.073 T and late 0.044 / 0.070 / 0.087 T at 400 / 640 / 800 MHz (tt, commit ac112f1). Block figures of the
-model bench (tt / ss_hot / ff_cold): Icp 100.5 / 81.7 / 122.2 uA; the PFD and pump deliver 86.8 /
-72.9 / 102.1 uA a unit of phase error and null at +0.3 / -2.7 / +15.9 ps; C 4.05 / 4.57 / 3.56 pF;
-the search picks band 11 / 13 / 6 for 640 MHz, lock at 0.873 / 0.894 / 0.978 V, search residual at
-most 0.41 / 0.46 / 0.48 % over 400-800 MHz. Jitter by source at tt (estimate): reference buffer
-0.76, ring thermal 0.36, output buffer 0.26, ring flicker 0.20, pump and bias 0.14 ps rms. Modes
-bench: holdover and bypass 46.7 / 43.7 / 48.1 %, align at six request phases 47.9 / 47.3 / 48.6 %,
-duty in lock 47.9-48.2 / 47.4-48.1 / 48.5-48.8 %; the lock window's tolerances 0.053 / 0.074 /
-0.040 T early and 0.075 / 0.093 / 0.048 T late. Bench wall times in this run (8 cores, all benches of CI side by side): line
-6-7 min, window 5 min, div8 about 10 min, modes 24-33 min, model 30-33 min, loop blocks 25-29 min
-before its transistor run (30-41 cycles, 33-36 min), logic under 2 min. The run was stopped
-at 83 min, in the loop benches' second runs (since removed), before the planted faults ran: the
-whole `.ci/run` with the present benches has not been timed.
+Figures that are no row, from the same run: the loop's settling run settles to -0.97 / -4.28 /
++14.58 ps (the PFD and pump's null; the injected cycle absorbs it, so it is the static offset's
+source) with a drift of -0.005 / -0.019 / -0.063 ps over its last 10 cycles and a measured beta
+of 0.151 / 0.110 / 0.165 (55 / 76 / 50 reference cycles); the step run's measured beta is 0.148 /
+0.130 / 0.154; the lock run holds within 0.88 / 1.38 / 0.79 ps peak to peak. Block figures of
+the model bench (tt / ss_hot / ff_cold): Icp 100.6 / 81.7 / 122.2 uA; the PFD and pump deliver
+86.8 / 72.9 / 102.1 uA a unit of phase error and null at +0.36 / -2.59 / +15.93 ps; C 4.05 /
+4.57 / 3.56 pF; the search picks band 11 / 13 / 6 for 640 MHz, where the free ring runs at 0.875
+/ 0.896 / 0.980 V; search residual at most 0.38 / 0.50 / 0.44 % over 400-800 MHz. Jitter by source
+at tt (estimate, seed 1): reference buffer 0.78, ring thermal 0.35, output buffer 0.26, ring
+flicker 0.20, pump and bias 0.14 ps rms. Modes bench: holdover 45.3 / 46.9 / 48.3 % and bypass
+47.5 / 47.3 / 48.3 %, align at six request phases 47.9 / 47.3 / 48.6 %, the reference stuck high
+or low 47.7 / 47.3 / 48.3 % with 8 edges a period, duty in lock 47.9-48.1 / 47.4-48.0 /
+48.5-48.8 %; vctl moves at most -5.8 / -2.1 / +2.0 mV while the ladder is switched on in
+holdover; the lock window's tolerances 0.056 / 0.090 / 0.031 T early and 0.075 / 0.079 / 0.049 T
+late at 640 MHz. Logic bench: loss of reference flagged 4.23 (stuck high) and 4.62 (stuck low)
+divided cycles after the last edge, relock in 10.53 us.
 
-Open at this milestone (all in `signoff/pending`): a reference stuck high in lock (design review
-R6) reaches the line at the window's opening and cuts the output's half-period at ss_hot (19.2 %),
-and the lock window then misses one flag at tt and ff_cold; the fix (pass the reference in a
-window only if it was low at the opening) is being built in tv_mux and is not in this commit; the
-ladder's kick at holdover entry (its make-before-break enable is likewise not in this commit); the
-logic's flow, the supply bench, the crossings, the PFD and pump layout and the release documents
-(later milestones). The static offset at ff_cold (15.1 ps of 20) follows the PFD and pump's null
-there and is the loop's thinnest margin.
+Bench wall times in this run at tt (8 cores, all benches of CI side by side, load about 15):
+pump 48 s, bias about 1 s, line 142 s, window 127 s, div8 406 s, modes 638 s, model 611 s, loop
+1186 s (its block measurements 483 s, then the settling run 283 s beside the step preset, then
+the two transistor runs), logic 51 s. The sign-off's rows took 1483 s and the three planted
+faults 295 s; the whole `.ci/run` 29 min 59 s.
 
-![Lock from a 50 ps step at tt, transistors against the model (generated by scripts/plot_lock.py; this image is still the first milestone's single transistor run, not yet redrawn from the two-run bench)](doc/img/lock_tt.png)
-![Ring tuning at tt (generated by scripts/plot_tuning.py)](doc/img/tuning_tt.png)
-![Phase noise by source at tt, an estimate (generated by scripts/plot_phase_noise.py)](doc/img/phase_noise_tt.png)
-![Cold start at 80 MHz, tt: the logic around the model (generated by scripts/plot_coldstart.py)](doc/img/coldstart_tt_80mhz.png)
+Open at this milestone (all in `signoff/pending`): the logic's flow, the supply bench, the
+crossings and the release documents (fourth milestone); the PFD and pump layout and its fault
+(third milestone). The static offset at ff_cold (14.8 ps of 20) follows the PFD and pump's null
+there and is the loop's thinnest margin, with the window's path difference at ss_hot and ff_cold
+(2.73 and 2.76 ps of 3).
+
+![Lock from a 50 ps step at tt, transistors against the model, from the loop bench's log in the fresh-clone CI run of commit 368a1a6 (generated by scripts/plot_lock.py)](doc/img/lock_tt.png)
+![Ring tuning at tt: the period table of the model bench at tt in the fresh-clone CI run of commit 368a1a6, schematic (generated by scripts/plot_tuning.py)](doc/img/tuning_tt.png)
+![Phase noise by source at tt, an estimate: the model on the parameters of the model bench at tt in the fresh-clone CI run of commit 368a1a6 (generated by scripts/plot_phase_noise.py)](doc/img/phase_noise_tt.png)
+![Cold start at 80 MHz, tt: the logic around the model on the example parameters of tests/cases (generated by scripts/plot_coldstart.py)](doc/img/coldstart_tt_80mhz.png)
 
 
 ## Use

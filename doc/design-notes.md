@@ -765,4 +765,20 @@ says how the measurement goes).
 1. **The divider bench ran out of its 30 minutes at tt** (1 h 40 min CI on 8 cores, load about 16
    with the loop benches' transistor runs side by side; the bench took about 10 minutes in the run
    of c3b0f37). Every loop row was met in the same run. Fix: the bench's time-out raised to 60
-   minutes in the configuration; not re-run.
+   minutes in the configuration. In the fresh-clone CI run of commit 368a1a6 (30 min on 8 cores,
+   nothing else running beside CI, load about 15) it took 385-406 s a corner.
+
+## The fresh-clone CI run of 368a1a6
+
+The whole `.ci/run` on a fresh clone of commit 368a1a6 with an empty HOME (29 min 59 s on 8
+cores; last line SIGNOFF OPEN, only the flow's three rows open; faults 3 of 3 caught). No design
+failure; one figure moved that is recorded here:
+
+1. **model_agreement at ss_hot rose from 2.3 % (bring-up run, before the mux's latch) to 7.8 %**
+   (limit 20). Cause, read off the run's log: the step run's first correction on transistors is
+   0.19 of the error where the model and the blocks give 0.11; the later cycles fall at the
+   model's rate, and the settling run (behavioural ring, same pump) follows the model within
+   4.0 %. So the difference lies in the whole transistor deck's first cycle after its restart at
+   ss_hot (the ring's first period, or the pump's first charge there: not separated, no run made
+   to tell them apart). Not mended: the row is met with margin; the loop note records it.
+

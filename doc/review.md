@@ -2,33 +2,33 @@
 
 Each finding of the design review of the architecture (R1-R10), of its second round (S1-S6) and
 of the review of the first milestone (T1-T7), with the test or run that guards it, the corners it
-runs at, and its status. Figures are from the sign-off run named in the README's results table
+runs at, and its status. Figures are from the sign-off run named in the README's results table (the fresh-clone CI run of commit 368a1a6)
 (`signoff run signoff/tervane.toml`, schematic unless it says model) unless a status names
 another run. A row of the specification named here is judged by signoff; "listed" means the
 item stands in `signoff/pending` with its reason.
 
 | finding | guarded by | corner | status |
 |---|---|---|---|
-| R1 loop sense and gain (beta) | `loop` bench: beta from the measured cycles, the bench fails outside 0 < beta < 1; rows `loop_gain_min`, `loop_gain_max` (model bench: beta over every band the search picks from 400 to 800 MHz, measured table) | tt, ss_hot, ff_cold | guarded: beta 0.052-0.262 (tt), 0.053-0.243 (ss_hot), 0.091-0.517 (ff_cold), model bench on measured blocks; the loop bench's measured beta 0.163 / 0.093 / 0.166 |
-| R2 search counted in the wrong domain | `tv_count` counts in the divided-line domain; cocotb case `count_sign` (ring 0.5 % and 1.6 % fast and slow), row `logic_bench` | logic bench (model parameters per corner) | fixed: both signs read (+2/-3 edges at 0.5 %, +8/-8 at 1.6 %), logic bench, model and RTL |
+| R1 loop sense and gain (beta) | `loop` bench: beta from the measured cycles, the bench fails outside 0 < beta < 1; rows `loop_gain_min`, `loop_gain_max` (model bench: beta over every band the search picks from 400 to 800 MHz, measured table) | tt, ss_hot, ff_cold | guarded: beta 0.050-0.262 (tt), 0.053-0.240 (ss_hot), 0.089-0.523 (ff_cold), model bench on measured blocks; the loop bench's measured beta 0.148 / 0.130 / 0.154 (step run) and 0.151 / 0.110 / 0.165 (settling run) |
+| R2 search counted in the wrong domain | `tv_count` counts in the divided-line domain; cocotb case `count_sign` (ring 0.5 % and 1.6 % fast and slow), row `logic_bench` | logic bench (model parameters per corner) | fixed: both signs read (+2/-3 edges at 0.5 %, +8/-8 at 1.6 %: the logic note's run of the case, which prints them); case `count_sign` passes its 21 checks in the CI run (logic bench, model and RTL) |
 | R3 window edges on the feedback's own edges | window from line taps and replica stages in `tv_div8` and `tv_line`; `window` bench at 400, 640 and 800 MHz, rows `window_open_early`, `window_open_late`, `window_close_early`, `window_close_late` | tt, ss_hot, ff_cold | fixed: opening 0.317-0.347 / 0.292-0.342 / 0.327-0.354 T before fbk, closing 0.262-0.295 / 0.275-0.320 / 0.256-0.281 T after, 400-800 MHz (window bench, schematic, tt / ss_hot / ff_cold, commit c869f4d) |
-| R4 residual outside the window after the search | `tv_vcinit` ladder; the search keeps the nearest measured tap; the model's search emulation prints `search_residual_max_pct` over 400-800 MHz; cocotb cold starts at 50, 80, 100 MHz; modes bench align with the reference 0.1 T early | model bench, logic bench, modes bench at every corner | guarded: search residual at most 0.41 / 0.46 / 0.48 % over 400-800 MHz (model bench); align with the reference 0.1 T early keeps 47.3 % or more (modes bench) |
+| R4 residual outside the window after the search | `tv_vcinit` ladder; the search keeps the nearest measured tap; the model's search emulation prints `search_residual_max_pct` over 400-800 MHz; cocotb cold starts at 50, 80, 100 MHz; modes bench align with the reference 0.1 T early | model bench, logic bench, modes bench at every corner | guarded: search residual at most 0.38 / 0.50 / 0.44 % over 400-800 MHz (model bench); align with the reference 0.1 T early keeps 47.3 % or more (modes bench) |
 | R5 lock detector inside the PFD's reset pulse | `tv_lockwin` samples the reference itself on ring edges, not UP and DN (see S1) | modes bench, every corner | replaced by the S1 sampler; row `lockwin_flags` |
 | R6 pump on after loss of reference | PFD reset at each window close (`tv_pfd`); `tv_lor` masks injection and pump at once (cocotb cases `lor_high`, `lor_low`); modes bench: the reference stuck high and stuck low on transistors | logic bench; modes bench every corner | fixed: logic part (flag 4.2-4.6 divided cycles after the last edge, mask in the same instant, relock); transistor part by the mux's reference-low latch (a reference high when the window opened is not injected): stuck high and stuck low keep 47.3 % or more and 8 edges a period, flagged early / late (modes bench, commit c869f4d; 14 % at tt before the latch) |
-| R7 align timed by reference-domain logic | force flop in `tv_mux`; modes bench: align at six request phases against an asynchronous reference, the first window holds the restart's 8th edge | modes bench, every corner | guarded: `align_window_misses` 0 and half-periods over 48 % at the align phases (modes bench, schematic) |
-| R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded: lock at 50 MHz in 20.65 / 18.91 / 20.65 us, at 100 MHz in 10.33 / 9.46 / 9.50 us (model bench, the RTL around the model) |
+| R7 align timed by reference-domain logic | force flop in `tv_mux`; modes bench: align at six request phases against an asynchronous reference, the first window holds the restart's 8th edge | modes bench, every corner | guarded: `align_window_misses` 0 and half-periods of 47.9 / 47.3 / 48.6 % or more at the six align phases (modes bench, schematic) |
+| R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded: lock at 50 MHz in 20.65 / 18.91 / 20.65 us, at 100 MHz in 10.33 / 9.46 / 9.51 us (model bench, the RTL around the model) |
 | R9 no half-period budget | modes bench: duty at the serializer's load in lock, row `half_period`; loop bench duty | every corner | guarded: row `half_period` met, 45.27 / 46.87 / 48.32 % over every mode switch and both stuck references; duty in lock 47.4-48.8 % (modes bench, commit c869f4d) |
-| R10 holdover exit with an early edge | cocotb case `holdover` (100 us, exit through the count check and align); modes bench align with the reference 0.1 T early | logic bench; modes bench every corner | guarded: the exit goes through the count check and align in the RTL; on transistors the align at 0.1 T early keeps every half-period over 48 % (modes bench) |
+| R10 holdover exit with an early edge | cocotb case `holdover` (100 us, exit through the count check and align); modes bench align with the reference 0.1 T early | logic bench; modes bench every corner | guarded: the exit goes through the count check and align in the RTL; on transistors the align at 0.1 T early keeps every half-period at 47.9 / 47.3 / 48.6 % or more, and the holdover case's exit found the reference 0.19 / 0.12 / 0.10 T early (modes bench) |
 | S1 lock sampler blind to dirty cycles | `tv_lockwin`: early on a ring edge a stage before fbk, late on fbk's rise, once a window, pulses counted by `tv_lockdet`; row `lockwin_flags` (modes bench: reference early and late by several tolerances, and in lock) | every corner | guarded: row `lockwin_flags` 0 at every corner (modes bench, commit c869f4d; the stuck-high miss at tt and ff_cold went with the mux's latch, R6). Both tolerances are gate delays that do not scale with T: the model takes them by frequency from the model bench's measurement |
 | S2 divider not reset before the search | self-correcting Johnson feedback; row `div8_recovery` (all 16 states); the divider held in reset while bias_en is low (tv_mdll: rstb = frcb AND bias_en) | every corner | fixed: both parts built; `div8_recovery` 0 at every corner (div8 bench) |
 | S3 window opening does not scale with T | the revised window (architecture, section 1) from ring edges; `window` bench at 400, 640, 800 MHz | every corner | fixed by the revised window: see T1 |
 | S4 vctl floats in holdover and bypass | the logic holds vc_en and the held tap in holdover and bypass; count handshakes timed out (cocotb cases `holdover`, `bypass`, `ring_stopped`); on transistors the ladder drives vctl with the pump off (modes bench) | logic bench; modes bench | fixed: the ladder's make-before-break enable; vctl moves at most -5.84 / -2.09 / +2.00 mV in holdover while the ladder is on (modes bench, commit c869f4d; 32 mV at tt before) |
-| S5 search count ignores the divider's phase | `tv_count`: Johnson state and two coarse counters sampled together at both gate edges; cocotb case `count_states` (all 8 starting states) | logic bench | fixed: every count exact from all 8 states (logic bench) |
-| S6 loop rows pass with a dead pump | `loop` bench preset: the ring's 8th edge 50 ps late with injection off, set on the loop's own deck; the model settles to the PFD-and-pump null | every corner | guarded: preset error 49.8 / 49.3 / 50.0 ps (loop bench, tt / ss_hot / ff_cold) |
-| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.17 / 2.73 / 2.76 ps (window bench, commit c869f4d, with the mux's latch). At ss_hot on the revised window: spo 5.34 ps, spur -49.8 dBc, model_agreement 2.3 % (loop bench bring-up runs, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) |
-| T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | fixed: wire estimates in; range 221.7-1205.7 / 145.3-916.4 / 351.7-1659.9 MHz, overlap >= 53.9 %; margins 880 and 360 MHz met (line bench, schematic) |
-| T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded: beta 0.052-0.517 over 400-800 MHz at every corner, bandwidth 1.94 MHz at tt (model bench) |
-| T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | the fresh-clone run of c3b0f37 took 83 min to the loop benches' second runs on 8 cores (stopped there; second runs since removed); the whole run with the present benches is not yet timed (listed in the README) |
+| S5 search count ignores the divider's phase | `tv_count`: Johnson state and two coarse counters sampled together at both gate edges; cocotb case `count_states` (all 8 starting states) | logic bench | fixed: every count exact from all 8 states (case `count_states`, 12 checks, 0 failed; logic bench) |
+| S6 loop rows pass with a dead pump | `loop` bench preset: the ring's 8th edge 50 ps late with injection off, set on the loop's own deck; the model settles to the PFD-and-pump null | every corner | guarded: first injected error 49.97 / 50.03 / 50.00 ps in the settling run and 49.67 / 48.08 / 49.98 ps in the step run, each corrected by the pump at the measured beta (loop bench, tt / ss_hot / ff_cold) |
+| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.17 / 2.73 / 2.76 ps (window bench, commit c869f4d, with the mux's latch). At ss_hot on the revised window: spo 7.65 ps, spur -46.6 dBc, model_agreement 7.8 % (loop bench, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) |
+| T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | fixed: wire estimates in; range 221.6-1202.9 / 145.2-914.6 / 351.5-1655.5 MHz, overlap >= 53.8 %; margins 880 and 360 MHz met (line bench, schematic) |
+| T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded: beta 0.050-0.523 over 400-800 MHz at every corner, bandwidth 1.94 MHz at tt (model bench) |
+| T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | timed: the whole `.ci/run` on a fresh clone of commit 368a1a6 took 29 min 59 s on 8 cores with nothing else running (the sign-off's rows 1483 s, the faults 295 s); each bench's time at tt is in the README |
 | T5 folders hide the architecture | the architecture's section 6 folders: `benches/` (command benches, runner, measurements), `model/tervane_model/` (numpy and scipy only), one `doc/` | - | done; to be read at the next review |
 | T6 the main command needs numpy on the machine | make's Python targets make `build/venv` first (numpy, scipy, matplotlib, pytest, cocotb) and put it first on PATH | - | done: `make loop` from a fresh clone with an empty HOME makes its environment first |
-| T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step and ten from the settled error | every corner | fixed: settled at every corner in the bring-up runs (drift -0.014 / -0.001 / +0.029 ps, residual 0.008 / 0.018 / 0.054 ps, tt / ss_hot / ff_cold, schematic; loop note). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |
+| T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step and ten from the settled error | every corner | fixed: settled at every corner (55 / 76 / 50 cycles, drift -0.005 / -0.019 / -0.063 ps, residual 0.003 / 0.019 / 0.049 ps, tt / ss_hot / ff_cold, schematic). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |

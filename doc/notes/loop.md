@@ -115,6 +115,37 @@ second milestone's sign-off run): the loop settles where the pump's charge a per
 and the injected cycle absorbs that error. At ff_cold it is 75 % of the 20 ps limit and sets the
 spur at -40.2 dBc; the PFD and pump's null over corners is the next thing to tighten.
 
+### The two-run loop in the fresh-clone CI run of commit 368a1a6 (schematic)
+
+The loop bench in `signoff run signoff/tervane.toml` of the whole `.ci/run` on a fresh clone of
+commit 368a1a6 (the mux's reference-low latch and the ladder's make-before-break enable in; 8
+cores, all benches side by side, load about 15), every row met:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, beta of the blocks | 11, 0.152 | 13, 0.109 | 6, 0.170 |
+| settling run: cycles, measured beta, settled error | 55, 0.151, -0.97 ps | 76, 0.110, -4.28 ps | 50, 0.165, +14.58 ps |
+| lock_residual_ps (last 10), drift_last10_ps | 0.0032, -0.005 | 0.0187, -0.019 | 0.0491, -0.063 |
+| settle_model_error_pct | 3.1 % | 4.0 % | 2.8 % |
+| step run: first injected error, beta, model_error_pct | 49.67 ps, 0.148, 0.6 % | 48.08 ps, 0.130, 7.8 % | 49.98 ps, 0.154, 1.5 % |
+| lock run: first error, hold (pp of 10) | -0.75 ps, 0.88 ps | -4.31 ps, 1.38 ps | +14.37 ps, 0.79 ps |
+| edges_per_ref (both runs) | 8 / 8 | 8 / 8 | 8 / 8 |
+| spo_ps (injected cycle short) | 1.03 | 7.65 | 14.82 |
+| spur_dbc | -65.7 | -46.6 | -40.4 |
+| power_mw | 4.14 | 3.29 | 5.74 |
+| wall time: blocks; settling run; the whole bench | 483 s; 283 s; 1186 s | 547 s; 389 s; 1303 s | 574 s; 267 s; 1270 s |
+
+At ss_hot the step run's first correction is larger than the model's (48.08 -> 38.86 ps on
+transistors, 48.08 -> 42.45 ps in the model: a first-cycle gain near 0.19 against the blocks'
+0.109), and the later cycles fall at the model's rate; the model_agreement figure (7.8 %, limit
+20) is that first cycle carried on. The settling run, with the same PFD, pump and capacitor but
+the behavioural ring, follows the model within 4.0 %, so the difference lies in the whole
+transistor deck's first cycle after its restart at that corner (the ring's first period or the
+pump's first charge there; no run has told them apart). The lock run at ss_hot
+moves from the settling run's error toward -2.9 ps (-4.31 to -2.94 ps over its ten cycles, its
+1.38 ps hold figure): the whole transistor loop's null lies about 1.4 ps from the settling run's. Against the bring-up runs (before the latch) spo at ss_hot moved from 5.34 to 7.65
+ps and the spur from -49.8 to -46.6 dBc.
+
 ## Accuracy and run time of the period table
 
 Time step: the band's shortest guessed period / 100. Against 5 ps steps (tt, band 11, 0.85 V) the
