@@ -16,7 +16,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic plots clean
+.PHONY: all venv check test model-package signoff pending loop line pump bias div8 window modes model logic plots clean
 
 all: check
 
@@ -28,10 +28,23 @@ $(VENV)/.done:
 
 venv: $(VENV)/.done
 
-check: test signoff pending
+check: test model-package signoff pending
 
 test: venv
 	$(PY) -m pytest -q tests
+
+# The model as a chip team gets it: a fresh environment with nothing but pip's own, the package
+# installed from model/ (numpy and scipy from the Python package registry), then its worked
+# example run from outside the source tree against the figures of model/README.md. pip builds a
+# copy of model/ under build/, so the source tree stays clean.
+MVENV := build/venv-model
+model-package:
+	rm -rf $(MVENV) build/model-pkg
+	$(PYBASE) -m venv $(MVENV)
+	cp -r model build/model-pkg
+	$(MVENV)/bin/python3 -m pip install -q --disable-pip-version-check ./build/model-pkg
+	cd build && $(abspath $(MVENV))/bin/python3 -c "import tervane_model as tm; assert 'site-packages' in tm.__file__, tm.__file__; print('tervane_model from', tm.__file__)"
+	cd build && $(abspath $(MVENV))/bin/python3 ../model/examples/worked_example.py ../tests/cases/params_example_tt.json
 
 signoff: venv
 	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c -j $(JOBS); done

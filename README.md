@@ -126,11 +126,13 @@ From the repository's root (every Python target first makes the project's enviro
   transistors, until settled; and ten reference cycles of the whole loop on transistors twice,
   from the step and from the settled error. It prints their figures (residual, drift, edges a
   reference cycle, static offset, spur, power, loop gain, model agreement), each naming its run.
-- `make check` is what CI runs (`.ci/run` checks the tools first): the Python tests, then
-  `signoff run` on every configuration in `signoff/`, whole, then the pending list.
+- `make check` is what CI runs (`.ci/run` checks the tools first): the Python tests, the model
+  package's install and worked example, then `signoff run` on every configuration in `signoff/`,
+  whole, then the pending list.
 - One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
   `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners).
-- The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md).
+- The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md);
+  `make model-package` installs it so in a fresh environment and runs its worked example (CI runs it).
 
 ## Sign-off
 

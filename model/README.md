@@ -163,7 +163,10 @@ in track now, the ring's own edge e_s after the reference's next rise at the fir
 ## Worked example
 
 `tests/cases/params_example_tt.json` is an **example** written by hand from the schematic figures
-of the project's notes (not a run; its `about` says how). Run here with it, model figures:
+of the project's notes (not a run; its `about` says how). Run here with it, model figures
+(`examples/worked_example.py` runs the same lines and holds them to these figures; `make
+model-package` at the repository's root installs the package in a fresh environment and runs it,
+and CI does so on every landing):
 
 ```python
 import tervane_model as tm
