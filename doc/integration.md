@@ -1,0 +1,121 @@
+# Tervane integration note
+
+For the chip team that places Tervane, the multiplying DLL of a serial-link PHY's transmit clock
+(SKY130, 640 MHz from 80 MHz; 400-800 MHz from 50-100 MHz, N = 8). It says what Tervane needs
+from the chip, how it starts, its modes and registers, what it does when the reference or the
+lock is lost, and its known limits. Figures name their run; unless a line says otherwise they are
+from the whole `.ci/run` on a fresh clone of commit 368a1a6 (`signoff run`, schematic: hand-written
+SPICE with estimated wire loads, no layout yet; "model" is the edge-by-edge model on the blocks
+that the same bench measured). The block notes in `doc/notes/` hold the detail.
+
+## What the chip provides
+
+| item | need | basis |
+|---|---|---|
+| supply | one 1.8 V analog supply, 1.71-1.89 V, with its ground; the logic's digital supply from the same rails | the specification's corners; every bench runs at 1.71 and 1.89 V |
+| reference | 50-100 MHz square wave, CMOS levels, on `refin`; at the corners' benches it arrives through 300 ohm with 100 ps edges | modes and loop benches |
+| output load | the serializer's clock input at `clkout`: the benches load it with a kit clkbuf_16 and 50 fF | modes bench |
+| reset | `rst_n`, asynchronous, active low; each clock domain of the logic leaves it through its own synchroniser | logic note, "Ports" |
+| register port | `reg_wr`, `reg_addr[2:0]`, `reg_wdata[7:0]` sampled on `ref_clk`'s rise; `reg_rdata[7:0]` a combinational read | logic note, "Registers" |
+
+The logic (`rtl/tv_logic.sv`, SystemVerilog) is delivered as RTL for the chip's own flow; its clock
+pins are `ref_clk` (the reference, 100 MHz at most) and `div` (the divided line, 100 MHz at most,
+asynchronous to `ref_clk`). The logic's OpenROAD flow and its timing are the fourth milestone's and
+not yet run (listed in `signoff/pending`).
+
+## Pins of the analog top level (`spice/tv_mdll.spice`)
+
+| pin | dir | meaning |
+|---|---|---|
+| vdd, vss | - | supply |
+| refin | in | the reference |
+| clkout | out | the 8x clock |
+| bias_en | in | bias on; while low, the divider is held in reset |
+| b0..b3 | in | the line's band (15 fastest) |
+| vc_en, t0..t5 | in | the control-voltage ladder on vctl and its tap (0.4-1.3 V at 1.8 V, 64 taps) |
+| cp_en, inj_en | in | pump on; injection on |
+| align | in | hold the line on the reference until its next rise: ring and divider restart in phase |
+| bypass | in | the reference passes through line and buffer to clkout |
+| div, q0..q3 | out | divided clock and Johnson state, for the logic's counter |
+| early, late | out | the lock window's flags, one pulse a dirty reference period |
+
+The logic drives every input above but `refin`; the chip connects `tv_logic`'s outputs of the same
+names to them and `div`, `q`, `early`, `late` back. vc_en and cp_en are never high together.
+
+## Power-up and start-up
+
+1. Supply up, `rst_n` low: every register resets, the analog controls are off; the divider is held
+   in reset while `bias_en` is low.
+2. `rst_n` high: BIAS. `bias_en` rises, the ladder drives vctl at tap 32, band 8, for 104 reference
+   cycles (1.04 us at 100 MHz, 2.08 us at 50 MHz). The bias reaches 5 % of its final current 0.80-0.83
+   us after a 1 us supply ramp (bias bench, three corners).
+3. SEARCH: a binary search of the band at tap 32, then of the tap, each trial a count of ring edges
+   over 64 reference cycles against 512; the nearest tap is kept. The search's residual is at most
+   0.38 / 0.50 / 0.44 % of frequency over 400-800 MHz (tt / ss_hot / ff_cold, model bench).
+   No band and tap bracket the target: CALFAIL (`cal_fail` high, status state 3), safe and waiting.
+4. ALIGN: the ladder holds the kept tap for 16 cycles, then `align` for one reference cycle restarts
+   ring and divider on the reference's edge.
+5. TRACK: the ladder off, pump and injection on; after 64 clean reference cycles (no lock-window
+   flag), LOCKED (`locked` high).
+
+Lock time from reset's release, the RTL around the model (model bench): 11.82 / 11.82 / 12.96 us at
+80 MHz, 20.65 / 18.91 / 20.65 us at 50 MHz and 10.33 / 9.46 / 9.51 us at 100 MHz (tt / ss_hot /
+ff_cold; the specification's limit 25 us). In lock: static offset 1.03 / 7.65 / 14.82 ps, reference
+spur -65.7 / -46.6 / -40.4 dBc, power 4.14 mW at tt (loop bench); loop bandwidth 1.94 MHz at tt
+(model); random jitter 0.93 ps rms at tt, 10 kHz-40 MHz (model, an estimate).
+
+## Modes (register CTRL, bits 1:0)
+
+| mode | enter | while in it | leave |
+|---|---|---|---|
+| locked (0) | the default after start-up; write 0 | pump and injection on; lock detector running | write 1 or 2 |
+| holdover (1) | write 1 | injection and pump off; the ladder holds vctl at the kept band and tap; the ring runs free | write 0: one count with the held codes (CHECK), then ALIGN and TRACK if within 3 edges of 512, else a new SEARCH |
+| bypass (2) | write 2 | the reference passes to clkout through the line and output buffer; the ladder holds vctl | write 0, as holdover's exit; write 1: holdover |
+
+A mode write acts between windows: the state changes on a reference rise and the controls follow
+on the next fall. A mode written during a search acts when the search ends. Every switch keeps
+the output's half-periods whole: the narrowest over holdover, bypass, align at six request phases
+and a stuck reference is 45.3 / 46.9 / 48.3 % of the period (modes bench; limit 40 %). Switching
+the ladder onto vctl moves vctl by at most 5.8 mV (modes bench), under half a tap step.
+
+## Registers
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | CTRL | RW | [1:0] mode: 0 locked, 1 holdover, 2 bypass; 3 is reserved and leaves the mode unchanged. [7] write 1: search again (clears cal_fail). Other bits read 0 |
+| 1 | STATUS | R, W1C | [0] locked, [1] lol (sticky), [2] lor (sticky), [3] cal_fail, [7:4] state; write 1 to bit 1 or 2 to clear it |
+| 2 | BAND | R | [3:0] band in use |
+| 3 | TAP | R | [5:0] ladder tap in use |
+| 4 | COUNT | R | last count less 512, two's complement, saturated at +-127 |
+| 5-7 | - | - | read 0; writes ignored |
+
+State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 BYPASS, 9 CHECK.
+
+## Loss of reference and loss of lock
+
+- **Loss of reference** (`lor`): the divided clock watches a toggle of the reference; two divided
+  periods without a change set the flag, 4.23 (reference stuck high) and 4.62 (stuck low) divided
+  cycles after the last reference edge (logic bench). Injection and pump are masked at once, by
+  gates with no clock in their path; the ring runs on (a reference stuck high is not injected: the
+  mux passes the reference only if it was low when the window opened), and the lock window flags
+  the periods early or late. When the reference returns, the logic relocks through a new search:
+  10.53 us after its return (logic bench, tt parameters).
+- **Loss of lock** (`lol`): 4 dirty reference periods in a row (a lock-window flag in each) while
+  LOCKED: the logic returns to SEARCH; `lol` stays set in STATUS until cleared.
+- **Calibration failure** (`cal_fail`): no band and tap bracket the target (a reference out of
+  range), or a ring that does not run (four handshake time-outs in a row). The outputs stay safe
+  (pump and injection off); write CTRL bit 7 to search again.
+
+## Known limits
+
+- Every figure is from schematics with estimated wire loads: no block is drawn yet. The PFD and
+  pump layout, with its extraction back in the loop, is the third milestone's.
+- The static offset at ff_cold (14.8 ps of the 20 ps limit) follows the PFD and pump's null there;
+  the window's path difference is 2.73 / 2.76 ps of 3 at ss_hot / ff_cold: the thinnest margins.
+- The lock window's tolerances are gate delays (0.056 / 0.090 / 0.031 T early and 0.075 / 0.079 /
+  0.049 T late at 640 MHz, modes bench): a reference error smaller than these is not flagged.
+- Holdover drifts with the ladder's and pump's leakage onto the loop capacitor; the ladder's
+  leakage with its enable low is +391 pA at ss_hot (bring-up deck, small-blocks note); holdover
+  longer than 5.25 reference periods is not simulated on transistors.
+- Not yet run: the logic's flow and timing, the supply-ripple bench, the crossings outside the
+  three corners, and mismatch beyond the pump's 30 seeds.
