@@ -16,7 +16,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package signoff pending loop line pump bias div8 window modes model logic plots clean
+.PHONY: all venv check test model-package datasheet signoff pending loop line pump bias div8 window modes model logic plots clean
 
 all: check
 
@@ -61,6 +61,13 @@ loop line pump bias div8 window modes model logic: venv
 plots: venv
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
+
+# The datasheet (generated): doc/datasheet.in.md with the rows' figures of a sign-off run's
+# values.csv (default: the last `make signoff` here); RUN names that run in the datasheet.
+VALUES ?= build/signoff/tervane/spec/values.csv
+RUN    ?= the sign-off run in build/signoff/tervane
+datasheet: venv
+	$(PY) scripts/gen_datasheet.py $(VALUES) "$(RUN)"
 
 clean:
 	rm -rf build

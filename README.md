@@ -131,6 +131,8 @@ From the repository's root (every Python target first makes the project's enviro
   whole, then the pending list.
 - One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
   `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners).
+- `make datasheet VALUES=.../values.csv RUN="..."` writes `doc/datasheet.md` from a sign-off run's
+  figures and `doc/datasheet.in.md`; the integration note is `doc/integration.md`.
 - The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md);
   `make model-package` installs it so in a fresh environment and runs its worked example (CI runs it).
 
@@ -155,4 +157,4 @@ unmet rows and unbuilt parts, which CI prints.
 | `signoff/` | the sign-off configuration, the locked rows, the pending list |
 | `tests/` | pytest tests of the measurements, the model and the logic bench's reading; `tests/cases/` inputs written here; `tests/faults/` the planted faults |
 | `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots |
-| `doc/` | review table, design notes (every failure met), block notes, the second design review, images |
+| `doc/` | datasheet (generated) and integration note, review table, design notes (every failure met), block notes, the second design review, images |
