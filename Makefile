@@ -1,5 +1,6 @@
 # Tervane: build and check targets. Everything runs from the repository's root.
 #   make loop     the main job: the whole transistor loop at the typical corner, with its figures
+#   make flow     the logic through the stock OpenROAD flow, then its slack at slow and fast
 #   make check    what CI runs: the tests, then the whole sign-off of every configuration in
 #                 signoff/, then the pending list
 # Every Python target first makes the project's own environment (build/venv: numpy, scipy,
@@ -16,7 +17,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic plots clean
+.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic flow plots clean
 
 all: check
 
@@ -43,6 +44,11 @@ pending:
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
 loop line pump bias div8 window modes model logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The logic's flow and its timing (no corners: it times its own slow and fast Liberty views),
+# through signoff like the other benches; flow/run.sh alone runs the flow into build/flow.
+flow: venv
+	signoff sim $(CONFIG) flow
 
 # The README's plots (generated; each PNG names its generator): after `make line` and `make loop` at tt.
 plots: venv

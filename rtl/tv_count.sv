@@ -21,7 +21,10 @@
 // Handshake: `run` is raised to the divided-line domain only once that domain has acknowledged the
 // last lowering (four-phase), and `ready` says that the counters run. A divided line that has
 // stopped never acknowledges: tv_seq times the wait out. Once `meas` is taken, `done` follows
-// M + 2 reference edges later whatever the divided line does (a stopped line reads slow).
+// M + 3 reference edges later whatever the divided line does (a stopped line reads slow).
+// E is registered once (e_q) before the subtraction: at the slow corner a reference period holds
+// the index decode and carry, or the 13-bit subtraction, not both. Both gate samples are taken
+// from e_q, one edge later each, so the count is still E(B) - E(A).
 module tv_count #(
   parameter int M  = 64,   // reference cycles a count
   parameter int CW = 10    // coarse counter width: a window holds up to 2^CW div periods
@@ -87,14 +90,15 @@ module tv_count #(
   logic [2:0]    j;
   logic          use_h;
   logic [CW-1:0] coarse;
-  logic [EW-1:0] e_now;
+  logic [EW-1:0] e_now, e_q;
 
   assign j      = jidx(qs);
   assign use_h  = (j >= 3'd2) && (j <= 3'd5);
   assign coarse = use_h ? hs : (gs + {{(CW-1){1'b0}}, ~j[2]});
   assign e_now  = {coarse, j};
 
-  // the gate: A is the edge that takes meas; its sample is in qs/gs/hs two edges later
+  // the gate: A is the edge that takes meas; its sample is in qs/gs/hs two edges later and in
+  // e_q three edges later
   logic [7:0]    n;
   logic          busy;
   logic [EW-1:0] e_a;
@@ -103,11 +107,13 @@ module tv_count #(
     if (!ref_rst_n) begin
       busy  <= 1'b0;
       n     <= '0;
+      e_q   <= '0;
       e_a   <= '0;
       count <= '0;
       done  <= 1'b0;
     end else begin
       done <= 1'b0;
+      e_q  <= e_now;
       if (!busy) begin
         if (meas) begin
           busy <= 1'b1;
@@ -115,9 +121,9 @@ module tv_count #(
         end
       end else begin
         n <= n + 8'd1;
-        if (n == 8'd2) e_a <= e_now;
-        if (n == 8'(M + 2)) begin
-          count <= e_now - e_a;
+        if (n == 8'd3) e_a <= e_q;
+        if (n == 8'(M + 3)) begin
+          count <= e_q - e_a;
           done  <= 1'b1;
           busy  <= 1'b0;
         end

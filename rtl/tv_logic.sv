@@ -44,6 +44,8 @@ module tv_logic (
   logic [3:0]  state;
   logic [7:0]  err8;
   logic        cp_q, inj_q;
+  logic [3:0]  b_code;
+  logic [5:0]  t_code;
 
   tv_count #(.M(64), .CW(10)) u_count (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .div(div), .div_rst_n(div_rst_n), .q(q),
@@ -62,7 +64,7 @@ module tv_logic (
   tv_regs u_regs (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .reg_wr(reg_wr), .reg_addr(reg_addr),
     .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .locked(locked), .cal_fail(cal_fail),
-    .ev_lol(ev_lol), .ev_lor(ev_lor), .state(state), .band(b), .tap(t), .err(err8),
+    .ev_lol(ev_lol), .ev_lor(ev_lor), .state(state), .band(b_code), .tap(t_code), .err(err8),
     .mode(mode), .restart(restart), .lol_sticky(lol_sticky), .lor_sticky(lor_sticky));
 
   tv_seq u_seq (
@@ -70,6 +72,7 @@ module tv_logic (
     .err8(err8), .ev_lol(ev_lol), .ev_lor(ev_lor), .run(run), .meas(meas), .ready(ready),
     .done(done), .count(count), .ld_en(ld_en), .ld_lock(ld_lock), .ld_lost(ld_lost),
     .lor_arm(lor_arm), .lor_seen(lor_seen), .bias_en(bias_en), .b(b), .vc_en(vc_en), .t(t),
+    .b_code(b_code), .t_code(t_code),
     .cp_en(cp_q), .inj_en(inj_q), .bypass(bypass), .align(align), .locked(locked), .lol(lol),
     .cal_fail(cal_fail));
 

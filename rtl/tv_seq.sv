@@ -63,6 +63,8 @@ module tv_seq #(
   output logic [3:0]  b,
   output logic        vc_en,
   output logic [5:0]  t,
+  output logic [3:0]  b_code,        // b and t as held on the rising edge, for the register read
+  output logic [5:0]  t_code,
   output logic        cp_en,
   output logic        inj_en,
   output logic        bypass,
@@ -447,6 +449,11 @@ module tv_seq #(
       end
     end
   end
+
+  // the band and tap in use as the rising-edge domain holds them: the register read takes these,
+  // so that no path from a falling-edge flop reaches the chip's register port in half a period
+  assign b_code = b_r;
+  assign t_code = t_r;
 
   // ---------------- controls, retimed on the falling edge (between windows) ----------------
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin

@@ -1,0 +1,303 @@
+"""The `flow` bench: the logic through the kit's stock OpenROAD flow, then its sign-off timing.
+
+Run once by signoff (python3 -m benches.flow; no_corners: it times its own slow and fast
+corners). In $SIGNOFF_DIR/flow (build/flow when run by hand), emptied first:
+  1. flow/run.sh takes rtl/ (top tv_logic) through the flow, platform sky130hd, with NUM_CORES
+     threads (default 2); its work folder is WORK below, its log flow.log;
+  2. the routed design is timed by OpenSTA one Liberty at a time, each in its own session: the
+     routed netlist (6_final.v) with the flow's extracted parasitics (6_final.spef, OpenRCX on
+     the routed layout), the committed SDC (flow/constraint.sdc, with the tree built: clocks
+     propagated) and the 5 % derate set again by this bench, early 0.95 and late 1.05:
+       slow  sky130_fd_sc_hd__ss_n40C_1v60: setup (and hold, printed);
+       fast  sky130_fd_sc_hd__ff_n40C_1v95: hold (and setup, printed);
+     the same two views the flow repaired with (flow/config.mk says why these two);
+  3. route violations from the flow's detailed-routing log: its last DRC count and the antenna
+     check after it (violating nets), with the DRC report checked against the count.
+Prints setup_slack_slow_ns, hold_slack_fast_ns, route_violations, then setup_slack_fast_ns,
+hold_slack_slow_ns, drc_violations, antenna_nets, antenna_pins, core_area_um2, cell_area_um2,
+instances. Exits non-zero when the flow or a timing session fails, a report or log it reads is
+missing or garbled, the parasitics leave a net unannotated, or the SDC names nothing.
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CORNERS = (("slow", "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+           ("fast", "sky130_fd_sc_hd__ff_n40C_1v95.lib"))
+DESIGN = ("sky130hd", "tervane_logic", "base")     # PLATFORM, DESIGN_NICKNAME, FLOW_VARIANT
+ENDPOINTS = 100000                                  # paths a group in the endpoint tables
+
+
+class BenchError(Exception):
+    """The bench could not run, or a report it reads is missing or garbled."""
+
+
+def log(msg):
+    print(msg, file=sys.stderr, flush=True)
+
+
+# ---------------- parsing (tests/test_flow.py) ----------------
+
+_END_ROW = re.compile(r"^(\S.*?)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)\s*$")
+
+
+def worst_endpoint(text):
+    """OpenSTA's endpoint tables (report_checks -format end) -> (worst slack, endpoint).
+    Every row must be an endpoint, its required and arrival times, its slack and the matching
+    verdict; a table with no row, or a row that does not read, raises."""
+    rows, in_table = [], False
+    for line in text.splitlines():
+        if re.match(r"^Endpoint\s+.*Slack\s*$", line):
+            in_table = True
+            continue
+        if not in_table:
+            continue
+        if re.match(r"^-+\s*$", line):
+            continue
+        if not line.strip():
+            in_table = False
+            continue
+        m = _END_ROW.match(line)
+        if not m:
+            raise BenchError("an endpoint table's row does not read: %r" % line)
+        slack = float(m.group(4))
+        if (m.group(5) == "MET") != (slack >= 0):
+            raise BenchError("an endpoint's slack and verdict disagree: %r" % line)
+        rows.append((slack, m.group(1).strip()))
+    if not rows:
+        raise BenchError("no endpoint table in the timing report")
+    return min(rows)
+
+
+def worst_slack_line(text, kind):
+    """'worst slack max|min X' (report_worst_slack) -> X; exactly one such line."""
+    got = re.findall(r"^worst slack %s (\S+)\s*$" % kind, text, re.MULTILINE)
+    if len(got) != 1:
+        raise BenchError("the timing report holds %d 'worst slack %s' lines (one expected)" % (len(got), kind))
+    try:
+        return float(got[0])
+    except ValueError:
+        raise BenchError("garbled worst slack: %r" % got[0]) from None
+
+
+def unannotated(text):
+    """The session's annotation check -> number of drivers that have loads but no parasitics.
+    The SPEF has no net for a driver with no load (an unused input port, a clock tree's dummy
+    load, a tie cell's unused output): the session lists the unannotated drivers, then counts
+    those whose net reaches another pin. Both lines must be there."""
+    summary = re.findall(r"^Found (\d+) unannotated drivers\.\s*$", text, re.MULTILINE)
+    loaded = re.findall(r"^tv_unannotated_loaded_count = (\S+)\s*$", text, re.MULTILINE)
+    if len(summary) != 1 or len(loaded) != 1:
+        raise BenchError("no parasitic annotation summary in the timing report")
+    try:
+        n = int(loaded[0])
+    except ValueError:
+        raise BenchError("garbled count of unannotated drivers: %r" % loaded[0]) from None
+    if not 0 <= n <= int(summary[0]):
+        raise BenchError("%d loaded drivers unannotated of %s unannotated" % (n, summary[0]))
+    return n
+
+
+def route_counts(text):
+    """The detailed-routing log -> (DRC violations, antenna violating nets, antenna violating
+    pins): the last 'Number of violations' of the router and the antenna check that follows
+    it. A log without either raises."""
+    drc = [(m.start(), int(m.group(1)))
+           for m in re.finditer(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", text, re.MULTILINE)]
+    if not drc:
+        raise BenchError("the routing log holds no DRC count (DRT-0199)")
+    last_at, n_drc = drc[-1]
+    done = text.find("[INFO DRT-0198] Complete detail routing.", last_at)
+    if done < 0:
+        raise BenchError("the routing log does not say that detailed routing completed")
+    tail = text[done:]
+    nets = re.findall(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", tail, re.MULTILINE)
+    pins = re.findall(r"^\[INFO ANT-0001\] Found (\d+) pin violations\.\s*$", tail, re.MULTILINE)
+    if not nets or not pins:
+        raise BenchError("the routing log holds no antenna check after detailed routing")
+    return n_drc, int(nets[-1]), int(pins[-1])
+
+
+def drc_report_agrees(text, n_drc):
+    """The router's DRC report lists one 'violation type' a violation: empty with a count of
+    0, not empty with a count above 0."""
+    n = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    if (n == 0) != (n_drc == 0):
+        raise BenchError("the DRC report lists %d violations, the routing log counts %d" % (n, n_drc))
+    return n
+
+
+def area(metrics):
+    """The final report's metrics (JSON text) -> (core area um2, cell area um2, instances)."""
+    try:
+        d = json.loads(metrics)
+        core = float(d["finish__design__core__area"])
+        cells = float(d["finish__design__instance__area__stdcell"])
+        count = int(d["finish__design__instance__count__stdcell"])
+    except (ValueError, KeyError, TypeError) as exc:
+        raise BenchError("the final report's metrics are garbled (%s)" % exc) from None
+    if not 0 < cells < core or count <= 0:
+        raise BenchError("the final report's areas do not add up: core %g, cells %g, %d instances"
+                         % (core, cells, count))
+    return core, cells, count
+
+
+def sta_problems(text):
+    """Lines of an OpenSTA session that make its figures untrustworthy: errors, and warnings
+    (an SDC name that matches nothing, a SPEF net not found, a missing delay input)."""
+    return [ln for ln in text.splitlines() if re.match(r"^(Error|Warning)\b", ln)]
+
+
+# ---------------- running ----------------
+
+# Lists the unannotated drivers, then counts those whose net reaches another pin or a port (an
+# unknown name counts as loaded).
+ANNOTATION_TCL = r"""sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set tv_ann [sta::redirect_string_end]
+puts $tv_ann
+set tv_loaded 0
+foreach tv_line [split $tv_ann "\n"] {
+  set tv_name [string trim $tv_line]
+  if {$tv_name eq "" || [string match "Found *" $tv_name]} { continue }
+  set tv_n 1
+  set tv_net ""
+  if {[get_ports -quiet $tv_name] ne ""} {
+    set tv_n 0
+    set tv_net [get_nets -quiet $tv_name]
+  } elseif {[get_pins -quiet $tv_name] ne ""} {
+    set tv_n 0
+    set tv_net [get_nets -quiet -of_objects [get_pins $tv_name]]
+  }
+  if {$tv_n == 0} {
+    if {$tv_net ne "" && $tv_net ne "NULL"} {
+      set tv_n [expr {[llength [get_pins -quiet -of_objects $tv_net]] + [llength [get_ports -quiet -of_objects $tv_net]] - 1}]
+    }
+  }
+  if {$tv_n > 0} { puts "unannotated with loads: $tv_name"; incr tv_loaded }
+}
+puts "tv_unannotated_loaded_count = $tv_loaded"
+"""
+
+def sta_script(corner_lib, folder, sdc):
+    res = folder / "work/results" / "/".join(DESIGN)
+    return "\n".join([
+        "set ::clock_tree_built 1",
+        "read_liberty {%s}" % corner_lib,
+        "read_verilog {%s}" % (res / "6_final.v"),
+        "link_design tv_logic",
+        "read_sdc {%s}" % sdc,
+        "read_spef {%s}" % (res / "6_final.spef"),
+        "set_timing_derate -early 0.95",
+        "set_timing_derate -late 1.05",
+        ANNOTATION_TCL,
+        "check_setup -verbose",
+        "report_checks -path_delay max -group_path_count %d -endpoint_path_count 1 -format end -digits 4" % ENDPOINTS,
+        "report_worst_slack -max -digits 4",
+        "report_checks -path_delay min -group_path_count %d -endpoint_path_count 1 -format end -digits 4" % ENDPOINTS,
+        "report_worst_slack -min -digits 4",
+        "report_checks -path_delay max -group_path_count 3 -format full_clock -digits 4",
+        "report_checks -path_delay min -group_path_count 3 -format full_clock -digits 4",
+        "exit", ""])
+
+
+def split_reports(text):
+    """The session's output -> (max part, min part), split at 'worst slack max'."""
+    i = text.find("worst slack max")
+    if i < 0:
+        raise BenchError("the timing session printed no worst setup slack")
+    return text[:i], text[i:]
+
+
+def time_corner(name, lib, folder):
+    script = folder / ("sta_%s.tcl" % name)
+    script.write_text(sta_script(lib, folder, ROOT / "flow/constraint.sdc"))
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(script)], stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    out = folder / ("sta_%s.log" % name)
+    out.write_text(p.stdout)
+    if p.returncode != 0:
+        raise BenchError("OpenSTA exited %d at %s (see %s)" % (p.returncode, name, out))
+    bad = sta_problems(p.stdout)
+    if bad:
+        raise BenchError("OpenSTA at %s: %s (see %s)" % (name, bad[0], out))
+    n_un = unannotated(p.stdout)
+    if n_un:
+        raise BenchError("%d drivers without parasitics at %s (see %s)" % (n_un, name, out))
+    part_max, part_min = split_reports(p.stdout)
+    setup, setup_at = worst_endpoint(part_max)
+    hold, hold_at = worst_endpoint(part_min)
+    ws_max = worst_slack_line(p.stdout, "max")
+    ws_min = worst_slack_line(p.stdout, "min")
+    if abs(ws_max - setup) > 1e-3 or abs(ws_min - hold) > 1e-3:
+        raise BenchError("at %s the endpoint tables' worst (%g, %g) and report_worst_slack's (%g, %g) differ"
+                         % (name, setup, hold, ws_max, ws_min))
+    log("timing %s (%s): worst setup slack %.4f ns at %s; worst hold slack %.4f ns at %s"
+        % (name, Path(lib).name, setup, setup_at, hold, hold_at))
+    return setup, hold
+
+
+def main():
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build").resolve()
+    folder = base / "flow"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not os.environ.get("FLOW_HOME"):
+        raise BenchError("PDK_ROOT and FLOW_HOME must name the kit and its flow")
+    for tool in ("make", "sta", "openroad", "yosys"):
+        if shutil.which(tool) is None:
+            raise BenchError("%s is not on PATH" % tool)
+    libs = [(n, Path(pdk) / LIB_DIR / f) for n, f in CORNERS]
+    for n, f in libs:
+        if not f.is_file():
+            raise BenchError("no %s Liberty: %s" % (n, f))
+
+    env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    log("flow: flow/run.sh %s (NUM_CORES=%s); log %s" % (folder / "work", env["NUM_CORES"], folder / "flow.log"))
+    with open(folder / "flow.log", "w") as out:
+        p = subprocess.run([str(ROOT / "flow/run.sh"), str(folder / "work")], cwd=ROOT, env=env,
+                           stdout=out, stderr=subprocess.STDOUT)
+    if p.returncode != 0:
+        raise BenchError("the flow exited %d (see %s)" % (p.returncode, folder / "flow.log"))
+
+    sub = "/".join(DESIGN)
+    res, logs, reps = (folder / "work" / k / sub for k in ("results", "logs", "reports"))
+    for f in (res / "6_final.v", res / "6_final.spef", logs / "5_2_route.log",
+              reps / "5_route_drc.rpt", logs / "6_report.json"):
+        if not f.is_file():
+            raise BenchError("the flow left no %s" % f)
+
+    n_drc, ant_nets, ant_pins = route_counts((logs / "5_2_route.log").read_text())
+    drc_report_agrees((reps / "5_route_drc.rpt").read_text(), n_drc)
+    core, cells, count = area((logs / "6_report.json").read_text())
+
+    slack = {n: time_corner(n, str(f), folder) for n, f in libs}
+
+    print("setup_slack_slow_ns = %.4f" % slack["slow"][0])
+    print("hold_slack_fast_ns = %.4f" % slack["fast"][1])
+    print("route_violations = %d" % (n_drc + ant_nets))
+    print("setup_slack_fast_ns = %.4f" % slack["fast"][0])
+    print("hold_slack_slow_ns = %.4f" % slack["slow"][1])
+    print("drc_violations = %d" % n_drc)
+    print("antenna_nets = %d" % ant_nets)
+    print("antenna_pins = %d" % ant_pins)
+    print("core_area_um2 = %.1f" % core)
+    print("cell_area_um2 = %.1f" % cells)
+    print("instances = %d" % count)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as exc:
+        print("flow bench failed: %s" % str(exc).replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

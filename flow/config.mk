@@ -1,0 +1,40 @@
+# tv_logic through the kit's stock OpenROAD-flow-scripts, platform sky130hd.
+# Read by $FLOW_HOME's Makefile (DESIGN_CONFIG); flow/run.sh sets FLOW_ROOT (the repository's
+# root) and WORK_HOME (build/flow), so nothing is written under $FLOW_HOME.
+export DESIGN_NAME     = tv_logic
+export DESIGN_NICKNAME = tervane_logic
+export PLATFORM        = sky130hd
+
+# SystemVerilog, one module a file: yosys's built-in slang front end
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_ROOT)/rtl/*.sv))
+# the flow deletes SDC_FILE from its environment after floorplan; POST_CTS_TCL reads this name
+export SDC_FILE           = $(FLOW_ROOT)/flow/constraint.sdc
+# No full-adder cells for adders: the search count's 13-bit subtraction as a ripple of fa cells
+# takes 10 ns at the slow corner (0.93 ns a bit); abc's own adders are faster.
+export ADDER_MAP_FILE    :=
+export TV_SDC             = $(FLOW_ROOT)/flow/constraint.sdc
+
+# Repair both ends, one Liberty each. Slow: ss at -40 C and 1.60 V, the slowest ss view of the
+# kit at the supply's low end or under it (at 1.6 V these cells are slower cold than hot: see the
+# flow note). Fast: ff at -40 C and 1.95 V, the fastest view (above the 1.89 V top of the supply).
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Small block: a third of the core in cells, room for the hold buffers of the fast corner
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.55
+export TNS_END_PERCENT  = 100
+# hold repaired to 0.1 ns over the limit, setup to 0.1 ns, at both corners in the flow's session
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Timing repair after the tree with the SDC read again (clock_tree_built set): see flow/post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_ROOT)/flow/post_cts.tcl
+# conb_1 (tie cells) padded a site each side before each legalisation (npc.2 beside some cells)
+export PRE_DETAIL_PLACE_TCL   = $(FLOW_ROOT)/flow/pad_conb.tcl
+export PRE_CTS_TCL            = $(FLOW_ROOT)/flow/pad_conb.tcl
+export PRE_GLOBAL_ROUTE_TCL   = $(FLOW_ROOT)/flow/pad_conb.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_ROOT)/flow/pad_conb.tcl

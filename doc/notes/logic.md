@@ -46,7 +46,7 @@ sit a whole step off). The band's last trial, when it keeps its bit, is the tap 
 3 edges slow, the band above is searched (fast at tap 0: the band below), one way only; past
 band 15 or 0 the search ends in CALFAIL. Trials: 4 band + 6 tap (+ 1 for tap 0, + 7 a band
 retried); each is a settle (4 cycles after a band change, 16 after a tap change: the ladder's
-settling), the counter's handshake and 66 cycles of count.
+settling), the counter's handshake and 67 cycles of count (the gate, and one edge for the count's register before its subtraction).
 
 **Time-outs (second design review, S4).** The wait for the counters' handshake (128 cycles) and
 for a count's end (80 cycles) are timed out: in SEARCH the search restarts, the fourth in a row
