@@ -5,8 +5,8 @@
 //                       (recalibrate; clears cal_fail). Reads [1:0]; other bits read 0.
 //   addr 1  STATUS  R   [0] locked, [1] lol (sticky), [2] lor (sticky), [3] cal_fail,
 //                       [7:4] sequencer state. Write 1 to bit 1 or 2 clears that sticky bit.
-//   addr 2  BAND    R   [3:0] band in use
-//   addr 3  TAP     R   [5:0] ladder tap in use
+//   addr 2  BAND    R   [3:0] band in use (the sequencer's rising-edge code)
+//   addr 3  TAP     R   [5:0] ladder tap in use (likewise)
 //   addr 4  COUNT   R   last count less its target (8 M), two's complement, saturated at +-127
 //   addr 5-7        reads 0; writes ignored
 // The mode is taken by tv_seq between windows; a sticky bit set and cleared in the same cycle

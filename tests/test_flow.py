@@ -1,0 +1,121 @@
+"""The flow bench's reading of OpenSTA's reports and the flow's logs (benches/flow.py).
+Inputs are short excerpts written here, in tests/cases/flow_*."""
+from pathlib import Path
+
+import pytest
+
+from benches import flow
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_negative_setup_slack_and_its_endpoint():
+    part_max, part_min = flow.split_reports(read("flow_sta_neg.txt"))
+    slack, at = flow.worst_endpoint(part_max)
+    assert slack == pytest.approx(-1.543)
+    assert at.startswith("u_count.count[10]")
+    assert flow.worst_slack_line(read("flow_sta_neg.txt"), "max") == pytest.approx(-1.543)
+    assert flow.worst_endpoint(part_min)[0] == pytest.approx(0.109)
+
+
+def test_positive_slacks():
+    text = read("flow_sta_pos.txt")
+    part_max, part_min = flow.split_reports(text)
+    assert flow.worst_endpoint(part_max) == (pytest.approx(0.139), "cp_en (output)")
+    assert flow.worst_endpoint(part_min)[0] == pytest.approx(0.0921)
+    assert flow.worst_slack_line(text, "min") == pytest.approx(0.0921)
+
+
+def test_worst_endpoint_in_both_orders():
+    text = read("flow_sta_neg.txt")
+    part_max = flow.split_reports(text)[0]
+    lines = part_max.splitlines()
+    rows = [i for i, ln in enumerate(lines) if ln.endswith("(VIOLATED)") or ln.endswith("(MET)")]
+    first_table = rows[:3]
+    swapped = list(lines)
+    swapped[first_table[0]], swapped[first_table[2]] = lines[first_table[2]], lines[first_table[0]]
+    assert flow.worst_endpoint("\n".join(lines))[0] == pytest.approx(-1.543)
+    assert flow.worst_endpoint("\n".join(swapped))[0] == pytest.approx(-1.543)
+    # the worst is found in a second table too
+    assert flow.worst_endpoint("\n".join(lines[rows[3] - 2:] + lines[:rows[3] - 2]))[0] == pytest.approx(-1.543)
+
+
+def test_garbled_and_missing_timing_reports_fail():
+    with pytest.raises(flow.BenchError):
+        flow.worst_endpoint(read("flow_sta_garbled.txt"))
+    with pytest.raises(flow.BenchError):
+        flow.worst_endpoint("")
+    with pytest.raises(flow.BenchError):
+        flow.worst_slack_line("worst slack max 0.1\nworst slack max 0.2\n", "max")
+    with pytest.raises(flow.BenchError):
+        flow.worst_slack_line("worst slack max O.1\n", "max")
+    with pytest.raises(flow.BenchError):
+        flow.split_reports("Endpoint  Delay  Delay  Slack\n")
+
+
+def test_a_slack_and_its_verdict_must_agree():
+    row = "Endpoint   Delay   Delay   Slack\n----\nb[3] (output)   7.9000   7.9620   -0.0620 (MET)\n"
+    with pytest.raises(flow.BenchError):
+        flow.worst_endpoint(row)
+
+
+def test_unannotated_drivers():
+    assert flow.unannotated(read("flow_sta_neg.txt")) == 0
+    loaded = "Found 3 unannotated drivers.\ntv_unannotated_loaded_count = 2\n"
+    assert flow.unannotated(loaded) == 2
+    with pytest.raises(flow.BenchError):
+        flow.unannotated("Found 3 unannotated drivers.\n")
+    with pytest.raises(flow.BenchError):
+        flow.unannotated("Found 1 unannotated drivers.\ntv_unannotated_loaded_count = 4\n")
+
+
+def test_route_counts_take_the_check_after_detailed_routing():
+    assert flow.route_counts(read("flow_route_clean.log")) == (0, 0, 0)
+    # the global router's antenna count (7 nets) comes before detailed routing: not taken
+    assert flow.route_counts(read("flow_route_dirty.log")) == (3, 2, 4)
+
+
+def test_truncated_or_missing_route_log_fails():
+    with pytest.raises(flow.BenchError):
+        flow.route_counts(read("flow_route_truncated.log"))
+    with pytest.raises(flow.BenchError):
+        flow.route_counts("")
+    # routing completed but no antenna check after it
+    text = read("flow_route_clean.log").split("[INFO GRT-0012]")[0]
+    with pytest.raises(flow.BenchError):
+        flow.route_counts(text)
+
+
+def test_drc_report_against_the_count():
+    assert flow.drc_report_agrees(read("flow_drc_three.rpt"), 3) == 3
+    assert flow.drc_report_agrees("", 0) == 0
+    with pytest.raises(flow.BenchError):
+        flow.drc_report_agrees("", 3)
+    with pytest.raises(flow.BenchError):
+        flow.drc_report_agrees(read("flow_drc_three.rpt"), 0)
+
+
+def test_area_from_the_final_metrics():
+    core, cells, count = flow.area(read("flow_metrics.json"))
+    assert core == pytest.approx(45771.4)
+    assert cells == pytest.approx(17087.6)
+    assert count == 2218
+    with pytest.raises(flow.BenchError):
+        flow.area('{"finish__design__core__area": 45771.4}')
+    with pytest.raises(flow.BenchError):
+        flow.area("{not json")
+    with pytest.raises(flow.BenchError):      # cells larger than the core: swapped keys
+        flow.area('{"finish__design__core__area": 17087.6, '
+                  '"finish__design__instance__area__stdcell": 45771.4, '
+                  '"finish__design__instance__count__stdcell": 2218}')
+
+
+def test_session_problems():
+    text = "Found 0 unannotated drivers.\nWarning: There is 1 output port missing set_output_delay.\n" \
+           "Error 100: sta.tcl line 1, unsupported object type Port.\nworst slack max 0.1\n"
+    assert len(flow.sta_problems(text)) == 2
+    assert flow.sta_problems(read("flow_sta_pos.txt")) == []

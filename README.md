@@ -129,7 +129,9 @@ From the repository's root (every Python target first makes the project's enviro
 - `make check` is what CI runs (`.ci/run` checks the tools first): the Python tests, then
   `signoff run` on every configuration in `signoff/`, whole, then the pending list.
 - One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
-  `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners).
+  `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners), `flow` (no
+  corners: the logic through the stock OpenROAD flow, then its slack at the slow and fast Liberty
+  views; `flow/run.sh` alone runs the flow into `build/flow`).
 - The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md).
 
 ## Sign-off
@@ -146,9 +148,10 @@ unmet rows and unbuilt parts, which CI prints.
 | path | what |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `tv_mdll.spice` is the top level |
-| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, model, loop, logic), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
+| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, model, loop, logic, flow), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
 | `model/` | `tervane_model`, the edge-by-edge model (numpy and scipy only), with its `pyproject.toml` and README |
 | `rtl/` | the logic, SystemVerilog, one module a file (`tv_logic` top) |
+| `flow/` | the logic's flow: `run.sh` (the kit's stock OpenROAD flow, sky130hd), `config.mk`, `constraint.sdc`, the flow's hooks |
 | `tb/` | the cocotb bench of the logic around the model, the Icarus reset test, the cold-start runner |
 | `signoff/` | the sign-off configuration, the locked rows, the pending list |
 | `tests/` | pytest tests of the measurements, the model and the logic bench's reading; `tests/cases/` inputs written here; `tests/faults/` the planted faults |

@@ -782,3 +782,34 @@ failure; one figure moved that is recorded here:
    ss_hot (the ring's first period, or the pump's first charge there: not separated, no run made
    to tell them apart). Not mended: the row is met with margin; the loop note records it.
 
+## The logic's flow
+
+The logic through the kit's stock OpenROAD flow (flow note), timed on the routed layout's
+extraction at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Failures met on the way to the
+run of commit 6290bee (setup 0.139 ns slow, hold 0.092 ns fast, 0 route violations):
+
+1. **The register read of band and tap missed setup by 2.06 ns at the slow view.** Cause:
+   `reg_rdata` read `b` and `t` from their falling-edge flops, leaving the chip's register port
+   half a reference period less its 3 ns. Fix: `tv_seq` hands its rising-edge codes (`b_code`,
+   `t_code`) to `tv_regs`; the logic bench passes all 425 checks after it.
+2. **The search count missed setup by 0.50 ns, then 1.54 ns.** Cause: the index decode, the coarse
+   counter's carry and the 13-bit subtraction in one period; then the subtraction alone, mapped by
+   the platform to a ripple of full-adder cells (0.93 ns a bit at the slow view). Fix: E registered
+   once before the subtraction (both gate samples one edge later: the same E(B) - E(A), `done` at
+   M + 3), and no adder map in the flow's configuration (abc's own adder).
+3. **b[3] and t[5] missed by 0.06 ns at a 2 ns output delay.** Cause: falling-edge set flops
+   (band 8 and tap 32 at reset) with a clock inverter, 1.33 ns clock to Q at the slow view, which
+   the flow sizes only within their footprint. The constraint was revised, not the design: band,
+   tap and the two enables are slow settings that the sequencer lets settle for 4 or 16 cycles,
+   so they have the half period (0.5 ns); the controls acting within a window keep 2 ns.
+4. **The loss-of-reference mask missed a first bound by 0.39 ns** (4 ns from div's pin, read as
+   "before the next window"). Cause: a wrong reading of the consumer; `tv_div8` retimes `inj_en`
+   on div's own rise and `cp_en` and `lor` are levels to asynchronous consumers. Fix: a crossing's
+   5 ns bound.
+5. **The count's sample bound of one ring period missed by 0.38 ns** (synthesised netlist, slow
+   view, clock latencies set by hand): it carried the counter's clock to Q and the sampling
+   flop's setup, which the q samples carry too. Fix:
+   re-derived from the count's margin of two ring periods: 1.5 ring periods (1.70 ns) each.
+6. **The flow bench failed its own checks**: `lor` without an output delay (timed on div now), and
+   34 drivers without parasitics, all without loads (the check counts only drivers with loads).
+

@@ -111,8 +111,8 @@ lost.
 |---|---|---|---|
 | 0 | CTRL | RW | [1:0] mode: 0 locked (normal), 1 holdover, 2 bypass; a write of 3 (reserved) leaves the mode unchanged. [7] write 1: search again (clears cal_fail). Other bits read 0 |
 | 1 | STATUS | R, W1C | [0] locked, [1] lol (sticky), [2] lor (sticky), [3] cal_fail, [7:4] state (codes above); write 1 to bit 1 or 2 to clear it |
-| 2 | BAND | R | [3:0] band in use |
-| 3 | TAP | R | [5:0] ladder tap in use |
+| 2 | BAND | R | [3:0] band in use, as the sequencer holds it on the rising edge (the analog side sees it on the next falling edge) |
+| 3 | TAP | R | [5:0] ladder tap in use, likewise from the rising edge |
 | 4 | COUNT | R | last count less 512, two's complement, saturated at +-127 |
 | 5-7 | - | - | read 0; writes ignored |
 
