@@ -83,8 +83,9 @@ Tests: `tests/test_flow.py` on excerpts in `tests/cases/flow_*`.
 
 `signoff sim signoff/tervane.toml flow` on commit 6290bee (22 December 2026, 15:01-15:05 UTC; 3 min
 52 s, NUM_CORES = 2; the machine's 8 cores shared with other engineers' benches, load about 7.5;
-the CI run had ended). The flow took 200 s of it (detailed routing 129 s, global routing with
-repair 43 s). Its output:
+the CI run had ended), and again on commit 8254464 (15:09-15:14 UTC, 4 min 4 s, the same load;
+that commit changed only comments in the RTL), with the same figures. The flow took 200 s of the
+first (detailed routing 129 s, global routing with repair 43 s). Its output:
 
 ```
 flow tt: setup_slack_slow_ns=0.1386, hold_slack_fast_ns=0.0921, route_violations=0, setup_slack_fast_ns=1.4657, hold_slack_slow_ns=0.1432, drc_violations=0, antenna_nets=0, antenna_pins=0, core_area_um2=45771, cell_area_um2=17088, instances=2218
@@ -101,8 +102,8 @@ row route_violations, met: 0 (at most 0) at tt
 | worst hold slack | 0.143 ns (`u_seq.tr_done` reset) | **0.092 ns** (`u_lockdet.u_l.s1[0]` reset) |
 
 Detailed routing: 673 violations after the first pass, 0 after the sixth; antenna check after it:
-0 nets, 0 pins (no diodes). Each constrained sample path of the count: 1.03 ns of slack against its
-1.70 ns bound at the slow corner.
+0 nets, 0 pins (no diodes). The count's sample paths at the slow view, against their 1.70 ns
+bound: the coarse counters' keep 1.03 ns or more (`u_count.u_g.s1[0]` the least), q's 2.33 ns.
 
 ## Area (for the datasheet)
 
