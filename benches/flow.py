@@ -4,7 +4,7 @@ Run once by signoff (python3 -m benches.flow; no_corners: it times its own slow 
 corners). In $SIGNOFF_DIR/flow (build/flow when run by hand), emptied first:
   1. flow/run.sh takes rtl/ (top tv_logic) through the flow, platform sky130hd, with NUM_CORES
      threads (default 2); its work folder is WORK below, its log flow.log;
-  2. the routed design is timed by OpenSTA one Liberty at a time, each in its own session: the
+  2. the routed design is timed by OpenSTA one Liberty at a time, each in its own OpenSTA run: the
      routed netlist (6_final.v) with the flow's extracted parasitics (6_final.spef, OpenRCX on
      the routed layout), the committed SDC (flow/constraint.sdc, with the tree built: clocks
      propagated) and the 5 % derate set again by this bench, early 0.95 and late 1.05:
@@ -15,7 +15,7 @@ corners). In $SIGNOFF_DIR/flow (build/flow when run by hand), emptied first:
      check after it (violating nets), with the DRC report checked against the count.
 Prints setup_slack_slow_ns, hold_slack_fast_ns, route_violations, then setup_slack_fast_ns,
 hold_slack_slow_ns, drc_violations, antenna_nets, antenna_pins, core_area_um2, cell_area_um2,
-instances. Exits non-zero when the flow or a timing session fails, a report or log it reads is
+instances. Exits non-zero when the flow or a timing run fails, a report or log it reads is
 missing or garbled, the parasitics leave a net unannotated, or the SDC names nothing.
 """
 import json
@@ -87,9 +87,9 @@ def worst_slack_line(text, kind):
 
 
 def unannotated(text):
-    """The session's annotation check -> number of drivers that have loads but no parasitics.
+    """The timing run's annotation check -> number of drivers that have loads but no parasitics.
     The SPEF has no net for a driver with no load (an unused input port, a clock tree's dummy
-    load, a tie cell's unused output): the session lists the unannotated drivers, then counts
+    load, a tie cell's unused output): the run lists the unannotated drivers, then counts
     those whose net reaches another pin. Both lines must be there."""
     summary = re.findall(r"^Found (\d+) unannotated drivers\.\s*$", text, re.MULTILINE)
     loaded = re.findall(r"^tv_unannotated_loaded_count = (\S+)\s*$", text, re.MULTILINE)
@@ -149,7 +149,7 @@ def area(metrics):
 
 
 def sta_problems(text):
-    """Lines of an OpenSTA session that make its figures untrustworthy: errors, and warnings
+    """Lines of an OpenSTA run that make its figures untrustworthy: errors, and warnings
     (an SDC name that matches nothing, a SPEF net not found, a missing delay input)."""
     return [ln for ln in text.splitlines() if re.match(r"^(Error|Warning)\b", ln)]
 
@@ -208,10 +208,10 @@ def sta_script(corner_lib, folder, sdc):
 
 
 def split_reports(text):
-    """The session's output -> (max part, min part), split at 'worst slack max'."""
+    """The timing run's output -> (max part, min part), split at 'worst slack max'."""
     i = text.find("worst slack max")
     if i < 0:
-        raise BenchError("the timing session printed no worst setup slack")
+        raise BenchError("the timing run printed no worst setup slack")
     return text[:i], text[i:]
 
 

@@ -26,7 +26,7 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
 export TNS_END_PERCENT  = 100
-# hold repaired to 0.1 ns over the limit, setup to 0.1 ns, at both corners in the flow's session
+# hold repaired to 0.1 ns over the limit, setup to 0.1 ns, at both corners in the flow's own timing
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 

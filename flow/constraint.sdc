@@ -7,8 +7,9 @@
 set ref_period 10.0
 # The divided line at its fastest, 800 MHz / 8 = 100 MHz. g counts its rises, h its falls.
 set div_period 10.0
-# One ring period at 880 MHz (the line's range margin): the skew budget of the search count's
-# samples (q against g and h; the logic note, section "The count").
+# One ring period at 880 MHz, the line's range margin over 800 MHz (the count must be exact near
+# its target; far from it only its sign counts): the unit of the search count's sample bound
+# (q against g and h; the logic note, section "The count"; below).
 set ring_period 1.136
 # Crossings: the longest a bit may take from its launching flop to the first flop of its
 # synchroniser. Half a reference period: every synchroniser sees a change within one cycle of

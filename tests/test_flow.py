@@ -114,7 +114,7 @@ def test_area_from_the_final_metrics():
                   '"finish__design__instance__count__stdcell": 2218}')
 
 
-def test_session_problems():
+def test_timing_run_problems():
     text = "Found 0 unannotated drivers.\nWarning: There is 1 output port missing set_output_delay.\n" \
            "Error 100: sta.tcl line 1, unsupported object type Port.\nworst slack max 0.1\n"
     assert len(flow.sta_problems(text)) == 2

@@ -21,7 +21,7 @@ final report with extraction (`6_final.v`, `6_final.spef`, `6_final.odb`, `6_fin
 | setting | why |
 |---|---|
 | `CORNERS = slow fast`, `SLOW_LIB_FILES` `sky130_fd_sc_hd__ss_n40C_1v60`, `FAST_LIB_FILES` `sky130_fd_sc_hd__ff_n40C_1v95` | the flow repairs setup and hold at both ends, not at the platform's typical view alone. Slow: the specification's supply floor is 1.71 V, and the kit's ss views nearest it are at 1.60 V (below it) and 1.76 V (above it; the others, 1.28-1.44 V, lie far below the supply's range); at 1.60 V the cells are slower cold than hot (on the first synthesised netlist, before the RTL changes below, unbuffered, ideal clocks: worst setup slack -9.56 ns with ss_n40C_1v60 against -5.83 ns with ss_100C_1v60). Fast: ff_n40C_1v95, above the 1.89 V top (hold 0.204 ns against 0.220 ns with ff_100C_1v95, same netlist) |
-| `HOLD_SLACK_MARGIN = 0.1`, `SETUP_SLACK_MARGIN = 0.1` | repair to 0.1 ns beyond zero in the flow's session, for what the sign-off timing (one Liberty a session, extracted parasitics) sees differently |
+| `HOLD_SLACK_MARGIN = 0.1`, `SETUP_SLACK_MARGIN = 0.1` | repair to 0.1 ns beyond zero in the flow's own timing (both views at once, estimated parasitics), for what the sign-off timing (one Liberty a run, extracted parasitics) sees differently |
 | `SKIP_CTS_REPAIR_TIMING = 1`, `POST_CTS_TCL = flow/post_cts.tcl` | after the tree: `clock_tree_built` set, the SDC read again (its clocks propagated), `repair_timing` at both corners, legalisation. The flow no longer has `SDC_FILE` then: the path goes as `TV_SDC` |
 | `PRE_*_TCL = flow/pad_conb.tcl` | a site of padding each side of the tie cell `conb_1` before every legalisation (the kit's npc.2 rule beside some cells; not checked by the router) |
 | `ADDER_MAP_FILE :=` | no full-adder cells for adders (see failure 2 below) |
@@ -68,9 +68,9 @@ final report with extraction (`6_final.v`, `6_final.spef`, `6_final.odb`, `6_fin
 ## The bench (benches/flow.py)
 
 Empties `$SIGNOFF_DIR/flow`, runs `flow/run.sh` there (fails on any exit but 0), then one OpenSTA
-session a Liberty: the routed netlist `6_final.v`, the committed SDC with the tree built, the
+run a Liberty: the routed netlist `6_final.v`, the committed SDC with the tree built, the
 flow's SPEF `6_final.spef` (extracted from the routed layout, not OpenROAD's estimate), the 5 %
-derate. A session fails on any `Error` or `Warning` line (a name in the SDC that matches nothing,
+derate. A run fails on any `Error` or `Warning` line (a name in the SDC that matches nothing,
 `check_setup`'s unconstrained or unclocked items), and on a driver with loads but no parasitics
 (the SPEF has no net for a driver with no load: 4 unused `reg_wdata` inputs, 28 dummy loads of the
 clock trees, 2 tie cells' unused outputs). Its endpoint tables give the worst slack, checked
