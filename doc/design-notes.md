@@ -786,7 +786,7 @@ failure; one figure moved that is recorded here:
 
 The logic through the kit's stock OpenROAD flow (flow note), timed on the routed layout's
 extraction at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Failures met on the way to the
-run of commit 6290bee (setup 0.139 ns slow, hold 0.092 ns fast, 0 route violations):
+run of commit 7a992de (setup 0.139 ns slow, hold 0.092 ns fast, 0 route violations):
 
 1. **The register read of band and tap missed setup by 2.06 ns at the slow view.** Cause:
    `reg_rdata` read `b` and `t` from their falling-edge flops, leaving the chip's register port

@@ -81,11 +81,12 @@ Tests: `tests/test_flow.py` on excerpts in `tests/cases/flow_*`.
 
 ## The run
 
-`signoff sim signoff/tervane.toml flow` on commit 6290bee (22 December 2026, 15:01-15:05 UTC; 3 min
-52 s, NUM_CORES = 2; the machine's 8 cores shared with other engineers' benches, load about 7.5;
-the CI run had ended), and again on commit 8254464 (15:09-15:14 UTC, 4 min 4 s, the same load;
-that commit changed only comments in the RTL), with the same figures. The flow took 200 s of the
-first (detailed routing 129 s, global routing with repair 43 s). Its output:
+`signoff sim signoff/tervane.toml flow` on commit 7a992de (22 December 2026, 15:19-15:24 UTC;
+4 min 24 s, NUM_CORES = 2; the machine's 8 cores shared with other engineers' benches, load about
+6-7; the CI run had ended). The same command gave the same figures on commits 6290bee (3 min 52 s)
+and 8254464 (4 min 4 s), which differ from 7a992de only in comments and messages. The flow takes
+about 200 s of it (detailed routing 129 s, global routing with repair 43 s, in the run of
+6290bee). Its output:
 
 ```
 flow tt: setup_slack_slow_ns=0.1386, hold_slack_fast_ns=0.0921, route_violations=0, setup_slack_fast_ns=1.4657, hold_slack_slow_ns=0.1432, drc_violations=0, antenna_nets=0, antenna_pins=0, core_area_um2=45771, cell_area_um2=17088, instances=2218
