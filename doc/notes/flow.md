@@ -84,7 +84,7 @@ Tests: `tests/test_flow.py` on excerpts in `tests/cases/flow_*`.
 `signoff sim signoff/tervane.toml flow` on commit 7a992de (22 December 2026, 15:19-15:24 UTC;
 4 min 24 s, NUM_CORES = 2; the machine's 8 cores shared with other engineers' benches, load about
 6-7; the CI run had ended). The same command gave the same figures on commits 6290bee (3 min 52 s)
-and 8254464 (4 min 4 s), which differ from 7a992de only in comments and messages. The flow takes
+and 8254464 (4 min 4 s), whose RTL, flow files and bench differ from 7a992de's only in comments and messages. The flow takes
 about 200 s of it (detailed routing 129 s, global routing with repair 43 s, in the run of
 6290bee). Its output:
 
@@ -122,7 +122,9 @@ Each is also in the design notes, section "The logic's flow".
    `reg_rdata` read `b` and `t` from their falling-edge flops (the analog controls), so the chip's
    register port had half a period, less its 3 ns. Fix (RTL): `tv_seq` gives its rising-edge codes
    (`b_code`, `t_code`) to `tv_regs`; the register shows a new band or tap half a cycle before the
-   analog side does. Logic bench after the change: 0 failed of 425 checks.
+   analog side does. Logic bench after the change (`make logic` on 7a992de): 0 failed of 425 checks;
+   each search trial is a reference cycle longer (failure 2), so lock takes 0.1-0.2 us more (the
+   logic note).
 2. **The count's subtraction missed setup by 0.50 ns, then 1.54 ns.** `count <= e_now - e_a`
    followed the index decode and the coarse counter's carry in one reference period; at the slow
    view that is more than 10 ns. Fix (RTL): E registered once (`e_q`) and both gate samples taken

@@ -165,6 +165,21 @@ Lock time from rst_n's release to locked (same run; model with the RTL, measured
 | ss_hot | 18.91 us | 11.82 us | 9.46 us |
 | ff_cold | 20.65 us | 12.91 us | 9.50 us |
 
+After the count's register before its subtraction and the register read of band and tap from
+the rising-edge codes (the flow note, failures 1 and 2), `make logic` on commit 7a992de (2
+simulations side by side, 34 s wall, shared 8-core machine): 13 cases, 425 checks, failures = 0,
+reset_unknown_outputs = 0. Each trial is one reference cycle longer, so lock takes 0.1-0.2 us
+more:
+
+| corner | 50 MHz | 80 MHz | 100 MHz |
+|---|---|---|---|
+| tt | 20.85 us | 11.93 us | 10.43 us |
+| ss_hot | 19.09 us | 11.93 us | 9.55 us |
+| ff_cold | 20.85 us | 13.03 us | 9.55 us |
+
+Relock after a lost reference 10.64 us (was 10.5 us); lock 11.93 us after a reset's release (was
+11.8 us). The table above and the case table are the run of 185af01.
+
 count_ties (same run): after a lock at 80 MHz and 40 reference cycles of holdover (the ladder
 settled, ring period T constant), the reference is moved so that its rises fall on the ring's
 edge into Johnson state j, or 1 ps after or before it, and is then exactly 8 T; the exit check's
