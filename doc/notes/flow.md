@@ -122,7 +122,7 @@ Each is also in the design notes, section "The logic's flow".
    `reg_rdata` read `b` and `t` from their falling-edge flops (the analog controls), so the chip's
    register port had half a period, less its 3 ns. Fix (RTL): `tv_seq` gives its rising-edge codes
    (`b_code`, `t_code`) to `tv_regs`; the register shows a new band or tap half a cycle before the
-   analog side does. Logic bench after the change (`make logic` on 7a992de): 0 failed of 425 checks;
+   analog side does. Logic bench after the change (`make logic` on 1b684c9, the RTL of 7a992de): 0 failed of 425 checks;
    each search trial is a reference cycle longer (failure 2), so lock takes 0.1-0.2 us more (the
    logic note).
 2. **The count's subtraction missed setup by 0.50 ns, then 1.54 ns.** `count <= e_now - e_a`

@@ -166,7 +166,7 @@ Lock time from rst_n's release to locked (same run; model with the RTL, measured
 | ff_cold | 20.65 us | 12.91 us | 9.50 us |
 
 After the count's register before its subtraction and the register read of band and tap from
-the rising-edge codes (the flow note, failures 1 and 2), `make logic` on commit 7a992de (2
+the rising-edge codes (the flow note, failures 1 and 2), `make logic` on commit 1b684c9 (the RTL of 7a992de; 2
 simulations side by side, 34 s wall, shared 8-core machine): 13 cases, 425 checks, failures = 0,
 reset_unknown_outputs = 0. Each trial is one reference cycle longer, so lock takes 0.1-0.2 us
 more:
