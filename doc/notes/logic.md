@@ -46,7 +46,7 @@ sit a whole step off). The band's last trial, when it keeps its bit, is the tap 
 3 edges slow, the band above is searched (fast at tap 0: the band below), one way only; past
 band 15 or 0 the search ends in CALFAIL. Trials: 4 band + 6 tap (+ 1 for tap 0, + 7 a band
 retried); each is a settle (4 cycles after a band change, 16 after a tap change: the ladder's
-settling), the counter's handshake and 66 cycles of count.
+settling), the counter's handshake and 67 cycles of count (the gate, and one edge for the count's register before its subtraction).
 
 **Time-outs (second design review, S4).** The wait for the counters' handshake (128 cycles) and
 for a count's end (80 cycles) are timed out: in SEARCH the search restarts, the fourth in a row
@@ -111,8 +111,8 @@ lost.
 |---|---|---|---|
 | 0 | CTRL | RW | [1:0] mode: 0 locked (normal), 1 holdover, 2 bypass; a write of 3 (reserved) leaves the mode unchanged. [7] write 1: search again (clears cal_fail). Other bits read 0 |
 | 1 | STATUS | R, W1C | [0] locked, [1] lol (sticky), [2] lor (sticky), [3] cal_fail, [7:4] state (codes above); write 1 to bit 1 or 2 to clear it |
-| 2 | BAND | R | [3:0] band in use |
-| 3 | TAP | R | [5:0] ladder tap in use |
+| 2 | BAND | R | [3:0] band in use, as the sequencer holds it on the rising edge (the analog side sees it on the next falling edge) |
+| 3 | TAP | R | [5:0] ladder tap in use, likewise from the rising edge |
 | 4 | COUNT | R | last count less 512, two's complement, saturated at +-127 |
 | 5-7 | - | - | read 0; writes ignored |
 
@@ -164,6 +164,21 @@ Lock time from rst_n's release to locked (same run; model with the RTL, measured
 | tt | 20.65 us | 11.82 us | 10.33 us |
 | ss_hot | 18.91 us | 11.82 us | 9.46 us |
 | ff_cold | 20.65 us | 12.91 us | 9.50 us |
+
+After the count's register before its subtraction and the register read of band and tap from
+the rising-edge codes (the flow note, failures 1 and 2), `make logic` on commit 1b684c9 (the RTL of 7a992de; 2
+simulations side by side, 34 s wall, shared 8-core machine): 13 cases, 425 checks, failures = 0,
+reset_unknown_outputs = 0. Each trial is one reference cycle longer, so lock takes 0.1-0.2 us
+more:
+
+| corner | 50 MHz | 80 MHz | 100 MHz |
+|---|---|---|---|
+| tt | 20.85 us | 11.93 us | 10.43 us |
+| ss_hot | 19.09 us | 11.93 us | 9.55 us |
+| ff_cold | 20.85 us | 13.03 us | 9.55 us |
+
+Relock after a lost reference 10.64 us (was 10.5 us); lock 11.93 us after a reset's release (was
+11.8 us). The table above and the case table are the run of 185af01.
 
 count_ties (same run): after a lock at 80 MHz and 40 reference cycles of holdover (the ladder
 settled, ring period T constant), the reference is moved so that its rises fall on the ring's
