@@ -14,9 +14,11 @@ CONFIG  := signoff/tervane.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
+SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic plots clean
+.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic plots \
+        sweeps sweep-pump sweep-lock clean
 
 all: check
 
@@ -48,6 +50,22 @@ loop line pump bias div8 window modes model logic: venv
 plots: venv
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
+
+# The sweeps (outside CI; each writes its report in doc/sweeps/, generated, whatever it shows):
+#   sweep-pump  the pump bench's mismatch over 300 fixed seeds at tt (signoff sim --samples 300),
+#               report doc/sweeps/pump_seeds.md and histogram doc/img/pump_seeds_tt.png
+#   sweep-lock  the model's lock time from power-up (the RTL around the model) at every reference
+#               from 50 to 100 MHz in 5 MHz steps, on each corner's measured parameters in
+#               tests/cases/, report doc/sweeps/lock_time.md
+# SWEEP_JOBS processes at a time (ngspice runs, or cold starts).
+sweeps: sweep-pump sweep-lock
+
+sweep-pump: venv
+	$(PY) scripts/sweep_pump.py run --jobs $(SWEEP_JOBS) --samples 300
+	$(PY) scripts/sweep_pump.py report
+
+sweep-lock: venv
+	$(PY) scripts/sweep_lock.py --jobs $(SWEEP_JOBS)
 
 clean:
 	rm -rf build
