@@ -12,8 +12,8 @@ report: reads signoff's per-sample figures (spec/values.csv, checked against eac
         run.log and its deck's seed), and writes doc/sweeps/pump_seeds.md and the histogram
         doc/img/pump_seeds_tt.png (both generated: their first lines say so). The limit is the
         row's own, read from signoff/tervane.limits.toml. Exits non-zero when the run failed,
-        a sample is missing, voided or garbled (the report still lists what was read and what
-        was not).
+        a sample is missing, voided or garbled, or a sample misses the limit (the report is
+        written first and lists what was read, what was not, and every miss).
 """
 import argparse
 import csv
@@ -228,7 +228,8 @@ def do_report():
     if nominal is not None:
         lines.append("| no mismatch (row pump_mismatch, same run) | %.3f %% |" % nominal)
     lines += ["", "Limit: %g %% at every sample (specification, row pump_mismatch_seeds, at most "
-              "%g %%)." % (limit, limit), ""]
+              "%g %%). The figure is a magnitude, the largest over the sweep of 0.4-1.3 V, so its "
+              "spread is not normal: mean + 3 sigma is a guide, not a yield." % (limit, limit), ""]
     if over:
         lines.append("Samples over the limit (a miss, listed as run):")
         lines.append("")
@@ -255,6 +256,8 @@ def do_report():
         fail.append("signoff exited %d" % rec["exit"])
     if problems:
         fail.append("%d sample(s) not read" % len(problems))
+    if st["over"]:
+        fail.append("%d sample(s) over the %g %% limit" % (st["over"], limit))
     if fail:
         print("sweep-pump: %s" % "; ".join(fail), file=sys.stderr)
         return 1

@@ -71,36 +71,54 @@ def descendants(pid):
     return out
 
 
+class Sampler:
+    """Every EVERY_S seconds, in a thread: the 1-minute load average, this process's own
+    simulator processes (its descendants named in WATCH) and every other one on the machine."""
+
+    def __init__(self, every_s=30.0, watch=("ngspice", "vvp", "iverilog")):
+        self.every_s, self.watch, self.samples = every_s, tuple(watch), []
+        self._stop = threading.Event()
+        self._t0 = time.time()
+        self._th = threading.Thread(target=self._loop, daemon=True)
+
+    def _loop(self):
+        while not self._stop.is_set():
+            mine = descendants(os.getpid()) | {os.getpid()}
+            self.samples.append({"t_s": round(time.time() - self._t0, 1),
+                                 "load1": round(os.getloadavg()[0], 2),
+                                 "others": other_processes(self.watch, mine),
+                                 "mine": sum(1 for p in mine if _comm(p) in self.watch)})
+            self._stop.wait(self.every_s)
+
+    def __enter__(self):
+        self._t0 = time.time()
+        self.start = datetime.now(timezone.utc)
+        self._th.start()
+        return self
+
+    def __exit__(self, *exc):
+        self._stop.set()
+        self._th.join()
+        self.end = datetime.now(timezone.utc)
+        self.wall_s = round(time.time() - self._t0, 1)
+        return False
+
+    def record(self):
+        return {"start_utc": self.start.strftime("%Y-%m-%d %H:%M:%S"),
+                "end_utc": self.end.strftime("%Y-%m-%d %H:%M:%S"), "wall_s": self.wall_s,
+                "cores": os.cpu_count(), "watch": list(self.watch), "load_samples": self.samples}
+
+
 def timed_run(cmd, log_path, every_s=30.0, watch=("ngspice", "vvp", "iverilog")):
-    """Run CMD (a list) from the project's root, its output to LOG_PATH; every EVERY_S seconds
-    sample the 1-minute load average and the processes in WATCH that are not this run's.
-    Returns the record: command, start and end (UTC), wall seconds, exit code, samples."""
+    """Run CMD (a list) from the project's root, its output to LOG_PATH, under a Sampler.
+    Returns the record: command, start and end (UTC), wall seconds, exit code, load samples."""
     log_path = Path(log_path)
     log_path.parent.mkdir(parents=True, exist_ok=True)
-    samples = []
-    start = datetime.now(timezone.utc)
-    t0 = time.time()
-    with open(log_path, "w") as log:
-        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
-        stop = threading.Event()
-
-        def sample():
-            while not stop.is_set():
-                mine = descendants(proc.pid) | {proc.pid}
-                samples.append({"t_s": round(time.time() - t0, 1),
-                                "load1": round(os.getloadavg()[0], 2),
-                                "others": other_processes(watch, mine),
-                                "mine": sum(1 for p in mine if _comm(p) in watch)})
-                stop.wait(every_s)
-        th = threading.Thread(target=sample, daemon=True)
-        th.start()
-        rc = proc.wait()
-        stop.set()
-        th.join()
-    end = datetime.now(timezone.utc)
-    return {"command": " ".join(cmd), "start_utc": start.strftime("%Y-%m-%d %H:%M:%S"),
-            "end_utc": end.strftime("%Y-%m-%d %H:%M:%S"), "wall_s": round(time.time() - t0, 1),
-            "exit": rc, "cores": os.cpu_count(), "watch": list(watch), "load_samples": samples}
+    with open(log_path, "w") as log, Sampler(every_s, watch) as smp:
+        rc = subprocess.run(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True).returncode
+    rec = {"command": " ".join(cmd), "exit": rc}
+    rec.update(smp.record())
+    return rec
 
 
 def _comm(pid):

@@ -128,6 +128,12 @@ From the repository's root (every Python target first makes the project's enviro
   reference cycle, static offset, spur, power, loop gain, model agreement), each naming its run.
 - `make check` is what CI runs (`.ci/run` checks the tools first): the Python tests, then
   `signoff run` on every configuration in `signoff/`, whole, then the pending list.
+- The sweeps, outside CI (each writes its generated report in `doc/sweeps/` whatever it shows,
+  misses listed, and exits non-zero on a miss or a run that failed; `SWEEP_JOBS` processes at a
+  time, 2 by default): `make sweep-pump`, the pump bench over 300 fixed mismatch seeds at tt
+  (`doc/sweeps/pump_seeds.md`, histogram `doc/img/pump_seeds_tt.png`); `make sweep-lock`, the
+  lock time from power-up (the logic around the model) at every reference from 50 to 100 MHz in
+  5 MHz steps on each corner's measured parameters in `tests/cases/` (`doc/sweeps/lock_time.md`).
 - One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
   `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners).
 - The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md).
@@ -152,5 +158,5 @@ unmet rows and unbuilt parts, which CI prints.
 | `tb/` | the cocotb bench of the logic around the model, the Icarus reset test, the cold-start runner |
 | `signoff/` | the sign-off configuration, the locked rows, the pending list |
 | `tests/` | pytest tests of the measurements, the model and the logic bench's reading; `tests/cases/` inputs written here; `tests/faults/` the planted faults |
-| `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots |
-| `doc/` | review table, design notes (every failure met), block notes, the second design review, images |
+| `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots, the sweeps and their reports |
+| `doc/` | review table, design notes (every failure met), block notes, the second design review, the sweeps' reports (`doc/sweeps/`, generated), images |
