@@ -782,3 +782,17 @@ failure; one figure moved that is recorded here:
    ss_hot (the ring's first period, or the pump's first charge there: not separated, no run made
    to tell them apart). Not mended: the row is met with margin; the loop note records it.
 
+
+## Sweeps
+
+Both sweeps of the fourth milestone ran to their ends with no design failure; their generated
+reports hold every figure (Sweeps: pump mismatch over 300 seeds; lock time over 50-100 MHz).
+
+1. **Pump mismatch, 300 fixed seeds at tt** (`make sweep-pump`, commit a9c6dc1, schematic): no
+   sample over 3 %; worst 1.98 % (seed 180), mean 0.65 %, sigma 0.41 %. The worst of seeds 1-30
+   is 1.30 %, CI's row's figure, so the 30-seed row sits about 0.7 point under the 300-seed worst.
+2. **Lock time, 50-100 MHz in 5 MHz steps, three corners** (`make sweep-lock`, commit ecb46b1,
+   model with the logic, on the measured parameters of tests/cases): all 33 cold starts lock,
+   longest 20.65 us (tt and ff_cold at 50 MHz), no cal_fail or time-out. Not failures, but the
+   thinnest points: at ff_cold the search picks band 0, the slowest, for 400 and 440 MHz (tap 25
+   and 34), and leaves its largest residual, +0.48 % of the bench's 0.6 %, at 800 MHz.
