@@ -827,3 +827,8 @@ reports hold every figure (Sweeps: pump mismatch over 300 seeds; lock time over 
    longest 20.65 us (tt and ff_cold at 50 MHz), no cal_fail or time-out. Not failures, but the
    thinnest points: at ff_cold the search picks band 0, the slowest, for 400 and 440 MHz (tap 25
    and 34), and leaves its largest residual, +0.48 % of the bench's 0.6 %, at 800 MHz.
+   Re-run on commit 91a5ce4, after the logic's flow registered the count's E before its
+   subtraction (section "The logic's flow", item 2): all 33 lock, longest 20.85 us (tt and ff_cold
+   at 50 MHz), every lock 0.1-0.2 us later; three picks moved by one tap (ff_cold 70 and 100 MHz,
+   ss_hot 75 MHz), the largest residual is now -0.39 % (ff_cold, 560 MHz). The report holds this
+   run.

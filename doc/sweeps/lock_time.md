@@ -15,9 +15,9 @@ These are the block measurements of one named run (the run and commit that the a
 ## Run
 
 - Command: `python3 scripts/sweep_lock.py --jobs 2` (from `make sweep-lock`); each cold start `python3 tb/coldstart.py --params tests/cases/params_<corner>.json --fref F --seed 1 --dir build/sweeps/lock/<corner>_<MHz>mhz --trace .../trace.txt`
-- Commit: ecb46b1; the logic, bench, model and parameters unmodified from it
-- Wall time: 1 min 57 s (2026-12-22 15:33:43 to 2026-12-22 15:35:40 UTC) for 33 cold starts, 2 at a time (each one Python process and one vvp)
-- What else ran: 8 cores; this run's simulator processes at most 2 (sampled every 30 s); the 1-minute load average 4.2-6.5 (median 5.8); other simulator processes on the machine (ngspice, vvp, iverilog, not this run's) 4-4, median 4
+- Commit: 91a5ce4; the logic, bench, model and parameters unmodified from it
+- Wall time: 1 min 49 s (2026-12-22 15:36:50 to 2026-12-22 15:38:40 UTC) for 33 cold starts, 2 at a time (each one Python process and one vvp)
+- What else ran: 8 cores; this run's simulator processes at most 2 (sampled every 30 s); the 1-minute load average 4.7-6.4 (median 5.7); other simulator processes on the machine (ngspice, vvp, iverilog, not this run's) 4-4, median 4
 
 ## Result
 
@@ -25,20 +25,20 @@ Limit: lock from power-up within 25 us at every corner (specification, rows lock
 
 | f_ref | f_out | tt: lock time, band/tap, residual | ss_hot: lock time, band/tap, residual | ff_cold: lock time, band/tap, residual |
 |---|---|---|---|---|
-| 50 MHz | 400 MHz | 20.65 us, 6/32, -0.035 % | 18.91 us, 9/44, +0.192 % | 20.65 us, 0/25, +0.246 % |
-| 55 MHz | 440 MHz | 17.19 us, 7/35, +0.289 % | 18.77 us, 10/41, +0.062 % | 18.77 us, 0/34, +0.168 % |
-| 60 MHz | 480 MHz | 17.21 us, 8/34, +0.267 % | 15.84 us, 11/38, -0.370 % | 17.21 us, 2/32, +0.004 % |
-| 65 MHz | 520 MHz | 14.55 us, 9/33, +0.060 % | 14.55 us, 11/50, -0.074 % | 14.61 us, 3/36, +0.361 % |
-| 70 MHz | 560 MHz | 13.51 us, 9/43, +0.157 % | 14.82 us, 12/36, -0.338 % | 14.81 us, 4/37, +0.350 % |
-| 75 MHz | 600 MHz | 13.77 us, 10/38, +0.089 % | 13.77 us, 12/46, +0.310 % | 12.61 us, 5/38, -0.043 % |
-| 80 MHz | 640 MHz | 11.82 us, 11/33, -0.089 % | 11.82 us, 13/38, +0.271 % | 12.91 us, 6/37, -0.286 % |
-| 85 MHz | 680 MHz | 11.12 us, 11/41, -0.092 % | 11.12 us, 13/47, +0.092 % | 11.12 us, 7/37, +0.271 % |
-| 90 MHz | 720 MHz | 10.51 us, 11/53, +0.136 % | 11.47 us, 14/32, -0.263 % | 10.51 us, 7/46, -0.106 % |
-| 95 MHz | 760 MHz | 10.87 us, 12/36, -0.262 % | 10.87 us, 14/40, +0.137 % | 10.87 us, 8/39, -0.020 % |
-| 100 MHz | 800 MHz | 10.32 us, 12/44, +0.007 % | 9.46 us, 15/33, +0.044 % | 9.49 us, 9/36, +0.478 % |
+| 50 MHz | 400 MHz | 20.85 us, 6/32, -0.035 % | 19.09 us, 9/44, +0.192 % | 20.85 us, 0/25, +0.246 % |
+| 55 MHz | 440 MHz | 17.36 us, 7/35, +0.289 % | 18.95 us, 10/41, +0.062 % | 18.95 us, 0/34, +0.168 % |
+| 60 MHz | 480 MHz | 17.38 us, 8/34, +0.267 % | 15.99 us, 11/38, -0.370 % | 17.38 us, 2/32, +0.004 % |
+| 65 MHz | 520 MHz | 14.69 us, 9/33, +0.060 % | 14.69 us, 11/50, -0.074 % | 14.75 us, 3/36, +0.361 % |
+| 70 MHz | 560 MHz | 13.64 us, 9/43, +0.157 % | 14.96 us, 12/36, -0.338 % | 14.96 us, 4/36, -0.390 % |
+| 75 MHz | 600 MHz | 13.90 us, 10/38, +0.089 % | 13.97 us, 12/45, -0.340 % | 12.73 us, 5/38, -0.043 % |
+| 80 MHz | 640 MHz | 11.93 us, 11/33, -0.089 % | 11.93 us, 13/38, +0.271 % | 13.03 us, 6/37, -0.286 % |
+| 85 MHz | 680 MHz | 11.23 us, 11/41, -0.092 % | 11.23 us, 13/47, +0.092 % | 11.23 us, 7/37, +0.271 % |
+| 90 MHz | 720 MHz | 10.61 us, 11/53, +0.136 % | 11.58 us, 14/32, -0.263 % | 10.61 us, 7/46, -0.106 % |
+| 95 MHz | 760 MHz | 10.97 us, 12/36, -0.262 % | 10.97 us, 14/40, +0.136 % | 10.97 us, 8/39, -0.020 % |
+| 100 MHz | 800 MHz | 10.43 us, 12/44, +0.007 % | 9.54 us, 15/33, +0.044 % | 9.54 us, 9/35, -0.228 % |
 
-- tt: longest lock 20.65 us at 50 MHz (4.4 us under the limit); 11 of 11 references locked within 25 us
-- ss_hot: longest lock 18.91 us at 50 MHz (6.1 us under the limit); 11 of 11 references locked within 25 us
-- ff_cold: longest lock 20.65 us at 50 MHz (4.4 us under the limit); 11 of 11 references locked within 25 us
+- tt: longest lock 20.85 us at 50 MHz (4.1 us under the limit); 11 of 11 references locked within 25 us
+- ss_hot: longest lock 19.09 us at 50 MHz (5.9 us under the limit); 11 of 11 references locked within 25 us
+- ff_cold: longest lock 20.85 us at 50 MHz (4.1 us under the limit); 11 of 11 references locked within 25 us
 
 No miss: every cold start locked within 25 us with every check of the cold-start case met (residual within 0.6 %, no cal_fail or loss of lock on the way, lock held 200 reference cycles, every count exact).
