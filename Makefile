@@ -16,7 +16,7 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic plots clean
+.PHONY: all venv check test signoff pending loop line pump bias div8 window modes model logic plots crossings clean
 
 all: check
 
@@ -43,6 +43,13 @@ pending:
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
 loop line pump bias div8 window modes model logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The crossings outside CI (specification, "The check", last paragraph): each block's shortest
+# bench (bias, pump, line, window, div8, modes) at slow-cold, fast-hot at low supply and the two
+# passive crossings, one bench at a time with 2 ngspice processes (about 20-25 minutes a
+# crossing); writes doc/crossings.md, failures too, and exits non-zero on a miss or a failure.
+crossings: venv
+	$(PY) scripts/crossings.py
 
 # The README's plots (generated; each PNG names its generator): after `make line` and `make loop` at tt.
 plots: venv

@@ -248,7 +248,8 @@ class LoadWatch:
     """Samples the machine's 1-minute load average every PERIOD s while a crossing runs."""
 
     def __init__(self, period=20.0):
-        self.period, self.samples, self._stop = period, [], threading.Event()
+        self.period, self.samples, self.ngspice = period, [], []
+        self._stop = threading.Event()
         self._t = threading.Thread(target=self._run, daemon=True)
 
     def _run(self):
@@ -257,6 +258,7 @@ class LoadWatch:
                 self.samples.append(os.getloadavg()[0])
             except OSError:
                 pass
+            self.ngspice.append(count_procs("ngspice"))
             self._stop.wait(self.period)
 
     def __enter__(self):
@@ -266,6 +268,18 @@ class LoadWatch:
     def __exit__(self, *exc):
         self._stop.set()
         self._t.join()
+
+
+def count_procs(name):
+    """Processes named NAME on the machine, every user's (from /proc)."""
+    n = 0
+    for p in Path("/proc").iterdir():
+        if p.name.isdigit():
+            try:
+                n += (p / "comm").read_text().strip() == name
+            except OSError:
+                pass
+    return n
 
 
 def run_proc(cmd, cwd, env, out_path, err_path, timeout_s):
@@ -360,6 +374,8 @@ def run_crossing(x, cfg, pdk_root):
     rec["wall_s"] = round(time.time() - t0, 1)
     rec["load"] = {"mean": round(sum(lw.samples) / len(lw.samples), 1) if lw.samples else None,
                    "max": round(max(lw.samples), 1) if lw.samples else None}
+    rec["ngspice"] = {"mean": round(sum(lw.ngspice) / len(lw.ngspice), 1) if lw.ngspice else None,
+                      "max": max(lw.ngspice) if lw.ngspice else None}
     (folder / "record.json").write_text(json.dumps(rec, indent=1))
     return rec
 
@@ -472,21 +488,25 @@ def table_text(records, rows, command):
           "Command: `%s`. Each bench holds at most %d ngspice processes (one thread each); the "
           "benches of a crossing run one after another." % (command, PROCS), "",
           "| crossing | commit | started | wall time | " + " | ".join(BENCHES) +
-          " | machine load (1-min average, mean / max) |",
-          "|---|---|---|---|" + "---|" * len(BENCHES) + "---|"]
+          " | machine load (1-min average, mean / max) | ngspice processes on the machine, "
+          "every user's (mean / max) |",
+          "|---|---|---|---|" + "---|" * len(BENCHES) + "---|---|"]
     for n in names:
         if n not in recs:
-            L.append("| %s | not run |" % n + " |" * (3 + len(BENCHES)))
+            L.append("| %s | not run |" % n + " |" * (4 + len(BENCHES)))
             continue
         r = recs[n]
         bt = {b["bench"]: b for b in r["benches"]}
-        L.append("| %s | %s%s | %s | %.1f min | %s | %s / %s on %s cores |" % (
+        ng = r.get("ngspice") or {}
+        L.append("| %s | %s%s | %s | %.1f min | %s | %s / %s on %s cores | %s |" % (
             n, r["commit"], " (with uncommitted changes)" if r["dirty"] else "", r["start"],
             r["wall_s"] / 60, " | ".join("%.0f s%s" % (bt[b]["wall_s"], " (failed)" if bt[b]["failure"] else "")
                                           if b in bt else "-" for b in BENCHES),
-            fmt(r["load"]["mean"]), fmt(r["load"]["max"]), r["cores"]))
-    L += ["", "The load is the machine's, sampled every 20 s during the crossing: it counts "
-          "the crossing's own processes and whatever else ran on the machine at that time.", "",
+            fmt(r["load"]["mean"]), fmt(r["load"]["max"]), r["cores"],
+            "%s / %s" % (fmt(ng.get("mean")), fmt(ng.get("max"))) if ng else "not sampled"))
+    L += ["", "Load and ngspice processes are the machine's, sampled every 20 s during the "
+          "crossing: they count the crossing's own processes (at most %d ngspice) and whatever "
+          "else ran on the machine at that time." % PROCS, "",
           "## Figures printed that no row reads", ""]
     for b in BENCHES:
         extra = sorted({k for n in names if n in recs for bb in recs[n]["benches"]

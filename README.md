@@ -128,6 +128,9 @@ From the repository's root (every Python target first makes the project's enviro
   reference cycle, static offset, spur, power, loop gain, model agreement), each naming its run.
 - `make check` is what CI runs (`.ci/run` checks the tools first): the Python tests, then
   `signoff run` on every configuration in `signoff/`, whole, then the pending list.
+- `make crossings` runs each block's shortest bench at the four crossings outside the sign-off
+  corners (slow-cold, fast-hot at low supply, and the transistors against the opposite passives)
+  and writes `doc/crossings.md`, its table of the rows met and missed, with every failure.
 - One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
   `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners).
 - The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md).
@@ -152,5 +155,5 @@ unmet rows and unbuilt parts, which CI prints.
 | `tb/` | the cocotb bench of the logic around the model, the Icarus reset test, the cold-start runner |
 | `signoff/` | the sign-off configuration, the locked rows, the pending list |
 | `tests/` | pytest tests of the measurements, the model and the logic bench's reading; `tests/cases/` inputs written here; `tests/faults/` the planted faults |
-| `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots |
+| `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots; the crossings driver (`make crossings`) |
 | `doc/` | review table, design notes (every failure met), block notes, the second design review, images |
