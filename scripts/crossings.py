@@ -41,6 +41,7 @@ BUILD = ROOT / "build" / "crossings"
 TABLE = ROOT / "doc" / "crossings.md"
 PROCS = 2                                   # ngspice processes a bench holds at most
 DEFAULT_MINUTES = 30                        # a bench's time-out when its entry names none
+DESIGN = ("spice", "benches", "signoff")    # what a crossing's figures depend on
 
 # The crossings. Temperature and supply of the two passive crossings: the sign-off corner of
 # the same transistors, whose values put those transistors at their extreme (ss slowest at
@@ -108,7 +109,7 @@ def rows_for(specs, benches):
             raise CrossingError("row %s has neither min nor max" % s.get("name"))
         skip = None
         if "samples" in s:
-            skip = "mismatch samples (%d seeds) at the typical corner" % s["samples"]
+            skip = "%d mismatch seeds at the typical corner" % s["samples"]
         elif "corners" in s:
             skip = "bound at %s only" % ", ".join(s["corners"])
         rows.append({"name": s["name"], "bench": bench, "figure": name, "min": s.get("min"),
@@ -354,11 +355,17 @@ def git(*args):
     return p.stdout.strip()
 
 
-def run_crossing(x, cfg, pdk_root):
+def design_commit(commit):
+    """The last commit up to COMMIT that changed the circuits, benches or configuration."""
+    return git("log", "-1", "--format=%h", commit, "--", *DESIGN)
+
+
+def run_crossing(x, cfg, pdk_root, command):
     commit = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", "spice", "benches", "signoff")
+    dirty = git("status", "--porcelain", "--", *DESIGN)
     folder = BUILD / x["name"]
-    rec = {"crossing": x, "commit": commit, "dirty": bool(dirty), "procs": PROCS,
+    rec = {"crossing": x, "commit": commit, "design_commit": design_commit(commit),
+           "dirty": bool(dirty), "procs": PROCS, "command": command,
            "cores": os.cpu_count(), "start": datetime.datetime.now(datetime.timezone.utc)
            .strftime("%Y-%m-%d %H:%M UTC"), "benches": []}
     t0 = time.time()
@@ -385,7 +392,7 @@ def run_crossing(x, cfg, pdk_root):
 def fmt(v):
     if v is None:
         return "-"
-    return ("%.4g" % v) if abs(v) < 1e4 else ("%.0f" % v)
+    return ("%.5g" % v) if abs(v) < 1e5 else ("%.0f" % v)
 
 
 def limit_text(row):
@@ -439,7 +446,8 @@ def table_text(records, rows, command):
           "transistors are at their slowest and fastest (the ring's top and bottom frequency, "
           "the divider, the window and the mux path, whose rows are nearest their limits at "
           "ss_hot and ff_cold), so these are the harder cases for the blocks when the passives "
-          "move the other way, and each differs from a sign-off corner in R and C alone.", "",
+          "move the other way, and each differs from a sign-off corner in R and C alone. The passive "
+          "crossings at the other temperature and supply were not run.", "",
           "**Reading.** Each figure is what the bench printed, compared with the row's min and "
           "max in the specification's locked rows and the project's rows of the sign-off "
           "configuration; every value printed under the name must hold. This is the table's "
@@ -463,12 +471,14 @@ def table_text(records, rows, command):
                 if verdict == "missed":
                     misses.append((n, row, worst))
             elif verdict == "not run":
-                cells.append("not run: " + row["skip"])
+                cells.append("not run")
             else:
                 cells.append("**%s**" % verdict)
                 misses.append((n, row, None))
         L.append("| %s (%s)%s | %s | %s |" % (row["name"], limit_text(row),
-                                              " stretch" if row["stretch"] else "", row["bench"],
+                                              " stretch" if row["stretch"] else
+                                              (" %s, not a crossing's" % row["skip"]
+                                               if row["skip"] else ""), row["bench"],
                                               " | ".join(cells)))
     L += ["", "## Misses and failures", ""]
     fails = [(n, b) for n in names if n in recs for b in recs[n]["benches"] if b["failure"]]
@@ -485,21 +495,26 @@ def table_text(records, rows, command):
         L.append("- %s, bench %s failed: %s. Last lines:" % (n, b["bench"], b["failure"]))
         L += ["", "  ```"] + ["  " + l for l in b["tail"].splitlines()] + ["  ```"]
     L += ["", "## Runs", "",
-          "Command: `%s`. Each bench holds at most %d ngspice processes (one thread each); the "
-          "benches of a crossing run one after another." % (command, PROCS), "",
-          "| crossing | commit | started | wall time | " + " | ".join(BENCHES) +
+          "`%s` runs every crossing; a crossing alone is `python3 scripts/crossings.py --only "
+          "NAME` (with build/venv first on PATH, as make sets it). Each bench holds at most %d "
+          "ngspice processes (one thread each); the benches of a crossing run one after another. "
+          "Commit: the checkout the crossing ran on, and in brackets the last commit before it "
+          "that changed spice/, benches/ or signoff/ (the circuits, benches and configuration "
+          "its figures depend on)." % (command, PROCS), "",
+          "| crossing | command | commit (circuits and benches) | started | wall time | " + " | ".join(BENCHES) +
           " | machine load (1-min average, mean / max) | ngspice processes on the machine, "
           "every user's (mean / max) |",
-          "|---|---|---|---|" + "---|" * len(BENCHES) + "---|---|"]
+          "|---|---|---|---|---|" + "---|" * len(BENCHES) + "---|---|"]
     for n in names:
         if n not in recs:
-            L.append("| %s | not run |" % n + " |" * (4 + len(BENCHES)))
+            L.append("| %s | not run |" % n + " |" * (5 + len(BENCHES)))
             continue
         r = recs[n]
         bt = {b["bench"]: b for b in r["benches"]}
         ng = r.get("ngspice") or {}
-        L.append("| %s | %s%s | %s | %.1f min | %s | %s / %s on %s cores | %s |" % (
-            n, r["commit"], " (with uncommitted changes)" if r["dirty"] else "", r["start"],
+        L.append("| %s | `%s` | %s (%s)%s | %s | %.1f min | %s | %s / %s on %s cores | %s |" % (
+            n, r.get("command", "not recorded"), r["commit"], r.get("design_commit", "-"),
+            " with uncommitted changes to them" if r["dirty"] else "", r["start"],
             r["wall_s"] / 60, " | ".join("%.0f s%s" % (bt[b]["wall_s"], " (failed)" if bt[b]["failure"] else "")
                                           if b in bt else "-" for b in BENCHES),
             fmt(r["load"]["mean"]), fmt(r["load"]["max"]), r["cores"],
@@ -555,13 +570,17 @@ def main(argv=None):
         for x in CROSSINGS:
             if args.only and x["name"] not in args.only:
                 continue
-            rec = run_crossing(x, cfg, pdk_root)
+            rec = run_crossing(x, cfg, pdk_root, " ".join(
+                ["python3", "scripts/crossings.py"] + list(sys.argv[1:] if argv is None else argv)))
             failed |= any(b["failure"] for b in rec["benches"])
     records = load_records()
     if not records:
         raise CrossingError("no crossing has a record in %s" % BUILD)
+    for r in records:
+        if "design_commit" not in r:
+            r["design_commit"] = design_commit(r["commit"])
     TABLE.write_text(table_text(records, rows, "make crossings"))
-    print("wrote %s (%d of %d crossings)" % (TABLE.relative_to(ROOT), len(records), len(CROSSINGS)))
+    print("wrote %s (%d of %d crossings)" % (TABLE, len(records), len(CROSSINGS)))
     for r in records:
         stretch = {row["name"] for row in rows if row["stretch"]}
         for n, (v, w) in readings(r, rows).items():

@@ -159,3 +159,35 @@ def test_garbled_record_raises(tmp_path, monkeypatch):
         cx.load_records()
     (tmp_path / "ss_cold" / "record.json").write_text(json.dumps({"crossing": cx.CROSSINGS[0]}))
     assert cx.load_records()[0]["crossing"]["name"] == "ss_cold"
+
+
+def write_record(folder, figures, failure=None):
+    r = {"crossing": cx.CROSSINGS[0], "commit": "abc1234", "design_commit": "abc1234",
+         "dirty": False, "start": "x", "wall_s": 60.0, "cores": 8, "procs": 2,
+         "command": "python3 scripts/crossings.py --only ss_cold", "load": {"mean": 1.0, "max": 2.0},
+         "benches": [bench("line", figures, failure=failure)]}
+    (folder / "ss_cold").mkdir(exist_ok=True)
+    (folder / "ss_cold" / "record.json").write_text(json.dumps(r))
+
+
+@pytest.mark.parametrize("figures, failure, rc", [
+    ({"fmin_mhz": [300.0], "fmax_mhz": [900.0], "overlap_min_pct": [40.0]}, None, 0),   # all met
+    ({"fmin_mhz": [380.0], "fmax_mhz": [870.0], "overlap_min_pct": [40.0]}, None, 0),   # stretch misses only
+    ({"fmin_mhz": [300.0], "fmax_mhz": [790.0], "overlap_min_pct": [40.0]}, None, 1),   # range_high missed
+    ({"fmin_mhz": [300.0], "fmax_mhz": [900.0]}, None, 1),                              # a figure missing
+    ({"fmin_mhz": [300.0], "fmax_mhz": [900.0], "overlap_min_pct": [40.0]}, "exited 1", 1),
+])
+def test_table_exit_status(tmp_path, monkeypatch, figures, failure, rc):
+    monkeypatch.setattr(cx, "BUILD", tmp_path)
+    monkeypatch.setattr(cx, "TABLE", tmp_path / "crossings.md")
+    monkeypatch.setattr(cx, "BENCHES", ("line",))
+    write_record(tmp_path, figures, failure)
+    assert cx.main(["--table"]) == rc
+    assert (tmp_path / "crossings.md").read_text().startswith("<!-- Generated")
+
+
+def test_table_without_records_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cx, "BUILD", tmp_path)
+    monkeypatch.setattr(cx, "TABLE", tmp_path / "crossings.md")
+    with pytest.raises(cx.CrossingError):
+        cx.main(["--table"])

@@ -782,3 +782,48 @@ failure; one figure moved that is recorded here:
    ss_hot (the ring's first period, or the pump's first charge there: not separated, no run made
    to tell them apart). Not mended: the row is met with margin; the loop note records it.
 
+
+## Crossings
+
+Each block's shortest bench (bias, pump, line, window, div8, modes) once at each of the four
+crossings outside the sign-off corners, by `make crossings` (scripts/crossings.py; the table and
+its runs in "Crossings", doc/crossings.md): ss_cold (ss, -40 C, 1.71 V, R and C high), ff_hot
+(ff, 125 C, 1.71 V, R and C low), ss_rclow (ss, 125 C, 1.71 V, R and C low) and ff_rchigh (ff,
+-40 C, 1.89 V, R and C high). Schematic, seed 1, circuits and benches of commit 368a1a6,
+22 December 2026, 14:16-15:08 UTC, 2 ngspice processes at a time, 12.3-13.7 minutes a crossing
+(load 20-22 on 8 cores beside the CI run for the first three, 6.9 for the last). No block stopped
+working and no row was missed, so nothing was mended and no crossing stands in the pending list;
+the table's reading is a plain comparison with the rows' limits, not a sign-off. The figures that
+moved most, with their causes where found:
+
+1. **Pump mismatch 2.09 % at ss_rclow** (limit 3 %; 0.69 % at ss_hot, 0.56 % at ss_cold). The
+   largest difference sits at vctl = 1.3 V, the top of the control range (the measure's `at=`).
+   The pump deck at this crossing with the currents printed (a copy outside the table): UP and
+   DN 109.2 / 109.9 uA at 0.4 V, 112.8 / 113.3 at 0.85 V, 113.7 / 114.8 at 1.2 V and 112.8 /
+   115.1 uA at 1.3 V: DN a little above UP over the whole range, and UP falling over the last
+   0.1 V. Cause: the low resistors raise the bias current (the pump's mean 112.8 uA against
+   81.7 uA at ss_hot), and the UP side, slow and hot, runs out of the 0.41 V left above 1.3 V.
+   Not mended (met); it is the thinnest margin that the crossings found, and the 30-seed
+   mismatch row, bound at the typical corner, would add its spread to it: no mismatch run was
+   made at this crossing.
+2. **Bias start-up 0.9991 us at ss_cold** (limit 1 us): the pump note's slow-cold figure again
+   (0.999 us, headroom-limited start-up), met by 0.9 ns.
+3. **Lock window's late tolerance read 0.274 T at ss_cold** by the modes bench (0.079 T at
+   ss_hot), with a bracket 533 ps wide. Cause: the bench's flags case steps the reference about
+   0.15 T late, but at ss_cold the step landed at +0.103 T and read clean, so the bench's
+   bracket ran from 0.103 to its next late cycle at 0.444 T. The lock window's replay
+   (benches/lockwin.py, measure_tolerance, at this crossing's header and cells, band 13,
+   0.90516 V, 640 MHz; a run outside the table) gives late 0.1035 T and early 0.0784 T, each
+   within 0.0008 T, against the model bench's 0.092 and 0.081 T at ss_hot in the CI run of
+   368a1a6: the sampler is not broken, its late tolerance is 0.01 T wider at cold. The row
+   lockwin_flags judges a late cycle only from 0.12 T, and at ss_cold it had none between 0.12
+   and 0.44 T to judge: its late side rests there on the 0.444 T cycle and the stuck-low case.
+4. **Band overlap 41.1 % at ss_cold** (bands 13 and 14; 60.1 % at ss_hot; limit 10 %). Cause
+   not looked for; met with margin.
+5. **window_path 2.73 ps at ff_rchigh** (limit 3 ps), as at ff_cold (2.76 ps): the high
+   passives do not move the mux's path difference, which follows the fast transistors.
+
+One failure of the crossings' own tooling: the replay of item 3 first stopped with "tv_mdll uses
+tv_pfd, not among the cells signoff supplies": it was given the modes bench's netlist, which has
+no PFD; the replay's ring deck is tv_mdll whole. Fix: the netlist of every library cell (the
+model bench's list) for that run.
