@@ -45,10 +45,10 @@ None: every row read met at every crossing run.
 
 | crossing | command | commit (circuits and benches) | started | wall time | bias | pump | line | window | div8 | modes | machine load (1-min average, mean / max) | ngspice processes on the machine, every user's (mean / max) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | `python3 scripts/crossings.py --only ss_cold` | 7d9c5f4 (368a1a6) | 2026-12-22 14:16 UTC | 13.7 min | 0 s | 34 s | 144 s | 71 s | 193 s | 382 s | 20.1 / 22.1 on 8 cores | not sampled |
-| ff_hot | `python3 scripts/crossings.py --only ff_hot` | b26068f (368a1a6) | 2026-12-22 14:30 UTC | 12.5 min | 0 s | 21 s | 106 s | 69 s | 224 s | 330 s | 21.6 / 23.8 on 8 cores | not sampled |
-| ss_rclow | `python3 scripts/crossings.py --only ss_rclow` | 3a6dae9 (368a1a6) | 2026-12-22 14:43 UTC | 12.7 min | 0 s | 17 s | 140 s | 74 s | 203 s | 325 s | 19.8 / 23.3 on 8 cores | 15.9 / 21 |
-| ff_rchigh | `python3 scripts/crossings.py --only ff_rchigh` | 3a6dae9 (368a1a6) | 2026-12-22 14:55 UTC | 12.3 min | 0 s | 37 s | 103 s | 71 s | 194 s | 329 s | 6.9 / 8.2 on 8 cores | 5.7 / 6 |
+| ss_cold | `python3 scripts/crossings.py` | dd3da87 (dd3da87) | 2026-12-22 15:19 UTC | 13.8 min | 1 s | 44 s | 160 s | 66 s | 206 s | 353 s | 6 / 7.4 on 8 cores | 5.2 / 6 |
+| ff_hot | `python3 scripts/crossings.py` | dd3da87 (dd3da87) | 2026-12-22 15:33 UTC | 12.4 min | 0 s | 19 s | 110 s | 82 s | 197 s | 337 s | 4.8 / 6.5 on 8 cores | 3.7 / 4 |
+| ss_rclow | `python3 scripts/crossings.py` | dd3da87 (dd3da87) | 2026-12-22 15:45 UTC | 13.3 min | 0 s | 17 s | 136 s | 67 s | 218 s | 362 s | 2.7 / 3.1 on 8 cores | 2.6 / 3 |
+| ff_rchigh | `python3 scripts/crossings.py` | dd3da87 (dd3da87) | 2026-12-22 15:58 UTC | 13.4 min | 0 s | 38 s | 110 s | 77 s | 206 s | 373 s | 2.8 / 3 on 8 cores | 2.8 / 3 |
 
 Load and ngspice processes are the machine's, sampled every 20 s during the crossing: they count the crossing's own processes (at most 2 ngspice) and whatever else ran on the machine at that time.
 

@@ -789,9 +789,12 @@ Each block's shortest bench (bias, pump, line, window, div8, modes) once at each
 crossings outside the sign-off corners, by `make crossings` (scripts/crossings.py; the table and
 its runs in "Crossings", doc/crossings.md): ss_cold (ss, -40 C, 1.71 V, R and C high), ff_hot
 (ff, 125 C, 1.71 V, R and C low), ss_rclow (ss, 125 C, 1.71 V, R and C low) and ff_rchigh (ff,
--40 C, 1.89 V, R and C high). Schematic, seed 1, circuits and benches of commit 368a1a6,
-22 December 2026, 14:16-15:08 UTC, 2 ngspice processes at a time, 12.3-13.7 minutes a crossing
-(load 20-22 on 8 cores beside the CI run for the first three, 6.9 for the last). No block stopped
+-40 C, 1.89 V, R and C high). Schematic, seed 1. The table is from `make crossings` on commit
+dd3da87 (circuits and benches as in 368a1a6; dd3da87 changed only the pending list among
+spice/, benches/ and signoff/), 22 December 2026, 15:19-16:12 UTC, 2 ngspice processes at a
+time, 12.4-13.8 minutes a crossing on 8 cores (load 2.7-6). The crossings were first run one by
+one (`python3 scripts/crossings.py --only NAME`, 14:16-15:08 UTC, 12.3-13.7 minutes each, load
+about 20 beside the CI run for the first three): every figure came out the same. No block stopped
 working and no row was missed, so nothing was mended and no crossing stands in the pending list;
 the table's reading is a plain comparison with the rows' limits, not a sign-off. The figures that
 moved most, with their causes where found:
