@@ -19,7 +19,7 @@ SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
 .PHONY: all venv check test model-package datasheet signoff pending loop line pump bias div8 window modes model logic \
-        flow plots sweeps sweep-pump sweep-lock clean
+        flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
 
@@ -64,6 +64,13 @@ loop line pump bias div8 window modes model logic: venv
 # through signoff like the other benches; flow/run.sh alone runs the flow into build/flow.
 flow: venv
 	signoff sim $(CONFIG) flow
+
+# The crossings outside CI (specification, "The check", last paragraph): each block's shortest
+# bench (bias, pump, line, window, div8, modes) at slow-cold, fast-hot at low supply and the two
+# passive crossings, one bench at a time with 2 ngspice processes (about 20-25 minutes a
+# crossing); writes doc/crossings.md, failures too, and exits non-zero on a miss or a failure.
+crossings: venv
+	$(PY) scripts/crossings.py
 
 # The README's plots (generated; each PNG names its generator): after `make line` and `make loop` at tt.
 plots: venv
