@@ -433,3 +433,47 @@ def window_edges(t_win_rise, t_win_fall, t_fbk_rise_in_window, period):
                            % (k, wr[k], wf[k], hi[k] - lo[k]))
     t_f = tf[lo]
     return WindowEdges((wr - t_f) / per, (wf - t_f) / per)
+
+
+# ---- time error against an ideal grid ----------------------------------------------------------
+
+TimeError = namedtuple("TimeError", "pp tie t0 period")
+
+
+def time_error(t_edges, period_nominal):
+    """Time interval error of consecutive edges against an ideal grid t0 + k T, k = 0 .. L.
+
+    T_EDGES: L + 1 consecutive rising edges (L >= 2) that span a whole number of the
+    disturbance's periods (the bench takes L output periods of whole ripple and reference
+    periods), so that edges 0 and L stand at the same phase of every periodic disturbance.
+    Every interval must lie within 0.5 .. 1.5 PERIOD_NOMINAL (else MeasureError: an edge is
+    missing or extra, and the index k of each edge would be wrong).
+
+    The grid is fitted to the edges: its period is the span's mean period,
+
+        T = (t[L] - t[0]) / L,
+
+    which removes any constant frequency offset exactly and, over whole periods of a periodic
+    phase modulation, holds none of it (a least-squares line through one period of a sine would
+    tilt with it: by the sine's phase it reads 0.92 to 1.14 of its peak to peak); its phase t0
+    makes the mean time error zero. Then
+
+        tie[k] = t[k] - (t0 + k T),   pp = max(tie) - min(tie)
+
+    (pp does not depend on t0). Returns TimeError(pp, tie, t0, period), in seconds.
+    """
+    nominal = _scalar(period_nominal, "period_nominal", positive=True)
+    t = _times(t_edges, "t_edges", 3)
+    gaps = np.diff(t)
+    bad = np.flatnonzero((gaps <= 0.5 * nominal) | (gaps >= 1.5 * nominal))
+    if bad.size:
+        i = bad[0]
+        raise MeasureError("interval %d of the edges is %.4g s, %.3f nominal periods: an edge "
+                           "is missing or extra (%d such intervals)"
+                           % (i, gaps[i], gaps[i] / nominal, bad.size))
+    k = np.arange(t.size, dtype=float)
+    rel = t - t[0]                       # keeps the residuals' precision on long records
+    period = rel[-1] / k[-1]
+    offset = float(np.mean(rel - k * period))
+    tie = rel - offset - k * period
+    return TimeError(float(tie.max() - tie.min()), tie, float(t[0] + offset), float(period))
