@@ -73,7 +73,11 @@ RIPPLE_TOL = 0.02          # vdd at the block within 2 % of RIPPLE_V of the sine
 SOLVER_FROM = ".options method=trap reltol=1e-4\n"
 SOLVER_TO = ".options method=trap reltol=1e-4 klu\n"
 VDD_FROM = "Vdd vdd 0 {vdd}\n"
-SAVE = "wrdata supply.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.vctl) v(vdd)\n"
+VECTORS = "v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.vctl) v(vdd)"
+SAVE = "wrdata supply.dat %s\n" % VECTORS
+# only these vectors are kept in ngspice's memory: with every node saved, one 101-cycle run held
+# 5.5 GB (tt, the first run of this bench)
+KEEP = ".save %s\n.control\n" % VECTORS
 
 
 def swap(text, old, new):
@@ -89,7 +93,7 @@ def supply_deck(env, band, v0, n_cyc, ripple_v):
     """The loop bench's whole-loop deck (loop.loop_deck: tv_mdll on transistors, the serializer's
     load, the 80 MHz pad source, the preset and the force flop's restart) for N_CYC reference
     cycles after the restart, vdd a RIPPLE_V sine at RIPPLE_HZ about the corner's supply from
-    t = 0 (none when 0), KLU, the vectors of this bench in supply.dat."""
+    t = 0 (none when 0), KLU, the vectors of this bench saved alone and written to supply.dat."""
     tstop = loop.T_START + n_cyc * T_REF + 0.3 * T_REF
     deck = loop.loop_deck(env, band, v0, tstop)
     if ripple_v:
@@ -102,6 +106,7 @@ def supply_deck(env, band, v0, n_cyc, ripple_v):
     old = [ln for ln in deck.splitlines(True) if ln.startswith("wrdata ")]
     if len(old) != 1:
         raise spice.SimError("the loop deck holds %d wrdata lines, expected 1" % len(old))
+    deck = swap(deck, ".control\n", KEEP)
     return deck.replace(old[0], SAVE)
 
 

@@ -160,7 +160,7 @@ def test_deck_puts_the_ripple_on_vdd_only(env):
     assert "Vdd vdd 0 {vdd}\n" not in deck
     assert "Vser vser 0 {vdd}" in deck                    # the serializer's supply stays clean
     assert "pulse(0 {vdd}" in deck                        # and the reference's pad source
-    assert " klu" in deck and supply.SAVE in deck
+    assert " klu" in deck and supply.SAVE in deck and supply.KEEP in deck
     quiet = supply.supply_deck(env, 11, 0.87, 3, 0.0)
     assert "Vdd vdd 0 {vdd}\n" in quiet and "sin(" not in quiet
 
