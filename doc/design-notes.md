@@ -782,3 +782,29 @@ failure; one figure moved that is recorded here:
    ss_hot (the ring's first period, or the pump's first charge there: not separated, no run made
    to tell them apart). Not mended: the row is met with margin; the loop note records it.
 
+
+## The supply bench
+
+1. **supply_jitter missed: 226 ps peak to peak against 50** (schematic, tt, 20 mV amplitude of
+   1 MHz on vdd; 1.6 ps without ripple over the same span; supply note). Cause: the ring's
+   period moves -1.57 ps/mV with its supply (free ring, band 11, 0.864 V, vdd 1.78-1.82 V), 251 ps
+   of phase a reference cycle for the ripple's amplitude; the first-order sampled loop passes the
+   supply's change from cycle to cycle, 0.47 of it at 1 MHz and beta 0.15, which predicts 237 ps
+   peak to peak at the mux against the run's 223 ps. Not mended: the loop's bandwidth is the
+   specification's, so the ring must move about five times less with its supply (a regulated
+   supply for the line, or starvers whose current does not follow vdd). The row stands in the
+   pending list with the figure.
+2. **A least-squares grid through one ripple period misreads the time error.** Symptom, on a
+   synthetic edge train (tests/test_supply.py): a sine phase modulation over one period read 0.92
+   to 1.14 of its peak to peak by its phase against a least-squares line. Cause: over one period
+   the line's slope takes up part of the sine. Fix: the grid's period is the span's mean period
+   over whole ripple and reference periods (measure.time_error), which holds none of the
+   modulation and removes a constant frequency offset exactly.
+3. **The ripple check failed a correct run.** Symptom: the bench's first short trial (2 + 2
+   reference cycles, by hand) read 2.96 mV peak to peak of vdd and failed "the ripple is not on
+   vdd". Cause: the check compared the span's peak to peak with 40 mV, which only a whole ripple
+   period reaches. Fix: vdd at the block is compared with the sine asked for, point by point
+   (within 2 % of the amplitude).
+4. **One 101-cycle run of the whole loop held 5.5 GB** (ngspice keeps every node's vector).
+   Fix: the bench's deck saves only the five vectors it reads (.save); the clkout edges of a
+   three-cycle run agree to 0.00000 ps.
