@@ -13,9 +13,9 @@ only; the bench runs at any corner. Steps:
     gain there is the row's slope;
  2. the preset, as the loop bench's lock run makes it (loop.preset: two-cycle runs of the whole
     transistor loop from the force flop's restart, secant on vctl) for a first injected error of
-    0 ps within 2 ps. The loop bench aims at the settling run's error (-1.0 / -4.3 / +14.6 ps at
-    tt / ss_hot / ff_cold in the second milestone's sign-off run); the lead-in below takes up the
-    difference, (1 - beta)^LEAD_CYC of it (tt: 1.0 ps x 0.04);
+    0 ps within 2 ps. The loop bench aims at the settling run's error (-0.97 / -4.28 / +14.58 ps
+    at tt / ss_hot / ff_cold in the fresh-clone CI run of 368a1a6); the lead-in below takes up
+    the difference, (1 - beta)^LEAD_CYC of it (tt: 1.0 ps x 0.04);
  3. two runs of the whole tv_mdll on transistors side by side, from that preset, for the restart
     cycle, LEAD_CYC reference cycles of lead-in (the first injected cycle the first of them) and
     SPAN_CYC reference cycles of span: with

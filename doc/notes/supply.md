@@ -20,10 +20,11 @@ half the figure (the first-order estimate below is linear in the amplitude): sti
 ## The bench
 
 `python3 -m benches.supply`, `[[bench]] name = "supply"` in the sign-off configuration with the
-loop bench's cells and 60 minutes. signoff runs a bench at the corners of the rows that use its
-figures (`signoff help spec`: a row's `corners = ["tt"]`, where the specification names fewer),
-so `signoff run` runs it at tt alone; it runs at any corner by `signoff sim --corner` (not run at
-ss_hot or ff_cold: see "Not run").
+loop bench's cells and 60 minutes. Its one row has `corners = ["tt"]` (`signoff help spec`: a
+row's corners, where the specification names fewer), so the sign-off run measures it at tt
+alone; no whole `signoff run` was made here to see it. The bench does not depend on it: it takes
+its operating point at any corner (`signoff sim --corner`; not run at ss_hot or ff_cold: see
+"Not run").
 
 1. **Operating point**, without the loop bench's whole block measurement: tv_vcinit's 64 taps
    (one DC run), then the architecture's search as the loop bench emulates it (`blocks.search`:
@@ -31,8 +32,8 @@ ss_hot or ff_cold: see "Not run").
    tv_mdll loads it; each band's period row (`blocks.band_periods`, five control voltages) is
    measured only when the search asks for it, through the model's PCHIP interpolation. At tt the
    search asked for bands 8, 12, 10 and 11 (four runs in place of sixteen) and picked band 11,
-   tap 33 (639.04 MHz), as the loop bench's full table does; the free ring runs at 640 MHz at
-   0.8739 V, line gain 0.881 ns/V.
+   tap 33 (639.04 MHz), the band that the loop bench's full table gave in the fresh-clone CI run
+   of 368a1a6 (free ring at 640 MHz at 0.875 V there); here at 0.8739 V, line gain 0.881 ns/V.
 2. **Preset**: the loop bench's `loop.preset` (two-cycle runs of the whole transistor loop from
    the force flop's restart, secant on vctl) for a first injected error of 0 ps within 2 ps: at tt
    three runs, 0.86420 V, -0.01 ps. The loop bench's lock run aims at the settling run's error
