@@ -792,8 +792,8 @@ failure; one figure moved that is recorded here:
    supply's change from cycle to cycle, 0.47 of it at 1 MHz and beta 0.15, which predicts 237 ps
    peak to peak at the mux against the run's 223 ps. Not mended: the loop's bandwidth is the
    specification's, so the ring must move about five times less with its supply (a regulated
-   supply for the line, or starvers whose current does not follow vdd). The row stands in the
-   pending list with the figure.
+   supply for the line, or starvers whose current does not follow vdd). At 10 mV amplitude (the
+   other reading, one run by hand) 112.6 ps. The row stands in the pending list with the figure.
 2. **A least-squares grid through one ripple period misreads the time error.** Symptom, on a
    synthetic edge train (tests/test_supply.py): a sine phase modulation over one period read 0.92
    to 1.14 of its peak to peak by its phase against a least-squares line. Cause: over one period

@@ -15,7 +15,7 @@ peak to peak) about the corner's supply, the stricter of the two readings (the s
 where its words allow two readings, the stricter holds). The ripple is on `vdd` of tv_mdll,
 every block's supply, from t = 0; the reference's pad source and the serializer's clkbuf_16 keep
 their own clean supplies (they are not the IP's). The other reading, 10 mV amplitude, is about
-half the figure (the first-order estimate below is linear in the amplitude): still over 50 ps.
+half the figure: 112.6 ps in one run by hand (see "Not run"), still over 50 ps.
 
 ## The bench
 
@@ -125,6 +125,11 @@ current does not follow vdd. Neither is built: the row stays open.
 
 - ss_hot and ff_cold: the row is bound at tt and signoff runs the bench there alone; the bench
   was not run at the other corners (26 minutes at tt on a loaded machine).
-- The 10 mV-amplitude reading (20 mV peak to peak): RUN10_PLACEHOLDER
+- The other reading is not a bench case; it was run once by hand: the bench's ripple run
+  (`run_supply`, then `run_figures`) at 10 mV amplitude (20 mV peak to peak) from the same preset
+  (band 11, 0.86420 V), commit 48d621e, a header and netlist of signoff's form, one ngspice
+  process, 15:45-16:12 UTC, 1606 s (load about 3): tie_pp 112.58 ps, tie_rms 24.40 ps, err_pp
+  110.95 ps, vctl 30.05 mV peak to peak, 8 edges every reference cycle. Half of the 20 mV
+  figure: the response is linear, and the row is missed on either reading.
 - No layout, no mismatch, no noise: the figure is the deterministic response to the ripple on the
   schematic.
