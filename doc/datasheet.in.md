@@ -6,8 +6,8 @@ Tervane is a multiplying DLL for a serial-link PHY's transmit clock on SKY130: 6
 note (doc/integration.md) gives power-up, the modes, the register map and what the chip provides.
 
 **Status: not signed off.** Every figure below is from hand-written schematics with estimated
-wire loads, or from the model on blocks measured in the same run; no block is drawn yet, and the
-logic's flow has not run. The rows still open stand in `signoff/pending` with their reasons.
+wire loads, or from the model on blocks measured in the same run; no analog block is drawn yet;
+the logic's timing is on its routed layout. The rows still open stand in `signoff/pending` with their reasons.
 
 ## Rows
 
@@ -33,12 +33,15 @@ stretch range margin at the bottom at ff_cold.
 | lock window | 0.030 mW | modes bench, schematic |
 | ladder (tv_vcinit), on during search and holds only | 0.33 mW (181 uA) | the small-blocks note's vcinit deck, schematic |
 | line, mux, divider, reference and output buffers | not measured apart (the rest of the 4.14 mW) | - |
-| logic | not measured (its flow has not run) | - |
+| logic | not measured (the flow gives area and timing, not power) | - |
 
 ## Area by block
 
-Reported, not bound. No block is drawn yet: the PFD and pump layout is the next step; the
+Reported, not bound. No analog block is drawn yet: the PFD and pump layout is the next step; the
 loop capacitor's MIM array is about 1800 um2 by the architecture's estimate (not a drawn figure).
+The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 45,771 um2 (die
+47,640 um2), standard cells 17,088 um2 (37 % of the core), 2,218 instances with 287 flops and 600
+tap cells (flow bench, `signoff sim` on commit 7a992de, routed layout).
 
 ## Pins
 
