@@ -82,7 +82,7 @@ Tests: `tests/test_flow.py` on excerpts in `tests/cases/flow_*`.
 ## The run
 
 `signoff sim signoff/tervane.toml flow` on commit 7a992de (22 December 2026, 15:19-15:24 UTC;
-4 min 24 s, NUM_CORES = 2; the machine's 8 cores shared with other engineers' benches, load about
+4 min 24 s, NUM_CORES = 2; the machine's 8 cores shared with other benches' runs, load about
 6-7; the CI run had ended). The same command gave the same figures on commits 6290bee (3 min 52 s)
 and 8254464 (4 min 4 s), whose RTL, flow files and bench differ from 7a992de's only in comments and messages. The flow takes
 about 200 s of it (detailed routing 129 s, global routing with repair 43 s, in the run of

@@ -73,7 +73,7 @@ non-increasing, short, empty, garbled or two-dimensional input, or a bad nominal
 `signoff sim signoff/tervane.toml supply --corner tt` on commit e22cc9f, 14:41-15:08 UTC, 26 min
 23 s of wall time (1582 s in the bench: operating point 81 s, preset 150 s, the two 101-cycle
 runs 1327 and 1351 s side by side), two ngspice processes; on 8 cores shared with CI's whole run
-until about 14:45 and three other engineers' runs (load 20 falling to 4). Its lines:
+until about 14:45 and three other benches' runs (load 20 falling to 4). Its lines:
 
 ```
 supply tt: preset_error_ps=-0.011, tie_pp_ps=226.16, tie_rms_ps=48.957, quiet_tie_pp_ps=1.592, quiet_tie_rms_ps=0.472, err_pp_ps=223.13, quiet_err_pp_ps=0.088, quiet_err_drift_ps=0.054, vctl_pp_mv=57.989, quiet_vctl_pp_mv=1.979, ripple_pp_mv=40, grid_offset_ppm=0.3, quiet_grid_offset_ppm=-0, edges_per_ref=8
@@ -82,7 +82,7 @@ row supply_jitter, missed on the schematic: 226.164 ps (at most 50) at tt
 
 The same command on commit fb87e89 (only the five vectors saved), 15:15-15:45 UTC, 30 min 04 s
 of wall time (1803 s in the bench: operating point 93 s, preset 205 s, the two runs 1482 and 1505
-s side by side; load 3-6 on the 8 cores from other engineers' runs), printed the same lines to
+s side by side; load 3-6 on the 8 cores from other benches' runs), printed the same lines to
 the last digit; its largest process held 1.06 GB (5.5 GB before). The bench's time at tt is so
 about 30 minutes on two processes, over the 25 that CI's budget allows it; its time-out is 60
 minutes.
