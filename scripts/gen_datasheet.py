@@ -83,6 +83,8 @@ def kind(row, netlist):
     """Where a figure comes from: the model's rows run the model on blocks simulated from the
     named netlist."""
     k = KIND.get(netlist, netlist)
+    if row.get("figure", "").startswith("flow."):
+        return "the logic's routed layout"
     if netlist != "configured" and "(model" in row.get("about", ""):
         return "model (blocks: %s)" % k
     return k

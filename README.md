@@ -25,16 +25,21 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
 
 ## Results
 
-Second milestone: the loop starts itself. The logic (SystemVerilog) runs the start-up sequence
+Second milestone, with the fourth's flow, supply bench, crossings and sweeps: the loop starts itself. The logic (SystemVerilog) runs the start-up sequence
 around the edge-by-edge model; the loop, the ring with its revised window, the lock window and the
 modes are simulated at every corner; the model gives lock time, bandwidth, loop gain and the
 jitter estimate. Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff,
 1.89 V, -40 C, low R and C). "schematic" is hand-written SPICE with junction areas and estimated
 wire loads (no layout yet); "model" is `tervane_model` on the parameters the same bench measured.
-Source of every figure in the table: the whole `.ci/run` on a fresh clone of commit 368a1a6
-(`signoff run signoff/tervane.toml`, 22 December 2026, 13:35-14:05 UTC: 30 minutes on 8 cores with
-nothing else running; last line SIGNOFF OPEN, every failed item on the pending list, the three
-planted faults caught). The loop rows come from its two-run loop bench (settling run, step run,
+Source of every figure in the table: the whole `.ci/run` on a fresh clone of commit b8ec284
+(`signoff run signoff/tervane.toml`, 22 December 2026, 16:17-17:19 UTC: 62 minutes on 8 cores with
+nothing else running; every row met but the stretch row supply_jitter, the three planted faults
+caught; its last line read SIGNOFF FAIL for one reason only, a stale pending entry: the missed
+stretch row stood in `signoff/pending` under signoff's key, where nothing fails, and has moved to
+a key of the project's own since; that correction has not had a whole run of its own). Every
+figure of the run before, on a fresh clone of commit 368a1a6 (30 minutes, SIGNOFF OPEN with the
+flow's rows open), is the same to the last digit except the lock times, which the logic's timing
+repair for its flow moved by 0.1-0.2 us. The loop rows come from its two-run loop bench (settling run, step run,
 lock run; see the loop note). A row marked *pending* stands in `signoff/pending` with its reason;
 nothing is signed off until the last line reads SIGNOFF PASS.
 
@@ -49,9 +54,9 @@ nothing is signed off until the last line reads SIGNOFF PASS.
 | bandwidth: at 80 MHz (1.6-2.4 MHz, tt) | 1.94 MHz | (1.39 MHz) | (2.16 MHz) | model | model |
 | loop_gain_min: smallest beta over every band the search picks, 400-800 MHz (> 0) | 0.050 | 0.053 | 0.089 | model | model |
 | loop_gain_max: largest beta, 400-800 MHz (< 1) | 0.262 | 0.240 | 0.523 | model | model |
-| lock_time: from power-up at 80 MHz (<= 25 us) | 11.82 us | 11.82 us | 12.96 us | model (the RTL around the model) | model |
-| lock_time_50mhz (<= 25 us) | 20.65 us | 18.91 us | 20.65 us | model | model |
-| lock_time_100mhz (<= 25 us) | 10.33 us | 9.46 us | 9.51 us | model | model |
+| lock_time: from power-up at 80 MHz (<= 25 us) | 11.931 us | 11.931 us | 13.081 us | model (the RTL around the model) | model |
+| lock_time_50mhz (<= 25 us) | 20.85 us | 19.09 us | 20.85 us | model | model |
+| lock_time_100mhz (<= 25 us) | 10.425 us | 9.545 us | 9.545 us | model | model |
 | jitter: integrated 10 kHz-40 MHz (<= 8 ps rms, tt) | 0.93 ps, estimate | (1.67 ps) | (0.51 ps) | model | model, estimate |
 | half_period: narrowest output half-period over every mode switch and a stuck reference (>= 40 %) | 45.3 % | 46.9 % | 48.3 % | modes | schematic |
 | range_low: lowest frequency (<= 400 MHz) | 221.6 MHz | 145.2 MHz | 351.5 MHz | line | schematic |
@@ -62,7 +67,9 @@ nothing is signed off until the last line reads SIGNOFF PASS.
 | bias_startup: to 5 % after a 1 us ramp (<= 1 us) | 0.82 us | 0.83 us | 0.80 us | bias | schematic |
 | logic_bench: failed checks (0) | 0 of 425 (13 cases, each corner's measured parameters) | - | - | logic (RTL in Icarus around the model) | model |
 | logic_reset: outputs unknown after reset (0) | 0 of 28 bits | - | - | logic | RTL |
-| setup_slack, hold_slack, route_violations | *pending: the flow is the fourth milestone's* | | | flow | - |
+| setup_slack: worst setup slack, slow Liberty view ss_n40C_1v60, 5 % derate (>= 0) | 0.139 ns | - | - | flow (no corners) | routed layout, extracted parasitics |
+| hold_slack: worst hold slack, fast view ff_n40C_1v95, 5 % derate (>= 0) | 0.092 ns | - | - | flow | routed layout, extracted parasitics |
+| route_violations: detailed-route and antenna violations (0) | 0 | - | - | flow | routed layout |
 | window_path: ref->out less fbk->out in the window, 400/640/800 MHz (<= 3 ps; the project's) | 1.17 ps | 2.73 ps | 2.76 ps | window | schematic |
 | window opening before fbk, 400-800 MHz (0.25-0.45 T; the project's) | 0.317-0.347 T | 0.292-0.342 T | 0.327-0.354 T | window | schematic |
 | window closing after fbk, 400-800 MHz (0.2-0.35 T; the project's) | 0.262-0.295 T | 0.275-0.320 T | 0.256-0.281 T | window | schematic |
@@ -75,8 +82,18 @@ ss_hot and ff_cold is not run by CI (the row is bound at tt): it comes from the 
 
 Stretch rows (printed, gating nothing): reference spur at or below -40 dBc (loop bench, above:
 met at every corner, -40.37 dBc at ff_cold); range margins 880 MHz at the top and 360 MHz at the
-bottom (line bench: 914.6 MHz at ss_hot and 351.5 MHz at ff_cold, met); supply-induced jitter: no
-supply bench yet (fourth milestone).
+bottom (line bench: 914.6 MHz at ss_hot and 351.5 MHz at ff_cold, met); supply-induced jitter at
+most 50 ps peak to peak for 20 mV (amplitude) of 1 MHz ripple: **missed, 226.2 ps at tt** (supply
+bench, the whole transistor loop in lock; 1.6 ps without ripple): the ring's period moves -1.57
+ps/mV with vdd and the loop passes about half of that at 1 MHz (supply note; listed in the pending
+list as the project's own item).
+
+Outside CI (each by its make target, its generated report in `doc/`): the crossings (slow-cold,
+fast-hot at low supply, both passive crossings; every row met, thinnest the pump's mismatch 2.09 %
+at ss_rclow and the bias start-up 0.9991 us at ss_cold; `make crossings` on commit dd3da87); the
+pump's mismatch over 300 seeds at tt (worst 1.98 %, none over 3 %; `make sweep-pump`, commit
+a9c6dc1); the model's lock time from 50 to 100 MHz in 5 MHz steps at the three corners (all 33
+lock, longest 20.85 us; `make sweep-lock`, commit 91a5ce4).
 
 Figures that are no row, from the same run: the loop's settling run settles to -0.97 / -4.28 /
 +14.58 ps (the PFD and pump's null; the injected cycle absorbs it, so it is the static offset's
@@ -94,19 +111,26 @@ or low 47.7 / 47.3 / 48.3 % with 8 edges a period, duty in lock 47.9-48.1 / 47.4
 48.5-48.8 %; vctl moves at most -5.8 / -2.1 / +2.0 mV while the ladder is switched on in
 holdover; the lock window's tolerances 0.056 / 0.090 / 0.031 T early and 0.075 / 0.079 / 0.049 T
 late at 640 MHz. Logic bench: loss of reference flagged 4.23 (stuck high) and 4.62 (stuck low)
-divided cycles after the last edge, relock in 10.53 us.
+divided cycles after the last edge, relock in 10.64 us.
 
-Bench wall times in this run at tt (8 cores, all benches of CI side by side, load about 15):
+Bench wall times at tt in the run of 368a1a6 (8 cores, all benches of CI side by side, load about 15):
 pump 48 s, bias about 1 s, line 142 s, window 127 s, div8 406 s, modes 638 s, model 611 s, loop
 1186 s (its block measurements 483 s, then the settling run 283 s beside the step preset, then
 the two transistor runs), logic 51 s. The sign-off's rows took 1483 s and the three planted
 faults 295 s; the whole `.ci/run` 29 min 59 s.
 
-Open at this milestone (all in `signoff/pending`): the logic's flow, the supply bench, the
-crossings and the release documents (fourth milestone); the PFD and pump layout and its fault
-(third milestone). The static offset at ff_cold (14.8 ps of 20) follows the PFD and pump's null
-there and is the loop's thinnest margin, with the window's path difference at ss_hot and ff_cold
-(2.73 and 2.76 ps of 3).
+In the run of b8ec284 (more benches side by side, so each took longer): pump 55 s, line 176 s,
+window 171 s, div8 493 s, modes 961 s, model 887 s, loop 1800 s, logic 57 s, flow 473 s, supply
+2218 s (started 16 minutes into the run, when signoff reached its row; the run's last 20 minutes
+were the supply bench alone). The rows took 3381 s and the faults 322 s; the whole `.ci/run`
+62 min 26 s, against the specification's aim of 30 minutes.
+
+Open (all in `signoff/pending`): the PFD and pump layout and its fault (third milestone); the
+supply row (stretch, missed: a supply-insensitive line is not built); the datasheet's missing
+parts (power of the line, mux, divider and buffers apart, the analog area, the layout plot). The
+static offset at ff_cold (14.8 ps of 20) follows the PFD and pump's null there and is the loop's
+thinnest margin, with the window's path difference at ss_hot and ff_cold (2.73 and 2.76 ps of 3)
+and the logic's hold slack (0.092 ns).
 
 ![Lock from a 50 ps step at tt, transistors against the model, from the loop bench's log in the fresh-clone CI run of commit 368a1a6 (generated by scripts/plot_lock.py)](doc/img/lock_tt.png)
 ![Ring tuning at tt: the period table of the model bench at tt in the fresh-clone CI run of commit 368a1a6, schematic (generated by scripts/plot_tuning.py)](doc/img/tuning_tt.png)

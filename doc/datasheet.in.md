@@ -21,7 +21,8 @@ Rows named in the configuration but not measured in the run say so. Stretch rows
 
 Thinnest margins: the static offset at ff_cold and the spur there follow the PFD and pump's null
 at that corner (the pump note, "Open"); the window's path difference at ss_hot and ff_cold; the
-stretch range margin at the bottom at ff_cold.
+logic's hold slack; the stretch range margin at the bottom at ff_cold. The stretch row on supply
+ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block (tt)
 

@@ -906,3 +906,19 @@ model bench's list) for that run.
 4. **One 101-cycle run of the whole loop held 5.5 GB** (ngspice keeps every node's vector).
    Fix: the bench's deck saves only the five vectors it reads (.save); the clkout edges of a
    three-cycle run agree to 0.00000 ps.
+
+## The fresh-clone CI run of b8ec284
+
+The whole `.ci/run` on a fresh clone of commit b8ec284 with an empty HOME, the flow, supply,
+crossings and sweeps in (62 min 26 s on 8 cores, nothing else running; every row met but the
+stretch row supply_jitter; faults 3 of 3 caught):
+
+1. **The last line read SIGNOFF FAIL: "nothing fails under the pending row
+   tervane:spec:supply_jitter: remove the row".** Cause: a stretch row gates nothing, so its miss
+   is no failure in the sign-off, and a pending row under signoff's key with nothing failing
+   under it is itself a failure. Fix: the miss stays in the pending list with its figure and
+   cause, under a key of the project's own (`supply_jitter_stretch`). Not re-run as a whole: the
+   correction came after the run, with too little time left for another hour-long run.
+2. **The run took twice the first one's 30 minutes.** Cause: the supply bench (37 minutes under
+   the run's load) started 16 minutes in, when signoff reached its row, and ran alone for the last
+   20; the flow bench added 8 minutes of two threads. Open: the specification aims at 30 minutes.

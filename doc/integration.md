@@ -20,8 +20,9 @@ that the same bench measured). The block notes in `doc/notes/` hold the detail.
 
 The logic (`rtl/tv_logic.sv`, SystemVerilog) is delivered as RTL for the chip's own flow; its clock
 pins are `ref_clk` (the reference, 100 MHz at most) and `div` (the divided line, 100 MHz at most,
-asynchronous to `ref_clk`). The logic's OpenROAD flow and its timing are the fourth milestone's and
-not yet run (listed in `signoff/pending`).
+asynchronous to `ref_clk`). Through the kit's stock OpenROAD flow (sky130hd) it
+routes clean with 0.139 ns of setup slack at the slow view and 0.092 ns of hold slack at the fast
+view, 5 % derate, both clocks at 100 MHz (flow bench; the flow note gives its constraints).
 
 ## Pins of the analog top level (`spice/tv_mdll.spice`)
 
@@ -58,9 +59,10 @@ names to them and `div`, `q`, `early`, `late` back. vc_en and cp_en are never hi
 5. TRACK: the ladder off, pump and injection on; after 64 clean reference cycles (no lock-window
    flag), LOCKED (`locked` high).
 
-Lock time from reset's release, the RTL around the model (model bench): 11.82 / 11.82 / 12.96 us at
-80 MHz, 20.65 / 18.91 / 20.65 us at 50 MHz and 10.33 / 9.46 / 9.51 us at 100 MHz (tt / ss_hot /
-ff_cold; the specification's limit 25 us). In lock: static offset 1.03 / 7.65 / 14.82 ps, reference
+Lock time from reset's release, the RTL around the model (model bench, fresh-clone CI run of
+b8ec284): 11.93 / 11.93 / 13.08 us at 80 MHz, 20.85 / 19.09 / 20.85 us at 50 MHz and 10.43 / 9.55 /
+9.55 us at 100 MHz (tt / ss_hot / ff_cold; the specification's limit 25 us); every reference from 50
+to 100 MHz in 5 MHz steps locks within 20.85 us (the lock-time sweep). In lock: static offset 1.03 / 7.65 / 14.82 ps, reference
 spur -65.7 / -46.6 / -40.4 dBc, power 4.14 mW at tt (loop bench); loop bandwidth 1.94 MHz at tt
 (model); random jitter 0.93 ps rms at tt, 10 kHz-40 MHz (model, an estimate).
 
@@ -99,7 +101,7 @@ State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 
   gates with no clock in their path; the ring runs on (a reference stuck high is not injected: the
   mux passes the reference only if it was low when the window opened), and the lock window flags
   the periods early or late. When the reference returns, the logic relocks through a new search:
-  10.53 us after its return (logic bench, tt parameters).
+  10.64 us after its return (logic bench, tt parameters, fresh-clone CI run of b8ec284).
 - **Loss of lock** (`lol`): 4 dirty reference periods in a row (a lock-window flag in each) while
   LOCKED: the logic returns to SEARCH; `lol` stays set in STATUS until cleared.
 - **Calibration failure** (`cal_fail`): no band and tap bracket the target (a reference out of
@@ -117,5 +119,6 @@ State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 
 - Holdover drifts with the ladder's and pump's leakage onto the loop capacitor; the ladder's
   leakage with its enable low is +391 pA at ss_hot (bring-up deck, small-blocks note); holdover
   longer than 5.25 reference periods is not simulated on transistors.
-- Not yet run: the logic's flow and timing, the supply-ripple bench, the crossings outside the
-  three corners, and mismatch beyond the pump's 30 seeds.
+- Supply ripple: 20 mV (amplitude) of 1 MHz on vdd moves the output 226 ps peak to peak at tt
+  (supply bench; the specification's stretch goal is 50 ps): give Tervane a quiet supply.
+- Not yet run: mismatch beyond the pump's seeds (30 in CI, 300 in the sweep).

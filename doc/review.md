@@ -16,7 +16,7 @@ item stands in `signoff/pending` with its reason.
 | R5 lock detector inside the PFD's reset pulse | `tv_lockwin` samples the reference itself on ring edges, not UP and DN (see S1) | modes bench, every corner | replaced by the S1 sampler; row `lockwin_flags` |
 | R6 pump on after loss of reference | PFD reset at each window close (`tv_pfd`); `tv_lor` masks injection and pump at once (cocotb cases `lor_high`, `lor_low`); modes bench: the reference stuck high and stuck low on transistors | logic bench; modes bench every corner | fixed: logic part (flag 4.2-4.6 divided cycles after the last edge, mask in the same instant, relock); transistor part by the mux's reference-low latch (a reference high when the window opened is not injected): stuck high and stuck low keep 47.3 % or more and 8 edges a period, flagged early / late (modes bench, commit c869f4d; 14 % at tt before the latch) |
 | R7 align timed by reference-domain logic | force flop in `tv_mux`; modes bench: align at six request phases against an asynchronous reference, the first window holds the restart's 8th edge | modes bench, every corner | guarded: `align_window_misses` 0 and half-periods of 47.9 / 47.3 / 48.6 % or more at the six align phases (modes bench, schematic) |
-| R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded: lock at 50 MHz in 20.65 / 18.91 / 20.65 us, at 100 MHz in 10.33 / 9.46 / 9.51 us (model bench, the RTL around the model) |
+| R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded: lock at 50 MHz in 20.85 / 19.09 / 20.85 us, at 100 MHz in 10.43 / 9.55 / 9.55 us (run of b8ec284); every reference from 50 to 100 MHz in 5 MHz steps locks within 20.85 us (lock-time sweep, commit 91a5ce4) (model bench, the RTL around the model) |
 | R9 no half-period budget | modes bench: duty at the serializer's load in lock, row `half_period`; loop bench duty | every corner | guarded: row `half_period` met, 45.27 / 46.87 / 48.32 % over every mode switch and both stuck references; duty in lock 47.4-48.8 % (modes bench, commit c869f4d) |
 | R10 holdover exit with an early edge | cocotb case `holdover` (100 us, exit through the count check and align); modes bench align with the reference 0.1 T early | logic bench; modes bench every corner | guarded: the exit goes through the count check and align in the RTL; on transistors the align at 0.1 T early keeps every half-period at 47.9 / 47.3 / 48.6 % or more, and the holdover case's exit found the reference 0.19 / 0.12 / 0.10 T early (modes bench) |
 | S1 lock sampler blind to dirty cycles | `tv_lockwin`: early on a ring edge a stage before fbk, late on fbk's rise, once a window, pulses counted by `tv_lockdet`; row `lockwin_flags` (modes bench: reference early and late by several tolerances, and in lock) | every corner | guarded: row `lockwin_flags` 0 at every corner (modes bench, commit c869f4d; the stuck-high miss at tt and ff_cold went with the mux's latch, R6). Both tolerances are gate delays that do not scale with T: the model takes them by frequency from the model bench's measurement |
@@ -28,7 +28,7 @@ item stands in `signoff/pending` with its reason.
 | T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.17 / 2.73 / 2.76 ps (window bench, commit c869f4d, with the mux's latch). At ss_hot on the revised window: spo 7.65 ps, spur -46.6 dBc, model_agreement 7.8 % (loop bench, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) |
 | T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | fixed: wire estimates in; range 221.6-1202.9 / 145.2-914.6 / 351.5-1655.5 MHz, overlap >= 53.8 %; margins 880 and 360 MHz met (line bench, schematic) |
 | T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded: beta 0.050-0.523 over 400-800 MHz at every corner, bandwidth 1.94 MHz at tt (model bench) |
-| T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | timed: the whole `.ci/run` on a fresh clone of commit 368a1a6 took 29 min 59 s on 8 cores with nothing else running (the sign-off's rows 1483 s, the faults 295 s); each bench's time at tt is in the README |
+| T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | timed: the whole `.ci/run` on a fresh clone took 29 min 59 s (commit 368a1a6) and, with the flow and supply benches added, 62 min 26 s (commit b8ec284), on 8 cores with nothing else running; the supply bench (37 min, started 16 minutes in) is the longest pole; each bench's time at tt is in the README. Over the specification's aim of 30 minutes: open |
 | T5 folders hide the architecture | the architecture's section 6 folders: `benches/` (command benches, runner, measurements), `model/tervane_model/` (numpy and scipy only), one `doc/` | - | done; to be read at the next review |
 | T6 the main command needs numpy on the machine | make's Python targets make `build/venv` first (numpy, scipy, matplotlib, pytest, cocotb) and put it first on PATH | - | done: `make loop` from a fresh clone with an empty HOME makes its environment first |
 | T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step and ten from the settled error | every corner | fixed: settled at every corner (55 / 76 / 50 cycles, drift -0.005 / -0.019 / -0.063 ps, residual 0.003 / 0.019 / 0.049 ps, tt / ss_hot / ff_cold, schematic). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |
