@@ -119,7 +119,8 @@ pump 48 s, bias about 1 s, line 142 s, window 127 s, div8 406 s, modes 638 s, mo
 the two transistor runs), logic 51 s. The sign-off's rows took 1483 s and the three planted
 faults 295 s; the whole `.ci/run` 29 min 59 s.
 
-In the run of b8ec284 (more benches side by side, so each took longer): pump 55 s, line 176 s,
+In the run of b8ec284 (8 cores, nothing else running beside CI; more benches side by side, so each
+took longer): pump 55 s, line 176 s,
 window 171 s, div8 493 s, modes 961 s, model 887 s, loop 1800 s, logic 57 s, flow 473 s, supply
 2218 s (started 16 minutes into the run, when signoff reached its row; the run's last 20 minutes
 were the supply bench alone). The rows took 3381 s and the faults 322 s; the whole `.ci/run`

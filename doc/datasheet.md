@@ -65,13 +65,15 @@ ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block (tt)
 
+Figures of the fresh-clone CI run of commit b8ec284, unless the source names another run.
+
 | block | power | source |
 |---|---|---|
 | whole analog top level in lock, output buffer and its load | 4.14 mW (limit 12) | loop bench, lock run, schematic |
 | pump with its op-amp, the larger of its two DC states (UP on, DN on) over 0.4-1.3 V | 0.85 mW (at 1.06 V) | pump bench, schematic |
 | bias, after start-up | 0.057 mW | bias bench, schematic |
 | lock window | 0.030 mW | modes bench, schematic |
-| ladder (tv_vcinit), on during search and holds only | 0.33 mW (181 uA) | the small-blocks note's vcinit deck, schematic |
+| ladder (tv_vcinit), on during search and holds only | 0.33 mW (181 uA) | the small-blocks note's vcinit deck on commit 30a7f57, schematic |
 | line, mux, divider, reference and output buffers | not measured apart (the rest of the 4.14 mW) | - |
 | logic | not measured (the flow gives area and timing, not power) | - |
 

@@ -922,3 +922,18 @@ stretch row supply_jitter; faults 3 of 3 caught):
 2. **The run took twice the first one's 30 minutes.** Cause: the supply bench (37 minutes under
    the run's load) started 16 minutes in, when signoff reached its row, and ran alone for the last
    20; the flow bench added 8 minutes of two threads. Open: the specification aims at 30 minutes.
+
+## The model package, the datasheet's generator
+
+Met while building `make model-package` and `scripts/gen_datasheet.py` (each run here before its
+commit; not design failures of the circuit, kept as the measurements' own):
+
+1. **The worked example read the line gain as 0.0000 ns/V and failed its own check.** Cause:
+   `line_gain` returns s/V; the example printed it as ns/V. Fix: the example converts (x 1e9) and
+   then reads -0.7665 ns/V, the README's figure.
+2. **The datasheet's table broke at two rows.** Cause: the rows' "about" texts hold `|` (`|Kt|`,
+   `|ref->out ...|`), a column separator in Markdown. Fix: escaped.
+3. **The flow's rows read "model / RTL" as their source.** Cause: signoff names a command's
+   netlist "configured", which the generator mapped to the model. Fix: rows of the flow bench read
+   "the logic's routed layout".
+
