@@ -25,9 +25,8 @@ xmux  vdd vss ref fbk win align bypass lin ref_pd fb_pd frcb tv_mux
 xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 xdiv  vdd vss tap1 tap2 rstd inj_en win div q0 q1 q2 q3 tv_div8
 xlw   vdd vss ref fbk taps4 win early late tv_lockwin
-xpfd  vdd vss ref_pd fb_pd win upb dn tv_pfd
 xbias vdd vss bias_en ib_cp ib_op tv_bias
-xpump vdd vss upb dn cp_en ib_cp ib_op vctl tv_pump
+xpfdcp vdd vss ref_pd fb_pd win cp_en ib_cp ib_op vctl tv_pfdcp
 xcap  vctl vss tv_loopcap
 xvci  vdd vss vc_en t0 t1 t2 t3 t4 t5 vctl tv_vcinit
 xout  vdd vss fbk clkout tv_outbuf
@@ -43,9 +42,7 @@ XMRP2 rstn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 XMRN3 rstd rstn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMRP3 rstd rstn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * Wire estimates between blocks (removed once the blocks are drawn; length x about 0.1 fF/um of
-* metal 1): PFD to pump, equal lengths for UP and DN (about 40 um each); the reset from the
-* mux to the divider through the gate (about 40 um)
-Cwup upb vss 4f
-Cwdn dn vss 4f
+* metal 1): the reset from the mux to the divider through the gate (about 40 um). The PFD-to-pump
+* wires are drawn inside tv_pfdcp.
 Cwrst rstd vss 4f
 .ends tv_mdll

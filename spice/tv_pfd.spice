@@ -16,8 +16,9 @@
 *   DN: yb -> always-on pass gate (t falls: NMOS-led) -> inverter (dn rises: PMOS)   1 inversion
 * Each path has one PMOS-led and one NMOS-led stage, in either order, for the set edge and for
 * the reset edge, so the two track over process, supply and temperature. Each yb also drives
-* the other path's stages as a dummy (Cwdum* = one switch gate plus wire), so both see one
-* load. The four sizes of each path were set by a Newton step on the skews at tt, ss_hot and
+* the other path's stages as a dummy, so both see one load: the dummy outputs dumu and dumd end
+* in gate loads equal to the pump's input inverter (XNU9/XPU9, XND9/XPD9), drawn beside that
+* inverter at the end of a wire as long as UP's and DN's (tv_pfdcp's layout). The four sizes of each path were set by a Newton step on the skews at tt, ss_hot and
 * ff_cold (bench: benches/dev/pfd.sp).
 .subckt tv_pfd vdd vss ref fb win upb dn
 
@@ -50,7 +51,9 @@ XNU7 ybu vdd tu vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1
 XPU7 ybu vss tu vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36
 XNU8 dumu tu vss vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.438 as=0.438 pd=3.6 ps=3.6
 XPU8 dumu tu vdd vdd sky130_fd_pr__pfet_01v8 w=3.54 l=0.15 ad=1.027 as=1.027 pd=7.66 ps=7.66
-Cwdumu dumu vss 12f
+* the dummy's load: the gates of the pump's input inverter (XIU0N 0.65, XIU0P 1.6), as MOS loads
+XNU9 vss dumu vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XPU9 vdd dumu vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * ---- DN half (clk = fb): the same cell ----
 XPD1 pd1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,7 +79,8 @@ XND5 zd ybd vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.36 as=0.36 pd=3.0
 XPD5 zd ybd vdd vdd sky130_fd_pr__pfet_01v8 w=4.15 l=0.15 ad=1.204 as=1.204 pd=8.88 ps=8.88
 XND6 dumd zd vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.418 as=0.418 pd=3.46 ps=3.46
 XPD6 dumd zd vdd vdd sky130_fd_pr__pfet_01v8 w=3.86 l=0.15 ad=1.119 as=1.119 pd=8.3 ps=8.3
-Cwdumd dumd vss 12f
+XND9 vss dumd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XPD9 vdd dumd vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * ---- reset: both = NOR(yu, yd) (high when UP and DN are both on), then the delay ----
 XPR1 pr1 yu vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -89,10 +93,5 @@ XNR3 rd1 both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XPR3 rd1 both vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNR4 rst rd1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPR4 rst rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wire estimates: the reset line runs to both halves; z and t to their output stages
-Cwrst rst vss 2f
-Cwzu zu vss 1f
-Cwzd zd vss 1f
-Cwtu tu vss 1f
-Cwtd td vss 1f
+* The wire loads (reset line, z, t) are the drawn block's: tv_pfdcp's extraction carries them.
 .ends tv_pfd

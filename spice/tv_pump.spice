@@ -130,6 +130,5 @@ XOP vdd vss vx vctl a opib tv_pump_opamp
 * each holds them: 86 % at tt. Both or neither: each alone moves the null by 25-60 ps. ----
 XCVP vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVN vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Cwvctl vctl vss 5f
-Cwa a vss 2f
+* The wire loads (vctl, a) are the drawn block's: tv_pfdcp's extraction carries them.
 .ends tv_pump

@@ -42,5 +42,5 @@ XMNOA out dpa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XMNMA pmb dpb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPMA pmb pmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPOB out pmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cwo out vss 2f
+* The output's wire load is the drawn block's: tv_pfdcp's extraction carries it.
 .ends tv_pump_opamp
