@@ -1,6 +1,7 @@
 # Tervane: build and check targets. Everything runs from the repository's root.
 #   make loop     the main job: the whole transistor loop at the typical corner, with its figures
 #   make flow     the logic through the stock OpenROAD flow, then its slack at slow and fast
+#   make layout   the drawn block tv_pfdcp (PFD and pump) from its Magic script, GDS in build/layout
 #   make check    what CI runs: the tests, then the whole sign-off of every configuration in
 #                 signoff/, then the pending list
 # Every Python target first makes the project's own environment (build/venv: numpy, scipy,
@@ -18,7 +19,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet signoff pending loop line pump bias div8 window modes model logic \
+.PHONY: all venv check test model-package datasheet signoff pending layout layout-plot loop line pump bias div8 window modes model logic \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -49,8 +50,25 @@ model-package:
 	cd build && $(abspath $(MVENV))/bin/python3 -c "import tervane_model as tm; assert 'site-packages' in tm.__file__, tm.__file__; print('tervane_model from', tm.__file__)"
 	cd build && $(abspath $(MVENV))/bin/python3 ../model/examples/worked_example.py ../tests/cases/params_example_tt.json
 
-signoff: venv
+signoff: venv layout
 	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c -j $(JOBS); done
+
+# The drawn block: Magic runs layout/tv_pfdcp.tcl in batch (the kit's device generators, the
+# kit's Magic setup); it writes build/layout/tv_pfdcp.gds and prints the UP and DN route lengths,
+# the block's box and Magic's own DRC count (signoff's drc check judges the block). The
+# configurations that simulate or check it read the GDS from there.
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/tv_pfdcp.gds
+
+build/layout/tv_pfdcp.gds: layout/tv_pfdcp.tcl layout/draw.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/tv_pfdcp.tcl > tv_pfdcp.log 2>&1 || { cat tv_pfdcp.log; exit 1; }
+	@grep -E '^(route|bbox_um|magic_drc_errors)' build/layout/tv_pfdcp.log
+	test -s $@
+
+# The layout's plot for the datasheet (generated; KLayout's Python module in $$PYTHON_EXE).
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/tv_pfdcp.gds doc/img/layout_pfdcp.png
 
 pending:
 	@echo "---- signoff/pending: open items (unmet rows, parts not built) ----"

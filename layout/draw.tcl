@@ -296,10 +296,13 @@ proc lay::build {x0} {
         }
     }
     # y of each row and channel, bottom up
+    variable chlo; variable chhi
     set y 0
     for {set i 0} {$i <= $nrow} {incr i} {
         set chy($i) [expr {$y + $MARGIN}]
+        set chlo($i) $y
         set y [expr {$y + 2*$MARGIN + $ntr($i)*$PITCH}]
+        set chhi($i) $y
         if {$i < $nrow} {
             set p [lindex $placed $i]
             set rowy($i) [expr {$y - [dict get $p lo]}]
@@ -529,6 +532,7 @@ proc lay::drawroutes {trackYlist ext} {
         lappend chans([lay::real $net]) $c
         lappend ckeys([lay::real $net]) $k
     }
+    variable spx
     array set spx {}
     variable spineorder
     set order $spineorder
@@ -621,6 +625,38 @@ proc lay::checkstubs {trackYlist} {
         }
     }
     if {$bad} { error "$bad stub clashes" }
+}
+
+# ring C1 C2 X1 X2: a substrate guard ring (tap, contacts, local interconnect) round the rows
+# between channels C1 and C2, its sides at X1 and X2, its bottom and top edges in the middle of
+# those channels (where there is only metal 2 and 3), tied to the vss spine on both edges
+proc lay::ring {c1 c2 x1 x2} {
+    variable chlo; variable chhi; variable spx
+    set yb [expr {$c1 == 0 ? -300 : 2*(($chlo($c1) + $chhi($c1)) / 4)}]
+    set yt [expr {2*(($chlo($c2) + $chhi($c2)) / 4)}]
+    foreach {a b c d} [list $x1 $yb $x2 [expr {$yb+82}]  $x1 $yt $x2 [expr {$yt+82}] \
+                            $x1 $yb [expr {$x1+82}] [expr {$yt+82}]  [expr {$x2-82}] $yb $x2 [expr {$yt+82}]] {
+        rect psubdiff $a $b $c $d
+        set w [expr {$c - $a > $d - $b}]
+        if {$w} {
+            rect psubdiffcont [expr {$a+24}] [expr {$b+24}] [expr {$c-24}] [expr {$d-24}]
+            rect li [expr {$a+8}] [expr {$b+24}] [expr {$c-8}] [expr {$d-24}]
+        } else {
+            rect psubdiffcont [expr {$a+24}] [expr {$b+24}] [expr {$c-24}] [expr {$d-24}]
+            rect li [expr {$a+24}] [expr {$b+8}] [expr {$c-24}] [expr {$d-8}]
+        }
+    }
+    variable trackY
+    set x $spx(vss)
+    foreach y [list [expr {$yb+41}] [expr {$yt+41}]] c [list $c1 $c2] {
+        lay::via mcon $x $y
+        lay::via via1 $x $y
+        # metal 2 from the via to the spine's vss track in that channel
+        set ty ""
+        foreach k [array names trackY "$c,vss*"] { set ty $trackY($k); break }
+        if {$ty eq ""} { error "ring: no vss track in channel $c" }
+        rect m2 [expr {$x-28}] $y [expr {$x+28}] $ty
+    }
 }
 
 proc lay::report {nets} {

@@ -210,9 +210,9 @@ lay::row drvn   N {XNU9 XIU0N XIU1N XIU2N XTU2N 4 XIEN 4 XTD2N XID2N XID1N XID0N
 lay::row drvp   P {XPU9 XIU0P XIU1P XIU2P XTU2P 4 XIEP 4 XTD2P XID2P XID1P XID0P XPD9}
 # the PFD: UP half left, reset in the middle, DN half right (mirror order)
 lay::row pfdn   N {XNU6 XNU8 XNU5 XNU7 XNUB XNU0 XNU4 XNU3 XNU2 XNU1 2 XNR1 XNR3 XNR4 XNR2 2
-                   XND1 XND2 XND3 XND4 XND0 XNDB XND7 XND5 XND8 XND6}
+                   XND1 XND2 XND3 XND4 XND0 XNDB XND5 XND7 XND6 XND8}
 lay::row pfdp   P {XPU6 XPU8 XPU5 XPU7 XPUB XPU0 XPU4 XPU3 XPU2 XPU1 2 XPR1 XPR3 XPR4 XPR2 2
-                   XPD1 XPD2 XPD3 XPD4 XPD0 XPDB XPD7 XPD5 XPD8 XPD6}
+                   XPD1 XPD2 XPD3 XPD4 XPD0 XPDB XPD5 XPD7 XPD6 XPD8}
 
 # UP and DN (and the dummies) at mirrored edges, on shared tracks
 lay::spine left upb dumu
@@ -226,6 +226,14 @@ if {[catch {set bb [lay::build 0]} err]} {
     puts stderr $::errorInfo
     exit 1
 }
+# a substrate guard ring round the pump and its amplifier (channels 0 to 14: capacitors up to
+# the amplifier's bias row), clear of the spines at both edges
+lassign $bb bx1 by1 bx2 by2
+set sx1 $bx1; set sx2 $bx2
+foreach n [array names lay::spx] {
+    set sx1 [expr {min($sx1, $lay::spx($n))}]; set sx2 [expr {max($sx2, $lay::spx($n))}]
+}
+lay::ring 0 14 [expr {$sx1 - 300}] [expr {$sx2 + 300}]
 lay::report {upb dn dumu dumd}
 puts "bbox_um [lmap v $bb {expr {$v * 0.005}}]"
 
