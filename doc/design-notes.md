@@ -937,3 +937,45 @@ commit; not design failures of the circuit, kept as the measurements' own):
    netlist "configured", which the generator mapped to the model. Fix: rows of the flow bench read
    "the logic's routed layout".
 
+
+## The PFD and pump drawn: tv_pfdcp
+
+The PFD, the UP and DN wires, the pump and its amplifier as one block (`spice/tv_pfdcp.spice`),
+drawn by `layout/tv_pfdcp.tcl` with the procedures of `layout/draw.tcl` (`make layout`, Magic in
+batch, about 3 s). Devices are the kit's generators; rows of one kind with a tap strip above each;
+gates leave upward and sources and drains downward on metal-2 stubs to metal-3 tracks in the
+channels between rows, one track a net; a net on more than one channel has a metal-2 spine just
+outside the rows it spans. MP1/MP1X and MPT/MPTX, and MN1/MN1X, stand as halves A B / B A over two
+rows (common centroid); the PFD's halves and the switch drivers under them in mirror order about
+the centre line. A substrate ring round the pump and its amplifier, tied to vss at both edges.
+Figures from `make layout` on this branch and `signoff run` of a configuration listing tv_pfdcp
+with `--only drc,lvs` (its KLayout deck and Magic's full rules, netgen): no DRC error, LVS match;
+box 110.7 x 451.9 um before the ring, area 53,638 um2 (signoff's figure, with the ring); UP route
+(upb) 137.38 um and DN route (dn) 136.93 um, dummies 136.94 and 136.23 um, each of metal-2 stubs,
+metal-3 tracks and one metal-2 spine.
+
+Met while drawing (each fixed before the first whole layout was kept):
+
+1. **Stubs from the row below and the row above met in the channels (11 clashes).** Cause: an N
+   row and the P row over it in the same order put a gate's stub (up) at the x of a source or
+   drain stub (down); with tracks in a fixed order one crossed the other. Fix: each channel's
+   tracks are ordered so that a stub coming up ends below one coming down at its x; vdd and vss,
+   which come from both sides (tap strips, sources, gates tied to a rail), get one track for
+   each side, both on their spine.
+2. **A test block failed the latch-up rule LU.3 (p-diffusion more than 15 um from an n-tap).**
+   Cause: fingers 20 um wide with the tap strip above only. Fix: no finger wider than 10 um.
+3. **MIM capacitor rules capm.8 and capm.11.** Cause: the bottom plate's via2 inside the capm,
+   and the top plate's metal-3 landing within 1.34 um of the capm. Fix: the bottom plate leaves
+   through a metal-3 tab below the plate, the top plate through a metal-4 tab to a landing 1.65 um
+   below it.
+4. **The tap strips failed li.5 (local interconnect over the tap's contacts by 0.08 um at an
+   end).** Fix: the strips' local interconnect reaches 0.08 um past the contacts.
+5. **UP and DN routes 137.38 and 139.43 um, and the dummies 136.94 and 133.73 um.** Cause: the DN
+   half stood in mirror order by device name, not by function: XNU6 drives UP but XND6 the DN
+   half's dummy. Fix: mirrored by function (XND8, which drives DN, at the right end); now within
+   0.45 um (0.3 %) and 0.71 um, both of the same layers.
+6. **Open: the UP and DN routes are 137 um, not the 40 um of the schematic's estimate.** Cause:
+   the channels between the switch drivers and the PFD carry up to 30 tracks each, one a net, so
+   the two rows sit 40-50 um apart. Both routes and both dummies are of equal length, so the PFD's
+   paths still match; their edge rate at the pump's input inverters is judged by the loop's
+   rows on the extraction.
