@@ -10,10 +10,11 @@ $SIGNOFF_DIR:
   serializer's input, lock window if present), restarted from the force flop as align does,
   for all 16 bands at VCTL_POINTS control voltages spanning 0.4-1.3 V and the ladder's reach
   (the tuning curve's foot is in the grid: design review, T3);
-- pump: Icp (DC, UP then DN, with tv_bias) and the leakage that drifts vctl while the pump is
-  off (pump and ladder disabled, bias on);
+- pump: Icp (DC, UP then DN, with tv_bias: the pump's schematic, tv_pump, its switches held)
+  and the leakage that drifts vctl while the pump is off (the drawn block tv_pfdcp disabled,
+  the ladder disabled, bias on);
 - cap: the loop capacitor (AC);
-- gain, null: the PFD and pump together, pulsed at three skews into the loop capacitor;
+- gain, null: the drawn PFD and pump (tv_pfdcp), pulsed at three skews into the loop capacitor;
 - ladder: tv_vcinit's 64 tap voltages (DC) and the time constant of one step onto tv_loopcap;
 - window, inject: the window's opening and closing against fbk at 400, 640 and 800 MHz and the
   reference's path against fbk's in the window, from the window bench's measuring functions
@@ -72,8 +73,11 @@ ROOT = Path(__file__).resolve().parent.parent
 MDLL = ROOT / "spice" / "tv_mdll.spice"
 KIT_HD = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
           / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-# the control-voltage side of tv_mdll: left out of the ring deck, where a source sets vctl
-CONTROL_CELLS = ("tv_bias", "tv_pump", "tv_pump_opamp", "tv_loopcap", "tv_vcinit")
+# the control-voltage side of tv_mdll: left out of the ring deck, where a source sets vctl. The
+# drawn PFD and pump (tv_pfdcp) stay, with tv_bias feeding the pump's bias ports: the PFD's
+# gates load the mux as in the loop, and the pump (cp_en low) is off; the block can't be split
+# once its extraction stands in for it.
+CONTROL_CELLS = ("tv_loopcap", "tv_vcinit")
 
 
 _SLOTS = threading.BoundedSemaphore(WORKERS)
@@ -397,7 +401,12 @@ def _echo_values(out, names, folder):
 
 def pump_currents(env, vctl, folder):
     """(I_up, I_dn) of tv_pump fed by tv_bias at vctl, DC: UP on (upb low, dn low) in one copy,
-    DN on (upb high, dn high) in the other; both positive in the loop's sense."""
+    DN on (upb high, dn high) in the other; both positive in the loop's sense.
+
+    The pump's own schematic (tv_pump), as the pump bench judges it (rows pump_mismatch and
+    pump_mismatch_seeds): its switch inputs are inner nets of the drawn block tv_pfdcp, which a
+    DC run can't hold. The drawn pump's current enters the model through the gain of the PFD
+    and pump together (pd_charge, gain_null), which the loop's rows judge."""
     vdd = float(env["SIGNOFF_VDD"])
     b1 = cell_line(env, "xb1", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                             "ib_cp": "ibcp1", "ib_op": "ibop1"})
@@ -439,7 +448,8 @@ echo "idn_a $&i(Vc2)"
 
 def vctl_leak(env, vctl, folder):
     """The current that leaks off vctl while the pump is off (A, positive = discharging vctl):
-    everything on vctl in tv_mdll with the bias on, the pump disabled (en low, switches off),
+    everything on vctl in tv_mdll with the bias on, the drawn PFD and pump (tv_pfdcp) disabled
+    (en low; ref, fb and win low, so the PFD holds both switches off),
     the ladder disabled (en low, code 32), the loop capacitor, held at VCTL by a source; DC, so
     the drift in the loop is leak / C (a transient of pA on pF would sit under the solver's
     tolerance)."""
@@ -447,9 +457,9 @@ def vctl_leak(env, vctl, folder):
     lines = [
         cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                           "ib_cp": "ibcp", "ib_op": "ibop"}),
-        cell_line(env, "xp", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "vdd", "dn": "0",
-                                          "en": "0", "ib_cp": "ibcp", "ib_op": "ibop",
-                                          "vctl": "vctl"}),
+        cell_line(env, "xpc", "tv_pfdcp", {"vdd": "vdd", "vss": "0", "ref": "0", "fb": "0",
+                                            "win": "0", "en": "0", "ib_cp": "ibcp",
+                                            "ib_op": "ibop", "vctl": "vctl"}),
         cell_line(env, "xv", "tv_vcinit", dict({"vdd": "vdd", "vss": "0", "en": "0",
                                                  "vctl": "vctl"},
                                                 **{"t%d" % k: ("vdd" if k == 5 else "0")
@@ -498,27 +508,25 @@ PD_CYCLES = 5                      # reference periods a run; the last 3 are ave
 
 
 def pd_pump_deck(env, vctl, x_ps):
-    """tv_pfd driving tv_pump (with tv_bias) into tv_loopcap at vctl, the PFD's inputs and window
-    from 300 ohm sources with 50 ps edges once a reference period, the reference preceding the
-    feedback by X_PS; writes the vctl values at the start and end of the last 3 periods."""
+    """The drawn PFD and pump (tv_pfdcp, with tv_bias) into tv_loopcap at vctl, the PFD's inputs
+    and window from 300 ohm sources with 50 ps edges once a reference period, the reference
+    preceding the feedback by X_PS; writes the vctl values at the start and end of the last 3
+    periods. The wires from the PFD to the pump are the block's own (its extraction once drawn),
+    so the gain and null that the model takes from here are the drawn block's."""
     t_ref = 2000.0 - x_ps / 2.0              # ps into each period: x > 0, reference first
     t_fb = 2000.0 + x_ps / 2.0
     lines = [
         cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                           "ib_cp": "ibcp", "ib_op": "ibop"}),
-        cell_line(env, "xpfd", "tv_pfd", {"vdd": "vdd", "vss": "0", "ref": "rpd", "fb": "fpd",
-                                           "win": "win", "upb": "upb", "dn": "dn"}),
-        cell_line(env, "xp", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "upb", "dn": "dn",
-                                          "en": "vdd", "ib_cp": "ibcp", "ib_op": "ibop",
-                                          "vctl": "vctl"}),
+        cell_line(env, "xpc", "tv_pfdcp", {"vdd": "vdd", "vss": "0", "ref": "rpd", "fb": "fpd",
+                                            "win": "win", "en": "vdd", "ib_cp": "ibcp",
+                                            "ib_op": "ibop", "vctl": "vctl"}),
         cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
     ]
     return """* PFD and pump, reference preceding by {x:g} ps, vctl {v:.4f} V
 {pre}.options method=trap
 Vdd vdd 0 {{vdd}}
 {body}
-Cwup upb 0 4f
-Cwdn dn 0 4f
 * the window: opens 150 ps before the later edge's nominal time, closes 500 ps after
 Vw ws 0 pulse(0 {{vdd}} 1850p 50p 50p 600p {tref}p)
 Rw ws win 300
@@ -633,7 +641,8 @@ def settle_tau(t, v, t0, lo=0.02, hi=0.3):
 
 
 def ladder_tau(env, v_from, folder):
-    """The ladder's settling time constant onto vctl (tv_loopcap, and the disabled pump on it):
+    """The ladder's settling time constant onto vctl (tv_loopcap, and the disabled PFD and pump,
+    tv_pfdcp, on it):
     vctl preset at V_FROM (tap 0), code 63, en rising at 2 ns through 300 ohm with a 100 ps edge;
     settle_tau of the step from en's rise, over 400 ns."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -644,9 +653,9 @@ def ladder_tau(env, v_from, folder):
         cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
         cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                           "ib_cp": "ibcp", "ib_op": "ibop"}),
-        cell_line(env, "xp", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "vdd", "dn": "0",
-                                          "en": "0", "ib_cp": "ibcp", "ib_op": "ibop",
-                                          "vctl": "vctl"}),
+        cell_line(env, "xpc", "tv_pfdcp", {"vdd": "vdd", "vss": "0", "ref": "0", "fb": "0",
+                                            "win": "0", "en": "0", "ib_cp": "ibcp",
+                                            "ib_op": "ibop", "vctl": "vctl"}),
     ]
     deck = """* ladder step onto vctl: tap 0 -> tap 63
 {pre}.options method=trap
@@ -723,7 +732,9 @@ def bias_startup(env, folder):
     """Time from bias_en's rise (2 ns, through 300 ohm, 100 ps edge, supply on) until the pump's
     UP current into vctl (0.85 V, a source) is within 5 % of its final value (s): tv_bias
     feeding tv_pump with its switches set for UP and en high, as the sequencer starts them. The
-    current is taken in 10 ns means (box_mean), 3 us in all."""
+    current is taken in 10 ns means (box_mean), 3 us in all. The pump's schematic: a held UP
+    needs its switch input, an inner net of the drawn block (the row bias_startup is the bias
+    bench's)."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "en",

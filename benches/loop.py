@@ -116,7 +116,7 @@ Cwout clkout 0 50f
 .tran 1p {tstop} 0 {tmax}
 .control
 run
-wrdata loop.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd) v(xdut.upb) v(xdut.dn)
+wrdata loop.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd)
 .endc
 .end
 """.format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
@@ -192,7 +192,7 @@ def run_loop(env, band, v0, n_cyc, folder, quiet=False):
     if not quiet:
         log("transistor loop, %d reference cycles: %.0f s of wall time"
             % (n_cyc, time.time() - t_sim))
-    return spice.read_wrdata(Path(folder) / "loop.dat", 8)
+    return spice.read_wrdata(Path(folder) / "loop.dat", 6)
 
 
 def settling(env, p, band, folder):
@@ -304,7 +304,7 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall):
         status = 1
 
     # ---- the step run on transistors: count, the correction's sign, loop gain, model ----
-    t, (ref, fbk, out, win, vctl, idd, upb, dn) = w_step
+    t, (ref, fbk, out, win, vctl, idd) = w_step
     _, e_s, _, _, counts_s = cycle_figures(t, ref, fbk, out, half)
     es = e_s[1:]                  # from the first injected cycle, the preset's STEP_PS
     log("step run (transistors), errors per reference cycle, ps: restart %.2f, then %s"
@@ -331,7 +331,7 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall):
         "ps: " + " ".join("%.2f/%.2f" % (a * 1e12, b * 1e12) for a, b in zip(e_mod, es)))
 
     # ---- the lock run on transistors: count, static offset, spur, power ----
-    t, (ref, fbk, out, win, vctl, idd, upb, dn) = w_lock
+    t, (ref, fbk, out, win, vctl, idd) = w_lock
     t_ref, e_l, t_out_r, t_out_f, counts_l = cycle_figures(t, ref, fbk, out, half)
     log("lock run (transistors), errors per reference cycle, ps: restart %.2f, then %s"
         % (e_l[0] * 1e12, " ".join("%.2f" % x for x in e_l[1:] * 1e12)))

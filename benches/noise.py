@@ -43,10 +43,12 @@ the jitter of a noisy run. `measure_noise(env, folder, band, vctl)` returns the 
    devices' exponent.
 3. Pump. `.noise` of tv_pump with tv_bias (the op-amp inside), UP and DN held on (the switch gates
    driven through 300 ohm from DC levels), vctl held at the value given: the output noise current,
-   S_i(f) fitted as w + k/f over 10 kHz-40 MHz (pump_white_a2_hz, pump_flicker_a2). pump_on_s: the
-   both-on time of UP and DN a reference period in lock, from a short transient of tv_pfd (ref and
-   fb edges together through 300 ohm, 60 ps edges, the pump's inputs as load): the mean of the UP
-   and DN pulse widths at vdd/2.
+   S_i(f) fitted as w + k/f over 10 kHz-40 MHz (pump_white_a2_hz, pump_flicker_a2): the pump's
+   schematic (tv_pump), since held switches need its inputs, which are inner nets of the drawn
+   block. pump_on_s: the both-on time of UP and DN a reference period in lock, from a short
+   transient of the drawn PFD and pump (tv_pfdcp: ref and fb edges together through 300 ohm, 60 ps
+   edges; UP and DN read on its nets upb and dn, which its layout labels): the mean of the UP and
+   DN pulse widths at vdd/2.
 4. Buffers. tv_refbuf (into a tv_mux's ref pin) and tv_outbuf (into a kit clkbuf_16 and 50 fF):
    the input held at the DC level that puts the output at vdd/2, `.noise` of the output voltage
    integrated from 1 kHz to the edge's bandwidth B = 0.35 / t_r (t_r the output's 10-90 % rise in
@@ -566,6 +568,7 @@ set sqrnoise
 
 def pump_deck(env, vctl):
     """.noise of tv_pump with tv_bias, UP and DN held on, vctl held; output current sensed.
+    The pump's schematic: the drawn block (tv_pfdcp) can't hold its switches on from outside.
     Before it, the DC current into vctl with UP alone (iup) and DN alone (idn), which shows the
     drives and the bias in the states intended."""
     bias = instance(env, "XB", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
@@ -607,15 +610,15 @@ write pump_noise.raw all
 
 
 def pfd_deck(env, vctl):
-    """tv_pfd with ref and fb rising together (lock), win around them, into tv_pump's inputs."""
-    pfd = instance(env, "XD", "tv_pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb",
-                                         "win": "win", "upb": "upb", "dn": "dn"})
+    """The drawn PFD and pump (tv_pfdcp) with ref and fb rising together (lock), win around them;
+    UP and DN read on the block's inner nets upb and dn (XD.upb, XD.dn: the schematic's names,
+    which the layout labels so that the extraction keeps them)."""
+    pfdcp = instance(env, "XD", "tv_pfdcp", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb",
+                                             "win": "win", "en": "vdd", "ib_cp": "ib_cp",
+                                             "ib_op": "ib_op", "vctl": "vctl"})
     bias = instance(env, "XB", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                            "ib_cp": "ib_cp", "ib_op": "ib_op"})
-    pump = instance(env, "XP", "tv_pump", {"vdd": "vdd", "vss": "0", "upb": "upb", "dn": "dn",
-                                           "en": "vdd", "ib_cp": "ib_cp", "ib_op": "ib_op",
-                                           "vctl": "vctl"})
-    return """* noise: tv_pfd both-on pulse in lock, into tv_pump's inputs
+    return """* noise: the PFD's both-on pulse in lock, tv_pfdcp
 %s.options method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
 Vctl vctl 0 %.6f
@@ -627,17 +630,14 @@ Vf fs 0 pulse(0 {vdd} 2n 60p 60p 0.7n 12.5n)
 Rf fs fb 300
 Cwr ref 0 5f
 Cwf fb 0 5f
-Cwup upb 0 4f
-Cwdn dn 0 4f
-%s
 %s
 %s
 .control
 tran 1p 27n 0 2p
-wrdata pfd.txt v(upb) v(dn)
+wrdata pfd.txt v(XD.upb) v(XD.dn)
 .endc
 .end
-""" % (spice.preamble(env), vctl, pfd, bias, pump)
+""" % (spice.preamble(env), vctl, pfdcp, bias)
 
 
 def buffer_decks(env, which, vin_dc=None):

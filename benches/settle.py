@@ -49,7 +49,7 @@ VSTEP = 0.002              # V, pwl step of T(vctl): linear between PCHIP sample
 V_SPAN = 0.25              # V either side of the preset sampled into the pwl
 TMAX_DIV = 200            # largest time step T_out / 200, as the transistor loop (7.8 ps at 640 MHz;
                           # at T_out / 50 the first six errors moved by up to 0.15 ps, tt)
-KEEP_CELLS = ("tv_mux", "tv_pfd", "tv_bias", "tv_pump", "tv_loopcap")
+KEEP_CELLS = ("tv_mux", "tv_pfdcp", "tv_bias", "tv_loopcap")   # tv_pfdcp: the drawn PFD and pump
 
 
 def period_pwl(period_fn, v_lo, v_hi, step=VSTEP):
@@ -104,7 +104,7 @@ def settle_deck(env, band, v0, n_cyc, period_fn, d, open_frac, close_frac):
         raise spice.SimError("tv_mdll holds %d tv_mux instances, expected 1" % len(mux))
     blocks.require_cells(env, [x[1] for x in keep])
     used = set(n for x in keep for n in x[2])
-    for need in ("ref", "fbk", "win", "vctl", "upb", "dn"):
+    for need in ("ref", "fbk", "win", "vctl"):
         if need not in used:
             raise spice.SimError("the settling run's cells hold no net %s" % need)
     driven = {"ref", "fbk", "win"}
@@ -149,7 +149,7 @@ Bwin win vss V = {{vdd}} * (0.5 * (1 + tanh((v(ph) - {n} + {wo:.5f}) / {w})) + 0
 .tran 1p {tstop}n 0 {tmax}p
 .control
 run
-wrdata settle.dat v(ref) v(fbk) v(win) v(vctl) v(upb) v(dn)
+wrdata settle.dat v(ref) v(fbk) v(win) v(vctl)
 .endc
 .end
 """.format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
@@ -186,7 +186,7 @@ def run_settle(env, p, band, v0, n_cyc, folder):
     blocks.run(deck, folder, "settle")
     blocks.log("settling run, %d reference cycles: %.0f s of wall time"
                % (n_cyc, time.time() - t_sim))
-    t, vecs = spice.read_wrdata(Path(folder) / "settle.dat", 6)
+    t, vecs = spice.read_wrdata(Path(folder) / "settle.dat", 4)
     e, t_ref = errors(t, vecs[0], vecs[1], float(env["SIGNOFF_VDD"]))
     check_errors(e, T_OUT)
     return e, t_ref, t, vecs[3]
