@@ -30,6 +30,8 @@ namespace eval lay {
     array set dev {}
     array set pairs {}
     array set side {}
+    variable quiet
+    array set quiet {}
     array set len {}
 
     # metal-2 stub and metal-3 track sizes (kit: met2 0.14/0.14, met3 0.3/0.3, via2 0.28)
@@ -171,12 +173,49 @@ proc lay::mim {name w l top bot} {
     return $name
 }
 
+# flip NAMES: devices drawn mirrored left to right (the DN half of a mirrored pair), so that
+# each terminal's stub sits where its mirror image's does
+proc lay::flip {args} {
+    variable dev
+    foreach n $args {
+        set d $dev($n)
+        if {[dict get $d type] ne "mos"} { error "flip $n: only transistors are flipped" }
+        foreach key {cols pads} {
+            set out {}
+            foreach r [dict get $d $key] { lassign $r a b c e; lappend out [list [expr {-$c}] $b [expr {-$a}] $e] }
+            dict set d $key $out
+        }
+        set out {}
+        foreach r [dict get $d rects] { lassign $r l a b c e; lappend out [list $l [expr {-$c}] $b [expr {-$a}] $e] }
+        dict set d rects $out
+        foreach key {sx gx dx} { dict set d $key [expr {-[dict get $d $key]}] }
+        set g1 [dict get $d gx1]; set g2 [dict get $d gx2]
+        dict set d gx1 [expr {-$g2}]; dict set d gx2 [expr {-$g1}]
+        lassign [dict get $d box] a b c e
+        dict set d box [list [expr {-$c}] $b [expr {-$a}] $e]
+        dict set d flip 1
+        set dev($n) $d
+    }
+}
+
 # ---- rows ----------------------------------------------------------------------------------
 # row NAME KIND DEVICES: a row, bottom to top in the order of the calls; DEVICES left to right.
 # A device name may be followed by a number: extra space before it, in um.
 proc lay::row {name kind devices} {
     variable rows
     lappend rows [dict create name $name kind $kind devices $devices]
+}
+
+# quiet NETS: a net whose tracks have an empty track on each side and whose spine keeps every
+# other spine 2.4 um away, so that its wiring sees the same neighbours wherever it runs (UP, DN
+# and the dummies: their loads must match)
+proc lay::quiet {args} {
+    variable quiet
+    foreach n $args { set quiet($n) 1 }
+}
+proc lay::isquiet {net} {
+    variable quiet
+    return [info exists quiet([lay::real [string map {pair: ""} $net]])]
 }
 
 proc lay::pair {track args} {
@@ -263,6 +302,7 @@ proc lay::build {x0} {
         if {[lsearch $chnets([expr {$i+1}]) $tnet] < 0} { lappend chnets([expr {$i+1}]) $tnet }
         set from([expr {$i+1}],$tnet,below) 1
         lappend sx([expr {$i+1}]) [list $tnet [expr {[dict get [lindex $placed $i] x1] + 20}] below]
+        lappend sx([expr {$i+1}]) [list $tnet [expr {[dict get [lindex $placed $i] x2] - 100}] below]
     }
     # in each channel: nets reached only from the row below lowest, then from both, then from
     # the row above only, so that stubs from above and below rarely cross
@@ -285,6 +325,14 @@ proc lay::build {x0} {
         }
         # a stub from below and one from above at one x: the lower one's track goes lower
         set keys [lay::trackorder $keys [expr {[info exists sx($c)] ? $sx($c) : {}}] $c]
+        set spaced {}
+        foreach key $keys {
+            set q [lay::isquiet [expr {[string match pair:* $key] ? [lay::pairnet $key] : $key}]]
+            if {$q && [llength $spaced] && [lindex $spaced end] ne ""} { lappend spaced "" }
+            lappend spaced $key
+            if {$q} { lappend spaced "" }
+        }
+        set keys $spaced
         set ntr($c) [llength $keys]
         set j 0
         foreach key $keys {
@@ -340,6 +388,12 @@ proc lay::alias {net dir} {
     return [expr {$net eq "vdd" || $net eq "vss" ? "$net@$dir" : $net}]
 }
 proc lay::real {net} { return [lindex [split $net @] 0] }
+
+proc lay::pairnet {key} {
+    variable pairs
+    foreach n [array names pairs] { if {"pair:$pairs($n)" eq $key} { return $n } }
+    return $key
+}
 
 proc lay::key {net} {
     variable pairs
@@ -406,7 +460,11 @@ proc lay::drawdev {n ox oy i} {
     variable dev
     set d $dev($n)
     box values $ox $oy $ox $oy
-    getcell [dict get $d cell] child 0 0 parent $ox $oy
+    if {[dict exists $d flip]} {
+        getcell [dict get $d cell] h child 0 0 parent $ox $oy
+    } else {
+        getcell [dict get $d cell] child 0 0 parent $ox $oy
+    }
     set nets [dict get $d nets]
     switch [dict get $d type] {
         mos {
@@ -421,7 +479,7 @@ proc lay::drawdev {n ox oy i} {
                 if {$k % 2 == 0} {
                     # source column: local interconnect down into the source strap
                     rect li [expr {$ox+$a}] [expr {$oy+$sy1}] [expr {$ox+$cc}] [expr {$oy+$licbot}]
-                    lappend sxs [expr {$ox+$cc}]
+                    lappend sxs [expr {$ox+$a}] [expr {$ox+$cc}]
                 } else {
                     # drain column: metal 1 down into the drain strap
                     rect m1 [expr {$ox+$a-6}] [expr {$oy+$dy1}] [expr {$ox+$cc+6}] [expr {$oy+$b-12}]
@@ -430,7 +488,8 @@ proc lay::drawdev {n ox oy i} {
                 incr k
             }
             set sx [expr {$ox + [dict get $d sx]}]
-            rect li [expr {$sx-17}] [expr {$oy+$sy1}] [lindex $sxs end] [expr {$oy+$sy2}]
+            set sxs [concat $sxs [list [expr {$sx-17}] [expr {$sx+17}]]]
+            rect li [tcl::mathfunc::min {*}$sxs] [expr {$oy+$sy1}] [tcl::mathfunc::max {*}$sxs] [expr {$oy+$sy2}]
             set sc [expr {$oy + ($sy1+$sy2)/2}]
             lay::via mcon $sx $sc
             lay::via via1 $sx $sc
@@ -492,11 +551,13 @@ proc lay::drawtaps {kind x1 x2 ty ch p yy} {
     rect $diff $tx1 $ty $x2 [expr {$ty + 82}]
     rect $cont [expr {$tx1 + 24}] [expr {$ty + 24}] [expr {$x2 - 24}] [expr {$ty + 58}]
     rect li [expr {$tx1 + 8}] [expr {$ty + 24}] [expr {$x2 - 8}] [expr {$ty + 58}]
-    set vx [expr {$tx1 + 60}]
+    # the strip leaves at both ends, so that a net running to either edge meets the same
     set vy [expr {$ty + 41}]
-    lay::via mcon $vx $vy
-    lay::via via1 $vx $vy
-    lay::stub $net $vx $vy $ch up
+    foreach vx [list [expr {$tx1 + 60}] [expr {$x2 - 100}]] {
+        lay::via mcon $vx $vy
+        lay::via via1 $vx $vy
+        lay::stub $net $vx $vy $ch up
+    }
     if {$kind eq "P"} {
         # one n-well over the row's devices and its tap
         set wy1 1e9
@@ -557,13 +618,14 @@ proc lay::drawroutes {trackYlist ext} {
             set x [expr {$where eq "left" ? $L - 200 - $k*$SPINE : $R + 200 + $k*$SPINE}]
             set ok 1
             foreach t $taken {
-                lassign $t tx ty1 ty2
-                if {abs($tx - $x) < $SPINE && $y1 < $ty2 && $ty1 < $y2} { set ok 0; break }
+                lassign $t tx ty1 ty2 tq
+                set need [expr {$tq || [lay::isquiet $net] ? 4 * $SPINE : $SPINE}]
+                if {abs($tx - $x) < $need && $y1 < $ty2 && $ty1 < $y2} { set ok 0; break }
             }
             if {$ok} break
         }
         set spx($net) $x
-        lappend taken [list $x $y1 $y2]
+        lappend taken [list $x $y1 $y2 [lay::isquiet $net]]
     }
     # tracks
     set th [expr {$TRACK/2}]

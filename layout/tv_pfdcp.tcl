@@ -214,11 +214,19 @@ lay::row pfdn   N {XNU6 XNU8 XNU5 XNU7 XNUB XNU0 XNU4 XNU3 XNU2 XNU1 2 XNR1 XNR3
 lay::row pfdp   P {XPU6 XPU8 XPU5 XPU7 XPUB XPU0 XPU4 XPU3 XPU2 XPU1 2 XPR1 XPR3 XPR4 XPR2 2
                    XPD1 XPD2 XPD3 XPD4 XPD0 XPDB XPD5 XPD7 XPD6 XPD8}
 
+# the DN half and its drivers drawn mirrored, device for device, as the UP half's image
+lay::flip XND1 XND2 XND3 XND4 XND0 XNDB XND5 XND7 XND6 XND8 XND9 \
+          XPD1 XPD2 XPD3 XPD4 XPD0 XPDB XPD5 XPD7 XPD6 XPD8 XPD9 \
+          XTD2N XID2N XID1N XID0N XTD2P XID2P XID1P XID0P XNR2 XPR2
 # UP and DN (and the dummies) at mirrored edges, on shared tracks
 lay::spine left upb dumu
 lay::spine right dn dumd
+# each half's own nets on its own edge, so each route crosses its own half's spines only
+lay::spine left pu1 xu yu nu1 nu2 yau ybu zu tu u1 u2 up upbi ref
+lay::spine right pd1 xd yd nd1 nd2 yad ybd zd td d1 d2 dnbi dni fb
 lay::pair updn upb dn
 lay::pair dumud dumu dumd
+lay::quiet upb dn dumu dumd
 lay::ports vdd vss ref fb win en ib_cp ib_op vctl
 
 if {[catch {set bb [lay::build 0]} err]} {
