@@ -2,7 +2,7 @@
 #   make loop     the main job: the whole transistor loop at the typical corner, with its figures
 #   make flow     the logic through the stock OpenROAD flow, then its slack at slow and fast
 #   make check    what CI runs: the tests, then the whole sign-off of every configuration in
-#                 signoff/, then the pending list
+#                 signoff/ (tervane.toml, pfdcp.toml), then the pending list
 # Every Python target first makes the project's own environment (build/venv: numpy, scipy,
 # matplotlib, pytest, cocotb from the Python package registry) and puts it first on PATH, so the
 # benches that signoff starts as 'python3 -m benches.NAME' find their packages on any machine.
@@ -18,7 +18,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet signoff pending loop line pump bias div8 window modes model logic \
+.PHONY: all venv check test model-package datasheet signoff pending loop line pump bias div8 window modes model logic pfdcp \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -49,8 +49,13 @@ model-package:
 	cd build && $(abspath $(MVENV))/bin/python3 -c "import tervane_model as tm; assert 'site-packages' in tm.__file__, tm.__file__; print('tervane_model from', tm.__file__)"
 	cd build && $(abspath $(MVENV))/bin/python3 ../model/examples/worked_example.py ../tests/cases/params_example_tt.json
 
+# every configuration in turn (signoff/tervane.toml: the loop and its blocks, kind models;
+# signoff/pfdcp.toml: the drawn PFD and pump, kind analog), each run whatever the one before
+# gave; fails when any of them fails
 signoff: venv
-	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c -j $(JOBS); done
+	@fail=""; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; \
+	  signoff run $$c -j $(JOBS) || fail="$$fail $$c"; done; \
+	if [ -n "$$fail" ]; then echo "signoff failed:$$fail" >&2; exit 1; fi
 
 pending:
 	@echo "---- signoff/pending: open items (unmet rows, parts not built) ----"
@@ -59,6 +64,10 @@ pending:
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
 loop line pump bias div8 window modes model logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The drawn PFD and pump's own bench (its null), on its configuration (signoff/pfdcp.toml).
+pfdcp: venv
+	signoff sim signoff/pfdcp.toml pfdcp --corner $(CORNER)
 
 # The logic's flow and its timing (no corners: it times its own slow and fast Liberty views),
 # through signoff like the other benches; flow/run.sh alone runs the flow into build/flow.

@@ -1,0 +1,240 @@
+"""The `pfdcp` bench of the drawn PFD-and-pump block's configuration: the block's null, at one
+corner.
+
+Run by signoff once a corner (python3 -m benches.pfdcp) on tv_pfdcp as signoff supplies it (its
+extraction once the layout is given, its schematic until then), fed by tv_bias's schematic (a
+fixture: the bias the block gets in tv_mdll). The null is the phase error at which the net
+charge that the PFD and pump put on vctl in a reference period is zero: the static offset the
+loop settles to, before the mux's paths and gates add theirs (architecture, section 3, the
+static offset's budget).
+
+Each copy of the block sees, once a reference period (80 MHz), what the mux gives it in lock at
+640 MHz: its window win opening WIN_OPEN of the output period before the edges and closing
+WIN_CLOSE after them (the window's opening and closing at 640 MHz and tt, 0.323 T and 0.283 T); ref (the
+mux's ref_pd) rising X/2 before the nominal edge and fb (fb_pd) X/2 after it, both falling when
+win closes (the mux's AND gates); every input from a source with EDGE_PS edges behind 300 ohm.
+vctl is held by a source at the corner's lock voltage (the corner's parameter vlock: where the
+ring's band for 640 MHz runs at 640 MHz, from the model bench at that corner), so the charge is
+the source's current integrated over one whole period, centred on the edges, in the last of
+CYCLES periods; the period before it must agree within SETTLE_FC (the PFD's dynamic nodes and the
+replica amplifier settled). Q > 0 pumps vctl up (UP wins); X > 0 is the reference first (the
+ring late), so Q rises with X through the null.
+
+Two runs: COARSE skews, one copy each in one deck; then FINE_POINTS skews inside the pair of
+neighbours whose charges change sign, and the null by linear interpolation inside the finest
+pair that straddles zero. Prints null_ps (signed), gain_ua (the slope dQ/dX there) and vlock_v.
+Any failed simulation, a missing or garbled value, charges that never change sign or fall with X,
+or a period that has not settled exits non-zero with no null printed.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, spice
+
+F_REF = 80e6               # the specification's reference, Hz
+T_REF = 1.0 / F_REF
+T_OUT = T_REF / 8          # 640 MHz
+WIN_OPEN = 0.323           # of T_OUT, the window's opening before fbk (the model bench's window
+                           # at 640 MHz, tt: 0.3231 T)
+WIN_CLOSE = 0.283          # of T_OUT, its closing after fbk (tt: 0.2831 T)
+EDGE_PS = 50.0             # the mux's gates into the PFD (as the model bench's PFD-and-pump runs)
+T_EDGE0 = 2e-9             # the first nominal edge
+CYCLES = 4                 # reference periods a run; the charge is the last one's
+COARSE_PS = (-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0)
+FINE_POINTS = 4            # skews inside the coarse pair that straddles the null
+SETTLE_FC = 0.05           # fC: the last two periods' charges agree within this (0.5 fs of phase
+                           # at the gain of about 90 uA; the null is printed to 0.01 ps)
+TMAX_PS = 2.0              # largest time step: 5 ps moved the charge at +60 ps by 0.17 % (0.1 ps
+                           # of phase) against 2 ps, and stopped one run with 'timestep too small'
+                           # at a window edge in its third period (tt)
+
+
+class NullError(measure.MeasureError):
+    """The charges give no null: no sign change, a falling slope, or garbled values."""
+
+
+def skew_deck(env, skews_ps, vlock):
+    """One deck with a copy of tv_bias and tv_pfdcp for each skew (ps, reference first > 0),
+    each copy's vctl held at VLOCK by its own source; echoes q<k>_a and q<k>_b, the charge (C)
+    into vctl over the last two reference periods."""
+    lines = []
+    t_open = WIN_OPEN * T_OUT * 1e12
+    t_close = WIN_CLOSE * T_OUT * 1e12
+    tref = T_REF * 1e12
+    t0 = T_EDGE0 * 1e12
+    meas = []
+    for k, x in enumerate(skews_ps):
+        t_r = t0 - x / 2.0
+        t_f = t0 + x / 2.0
+        t_w = t0 - t_open
+        # ref and fb fall when the window closes (the mux's AND gates): each pulse lasts from its
+        # edge to the close
+        w_r = t0 + t_close - t_r - EDGE_PS
+        w_f = t0 + t_close - t_f - EDGE_PS
+        w_w = t_open + t_close - EDGE_PS
+        lines.append(
+            "* copy {k}: reference first by {x:g} ps\n"
+            "xb{k} vdd 0 vdd ibcp{k} ibop{k} tv_bias\n"
+            "xpc{k} vdd 0 r{k} f{k} w{k} vdd ibcp{k} ibop{k} vc{k} tv_pfdcp\n"
+            "Vc{k} vc{k} 0 {v:.5f}\n"
+            "Vr{k} rs{k} 0 pulse(0 {{vdd}} {tr:.3f}p {e:g}p {e:g}p {wr:.3f}p {tref:g}p)\n"
+            "Rr{k} rs{k} r{k} 300\n"
+            "Vf{k} fs{k} 0 pulse(0 {{vdd}} {tf:.3f}p {e:g}p {e:g}p {wf:.3f}p {tref:g}p)\n"
+            "Rf{k} fs{k} f{k} 300\n"
+            "Vw{k} ws{k} 0 pulse(0 {{vdd}} {tw:.3f}p {e:g}p {e:g}p {ww:.3f}p {tref:g}p)\n"
+            "Rw{k} ws{k} w{k} 300".format(k=k, x=x, v=vlock, tr=t_r - EDGE_PS / 2, tf=t_f - EDGE_PS / 2,
+                                          tw=t_w - EDGE_PS / 2, wr=w_r, wf=w_f, ww=w_w,
+                                          e=EDGE_PS, tref=tref))
+        # whole periods centred on the edges: the last and the one before
+        a = t0 + (CYCLES - 2.5) * tref
+        b = t0 + (CYCLES - 1.5) * tref
+        c = t0 + (CYCLES - 0.5) * tref
+        meas.append("meas tran q%da integ i(Vc%d) from=%.3fp to=%.3fp" % (k, k, a, b))
+        meas.append("meas tran q%db integ i(Vc%d) from=%.3fp to=%.3fp" % (k, k, b, c))
+        meas.append('echo "q%d_a $&q%da"' % (k, k))
+        meas.append('echo "q%d_b $&q%db"' % (k, k))
+    tstop = (T_EDGE0 + (CYCLES - 0.5) * T_REF) * 1e12 + 10.0
+    # The charge integrals are over whole periods: ngspice's integ takes the current
+    # between time points, so the step is bounded by TMAX_PS (an edge's charge is resolved)
+    return """* tv_pfdcp null: vctl held at {v:.4f} V, skews {sk} ps
+{pre}.options method=trap reltol=1e-4
+Vdd vdd 0 {{vdd}}
+{body}
+.tran 1p {tstop:.0f}p 0 {tmax:g}p
+.control
+run
+{meas}
+.endc
+.end
+""".format(v=vlock, sk=" ".join("%g" % x for x in skews_ps), pre=spice.preamble(env),
+           body="\n".join(lines), tstop=tstop, tmax=TMAX_PS, meas="\n".join(meas))
+
+
+def read_charges(log, n):
+    """((q_a ...), (q_b ...)) of N copies from the echo lines 'q<k>_a value' of an ngspice LOG.
+    A missing, repeated or garbled value raises NullError."""
+    vals = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0][:1] == "q" and parts[0][-2:] in ("_a", "_b"):
+            if parts[0] in vals:
+                raise NullError("value %s given twice" % parts[0])
+            try:
+                v = float(parts[1])
+            except ValueError:
+                raise NullError("garbled value on '%s'" % line) from None
+            if not math.isfinite(v):
+                raise NullError("non-finite value on '%s'" % line)
+            vals[parts[0]] = v
+    qa, qb = [], []
+    for k in range(n):
+        for name, out in (("q%d_a" % k, qa), ("q%d_b" % k, qb)):
+            if name not in vals:
+                raise NullError("no value for %s" % name)
+            out.append(vals[name])
+    return qa, qb
+
+
+def settled(qa, qb, tol_c=SETTLE_FC * 1e-15):
+    """True when each copy's last two periods' charges agree within TOL_C (C)."""
+    qa = np.asarray(qa, dtype=float)
+    qb = np.asarray(qb, dtype=float)
+    if qa.shape != qb.shape or qa.size == 0:
+        raise NullError("%d and %d charges" % (qa.size, qb.size))
+    return bool(np.all(np.abs(qb - qa) <= tol_c))
+
+
+def straddle(skews, charges):
+    """(i, i+1): the neighbours (in rising skew) whose charges go from below zero to zero or
+    above: the null lies between. Charges that never reach zero from below, that cross it more
+    than once, or that fall where they cross, raise NullError. SKEWS must rise."""
+    x = np.asarray(skews, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if x.ndim != 1 or x.size < 2 or x.size != q.size:
+        raise NullError("%d skews for %d charges" % (x.size, q.size))
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(q))):
+        raise NullError("a skew or charge is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise NullError("the skews must rise")
+    up = [i for i in range(x.size - 1) if q[i] < 0 <= q[i + 1]]
+    down = [i for i in range(x.size - 1) if q[i] >= 0 > q[i + 1]]
+    if down:
+        raise NullError("the charge falls through zero between %g and %g ps: the block pumps "
+                        "against the loop's sense there" % (x[down[0]] * 1e12, x[down[0] + 1] * 1e12))
+    if len(up) != 1:
+        raise NullError("the charge crosses zero %d times over %g..%g ps" % (len(up), x[0] * 1e12,
+                                                                            x[-1] * 1e12))
+    return up[0], up[0] + 1
+
+
+def null_and_gain(skews, charges):
+    """(null, gain): the skew (s) where the charge a period crosses zero, by linear
+    interpolation between the neighbours that straddle it, and the slope there (C/s = A)."""
+    x = np.asarray(skews, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    i, j = straddle(x, q)
+    g = (q[j] - q[i]) / (x[j] - x[i])
+    return float(x[i] - q[i] / g), float(g)
+
+
+def fine_skews(lo, hi, n=FINE_POINTS):
+    """N skews evenly inside (LO, HI), ends left out (they are measured already)."""
+    if not hi > lo or n < 1:
+        raise NullError("empty bracket %r..%r" % (lo, hi))
+    return [lo + (hi - lo) * (k + 1) / (n + 1) for k in range(n)]
+
+
+def charges_at(env, skews_ps, vlock, folder):
+    """The charge (C) a period at each skew (ps), from the last period of one run; NullError if
+    a copy's last two periods differ by more than SETTLE_FC."""
+    out = spice.run(skew_deck(env, skews_ps, vlock), folder, "null")
+    qa, qb = read_charges(out, len(skews_ps))
+    if not settled(qa, qb):
+        worst = max(abs(b - a) for a, b in zip(qa, qb))
+        raise NullError("the last two periods' charges differ by up to %.3f fC (at most %g): "
+                        "not settled in %d periods" % (worst * 1e15, SETTLE_FC, CYCLES))
+    return qb
+
+
+def log(msg):
+    """Plain text for the bench log (never in 'name = number' form)."""
+    print(msg.replace("=", ":"), flush=True)
+
+
+def main():
+    env = spice.signoff_env()
+    if "SIGNOFF_VLOCK" not in env:
+        raise spice.SimError("the corner gives no lock voltage (parameter vlock)")
+    vlock = float(env["SIGNOFF_VLOCK"])
+    if not 0.4 <= vlock <= 1.3:
+        raise spice.SimError("lock voltage %.3f V outside the control range 0.4-1.3 V" % vlock)
+    folder = Path(env["SIGNOFF_DIR"])
+    q1 = charges_at(env, COARSE_PS, vlock, folder / "coarse")
+    log("coarse skews (ps) and charges a period (fC): "
+        + ", ".join("%g %+.3f" % (x, q * 1e15) for x, q in zip(COARSE_PS, q1)))
+    i, j = straddle(np.array(COARSE_PS) * 1e-12, q1)
+    fine = fine_skews(COARSE_PS[i], COARSE_PS[j])
+    q2 = charges_at(env, fine, vlock, folder / "fine")
+    log("fine skews (ps) and charges a period (fC): "
+        + ", ".join("%.2f %+.3f" % (x, q * 1e15) for x, q in zip(fine, q2)))
+    xs = [COARSE_PS[i]] + fine + [COARSE_PS[j]]
+    qs = [q1[i]] + list(q2) + [q1[j]]
+    null, gain = null_and_gain(np.array(xs) * 1e-12, qs)
+    log("corner %s, vctl held at %.4f V: the null of tv_pfdcp at %+.3f ps (reference first > 0), "
+        "slope %.2f uA" % (env["SIGNOFF_CORNER"], vlock, null * 1e12, gain * 1e6))
+    print("null_ps = %.3f" % (null * 1e12))
+    print("gain_ua = %.3f" % (gain * 1e6))
+    print("vlock_v = %.4f" % vlock)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, measure.MeasureError) as exc:
+        print("pfdcp bench failed: %s" % str(exc).replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

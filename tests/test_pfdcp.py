@@ -1,0 +1,127 @@
+"""Known-answer tests of the pfdcp bench's measurement (benches/pfdcp.py), no simulation: the
+charges read from the log, the settling check, the null's search and interpolation, the deck's
+edges (the reference first for a positive skew)."""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import pfdcp
+from benches.pfdcp import NullError
+
+PS = 1e-12
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_read_charges_known_log():
+    qa, qb = pfdcp.read_charges((CASES / "pfdcp_null.log").read_text(), 3)
+    assert qa == pytest.approx([-1.896e-15, -8.5e-17, 1.693e-15])
+    assert qb == pytest.approx([-1.8962e-15, -8.52e-17, 1.6931e-15])
+
+
+def test_read_charges_missing_garbled_or_repeated_fails():
+    text = (CASES / "pfdcp_null.log").read_text()
+    with pytest.raises(NullError, match="q3_a"):
+        pfdcp.read_charges(text, 4)
+    with pytest.raises(NullError, match="garbled"):
+        pfdcp.read_charges((CASES / "pfdcp_null_garbled.log").read_text(), 3)
+    with pytest.raises(NullError, match="twice"):
+        pfdcp.read_charges(text + "q2_b 1.7E-15\n", 3)
+    with pytest.raises(NullError, match="non-finite"):
+        pfdcp.read_charges(text.replace("q2_a 1.693E-15", "q2_a nan"), 3)
+
+
+def test_settled_judges_the_worst_copy_in_either_order():
+    fc = 1e-15
+    assert pfdcp.settled([1 * fc, 2 * fc], [1.01 * fc, 2.04 * fc])
+    assert not pfdcp.settled([1 * fc, 2 * fc], [1.2 * fc, 2.0 * fc])
+    assert not pfdcp.settled([2 * fc, 1 * fc], [2.0 * fc, 1.2 * fc])
+    with pytest.raises(NullError):
+        pfdcp.settled([1 * fc], [1 * fc, 2 * fc])
+
+
+def _line(x, g, x0):
+    return g * (np.asarray(x) - x0)
+
+
+def test_null_known_answer_both_signs():
+    x = np.array([-40, -20, 0, 20, 40]) * PS
+    null, gain = pfdcp.null_and_gain(x, _line(x, 90e-6, 3 * PS))
+    assert null == pytest.approx(3 * PS, abs=1e-16)
+    assert gain == pytest.approx(90e-6)
+    null, gain = pfdcp.null_and_gain(x, _line(x, 45e-6, -13 * PS))
+    assert null == pytest.approx(-13 * PS, abs=1e-16)
+    assert gain == pytest.approx(45e-6)
+
+
+def test_null_interpolates_inside_the_straddling_pair_only():
+    # a bent curve: the far points must not pull the null (a fit through all would)
+    x = np.array([-40, -20, 0, 4, 20, 40]) * PS
+    q = np.array([-8.0, -3.0, -0.2, 0.2, 5.0, 12.0]) * 1e-15
+    null, gain = pfdcp.null_and_gain(x, q)
+    assert null == pytest.approx(2 * PS)
+    assert gain == pytest.approx(0.4e-15 / (4 * PS))
+    assert pfdcp.straddle(x, q) == (2, 3)
+
+
+def test_null_exact_zero_at_a_point():
+    x = np.array([-20, 0, 20]) * PS
+    q = np.array([-1.0, 0.0, 1.0]) * 1e-15
+    null, _ = pfdcp.null_and_gain(x, q)
+    assert null == pytest.approx(0.0, abs=1e-18)
+
+
+def test_null_wrong_sense_no_crossing_or_garbled_fails():
+    x = np.array([-20, 0, 20]) * PS
+    with pytest.raises(NullError, match="falls"):          # a swapped sign: UP and DN crossed
+        pfdcp.null_and_gain(x, _line(x, -90e-6, 0))
+    with pytest.raises(NullError, match="0 times"):
+        pfdcp.null_and_gain(x, _line(x, 90e-6, 50 * PS))   # the null beyond the skews
+    with pytest.raises(NullError, match="falls"):
+        pfdcp.null_and_gain(np.array([-20, 0, 20, 40]) * PS, np.array([-1, 1, -1, 1]) * 1e-15)
+    with pytest.raises(NullError, match="rise"):
+        pfdcp.null_and_gain(x[::-1], _line(x, 90e-6, 0))
+    with pytest.raises(NullError):
+        pfdcp.null_and_gain(x, [1e-15, float("nan"), 2e-15])
+    with pytest.raises(NullError):
+        pfdcp.null_and_gain(x, [1e-15, 2e-15])
+
+
+def test_fine_skews_inside_the_bracket():
+    assert pfdcp.fine_skews(0.0, 20.0, 4) == pytest.approx([4.0, 8.0, 12.0, 16.0])
+    assert pfdcp.fine_skews(-40.0, -20.0, 1) == pytest.approx([-30.0])
+    with pytest.raises(NullError):
+        pfdcp.fine_skews(20.0, 0.0)
+
+
+def _pulse(deck, name):
+    m = re.search(r"^%s \S+ 0 pulse\(0 \{vdd\} ([-0-9.]+)p ([0-9.]+)p [0-9.]+p ([0-9.]+)p"
+                  % name, deck, re.MULTILINE)
+    assert m, name
+    td, tr, pw = (float(v) for v in m.groups())
+    return td + tr / 2, td + tr + pw + tr / 2          # the 50 % points of its rise and fall
+
+
+def test_deck_reference_first_for_a_positive_skew(tmp_path):
+    env = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "c.spice")}
+    deck = pfdcp.skew_deck(env, [-30.0, 30.0], 0.875)
+    r0, f0 = _pulse(deck, "Vr0"), _pulse(deck, "Vf0")
+    r1, f1 = _pulse(deck, "Vr1"), _pulse(deck, "Vf1")
+    w1 = _pulse(deck, "Vw1")
+    assert f1[0] - r1[0] == pytest.approx(30.0)          # copy 1: ref 30 ps before fb
+    assert r0[0] - f0[0] == pytest.approx(30.0)          # copy 0: fb first
+    t_out = pfdcp.T_OUT / PS
+    mid = (r1[0] + f1[0]) / 2
+    assert mid - w1[0] == pytest.approx(pfdcp.WIN_OPEN * t_out, abs=0.002)     # %.3f ps in the deck
+    assert w1[1] - mid == pytest.approx(pfdcp.WIN_CLOSE * t_out, abs=0.002)
+    assert r1[1] == pytest.approx(w1[1], abs=0.002) and f1[1] == pytest.approx(w1[1], abs=0.002)   # fall at the close
+    # each integral spans one reference period centred on an edge, the last two of the run
+    spans = [(float(a), float(b)) for a, b in
+             re.findall(r"meas tran q1[ab] integ i\(Vc1\) from=([0-9.]+)p to=([0-9.]+)p", deck)]
+    assert len(spans) == 2
+    for a, b in spans:
+        assert b - a == pytest.approx(pfdcp.T_REF / PS)
+        assert ((a + b) / 2 - mid) % (pfdcp.T_REF / PS) == pytest.approx(0.0, abs=1e-6)
+    assert spans[0][1] == spans[1][0]
+    assert "Vc1 vc1 0 0.87500" in deck
