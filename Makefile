@@ -3,7 +3,7 @@
 #   make flow     the logic through the stock OpenROAD flow, then its slack at slow and fast
 #   make layout   the drawn block tv_pfdcp (PFD and pump) from its Magic script, GDS in build/layout
 #   make check    what CI runs: the tests, then the whole sign-off of every configuration in
-#                 signoff/, then the pending list
+#                 signoff/ (tervane.toml, pfdcp.toml), then the pending list
 # Every Python target first makes the project's own environment (build/venv: numpy, scipy,
 # matplotlib, pytest, cocotb from the Python package registry) and puts it first on PATH, so the
 # benches that signoff starts as 'python3 -m benches.NAME' find their packages on any machine.
@@ -19,7 +19,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet signoff pending layout layout-plot loop line pump bias div8 window modes model logic \
+.PHONY: all venv check test model-package datasheet signoff pending layout layout-plot loop line pump bias div8 window modes model logic pfdcp \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -50,8 +50,13 @@ model-package:
 	cd build && $(abspath $(MVENV))/bin/python3 -c "import tervane_model as tm; assert 'site-packages' in tm.__file__, tm.__file__; print('tervane_model from', tm.__file__)"
 	cd build && $(abspath $(MVENV))/bin/python3 ../model/examples/worked_example.py ../tests/cases/params_example_tt.json
 
+# every configuration in turn (signoff/tervane.toml: the loop and its blocks, kind models;
+# signoff/pfdcp.toml: the drawn PFD and pump, kind analog), each run whatever the one before
+# gave; fails when any of them fails
 signoff: venv layout
-	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c -j $(JOBS); done
+	@fail=""; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; \
+	  signoff run $$c -j $(JOBS) || fail="$$fail $$c"; done; \
+	if [ -n "$$fail" ]; then echo "signoff failed:$$fail" >&2; exit 1; fi
 
 # The drawn block: Magic runs layout/tv_pfdcp.tcl in batch (the kit's device generators, the
 # kit's Magic setup); it writes build/layout/tv_pfdcp.gds and prints the UP and DN route lengths,
@@ -77,6 +82,10 @@ pending:
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
 loop line pump bias div8 window modes model logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The drawn PFD and pump's own bench (its null), on its configuration (signoff/pfdcp.toml).
+pfdcp: venv
+	signoff sim signoff/pfdcp.toml pfdcp --corner $(CORNER)
 
 # The logic's flow and its timing (no corners: it times its own slow and fast Liberty views),
 # through signoff like the other benches; flow/run.sh alone runs the flow into build/flow.
