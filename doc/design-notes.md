@@ -937,3 +937,58 @@ commit; not design failures of the circuit, kept as the measurements' own):
    netlist "configured", which the generator mapped to the model. Fix: rows of the flow bench read
    "the logic's routed layout".
 
+
+## The drawn PFD and pump as one block (tv_pfdcp) in the sign-off and the benches
+
+The PFD and the pump become one drawn block, `tv_pfdcp`, a listed leaf of the loop's
+configuration and the cell of its own (`signoff/pfdcp.toml`, kind analog). Met while wiring it in
+(each found before or in the runs named; not failures of the circuit):
+
+1. **The benches that read tv_mdll by its instances would have broken on the new block** (found
+   on reading, before the first run). Causes: the ring deck drops tv_mdll's control cells and
+   kept `xpfdcp`, whose pump would then have had its bias ports floating (tv_bias dropped); the
+   settling run kept cells by the names tv_pfd and tv_pump, which tv_mdll no longer holds, and it
+   and the loop's transistor runs wrote `upb` and `dn`, now inner nets of the block. Fix: the ring
+   deck keeps tv_bias with the block (the pump off, cp_en low; the PFD's gates load the mux as in
+   the loop); the settling run keeps tv_pfdcp; the unused `upb` and `dn` vectors are dropped.
+   The model bench ran through on this at tt (below).
+2. **signoff refused the block when tv_pfd was not listed**: "the schematic of tv_pfdcp has no
+   .subckt tv_pfd". Cause: signoff takes a cell's subcircuits from its own file, the other listed
+   cells or the kit. Fix: tv_pfd, tv_pump and tv_pump_opamp stay listed in both configurations.
+3. **What the extraction keeps of the names** (a trial on a GDS of labelled metal boxes, built
+   under build/ and not kept): `signoff sim` simulates a leaf with a `layout` key from its flat
+   Magic extraction (wiring capacitance only, no LVS in `sim`), ports in the schematic's order;
+   an inner net keeps its name only where the layout labels it (an unlabelled one becomes
+   `net_X_Y_layer`). The model bench's noise part reads the PFD's on-time on the block's `upb` and
+   `dn` (`XD.upb`, `XD.dn`), so the layout labels both in its top cell; an unlabelled net fails
+   that run, never reads as zero.
+4. **The null bench's first run stopped: "timestep too small" at 26.475 ns** (tt, the copy at
+   +60 ps; the trouble node in tv_bias's output mirror), at the rising edge of the window in the
+   third period, with a 5 ps largest step. The same deck with that edge 1 ps later, or with a 2 ps
+   step, ran through; 5 ps also read the charge at +60 ps 0.17 % (0.1 ps of phase) off the 2 ps
+   run. Fix: 2 ps largest step, and the window's edges at the model bench's measured fractions
+   (0.323 T and 0.283 T) rather than round numbers.
+5. **The model bench's figures after the wire estimates went** (`signoff sim
+   signoff/tervane.toml model --corner tt`, commit cbef62d's benches, schematic, 398 s on 8
+   cores beside two other engineers' benches, load about 2-4): the PFD and pump's null moved
+   from +0.36 ps (fresh-clone CI run of b8ec284) to +1.30 ps; Icp 100.55 uA, gain 86.86 uA,
+   C 4.05 pF, band 11 at 0.8749 V, bandwidth 1.9424 MHz, beta 0.0502-0.2622, lock times
+   11.931 / 20.850 / 10.425 us and jitter 0.929 ps are the README's to its last digit.
+6. **The loop at tt after the change** (`signoff sim signoff/tervane.toml loop --corner tt`,
+   commit cbef62d's benches, schematic, 1495 s with one ngspice process, beside the null bench
+   and other engineers' runs): every row met: spo 1.869 ps (1.03 in the run of b8ec284), spur
+   -61.07 dBc (-65.7), lock residual 0.0238 ps (0.0032), model agreement 0.506 % (0.6), power
+   4.1292 mW (4.14), 8 edges a cycle; the settling run settles to -0.152 ps (-0.97) in 55 cycles
+   with a drift of -0.0058 ps over its last 10, beta 0.1477 in the step run. ss_hot and ff_cold
+   were not run here.
+7. **The block's null misses its share of the offset at ff_cold** (`signoff sim
+   signoff/pfdcp.toml pfdcp --corner C`, commit 8689194, schematic, one ngspice process each):
+   +0.956 ps at tt (slope 89.4 uA, 222 s), -3.984 ps at ss_hot (75.1 uA, 351 s), **+16.898 ps at
+   ff_cold** (105.2 uA, 265 s) against +-10 ps, the PFD and pump's 10 ps of the static offset's budget
+   (architecture, section 3). Cause: the pump's null spread over corners, open in the pump note
+   (failure 13 there: the switch widths move ss_hot and ff_cold together). The loop's spo row
+   still holds at ff_cold (14.82 ps of 20 in the run of b8ec284) on the budget's 5 ps of margin.
+   Listed as a miss in the pending list; the limit stays. `signoff run signoff/pfdcp.toml -j 2`
+   on this tree (8 min 35 s, two ngspice processes, beside other engineers' runs) gave the same
+   three figures and ended SIGNOFF OPEN: the row fails for want of the layout and, on the
+   schematic, at ff_cold, both listed; drc, lvs, pex and lef not applicable with no layout.
