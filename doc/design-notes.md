@@ -973,7 +973,13 @@ configuration and the cell of its own (`signoff/pfdcp.toml`, kind analog). Met w
    cores beside two other engineers' benches, load about 2-4): the PFD and pump's null moved
    from +0.36 ps (fresh-clone CI run of b8ec284) to +1.30 ps; Icp 100.55 uA, gain 86.86 uA,
    C 4.05 pF, band 11 at 0.8749 V, bandwidth 1.9424 MHz, beta 0.0502-0.2622, lock times
-   11.931 / 20.850 / 10.425 us and jitter 0.929 ps are the README's to its last digit.
+   11.931 / 20.850 / 10.425 us and jitter 0.929 ps are the README's to its last digit. At
+   ff_cold (the same command with `--corner ff_cold`, 425 s, load about 2-3) the null moved from
+   +15.93 to +17.50 ps, gain 102.17 uA (102.1), beta_max 0.5187 (0.523), lock time 13.094 us
+   (13.081), bandwidth 2.1566 MHz, Icp 122.2 uA, C 3.559 pF, band 6 at 0.9798 V as before (its
+   jitter row is bound at tt, so the bench prints none there). The loop's spo at ff_cold (14.82 ps
+   in the run of b8ec284) follows that null and was not re-run here: expect it about 1.5 ps
+   higher, still under 20.
 6. **The loop at tt after the change** (`signoff sim signoff/tervane.toml loop --corner tt`,
    commit cbef62d's benches, schematic, 1495 s with one ngspice process, beside the null bench
    and other engineers' runs): every row met: spo 1.869 ps (1.03 in the run of b8ec284), spur
