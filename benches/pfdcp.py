@@ -26,6 +26,7 @@ pair that straddles zero. Prints null_ps (signed), gain_ua (the slope dQ/dX ther
 Any failed simulation, a missing or garbled value, charges that never change sign or fall with X,
 or a period that has not settled exits non-zero with no null printed.
 """
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import sys
@@ -191,8 +192,15 @@ def fine_skews(lo, hi, n=FINE_POINTS):
 def charges_at(env, skews_ps, vlock, folder):
     """The charge (C) a period at each skew (ps), from the last period of one run; NullError if
     a copy's last two periods differ by more than SETTLE_FC."""
-    out = spice.run(skew_deck(env, skews_ps, vlock), folder, "null")
-    qa, qb = read_charges(out, len(skews_ps))
+    # one deck a skew, two at a time: the seven copies in one deck of the extracted block stopped
+    # at the window's close with ngspice's "timestep too small", where each alone runs
+    def one(k):
+        out = spice.run(skew_deck(env, [skews_ps[k]], vlock), Path(folder) / ("s%d" % k), "null")
+        return read_charges(out, 1)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        got = list(ex.map(one, range(len(skews_ps))))
+    qa = tuple(g[0][0] for g in got)
+    qb = tuple(g[1][0] for g in got)
     if not settled(qa, qb):
         worst = max(abs(b - a) for a, b in zip(qa, qb))
         raise NullError("the last two periods' charges differ by up to %.3f fC (at most %g): "

@@ -41,6 +41,7 @@ namespace eval lay {
     variable SPINE 120      ;# 0.60 um between spines
     variable MARGIN 160     ;# channel edge to the first track
     variable GAP 140        ;# between devices in a row (each device's box already has its stubs)
+    variable M4PITCH 140    ;# 0.70 um between metal-4 spines (0.33 um wide, met4 space 0.3 um)
 }
 
 proc lay::um {v} { return [expr {int(round($v / 0.005))}] }
@@ -296,11 +297,14 @@ proc lay::build {x0} {
                 if {[lsearch $chnets($c) $net] < 0} { lappend chnets($c) $net }
                 set from($c,$net,$dir) 1
                 lappend sx($c) [list $net [lay::termx $n $t $ox] $dir]
+                lappend allx($net) [lay::termx $n $t $ox]
+                if {![info exists netch($net)] || [lsearch $netch($net) $c] < 0} { lappend netch($net) $c }
             }
         }
         set tnet [lay::alias [expr {[dict get [lindex $rows $i] kind] eq "P" ? "vdd" : "vss"}] below]
         if {[lsearch $chnets([expr {$i+1}]) $tnet] < 0} { lappend chnets([expr {$i+1}]) $tnet }
         set from([expr {$i+1}],$tnet,below) 1
+        lappend netch($tnet) [expr {$i+1}]
         lappend sx([expr {$i+1}]) [list $tnet [expr {[dict get [lindex $placed $i] x1] + 20}] below]
         lappend sx([expr {$i+1}]) [list $tnet [expr {[dict get [lindex $placed $i] x2] - 100}] below]
     }
@@ -325,22 +329,35 @@ proc lay::build {x0} {
         }
         # a stub from below and one from above at one x: the lower one's track goes lower
         set keys [lay::trackorder $keys [expr {[info exists sx($c)] ? $sx($c) : {}}] $c]
-        set spaced {}
-        foreach key $keys {
-            set q [lay::isquiet [expr {[string match pair:* $key] ? [lay::pairnet $key] : $key}]]
-            if {$q && [llength $spaced] && [lindex $spaced end] ne ""} { lappend spaced "" }
-            lappend spaced $key
-            if {$q} { lappend spaced "" }
-        }
-        set keys $spaced
-        set ntr($c) [llength $keys]
+        # pack: each key on the lowest track above every key it must clear (trackorder) where
+        # its x extent is free; a quiet key keeps the tracks next to it free over its extent
         set j 0
+        foreach key $keys { set rank($c,$key) $j; incr j }
+        set occ {}
+        set maxt -1
         foreach key $keys {
-            foreach net $chnets($c) {
-                set k2 [expr {[info exists pairs($net)] ? "pair:$pairs($net)" : $net}]
-                if {$k2 eq $key} { set track($c,$net) $j }
+            lassign [lay::extent $key $c [array get sx] [array get netch] [array get allx]] xa xb
+            set lo 0
+            foreach b [lay::mustbelow $key [expr {[info exists sx($c)] ? $sx($c) : {}}]] {
+                if {[info exists ktrack($c,$b)]} { set lo [expr {max($lo, $ktrack($c,$b) + 1)}] }
             }
-            incr j
+            set q [lay::isquiet [expr {[string match pair:* $key] ? [lay::pairnet $key] : $key}]]
+            for {set t $lo} {1} {incr t} {
+                set ok 1
+                foreach o $occ {
+                    lassign $o ot oa ob oq
+                    set reach [expr {($q || $oq) ? 1 : 0}]
+                    if {abs($ot - $t) <= $reach && $xa < $ob && $oa < $xb} { set ok 0; break }
+                }
+                if {$ok} break
+            }
+            set ktrack($c,$key) $t
+            lappend occ [list $t $xa $xb $q]
+            set maxt [expr {max($maxt, $t + ($q ? 1 : 0))}]
+        }
+        set ntr($c) [expr {$maxt + 1}]
+        foreach net $chnets($c) {
+            set track($c,$net) $ktrack($c,[lay::key $net])
         }
     }
     # y of each row and channel, bottom up
@@ -429,6 +446,50 @@ proc lay::trackorder {keys stubs c} {
         foreach k $below($pick) { incr nin($k) -1 }
     }
     return $out
+}
+
+# keys whose tracks must lie below KEY's in a channel of stubs STUBS (see trackorder)
+proc lay::mustbelow {key stubs} {
+    variable STUB
+    set out {}
+    foreach a $stubs {
+        lassign $a na xa da
+        if {$da ne "below"} continue
+        foreach b $stubs {
+            lassign $b nb xb db
+            if {$db ne "above" || [lay::key $nb] ne $key} continue
+            if {[lay::key $na] ne $key && abs($xa - $xb) < $STUB + 28 + 20} { lappend out [lay::key $na] }
+        }
+    }
+    return [lsort -unique $out]
+}
+
+# the x extent a key's track will take in channel C: its stubs there and, for a net on more than
+# one channel, its spine (local, near the median of all its stubs, or at the block's edge for a
+# net that reaches channel 0), with room for the spine to move 3 um
+proc lay::extent {key c sxl netchl allxl} {
+    array set sx $sxl; array set netch $netchl; array set allx $allxl
+    set xs {}
+    set nets {}
+    foreach a $sx($c) {
+        lassign $a n x d
+        if {[lay::key $n] eq $key} { lappend xs $x; lappend nets [lay::real $n] }
+    }
+    foreach n [lsort -unique $nets] {
+        set chs {}
+        foreach k [array names netch] { if {[lay::real $k] eq $n} { set chs [concat $chs $netch($k)] } }
+        set chs [lsort -unique -integer $chs]
+        if {[llength $chs] > 1 || [lsearch $lay::ports $n] >= 0} {
+            if {[lindex $chs 0] == 0} { lappend xs -1000000 1000000 } else {
+                set all {}
+                foreach k [array names allx] { if {[lay::real $k] eq $n} { set all [concat $all $allx($k)] } }
+                set all [lsort -integer $all]
+                set m [lindex $all [expr {[llength $all] / 2}]]
+                lappend xs [expr {$m - 600}] [expr {$m + 600}]
+            }
+        }
+    }
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 200}] [expr {[tcl::mathfunc::max {*}$xs] + 200}]]
 }
 
 # the x of a terminal's stub, for a device whose origin is at x = OX
@@ -573,7 +634,7 @@ proc lay::drawtaps {kind x1 x2 ty ch p yy} {
 # at the first slot clear of the spines already placed there.
 proc lay::drawroutes {trackYlist ext} {
     variable stubs; variable side; variable ports
-    variable STUB; variable TRACK; variable SPINE
+    variable STUB; variable TRACK; variable SPINE; variable M4PITCH
     array set trackY $trackYlist
     # stubs: metal 2 from the terminal to the net's track, via2 there
     set h [expr {$STUB/2}]
@@ -599,6 +660,9 @@ proc lay::drawroutes {trackYlist ext} {
     set order $spineorder
     foreach net [lsort [array names chans]] { if {[lsearch $order $net] < 0} { lappend order $net } }
     set taken {}
+    set taken4 {}
+    variable spl
+    array set spl {}
     set nrow [llength $ext]
     foreach net $order {
         if {![info exists chans($net)]} continue
@@ -614,6 +678,29 @@ proc lay::drawroutes {trackYlist ext} {
         set ys {}
         foreach k $ckeys($net) { lappend ys $trackY($k) }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 80}]; set y2 [expr {[tcl::mathfunc::max {*}$ys] + 80}]
+        if {$c1 >= 1} {
+            # a local spine on metal 4, over the rows at the median of the net's stubs: metal 4
+            # is free above channel 0 (the capacitors' plates are in the row over it)
+            set xs {}
+            foreach k $ckeys($net) { set xs [concat $xs $span($k)] }
+            set xs [lsort -integer $xs]
+            set x0 [expr {2 * ([lindex $xs [expr {[llength $xs] / 2}]] / 2)}]
+            for {set k 0} {1} {incr k} {
+                set x [expr {$x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * $M4PITCH}]
+                set ok 1
+                foreach t $taken4 {
+                    lassign $t tx ty1 ty2 tq
+                    set need [expr {$tq || [lay::isquiet $net] ? 4 * $SPINE : $M4PITCH}]
+                    if {abs($tx - $x) < $need && $y1 < $ty2 && $ty1 < $y2} { set ok 0; break }
+                }
+                if {$ok} break
+            }
+            set spx($net) $x
+            set spl($net) m4
+            lappend taken4 [list $x $y1 $y2 [lay::isquiet $net]]
+            continue
+        }
+        set spl($net) m2
         for {set k 1} {1} {incr k} {
             set x [expr {$where eq "left" ? $L - 200 - $k*$SPINE : $R + 200 + $k*$SPINE}]
             set ok 1
@@ -636,25 +723,31 @@ proc lay::drawroutes {trackYlist ext} {
         if {[info exists spx($net)]} { lappend xs $spx($net) }
         set a [expr {[tcl::mathfunc::min {*}$xs] - 40}]
         set b [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+        # at least metal 3's minimum area (0.24 um2: 0.71 um of track)
+        if {$b - $a < 150} { set a [expr {($a + $b) / 2 - 76}]; set b [expr {$a + 152}] }
         foreach {a2 b2 n2} [expr {[info exists used($trackY($k))] ? $used($trackY($k)) : {}}] {
             if {$a < $b2 + 60 && $a2 < $b + 60} { error "nets $net and $n2 overlap on a shared track in channel $c" }
         }
         lappend used($trackY($k)) $a $b $net
         rect m3 $a [expr {$trackY($k)-$th}] $b [expr {$trackY($k)+$th}]
         lay::addlen $net [expr {$b - $a - 80}]
-        if {[info exists spx($net)]} { lay::via via2 $spx($net) $trackY($k) }
+        if {[info exists spx($net)]} {
+            lay::via [expr {$spl($net) eq "m4" ? "via3" : "via2"}] $spx($net) $trackY($k)
+        }
     }
     foreach net [array names spx] {
         set ys {}
         foreach k $ckeys($net) { lappend ys $trackY($k) }
         set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+        set hw [expr {$spl($net) eq "m4" ? 33 : $h}]
+        if {$y2 - $y1 < 80} { set y1 [expr {($y1 + $y2) / 2 - 40}]; set y2 [expr {$y1 + 80}] }
         if {$y2 > $y1} {
-            rect m2 [expr {$spx($net)-$h}] [expr {$y1-40}] [expr {$spx($net)+$h}] [expr {$y2+40}]
+            rect $spl($net) [expr {$spx($net)-$hw}] [expr {$y1-40}] [expr {$spx($net)+$hw}] [expr {$y2+40}]
             lay::addlen $net [expr {$y2 - $y1}]
         }
         if {[lsearch $ports $net] >= 0} {
-            box values [expr {$spx($net)-$h}] [expr {$y1-40}] [expr {$spx($net)+$h}] [expr {$y1+40}]
-            magic::label $net c m2
+            box values [expr {$spx($net)-$hw}] [expr {$y1-40}] [expr {$spx($net)+$hw}] [expr {$y1+40}]
+            magic::label $net c $spl($net)
             magic::port make
         }
     }
