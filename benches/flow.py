@@ -12,10 +12,18 @@ corners). In $SIGNOFF_DIR/flow (build/flow when run by hand), emptied first:
        fast  sky130_fd_sc_hd__ff_n40C_1v95: hold (and setup, printed);
      the same two views the flow repaired with (flow/config.mk says why these two);
   3. route violations from the flow's detailed-routing log: its last DRC count and the antenna
-     check after it (violating nets), with the DRC report checked against the count.
+     check after it (violating nets), with the DRC report checked against the count;
+  4. the logic's power, an estimate: OpenSTA's report_power on the same routed netlist and
+     parasitics at the typical Liberty (sky130_fd_sc_hd__tt_025C_1v80), with the SDC's four
+     clocks (ref_clk, div, early, late) set to the 80 MHz reference's period, 12.5 ns (div is
+     the line divided by 8, 80 MHz at 640 MHz), and the tool's default switching activity on
+     every other net (no simulated activity: early and late, which pulse only off lock, are
+     counted as clocks toggling every period, so the figure errs high). A timing run of its
+     own, after the two above, which it does not touch.
 Prints setup_slack_slow_ns, hold_slack_fast_ns, route_violations, then setup_slack_fast_ns,
 hold_slack_slow_ns, drc_violations, antenna_nets, antenna_pins, core_area_um2, cell_area_um2,
-instances. Exits non-zero when the flow or a timing run fails, a report or log it reads is
+instances, power_logic_mw, power_logic_internal_mw, power_logic_switching_mw,
+power_logic_leakage_mw. Exits non-zero when the flow or a timing run fails, a report or log it reads is
 missing or garbled, the parasitics leave a net unannotated, or the SDC names nothing.
 """
 import json
@@ -32,6 +40,9 @@ CORNERS = (("slow", "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
            ("fast", "sky130_fd_sc_hd__ff_n40C_1v95.lib"))
 DESIGN = ("sky130hd", "tervane_logic", "base")     # PLATFORM, DESIGN_NICKNAME, FLOW_VARIANT
 ENDPOINTS = 100000                                  # paths a group in the endpoint tables
+POWER_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"     # the typical view, for the power estimate
+POWER_CLOCKS = ("ref_clk", "div", "early", "late")  # the SDC's clocks, all at the reference's
+POWER_PERIOD_NS = 12.5                              # period: 80 MHz (div: 640 MHz / 8)
 
 
 class BenchError(Exception):
@@ -154,6 +165,57 @@ def sta_problems(text):
     return [ln for ln in text.splitlines() if re.match(r"^(Error|Warning)\b", ln)]
 
 
+_POWER_ROW = re.compile(r"^(Sequential|Combinational|Clock|Macro|Pad|Total)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+)%)?\s*$")
+
+
+def power_report(text):
+    """OpenSTA's report_power (one corner) -> {'internal', 'switching', 'leakage', 'total'} in W,
+    from its Total line. Every group row and the Total row must read as four numbers; the
+    Total's parts must add up to its total, and the groups' totals to it, within 1 %; one table
+    only. A missing, doubled or garbled table raises."""
+    tables = len(re.findall(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$", text, re.MULTILINE))
+    if tables != 1:
+        raise BenchError("the power run holds %d report_power tables (one expected)" % tables)
+    body = text[re.search(r"^Group\s+Internal", text, re.MULTILINE).start():]
+    groups, total = {}, None
+    for line in body.splitlines()[2:]:
+        if re.match(r"^-+\s*$", line):
+            continue
+        m = _POWER_ROW.match(line)
+        if not m:
+            if total is not None:
+                break           # the shares line under Total, or what follows the table
+            raise BenchError("a report_power row does not read: %r" % line)
+        try:
+            vals = [float(m.group(k)) for k in range(2, 6)]
+        except ValueError:
+            raise BenchError("a report_power row holds a value that is not a number: %r" % line) from None
+        if not all(v >= 0 and v == v and v != float("inf") for v in vals):
+            raise BenchError("a report_power row holds a negative or non-finite value: %r" % line)
+        if m.group(1) == "Total":
+            total = vals
+        else:
+            groups[m.group(1)] = vals
+    if total is None or not groups:
+        raise BenchError("the report_power table has no Total row or no group rows")
+    internal, switching, leakage, tot = total
+    tol = 0.01 * tot + 1e-12
+    if abs(internal + switching + leakage - tot) > tol:
+        raise BenchError("report_power's Total parts (%g + %g + %g) do not add up to %g"
+                         % (internal, switching, leakage, tot))
+    if abs(sum(g[3] for g in groups.values()) - tot) > tol:
+        raise BenchError("report_power's groups do not add up to its Total %g" % tot)
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": tot}
+
+
+def clock_periods(text):
+    """report_clock_properties -> {clock: period in ns}; a table with no clock raises."""
+    got = re.findall(r"^(\S+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s*$", text, re.MULTILINE)
+    if not got:
+        raise BenchError("no clock table in the power run")
+    return {name: float(period) for name, period, _, _ in got}
+
+
 # ---------------- running ----------------
 
 # Lists the unannotated drivers, then counts those whose net reaches another pin or a port (an
@@ -205,6 +267,54 @@ def sta_script(corner_lib, folder, sdc):
         "report_checks -path_delay max -group_path_count 3 -format full_clock -digits 4",
         "report_checks -path_delay min -group_path_count 3 -format full_clock -digits 4",
         "exit", ""])
+
+
+def power_script(lib, folder, sdc):
+    """The power run: the routed design as timed above, its clocks at POWER_PERIOD_NS."""
+    res = folder / "work/results" / "/".join(DESIGN)
+    clocks = ["create_clock -name %s -period %g [get_ports %s]" % (c, POWER_PERIOD_NS, c)
+              for c in POWER_CLOCKS]
+    return "\n".join([
+        "set ::clock_tree_built 1",
+        "read_liberty {%s}" % lib,
+        "read_verilog {%s}" % (res / "6_final.v"),
+        "link_design tv_logic",
+        "read_sdc {%s}" % sdc,
+        "read_spef {%s}" % (res / "6_final.spef"),
+        ANNOTATION_TCL,
+        "# the SDC's clocks at the 80 MHz reference's period; every other net at the tool's",
+        "# default activity"] + clocks + [
+        "set_propagated_clock [all_clocks]",
+        "report_clock_properties",
+        "report_power -digits 6",
+        "exit", ""])
+
+
+def logic_power(lib, folder):
+    """The power run (power_script) -> power_report's figures, in W."""
+    script = folder / "sta_power.tcl"
+    script.write_text(power_script(lib, folder, ROOT / "flow/constraint.sdc"))
+    p = subprocess.run(["sta", "-no_splash", "-exit", str(script)], stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    out = folder / "sta_power.log"
+    out.write_text(p.stdout)
+    if p.returncode != 0:
+        raise BenchError("OpenSTA exited %d in the power run (see %s)" % (p.returncode, out))
+    bad = sta_problems(p.stdout)
+    if bad:
+        raise BenchError("OpenSTA in the power run: %s (see %s)" % (bad[0], out))
+    n_un = unannotated(p.stdout)
+    if n_un:
+        raise BenchError("%d drivers without parasitics in the power run (see %s)" % (n_un, out))
+    periods = clock_periods(p.stdout)
+    for c in POWER_CLOCKS:
+        if abs(periods.get(c, -1) - POWER_PERIOD_NS) > 1e-6:
+            raise BenchError("the power run's clock %s has period %s ns, not %g (see %s)"
+                             % (c, periods.get(c), POWER_PERIOD_NS, out))
+    pw = power_report(p.stdout)
+    log("power (%s, clocks at %g ns, default activity): %.4f mW (see %s)"
+        % (Path(lib).name, POWER_PERIOD_NS, pw["total"] * 1e3, out))
+    return pw
 
 
 def split_reports(text):
@@ -259,6 +369,9 @@ def main():
     for n, f in libs:
         if not f.is_file():
             raise BenchError("no %s Liberty: %s" % (n, f))
+    power_lib = Path(pdk) / LIB_DIR / POWER_LIB
+    if not power_lib.is_file():
+        raise BenchError("no typical Liberty for the power estimate: %s" % power_lib)
 
     env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
     log("flow: flow/run.sh %s (NUM_CORES=%s); log %s" % (folder / "work", env["NUM_CORES"], folder / "flow.log"))
@@ -280,6 +393,7 @@ def main():
     core, cells, count = area((logs / "6_report.json").read_text())
 
     slack = {n: time_corner(n, str(f), folder) for n, f in libs}
+    pw = logic_power(str(power_lib), folder)
 
     print("setup_slack_slow_ns = %.4f" % slack["slow"][0])
     print("hold_slack_fast_ns = %.4f" % slack["fast"][1])
@@ -292,6 +406,11 @@ def main():
     print("core_area_um2 = %.1f" % core)
     print("cell_area_um2 = %.1f" % cells)
     print("instances = %d" % count)
+    # an estimate from the tool's default switching activity (see the module's text, step 4)
+    print("power_logic_mw = %.4f" % (pw["total"] * 1e3))
+    print("power_logic_internal_mw = %.4f" % (pw["internal"] * 1e3))
+    print("power_logic_switching_mw = %.4f" % (pw["switching"] * 1e3))
+    print("power_logic_leakage_mw = %.6f" % (pw["leakage"] * 1e3))
     return 0
 
 

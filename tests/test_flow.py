@@ -119,3 +119,40 @@ def test_timing_run_problems():
            "Error 100: sta.tcl line 1, unsupported object type Port.\nworst slack max 0.1\n"
     assert len(flow.sta_problems(text)) == 2
     assert flow.sta_problems(read("flow_sta_pos.txt")) == []
+
+
+def test_logic_power_from_report_power():
+    pw = flow.power_report(read("flow_power.txt"))
+    assert pw["total"] == pytest.approx(3.215991e-3)
+    assert pw["internal"] == pytest.approx(2.106126e-3)
+    assert pw["switching"] == pytest.approx(1.109858e-3)
+    assert pw["leakage"] == pytest.approx(7.413062e-9)
+    periods = flow.clock_periods(read("flow_power.txt"))
+    assert periods == {"ref_clk": 12.5, "div": 12.5, "early": 12.5, "late": 12.5}
+
+
+def test_power_report_whose_parts_do_not_add_up_fails():
+    text = read("flow_power.txt")
+    # the Total's internal part doubled: its parts no longer make its total
+    bad = text.replace("Total                2.106126e-03", "Total                4.212252e-03")
+    with pytest.raises(flow.BenchError, match="add up"):
+        flow.power_report(bad)
+    # a group's total halved: the groups no longer make the Total
+    bad = text.replace("1.020470e-03  31.7%", "0.510235e-03  31.7%")
+    with pytest.raises(flow.BenchError, match="groups"):
+        flow.power_report(bad)
+
+
+def test_garbled_missing_or_doubled_power_report_fails():
+    with pytest.raises(flow.BenchError, match="not a number"):
+        flow.power_report(read("flow_power_garbled.txt"))
+    with pytest.raises(flow.BenchError, match="0 report_power"):
+        flow.power_report("")
+    text = read("flow_power.txt")
+    with pytest.raises(flow.BenchError, match="2 report_power"):
+        flow.power_report(text + text)
+    no_total = "\n".join(ln for ln in text.splitlines() if not ln.startswith("Total"))
+    with pytest.raises(flow.BenchError):
+        flow.power_report(no_total)
+    with pytest.raises(flow.BenchError, match="no clock table"):
+        flow.clock_periods("")
