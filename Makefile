@@ -18,7 +18,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet signoff pending loop line pump bias div8 window modes model logic \
+.PHONY: all venv check test model-package datasheet signoff pending loop line pump bias div8 window modes model logic power \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -57,7 +57,7 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
-loop line pump bias div8 window modes model logic: venv
+loop line pump bias div8 window modes model logic power: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The logic's flow and its timing (no corners: it times its own slow and fast Liberty views),

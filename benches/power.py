@@ -153,7 +153,8 @@ def ring_parts(env, mdll_text=None):
 
 
 def deck(env, band, v0, tstop=TSTOP, mdll_text=None):
-    """The ring at BAND with vctl held at V0, every block on its own sensed supply."""
+    """The ring at BAND with vctl held at V0, every block on its own sensed supply: (deck text,
+    the columns it writes)."""
     lines, wires, mux, used, ports = ring_parts(env, mdll_text)
     statics = {"bias_en": 1, "inj_en": 1, "align": 0, "bypass": 0}
     for k in range(4):
@@ -212,7 +213,7 @@ def main():
     env = spice.signoff_env()
     vdd = float(env["SIGNOFF_VDD"])
     folder = Path(env["SIGNOFF_DIR"]) / "power"
-    band, v0, kt = modes.set_up_ring(env, folder / "setup")
+    band, v0, _ = modes.set_up_ring(env, folder / "setup")
     log("band %d, vctl %.5f V (the modes bench's set-up), %.0f s" % (band, v0, time.time() - t_wall))
     print("band = %d" % band)
     print("vctl_v = %.5f" % v0)

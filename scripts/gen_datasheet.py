@@ -11,7 +11,18 @@ clone CI run of commit X"). The rows, limits, units, corners and stretch flags a
 signoff/tervane.limits.toml and signoff/tervane.toml. A row with no figure in the file is printed
 as not measured. The table is the datasheet's reading of the figures; the verdict on each row is
 signoff's. A missing file, a garbled line or a value that is not a number stops the script.
+
+At its line {{POWER_ROWS}} (inside the power table) it writes the power by block of the same
+run: the whole analog top level from the row `power` of values.csv; the line, mux, divider,
+lock window, output and reference buffers and their sum from the power bench's log at each
+corner (SPEC/power/CORNER/command.log beside values.csv, its 'name = number' lines); the logic
+from the flow bench's log (SPEC/flow/*/command.log, power_logic_mw: an estimate from OpenSTA's
+default switching activity). values.csv holds the rows' figures alone, and the power by block is
+no row (the specification bounds only the whole), so the bench's printed figures are read from
+its log in the run's folder. A bench that did not run in that run reads "not measured in this
+run"; a figure printed twice, or a value that is not a number, stops the script.
 """
+import re
 import csv
 import sys
 import tomllib
@@ -132,6 +143,92 @@ def table(rows, values):
     return "\n".join(head + out)
 
 
+# The power bench's figures, in table order: (figure, block)
+POWER_BLOCKS = (("power_line_mw", "line (tv_line: five starved stages, band capacitors, taps)"),
+                ("power_mux_mw", "mux (tv_mux: select, PFD gates, force flop)"),
+                ("power_div_mw", "divider (tv_div8: TSPC Johnson /8, window)"),
+                ("power_lockwin_mw", "lock window (tv_lockwin)"),
+                ("power_outbuf_mw", "output buffer (tv_outbuf) into the serializer's input"),
+                ("power_refbuf_mw", "reference buffer (tv_refbuf) at 80 MHz"),
+                ("power_sum_mw", "the six above together"))
+POWER_SOURCE = "power bench, schematic"
+LOGIC_SOURCE = ("flow bench: OpenSTA's report_power on the routed logic with extracted "
+                "parasitics, typical Liberty (tt, 1.8 V, 25 C), clocks at 80 MHz; an estimate "
+                "from the tool's default switching activity, not a simulated one")
+
+
+def bench_figures(path, names):
+    """{name: value} of the 'name = number' lines of a bench's log for each of NAMES that it
+    prints; None when the log is missing (the bench did not run). A name printed twice, or a
+    value that is not a number, raises ValueError."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    out = {}
+    for n in names:
+        got = re.findall(r"^\s*%s\s*=\s*(\S+)\s*$" % re.escape(n), text, re.MULTILINE)
+        if len(got) > 1:
+            raise ValueError("%s: %s printed %d times" % (path, n, len(got)))
+        if got:
+            try:
+                v = float(got[0])
+            except ValueError:
+                raise ValueError("%s: %s = %r is not a number" % (path, n, got[0])) from None
+            if v != v or v in (float("inf"), float("-inf")):
+                raise ValueError("%s: %s is not finite" % (path, n))
+            out[n] = v
+    return out
+
+
+def flow_log(spec_dir):
+    """The flow bench's log in the run's folder (it runs once, with no corner), or None."""
+    logs = sorted(Path(spec_dir).glob("flow/*/command.log"))
+    if len(logs) > 1:
+        raise ValueError("%d flow bench logs under %s, expected one" % (len(logs), spec_dir))
+    return logs[0] if logs else None
+
+
+def mw(v):
+    """Three significant figures (six decimals where that would take an exponent)."""
+    t = ("%#.3g" % v).rstrip(".")
+    return ("%.6f" % v if "e" in t else t) + " mW"
+
+
+def power_rows(values, spec_dir):
+    """The generated rows of the power table: | block | tt | ss_hot | ff_cold | source |."""
+    out = []
+    top = {e[0]: e[1] for e in values.get("power", [])}
+    if top:
+        out.append("| whole analog top level in lock, output buffer and its load (limit 12 mW at "
+                   "tt) | %s | %s | %s | loop bench, lock run, schematic (row `power`) |"
+                   % tuple(mw(top[c]) if c in top else "-" for c in CORNERS))
+    else:
+        out.append("| whole analog top level in lock (limit 12 mW at tt) | not measured in this "
+                   "run | | | loop bench |")
+    names = [n for n, _ in POWER_BLOCKS]
+    per = {c: bench_figures(Path(spec_dir) / "power" / c / "command.log", names) for c in CORNERS}
+    if all(v is None for v in per.values()):
+        out.append("| line, mux, divider, lock window, output and reference buffers | not "
+                   "measured in this run | | | power bench |")
+    else:
+        for n, label in POWER_BLOCKS:
+            cells = []
+            for c in CORNERS:
+                f = per[c]
+                cells.append("-" if f is None else (mw(f[n]) if n in f else "not measured"))
+            out.append("| %s | %s | %s | %s | %s |" % (label, cells[0], cells[1], cells[2],
+                                                       POWER_SOURCE))
+    fl = flow_log(spec_dir)
+    f = bench_figures(fl, ["power_logic_mw"]) if fl else None
+    if f and "power_logic_mw" in f:
+        out.append("| logic (tv_logic, routed), estimate | %s | - | - | %s |"
+                   % (mw(f["power_logic_mw"]), LOGIC_SOURCE))
+    else:
+        out.append("| logic (tv_logic, routed) | not measured in this run | | | flow bench |")
+    return "\n".join(out)
+
+
 def main(argv):
     if len(argv) not in (3, 4):
         sys.exit(__doc__)
@@ -142,11 +239,14 @@ def main(argv):
     if stray:
         raise ValueError("figures of rows not in the configuration: %s" % ", ".join(stray))
     tmpl = (ROOT / "doc/datasheet.in.md").read_text()
-    if tmpl.count("{{ROWS}}") != 1 or tmpl.count("{{RUN}}") < 1:
-        raise ValueError("doc/datasheet.in.md needs one {{ROWS}} line and a {{RUN}}")
+    if (tmpl.count("{{ROWS}}") != 1 or tmpl.count("{{RUN}}") < 1
+            or tmpl.count("{{POWER_ROWS}}") != 1):
+        raise ValueError("doc/datasheet.in.md needs one {{ROWS}} line, one {{POWER_ROWS}} line "
+                         "and a {{RUN}}")
     head = ("<!-- GENERATED by scripts/gen_datasheet.py from doc/datasheet.in.md and the figures "
             "of %s; edit those, not this file. -->\n" % argv[2])
-    text = head + tmpl.replace("{{RUN}}", argv[2]).replace("{{ROWS}}", table(rows, values))
+    text = head + tmpl.replace("{{RUN}}", argv[2]).replace("{{ROWS}}", table(rows, values)) \
+        .replace("{{POWER_ROWS}}", power_rows(values, Path(argv[1]).parent))
     out = Path(argv[3]) if len(argv) == 4 else ROOT / "doc/datasheet.md"
     out.write_text(text)
     print("wrote %s (%d rows, %d measured)" % (out, len(rows),

@@ -81,3 +81,50 @@ def test_a_short_line_stops_it(tmp_path):
 def test_the_configuration_rows_all_have_limits():
     rows = gd.load_rows([ROOT / p for p in gd.CONFIGS])
     assert {"spo", "spur", "half_period", "window_path"} <= {r["name"] for r in rows}
+
+
+RUN = ROOT / "tests/cases/datasheet_run"
+
+
+def test_power_rows_read_the_run_folder():
+    values = gd.load_values(RUN / "values.csv")
+    text = gd.power_rows(values, RUN)
+    lines = text.splitlines()
+    top = lines[0]
+    assert "| 4.14 mW | 3.29 mW | - |" in top and "row `power`" in top
+    line = [ln for ln in lines if ln.startswith("| line ")][0]
+    # tt read, ss_hot's bench did not run, ff_cold's stopped after the mux
+    assert "| 2.42 mW | - | 3.47 mW |" in line
+    mux = [ln for ln in lines if ln.startswith("| mux ")][0]
+    assert "| 0.245 mW | - | 0.259 mW |" in mux
+    div = [ln for ln in lines if ln.startswith("| divider ")][0]
+    assert "| 0.262 mW | - | not measured |" in div
+    ref = [ln for ln in lines if ln.startswith("| reference buffer ")][0]
+    assert "| 0.0147 mW |" in ref
+    logic = [ln for ln in lines if ln.startswith("| logic ")][0]
+    assert "| 3.22 mW |" in logic and "estimate" in logic and "default switching activity" in logic
+    assert sum(1 for ln in lines if "power bench, schematic" in ln) == 7
+
+
+def test_power_rows_of_a_run_without_the_benches_say_so(tmp_path):
+    text = gd.power_rows({}, tmp_path)
+    assert text.count("not measured in this run") == 3
+
+
+def test_a_power_figure_that_is_garbled_or_printed_twice_stops_it(tmp_path):
+    (tmp_path / "power" / "tt").mkdir(parents=True)
+    log = tmp_path / "power" / "tt" / "command.log"
+    log.write_text("power_line_mw = 2.4O\n")
+    with pytest.raises(ValueError, match="not a number"):
+        gd.power_rows({}, tmp_path)
+    log.write_text("power_line_mw = 2.4\npower_line_mw = 2.5\n")
+    with pytest.raises(ValueError, match="2 times"):
+        gd.power_rows({}, tmp_path)
+    log.write_text("power_line_mw = nan\n")
+    with pytest.raises(ValueError, match="not finite"):
+        gd.power_rows({}, tmp_path)
+
+
+def test_the_template_holds_the_power_rows_once():
+    tmpl = (ROOT / "doc/datasheet.in.md").read_text()
+    assert tmpl.count("{{POWER_ROWS}}") == 1 and tmpl.count("{{ROWS}}") == 1

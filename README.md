@@ -164,11 +164,13 @@ From the repository's root (every Python target first makes the project's enviro
   corners (slow-cold, fast-hot at low supply, and the transistors against the opposite passives)
   and writes `doc/crossings.md`, its table of the rows met and missed, with every failure.
 - One bench at one corner while designing: `make BENCH CORNER=ss_hot` with BENCH one of `line`,
-  `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `logic` (no corners), `flow` (no
-  corners: the logic through the stock OpenROAD flow, then its slack at the slow and fast Liberty
-  views; `flow/run.sh` alone runs the flow into `build/flow`).
+  `window`, `modes`, `model`, `loop`, `pump`, `bias`, `div8`, `power` (each block of the ring on
+  its own sensed supply, in lock at 640 MHz), `logic` (no corners), `flow` (no corners: the logic
+  through the stock OpenROAD flow, then its slack at the slow and fast Liberty views and its
+  power estimate at the typical one; `flow/run.sh` alone runs the flow into `build/flow`).
 - `make datasheet VALUES=.../values.csv RUN="..."` writes `doc/datasheet.md` from a sign-off run's
-  figures and `doc/datasheet.in.md`; the integration note is `doc/integration.md`.
+  figures and `doc/datasheet.in.md` (the power by block from the power and flow benches' logs
+  beside values.csv in the same run); the integration note is `doc/integration.md`.
 - The model alone, for a chip team: `pip install ./model` gives `tervane_model` (model/README.md);
   `make model-package` installs it so in a fresh environment and runs its worked example (CI runs it).
 
@@ -186,7 +188,7 @@ unmet rows and unbuilt parts, which CI prints.
 | path | what |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `tv_mdll.spice` is the top level |
-| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, model, loop, logic, flow), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
+| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, power, model, loop, logic, flow), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
 | `model/` | `tervane_model`, the edge-by-edge model (numpy and scipy only), with its `pyproject.toml` and README |
 | `rtl/` | the logic, SystemVerilog, one module a file (`tv_logic` top) |
 | `flow/` | the logic's flow: `run.sh` (the kit's stock OpenROAD flow, sky130hd), `config.mk`, `constraint.sdc`, the flow's hooks |

@@ -24,19 +24,24 @@ at that corner (the pump note, "Open"); the window's path difference at ss_hot a
 logic's hold slack; the stretch range margin at the bottom at ff_cold. The stretch row on supply
 ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
 
-## Power by block (tt)
+## Power by block
 
-Figures of {{RUN}}, unless the source names another run.
+Figures of {{RUN}}, unless the source names another run. The power bench runs the ring as the
+top level wires it (line, mux, divider, lock window, output buffer into the serializer's input,
+reference buffer fed 80 MHz), in lock at 640 MHz with vctl held by a source and the pump side
+left out, each block's supply pin on a source of its own, averaged over two reference periods
+of whole output periods; a block's figure is what its own pin draws, the nodes it drives
+included. It runs at all three corners; the specification bounds only the whole, at tt. The logic's figure is an
+estimate: OpenSTA's default switching activity on the routed netlist, with its four clocks
+(reference, divided line, the lock window's two flags) toggling at 80 MHz, so it errs high (the
+flags pulse only off lock); no simulated activity stands behind it.
 
-| block | power | source |
-|---|---|---|
-| whole analog top level in lock, output buffer and its load | 4.14 mW (limit 12) | loop bench, lock run, schematic |
-| pump with its op-amp, the larger of its two DC states (UP on, DN on) over 0.4-1.3 V | 0.85 mW (at 1.06 V) | pump bench, schematic |
-| bias, after start-up | 0.057 mW | bias bench, schematic |
-| lock window | 0.030 mW | modes bench, schematic |
-| ladder (tv_vcinit), on during search and holds only | 0.33 mW (181 uA) | the small-blocks note's vcinit deck on commit 30a7f57, schematic |
-| line, mux, divider, reference and output buffers | not measured apart (the rest of the 4.14 mW) | - |
-| logic | not measured (the flow gives area and timing, not power) | - |
+| block | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+{{POWER_ROWS}}
+| pump with its op-amp, the larger of its two DC states (UP on, DN on) over 0.4-1.3 V | 0.85 mW (at 1.06 V) | - | - | pump bench, schematic |
+| bias, after start-up | 0.057 mW | - | - | bias bench, schematic |
+| ladder (tv_vcinit), on during search and holds only | 0.33 mW (181 uA) | - | - | the small-blocks note's vcinit deck on commit 30a7f57, schematic |
 
 ## Area by block
 

@@ -937,3 +937,62 @@ commit; not design failures of the circuit, kept as the measurements' own):
    netlist "configured", which the generator mapped to the model. Fix: rows of the flow bench read
    "the logic's routed layout".
 
+
+## Power by block
+
+The power bench (`python3 -m benches.power`: the ring as tv_mdll wires it, pump side left out,
+vctl held by a source, each block's vdd pin on a 0 V-sensed source of its own, in lock at 640 MHz,
+averaged over 16 whole output periods between interpolated clkout crossings) and the flow bench's
+power run (OpenSTA's report_power on the routed logic with its extracted parasitics, Liberty
+sky130_fd_sc_hd__tt_025C_1v80, the SDC's four clocks set to 12.5 ns, the tool's default switching
+activity elsewhere). Runs: `signoff sim signoff/tervane.toml power --corner C` on commit 3e7bb6e,
+ss_hot, ff_cold then tt, one after another (two ngspice processes in the band and vctl set-up,
+one in the power run); `signoff sim signoff/tervane.toml flow` on commit 9d6e080 (two threads).
+8 cores, other engineers' work beside (load average about 3 to 3.5).
+
+| figure (mW) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| line | 2.4248 | 1.8410 | 3.4719 |
+| mux | 0.2448 | 0.2326 | 0.2585 |
+| divider | 0.2619 | 0.2445 | 0.2822 |
+| lock window | 0.0294 | 0.0276 | 0.0316 |
+| output buffer (serializer load driven) | 0.1748 | 0.1601 | 0.1907 |
+| reference buffer (80 MHz) | 0.0147 | 0.0136 | 0.0161 |
+| sum of the six | 3.1504 | 2.5194 | 4.2511 |
+| band, vctl (the modes bench's set-up) | 11, 0.86304 V | 13, 0.87421 V | 6, 0.84987 V |
+| wall time | 99 s (83 s on the first run, same figures) | 92 s | 79 s |
+
+Schematic. Every run read 8 output edges a reference period and 640.0 MHz over its window. The
+lock window's 0.0294 mW agrees with the modes bench's own reading (0.030 mW). Against the loop
+bench's whole top level in lock (4.14 / 3.29 / 5.74 mW, fresh-clone CI run of b8ec284) the ring
+is 76 / 77 / 74 %; the rest is the pump (0.85 mW in its larger DC state at tt), the bias, the
+PFD and their loads. The line alone is 77 % of the ring. The reset gate of the top level draws
+leakage only in lock (at most 16 nW, ss_hot).
+
+The logic: 3.216 mW (internal 2.106, switching 1.110, leakage 0.000007), flow bench, 4 min 20 s;
+its slack, violations and areas read as before (setup 0.1386 ns slow, hold 0.0921 ns fast, 0
+violations, 2,218 instances), so the added run left the flow's results alone. An estimate, and
+high: the tool's default activity toggles every net it cannot trace at a fixed rate, and the lock
+window's flags (early, late) count as clocks toggling every 12.5 ns where in lock they do not
+toggle at all. It is not in the specification's power row, which bounds the analog blocks.
+
+Met on the way:
+
+1. **The figures cannot go through values.csv.** Cause: signoff writes a row's figure there and
+   nothing else; the power by block has no limit in the specification, so it is no row. Fix: the
+   datasheet's generator reads the power and flow benches' printed figures from their logs beside
+   values.csv in the same run (`spec/power/CORNER/command.log`, `spec/flow/*/command.log`), and
+   says "not measured in this run" where a bench did not run.
+2. **The flow's own report_power is not the figure.** The stock flow's final report prints power
+   at the slow and fast views (3.06 / 4.55 mW) with the SDC's clocks at 100 MHz, the timing
+   constraints' fastest reference. Fix: a power run of the bench's own at the typical view with
+   the clocks at 80 MHz, after the two timing runs.
+3. **The known-answer test read 0.3-0.8 % off.** Cause: a rectangular test current, sampled, is
+   integrated by trapezoids that smear each step over a sample. Fix: a sinusoidal supply current,
+   whose mean over whole periods is exact (the test holds it to 1e-4, and a window half a period
+   longer reads 0.7 % off).
+4. **The ring's phase error in the power run reads 12.0 ps (tt) and 14.5 ps (ff_cold), not the
+   set-up's 2 ps.** Cause: the set-up puts the free ring's first 8th edge after a restart on the
+   reference; with injection on every period the ring's own edge settles a little elsewhere at
+   the same vctl. Left: the power does not depend on it (under 1 % of a period), and the bench
+   prints it (`lock_error_max_ps`).
