@@ -947,7 +947,8 @@ power run (OpenSTA's report_power on the routed logic with its extracted parasit
 sky130_fd_sc_hd__tt_025C_1v80, the SDC's four clocks set to 12.5 ns, the tool's default switching
 activity elsewhere). Runs: `signoff sim signoff/tervane.toml power --corner C` on commit 3e7bb6e,
 ss_hot, ff_cold then tt, one after another (two ngspice processes in the band and vctl set-up,
-one in the power run); `signoff sim signoff/tervane.toml flow` on commit 9d6e080 (two threads).
+one in the power run), and tt again on commit 1fb9fa7 (comments only changed; the same figures
+to the last digit, 96 s); `signoff sim signoff/tervane.toml flow` on commit 9d6e080 (two threads).
 8 cores, other engineers' work beside (load average about 3 to 3.5).
 
 | figure (mW) | tt | ss_hot | ff_cold |
