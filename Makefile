@@ -19,7 +19,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet signoff pending layout layout-plot loop line pump bias div8 window modes model logic pfdcp \
+.PHONY: all venv check test model-package datasheet signoff pending layout layout-plot loop line pump bias div8 window modes model logic power pfdcp \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -80,7 +80,7 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
-loop line pump bias div8 window modes model logic: venv
+loop line pump bias div8 window modes model logic power: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The drawn PFD and pump's own bench (its null), on its configuration (signoff/pfdcp.toml).
