@@ -68,6 +68,10 @@ XCD5 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD6 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD7 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD8 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* bleeder: 0.5 mA from vr (res_high_po, 3.4 kohm), so the pass device is never near off while
+* the ring is held (force): without it the gate rose to off, and when the ring started from rest
+* its 1.5-3.5 mA pulled vr down to 1.39 V for 10 ns (tt, band 15) while the OTA slewed the gate
+XRBL vr vss vss sky130_fd_pr__res_high_po w=1 l=10.6
 * wire estimates: the OTA's output to the pass devices (30 um), the reference and feedback nodes
 Cwng ng vss 5f
 Cwvf vfb vss 2f
