@@ -14,18 +14,20 @@
 * the rejection at 1 MHz is the loop's: the ripple through the pass device's gds over the loop
 * gain.
 *
-* Loop. One stage: the OTA's output (about 0.7 Mohm) into the pass device's gate (about 0.4 pF) is
-* the dominant pole near 0.6 MHz; DC loop gain about 40 (the OTA's 120 times the pass device's
-* gm / (gds + load) of about 0.3 in triode), so the ripple on vr at 1 MHz is about 1/25 of vdd's;
-* the second pole, the load and the pass device's gds (about 20 mS) into the 15 pF on vr, lies
-* near 200 MHz, far beyond the loop's unity gain (about 20 MHz).
+* Loop. One stage: the OTA's output into the pass device's gate (about 0.4 pF) is the dominant
+* pole; the pass device in triode has gm / (gds + load) of about 0.3, so the OTA's gm sets the loop
+* gain at 1 MHz (tail 48 uA: at 12 uA vr kept 0.135 of vdd's ripple at 1 MHz, tt, 1.5 mA load, AC).
+* The second pole, the load and the pass device's gds (about 20 mS) into the 15 pF on vr, lies
+* near 200 MHz; the response peaks 1.13-1.20 near 40-50 MHz (AC, 1.15 kohm load, three corners).
+* vr / vdd at 1 MHz (AC, 1.15 kohm and the bleeder): 0.14 tt, 0.19 ss_hot, 0.10 ff_cold. Own
+* current 0.50 mA at tt (0.40 ss_hot, 0.62 ff_cold), nearly all the bleeder's.
 *
 * Ports: vdd, vss; vr, the ring's supply (tv_line and tv_mux).
-* Start-up: the reference settles with the filter's 2 us after vdd rises (not built: a switch
+* Start-up: the reference settles with the filter's 4 us after vdd rises (not built: a switch
 * that presets it).
 .subckt tv_ldo vdd vss vr
 * reference: vdd divided 24 / 50 by xhigh_po (2 kohm/sq, 0.35 um wide; 1.04 and 0.96 Mohm), into
-* 4 pF of MIM (two 32 x 32 um): Thevenin 0.5 Mohm, corner 80 kHz, 1/12.6 of the ripple at 1 MHz
+* 8 pF of MIM (four 32 x 32 um): Thevenin 0.5 Mohm, corner 40 kHz, 1/25 of the ripple at 1 MHz
 XRA vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=182
 XRB vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=168
 XCR1 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -39,9 +41,9 @@ XRD vfb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 * common-mode change of the pair's current, which the pair rejects)
 XRBI vdd nb vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
 XMB nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail, 2x the diode: 12 uA
+* tail, 8x the diode: 48 uA (the loop gain at 1 MHz; see the header)
 XMT nt nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* input pair (L = 0.5 for gain; weak inversion at 6 uA each): vfb on the diode side, vref on the
+* input pair (L = 0.5 for gain; weak inversion at 24 uA each): vfb on the diode side, vref on the
 * output side, so vr falling pulls the pass device's gate down (on harder)
 XM1 nd vfb nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 ng vref nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
