@@ -19,8 +19,8 @@
 * gain at 1 MHz (tail 48 uA: at 12 uA vr kept 0.135 of vdd's ripple at 1 MHz, tt, 1.5 mA load, AC).
 * The second pole, the load and the pass device's gds (about 20 mS) into the 15 pF on vr, lies
 * near 200 MHz; the response peaks 1.13-1.20 near 40-50 MHz (AC, 1.15 kohm load, three corners).
-* vr / vdd at 1 MHz (AC, 1.15 kohm and the bleeder): 0.14 tt, 0.19 ss_hot, 0.10 ff_cold. Own
-* current 0.50 mA at tt (0.40 ss_hot, 0.62 ff_cold), nearly all the bleeder's.
+* vr / vdd at 1 MHz (AC, 1.15 kohm and the bleeder): 0.13 tt, 0.19 ss_hot, 0.10 ff_cold. Own
+* current 0.45 mA at tt (0.37 ss_hot, 0.55 ff_cold), nearly all the bleeder's.
 *
 * Ports: vdd, vss; vr, the ring's supply (tv_line and tv_mux).
 * Start-up: the reference settles with the filter's 4 us after vdd rises (not built: a switch
@@ -70,11 +70,21 @@ XCD5 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD6 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD7 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD8 vr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* bleeder: 0.5 mA from vr (res_high_po, 3.4 kohm), so the pass device is never near off while
-* the ring is held (force): without it the gate rose to off, and when the ring started from rest
-* its 1.5-3.5 mA pulled vr down to 1.39 V for 10 ns (tt, band 15) while the OTA slewed the gate
-XRBL vr vss vss sky130_fd_pr__res_high_po w=1 l=10.6
+* bleeder: about 0.5 mA from vr, a mirror of the OTA's bias diode (4 x 40 um against its 2 um),
+* so the pass device is never near off while the ring is held (force): without it the gate rose
+* to off, and when the ring started from rest its 1.5-3.5 mA pulled vr down to 1.39 V for 10 ns
+* (tt, band 15) while the OTA slewed the gate. (A 3.4 kohm res_high_po in its place stopped the
+* ring runs at their first time step, 'timestep too small', tt, band 12.)
+XMBL1 vr nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBL2 vr nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBL3 vr nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMBL4 vr nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * wire estimates: the OTA's output to the pass devices (30 um), the reference and feedback nodes
 Cwng ng vss 5f
 Cwvf vfb vss 2f
+* the OTA's inner nodes, 5 um each (without them the tail node nt, high impedance while the
+* pair is off, stopped a ring run at its first step: 'timestep too small', tt, band 12)
+Cwnt nt vss 1f
+Cwnd nd vss 1f
+Cwnb nb vss 1f
 .ends tv_ldo
