@@ -937,3 +937,57 @@ commit; not design failures of the circuit, kept as the measurements' own):
    netlist "configured", which the generator mapped to the model. Fix: rows of the flow bench read
    "the logic's routed layout".
 
+
+## The ring's supply
+
+The stretch row supply_jitter (at most 50 ps peak to peak for 20 mV of 1 MHz ripple, tt) was
+missed at 226.2 ps with the ring on vdd (the supply bench; the line as it stood is the first
+attempt). Two more were built and measured on transistors (schematic). Every period sensitivity
+below comes from `benches/dev/ring_supply.py` (the line bench's ring, tv_mux into tv_line, at a
+fixed band and vctl; its supply stepped +-20 mV for 30 ns each, or a 1 MHz sine of 20 mV for 1 us
+with the periods fitted to it, `--sine`), on commits 53f7f88 to 750d9ab, one ngspice thread a
+run, two at a time, about 30 s a step run and 6-7 min a sine run on 8 cores shared with three
+other engineers' benches (load 4-6).
+
+1. **Where the sensitivity sits** (tt, band 11, 0.87 V, 641 MHz): the whole ring -1.569 ps/mV
+   (the steps and the sine agree to the fourth digit); with the line on a clean supply and only
+   the mux on the stepped one, -0.238; with the floor devices' gates (XMNS0, XMNB0) on a clean
+   supply, -1.405. So the lightly starved stages carry it: their own devices, not the starving
+   current, set the delay. A supply-compensated vctl would have to move -1.78 mV a mV of vdd
+   (the ratio of the supply's and vctl's period slopes), a ratio that follows the line gain over
+   each band's control range: not built.
+2. **Second attempt: a native follower (spice/tv_lreg.spice, kept, not in tv_mdll).** vr = vdd
+   through 1 Mohm and 2 pF into the gate of 400 um of nfet_03v3_nvt; 15 pF on vr. Its drop is
+   Vgs, 0.08-0.13 V, so its drain sits in the triode region and it passes much of the ripple:
+   vr moved 0.38 (tt), 0.65 (ss_hot), 0.25 (ff_cold) of vdd's step. Period sensitivity
+   (steps, commit 53f7f88 plus the block): tt band 11 0.87 V -0.741 ps/mV (587 MHz; 2.1x less
+   than -1.569), tt band 13 -0.555 (766 MHz); ss_hot band 13 0.896 V -1.162 against -1.560 bare
+   (1.3x); ff_cold band 6 0.98 V -0.496 against -1.437 (2.9x). Range: ss_hot band 15 1.3 V 863.2
+   MHz (915.2 bare), ff_cold band 0 0.4 V 312.2 MHz (351.6 bare). Under 5x: not put in the loop.
+3. **Third attempt: a PMOS-pass regulator (spice/tv_ldo.spice, in tv_mdll on this branch).** vr
+   held at 0.96 of vdd's mean: reference vdd / 2.08 through a divider filtered at 40 kHz, a
+   one-stage OTA (48 uA tail) on vr / 2, 200 um of PMOS pass device in triode at the 68-76 mV it
+   drops, 15 pF on vr, a 0.5 mA bleeder. vr / vdd at 1 MHz (AC, 1.15 kohm load): 0.13 tt, 0.19
+   ss_hot, 0.10 ff_cold. Period sensitivity, 1 MHz sine, before the bleeder (commit 63d93a6):
+   tt band 12 0.87 V **-0.171 ps/mV** (687 MHz; 9.2x less than the bare ring), ss_hot band 14
+   0.896 V -0.207 (705 MHz; 7.5x less than -1.560), ff_cold band 7 0.98 V -0.160 (638 MHz; 9.0x
+   less than -1.437). The bleeder raised vr / vdd at 1 MHz by a quarter (AC: 0.106 to 0.134 at
+   tt); the sine runs were not repeated on it: the supply bench measures the final circuit.
+   Range, the ring at rest for its first half: ss_hot band 15 1.3 V 863.3 MHz (meets 800, misses
+   the 880 margin row that the bare ring met at 915.2), ff_cold band 0 0.4 V 324.1 MHz; tt band 15
+   1.3 V 1118.7 MHz (final circuit; 1202.9 bare in the line bench). Own current 0.45 mA at tt
+   (0.37 ss_hot, 0.55 ff_cold), nearly all the bleeder's; about 0.8 mW more in the power row.
+4. **The regulator's droop when the ring starts from rest.** Symptom: the line bench read fmax
+   694.6 MHz at tt (commit 63d93a6; 1202.9 bare) and missed range_high. Cause: at rest (the .op
+   of a ring deck, or the force flop holding the line) the ring draws no current and the OTA
+   turns the pass device nearly off; when the ring starts, its 1.5-3.5 mA pulled vr down to 1.39
+   V for 10 ns while the OTA slewed the gate, and the line bench measures periods 2 to 8 of a
+   25 ns run. The 0.5 mA bleeder halves it (1.48 V for 5 ns, tt, band 15, commit 750d9ab); not
+   mended: a ring at rest still starts slow for its first few nanoseconds (the injected cycle
+   after align, the loop and supply benches' restart, the line bench's short runs).
+5. **A 3.4 kohm res_high_po bleeder (w = 1 um) stopped the supply bench's ring run at its first
+   time step** ('timestep too small', tt, band 12; so did w = 2.85 um). Fix: the bleeder is a
+   mirror of the OTA's bias diode (4 x 40 um nfet_01v8).
+6. **The first supply-bench start failed at once: "the model package can't be imported: No
+   module named 'scipy'".** Cause: `signoff sim` ran the bench with the system's python3. Fix:
+   the project's environment first on PATH (`PATH=build/venv/bin:$PATH signoff sim ...`).
