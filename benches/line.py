@@ -1,8 +1,7 @@
 """Line bench: the delay line closed into the ring through the mux, over every band.
 
 Ring: tv_mux out -> tv_line in, tv_line out -> tv_mux fbk; win = 0, force = 0, ref held high (so
-the force flop stays clear and the mux passes fbk); mux and line on the supply vr of tv_ldo, as
-tv_mdll powers them (the power printed is the three together). Loads are the next stages' inputs as wire-load
+the force flop stays clear and the mux passes fbk). Loads are the next stages' inputs as wire-load
 capacitors: 18 fF on each tap (the divider's clock inverter
 and window gate), 10 fF on fbk (the output
 buffer's input, beside the mux's own gates), 5 fF on ref_pd and fb_pd (the PFD), 10 fF on frcb
@@ -130,10 +129,8 @@ Rwin wins win 300
 Vfor fors vss 0
 Rfor fors force 300
 Rbyp byp vss 300
-%s* the ring's supply vr through its regulator, as tv_mdll builds it
-Xldo vdd vss vr tv_ldo
-Xmux vr vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
-Xline vr vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
+%sXmux vdd vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
+Xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 * next stages: PFD inputs, divider reset and clocks, output buffer input
 Cw1 ref_pd vss 5f
 Cw2 fb_pd vss 5f
@@ -154,8 +151,7 @@ wrdata ring.txt v(fbk) i(Vdd)
 
 
 def ring_run(env, band, vctl, folder):
-    """Simulate the ring at one point: returns (period s, mean supply power W of line, mux and
-    their regulator)."""
+    """Simulate the ring at one point: returns (period s, mean supply power W of line + mux)."""
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
     tstop, tmax = TSTOP_FIRST, TMAX
@@ -234,10 +230,8 @@ Rwin wins win 300
 Vfor fors vss PWL(0 0 13n 0 13.07n {vdd})
 Rfor fors force 300
 Rbyp byp vss 300
-%s* the ring's supply vr through its regulator, as tv_mdll builds it
-Xldo vdd vss vr tv_ldo
-Xmux vr vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
-Xline vr vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
+%sXmux vdd vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux
+Xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 Cw1 ref_pd vss 5f
 Cw2 fb_pd vss 5f
 Cw3 frcb vss 10f

@@ -49,8 +49,7 @@ VSTEP = 0.002              # V, pwl step of T(vctl): linear between PCHIP sample
 V_SPAN = 0.25              # V either side of the preset sampled into the pwl
 TMAX_DIV = 200            # largest time step T_out / 200, as the transistor loop (7.8 ps at 640 MHz;
                           # at T_out / 50 the first six errors moved by up to 0.15 ps, tt)
-KEEP_CELLS = ("tv_mux", "tv_pfd", "tv_bias", "tv_pump", "tv_loopcap", "tv_ldo")
-# tv_ldo: the mux's supply
+KEEP_CELLS = ("tv_mux", "tv_pfd", "tv_bias", "tv_pump", "tv_loopcap")
 
 
 def period_pwl(period_fn, v_lo, v_hi, step=VSTEP):

@@ -1,4 +1,4 @@
-* tv_lreg: NOT IN tv_mdll (the ring's supply is tv_ldo's): a native follower measured as a supply
+* tv_lreg: NOT IN tv_mdll: a native follower measured as a supply
 * for the ring and kept with its figures (design notes, "The ring's supply"): it left 0.37 (tt),
 * 0.63 (ss_hot) and 0.25 (ff_cold) of vdd's ripple on the ring, at most a 2.9x smaller period
 * sensitivity, because at the 0.08-0.13 V it drops its drain sits in the triode region.

@@ -21,21 +21,8 @@
 .subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en inj_en
 + align bypass div q0 q1 q2 q3 early late
 xref  vdd vss refin ref tv_refbuf
-* the ring (mux and line) on its own supply vring, held by tv_ldo at 0.96 of vdd's mean: the
-* ring's period moves -1.57 ps/mV with its supply, and the regulator keeps vdd's ripple at 1 MHz
-* off it (the specification's stretch row supply_jitter); every other block stays on vdd
-xldo  vdd vss vring tv_ldo
-xmux  vring vss ref fbk win align bypass lin ref_pd fb_pd frcb tv_mux
-* the ring's stand-in load while the force flop holds it (frcb low: start-up, align, bypass):
-* 4 x 20 / 1 um of PMOS from vring, 1.35 mA at tt (1.17 ss_hot, 1.70 ff_cold), about the ring's
-* current at 640 MHz, so tv_ldo's pass device carries it at rest and the ring starts on a settled
-* supply (without it vr fell by up to 0.25 V for 5 ns after a restart and the first reference
-* cycle's error read +546 ps, tt)
-XMDL1 vss frcb vring vring sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMDL2 vss frcb vring vring sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMDL3 vss frcb vring vring sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMDL4 vss frcb vring vring sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xline vring vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
+xmux  vdd vss ref fbk win align bypass lin ref_pd fb_pd frcb tv_mux
+xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
 xdiv  vdd vss tap1 tap2 rstd inj_en win div q0 q1 q2 q3 tv_div8
 xlw   vdd vss ref fbk taps4 win early late tv_lockwin
 xpfd  vdd vss ref_pd fb_pd win upb dn tv_pfd

@@ -145,7 +145,7 @@ def test_netlist_cells():
     pump = cfg["benches"]["pump"]
     cells = cx.bench_cells(pump, cfg, (cx.ROOT / pump["deck"]).read_text())
     assert cells == ["tv_bias", "tv_pump_opamp", "tv_pump"]          # the op-amp from inside tv_pump
-    assert cx.bench_cells(cfg["benches"]["line"], cfg) == ["tv_line", "tv_mux", "tv_ldo"]
+    assert cx.bench_cells(cfg["benches"]["line"], cfg) == ["tv_line", "tv_mux"]
     with pytest.raises(cx.CrossingError):
         cx.bench_cells({"name": "x", "command": "true", "cell": ["tv_nothing"]}, cfg)
     assert cx.instances("XB a b c tv_bias\nXM d g s b nfet w=1 l=2\n* X comment\n") == {"tv_bias", "nfet"}

@@ -109,10 +109,8 @@ def test_ring_deck_sets_band_bits_and_loads():
     assert bits == {"0": "vdd", "1": "0", "2": "vdd", "3": "0"}
     assert "Vctl vctl vss 0.850000" in deck
     assert ".include /h.spice" in deck and ".include /n.spice" in deck
-    # the ring on the regulator's supply vr, as tv_mdll powers it
-    assert "Xldo vdd vss vr tv_ldo" in deck
-    assert "Xline vr vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line" in deck
-    assert "Xmux vr vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux" in deck
+    assert "Xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line" in deck
+    assert "Xmux vdd vss ref fbk win force byp lin ref_pd fb_pd frcb tv_mux" in deck
     with pytest.raises(ValueError):
         lb.ring_deck(env, 16, 0.85, 40e-9)
 

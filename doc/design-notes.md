@@ -945,7 +945,7 @@ missed at 226.2 ps with the ring on vdd (the supply bench; the line as it stood 
 attempt). Two more were built and measured on transistors (schematic). Every period sensitivity
 below comes from `benches/dev/ring_supply.py` (the line bench's ring, tv_mux into tv_line, at a
 fixed band and vctl; its supply stepped +-20 mV for 30 ns each, or a 1 MHz sine of 20 mV for 1 us
-with the periods fitted to it, `--sine`), on commits 53f7f88 to 750d9ab, one ngspice thread a
+with the periods fitted to it, `--sine`), on commits 53f7f88 to 859a17d, one ngspice thread a
 run, two at a time, about 30 s a step run and 6-7 min a sine run on 8 cores shared with three
 other engineers' benches (load 4-6).
 
@@ -964,7 +964,7 @@ other engineers' benches (load 4-6).
    than -1.569), tt band 13 -0.555 (766 MHz); ss_hot band 13 0.896 V -1.162 against -1.560 bare
    (1.3x); ff_cold band 6 0.98 V -0.496 against -1.437 (2.9x). Range: ss_hot band 15 1.3 V 863.2
    MHz (915.2 bare), ff_cold band 0 0.4 V 312.2 MHz (351.6 bare). Under 5x: not put in the loop.
-3. **Third attempt: a PMOS-pass regulator (spice/tv_ldo.spice, in tv_mdll on this branch).** vr
+3. **Third attempt: a PMOS-pass regulator (spice/tv_ldo.spice; in tv_mdll at commit 859a17d, out again).** vr
    held at 0.96 of vdd's mean: reference vdd / 2.08 through a divider filtered at 40 kHz, a
    one-stage OTA (48 uA tail) on vr / 2, 200 um of PMOS pass device in triode at the 68-76 mV it
    drops, 15 pF on vr, a 0.5 mA bleeder. vr / vdd at 1 MHz (AC, 1.15 kohm load): 0.13 tt, 0.19
@@ -982,12 +982,39 @@ other engineers' benches (load 4-6).
    of a ring deck, or the force flop holding the line) the ring draws no current and the OTA
    turns the pass device nearly off; when the ring starts, its 1.5-3.5 mA pulled vr down to 1.39
    V for 10 ns while the OTA slewed the gate, and the line bench measures periods 2 to 8 of a
-   25 ns run. The 0.5 mA bleeder halves it (1.48 V for 5 ns, tt, band 15, commit 750d9ab); not
-   mended: a ring at rest still starts slow for its first few nanoseconds (the injected cycle
-   after align, the loop and supply benches' restart, the line bench's short runs).
+   25 ns run. The 0.5 mA bleeder halves it (1.48 V for 5 ns, tt, band 15, commit 750d9ab), but
+   the supply bench's preset still failed (commit 750d9ab): from the force flop's restart the
+   first reference cycle read +546 ps at the table's vctl and -761 ps 61 mV lower, no secant
+   step had the loop's sign, and the bench stopped after six runs. Fix (commit 859a17d): a
+   stand-in load in tv_mdll, 1.35 mA of PMOS on vring switched on by frcb while the force flop
+   holds the ring, so the pass device carries about the ring's current at rest; the preset then
+   converged in four runs (restart cycle -135, +188, +10, +23 ps). Not mended: the line bench's
+   own ring (no force flop, started from its .op at rest) still reads the droop in its short runs;
+   the window, modes and noise benches build their rings on vdd without tv_ldo.
 5. **A 3.4 kohm res_high_po bleeder (w = 1 um) stopped the supply bench's ring run at its first
    time step** ('timestep too small', tt, band 12; so did w = 2.85 um). Fix: the bleeder is a
    mirror of the OTA's bias diode (4 x 40 um nfet_01v8).
 6. **The first supply-bench start failed at once: "the model package can't be imported: No
    module named 'scipy'".** Cause: `signoff sim` ran the bench with the system's python3. Fix:
    the project's environment first on PATH (`PATH=build/venv/bin:$PATH signoff sim ...`).
+7. **The supply bench on the regulated ring did not lock** (`signoff sim signoff/tervane.toml
+   supply --corner tt` on commit 859a17d, 20:53-21:23 UTC, 29 min 31 s of wall time, 1770 s in
+   the bench: operating point 99 s, preset 252 s, the two 101-cycle runs side by side; two
+   ngspice processes on 8 cores shared with other benches, load 2.5-4.5). The preset met its
+   target (1.01903 V, +1.80 ps), but in both runs the error then ran to -650 ps within five
+   reference cycles, the ring slipped cycles until about the 22nd, and the error came back over
+   some 80 cycles (quiet run: to +1.9 ps at the end); a reference cycle of the span held 9 edges
+   and the bench failed "not in lock" (its figures, not the row's: 1227 ps peak to peak with
+   ripple, 1365 ps without). Cause, not found in the time left: after the force flop releases
+   the ring the ring runs faster for several reference cycles than its vctl asks, so vring
+   settles far slower than a reference cycle (the regulator's step response drifted over 30 ns
+   and more in the step runs). Open.
+8. **Where it stands.** The third attempt cut the ring's period sensitivity 7.5-9.2x at 1 MHz
+   (dev runs, schematic) but not in a loop that locks: tv_mdll, the line bench, the settling
+   run's cells, the configuration and their tests are back as they stood (commit 53f7f88), and
+   tv_ldo.spice and tv_lreg.spice stay as measured blocks outside tv_mdll. The row's figure is
+   still the first attempt's 226.2 ps. What a regulated ring still needs: a step response well
+   inside a reference cycle (or a restart that waits for it), a line bench that runs the ring
+   on it past its start, the window, modes and noise benches on it, and the 880 MHz margin at
+   ss_hot (863 MHz on it).
+
