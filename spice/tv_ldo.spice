@@ -3,7 +3,8 @@
 * after a restart (design notes, "The ring's supply").
 * A supply for the ring (line and mux), a PMOS-pass regulator that holds vr at 0.96 of vdd's
 * mean: the reference is vdd through a divider whose Thevenin resistance and a capacitor
-* low-pass it, so vdd's ripple above the filter's corner is not in the reference, and the loop holds vr on it.
+* low-pass it, so vdd's ripple above the filter's corner is not in the reference, and the
+* loop holds vr on it.
 *
 * Why. The ring's period moves -1.57 ps/mV with its supply at 640 MHz (tt, band 11, 0.87 V; the
 * line -1.33, the mux -0.24 of it), 251 ps a reference cycle for 20 mV of ripple, and the loop
