@@ -466,7 +466,7 @@ proc lay::mustbelow {key stubs} {
 
 # the x extent a key's track will take in channel C: its stubs there and, for a net on more than
 # one channel, its spine (local, near the median of all its stubs, or at the block's edge for a
-# net that reaches channel 0), with room for the spine to move 3 um
+# net that reaches channel 0), with room for the spine to move 6 um
 proc lay::extent {key c sxl netchl allxl} {
     array set sx $sxl; array set netch $netchl; array set allx $allxl
     set xs {}
@@ -485,7 +485,7 @@ proc lay::extent {key c sxl netchl allxl} {
                 foreach k [array names allx] { if {[lay::real $k] eq $n} { set all [concat $all $allx($k)] } }
                 set all [lsort -integer $all]
                 set m [lindex $all [expr {[llength $all] / 2}]]
-                lappend xs [expr {$m - 600}] [expr {$m + 600}]
+                lappend xs [expr {$m - 1200}] [expr {$m + 1200}]
             }
         }
     }

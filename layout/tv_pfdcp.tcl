@@ -227,6 +227,8 @@ lay::spine right pd1 xd yd nd1 nd2 yad ybd zd td d1 d2 dnbi dni fb
 lay::pair updn upb dn
 lay::pair dumud dumu dumd
 lay::quiet upb dn dumu dumd
+# the pump's analog nodes: the replica node, vctl, the trim gate and the mirror and cascode gates
+lay::quiet vx vctl a vbp vbn vbpc vbnc
 lay::ports vdd vss ref fb win en ib_cp ib_op vctl
 
 if {[catch {set bb [lay::build 0]} err]} {
