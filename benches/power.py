@@ -57,7 +57,7 @@ F_TOL = 0.002              # the averaged output frequency within 0.2 % of N f_r
 # stops the bench, so no block is left unmetered.
 BLOCKS = {"tv_line": "line", "tv_mux": "mux", "tv_div8": "div", "tv_lockwin": "lockwin",
           "tv_outbuf": "outbuf", "tv_refbuf": "refbuf"}
-LEFT_OUT = ("tv_pfd", "tv_pump", "tv_pump_opamp", "tv_bias", "tv_loopcap", "tv_vcinit")
+LEFT_OUT = ("tv_pfdcp", "tv_pfd", "tv_pump", "tv_pump_opamp", "tv_bias", "tv_loopcap", "tv_vcinit")
 SUMMED = ("line", "mux", "div", "lockwin", "outbuf", "refbuf")
 METERS = SUMMED + ("rstgate",)
 

@@ -168,6 +168,13 @@ From the repository's root (every Python target first makes the project's enviro
   its own sensed supply, in lock at 640 MHz), `logic` (no corners), `flow` (no corners: the logic
   through the stock OpenROAD flow, then its slack at the slow and fast Liberty views and its
   power estimate at the typical one; `flow/run.sh` alone runs the flow into `build/flow`).
+- `make layout` draws the PFD and pump as one block (tv_pfdcp) from `layout/tv_pfdcp.tcl` with
+  Magic in batch (the kit's device generators; about 3 s) into `build/layout/tv_pfdcp.gds`, which
+  both configurations read; it prints the UP and DN route lengths. `make layout-plot` writes the
+  datasheet's layout plot (`doc/img/layout_pfdcp.png`, KLayout's Python module in `$PYTHON_EXE`).
+  `make pfdcp CORNER=tt` runs the drawn block's null bench on its own configuration
+  (`signoff/pfdcp.toml`, kind analog: DRC, LVS, extraction, the null at the three corners, and the
+  layout fault).
 - `make datasheet VALUES=.../values.csv RUN="..."` writes `doc/datasheet.md` from a sign-off run's
   figures and `doc/datasheet.in.md` (the power by block from the power and flow benches' logs
   beside values.csv in the same run); the integration note is `doc/integration.md`.
@@ -188,12 +195,13 @@ unmet rows and unbuilt parts, which CI prints.
 | path | what |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `tv_mdll.spice` is the top level |
-| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, power, model, loop, logic, flow), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
+| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, power, model, loop, supply, logic, flow; pfdcp, the drawn block's null), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
 | `model/` | `tervane_model`, the edge-by-edge model (numpy and scipy only), with its `pyproject.toml` and README |
 | `rtl/` | the logic, SystemVerilog, one module a file (`tv_logic` top) |
 | `flow/` | the logic's flow: `run.sh` (the kit's stock OpenROAD flow, sky130hd), `config.mk`, `constraint.sdc`, the flow's hooks |
 | `tb/` | the cocotb bench of the logic around the model, the Icarus reset test, the cold-start runner |
-| `signoff/` | the sign-off configuration, the locked rows, the pending list |
+| `layout/` | the drawn PFD and pump: `tv_pfdcp.tcl` (the block: devices, rows, matching) and `draw.tcl` (its drawing procedures: rows, channels, spines, from the kit's device generators and vias); the GDS is built under `build/layout`, never committed |
+| `signoff/` | the sign-off configurations (`tervane.toml`, kind models: the loop and its blocks; `pfdcp.toml`, kind analog: the drawn PFD and pump), the locked rows, the pending list |
 | `tests/` | pytest tests of the measurements, the model and the logic bench's reading; `tests/cases/` inputs written here; `tests/faults/` the planted faults |
 | `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots, the datasheet, the sweeps and their reports; the crossings driver (`make crossings`) |
 | `doc/` | datasheet (generated) and integration note, review table, design notes (every failure met), block notes, the second design review, the sweeps' reports (`doc/sweeps/`, generated), the crossings' table (generated), images |

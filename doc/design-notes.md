@@ -974,11 +974,53 @@ Met while drawing (each fixed before the first whole layout was kept):
    half stood in mirror order by device name, not by function: XNU6 drives UP but XND6 the DN
    half's dummy. Fix: mirrored by function (XND8, which drives DN, at the right end); now within
    0.45 um (0.3 %) and 0.71 um, both of the same layers.
-6. **Open: the UP and DN routes are 137 um, not the 40 um of the schematic's estimate.** Cause:
-   the channels between the switch drivers and the PFD carry up to 30 tracks each, one a net, so
-   the two rows sit 40-50 um apart. Both routes and both dummies are of equal length, so the PFD's
-   paths still match; their edge rate at the pump's input inverters is judged by the loop's
-   rows on the extraction.
+6. **The UP and DN routes were 137 um, not the 40 um of the schematic's estimate.** Cause: the
+   channels between the switch drivers and the PFD carried up to 30 tracks each, one a net, so
+   the rows sat 40-50 um apart. Handled in the next section's second attempt (local spines, packed
+   tracks): 102.16 and 102.30 um now.
+
+## The drawn block's null: three attempts
+
+The null of the PFD and pump (row `pfdcp_null`, within +-10 ps, the block's share of the static
+offset's budget) moved far on the extraction: the schematic's sizes were set with wire loads of
+1-12 fF, and the drawn block's wiring gives the PFD's and the switch drivers' nodes 8-40 fF. Each
+attempt below is a change to the layout script (or the pump), measured with the block's null bench
+(`signoff sim signoff/pfdcp.toml pfdcp`, extracted, one deck a skew, two at a time) on this
+branch; the schematic's null for comparison: +0.96 / -3.98 / +16.90 ps (tt / ss_hot / ff_cold,
+commit 8689194).
+
+1. **First layout (a spine for every net at the block's edge, one track a net in each channel).**
+   tt +60 ps (charge -10.9 fC a period at zero skew), ff_cold about +127 ps (no zero crossing
+   over -60..+60 ps; -9.9 fC at +60 ps with a slope of 0.148 fC/ps). The PFD's output reached the
+   pump's switch gates 600-700 ps after the reference edge at tt, after the window had closed:
+   every node of the PFD and drivers carried 25-40 fF of channel wiring (yu 37.5 fF, u2 32 fF).
+   The loop bench at ff_cold on this layout could not set its 50 ps preset (the first injected
+   error stayed near 43 ps over six tries). Also met here: the null bench's seven copies in one
+   deck stopped at the window's close with "timestep too small" (each copy alone ran), so the
+   bench now runs one deck a skew.
+2. **Local spines on metal 4 next to each net's stubs, tracks packed by their x extent, UP, DN,
+   the dummies and the pump's analog nodes kept clear of neighbours.** The PFD's nodes fell to
+   12-22 fF and upb/dn to 14.5/13.2 fF. tt +15.09 ps, ss_hot -15.35 ps, ff_cold see the table in
+   the README (fresh-clone CI run). Removing the extraction's coupling capacitors in turn (tt,
+   zero and +20 ps skews): with none +4.7 ps, with only the PFD's +4.7 ps, with only the pump's
+   and drivers' -4.1 ps, with all +15.1 ps: no one group of wires sets it; the slower edges of
+   the PFD and the drivers together do. The loop bench at tt on this layout (before the analog
+   nodes were kept clear): spo 19.14 ps, spur -38.36 dBc, model_agreement 4.75 %, residual 0.0025
+   ps, power 4.25 mW, 8 edges a cycle (863 s).
+3. **The DN switches narrowed (SWN, SWND and SWNX 7 -> 5.5 um) to take back the DN edge charge.**
+   tt +4.31 ps, but ss_hot -32.10 ps and ff_cold +42.91 ps (`signoff run signoff/pfdcp.toml`,
+   spec part): the switch width trims one corner and widens the spread, which the slow edges
+   set. Withdrawn. That layout also failed LVS (one nfet more than the schematic's groups after
+   parallel merging, nu1/nu2 of the PFD unmatched) with no DRC error: a short between two nets of
+   one layer that the script's own checks (stub clashes, shared-track overlap) did not see; not
+   found, and gone with the withdrawal (the kept layout matches).
+
+What the analysis says is needed, not built: the PFD and the switch drivers sized for the drawn
+loads (the PFD's Newton step of its notes re-run on the extraction at the three corners), and a
+floorplan that puts the PFD's outputs next to the drivers and the drivers next to the switches,
+so that the edges stay under about 100 ps; the row-and-channel style of `draw.tcl` puts a channel
+of shared tracks between every pair of rows.
+
 
 ## The drawn PFD and pump as one block (tv_pfdcp) in the sign-off and the benches
 
