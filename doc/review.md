@@ -25,7 +25,7 @@ item stands in `signoff/pending` with its reason.
 | S4 vctl floats in holdover and bypass | the logic holds vc_en and the held tap in holdover and bypass; count handshakes timed out (cocotb cases `holdover`, `bypass`, `ring_stopped`); on transistors the ladder drives vctl with the pump off (modes bench) | logic bench; modes bench | fixed: the ladder's make-before-break enable; vctl moves at most -5.84 / -2.09 / +2.00 mV in holdover while the ladder is on (modes bench, commit c869f4d; 32 mV at tt before) |
 | S5 search count ignores the divider's phase | `tv_count`: Johnson state and two coarse counters sampled together at both gate edges; cocotb case `count_states` (all 8 starting states) | logic bench | fixed: every count exact from all 8 states (case `count_states`, 12 checks, 0 failed; logic bench) |
 | S6 loop rows pass with a dead pump | `loop` bench preset: the ring's 8th edge 50 ps late with injection off, set on the loop's own deck; the model settles to the PFD-and-pump null | every corner | guarded: first injected error 49.97 / 50.03 / 50.00 ps in the settling run and 49.67 / 48.08 / 49.98 ps in the step run, each corrected by the pump at the measured beta (loop bench, tt / ss_hot / ff_cold) |
-| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.17 / 2.73 / 2.76 ps (window bench, commit c869f4d, with the mux's latch). At ss_hot on the revised window: spo 7.65 ps, spur -46.6 dBc, model_agreement 7.8 % (loop bench, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) |
+| T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.17 / 2.73 / 2.76 ps (window bench, commit c869f4d, with the mux's latch). At ss_hot on the revised window: spo 7.65 ps, spur -46.6 dBc, model_agreement 7.8 % (loop bench, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) With the PFD and pump drawn and extracted (tv_pfdcp, layout of commit 564c0ad): spo 5.71 ps, spur -47.56 dBc, model_agreement 46.97 % at ss_hot (`make loop CORNER=ss_hot`); at ff_cold the loop bench stops (the block's null +51.97 ps), open in the pending list with three recorded attempts on the block's null |
 | T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | fixed: wire estimates in; range 221.6-1202.9 / 145.2-914.6 / 351.5-1655.5 MHz, overlap >= 53.8 %; margins 880 and 360 MHz met (line bench, schematic) |
 | T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded: beta 0.050-0.523 over 400-800 MHz at every corner, bandwidth 1.94 MHz at tt (model bench) |
 | T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | timed: the whole `.ci/run` on a fresh clone took 29 min 59 s (commit 368a1a6) and, with the flow and supply benches added, 62 min 26 s (commit b8ec284), on 8 cores with nothing else running; the supply bench (37 min, started 16 minutes in) is the longest pole; each bench's time at tt is in the README. Over the specification's aim of 30 minutes: open |
