@@ -83,6 +83,15 @@ CONTROL_CELLS = ("tv_loopcap", "tv_vcinit")
 _SLOTS = threading.BoundedSemaphore(WORKERS)
 
 
+
+# The serializer's clock input as the output's load, on its own supply (not counted in any
+# block's power), and 50 fF of wire: the ring decks of this module and of the power bench.
+SERIALIZER_LOAD = """* the serializer's clock input on its own supply, plus 50 fF of wire
+Vser vser 0 {vdd}
+xser clkout vss vss vser vser serck sky130_fd_sc_hd__clkbuf_16
+Cser serck vss 20f
+Cwout clkout vss 50f"""
+
 def log(msg):
     """Plain text for the bench log (never in 'name = number' form)."""
     print(msg.replace("=", ":"), flush=True)
@@ -230,11 +239,7 @@ Vctl vctl vss {vsrc}
 Vrs refs vss {rsrc}
 Rrs refs refin 300
 {statics}
-* the serializer's clock input on its own supply, plus 50 fF of wire
-Vser vser 0 {{vdd}}
-xser clkout vss vss vser vser serck sky130_fd_sc_hd__clkbuf_16
-Cser serck vss 20f
-Cwout clkout vss 50f
+{serializer}
 * tv_mdll's ring and its loads
 {insts}
 {wires}
@@ -244,7 +249,7 @@ tran {tmax:g}p {tstop:g}n 0 {tmax:g}p
 wrdata {out} {save}
 .endc
 .end
-""".format(band=band, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), kit=KIT_HD,
+""".format(serializer=SERIALIZER_LOAD, band=band, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), kit=KIT_HD,
            vsrc=vctl_src, rsrc=ref_src, statics="\n".join(lines),
            insts="\n".join(x[3] for x in keep), wires="\n".join(wires), mux=mux[0],
            tmax=tmax * 1e12, tstop=tstop * 1e9, out=out, save=save)

@@ -185,11 +185,7 @@ Vrs refs vss pulse(0 {{vdd}} {t0:g}n {edge:g}p {edge:g}p {th:g}p {tref:g}n)
 Rrs refs refin {rsrc}
 * the logic's static controls: bias on, injection on, no align, no bypass, band {band}
 {ctl}
-* the serializer's clock input on its own supply, plus 50 fF of wire (not counted)
-Vser vser 0 {{vdd}}
-xser clkout vss vss vser vser serck sky130_fd_sc_hd__clkbuf_16
-Cser serck vss 20f
-Cwout clkout vss 50f
+{serializer}
 * tv_mdll's ring, its wire loads, and the loads of its outputs to the PFD and the logic
 {insts}
 {wires}
@@ -201,7 +197,7 @@ run
 wrdata power.dat {cols}
 .endc
 .end
-""".format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
+""".format(serializer=blocks.SERIALIZER_LOAD, corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
            kit=blocks.KIT_HD, meters=meters, rsrc=R_SRC, t0=T0 * 1e9, edge=EDGE * 1e12,
            th=T_REF / 2 * 1e12 - EDGE * 1e12, tref=T_REF * 1e9, ctl="\n".join(ctl),
            insts="\n".join(lines), wires="\n".join(wires), caps="\n".join(caps), mux=mux,

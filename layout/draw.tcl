@@ -685,32 +685,17 @@ proc lay::drawroutes {trackYlist ext} {
             foreach k $ckeys($net) { set xs [concat $xs $span($k)] }
             set xs [lsort -integer $xs]
             set x0 [expr {2 * ([lindex $xs [expr {[llength $xs] / 2}]] / 2)}]
-            for {set k 0} {1} {incr k} {
-                set x [expr {$x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * $M4PITCH}]
-                set ok 1
-                foreach t $taken4 {
-                    lassign $t tx ty1 ty2 tq
-                    set need [expr {$tq || [lay::isquiet $net] ? 4 * $SPINE : $M4PITCH}]
-                    if {abs($tx - $x) < $need && $y1 < $ty2 && $ty1 < $y2} { set ok 0; break }
-                }
-                if {$ok} break
-            }
-            set spx($net) $x
+            set spx($net) [lay::freeslot $taken4 $net $y1 $y2 $M4PITCH \
+                               {$x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * $M4PITCH} [list x0 $x0 M4PITCH $M4PITCH] 0]
+            set x $spx($net)
             set spl($net) m4
             lappend taken4 [list $x $y1 $y2 [lay::isquiet $net]]
             continue
         }
         set spl($net) m2
-        for {set k 1} {1} {incr k} {
-            set x [expr {$where eq "left" ? $L - 200 - $k*$SPINE : $R + 200 + $k*$SPINE}]
-            set ok 1
-            foreach t $taken {
-                lassign $t tx ty1 ty2 tq
-                set need [expr {$tq || [lay::isquiet $net] ? 4 * $SPINE : $SPINE}]
-                if {abs($tx - $x) < $need && $y1 < $ty2 && $ty1 < $y2} { set ok 0; break }
-            }
-            if {$ok} break
-        }
+        set x [lay::freeslot $taken $net $y1 $y2 $SPINE \
+                   {$where eq "left" ? $L - 200 - $k*$SPINE : $R + 200 + $k*$SPINE} \
+                   [list where $where L $L R $R] 1]
         set spx($net) $x
         lappend taken [list $x $y1 $y2 [lay::isquiet $net]]
     }
@@ -780,6 +765,24 @@ proc lay::checkstubs {trackYlist} {
         }
     }
     if {$bad} { error "$bad stub clashes" }
+}
+
+# the first spine position X (the expression XEXPR of k = K0, K0+1, ... over the variables VARS)
+# that keeps PITCH (2.4 um where either net is quiet) from every spine of TAKEN whose y range
+# meets Y1..Y2
+proc lay::freeslot {taken net y1 y2 pitch xexpr vars k0} {
+    variable SPINE
+    dict with vars {}
+    for {set k $k0} {1} {incr k} {
+        set x [expr $xexpr]
+        set ok 1
+        foreach t $taken {
+            lassign $t tx ty1 ty2 tq
+            set need [expr {$tq || [lay::isquiet $net] ? 4 * $SPINE : $pitch}]
+            if {abs($tx - $x) < $need && $y1 < $ty2 && $ty1 < $y2} { set ok 0; break }
+        }
+        if {$ok} { return $x }
+    }
 }
 
 # ring C1 C2 X1 X2: a substrate guard ring (tap, contacts, local interconnect) round the rows
