@@ -948,11 +948,15 @@ channels between rows, one track a net; a net on more than one channel has a met
 outside the rows it spans. MP1/MP1X and MPT/MPTX, and MN1/MN1X, stand as halves A B / B A over two
 rows (common centroid); the PFD's halves and the switch drivers under them in mirror order about
 the centre line. A substrate ring round the pump and its amplifier, tied to vss at both edges.
-Figures from `make layout` on this branch and `signoff run` of a configuration listing tv_pfdcp
-with `--only drc,lvs` (its KLayout deck and Magic's full rules, netgen): no DRC error, LVS match;
-box 110.7 x 451.9 um before the ring, area 53,638 um2 (signoff's figure, with the ring); UP route
-(upb) 137.38 um and DN route (dn) 136.93 um, dummies 136.94 and 136.23 um, each of metal-2 stubs,
-metal-3 tracks and one metal-2 spine.
+Figures of the first whole layout (`make layout`, and `signoff run` of a configuration listing
+tv_pfdcp with `--only drc,lvs`: the kit's KLayout deck and Magic's full rules, netgen): no DRC
+error, LVS match; box 110.7 x 451.9 um, area 53,638 um2; UP route (upb) 137.38 um and DN route
+(dn) 136.93 um. The kept layout (commit 564c0ad, after the next section's second attempt;
+`signoff run signoff/pfdcp.toml`): no DRC error, LVS match, the layout fault caught; box 110.7 x
+451.2 um before the ring, area 54,910 um2, 2,272 fF of extracted wiring capacitance; UP and DN
+routes 102.16 and 102.30 um, the dummies 92.53 and 92.42 um, each of metal-2 stubs, metal-3
+tracks and a metal-4 spine; upb 14.5 fF and dn 13.2 fF of wiring (the extraction's coupling
+capacitors summed, `signoff extract`).
 
 Met while drawing (each fixed before the first whole layout was kept):
 
