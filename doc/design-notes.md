@@ -1225,3 +1225,24 @@ other engineers' benches (load 4-6).
    on it past its start, the window, modes and noise benches on it, and the 880 MHz margin at
    ss_hot (863 MHz on it).
 
+
+## The fresh-clone CI run of 3291e69
+
+The whole `.ci/run` on a fresh clone of commit 3291e69 with an empty HOME, the drawn PFD and pump
+extracted in the loop (80 min 40 s on 8 cores, nothing else running but editing; `signoff/pfdcp.toml`
+SIGNOFF OPEN, its fault caught; `signoff/tervane.toml` SIGNOFF FAIL, its three faults caught):
+
+1. **The model bench stopped at ff_cold: the logic around the model did not lock from power-up
+   at 80, 50 or 100 MHz within 4000 reference cycles (final state SEARCH, cal_fail 0).** Cause, likely
+   and not confirmed (the cold-start log keeps only the final state): the parameters measured with
+   the extracted block put its null at +58.25 ps, past the lock window's early tolerance at ff_cold
+   (49 ps). Because the bench exits non-zero, signoff takes none of its ff_cold figures, so the
+   loop-gain rows had no value there either, though printed (beta 0.0986-0.5252). These five rows
+   were not in the pending list, hence the FAIL; they stand there now (`lock_time*`,
+   `loop_gain*`), with the null's three attempts. Not re-run as a whole.
+2. **The loop bench stopped at ff_cold** after its lock run (spo 55.67 ps, spur -28.87 dBc): the
+   step run's error did not fall towards the settled +51.74 ps, which the bench's guard (design
+   review S6) refuses. Listed before the run.
+3. **The power bench is not run by signoff**: no row reads its figures, so signoff leaves it out
+   ("not run, as no row uses them"); its figures in the README and datasheet come from its own
+   runs.
