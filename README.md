@@ -35,7 +35,8 @@ the supply bench simulate its extraction; every other block is still schematic. 
 `tervane_model` on the parameters the same bench measured. Source of every figure in the table:
 the whole `.ci/run` on a fresh clone of commit 3291e69 (`signoff run` of `signoff/pfdcp.toml`, then
 `signoff/tervane.toml`, 22 December 2026, from 22:07 UTC, 8 cores, nothing else running but the
-editing of these documents; 80 min 40 s): its last lines read SIGNOFF OPEN for pfdcp and SIGNOFF
+editing of these documents and a few short checks (a 3-second Magic layout build, pytest, the
+duplicates check); 80 min 40 s): its last lines read SIGNOFF OPEN for pfdcp and SIGNOFF
 FAIL for tervane, for one reason only: the model bench's rows at ff_cold (the three lock times, no
 lock from power-up on the extracted block's parameters, and with them loop_gain_min and
 loop_gain_max, which signoff does not take from a bench that exits non-zero) were not yet in the

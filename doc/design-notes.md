@@ -1229,7 +1229,7 @@ other engineers' benches (load 4-6).
 ## The fresh-clone CI run of 3291e69
 
 The whole `.ci/run` on a fresh clone of commit 3291e69 with an empty HOME, the drawn PFD and pump
-extracted in the loop (80 min 40 s on 8 cores, nothing else running but editing; `signoff/pfdcp.toml`
+extracted in the loop (80 min 40 s on 8 cores, nothing else running but editing and a few short checks (a 3-second Magic layout build, pytest, the duplicates check); `signoff/pfdcp.toml`
 SIGNOFF OPEN, its fault caught; `signoff/tervane.toml` SIGNOFF FAIL, its three faults caught):
 
 1. **The model bench stopped at ff_cold: the logic around the model did not lock from power-up
@@ -1246,3 +1246,8 @@ SIGNOFF OPEN, its fault caught; `signoff/tervane.toml` SIGNOFF FAIL, its three f
 3. **The power bench is not run by signoff**: no row reads its figures, so signoff leaves it out
    ("not run, as no row uses them"); its figures in the README and datasheet come from its own
    runs.
+
+Not covered by these notes' figures: the null bench drives ref, fb and win from ideal pulses behind
+300 ohm (not the mux's own outputs) and holds vctl with an ideal source; the loop bench drives the
+drawn block from the mux and loads it with the loop capacitor, and its figures are the ones the
+rows judge. `make layout`'s 3 s is on this 8-core machine with other benches running.
