@@ -1025,6 +1025,10 @@ floorplan that puts the PFD's outputs next to the drivers and the drivers next t
 so that the edges stay under about 100 ps; the row-and-channel style of `draw.tcl` puts a channel
 of shared tracks between every pair of rows.
 
+Not covered by these notes' figures: the null bench drives ref, fb and win from ideal pulses behind
+300 ohm (not the mux's own outputs) and holds vctl with an ideal source; the loop bench drives the
+drawn block from the mux and loads it with the loop capacitor, and its figures are the ones the
+rows judge. `make layout`'s 3 s is on this 8-core machine with other benches running.
 
 ## The drawn PFD and pump as one block (tv_pfdcp) in the sign-off and the benches
 
@@ -1247,7 +1251,3 @@ SIGNOFF OPEN, its fault caught; `signoff/tervane.toml` SIGNOFF FAIL, its three f
    ("not run, as no row uses them"); its figures in the README and datasheet come from its own
    runs.
 
-Not covered by these notes' figures: the null bench drives ref, fb and win from ideal pulses behind
-300 ohm (not the mux's own outputs) and holds vctl with an ideal source; the loop bench drives the
-drawn block from the mux and loads it with the loop capacitor, and its figures are the ones the
-rows judge. `make layout`'s 3 s is on this 8-core machine with other benches running.
