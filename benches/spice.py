@@ -4,13 +4,45 @@ A bench script writes a deck that includes $SIGNOFF_HEADER (models, corner, temp
 and $SIGNOFF_NETLIST (the cells as signoff supplies them), runs it here in batch mode, one
 thread, in its own folder, and reads the vectors back. Any failure raises SimError: a missing
 header or netlist, a non-zero exit, an error line in the log, or a missing or short output file.
+
+The solver: a deck with a transient analysis and no noise analysis runs with KLU (the runner
+adds `.options klu` under its title line); a noise deck keeps ngspice's default sparse solver,
+because KLU breaks .noise, and so does a deck whose caller asks for it (run(klu=False): a flop
+sampled at its metastable point, where the two solvers' rounding resolves it differently). On
+the project's other decks KLU gave the same waveforms (edges within 0.001 ps) in 5-20 % less
+time (design notes, "CI time").
+
+How many run at once:
+- a bench process runs at most WORKERS ngspice processes at a time, whatever its threads
+  (TERVANE_WORKERS, 1 to 8, default 2);
+- across benches, when TERVANE_SLOTS_DIR names a folder (make signoff sets it, with
+  TERVANE_SLOTS the machine's cores), every run first takes one of TERVANE_SLOTS slots there, so
+  the benches that signoff starts side by side never run more processes than the machine has
+  cores; a waiting run takes a free slot only when no run of a higher priority (PRIORITY, by
+  bench: the longest chains of runs first) and no earlier run of its own priority waits.
 """
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
+
+WORKERS = int(os.environ.get("TERVANE_WORKERS", "2"))
+if not 1 <= WORKERS <= 8:
+    raise RuntimeError("TERVANE_WORKERS must be 1 to 8")
+_WORKERS = threading.BoundedSemaphore(WORKERS)
+
+# Priority of a bench's runs for a slot (higher first): the supply bench's two long runs and the
+# loop bench's chain of runs set the sign-off run's end (the time table in doc/ci-time.md);
+# every other bench fills the slots they leave.
+PRIORITY = {"supply": 3, "loop": 2, "model": 1}
+POLL_S = 0.1                # a waiting run looks for a slot this often
 
 
 class SimError(RuntimeError):
@@ -41,28 +73,155 @@ def preamble(env):
     return ".include %s\n.include %s\n" % (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
 
-def run(deck, folder, name, timeout_s=None):
+def run(deck, folder, name, timeout_s=None, klu=True):
     """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode, return the log text.
 
     The deck writes its own vectors (wrdata) into FOLDER. timeout_s: None waits as long as the
-    run takes; signoff's own bench time-out bounds the whole script.
+    run takes; signoff's own bench time-out bounds the whole script. klu=False keeps the default
+    solver for a transient deck whose figure rests on a flop sampling at its metastable point
+    (the lock window's replays: there KLU's rounding moved a late flag's rise by up to 44 ps).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
     sp = folder / (name + ".sp")
-    sp.write_text(deck)
+    sp.write_text(with_solver(deck) if klu else deck)
     log = folder / (name + ".log")
-    proc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
-    log.write_text(proc.stdout)
-    if proc.returncode != 0:
-        raise SimError("ngspice exited %d on %s; see %s" % (proc.returncode, sp, log))
-    bad = _ERROR_LINE.search(proc.stdout)
+    with _WORKERS, slot():
+        code, text = timed(["ngspice", "-b", sp.name], folder, log, timeout_s=timeout_s)
+    if code != 0:
+        raise SimError("ngspice exited %d on %s; see %s" % (code, sp, log))
+    bad = _ERROR_LINE.search(text)
     if bad:
-        line = proc.stdout[bad.start():].splitlines()[0]
+        line = text[bad.start():].splitlines()[0]
         raise SimError("ngspice reported '%s' on %s; see %s" % (line.strip(), sp, log))
-    return proc.stdout
+    return text
+
+
+_TRAN = re.compile(r"^[ \t]*\.?tran\b", re.IGNORECASE | re.MULTILINE)
+_NOISE = re.compile(r"^[ \t]*\.?noise\b", re.IGNORECASE | re.MULTILINE)
+KLU_LINES = "* the runner's solver: KLU (a transient deck with no noise analysis)\n.options klu\n"
+
+
+def with_solver(deck):
+    """DECK as the runner writes it: KLU's two lines under the title line when the deck has a
+    transient analysis and no noise analysis; otherwise the deck unchanged."""
+    if not _TRAN.search(deck) or _NOISE.search(deck):
+        return deck
+    title, _, rest = deck.partition("\n")
+    return title + "\n" + KLU_LINES + rest
+
+
+def bench_name():
+    """The command bench this process runs (python3 -m benches.NAME), or ''."""
+    main = Path(sys.argv[0]) if sys.argv and sys.argv[0] else Path()
+    return main.stem if main.parent.name == "benches" else ""
+
+
+@contextlib.contextmanager
+def slot(folder=None, slots=None, priority=None):
+    """Hold one of the machine's ngspice slots (TERVANE_SLOTS_DIR, TERVANE_SLOTS) for the body;
+    without TERVANE_SLOTS_DIR, no wait. A slot is an exclusive lock on one of the files
+    slot0..slotN-1 in the folder; a waiting run is a file in its folder queue/, named by its
+    priority and its arrival, locked while the run lives (a file no run holds is left by a run
+    that died, and is removed by the next that sees it)."""
+    folder = folder or os.environ.get("TERVANE_SLOTS_DIR")
+    if not folder:
+        yield
+        return
+    slots = int(slots or os.environ.get("TERVANE_SLOTS", "0"))
+    if slots < 1:
+        raise SimError("TERVANE_SLOTS_DIR is set and TERVANE_SLOTS is not a count of slots")
+    prio = PRIORITY.get(bench_name(), 0) if priority is None else priority
+    queue = Path(folder) / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    name = "%d-%020d-%d-%d" % (9 - prio, time.time_ns(), os.getpid(), threading.get_ident())
+    me = queue / name
+    mine = open(queue / ("." + name), "w")        # locked before it shows in the queue
+    fcntl.flock(mine, fcntl.LOCK_EX)
+    os.rename(queue / ("." + name), me)
+    held = None
+    try:
+        while held is None:
+            if not any(w < me.name for w in _live(queue)):
+                held = _free_slot(Path(folder), slots)
+            if held is None:
+                time.sleep(POLL_S)
+        me.unlink()
+        mine.close()
+        mine = None
+        yield
+    finally:
+        if mine is not None:
+            mine.close()
+            with contextlib.suppress(FileNotFoundError):
+                me.unlink()
+        if held is not None:
+            held.close()
+
+
+def _live(queue):
+    """Names of the waiting runs in QUEUE whose process still holds its file's lock; a file
+    no run holds is removed."""
+    names = []
+    for path in sorted(queue.iterdir()):
+        if path.name.startswith("."):
+            continue
+        try:
+            f = open(path, "r")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(f, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            names.append(path.name)
+        else:
+            with contextlib.suppress(FileNotFoundError):
+                path.unlink()
+        finally:
+            f.close()
+    return names
+
+
+def _free_slot(folder, slots):
+    """An open, exclusively locked slot file of FOLDER's SLOTS, or None when all are taken."""
+    for k in range(slots):
+        f = open(folder / ("slot%d" % k), "a")
+        try:
+            fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            f.close()
+            continue
+        return f
+    return None
+
+
+def timed(argv, cwd, log, timeout_s=None, env=None):
+    """Run ARGV in CWD with both streams into the file LOG; return (exit code, the log's text).
+
+    Beside the log it writes LOG.time: the run's wall time and its CPU time (user plus system of
+    the process and every child it waited for, from wait4), 'wall_s X' and 'cpu_s Y', which
+    scripts/time_table.py reads. A run past TIMEOUT_S seconds is killed and raises SimError."""
+    log = Path(log)
+    t0 = time.monotonic()
+    with open(log, "w") as out:
+        proc = subprocess.Popen(argv, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, env=env)
+        deadline = None if timeout_s is None else t0 + timeout_s
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG if deadline else 0)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                raise SimError("%s ran past %g s; see %s" % (argv[0], timeout_s, log))
+            time.sleep(0.2)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - t0
+    Path(str(log) + ".time").write_text("wall_s %.3f\ncpu_s %.3f\n"
+                                        % (wall, usage.ru_utime + usage.ru_stime))
+    return proc.returncode, log.read_text(errors="replace")
 
 
 def read_wrdata(path, ncols):
