@@ -19,7 +19,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet signoff pending layout layout-plot loop line pump bias div8 window modes model logic power pfdcp \
+.PHONY: all venv check test model-package datasheet signoff pending time-table layout layout-plot loop line pump bias div8 window modes model supply logic power pfdcp \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -50,12 +50,28 @@ model-package:
 	cd build && $(abspath $(MVENV))/bin/python3 -c "import tervane_model as tm; assert 'site-packages' in tm.__file__, tm.__file__; print('tervane_model from', tm.__file__)"
 	cd build && $(abspath $(MVENV))/bin/python3 ../model/examples/worked_example.py ../tests/cases/params_example_tt.json
 
-# every configuration in turn (signoff/tervane.toml: the loop and its blocks, kind models;
-# signoff/pfdcp.toml: the drawn PFD and pump, kind analog), each run whatever the one before
-# gave; fails when any of them fails
+# Every configuration (signoff/tervane.toml: the loop and its blocks, kind models;
+# signoff/pfdcp.toml: the drawn PFD and pump, kind analog), side by side, each run whatever the
+# other gives; their logs are printed in turn when both have ended; fails when any fails.
+# Their ngspice runs share the machine's slots, one a core (SLOTS, in build/slots; the runner
+# benches/spice.py takes one for each run, the longest chains of runs first), so signoff may
+# start every bench run at once (-j SIGNOFF_JOBS: more than the configuration's runs) and the
+# slots stay full without two processes a core; the drawn block's DRC, LVS and extraction take
+# its -j (SLOTS) beside them. A bench runs up to BENCH_WORKERS of its own ngspice runs at once
+# where the slots allow (the model bench alone in the faults' runs at the end: its runs at the
+# operating point side by side).
+SLOTS         ?= $(JOBS)
+SIGNOFF_JOBS  ?= 64
+BENCH_WORKERS ?= 4
 signoff: venv layout
-	@fail=""; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; \
-	  signoff run $$c -j $(JOBS) || fail="$$fail $$c"; done; \
+	rm -rf build/slots && mkdir -p build/slots build/signoff
+	@fail=""; pids=""; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  j=$(SIGNOFF_JOBS); [ "$$n" = pfdcp ] && j=$(SLOTS); \
+	  TERVANE_SLOTS_DIR=$(abspath build/slots) TERVANE_SLOTS=$(SLOTS) TERVANE_WORKERS=$(BENCH_WORKERS) \
+	    signoff run $$c -j $$j > build/signoff/$$n.log 2>&1 & pids="$$pids $$!:$$c"; done; \
+	for pc in $$pids; do wait $${pc%%:*} || fail="$$fail $${pc#*:}"; done; \
+	for c in $(CONFIGS); do echo "---- signoff run $$c ----"; cat build/signoff/$$(basename $$c .toml).log; done; \
 	if [ -n "$$fail" ]; then echo "signoff failed:$$fail" >&2; exit 1; fi
 
 # The drawn block: Magic runs layout/tv_pfdcp.tcl in batch (the kit's device generators, the
@@ -79,12 +95,21 @@ pending:
 	@echo "---- signoff/pending: open items (unmet rows, parts not built) ----"
 	@cat signoff/pending
 
-# One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold).
-loop line pump bias div8 window modes model logic power: venv
+# Where the last sign-off's time went (generated): every bench run of build/signoff/tervane and
+# build/signoff/pfdcp, by part, CPU and wall time, into TIMES; RUN names that run in it.
+TIMES ?= doc/ci-time.md
+time-table: venv
+	$(PY) scripts/time_table.py build/signoff/tervane build/signoff/pfdcp --out $(TIMES) --run "$(RUN)"
+
+# One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold). The benches that simulate
+# the drawn PFD and pump (tv_pfdcp among their cells: loop, model, supply) make its layout first,
+# as the drawn block's own bench does.
+loop line pump bias div8 window modes model supply logic power: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+loop model supply: layout
 
 # The drawn PFD and pump's own bench (its null), on its configuration (signoff/pfdcp.toml).
-pfdcp: venv
+pfdcp: venv layout
 	signoff sim signoff/pfdcp.toml pfdcp --corner $(CORNER)
 
 # The logic's flow and its timing (no corners: it times its own slow and fast Liberty views),

@@ -35,7 +35,7 @@ import json
 import math
 import os
 import re
-import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -50,11 +50,7 @@ BANDS = tuple(range(16))   # band 15 fastest
 VCTL_LO, VCTL_HI = 0.4, 1.3
 VCTL_POINTS = 5            # control voltages a band (design review T3: enough to follow the foot;
                            # 0.4 and 0.625 V bound it at tt)
-WORKERS = 2                # ngspice processes at a time (TERVANE_WORKERS=1 in the environment
-                           # halves it, for two benches side by side on a shared machine)
-if os.environ.get("TERVANE_WORKERS", "2") not in ("1", "2"):
-    raise RuntimeError("TERVANE_WORKERS must be 1 or 2")
-WORKERS = int(os.environ.get("TERVANE_WORKERS", "2"))
+WORKERS = spice.WORKERS     # ngspice processes at a time (benches/spice.py: TERVANE_WORKERS)
 RING_STEPS = 100           # largest time step: the band's shortest guessed period / 100; the
                            # period reads about 0.15 % long against 5 ps steps (tt, band 11:
                            # 0.2 % at 90 steps a period, 0.05 % at 180), the same share at
@@ -80,9 +76,6 @@ KIT_HD = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CONTROL_CELLS = ("tv_loopcap", "tv_vcinit")
 
 
-_SLOTS = threading.BoundedSemaphore(WORKERS)
-
-
 
 # The serializer's clock input as the output's load, on its own supply (not counted in any
 # block's power), and 50 fF of wire: the ring decks of this module and of the power bench.
@@ -97,10 +90,9 @@ def log(msg):
     print(msg.replace("=", ":"), flush=True)
 
 
-def run(deck, folder, name):
-    """spice.run, at most WORKERS at a time in this process (whatever the threads)."""
-    with _SLOTS:
-        return spice.run(deck, folder, name)
+def run(deck, folder, name, klu=True):
+    """spice.run (at most WORKERS at a time in this process, whatever the threads)."""
+    return spice.run(deck, folder, name, klu=klu)
 
 
 # ---- netlist reading -------------------------------------------------------------------------
@@ -880,8 +872,9 @@ def following_edge(t_in_rise, t_out_rise, t_out_fall):
 WINDOW_REFS = (50e6, 80e6, 100e6)   # the window's references: 400, 640 and 800 MHz out
 
 
-def window_params(env, folder, period_fn, v_taps, vgrid):
-    """The window at 400, 640 and 800 MHz and the injection path, in the ring as tv_mdll loads it
+def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS):
+    """The window at 400, 640 and 800 MHz (REFS: the references, 80 MHz among them) and the
+    injection path, in the ring as tv_mdll loads it
     (window_in_ring: injection on, two reference cycles from the restart) at the band the search
     picks on PERIOD_FN and the vctl where the free ring runs at N f_ref (over VGRID), measured
     by benches/window.py's functions as the window bench measures them; the path is the 640 MHz
@@ -893,8 +886,10 @@ def window_params(env, folder, period_fn, v_taps, vgrid):
             wb = None
     except ImportError:
         wb = None
+    if F_REF not in refs:
+        raise measure.MeasureError("the window's references must hold %.0f MHz" % (F_REF / 1e6))
     points = []
-    for f_ref in WINDOW_REFS:
+    for f_ref in refs:
         band, _, _ = search(period_fn, v_taps, N * f_ref)
         points.append((f_ref, band, vctl_at(period_fn, band, 1.0 / (N * f_ref), vgrid[0], vgrid[-1])))
 
@@ -911,8 +906,8 @@ def window_params(env, folder, period_fn, v_taps, vgrid):
                "" if d is None else "; ref->out less fbk->out %+.2f ps" % (d * 1e12)))
     about = ("window at %s MHz in the ring as tv_mdll loads it, injection on, at the band and vctl "
              "the search picks on the model's ring; measured by benches/window.py's functions"
-             % ", ".join("%.0f" % (N * f / 1e6) for f in WINDOW_REFS))
-    path = res[WINDOW_REFS.index(F_REF)][2]
+             % ", ".join("%.0f" % (N * f / 1e6) for f in refs))
+    path = res[list(refs).index(F_REF)][2]
     if path is None:
         from benches import line
         run(line.mux_match_deck(env), Path(folder) / "match", "match")
@@ -923,9 +918,9 @@ def window_params(env, folder, period_fn, v_taps, vgrid):
         about = ("window at %s MHz in the ring as tv_mdll loads it (measure.window_edges: "
                  "benches/window.py offers no measuring functions); injection path from the line "
                  "bench's static mux match check, rising edges"
-                 % ", ".join("%.0f" % (N * f / 1e6) for f in WINDOW_REFS))
+                 % ", ".join("%.0f" % (N * f / 1e6) for f in refs))
         log(about)
-    return ({"freq_hz": [N * f for f in WINDOW_REFS], "open_frac": [r[0] for r in res],
+    return ({"freq_hz": [N * f for f in refs], "open_frac": [r[0] for r in res],
              "close_frac": [r[1] for r in res]}, {"path_s": path}, about)
 
 
@@ -961,6 +956,107 @@ def model_module():
         log("the model package can't be imported: %s" % exc)
         return None
     return tervane_model
+
+
+class BandRows:
+    """The ring's period rows (band_periods on the ring as tv_mdll loads it), each band measured
+    when the search first asks for it, through the model's PCHIP interpolation of its row: the
+    search visits four or five bands of the sixteen. A band's guess (its segments' lengths and
+    time step) is the nearest slower band measured, or the chains' first guess."""
+
+    def __init__(self, env, vgrid, folder):
+        from tervane_model.ring import RingTable
+        self.env, self.vgrid, self.folder = env, list(vgrid), Path(folder)
+        self.ring_table = RingTable
+        self.rows, self.tables = {}, {}
+
+    def _guess(self, band):
+        slower = [b for b in self.rows if b < band]
+        if slower:
+            return self.rows[max(slower)]
+        return list(np.linspace(FIRST_GUESS, FIRST_GUESS / 1.5, len(self.vgrid)))
+
+    def period(self, band, v):
+        if band not in self.rows:
+            t0 = time.time()
+            row = band_periods(self.env, band, self.vgrid, self.folder / ("band%02d" % band),
+                               self._guess(band))
+            self.rows[band] = row
+            self.tables[band] = self.ring_table(self.vgrid, [row])
+            log("ring band %d: %s MHz at %s V (%.0f s)"
+                % (band, " ".join("%.1f" % (1e-6 / p) for p in row),
+                   " ".join("%.3f" % v for v in self.vgrid), time.time() - t0))
+        return self.tables[band].period(0, float(v))
+
+    def slope(self, band, v):
+        self.period(band, v)
+        return self.tables[band].slope(0, float(v))
+
+
+def pump_section(gain, null, i_up, i_dn, leak, v_op):
+    """The parameters file's pump section from the block runs."""
+    return {"gain_a": gain, "null_s": null, "icp_a": 0.5 * (i_up + i_dn), "leak_a": leak,
+            "about": "Icp DC at %.4f V (up %.3f uA, dn %.3f uA); gain and null from the PFD "
+                     "and pump pulsed at %s ps; leakage DC with pump and ladder off"
+                     % (v_op, i_up * 1e6, i_dn * 1e6, ", ".join("%+g" % x for x in PD_SKEWS_PS))}
+
+
+def measure_loop_blocks(env, folder):
+    """The loop bench's block measurements: what its runs and the model's tracking of them take,
+    and no more. Returns (params, info), params of scope "track" (model/tervane_model/params.py):
+    the ladder's taps (the search's middle tap and the tap search), the ring's rows of the bands
+    the search visits for 640 MHz (BandRows), the loop capacitor, and at the operating point the
+    window and injection path at 640 MHz, the pump's DC currents, the leakage and the PFD and
+    pump at three skews: each as measure_blocks makes it. Not measured here (the model bench's
+    alone, for its cold starts, search emulation and jitter): the other bands, the window at 400
+    and 800 MHz, the lock window's tolerances, the ladder's settling and the bias start-up."""
+    folder = Path(folder)
+    if model_module() is None:
+        raise spice.SimError("the model package is missing: its ring interpolation is the search's")
+    info = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_cap = ex.submit(loop_capacitance, env, folder / "cap")
+        v_taps = ladder_taps(env, folder / "ladder")
+        cap = f_cap.result()
+    vgrid = vctl_grid(v_taps[0], v_taps[-1])
+    rows = BandRows(env, vgrid, folder / "ring")
+    band, tap, f_tap = search(rows.period, v_taps, N * F_REF)
+    v_op = vctl_at(rows.period, band, 1.0 / (N * F_REF), vgrid[0], vgrid[-1])
+    interp = "the model's interpolation of the band's row"
+    info.update(band=band, tap=tap, f_tap=f_tap, v_op=v_op, interp=interp)
+    log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
+        "%.4f V (%s; bands measured: %s)" % (band, tap, f_tap / 1e6, v_op, interp,
+                                             ", ".join(str(b) for b in sorted(rows.rows))))
+    with ThreadPoolExecutor(max_workers=6) as ex:
+        fw = ex.submit(window_params, env, folder / "window", rows.period, v_taps, vgrid, (F_REF,))
+        fi = ex.submit(pump_currents, env, v_op, folder / "pump")
+        fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
+        fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
+              for x in PD_SKEWS_PS]
+        window, inject, win_about = fw.result()
+        i_up, i_dn = fi.result()
+        leak = fl.result()
+        q = [f.result() for f in fq]
+    gain, null = gain_null(np.array(PD_SKEWS_PS) * 1e-12, q)
+    info.update(i_up=i_up, i_dn=i_dn, charges=q)
+    params = {
+        "about": ("block measurements on transistors at corner %s by the loop bench: what the "
+                  "loop in track takes (scope track); ring rows of the bands the search visits, "
+                  "stepped runs of %d periods each" % (env["SIGNOFF_CORNER"], RING_COUNT)),
+        "scope": "track",
+        "corner": env["SIGNOFF_CORNER"],
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "temp_c": float(env["SIGNOFF_TEMP"]),
+        "source": "schematic",
+        "n": N,
+        "ring": {"vctl_v": vgrid, "period_s": [rows.rows.get(b) for b in BANDS]},
+        "pump": pump_section(gain, null, i_up, i_dn, leak, v_op),
+        "cap_f": cap,
+        "ladder": {"v_tap_v": v_taps},
+        "window": dict(window, about=win_about),
+        "inject": inject,
+    }
+    return params, info
 
 
 def measure_blocks(env, folder, workers=WORKERS, noise=False):
@@ -1027,7 +1123,6 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         except Exception as exc:                  # reported; the jitter figure then fails
             info["noise_error"] = "%s: %s" % (type(exc).__name__, exc)
     gain, null = gain_null(np.array(PD_SKEWS_PS) * 1e-12, q)
-    icp = 0.5 * (i_up + i_dn)
     info.update(i_up=i_up, i_dn=i_dn, charges=q)
     params = {
         "about": ("block measurements on transistors (schematic) at corner %s by the %s bench; "
@@ -1040,11 +1135,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         "source": "schematic",
         "n": N,
         "ring": {"vctl_v": vgrid, "period_s": table},
-        "pump": {"gain_a": gain, "null_s": null, "icp_a": icp, "leak_a": leak,
-                 "about": "Icp DC at %.4f V (up %.3f uA, dn %.3f uA); gain and null from the PFD "
-                          "and pump pulsed at %s ps; leakage DC with pump and ladder off"
-                          % (v_op, i_up * 1e6, i_dn * 1e6,
-                             ", ".join("%+g" % x for x in PD_SKEWS_PS))},
+        "pump": pump_section(gain, null, i_up, i_dn, leak, v_op),
         "cap_f": cap,
         "ladder": {"v_tap_v": v_taps, "tau_s": results["tau"]},
         "window": dict(window, about=win_about),
@@ -1096,25 +1187,29 @@ def print_params(params):
                                                       params["vdd"], params["temp_c"]))
     log("  ring period table, MHz, vctl " + " ".join("%.3f" % v for v in r["vctl_v"]))
     for b, row in enumerate(r["period_s"]):
-        log("    band %2d: %s" % (b, " ".join("%7.1f" % (1e-6 / t) for t in row)))
+        if row is not None:
+            log("    band %2d: %s" % (b, " ".join("%7.1f" % (1e-6 / t) for t in row)))
     p = params["pump"]
     log("  pump: gain %.3f uA (%.1f %% of Icp), null %+.2f ps, Icp %.3f uA, leakage %.3g A"
         % (p["gain_a"] * 1e6, 100 * p["gain_a"] / p["icp_a"], p["null_s"] * 1e12,
            p["icp_a"] * 1e6, p["leak_a"]))
     log("  loop capacitor %.4f pF" % (params["cap_f"] * 1e12))
     lad = params["ladder"]
-    log("  ladder: taps %.4f .. %.4f V (tap 32 %.4f V), settling tau %.2f ns"
-        % (lad["v_tap_v"][0], lad["v_tap_v"][-1], lad["v_tap_v"][32], lad["tau_s"] * 1e9))
+    log("  ladder: taps %.4f .. %.4f V (tap 32 %.4f V)%s"
+        % (lad["v_tap_v"][0], lad["v_tap_v"][-1], lad["v_tap_v"][32],
+           ", settling tau %.2f ns" % (lad["tau_s"] * 1e9) if "tau_s" in lad else ""))
     w = params["window"]
     log("  window: " + "; ".join("%.0f MHz opens %.3f T before, closes %.3f T after"
                                  % (f / 1e6, o, c) for f, o, c in
                                  zip(w["freq_hz"], w["open_frac"], w["close_frac"])))
-    log("  injection path %+.2f ps; bias start-up %.1f ns"
-        % (params["inject"]["path_s"] * 1e12, params["bias"]["startup_s"] * 1e9))
-    lw = params["lockwin"]
-    log("  lock window: " + "; ".join("%.0f MHz early %.4f T, late %.4f T" % (f / 1e6, a, b)
-                                      for f, a, b in zip(lw["freq_hz"], lw["tol_early_frac"],
-                                                         lw["tol_late_frac"])))
+    log("  injection path %+.2f ps" % (params["inject"]["path_s"] * 1e12))
+    if "bias" in params:
+        log("  bias start-up %.1f ns" % (params["bias"]["startup_s"] * 1e9))
+    if "lockwin" in params:
+        lw = params["lockwin"]
+        log("  lock window: " + "; ".join("%.0f MHz early %.4f T, late %.4f T" % (f / 1e6, a, b)
+                                          for f, a, b in zip(lw["freq_hz"], lw["tol_early_frac"],
+                                                             lw["tol_late_frac"])))
     if "noise" in params:
         log("  noise (estimate): " + ", ".join("%s %.4g" % kv for kv in params["noise"].items()
                                                if kv[0] != "about"))

@@ -25,8 +25,12 @@ TC = 1.5625e-9       # s, clock period (640 MHz)
 CLOCKS = 37          # clocks simulated: 10 to settle, then three q3 periods and a margin
 SETTLE = 10          # clocks before the checks start
 PARTS = 4            # decks of 16 / PARTS dividers
-WORKERS = 2          # simulations at a time
+WORKERS = spice.WORKERS  # simulations at a time (benches/spice.py: TERVANE_WORKERS)
 TOL = 0.05           # clocks, tolerance on the periods and the high time
+STEPS = 100          # largest time step tc / STEPS (15.6 ps at 640 MHz). One deck (states 0 4 8
+                     # 12, tt): 107 s at ngspice's default largest step (tstep, 2 ps) with the
+                     # sparse solver, 86 s with KLU, 32 s with KLU and this step; q3's high time
+                     # read 4.02532 and 4.02536 clocks (0.00004 clock; the check's tolerance 0.05)
 
 
 def state_ic(k, s):
@@ -81,7 +85,7 @@ def states_deck(env, states):
         "V1 s1 0 pulse(0 {vdd} {0.25*tc} 80p 80p {tc/2-80p} {tc})",
         "Vr rstb 0 {vdd}", "Vi inj_en 0 {vdd}"] + body + [
         ".csparam vs={vdd}", ".csparam tcc={tc}",
-        ".tran 2p {%d*tc}" % CLOCKS,
+        ".tran 2p {%d*tc} 0 {tc/%d}" % (CLOCKS, STEPS),
         ".control", "run"] + ctl + [".endc", ".end", ""])
 
 

@@ -34,6 +34,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = (("slow", "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
@@ -375,11 +377,13 @@ def main():
 
     env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
     log("flow: flow/run.sh %s (NUM_CORES=%s); log %s" % (folder / "work", env["NUM_CORES"], folder / "flow.log"))
-    with open(folder / "flow.log", "w") as out:
-        p = subprocess.run([str(ROOT / "flow/run.sh"), str(folder / "work")], cwd=ROOT, env=env,
-                           stdout=out, stderr=subprocess.STDOUT)
-    if p.returncode != 0:
-        raise BenchError("the flow exited %d (see %s)" % (p.returncode, folder / "flow.log"))
+    # one of the machine's slots when the sign-off shares them out (benches/spice.py), for the
+    # flow's OpenROAD and Yosys (its NUM_CORES threads)
+    with spice.slot():
+        code, _ = spice.timed([str(ROOT / "flow/run.sh"), str(folder / "work")], ROOT,
+                              folder / "flow.log", env=env)
+    if code != 0:
+        raise BenchError("the flow exited %d (see %s)" % (code, folder / "flow.log"))
 
     sub = "/".join(DESIGN)
     res, logs, reps = (folder / "work" / k / sub for k in ("results", "logs", "reports"))

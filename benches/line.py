@@ -35,7 +35,7 @@ VCTL_HI = 1.3          # V, fast end
 BANDS = tuple(range(16))
 SKIP = 2               # periods skipped after the kick
 NPER = 6               # periods averaged (a noiseless ring: the mean of 6 holds to 1e-4)
-WORKERS = 2            # simulations at a time
+WORKERS = spice.WORKERS  # simulations at a time (benches/spice.py: TERVANE_WORKERS)
 TMAX = 8e-12           # s, largest time step of a first run: >= 100 steps a period up to 1.25 GHz
 TSTOP_FIRST = 25e-9    # s, first try: 9 periods down to 360 MHz; slower points are rerun longer
 TRIES = 4              # runs at most for one point

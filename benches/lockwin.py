@@ -450,9 +450,12 @@ def measure_tolerance(env, band, vctl, f_ref, folder):
             targets = [w["e"]] + list(targets)    # the first run holds a copy of the ring's window
         shifts = [x - w["e"] for x in targets]
         sub = folder / ("run%d" % runs[0])
+        # the default solver: the flops sample at their metastable point here, which KLU's
+        # rounding resolves otherwise (a late flag 44 ps later, tt, 640 MHz; design notes)
         blocks.run(replay_deck(env, rec, (ta, tb), shifts,
                                "%.0f MHz, band %d, %.4f V, run %d"
-                               % (blocks.N * f_ref / 1e6, band, vctl, runs[0])), sub, "rep")
+                               % (blocks.N * f_ref / 1e6, band, vctl, runs[0])), sub, "rep",
+                   klu=False)
         tr, vr = spice.read_wrdata(sub / "rep.txt", 3 + 2 * len(shifts))
         # copy 0 against the ring's cell (the replay's times are the record's less ta): the
         # clocks in every run, the sampled reference and the flags in the first, where copy 0

@@ -7,10 +7,14 @@ runs about a minute a reference cycle, and settling by the design review's T7 (5
 beta 0.09-0.17) would take 30-60 minutes a corner; so, as the specification's sign-off section
 allows where a corner takes over 30 minutes, two runs serve in its place, and each figure below
 names its run. Steps:
- 1. the block measurements of benches/blocks.py, as the model bench makes them (ring period
-    table, pump, leakage, loop capacitor, PFD and pump gain and null, ladder, window and
-    injection path, bias start-up), the model's parameters file params.json in $SIGNOFF_DIR, and
-    the search's band and control voltage for 640 MHz on the model's ring;
+ 1. the block measurements that the loop's runs and the model's tracking of them take
+    (benches/blocks.py, measure_loop_blocks, each as the model bench makes it): the ladder's
+    taps, the ring's period rows of the bands the search visits for 640 MHz (four or five of
+    sixteen), the loop capacitor, and at the band and control voltage the search picks the
+    window and injection path at 640 MHz, the pump's currents, the leakage and the PFD and
+    pump's gain and null; the parameters file params.json in $SIGNOFF_DIR, of scope "track"
+    (model/tervane_model/params.py). The other bands, the window at 400 and 800 MHz, the lock
+    window, the ladder's settling and the bias start-up are the model bench's alone;
  2. the settling run (benches/settle.py): PFD, pump, bias, loop capacitor and the mux on
     transistors, the ring and divider behavioural, fitted to this corner's block runs; from a
     STEP_PS first error for 1 + SETTLE_SPAN / beta cycles of the blocks' loop gain (at least
@@ -24,9 +28,10 @@ names its run. Steps:
     model's agreement `model_error_pct`: track() from the same first injected error), and the
     lock run, from the settling run's settled error (edge counts, static offset, spur, power,
     window, duty, lock_hold_pp_ps).
-The loop bench also prints the model's loop-gain figures on its parameters (bandwidth_mhz,
-beta_min, beta_max: rows of the model bench, printed here for the record); it does not run the
-cold starts or the jitter estimate, which are the model bench's alone. Figures are printed as
+The loop-gain figures over 400-800 MHz (bandwidth_mhz, beta_min, beta_max), the cold starts and
+the jitter estimate are the model bench's rows, on its full parameters; the loop bench prints
+the loop gain at its own band (beta_blocks) and the preset runs it took (preset_runs, both
+presets together). Figures are printed as
 'name = number'; everything else is plain text. A failed simulation or measurement, a loop gain
 outside 0..1, a correction of the wrong sign or an unsettled settling run exits non-zero; without
 the model package the bench exits non-zero (the settling run needs the model's ring table).
@@ -43,7 +48,7 @@ import numpy as np
 
 from benches import blocks, measure, settle, spice
 from benches.blocks import log
-from benches.model import print_block_figures, run_model
+from benches.model import print_block_figures
 
 N = blocks.N
 F_REF = blocks.F_REF
@@ -139,14 +144,16 @@ def first_errors(env, band, v0, cycles, folder):
 def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=PRESET_TRIES):
     """Steps on vctl until the first injected cycle's error, e[1] of a two-cycle run of the
     whole loop (injection and pump on, from the force flop's restart), is TARGET (s) within
-    TOL (s): the first step from the table's line gain KT (de[1]/dvctl is about -N |Kt|),
-    the later ones secant through the last two points. PTS: earlier (v, e1) points of the same
-    function, used for the first secant step. Returns (v0, e1, points)."""
+    TOL (s): the first try at V_GUESS (the model's vctl for TARGET, or the free ring's 640 MHz
+    vctl, then moved by the line gain KT: de[1]/dvctl is about -N |Kt|), the later ones secant
+    through the two points nearest the target. PTS: earlier (v, e1) points of the same function,
+    used for the first secant step. Returns (v0, e1, points), the points with this call's runs
+    after PTS's."""
     pts = list(pts or [])
     if len(pts) >= 2:
         v0 = _secant(pts, target, kt)
     else:
-        v0 = v_guess - (target / N) / kt
+        v0 = v_guess
     for k in range(tries):
         e = first_errors(env, band, v0, 2, Path(folder) / ("preset%d" % k))
         pts.append((v0, float(e[1])))
@@ -157,6 +164,15 @@ def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=PRESET_T
         v0 = _secant(pts, target, kt)
     raise spice.SimError("no preset within %.1f ps of a %.1f ps first injected error after %d "
                          "runs" % (tol * 1e12, target * 1e12, tries))
+
+
+def first_guess(tm, p, band, v_op, kt, target):
+    """The first preset try for a first injected error TARGET: the model's vctl at which the
+    free ring's 8th edge after an injected edge lands TARGET late (its ring row, the injection
+    path), or, where the band's row does not reach it, the free ring's 640 MHz vctl V_OP moved
+    by the line gain KT."""
+    v = tm.vctl_for_error(p, band, F_REF, target)
+    return v if v is not None else v_op - (target / N) / kt
 
 
 def _secant(pts, target, kt):
@@ -230,13 +246,11 @@ def main():
     env = spice.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     os.environ["TERVANE_BENCH"] = "loop"
-    params, info = blocks.measure_blocks(env, folder / "blocks")
+    params, info = blocks.measure_loop_blocks(env, folder / "blocks")
     path = blocks.write_params(params, folder)
     log("parameters file %s" % path)
     blocks.print_params(params)
     print_block_figures(params, info)
-    # the model's loop-gain figures on these parameters (pure Python; no cold start, no jitter)
-    run_model(env, folder, params, info, jitter=False, lock=False)
     return loop_runs(env, folder, params, info["band"], info["v_op"], info["interp"], t_wall)
 
 
@@ -268,15 +282,17 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall):
     step = STEP_PS * 1e-12
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_settle = ex.submit(settling, env, p, band, folder / "settle")
-        v_step, e1_step, pts = preset(env, band, v_op, kt, step, PRESET_TOL_STEP, folder / "step")
+        v_step, e1_step, pts = preset(env, band, first_guess(tm, p, band, v_op, kt, step), kt,
+                                      step, PRESET_TOL_STEP, folder / "step")
         f_step = ex.submit(run_loop, env, band, v_step, TR_CYC, folder / "step" / "mdll")
         e_a, v_a, n_a = f_settle.result()
         e_ss = measure.mean_last(e_a, last=10)
-        v_lock, e1_lock, _ = preset(env, band, v_step, kt, e_ss, PRESET_TOL_LOCK, folder / "lock",
-                                   pts=pts)
+        v_lock, e1_lock, pts = preset(env, band, v_step, kt, e_ss, PRESET_TOL_LOCK,
+                                      folder / "lock", pts=pts)
         f_lock = ex.submit(run_loop, env, band, v_lock, TR_CYC, folder / "lock" / "mdll")
         w_step, w_lock = f_step.result(), f_lock.result()
     status = 0
+    print("preset_runs = %d" % len(pts))
 
     # ---- the settling run: residual, drift, loop gain (T7) ----
     beta_a = measure.loop_beta(e_a, e_ss=e_ss)
@@ -367,7 +383,11 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
+        if code:
+            # every non-zero exit says so in one line, as an exception's does below
+            print("loop bench failed: a check in the lines above did not hold")
+        sys.exit(code)
     except (spice.SimError, measure.MeasureError) as exc:
         print("loop bench failed: %s" % str(exc).replace("=", ":"), file=sys.stderr)
         sys.exit(1)

@@ -26,7 +26,6 @@ bench prints the rest and exits non-zero. Any failed simulation exits non-zero.
 """
 import math
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -65,13 +64,11 @@ def coldstart(params_path, f_ref, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cmd = [sys.executable, str(COLDSTART), "--params", str(params_path), "--fref", "%.6g" % f_ref,
            "--seed", str(SEED), "--dir", str(folder)]
-    proc = subprocess.run(cmd, cwd=blocks.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True)
-    (folder / "coldstart.log").write_text(proc.stdout)
-    if proc.returncode != 0:
+    code, text = spice.timed(cmd, blocks.ROOT, folder / "coldstart.log")
+    if code != 0:
         raise spice.SimError("tb/coldstart.py at %.0f MHz exited %d; see %s"
-                             % (f_ref / 1e6, proc.returncode, folder / "coldstart.log"))
-    vals = [line.split("=", 1)[1] for line in proc.stdout.splitlines()
+                             % (f_ref / 1e6, code, folder / "coldstart.log"))
+    vals = [line.split("=", 1)[1] for line in text.splitlines()
             if line.split("=", 1)[0].strip() == "lock_time_us"]
     if len(vals) != 1:
         raise spice.SimError("tb/coldstart.py at %.0f MHz printed %d lock_time_us lines; see %s"
@@ -216,8 +213,10 @@ def print_block_figures(params, info):
     print("pd_null_ps = %.3f" % (p["null_s"] * 1e12))
     print("leak_pa = %.2f" % (p["leak_a"] * 1e12))
     print("cap_pf = %.4f" % (params["cap_f"] * 1e12))
-    print("ladder_tau_ns = %.3f" % (params["ladder"]["tau_s"] * 1e9))
-    print("bias_startup_ns = %.2f" % (params["bias"]["startup_s"] * 1e9))
+    if "tau_s" in params["ladder"]:             # the model bench's (the loop bench's file has none)
+        print("ladder_tau_ns = %.3f" % (params["ladder"]["tau_s"] * 1e9))
+    if "bias" in params:
+        print("bias_startup_ns = %.2f" % (params["bias"]["startup_s"] * 1e9))
     print("inject_path_ps = %.3f" % (params["inject"]["path_s"] * 1e12))
     print("band = %d" % info["band"])
     print("vlock_v = %.4f" % info["v_op"])
@@ -225,7 +224,11 @@ def print_block_figures(params, info):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
+        if code:
+            # every non-zero exit says so in one line, as an exception's does below
+            print("model bench failed: a check in the lines above did not hold")
+        sys.exit(code)
     except (spice.SimError, measure.MeasureError) as exc:
         print("model bench failed: %s" % str(exc).replace("=", ":"), file=sys.stderr)
         sys.exit(1)

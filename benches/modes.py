@@ -60,7 +60,7 @@ EDGE = 100e-12             # reference and control edges, 0-100 %
 R_SRC = 300                # source impedance of the reference and of every control
 TMAX = T_OUT / 200          # largest time step (7.8 ps at 640 MHz; the loop bench's)
 VC_MID = 0.85              # the band search's control voltage (middle of 0.4-1.3 V)
-WORKERS = int(os.environ.get("TERVANE_BENCH_PROCS", "2"))   # ngspice processes at a time
+WORKERS = spice.WORKERS    # ngspice processes at a time (benches/spice.py: TERVANE_WORKERS)
 CLK_Q = 0.3e-9             # the logic's clock-to-output after a reference edge
 CLEAN_MAX = 20e-12         # |e| judged clean (the in-lock offset bound)
 FLAG_MIN_FRAC = 0.12       # |e| >= 0.12 T judged flagged (about 2.5 tolerances of 0.05 T)

@@ -83,11 +83,7 @@ import numpy as np
 from benches import spice
 from benches.measure import MeasureError, crossings
 
-WORKERS = 2            # ngspice processes at a time; TERVANE_WORKERS=1 halves it (as in
-                       # benches/blocks.py, for two benches side by side on a shared machine)
-if os.environ.get("TERVANE_WORKERS", "2") not in ("1", "2"):
-    raise RuntimeError("TERVANE_WORKERS must be 1 or 2")
-WORKERS = int(os.environ.get("TERVANE_WORKERS", "2"))
+WORKERS = spice.WORKERS  # ngspice processes at a time (benches/spice.py: TERVANE_WORKERS)
 N_KICK = 24            # charge kicks in one transient
 KICK_GAP = 5           # periods from one kick to the next (the phase settles in about 2)
 KICK_SETTLE = 2        # periods after a kick before fbk's edges enter the fit

@@ -8,39 +8,45 @@ only; the bench runs at any corner. Steps:
     DC run), then the architecture's search (section 2) emulated as the loop bench does it
     (blocks.search: the band by successive approximation at the ladder's middle tap, then the
     tap), on the ring as tv_mdll loads it, each band's period row measured only when the search
-    asks for it (blocks.band_periods, the model's PCHIP interpolation of the row): four or five
+    asks for it (blocks.BandRows, the model's PCHIP interpolation of the row): four or five
     band runs in place of sixteen. The free ring runs at 640 MHz at v_op in that band; the line
     gain there is the row's slope;
  2. the preset, as the loop bench's lock run makes it (loop.preset: two-cycle runs of the whole
     transistor loop from the force flop's restart, secant on vctl) for a first injected error of
-    0 ps within 2 ps. The loop bench aims at the settling run's error (-0.97 / -4.28 / +14.58 ps
-    at tt / ss_hot / ff_cold in the fresh-clone CI run of 368a1a6); the lead-in below takes up
-    the difference, (1 - beta)^LEAD_CYC of it (tt: 1.0 ps x 0.04);
- 3. two runs of the whole tv_mdll on transistors side by side, from that preset, for the restart
-    cycle, LEAD_CYC reference cycles of lead-in (the first injected cycle the first of them) and
-    SPAN_CYC reference cycles of span: with
-    RIPPLE_V of RIPPLE_HZ sine on vdd from t = 0 (every block's supply; the reference's pad
-    source and the serializer's clkbuf_16 keep their own clean supplies), and without. The span
-    is one whole ripple period (80 reference cycles, 640 output periods, 1 us).
-Figures, each of the span (edges: linear interpolation at half the nominal supply, the
-serializer's threshold on its clean supply):
-  tie_pp_ps         ripple run: clkout's rising edges against the fitted 640 MHz grid
+    0 ps within 2 ps. The loop settles a few ps from there (its settled error, the loop bench's
+    settling run); the lead-in below takes up the difference, (1 - beta)^LEAD_CYC of it;
+ 3. the span, one whole ripple period (SPAN_CYC = 80 reference cycles, 640 output periods,
+    1 us), in two runs of the whole tv_mdll on transistors side by side, each from that preset,
+    with RIPPLE_V of RIPPLE_HZ sine on vdd from t = 0 (every block's supply; the reference's pad
+    source and the serializer's clkbuf_16 keep their own clean supplies), for the restart cycle,
+    LEAD_CYC reference cycles of lead-in and half the span: the first run's sine starts at phase
+    0, the second's at 180 degrees, so the second run's time t stands at the first's ripple and
+    reference phase of t + SPAN_CYC / 2 reference periods (half a ripple period, a whole number
+    of reference periods). Joined so, the two halves are the span of one run of LEAD_CYC + SPAN_CYC
+    cycles, each half after its own lead-in of LEAD_CYC cycles with the ripple on: the loop's
+    state at a half's start differs from the one run's by (1 - beta)^LEAD_CYC of the lead-in's
+    start (0.04 at tt), as the one run's own start does. One run would take 1 + 20 + 80 cycles
+    one after another; the two take 1 + 20 + 40 each, side by side (design notes, "CI time").
+Figures, of the span (edges: linear interpolation at half the nominal supply, the serializer's
+threshold on its clean supply):
+  tie_pp_ps         clkout's rising edges of the joined span against the fitted 640 MHz grid
                     (measure.time_error: the grid's period is the span's mean period, over whole
                     ripple and reference periods; its phase gives a zero mean), peak to peak;
   tie_rms_ps        the same, rms;
-  quiet_tie_pp_ps   the run without ripple, the same measurement over the same span;
-  err_pp_ps, quiet_err_pp_ps    the phase error at the mux's pins (fbk - ref), each reference
-                    cycle, peak to peak; quiet_err_drift_ps: mean of the span's last 10 less its
-                    first 10 (the loop in lock moves under a few tenths of a ps);
-  vctl_pp_mv, quiet_vctl_pp_mv  the control voltage, peak to peak (the loop's correction);
-  ripple_pp_mv      vdd at the block, peak to peak (40 mV; the run fails when vdd lies over 2 %
-                    of the amplitude off the sine asked for);
+  err_pp_ps         the phase error at the mux's pins (fbk - ref), each reference cycle of the
+                    span, peak to peak;
+  vctl_pp_mv        the control voltage over the span, peak to peak (the loop's correction);
+  ripple_pp_mv      vdd at the block over the span, peak to peak (40 mV; the run fails when vdd
+                    lies over 2 % of the amplitude off the sine asked for);
+  seam_vctl_mv      vctl at the second half's start less vctl at the first half's end: the
+                    join's check (the lead-in's residue; zero for one unbroken run);
   grid_offset_ppm   the fitted grid's frequency against 8 x 80 MHz;
   edges_per_ref     fewest and most output edges a reference cycle over the span (8).
 The reading of "20 mV of 1 MHz ripple": 20 mV amplitude, 40 mV peak to peak, the stricter of
 the two readings (the specification: where its words allow two readings, the stricter holds).
-A failed simulation or measurement, a span with other than 8 edges a reference cycle, or a
-ripple that is not on vdd exits non-zero.
+No run without ripple is made here (the loop in lock without ripple is the loop bench's lock
+run). A failed simulation or measurement, a span with other than 8 edges a reference cycle, or
+a ripple that is not on vdd exits non-zero.
 """
 import os
 import sys
@@ -60,18 +66,14 @@ T_OUT = T_REF / N
 RIPPLE_HZ = 1e6            # the specification's stretch row: 1 MHz
 RIPPLE_V = 0.020           # V, amplitude: 20 mV, read as the sine's amplitude (40 mV peak to peak)
 SPAN_CYC = 80              # reference cycles measured: one whole ripple period (F_REF / RIPPLE_HZ)
-LEAD_CYC = 20              # reference cycles from the restart cycle's end to the span: a start
-                           # error and the ripple's own onset decay as (1 - beta)^k, 0.85^20 = 0.04
-                           # at tt (0.89^20 = 0.10 at ss_hot)
+HALVES = 2                 # runs side by side, each a part of the span (0 and 180 degrees)
+LEAD_CYC = 20              # reference cycles from the restart cycle's end to a run's part of the
+                           # span: a start error and the ripple's own onset decay as
+                           # (1 - beta)^k, 0.85^20 = 0.04 at tt (0.89^20 = 0.10 at ss_hot)
 PRESET_TARGET = 0.0        # s, the preset's first injected error
 PRESET_TOL = 2e-12         # s, within this (the lead-in takes up the rest)
 RIPPLE_TOL = 0.02          # vdd at the block within 2 % of RIPPLE_V of the sine asked for, or the
                            # run fails
-# the whole-loop deck of the loop bench, with KLU in place of the default sparse solver: on a
-# three-cycle run of that deck (tt, band 11, 0.875 V) the two gave the same clkout edges to
-# 0.0000 ps, KLU in 9-18 % less wall time (three pairs of runs, machine load about 20)
-SOLVER_FROM = ".options method=trap reltol=1e-4\n"
-SOLVER_TO = ".options method=trap reltol=1e-4 klu\n"
 VDD_FROM = "Vdd vdd 0 {vdd}\n"
 VECTORS = "v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.vctl) v(vdd)"
 SAVE = "wrdata supply.dat %s\n" % VECTORS
@@ -89,20 +91,22 @@ def swap(text, old, new):
     return text.replace(old, new)
 
 
-def supply_deck(env, band, v0, n_cyc, ripple_v):
+def supply_deck(env, band, v0, n_cyc, ripple_v, phase_deg=0.0):
     """The loop bench's whole-loop deck (loop.loop_deck: tv_mdll on transistors, the serializer's
     load, the 80 MHz pad source, the preset and the force flop's restart) for N_CYC reference
     cycles after the restart, vdd a RIPPLE_V sine at RIPPLE_HZ about the corner's supply from
-    t = 0 (none when 0), KLU, the vectors of this bench saved alone and written to supply.dat."""
+    t = 0 starting at PHASE_DEG (none when RIPPLE_V is 0), the vectors of this bench saved alone
+    and written to supply.dat (the runner adds KLU, as to every transient deck)."""
     tstop = loop.T_START + n_cyc * T_REF + 0.3 * T_REF
     deck = loop.loop_deck(env, band, v0, tstop)
     if ripple_v:
-        src = ("Vdd vdd 0 sin({vdd} %gm %gmeg)\n* the supply: %g mV amplitude of %g MHz ripple\n"
-               % (ripple_v * 1e3, RIPPLE_HZ / 1e6, ripple_v * 1e3, RIPPLE_HZ / 1e6))
+        src = ("Vdd vdd 0 sin({vdd} %gm %gmeg 0 0 %g)\n* the supply: %g mV amplitude of %g MHz "
+               "ripple, from phase %g degrees\n"
+               % (ripple_v * 1e3, RIPPLE_HZ / 1e6, phase_deg, ripple_v * 1e3, RIPPLE_HZ / 1e6,
+                  phase_deg))
     else:
-        src = VDD_FROM + "* the supply: no ripple (the comparison run)\n"
+        src = VDD_FROM + "* the supply: no ripple\n"
     deck = swap(deck, VDD_FROM, src)
-    deck = swap(deck, SOLVER_FROM, SOLVER_TO)
     old = [ln for ln in deck.splitlines(True) if ln.startswith("wrdata ")]
     if len(old) != 1:
         raise spice.SimError("the loop deck holds %d wrdata lines, expected 1" % len(old))
@@ -110,58 +114,23 @@ def supply_deck(env, band, v0, n_cyc, ripple_v):
     return deck.replace(old[0], SAVE)
 
 
-def run_supply(env, band, v0, ripple_v, folder, n_cyc):
+def run_supply(env, band, v0, ripple_v, folder, n_cyc, phase_deg=0.0):
     """One long run; returns (t, [ref, fbk, clkout, vctl, vdd])."""
     t0 = time.time()
-    blocks.run(supply_deck(env, band, v0, n_cyc, ripple_v), folder, "supply")
-    log("%s run, %d reference cycles: %.0f s of wall time"
-        % ("ripple" if ripple_v else "quiet", n_cyc, time.time() - t0))
+    blocks.run(supply_deck(env, band, v0, n_cyc, ripple_v, phase_deg), folder, "supply")
+    log("ripple run from %g degrees, %d reference cycles: %.0f s of wall time"
+        % (phase_deg, n_cyc, time.time() - t0))
     return spice.read_wrdata(Path(folder) / "supply.dat", 5)
-
-
-class BandRows:
-    """The ring's period rows, each band measured when first asked for (blocks.band_periods on
-    the ring as tv_mdll loads it), through the model's PCHIP interpolation."""
-
-    def __init__(self, env, vgrid, folder, ring_table):
-        self.env, self.vgrid, self.folder = env, list(vgrid), Path(folder)
-        self.ring_table = ring_table
-        self.rows, self.tables = {}, {}
-
-    def _guess(self, band):
-        # a slower band's periods are no shorter than this band's; else the chains' first guess
-        slower = [b for b in self.rows if b < band]
-        if slower:
-            return self.rows[max(slower)]
-        return list(np.linspace(blocks.FIRST_GUESS, blocks.FIRST_GUESS / 1.5, len(self.vgrid)))
-
-    def period(self, band, v):
-        if band not in self.rows:
-            t0 = time.time()
-            row = blocks.band_periods(self.env, band, self.vgrid,
-                                      self.folder / ("band%02d" % band), self._guess(band))
-            self.rows[band] = row
-            self.tables[band] = self.ring_table(self.vgrid, [row])
-            log("ring band %d: %s MHz at %s V (%.0f s)"
-                % (band, " ".join("%.1f" % (1e-6 / p) for p in row),
-                   " ".join("%.3f" % v for v in self.vgrid), time.time() - t0))
-        return self.tables[band].period(0, float(v))
-
-    def slope(self, band, v):
-        self.period(band, v)
-        return self.tables[band].slope(0, float(v))
 
 
 def operating_point(env, folder):
     """(band, v_op, |Kt|) for 640 MHz: the ladder's taps, the search on lazily measured rows."""
-    tm = blocks.model_module()
-    if tm is None:
+    if blocks.model_module() is None:
         raise spice.SimError("the model package is missing: its ring interpolation is the "
                              "search's")
-    from tervane_model.ring import RingTable
     v_taps = blocks.ladder_taps(env, Path(folder) / "ladder")
     vgrid = blocks.vctl_grid(v_taps[0], v_taps[-1])
-    rows = BandRows(env, vgrid, Path(folder) / "ring", RingTable)
+    rows = blocks.BandRows(env, vgrid, Path(folder) / "ring")
     band, tap, f_tap = blocks.search(rows.period, v_taps, N * F_REF)
     v_op = blocks.vctl_at(rows.period, band, T_OUT, vgrid[0], vgrid[-1])
     kt = abs(rows.slope(band, v_op))
@@ -189,28 +158,44 @@ def span_edges(t_out_rise, t_ref, lead=LEAD_CYC, span=SPAN_CYC, n=N, t_out=T_OUT
     return t_o[i:i + n * span + 1], counts
 
 
-def run_figures(t, vecs, vdd, ripple_v, lead=LEAD_CYC, span=SPAN_CYC):
-    """The span's figures of one run (seconds and volts): dict. vdd_dev: the largest distance of
-    the block's vdd from VDD + RIPPLE_V sin(2 pi RIPPLE_HZ t) over the span."""
+def part_figures(t, vecs, vdd, ripple_v, phase_deg, lead, span):
+    """One run's part of the span (seconds and volts): dict of its output edges (span_edges: N
+    SPAN + 1, both ends), counts, the errors at the mux's pins each reference cycle of the part,
+    vctl at the part's first and last reference edge and its extremes over the part, vdd's
+    extremes, and vdd_dev, the largest distance of the block's vdd from VDD + RIPPLE_V sin(2 pi
+    RIPPLE_HZ t + PHASE_DEG) over the part."""
     ref, fbk, out, vctl, vsup = vecs
     half = vdd / 2
     t_ref = measure.crossings(t, ref, half, "rise", at_least=lead + span + 2)[1:]
     t_fbk = measure.crossings(t, fbk, half, "rise")
     e = measure.pair_errors(t_ref, t_fbk, T_OUT)
     edges, counts = span_edges(measure.crossings(t, out, half, "rise"), t_ref, lead, span)
-    te = measure.time_error(edges, T_OUT)
-    a, b = edges[0], edges[-1]
-    sel = (t >= a) & (t <= b)
-    es = e[lead:lead + span]
-    return {"e_all": e, "tie": te, "counts": counts,
-            "tie_pp": te.pp, "tie_rms": float(np.sqrt(np.mean(te.tie ** 2))),
-            "err_pp": float(es.max() - es.min()),
-            "err_drift": float(np.mean(es[-10:]) - np.mean(es[:10])),
-            "vctl_pp": float(vctl[sel].max() - vctl[sel].min()),
-            "vdd_pp": float(vsup[sel].max() - vsup[sel].min()),
-            "vdd_dev": float(np.max(np.abs(vsup[sel] - vdd
-                                           - ripple_v * np.sin(2 * np.pi * RIPPLE_HZ * t[sel])))),
-            "ppm": (1.0 / te.period / (N * F_REF) - 1.0) * 1e6}
+    sel = (t >= edges[0]) & (t <= edges[-1])
+    wave = vdd + ripple_v * np.sin(2 * np.pi * RIPPLE_HZ * t[sel] + np.radians(phase_deg))
+    return {"edges": edges, "counts": counts, "e": np.asarray(e[lead:lead + span], dtype=float),
+            "e_all": np.asarray(e, dtype=float),
+            "vctl_start": float(np.interp(t_ref[lead], t, vctl)),
+            "vctl_end": float(np.interp(t_ref[lead + span], t, vctl)),
+            "vctl_min": float(vctl[sel].min()), "vctl_max": float(vctl[sel].max()),
+            "vdd_min": float(vsup[sel].min()), "vdd_max": float(vsup[sel].max()),
+            "vdd_dev": float(np.max(np.abs(vsup[sel] - wave)))}
+
+
+def joined_edges(parts_edges, part_cycles, t_ref_period=T_REF):
+    """The span's edges from its parts: part k's edges (span_edges of that run, both ends) moved
+    by k PART_CYCLES reference periods onto the first run's time, each part's last edge dropped
+    but the last part's (it is the next part's first edge, at the same ripple and reference
+    phase). Raises MeasureError when a part's first edge does not follow the one before it by
+    about an output period."""
+    out = []
+    n = len(parts_edges)
+    for k, edges in enumerate(parts_edges):
+        moved = np.asarray(edges, dtype=float) + k * part_cycles * t_ref_period
+        if out and not 0.5 * T_OUT < moved[0] - out[-1][-1] < 1.5 * T_OUT:
+            raise measure.MeasureError("part %d's first edge lies %.4g s after part %d's last kept "
+                                       "edge, not about one output period" % (k, moved[0] - out[-1][-1], k - 1))
+        out.append(moved if k == n - 1 else moved[:-1])
+    return np.concatenate(out)
 
 
 def main():
@@ -221,47 +206,50 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     band, v_op, kt = operating_point(env, folder / "op")
     t_op = time.time()
-    v0, e1, _ = loop.preset(env, band, v_op, kt, PRESET_TARGET, PRESET_TOL, folder / "preset")
+    v0, e1, pts = loop.preset(env, band, v_op - (PRESET_TARGET / N) / kt, kt, PRESET_TARGET,
+                              PRESET_TOL, folder / "preset")
     t_pre = time.time()
-    log("operating point %.0f s, preset %.0f s: vctl %.5f V, first injected error %.2f ps"
-        % (t_op - t_wall, t_pre - t_op, v0, e1 * 1e12))
+    log("operating point %.0f s, preset %.0f s (%d runs): vctl %.5f V, first injected error "
+        "%.2f ps" % (t_op - t_wall, t_pre - t_op, len(pts), v0, e1 * 1e12))
     print("preset_error_ps = %.3f" % (e1 * 1e12))
-    n_cyc = LEAD_CYC + SPAN_CYC + 1
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        f_rip = ex.submit(run_supply, env, band, v0, RIPPLE_V, folder / "ripple", n_cyc)
-        f_qui = ex.submit(run_supply, env, band, v0, 0.0, folder / "quiet", n_cyc)
-        w_rip, w_qui = f_rip.result(), f_qui.result()
-    rip = run_figures(*w_rip, vdd, RIPPLE_V, LEAD_CYC, SPAN_CYC)
-    qui = run_figures(*w_qui, vdd, 0.0, LEAD_CYC, SPAN_CYC)
-    for name, r in (("ripple", rip), ("quiet", qui)):
-        log("%s run, phase error at the mux each reference cycle after the restart, ps: %s"
-            % (name, " ".join("%.2f" % x for x in r["e_all"] * 1e12)))
-    log("ripple run, time error of the span's output edges every 8th (one a reference cycle), "
-        "ps: " + " ".join("%.2f" % x for x in rip["tie"].tie[::N] * 1e12))
+    print("preset_runs = %d" % len(pts))
+    part = SPAN_CYC // HALVES
+    n_cyc = LEAD_CYC + part + 1
+    phases = [360.0 * k / HALVES for k in range(HALVES)]
+    with ThreadPoolExecutor(max_workers=HALVES) as ex:
+        futs = [ex.submit(run_supply, env, band, v0, RIPPLE_V, folder / ("ripple%d" % k), n_cyc, ph)
+                for k, ph in enumerate(phases)]
+        waves = [f.result() for f in futs]
+    parts = [part_figures(*w, vdd, RIPPLE_V, ph, LEAD_CYC, part) for w, ph in zip(waves, phases)]
+    for k, (ph, r) in enumerate(zip(phases, parts)):
+        log("run %d (ripple from %g degrees), phase error at the mux each reference cycle after "
+            "the restart, ps: %s" % (k, ph, " ".join("%.2f" % x for x in r["e_all"] * 1e12)))
+    edges = joined_edges([r["edges"] for r in parts], part)
+    te = measure.time_error(edges, T_OUT)
+    log("time error of the span's output edges every 8th (one a reference cycle), ps: "
+        + " ".join("%.2f" % x for x in te.tie[::N] * 1e12))
+    e = np.concatenate([r["e"] for r in parts])
+    counts = np.concatenate([r["counts"] for r in parts])
     status = 0
-    print("tie_pp_ps = %.3f" % (rip["tie_pp"] * 1e12))
-    print("tie_rms_ps = %.3f" % (rip["tie_rms"] * 1e12))
-    print("quiet_tie_pp_ps = %.3f" % (qui["tie_pp"] * 1e12))
-    print("quiet_tie_rms_ps = %.3f" % (qui["tie_rms"] * 1e12))
-    print("err_pp_ps = %.3f" % (rip["err_pp"] * 1e12))
-    print("quiet_err_pp_ps = %.3f" % (qui["err_pp"] * 1e12))
-    print("quiet_err_drift_ps = %.3f" % (qui["err_drift"] * 1e12))
-    print("vctl_pp_mv = %.3f" % (rip["vctl_pp"] * 1e3))
-    print("quiet_vctl_pp_mv = %.3f" % (qui["vctl_pp"] * 1e3))
-    print("ripple_pp_mv = %.3f" % (rip["vdd_pp"] * 1e3))
-    print("grid_offset_ppm = %.2f" % rip["ppm"])
-    print("quiet_grid_offset_ppm = %.2f" % qui["ppm"])
-    counts = np.concatenate([rip["counts"], qui["counts"]])
+    print("tie_pp_ps = %.3f" % (te.pp * 1e12))
+    print("tie_rms_ps = %.3f" % (float(np.sqrt(np.mean(te.tie ** 2))) * 1e12))
+    print("err_pp_ps = %.3f" % ((e.max() - e.min()) * 1e12))
+    print("vctl_pp_mv = %.3f" % ((max(r["vctl_max"] for r in parts)
+                                  - min(r["vctl_min"] for r in parts)) * 1e3))
+    print("ripple_pp_mv = %.3f" % ((max(r["vdd_max"] for r in parts)
+                                    - min(r["vdd_min"] for r in parts)) * 1e3))
+    for k in range(1, HALVES):
+        print("seam_vctl_mv = %.3f" % ((parts[k]["vctl_start"] - parts[k - 1]["vctl_end"]) * 1e3))
+    print("grid_offset_ppm = %.2f" % ((1.0 / te.period / (N * F_REF) - 1.0) * 1e6))
     print("edges_per_ref = %d" % counts.min())
     print("edges_per_ref = %d" % counts.max())
     if counts.min() != N or counts.max() != N:
         log("a reference cycle of the span holds other than %d output edges: not in lock" % N)
         status = 1
-    for name, r in (("ripple", rip), ("quiet", qui)):
+    for k, r in enumerate(parts):
         if r["vdd_dev"] > RIPPLE_TOL * RIPPLE_V:
-            log("the %s run's vdd lies %.3f mV off its source's sine (%g mV amplitude): the "
-                "supply is not the one asked for" % (name, r["vdd_dev"] * 1e3,
-                                                   RIPPLE_V * 1e3 if name == "ripple" else 0))
+            log("run %d's vdd lies %.3f mV off its source's sine (%g mV amplitude): the supply is "
+                "not the one asked for" % (k, r["vdd_dev"] * 1e3, RIPPLE_V * 1e3))
             status = 1
     log("supply bench wall time %.0f s" % (time.time() - t_wall))
     return status
@@ -269,7 +257,11 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
+        if code:
+            # every non-zero exit says so in one line, as an exception's does below
+            print("supply bench failed: a check in the lines above did not hold")
+        sys.exit(code)
     except (spice.SimError, measure.MeasureError) as exc:
         print("supply bench failed: %s" % str(exc).replace("=", ":"), file=sys.stderr)
         sys.exit(1)

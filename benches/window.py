@@ -42,7 +42,7 @@ from benches import line, measure, spice
 
 REFS = (50e6, 80e6, 100e6)  # reference frequencies; the outputs are N times these
 N = 8
-WORKERS = 2                # simulations at a time
+WORKERS = spice.WORKERS    # simulations at a time (benches/spice.py: TERVANE_WORKERS)
 VC_MID = 0.85              # V, the band search's control voltage
 VC_LO, VC_HI = 0.4, 1.3    # V, the control range
 TUNE_TOL = 2e-3            # relative frequency error accepted by the tuning

@@ -312,7 +312,7 @@ def run_bench(x, bench, cfg, pdk_root, folder):
                 "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": x["name"],
                 "SIGNOFF_PROCESS": x["fet"], "SIGNOFF_VDD": "%g" % x["vdd"],
                 "SIGNOFF_TEMP": "%g" % x["temp"], "SIGNOFF_SEED": "1",
-                "TERVANE_BENCH_PROCS": str(PROCS), "ROOT": str(ROOT)})
+                "TERVANE_WORKERS": str(PROCS), "ROOT": str(ROOT)})
     minutes = bench.get("minutes", DEFAULT_MINUTES)
     out, err = folder / "stdout.log", folder / "stderr.log"
     t0 = time.time()

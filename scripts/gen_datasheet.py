@@ -1,16 +1,47 @@
 """Writes doc/datasheet.md: the hand-written parts of doc/datasheet.in.md with, at its line
 {{ROWS}}, the table of every row of the specification and of the project's own configuration,
 each with its limit, its figure at every corner, the worst corner, the margin there and whether
-the figure comes from the model, the schematic or an extracted layout.
+the figure comes from the model, the schematic or an extracted layout; at {{STATUS}}, what is
+drawn.
 
     python3 scripts/gen_datasheet.py VALUES_CSV "RUN NAME" [OUT]
 
 VALUES_CSV is the spec/values.csv that `signoff run` (or `signoff sim`) leaves in its folder
 (columns row, where, value, unit, netlist); RUN NAME names that run in the datasheet ("the fresh-
-clone CI run of commit X"). The rows, limits, units, corners and stretch flags are read from
-signoff/tervane.limits.toml and signoff/tervane.toml. A row with no figure in the file is printed
-as not measured. The table is the datasheet's reading of the figures; the verdict on each row is
-signoff's. A missing file, a garbled line or a value that is not a number stops the script.
+clone CI run of commit X"). The rows, limits, units, corners and stretch flags, the benches and
+the cells are read from signoff/tervane.limits.toml and signoff/tervane.toml. The table is the
+datasheet's reading of the figures; the verdict on each row is signoff's. A missing file, a
+garbled line or a value that is not a number stops the script, and so does a row of values.csv
+that the configuration does not hold.
+
+Figures that values.csv lacks. signoff leaves out of values.csv every figure of a row whose bench
+gave no value at one of its corners (it exited non-zero, timed out, or did not print the figure).
+For each of a row's corners (its `corners`, or tt, ss_hot and ff_cold) with no entry in values.csv,
+the figure BENCH.NAME is read from that bench's log in the same run: SPEC/BENCH/CORNER/command.log
+beside values.csv (a bench with `no_corners` runs once: its one log SPEC/BENCH/*/command.log, read
+for the row's first corner). Its figures are the lines 'NAME = number' (the first word after '=',
+as signoff reads them); a figure printed more than once gives each value, and the table shows the
+worst, as signoff judges every value printed under a name. A corner counts as stopped when its log
+holds the bench's own line 'BENCH bench failed: ...', or when the run's report.json (SPEC/../
+report.json, if there is one) says of that corner "at CORNER, the command of bench BENCH exited
+with" (or "had not finished"). A stopped corner's figures were not judged by signoff: the table
+shows them marked "(bench stopped)", or "bench stopped" where the log has none, and leaves them out
+of the worst corner and its margin; the other corners' figures stand. A log with no line of the
+figure reads "not printed"; no log at all, "-". A row that values.csv lacks although every one of
+its corners printed the figure and none stopped stops the script: signoff refused it for a reason
+this reading cannot see (report.json says which). A row with no figure in values.csv or in the
+logs reads "not measured". Rows with `samples` or `at` are not read from
+logs (their runs' folders are per sample or condition): they read "not measured" when values.csv
+lacks them. Only command benches leave command.log: a deck bench's row that values.csv lacks reads
+"not measured" too.
+
+What is drawn. A cell with a `layout` key in the configuration is drawn; a bench whose `cell` list
+holds one simulates its extraction with the other cells' schematics. values.csv's netlist word
+"schematic" means that some cell of the bench had no layout (signoff writes it so for the whole
+bench), so for a bench that holds a drawn cell the table says "extracted layout (CELL) with
+schematics"; a figure read from a log gets the same words, or "schematic" for a bench of undrawn
+cells, or the model / RTL for a command bench with no cells. This assumes the run simulated the
+configuration's layouts (`signoff run`, not `signoff sim --schematic`).
 
 At its line {{POWER_ROWS}} (inside the power table) it writes the power by block of the same
 run: the whole analog top level from the row `power` of values.csv; the line, mux, divider,
@@ -24,6 +55,7 @@ run"; a figure printed twice, or a value that is not a number, stops the script.
 """
 import re
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -35,12 +67,18 @@ KIND = {"schematic": "schematic", "extracted": "extracted layout", "configured":
         "rc": "extracted layout", "c": "extracted layout"}
 
 
-def load_rows(paths):
-    """The [[spec]] rows of the configuration files, in their order."""
-    rows = []
+def load_entries(paths, key):
+    """The [[KEY]] entries of the configuration files, in their order."""
+    out = []
     for p in paths:
         with open(p, "rb") as f:
-            rows += tomllib.load(f).get("spec", [])
+            out += tomllib.load(f).get(key, [])
+    return out
+
+
+def load_rows(paths):
+    """The [[spec]] rows of the configuration files, in their order."""
+    rows = load_entries(paths, "spec")
     if not rows:
         raise ValueError("no [[spec]] rows in %s" % ", ".join(map(str, paths)))
     for r in rows:
@@ -109,38 +147,169 @@ def limit_text(row):
             else "at most %s%s" % (fmt(row["max"]), unit))
 
 
-def cell(row, entries, corner):
+def cell(row, entries, corner, note="-"):
+    """The figure at a corner: the worst of its entries, the worst of its samples, or NOTE."""
     at = [e for e in entries if e[0] == corner]
     samples = [e for e in entries if e[0].startswith(corner + " sample ")]
     if at:
-        text = fmt(at[0][1])
-    elif samples:
+        return fmt(worst(row, at)[1])
+    if samples:
         w = worst(row, samples)
-        text = "%s (worst of %d samples, %s)" % (fmt(w[1]), len(samples), w[0].split()[-1])
-    else:
-        return "-"
-    return text
+        return "%s (worst of %d samples, %s)" % (fmt(w[1]), len(samples), w[0].split()[-1])
+    return note
 
 
-def table(rows, values):
+def table(rows, values, notes=None):
+    """The rows' table. values: {row: entries}, the judged figures; notes: {row: {corner: text}}
+    for corners with no judged figure ("55.67 (bench stopped)", "not printed"), with under "from"
+    the netlist words of those figures."""
     head = ["| row | limit | tt | ss_hot | ff_cold | worst at | margin there | from |",
             "|---|---|---|---|---|---|---|---|"]
     out = []
     for r in rows:
         entries = values.get(r["name"], [])
+        said = (notes or {}).get(r["name"], {})
         name = r["name"] + (" (stretch)" if r.get("stretch") else "")
         about = r.get("about", "").replace("|", "\\|")
-        if not entries:
+        if not entries and not said:
             out.append("| %s: %s | %s | not measured | | | | | |" % (name, about, limit_text(r)))
+            continue
+        cells = [cell(r, entries, c, said.get(c, "-")) for c in CORNERS]
+        kinds = ", ".join(sorted({kind(r, e[3]) for e in entries} | set(said.get("from", []))))
+        if not entries:
+            out.append("| %s: %s | %s | %s | %s | %s | none judged | | %s |" % (
+                name, about, limit_text(r), cells[0], cells[1], cells[2], kinds))
             continue
         w = worst(r, entries)
         m = margin(r, w[1])
-        kinds = sorted({kind(r, e[3]) for e in entries})
         out.append("| %s: %s | %s | %s | %s | %s | %s | %s%s%s | %s |" % (
-            name, about, limit_text(r), cell(r, entries, "tt"), cell(r, entries, "ss_hot"),
-            cell(r, entries, "ff_cold"), w[0], "" if m >= 0 else "**missed by** ",
-            fmt(abs(m)), (" " + r["unit"]) if r.get("unit") else "", ", ".join(kinds)))
+            name, about, limit_text(r), cells[0], cells[1], cells[2], w[0],
+            "" if m >= 0 else "**missed by** ", fmt(abs(m)),
+            (" " + r["unit"]) if r.get("unit") else "", kinds))
     return "\n".join(head + out)
+
+
+def drawn_words(bench, drawn):
+    """What a bench simulates, by the configuration: "extracted layout (CELL) with schematics"
+    when its cell list holds a drawn cell, else None."""
+    d = [c for c in bench.get("cell", []) if c in drawn]
+    if not d:
+        return None
+    rest = len(bench["cell"]) > len(d)
+    return "extracted layout (%s)%s" % (", ".join(d), " with schematics" if rest else "")
+
+
+def log_netlist(bench, drawn):
+    """The netlist word of a figure read from a bench's log."""
+    if drawn_words(bench, drawn):
+        return drawn_words(bench, drawn)
+    return "schematic" if "cell" in bench or "deck" in bench else "configured"
+
+
+def log_values(path, bench, name):
+    """(values, stopped) of one bench log: the distinct values printed as 'NAME = number' (the first
+    word after '=', as signoff reads it), and whether the log holds the line 'BENCH bench failed:'.
+    A value that is not a finite number raises ValueError."""
+    text = Path(path).read_text()
+    values = []
+    for got in re.findall(r"^\s*%s\s*=\s*(\S*)" % re.escape(name), text, re.MULTILINE | re.I):
+        try:
+            v = float(got)
+        except ValueError:
+            raise ValueError("%s: %s = %r is not a number" % (path, name, got)) from None
+        if v != v or v in (float("inf"), float("-inf")):
+            raise ValueError("%s: %s is not finite" % (path, name))
+        values.append(v)
+    stopped = re.search(r"^\s*%s bench failed:" % re.escape(bench), text, re.MULTILINE)
+    return list(dict.fromkeys(values)), stopped is not None
+
+
+def report_stops(spec_dir):
+    """{(bench, corner)} of the runs that the run's report.json (SPEC/../report.json) says exited
+    non-zero or timed out; empty when there is no report.json."""
+    path = Path(spec_dir).parent / "report.json"
+    if not path.is_file():
+        return set()
+    text = path.read_text()
+    json.loads(text)                  # a garbled report stops the script
+    return {(b, c) for c, b in re.findall(
+        r"at ([\w.+-]+), the command of bench ([\w.+-]+) (?:exited with|had not finished)", text)}
+
+
+def bench_log(spec_dir, bench, corner, row_corners):
+    """The log of BENCH's run at CORNER in the run's folder, or None."""
+    if bench.get("no_corners"):
+        logs = sorted(Path(spec_dir).glob("%s/*/command.log" % bench["name"]))
+        if len(logs) > 1:
+            raise ValueError("%d %s bench logs under %s, expected one" % (len(logs), bench["name"],
+                                                                        spec_dir))
+        return logs[0] if logs and corner == row_corners[0] else None
+    log = Path(spec_dir) / bench["name"] / corner / "command.log"
+    return log if log.is_file() else None
+
+
+def read_rows(rows, values, spec_dir, benches, cells):
+    """The rows' figures: ({row: judged entries}, {row: {corner: note, "from": [netlist]}}).
+    values.csv's entries, with "schematic" named after the drawn cells of a bench that holds one;
+    then, at each corner of a row that values.csv lacks, the bench's log's figures (see the
+    module's text)."""
+    drawn = {c["name"] for c in cells if "layout" in c}
+    by_name = {b["name"]: b for b in benches}
+    stops = report_stops(spec_dir)
+    judged, notes = {}, {}
+    for r in rows:
+        bname, _, figure = r.get("figure", "").partition(".")
+        bench = by_name.get(bname)
+        words = drawn_words(bench, drawn) if bench else None
+        entries = [(w, v, u, words if n == "schematic" and words else n)
+                   for w, v, u, n in values.get(r["name"], [])]
+        judged[r["name"]] = entries
+        if not bench or "samples" in r or "at" in r:
+            continue
+        corners = r.get("corners", list(CORNERS))
+        said, netlist, printed = {}, log_netlist(bench, drawn), 0
+        for c in corners:
+            if any(e[0] == c for e in entries):
+                continue
+            log = bench_log(spec_dir, bench, c, corners)
+            if log is None:
+                continue
+            got, stopped = log_values(log, bname, figure)
+            if stopped or (bname, c) in stops:
+                said[c] = ("%s (bench stopped)" % fmt(worst(r, [(c, v) for v in got])[1])
+                           if got else "bench stopped")
+            elif got:
+                entries += [(c, v, r.get("unit", ""), netlist) for v in got]
+                printed += 1
+            else:
+                said[c] = "not printed"
+        if said:
+            said["from"] = [kind(r, netlist)]
+            notes[r["name"]] = said
+        elif printed and printed == len(corners) and r["name"] not in values:
+            raise ValueError("row %s: signoff left it out of values.csv, yet its bench printed "
+                             "%s at every corner and no log or report.json says it stopped; see "
+                             "the run's report.json for why" % (r["name"], figure))
+    return judged, notes
+
+
+def status(cells, benches):
+    """The datasheet's status sentence on what is drawn, from the configuration."""
+    drawn = [c["name"] for c in cells if "layout" in c]
+    if not drawn:
+        return ("Every figure below is from hand-written schematics with estimated wire loads, or "
+                "from the model on blocks measured in the same run; no analog block is drawn yet; "
+                "the logic's timing is on its routed layout.")
+    users = [b["name"] for b in benches if set(b.get("cell", [])) & set(drawn)]
+    return ("Drawn analog blocks: %s. The %s benches simulate %s extracted layout with the other "
+            "blocks' hand-written schematics (estimated wire loads); the other benches simulate "
+            "the schematics alone, and the model's figures come from blocks measured in the same "
+            "run; the logic's timing is on its routed layout."
+            % (", ".join(drawn), and_list(users), "its" if len(drawn) == 1 else "their"))
+
+
+def and_list(words):
+    return words[0] if len(words) < 2 else "%s and %s" % (", ".join(words[:-1]), words[-1])
 
 
 # The power bench's figures, in table order: (figure, block)
@@ -195,14 +364,15 @@ def mw(v):
     return ("%.6f" % v if "e" in t else t) + " mW"
 
 
-def power_rows(values, spec_dir):
-    """The generated rows of the power table: | block | tt | ss_hot | ff_cold | source |."""
+def power_rows(values, spec_dir, top_from="schematic"):
+    """The generated rows of the power table: | block | tt | ss_hot | ff_cold | source |.
+    TOP_FROM says what the loop bench simulates (the row `power`'s netlist)."""
     out = []
     top = {e[0]: e[1] for e in values.get("power", [])}
     if top:
         out.append("| whole analog top level in lock, output buffer and its load (limit 12 mW at "
-                   "tt) | %s | %s | %s | loop bench, lock run, schematic (row `power`) |"
-                   % tuple(mw(top[c]) if c in top else "-" for c in CORNERS))
+                   "tt) | %s | %s | %s | loop bench, lock run, %s (row `power`) |"
+                   % (tuple(mw(top[c]) if c in top else "-" for c in CORNERS) + (top_from,)))
     else:
         out.append("| whole analog top level in lock (limit 12 mW at tt) | not measured in this "
                    "run | | | loop bench |")
@@ -233,24 +403,33 @@ def main(argv):
     if len(argv) not in (3, 4):
         sys.exit(__doc__)
     values = load_values(argv[1])
-    rows = load_rows([ROOT / p for p in CONFIGS])
+    configs = [ROOT / p for p in CONFIGS]
+    rows = load_rows(configs)
+    benches, cells = load_entries(configs, "bench"), load_entries(configs, "cell")
     known = {r["name"] for r in rows}
     stray = sorted(set(values) - known)
     if stray:
         raise ValueError("figures of rows not in the configuration: %s" % ", ".join(stray))
     tmpl = (ROOT / "doc/datasheet.in.md").read_text()
     if (tmpl.count("{{ROWS}}") != 1 or tmpl.count("{{RUN}}") < 1
-            or tmpl.count("{{POWER_ROWS}}") != 1):
-        raise ValueError("doc/datasheet.in.md needs one {{ROWS}} line, one {{POWER_ROWS}} line "
-                         "and a {{RUN}}")
+            or tmpl.count("{{POWER_ROWS}}") != 1 or tmpl.count("{{STATUS}}") != 1):
+        raise ValueError("doc/datasheet.in.md needs one {{ROWS}} line, one {{POWER_ROWS}} line, "
+                         "one {{STATUS}} and a {{RUN}}")
+    spec_dir = Path(argv[1]).parent
+    judged, notes = read_rows(rows, values, spec_dir, benches, cells)
+    loop = [b for b in benches if b["name"] == "loop"]
+    top_from = (drawn_words(loop[0], {c["name"] for c in cells if "layout" in c})
+                if loop else None) or "schematic"
     head = ("<!-- GENERATED by scripts/gen_datasheet.py from doc/datasheet.in.md and the figures "
             "of %s; edit those, not this file. -->\n" % argv[2])
-    text = head + tmpl.replace("{{RUN}}", argv[2]).replace("{{ROWS}}", table(rows, values)) \
-        .replace("{{POWER_ROWS}}", power_rows(values, Path(argv[1]).parent))
+    text = head + tmpl.replace("{{RUN}}", argv[2]).replace("{{ROWS}}", table(rows, judged, notes)) \
+        .replace("{{POWER_ROWS}}", power_rows(values, spec_dir, top_from)) \
+        .replace("{{STATUS}}", status(cells, benches))
     out = Path(argv[3]) if len(argv) == 4 else ROOT / "doc/datasheet.md"
     out.write_text(text)
-    print("wrote %s (%d rows, %d measured)" % (out, len(rows),
-                                               sum(1 for r in rows if r["name"] in values)))
+    print("wrote %s (%d rows, %d with judged figures, %d read from bench logs)"
+          % (out, len(rows), sum(1 for r in rows if judged[r["name"]]),
+             sum(1 for r in rows if judged[r["name"]] and r["name"] not in values)))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """The datasheet's reading of a sign-off run's figures (scripts/gen_datasheet.py): the worst
 corner and its margin for each kind of limit, samples, and inputs that must stop it."""
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -128,3 +129,137 @@ def test_a_power_figure_that_is_garbled_or_printed_twice_stops_it(tmp_path):
 def test_the_template_holds_the_power_rows_once():
     tmpl = (ROOT / "doc/datasheet.in.md").read_text()
     assert tmpl.count("{{POWER_ROWS}}") == 1 and tmpl.count("{{ROWS}}") == 1
+
+
+# ---- a run whose loop bench stopped at one corner (figures read from the bench's logs) ----
+
+STOPPED = ROOT / "tests/cases/datasheet_run_stopped"
+CONFIGS = [ROOT / p for p in gd.CONFIGS]
+BENCHES, CELLS = gd.load_entries(CONFIGS, "bench"), gd.load_entries(CONFIGS, "cell")
+ROWS = {r["name"]: r for r in gd.load_rows(CONFIGS)}
+EXTRACTED = "extracted layout (tv_pfdcp) with schematics"
+
+
+def row_line(text, name):
+    got = [ln for ln in text.splitlines() if re.match(r"\| %s( \(stretch\))?: " % name, ln)]
+    assert len(got) == 1, name
+    return got[0]
+
+
+@pytest.fixture(scope="module")
+def stopped_sheet(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sheet") / "datasheet.md"
+    gd.main(["gen_datasheet.py", str(STOPPED / "values.csv"), "the stopped run", str(out)])
+    return out.read_text()
+
+
+@pytest.mark.parametrize("name, cells", [
+    ("spo", "| 13.76 | 5.71 | 55.67 (bench stopped) | tt | 6.24 ps |"),
+    ("spur", "| -41.34 | -47.56 | -28.87 (bench stopped) | tt | 6.34 dBc |"),
+    ("spur_stretch", "| -41.34 | -47.56 | -28.87 (bench stopped) | tt | 1.34 dBc |"),
+    ("edge_count", "| 8 | 8 | 8 (bench stopped) | tt | 0 |"),
+    ("lock_corners", "| 0.0268 | 0.0032 | 0.0255 (bench stopped) | tt | 1.9732 ps |"),
+    # printed before the stop at tt and ss_hot only; settle_model_error_pct is another line
+    ("model_agreement", "| 3.25 | 46.97 | bench stopped | ss_hot | **missed by** 26.97 % |"),
+])
+def test_a_stopped_corner_costs_that_corner_only(stopped_sheet, name, cells):
+    # ff_cold's 55.67 ps would be the worst (missed by 35.67) if it counted
+    line = row_line(stopped_sheet, name)
+    assert cells in line
+    assert line.endswith("| %s |" % EXTRACTED)
+
+
+def test_the_rows_in_values_csv_stand_and_say_what_is_drawn(stopped_sheet):
+    assert "| 0.0268 | - | - | tt | 1.9732 ps | %s |" % EXTRACTED in row_line(stopped_sheet,
+                                                                          "lock_tt")
+    assert "| 4.2544 | - | - | tt | 7.7456 mW | %s |" % EXTRACTED in row_line(stopped_sheet,
+                                                                           "power")
+    # the line bench holds no drawn cell; the model's rows name their blocks
+    assert row_line(stopped_sheet, "range_low").endswith("| 221.6 | 145.2 | 351.5 | ff_cold | "
+                                                         "48.5 MHz | schematic |")
+    assert row_line(stopped_sheet, "jitter").endswith("| model (blocks: %s) |" % EXTRACTED)
+    # no model bench log in the run: its rows that values.csv lacks are not measured
+    assert "| not measured |" in row_line(stopped_sheet, "lock_time")
+    assert "loop bench, lock run, %s (row `power`)" % EXTRACTED in stopped_sheet
+
+
+def test_the_status_names_the_drawn_block(stopped_sheet):
+    text = gd.status(CELLS, BENCHES)
+    assert text.startswith("Drawn analog blocks: tv_pfdcp. The model, loop and supply benches")
+    assert "**Status: not signed off.** " + text in stopped_sheet
+    assert "no analog block is drawn yet" not in stopped_sheet
+    undrawn = [{k: v for k, v in c.items() if k != "layout"} for c in CELLS]
+    assert "no analog block is drawn yet" in gd.status(undrawn, BENCHES)
+    tmpl = (ROOT / "doc/datasheet.in.md").read_text()
+    assert tmpl.count("{{STATUS}}") == 1 and "no analog block is drawn yet" not in tmpl
+
+
+def write_log(spec, corner, text, bench="loop"):
+    (spec / bench / corner).mkdir(parents=True, exist_ok=True)
+    (spec / bench / corner / "command.log").write_text(text)
+
+
+@pytest.mark.parametrize("first, second, shown, missed", [
+    (8, 9, "9", "**missed by** 1"), (9, 8, "9", "**missed by** 1"),
+    (7, 8, "7", "**missed by** 1"), (8, 7, "7", "**missed by** 1")])
+def test_a_two_sided_row_printed_twice_shows_its_worst(tmp_path, first, second, shown, missed):
+    write_log(tmp_path, "ss_hot", "edges_per_ref = %d\nedges_per_ref = %d\n" % (first, second))
+    write_log(tmp_path, "tt", "edges_per_ref = 8\nedges_per_ref = 8\n")
+    judged, notes = gd.read_rows([ROWS["edge_count"]], {}, tmp_path, BENCHES, CELLS)
+    assert sorted(e[1] for e in judged["edge_count"] if e[0] == "ss_hot") == sorted([first,
+                                                                                   second])
+    line = gd.table([ROWS["edge_count"]], judged, notes)
+    assert "| 8 | %s | - | ss_hot | %s |" % (shown, missed) in line
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_corner_with_two_values_shows_the_worst(order):
+    entries = [e("tt", 1.0), e("tt", 14.8)][::order]
+    assert gd.cell(MAX, entries, "tt") == "14.8"
+
+
+def test_a_garbled_figure_in_a_log_stops_it(tmp_path):
+    write_log(tmp_path, "tt", "spo_ps = 13.7O\nloop bench wall time 9 s\n")
+    with pytest.raises(ValueError, match="not a number"):
+        gd.read_rows([ROWS["spo"]], {}, tmp_path, BENCHES, CELLS)
+    write_log(tmp_path, "tt", "spo_ps = nan\n")
+    with pytest.raises(ValueError, match="not finite"):
+        gd.read_rows([ROWS["spo"]], {}, tmp_path, BENCHES, CELLS)
+
+
+def test_a_left_out_row_that_no_log_explains_stops_it(tmp_path):
+    spec = tmp_path / "spec"
+    for c, v in (("tt", 13.76), ("ss_hot", 5.71), ("ff_cold", 55.67)):
+        write_log(spec, c, "spo_ps = %.2f\n" % v)
+    with pytest.raises(ValueError, match="left it out"):
+        gd.read_rows([ROWS["spo"]], {}, spec, BENCHES, CELLS)
+    # the run's report says which run exited non-zero
+    (tmp_path / "report.json").write_text(
+        '{"checks": {"spec": {"items": [{"name": "spo", "status": "error", "text": "1 of 3 runs '
+        'gave no value: at ss_hot, the command of bench loop exited with 1: ...; see '
+        'build/signoff/tervane/spec/loop/ss_hot/command.log"}]}}}\n')
+    judged, notes = gd.read_rows([ROWS["spo"]], {}, spec, BENCHES, CELLS)
+    line = gd.table([ROWS["spo"]], judged, notes)
+    assert "| 13.76 | 5.71 (bench stopped) | 55.67 | ff_cold | **missed by** 35.67 ps |" in line
+    (tmp_path / "report.json").write_text('{"checks": ')
+    with pytest.raises(ValueError):
+        gd.read_rows([ROWS["spo"]], {}, spec, BENCHES, CELLS)
+
+
+def test_a_log_without_the_figure_says_so(tmp_path):
+    write_log(tmp_path, "tt", "spo_ps = 13.76\n")
+    write_log(tmp_path, "ss_hot", "spur_dbc = -47.56\n")
+    write_log(tmp_path, "ff_cold", "loop bench failed: a simulation stopped\n")
+    judged, notes = gd.read_rows([ROWS["spo"]], {}, tmp_path, BENCHES, CELLS)
+    line = gd.table([ROWS["spo"]], judged, notes)
+    assert "| 13.76 | not printed | bench stopped | tt | 6.24 ps |" in line
+
+
+def test_a_row_not_in_the_configuration_or_a_missing_file_stops_it(tmp_path):
+    v = tmp_path / "values.csv"
+    v.write_text("row,where,value,unit,netlist\nspo_trimmed,tt,1.0,ps,schematic\n")
+    with pytest.raises(ValueError, match="not in the configuration"):
+        gd.main(["gen_datasheet.py", str(v), "run", str(tmp_path / "out.md")])
+    with pytest.raises(FileNotFoundError):
+        gd.main(["gen_datasheet.py", str(tmp_path / "none.csv"), "run", str(tmp_path / "o.md")])
+    assert not (tmp_path / "out.md").exists() and not (tmp_path / "o.md").exists()

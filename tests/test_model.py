@@ -171,6 +171,75 @@ def test_track_decay_on_the_curved_example_matches_beta_within_a_few_percent():
     assert e[-1] == approx(p.pump_null, abs=0.01 * PS)      # settles on the pump's null
 
 
+def track_dict(bands=(8, 10, 11, 12)):
+    """The example as the loop bench writes it (scope "track"): only BANDS' rows, the window at
+    640 MHz alone, no lock window, bias start-up or ladder settling."""
+    d = example_dict()
+    d["scope"] = "track"
+    d["ring"]["period_s"] = [r if b in bands else None for b, r in enumerate(d["ring"]["period_s"])]
+    d["window"] = {"freq_hz": [640e6], "open_frac": [d["window"]["open_frac"][0]],
+                   "close_frac": [d["window"]["close_frac"][0]]}
+    del d["lockwin"], d["bias"], d["ladder"]["tau_s"]
+    return d
+
+
+def test_a_track_file_tracks_as_the_full_file_on_its_bands():
+    """Band 11 of the example: track() from a 50 ps preset gives the same errors on the full
+    file (its window at 640 MHz kept alone) and on a track file holding bands 8, 10, 11, 12."""
+    full = example_dict()
+    full["window"] = track_dict()["window"]
+    pf, pt = Params.from_json(full), Params.from_json(track_dict())
+    assert pt.scope == "track" and pt.ring_bands == (8, 10, 11, 12)
+    v0 = tm.vctl_for_error(pf, 11, F_REF, 50 * PS)
+    assert tm.vctl_for_error(pt, 11, F_REF, 50 * PS) == v0
+    ef, _ = track(pf, 11, v0, 50 * PS, 30, F_REF)
+    et, _ = track(pt, 11, v0, 50 * PS, 30, F_REF)
+    np.testing.assert_array_equal(ef, et)
+    assert tm.loop_gain(pt, 11, 0.9) == tm.loop_gain(pf, 11, 0.9)
+
+
+def test_a_track_file_refuses_what_it_does_not_hold(tmp_path):
+    p = Params.from_json(track_dict())
+    with pytest.raises(ValueError, match="band 3 is not measured"):
+        tm.ring_period(p, 3, 0.9)
+    with pytest.raises(ValueError, match="band 15 is not measured"):
+        tm.line_gain(p, 15, 0.9)
+    with pytest.raises(ParamsError, match="full parameters file"):
+        Mdll(p, F_REF)
+    with pytest.raises(ParamsError, match="no lock window"):
+        p.lockwin_tols(640e6)
+    with pytest.raises(ValueError, match="all 16 bands"):
+        tm.beta_range(p)
+    out = tmp_path / "t.json"
+    p.to_json(out)                                   # round trip keeps the scope and the gaps
+    q = Params.from_json(out)
+    assert q.to_dict() == p.to_dict() and q.ring_bands == p.ring_bands
+
+
+@pytest.mark.parametrize("edit, msg", [
+    (lambda d: d["ring"]["period_s"].__setitem__(3, None), "no row for band"),
+    (lambda d: d.__setitem__("scope", "partial"), "'scope' must be one of"),
+])
+def test_a_full_file_with_a_band_left_out_or_a_strange_scope_fails(edit, msg):
+    d = example_dict()
+    edit(d)
+    with pytest.raises(ParamsError, match=msg):
+        Params.from_json(d)
+
+
+@pytest.mark.parametrize("edit, msg", [
+    (lambda d: d.__setitem__("bias", {"startup_s": 1e-6}), "leaves out bias"),
+    (lambda d: d["ladder"].__setitem__("tau_s", 2e-8), "leaves out ladder.tau_s"),
+    (lambda d: d["ring"].__setitem__("period_s", [None] * 16), "holds no band"),
+    (lambda d: d.pop("window"), "'window' missing"),
+])
+def test_a_track_file_with_too_much_or_too_little_fails(edit, msg):
+    d = track_dict()
+    edit(d)
+    with pytest.raises(ParamsError, match=msg):
+        Params.from_json(d)
+
+
 def test_settling_cycles_from_50_ps_to_1_ps():
     """beta = 0.16: ln(1/50) / ln(0.84) = -3.9120 / -0.17435 = 22.44, so 23 cycles: e[22] =
     50 x 0.84^22 = 1.080 ps, e[23] = 0.907 ps. The linear ring with C = 8 G 0.79 ns / 0.16 =

@@ -10,9 +10,11 @@ import pytest
 from benches import measure as ms
 from benches import supply
 from benches.measure import MeasureError
+from benches import spice
 from benches.spice import SimError
 
 T_OUT = 1 / 640e6
+T_REF = 8 * T_OUT
 PS = 1e-12
 L = 640                     # output periods in one 1 MHz ripple period
 ROOT = Path(__file__).resolve().parent.parent
@@ -156,13 +158,48 @@ def env(tmp_path):
 
 def test_deck_puts_the_ripple_on_vdd_only(env):
     deck = supply.supply_deck(env, 11, 0.87, 3, 0.02)
-    assert "Vdd vdd 0 sin({vdd} 20m 1meg)" in deck
+    assert "Vdd vdd 0 sin({vdd} 20m 1meg 0 0 0)" in deck
     assert "Vdd vdd 0 {vdd}\n" not in deck
     assert "Vser vser 0 {vdd}" in deck                    # the serializer's supply stays clean
     assert "pulse(0 {vdd}" in deck                        # and the reference's pad source
-    assert " klu" in deck and supply.SAVE in deck and supply.KEEP in deck
+    assert supply.SAVE in deck and supply.KEEP in deck
+    assert ".options klu" in spice.with_solver(deck)      # the runner's solver for it
+    late = supply.supply_deck(env, 11, 0.87, 3, 0.02, phase_deg=180)
+    assert "Vdd vdd 0 sin({vdd} 20m 1meg 0 0 180)" in late
     quiet = supply.supply_deck(env, 11, 0.87, 3, 0.0)
     assert "Vdd vdd 0 {vdd}\n" in quiet and "sin(" not in quiet
+
+
+def _pm_edges(t0, n_edges, amp, phase=0.0):
+    """Output edges of a loop in lock with a sine phase modulation of AMP at RIPPLE_HZ: edge k at
+    t0 + k T_OUT + AMP sin(2 pi f (t0 + k T_OUT) + PHASE)."""
+    t = t0 + np.arange(n_edges) * T_OUT
+    return t + amp * np.sin(2 * np.pi * supply.RIPPLE_HZ * t + phase)
+
+
+def test_two_halves_join_into_the_one_run_span():
+    """A 1 MHz phase modulation of 100 ps amplitude over one ripple period (640 output periods):
+    the one run's edges give pp 200 ps; cut in two at the half period, the second half taken from
+    a run whose ripple starts 180 degrees on (its time 40 reference periods behind), the joined
+    edges are the one run's exactly, and so is the figure."""
+    t0 = 2e-9 + 20 * T_REF + T_OUT / 2
+    one = _pm_edges(t0, 8 * 80 + 1, 100 * PS)
+    first = one[:8 * 40 + 1]
+    second = _pm_edges(t0, 8 * 40 + 1, 100 * PS, phase=np.pi)     # the 180-degree run's time
+    joined = supply.joined_edges([first, second], 40)
+    np.testing.assert_allclose(joined, one, rtol=0, atol=1e-18)
+    assert ms.time_error(joined, T_OUT).pp == pytest.approx(200 * PS, rel=1e-3)
+    # the halves in the wrong order move the second by the wrong 40 reference periods
+    assert np.abs(supply.joined_edges([second, first], 40) - one).max() > 50 * PS
+
+
+def test_a_half_with_an_edge_missing_at_the_seam_fails():
+    t0 = 2e-9 + 20 * T_REF + T_OUT / 2
+    first = _pm_edges(t0, 8 * 40 + 1, 0.0)
+    second = _pm_edges(t0, 8 * 40 + 1, 0.0)
+    with pytest.raises(MeasureError):
+        supply.joined_edges([first, second[1:]], 40)
+    assert supply.joined_edges([first, second], 40).size == 8 * 80 + 1
 
 
 def test_swap_fails_on_a_changed_deck():

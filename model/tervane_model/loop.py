@@ -68,6 +68,8 @@ def beta_range(p, f_lo=400e6, f_hi=800e6, points=200):
     """Smallest and largest loop gain over every band and every vctl of the table's range at which
     the band's frequency lies in [f_lo, f_hi]: (beta_min, beta_max, where_min, where_max), where
     each `where` is (band, vctl). Raises ValueError if no band reaches the range."""
+    if len(p.ring_bands) != 16:
+        raise ValueError("%s: beta over every band needs all 16 bands' rows" % p.where)
     t = table(p)
     vs = np.linspace(t.lo, t.hi, points)
     best = None

@@ -33,6 +33,7 @@ import math
 
 import numpy as np
 
+from .params import ParamsError
 from .ring import table, line_gain
 
 INF = float("inf")
@@ -108,6 +109,10 @@ class Mdll:
     def __init__(self, p, f_ref_hz, seed=0, vctl0=0.0, ref_phase_s=None, ring_jitter=False):
         if not f_ref_hz > 0:
             raise ValueError("f_ref_hz must be positive")
+        if p.scope != "full":
+            raise ParamsError("%s: the event model needs a full parameters file (scope %r has no "
+                              "lock window, bias start-up, ladder settling or every band)"
+                              % (p.where, p.scope))
         self.p = p
         self._tab = table(p)
         self._rng = np.random.default_rng(seed)

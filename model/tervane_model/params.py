@@ -27,6 +27,13 @@ number, or a file that is not JSON raises ParamsError naming the file and the ke
     bias.startup_s                 pump usable this long after bias_en rises
     noise.{f0_hz, ring_thermal_l1mhz, ring_flicker_l1mhz, pump_white_a2_hz, pump_flicker_a2,
            pump_on_s, refbuf_sigma_s, outbuf_sigma_s}   (optional) the jitter estimate's inputs
+    scope                          (optional) "full" (the default: every key above) or "track":
+                                   the loop bench's file, with what the loop in track takes and
+                                   no more. In a "track" file a band's row of ring.period_s may
+                                   be null (that band was not measured; at least one band is),
+                                   and lockwin, bias and ladder.tau_s are left out; the ring's
+                                   functions refuse an unmeasured band, and the event model
+                                   (Mdll: cold start, search, modes) refuses the file.
 """
 import json
 import math
@@ -40,6 +47,8 @@ NOISE_KEYS = ("f0_hz", "ring_thermal_l1mhz", "ring_flicker_l1mhz", "pump_white_a
               "pump_flicker_a2", "pump_on_s", "refbuf_sigma_s", "outbuf_sigma_s")
 TOP_KEYS = ("corner", "vdd", "temp_c", "source", "n", "ring", "pump", "cap_f", "ladder",
             "window", "inject", "lockwin", "bias")
+SCOPES = ("full", "track")
+TRACK_LEFT_OUT = ("lockwin", "bias")      # top-level sections a "track" file leaves out
 SECTIONS = {
     "ring": ("vctl_v", "period_s"),
     "pump": ("gain_a", "null_s", "icp_a", "leak_a"),
@@ -81,7 +90,7 @@ def _vec(where, key, x, length=None, ascending=False, lo=None, lo_open=False):
     return v
 
 
-def _section(where, d, name, required=True):
+def _section(where, d, name, required=True, optional_keys=()):
     if name not in d:
         if required:
             raise ParamsError("%s: section '%s' missing" % (where, name))
@@ -91,7 +100,7 @@ def _section(where, d, name, required=True):
         raise ParamsError("%s: '%s' must be an object" % (where, name))
     keys = SECTIONS[name]
     for k in keys:
-        if k not in s:
+        if k not in s and k not in optional_keys:
             raise ParamsError("%s: '%s.%s' missing" % (where, name, k))
     extra = sorted(set(s) - set(keys) - {COMMENT_KEY})
     if extra:
@@ -140,10 +149,19 @@ class Params:
     def __init__(self, d, where="parameters"):
         if not isinstance(d, dict):
             raise ParamsError("%s: the top level must be a JSON object" % where)
+        self.scope = d.get("scope", "full")
+        if self.scope not in SCOPES:
+            raise ParamsError("%s: 'scope' must be one of %s, got %r"
+                              % (where, ", ".join(SCOPES), self.scope))
+        track = self.scope == "track"
         for k in TOP_KEYS:
-            if k not in d:
+            if k not in d and not (track and k in TRACK_LEFT_OUT):
                 raise ParamsError("%s: '%s' missing" % (where, k))
-        extra = sorted(set(d) - set(TOP_KEYS) - {"noise", COMMENT_KEY})
+        if track:
+            there = [k for k in TRACK_LEFT_OUT if k in d]
+            if there:
+                raise ParamsError("%s: a file of scope 'track' leaves out %s" % (where, ", ".join(there)))
+        extra = sorted(set(d) - set(TOP_KEYS) - {"noise", "scope", COMMENT_KEY})
         if extra:
             raise ParamsError("%s: unknown key(s): %s" % (where, ", ".join(extra)))
         for k in ("corner", "source"):
@@ -167,9 +185,18 @@ class Params:
         rows = s["period_s"]
         if not isinstance(rows, (list, tuple)) or len(rows) != N_BANDS:
             raise ParamsError("%s: 'ring.period_s' must hold %d bands" % (where, N_BANDS))
+        missing = [b for b, r in enumerate(rows) if r is None]
+        if missing and not track:
+            raise ParamsError("%s: 'ring.period_s' has no row for band(s) %s (only a file of scope "
+                              "'track' may leave bands out)" % (where, ", ".join(map(str, missing))))
+        if len(missing) == N_BANDS:
+            raise ParamsError("%s: 'ring.period_s' holds no band" % where)
+        # an unmeasured band's row is NaN here (ring.py refuses it)
         self.ring_period = np.array([
+            np.full(len(self.ring_vctl), np.nan) if r is None else
             _vec(where, "ring.period_s[%d]" % b, r, length=len(self.ring_vctl), lo=0, lo_open=True)
             for b, r in enumerate(rows)])
+        self.ring_bands = tuple(b for b, r in enumerate(rows) if r is not None)
 
         s = _section(where, d, "pump")
         self.pump_gain = _num(where, "pump.gain_a", s["gain_a"])
@@ -179,9 +206,11 @@ class Params:
 
         self.cap = _num(where, "cap_f", d["cap_f"], lo=0, lo_open=True)
 
-        s = _section(where, d, "ladder")
+        s = _section(where, d, "ladder", optional_keys=("tau_s",) if track else ())
         self.ladder_v = _vec(where, "ladder.v_tap_v", s["v_tap_v"], length=N_TAPS, ascending=True)
-        self.ladder_tau = _num(where, "ladder.tau_s", s["tau_s"], lo=0, lo_open=True)
+        if track and "tau_s" in s:
+            raise ParamsError("%s: a file of scope 'track' leaves out ladder.tau_s" % where)
+        self.ladder_tau = None if track else _num(where, "ladder.tau_s", s["tau_s"], lo=0, lo_open=True)
 
         s = _section(where, d, "window")
         self.win_freq = _vec(where, "window.freq_hz", s["freq_hz"], ascending=True, lo=0, lo_open=True)
@@ -195,6 +224,22 @@ class Params:
         s = _section(where, d, "inject")
         self.inject_path = _num(where, "inject.path_s", s["path_s"])
 
+        if track:
+            self.lw_freq = self.lw_early = self.lw_late = None
+            self.bias_startup = None
+        else:
+            self._lockwin_and_bias(where, d)
+
+        s = _section(where, d, "noise", required=False)
+        if s is None:
+            self.noise = None
+        else:
+            nz = {k: _num(where, "noise." + k, s[k], lo=0) for k in NOISE_KEYS}
+            if nz["f0_hz"] <= 0:
+                raise ParamsError("%s: 'noise.f0_hz' must be > 0" % where)
+            self.noise = nz
+
+    def _lockwin_and_bias(self, where, d):
         self.lw_freq, self.lw_early, self.lw_late = _lockwin(where, d)
         # both tolerances inside the window at every frequency: the four lines are piecewise
         # linear in frequency and held at their ends, so their breakpoints are enough
@@ -210,15 +255,6 @@ class Params:
 
         s = _section(where, d, "bias")
         self.bias_startup = _num(where, "bias.startup_s", s["startup_s"], lo=0)
-
-        s = _section(where, d, "noise", required=False)
-        if s is None:
-            self.noise = None
-        else:
-            nz = {k: _num(where, "noise." + k, s[k], lo=0) for k in NOISE_KEYS}
-            if nz["f0_hz"] <= 0:
-                raise ParamsError("%s: 'noise.f0_hz' must be > 0" % where)
-            self.noise = nz
 
     # ---- reading and writing ------------------------------------------------------------------
 
@@ -246,17 +282,23 @@ class Params:
         d = {
             "corner": self.corner, "vdd": self.vdd, "temp_c": self.temp_c, "source": self.source,
             "n": self.n,
-            "ring": {"vctl_v": self.ring_vctl.tolist(), "period_s": self.ring_period.tolist()},
+            "ring": {"vctl_v": self.ring_vctl.tolist(),
+                     "period_s": [r.tolist() if b in self.ring_bands else None
+                                  for b, r in enumerate(self.ring_period)]},
             "pump": {"gain_a": self.pump_gain, "null_s": self.pump_null, "icp_a": self.icp,
                      "leak_a": self.leak},
             "cap_f": self.cap,
-            "ladder": {"v_tap_v": self.ladder_v.tolist(), "tau_s": self.ladder_tau},
+            "ladder": {"v_tap_v": self.ladder_v.tolist()},
             "window": {"freq_hz": self.win_freq.tolist(), "open_frac": self.win_open.tolist(),
                        "close_frac": self.win_close.tolist()},
             "inject": {"path_s": self.inject_path},
-            "lockwin": self._lockwin_dict(),
-            "bias": {"startup_s": self.bias_startup},
         }
+        if self.scope == "track":
+            d["scope"] = "track"
+        else:
+            d["ladder"]["tau_s"] = self.ladder_tau
+            d["lockwin"] = self._lockwin_dict()
+            d["bias"] = {"startup_s": self.bias_startup}
         if self.about is not None:
             d["about"] = self.about
         if self.noise is not None:
@@ -290,6 +332,8 @@ class Params:
         """(early, late): the lock window's tolerances at output frequency f_out, fractions of
         T; linear in frequency between the table's points and held at its ends (a fraction
         linear in f is a fixed delay: the sampler's gate delays do not scale with T)."""
+        if self.scope == "track":
+            raise ParamsError("%s: a file of scope 'track' holds no lock window" % self.where)
         if self.lw_freq is None:
             return float(self.lw_early[0]), float(self.lw_late[0])
         return (float(np.interp(f_out, self.lw_freq, self.lw_early)),

@@ -12,16 +12,27 @@ from scipy.interpolate import PchipInterpolator
 
 
 class RingTable:
-    """Per-band PCHIP coefficients for fast scalar evaluation (a few microseconds a call)."""
+    """Per-band PCHIP coefficients for fast scalar evaluation (a few microseconds a call). A
+    band whose row is not measured (NaN, in a parameters file of scope "track") has none, and
+    asking for it raises ValueError."""
 
     def __init__(self, vctl, period):
         self.x = [float(v) for v in vctl]
         self.lo, self.hi = self.x[0], self.x[-1]
         self.coef = []      # per band: list of (c3, c2, c1, c0) per interval, in (v - x_i)
         for row in period:
+            if np.all(np.isnan(np.asarray(row, dtype=float))):
+                self.coef.append(None)
+                continue
             c = PchipInterpolator(np.asarray(vctl), np.asarray(row)).c   # shape (4, m-1)
             self.coef.append([tuple(float(c[k, i]) for k in range(4)) for i in range(c.shape[1])])
         self.last = len(self.x) - 2
+
+    def _band_coef(self, band):
+        c = self.coef[band]
+        if c is None:
+            raise ValueError("band %d is not measured in this parameters file" % band)
+        return c
 
     def _seg(self, v):
         i = bisect_right(self.x, v) - 1
@@ -37,14 +48,14 @@ class RingTable:
         elif v > self.hi:
             v = self.hi
         i, dx = self._seg(v)
-        a, b, c, d = self.coef[band][i]
+        a, b, c, d = self._band_coef(band)[i]
         return ((a * dx + b) * dx + c) * dx + d
 
     def slope(self, band, v):
         if v < self.lo or v > self.hi:
             return 0.0
         i, dx = self._seg(v)
-        a, b, c, _ = self.coef[band][i]
+        a, b, c, _ = self._band_coef(band)[i]
         return (3.0 * a * dx + 2.0 * b) * dx + c
 
 

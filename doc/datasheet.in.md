@@ -5,17 +5,20 @@ Tervane is a multiplying DLL for a serial-link PHY's transmit clock on SKY130: 6
 125 C, with its start-up sequence, modes, registers and an edge-by-edge model. The integration
 note (doc/integration.md) gives power-up, the modes, the register map and what the chip provides.
 
-**Status: not signed off.** Every figure below is from hand-written schematics with estimated
-wire loads, or from the model on blocks measured in the same run; no analog block is drawn yet;
-the logic's timing is on its routed layout. The rows still open stand in `signoff/pending` with their reasons.
+**Status: not signed off.** {{STATUS}} The rows still open stand in `signoff/pending` with
+their reasons.
 
 ## Rows
 
 Figures of {{RUN}} (`signoff run signoff/tervane.toml`). Corners: tt (tt, 1.8 V, 27 C), ss_hot
 (ss, 1.71 V, 125 C, high R and C), ff_cold (ff, 1.89 V, -40 C, low R and C). "from" says whether
 the figure comes from the schematic (transistors), the model (or the RTL around it), or an
-extracted layout. The margin is the distance from the worst corner's figure to the nearest bound.
-Rows named in the configuration but not measured in the run say so. Stretch rows gate nothing.
+extracted layout (with the schematics of the blocks not drawn). The margin is the distance from
+the worst corner's figure to the nearest bound. Rows named in the configuration but not measured
+in the run say so. Stretch rows gate nothing. Where a row's bench stopped at one corner, signoff
+keeps none of that row's figures; the table then reads them from the bench's log in the same run.
+A figure printed before the bench stopped is marked "(bench stopped)": it was not judged, and the
+worst corner and its margin are those of the corners where the bench ran to its end.
 
 {{ROWS}}
 
