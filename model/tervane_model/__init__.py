@@ -20,4 +20,4 @@ __all__ = ["Params", "ParamsError", "ring_period", "line_gain", "frequency", "vc
            "loop_gain", "bandwidth_hz", "sampled_step", "settle_cycles", "lock_period",
            "lock_vctl", "vctl_for_error", "beta_range", "Mdll", "track", "johnson_next", "JOHNSON_CYCLE",
            "jitter", "JitterError"]
-__version__ = "0.2.0"
+__version__ = "0.3.0"

@@ -1251,3 +1251,83 @@ SIGNOFF OPEN, its fault caught; `signoff/tervane.toml` SIGNOFF FAIL, its three f
    ("not run, as no row uses them"); its figures in the README and datasheet come from its own
    runs.
 
+
+## CI time: where it went and the cuts (design review U7)
+
+The fresh-clone `.ci/run` of 468cbc4 took 75 min 16 s on 8 cores (the landing's own run 93 min),
+about 450 CPU-minutes: under CI's load of about 16 on 8 cores the loop bench took 34-38 min a
+corner, the model bench 20-21, the supply bench 37 (started 25 min into the rows, so it set their
+end), modes 13, div8 7-8, the faults 7.7 min after the rows and the drawn block's configuration
+about 5 min before them (design review U7). To see the parts, every ngspice run now leaves its
+wall and CPU time beside its log (`NAME.log.time`, benches/spice.py) and every command bench its
+own (`bench.time`, benches/__init__.py); `scripts/time_table.py` reads them from a sign-off run's
+folders (`make time-table`, `doc/ci-time.md`). Each bench alone at tt before the cuts (`signoff
+sim ... --corner tt` on commit 468cbc4's code, 8 cores, four to six benches side by side, load 5
+to 8), CPU seconds: loop 2225 (block measurements 969: ring table of 16 bands 609, the lock
+window's tolerances 158, the window at three frequencies 123, PFD and pump 58; preset tries 351,
+4 runs; settling run 293; the two transistor runs 612), model about 1130 (ngspice 1101, of it
+noise 119), supply 4291 of ngspice (operating point 163, preset 243, the ripple and quiet runs of
+101 cycles 3885: about 40 min of wall time alone), modes 795, div8 557, pfdcp 385, flow 385, line
+252, window 106, logic 64.
+
+The cuts, each with what it moved at tt (one bench at one corner, before and after):
+
+1. **KLU for transient decks** (benches/spice.py adds `.options klu` to every deck with a
+   transient and no noise analysis). Checked against the default solver on one deck a bench: the
+   ring deck (band 11, 47 ns) gave the same edges to 0.000001 ps in 18 % less time; the whole loop
+   (three cycles) the same edges to 0.0001 ps, 5-14 % less; the divider's deck the same figures,
+   20 % less; the modes bench's stuck-low deck 13 % less. Every figure of the line, window, modes,
+   div8 and pfdcp benches came out the same at tt; the model bench's jitter estimate moved from
+   0.9499 to 0.9496 ps (its kick transients).
+2. **The lock window's replays keep the default solver.** With KLU the model bench's late
+   tolerances moved from 0.0435 / 0.0697 / 0.0865 T to 0.0416 / 0.0658 / 0.0814 T (400 / 640 /
+   800 MHz, tt), past their 0.0006 T brackets. Cause: the replay sets the reference where the
+   cell's flops sample at their metastable point, and the two solvers' rounding resolves them
+   differently (a late flag rose up to 44 ps apart, same deck, 640 MHz). Fix: those decks run
+   with the default solver (`spice.run(..., klu=False)`); the tolerances are again 0.0435 /
+   0.0697 / 0.0865 T.
+3. **The loop bench measures what the loop takes** (blocks.measure_loop_blocks; a parameters file
+   of scope "track", model/README.md): the ladder's taps, the ring's rows of the bands the search
+   visits (8, 10, 11 and 12 at tt, in place of all 16), the window at 640 MHz alone, the PFD and
+   pump, pump currents, leakage and capacitor; no lock window, window at 400 and 800 MHz, ladder
+   settling or bias start-up, which only the model bench's cold starts and figures use. Its block
+   measurements went from 969 to 221 CPU seconds. A band row measured alone gets its segment
+   lengths and time step from the nearest slower row measured, not from the band two below, so
+   the ring reads a little differently: the lock voltage 0.8749 -> 0.8739 V, the line gain 0.8891
+   -> 0.8808 ns/V, beta from the blocks 0.1696 -> 0.1680. The loop's figures: spo, spur, power,
+   the lock run's errors and edge counts unchanged (its preset landed on the same 0.86301 V); the
+   step run's first error 49.289 -> 49.427 ps, its beta 0.1240 -> 0.1243, model_error_pct 3.254
+   -> 3.357; the settling run's settled error 7.569 -> 7.598 ps, residual 0.0268 -> 0.0232 ps,
+   drift -0.0183 -> +0.0074 ps. The loop bench no longer prints the model's loop gain over
+   400-800 MHz (bandwidth_mhz, beta_min, beta_max): those are the model bench's rows.
+4. **The supply bench's span in two halves side by side, and no run without ripple.** One ripple
+   period (80 reference cycles) after a 20-cycle lead-in took 101 cycles of the whole loop one
+   after another, about 37 min alone; the run without ripple as long again beside it. Now two
+   runs of 1 + 20 + 40 cycles each, the second's sine started at 180 degrees, so that its time
+   stands half a ripple period (40 reference periods) on from the first's; the span's edges are
+   joined (supply.joined_edges, tests/test_supply.py) and measured as before. At tt (`signoff
+   sim ... supply --corner tt`, the same preset, 0.86428 V): tie_pp_ps 220.458 -> 220.526,
+   tie_rms_ps 47.108 -> 47.112, err_pp_ps 217.684 -> 217.742, vctl_pp_mv 57.899 -> 58.074,
+   grid_offset_ppm 0.10 both; vctl at the second half's start stood 0.407 mV from the first's at
+   its end (`seam_vctl_mv`, the lead-in's residue). The bench took 1294 s and 2256 CPU seconds
+   alone, against about 40 min and 4291 CPU seconds of ngspice. The run without ripple (its
+   figure 14.75 ps, no row) is left out: the loop in lock without ripple is the loop bench's
+   lock run.
+5. **The divider's deck at 100 steps a clock** (its largest step had been ngspice's default, the
+   2 ps tstep): 557 -> 86 CPU seconds, every figure the same (q3's high time 4.02532 -> 4.02536
+   clocks on one deck; the check's tolerance is 0.05).
+6. **The preset's tries are counted** (`preset_runs`: 4 at tt, three for the 50 ps step and one
+   for the lock run, which starts from the step's points) and the first try is the model's own
+   vctl for the target error (its ring row and the injection path). The first try misses by
+   about 75 ps at tt, the restart cycle's own offset, which neither the model nor the table
+   holds; the line-gain step after it misses by about 7 ps, and the secant lands within 2 ps.
+   Not fewer than before.
+7. **Processes sized to the machine.** signoff starts the bench runs in the order of the rows,
+   the locked rows first, so the supply bench (the last locked row) could start only when 8 of
+   the runs before it had ended. Now `make signoff` runs both configurations side by side, signoff
+   with -j 64 (every bench run at once), and the ngspice runs of all benches share one slot a core
+   (build/slots; benches/spice.py): a run waits for a free slot, and a waiting run of the supply
+   bench goes before the loop bench's, the loop's before the model bench's, those before every
+   other bench's (PRIORITY), each priority in its order of arrival (tests/test_spice.py). The
+   flow's OpenROAD (two threads) takes one slot; the logic bench's four Icarus processes
+   (about 40 s) and signoff's own deck benches (pump and bias, seconds) take none.

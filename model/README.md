@@ -110,6 +110,14 @@ cell's ref pin from fbk's armed rising edge at which the flag starts, bisected t
 `about` says how). An older file's single `"lockwin": {"tol_frac": x}` is still read, as both
 tolerances at every frequency, and is written back in the two-key form.
 
+A file may say `"scope": "track"` (the default is `"full"`): the loop bench writes such a file,
+with what the loop in track takes and no more. In it a band's row of `ring.period_s` may be
+`null` (the band was not measured; at least one is), and `lockwin`, `bias` and `ladder.tau_s`
+are left out (it is an error to give them). `track`, `loop_gain`, `lock_vctl`, `vctl_for_error`
+and the ring's functions work on its measured bands and raise `ValueError` on the others;
+`beta_range` (every band) raises, and so does `Mdll` (`ParamsError`: the cold start, search and
+modes need the whole file).
+
 ## The jitter estimate
 
 `jitter()` draws seeded noise per edge, each source from its own stream, into the loop linearised
