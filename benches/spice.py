@@ -39,9 +39,10 @@ if not 1 <= WORKERS <= 8:
 _WORKERS = threading.BoundedSemaphore(WORKERS)
 
 # Priority of a bench's runs for a slot (higher first): the supply bench's two long runs and the
-# loop bench's chain of runs set the sign-off run's end (the time table in doc/ci-time.md);
-# every other bench fills the slots they leave.
-PRIORITY = {"supply": 3, "loop": 2, "model": 1}
+# loop bench's chain of runs set the sign-off run's end (the time table in doc/ci-time.md); the
+# drawn block's null runs beside the loop's (its own configuration), the model bench's chain and
+# the flow (one slot for minutes) next; every other bench fills the slots they leave.
+PRIORITY = {"supply": 3, "loop": 2, "pfdcp": 2, "model": 1, "flow": 1}
 POLL_S = 0.1                # a waiting run looks for a slot this often
 
 
