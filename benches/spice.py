@@ -43,7 +43,9 @@ _WORKERS = threading.BoundedSemaphore(WORKERS)
 # drawn block's null runs beside the loop's (its own configuration), the model bench's chain and
 # the flow (one slot for minutes) next; every other bench fills the slots they leave.
 PRIORITY = {"supply": 3, "loop": 2, "pfdcp": 2, "model": 1, "flow": 1}
-POLL_S = 0.1                # a waiting run looks for a slot this often
+POLL_S = 0.25               # a waiting run looks for a slot this often (each look tests the
+                            # waiters ahead of it until one lives, and the free slots: a few
+                            # system calls, so fifty waiters cost a few per cent of a core)
 
 
 class SimError(RuntimeError):
@@ -144,7 +146,7 @@ def slot(folder=None, slots=None, priority=None):
     held = None
     try:
         while held is None:
-            if not any(w < me.name for w in _live(queue)):
+            if not _ahead(queue, me.name):
                 held = _free_slot(Path(folder), slots)
             if held is None:
                 time.sleep(POLL_S)
@@ -161,13 +163,12 @@ def slot(folder=None, slots=None, priority=None):
             held.close()
 
 
-def _live(queue):
-    """Names of the waiting runs in QUEUE whose process still holds its file's lock; a file
-    no run holds is removed."""
-    names = []
-    for path in sorted(queue.iterdir()):
-        if path.name.startswith("."):
-            continue
+def _ahead(queue, mine):
+    """Whether a waiting run ahead of MINE (a name of QUEUE that sorts before it: a higher
+    priority, or the same and earlier) still lives, its process holding its file's lock; the
+    files ahead that no run holds are removed on the way, up to the first live one."""
+    for name in sorted(n for n in os.listdir(queue) if not n.startswith(".") and n < mine):
+        path = queue / name
         try:
             f = open(path, "r")
         except FileNotFoundError:
@@ -175,13 +176,13 @@ def _live(queue):
         try:
             fcntl.flock(f, fcntl.LOCK_SH | fcntl.LOCK_NB)
         except BlockingIOError:
-            names.append(path.name)
+            return True
         else:
             with contextlib.suppress(FileNotFoundError):
                 path.unlink()
         finally:
             f.close()
-    return names
+    return False
 
 
 def _free_slot(folder, slots):
