@@ -813,18 +813,24 @@ def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2):
     """The ring of tv_mdll with injection on at VCTL (where the free ring runs at N f_ref), a
     reference at F_REF (pad source, 100 ps edges, 300 ohm) whose first rising edge restarts ring
     and divider from the preset force flop; CYCLES reference cycles, time step T / 250. Returns
-    (t, ref, fbk, lin, win)."""
+    (t, ref, fbk, lin, win, record): record, the run's vectors by name as the lock window's
+    measurement reads them (benches/lockwin.py, REC_COLUMNS and t), so that the model bench
+    takes the lock window's tolerances at F_REF from this same run (its record deck is this
+    deck, one reference cycle and 1.5 periods long)."""
+    from benches import lockwin
     t_ref = 1.0 / f_ref
     t_out = t_ref / N
     tr = 100e-12
     src = "pulse(0 {vdd} %gn %gp %gp %gp %gn)" % (T_RESTART * 1e9, tr * 1e12, tr * 1e12,
                                                  (t_ref / 2 - tr) * 1e12, t_ref * 1e9)
     tstop = math.ceil((T_RESTART + cycles * t_ref + 0.6 * t_out) * 1e10) * 1e-10
+    names = ["lin"] + list(lockwin.REC_COLUMNS)
     deck = ring_deck(env, band, "%.6f" % vctl, tstop, t_out / 250, ref_src=src, inject=True,
-                     save="v(ref) v(fbk) v(lin) v(win)", out="win.txt")
+                     save=" ".join(lockwin.saved_vector(c) for c in names), out="win.txt")
     run(deck, folder, "win")
-    t, (ref, fbk, lin, win) = spice.read_wrdata(Path(folder) / "win.txt", 4)
-    return t, ref, fbk, lin, win
+    t, vecs = spice.read_wrdata(Path(folder) / "win.txt", len(names))
+    rec = dict(zip(names, vecs), t=t)
+    return t, rec["ref"], rec["fbk"], rec["lin"], rec["win"], rec
 
 
 def window_figures(env, t, ref, fbk, lin, win, t_out, wb):
@@ -893,10 +899,13 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS):
         band, _, _ = search(period_fn, v_taps, N * f_ref)
         points.append((f_ref, band, vctl_at(period_fn, band, 1.0 / (N * f_ref), vgrid[0], vgrid[-1])))
 
+    records = {}
+
     def one(pt):
         f_ref, band, v = pt
         w = window_in_ring(env, band, v, Path(folder) / ("f%03d" % round(f_ref / 1e6)), f_ref)
-        return window_figures(env, *w, t_out=1.0 / (N * f_ref), wb=wb)
+        records[f_ref] = (band, v, w[5])
+        return window_figures(env, *w[:5], t_out=1.0 / (N * f_ref), wb=wb)
 
     with ThreadPoolExecutor(max_workers=len(points)) as ex:
         res = list(ex.map(one, points))
@@ -921,7 +930,7 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS):
                  % ", ".join("%.0f" % (N * f / 1e6) for f in refs))
         log(about)
     return ({"freq_hz": [N * f for f in refs], "open_frac": [r[0] for r in res],
-             "close_frac": [r[1] for r in res]}, {"path_s": path}, about)
+             "close_frac": [r[1] for r in res]}, {"path_s": path}, about, records)
 
 
 def vctl_at(period_fn, band, period, v_lo, v_hi):
@@ -1033,7 +1042,7 @@ def measure_loop_blocks(env, folder):
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
               for x in PD_SKEWS_PS]
-        window, inject, win_about = fw.result()
+        window, inject, win_about, _ = fw.result()
         i_up, i_dn = fi.result()
         leak = fl.result()
         q = [f.result() for f in fq]
@@ -1103,14 +1112,14 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
         "%.4f V (%s)" % (band, tap, f_tap / 1e6, v_op, interp))
     with ThreadPoolExecutor(max_workers=7) as ex:
-        fw = ex.submit(window_params, env, folder / "window", period_fn, v_taps, vgrid)
-        flw = ex.submit(lockwin.lockwin_params, env, folder / "lockwin", period_fn, v_taps, vgrid)
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
               for x in PD_SKEWS_PS]
-        window, inject, win_about = fw.result()
-        lockwin_section, lockwin_notes = flw.result()
+        # the window's runs at 400, 640 and 800 MHz are the lock window's records too
+        window, inject, win_about, records = window_params(env, folder / "window", period_fn,
+                                                           v_taps, vgrid)
+        lockwin_section, lockwin_notes = lockwin.lockwin_params(env, folder / "lockwin", records)
         for note in lockwin_notes:
             log(note)
         i_up, i_dn = fi.result()

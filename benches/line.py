@@ -150,11 +150,18 @@ wrdata ring.txt v(fbk) i(Vdd)
 """ % (band, vctl, spice.preamble(env), vctl, bits, tmax, tstop, tmax)
 
 
-def ring_run(env, band, vctl, folder):
-    """Simulate the ring at one point: returns (period s, mean supply power W of line + mux)."""
+def ring_run(env, band, vctl, folder, slower=None):
+    """Simulate the ring at one point: returns (period s, mean supply power W of line + mux,
+    the first rising crossing s). SLOWER: (period, first crossing) of a slower point at the same
+    vctl (a band below), which shortens the first run to what this point needs, at most
+    TSTOP_FIRST: the first crossing and SKIP + NPER + 3 of its periods, 1.2 times, whole ns
+    (the time step stays TMAX, so the run's crossings are those of the full first run)."""
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
     tstop, tmax = TSTOP_FIRST, TMAX
+    if slower is not None:
+        est, c0 = slower
+        tstop = min(TSTOP_FIRST, math.ceil((c0 + (SKIP + NPER + 3) * est * 1.2) * 1e9) * 1e-9)
     for _ in range(TRIES):
         out = folder / "ring.txt"
         if out.exists():
@@ -165,7 +172,7 @@ def ring_run(env, band, vctl, folder):
         if c.size >= SKIP + NPER + 1:
             t0, t1 = period_window(t, v, vdd / 2)
             m = (t >= t0) & (t <= t1)
-            return (t1 - t0) / NPER, -vdd * np.trapezoid(i[m], t[m]) / (t1 - t0)
+            return (t1 - t0) / NPER, -vdd * np.trapezoid(i[m], t[m]) / (t1 - t0), float(c[0])
         if c.size >= 3:
             est = (c[-1] - c[0]) / (c.size - 1)
             # whole nanoseconds: a stop time a hair past a step point has made ngspice end in
@@ -194,17 +201,26 @@ def ring_period_slope(env, band, vctl, folder, dv=0.02):
 
 
 def band_table(env, root, workers=WORKERS):
-    """Frequencies (Hz) of every band at VCTL_LO and VCTL_HI: list of (f_lo, f_hi) by code."""
+    """Frequencies (Hz) of every band at VCTL_LO and VCTL_HI: list of (f_lo, f_hi) by code. Four
+    chains of points (even and odd bands at each vctl), each band's first run as long as the
+    band two below at its vctl says it needs (ring_run's SLOWER); the same chains whatever the
+    workers."""
     root = Path(root)
-    points = [(b, v) for b in BANDS for v in (VCTL_LO, VCTL_HI)]
+    f = {}
 
-    def one(p):
-        b, v = p
-        return ring_frequency(env, b, v, root / ("b%02d_v%03d" % (b, round(v * 100))))
+    def chain(bands, v):
+        slower = None
+        for b in bands:
+            period, _, c0 = ring_run(env, b, v, root / ("b%02d_v%03d" % (b, round(v * 100))),
+                                     slower)
+            f[(b, v)] = 1.0 / period
+            slower = (period, c0)
 
+    chains = [(BANDS[k::2], v) for v in (VCTL_LO, VCTL_HI) for k in (0, 1)]
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        f = list(ex.map(one, points))
-    return [(f[2 * k], f[2 * k + 1]) for k in range(len(BANDS))]
+        for fut in [ex.submit(chain, bands, v) for bands, v in chains]:
+            fut.result()
+    return [(f[(b, VCTL_LO)], f[(b, VCTL_HI)]) for b in BANDS]
 
 
 # ---- mux checks (run by hand: python3 -m benches.line --mux) -------------------------------

@@ -180,7 +180,7 @@ TOL_REFS = (50e6, 80e6, 100e6)   # references for 400, 640 and 800 MHz out (the 
 REC_STEPS = 250         # the record's largest time step: T / 250 (the window-in-ring run's)
 SPAN = 0.2              # offsets searched: |e| < 0.2 T, inside the window (opens >= 0.25 T before)
 RESOLUTION = 0.001      # a side's bracket at the end, fraction of T (0.2 / 2^8 = 0.0008: 8 runs,
-                        # about 5 s each; the record takes about 45 s at tt)
+                        # about 5 s each; the record, the model bench's window run, about 30 s)
 MAX_RUNS = 10           # replay runs a frequency, at most
 SEG_BEFORE = 0.05       # the replay runs from 0.05 T before the window opens
 SEG_AFTER = 0.6         # to 0.6 T after it closes
@@ -265,6 +265,12 @@ def pwl_text(times, values):
     return "pwl(" + "\n+ ".join(" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)) + ")"
 
 
+def saved_vector(column):
+    """The ngspice vector of a record's column: tv_lockwin's inner nodes (the sampling clocks,
+    the sampled reference) inside its instance xlw, the others top-level nets."""
+    return "v(xlw.%s)" % column if column in ("cke", "ckl", "refe") else "v(%s)" % column
+
+
 def record_deck(env, band, vctl, f_ref):
     """The ring deck of blocks.py (tv_mdll's ring, injection on) at BAND and VCTL, a reference
     at F_REF from the pad source (100 ps edges, 300 ohm) whose first rise restarts ring and
@@ -280,8 +286,7 @@ def record_deck(env, band, vctl, f_ref):
     tstop = math.ceil((blocks.T_RESTART + t_ref + 1.5 * t_out) * 1e10) * 1e-10
     return blocks.ring_deck(env, band, "%.6f" % vctl, tstop, t_out / REC_STEPS, ref_src=src,
                             inject=True, out="rec.txt",
-                            save=" ".join("v(xlw.%s)" % c if c in ("cke", "ckl", "refe")
-                                          else "v(%s)" % c for c in REC_COLUMNS))
+                            save=" ".join(saved_vector(c) for c in REC_COLUMNS))
 
 
 def replay_deck(env, rec, seg, shifts, title):
@@ -412,9 +417,11 @@ def narrow(bracket, a, flagged):
     return (lo, a) if flagged else (a, hi)
 
 
-def measure_tolerance(env, band, vctl, f_ref, folder):
+def measure_tolerance(env, band, vctl, f_ref, folder, record=None):
     """tv_lockwin's early and late tolerances at F_REF (band BAND, vctl VCTL: the free ring at
-    N f_ref): the record, then the replay's bisection (see above). Returns a dict: early_frac,
+    N f_ref): the record, then the replay's bisection (see above). RECORD: the record already
+    run ({column: vector} with t, from a run of this deck as long or longer: the model bench's
+    window run), else the record deck is run here. Returns a dict: early_frac,
     late_frac and their brackets (fractions of T = 1 / (N f_ref)), e0_frac and ring_flags (the
     recorded window's offset and the ring's flags there), agree_frac (the largest difference
     of the replay's internal crossings from the ring's), runs (replay runs), mid_levels (flags
@@ -424,9 +431,16 @@ def measure_tolerance(env, band, vctl, f_ref, folder):
     vdd = float(env["SIGNOFF_VDD"])
     h = vdd / 2
     t_out = 1.0 / (blocks.N * f_ref)
-    blocks.run(record_deck(env, band, vctl, f_ref), folder / "ring", "rec")
-    t, vecs = spice.read_wrdata(folder / "ring" / "rec.txt", len(REC_COLUMNS))
-    rec = dict(zip(REC_COLUMNS, vecs), t=t)
+    if record is None:
+        blocks.run(record_deck(env, band, vctl, f_ref), folder / "ring", "rec")
+        t, vecs = spice.read_wrdata(folder / "ring" / "rec.txt", len(REC_COLUMNS))
+        rec = dict(zip(REC_COLUMNS, vecs), t=t)
+    else:
+        missing = [c for c in REC_COLUMNS + ("t",) if c not in record]
+        if missing:
+            raise MeasureError("the record lacks %s" % ", ".join(missing))
+        rec = record
+        t = rec["t"]
     w = armed_window(t, rec["ref"], rec["fbk"], rec["win"], vdd, t_out)
     ta = w["t_open"] - SEG_BEFORE * t_out
     tb = w["t_close"] + SEG_AFTER * t_out
@@ -526,23 +540,25 @@ def bisect_sides(read, period, e0, flags0, span=None, resolution=None, max_runs=
     return side_tolerances(e_all, np.array(early_all), np.array(late_all), per), runs
 
 
-def lockwin_params(env, folder, period_fn, v_taps, vgrid):
-    """The parameters file's lock-window section: measure_tolerance at TOL_REFS, each at the
-    band the search picks on PERIOD_FN and the vctl where the free ring runs at N f_ref (over
-    VGRID), as the window's runs are placed; one thread a frequency (the ngspice runs wait on
-    the blocks' semaphore). Returns (section, log lines)."""
+def lockwin_params(env, folder, records):
+    """The parameters file's lock-window section: measure_tolerance at TOL_REFS, each on the
+    record of the model bench's window run at that reference (RECORDS: {f_ref: (band, vctl,
+    record)}, blocks.window_params: the band the search picks and the vctl where the free ring
+    runs at N f_ref); one thread a frequency (the ngspice runs wait on the runner's slots).
+    Returns (section, log lines)."""
     from concurrent.futures import ThreadPoolExecutor
     from benches import blocks
     folder = Path(folder)
-    points = []
-    for f_ref in TOL_REFS:
-        band, _, _ = blocks.search(period_fn, v_taps, blocks.N * f_ref)
-        points.append((f_ref, band, blocks.vctl_at(period_fn, band, 1.0 / (blocks.N * f_ref),
-                                                   vgrid[0], vgrid[-1])))
+    missing = [f for f in TOL_REFS if f not in records]
+    if missing:
+        raise MeasureError("no window run at %s MHz for the lock window"
+                           % ", ".join("%.0f" % (blocks.N * f / 1e6) for f in missing))
+    points = [(f_ref, records[f_ref][0], records[f_ref][1]) for f_ref in TOL_REFS]
 
     def one(pt):
         f_ref, band, v = pt
-        return measure_tolerance(env, band, v, f_ref, folder / ("f%03d" % round(f_ref / 1e6)))
+        return measure_tolerance(env, band, v, f_ref, folder / ("f%03d" % round(f_ref / 1e6)),
+                                 record=records[f_ref][2])
 
     with ThreadPoolExecutor(max_workers=len(points)) as ex:
         res = list(ex.map(one, points))

@@ -65,8 +65,13 @@ PRESET_TOL_STEP = 2e-12    # s, the step run's first injected error within this 
                            # model starts from the error the run gives, so 2 ps is only the step's size)
 PRESET_TOL_LOCK = 1e-12    # s, the lock run's within this of the settled error (a 1 ps start
                            # decays at beta a cycle: under 0.5 ps on the mean of the ten cycles)
-PRESET_TRIES = 6           # two-cycle runs at most (ss_hot: e[1] moves 8-9 ps a mV; the table's
-                           # line gain put the first guess 142 ps off there)
+PRESET_TRIES = 8           # two-cycle runs at most, each preset (ss_hot: e[1] moves 4-13 ps a mV;
+                           # the first guess lands about 100 ps off there, the restart's offset)
+PRESET_TAIL = 0.6 * T_OUT   # a preset run ends this long after its last reference edge: the
+                           # feedback edge paired with it lies within T_OUT / 2 (pair_errors), so
+                           # the run's e[1] is the longer run's (0.3 T_REF, 2.4 T_OUT, before)
+BRACKET_IN = 0.05          # a preset step inside a bracket keeps this share of its width from
+                           # either end (else the bracket's interpolation)
 DRIFT_PS = 0.2             # settled: the error moves less than this over the last 10 cycles
 T_START = 2e-9             # first reference rising edge: releases the force flop and the divider
 KIT_HD = blocks.KIT_HD
@@ -134,7 +139,7 @@ wrdata loop.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd
 def first_errors(env, band, v0, cycles, folder):
     """The whole MDLL on transistors from the preset V0 (injection and pump on) for CYCLES
     reference cycles: the errors at each reference edge after the restart (s)."""
-    t, vecs = run_loop(env, band, v0, cycles, folder, quiet=True)
+    t, vecs = run_loop(env, band, v0, cycles, folder, quiet=True, tail=PRESET_TAIL)
     half = float(env["SIGNOFF_VDD"]) / 2
     t_ref = measure.crossings(t, vecs[0], half, "rise", at_least=cycles + 1)[1:]
     t_fbk = measure.crossings(t, vecs[1], half, "rise")
@@ -176,8 +181,13 @@ def first_guess(tm, p, band, v_op, kt, target):
 
 
 def _secant(pts, target, kt):
-    """The next vctl towards TARGET: secant through the two points of PTS nearest the target
-    when their slope has the loop's sign (the error falls as vctl rises), else the line gain."""
+    """The next vctl towards TARGET from the tries PTS [(v, e1)]: the secant through the two
+    points nearest the target when their slope has the loop's sign (the error falls as vctl
+    rises), else the line gain KT from the nearest. Once tries lie on both sides of the target,
+    the step stays inside the tightest bracket, off its ends by BRACKET_IN of its width: a secant
+    step that lands outside it or at an end gives way to the bracket's own interpolation (e1
+    bends with vctl: at ss_hot 3.9 ps a mV on one side of a try and 12.6 on the other, and the
+    secant through the two nearest came back to a try past the target, again and again)."""
     near = sorted(pts, key=lambda q: abs(q[1] - target))[:2]
     slope = -N * kt
     if len(near) == 2:
@@ -185,7 +195,17 @@ def _secant(pts, target, kt):
         if vb != va and (eb - ea) / (vb - va) < 0:
             slope = (eb - ea) / (vb - va)
     v, e = near[0]
-    return v + (target - e) / slope
+    step = v + (target - e) / slope
+    below = [q for q in pts if q[1] < target]
+    above = [q for q in pts if q[1] > target]
+    if below and above:
+        (v_lo, e_lo) = max(below, key=lambda q: q[1])     # the nearest under the target
+        (v_hi, e_hi) = min(above, key=lambda q: q[1])     # the nearest over it
+        lo, hi = min(v_lo, v_hi), max(v_lo, v_hi)
+        margin = BRACKET_IN * (hi - lo)
+        if not lo + margin < step < hi - margin:
+            step = v_lo + (target - e_lo) * (v_hi - v_lo) / (e_hi - e_lo)
+    return step
 
 
 def settled(e, beta_meas):
@@ -200,9 +220,10 @@ def settled(e, beta_meas):
     return bool(enough or abs(drift) < DRIFT_PS * 1e-12), drift
 
 
-def run_loop(env, band, v0, n_cyc, folder, quiet=False):
-    """The transistor loop for N_CYC reference cycles after the restart; returns its waveforms."""
-    tstop = T_START + n_cyc * T_REF + 0.3 * T_REF
+def run_loop(env, band, v0, n_cyc, folder, quiet=False, tail=0.3 * T_REF):
+    """The transistor loop for N_CYC reference cycles after the restart and TAIL after the last
+    reference edge (the output edges that end its cycle); returns its waveforms."""
+    tstop = T_START + n_cyc * T_REF + tail
     t_sim = time.time()
     blocks.run(loop_deck(env, band, v0, tstop), folder, "mdll")
     if not quiet:

@@ -44,10 +44,13 @@ WIN_OPEN = 0.323           # of T_OUT, the window's opening before fbk (the mode
 WIN_CLOSE = 0.283          # of T_OUT, its closing after fbk (tt: 0.2831 T)
 EDGE_PS = 50.0             # the mux's gates into the PFD (as the model bench's PFD-and-pump runs)
 T_EDGE0 = 2e-9             # the first nominal edge
-CYCLES = 4                 # reference periods a run; the charge is the last one's
+CYCLES = 3                 # reference periods a run; the charge is the last one's (the second
+                           # and third agreed within 0.009 fC at the three corners, skew -60 ps,
+                           # extracted block; the fourth moved the charge by at most 0.0021 fC,
+                           # about 0.02 ps of null)
 COARSE_PS = (-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0)
 FINE_POINTS = 4            # skews inside the coarse pair that straddles the null
-SETTLE_FC = 0.05           # fC: the last two periods' charges agree within this (0.5 fs of phase
+SETTLE_FC = 0.05           # fC: the last two periods' charges agree within this (0.5 ps of phase
                            # at the gain of about 90 uA; the null is printed to 0.01 ps)
 TMAX_PS = 2.0              # largest time step: 5 ps moved the charge at +60 ps by 0.17 % (0.1 ps
                            # of phase) against 2 ps, and stopped one run with 'timestep too small'

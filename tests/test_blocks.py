@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benches import blocks as bl
+from benches import loop
 from benches.measure import MeasureError
 from benches.spice import SimError
 
@@ -348,3 +349,48 @@ def test_following_edge_reads_the_gate_sense():
         bl.following_edge(t_in, rise_after, rise_after.copy())
     with pytest.raises(MeasureError):
         bl.following_edge([], rise_after, fall_after)
+
+
+# ---- the loop bench's preset: the step rule -------------------------------------------------------
+
+def _converge(e_of_v, v0, target, kt, tol=2.0, tries=loop.PRESET_TRIES):
+    """The preset's loop (benches/loop.py, preset()) on a function e1(v) in ps: the tries made."""
+    pts, v = [], v0
+    for _ in range(tries):
+        pts.append((v, e_of_v(v)))
+        if abs(pts[-1][1] - target) < tol:
+            return pts
+        v = loop._secant([(a, b * PS) for a, b in pts], target * PS, kt)
+    return pts
+
+
+def test_preset_step_on_a_line_takes_the_secant():
+    """e1 = -8 ps/mV (v - 0.87 V): from 0.88 V (-80 ps) the line gain's step (kt 0.8 ns/V, 6.4
+    ps/mV) lands at 0.8675 V (20 ps), then the secant hits 50 ps exactly (0.86375 V)."""
+    e = lambda v: -8000.0 * (v - 0.87)                       # noqa: E731
+    pts = _converge(e, 0.88, 50.0, 0.8e-9)
+    assert len(pts) == 3
+    assert pts[1][0] == pytest.approx(0.88 - 130e-12 / (8 * 0.8e-9), abs=1e-9)
+    assert pts[2][0] == pytest.approx(0.86375, abs=1e-9)
+
+
+def test_preset_step_stays_inside_the_bracket_the_ss_hot_case():
+    """The tries of the loop bench at ss_hot (fresh-clone run of 67b3aa1): -58.10 ps at 0.88762 V,
+    0.01 at 0.87269, 162.10 at 0.85984 for a 50 ps target. The secant through the two nearest
+    came back to 0.85984 V; the bracket's interpolation gives 0.86873 V."""
+    pts = [(0.88762, -58.10 * PS), (0.87269, 0.01 * PS), (0.85984, 162.10 * PS)]
+    v = loop._secant(pts, 50 * PS, 0.905e-9)
+    assert v == pytest.approx(0.87269 - 49.99 / 162.09 * 0.01285, abs=1e-7)
+    assert 0.85984 < v < 0.87269
+    # the same tries in the other order give the same step
+    assert loop._secant(pts[::-1], 50 * PS, 0.905e-9) == pytest.approx(v, abs=1e-12)
+
+
+@pytest.mark.parametrize("start", [0.8876, 0.8550])
+def test_preset_converges_on_a_bent_curve_from_either_side(start):
+    """e1 bending as at ss_hot (4 ps/mV at 0.88 V, 13 at 0.86 V): within 2 ps of 50 ps in the
+    tries allowed, from a first try under the target or over it."""
+    e = lambda v: 0.01 + 3.9e3 * (0.87269 - v) + 2.4e5 * max(0.0, 0.87269 - v) ** 2   # noqa: E731
+    pts = _converge(e, start, 50.0, 0.905e-9)
+    assert abs(pts[-1][1] - 50.0) < 2.0, pts
+    assert len(pts) <= loop.PRESET_TRIES

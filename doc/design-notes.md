@@ -1330,4 +1330,13 @@ The cuts, each with what it moved at tt (one bench at one corner, before and aft
    bench goes before the loop bench's, the loop's before the model bench's, those before every
    other bench's (PRIORITY), each priority in its order of arrival (tests/test_spice.py). The
    flow's OpenROAD (two threads) takes one slot; the logic bench's four Icarus processes
-   (about 40 s) and signoff's own deck benches (pump and bias, seconds) take none.
+   (about 40 s), the model bench's cold starts (Icarus around the model, about 17 CPU seconds)
+   and signoff's own deck benches (pump and bias: the pump's 33 runs start together for a few
+   seconds) take none. The bench time-outs rose to 100 minutes (the logic bench's 30 stays): a
+   bench's wall time now holds its wait for slots, which grows as the machine's cores fall.
+8. **Fifty waiting runs took over a core.** Symptom: in the first fresh-clone run with the slots
+   (commit b8e70d8, stopped by hand 6 minutes in), each waiting bench process had used about
+   10 CPU seconds in 5 minutes. Cause: every waiter tested every waiter's lock ten times a second
+   (about 40 files each time). Fix: a waiter tests only the waiters ahead of it, up to the first
+   live one, four times a second: 40 waiters on one held slot now cost 0.044 CPU seconds a
+   second together (tests/test_spice.py's cases, and a 5-second run of 40 threads).
