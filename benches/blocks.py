@@ -1010,6 +1010,16 @@ def pump_section(gain, null, i_up, i_dn, leak, v_op):
                      % (v_op, i_up * 1e6, i_dn * 1e6, ", ".join("%+g" % x for x in PD_SKEWS_PS))}
 
 
+def restart_error(env, vctl, rec):
+    """(VCTL, e0): the error of the restart cycle of a window run (window_in_ring's record REC,
+    vctl held at VCTL, injection on): fbk's rising edge nearest the reference's second rising
+    edge, less that edge (s); the first rising edge released the force flop."""
+    h = float(env["SIGNOFF_VDD"]) / 2
+    t_ref = measure.crossings(rec["t"], rec["ref"], h, "rise", at_least=2)
+    t_fbk = measure.crossings(rec["t"], rec["fbk"], h, "rise", at_least=1)
+    return float(vctl), float(measure.pair_errors(t_ref[1:2], t_fbk, 1.0 / (N * F_REF))[0])
+
+
 def measure_loop_blocks(env, folder):
     """The loop bench's block measurements: what its runs and the model's tracking of them take,
     and no more. Returns (params, info), params of scope "track" (model/tervane_model/params.py):
@@ -1042,12 +1052,14 @@ def measure_loop_blocks(env, folder):
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
               for x in PD_SKEWS_PS]
-        window, inject, win_about, _ = fw.result()
+        window, inject, win_about, records = fw.result()
         i_up, i_dn = fi.result()
         leak = fl.result()
         q = [f.result() for f in fq]
     gain, null = gain_null(np.array(PD_SKEWS_PS) * 1e-12, q)
-    info.update(i_up=i_up, i_dn=i_dn, charges=q)
+    info.update(i_up=i_up, i_dn=i_dn, charges=q, restart=restart_error(env, *records[F_REF][1:]))
+    log("the window run's restart cycle at %.4f V: the ring's 8th edge %+.2f ps from the next "
+        "reference edge" % (info["restart"][0], info["restart"][1] * 1e12))
     params = {
         "about": ("block measurements on transistors at corner %s by the loop bench: what the "
                   "loop in track takes (scope track); ring rows of the bands the search visits, "

@@ -75,6 +75,7 @@ BRACKET_IN = 0.05          # a preset step inside a bracket keeps this share of 
 DRIFT_PS = 0.2             # settled: the error moves less than this over the last 10 cycles
 T_START = 2e-9             # first reference rising edge: releases the force flop and the divider
 KIT_HD = blocks.KIT_HD
+LOOP_VECTORS = "v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd)"
 
 
 def mdll_instance(band, inject=True, mdll_text=None):
@@ -124,16 +125,19 @@ Cwout clkout 0 50f
 * preset: vctl, and the force flop set (line held on the reference, divider in reset)
 .ic v(xdut.vctl)={v0:.5f} v(xdut.{mux}.frc)={{vdd}}
 .tran 1p {tstop} 0 {tmax}
+* only the vectors read back are kept (every node's: 5 % slower, 16 % more memory; tt)
+.save {vectors}
 .control
 run
-wrdata loop.dat v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd)
+wrdata loop.dat {vectors}
 .endc
 .end
 """.format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
            root=blocks.ROOT, kit=KIT_HD, t0="%gn" % (T_START * 1e9),
            th="%gp" % (T_REF / 2 * 1e12 - 100), tref="%gn" % (T_REF * 1e9), loads=loads,
            inst=inst, mux=mux[0], tstop="%gn" % (tstop * 1e9),
-           tmax="%gp" % (T_OUT / 200 * 1e12), inj_word="on" if inject else "off")
+           tmax="%gp" % (T_OUT / 200 * 1e12), inj_word="on" if inject else "off",
+           vectors=LOOP_VECTORS)
 
 
 def first_errors(env, band, v0, cycles, folder):
@@ -171,13 +175,26 @@ def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=PRESET_T
                          "runs" % (tol * 1e12, target * 1e12, tries))
 
 
-def first_guess(tm, p, band, v_op, kt, target):
-    """The first preset try for a first injected error TARGET: the model's vctl at which the
-    free ring's 8th edge after an injected edge lands TARGET late (its ring row, the injection
-    path), or, where the band's row does not reach it, the free ring's 640 MHz vctl V_OP moved
-    by the line gain KT."""
-    v = tm.vctl_for_error(p, band, F_REF, target)
-    return v if v is not None else v_op - (target / N) / kt
+def first_guess(tm, p, band, v_op, kt, target, restart=None):
+    """The first preset try for a first injected error TARGET, from the model on the block
+    runs' parameters. The restart cycle's error e0 stands off the free ring's own (N T(v) - T_ref
+    + d, the model's ring row and injection path) by the restart's offset, which the window
+    run's restart cycle gives (RESTART: its vctl and e0; blocks.restart_error); the restart
+    cycle's correction, e1 = e0 - beta (e0 - e_null) (the model's loop gain at V_OP and the
+    pump's null), asks e0 = (TARGET - beta e_null) / (1 - beta). So the try is the vctl at which
+    the free ring's error is that e0 less the offset. Without RESTART, the free ring's vctl for
+    TARGET itself; where the band's row does not reach the vctl, V_OP moved by the line gain KT.
+    Returns (vctl, the restart offset used or None)."""
+    target_e0, offset = target, None
+    if restart is not None:
+        v_w, e0_w = restart
+        offset = e0_w - (N * tm.ring_period(p, band, v_w) - T_REF + p.inject_path)
+        beta = tm.loop_gain(p, band, v_op)
+        if 0 < beta < 1:
+            target_e0 = (target - beta * p.pump_null) / (1 - beta)
+        target_e0 -= offset
+    v = tm.vctl_for_error(p, band, F_REF, target_e0)
+    return (v if v is not None else v_op - (target / N) / kt), offset
 
 
 def _secant(pts, target, kt):
@@ -272,10 +289,11 @@ def main():
     log("parameters file %s" % path)
     blocks.print_params(params)
     print_block_figures(params, info)
-    return loop_runs(env, folder, params, info["band"], info["v_op"], info["interp"], t_wall)
+    return loop_runs(env, folder, params, info["band"], info["v_op"], info["interp"], t_wall,
+                     info.get("restart"))
 
 
-def loop_runs(env, folder, params, band, v_op, interp, t_wall):
+def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
     """Everything after the block measurements: the settling run, the step and lock runs on
     transistors, their figures and the comparison with the model. Returns the exit status."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -303,8 +321,12 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall):
     step = STEP_PS * 1e-12
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_settle = ex.submit(settling, env, p, band, folder / "settle")
-        v_step, e1_step, pts = preset(env, band, first_guess(tm, p, band, v_op, kt, step), kt,
-                                      step, PRESET_TOL_STEP, folder / "step")
+        v_first, offset = first_guess(tm, p, band, v_op, kt, step, restart)
+        if offset is not None:
+            log("first preset try %.5f V: the restart's offset %+.2f ps (the window run's "
+                "restart cycle against the model's free ring)" % (v_first, offset * 1e12))
+        v_step, e1_step, pts = preset(env, band, v_first, kt, step, PRESET_TOL_STEP,
+                                      folder / "step")
         f_step = ex.submit(run_loop, env, band, v_step, TR_CYC, folder / "step" / "mdll")
         e_a, v_a, n_a = f_settle.result()
         e_ss = measure.mean_last(e_a, last=10)

@@ -319,6 +319,8 @@ Cser serck vss 20f
 Cwout clkout vss 50f
 .ic v(vctl)={v0:.6f} v(xmux.frc)={{vdd}}
 .tran 5p {tstop:.6g}n 0 {tmax:g}p
+* only the vectors read back are kept (every node's made the runs a few per cent slower)
+.save {cols}
 .control
 run
 wrdata modes.dat {cols}

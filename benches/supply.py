@@ -79,7 +79,7 @@ VECTORS = "v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.vctl) v(vdd)"
 SAVE = "wrdata supply.dat %s\n" % VECTORS
 # only these vectors are kept in ngspice's memory: with every node saved, one 101-cycle run held
 # 5.5 GB (tt, the first run of this bench)
-KEEP = ".save %s\n.control\n" % VECTORS
+KEEP = ".save %s\n" % VECTORS
 
 
 def swap(text, old, new):
@@ -110,7 +110,7 @@ def supply_deck(env, band, v0, n_cyc, ripple_v, phase_deg=0.0):
     old = [ln for ln in deck.splitlines(True) if ln.startswith("wrdata ")]
     if len(old) != 1:
         raise spice.SimError("the loop deck holds %d wrdata lines, expected 1" % len(old))
-    deck = swap(deck, ".control\n", KEEP)
+    deck = swap(deck, ".save %s\n" % loop.LOOP_VECTORS, KEEP)
     return deck.replace(old[0], SAVE)
 
 

@@ -2,6 +2,7 @@
 a factor of 2, a swapped edge or sign; a worst or best pick sees unequal values in both orders;
 missing or garbled input must raise."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -394,3 +395,54 @@ def test_preset_converges_on_a_bent_curve_from_either_side(start):
     pts = _converge(e, start, 50.0, 0.905e-9)
     assert abs(pts[-1][1] - 50.0) < 2.0, pts
     assert len(pts) <= loop.PRESET_TRIES
+
+
+def test_first_preset_try_aims_the_restart_cycle_through_the_offset():
+    """A loop whose restart cycle stands DELTA off the free ring (e0 = e_free(v) + DELTA) and
+    corrects it as the model says (e1 = e0 - beta (e0 - e_null)): the first try lands e1 on the
+    target exactly, for an offset of either sign; a later offset asks a faster ring (higher
+    vctl); without the restart cycle, the free ring's own vctl for the target."""
+    tm = bl.model_module()
+    p = tm.Params.from_json(Path(__file__).parent / "cases" / "params_example_tt.json")
+    band, f = 11, bl.F_REF
+    v_op = tm.vctl_for_error(p, band, f, 0.0)
+    beta = tm.loop_gain(p, band, v_op)
+
+    def e_free(v):
+        return 8 * tm.ring_period(p, band, v) - 1 / f + p.inject_path
+
+    got = {}
+    for delta in (-80 * PS, +30 * PS):
+        restart = (v_op, e_free(v_op) + delta)          # the window run's restart cycle
+        v, offset = loop.first_guess(tm, p, band, v_op, 0.8e-9, 50 * PS, restart)
+        assert offset == pytest.approx(delta, abs=1e-16)
+        e0 = e_free(v) + delta
+        assert e0 - beta * (e0 - p.pump_null) == pytest.approx(50 * PS, abs=1e-15)
+        got[delta] = v
+    assert got[30 * PS] > got[-80 * PS]
+    v, offset = loop.first_guess(tm, p, band, v_op, 0.8e-9, 50 * PS)
+    assert offset is None and v == tm.vctl_for_error(p, band, f, 50 * PS)
+
+
+@pytest.mark.parametrize("late_ps", [30.0, -45.0])
+def test_restart_error_reads_the_edge_at_the_second_reference_edge(late_ps):
+    """Square waves: the reference rises at 0.3 and 12.8 ns; fbk's rising edges every 1.5625 ns,
+    its 8th after the restart LATE_PS off the second reference edge: e0 = LATE_PS (either sign;
+    the first edge, the restart's, is not the one measured)."""
+    t = np.arange(0, 15e-9, 1e-12)
+    ref = np.where(((t > 0.3e-9) & (t < 6.55e-9)) | (t > 12.8e-9), 1.8, 0.0)
+    t_edges = 12.8e-9 + late_ps * PS + (np.arange(9) - 8) * 1.5625e-9
+    fbk = np.zeros_like(t)
+    for te in t_edges:
+        fbk[(t > te) & (t < te + 0.7e-9)] = 1.8
+    v, e0 = bl.restart_error({"SIGNOFF_VDD": "1.8"}, 0.87, {"t": t, "ref": ref, "fbk": fbk})
+    assert v == 0.87
+    assert e0 == pytest.approx(late_ps * PS, abs=1.5 * PS)
+
+
+def test_restart_error_without_a_second_reference_edge_fails():
+    t = np.arange(0, 5e-9, 1e-12)
+    ref = np.where(t > 0.3e-9, 1.8, 0.0)
+    fbk = np.where((t % 1.5625e-9) < 0.7e-9, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        bl.restart_error({"SIGNOFF_VDD": "1.8"}, 0.87, {"t": t, "ref": ref, "fbk": fbk})

@@ -1340,3 +1340,32 @@ The cuts, each with what it moved at tt (one bench at one corner, before and aft
    (about 40 files each time). Fix: a waiter tests only the waiters ahead of it, up to the first
    live one, four times a second: 40 waiters on one held slot now cost 0.044 CPU seconds a
    second together (tests/test_spice.py's cases, and a 5-second run of 40 threads).
+9. **The first whole run with the cuts (fresh clone of 67b3aa1): 36 min 26 s and 251 min 25 s of
+   CPU, and the loop bench stopped at ss_hot** ("no preset within 2.0 ps of a 50.0 ps first
+   injected error after 6 runs"). Cause: the step preset's tries read -58.10 ps at 0.88762 V,
+   0.01 at 0.87269 and 162.10 at 0.85984: e1 bends with vctl (3.9 ps a mV on one side, 12.6 on
+   the other), and the secant through the two tries nearest the target came back to 0.85984 V
+   each time, a try past the target. Fix: once tries lie on both sides of the target, the step
+   stays inside the tightest bracket, off its ends by 5 % of its width, else the bracket's own
+   interpolation (loop._secant; tests/test_blocks.py, the ss_hot tries among its cases); at most
+   8 tries a preset. At ss_hot (`signoff sim ... loop --corner ss_hot`, this session): the step
+   preset in 6 tries, the lock preset in 3; spo 5.743 ps, spur -47.51 dBc, model_error_pct
+   42.961 %, residual 0.0159 ps, 8 edges a cycle (the run of 3291e69: 5.71 ps, -47.56 dBc,
+   46.97 %, 0.0032 ps). The bench took 1484 CPU seconds.
+10. **More cuts after that run**, each checked at one corner:
+   - the drawn block's null bench runs three reference periods, not four: the second and third
+     periods' charges agreed within 0.009 fC at the three corners (skew -60 ps; the bench's
+     settle check asks 0.05 fC), and the null at tt moved from +15.09 to +15.159 ps, its gain
+     from 93.712 to 93.654 uA (0.05 fC is about 0.5 ps of phase at that gain); 385 -> 279 CPU
+     seconds at tt;
+   - a preset run ends 0.6 T_out after its last reference edge (the feedback edge that pairs
+     with it lies within T_out / 2), not 0.3 T_ref: 9 % shorter, the same e[1];
+   - the line bench's first run of a point is as long as the band two below at the same vctl
+     says it needs (at most the 25 ns of before, the same 8 ps step): the rows' figures the same
+     at tt, one line of the band table moved (band 12's top 855.5 -> 855.4 MHz); ngspice's
+     start-up sets most of a short run's cost, so it saved little (198 against 203 CPU seconds
+     of ngspice at tt);
+   - the model bench's window runs at 400, 640 and 800 MHz are the lock window's records (the
+     same deck, one cycle longer): three runs of about 25 CPU seconds fewer a corner, the
+     tolerances the same at tt (0.0332 / 0.0598 / 0.0738 T early, 0.0435 / 0.0697 / 0.0865 T
+     late).
