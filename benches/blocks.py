@@ -1010,6 +1010,15 @@ def pump_section(gain, null, i_up, i_dn, leak, v_op):
                      % (v_op, i_up * 1e6, i_dn * 1e6, ", ".join("%+g" % x for x in PD_SKEWS_PS))}
 
 
+def netlist_source(env):
+    """What the cells of this run are, from signoff's netlist: "schematic", or "schematic, the
+    extracted layout of CELL[, CELL]" where signoff gave a cell's extraction (its comment line
+    '* CELL, extracted by ...')."""
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    drawn = re.findall(r"^\*\s*(\S+), extracted by ", text, re.MULTILINE)
+    return "schematic" if not drawn else "schematic, the extracted layout of %s" % ", ".join(drawn)
+
+
 def restart_error(env, vctl, rec):
     """(VCTL, e0): the error of the restart cycle of a window run (window_in_ring's record REC,
     vctl held at VCTL, injection on): fbk's rising edge nearest the reference's second rising
@@ -1068,7 +1077,7 @@ def measure_loop_blocks(env, folder):
         "corner": env["SIGNOFF_CORNER"],
         "vdd": float(env["SIGNOFF_VDD"]),
         "temp_c": float(env["SIGNOFF_TEMP"]),
-        "source": "schematic",
+        "source": netlist_source(env),
         "n": N,
         "ring": {"vctl_v": vgrid, "period_s": [rows.rows.get(b) for b in BANDS]},
         "pump": pump_section(gain, null, i_up, i_dn, leak, v_op),
@@ -1146,14 +1155,14 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     gain, null = gain_null(np.array(PD_SKEWS_PS) * 1e-12, q)
     info.update(i_up=i_up, i_dn=i_dn, charges=q)
     params = {
-        "about": ("block measurements on transistors (schematic) at corner %s by the %s bench; "
+        "about": ("block measurements on transistors at corner %s by the %s bench; "
                   "ring table at %d control voltages, stepped runs of %d periods each"
                   % (env["SIGNOFF_CORNER"], os.environ.get("TERVANE_BENCH", "model"),
                      len(vgrid), RING_COUNT)),
         "corner": env["SIGNOFF_CORNER"],
         "vdd": float(env["SIGNOFF_VDD"]),
         "temp_c": float(env["SIGNOFF_TEMP"]),
-        "source": "schematic",
+        "source": netlist_source(env),
         "n": N,
         "ring": {"vctl_v": vgrid, "period_s": table},
         "pump": pump_section(gain, null, i_up, i_dn, leak, v_op),

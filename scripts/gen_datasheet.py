@@ -5,6 +5,11 @@ the figure comes from the model, the schematic or an extracted layout; at {{STAT
 drawn.
 
     python3 scripts/gen_datasheet.py VALUES_CSV "RUN NAME" [OUT]
+    python3 scripts/gen_datasheet.py VALUES_CSV "RUN NAME" --readme [README]
+
+With --readme it writes, in place of doc/datasheet.md, the README's compact results table (row,
+limit, the three corners, the margin at the worst corner, the source in a word) between the
+README's two marker lines (README_BEGIN, README_END), the rest of the README untouched.
 
 VALUES_CSV is the spec/values.csv that `signoff run` (or `signoff sim`) leaves in its folder
 (columns row, where, value, unit, netlist); RUN NAME names that run in the datasheet ("the fresh-
@@ -187,6 +192,49 @@ def table(rows, values, notes=None):
             "" if m >= 0 else "**missed by** ", fmt(abs(m)),
             (" " + r["unit"]) if r.get("unit") else "", kinds))
     return "\n".join(head + out)
+
+
+SHORT_FROM = (("model (", "model"), ("extracted layout (", "extracted PFD and pump"),
+              ("the logic's routed layout", "routed logic"), ("model / RTL", "RTL and model"),
+              ("schematic", "schematic"))
+
+
+def short_from(words):
+    """The README's word for a figure's source."""
+    for head, short in SHORT_FROM:
+        if words.startswith(head):
+            return short
+    raise ValueError("no short word for the source %r" % words)
+
+
+def readme_table(rows, values, notes=None):
+    """The README's compact table: | row | limit | tt | ss_hot | ff_cold | margin | from |, the
+    margin at the worst judged corner (or the miss), the source in a word or two."""
+    head = ["| row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |",
+            "|---|---|---|---|---|---|---|"]
+    out = []
+    for r in rows:
+        entries = values.get(r["name"], [])
+        said = (notes or {}).get(r["name"], {})
+        name = r["name"] + (" (stretch)" if r.get("stretch") else "")
+        cells = [cell(r, entries, c, said.get(c, "-")) for c in CORNERS]
+        kinds = {kind(r, e[3]) for e in entries} | set(said.get("from", []))
+        src = ", ".join(sorted({short_from(k) for k in kinds})) or "-"
+        unit = (" " + r["unit"]) if r.get("unit") else ""
+        if entries:
+            w = worst(r, entries)
+            m = margin(r, w[1])
+            mtext = "%s%s%s (%s)" % ("" if m >= 0 else "**missed by** ", fmt(abs(m)), unit,
+                                     w[0].replace(" sample ", ", seed "))
+        else:
+            mtext = "none judged" if said else "not measured"
+        out.append("| %s | %s | %s | %s | %s | %s | %s |"
+                   % (name, limit_text(r), cells[0], cells[1], cells[2], mtext, src))
+    return "\n".join(head + out)
+
+
+README_BEGIN = "<!-- results table: written by scripts/gen_datasheet.py --readme"
+README_END = "<!-- end of the results table -->"
 
 
 def drawn_words(bench, drawn):
@@ -400,6 +448,8 @@ def power_rows(values, spec_dir, top_from="schematic"):
 
 
 def main(argv):
+    readme = "--readme" in argv
+    argv = [a for a in argv if a != "--readme"]
     if len(argv) not in (3, 4):
         sys.exit(__doc__)
     values = load_values(argv[1])
@@ -417,6 +467,21 @@ def main(argv):
                          "one {{STATUS}} and a {{RUN}}")
     spec_dir = Path(argv[1]).parent
     judged, notes = read_rows(rows, values, spec_dir, benches, cells)
+    if readme:
+        path = Path(argv[3]) if len(argv) == 4 else ROOT / "README.md"
+        text = path.read_text()
+        if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+            raise ValueError("%s needs one line starting %r and one %r"
+                             % (path, README_BEGIN, README_END))
+        a = text.index(README_BEGIN)
+        b = text.index(README_END)
+        if b < a:
+            raise ValueError("%s: the table's end marker comes before its start" % path)
+        block = ("%s from the figures of %s; edit those, not this table -->\n%s\n"
+                 % (README_BEGIN, argv[2], readme_table(rows, judged, notes)))
+        path.write_text(text[:a] + block + text[b:])
+        print("wrote the results table of %s (%d rows)" % (path, len(rows)))
+        return
     loop = [b for b in benches if b["name"] == "loop"]
     top_from = (drawn_words(loop[0], {c["name"] for c in cells if "layout" in c})
                 if loop else None) or "schematic"

@@ -60,9 +60,13 @@ def main():
     ap.add_argument("--f-ref", type=float, default=80e6)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--out", default=str(ROOT / "doc/img/phase_noise_tt.png"))
+    ap.add_argument("--source", help="what the blocks were, in place of the file's own 'source' "
+                    "(a file written before the benches read it from signoff's netlist)")
     a = ap.parse_args()
 
     d = json.loads(Path(a.params).read_text())
+    if a.source:
+        d["source"] = a.source
     noise_from = "%s runs" % d.get("source", "?")
     if a.noise:
         nd = json.loads(Path(a.noise).read_text())

@@ -446,3 +446,12 @@ def test_restart_error_without_a_second_reference_edge_fails():
     fbk = np.where((t % 1.5625e-9) < 0.7e-9, 1.8, 0.0)
     with pytest.raises(MeasureError):
         bl.restart_error({"SIGNOFF_VDD": "1.8"}, 0.87, {"t": t, "ref": ref, "fbk": fbk})
+
+
+def test_netlist_source_names_the_extracted_cells(tmp_path):
+    f = tmp_path / "cells.spice"
+    f.write_text("* The cells of bench model\n* tv_pfdcp, extracted by Magic\n.subckt tv_pfdcp a b\n"
+                 ".ends\n* tv_bias\n.subckt tv_bias a\n.ends\n")
+    assert bl.netlist_source({"SIGNOFF_NETLIST": str(f)}) == "schematic, the extracted layout of tv_pfdcp"
+    f.write_text("* The cells of bench line\n* tv_line\n.subckt tv_line a\n.ends\n")
+    assert bl.netlist_source({"SIGNOFF_NETLIST": str(f)}) == "schematic"

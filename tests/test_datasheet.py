@@ -263,3 +263,36 @@ def test_a_row_not_in_the_configuration_or_a_missing_file_stops_it(tmp_path):
     with pytest.raises(FileNotFoundError):
         gd.main(["gen_datasheet.py", str(tmp_path / "none.csv"), "run", str(tmp_path / "o.md")])
     assert not (tmp_path / "out.md").exists() and not (tmp_path / "o.md").exists()
+
+
+def test_the_readme_table_is_written_between_its_markers(tmp_path):
+    """--readme: the compact rows of the stopped run between the README's two markers, the
+    rest of the file kept; the worst judged corner's margin, ff_cold marked stopped."""
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\n\nbefore\n\n%s -->\nold table\n%s\n\nafter\n"
+                      % (gd.README_BEGIN, gd.README_END))
+    gd.main(["gen_datasheet.py", str(STOPPED / "values.csv"), "the stopped run", "--readme",
+             str(readme)])
+    text = readme.read_text()
+    assert text.startswith("# Title\n\nbefore\n\n") and text.endswith("%s\n\nafter\n" % gd.README_END)
+    assert "old table" not in text and "the figures of the stopped run" in text
+    spo = [ln for ln in text.splitlines() if ln.startswith("| spo |")]
+    assert spo == ["| spo | at most 20 ps | 13.76 | 5.71 | 55.67 (bench stopped) | 6.24 ps (tt) "
+                   "| extracted PFD and pump |"]
+    agree = [ln for ln in text.splitlines() if ln.startswith("| model_agreement |")][0]
+    assert "| **missed by** 26.97 % (ss_hot) |" in agree
+
+
+def test_the_readme_table_needs_its_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\nno markers\n")
+    with pytest.raises(ValueError, match="needs one line"):
+        gd.main(["gen_datasheet.py", str(STOPPED / "values.csv"), "x", "--readme", str(readme)])
+
+
+def test_every_source_has_its_short_word():
+    assert gd.short_from("model (blocks: schematic)") == "model"
+    assert gd.short_from(EXTRACTED) == "extracted PFD and pump"
+    assert gd.short_from("schematic") == "schematic"
+    with pytest.raises(ValueError):
+        gd.short_from("a source nobody wrote")

@@ -1348,7 +1348,7 @@ The cuts, each with what it moved at tt (one bench at one corner, before and aft
    each time, a try past the target. Fix: once tries lie on both sides of the target, the step
    stays inside the tightest bracket, off its ends by 5 % of its width, else the bracket's own
    interpolation (loop._secant; tests/test_blocks.py, the ss_hot tries among its cases); at most
-   8 tries a preset. At ss_hot (`signoff sim ... loop --corner ss_hot`, this session): the step
+   8 tries a preset. At ss_hot (`signoff sim ... loop --corner ss_hot` on the fix): the step
    preset in 6 tries, the lock preset in 3; spo 5.743 ps, spur -47.51 dBc, model_error_pct
    42.961 %, residual 0.0159 ps, 8 edges a cycle (the run of 3291e69: 5.71 ps, -47.56 dBc,
    46.97 %, 0.0032 ps). The bench took 1484 CPU seconds.
@@ -1369,3 +1369,17 @@ The cuts, each with what it moved at tt (one bench at one corner, before and aft
      same deck, one cycle longer): three runs of about 25 CPU seconds fewer a corner, the
      tolerances the same at tt (0.0332 / 0.0598 / 0.0738 T early, 0.0435 / 0.0697 / 0.0865 T
      late).
+11. **The first preset try through the restart's offset.** The step preset's first try, the
+   model's free-ring vctl for 50 ps, read -23.92 ps at tt and -58.10 ps at ss_hot: the restart
+   cycle stands 80-145 ps off the free ring (the force flop's release), which neither the model
+   nor the table holds. The loop bench's own window run at 640 MHz restarts the same way, so its
+   restart cycle gives that offset (blocks.restart_error: -81.24 ps at tt, -143.13 ps at ss_hot
+   against the model's free ring at the window's vctl); the first try aims e0 through it and
+   through the model's restart-cycle correction (loop.first_guess; tests/test_blocks.py). At tt
+   the step's tries read 59.71 and 51.99 ps (2 tries, 3 before), at ss_hot 57.73, 44.23 and
+   49.90 ps (3 tries, 6 before); all presets together 4 runs at tt and 6 at ss_hot (4 and 9).
+   The lock preset lands on another vctl within its 1 ps, so the lock run's figures moved within
+   that: spo 13.760 -> 13.580 ps and spur -41.34 -> -41.47 dBc at tt, 5.743 -> 5.452 ps and
+   -47.51 -> -47.93 dBc at ss_hot (`signoff sim ... loop`, one corner each, on commit 91e32c5's code).
+   The loop and modes decks now keep only the vectors they read (`.save`): every figure of the
+   modes bench the same at tt.

@@ -6,6 +6,15 @@ cache); `python3 -m benches.model` adds the model's figures; `python3 -m benches
 whole transistor loop and its comparison with the model. Every run is schematic until a block is
 drawn (hand-written SPICE, junction areas, estimated wire loads).
 
+The model bench measures every parameter below (measure_blocks). The loop bench measures what its
+runs and the model's tracking of them take (measure_loop_blocks, a parameters file of scope
+"track"): the ladder's taps, the ring's rows of the bands the search visits for 640 MHz (each
+when the search first asks for it, BandRows), the loop capacitor, and at the operating point the
+window and injection path at 640 MHz, the pump's currents, the leakage and the PFD and pump at
+three skews; no lock window, window at 400 and 800 MHz, ladder settling or bias start-up. Its
+window run also gives the restart cycle's offset for the first preset try (design notes, "CI
+time").
+
 ## The block measurements
 
 | parameter | how (deck written by blocks.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) |
@@ -22,9 +31,11 @@ drawn (hand-written SPICE, junction areas, estimated wire loads).
 | lockwin.freq_hz, tol_early_frac, tol_late_frac | benches/lockwin.py's lockwin_params at 400, 640 and 800 MHz, each at the band the search picks on the model's ring and the vctl where the free ring runs at N f_ref. The record: the ring deck above with injection on, the reference from the pad source, one reference cycle and 1.5 T from the restart (time step T / 250); its first window is kept at tv_lockwin's pins (ref, fbk, taps4, win). The replay: two copies of tv_lockwin driven by the record at fbk, taps4 and win (PWL within 2 mV, 2 ps steps) and at ref by the recorded reference moved in time, one early and one late, 5 fF on each output; each side bisected from (0, 0.2) T to a bracket under 0.001 T (8 runs), a flag read at half the supply 0.5 T after the close; the tolerance is the bracket's middle, the reference's offset e = t_ref - t_fbk at the cell's pins at which the flag starts. Moving the reference is all an offset changes at the pins: fbk, taps4 and win carry the ring's own edges, launched before the window opens. The first run holds a copy at the ring's own offset, which must give the ring's flags and whose two sampling clocks and sampled reference must cross within 0.002 T of the ring's cell's; every later run's first copy holds its clocks to the ring's. |
 | bias.startup_s | bias_en rising with the supply on, tv_bias feeding tv_pump (UP on) into a 0.85 V source: the time until the pump's current, in 10 ns means, stays within 5 % of its final value (3 us run) |
 
-At most two ngspice processes run at a time (one semaphore in blocks.py for every run, the window
-bench's included); the noise measurement (benches/noise.py, model bench only) runs after them,
-alone, with its own two.
+At most WORKERS ngspice processes run at a time in a bench (benches/spice.py: TERVANE_WORKERS,
+2 by default, 4 under `make signoff`, where every run also takes one of the machine's shared
+slots); the noise measurement (benches/noise.py, model bench only) runs after them. The window's
+runs at 400, 640 and 800 MHz are the lock window's records too (the record deck's deck, one
+reference cycle longer).
 
 ## The search and the figures of the model bench
 

@@ -42,8 +42,13 @@ its operating point at any corner (`signoff sim --corner`; not run at ss_hot or 
 3. **Two runs side by side**, the loop bench's whole-loop deck (`loop.loop_deck`: tv_mdll on
    transistors, the 80 MHz pad source behind 300 ohm, the serializer's load, time step at most
    T_out / 200, trapezoidal, reltol 1e-4) with KLU and only the five vectors it reads saved, from
-   the preset, for the restart cycle, 20 reference cycles of lead-in and 80 of span (one whole
-   ripple period, 640 output periods, 1 us): one with the ripple, one without.
+   the preset, each for the restart cycle, 20 reference cycles of lead-in and half of the span
+   (one whole ripple period, 640 output periods, 1 us): the first with the ripple's sine from
+   phase 0, the second from 180 degrees, so that the second's time stands 40 reference periods
+   on in the ripple; their span's edges are joined (supply.joined_edges) into the one run's. Before
+   the cuts of the design notes' "CI time", the bench ran the span as one run of 101 cycles, and a second such run without ripple beside it (its figure, 1.6 ps here and
+   14.75 ps with the extracted PFD and pump, is no row and is no longer made): the halves read
+   220.526 ps against the one run's 220.458 ps at tt.
 
 KLU and the saved vectors change no result: on a three-cycle run of the same deck (tt, band 11,
 0.875 V) the clkout edges agreed with the default solver's and with every node saved to 0.00000
