@@ -23,7 +23,8 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
                  loss of reference, registers (modes locked, holdover, bypass)
 ```
 
-Figures of RUN_LINE
+Figures of the fresh-clone `.ci/run` of commit 91e32c5 (8 cores, nothing else running, empty HOME;
+33 min 34 s, 231 min 12 s of CPU; both configurations SIGNOFF OPEN, every planted fault caught).
 
 <!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 91e32c5; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
@@ -67,10 +68,16 @@ Figures of RUN_LINE
 | range_low_margin (stretch) | at most 360 MHz | 221.6 | 145.2 | 351.5 | 8.5 MHz (ff_cold) | schematic |
 <!-- end of the results table -->
 
-A figure marked "(bench stopped)" was printed before its bench stopped at that corner, so
-signoff did not judge it; the margin is the worst judged corner's. Every row missed or not judged
-stands in `signoff/pending` with its reason (AFTER_TABLE); the datasheet (`doc/datasheet.md`)
-carries the same figures with each row's words, and power by block.
+"extracted PFD and pump": the loop, model and supply benches simulate the Magic extraction of
+the drawn PFD and pump (tv_pfdcp, `layout/`) with every other block's schematic. A figure marked
+"(bench stopped)" was printed before its bench stopped at that corner, so signoff did not judge
+it; the margin is the worst judged corner's. The drawn block's own row (`signoff/pfdcp.toml`):
+its null, within +-10 ps, is +15.16 / -15.34 / +52.02 ps at tt / ss_hot / ff_cold on the
+extraction (missed; DRC clean, LVS match, its layout fault caught). Every row missed or not
+judged stands in `signoff/pending` with its reason: the null, the rows at ff_cold and the model's
+agreement at ss_hot that follow from it, the stretch supply row, the datasheet's undrawn areas
+and CI's time against its 30-minute aim. The datasheet (`doc/datasheet.md`) carries the same
+figures with each row's words, power by block and the plots.
 
 ## Use
 

@@ -807,7 +807,7 @@ run of commit 7a992de (setup 0.139 ns slow, hold 0.092 ns fast, 0 route violatio
    on div's own rise and `cp_en` and `lor` are levels to asynchronous consumers. Fix: a crossing's
    5 ns bound.
 5. **The count's sample bound of one ring period missed by 0.38 ns** (synthesised netlist, slow
-   view, clock latencies set by hand): it carried the counter's clock to Q and the sampling
+   view, clock latencies set in the script): it carried the counter's clock to Q and the sampling
    flop's setup, which the q samples carry too. Fix:
    re-derived from the count's margin of two ring periods: 1.5 ring periods (1.70 ns) each.
 6. **The flow bench failed its own checks**: `lor` without an output delay (timed on div now), and
@@ -891,7 +891,7 @@ model bench's list) for that run.
    peak to peak at the mux against the run's 223 ps. Not mended: the loop's bandwidth is the
    specification's, so the ring must move about five times less with its supply (a regulated
    supply for the line, or starvers whose current does not follow vdd). At 10 mV amplitude (the
-   other reading, one run by hand) 112.6 ps. The row stands in the pending list with the figure.
+   other reading, one run of the deck outside the bench) 112.6 ps. The row stands in the pending list with the figure.
 2. **A least-squares grid through one ripple period misreads the time error.** Symptom, on a
    synthetic edge train (tests/test_supply.py): a sine phase modulation over one period read 0.92
    to 1.14 of its peak to peak by its phase against a least-squares line. Cause: over one period
@@ -899,7 +899,7 @@ model bench's list) for that run.
    over whole ripple and reference periods (measure.time_error), which holds none of the
    modulation and removes a constant frequency offset exactly.
 3. **The ripple check failed a correct run.** Symptom: the bench's first short trial (2 + 2
-   reference cycles, by hand) read 2.96 mV peak to peak of vdd and failed "the ripple is not on
+   reference cycles, a trial run of the bench) read 2.96 mV peak to peak of vdd and failed "the ripple is not on
    vdd". Cause: the check compared the span's peak to peak with 40 mV, which only a whole ripple
    period reaches. Fix: vdd at the block is compared with the sine asked for, point by point
    (within 2 % of the amplitude).
@@ -1062,7 +1062,7 @@ configuration and the cell of its own (`signoff/pfdcp.toml`, kind analog). Met w
    (0.323 T and 0.283 T) rather than round numbers.
 5. **The model bench's figures after the wire estimates went** (`signoff sim
    signoff/tervane.toml model --corner tt`, commit cbef62d's benches, schematic, 398 s on 8
-   cores beside two other engineers' benches, load about 2-4): the PFD and pump's null moved
+   cores beside two other benches' runs, load about 2-4): the PFD and pump's null moved
    from +0.36 ps (fresh-clone CI run of b8ec284) to +1.30 ps; Icp 100.55 uA, gain 86.86 uA,
    C 4.05 pF, band 11 at 0.8749 V, bandwidth 1.9424 MHz, beta 0.0502-0.2622, lock times
    11.931 / 20.850 / 10.425 us and jitter 0.929 ps are the README's to its last digit. At
@@ -1074,7 +1074,7 @@ configuration and the cell of its own (`signoff/pfdcp.toml`, kind analog). Met w
    higher, still under 20.
 6. **The loop at tt after the change** (`signoff sim signoff/tervane.toml loop --corner tt`,
    commit cbef62d's benches, schematic, 1495 s with one ngspice process, beside the null bench
-   and other engineers' runs): every row met: spo 1.869 ps (1.03 in the run of b8ec284), spur
+   and other runs beside it): every row met: spo 1.869 ps (1.03 in the run of b8ec284), spur
    -61.07 dBc (-65.7), lock residual 0.0238 ps (0.0032), model agreement 0.506 % (0.6), power
    4.1292 mW (4.14), 8 edges a cycle; the settling run settles to -0.152 ps (-0.97) in 55 cycles
    with a drift of -0.0058 ps over its last 10, beta 0.1477 in the step run. ss_hot and ff_cold
@@ -1087,7 +1087,7 @@ configuration and the cell of its own (`signoff/pfdcp.toml`, kind analog). Met w
    (failure 13 there: the switch widths move ss_hot and ff_cold together). The loop's spo row
    still holds at ff_cold (14.82 ps of 20 in the run of b8ec284) on the budget's 5 ps of margin.
    Listed as a miss in the pending list; the limit stays. `signoff run signoff/pfdcp.toml -j 2`
-   on this tree (8 min 35 s, two ngspice processes, beside other engineers' runs) gave the same
+   on this tree (8 min 35 s, two ngspice processes, beside other runs) gave the same
    three figures and ended SIGNOFF OPEN: the row fails for want of the layout and, on the
    schematic, at ff_cold, both listed; drc, lvs, pex and lef not applicable with no layout.
 ## Power by block
@@ -1101,7 +1101,7 @@ activity elsewhere). Runs: `signoff sim signoff/tervane.toml power --corner C` o
 ss_hot, ff_cold then tt, one after another (two ngspice processes in the band and vctl set-up,
 one in the power run), and tt again on commit 1fb9fa7 (comments only changed; the same figures
 to the last digit, 96 s); `signoff sim signoff/tervane.toml flow` on commit 9d6e080 (two threads).
-8 cores, other engineers' work beside (load average about 3 to 3.5).
+8 cores, other runs beside (load average about 3 to 3.5).
 
 | figure (mW) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -1158,7 +1158,7 @@ below comes from `benches/dev/ring_supply.py` (the line bench's ring, tv_mux int
 fixed band and vctl; its supply stepped +-20 mV for 30 ns each, or a 1 MHz sine of 20 mV for 1 us
 with the periods fitted to it, `--sine`), on commits 53f7f88 to 859a17d, one ngspice thread a
 run, two at a time, about 30 s a step run and 6-7 min a sine run on 8 cores shared with three
-other engineers' benches (load 4-6).
+other benches' runs (load 4-6).
 
 1. **Where the sensitivity sits** (tt, band 11, 0.87 V, 641 MHz): the whole ring -1.569 ps/mV
    (the steps and the sine agree to the fourth digit); with the line on a clean supply and only
@@ -1335,7 +1335,7 @@ The cuts, each with what it moved at tt (one bench at one corner, before and aft
    seconds) take none. The bench time-outs rose to 100 minutes (the logic bench's 30 stays): a
    bench's wall time now holds its wait for slots, which grows as the machine's cores fall.
 8. **Fifty waiting runs took over a core.** Symptom: in the first fresh-clone run with the slots
-   (commit b8e70d8, stopped by hand 6 minutes in), each waiting bench process had used about
+   (commit b8e70d8, stopped 6 minutes in), each waiting bench process had used about
    10 CPU seconds in 5 minutes. Cause: every waiter tested every waiter's lock ten times a second
    (about 40 files each time). Fix: a waiter tests only the waiters ahead of it, up to the first
    live one, four times a second: 40 waiters on one held slot now cost 0.044 CPU seconds a
@@ -1383,3 +1383,68 @@ The cuts, each with what it moved at tt (one bench at one corner, before and aft
    -47.51 -> -47.93 dBc at ss_hot (`signoff sim ... loop`, one corner each, on commit 91e32c5's code).
    The loop and modes decks now keep only the vectors they read (`.save`): every figure of the
    modes bench the same at tt.
+
+## The fresh-clone CI run of 91e32c5
+
+The whole `.ci/run` on a fresh clone of commit 91e32c5 with an empty HOME (8 cores, 23 December
+2026, 07:18-07:52 UTC, nothing else running): 33 min 34 s of wall time, 231 min 12 s of CPU (user
+plus system of every process it waited for, printed by `.ci/run` at its end); `signoff/pfdcp.toml`
+and `signoff/tervane.toml` side by side, both SIGNOFF OPEN, every planted fault caught (the
+layout's, and the pump's, the loop capacitor's and the logic's). Where the time went, bench by
+bench and part by part: doc/ci-time.md, generated from the run's logs. The rows of the loop
+configuration took 27.4 min with the machine's 8 slots full throughout, the faults 5.3 min after
+them (the model bench at tt again, 319 s, for the loop capacitor's fault), the environment,
+tests, model package and layout about 2 min before.
+
+Each bench at each corner, wall time (s, under the run's load), before the cuts (the fresh-clone
+run of 468cbc4, from the design review's U7: minutes) and in this run, with CPU seconds:
+
+| bench | before (468cbc4, load about 16 on 8 cores) | this run: wall / CPU, tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| loop | 34-38 min a corner | 967 / 1076 | 1010 / 1147 | 1008 / 1229 |
+| model | 20-21 min | 1274 / 735 | 1257 / 711 | 1249 / 752 |
+| supply | 37 min (started 25 min in) | 1535 / 2346 | - | - |
+| modes | 13 min | 1642 / 442 | 1627 / 431 | 1612 / 476 |
+| div8 | 7-8 min | 1282 / 82 | 1313 / 83 | 1295 / 90 |
+| line | 3-4 min | 1619 / 212 | 1629 / 260 | 1454 / 163 |
+| window | 2 min | 1440 / 95 | 1553 / 114 | 1406 / 92 |
+| flow | 8 min | 578 / 364 | - | - |
+| logic | about 1 min | 191 / 77 | - | - |
+| pfdcp (its own configuration) | about 5 min with DRC, LVS and extraction, before the rows | 301 / 265 | 362 / 324 | 306 / 274 |
+| faults | 7.7 min after the rows | 5.3 min after the rows (model tt 319 / 702, logic 46 / 89) | | |
+
+A bench's wall time now holds its wait for the machine's slots: every bench starts at once and
+the lower-priority benches (line, window, div8, modes) run their ngspice in the slots the
+supply, loop, model and null benches leave, so their wall times read near the run's length while
+their CPU is a few minutes.
+
+Figures of the run that are no row (tt / ss_hot / ff_cold; the PFD and pump extracted, the rest
+schematic): the settling run settles at +7.60 / -21.32 / +51.81 ps (the PFD and pump's null with
+the loop's own edges) in 50 / 68 / 49 reference cycles, drift +0.0074 / -0.0187 / +0.0111 ps over
+its last 10, measured beta 0.193 / 0.183 / 0.303; the step run's measured beta 0.125 / 0.190 /
+0.337 from a first error of 51.99 / 49.90 / 49.54 ps; preset runs 4 / 6 / 3; the lock run holds
+within 4.17 / 3.79 / 2.49 ps peak to peak; duty in lock at the serializer 47.7-48.1 / 47.4-48.6
+/ 47.0-48.9 %. Model bench: Icp 100.6 / 81.7 / 122.2 uA; the PFD and pump deliver 96.3 / 77.2 /
+103.5 uA a unit of phase error and null at +16.84 / -6.78 / +58.27 ps (three pulsed runs, the
+model bench's deck); leakage on vctl -0.10 / -303.6 / +0.42 pA; C 4.05 / 4.57 / 3.56 pF; the search
+picks band 11 / 13 / 6 for 640 MHz, the free ring at 640 MHz at 0.875 / 0.896 / 0.980 V; search
+residual at most 0.38 / 0.50 / 0.38 % over 400-800 MHz; beta at 640 MHz 0.170 / 0.116 / 0.175.
+Jitter by source at tt (estimate, seed 1): reference buffer 0.78, ring thermal 0.35, output
+buffer 0.26, pump and bias 0.23, ring flicker 0.20 ps rms; 0.95 ps together. Modes bench: the
+narrowest half-period 45.27 / 46.87 / 48.32 %, duty in lock 47.9-48.1 / 47.4-48.0 / 48.5-48.8 %,
+vctl moved at most -5.84 / -2.09 / +2.00 mV while the ladder was on in holdover, the lock
+window's tolerances at 640 MHz 0.056 / 0.090 / 0.031 T early and 0.075 / 0.079 / 0.049 T late.
+The supply bench: 220.53 ps peak to peak (tie_rms 47.1 ps; seam 0.4 mV of vctl between its two
+halves). The drawn block: no DRC error, LVS match, area 54,910 um2; its null +15.16 / -15.34 /
++52.02 ps, gain 93.7 / 84.1 / 113.4 uA.
+
+Outside CI, unchanged since (each by its make target, its report in `doc/`): the crossings
+(`make crossings` on commit dd3da87: every row met, thinnest the pump's mismatch 2.09 % at
+ss_rclow and the bias start-up 0.9991 us at ss_cold); the pump's mismatch over 300 seeds at tt
+(`make sweep-pump`, commit a9c6dc1: worst 1.98 %); the model's lock time from 50 to 100 MHz in
+5 MHz steps at the three corners (`make sweep-lock`, commit 91a5ce4: all 33 lock, longest
+20.85 us, on the schematic's parameters). Power by block (the power bench, schematic, which no
+row reads so signoff does not run it: `signoff sim ... power` on commit 3e7bb6e): line 2.42 /
+1.84 / 3.47 mW, mux 0.245 / 0.233 / 0.259, divider 0.262 / 0.244 / 0.282, lock window 0.029 /
+0.028 / 0.032, output buffer 0.175 / 0.160 / 0.191, reference buffer 0.015 / 0.014 / 0.016; the
+logic 3.22 mW at tt, an estimate (flow bench: OpenSTA's default switching activity).

@@ -194,7 +194,7 @@ into 0 and 4 clock h and g):
 | at A only | 512 | 512 | 513 |
 | at B only | 512 | 512 | 511 |
 
-Checked once by hand on copies, not kept: the bench's previous rule (B closed before the rest of its
+Checked once on copies outside the bench, not kept: the bench's previous rule (B closed before the rest of its
 instant) read 511 where the RTL read 512 for ties at A and B, in 7 of the 8 states; and tv_count
 with the h counter read at every index (the S5 rule removed) read 520 and 504 for a tie at A and
 at B on the edge into state 0, 8 edges off, while every other row stayed right.
@@ -206,7 +206,7 @@ and the 2.08 us bias wait; a band retried would add about 7 trials (12 us at 50 
 
 Reset test (tb/tv_reset_tb.sv, same run): 28 output bits checked after 4 reference cycles of
 reset, with the analog-side inputs low and again with them unknown: reset_unknown_outputs = 0.
-Checked once by hand on a copy of the RTL with one flop's reset removed (bypass): it counted 2
+Checked once on a copy of the RTL with one flop's reset removed (bypass): it counted 2
 (both phases); that copy was not kept.
 
 Synthesis: `yosys -p "read_slang rtl/*.sv; synth -top tv_logic"` runs with no warning and no
@@ -214,7 +214,7 @@ latch: 1530 generic cells, 274 flops; mapped once to sky130_fd_sc_hd (tt Liberty
 abc, no placement): 1293 cells, 12 553 um2 of cells. The OpenROAD flow is not run here.
 
 Planted fault: tests/faults/logic_search_compare_inverted.patch (the search's compare inverted),
-aimed at the row logic_bench. Run by hand on a patched copy, tb/coldstart.py at 80 MHz (tt) did
+aimed at the row logic_bench. Run on a patched copy outside the bench, tb/coldstart.py at 80 MHz (tt) did
 not lock in 4000 reference cycles (still searching) and exited 1.
 
 ## Open

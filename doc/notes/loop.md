@@ -190,7 +190,7 @@ replay within 0.0007 T of the ring's cell, the ring's own first window clean at 
 read 0.15 T after the close, gave the same at 400 MHz and 0.0702 / 0.0746 / 0.0911 T at 640 late,
 800 early and late: at 800 MHz the read caught the flags still rising.) Lock times 11.819 / 20.65 / 10.325 us at 80 / 50 / 100 MHz (RTL
 around the model, seed 1): the same cold starts on the same file with the architecture's single
-0.05 T give the same three times (tb/coldstart.py by hand; with 0.003 T the 80 MHz one moves to
+0.05 T give the same three times (tb/coldstart.py run alone; with 0.003 T the 80 MHz one moves to
 11.931 us): the measured tolerances do not move the lock times at tt. Bandwidth 1.945
 MHz, beta 0.052-0.262 (0.1528 at 640 MHz: band 11, tap 33, 0.8728 V), search residual 0.41 % at
 most, jitter 0.918 ps rms (estimate), Icp 100.55 uA, PFD and pump 86.76 uA a unit of error, null
@@ -203,11 +203,11 @@ picks band 11, tap 38 for 640 MHz, free ring at 640 MHz at 0.9485 V; bandwidth 1
 0.314 T before fbk and 0.228 / 0.254 / 0.274 T after at 400 / 640 / 800 MHz; injection path
 -2.4 ps; PFD and pump null +2.7 ps; preset 0.92501 V for a 50.5 ps first error; line gain in place
 0.790 ns/V; beta from the blocks 0.136. The cold starts on this run's parameters file (tb/coldstart.py,
-by hand, the model bench's code): 11.82 / 20.65 / 9.50 us at 80 / 50 / 100 MHz.
+outside the bench, the model bench's code): 11.82 / 20.65 / 9.50 us at 80 / 50 / 100 MHz.
 
 **Loop bench, tt, transistor loop** (01:41-02:13 UTC, one ngspice process, 1909 s for 38
 reference cycles; the bench's second, longer run was stopped unfinished, so these figures are
-the 38-cycle record measured by hand with the bench's own functions): errors 49.96, 52.57, 45.54,
+the 38-cycle record measured outside the bench with its own functions): errors 49.96, 52.57, 45.54,
 39.49 .. -1.13 ps; residual over the last 10 cycles 0.815 ps; 8 output edges in each of the last
 10 cycles; static offset 3.14 ps (injected cycle short); spur -54.4 dBc; power 4.09 mW; window
 0.330 T before fbk, 0.254 T after; duty at the load 48.78-48.85 %; the model's track from the same

@@ -15,7 +15,7 @@ peak to peak) about the corner's supply, the stricter of the two readings (the s
 where its words allow two readings, the stricter holds). The ripple is on `vdd` of tv_mdll,
 every block's supply, from t = 0; the reference's pad source and the serializer's clkbuf_16 keep
 their own clean supplies (they are not the IP's). The other reading, 10 mV amplitude, is about
-half the figure: 112.6 ps in one run by hand (see "Not run"), still over 50 ps.
+half the figure: 112.6 ps in one run outside the bench (see "Not run"), still over 50 ps.
 
 ## The bench
 
@@ -114,7 +114,7 @@ ripple stays between +0.36 and +0.45 ps at the mux over the span (drift 0.05 ps)
 
 The ring's period moves with its supply. The free ring at band 11 and the preset's 0.8642 V
 (benches/blocks.py's `band_periods` on the same corner header with vdd at 1.78, 1.80 and 1.82 V,
-one run each, by hand, with a header of signoff's form): 1598.06, 1565.79 and 1535.28 ps, so
+one run each, outside signoff, with a header of signoff's form): 1598.06, 1565.79 and 1535.28 ps, so
 dT/dvdd = -1.57 ps/mV an output period (its frequency moves 1.8 times as much as its supply, in
 relative terms). In a reference cycle that is
 8 x 1.57 x 20 = 251 ps of accumulated phase for the ripple's amplitude. The loop is first order
@@ -130,7 +130,7 @@ current does not follow vdd. Neither is built: the row stays open.
 
 - ss_hot and ff_cold: the row is bound at tt and signoff runs the bench there alone; the bench
   was not run at the other corners (26 minutes at tt on a loaded machine).
-- The other reading is not a bench case; it was run once by hand: the bench's ripple run
+- The other reading is not a bench case; it was run once outside the bench: the bench's ripple run
   (`run_supply`, then `run_figures`) at 10 mV amplitude (20 mV peak to peak) from the same preset
   (band 11, 0.86420 V), commit 48d621e, a header and netlist of signoff's form, one ngspice
   process, 15:45-16:12 UTC, 1606 s (load about 3): tie_pp 112.58 ps, tie_rms 24.40 ps, err_pp
