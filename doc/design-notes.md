@@ -1448,3 +1448,12 @@ row reads so signoff does not run it: `signoff sim ... power` on commit 3e7bb6e)
 1.84 / 3.47 mW, mux 0.245 / 0.233 / 0.259, divider 0.262 / 0.244 / 0.282, lock window 0.029 /
 0.028 / 0.032, output buffer 0.175 / 0.160 / 0.191, reference buffer 0.015 / 0.014 / 0.016; the
 logic 3.22 mW at tt, an estimate (flow bench: OpenSTA's default switching activity).
+
+The main command on a fresh clone (design review U9): `make loop` on a fresh clone of commit
+893b2e5 with an empty HOME (8 cores, nothing else running) made its environment, drew the PFD and
+pump, and ran the loop bench at tt through to its figures in 10 min 27 s (spo 13.580 ps, spur
+-41.47 dBc, residual 0.0232 ps, 4 preset runs: those of the CI run of 91e32c5 at tt). Commits
+after 91e32c5 changed the documents, the datasheet generator (its README table), two plots'
+titles and the parameters file's `source` words (read from signoff's netlist: "schematic, the
+extracted layout of tv_pfdcp"); they have had the Python tests and this `make loop`, not a whole
+`.ci/run`.
