@@ -41,5 +41,5 @@ extracted, the rest schematic). A row of the specification named here is judged 
 | U6 the datasheet contradicts the README | scripts/gen_datasheet.py reads a stopped corner's figures from its bench's log, marks them "(bench stopped)", and says what is drawn (tests/test_datasheet.py on tests/cases/datasheet_run_stopped, with the loop bench stopped at ff_cold); the README's table is written by the same script (--readme) | tt, ss_hot, ff_cold | fixed: the datasheet and README's table of the run of 91e32c5 give spo, spur, the lock times, edge_count, lock_corners, model_agreement and the loop gains at tt and ss_hot, ff_cold marked stopped; the status names tv_pfdcp as drawn |
 | U7 CI two to three times its aim | the time table (scripts/time_table.py, doc/ci-time.md; every ngspice run's own time beside its log); `.ci/run` prints its wall and CPU time; the cuts, each with what it moved (design notes, "CI time") | - | cut: 33 min 34 s and 231 min 12 s of CPU on 8 cores (75 min 16 s and about 450 before, commit 468cbc4); every row, corner, seed run and fault still runs; over the 30-minute aim: listed (`ci_time`) |
 | U8 the front documents are hard to read | the README as what, diagram, run, table (from line 30), use, where to read more; the pending rows that follow from the null name it in one line with their own figures; runs described by what ran | - | done; to be read at the next review |
-| U9 the main command fails on a fresh clone | every make target that simulates the drawn block draws its layout first; tests/test_make.py (`make -n` of each such target in a clean tree, the layout step before signoff); `make loop` from a fresh clone with an empty HOME | tt | fixed: `make loop` ran through on a fresh clone of 893b2e5 with an empty HOME (design notes, "CI time") |
+| U9 the main command fails on a fresh clone | every make target that simulates the drawn block draws its layout first; tests/test_make.py (`make -n` of each such target in a clean tree, the layout step before signoff); `make loop` from a fresh clone with an empty HOME | tt | fixed: `make loop` ran through on a fresh clone of 893b2e5 with an empty HOME in 10 min 27 s (design notes, "The fresh-clone CI run of 91e32c5") |
 | U10 the layout script a general channel router | read at the next review; DRC, LVS and the null on the extraction | - | open: `layout/draw.tcl` stands (the block not redrawn; see U1) |
