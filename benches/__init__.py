@@ -23,7 +23,7 @@ def _write_bench_time():
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
     with open(os.path.join(folder, "bench.time"), "w") as out:
-        out.write("wall_s %.3f\ncpu_s %.3f\n" % (time.monotonic() - _START, cpu))
+        out.write("wall_s %.3f cpu_s %.3f\n" % (time.monotonic() - _START, cpu))
 
 
 atexit.register(_write_bench_time)

@@ -153,11 +153,10 @@ def first_errors(env, band, v0, cycles, folder):
 def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=PRESET_TRIES):
     """Steps on vctl until the first injected cycle's error, e[1] of a two-cycle run of the
     whole loop (injection and pump on, from the force flop's restart), is TARGET (s) within
-    TOL (s): the first try at V_GUESS (the model's vctl for TARGET, or the free ring's 640 MHz
-    vctl, then moved by the line gain KT: de[1]/dvctl is about -N |Kt|), the later ones secant
-    through the two points nearest the target. PTS: earlier (v, e1) points of the same function,
-    used for the first secant step. Returns (v0, e1, points), the points with this call's runs
-    after PTS's."""
+    TOL (s): the first try at V_GUESS (the caller's: first_guess, or the supply bench's free-ring
+    vctl), unless PTS holds two earlier (v, e1) points of the same function, whose secant step
+    comes first; the later tries by _secant (de[1]/dvctl is about -N |Kt| where the points give
+    no slope). Returns (v0, e1, points), the points with this call's runs after PTS's."""
     pts = list(pts or [])
     if len(pts) >= 2:
         v0 = _secant(pts, target, kt)

@@ -201,9 +201,10 @@ def _free_slot(folder, slots):
 def timed(argv, cwd, log, timeout_s=None, env=None):
     """Run ARGV in CWD with both streams into the file LOG; return (exit code, the log's text).
 
-    Beside the log it writes LOG.time: the run's wall time and its CPU time (user plus system of
-    the process and every child it waited for, from wait4), 'wall_s X' and 'cpu_s Y', which
-    scripts/time_table.py reads. A run past TIMEOUT_S seconds is killed and raises SimError."""
+    Beside the log it adds to LOG.time the run's wall time and its CPU time (user plus system of
+    the process and every child it waited for, from wait4), a line 'wall_s X cpu_s Y' a run, so
+    that a run made again in the same folder (a retry) adds its own; scripts/time_table.py sums
+    them. A run past TIMEOUT_S seconds is killed and raises SimError."""
     log = Path(log)
     t0 = time.monotonic()
     with open(log, "w") as out:
@@ -221,8 +222,8 @@ def timed(argv, cwd, log, timeout_s=None, env=None):
             time.sleep(0.2)
     proc.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - t0
-    Path(str(log) + ".time").write_text("wall_s %.3f\ncpu_s %.3f\n"
-                                        % (wall, usage.ru_utime + usage.ru_stime))
+    with open(str(log) + ".time", "a") as f:
+        f.write("wall_s %.3f cpu_s %.3f\n" % (wall, usage.ru_utime + usage.ru_stime))
     return proc.returncode, log.read_text(errors="replace")
 
 

@@ -40,6 +40,8 @@ threshold on its clean supply):
                     lies over 2 % of the amplitude off the sine asked for);
   seam_vctl_mv      vctl at the second half's start less vctl at the first half's end: the
                     join's check (the lead-in's residue; zero for one unbroken run);
+  seam_edge_ps      the edge at the join as the first half reads it less as the second does
+                    (seam_errors): the same check in time;
   grid_offset_ppm   the fitted grid's frequency against 8 x 80 MHz;
   edges_per_ref     fewest and most output edges a reference cycle over the span (8).
 The reading of "20 mV of 1 MHz ripple": 20 mV amplitude, 40 mV peak to peak, the stricter of
@@ -198,6 +200,15 @@ def joined_edges(parts_edges, part_cycles, t_ref_period=T_REF):
     return np.concatenate(out)
 
 
+def seam_errors(parts_edges, part_cycles, t_ref_period=T_REF):
+    """At each join, the first run's last edge less the next run's first edge moved onto the
+    first run's time: the same edge of the one run, read from two runs (s). Zero when the second
+    run's lead-in has brought it to the one run's state; the join's own check, in time."""
+    return [float(parts_edges[k - 1][-1] + (k - 1) * part_cycles * t_ref_period
+                  - (parts_edges[k][0] + k * part_cycles * t_ref_period))
+            for k in range(1, len(parts_edges))]
+
+
 def main():
     t_wall = time.time()
     env = spice.signoff_env()
@@ -240,6 +251,8 @@ def main():
                                     - min(r["vdd_min"] for r in parts)) * 1e3))
     for k in range(1, HALVES):
         print("seam_vctl_mv = %.3f" % ((parts[k]["vctl_start"] - parts[k - 1]["vctl_end"]) * 1e3))
+    for d in seam_errors([r["edges"] for r in parts], part):
+        print("seam_edge_ps = %.3f" % (d * 1e12))
     print("grid_offset_ppm = %.2f" % ((1.0 / te.period / (N * F_REF) - 1.0) * 1e6))
     print("edges_per_ref = %d" % counts.min())
     print("edges_per_ref = %d" % counts.max())

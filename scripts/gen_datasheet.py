@@ -164,6 +164,18 @@ def cell(row, entries, corner, note="-"):
     return note
 
 
+def row_parts(r, values, notes):
+    """What both tables take of a row: (name, its judged entries, its cells at the three
+    corners, the sources of its figures, whether any corner has a note in place of a judged
+    figure)."""
+    entries = values.get(r["name"], [])
+    said = (notes or {}).get(r["name"], {})
+    name = r["name"] + (" (stretch)" if r.get("stretch") else "")
+    cells = [cell(r, entries, c, said.get(c, "-")) for c in CORNERS]
+    kinds = {kind(r, e[3]) for e in entries} | set(said.get("from", []))
+    return name, entries, cells, kinds, bool(said)
+
+
 def table(rows, values, notes=None):
     """The rows' table. values: {row: entries}, the judged figures; notes: {row: {corner: text}}
     for corners with no judged figure ("55.67 (bench stopped)", "not printed"), with under "from"
@@ -172,15 +184,12 @@ def table(rows, values, notes=None):
             "|---|---|---|---|---|---|---|---|"]
     out = []
     for r in rows:
-        entries = values.get(r["name"], [])
-        said = (notes or {}).get(r["name"], {})
-        name = r["name"] + (" (stretch)" if r.get("stretch") else "")
+        name, entries, cells, kinds, said = row_parts(r, values, notes)
         about = r.get("about", "").replace("|", "\\|")
         if not entries and not said:
             out.append("| %s: %s | %s | not measured | | | | | |" % (name, about, limit_text(r)))
             continue
-        cells = [cell(r, entries, c, said.get(c, "-")) for c in CORNERS]
-        kinds = ", ".join(sorted({kind(r, e[3]) for e in entries} | set(said.get("from", []))))
+        kinds = ", ".join(sorted(kinds))
         if not entries:
             out.append("| %s: %s | %s | %s | %s | %s | none judged | | %s |" % (
                 name, about, limit_text(r), cells[0], cells[1], cells[2], kinds))
@@ -214,11 +223,7 @@ def readme_table(rows, values, notes=None):
             "|---|---|---|---|---|---|---|"]
     out = []
     for r in rows:
-        entries = values.get(r["name"], [])
-        said = (notes or {}).get(r["name"], {})
-        name = r["name"] + (" (stretch)" if r.get("stretch") else "")
-        cells = [cell(r, entries, c, said.get(c, "-")) for c in CORNERS]
-        kinds = {kind(r, e[3]) for e in entries} | set(said.get("from", []))
+        name, entries, cells, kinds, said = row_parts(r, values, notes)
         src = ", ".join(sorted({short_from(k) for k in kinds})) or "-"
         unit = (" " + r["unit"]) if r.get("unit") else ""
         if entries:

@@ -10,7 +10,8 @@ that signoff made, holding the command's log (command.log, a command bench) or t
 - its CPU time is bench.time (benches/__init__.py: the bench process and every child it waited
   for), or for a deck bench, one ngspice run, its wall time;
 - its parts are the ngspice runs (and the model bench's cold starts) under it, each with its own
-  NAME.log.time (benches/spice.py's timed(): wall_s, cpu_s), grouped by what they measure
+  NAME.log.time (benches/spice.py's timed(): a line 'wall_s X cpu_s Y' a run, a retry in the
+  same folder adding its own), grouped by what they measure
   (part_of()).
 The table gives each bench at each corner: its start from the run's first, its wall time, its CPU
 time, and every part's runs, CPU and summed wall time (runs of one part may overlap). Missing or
@@ -29,22 +30,27 @@ class TimeError(RuntimeError):
     """A run folder whose times can't be read."""
 
 
-def read_time(path):
-    """(wall_s, cpu_s) of a .time file; TimeError when missing, garbled or negative."""
+def read_time(path, runs=False):
+    """(wall_s, cpu_s) of a .time file, summed over its lines, one 'wall_s X cpu_s Y' a run
+    (a run made again in the same folder adds its line); with RUNS, (wall, cpu, lines).
+    TimeError when the file is missing or empty, or a line is garbled or negative."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as exc:
         raise TimeError("%s: %s" % (path, exc)) from None
-    vals = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r"\s*(wall_s|cpu_s)\s+([0-9]+(?:\.[0-9]*)?)\s*", line)
+    wall = cpu = 0.0
+    lines = text.splitlines()
+    for line in lines:
+        m = re.fullmatch(r"\s*wall_s\s+([0-9]+(?:\.[0-9]*)?)\s+cpu_s\s+([0-9]+(?:\.[0-9]*)?)\s*",
+                         line)
         if not m:
             raise TimeError("%s: unreadable line %r" % (path, line))
-        vals[m.group(1)] = float(m.group(2))
-    if set(vals) != {"wall_s", "cpu_s"}:
-        raise TimeError("%s: needs wall_s and cpu_s, holds %s" % (path, sorted(vals) or "nothing"))
-    return vals["wall_s"], vals["cpu_s"]
+        wall += float(m.group(1))
+        cpu += float(m.group(2))
+    if not lines:
+        raise TimeError("%s: holds no run" % path)
+    return (wall, cpu, len(lines)) if runs else (wall, cpu)
 
 
 def part_of(rel):
@@ -108,9 +114,9 @@ def bench_runs(folder):
             if t.name == "bench.time":
                 continue
             rel = t.relative_to(run).parts
-            wall, cpu = read_time(t)
+            wall, cpu, n = read_time(t, runs=True)
             agg = rec["parts"].setdefault(part_of(rel), [0, 0.0, 0.0])
-            agg[0] += 1
+            agg[0] += n
             agg[1] += cpu
             agg[2] += wall
         found.append(rec)

@@ -37,9 +37,12 @@ def test_timed_writes_wall_and_cpu_and_fails_on_a_bad_exit(tmp_path):
     code, text = spice.timed(["python3", "-c", "print('hello'); sum(range(3000000))"], tmp_path,
                              tmp_path / "a.log")
     assert code == 0 and "hello" in text
-    vals = dict(line.split() for line in (tmp_path / "a.log.time").read_text().splitlines())
-    assert set(vals) == {"wall_s", "cpu_s"}
-    assert float(vals["wall_s"]) > 0 and float(vals["cpu_s"]) > 0
+    words = (tmp_path / "a.log.time").read_text().split()
+    assert words[0] == "wall_s" and words[2] == "cpu_s" and len(words) == 4
+    assert float(words[1]) > 0 and float(words[3]) > 0
+    # the same log again (a retry in the same folder) adds a line
+    spice.timed(["python3", "-c", "pass"], tmp_path, tmp_path / "a.log")
+    assert len((tmp_path / "a.log.time").read_text().splitlines()) == 2
     code, _ = spice.timed(["python3", "-c", "import sys; sys.exit(3)"], tmp_path, tmp_path / "b.log")
     assert code == 3
 

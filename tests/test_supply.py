@@ -207,3 +207,15 @@ def test_swap_fails_on_a_changed_deck():
         supply.swap("Vdd vdd 0 1.8\n", supply.VDD_FROM, "x\n")
     with pytest.raises(SimError):
         supply.swap(supply.VDD_FROM * 2, supply.VDD_FROM, "x\n")
+
+
+def test_the_seam_reads_the_same_edge_from_both_runs_in_either_sign():
+    """The first run's last edge and the second run's first edge, moved 40 reference periods on,
+    are one edge of the one run: 0 when they agree; the second run 3 ps late reads -3 ps, 2 ps
+    early +2 ps."""
+    t0 = 2e-9 + 20 * T_REF + T_OUT / 2
+    first = _pm_edges(t0, 8 * 40 + 1, 100 * PS)
+    second = _pm_edges(t0, 8 * 40 + 1, 100 * PS, phase=np.pi)
+    assert supply.seam_errors([first, second], 40) == [pytest.approx(0.0, abs=1e-18)]
+    assert supply.seam_errors([first, second + 3 * PS], 40)[0] == pytest.approx(-3 * PS, abs=1e-18)
+    assert supply.seam_errors([first, second - 2 * PS], 40)[0] == pytest.approx(2 * PS, abs=1e-18)

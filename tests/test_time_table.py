@@ -24,11 +24,12 @@ def bench_run(root, bench, point, start, end, cpu=None, deck=False, runs=()):
     os.utime(cmd, (start, start))
     os.utime(log, (end, end))
     if cpu is not None:
-        (run / "bench.time").write_text("wall_s %.3f\ncpu_s %.3f\n" % (end - start, cpu))
+        (run / "bench.time").write_text("wall_s %.3f cpu_s %.3f\n" % (end - start, cpu))
     for rel, wall, c in runs:
         f = run / rel
         f.parent.mkdir(parents=True, exist_ok=True)
-        f.write_text("wall_s %.3f\ncpu_s %.3f\n" % (wall, c))
+        with open(f, "a") as out:                   # a retry in the same folder adds a line
+            out.write("wall_s %.3f cpu_s %.3f\n" % (wall, c))
     return run
 
 
@@ -65,6 +66,17 @@ def test_a_run_reads_back_its_times_and_parts(tmp_path):
     assert "35.1 CPU minutes" in text
 
 
+def test_a_retried_run_in_the_same_folder_counts_both_runs(tmp_path):
+    """Two lines in one .time file (a point run again, longer): 2 runs, wall 3 + 5, CPU 2 + 4."""
+    root = tmp_path / "tervane"
+    bench_run(root, "line", "tt", 1.7e9, 1.7e9 + 60, cpu=7.0, runs=[
+        ("line/b00_v040/ring.log.time", 3, 2), ("line/b00_v040/ring.log.time", 5, 4)])
+    f = root / "spec/line/tt/line/b00_v040/ring.log.time"
+    assert tt.read_time(f) == (8.0, 6.0)
+    assert tt.read_time(f, runs=True) == (8.0, 6.0, 2)
+    assert tt.bench_runs(root)[0]["parts"]["line"] == [2, 6.0, 8.0]
+
+
 def test_parts_are_named_by_what_they_measure():
     assert tt.part_of(("blocks", "noise", "kick", "kick.log.time")) == "noise"
     assert tt.part_of(("blocks", "lockwin", "f640", "rec.log.time")) == "block measurements: lockwin"
@@ -88,7 +100,8 @@ def test_a_fault_run_is_grouped_under_its_fault(tmp_path):
     assert "fault loopcap_four_units" in tt.table(runs, "x")
 
 
-@pytest.mark.parametrize("text", ["wall_s 12\n", "wall_s 12\ncpu_s x\n", "", "wall_s -1\ncpu_s 2\n"])
+@pytest.mark.parametrize("text", ["wall_s 12\n", "wall_s 12 cpu_s x\n", "", "wall_s -1 cpu_s 2\n",
+                                  "wall_s 1 cpu_s 1\ncpu_s 2 wall_s 1\n"])
 def test_a_garbled_time_file_stops_it(tmp_path, text):
     f = tmp_path / "a.time"
     f.write_text(text)

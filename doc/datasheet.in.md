@@ -22,10 +22,13 @@ worst corner and its margin are those of the corners where the bench ran to its 
 
 {{ROWS}}
 
-Thinnest margins: the static offset at ff_cold and the spur there follow the PFD and pump's null
-at that corner (the pump note, "Open"); the window's path difference at ss_hot and ff_cold; the
-logic's hold slack; the stretch range margin at the bottom at ff_cold. The stretch row on supply
-ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
+Thinnest margins in {{RUN}}: the window's path difference at ff_cold (2.76 of 3 ps) and its
+closing at ss_hot (0.320 of 0.35 T); the logic's hold slack (0.092 ns); the stretch range margin
+at the bottom at ff_cold (351.5 of 360 MHz); spo at tt (13.58 of 20 ps). Missed: the model's
+agreement at ss_hot (42.96 % against 20) and, at ff_cold, every row of the loop and model benches,
+whose benches stop there (their figures are printed as "(bench stopped)"): each follows from the
+drawn PFD and pump's null (+52.02 ps at ff_cold against +-10; `signoff/pending`). The stretch row
+on supply ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block
 

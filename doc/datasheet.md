@@ -61,10 +61,13 @@ worst corner and its margin are those of the corners where the bench ran to its 
 | range_high_margin (stretch): Highest output frequency with 10 % margin for a drawn line (transistors, line bench) | at least 880 MHz | 1202.9 | 914.6 | 1655.5 | ss_hot | 34.6 MHz | schematic |
 | range_low_margin (stretch): Lowest output frequency with 10 % margin (transistors, line bench) | at most 360 MHz | 221.6 | 145.2 | 351.5 | ff_cold | 8.5 MHz | schematic |
 
-Thinnest margins: the static offset at ff_cold and the spur there follow the PFD and pump's null
-at that corner (the pump note, "Open"); the window's path difference at ss_hot and ff_cold; the
-logic's hold slack; the stretch range margin at the bottom at ff_cold. The stretch row on supply
-ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
+Thinnest margins in the fresh-clone CI run of commit 91e32c5: the window's path difference at ff_cold (2.76 of 3 ps) and its
+closing at ss_hot (0.320 of 0.35 T); the logic's hold slack (0.092 ns); the stretch range margin
+at the bottom at ff_cold (351.5 of 360 MHz); spo at tt (13.58 of 20 ps). Missed: the model's
+agreement at ss_hot (42.96 % against 20) and, at ff_cold, every row of the loop and model benches,
+whose benches stop there (their figures are printed as "(bench stopped)"): each follows from the
+drawn PFD and pump's null (+52.02 ps at ff_cold against +-10; `signoff/pending`). The stretch row
+on supply ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block
 

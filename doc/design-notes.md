@@ -1457,3 +1457,20 @@ after 91e32c5 changed the documents, the datasheet generator (its README table),
 titles and the parameters file's `source` words (read from signoff's netlist: "schematic, the
 extracted layout of tv_pfdcp"); they have had the Python tests and this `make loop`, not a whole
 `.ci/run`.
+
+Read again before the last run (the diff from 468cbc4 of benches/spice.py, benches/supply.py,
+benches/loop.py, scripts/gen_datasheet.py, doc/datasheet.in.md; the other files not re-read):
+- **A point run again in its folder overwrote its own run time.** The line bench reruns a slow
+  point longer in the same folder (ring.log), and spice.timed wrote NAME.log.time anew, so the
+  time table counted one run of two (the line bench's CPU in the run of 91e32c5 stood about 50 s
+  a corner over its parts'). Fix: each run adds a line 'wall_s X cpu_s Y', the table sums them
+  (tests/test_time_table.py, tests/test_spice.py). doc/ci-time.md of 91e32c5 was made before it.
+- **The supply bench's join had a check in vctl only.** It now also prints `seam_edge_ps`: the
+  edge at the join as the first half reads it less as the second does (supply.seam_errors,
+  tests/test_supply.py), the lead-in's residue in time. No whole run has printed it yet.
+- **The preset's shorter tail claimed "the same e[1]" untested.** Checked: the tt step preset's
+  second try (0.85595 V) run to 30.75 ns and to 27.94 ns gave e[0] 57.45440 and e[1] 51.99175 ps
+  both.
+- **The datasheet's "Thinnest margins" described an older run** (the static offset at ff_cold);
+  it now names the run and its thinnest margins and misses.
+- The datasheet generator's two tables shared their row loop in two copies; now one helper.
