@@ -23,10 +23,10 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
                  loss of reference, registers (modes locked, holdover, bypass)
 ```
 
-Figures of the fresh-clone `.ci/run` of commit 91e32c5 (8 cores, nothing else running, empty HOME;
-33 min 34 s, 231 min 12 s of CPU; both configurations SIGNOFF OPEN, every planted fault caught).
+Figures of the fresh-clone `.ci/run` of commit 33ab27d (8 cores, nothing else running, empty HOME;
+30 min 26 s, 209 min 42 s of CPU; both configurations SIGNOFF OPEN, every planted fault caught).
 
-<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 91e32c5; edit those, not this table -->
+<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 33ab27d; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 221.6 | 145.2 | 351.5 | 48.5 MHz (ff_cold) | schematic |

@@ -1474,3 +1474,20 @@ benches/loop.py, scripts/gen_datasheet.py, doc/datasheet.in.md; the other files 
 - **The datasheet's "Thinnest margins" described an older run** (the static offset at ff_cold);
   it now names the run and its thinnest margins and misses.
 - The datasheet generator's two tables shared their row loop in two copies; now one helper.
+
+## The fresh-clone CI run of 33ab27d
+
+The whole `.ci/run` on a fresh clone of commit 33ab27d (the fixes of the reading above) with an
+empty HOME (8 cores, 23 December 2026, 08:29-09:00 UTC, nothing else running): 30 min 26 s and
+209 min 42 s of CPU; both configurations SIGNOFF OPEN, every planted fault caught. Every row's
+figure at every corner is the run of 91e32c5's (values.csv of both configurations the same), so
+the figures of the section above stand. The rows took 24.8 min and the faults 5 min (the model
+bench at tt, 290 s); doc/ci-time.md is this run's, its parts counting every run again made in
+the same folder. Wall / CPU seconds at tt / ss_hot / ff_cold: loop 829/927, 906/1031,
+902/1042; model 1135/709, 1114/659, 1135/697; supply 1308/2052 (tt); modes 1475/439,
+1486/412, 1480/473; line 1471/204, 1479/254, 1316/165; div8 1167/81, 1154/77, 1182/81; window
+1307/96, 1402/112, 1269/92; flow 479/346; logic 161/64; the null 295/249, 334/297, 269/253. The
+supply bench's join read `seam_edge_ps` -0.126 ps and `seam_vctl_mv` 0.407 mV. On a 2-core
+machine this run's 209.7 CPU-minutes would take about 105 minutes at best, under CI's 120 but
+without much room, and the lowest-priority benches' 100-minute time-outs would be near; no
+2-core run was made.
