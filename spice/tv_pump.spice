@@ -28,7 +28,8 @@
 *   op-amp 0.25 mW): UP and DN mirrors run all the time, through switch or discharge path,
 *   plus replica, references, op-amp.
 * Short pulses (tv_pfd driving, into tv_loopcap): a unit of phase error gives 86 % of Icp at tt
-*   (83 % ff_cold, 89 % ss_hot); null +1.3 ps at tt, +11.5 ps ff_cold, -5.5 ps ss_hot.
+*   (83 % ff_cold, 89 % ss_hot). The null of the PFD and pump (null bench, schematic) is set by
+*   the switch gates' timing, not by the both-on width: -3.36 ps at tt, +2.68 ss_hot, +4.71 ff_cold.
 * The PFD sees one small inverter on upb and on dn (about 3 fF each, equal).
 .subckt tv_pump vdd vss upb dn en ib_cp ib_op vctl
 * ---- logic: enable and the switch drives (static CMOS, no DC current) ----
@@ -50,7 +51,10 @@ XTU2P upbi vss u2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 XID0N d1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XID0P d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XID1N d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XID1P d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XID1P 3.35 (UP's XIU1P 5): DN's switch turns on later by this stage's slower rise, which
+* centres the null over the three corners once SWN is 14 um (the null bench on the schematic:
+* -3.36 / +2.68 / +4.71 ps at tt / ss_hot / ff_cold; 3.1 um gave -10.66 / -6.08 / -2.07 ps)
+XID1P d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.35 l=0.15 ad=0.972 as=0.972 pd=7.28 ps=7.28
 XID2N dnbi d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XID2P dnbi d2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XTD2N dni vdd d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,10 +105,12 @@ XMP2 vctl vbpc cu vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 
 XSWD cud up bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP2D vss vbpc cud vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * ---- DN branch: mirror 10x MN1R, 120/4 by area (Vt sigma 0.15 mV), switch, cascode ----
-* SWN 7/0.15: its size also sets the DN edge charge; 7 um balances the UP side's with the PFD
-* driving (null of the PFD and pump within 1.3 ps at tt; see notes); cascode MN2 15/0.3
+* SWN 14/0.15 (and the replica's SWNX): the null's spread over corners falls as SWN widens
+* (tt to ff_cold 1.70 fC a period at 7 um, 0.97 at 14 um; the both-on width does not move it);
+* the DN chain's XID1P then centres it (notes: "The null over corners: the switch drivers");
+* cascode MN2 15/0.3
 XMN1 bd vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XSWN cd dni bd vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XSWN cd dni bd vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMN2 vctl vbnc cd vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * DN discharge device and its cascode into vdd (same sizes), on while DN is off
 XSWND cdd dnbi bd vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -115,7 +121,7 @@ XMPTX bx a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps
 XSWX cx enb bx vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP2X vx vbpc cx vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMN2X vx vbnc cnx vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XSWNX cnx en bnx vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XSWNX cnx en bnx vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMN1X bnx vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * replica node: the replica loop's dominant pole (CX, MIM 36x36, about 2.6 pF) with a zero
 * from RZ (about 4 kohm): phase margin 59-94 deg, crossover 13-65 MHz over corners and vctl
