@@ -14,7 +14,9 @@ $SIGNOFF_DIR:
   and the leakage that drifts vctl while the pump is off (the drawn block tv_pfdcp disabled,
   the ladder disabled, bias on);
 - cap: the loop capacitor (AC);
-- gain, null: the drawn PFD and pump (tv_pfdcp), pulsed at three skews into the loop capacitor;
+- the charge table (and its gain and null): the drawn PFD and pump (tv_pfdcp) into the loop
+  capacitor, the charge a reference period at phase errors of -80..+80 ps, with the window the
+  bench measures at 640 MHz and ref_pd and fb_pd cut at its close, as the mux gives them;
 - ladder: tv_vcinit's 64 tap voltages (DC) and the time constant of one step onto tv_loopcap;
 - window, inject: the window's opening and closing against fbk at 400, 640 and 800 MHz and the
   reference's path against fbk's in the window, from the window bench's measuring functions
@@ -403,7 +405,7 @@ def pump_currents(env, vctl, folder):
     The pump's own schematic (tv_pump), as the pump bench judges it (rows pump_mismatch and
     pump_mismatch_seeds): its switch inputs are inner nets of the drawn block tv_pfdcp, which a
     DC run can't hold. The drawn pump's current enters the model through the gain of the PFD
-    and pump together (pd_charge, gain_null), which the loop's rows judge."""
+    and pump together (pd_charge, the charge table), which the loop's rows judge."""
     vdd = float(env["SIGNOFF_VDD"])
     b1 = cell_line(env, "xb1", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                             "ib_cp": "ibcp1", "ib_op": "ibop1"})
@@ -500,74 +502,117 @@ echo "cap_f $&cap"
     return c
 
 
-PD_SKEWS_PS = (-60.0, 0.0, 60.0)   # reference edge before (+) or after (-) the feedback edge
-PD_CYCLES = 5                      # reference periods a run; the last 3 are averaged
+PD_ERRORS_PS = tuple(float(x) for x in range(-80, 81, 20))   # the charge table's phase errors:
+                           # the reference's rise this long before (+) or after (-) fbk's
+PD_EDGE0 = 2e-9            # s, the first feedback edge of a table run
 
 
-def pd_pump_deck(env, vctl, x_ps):
-    """The drawn PFD and pump (tv_pfdcp, with tv_bias) into tv_loopcap at vctl, the PFD's inputs
-    and window from 300 ohm sources with 50 ps edges once a reference period, the reference
-    preceding the feedback by X_PS; writes the vctl values at the start and end of the last 3
-    periods. The wires from the PFD to the pump are the block's own (its extraction once drawn),
-    so the gain and null that the model takes from here are the drawn block's."""
-    t_ref = 2000.0 - x_ps / 2.0              # ps into each period: x > 0, reference first
-    t_fb = 2000.0 + x_ps / 2.0
+def pd_pump_deck(env, vctl, x_ps, open_frac, close_frac):
+    """The drawn PFD and pump (tv_pfdcp, with tv_bias) into tv_loopcap through a 0 V source Vm,
+    once a reference period, as the mux gives them in lock at 640 MHz: the window win opening
+    OPEN_FRAC of the output period before fbk's rising edge and closing CLOSE_FRAC after it (the
+    window the bench measured in the ring at 640 MHz), fb_pd rising with fbk and ref_pd X_PS
+    before it (X > 0: the reference first, the ring late), both falling when the window closes
+    (the mux's AND gates); every input from a source with pfdcp.EDGE_PS edges behind 300 ohm,
+    each crossing half the supply at its instant. vctl floats on the capacitor from the bench's
+    .ic, as in the loop. Echoes q0_a and q0_b: the charge (C) into the capacitor, i(Vm)
+    integrated over the last two reference periods, each centred on the edges. The wires from
+    the PFD to the pump are the block's own (its extraction once drawn). vctl starts at VCTL."""
+    from benches import pfdcp
+    edge = pfdcp.EDGE_PS
+    t_out = T_REF / N * 1e12
+    t_fb = PD_EDGE0 * 1e12
+    t_ref = t_fb - x_ps
+    t_open = t_fb - open_frac * t_out
+    t_close = t_fb + close_frac * t_out
+    if not t_open + edge < t_ref < t_close - edge:
+        raise measure.MeasureError("a reference %+g ps from fbk lies outside the window "
+                                   "(%.3f T before, %.3f T after)" % (x_ps, open_frac, close_frac))
+    tref = T_REF * 1e12
+
+    def pulse(t_rise, t_fall):
+        # crossing half the supply at t_rise and t_fall (an edge is centred on its instant)
+        return "pulse(0 {vdd} %.3fp %gp %gp %.3fp %gp)" % (t_rise - edge / 2, edge, edge,
+                                                           t_fall - t_rise - edge, tref)
     lines = [
         cell_line(env, "xb", "tv_bias", {"vdd": "vdd", "vss": "0", "en": "vdd",
                                           "ib_cp": "ibcp", "ib_op": "ibop"}),
         cell_line(env, "xpc", "tv_pfdcp", {"vdd": "vdd", "vss": "0", "ref": "rpd", "fb": "fpd",
                                             "win": "win", "en": "vdd", "ib_cp": "ibcp",
                                             "ib_op": "ibop", "vctl": "vctl"}),
-        cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
+        cell_line(env, "xc", "tv_loopcap", {"vctl": "vcap", "vss": "0"}),
     ]
-    return """* PFD and pump, reference preceding by {x:g} ps, vctl {v:.4f} V
-{pre}.options method=trap
+    k = pfdcp.CYCLES
+    t_a, t_b, t_c = [t_fb + (k - m) * tref for m in (2.5, 1.5, 0.5)]
+    return """* PFD and pump into the loop capacitor: reference {x:+g} ps from fbk, window {o:.4f} T
+* before and {cl:.4f} T after fbk's edge
+{pre}.options method=trap reltol=1e-4
 Vdd vdd 0 {{vdd}}
 {body}
-* the window: opens 150 ps before the later edge's nominal time, closes 500 ps after
-Vw ws 0 pulse(0 {{vdd}} 1850p 50p 50p 600p {tref}p)
+* the charge into the capacitor: vctl floats on it through a 0 V source
+Vm vctl vcap 0
+Vw ws 0 {pw}
 Rw ws win 300
-Vr rs 0 pulse(0 {{vdd}} {tr}p 50p 50p 400p {tref}p)
+Vr rs 0 {pr}
 Rr rs rpd 300
-Vf fs 0 pulse(0 {{vdd}} {tf}p 50p 50p 400p {tref}p)
+Vf fs 0 {pf}
 Rf fs fpd 300
-.ic v(vctl)={v:.5f}
-.tran 1p {tstop}p 0 5p
+.ic v(vcap)={v:.5f}
+.tran 1p {tstop:.0f}p 0 {tmax:g}p
 .control
 run
-meas tran va find v(vctl) at={ta}p
-meas tran vb find v(vctl) at={tb}p
-echo "dv_start_v $&va"
-echo "dv_end_v $&vb"
+meas tran q0a integ i(Vm) from={ta:.3f}p to={tb:.3f}p
+meas tran q0b integ i(Vm) from={tb:.3f}p to={tc:.3f}p
+echo "q0_a $&q0a"
+echo "q0_b $&q0b"
 .endc
 .end
-""".format(x=x_ps, v=vctl, pre=spice.preamble(env), body="\n".join(lines), tref=T_REF * 1e12,
-           tr=t_ref, tf=t_fb, tstop=PD_CYCLES * T_REF * 1e12,
-           ta=(PD_CYCLES - 3) * T_REF * 1e12 + 1500, tb=PD_CYCLES * T_REF * 1e12 - 1)
+""".format(x=x_ps, v=vctl, o=open_frac, cl=close_frac, pre=spice.preamble(env), body="\n".join(lines),
+           pw=pulse(t_open, t_close), pr=pulse(t_ref, t_close), pf=pulse(t_fb, t_close),
+           tstop=t_c + 10.0, tmax=pfdcp.TMAX_PS, ta=t_a, tb=t_b, tc=t_c)
 
 
-def pd_charge(env, vctl, cap, x_ps, folder):
-    """The charge a period (C) that the PFD and pump deliver at skew X_PS: C dv over the last 3
-    of PD_CYCLES periods, / 3."""
-    out = run(pd_pump_deck(env, vctl, x_ps), folder, "pdpump")
-    v = _echo_values(out, ("dv_start_v", "dv_end_v"), folder)
-    return cap * (v["dv_end_v"] - v["dv_start_v"]) / 3.0
+def pd_charge(env, vctl, x_ps, window, folder):
+    """The charge a reference period (C) that the PFD and pump put on the loop capacitor at phase
+    error X_PS (ps), vctl starting at VCTL, the window at 640 MHz from WINDOW (the parameters'
+    window section): the last period's of pfdcp.CYCLES. MeasureError when the last two periods
+    differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled."""
+    from benches import pfdcp
+    o, c = window_at(window, N * F_REF)
+    out = run(pd_pump_deck(env, vctl, x_ps, o, c), folder, "pdpump")
+    qa, qb = pfdcp.read_charges(out, 1)
+    if not pfdcp.settled(qa, qb):
+        raise measure.MeasureError("the PFD and pump at %+g ps: the last two periods' charges "
+                                   "differ by %.3f fC (at most %g); see %s"
+                                   % (x_ps, abs(qb[0] - qa[0]) * 1e15, pfdcp.SETTLE_FC, folder))
+    return qb[0]
 
 
-def gain_null(skews_s, charges_c):
-    """(G, e0): least-squares line Q = G (x - e0) through the charge a period Q at each skew x
-    (reference preceding, s). G > 0 in the loop's sense; a falling line raises MeasureError."""
-    x = measure._array(skews_s, "skews", 2)
-    q = measure._array(charges_c, "charges", 2)
-    if x.size != q.size:
-        raise measure.MeasureError("%d skews for %d charges" % (x.size, q.size))
-    if np.ptp(x) <= 0:
-        raise measure.MeasureError("the skews must differ")
-    g, q0 = np.polyfit(x, q, 1)
-    if not g > 0:
-        raise measure.MeasureError("PFD and pump charge falls as the reference precedes: "
-                                   "gain %.3g A" % g)
-    return float(g), float(-q0 / g)
+def window_at(window, f_out):
+    """(open_frac, close_frac) of the parameters' window section at F_OUT, which it must hold."""
+    for f, o, c in zip(window["freq_hz"], window["open_frac"], window["close_frac"]):
+        if abs(f - f_out) < 1.0:
+            return float(o), float(c)
+    raise measure.MeasureError("the window was not measured at %.0f MHz" % (f_out / 1e6))
+
+
+def charge_table(errors_s, charges_c):
+    """The model's charge table (tervane_model.ChargeTable) of the measured charges: its null and
+    gain are the parameters' null_s and gain_a. A table the model refuses (too short, a value
+    not finite, the charge not rising with the error) raises MeasureError."""
+    tm = model_module()
+    if tm is None:
+        raise measure.MeasureError("the model package is missing: the charge table is its")
+    try:
+        return tm.ChargeTable(errors_s, charges_c)
+    except ValueError as exc:
+        raise measure.MeasureError("PFD and pump: %s" % exc) from None
+
+
+def pd_table(env, vctl, window, folder, ex):
+    """Futures of the charge a period at every PD_ERRORS_PS, submitted to the pool EX."""
+    return [ex.submit(pd_charge, env, vctl, x, window, Path(folder) / ("x%+d" % int(x)))
+            for x in PD_ERRORS_PS]
 
 
 # ---- ladder ------------------------------------------------------------------------------------
@@ -1002,12 +1047,21 @@ class BandRows:
         return self.tables[band].slope(0, float(v))
 
 
-def pump_section(gain, null, i_up, i_dn, leak, v_op):
-    """The parameters file's pump section from the block runs."""
-    return {"gain_a": gain, "null_s": null, "icp_a": 0.5 * (i_up + i_dn), "leak_a": leak,
-            "about": "Icp DC at %.4f V (up %.3f uA, dn %.3f uA); gain and null from the PFD "
-                     "and pump pulsed at %s ps; leakage DC with pump and ladder off"
-                     % (v_op, i_up * 1e6, i_dn * 1e6, ", ".join("%+g" % x for x in PD_SKEWS_PS))}
+def pump_section(table, i_up, i_dn, leak, v_op, window):
+    """The parameters file's pump section from the block runs: the charge table (TABLE, the
+    model's ChargeTable of the measured charges) with its gain and null, the DC currents and the
+    leakage."""
+    o, c = window_at(window, N * F_REF)
+    return {"table_error_s": list(table.e), "table_charge_c": list(table.q),
+            "gain_a": table.gain, "null_s": table.null, "icp_a": 0.5 * (i_up + i_dn),
+            "leak_a": leak,
+            "about": "Icp DC at %.4f V (up %.3f uA, dn %.3f uA); the charge a reference period "
+                     "of the PFD and pump into the loop capacitor at %s ps, the window %.4f T "
+                     "before and %.4f T after fbk (the window measured at 640 MHz), ref_pd and "
+                     "fb_pd cut at its close; gain and null: the table's slope and zero; "
+                     "leakage DC with pump and ladder off"
+                     % (v_op, i_up * 1e6, i_dn * 1e6, ", ".join("%+g" % x for x in PD_ERRORS_PS),
+                        o, c)}
 
 
 def netlist_source(env):
@@ -1035,7 +1089,7 @@ def measure_loop_blocks(env, folder):
     the ladder's taps (the search's middle tap and the tap search), the ring's rows of the bands
     the search visits for 640 MHz (BandRows), the loop capacitor, and at the operating point the
     window and injection path at 640 MHz, the pump's DC currents, the leakage and the PFD and
-    pump at three skews: each as measure_blocks makes it. Not measured here (the model bench's
+    pump's charge table: each as measure_blocks makes it. Not measured here (the model bench's
     alone, for its cold starts, search emulation and jitter): the other bands, the window at 400
     and 800 MHz, the lock window's tolerances, the ladder's settling and the bias start-up."""
     folder = Path(folder)
@@ -1055,17 +1109,17 @@ def measure_loop_blocks(env, folder):
     log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
         "%.4f V (%s; bands measured: %s)" % (band, tap, f_tap / 1e6, v_op, interp,
                                              ", ".join(str(b) for b in sorted(rows.rows))))
-    with ThreadPoolExecutor(max_workers=6) as ex:
+    # the charge table's runs take the window that the window run measures
+    with ThreadPoolExecutor(max_workers=len(PD_ERRORS_PS) + 3) as ex:
         fw = ex.submit(window_params, env, folder / "window", rows.period, v_taps, vgrid, (F_REF,))
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
-        fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
-              for x in PD_SKEWS_PS]
         window, inject, win_about, records = fw.result()
+        fq = pd_table(env, v_op, window, folder / "pdpump", ex)
         i_up, i_dn = fi.result()
         leak = fl.result()
         q = [f.result() for f in fq]
-    gain, null = gain_null(np.array(PD_SKEWS_PS) * 1e-12, q)
+    table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
     info.update(i_up=i_up, i_dn=i_dn, charges=q, restart=restart_error(env, *records[F_REF][1:]))
     log("the window run's restart cycle at %.4f V: the ring's 8th edge %+.2f ps from the next "
         "reference edge" % (info["restart"][0], info["restart"][1] * 1e12))
@@ -1080,7 +1134,7 @@ def measure_loop_blocks(env, folder):
         "source": netlist_source(env),
         "n": N,
         "ring": {"vctl_v": vgrid, "period_s": [rows.rows.get(b) for b in BANDS]},
-        "pump": pump_section(gain, null, i_up, i_dn, leak, v_op),
+        "pump": pump_section(table, i_up, i_dn, leak, v_op, window),
         "cap_f": cap,
         "ladder": {"v_tap_v": v_taps},
         "window": dict(window, about=win_about),
@@ -1096,7 +1150,8 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     period table's grid), then its step, the loop capacitor, the bias start-up and the ring's
     period table. Phase 2, at the 640 MHz operating point that the search picks on the table:
     the window and injection path, the lock window's tolerances (400, 640, 800 MHz), the pump's
-    DC currents, the leakage, and the PFD and pump at three skews; with NOISE, then
+    DC currents, the leakage, and the PFD and pump's charge table (with the window at 640 MHz,
+    so after the window's runs); with NOISE, then
     benches/noise.py's measure_noise at that point. info holds the operating point, the
     measured figures for the log, and info["noise_error"] when the noise measurement failed
     (params then has no "noise")."""
@@ -1132,14 +1187,14 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     info.update(band=band, tap=tap, f_tap=f_tap, v_op=v_op, interp=interp)
     log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
         "%.4f V (%s)" % (band, tap, f_tap / 1e6, v_op, interp))
-    with ThreadPoolExecutor(max_workers=7) as ex:
+    with ThreadPoolExecutor(max_workers=len(PD_ERRORS_PS) + 2) as ex:
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
-        fq = [ex.submit(pd_charge, env, v_op, cap, x, folder / "pdpump" / ("x%+d" % int(x)))
-              for x in PD_SKEWS_PS]
-        # the window's runs at 400, 640 and 800 MHz are the lock window's records too
+        # the window's runs at 400, 640 and 800 MHz are the lock window's records too, and the
+        # charge table's runs take its window at 640 MHz
         window, inject, win_about, records = window_params(env, folder / "window", period_fn,
                                                            v_taps, vgrid)
+        fq = pd_table(env, v_op, window, folder / "pdpump", ex)
         lockwin_section, lockwin_notes = lockwin.lockwin_params(env, folder / "lockwin", records)
         for note in lockwin_notes:
             log(note)
@@ -1152,7 +1207,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
             info["noise"] = noise_at(env, folder / "noise", band, v_op)
         except Exception as exc:                  # reported; the jitter figure then fails
             info["noise_error"] = "%s: %s" % (type(exc).__name__, exc)
-    gain, null = gain_null(np.array(PD_SKEWS_PS) * 1e-12, q)
+    table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
     info.update(i_up=i_up, i_dn=i_dn, charges=q)
     params = {
         "about": ("block measurements on transistors at corner %s by the %s bench; "
@@ -1165,7 +1220,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         "source": netlist_source(env),
         "n": N,
         "ring": {"vctl_v": vgrid, "period_s": table},
-        "pump": pump_section(gain, null, i_up, i_dn, leak, v_op),
+        "pump": pump_section(table, i_up, i_dn, leak, v_op, window),
         "cap_f": cap,
         "ladder": {"v_tap_v": v_taps, "tau_s": results["tau"]},
         "window": dict(window, about=win_about),
@@ -1223,6 +1278,10 @@ def print_params(params):
     log("  pump: gain %.3f uA (%.1f %% of Icp), null %+.2f ps, Icp %.3f uA, leakage %.3g A"
         % (p["gain_a"] * 1e6, 100 * p["gain_a"] / p["icp_a"], p["null_s"] * 1e12,
            p["icp_a"] * 1e6, p["leak_a"]))
+    if "table_error_s" in p:
+        log("  PFD and pump, charge a period (fC) at phase error (ps): "
+            + ", ".join("%+g %+.3f" % (e * 1e12, q * 1e15)
+                        for e, q in zip(p["table_error_s"], p["table_charge_c"])))
     log("  loop capacitor %.4f pF" % (params["cap_f"] * 1e12))
     lad = params["ladder"]
     log("  ladder: taps %.4f .. %.4f V (tap 32 %.4f V)%s"

@@ -12,20 +12,23 @@ names its run. Steps:
     taps, the ring's period rows of the bands the search visits for 640 MHz (four or five of
     sixteen), the loop capacitor, and at the band and control voltage the search picks the
     window and injection path at 640 MHz, the pump's currents, the leakage and the PFD and
-    pump's gain and null; the parameters file params.json in $SIGNOFF_DIR, of scope "track"
+    pump's charge table (with that window; its gain and null); the parameters file params.json in $SIGNOFF_DIR, of scope "track"
     (model/tervane_model/params.py). The other bands, the window at 400 and 800 MHz, the lock
     window, the ladder's settling and the bias start-up are the model bench's alone;
  2. the settling run (benches/settle.py): PFD, pump, bias, loop capacitor and the mux on
     transistors, the ring and divider behavioural, fitted to this corner's block runs; from a
-    STEP_PS first error for 1 + SETTLE_SPAN / beta cycles of the blocks' loop gain (at least
+    first error STEP_PS past the model's null for 1 + SETTLE_SPAN / beta cycles of the blocks' loop gain (at least
     MIN_CYC, at most MAX_CYC). Unsettled by T7 (neither 5 / beta of its measured loop gain
     past the first cycle, nor a move under DRIFT_PS over the last 10) fails the bench.
-    Figures: lock_residual_ps, drift_last10_ps, settle_*;
+    Figures: lock_residual_ps, drift_last10_ps, settle_*, and pd_null_less_settled_ps, the
+    model's null (the PFD and pump's charge table) less the settled error;
  3. two runs of the whole tv_mdll on transistors, ten reference cycles each after the force
     flop's restart, side by side, each from a preset found by steps on vctl until the first
-    injected cycle's error is its target (two-cycle runs, the secant): the step run, from a
-    STEP_PS error (edge counts, the correction's sign, the measured loop gain `beta` and the
-    model's agreement `model_error_pct`: track() from the same first injected error), and the
+    injected cycle's error is its target (two-cycle runs, the secant): the step run, from
+    STEP_PS past the settled error (edge counts, the correction's sign, the measured loop gain
+    `beta`, the step applied `step_applied_ps`, the first injected error less the settled error,
+    and the model's agreement `model_error_pct`: track() from the same first injected error, the
+    largest |difference| over the |step applied|, measure.model_agreement), and the
     lock run, from the settling run's settled error (edge counts, static offset, spur, power,
     window, duty, lock_hold_pp_ps).
 The loop-gain figures over 400-800 MHz (bandwidth_mhz, beta_min, beta_max), the cold starts and
@@ -54,15 +57,18 @@ N = blocks.N
 F_REF = blocks.F_REF
 T_REF = 1.0 / F_REF
 T_OUT = T_REF / N
-STEP_PS = 50.0             # the preset phase error, ps (specification: 50 ps)
+STEP_PS = 50.0             # the step, ps from the settled error (specification: 50 ps)
+MIN_STEP_PS = 25.0         # a run that starts nearer its settled error than this is no step
+                           # to judge the model by: the agreement fails rather than divide by it
 MIN_CYC = 30               # reference cycles of the settling run at least
 MAX_CYC = 160              # and at most: an unsettled run there fails (T7)
 SETTLE_SPAN = 8.0          # the settling run lasts 1 + SETTLE_SPAN / beta cycles of the blocks'
                            # loop gain: T7 asks 5 / beta of the measured one, which read 8-25 %
                            # under the blocks' (tt 0.163 against 0.1775, ss_hot 0.093)
 TR_CYC = 11                # transistor runs: the restart cycle, then ten reference cycles
-PRESET_TOL_STEP = 2e-12    # s, the step run's first injected error within this of 50 ps (the
-                           # model starts from the error the run gives, so 2 ps is only the step's size)
+PRESET_TOL_STEP = 2e-12    # s, the step run's first injected error within this of the settled
+                           # error + STEP_PS (the model starts from the error the run gives, so
+                           # 2 ps is only the step's size)
 PRESET_TOL_LOCK = 1e-12    # s, the lock run's within this of the settled error (a 1 ps start
                            # decays at beta a cycle: under 0.5 ps on the mean of the ten cycles)
 PRESET_TRIES = 8           # two-cycle runs at most, each preset (ss_hot: e[1] moves 4-13 ps a mV;
@@ -154,11 +160,11 @@ def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=PRESET_T
     """Steps on vctl until the first injected cycle's error, e[1] of a two-cycle run of the
     whole loop (injection and pump on, from the force flop's restart), is TARGET (s) within
     TOL (s): the first try at V_GUESS (the caller's: first_guess, or the supply bench's free-ring
-    vctl), unless PTS holds two earlier (v, e1) points of the same function, whose secant step
+    vctl), unless PTS holds earlier (v, e1) points of the same function, whose step (_secant)
     comes first; the later tries by _secant (de[1]/dvctl is about -N |Kt| where the points give
     no slope). Returns (v0, e1, points), the points with this call's runs after PTS's."""
     pts = list(pts or [])
-    if len(pts) >= 2:
+    if pts:
         v0 = _secant(pts, target, kt)
     else:
         v0 = v_guess
@@ -248,16 +254,16 @@ def run_loop(env, band, v0, n_cyc, folder, quiet=False, tail=0.3 * T_REF):
     return spice.read_wrdata(Path(folder) / "loop.dat", 6)
 
 
-def settling(env, p, band, folder):
-    """The settling run (benches/settle.py) from the behavioural ring's vctl for a STEP_PS first
-    error, its length from the blocks' loop gain: (errors, v0, n_cyc)."""
+def settling(env, p, band, e_first, folder):
+    """The settling run (benches/settle.py) from the behavioural ring's vctl for a first error
+    E_FIRST (s), its length from the blocks' loop gain: (errors, v0, n_cyc)."""
     tm = blocks.model_module()
     beta_b = tm.loop_gain(p, band, tm.lock_vctl(p, band, F_REF))
     n_cyc = min(MAX_CYC, max(MIN_CYC, 1 + int(math.ceil(SETTLE_SPAN / beta_b))))
-    v0 = tm.vctl_for_period(p, band, (T_REF + STEP_PS * 1e-12 - p.inject_path) / N)
+    v0 = tm.vctl_for_period(p, band, (T_REF + e_first - p.inject_path) / N)
     if v0 is None:
-        raise measure.MeasureError("the model's ring in band %d does not give a %.0f ps error"
-                                   % (band, STEP_PS))
+        raise measure.MeasureError("the model's ring in band %d does not give a %.1f ps error"
+                                   % (band, e_first * 1e12))
     e, _, _, _ = settle.run_settle(env, p, band, v0, n_cyc, Path(folder))
     return e, v0, n_cyc
 
@@ -315,26 +321,38 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
 
     # Two runs in place of one transistor run until settled (specification, sign-off): the
     # settling run (behavioural ring and divider) and ten reference cycles on transistors, here
-    # two such runs side by side: the 50 ps step (the correction's sign, the model's agreement)
-    # and, from the settling run's settled error, the loop in lock (count, offset, spur, power).
+    # two such runs side by side: the step of STEP_PS from the settled error (the correction's
+    # sign, the model's agreement) and, from the settled error, the loop in lock (count, offset,
+    # spur, power). The settled error is the settling run's; until it is in, the step's preset
+    # steps towards the model's (its null) plus the step, and those tries seed the step's
+    # and the lock's presets.
     step = STEP_PS * 1e-12
+    e_model = p.pump_null + step
     with ThreadPoolExecutor(max_workers=2) as ex:
-        f_settle = ex.submit(settling, env, p, band, folder / "settle")
-        v_first, offset = first_guess(tm, p, band, v_op, kt, step, restart)
+        f_settle = ex.submit(settling, env, p, band, e_model, folder / "settle")
+        v_first, offset = first_guess(tm, p, band, v_op, kt, e_model, restart)
         if offset is not None:
             log("first preset try %.5f V: the restart's offset %+.2f ps (the window run's "
                 "restart cycle against the model's free ring)" % (v_first, offset * 1e12))
-        v_step, e1_step, pts = preset(env, band, v_first, kt, step, PRESET_TOL_STEP,
+        v_step, e1_step, pts = preset(env, band, v_first, kt, e_model, PRESET_TOL_STEP,
                                       folder / "step")
-        f_step = ex.submit(run_loop, env, band, v_step, TR_CYC, folder / "step" / "mdll")
         e_a, v_a, n_a = f_settle.result()
         e_ss = measure.mean_last(e_a, last=10)
+        target = e_ss + step
+        if abs(e1_step - target) >= PRESET_TOL_STEP:
+            log("the settled error %+.2f ps stands %+.2f ps off the model's null: the step's "
+                "preset again, to %+.2f ps" % (e_ss * 1e12, (e_ss - p.pump_null) * 1e12,
+                                               target * 1e12))
+            v_step, e1_step, pts = preset(env, band, v_step, kt, target, PRESET_TOL_STEP,
+                                          folder / "step" / "settled", pts=pts)
+        f_step = ex.submit(run_loop, env, band, v_step, TR_CYC, folder / "step" / "mdll")
         v_lock, e1_lock, pts = preset(env, band, v_step, kt, e_ss, PRESET_TOL_LOCK,
                                       folder / "lock", pts=pts)
         f_lock = ex.submit(run_loop, env, band, v_lock, TR_CYC, folder / "lock" / "mdll")
         w_step, w_lock = f_step.result(), f_lock.result()
     status = 0
     print("preset_runs = %d" % len(pts))
+    print("pd_null_less_settled_ps = %.3f" % ((p.pump_null - e_ss) * 1e12))
 
     # ---- the settling run: residual, drift, loop gain (T7) ----
     beta_a = measure.loop_beta(e_a, e_ss=e_ss)
@@ -348,7 +366,8 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
     print("drift_last10_ps = %.4f" % (drift * 1e12))
     print("lock_residual_ps = %.4f" % (measure.residual_pp(e_a, last=10) * 1e12))
     e_mod_a = np.asarray(tm.track(p, band, v_a, float(e_a[0]), len(e_a), F_REF)[0], dtype=float)
-    print("settle_model_error_pct = %.3f" % (100.0 * np.max(np.abs(e_mod_a - e_a)) * 1e12 / STEP_PS))
+    agree_a, _ = measure.model_agreement(e_mod_a, e_a, e_ss, MIN_STEP_PS * 1e-12)
+    print("settle_model_error_pct = %.3f" % (100.0 * agree_a))
     log("model (edge-by-edge, blocks' parameters) vs the settling run, ps: "
         + " ".join("%.2f/%.2f" % (a * 1e12, b * 1e12) for a, b in zip(e_mod_a, e_a)))
     if not 0.0 < beta_a < 1.0:
@@ -364,10 +383,11 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
     # ---- the step run on transistors: count, the correction's sign, loop gain, model ----
     t, (ref, fbk, out, win, vctl, idd) = w_step
     _, e_s, _, _, counts_s = cycle_figures(t, ref, fbk, out, half)
-    es = e_s[1:]                  # from the first injected cycle, the preset's STEP_PS
+    es = e_s[1:]                  # from the first injected cycle: STEP_PS from the settled error
     log("step run (transistors), errors per reference cycle, ps: restart %.2f, then %s"
         % (e_s[0] * 1e12, " ".join("%.2f" % x for x in es * 1e12)))
     print("step_first_error_ps = %.3f" % (es[0] * 1e12))
+    print("step_applied_ps = %.3f" % ((es[0] - e_ss) * 1e12))
     beta_s = measure.loop_beta(es, e_ss=e_ss)
     print("beta = %.4f" % beta_s)
     right = settle.correction_sign_ok(es, e_ss)
@@ -384,7 +404,8 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
         raise measure.MeasureError("the model's ring in band %d does not give the first error "
                                    "%.2f ps" % (band, es[0] * 1e12))
     e_mod = np.asarray(tm.track(p, band, vm0, float(es[0]), len(es), F_REF)[0], dtype=float)
-    print("model_error_pct = %.3f" % (100.0 * np.max(np.abs(e_mod - es)) * 1e12 / STEP_PS))
+    agree, _ = measure.model_agreement(e_mod, es, e_ss, MIN_STEP_PS * 1e-12)
+    print("model_error_pct = %.3f" % (100.0 * agree))
     log("model (edge-by-edge, blocks' parameters) vs transistors from the first injected cycle, "
         "ps: " + " ".join("%.2f/%.2f" % (a * 1e12, b * 1e12) for a, b in zip(e_mod, es)))
 

@@ -314,6 +314,32 @@ def loop_beta(e, first=6, floor=0.5e-12, e_ss=0.0):
     return float(1.0 - np.dot(x, y) / np.dot(x, x))
 
 
+def model_agreement(e_model, e_meas, e_settled, min_step):
+    """(agreement, step): the model's largest difference from a measured step response over the
+    step applied, and that step (s).
+
+    E_MEAS: the measured errors from the first cycle of the step on; E_MODEL: the model's over the
+    same cycles, from the same first error; E_SETTLED: the error the loop settles to. The step
+    applied is e_meas[0] - e_settled (either sign), and the agreement is
+
+        max_k |e_model[k] - e_meas[k]| / |e_meas[0] - e_settled|,
+
+    a share (never negative, whatever the step's sign). A step smaller than MIN_STEP (s) in size
+    is no step to judge a model by and raises MeasureError, as do inputs of unequal length,
+    fewer than 2 cycles, or missing or garbled values."""
+    meas = _array(e_meas, "e_meas", 2)
+    model = _array(e_model, "e_model", 2)
+    if model.size != meas.size:
+        raise MeasureError("the model gives %d cycles for %d measured" % (model.size, meas.size))
+    e_settled = _scalar(e_settled, "e_settled")
+    min_step = _scalar(min_step, "min_step", positive=True)
+    step = float(meas[0] - e_settled)
+    if abs(step) < min_step:
+        raise MeasureError("the step applied is %.3g s, under %.3g s: the run starts too near "
+                           "the settled error" % (step, min_step))
+    return float(np.max(np.abs(model - meas)) / abs(step)), step
+
+
 # ---- duty, power, window ---------------------------------------------------------------------
 
 def duty_cycles(t_rise, t_fall):

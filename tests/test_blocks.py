@@ -129,25 +129,98 @@ def test_vctl_grid_spans_range_and_ladder():
     assert g[0] == pytest.approx(0.385) and g[-1] == 1.3
 
 
-# ---- PFD and pump: gain and null -----------------------------------------------------------------
+# ---- PFD and pump: the charge table ----------------------------------------------------------------
 
-def test_gain_null_known_answer_and_sign():
-    x = np.array([-60, 0, 60]) * PS
-    g, e0 = 86e-6, 1.3 * PS
-    q = g * (x - e0)
-    assert bl.gain_null(x, q) == pytest.approx((g, e0), rel=1e-9)
-    assert bl.gain_null(x[::-1], q[::-1]) == pytest.approx((g, e0), rel=1e-9)
-    g2, e2 = bl.gain_null(x, g * (x + e0))
-    assert e2 == pytest.approx(-e0, rel=1e-9)        # a null on the other side
-    with pytest.raises(MeasureError):                 # the charge falls: the wrong sense
-        bl.gain_null(x, -q)
+def test_charge_table_known_answer_each_side_its_own_slope():
+    """DN side 80 uA, UP side 100 uA, null +5 ps: the charge table's gain and null are the UP
+    segment's (the null lies in it), and the table's own points come back."""
+    x = np.array([-80, -40, 0, 40, 80]) * PS
+    q = np.where(x < 0, 80e-6 * x, 100e-6 * x) - 100e-6 * 5 * PS
+    t = bl.charge_table(x, q)
+    assert t.null == pytest.approx(5 * PS, rel=1e-9)
+    assert t.gain == pytest.approx(100e-6, rel=1e-9)
+    assert list(t.e) == pytest.approx(list(x), rel=1e-12)
+    # the null on the DN side: the DN slope is the gain
+    t2 = bl.charge_table(x, q + 100e-6 * 5 * PS + 80e-6 * 10 * PS)
+    assert t2.null == pytest.approx(-10 * PS, rel=1e-9)
+    assert t2.gain == pytest.approx(80e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("x, q", [([0.0], [1.0]), ([0.0, 0.0], [1.0, 2.0]), ([0.0, 1.0], [1.0]),
-                                  ([0.0, 1.0], [np.nan, 1.0]), (None, [1.0, 2.0])])
-def test_gain_null_bad_input_raises(x, q):
+                                  ([0.0, 1.0], [np.nan, 1.0]), ([0.0, 1.0], [2.0, 1.0]),
+                                  ([0.0, 1.0, 2.0], [0.0, 1.0, 1.0])])
+def test_charge_table_bad_input_raises(x, q):
+    """Too short, repeated errors, unequal lengths, a NaN, a charge that falls (the wrong
+    sense) or stands still: MeasureError."""
     with pytest.raises(MeasureError):
-        bl.gain_null(x, q)
+        bl.charge_table(np.array(x) * PS, np.array(q) * 1e-15)
+
+
+NETLIST_PFDCP = """.subckt tv_bias vdd vss en ib_cp ib_op
+.ends
+.subckt tv_pfdcp vdd vss ref fb win en ib_cp ib_op vctl
+.ends
+.subckt tv_loopcap vctl vss
+.ends
+"""
+
+
+def _pulse_crossings(deck, name, edge=50.0):
+    """(rise, fall) mid-crossings (ps) of the pulse source NAME in DECK."""
+    line = [x for x in deck.splitlines() if x.split()[:1] == [name]][0]
+    args = line[line.index("pulse(") + 6:line.rindex(")")].split()
+    td, tr, tf, pw = (float(a.rstrip("p")) for a in args[2:6])
+    assert tr == tf == edge
+    return td + tr / 2, td + tr + pw + tf / 2
+
+
+@pytest.mark.parametrize("x_ps", [-80.0, 60.0])
+def test_pd_pump_deck_window_and_pulses_as_the_loop_gives_them(tmp_path, x_ps):
+    """At 640 MHz (T 1562.5 ps), a window 0.3 T before and 0.25 T after fbk's edge at 2000 ps:
+    win from 1531.25 to 2390.625 ps, fb_pd from 2000, ref_pd from 2000 - X (the reference first
+    for X > 0), both cut at the close; the charge into the capacitor over the last two whole
+    periods centred on the edges (CYCLES 3: 8250-20750-33250 ps)."""
+    net = tmp_path / "n.spice"
+    net.write_text(NETLIST_PFDCP)
+    env = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(net)}
+    deck = bl.pd_pump_deck(env, 0.9, x_ps, 0.3, 0.25)
+    assert _pulse_crossings(deck, "Vw") == pytest.approx((1531.25, 2390.625), abs=1e-3)
+    assert _pulse_crossings(deck, "Vf") == pytest.approx((2000.0, 2390.625), abs=1e-3)
+    assert _pulse_crossings(deck, "Vr") == pytest.approx((2000.0 - x_ps, 2390.625), abs=1e-3)
+    assert "xc vcap 0 tv_loopcap" in deck and "Vm vctl vcap 0" in deck
+    assert ".ic v(vcap)=0.90000" in deck
+    assert "from=8250.000p to=20750.000p" in deck and "from=20750.000p to=33250.000p" in deck
+
+
+def test_pd_pump_deck_refuses_a_reference_outside_the_window(tmp_path):
+    """A reference 80 ps late against a window closing 0.05 T (78 ps) after fbk: MeasureError."""
+    net = tmp_path / "n.spice"
+    net.write_text(NETLIST_PFDCP)
+    env = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(net)}
+    with pytest.raises(MeasureError):
+        bl.pd_pump_deck(env, 0.9, -80.0, 0.3, 0.05)
+
+
+def test_window_at_picks_640_mhz_and_fails_without_it():
+    w = {"freq_hz": [400e6, 640e6, 800e6], "open_frac": [0.31, 0.323, 0.35],
+         "close_frac": [0.27, 0.283, 0.29]}
+    assert bl.window_at(w, 640e6) == (0.323, 0.283)
+    with pytest.raises(MeasureError):
+        bl.window_at(dict(w, freq_hz=[400e6, 600e6, 800e6]), 640e6)
+
+
+def test_pump_section_writes_the_table_and_its_gain_and_null():
+    """The parameters' pump section holds the table as measured and its gain and null, which the
+    model reads back unchanged."""
+    x = np.array([-80, 0, 80]) * PS
+    q = np.array([-7.0, 0.5, 8.5]) * 1e-15
+    t = bl.charge_table(x, q)
+    w = {"freq_hz": [640e6], "open_frac": [0.323], "close_frac": [0.283]}
+    sec = bl.pump_section(t, 101e-6, 99e-6, 1e-12, 0.9, w)
+    assert sec["table_charge_c"] == pytest.approx(list(q), rel=1e-12)
+    assert sec["null_s"] == pytest.approx(-80 * PS * 0.5 / 7.5, rel=1e-9)   # -5.333 ps
+    assert sec["gain_a"] == pytest.approx(7.5e-15 / (80 * PS), rel=1e-9)    # 93.75 uA
+    assert sec["icp_a"] == pytest.approx(100e-6)
 
 
 # ---- ladder settling, bias start-up --------------------------------------------------------------

@@ -401,3 +401,50 @@ def test_window_edges_bad_input_raises():
         ms.window_edges(inwin - 0.04 * T_OUT, inwin + 0.3 * T_OUT, fbk, -T_OUT)
     with pytest.raises(MeasureError):
         ms.window_edges([], inwin + 0.3 * T_OUT, fbk, T_OUT)
+
+
+# ---- the model's agreement with a step run ---------------------------------------------------
+
+def test_model_agreement_known_answer_positive_step():
+    """Settled at +7.6 ps, the run from +57.6 ps: a step of +50 ps; the model off by 1, 3, 2 ps:
+    3 / 50 = 6 %."""
+    e_ss = 7.6e-12
+    meas = np.array([57.6, 48.0, 40.0, 33.0]) * 1e-12
+    model = meas + np.array([0.0, 1.0, -3.0, 2.0]) * 1e-12
+    agree, step = ms.model_agreement(model, meas, e_ss, 25e-12)
+    assert step == pytest.approx(50e-12, rel=1e-9)
+    assert agree == pytest.approx(0.06, rel=1e-9)
+
+
+def test_model_agreement_negative_step_gives_a_positive_share():
+    """Settled at +51.7 ps, the run from +1.7 ps (a step of -50 ps): the model 4 ps off once,
+    8 % (never -8 %); the largest |difference| counted in either order and either sign."""
+    e_ss = 51.7e-12
+    meas = np.array([1.7, 10.0, 17.0, 23.0]) * 1e-12
+    for d in ([0.0, -4.0, 1.0, 0.5], [0.0, 1.0, 0.5, 4.0], [0.0, 4.0, -1.0, 0.5]):
+        agree, step = ms.model_agreement(meas + np.array(d) * 1e-12, meas, e_ss, 25e-12)
+        assert step == pytest.approx(-50e-12, rel=1e-9)
+        assert agree == pytest.approx(0.08, rel=1e-9)
+
+
+def test_model_agreement_divides_by_the_step_applied_not_by_50_ps():
+    """Settled at -21.3 ps, the run from +49.7 ps: a 71 ps step; 7.1 ps off is 10 %, not 14.2 %."""
+    meas = np.array([49.7, 40.0, 30.0]) * 1e-12
+    model = meas + np.array([0.0, 7.1, 0.0]) * 1e-12
+    agree, step = ms.model_agreement(model, meas, -21.3e-12, 25e-12)
+    assert step == pytest.approx(71e-12, rel=1e-9)
+    assert agree == pytest.approx(0.10, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, meas, e_ss", [
+    ([1e-12, 2e-12], [1e-12], 0.0),                       # unequal lengths
+    ([1e-12], [1e-12], -50e-12),                          # one cycle
+    (None, [51e-12, 40e-12], 0.0),                        # missing
+    ([51e-12, "x"], [51e-12, 40e-12], 0.0),               # garbled
+    ([51e-12, np.nan], [51e-12, 40e-12], 0.0),            # not finite
+    ([51e-12, 40e-12], [51e-12, 40e-12], None),           # no settled error
+    ([53.4e-12, 52e-12], [53.4e-12, 52e-12], 51.7e-12),   # a 1.7 ps "step" (ff_cold, before)
+])
+def test_model_agreement_bad_input_or_no_step_fails(model, meas, e_ss):
+    with pytest.raises(MeasureError):
+        ms.model_agreement(model, meas, e_ss, 25e-12)

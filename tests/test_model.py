@@ -171,6 +171,94 @@ def test_track_decay_on_the_curved_example_matches_beta_within_a_few_percent():
     assert e[-1] == approx(p.pump_null, abs=0.01 * PS)      # settles on the pump's null
 
 
+# ---- the PFD and pump's charge table ----------------------------------------------------------------
+
+def with_table(p, errors_ps, charges_fc):
+    """P with the pump's charge table ERRORS_PS (ps) / CHARGES_FC (fC), gain and null left to it."""
+    d = p.to_dict()
+    d["pump"] = {"table_error_s": [x * PS for x in errors_ps],
+                 "table_charge_c": [q * 1e-15 for q in charges_fc],
+                 "icp_a": d["pump"]["icp_a"], "leak_a": d["pump"]["leak_a"]}
+    return Params.from_json(d)
+
+
+def test_charge_table_interpolates_inside_and_keeps_the_end_slopes_outside():
+    """Q at -80, -40, 0, +40, +80 ps: -8, -4.4, -0.4, +3.6, +8 fC (DN 90 uA, then 100, 100,
+    110 uA a segment). Inside: Q(-60 ps) = -6.2 fC, Q(+60) = +5.8; outside on the end slopes:
+    Q(-100) = -8 - 20 x 0.09 = -9.8 fC, Q(+100) = 8 + 20 x 0.11 = +10.2 fC. The null lies in
+    (0, 40): 0.4 / 0.1 = +4 ps, the gain there 100 uA."""
+    t = tm.ChargeTable(np.array([-80, -40, 0, 40, 80]) * PS,
+                       np.array([-8.0, -4.4, -0.4, 3.6, 8.0]) * 1e-15)
+    for e_ps, q_fc in ((-60, -6.2), (60, 5.8), (-100, -9.8), (100, 10.2), (-40, -4.4)):
+        assert t.charge(e_ps * PS) == approx(q_fc * 1e-15, rel=1e-9), e_ps
+    assert t.null == approx(4 * PS, rel=1e-9)
+    assert t.gain == approx(100e-6, rel=1e-9)
+
+
+def test_charge_table_null_outside_or_on_a_point():
+    """All charges above zero (-2, +6 fC at 0, +80 ps): the null on the DN end's line, -20 ps;
+    all below (-10, -2 fC): on the UP end's, +100 ps. On a table point between 80 and 120 uA
+    segments: the null there, the gain their mean, 100 uA."""
+    t = tm.ChargeTable([0.0, 80 * PS], [2e-15, 10e-15])
+    assert t.null == approx(-20 * PS, rel=1e-9) and t.gain == approx(100e-6, rel=1e-9)
+    t = tm.ChargeTable([0.0, 80 * PS], [-10e-15, -2e-15])
+    assert t.null == approx(100 * PS, rel=1e-9)
+    t = tm.ChargeTable([-10 * PS, 0.0, 10 * PS], [-0.8e-15, 0.0, 1.2e-15])
+    assert t.null == 0.0 and t.gain == approx(100e-6, rel=1e-9)
+
+
+def test_params_with_a_table_derive_gain_and_null_and_round_trip(tmp_path):
+    """The table's gain and null become the file's; written and read back the table is the same;
+    gain_a and null_s given beside it must agree with it."""
+    p = with_table(linear(), [-80, 0, 80], [-8.0, -0.4, 8.4])
+    assert p.pump_null == approx(80 * PS * 0.4 / 8.8, rel=1e-9)       # +3.636 ps
+    assert p.pump_gain == approx(8.8e-15 / (80 * PS), rel=1e-9)        # 110 uA
+    assert p.pump_charge(-40 * PS) == approx(-4.2e-15, rel=1e-9)
+    p.to_json(tmp_path / "p.json")
+    q = Params.from_json(tmp_path / "p.json")
+    assert list(q.pump_table.q) == list(p.pump_table.q) and q.pump_null == p.pump_null
+    d = p.to_dict()
+    d["pump"]["gain_a"] *= 2
+    with pytest.raises(ParamsError, match="gain_a"):
+        Params.from_json(d)
+    d = p.to_dict()
+    d["pump"]["null_s"] = -d["pump"]["null_s"]
+    with pytest.raises(ParamsError, match="null_s"):
+        Params.from_json(d)
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda s: s.pop("table_charge_c"), "table_error_s"),
+    (lambda s: s.update(table_charge_c=[1e-15, -1e-15, 2e-15]), "rise"),
+    (lambda s: s.update(table_charge_c=[1e-15, 2e-15]), "table_charge_c"),
+    (lambda s: s.update(table_error_s=[0.0, -1e-11, 1e-11]), "ascending"),
+    (lambda s: s.update(table_charge_c=[1e-15, "2f", 3e-15]), "table_charge_c"),
+])
+def test_params_garbled_charge_table_fails(edit, key):
+    d = with_table(linear(), [-80, 0, 80], [-8.0, -0.4, 8.4]).to_dict()
+    edit(d["pump"])
+    with pytest.raises(ParamsError, match=key):
+        Params.from_json(d)
+
+
+def test_track_on_a_table_takes_each_side_its_own_gain():
+    """Linear ring (beta 0.13420 at 86 uA), the table's null at 0 between a DN side of 43 uA and
+    an UP side of 86 uA: from +50 ps e[10] = 50 x 0.86580^10 = 11.84 ps; from -50 ps the DN side
+    at half the gain, e[10] = -50 x 0.93290^10 = -24.97 ps. The file's gain is the two sides'
+    mean at the null, 64.5 uA."""
+    p = with_table(linear(), [-80, 0, 80], [-80 * 0.043, 0.0, 80 * 0.086])
+    assert p.pump_gain == approx(64.5e-6, rel=1e-9) and p.pump_null == 0.0
+    for e0, e10 in ((50, 11.84), (-50, -24.97)):
+        v0 = tm.vctl_for_error(p, 8, F_REF, e0 * PS)
+        e, _ = track(p, 8, v0, e0 * PS, 11, F_REF)
+        assert e[10] == approx(e10 * PS, rel=1e-3), e0
+        m = Mdll(p, F_REF)
+        m.preset_track(8, v0, e0 * PS)
+        m.advance_to(12 * T_REF)
+        got = np.array([x[1] for x in m.errors[:11]])
+        np.testing.assert_allclose(got, e, rtol=0, atol=1e-15)
+
+
 def track_dict(bands=(8, 10, 11, 12)):
     """The example as the loop bench writes it (scope "track"): only BANDS' rows, the window at
     640 MHz alone, no lock window, bias start-up or ladder settling."""

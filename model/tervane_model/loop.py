@@ -4,7 +4,8 @@ Injection resets the phase every reference cycle, so the loop capacitor alone is
 the loop is first order, sampled at f_ref. With e the error at fbk (the ring's 8th edge after
 the reference, positive = ring late) and e0 the pump's null,
 
-    Q[k]      = G (e[k] - e0)                     charge of window k
+    Q[k]      = Q(e[k]) ~ G (e[k] - e0)           charge of window k (pump.py: the measured
+                                                  table; G its slope at the null e0)
     vctl[k+1] = vctl[k] + Q[k] / C
     e[k+1]    = d + N T(vctl[k+1]) - T_ref        (d: the injected edge's path, section 1)
 

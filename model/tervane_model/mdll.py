@@ -17,8 +17,10 @@ Inside it the mux passes the reference in place of fbk:
     reference still low at the close (late) the line's edge at close: t_e' = t_close
 
 PFD, clipped to the window and reset at its close: e = t_f - t_ref_pd, t_ref_pd the reference's
-rise clipped to [t_open, t_close]; charge Q = G (e - e0) onto C once both edges are in (at the
-close if the reference never came), while cp_en and the bias has started. vctl: pulled to the
+rise clipped to [t_open, t_close]; charge Q(e) onto C once both edges are in (at the close if the
+reference never came), while cp_en and the bias has started: the parameters' charge table,
+linear between its points and on its end slopes outside (pump.py), or Q = G (e - e0) from a file
+without one. vctl: pulled to the
 ladder's tap with tau while vc_en; held between windows while the pump is on; discharged by
 leak_a otherwise. Lock window, with its two tolerances at 1/T (te, tl: the parameters' table,
 linear in frequency): early when the reference is already high te T before t_f, late when it
@@ -64,7 +66,7 @@ def track(p, band, vctl0, e0_s, n_cycles, f_ref):
     eight periods of a cycle are equal."""
     tab = table(p)
     b = int(band)
-    n, d, g, e_null, cap, vdd = p.n, p.inject_path, p.pump_gain, p.pump_null, p.cap, p.vdd
+    n, d, cap, vdd = p.n, p.inject_path, p.cap, p.vdd
     t_ref = 1.0 / f_ref
     e_out = np.empty(n_cycles)
     v_out = np.empty(n_cycles)
@@ -82,7 +84,7 @@ def track(p, band, vctl0, e0_s, n_cycles, f_ref):
             t_pd, t_next = t_close, t_close
         e_pd = e - t_pd
         e_out[k], v_out[k] = e_pd, v
-        v += g * (e_pd - e_null) / cap
+        v += p.pump_charge(e_pd) / cap
         v = 0.0 if v < 0.0 else (vdd if v > vdd else v)
         T = tab.period(b, v)
         e = t_next + n * T - t_ref
@@ -423,7 +425,7 @@ class Mdll:
         if self._pump_on(now):
             p = self.p
             self._anchor(now)
-            v = self._v + p.pump_gain * (e - p.pump_null) / p.cap
+            v = self._v + p.pump_charge(e) / p.cap
             self._v = 0.0 if v < 0.0 else (p.vdd if v > p.vdd else v)
 
     def _internal(self, t, kind, data):

@@ -10,7 +10,15 @@ number, or a file that is not JSON raises ParamsError naming the file and the ke
     n                              the multiply ratio N
     ring.vctl_v[m]                 control voltages, strictly ascending
     ring.period_s[16][m]           free-running output period of the ring at each vctl, bands 0..15
-    pump.gain_a, null_s            PFD and pump: charge a window Q = G (e - e0)
+    pump.table_error_s[k], table_charge_c[k]
+                                   (optional, both or neither) PFD and pump: the charge a window
+                                   Q(e) at phase errors e (ascending), as the loop's window
+                                   gives it; linear between points, the end slopes outside
+                                   (pump.py)
+    pump.gain_a, null_s            PFD and pump: the slope G and null e0 of Q near lock, Q = G
+                                   (e - e0); without a table the charge itself. With a table
+                                   they are the table's (pump.py) and may be left out; given,
+                                   they must agree with it
     pump.icp_a, leak_a             DC pump current; leakage off vctl while the pump is off
     cap_f                          the loop capacitor C
     ladder.v_tap_v[64], tau_s      the start-up ladder's tap voltages (ascending) and its settling
@@ -41,6 +49,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .pump import ChargeTable
+
 N_BANDS = 16
 N_TAPS = 64
 NOISE_KEYS = ("f0_hz", "ring_thermal_l1mhz", "ring_flicker_l1mhz", "pump_white_a2_hz",
@@ -51,13 +61,16 @@ SCOPES = ("full", "track")
 TRACK_LEFT_OUT = ("lockwin", "bias")      # top-level sections a "track" file leaves out
 SECTIONS = {
     "ring": ("vctl_v", "period_s"),
-    "pump": ("gain_a", "null_s", "icp_a", "leak_a"),
+    "pump": ("gain_a", "null_s", "icp_a", "leak_a", "table_error_s", "table_charge_c"),
     "ladder": ("v_tap_v", "tau_s"),
     "window": ("freq_hz", "open_frac", "close_frac"),
     "inject": ("path_s",),
     "bias": ("startup_s",),
     "noise": NOISE_KEYS,
 }
+PUMP_TABLE = ("table_error_s", "table_charge_c")   # the pump's optional charge table
+GAIN_AGREE = 1e-6          # given beside a table, gain_a within this share of the table's,
+NULL_AGREE = 1e-15         # and null_s within this (s): the same figure, written to 7+ digits
 COMMENT_KEY = "about"   # free text allowed at the top level and in every section
 
 
@@ -198,12 +211,8 @@ class Params:
             for b, r in enumerate(rows)])
         self.ring_bands = tuple(b for b, r in enumerate(rows) if r is not None)
 
-        s = _section(where, d, "pump")
-        self.pump_gain = _num(where, "pump.gain_a", s["gain_a"])
-        self.pump_null = _num(where, "pump.null_s", s["null_s"])
-        self.icp = _num(where, "pump.icp_a", s["icp_a"], lo=0)
-        self.leak = _num(where, "pump.leak_a", s["leak_a"])
-
+        s = _section(where, d, "pump", optional_keys=PUMP_TABLE + ("gain_a", "null_s"))
+        self._pump(where, s)
         self.cap = _num(where, "cap_f", d["cap_f"], lo=0, lo_open=True)
 
         s = _section(where, d, "ladder", optional_keys=("tau_s",) if track else ())
@@ -238,6 +247,49 @@ class Params:
             if nz["f0_hz"] <= 0:
                 raise ParamsError("%s: 'noise.f0_hz' must be > 0" % where)
             self.noise = nz
+
+    def _pump(self, where, s):
+        """The PFD and pump: the charge table if given (gain and null then derived from it and,
+        where the file gives them too, held to agree), else the line Q = G (e - e0)."""
+        given = [k for k in PUMP_TABLE if k in s]
+        if len(given) == 1:
+            raise ParamsError("%s: 'pump.%s' needs 'pump.%s' beside it"
+                              % (where, given[0], (set(PUMP_TABLE) - set(given)).pop()))
+        if not given:
+            for k in ("gain_a", "null_s"):
+                if k not in s:
+                    raise ParamsError("%s: 'pump.%s' missing" % (where, k))
+            self.pump_table = None
+            self.pump_gain = _num(where, "pump.gain_a", s["gain_a"])
+            self.pump_null = _num(where, "pump.null_s", s["null_s"])
+        else:
+            e = _vec(where, "pump.table_error_s", s["table_error_s"], ascending=True)
+            q = _vec(where, "pump.table_charge_c", s["table_charge_c"], length=len(e))
+            try:
+                self.pump_table = ChargeTable(e, q)
+            except ValueError as exc:
+                raise ParamsError("%s: 'pump.table_charge_c': %s" % (where, exc)) from None
+            self.pump_gain, self.pump_null = self.pump_table.gain, self.pump_table.null
+            if "gain_a" in s:
+                g = _num(where, "pump.gain_a", s["gain_a"])
+                if abs(g - self.pump_gain) > GAIN_AGREE * abs(self.pump_gain):
+                    raise ParamsError("%s: 'pump.gain_a' = %g A disagrees with the charge "
+                                      "table's %g A" % (where, g, self.pump_gain))
+            if "null_s" in s:
+                e0 = _num(where, "pump.null_s", s["null_s"])
+                if abs(e0 - self.pump_null) > NULL_AGREE:
+                    raise ParamsError("%s: 'pump.null_s' = %g s disagrees with the charge "
+                                      "table's %g s" % (where, e0, self.pump_null))
+        self.icp = _num(where, "pump.icp_a", s["icp_a"], lo=0)
+        self.leak = _num(where, "pump.leak_a", s["leak_a"])
+
+    def pump_charge(self, e):
+        """The charge (C) that the PFD and pump put on C in a window at phase error E (s, > 0:
+        the reference first): the table's (linear inside, end slopes outside) when the file
+        holds one, else G (e - e0)."""
+        if self.pump_table is not None:
+            return self.pump_table.charge(e)
+        return self.pump_gain * (e - self.pump_null)
 
     def _lockwin_and_bias(self, where, d):
         self.lw_freq, self.lw_early, self.lw_late = _lockwin(where, d)
@@ -293,6 +345,9 @@ class Params:
                        "close_frac": self.win_close.tolist()},
             "inject": {"path_s": self.inject_path},
         }
+        if self.pump_table is not None:
+            d["pump"]["table_error_s"] = list(self.pump_table.e)
+            d["pump"]["table_charge_c"] = list(self.pump_table.q)
         if self.scope == "track":
             d["scope"] = "track"
         else:

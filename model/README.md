@@ -41,9 +41,16 @@ Inside the window the mux passes the reference in place of fbk (d = inject.path_
 | still low at the close (late) | t_e = t_close (the line's own edge) | t_close |
 
 The PFD sees e = t_f - t_ref_pd (positive when the reference comes first: the ring is slow) and
-is reset at the close; once both edges are in, the pump puts
+is reset at the close; once both edges are in, the pump puts Q(e) onto C, vctl += Q(e) / C
+(while cp_en, once the bias has started). Q(e) is the parameters' charge table (`pump.py`), the
+charge a reference period measured at phase errors e_0 < e_1 < ... with the loop's window:
 
-    Q = G (e - e0)       onto C:   vctl += Q / C        (while cp_en, once the bias has started)
+    Q(e) = Q_i + (e - e_i) (Q_{i+1} - Q_i) / (e_{i+1} - e_i)     for e_i <= e <= e_{i+1}
+
+and outside the table the end segments' lines (the end slopes: UP and DN each keep their own).
+The null e0 is the error where Q(e0) = 0 and the gain G is the slope of the segment holding it
+(the mean of the two when e0 is a table point), so near lock Q = G (e - e0). A file without a
+table gives G and e0 alone, and Q = G (e - e0) at every error.
 
 So with the reference inside the window, cycle after cycle (the architecture, section 1):
 
@@ -83,10 +90,12 @@ that is not JSON raises `ParamsError` naming the file and the key.
   "ring":   {"vctl_v": [ascending control voltages], "period_s": [[T at each vctl] for band 0..15]},
             # free-running output period of the ring (line closed through the mux, with the divider's
             # and output buffer's loads); band 15 fastest; higher vctl = shorter T
-  "pump":   {"gain_a": G, "null_s": e0, "icp_a": Icp, "leak_a": I_leak},
-            # charge a window: Q = G * (e - e0), e = t(fb_pd) - t(ref_pd) > 0 when the reference
-            # comes first; both edges clipped to the window; leak_a > 0 discharges vctl while the
-            # pump is off
+  "pump":   {"table_error_s": [e_k ascending], "table_charge_c": [Q(e_k)],
+             "gain_a": G, "null_s": e0, "icp_a": Icp, "leak_a": I_leak},
+            # charge a window Q(e), e = t(fb_pd) - t(ref_pd) > 0 when the reference comes first,
+            # both edges clipped to the window: the table (both keys or neither; Q must rise with
+            # e), its G and e0 derived (given beside it they must agree); without a table,
+            # Q = G * (e - e0); leak_a > 0 discharges vctl while the pump is off
   "cap_f":  C,
   "ladder": {"v_tap_v": [64 voltages, tap 0..63 ascending], "tau_s": settling onto vctl while vc_en},
   "window": {"freq_hz": [400e6, 640e6, 800e6], "open_frac": [..], "close_frac": [..]},
@@ -147,6 +156,7 @@ noiseless.
 | `Params.from_json(path_or_dict)`, `p.to_json(path)`, `p.to_dict()`, `p.replace(**{"pump.gain_a": g})` | the parameters (`ParamsError` if bad) |
 | `p.window_fracs(f_out)`, `p.lockwin_tols(f_out)` | (open, close) and (early, late), fractions of T at f_out, linear in frequency |
 | `ring_period(p, band, vctl)`, `line_gain(p, band, vctl)` | T (s), Kt = dT/dvctl (s/V, negative) |
+| `p.pump_charge(e)`, `ChargeTable(errors_s, charges_c)` (`.charge(e)`, `.null`, `.gain`) | the PFD and pump's charge a window (C) at error e (s): the table's, linear inside, end slopes outside; or G (e - e0) |
 | `loop_gain(p, band, vctl)`, `bandwidth_hz(beta, f_ref)` | beta = N G \|Kt\| / C (negative with a wrong sense), beta f_ref / (2 pi) |
 | `beta_range(p, f_lo=400e6, f_hi=800e6)` | (beta_min, beta_max, (band, vctl) of each) over every band where f lies in the range |
 | `lock_vctl(p, band, f_ref)`, `vctl_for_error(p, band, f_ref, e_s)`, `vctl_for_period(p, band, T)` | vctl (None if the band does not reach it) |
@@ -206,8 +216,9 @@ ran 20 us at 80 MHz as 19,189 events (12,792 divider states) in 0.17 s on this m
 - The first ring period after a hold (align, bypass) is taken equal to the later ones, and the
   select path's own delay at the window's opening and close is not in the parameters (the in-window
   path d is used at the opening; none at the close).
-- The PFD's charge is linear in the error at every width (also for the long pulses of a stuck
-  reference, where it tends to Icp times the width); it lands on C at once when both edges are in.
+- The PFD's charge is the table's inside its errors (-80..+80 ps as the benches measure it) and
+  linear on the end slopes outside (also for the long pulses of a stuck reference, where the
+  block's charge tends to Icp times the width); it lands on C at once when both edges are in.
 - The lock window's flags are pulses from the late sample (t_f + tl T), not from the window's
   close to the next opening as tv_lockwin's are, and they switch sharply at each tolerance, where
   the cell's flag, not yet resolved, spreads over about a picosecond of offset. vctl ripple, the
