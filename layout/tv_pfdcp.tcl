@@ -1,36 +1,44 @@
-# tv_pfdcp.tcl: layout of the PFD and the charge pump as one block (spice/tv_pfdcp.spice).
-# Run by `make layout` (Magic, sky130A, batch); writes build/layout/tv_pfdcp.gds and .mag.
+# tv_pfdcp.tcl: layout of the PFD and the charge pump as one block (spice/tv_pfdcp.spice, with
+# tv_pfd, tv_pump and tv_pump_opamp). Run by `make layout` (Magic, sky130A, batch); writes
+# build/layout/tv_pfdcp.gds. The helpers (a device from the kit's generator, a row of devices with
+# its tap strips, a written-out track with its stubs, a spine) are in draw.tcl.
 #
-# Floorplan, bottom to top:
-#   capacitors (CX, CVP, CVN), the pump's resistors, the DN mirror (MN1, MN1X) in two rows,
-#   the NMOS references, cascodes and switches, the PMOS cascodes and switches, the UP mirror
-#   (MP1, MP1X, with the trims MPT, MPTX) in two rows, the PMOS references; the replica
-#   amplifier (tv_pump_opamp) in four rows; the pump's switch drivers (N, P); the PFD (N, P).
-# Matching:
-#   - MP1 and MP1X (280/2 each) are each drawn as two halves of 14 fingers, and MPT and MPTX
-#     (60/2) as two halves of 3, placed A B / B A over two rows: common centroid, so a gradient
-#     across the block moves the UP branch and its replica alike. MN1 and MN1X (120/4) the same.
-#   - The PFD's two halves stand in mirror order about the block's centre line (UP half left,
-#     the reset in the middle, DN half right), and so do the pump's switch drivers under them.
-#   - UP (upb) and DN (dn) share one track in each channel they cross, each with its spine at
-#     its own edge of the block (UP left, DN right); the spacers below set the two routes equal
-#     (the script prints their lengths). The PFD's dummy outputs (dumu, dumd) go the same way to
-#     their gate loads beside the switch drivers' input inverters.
-# Rows of one kind share one n-well (P) or substrate (N) with a tap strip above each row; every
-# finger is at most 10 um wide, within 15 um of a tap (latch-up rule LU.2/LU.3).
-# Sizes are the schematic's (spice/tv_pfd.spice, spice/tv_pump.spice, spice/tv_pump_opamp.spice);
-# nets are the schematic's names inside each block.
+# Floorplan, bottom to top (y in um; x from 0 at the rows' left edge):
+#   capacitors CX, CVP, CVN; resistors RN, RP, RZ at the right (room beside them and beside the
+#   amplifier for the discharge follower: a second amplifier, its sink and its capacitor);
+#   the replica amplifier (two rows: N, then P upside down, gates facing each other);
+#   the references (N); the DN mirror MN1/MN1X in two rows, halves A B / B A (common centroid);
+#   the DN cascodes and switches (ncas); the DN half of the PFD with the DN switch drivers;
+#   --- the block's axis ---
+#   the UP half of the PFD with the UP switch drivers (drawn upside down: the DN row's image);
+#   the UP switches and cascodes (pcas, upside down); the UP mirror MP1/MP1X + MPT/MPTX in two
+#   rows, A B / B A; the P references (upside down).
+# The PFD, the drivers and the switches are one group about the axis: each driver row has its
+# gates towards the axis and its drains towards its switches, whose gates face it across one
+# channel, directly over (under) the last driver stage, so the switch gates (upbi, up, dni, dnbi)
+# are one short track each. UP (upb) and DN (dn), and the dummies dumu, dumd, go from the output
+# inverters through the row to the input inverters (XIU0, XID0) and their copies (XNU9/XPU9,
+# XND9/XPD9) beside them, device for device the same in the two rows. The reset is at the UP
+# row's left end, the enable inverter at the DN row's.
+# Wiring: in each channel a metal-3 track a net at a written height; a terminal below its track
+# rises on metal 2, one above it falls on metal 4, so stubs from the two sides of a channel never
+# meet; "|NET" in a row is a feedthrough (a via stack) joining a net's tracks on its two sides.
+# Spines (metal 2) at the left edge: vss -1.0, vdd -1.8, en -2.6, enb -3.4; at the right edge:
+# vctl 121.5, vx 122.3, a 123.1, vbp 123.9, vbpc 124.7, vbnc 125.5, vbn 126.3, vpi 127.1.
+# Rows of one kind have a tap strip on the gate side of each run of devices (P runs in their own
+# n-well), every finger at most 10 um wide and within 15 um of a tap (LU.2/LU.3).
+# Sizes are the schematic's; XSWN and XSWNX (14/0.15) are drawn as two devices of 7 um in parallel.
 
 source [file join [file dirname [info script]] draw.tcl]
 
 set top tv_pfdcp
 load $top
 snap internal
-
 set N sky130_fd_pr__nfet_01v8
 set P sky130_fd_pr__pfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set PL sky130_fd_pr__pfet_01v8_lvt
+array set spx {vss -1.0 vdd -1.8 en -2.6 enb -3.4 vctl 121.5 vx 122.3 a 123.1 vbp 123.9 vbpc 124.7 vbnc 125.5 vbn 126.3 vpi 127.1}
 
 # ---- the PFD (tv_pfd): name model W L NF gate drain source ----
 # UP half
@@ -104,7 +112,7 @@ lay::mos XTU2P $P 5 0.15 1 vss upbi u2
 lay::mos XID0N $N 0.65 0.15 1 dn d1 vss
 lay::mos XID0P $P 1.6 0.15 1 dn d1 vdd
 lay::mos XID1N $N 2 0.15 1 d1 d2 vss
-lay::mos XID1P $P 5 0.15 1 d1 d2 vdd
+lay::mos XID1P $P 3.35 0.15 1 d1 d2 vdd
 lay::mos XID2N $N 2 0.15 1 d2 dnbi vss
 lay::mos XID2P $P 5 0.15 1 d2 dnbi vdd
 lay::mos XTD2N $N 2 0.15 1 vdd dni d2
@@ -153,11 +161,13 @@ lay::mos XMN1_1 $N 60 4 6 vbn bd vss
 lay::mos XMN1_2 $N 60 4 6 vbn bd vss
 lay::mos XMN1X_1 $N 60 4 6 vbn bnx vss
 lay::mos XMN1X_2 $N 60 4 6 vbn bnx vss
-lay::mos XSWN $N 7 0.15 1 dni cd bd
+lay::mos XSWN_1 $N 7 0.15 1 dni cd bd
+lay::mos XSWN_2 $N 7 0.15 1 dni cd bd
 lay::mos XMN2 $N 15 0.3 3 vbnc vctl cd
 lay::mos XSWND $N 7 0.15 1 dnbi cdd bd
 lay::mos XMN2D $N 15 0.3 3 vbnc vdd cdd
-lay::mos XSWNX $N 7 0.15 1 en cnx bnx
+lay::mos XSWNX_1 $N 7 0.15 1 en cnx bnx
+lay::mos XSWNX_2 $N 7 0.15 1 en cnx bnx
 lay::mos XMN2X $N 15 0.3 3 vbnc vx cnx
 # replica node's zero and pole, cascode gate decoupling
 lay::res XRZ 7 vx vz
@@ -165,89 +175,276 @@ lay::mim XCX 36 36 vz vss
 lay::mim XCVP 30 30 vdd vbpc
 lay::mim XCVN 30 30 vbnc vss
 
-# ---- the replica amplifier (tv_pump_opamp: inp = vx, inn = vctl, out = a, ib = opib) ----
-lay::mos XMB0 $P 10 2 1 opib opib vdd
-lay::mos XMTP $P 24 2 2 opib tp vdd
-lay::mos XMB1 $P 10 2 1 opib nb vdd
-lay::mos XMB2 $N 4 2 1 nb nb vss
-lay::mos XMTN $N 4 2 1 nb tn vss
-lay::mos XMNA $NL 8 0.5 1 vx dna tn
-lay::mos XMNB $NL 8 0.5 1 vctl dnb tn
-lay::mos XMPDA $PL 4 0.5 1 dna dna vdd
-lay::mos XMPDB $PL 4 0.5 1 dnb dnb vdd
-lay::mos XMPOA $PL 8 0.5 1 dna a vdd
-lay::mos XMPMB $PL 4 0.5 1 dnb nmb vdd
-lay::mos XMNMB $N 2 1 1 nmb nmb vss
-lay::mos XMNOB $N 4 1 1 nmb a vss
-lay::mos XMPA $PL 32 0.5 4 vx dpa tp
-lay::mos XMPB $PL 32 0.5 4 vctl dpb tp
-lay::mos XMNDA $NL 2 1 1 dpa dpa vss
-lay::mos XMNDB $NL 2 1 1 dpb dpb vss
-lay::mos XMNOA $NL 4 1 1 dpa a vss
-lay::mos XMNMA $NL 2 1 1 dpb pmb vss
-lay::mos XMPMA $PL 4 0.5 1 pmb pmb vdd
-lay::mos XMPOB $PL 8 0.5 1 pmb a vdd
-
-load $top
-
-# ---- rows, bottom to top; a number is extra space (um) before the next device ----
-lay::row caps   N {XCX 2 XCVP 2 XCVN}
-lay::row res    N {XRN 2 XRP 2 XRZ}
-lay::row dnmir1 N {XMN1_1 XMN1X_1}
-lay::row dnmir2 N {XMN1X_2 XMN1_2}
-lay::row nref   N {XMN1R XMNS1 XMNA1 XMN2R XMNS2 XMNA2 XSWNR XOF5 XOF6 XMEI XMEO}
-lay::row ncas   N {XMN2 XSWN XMN2D XSWND XMN2X XSWNX}
-lay::row pcas   P {XMP2 XSW XMP2D XSWD XMP2X XSWX XMP2R XSWPR XOF1 XOF2 XOF3 XOF4}
-lay::row upmir1 P {XMPT_1 XMP1_1 XMP1X_1 XMPTX_1}
-lay::row upmir2 P {XMPTX_2 XMP1X_2 XMP1_2 XMPT_2}
-lay::row pref   P {XMPTD XMP1R XMPI XMPIO}
-lay::row opnb   N {XMB2 XMTN XMNMB XMNOB}
-lay::row opnl   N {XMNA XMNB XMNDA XMNDB XMNOA XMNMA}
-lay::row oppl   P {XMPA XMPB XMPDA XMPDB XMPOA XMPMB XMPMA XMPOB}
-lay::row oppb   P {XMB0 XMTP XMB1}
-# switch drivers: UP chain and its dummy load left, DN chain right, in mirror order
-lay::row drvn   N {XNU9 XIU0N XIU1N XIU2N XTU2N 4 XIEN 4 XTD2N XID2N XID1N XID0N XND9}
-lay::row drvp   P {XPU9 XIU0P XIU1P XIU2P XTU2P 4 XIEP 4 XTD2P XID2P XID1P XID0P XPD9}
-# the PFD: UP half left, reset in the middle, DN half right (mirror order)
-lay::row pfdn   N {XNU6 XNU8 XNU5 XNU7 XNUB XNU0 XNU4 XNU3 XNU2 XNU1 2 XNR1 XNR3 XNR4 XNR2 2
-                   XND1 XND2 XND3 XND4 XND0 XNDB XND5 XND7 XND6 XND8}
-lay::row pfdp   P {XPU6 XPU8 XPU5 XPU7 XPUB XPU0 XPU4 XPU3 XPU2 XPU1 2 XPR1 XPR3 XPR4 XPR2 2
-                   XPD1 XPD2 XPD3 XPD4 XPD0 XPDB XPD5 XPD7 XPD6 XPD8}
-
-# the DN half and its drivers drawn mirrored, device for device, as the UP half's image
-lay::flip XND1 XND2 XND3 XND4 XND0 XNDB XND5 XND7 XND6 XND8 XND9 \
-          XPD1 XPD2 XPD3 XPD4 XPD0 XPDB XPD5 XPD7 XPD6 XPD8 XPD9 \
-          XTD2N XID2N XID1N XID0N XTD2P XID2P XID1P XID0P XNR2 XPR2
-# UP and DN (and the dummies) at mirrored edges, on shared tracks
-lay::spine left upb dumu
-lay::spine right dn dumd
-# each half's own nets on its own edge, so each route crosses its own half's spines only
-lay::spine left pu1 xu yu nu1 nu2 yau ybu zu tu u1 u2 up upbi ref
-lay::spine right pd1 xd yd nd1 nd2 yad ybd zd td d1 d2 dnbi dni fb
-lay::pair updn upb dn
-lay::pair dumud dumu dumd
-lay::quiet upb dn dumu dumd
-# the pump's analog nodes: the replica node, vctl, the trim gate and the mirror and cascode gates
-lay::quiet vx vctl a vbp vbn vbpc vbnc
-lay::ports vdd vss ref fb win en ib_cp ib_op vctl
-
-if {[catch {set bb [lay::build 0]} err]} {
-    puts stderr "layout failed: $err"
-    puts stderr $::errorInfo
-    exit 1
+# ---- the replica amplifier (tv_pump_opamp) as one procedure: instance prefix P, its rows' left
+# edge at X, its lowest channel at Y (um), its nets INP INN OUT IB; its own wires inside, written
+# relative to (X, Y) in height; the caller joins INP, INN, OUT and IB to the block ----
+proc opamp {p x y inp inn out ib} {
+    global N P NL PL spx
+    lay::mos ${p}MB0 $P 10 2 1 $ib $ib vdd
+    lay::mos ${p}MTP $P 24 2 2 $ib ${p}tp vdd
+    lay::mos ${p}MB1 $P 10 2 1 $ib ${p}nb vdd
+    lay::mos ${p}MB2 $N 4 2 1 ${p}nb ${p}nb vss
+    lay::mos ${p}MTN $N 4 2 1 ${p}nb ${p}tn vss
+    lay::mos ${p}MNA $NL 8 0.5 1 $inp ${p}dna ${p}tn
+    lay::mos ${p}MNB $NL 8 0.5 1 $inn ${p}dnb ${p}tn
+    lay::mos ${p}MPDA $PL 4 0.5 1 ${p}dna ${p}dna vdd
+    lay::mos ${p}MPDB $PL 4 0.5 1 ${p}dnb ${p}dnb vdd
+    lay::mos ${p}MPOA $PL 8 0.5 1 ${p}dna $out vdd
+    lay::mos ${p}MPMB $PL 4 0.5 1 ${p}dnb ${p}nmb vdd
+    lay::mos ${p}MNMB $N 2 1 1 ${p}nmb ${p}nmb vss
+    lay::mos ${p}MNOB $N 4 1 1 ${p}nmb $out vss
+    lay::mos ${p}MPA $PL 32 0.5 4 $inp ${p}dpa ${p}tp
+    lay::mos ${p}MPB $PL 32 0.5 4 $inn ${p}dpb ${p}tp
+    lay::mos ${p}MNDA $NL 2 1 1 ${p}dpa ${p}dpa vss
+    lay::mos ${p}MNDB $NL 2 1 1 ${p}dpb ${p}dpb vss
+    lay::mos ${p}MNOA $NL 4 1 1 ${p}dpa $out vss
+    lay::mos ${p}MNMA $NL 2 1 1 ${p}dpb ${p}pmb vss
+    lay::mos ${p}MPMA $PL 4 0.5 1 ${p}pmb ${p}pmb vdd
+    lay::mos ${p}MPOB $PL 8 0.5 1 ${p}pmb $out vdd
+    # N row (gates up), P row upside down (gates down): the gates meet in the channel between
+    lay::row ${p}OA [expr {$y + 13.050}] $x "${p}MB2 |${p}nb ${p}MTN ${p}MNA |${p}dna ${p}MNB |${p}dnb ${p}MNDA |${p}dpa ${p}MNOA |$out ${p}MNDB |${p}dpb ${p}MNMA |${p}pmb ${p}MNMB |${p}nmb ${p}MNOB"
+    lay::row ${p}OB [expr {$y + 21.970}] $x "${p}MB0 |$ib ${p}MTP ${p}MB1 |${p}nb ${p}MPA ${p}MPB ${p}MPDA |${p}dna ${p}MPOA |$out ${p}MPDB |${p}dnb ${p}MPMB |${p}nmb ${p}MPMA |${p}pmb ${p}MPOB |${p}dpa |${p}dpb" 1
+    lay::track vss [expr {$y + 0.950}] "${p}MB2.s ${p}MTN.s ${p}MNDA.s ${p}MNOA.s ${p}MNDB.s ${p}MNMA.s ${p}MNMB.s ${p}MNOB.s $spx(vss)"
+    lay::track ${p}nb [expr {$y + 1.650}] "${p}MB2.d ${p}OA|${p}nb"
+    lay::track ${p}tn [expr {$y + 1.650}] "${p}MTN.d ${p}MNA.s ${p}MNB.s"
+    lay::track ${p}dnb [expr {$y + 1.650}] "${p}MNB.d ${p}OA|${p}dnb"
+    lay::track ${p}dpa [expr {$y + 1.650}] "${p}MNDA.d ${p}OA|${p}dpa"
+    lay::track ${p}dpb [expr {$y + 1.650}] "${p}MNDB.d ${p}OA|${p}dpb"
+    lay::track ${p}pmb [expr {$y + 1.650}] "${p}MNMA.d ${p}OA|${p}pmb"
+    lay::track ${p}nmb [expr {$y + 1.650}] "${p}MNMB.d ${p}OA|${p}nmb"
+    lay::track ${p}dna [expr {$y + 2.350}] "${p}MNA.d ${p}OA|${p}dna"
+    lay::track $out [expr {$y + 2.350}] "${p}MNOA.d ${p}OA|$out ${p}MNOB.d"
+    lay::track vss [expr {$y + 14.710}] "${p}OA:tap0 $spx(vss)"
+    lay::track vdd [expr {$y + 15.410}] "${p}OB:tap0 $spx(vdd)"
+    lay::track ${p}pmb [expr {$y + 15.410}] "${p}OA|${p}pmb ${p}MPMA.g ${p}OB|${p}pmb ${p}MPOB.g"
+    lay::track $ib [expr {$y + 16.110}] "${p}MB0.g ${p}OB|$ib ${p}MTP.g ${p}MB1.g"
+    lay::track ${p}dnb [expr {$y + 16.110}] "${p}OA|${p}dnb ${p}MPDB.g ${p}OB|${p}dnb ${p}MPMB.g"
+    lay::track ${p}nb [expr {$y + 16.810}] "${p}MB2.g ${p}OA|${p}nb ${p}MTN.g ${p}OB|${p}nb"
+    lay::track $out [expr {$y + 16.810}] "${p}OA|$out ${p}OB|$out"
+    lay::track ${p}nmb [expr {$y + 16.810}] "${p}MNMB.g ${p}OA|${p}nmb ${p}MNOB.g ${p}OB|${p}nmb"
+    lay::track $inp [expr {$y + 17.510}] "${p}MNA.g ${p}MPA.g"
+    lay::track ${p}dna [expr {$y + 18.210}] "${p}OA|${p}dna ${p}MPDA.g ${p}OB|${p}dna ${p}MPOA.g"
+    lay::track $inn [expr {$y + 18.910}] "${p}MNB.g ${p}MPB.g"
+    lay::track ${p}dpa [expr {$y + 19.610}] "${p}MNDA.g ${p}OA|${p}dpa ${p}MNOA.g ${p}OB|${p}dpa"
+    lay::track ${p}dpb [expr {$y + 20.310}] "${p}MNDB.g ${p}OA|${p}dpb ${p}MNMA.g ${p}OB|${p}dpb"
+    lay::track vdd [expr {$y + 36.715}] "${p}MB0.s ${p}MTP.s ${p}MB1.s ${p}MPDA.s ${p}MPOA.s ${p}MPDB.s ${p}MPMB.s ${p}MPMA.s ${p}MPOB.s $spx(vdd)"
+    lay::track ${p}tp [expr {$y + 37.415}] "${p}MTP.d ${p}MPA.s ${p}MPB.s"
+    lay::track ${p}dna [expr {$y + 37.415}] "${p}MPDA.d ${p}OB|${p}dna"
+    lay::track ${p}dnb [expr {$y + 37.415}] "${p}MPDB.d ${p}OB|${p}dnb"
+    lay::track ${p}nmb [expr {$y + 37.415}] "${p}MPMB.d ${p}OB|${p}nmb"
+    lay::track ${p}pmb [expr {$y + 37.415}] "${p}MPMA.d ${p}OB|${p}pmb"
+    lay::track ${p}nb [expr {$y + 38.115}] "${p}MB1.d ${p}OB|${p}nb"
+    lay::track ${p}dpa [expr {$y + 38.115}] "${p}MPA.d ${p}OB|${p}dpa"
+    lay::track ${p}dpb [expr {$y + 38.815}] "${p}MPB.d ${p}OB|${p}dpb"
+    lay::track $ib [expr {$y + 39.515}] "${p}MB0.d ${p}OB|$ib"
+    lay::track $out [expr {$y + 40.215}] "${p}MPOA.d ${p}OB|$out ${p}MPOB.d"
 }
-# a substrate guard ring round the pump and its amplifier (channels 0 to 14: capacitors up to
-# the amplifier's bias row), clear of the spines at both edges
-lassign $bb bx1 by1 bx2 by2
-set sx1 $bx1; set sx2 $bx2
-foreach n [array names lay::spx] {
-    set sx1 [expr {min($sx1, $lay::spx($n))}]; set sx2 [expr {max($sx2, $lay::spx($n))}]
-}
-lay::ring 0 14 [expr {$sx1 - 300}] [expr {$sx2 + 300}]
-lay::report {upb dn dumu dumd}
-puts "bbox_um [lmap v $bb {expr {$v * 0.005}}]"
 
+# ---- rows, bottom to top: NAME Y (its gate-side edge) X0 {devices}, 1 = upside down ----
+lay::place XCX 19.430 26.200
+lay::place XCVP 55.990 23.200
+lay::place XCVN 89.550 23.200
+lay::row nref 102.315 0.000 {XMN1R XMNS1 XMNA1 XMN2R XMNS2 XMNA2 XSWNR XOF5 XOF6 XMEI XMEO}
+lay::row dnmir2 108.435 20.000 {XMN1X_2 |vbn XMN1_2} 1
+lay::row dnmir1 124.895 20.000 {XMN1_1 |bd |bnx XMN1X_1} 1
+lay::row ncas 151.495 90.825 {XMN2X XSWNX_1 XSWNX_2 |vbnc |en XMN2D XSWND 1.285 XSWN_1 XSWN_2 XMN2}
+lay::row DN 164.400 0.000 {XIEN XIEP 19.725 XPD1 XPD2 XND1 |xd XPD3 XPD4 XND2 XND3 XND4 |yd XND0 XPD0 |yad XNDB XPDB |ybd XND5 XPD5 |zd XND7 XPD7 |td XND6 XPD6 XND8 XPD8 |dumd |dn XND9 XPD9 XID0N XID0P |d1 XID1N XID1P |d2 XID2N XID2P XTD2N XTD2P}
+lay::row UP 173.320 0.000 {XPR1 XPR2 XNR1 XNR2 |both XNR3 XPR3 |rd1 XNR4 XPR4 |rst XPU1 XPU2 XNU1 |xu XPU3 XPU4 XNU2 XNU3 XNU4 |yu XNU0 XPU0 |yau XNUB XPUB |ybu XNU7 XPU7 |tu XNU5 XPU5 |zu XNU8 XPU8 XNU6 XPU6 |dumu |upb XNU9 XPU9 XIU0N XIU0P |u1 XIU1N XIU1P |u2 XIU2N XIU2P XTU2N XTU2P} 1
+lay::row pcas 186.225 92.800 {XMP2X XSWX |vbpc |enb XMP2D XSWD 2.5 XSW XMP2} 1
+lay::row upmir1 215.915 5.000 {XMPT_1 XMP1_1 |bu |bx XMP1X_1 XMPTX_1}
+lay::row upmir2 233.120 5.000 {XMPTX_2 XMP1X_2 |vbp |a XMP1_2 XMPT_2}
+lay::row pref 239.940 0.000 {XMPTD XMP1R XMPI XMPIO XMP2R XSWPR XOF1 XOF2 XOF3 XOF4} 1
+lay::row res 57.0 108.0 {XRN XRP XRZ}
+opamp op 0.0 45.500 vx vctl a opib
+
+# ---- wires: NET Y {ends}, channel by channel ----
+# Ccap (0.000): below the capacitors: their plates, the resistors' lower ends
+lay::track vss 0.950 {XCX.b XCVN.b -1.0}
+lay::track vdd 1.650 {XCVP.t -1.8}
+lay::track vz 2.350 {XCX.t XRZ.b}
+lay::track vbpc 3.050 {XCVP.b XRP.b 124.7}
+lay::track vbnc 3.750 {XCVN.t 125.5}
+lay::track vbn 4.450 {XRN.b 126.3}
+# Mop (59.260): the amplifier's gates; the resistors' upper ends
+lay::track vss 60.210 {opOA:tap0 res:tap0}
+lay::track vbp 60.910 {XRP.a 123.9}
+lay::track vbnc 61.610 {XRN.a 125.5}
+lay::track vx 63.010 {opMNA.g XRZ.a 122.3}
+lay::track vctl 64.410 {opMNB.g 121.5}
+# Sop2 (81.265): the amplifier's P row (sources, drains) and the references' N row
+lay::track opib 85.015 {opMB0.d XMEO.d}
+lay::track a 85.715 {opMPOA.d XMNA2.d 123.1}
+lay::track vss 86.415 {XMN1R.s XMNS1.s XMNA1.s XOF5.s XOF6.s -1.0}
+lay::track s1r 87.115 {XMN1R.d XSWNR.s}
+lay::track vbnc 87.115 {XOF5.d 125.5}
+lay::track ss2 87.815 {XMNS1.d XMNS2.s}
+lay::track vpi 87.815 {XMEI.d 127.1}
+lay::track sa 88.515 {XMNA1.d XMNA2.s}
+lay::track ib_cp 88.515 {XMEI.s 128.5}
+lay::track s2r 89.215 {XMN2R.s XSWNR.d}
+lay::track ib_op 89.215 {XMEO.s 128.5}
+lay::track vbn 89.915 {XMN2R.d XOF6.d 126.3}
+lay::track vbpc 90.615 {XMNS2.d 124.7}
+# C3 (103.025): the references' and the lower DN mirror row's gates
+lay::track vss 103.975 {nref:tap0 dnmir2:tap0 -1.0}
+lay::track vbn 104.675 {XMN1R.g XMNS1.g XMNA1.g XMN1X_2.g dnmir2|vbn XMN1_2.g 126.3}
+lay::track vbnc 105.375 {XMN2R.g XMNS2.g XMNA2.g 125.5}
+lay::track en 106.075 {XSWNR.g XMEI.g XMEO.g -2.6}
+lay::track enb 106.775 {XOF5.g XOF6.g -3.4}
+# C2 (120.185): the DN mirror: the lower row's drains, the upper row's gates
+lay::track vbn 121.135 {XMN1_1.g dnmir2|vbn XMN1X_1.g}
+lay::track vss 121.835 {XMN1X_2.s dnmir1:tap0 XMN1_2.s -1.0}
+lay::track bd 122.535 {dnmir1|bd XMN1_2.d}
+lay::track bnx 123.235 {XMN1X_2.d dnmir1|bnx}
+# Bdn (136.645): bd, cd: the DN mirror's drains, the DN switches and cascodes (shield: vdd over bd)
+lay::track vss 137.595 {XMN1_1.s XMN1X_1.s -1.0}
+lay::track cnx 137.595 {XMN2X.s XSWNX_1.d XSWNX_2.d}
+lay::track bd 138.295 {XMN1_1.d dnmir1|bd XSWND.s XSWN_1.s XSWN_2.s}
+lay::track vdd 138.995 {XMN2D.d -1.8}
+lay::track bnx 139.695 {dnmir1|bnx XMN1X_1.d XSWNX_1.s XSWNX_2.s}
+lay::track cdd 139.695 {XMN2D.s XSWND.d}
+lay::track cd 139.695 {XSWN_1.d XSWN_2.d XMN2.s}
+lay::track en 140.395 {ncas|en -2.6}
+lay::track vctl 140.395 {XMN2.d 121.5}
+lay::track vx 141.095 {XMN2X.d 122.3}
+lay::track vbnc 141.795 {ncas|vbnc 125.5}
+# Gdn (152.205): the DN switch gates (dni, dnbi on the top track, next to their drivers), the DN half's drains
+lay::track vbnc 153.155 {XMN2X.g ncas|vbnc XMN2D.g XMN2.g}
+lay::track vss 153.855 {XIEN.s XND1.s XND4.s XND0.s XNDB.s XND5.s XND6.s XND8.s XND9.s XND9.d ncas:tap0 XID0N.s XID1N.s XID2N.s ncas:tap1 -1.0}
+lay::track vdd 154.555 {XIEP.s XPD1.s XPD3.s XPD4.s XPD0.s XPDB.s XPD5.s XPD6.s XPD8.s XPD9.s XPD9.d XID0P.s XID1P.s XID2P.s -1.8}
+lay::track nd2 155.255 {XND3.s XND4.d}
+lay::track td 155.255 {XND7.s XPD7.s DN|td}
+lay::track en 155.255 {XSWNX_1.g XSWNX_2.g ncas|en}
+lay::track xd 155.955 {XPD2.d XND1.d DN|xd}
+lay::track nd1 155.955 {XND2.s XND3.d}
+lay::track ybd 155.955 {XNDB.d XPDB.d DN|ybd XND7.d XPD7.d}
+lay::track dn 155.955 {XND8.d XPD8.d DN|dn}
+lay::track d2 155.955 {XID1N.d XID1P.d DN|d2 XTD2N.s XTD2P.s}
+lay::track enb 156.655 {XIEN.d XIEP.d -3.4}
+lay::track pd1 156.655 {XPD1.d XPD2.s}
+lay::track yd 156.655 {XPD3.d XPD4.d XND2.d DN|yd}
+lay::track yad 156.655 {XND0.d XPD0.d DN|yad}
+lay::track zd 156.655 {XND5.d XPD5.d DN|zd}
+lay::track dumd 156.655 {XND6.d XPD6.d DN|dumd}
+lay::track d1 156.655 {XID0N.d XID0P.d DN|d1}
+lay::track dnbi 156.655 {XID2N.d XSWND.g XID2P.d}
+lay::track dni 156.655 {XSWN_1.g XTD2N.d XSWN_2.g XTD2P.d}
+# Mid (165.110): the PFD's and the drivers' gates: DN below the centre (vss, win, vdd), UP above, mirrored
+lay::track fb 166.060 {XPD1.g XND2.g -4.5}
+lay::track yad 166.060 {DN|yad XNDB.g XPDB.g}
+lay::track zd 166.060 {DN|zd XND6.g XPD6.g}
+lay::track dn 166.060 {DN|dn XID0N.g XID0P.g}
+lay::track d2 166.060 {DN|d2 XID2N.g XID2P.g}
+lay::track en 166.760 {XIEN.g XIEP.g -2.6}
+lay::track rst 166.760 {UP|rst XPD2.g XPU2.g XND1.g XNU1.g}
+lay::track xd 166.760 {DN|xd XPD3.g XND3.g}
+lay::track ybd 166.760 {DN|ybd XND5.g XPD5.g}
+lay::track td 166.760 {DN|td XND8.g XPD8.g}
+lay::track dumd 166.760 {DN|dumd XND9.g XPD9.g}
+lay::track d1 166.760 {DN|d1 XID1N.g XID1P.g}
+lay::track yd 167.460 {XPR2.g XNR2.g DN|yd XND0.g XPD0.g}
+lay::track vss 168.160 {DN:tap0 UP:tap1 UP:tap3 DN:tap3 UP:tap5 DN:tap5 UP:tap7 DN:tap7 UP:tap9 DN:tap9 UP:tap11 XPU7.g DN:tap11 UP:tap13 XPD7.g DN:tap13 UP:tap15 DN:tap15 UP:tap17 DN:tap17 UP:tap19 DN:tap19 UP:tap21 DN:tap21 UP:tap23 DN:tap23 UP:tap25 DN:tap25 UP:tap27 XTD2P.g XTU2P.g -1.0}
+lay::track win 168.860 {XPD4.g XPU4.g XND4.g XNU4.g -4.5}
+lay::track vdd 169.560 {UP:tap0 DN:tap1 UP:tap2 UP:tap4 DN:tap2 DN:tap4 UP:tap6 DN:tap6 UP:tap8 DN:tap8 UP:tap10 XNU7.g DN:tap10 UP:tap12 XND7.g DN:tap12 UP:tap14 DN:tap14 UP:tap16 DN:tap16 UP:tap18 DN:tap18 UP:tap20 DN:tap20 UP:tap22 DN:tap22 UP:tap24 DN:tap24 UP:tap26 XTD2N.g XTU2N.g DN:tap26 UP:tap28 -1.8}
+lay::track yu 170.260 {XPR1.g XNR1.g UP|yu XNU0.g XPU0.g}
+lay::track both 170.960 {UP|both XNR3.g XPR3.g}
+lay::track rd1 170.960 {UP|rd1 XNR4.g XPR4.g}
+lay::track xu 170.960 {UP|xu XPU3.g XNU3.g}
+lay::track ybu 170.960 {UP|ybu XNU5.g XPU5.g}
+lay::track zu 170.960 {UP|zu XNU6.g XPU6.g}
+lay::track dumu 170.960 {UP|dumu XNU9.g XPU9.g}
+lay::track u1 170.960 {UP|u1 XIU1N.g XIU1P.g}
+lay::track ref 171.660 {XPU1.g XNU2.g -4.5}
+lay::track yau 171.660 {UP|yau XNUB.g XPUB.g}
+lay::track tu 171.660 {UP|tu XNU8.g XPU8.g}
+lay::track upb 171.660 {UP|upb XIU0N.g XIU0P.g}
+lay::track u2 171.660 {UP|u2 XIU2N.g XIU2P.g}
+# Gup (180.115): the UP switch gates (upbi, up on the bottom track, next to their drivers), the UP half's drains
+lay::track pr1 181.065 {XPR1.d XPR2.s}
+lay::track pu1 181.065 {XPU1.d XPU2.s}
+lay::track yu 181.065 {XPU3.d XPU4.d XNU2.d UP|yu}
+lay::track yau 181.065 {XNU0.d XPU0.d UP|yau}
+lay::track tu 181.065 {XNU7.s XPU7.s UP|tu}
+lay::track dumu 181.065 {XNU8.d XPU8.d UP|dumu}
+lay::track u1 181.065 {XIU0N.d XIU0P.d UP|u1}
+lay::track up 181.065 {XIU2N.d XSWD.g XIU2P.d}
+lay::track upbi 181.065 {XTU2N.d XSW.g XTU2P.d}
+lay::track both 181.765 {XPR2.d XNR1.d XNR2.d UP|both}
+lay::track rd1 181.765 {XNR3.d XPR3.d UP|rd1}
+lay::track rst 181.765 {XNR4.d XPR4.d UP|rst}
+lay::track xu 181.765 {XPU2.d XNU1.d UP|xu}
+lay::track nu1 181.765 {XNU2.s XNU3.d}
+lay::track ybu 181.765 {XNUB.d XPUB.d UP|ybu XNU7.d XPU7.d}
+lay::track upb 181.765 {XNU6.d XPU6.d UP|upb}
+lay::track u2 181.765 {XIU1N.d XIU1P.d UP|u2 XTU2N.s XTU2P.s}
+lay::track nu2 182.465 {XNU3.s XNU4.d}
+lay::track zu 182.465 {XNU5.d XPU5.d UP|zu}
+lay::track enb 182.465 {XSWX.g pcas|enb}
+lay::track vdd 183.165 {XPR1.s XPR3.s XPR4.s XPU1.s XPU3.s XPU4.s XPU0.s XPUB.s XPU5.s XPU8.s XPU6.s XPU9.s XPU9.d pcas:tap0 XIU0P.s XIU1P.s XIU2P.s pcas:tap1 -1.8}
+lay::track vss 183.865 {XNR1.s XNR2.s XNR3.s XNR4.s XNU1.s XNU4.s XNU0.s XNUB.s XNU5.s XNU8.s XNU6.s XNU9.s XNU9.d XIU0N.s XIU1N.s XIU2N.s -1.0}
+lay::track vbpc 184.565 {XMP2X.g pcas|vbpc XMP2D.g XMP2.g}
+# Bup (198.020): bu, cu: the UP mirror's drains, the UP switches and cascodes (shield: vss under bu)
+lay::track vbpc 198.970 {pcas|vbpc 124.7}
+lay::track vx 199.670 {XMP2X.d 122.3}
+lay::track enb 200.370 {pcas|enb -3.4}
+lay::track vctl 200.370 {XMP2.d 121.5}
+lay::track bx 201.070 {upmir1|bx XMP1X_1.d XMPTX_1.d XSWX.s}
+lay::track cud 201.070 {XMP2D.s XSWD.d}
+lay::track cu 201.070 {XSW.d XMP2.s}
+lay::track vss 201.770 {XMP2D.d -1.0}
+lay::track bu 202.470 {XMPT_1.d XMP1_1.d upmir1|bu XSWD.s XSW.s}
+lay::track vdd 203.170 {XMPT_1.s XMP1_1.s XMP1X_1.s XMPTX_1.s -1.8}
+lay::track cx 203.170 {XMP2X.s XSWX.d}
+# C2u (216.625): the UP mirror: the lower row's gates, the upper row's drains
+lay::track a 217.575 {XMPT_1.g upmir2|a XMPTX_1.g}
+lay::track vbp 218.275 {XMP1_1.g upmir2|vbp XMP1X_1.g}
+lay::track vdd 218.975 {XMPTX_2.s upmir1:tap0 XMP1X_2.s XMP1_2.s XMPT_2.s -1.8}
+lay::track bu 219.675 {upmir1|bu XMP1_2.d XMPT_2.d}
+lay::track bx 220.375 {XMPTX_2.d XMP1X_2.d upmir1|bx}
+# C3u (233.830): the upper UP mirror row's and the references' gates
+lay::track vdd 234.780 {pref:tap0 upmir2:tap0 -1.8}
+lay::track vpi 234.780 {XMPI.g XMPIO.g 127.1}
+lay::track a 235.480 {XMPTD.g XMPTX_2.g upmir2|a XMPT_2.g 123.1}
+lay::track vbp 236.180 {XMP1R.g XMP1X_2.g upmir2|vbp XMP1_2.g 123.9}
+lay::track enb 236.880 {XSWPR.g -3.4}
+lay::track en 237.580 {XOF1.g XOF2.g XOF3.g XOF4.g -2.6}
+lay::track vbpc 238.280 {XMP2R.g 124.7}
+# Top (251.735): the P references' sources and drains
+lay::track vdd 252.685 {XMPTD.s XMP1R.s XMPI.s XMPIO.s XOF1.s XOF2.s XOF3.s XOF4.s -1.8}
+lay::track p1r 253.385 {XMP1R.d XSWPR.s}
+lay::track a 254.085 {XMPTD.d XOF4.d 123.1}
+lay::track vpi 254.785 {XMPI.d XOF1.d 127.1}
+lay::track vbnc 255.485 {XMPIO.d 125.5}
+lay::track p2r 256.185 {XMP2R.s XSWPR.d}
+lay::track vbp 256.885 {XMP2R.d XOF2.d 123.9}
+lay::track vbpc 257.585 {XOF3.d 124.7}
+# spines: NET X {heights of its tracks}
+lay::spine vss -1.0 {0.950 46.450 60.210 86.415 103.975 121.835 137.595 153.855 168.160 183.865 201.770}
+lay::spine vdd -1.8 {1.650 60.910 82.215 138.995 154.555 169.560 183.165 203.170 218.975 234.780 252.685}
+lay::spine en -2.6 {106.075 140.395 166.760 237.580}
+lay::spine enb -3.4 {106.775 156.655 200.370 236.880}
+lay::spine vctl 121.5 {64.410 140.395 200.370}
+lay::spine vx 122.3 {63.010 141.095 199.670}
+lay::spine a 123.1 {85.715 235.480 254.085}
+lay::spine vbp 123.9 {60.910 236.180 256.885}
+lay::spine vbpc 124.7 {3.050 90.615 198.970 238.280 257.585}
+lay::spine vbnc 125.5 {3.750 61.610 87.115 105.375 141.795 255.485}
+lay::spine vbn 126.3 {4.450 89.915 104.675}
+lay::spine vpi 127.1 {87.815 234.780 254.785}
+# ports
+lay::port ref -4.5 171.660
+lay::port fb -4.5 166.060
+lay::port win -4.5 168.860
+lay::port ib_cp 128.5 88.515
+lay::port ib_op 128.5 89.215
+lay::port vdd -1.8 10.0 m2
+lay::port vss -1.0 10.0 m2
+lay::port en -2.6 172.0 m2
+lay::port vctl 121.5 150.0 m2
+
+lay::report {upb dn dumu dumd upbi up dni dnbi cu cd bu bd}
 select top cell
+puts "bbox_um [lmap v [box values] {expr {$v * 0.005}}]"
 drc catchup
 drc check
 drc catchup
