@@ -12,6 +12,7 @@
 #   track        a metal-3 wire at height y through the x of its ends; from each end a metal-2
 #                stub if the end lies below the track, a metal-4 stub if above
 #   spine        a vertical metal-2 wire at x, via2 at each listed height
+#   strap        a metal-2 wire between two terminals at one height
 # Units: Magic's internal unit (5 nm) inside, um in the block's script.
 
 namespace eval lay {
@@ -278,6 +279,15 @@ proc lay::spine {net x ys} {
     set y1 [tcl::mathfunc::min {*}$v]; set y2 [tcl::mathfunc::max {*}$v]
     rect m2 [expr {$x-28}] [expr {$y1-40}] [expr {$x+28}] [expr {$y2+40}]
     lay::addlen $net [expr {$y2 - $y1}]
+}
+
+# strap NET A B: a metal-2 wire between two terminals at one height (two halves of one device)
+proc lay::strap {net a b} {
+    variable pin
+    lassign $pin($a) x1 y1 n1; lassign $pin($b) x2 y2 n2
+    if {$y1 != $y2 || $n1 ne $net || $n2 ne $net} { error "strap $net: $a and $b" }
+    rect m2 $x1 [expr {$y1-28}] $x2 [expr {$y1+28}]
+    lay::addlen $net [expr {$x2 - $x1}]
 }
 
 # port NET X Y LAYER: the block's port label on LAYER (metal 2 or 3) at (X, Y) um

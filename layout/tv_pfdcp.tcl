@@ -27,7 +27,7 @@
 # vctl 121.5, vx 122.3, a 123.1, vbp 123.9, vbpc 124.7, vbnc 125.5, vbn 126.3, vpi 127.1.
 # Rows of one kind have a tap strip on the gate side of each run of devices (P runs in their own
 # n-well), every finger at most 10 um wide and within 15 um of a tap (LU.2/LU.3).
-# Sizes are the schematic's; XSWN and XSWNX (14/0.15) are drawn as two devices of 7 um in parallel.
+# Sizes are the schematic's.
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -248,12 +248,12 @@ lay::row nref 102.315 0.000 {XMN1R XMNS1 XMNA1 XMN2R XMNS2 XMNA2 XSWNR XOF5 XOF6
 lay::row dnmir2 108.435 20.000 {XMN1X_2 |vbn XMN1_2} 1
 lay::row dnmir1 124.895 20.000 {XMN1_1 |bd |bnx XMN1X_1} 1
 lay::row ncas 151.495 90.825 {XMN2X XSWNX_1 XSWNX_2 |vbnc |en XMN2D XSWND 1.285 XSWN_1 XSWN_2 XMN2}
-lay::row DN 164.400 0.000 {XIEN XIEP 19.725 XPD1 XPD2 XND1 |xd XPD3 XPD4 XND2 XND3 XND4 |yd XND0 XPD0 |yad XNDB XPDB |ybd XND5 XPD5 |zd XND7 XPD7 |td XND6 XPD6 XND8 XPD8 |dumd |dn XND9 XPD9 XID0N XID0P |d1 XID1N XID1P |d2 XID2N XID2P XTD2N XTD2P}
-lay::row UP 173.320 0.000 {XPR1 XPR2 XNR1 XNR2 |both XNR3 XPR3 |rd1 XNR4 XPR4 |rst XPU1 XPU2 XNU1 |xu XPU3 XPU4 XNU2 XNU3 XNU4 |yu XNU0 XPU0 |yau XNUB XPUB |ybu XNU7 XPU7 |tu XNU5 XPU5 |zu XNU8 XPU8 XNU6 XPU6 |dumu |upb XNU9 XPU9 XIU0N XIU0P |u1 XIU1N XIU1P |u2 XIU2N XIU2P XTU2N XTU2P} 1
-lay::row pcas 186.225 92.800 {XMP2X XSWX |vbpc |enb XMP2D XSWD 2.5 XSW XMP2} 1
-lay::row upmir1 215.915 5.000 {XMPT_1 XMP1_1 |bu |bx XMP1X_1 XMPTX_1}
-lay::row upmir2 233.120 5.000 {XMPTX_2 XMP1X_2 |vbp |a XMP1_2 XMPT_2}
-lay::row pref 239.940 0.000 {XMPTD XMP1R XMPI XMPIO XMP2R XSWPR XOF1 XOF2 XOF3 XOF4} 1
+lay::row DN 163.700 0.000 {XIEN XIEP 19.725 XPD1 XPD2 XND1 |xd XPD3 XPD4 XND2 XND3 XND4 |yd XND0 XPD0 |yad XNDB XPDB |ybd XND5 XPD5 |zd XND7 XPD7 |td XND6 XPD6 XND8 XPD8 |dumd |dn XND9 XPD9 XID0N XID0P |d1 XID1N XID1P |d2 XID2N XID2P XTD2N XTD2P}
+lay::row UP 172.620 0.000 {XPR1 XPR2 XNR1 XNR2 |both XNR3 XPR3 |rd1 XNR4 XPR4 |rst XPU1 XPU2 XNU1 |xu XPU3 XPU4 XNU2 XNU3 XNU4 |yu XNU0 XPU0 |yau XNUB XPUB |ybu XNU7 XPU7 |tu XNU5 XPU5 |zu XNU8 XPU8 XNU6 XPU6 |dumu |upb XNU9 XPU9 XIU0N XIU0P |u1 XIU1N XIU1P |u2 XIU2N XIU2P XTU2N XTU2P} 1
+lay::row pcas 184.825 92.800 {XMP2X XSWX |vbpc |enb XMP2D XSWD 2.5 XSW XMP2} 1
+lay::row upmir1 214.515 5.000 {XMPT_1 XMP1_1 |bu |bx XMP1X_1 XMPTX_1}
+lay::row upmir2 231.720 5.000 {XMPTX_2 XMP1X_2 |vbp |a XMP1_2 XMPT_2}
+lay::row pref 238.540 0.000 {XMPTD XMP1R XMPI XMPIO XMP2R XSWPR XOF1 XOF2 XOF3 XOF4} 1
 lay::row res 57.0 108.0 {XRN XRP XRZ}
 opamp op 0.0 45.500 vx vctl a opib
 
@@ -309,132 +309,135 @@ lay::track vctl 140.395 {XMN2.d 121.5}
 lay::track vx 141.095 {XMN2X.d 122.3}
 lay::track vbnc 141.795 {ncas|vbnc 125.5}
 # Gdn (152.205): the DN switch gates (dni, dnbi on the top track, next to their drivers), the DN half's drains
+lay::track nd2 153.155 {XND3.s XND4.d}
+lay::track td 153.155 {XND7.s XPD7.s DN|td}
 lay::track vbnc 153.155 {XMN2X.g ncas|vbnc XMN2D.g XMN2.g}
 lay::track vss 153.855 {XIEN.s XND1.s XND4.s XND0.s XNDB.s XND5.s XND6.s XND8.s XND9.s XND9.d ncas:tap0 XID0N.s XID1N.s XID2N.s ncas:tap1 -1.0}
 lay::track vdd 154.555 {XIEP.s XPD1.s XPD3.s XPD4.s XPD0.s XPDB.s XPD5.s XPD6.s XPD8.s XPD9.s XPD9.d XID0P.s XID1P.s XID2P.s -1.8}
-lay::track nd2 155.255 {XND3.s XND4.d}
-lay::track td 155.255 {XND7.s XPD7.s DN|td}
-lay::track en 155.255 {XSWNX_1.g XSWNX_2.g ncas|en}
-lay::track xd 155.955 {XPD2.d XND1.d DN|xd}
-lay::track nd1 155.955 {XND2.s XND3.d}
-lay::track ybd 155.955 {XNDB.d XPDB.d DN|ybd XND7.d XPD7.d}
-lay::track dn 155.955 {XND8.d XPD8.d DN|dn}
-lay::track d2 155.955 {XID1N.d XID1P.d DN|d2 XTD2N.s XTD2P.s}
-lay::track enb 156.655 {XIEN.d XIEP.d -3.4}
-lay::track pd1 156.655 {XPD1.d XPD2.s}
-lay::track yd 156.655 {XPD3.d XPD4.d XND2.d DN|yd}
-lay::track yad 156.655 {XND0.d XPD0.d DN|yad}
-lay::track zd 156.655 {XND5.d XPD5.d DN|zd}
-lay::track dumd 156.655 {XND6.d XPD6.d DN|dumd}
-lay::track d1 156.655 {XID0N.d XID0P.d DN|d1}
-lay::track dnbi 156.655 {XID2N.d XSWND.g XID2P.d}
-lay::track dni 156.655 {XSWN_1.g XTD2N.d XSWN_2.g XTD2P.d}
-# Mid (165.110): the PFD's and the drivers' gates: DN below the centre (vss, win, vdd), UP above, mirrored
-lay::track fb 166.060 {XPD1.g XND2.g -4.5}
-lay::track yad 166.060 {DN|yad XNDB.g XPDB.g}
-lay::track zd 166.060 {DN|zd XND6.g XPD6.g}
-lay::track dn 166.060 {DN|dn XID0N.g XID0P.g}
-lay::track d2 166.060 {DN|d2 XID2N.g XID2P.g}
-lay::track en 166.760 {XIEN.g XIEP.g -2.6}
-lay::track rst 166.760 {UP|rst XPD2.g XPU2.g XND1.g XNU1.g}
-lay::track xd 166.760 {DN|xd XPD3.g XND3.g}
-lay::track ybd 166.760 {DN|ybd XND5.g XPD5.g}
-lay::track td 166.760 {DN|td XND8.g XPD8.g}
-lay::track dumd 166.760 {DN|dumd XND9.g XPD9.g}
-lay::track d1 166.760 {DN|d1 XID1N.g XID1P.g}
-lay::track yd 167.460 {XPR2.g XNR2.g DN|yd XND0.g XPD0.g}
-lay::track vss 168.160 {DN:tap0 UP:tap1 UP:tap3 DN:tap3 UP:tap5 DN:tap5 UP:tap7 DN:tap7 UP:tap9 DN:tap9 UP:tap11 XPU7.g DN:tap11 UP:tap13 XPD7.g DN:tap13 UP:tap15 DN:tap15 UP:tap17 DN:tap17 UP:tap19 DN:tap19 UP:tap21 DN:tap21 UP:tap23 DN:tap23 UP:tap25 DN:tap25 UP:tap27 XTD2P.g XTU2P.g -1.0}
-lay::track win 168.860 {XPD4.g XPU4.g XND4.g XNU4.g -4.5}
-lay::track vdd 169.560 {UP:tap0 DN:tap1 UP:tap2 UP:tap4 DN:tap2 DN:tap4 UP:tap6 DN:tap6 UP:tap8 DN:tap8 UP:tap10 XNU7.g DN:tap10 UP:tap12 XND7.g DN:tap12 UP:tap14 DN:tap14 UP:tap16 DN:tap16 UP:tap18 DN:tap18 UP:tap20 DN:tap20 UP:tap22 DN:tap22 UP:tap24 DN:tap24 UP:tap26 XTD2N.g XTU2N.g DN:tap26 UP:tap28 -1.8}
-lay::track yu 170.260 {XPR1.g XNR1.g UP|yu XNU0.g XPU0.g}
-lay::track both 170.960 {UP|both XNR3.g XPR3.g}
-lay::track rd1 170.960 {UP|rd1 XNR4.g XPR4.g}
-lay::track xu 170.960 {UP|xu XPU3.g XNU3.g}
-lay::track ybu 170.960 {UP|ybu XNU5.g XPU5.g}
-lay::track zu 170.960 {UP|zu XNU6.g XPU6.g}
-lay::track dumu 170.960 {UP|dumu XNU9.g XPU9.g}
-lay::track u1 170.960 {UP|u1 XIU1N.g XIU1P.g}
-lay::track ref 171.660 {XPU1.g XNU2.g -4.5}
-lay::track yau 171.660 {UP|yau XNUB.g XPUB.g}
-lay::track tu 171.660 {UP|tu XNU8.g XPU8.g}
-lay::track upb 171.660 {UP|upb XIU0N.g XIU0P.g}
-lay::track u2 171.660 {UP|u2 XIU2N.g XIU2P.g}
-# Gup (180.115): the UP switch gates (upbi, up on the bottom track, next to their drivers), the UP half's drains
-lay::track pr1 181.065 {XPR1.d XPR2.s}
-lay::track pu1 181.065 {XPU1.d XPU2.s}
-lay::track yu 181.065 {XPU3.d XPU4.d XNU2.d UP|yu}
-lay::track yau 181.065 {XNU0.d XPU0.d UP|yau}
-lay::track tu 181.065 {XNU7.s XPU7.s UP|tu}
-lay::track dumu 181.065 {XNU8.d XPU8.d UP|dumu}
+lay::track xd 155.255 {XPD2.d XND1.d DN|xd}
+lay::track nd1 155.255 {XND2.s XND3.d}
+lay::track ybd 155.255 {XNDB.d XPDB.d DN|ybd XND7.d XPD7.d}
+lay::track dn 155.255 {XND8.d XPD8.d DN|dn}
+lay::track d1 155.255 {XID0N.d XID0P.d DN|d1}
+lay::track d2 155.255 {XID1N.d XID1P.d DN|d2 XTD2N.s XTD2P.s}
+lay::track enb 155.955 {XIEN.d XIEP.d -3.4}
+lay::track pd1 155.955 {XPD1.d XPD2.s}
+lay::track yd 155.955 {XPD3.d XPD4.d XND2.d DN|yd}
+lay::track yad 155.955 {XND0.d XPD0.d DN|yad}
+lay::track zd 155.955 {XND5.d XPD5.d DN|zd}
+lay::track dumd 155.955 {XND6.d XPD6.d DN|dumd}
+lay::track en 155.955 {XSWNX_1.g ncas|en}
+lay::track dnbi 155.955 {XID2N.d XSWND.g XID2P.d}
+lay::track dni 155.955 {XTD2N.d XTD2P.d XSWN_1.g}
+# the two halves of XSWN (and of XSWNX) joined at their gates
+lay::strap en XSWNX_1.g XSWNX_2.g
+lay::strap dni XSWN_1.g XSWN_2.g
+# Mid (164.410): the PFD's and the drivers' gates: DN below the centre (vss, win, vdd), UP above, mirrored
+lay::track fb 165.360 {XPD1.g XND2.g -4.5}
+lay::track yad 165.360 {DN|yad XNDB.g XPDB.g}
+lay::track zd 165.360 {DN|zd XND6.g XPD6.g}
+lay::track dn 165.360 {DN|dn XID0N.g XID0P.g}
+lay::track d2 165.360 {DN|d2 XID2N.g XID2P.g}
+lay::track en 166.060 {XIEN.g XIEP.g -2.6}
+lay::track rst 166.060 {UP|rst XPD2.g XPU2.g XND1.g XNU1.g}
+lay::track xd 166.060 {DN|xd XPD3.g XND3.g}
+lay::track ybd 166.060 {DN|ybd XND5.g XPD5.g}
+lay::track td 166.060 {DN|td XND8.g XPD8.g}
+lay::track dumd 166.060 {DN|dumd XND9.g XPD9.g}
+lay::track d1 166.060 {DN|d1 XID1N.g XID1P.g}
+lay::track yd 166.760 {XPR2.g XNR2.g DN|yd XND0.g XPD0.g}
+lay::track vss 167.460 {DN:tap0 UP:tap1 UP:tap3 DN:tap3 UP:tap5 DN:tap5 UP:tap7 DN:tap7 UP:tap9 DN:tap9 UP:tap11 XPU7.g DN:tap11 UP:tap13 XPD7.g DN:tap13 UP:tap15 DN:tap15 UP:tap17 DN:tap17 UP:tap19 DN:tap19 UP:tap21 DN:tap21 UP:tap23 DN:tap23 UP:tap25 DN:tap25 UP:tap27 XTD2P.g XTU2P.g -1.0}
+lay::track win 168.160 {XPD4.g XPU4.g XND4.g XNU4.g -4.5}
+lay::track vdd 168.860 {UP:tap0 DN:tap1 UP:tap2 UP:tap4 DN:tap2 DN:tap4 UP:tap6 DN:tap6 UP:tap8 DN:tap8 UP:tap10 XNU7.g DN:tap10 UP:tap12 XND7.g DN:tap12 UP:tap14 DN:tap14 UP:tap16 DN:tap16 UP:tap18 DN:tap18 UP:tap20 DN:tap20 UP:tap22 DN:tap22 UP:tap24 DN:tap24 UP:tap26 XTD2N.g XTU2N.g DN:tap26 UP:tap28 -1.8}
+lay::track yu 169.560 {XPR1.g XNR1.g UP|yu XNU0.g XPU0.g}
+lay::track both 170.260 {UP|both XNR3.g XPR3.g}
+lay::track rd1 170.260 {UP|rd1 XNR4.g XPR4.g}
+lay::track xu 170.260 {UP|xu XPU3.g XNU3.g}
+lay::track ybu 170.260 {UP|ybu XNU5.g XPU5.g}
+lay::track zu 170.260 {UP|zu XNU6.g XPU6.g}
+lay::track dumu 170.260 {UP|dumu XNU9.g XPU9.g}
+lay::track u1 170.260 {UP|u1 XIU1N.g XIU1P.g}
+lay::track ref 170.960 {XPU1.g XNU2.g -4.5}
+lay::track yau 170.960 {UP|yau XNUB.g XPUB.g}
+lay::track tu 170.960 {UP|tu XNU8.g XPU8.g}
+lay::track upb 170.960 {UP|upb XIU0N.g XIU0P.g}
+lay::track u2 170.960 {UP|u2 XIU2N.g XIU2P.g}
+# Gup (179.415): the UP switch gates (upbi, up on the bottom track, next to their drivers), the UP half's drains
+lay::track pr1 180.365 {XPR1.d XPR2.s}
+lay::track pu1 180.365 {XPU1.d XPU2.s}
+lay::track yu 180.365 {XPU3.d XPU4.d XNU2.d UP|yu}
+lay::track yau 180.365 {XNU0.d XPU0.d UP|yau}
+lay::track tu 180.365 {XNU7.s XPU7.s UP|tu}
+lay::track dumu 180.365 {XNU8.d XPU8.d UP|dumu}
+lay::track enb 180.365 {XSWX.g pcas|enb}
+lay::track up 180.365 {XIU2N.d XSWD.g XIU2P.d}
+lay::track upbi 180.365 {XTU2N.d XSW.g XTU2P.d}
+lay::track both 181.065 {XPR2.d XNR1.d XNR2.d UP|both}
+lay::track rd1 181.065 {XNR3.d XPR3.d UP|rd1}
+lay::track rst 181.065 {XNR4.d XPR4.d UP|rst}
+lay::track xu 181.065 {XPU2.d XNU1.d UP|xu}
+lay::track nu1 181.065 {XNU2.s XNU3.d}
+lay::track ybu 181.065 {XNUB.d XPUB.d UP|ybu XNU7.d XPU7.d}
+lay::track upb 181.065 {XNU6.d XPU6.d UP|upb}
 lay::track u1 181.065 {XIU0N.d XIU0P.d UP|u1}
-lay::track up 181.065 {XIU2N.d XSWD.g XIU2P.d}
-lay::track upbi 181.065 {XTU2N.d XSW.g XTU2P.d}
-lay::track both 181.765 {XPR2.d XNR1.d XNR2.d UP|both}
-lay::track rd1 181.765 {XNR3.d XPR3.d UP|rd1}
-lay::track rst 181.765 {XNR4.d XPR4.d UP|rst}
-lay::track xu 181.765 {XPU2.d XNU1.d UP|xu}
-lay::track nu1 181.765 {XNU2.s XNU3.d}
-lay::track ybu 181.765 {XNUB.d XPUB.d UP|ybu XNU7.d XPU7.d}
-lay::track upb 181.765 {XNU6.d XPU6.d UP|upb}
-lay::track u2 181.765 {XIU1N.d XIU1P.d UP|u2 XTU2N.s XTU2P.s}
-lay::track nu2 182.465 {XNU3.s XNU4.d}
-lay::track zu 182.465 {XNU5.d XPU5.d UP|zu}
-lay::track enb 182.465 {XSWX.g pcas|enb}
-lay::track vdd 183.165 {XPR1.s XPR3.s XPR4.s XPU1.s XPU3.s XPU4.s XPU0.s XPUB.s XPU5.s XPU8.s XPU6.s XPU9.s XPU9.d pcas:tap0 XIU0P.s XIU1P.s XIU2P.s pcas:tap1 -1.8}
-lay::track vss 183.865 {XNR1.s XNR2.s XNR3.s XNR4.s XNU1.s XNU4.s XNU0.s XNUB.s XNU5.s XNU8.s XNU6.s XNU9.s XNU9.d XIU0N.s XIU1N.s XIU2N.s -1.0}
-lay::track vbpc 184.565 {XMP2X.g pcas|vbpc XMP2D.g XMP2.g}
-# Bup (198.020): bu, cu: the UP mirror's drains, the UP switches and cascodes (shield: vss under bu)
-lay::track vbpc 198.970 {pcas|vbpc 124.7}
-lay::track vx 199.670 {XMP2X.d 122.3}
-lay::track enb 200.370 {pcas|enb -3.4}
-lay::track vctl 200.370 {XMP2.d 121.5}
-lay::track bx 201.070 {upmir1|bx XMP1X_1.d XMPTX_1.d XSWX.s}
-lay::track cud 201.070 {XMP2D.s XSWD.d}
-lay::track cu 201.070 {XSW.d XMP2.s}
-lay::track vss 201.770 {XMP2D.d -1.0}
-lay::track bu 202.470 {XMPT_1.d XMP1_1.d upmir1|bu XSWD.s XSW.s}
-lay::track vdd 203.170 {XMPT_1.s XMP1_1.s XMP1X_1.s XMPTX_1.s -1.8}
-lay::track cx 203.170 {XMP2X.s XSWX.d}
-# C2u (216.625): the UP mirror: the lower row's gates, the upper row's drains
-lay::track a 217.575 {XMPT_1.g upmir2|a XMPTX_1.g}
-lay::track vbp 218.275 {XMP1_1.g upmir2|vbp XMP1X_1.g}
-lay::track vdd 218.975 {XMPTX_2.s upmir1:tap0 XMP1X_2.s XMP1_2.s XMPT_2.s -1.8}
-lay::track bu 219.675 {upmir1|bu XMP1_2.d XMPT_2.d}
-lay::track bx 220.375 {XMPTX_2.d XMP1X_2.d upmir1|bx}
-# C3u (233.830): the upper UP mirror row's and the references' gates
-lay::track vdd 234.780 {pref:tap0 upmir2:tap0 -1.8}
-lay::track vpi 234.780 {XMPI.g XMPIO.g 127.1}
-lay::track a 235.480 {XMPTD.g XMPTX_2.g upmir2|a XMPT_2.g 123.1}
-lay::track vbp 236.180 {XMP1R.g XMP1X_2.g upmir2|vbp XMP1_2.g 123.9}
-lay::track enb 236.880 {XSWPR.g -3.4}
-lay::track en 237.580 {XOF1.g XOF2.g XOF3.g XOF4.g -2.6}
-lay::track vbpc 238.280 {XMP2R.g 124.7}
-# Top (251.735): the P references' sources and drains
-lay::track vdd 252.685 {XMPTD.s XMP1R.s XMPI.s XMPIO.s XOF1.s XOF2.s XOF3.s XOF4.s -1.8}
-lay::track p1r 253.385 {XMP1R.d XSWPR.s}
-lay::track a 254.085 {XMPTD.d XOF4.d 123.1}
-lay::track vpi 254.785 {XMPI.d XOF1.d 127.1}
-lay::track vbnc 255.485 {XMPIO.d 125.5}
-lay::track p2r 256.185 {XMP2R.s XSWPR.d}
-lay::track vbp 256.885 {XMP2R.d XOF2.d 123.9}
-lay::track vbpc 257.585 {XOF3.d 124.7}
+lay::track u2 181.065 {XIU1N.d XIU1P.d UP|u2 XTU2N.s XTU2P.s}
+lay::track vdd 181.765 {XPR1.s XPR3.s XPR4.s XPU1.s XPU3.s XPU4.s XPU0.s XPUB.s XPU5.s XPU8.s XPU6.s XPU9.s XPU9.d pcas:tap0 XIU0P.s XIU1P.s XIU2P.s pcas:tap1 -1.8}
+lay::track vss 182.465 {XNR1.s XNR2.s XNR3.s XNR4.s XNU1.s XNU4.s XNU0.s XNUB.s XNU5.s XNU8.s XNU6.s XNU9.s XNU9.d XIU0N.s XIU1N.s XIU2N.s -1.0}
+lay::track nu2 183.165 {XNU3.s XNU4.d}
+lay::track zu 183.165 {XNU5.d XPU5.d UP|zu}
+lay::track vbpc 183.165 {XMP2X.g pcas|vbpc XMP2D.g XMP2.g}
+# Bup (196.620): bu, cu: the UP mirror's drains, the UP switches and cascodes (shield: vss under bu)
+lay::track vbpc 197.570 {pcas|vbpc 124.7}
+lay::track vx 198.270 {XMP2X.d 122.3}
+lay::track enb 198.970 {pcas|enb -3.4}
+lay::track vctl 198.970 {XMP2.d 121.5}
+lay::track bx 199.670 {upmir1|bx XMP1X_1.d XMPTX_1.d XSWX.s}
+lay::track cud 199.670 {XMP2D.s XSWD.d}
+lay::track cu 199.670 {XSW.d XMP2.s}
+lay::track vss 200.370 {XMP2D.d -1.0}
+lay::track bu 201.070 {XMPT_1.d XMP1_1.d upmir1|bu XSWD.s XSW.s}
+lay::track vdd 201.770 {XMPT_1.s XMP1_1.s XMP1X_1.s XMPTX_1.s -1.8}
+lay::track cx 201.770 {XMP2X.s XSWX.d}
+# C2u (215.225): the UP mirror: the lower row's gates, the upper row's drains
+lay::track a 216.175 {XMPT_1.g upmir2|a XMPTX_1.g}
+lay::track vbp 216.875 {XMP1_1.g upmir2|vbp XMP1X_1.g}
+lay::track vdd 217.575 {XMPTX_2.s upmir1:tap0 XMP1X_2.s XMP1_2.s XMPT_2.s -1.8}
+lay::track bu 218.275 {upmir1|bu XMP1_2.d XMPT_2.d}
+lay::track bx 218.975 {XMPTX_2.d XMP1X_2.d upmir1|bx}
+# C3u (232.430): the upper UP mirror row's and the references' gates
+lay::track vdd 233.380 {pref:tap0 upmir2:tap0 -1.8}
+lay::track vpi 233.380 {XMPI.g XMPIO.g 127.1}
+lay::track a 234.080 {XMPTD.g XMPTX_2.g upmir2|a XMPT_2.g 123.1}
+lay::track vbp 234.780 {XMP1R.g XMP1X_2.g upmir2|vbp XMP1_2.g 123.9}
+lay::track enb 235.480 {XSWPR.g -3.4}
+lay::track en 236.180 {XOF1.g XOF2.g XOF3.g XOF4.g -2.6}
+lay::track vbpc 236.880 {XMP2R.g 124.7}
+# Top (250.335): the P references' sources and drains
+lay::track vdd 251.285 {XMPTD.s XMP1R.s XMPI.s XMPIO.s XOF1.s XOF2.s XOF3.s XOF4.s -1.8}
+lay::track p1r 251.985 {XMP1R.d XSWPR.s}
+lay::track a 252.685 {XMPTD.d XOF4.d 123.1}
+lay::track vpi 253.385 {XMPI.d XOF1.d 127.1}
+lay::track vbnc 254.085 {XMPIO.d 125.5}
+lay::track p2r 254.785 {XMP2R.s XSWPR.d}
+lay::track vbp 255.485 {XMP2R.d XOF2.d 123.9}
+lay::track vbpc 256.185 {XOF3.d 124.7}
 # spines: NET X {heights of its tracks}
-lay::spine vss -1.0 {0.950 46.450 60.210 86.415 103.975 121.835 137.595 153.855 168.160 183.865 201.770}
-lay::spine vdd -1.8 {1.650 60.910 82.215 138.995 154.555 169.560 183.165 203.170 218.975 234.780 252.685}
-lay::spine en -2.6 {106.075 140.395 166.760 237.580}
-lay::spine enb -3.4 {106.775 156.655 200.370 236.880}
-lay::spine vctl 121.5 {64.410 140.395 200.370}
-lay::spine vx 122.3 {63.010 141.095 199.670}
-lay::spine a 123.1 {85.715 235.480 254.085}
-lay::spine vbp 123.9 {60.910 236.180 256.885}
-lay::spine vbpc 124.7 {3.050 90.615 198.970 238.280 257.585}
-lay::spine vbnc 125.5 {3.750 61.610 87.115 105.375 141.795 255.485}
+lay::spine vss -1.0 {0.950 46.450 60.210 86.415 103.975 121.835 137.595 153.855 167.460 182.465 200.370}
+lay::spine vdd -1.8 {1.650 60.910 82.215 138.995 154.555 168.860 181.765 201.770 217.575 233.380 251.285}
+lay::spine en -2.6 {106.075 140.395 166.060 236.180}
+lay::spine enb -3.4 {106.775 155.955 198.970 235.480}
+lay::spine vctl 121.5 {64.410 140.395 198.970}
+lay::spine vx 122.3 {63.010 141.095 198.270}
+lay::spine a 123.1 {85.715 234.080 252.685}
+lay::spine vbp 123.9 {60.910 234.780 255.485}
+lay::spine vbpc 124.7 {3.050 90.615 197.570 236.880 256.185}
+lay::spine vbnc 125.5 {3.750 61.610 87.115 105.375 141.795 254.085}
 lay::spine vbn 126.3 {4.450 89.915 104.675}
-lay::spine vpi 127.1 {87.815 234.780 254.785}
+lay::spine vpi 127.1 {87.815 233.380 253.385}
 # ports
-lay::port ref -4.5 171.660
-lay::port fb -4.5 166.060
-lay::port win -4.5 168.860
+lay::port ref -4.5 170.960
+lay::port fb -4.5 165.360
+lay::port win -4.5 168.160
 lay::port ib_cp 128.5 88.515
 lay::port ib_op 128.5 89.215
 lay::port vdd -1.8 10.0 m2
