@@ -1,7 +1,7 @@
 # tv_pfdcp.tcl: layout of the PFD and the charge pump as one block (spice/tv_pfdcp.spice, with
 # tv_pfd, tv_pump and tv_pump_opamp). Run by `make layout` (Magic, sky130A, batch); writes
 # build/layout/tv_pfdcp.gds. The helpers (a device from the kit's generator, a row of devices with
-# its tap strips, a written-out track with its stubs, a spine) are in draw.tcl.
+# its tap strips, a written-out track with its stubs, a spine, a strap) are in draw.tcl.
 #
 # Floorplan, bottom to top (y in um; x from 0 at the rows' left edge):
 #   capacitors CX, CVP, CVN; resistors RN, RP, RZ at the right (room beside them and beside the
@@ -27,11 +27,13 @@
 # vctl 121.5, vx 122.3, a 123.1, vbp 123.9, vbpc 124.7, vbnc 125.5, vbn 126.3, vpi 127.1.
 # Rows of one kind have a tap strip on the gate side of each run of devices (P runs in their own
 # n-well), every finger at most 10 um wide and within 15 um of a tap (LU.2/LU.3).
-# Sizes are the schematic's.
+# Sizes are the schematic's; XSWN and XSWNX (14/0.15) are drawn as two devices of 7/0.15 side by
+# side, their gates joined by a strap (a finger at most 10 um).
 
 source [file join [file dirname [info script]] draw.tcl]
 
 set top tv_pfdcp
+# loaded once: a second load makes Magic check each generated device alone (its gate pads' metal 1)
 load $top
 snap internal
 set N sky130_fd_pr__nfet_01v8
