@@ -5,7 +5,8 @@
 *   MN1, node bd, DN switch SWN (NMOS, driven from dn, active high), node cd, cascode MN2, vctl.
 *   vctl sees only the cascodes' drains.
 * - Discharge devices on the switches' source nodes: SWD (UP) and SWND (DN), each with a
-*   cascode of the same size into the other rail (MP2D, MN2D). While a switch is open its
+*   cascode of the same size into the discharge node vdis (MP2D, MN2D), held at vctl by a
+*   follower (XOPF, a second tv_pump_opamp). While a switch is open its
 *   mirror's current leaves bu (bd) through this second path, so the big mirrors never turn
 *   off and bu, bd stay near their on-voltages; SW and SWD (SWN and SWND) change over at the
 *   crossing of complementary gate signals.
@@ -25,11 +26,12 @@
 *   MEO. en low: both bias inputs opened, every mirror and cascode gate pulled off: no current
 *   (3 nA at tt), vctl floating.
 * Supply current 0.47 mA at tt with the op-amp (0.85 mW; 1.08 mW at ff_cold, of which the
-*   op-amp 0.25 mW): UP and DN mirrors run all the time, through switch or discharge path,
-*   plus replica, references, op-amp.
+*   op-amp 0.25 mW; before the follower XOPF, which adds up to 0.25 mW): UP and DN mirrors
+*   run all the time, through switch or discharge path, plus replica, references, op-amps.
 * Short pulses (tv_pfd driving, into tv_loopcap): a unit of phase error gives 86 % of Icp at tt
 *   (83 % ff_cold, 89 % ss_hot). The null of the PFD and pump (null bench, schematic) is set by
-*   the switch gates' timing, not by the both-on width: -3.36 ps at tt, +2.68 ss_hot, +4.71 ff_cold.
+*   the switch gates' timing, not by the both-on width: -3.29 ps at tt, -1.98 ss_hot, +4.59 ff_cold
+*   (the discharge node vdis and the DN driver's sizes below).
 * The PFD sees one small inverter on upb and on dn (about 3 fF each, equal).
 .subckt tv_pump vdd vss upb dn en ib_cp ib_op vctl
 * ---- logic: enable and the switch drives (static CMOS, no DC current) ----
@@ -51,10 +53,10 @@ XTU2P upbi vss u2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 XID0N d1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XID0P d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XID1N d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* XID1P 3.35 (UP's XIU1P 5): DN's switch turns on later by this stage's slower rise, which
-* centres the null over the three corners once SWN is 14 um (the null bench on the schematic:
-* -3.36 / +2.68 / +4.71 ps at tt / ss_hot / ff_cold; 3.1 um gave -10.66 / -6.08 / -2.07 ps)
-XID1P d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.35 l=0.15 ad=0.972 as=0.972 pd=7.28 ps=7.28
+* XID1P 3.2 (UP's XIU1P 5): DN's switch turns on later by this stage's slower rise, which
+* centres the null over the three corners once SWN is 14 um (the null bench on the schematic,
+* with vdis: -3.29 / -1.98 / +4.59 ps at tt / ss_hot / ff_cold; 3.35 um gave +1.12 / +3.17 / +8.69)
+XID1P d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XID2N dnbi d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XID2P dnbi d2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XTD2N dni vdd d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,9 +103,9 @@ XMPT bu a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=
 * the switch is open); 20/0.3 broke matching at 1.3 V (see notes)
 XSW cu upbi bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP2 vctl vbpc cu vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* UP discharge device and its cascode into vss (same sizes), on while UP is off
+* UP discharge device and its cascode (same sizes), on while UP is off, into vdis (below)
 XSWD cud up bu vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP2D vss vbpc cud vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMP2D vdis vbpc cud vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * ---- DN branch: mirror 10x MN1R, 120/4 by area (Vt sigma 0.15 mV), switch, cascode ----
 * SWN 14/0.15 (and the replica's SWNX): the null's spread over corners falls as SWN widens
 * (tt to ff_cold 1.70 fC a period at 7 um, 0.97 at 14 um; the both-on width does not move it);
@@ -112,9 +114,9 @@ XMP2D vss vbpc cud vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58
 XMN1 bd vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XSWN cd dni bd vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMN2 vctl vbnc cd vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* DN discharge device and its cascode into vdd (same sizes), on while DN is off
+* DN discharge device and its cascode (same sizes), on while DN is off, from vdis
 XSWND cdd dnbi bd vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMN2D vdd vbnc cdd vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN2D vdis vbnc cdd vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * ---- replica branch, device for device (switches held on while en is high) ----
 XMP1X bx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 ad=81.2 as=81.2 pd=560.58 ps=560.58
 XMPTX bx a vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -136,5 +138,15 @@ XOP vdd vss vx vctl a opib tv_pump_opamp
 * each holds them: 86 % at tt. Both or neither: each alone moves the null by 25-60 ps. ----
 XCVP vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCVN vbnc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* ---- the discharge node vdis, held at vctl by a follower: both discharge cascodes drain into
+* it, so MP2D and MN2D see the drain voltage of MP2 and MN2 and bu and bd stay put at each
+* handover; their currents (UP's in, DN's out) cancel there but for the mismatch, which the
+* follower takes (it sources or sinks 31 uA or more). Into opposite rails the null moved
+* -13.6 / -2.8 / +4.6 ps at vctl 0.5 / 0.9 / 1.2 V (tt, schematic); into vdis +4.4 / +0.9 / -1.3.
+* XMNF sinks the follower's 10 uA bias (a copy of MN1R; off with vbn when en is low); CDIS
+* (MIM 20x20, about 0.8 pF) takes the edges: vdis moves 5 mV peak to peak a period. ----
+XMNF opfb vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XOPF vdd vss vctl vdis vdis opfb tv_pump_opamp
+XCDIS vdis vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The wire loads (vctl, a) are the drawn block's: tv_pfdcp's extraction carries them.
 .ends tv_pump
