@@ -505,6 +505,11 @@ echo "cap_f $&cap"
 PD_ERRORS_PS = tuple(float(x) for x in range(-80, 81, 20))   # the charge table's phase errors:
                            # the reference's rise this long before (+) or after (-) fbk's
 PD_EDGE0 = 2e-9            # s, the first feedback edge of a table run
+PD_CYCLES = 5              # reference periods a table run; the charge is the last one's, and the
+                           # last two must agree within pfdcp.SETTLE_FC. The block settles slowly
+                           # from the run's start: at +80 ps (tt, extracted) the charge a period
+                           # moved 0.055, 0.025, 0.013 fC from the second period to the fifth
+                           # (with vctl held by a source: 0.021, 0.012, 0.011 fC)
 
 
 def pd_pump_deck(env, vctl, x_ps, open_frac, close_frac):
@@ -516,8 +521,8 @@ def pd_pump_deck(env, vctl, x_ps, open_frac, close_frac):
     (the mux's AND gates); every input from a source with pfdcp.EDGE_PS edges behind 300 ohm,
     each crossing half the supply at its instant. vctl floats on the capacitor from the bench's
     .ic, as in the loop. Echoes q0_a and q0_b: the charge (C) into the capacitor, i(Vm)
-    integrated over the last two reference periods, each centred on the edges. The wires from
-    the PFD to the pump are the block's own (its extraction once drawn). vctl starts at VCTL."""
+    integrated over the last two of PD_CYCLES reference periods, each centred on the edges. The
+    wires from the PFD to the pump are the block's own (its extraction once drawn). vctl starts at VCTL."""
     from benches import pfdcp
     edge = pfdcp.EDGE_PS
     t_out = T_REF / N * 1e12
@@ -542,7 +547,7 @@ def pd_pump_deck(env, vctl, x_ps, open_frac, close_frac):
                                             "ib_op": "ibop", "vctl": "vctl"}),
         cell_line(env, "xc", "tv_loopcap", {"vctl": "vcap", "vss": "0"}),
     ]
-    k = pfdcp.CYCLES
+    k = PD_CYCLES
     t_a, t_b, t_c = [t_fb + (k - m) * tref for m in (2.5, 1.5, 0.5)]
     return """* PFD and pump into the loop capacitor: reference {x:+g} ps from fbk, window {o:.4f} T
 * before and {cl:.4f} T after fbk's edge
@@ -575,7 +580,7 @@ echo "q0_b $&q0b"
 def pd_charge(env, vctl, x_ps, window, folder):
     """The charge a reference period (C) that the PFD and pump put on the loop capacitor at phase
     error X_PS (ps), vctl starting at VCTL, the window at 640 MHz from WINDOW (the parameters'
-    window section): the last period's of pfdcp.CYCLES. MeasureError when the last two periods
+    window section): the last period's of PD_CYCLES. MeasureError when the last two periods
     differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled."""
     from benches import pfdcp
     o, c = window_at(window, N * F_REF)

@@ -179,7 +179,7 @@ def test_pd_pump_deck_window_and_pulses_as_the_loop_gives_them(tmp_path, x_ps):
     """At 640 MHz (T 1562.5 ps), a window 0.3 T before and 0.25 T after fbk's edge at 2000 ps:
     win from 1531.25 to 2390.625 ps, fb_pd from 2000, ref_pd from 2000 - X (the reference first
     for X > 0), both cut at the close; the charge into the capacitor over the last two whole
-    periods centred on the edges (CYCLES 3: 8250-20750-33250 ps)."""
+    periods centred on the edges (PD_CYCLES 5: 33250-45750-58250 ps)."""
     net = tmp_path / "n.spice"
     net.write_text(NETLIST_PFDCP)
     env = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(net)}
@@ -189,7 +189,8 @@ def test_pd_pump_deck_window_and_pulses_as_the_loop_gives_them(tmp_path, x_ps):
     assert _pulse_crossings(deck, "Vr") == pytest.approx((2000.0 - x_ps, 2390.625), abs=1e-3)
     assert "xc vcap 0 tv_loopcap" in deck and "Vm vctl vcap 0" in deck
     assert ".ic v(vcap)=0.90000" in deck
-    assert "from=8250.000p to=20750.000p" in deck and "from=20750.000p to=33250.000p" in deck
+    assert bl.PD_CYCLES == 5
+    assert "from=33250.000p to=45750.000p" in deck and "from=45750.000p to=58250.000p" in deck
 
 
 def test_pd_pump_deck_refuses_a_reference_outside_the_window(tmp_path):
