@@ -519,10 +519,10 @@ def pd_pump_deck(env, vctl, x_ps, open_frac, close_frac):
     window the bench measured in the ring at 640 MHz), fb_pd rising with fbk and ref_pd X_PS
     before it (X > 0: the reference first, the ring late), both falling when the window closes
     (the mux's AND gates); every input from a source with pfdcp.EDGE_PS edges behind 300 ohm,
-    each crossing half the supply at its instant. vctl floats on the capacitor from the bench's
-    .ic, as in the loop. Echoes q0_a and q0_b: the charge (C) into the capacitor, i(Vm)
+    each crossing half the supply at its instant. vctl floats on the capacitor from VCTL, as in
+    the loop. Echoes q0_a and q0_b: the charge (C) into the capacitor, i(Vm)
     integrated over the last two of PD_CYCLES reference periods, each centred on the edges. The
-    wires from the PFD to the pump are the block's own (its extraction once drawn). vctl starts at VCTL."""
+    wires from the PFD to the pump are the block's own (its extraction once drawn)."""
     from benches import pfdcp
     edge = pfdcp.EDGE_PS
     t_out = T_REF / N * 1e12
@@ -1124,7 +1124,7 @@ def measure_loop_blocks(env, folder):
         i_up, i_dn = fi.result()
         leak = fl.result()
         q = [f.result() for f in fq]
-    table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
+    q_table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
     info.update(i_up=i_up, i_dn=i_dn, charges=q, restart=restart_error(env, *records[F_REF][1:]))
     log("the window run's restart cycle at %.4f V: the ring's 8th edge %+.2f ps from the next "
         "reference edge" % (info["restart"][0], info["restart"][1] * 1e12))
@@ -1139,7 +1139,7 @@ def measure_loop_blocks(env, folder):
         "source": netlist_source(env),
         "n": N,
         "ring": {"vctl_v": vgrid, "period_s": [rows.rows.get(b) for b in BANDS]},
-        "pump": pump_section(table, i_up, i_dn, leak, v_op, window),
+        "pump": pump_section(q_table, i_up, i_dn, leak, v_op, window),
         "cap_f": cap,
         "ladder": {"v_tap_v": v_taps},
         "window": dict(window, about=win_about),
@@ -1212,7 +1212,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
             info["noise"] = noise_at(env, folder / "noise", band, v_op)
         except Exception as exc:                  # reported; the jitter figure then fails
             info["noise_error"] = "%s: %s" % (type(exc).__name__, exc)
-    table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
+    q_table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
     info.update(i_up=i_up, i_dn=i_dn, charges=q)
     params = {
         "about": ("block measurements on transistors at corner %s by the %s bench; "
@@ -1225,7 +1225,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         "source": netlist_source(env),
         "n": N,
         "ring": {"vctl_v": vgrid, "period_s": table},
-        "pump": pump_section(table, i_up, i_dn, leak, v_op, window),
+        "pump": pump_section(q_table, i_up, i_dn, leak, v_op, window),
         "cap_f": cap,
         "ladder": {"v_tap_v": v_taps, "tau_s": results["tau"]},
         "window": dict(window, about=win_about),
