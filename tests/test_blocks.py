@@ -529,3 +529,69 @@ def test_netlist_source_names_the_extracted_cells(tmp_path):
     assert bl.netlist_source({"SIGNOFF_NETLIST": str(f)}) == "schematic, the extracted layout of tv_pfdcp"
     f.write_text("* The cells of bench line\n* tv_line\n.subckt tv_line a\n.ends\n")
     assert bl.netlist_source({"SIGNOFF_NETLIST": str(f)}) == "schematic"
+
+
+# ---- the block measurements put together (every simulation replaced) ------------------------------
+
+def _fake_blocks(monkeypatch, calls):
+    """Every simulating function of blocks.py replaced by a known answer: a ring whose band 11
+    runs at 640 MHz at 0.85 V, a window 0.31 T / 0.29 T, and a PFD and pump of 80 uA on the DN
+    side below -20 ps and 100 uA above it, about a +3 ps null."""
+    def period(band, v):
+        return 1.5625e-9 * (1 + 0.04 * (11 - band)) * (1 - 0.3 * (v - 0.85))
+
+    def pd_charge(env, vctl, x_ps, window, folder):
+        calls.append((x_ps, bl.window_at(window, 640e6)))
+        if x_ps >= -20.0:
+            return 100e-6 * (x_ps - 3.0) * PS
+        return 100e-6 * (-23.0) * PS + 80e-6 * (x_ps + 20.0) * PS
+
+    def window_params(env, folder, period_fn, v_taps, vgrid, refs=bl.WINDOW_REFS):
+        n = len(refs)
+        return ({"freq_hz": [bl.N * f for f in refs], "open_frac": [0.31] * n,
+                 "close_frac": [0.29] * n}, {"path_s": 1e-12}, "fake", {bl.F_REF: (11, 0.85, None)})
+    monkeypatch.setattr(bl, "ladder_taps", lambda env, folder: list(np.linspace(0.4, 1.3, 64)))
+    monkeypatch.setattr(bl, "loop_capacitance", lambda env, folder: 4.05e-12)
+    monkeypatch.setattr(bl, "band_periods",
+                        lambda env, band, vgrid, folder, guess: [period(band, v) for v in vgrid])
+    monkeypatch.setattr(bl, "period_table", lambda env, folder, vgrid, workers=2:
+                        [[period(b, v) for v in vgrid] for b in bl.BANDS])
+    monkeypatch.setattr(bl, "ladder_tau", lambda env, v, folder: 20e-9)
+    monkeypatch.setattr(bl, "bias_startup", lambda env, folder: 1e-6)
+    monkeypatch.setattr(bl, "window_params", window_params)
+    monkeypatch.setattr(bl, "restart_error", lambda env, vctl, rec: (vctl, 10 * PS))
+    monkeypatch.setattr(bl, "pump_currents", lambda env, v, folder: (101e-6, 99e-6))
+    monkeypatch.setattr(bl, "vctl_leak", lambda env, v, folder: 1e-12)
+    monkeypatch.setattr(bl, "pd_charge", pd_charge)
+    monkeypatch.setattr(bl, "netlist_source", lambda env: "schematic")
+    monkeypatch.setattr(bl.lockwin, "lockwin_params", lambda env, folder, records: (
+        {"freq_hz": [400e6, 640e6, 800e6], "tol_early_frac": [0.05] * 3,
+         "tol_late_frac": [0.06] * 3}, []))
+
+
+@pytest.mark.parametrize("which", ["loop", "model"])
+def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, which):
+    """The loop bench's (scope track) and the model bench's parameters: written as JSON and read
+    by the model, the PFD and pump's table taken at every error from -80 to +80 ps with the
+    measured window at 640 MHz; its null +3 ps and gain 100 uA (the segment where the null
+    lies); -43 ps on the DN side's 80 uA: -2.3 - 1.84 = -4.14 fC; the ring's rows kept as
+    measured."""
+    import json
+    import tervane_model as tm
+    calls = []
+    _fake_blocks(monkeypatch, calls)
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    if which == "loop":
+        params, info = bl.measure_loop_blocks(env, tmp_path)
+    else:
+        params, info = bl.measure_blocks(env, tmp_path)
+    p = tm.Params.from_json(json.loads(json.dumps(params)))
+    assert sorted(x for x, _ in calls) == sorted(bl.PD_ERRORS_PS)
+    assert bl.PD_ERRORS_PS[0] == -80.0 and bl.PD_ERRORS_PS[-1] == 80.0
+    assert all(w == (0.31, 0.29) for _, w in calls)
+    assert p.pump_null == pytest.approx(3 * PS, rel=1e-9)
+    assert p.pump_gain == pytest.approx(100e-6, rel=1e-9)
+    assert p.pump_charge(-43 * PS) == pytest.approx(-4.14e-15, rel=1e-9)
+    b = info["band"]
+    assert p.ring_period[b][0] == pytest.approx(1.5625e-9 * (1 + 0.04 * (11 - b))
+                                                * (1 - 0.3 * (p.ring_vctl[0] - 0.85)), rel=1e-12)
