@@ -366,8 +366,12 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
     print("drift_last10_ps = %.4f" % (drift * 1e12))
     print("lock_residual_ps = %.4f" % (measure.residual_pp(e_a, last=10) * 1e12))
     e_mod_a = np.asarray(tm.track(p, band, v_a, float(e_a[0]), len(e_a), F_REF)[0], dtype=float)
-    agree_a, _ = measure.model_agreement(e_mod_a, e_a, e_ss, MIN_STEP_PS * 1e-12)
-    print("settle_model_error_pct = %.3f" % (100.0 * agree_a))
+    try:
+        agree_a, _ = measure.model_agreement(e_mod_a, e_a, e_ss, MIN_STEP_PS * 1e-12)
+        print("settle_model_error_pct = %.3f" % (100.0 * agree_a))
+    except measure.MeasureError as exc:      # the bench fails, the other runs' figures printed
+        log("the model's agreement with the settling run: %s" % exc)
+        status = 1
     log("model (edge-by-edge, blocks' parameters) vs the settling run, ps: "
         + " ".join("%.2f/%.2f" % (a * 1e12, b * 1e12) for a, b in zip(e_mod_a, e_a)))
     if not 0.0 < beta_a < 1.0:

@@ -595,3 +595,76 @@ def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, 
     b = info["band"]
     assert p.ring_period[b][0] == pytest.approx(1.5625e-9 * (1 + 0.04 * (11 - b))
                                                 * (1 - 0.3 * (p.ring_vctl[0] - 0.85)), rel=1e-12)
+
+
+def _loop_waves(e, d=1 * PS, n_cyc=loop.TR_CYC):
+    """Waveforms (t, [ref, fbk, out, win, vctl, idd]) of a loop whose error at reference edge
+    k + 1 is e[k] (s): ring edges j = 1..8 after each injected edge at t_k + d, evenly, the 8th
+    e[k] after the next reference edge; out follows fbk; the window 0.31 T before to 0.29 T after
+    each 8th edge; the ring runs on for 3 periods after the last; every edge 20 ps from 0 to
+    1.8 V."""
+    t_ref = loop.T_START + loop.T_REF * np.arange(n_cyc + 1)
+    rises, win_r, win_f = [], [], []
+    for k in range(n_cyc):
+        per = (loop.T_REF + e[k] - d) / loop.N
+        edges = t_ref[k] + d + per * np.arange(1, loop.N + 1)
+        rises += list(edges)
+        win_r.append(edges[-1] - 0.31 * per)
+        win_f.append(edges[-1] + 0.29 * per)
+    rises += list(edges[-1] + per * np.arange(1, 4))     # the ring runs on past the last edge
+    rises = np.array(rises)
+    falls = rises + np.diff(np.concatenate((rises, [rises[-1] + loop.T_OUT]))) / 2
+
+    def pwl(up, down):
+        pts = sorted([(x - 10 * PS, 0.0) for x in up] + [(x + 10 * PS, 1.8) for x in up]
+                     + [(x - 10 * PS, 1.8) for x in down] + [(x + 10 * PS, 0.0) for x in down])
+        return np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+    sigs = [pwl(t_ref, t_ref + loop.T_REF / 2), pwl(rises, falls), pwl(win_r, win_f)]
+    t = np.unique(np.concatenate([s[0] for s in sigs] + [[0.0, t_ref[-1] + 0.3 * loop.T_REF]]))
+    ref, fbk, win = (np.interp(t, *s) for s in sigs)
+    return t, [ref, fbk, fbk.copy(), win, np.full(t.size, 0.9), np.full(t.size, -2.3e-3)]
+
+
+def test_loop_runs_step_from_the_settled_error(monkeypatch, tmp_path, capsys):
+    """The loop bench after its block runs, every simulation replaced: the model's null -0.6 ps
+    (the example), the settling run settling at +5 ps. The step's preset first aims at the
+    model's null + 50 ps, then, once the settled error is in, at +55 ps; the step run starts
+    there and falls at beta 0.15 towards +5 ps: the step applied +50 ps, the null less the
+    settled error -5.6 ps; the lock run at +5 ps."""
+    import tervane_model as tm
+    p = tm.Params.from_json(Path(__file__).parent / "cases" / "params_example_tt.json")
+    params = p.to_dict()
+    e_ss, beta = 5 * PS, 0.15
+    targets = []
+
+    def settling(env, p_, band, e_first, folder):
+        assert e_first == pytest.approx(p.pump_null + 50 * PS, rel=1e-12)
+        e = e_ss + (e_first - e_ss) * (1 - beta) ** np.arange(120)
+        return e, tm.vctl_for_error(p, band, loop.F_REF, e_first), 120
+
+    def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=8):
+        targets.append(target)
+        return target, target, list(pts or []) + [(target, target)]
+
+    def run_loop(env, band, v0, n_cyc, folder, quiet=False, tail=0.0):
+        e = e_ss + (v0 - e_ss) * (1 - beta) ** np.arange(n_cyc)   # v0 is the preset's target
+        return _loop_waves(np.concatenate(([-3 * PS], e[:-1])))
+    monkeypatch.setattr(loop, "settling", settling)
+    monkeypatch.setattr(loop, "preset", preset)
+    monkeypatch.setattr(loop, "run_loop", run_loop)
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+    status = loop.loop_runs(env, tmp_path, params, 11, tm.lock_vctl(p, 11, loop.F_REF), "test",
+                            0.0)
+    out = capsys.readouterr().out
+    fig = {}
+    for line in out.splitlines():
+        if " = " in line:
+            k, v = line.split(" = ")
+            fig.setdefault(k, float(v))
+    assert targets == pytest.approx([p.pump_null + 50 * PS, e_ss + 50 * PS, e_ss], rel=1e-12)
+    assert fig["step_applied_ps"] == pytest.approx(50.0, abs=1e-3)
+    assert fig["pd_null_less_settled_ps"] == pytest.approx(-5.6, abs=1e-3)
+    assert fig["step_first_error_ps"] == pytest.approx(55.0, abs=1e-3)
+    assert fig["settle_error_ps"] == pytest.approx(5.0, abs=1e-3)
+    assert fig["model_error_pct"] >= 0 and fig["edges_per_ref"] == 8
+    assert status == 0, out
