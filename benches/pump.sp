@@ -4,6 +4,11 @@
 *      mismatch_pct   max over the sweep of |Iup - Idn| / mean(Iup, Idn) * 100
 *      icp_ua         mean over the sweep of (Iup + Idn)/2
 *      pump_power_mw  tv_pump's supply power (op-amp inside), the larger of the two states
+*    then two more sweeps, both switches on (as in the PFD's reset pulse) and both off (as
+*    between pulses, both discharge paths on), for the mirrors' drains in the two states, at
+*    vctl 0.85 V and as the largest step over the sweep:
+*      bu_on_v, bu_off_v, bd_on_v, bd_off_v   bu and bd with their switch on and off (V)
+*      bu_step_mv, bd_step_mv                 max over the sweep of |on - off| (mV)
 * 2) In lock UP and DN are both on for the PFD's reset pulse each reference period: 200 ps
 *    pulses (260 ps at half swing) on both, every 12.5 ns, through 300 ohm with 60 ps edges,
 *    vctl at 0.85 V; the net charge into vctl over the fourth period, as a time at Icp:
@@ -42,6 +47,22 @@ let pwv = (pup + pdn + abs(pup - pdn))/2
 meas dc mismatch_pct max mmv
 meas dc icp_ua avg icv
 meas dc pump_power_mw max pwv
+* both on: upb low, dn high (dc3); both off: upb high, dn low (dc4)
+alter Vupb dc=0
+dc Vctl 0.4 1.3 0.01
+alter Vupb dc=$&vs
+alter Vdn dc=0
+dc Vctl 0.4 1.3 0.01
+let bustep = 1e3*abs(dc3.v(xp.bu) - dc4.v(xp.bu))
+let bdstep = 1e3*abs(dc3.v(xp.bd) - dc4.v(xp.bd))
+let buon = dc3.v(xp.bu)
+let bdon = dc3.v(xp.bd)
+meas dc bu_step_mv max bustep
+meas dc bd_step_mv max bdstep
+meas dc bu_on_v find buon at=0.85
+meas dc bu_off_v find v(xp.bu) at=0.85
+meas dc bd_on_v find bdon at=0.85
+meas dc bd_off_v find v(xp.bd) at=0.85
 * save from 39.5 ns: the fourth period, pulse and tail (the first three settle the nodes)
 tran 2p 52n 39.5n 5p
 let qv = integ(i(vctl))
