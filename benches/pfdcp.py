@@ -22,7 +22,8 @@ ring late), so Q rises with X through the null.
 
 Two runs: COARSE skews, one copy each in one deck; then FINE_POINTS skews inside the pair of
 neighbours whose charges change sign, and the null by linear interpolation inside the finest
-pair that straddles zero. Prints null_ps (signed), gain_ua (the slope dQ/dX there) and vlock_v.
+pair that straddles zero. Prints null_ps (signed), gain_ua (the slope dQ/dX there), vlock_v and
+both_on_ps (how long UP and DN are both on at zero skew: the PFD's reset pulse at its outputs).
 Any failed simulation, a missing or garbled value, charges that never change sign or fall with X,
 or a period that has not settled exits non-zero with no null printed.
 """
@@ -101,6 +102,13 @@ def skew_deck(env, skews_ps, vlock):
         meas.append("meas tran q%db integ i(Vc%d) from=%.3fp to=%.3fp" % (k, k, b, c))
         meas.append('echo "q%d_a $&q%da"' % (k, k))
         meas.append('echo "q%d_b $&q%db"' % (k, k))
+        # the PFD's outputs in the last period (upb falls and rises, dn rises and falls, at half
+        # the supply): the both-on width. upb and dn are the block's labelled inner nets.
+        for name, node, edge in (("upon", "upb", "fall"), ("upoff", "upb", "rise"),
+                                 ("dnon", "dn", "rise"), ("dnoff", "dn", "fall")):
+            meas.append("meas tran %s%d when v(xpc%d.%s)={vdd/2} %s=%d"
+                        % (name, k, k, node, edge, CYCLES))
+            meas.append('echo "%s%d_t $&%s%d"' % (name, k, name, k))
     tstop = (T_EDGE0 + (CYCLES - 0.5) * T_REF) * 1e12 + 10.0
     # The charge integrals are over whole periods: ngspice's integ takes the current
     # between time points, so the step is bounded by TMAX_PS (an edge's charge is resolved)
@@ -141,6 +149,43 @@ def read_charges(log, n):
                 raise NullError("no value for %s" % name)
             out.append(vals[name])
     return qa, qb
+
+
+def read_edges(log, k):
+    """(up_on, up_off, dn_on, dn_off) of copy K, in s, from the echo lines 'upon<k>_t value' ...
+    of an ngspice LOG. A missing, repeated or garbled value raises NullError."""
+    names = ("upon", "upoff", "dnon", "dnoff")
+    keys = ["%s%d_t" % (n, k) for n in names]
+    vals = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0] in keys:
+            if parts[0] in vals:
+                raise NullError("value %s given twice" % parts[0])
+            try:
+                v = float(parts[1])
+            except ValueError:
+                raise NullError("garbled value on '%s'" % line) from None
+            if not math.isfinite(v):
+                raise NullError("non-finite value on '%s'" % line)
+            vals[parts[0]] = v
+    for key in keys:
+        if key not in vals:
+            raise NullError("no value for %s (an output did not switch in the last period)" % key)
+    return tuple(vals[key] for key in keys)
+
+
+def both_on(up_on, up_off, dn_on, dn_off):
+    """The time (s) UP and DN are both on: from the later turn-on to the earlier turn-off. An
+    output that turns off before it turns on, or pulses that do not overlap, raise NullError
+    (the PFD resets only once both are on, so in a period they always overlap)."""
+    if not up_off > up_on or not dn_off > dn_on:
+        raise NullError("an output turns off before it turns on (UP %.4g..%.4g, DN %.4g..%.4g s)"
+                        % (up_on, up_off, dn_on, dn_off))
+    w = min(up_off, dn_off) - max(up_on, dn_on)
+    if not w > 0:
+        raise NullError("UP and DN are never on together (overlap %.4g s)" % w)
+    return w
 
 
 def settled(qa, qb, tol_c=SETTLE_FC * 1e-15):
@@ -193,22 +238,24 @@ def fine_skews(lo, hi, n=FINE_POINTS):
 
 
 def charges_at(env, skews_ps, vlock, folder):
-    """The charge (C) a period at each skew (ps), from the last period of one run; NullError if
+    """(charges, widths): the charge (C) a period at each skew (ps), from the last period of one
+    run, and the both-on width (s) of that period; NullError if
     a copy's last two periods differ by more than SETTLE_FC."""
     # one deck a skew, two at a time: the seven copies in one deck of the extracted block stopped
     # at the window's close with ngspice's "timestep too small", where each alone runs
     def one(k):
         out = spice.run(skew_deck(env, [skews_ps[k]], vlock), Path(folder) / ("s%d" % k), "null")
-        return read_charges(out, 1)
+        return read_charges(out, 1), both_on(*read_edges(out, 0))
     with ThreadPoolExecutor(max_workers=2) as ex:
         got = list(ex.map(one, range(len(skews_ps))))
-    qa = tuple(g[0][0] for g in got)
-    qb = tuple(g[1][0] for g in got)
+    qa = tuple(g[0][0][0] for g in got)
+    qb = tuple(g[0][1][0] for g in got)
+    widths = tuple(g[1] for g in got)
     if not settled(qa, qb):
         worst = max(abs(b - a) for a, b in zip(qa, qb))
         raise NullError("the last two periods' charges differ by up to %.3f fC (at most %g): "
                         "not settled in %d periods" % (worst * 1e15, SETTLE_FC, CYCLES))
-    return qb
+    return qb, widths
 
 
 def log(msg):
@@ -224,12 +271,12 @@ def main():
     if not 0.4 <= vlock <= 1.3:
         raise spice.SimError("lock voltage %.3f V outside the control range 0.4-1.3 V" % vlock)
     folder = Path(env["SIGNOFF_DIR"])
-    q1 = charges_at(env, COARSE_PS, vlock, folder / "coarse")
+    q1, w1 = charges_at(env, COARSE_PS, vlock, folder / "coarse")
     log("coarse skews (ps) and charges a period (fC): "
         + ", ".join("%g %+.3f" % (x, q * 1e15) for x, q in zip(COARSE_PS, q1)))
     i, j = straddle(np.array(COARSE_PS) * 1e-12, q1)
     fine = fine_skews(COARSE_PS[i], COARSE_PS[j])
-    q2 = charges_at(env, fine, vlock, folder / "fine")
+    q2, _ = charges_at(env, fine, vlock, folder / "fine")
     log("fine skews (ps) and charges a period (fC): "
         + ", ".join("%.2f %+.3f" % (x, q * 1e15) for x, q in zip(fine, q2)))
     xs = [COARSE_PS[i]] + fine + [COARSE_PS[j]]
@@ -240,6 +287,11 @@ def main():
     print("null_ps = %.3f" % (null * 1e12))
     print("gain_ua = %.3f" % (gain * 1e6))
     print("vlock_v = %.4f" % vlock)
+    # the both-on width at zero skew (the PFD's reset pulse at its outputs, at half the supply)
+    w0 = w1[COARSE_PS.index(0.0)]
+    log("UP and DN both on for %.1f ps at zero skew (PFD outputs, at half the supply); "
+        "over the coarse skews %.1f..%.1f ps" % (w0 * 1e12, min(w1) * 1e12, max(w1) * 1e12))
+    print("both_on_ps = %.2f" % (w0 * 1e12))
     return 0
 
 

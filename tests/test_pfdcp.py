@@ -125,3 +125,34 @@ def test_deck_reference_first_for_a_positive_skew(tmp_path):
         assert ((a + b) / 2 - mid) % (pfdcp.T_REF / PS) == pytest.approx(0.0, abs=1e-6)
     assert spans[0][1] == spans[1][0]
     assert "Vc1 vc1 0 0.87500" in deck
+
+
+# ---- the both-on width -------------------------------------------------------------------
+
+EDGES = "upon0_t 2.1610e-08\nupoff0_t 2.1810e-08\ndnon0_t 2.1630e-08\ndnoff0_t 2.1820e-08\n"
+
+
+def test_both_on_known_answer_either_output_first():
+    # UP on at 21.610 ns, DN at 21.630; UP off at 21.810, DN at 21.820: both on 180 ps
+    e = pfdcp.read_edges("noise line\n" + EDGES, 0)
+    assert e == (21.61e-9, 21.81e-9, 21.63e-9, 21.82e-9)
+    assert pfdcp.both_on(*e) == pytest.approx(180e-12, abs=1e-15)
+    # the same pulses with UP and DN swapped: the same overlap
+    assert pfdcp.both_on(21.63e-9, 21.82e-9, 21.61e-9, 21.81e-9) == pytest.approx(180e-12, abs=1e-15)
+    # unequal overlaps: DN on late by 100 ps gives 100 ps, not 200 (a swapped edge would)
+    assert pfdcp.both_on(21.61e-9, 21.81e-9, 21.71e-9, 21.91e-9) == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_both_on_bad_edges_fail():
+    with pytest.raises(pfdcp.NullError):
+        pfdcp.both_on(21.81e-9, 21.61e-9, 21.63e-9, 21.82e-9)     # UP off before on
+    with pytest.raises(pfdcp.NullError):
+        pfdcp.both_on(21.0e-9, 21.1e-9, 21.2e-9, 21.3e-9)         # no overlap
+    with pytest.raises(pfdcp.NullError):
+        pfdcp.read_edges(EDGES.replace("dnoff0_t 2.1820e-08\n", ""), 0)   # missing
+    with pytest.raises(pfdcp.NullError):
+        pfdcp.read_edges(EDGES.replace("2.1630e-08", "failed"), 0)       # garbled
+    with pytest.raises(pfdcp.NullError):
+        pfdcp.read_edges(EDGES + "upon0_t 2.2e-08\n", 0)                  # repeated
+    with pytest.raises(pfdcp.NullError):
+        pfdcp.read_edges(EDGES, 1)                                        # another copy's
