@@ -116,7 +116,7 @@ lay::mos XTU2P $P 5 0.15 1 vss upbi u2
 lay::mos XID0N $N 0.65 0.15 1 dn d1 vss
 lay::mos XID0P $P 1.6 0.15 1 dn d1 vdd
 lay::mos XID1N $N 2 0.15 1 d1 d2 vss
-lay::mos XID1P $P 3.2 0.15 1 d1 d2 vdd
+lay::mos XID1P $P 3.25 0.15 1 d1 d2 vdd
 lay::mos XID2N $N 2 0.15 1 d2 dnbi vss
 lay::mos XID2P $P 5 0.15 1 d2 dnbi vdd
 lay::mos XTD2N $N 2 0.15 1 vdd dni d2

@@ -30,8 +30,8 @@
 *   run all the time, through switch or discharge path, plus replica, references, op-amps.
 * Short pulses (tv_pfd driving, into tv_loopcap): a unit of phase error gives 86 % of Icp at tt
 *   (83 % ff_cold, 89 % ss_hot). The null of the PFD and pump (null bench, schematic) is set by
-*   the switch gates' timing, not by the both-on width: -3.29 ps at tt, -1.98 ss_hot, +4.59 ff_cold
-*   (the discharge node vdis and the DN driver's sizes below).
+*   the switch gates' timing, not by the both-on width: +0.27 ps at tt, -7.58 ss_hot, +8.18
+*   ff_cold on the drawn block (the discharge node vdis and the DN driver's sizes below).
 * The PFD sees one small inverter on upb and on dn (about 3 fF each, equal).
 .subckt tv_pump vdd vss upb dn en ib_cp ib_op vctl
 * ---- logic: enable and the switch drives (static CMOS, no DC current) ----
@@ -53,10 +53,11 @@ XTU2P upbi vss u2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 XID0N d1 dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XID0P d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XID1N d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* XID1P 3.2 (UP's XIU1P 5): DN's switch turns on later by this stage's slower rise, which
-* centres the null over the three corners once SWN is 14 um (the null bench on the schematic,
-* with vdis: -3.29 / -1.98 / +4.59 ps at tt / ss_hot / ff_cold; 3.35 um gave +1.12 / +3.17 / +8.69)
-XID1P d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* XID1P 3.25 (UP's XIU1P 5): DN's switch turns on later by this stage's slower rise, which
+* centres the null over the three corners once SWN is 14 um. Null bench, tt / ss_hot / ff_cold:
+* on the drawn block +0.27 / -7.58 / +8.18 ps (3.2 um: -1.45 / -9.70 / +6.69); on the schematic
+* at 3.2 um -3.29 / -1.98 / +4.59 ps (3.35 um: +1.12 / +3.17 / +8.69). About 27 ps a um.
+XID1P d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 ad=0.943 as=0.943 pd=7.08 ps=7.08
 XID2N dnbi d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XID2P dnbi d2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XTD2N dni vdd d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
