@@ -144,8 +144,10 @@ decks are the pump note's single-purpose decks on signoff's corner models (not k
     1.7 % at tt at vctl 1.3 V. Cause: headroom (the narrower cascode and switch take more of the
     0.41 V). Fix: kept at 30/0.3 and 15/0.3.
 
-13. **tv_pump null spread over corners (open):** the switch widths move the ss_hot and ff_cold nulls
-    together, so they centre one corner at a time (now +11.5 ps ff_cold, -5.5 ps ss_hot). Not fixed.
+13. **tv_pump null spread over corners:** the switch widths move the ss_hot and ff_cold nulls
+    together, so they centre one corner at a time (+11.5 ps ff_cold, -5.5 ps ss_hot then). Cause
+    and fix in "The null over corners: the switch drivers, the discharge node, the redrawn block":
+    the drivers' timing sets it; the DN switch at 14 um narrows the spread and XID1P centres it.
 
 ## Line and mux
 
@@ -1029,6 +1031,124 @@ Not covered by these notes' figures: the null bench drives ref, fb and win from 
 300 ohm (not the mux's own outputs) and holds vctl with an ideal source; the loop bench drives the
 drawn block from the mux and loads it with the loop capacitor, and its figures are the ones the
 rows judge. `make layout`'s 3 s is on this 8-core machine with other benches running.
+
+## The null over corners: the switch drivers, the discharge node, the redrawn block
+
+Design review U1-U3 and U10. The figures below are the null bench's (`signoff sim` of the block's
+configuration, one corner a run) on the schematic (a scratch copy of `signoff/pfdcp.toml` with no
+layout key) or on the extracted block, and a scratch probe deck (one copy of tv_pfdcp as the null
+bench drives it, zero skew, with ammeters in the UP and DN cascodes' drains; not kept) on the
+schematic. "Charge" is the net charge on vctl a reference period at zero skew (> 0: UP gives
+more); at a slope of 80-110 uA, 1 fC is 9-12 ps of null.
+
+**What sets the null (probe, schematic, commit 029fa00's sizes).** Not the both-on width: at
+each corner the charge stays put while the PFD's reset pulse is lengthened or shortened:
+
+| reset delay | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| as drawn (both on 202 / 273 / 155 ps) | -0.09 fC | +0.30 fC | -1.79 fC |
+| 25 fF on rd1 (381 / 469 / 282 ps) | -0.01 | +0.20 | -1.69 |
+| delay inverter x2.4 (189 / 243 / 148 ps) | -0.04 | +0.42 | -1.76 |
+
+What moves with the corner is the switch gates' timing: at half the supply the UP switch's gate
+(upbi) is low for 147 / 207 / 289 ps and the DN switch's (dni) high for 169 / 208 / 272 ps
+(ff_cold / tt / ss_hot): the two chains are the same circuit carrying pulses of opposite sense,
+so each stage's rise-fall difference widens one and narrows the other, and that difference
+follows the P/N strength ratio over the corners. The charge follows it (DN 22 ps longer at
+ff_cold: DN wins by 1.8 fC). The design review's U2 (the imbalance integrated over the both-on
+time) does not hold at a fixed corner; its corner spread does, through the drivers.
+
+**Sweeps (probe, schematic, charge at tt / ss_hot / ff_cold, fC).** One width at a time from
+the sizes of commit 029fa00 (-0.09 / +0.30 / -1.79):
+
+| change | tt | ss_hot | ff_cold | ff_cold - tt |
+|---|---|---|---|---|
+| SWN 7 -> 5 | +1.31 | +2.15 | -0.37 | -1.67 |
+| SWN 7 -> 9 | -0.94 | -0.92 | -2.22 | -1.27 |
+| SW 6 -> 4 | -3.89 | -3.85 | -5.22 | -1.34 |
+| SW 6 -> 8 | +2.37 | +3.01 | +0.40 | -1.97 |
+| MN2 15 -> 20 | -3.84 | -4.03 | -5.29 | -1.46 |
+| MP2 30 -> 40 | +2.34 | +3.26 | +0.25 | -2.09 |
+| SWD 6 -> 4 | +2.86 | +3.14 | +1.09 | -1.77 |
+| SWND 7 -> 5 | -0.37 | -0.15 | -2.12 | -1.74 |
+| XID0P 1.6 -> 2.0 | +0.88 | +1.28 | -0.77 | -1.65 |
+| XID1P 5 -> 4 | +1.19 | +1.55 | -0.50 | -1.69 |
+| SWN and SWNX 14, XID1P 3.5 | +0.54 | +0.20 | -0.43 | -0.97 |
+
+Only the DN switch's width narrows the spread (ff_cold against tt 1.70 fC at 7 um, 0.97 at
+14 um, with the replica's SWNX kept equal to it); the DN chain's second inverter (XID1P) then
+moves all three corners together, about 27 ps of null a um. Kept: SWN and SWNX 14 um (drawn as
+two 7 um devices side by side, gates strapped), XID1P centred on the null bench.
+
+**The discharge node (U3).** Both discharge cascodes now drain into vdis, held at vctl by a
+follower (a second tv_pump_opamp, its 10 uA from a copy of MN1R, 0.8 pF on vdis). The null bench
+at tt with vctl held at 0.5 / 0.9 / 1.2 V (schematic, SWN 14, XID1P 3.35): into the rails
+-13.59 / -2.78 / +4.61 ps (18.2 ps over the range); into vdis +4.43 / +0.91 / -1.26 ps (5.7 ps).
+The pump bench now prints bu and bd with both switches on and both off (tt): into the rails bu
+moved up to 15.0 mV and bd 9.4 mV over 0.4-1.3 V; into vdis 0.33 and 5.3 mV. vdis moves 5 mV
+peak to peak in a period and sits 4 mV under vctl (probe, ss_hot and ff_cold). The follower adds
+0.14 mW at tt (pump bench: 0.86 -> 1.00 mW). The pump's 30-seed mismatch is unchanged (1.27 /
+1.72 / 1.07 % worst at tt / ss_hot / ff_cold).
+
+**The block redrawn (U1, U10).** `layout/tv_pfdcp.tcl` now places every device and writes every
+wire of this block; `layout/draw.tcl` keeps only small helpers (a device from the kit's
+generator, a row with its tap strips, a written track with its stubs, a spine, a strap, a port,
+the route report): no track assignment, packing or slot search. Floorplan, bottom to top:
+capacitors and resistors; the replica amplifier with the follower beside it (one procedure
+called twice); the references; the DN mirror (two rows, A B / B A); the DN cascodes and switches;
+the DN half of the PFD with the DN drivers; then, as its image about the axis, the UP half with
+the UP drivers, the UP switches and cascodes, the UP mirror (two rows), the P references and
+CDIS. Each driver row faces its switch row across one channel. `make layout`: no Magic DRC error;
+`signoff run signoff/pfdcp.toml --only drc,lvs`: DRC clean, LVS match. Area 38,159 um2 (54,910
+before), 2,578 fF of extracted wiring with the follower (2,272). Routes: upb / dn 39.76 / 39.88 um
+(102.16 / 102.30), the dummies 39.88 / 39.76, switch gates upbi / up / dni / dnbi 13.49 / 13.49 /
+13.89 / 11.49 um (200-225), cu / cd 6.65 / 9.35 um; bu / bd 185.6 / 132.9 um (each reaches the
+drains of both common-centroid rows), each between a vdd and a vss track.
+
+**On the extraction (null bench, tt / ss_hot / ff_cold):**
+
+| layout and sizes | null (ps) | both on (ps) |
+|---|---|---|
+| before (commit 029fa00) | +15.16 / -15.34 / +52.02 | - |
+| redrawn, XID1P 3.2 (schematic -3.29 / -1.98 / +4.59) | -1.45 / -9.70 / +6.69 | - |
+| redrawn, XID1P 3.25 (kept) | +0.27 / -7.58 / +8.18 | 403.6 / 474.4 / 347.3 |
+| the reset's NOR and inverters about x2 (withdrawn) | +1.69 / -7.62 / +13.60 | 350.4 / 392.2 / 279.1 |
+
+Met on the way (each fixed before the kept layout):
+
+1. **vdd and vss shorted on the first LVS.** The amplifier's procedure placed its rows at
+   heights left over from an earlier stack of channels, so its tap stubs landed on the vdd track.
+   Fix: its rows are written relative to its own lowest channel.
+2. **Metal-3 minimum area (met3.6, 880 errors).** The via2/via3 landing at each falling stub is
+   0.11 um2. Fix: a 0.34 x 0.74 um metal-3 landing at each.
+3. **met4.2 at the capacitors' top-plate tab.** The tab stopped 0.19 um above the stub's via.
+   Fix: the tab runs down to the stub.
+4. **`make layout` counted 102 errors in the generated transistor cells.** Loading the top cell
+   a second time made Magic check each generated cell alone (its gate pads' metal 1 under minimum
+   area). Fix: the top cell is loaded once.
+5. **SWN at 14 um.** A two-finger device at L = 0.15 from the kit's generator puts one gate pad
+   below the diffusion; each is drawn as two 7 um devices, gates strapped (before the strap, dni
+   was 17.6 um).
+6. **Switch gates 14.2 um with six tracks in the switch channels.** en and d1 moved to the top
+   track and nd2/td to the cascode-gate track: 13.5 um.
+7. **The follower's space.** The first amplifier's wires crossed it on the follower's track
+   heights. Fix: vx, vctl and a join their spines on tracks of their own; vdis has its own tracks
+   and spine, so the vdd and vss tracks that shield bu and bd stay.
+8. **One tap strip bridged a written 20 um gap** (enable inverter to XPD1). Fix: a written gap
+   ends a run of taps.
+9. **The probe's runs at three corners at once read each other's decks** (one deck file a
+   variant, not a corner): charges of the wrong corner's vctl. Fix: a deck a corner; the sweeps
+   above are from the fixed probe.
+10. **The reset chain made faster to shorten the both-on pulse** (NOR's PMOS 2 -> 3 um, the delay
+    inverters x2.4 and x1.33): the pulse fell 13-20 %, but the ff_cold null moved +5.4 ps to
+    +13.60 ps (table above). Withdrawn.
+
+Open: the both-on pulse on the drawn block is 348-474 ps (202 ps at tt on the schematic): the
+reset path's wiring (both 7.2 fF, rd1 6.2 fF, rst 10.5 fF, yu and yd 19.5 fF, extracted). At
+800 MHz the window closes 0.28 T = 354 ps after the edges, before the reset at tt and ss_hot;
+the window's close then ends the pulse (win low holds both halves off), as designed for a late
+edge, and the null does not follow the pulse's width (table above), but the pump's noise does.
+The old layout's substrate ring round the pump is not in the redrawn block.
 
 ## The drawn PFD and pump as one block (tv_pfdcp) in the sign-off and the benches
 
