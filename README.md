@@ -132,7 +132,7 @@ rows in `signoff/tervane.toml` and `signoff/pfdcp.toml`. Only a run whose last l
 | `rtl/` | the logic, SystemVerilog, one module a file (`tv_logic` top) |
 | `flow/` | the logic's flow: `run.sh` (the kit's stock OpenROAD flow, sky130hd), `config.mk`, `constraint.sdc`, the flow's hooks |
 | `tb/` | the cocotb bench of the logic around the model, the Icarus reset test, the cold-start runner |
-| `layout/` | the drawn PFD and pump: `tv_pfdcp.tcl` (the block: devices, rows, matching) and `draw.tcl` (its drawing procedures: rows, channels, spines, from the kit's device generators and vias); the GDS is built under `build/layout`, never committed |
+| `layout/` | the drawn PFD and pump: `tv_pfdcp.tcl` (the block: its devices, their placement and every wire written out, matching) and `draw.tcl` (small helpers: a device from the kit's generator, a row with its tap strips, a written track with its stubs, a spine, a strap, a port, the route report); the GDS is built under `build/layout`, never committed |
 | `signoff/` | the sign-off configurations (`tervane.toml`, kind models: the loop and its blocks; `pfdcp.toml`, kind analog: the drawn PFD and pump), the locked rows, the pending list |
 | `tests/` | pytest tests of the measurements, the model and the logic bench's reading; `tests/cases/` inputs written here; `tests/faults/` the planted faults |
 | `scripts/` | generators: the ladder's netlist, the logic's example corner parameters, the plots, the datasheet, the sweeps and their reports, the time table of a sign-off run; the crossings driver (`make crossings`) |
