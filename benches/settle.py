@@ -137,9 +137,10 @@ Vss vss 0 0
 * the reference at the mux's input: ideal, 50 ps edges, crossing vdd/2 at {tc_ns:.4f} ns + k T_ref
 Vref ref vss pulse(0 {{vdd}} {t0}n {edge}p {edge}p {th}p {tref}n)
 {statics}
-* the behavioural ring and divider: period of the band, phase since the last injection
-Bper per vss V = {pwl}
-Bph ph vss V = (time - ({tc:.6e} + floor((time - {tc:.6e} - {sw:.6e}) / {tref_s:.6e}) * {tref_s:.6e}) - ({d:.6e})) / v(per)
+* the behavioural ring and divider: the phase since the last injection, in periods of the band
+* at the present vctl (the period inside the phase's expression, not a node of its own: as a node
+* its Newton iterate ran off to 1e283 at a window's close at ff_cold, 'out of range for ^')
+Bph ph vss V = (time - ({tc:.6e} + floor((time - {tc:.6e} - {sw:.6e}) / {tref_s:.6e}) * {tref_s:.6e}) - ({d:.6e})) / {pwl}
 Bfbk fbk vss V = {{vdd}} / 2 * (1 + tanh({k} * sin(2 * pi * v(ph))))
 Bwin win vss V = {{vdd}} * (0.5 * (1 + tanh((v(ph) - {n} + {wo:.5f}) / {w})) + 0.5 * (1 - tanh((v(ph) - {wc:.5f}) / {w})))
 * tv_mdll's cells around vctl and their wire loads
