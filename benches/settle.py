@@ -184,7 +184,10 @@ def run_settle(env, p, band, v0, n_cyc, folder):
     deck = settle_deck(env, band, v0, n_cyc, lambda v: tm.ring_period(p, band, v),
                        p.inject_path, open_frac, close_frac)
     t_sim = time.time()
-    blocks.run(deck, folder, "settle")
+    # ngspice's default solver: with KLU this deck stopped ("timestep too small" at the
+    # behavioural ring's nodes, 1.7-2.4 ns in, ss_hot) once the drawn block carried its
+    # discharge follower; the default solver ran it through (loop bench at ss_hot, 864 s)
+    blocks.run(deck, folder, "settle", klu=False)
     blocks.log("settling run, %d reference cycles: %.0f s of wall time"
                % (n_cyc, time.time() - t_sim))
     t, vecs = spice.read_wrdata(Path(folder) / "settle.dat", 4)
