@@ -4,8 +4,9 @@ Each finding of the design review of the architecture (R1-R10), of its second ro
 the review of the first milestone (T1-T7) and of the third (U1-U10), with the test or run that
 guards it, the corners it runs at, and its status. Figures of the R, S and T rows are from the
 run each status names (schematic unless it says model or extracted); those of the U rows from
-the fresh-clone CI runs of commits 91e32c5 and 33ab27d (the same figures) (`signoff run` of both configurations; the PFD and pump
-extracted, the rest schematic). A row of the specification named here is judged by signoff;
+the run each names (U6-U9: the fresh-clone CI runs of commits 91e32c5 and 33ab27d, the same
+figures; U1-U5 and U10: the runs of the redrawn block each row names), the PFD and pump
+extracted, the rest schematic. A row of the specification named here is judged by signoff;
 "listed" means the item stands in `signoff/pending` with its reason.
 
 | finding | guarded by | corner | status |
@@ -33,13 +34,13 @@ extracted, the rest schematic). A row of the specification named here is judged 
 | T5 folders hide the architecture | the architecture's section 6 folders: `benches/` (command benches, runner, measurements), `model/tervane_model/` (numpy and scipy only), one `doc/` | - | done; to be read at the next review |
 | T6 the main command needs numpy on the machine | make's Python targets make `build/venv` first (numpy, scipy, matplotlib, pytest, cocotb) and put it first on PATH | - | done: `make loop` from a fresh clone with an empty HOME makes its environment first |
 | T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step and ten from the settled error | every corner | fixed: settled at every corner (55 / 76 / 50 cycles, drift -0.005 / -0.019 / -0.063 ps, residual 0.003 / 0.019 / 0.049 ps, tt / ss_hot / ff_cold, schematic). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |
-| U1 drivers about 200 um from the switches | the layout script prints the switch-gate routes; row `pfdcp_null` on the extraction (signoff/pfdcp.toml) | tt, ss_hot, ff_cold | open, listed: not redrawn; the null +15.16 / -15.34 / +52.02 ps against +-10 (extracted) |
-| U2 both-on pulse changes over the corners | the null bench prints the both-on width; a sweep of the reset delay at one corner | - | open, listed under `pfdcp_null`: not built |
-| U3 discharge paths to the opposite rails | the pump bench prints bu and bd in both switch states; the null at 0.5, 0.9 and 1.2 V at one corner | - | open, listed under `pfdcp_null`: not built |
-| U4 the model's PFD and pump from a deck unlike the loop | row `model_agreement` at the three corners (the charge table of the block against phase error, with the loop's window) | tt, ss_hot, ff_cold | open, listed: 3.00 % at tt, 42.96 % at ss_hot (missed), 5.87 % printed at ff_cold where the loop bench stops; the model still takes three pulsed runs |
-| U5 the loop bench's step is absolute | the loop bench prints the applied step; a measurement test with a negative step | tt, ss_hot, ff_cold | open: the step run still starts 50 ps from zero (51.99 / 49.90 / 49.54 ps) and the agreement is divided by the signed 50 ps; at ff_cold the loop settles at +51.81 ps and the bench stops ("the correction's sign is wrong"), listed |
+| U1 drivers about 200 um from the switches | the layout script prints the routes of upb, dn, the dummies, the switch gates (upbi, up, dni, dnbi), cu, cd, bu and bd; row `pfdcp_null` on the extraction (signoff/pfdcp.toml) | tt, ss_hot, ff_cold | fixed: the drivers face the switches across one channel; switch gates 13.49 / 13.49 / 13.89 / 11.49 um (200-225 before), upb / dn 39.76 / 39.88 um (102.16 / 102.30); null +0.27 / -7.58 / +8.18 (tt / ss_hot / ff_cold; `signoff sim signoff/pfdcp.toml pfdcp` on commit 91a0737) ps (extracted; +15.16 / -15.34 / +52.02 before); the PFD left at its sizes, the DN driver re-sized on the extraction (design notes, "The null over corners") |
+| U2 both-on pulse changes over the corners | the null bench prints the both-on width (both_on_ps); the reset delay swept at three corners (probe deck, schematic; design notes, "The null over corners") | tt, ss_hot, ff_cold | analysed: at a fixed corner the null does not follow the both-on width (202-381 ps at tt moved the charge by 0.08 fC); the switch drivers' pulse widths set it and its spread, fixed by the DN switch at 14 um and the DN chain's XID1P. Open: the both-on pulse on the drawn block is 404 / 474 / 347 (tt / ss_hot / ff_cold, the same runs) ps, longer than the window's 354 ps at 800 MHz at tt and ss_hot (the window's close ends it); a faster reset moved the ff_cold null to +13.60 ps, withdrawn |
+| U3 discharge paths to the opposite rails | the pump bench prints bu and bd with both switches on and both off (bu_step_mv, bd_step_mv); the null at 0.5, 0.9 and 1.2 V at tt (design notes) | pump bench every corner; null sweep tt | fixed: both discharge paths into vdis, held at vctl by a follower; bu / bd move 0.33 / 5.3 mV at most over 0.4-1.3 V (15.0 / 9.4 mV into the rails), the null over 0.5-1.2 V moves 5.7 ps (18.2 ps into the rails) (tt, schematic) |
+| U4 the model's PFD and pump from a deck unlike the loop | the model bench measures the block's charge a period over -80..+80 ps with the loop's window into the loop capacitor (a table the model interpolates); the model and loop benches print the model's null less the settled error (pd_null_less_settled_ps); row `model_agreement` | tt, ss_hot, ff_cold | fixed: the model's null less the transistor loop's settled error -0.67 ps at ss_hot and -7.57 ps at ff_cold; `model_agreement` 19.06 % at ss_hot (42.96 % before) and 16.37 % at ff_cold (bench stopped before), met, the ss_hot margin thin (loop bench, `signoff sim` at each corner on the tree of commit 371ab65, PFD and pump extracted) |
+| U5 the loop bench's step is absolute | the step run starts 50 ps from the settled error; the agreement is the largest difference over the step applied, printed (step_applied_ps); measurement tests with a negative step | tt, ss_hot, ff_cold | fixed: the step run starts 50 ps from the settled error (-5.79 / +15.63 ps at ss_hot / ff_cold): applied steps 49.42 / 50.00 ps, correction of the right sign, the loop bench runs through at ff_cold (the same runs) |
 | U6 the datasheet contradicts the README | scripts/gen_datasheet.py reads a stopped corner's figures from its bench's log, marks them "(bench stopped)", and says what is drawn (tests/test_datasheet.py on tests/cases/datasheet_run_stopped, with the loop bench stopped at ff_cold); the README's table is written by the same script (--readme) | tt, ss_hot, ff_cold | fixed: the datasheet and README's table of the run of 33ab27d give spo, spur, the lock times, edge_count, lock_corners, model_agreement and the loop gains at tt and ss_hot, ff_cold marked stopped; the status names tv_pfdcp as drawn |
 | U7 CI two to three times its aim | the time table (scripts/time_table.py, doc/ci-time.md; every ngspice run's own time beside its log); `.ci/run` prints its wall and CPU time; the cuts, each with what it moved (design notes, "CI time") | - | cut: 30 min 26 s and 209 min 42 s of CPU on 8 cores (commit 33ab27d; 33 min 34 s and 231 min 12 s for 91e32c5; 75 min 16 s and about 450 before, commit 468cbc4); every row, corner, seed run and fault still runs; over the 30-minute aim: listed (`ci_time`) |
 | U8 the front documents are hard to read | the README as what, diagram, run, table (from line 30), use, where to read more; the pending rows that follow from the null name it in one line with their own figures; runs described by what ran | - | done; to be read at the next review |
 | U9 the main command fails on a fresh clone | every make target that simulates the drawn block draws its layout first; tests/test_make.py (`make -n` of each such target in a clean tree, the layout step before signoff); `make loop` from a fresh clone with an empty HOME | tt | fixed: `make loop` ran through on a fresh clone of 893b2e5 with an empty HOME in 10 min 27 s (design notes, "The fresh-clone CI run of 91e32c5") |
-| U10 the layout script a general channel router | read at the next review; DRC, LVS and the null on the extraction | - | open: `layout/draw.tcl` stands (the block not redrawn; see U1) |
+| U10 the layout script a general channel router | read at the next review; DRC, LVS and the null on the extraction | - | fixed: `layout/tv_pfdcp.tcl` places every device and writes every wire of the block (480 lines); `layout/draw.tcl` keeps only small helpers (303 lines, 827 before): no track assignment, packing or slot search; DRC clean, LVS match (`signoff run signoff/pfdcp.toml --only drc,lvs` on commit 91a0737) |
