@@ -1150,6 +1150,46 @@ the window's close then ends the pulse (win low holds both halves off), as desig
 edge, and the null does not follow the pulse's width (table above), but the pump's noise does.
 The old layout's substrate ring round the pump is not in the redrawn block.
 
+## The loop on the redrawn block
+
+Runs of the loop and model benches on the redrawn block with the vdis follower and the DN
+driver's sizes (`signoff sim signoff/tervane.toml BENCH --corner C`, one bench at a time beside
+one other, 3-4 ngspice processes, on the tree of commit 371ab65; PFD and pump extracted, the
+rest schematic). The step run now starts 50 ps from the settling run's settled error and the
+agreement is over the step applied; the model takes the block's charge table (design review U4,
+U5).
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| spo (ps, at most 20) | 11.14 | 16.29 |
+| spur (dBc, at most -35; stretch -40) | -43.21 | -39.50 (stretch missed) |
+| lock residual (ps) | 0.0057 | 0.0031 |
+| edges a cycle | 8 | 8 |
+| model_agreement (%, at most 20) | 19.06 | 16.37 |
+| settled error (ps) | -5.79 | +15.63 |
+| model's null less settled error (ps) | -0.67 | -7.57 |
+| step applied (ps) | 49.42 | 50.00 |
+| beta: blocks / step run | 0.119 / 0.188 | 0.179 / 0.163 |
+| power (mW) | 3.39 | 5.86 |
+| wall time (s) | 864 | 907 |
+
+The model bench at ff_cold (the same tree): lock times 13.094 / 20.850 / 9.545 us at 80 / 50 /
+100 MHz, bandwidth 2.306 MHz, beta 0.0932-0.5485, the block's null +8.07 ps from its charge
+table (443 s). Before the redraw the loop bench stopped at ff_cold and the model's cold starts
+there did not lock.
+
+Met on the way:
+
+1. **The settling run stopped at ss_hot and ff_cold** ("timestep too small" at the behavioural
+   ring's node per, 1.67 ns in, after "out of range for ^" in the phase's expression), on the
+   redrawn block with its follower. Cause: ngspice's KLU solver on this deck: the same deck on
+   the default solver ran through, and with the ring's period clamped it still stopped under KLU
+   (at 2.44 ns, node win). Fix: the settling run on the default solver (the ring's period also
+   moved inside the phase's expression); the ss_hot loop bench then ran through in 864 s.
+
+The ss_hot agreement (19.06 % of 20) is thin: the blocks' beta (0.119) is under the step run's
+(0.188) there; the step run's first cycles follow the block's edges more than its table says.
+
 ## The drawn PFD and pump as one block (tv_pfdcp) in the sign-off and the benches
 
 The PFD and the pump become one drawn block, `tv_pfdcp`, a listed leaf of the loop's
