@@ -1150,6 +1150,39 @@ the window's close then ends the pulse (win low holds both halves off), as desig
 edge, and the null does not follow the pulse's width (table above), but the pump's noise does.
 The old layout's substrate ring round the pump is not in the redrawn block.
 
+## The PFD and pump as a charge table; the step from the settled error
+
+Design review U4 and U5. The model bench's PFD-and-pump deck now sends the loop's own timing:
+ref_pd X before fbk's edge and fb_pd with it, both cut at the window's close, the window the
+bench measured at 640 MHz; the charge a period into tv_loopcap at X = -80..+80 ps every 20 ps
+is a table the model interpolates (tervane_model 0.4.0, `ChargeTable`: linear inside, each
+side's end slope outside; gain and null from the segment holding the null). The loop bench
+starts its step run 50 ps from the settling run's settled error, and its agreement is the
+largest difference over the step applied (`measure.model_agreement`, which fails on a step
+under 25 ps). Figures: "The loop on the redrawn block" below; at tt the model bench (benches of
+commit 04c4bfc, layout 7321d6c) gave the block's null -1.89 ps from its table, gain 92.5 uA,
+bandwidth 2.0669 MHz, every row met (616 s).
+
+Met on the way:
+
+1. **The table's charge not settled at +80 ps** (tt, 0.055 fC between the last two periods
+   against 0.05). The block settles slowly from the run's start (0.055, 0.025, 0.013 fC a
+   period; with vctl held by a source 0.021, 0.012, 0.011: the block, not vctl). Fix: five
+   periods, the fifth's charge.
+2. **"ChargeTable is not JSON serializable" after a whole 15-minute run.** In the blocks'
+   measurement the charge table's variable took the name of the ring's period table. Fix:
+   renamed; a test of both block measurements with every simulation replaced.
+3. **The settling run's behavioural ring ran off** ("out of range for ^" in the phase, "trouble
+   with node per"; ff_cold at 27.41 ns at a window's close, ss_hot at 1.67 ns): see the next
+   section's first note (the ring's period moved inside the phase's expression, and the deck on
+   the default solver).
+
+Open: at ff_cold the table's null is 7.6 ps from the settled error (-0.7 at ss_hot); the mux's
+PFD gates, not in the table's deck, are one candidate. In the step runs the transistor loop
+corrects faster in its first cycles than the model (ss_hot: 43.6, 36.0, 26.5 ps against the
+model's 37.6, 32.3), as the settling run does on the same ring table: the loop's charge likely
+exceeds the table's there (not confirmed).
+
 ## The loop on the redrawn block
 
 Runs of the loop and model benches on the redrawn block with the vdis follower and the DN

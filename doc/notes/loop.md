@@ -10,8 +10,8 @@ The model bench measures every parameter below (measure_blocks). The loop bench 
 runs and the model's tracking of them take (measure_loop_blocks, a parameters file of scope
 "track"): the ladder's taps, the ring's rows of the bands the search visits for 640 MHz (each
 when the search first asks for it, BandRows), the loop capacitor, and at the operating point the
-window and injection path at 640 MHz, the pump's currents, the leakage and the PFD and pump at
-three skews; no lock window, window at 400 and 800 MHz, ladder settling or bias start-up. Its
+window and injection path at 640 MHz, the pump's currents, the leakage and the PFD and pump's
+the charge table; no lock window, window at 400 and 800 MHz, ladder settling or bias start-up. Its
 window run also gives the restart cycle's offset for the first preset try (design notes, "CI
 time").
 
@@ -22,7 +22,7 @@ time").
 | ring.period_s | the ring as tv_mdll builds it: every instance of tv_mdll except the control-voltage cells (tv_bias, tv_pump, tv_pump_opamp, tv_loopcap, tv_vcinit), with tv_mdll's own wire loads, so the line drives the divider, the PFD gates, the lock window, the divider's reset gate and the output buffer (into a kit clkbuf_16 and 50 fF) that it drives in the loop; read from spice/tv_mdll.spice by port and net names, never by position. vctl from a source, stepped through the grid in one run a band; the force flop preset and the reference's rise restart ring and divider as align does, the reference then held high. Per point: skip 1 period after the step, mean of the next 2. |
 | ring.vctl_v | 5 points evenly over min(0.4 V, tap 0) .. max(1.3 V, tap 63): the control range and the ladder's reach (0.4-1.3636 V at ff_cold). 0.4 and 0.625 V bound the tuning curve's foot at tt. |
 | pump.icp_a | tv_pump fed by tv_bias, DC, UP on in one copy and DN on in another, vctl held at the 640 MHz operating point: (I_up + I_dn) / 2 |
-| pump.gain_a, null_s | tv_pfd driving tv_pump into tv_loopcap at that vctl, window and inputs from 300 ohm sources with 50 ps edges, the reference preceding by -60, 0 and +60 ps; the change of vctl over the last 3 of 5 reference periods gives the charge a period; a least-squares line Q = G (x - e0) |
+| pump.table_error_s, table_charge_c (and gain_a, null_s from them) | the drawn tv_pfdcp with tv_bias into tv_loopcap (through a 0 V source; vctl floats from the operating point), once a reference period: win opens and closes at the window the bench measured at 640 MHz around fbk's edge, fb_pd rises with fbk and ref_pd X before it, both cut at the close; 50 ps edges behind 300 ohm; X = -80..+80 ps every 20 ps; the charge of the fifth of 5 periods (fourth and fifth within 0.05 fC). The model interpolates it linearly, end slopes outside; gain and null are the slope and zero of the segment holding the null |
 | pump.leak_a | DC at that vctl: bias on, pump disabled (en low, switches off), ladder disabled (en low), loop capacitor; the current drawn off vctl (positive = discharging). A transient drift of pA on pF would sit under the solver's tolerance, so the drift in the loop is leak / C. |
 | cap_f | tv_loopcap, 1 MHz AC |
 | ladder.v_tap_v | tv_vcinit, en high, one operating point a code, 64 codes in one run |
