@@ -11,7 +11,7 @@ runs and the model's tracking of them take (measure_loop_blocks, a parameters fi
 "track"): the ladder's taps, the ring's rows of the bands the search visits for 640 MHz (each
 when the search first asks for it, BandRows), the loop capacitor, and at the operating point the
 window and injection path at 640 MHz, the pump's currents, the leakage and the PFD and pump's
-the charge table; no lock window, window at 400 and 800 MHz, ladder settling or bias start-up. Its
+charge table; no lock window, window at 400 and 800 MHz, ladder settling or bias start-up. Its
 window run also gives the restart cycle's offset for the first preset try (design notes, "CI
 time").
 
