@@ -22,13 +22,11 @@ worst corner and its margin are those of the corners where the bench ran to its 
 
 {{ROWS}}
 
-Thinnest margins in {{RUN}}: the window's path difference at ff_cold (2.76 of 3 ps) and its
-closing at ss_hot (0.320 of 0.35 T); the logic's hold slack (0.092 ns); the stretch range margin
-at the bottom at ff_cold (351.5 of 360 MHz); spo at tt (13.58 of 20 ps). Missed: the model's
-agreement at ss_hot (42.96 % against 20) and, at ff_cold, every row of the loop and model benches,
-whose benches stop there (their figures are printed as "(bench stopped)"): each follows from the
-drawn PFD and pump's null (+52.02 ps at ff_cold against +-10; `signoff/pending`). The stretch row
-on supply ripple is missed: the ring's period follows vdd (-1.57 ps/mV; the supply note).
+Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.06 of 20 %), the window's path
+difference and closing (the table), the logic's hold slack (0.092 ns), spo at ff_cold (16.29 of
+20 ps). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.5 against -40 dBc)
+and on supply ripple are missed: the spur follows the loop's settled error there (+15.6 ps), the
+ripple the ring's period against vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block
 
@@ -52,10 +50,10 @@ flags pulse only off lock); no simulated activity stands behind it.
 ## Area by block
 
 Reported, not bound. The PFD and pump, drawn as one block (tv_pfdcp: PFD, the UP and DN wires,
-pump, replica amplifier, its three MIM capacitors and two 46 um resistors, a substrate ring round
-the pump): 54,910 um2, 2,272 fF of extracted wiring capacitance (signoff's pex figures,
-`signoff run signoff/pfdcp.toml` on the layout of commit 564c0ad, extracted layout); the UP and DN
-routes 102.16 and 102.30 um. The other analog blocks are not drawn; the loop capacitor's MIM array
+pump, replica amplifier, the discharge node's follower, four MIM capacitors and three res_high_po
+resistors): 38,159 um2, 2,578 fF of extracted wiring capacitance (signoff's pex figures, {{RUN}},
+extracted layout); the UP and DN routes 39.76 and 39.88 um, the switch gates 11.49-13.89 um
+(`make layout`). The other analog blocks are not drawn; the loop capacitor's MIM array
 is about 1800 um2 by the architecture's estimate (not a drawn figure).
 The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 45,771 um2 (die
 47,640 um2), standard cells 17,088 um2 (37 % of the core), 2,218 instances with 287 flops and 600
