@@ -1684,3 +1684,16 @@ supply bench's join read `seam_edge_ps` -0.126 ps and `seam_vctl_mv` 0.407 mV. O
 machine this run's 209.7 CPU-minutes would take about 105 minutes at best, under CI's 120 but
 without much room, and the lowest-priority benches' 100-minute time-outs would be near; no
 2-core run was made.
+
+## The fresh-clone CI run of ab31bf9
+
+`.ci/run` on a fresh clone of commit ab31bf9 with an empty HOME, 8 cores, a loop bench at
+ff_cold running beside it for its first 15 minutes: green, 46 min 34 s of wall time and 314 min
+29 s of CPU (every child, user + system); `signoff run` SIGNOFF PASS for both configurations,
+faults 1 of 1 (layout) and 3 of 3 caught; the pfdcp configuration's null +0.27 / -7.58 / +8.18 ps.
+Wall / CPU seconds at tt (doc/ci-time.md, from this run's logs; wall includes the wait for the
+shared slots): loop 1505 / 1595, model 1915 / 1230, supply 1733 / 2393, modes 2261 / 552, pfdcp
+550 / 337. The run is over its aims (30 minutes, 250 CPU-minutes): the loop bench now runs
+through at ff_cold, the settling run is on the default solver, the model's charge table is 9 runs
+of 5 periods (about 440 s of CPU a corner, in the model and loop benches both), and the block
+carries its follower. Listed (`ci_time`); not yet cut.
