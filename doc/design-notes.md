@@ -1220,6 +1220,10 @@ Met on the way:
    (at 2.44 ns, node win). Fix: the settling run on the default solver (the ring's period also
    moved inside the phase's expression); the ss_hot loop bench then ran through in 864 s.
 
+2. **The first loop runs at ss_hot and ff_cold stopped at once: "the model package is missing".**
+   Cause: `signoff sim` called with the system python3 (no scipy), not the project's environment.
+   Fix: run through `make` (or with build/venv/bin first on PATH), as the README says.
+
 The ss_hot agreement (19.06 % of 20) is thin: the blocks' beta (0.119) is under the step run's
 (0.188) there; the step run's first cycles follow the block's edges more than its table says.
 
