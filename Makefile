@@ -19,7 +19,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet signoff pending time-table layout layout-plot loop line pump bias div8 window modes model supply logic power pfdcp \
+.PHONY: all venv check test model-package datasheet area signoff pending time-table layout layout-plot loop line pump bias div8 window modes model supply logic power pfdcp \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -135,6 +135,11 @@ VALUES ?= build/signoff/tervane/spec/values.csv
 RUN    ?= the sign-off run in build/signoff/tervane
 datasheet: venv
 	$(PY) scripts/gen_datasheet.py $(VALUES) "$(RUN)"
+
+# The analog blocks' area (generated, doc/area.md): the drawn PFD and pump's box, the others
+# estimated from their schematics' device footprints scaled by it (scripts/area_estimate.py).
+area: layout
+	$(PY) scripts/area_estimate.py --layout-log build/layout/tv_pfdcp.log --out doc/area.md
 
 # The sweeps (outside CI; each writes its report in doc/sweeps/, generated, whatever it shows):
 #   sweep-pump  the pump bench's mismatch over 300 fixed seeds at tt (signoff sim --samples 300),

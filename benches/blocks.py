@@ -60,6 +60,8 @@ RING_STEPS = 100           # largest time step: the band's shortest guessed peri
 RING_SKIP = 1              # periods skipped after a vctl step (tt, band 11, a 0.18 V step: the
                            # first is 0.5 % off, the second 0.06 %, then within 0.01 %)
 RING_COUNT = 2             # periods averaged (they alternate by about 0.1 ps)
+                           # (one alone, tried: frequencies of the search moved up to 0.3 %,
+                           # the bandwidth at tt 2.06 -> 2.01 MHz, and the model bench saved 5 %)
 RING_TRIES = 4
 SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
 FIRST_GUESS = 5.5e-9       # s, period guess of a chain's first band at 0.4 V (lengthened if
@@ -505,6 +507,11 @@ echo "cap_f $&cap"
 PD_ERRORS_PS = tuple(float(x) for x in range(-80, 81, 20))   # the charge table's phase errors:
                            # the reference's rise this long before (+) or after (-) fbk's
 PD_EDGE0 = 2e-9            # s, the first feedback edge of a table run
+PD_TMAX = T_REF / N / 200  # s, largest time step: the loop runs' (7.8 ps). The charge is the
+                           # simulator's own integral (pfdcp.charge_meter), so the step needs no
+                           # bound to sample the pulses: against 2 ps steps, tt, extracted, the
+                           # charge at -80, 0, +80 ps moved -0.002, -0.003, +0.002 fC (0.03 ps of
+                           # phase) and the run took 16 s in place of 50
 PD_CYCLES = 5              # reference periods a table run; the charge is the last one's, and the
                            # last two must agree within pfdcp.SETTLE_FC. The block settles slowly
                            # from the run's start: at +80 ps (tt, extracted) the charge a period
@@ -520,9 +527,11 @@ def pd_pump_deck(env, vctl, x_ps, open_frac, close_frac):
     before it (X > 0: the reference first, the ring late), both falling when the window closes
     (the mux's AND gates); every input from a source with pfdcp.EDGE_PS edges behind 300 ohm,
     each crossing half the supply at its instant. vctl floats on the capacitor from VCTL, as in
-    the loop. Echoes q0_a and q0_b: the charge (C) into the capacitor, i(Vm)
-    integrated over the last two of PD_CYCLES reference periods, each centred on the edges. The
-    wires from the PFD to the pump are the block's own (its extraction once drawn)."""
+    the loop. Echoes q0_a and q0_b: the charge (C) into the capacitor over the last two of
+    PD_CYCLES reference periods, each centred on the edges, from pfdcp.charge_meter (i(Vm)
+    integrated by the simulator itself, read at the periods' quiet bounds). The time step is
+    the loop runs' (PD_TMAX). The wires from the PFD to the pump are the block's own (its
+    extraction once drawn)."""
     from benches import pfdcp
     edge = pfdcp.EDGE_PS
     t_out = T_REF / N * 1e12
@@ -549,6 +558,7 @@ def pd_pump_deck(env, vctl, x_ps, open_frac, close_frac):
     ]
     k = PD_CYCLES
     t_a, t_b, t_c = [t_fb + (k - m) * tref for m in (2.5, 1.5, 0.5)]
+    meter, ic = pfdcp.charge_meter(0, "Vm")
     return """* PFD and pump into the loop capacitor: reference {x:+g} ps from fbk, window {o:.4f} T
 * before and {cl:.4f} T after fbk's edge
 {pre}.options method=trap reltol=1e-4
@@ -556,25 +566,24 @@ Vdd vdd 0 {{vdd}}
 {body}
 * the charge into the capacitor: vctl floats on it through a 0 V source
 Vm vctl vcap 0
+{meter}
 Vw ws 0 {pw}
 Rw ws win 300
 Vr rs 0 {pr}
 Rr rs rpd 300
 Vf fs 0 {pf}
 Rf fs fpd 300
-.ic v(vcap)={v:.5f}
+.ic v(vcap)={v:.5f} {ic}
 .tran 1p {tstop:.0f}p 0 {tmax:g}p
 .control
 run
-meas tran q0a integ i(Vm) from={ta:.3f}p to={tb:.3f}p
-meas tran q0b integ i(Vm) from={tb:.3f}p to={tc:.3f}p
-echo "q0_a $&q0a"
-echo "q0_b $&q0b"
+{meas}
 .endc
 .end
 """.format(x=x_ps, v=vctl, o=open_frac, cl=close_frac, pre=spice.preamble(env), body="\n".join(lines),
            pw=pulse(t_open, t_close), pr=pulse(t_ref, t_close), pf=pulse(t_fb, t_close),
-           tstop=t_c + 10.0, tmax=pfdcp.TMAX_PS, ta=t_a, tb=t_b, tc=t_c)
+           tstop=t_c + 10.0, tmax=PD_TMAX * 1e12, meter=meter, ic=ic,
+           meas="\n".join(pfdcp.charge_meas(0, (t_a, t_b, t_c))))
 
 
 def pd_charge(env, vctl, x_ps, window, folder):

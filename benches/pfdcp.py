@@ -16,7 +16,7 @@ win closes (the mux's AND gates); every input from a source with EDGE_PS edges b
 vctl is held by a source at the corner's lock voltage (the corner's parameter vlock: where the
 ring's band for 640 MHz runs at 640 MHz, from the model bench at that corner), so the charge is
 the source's current integrated over one whole period, centred on the edges, in the last of
-CYCLES periods; the period before it must agree within SETTLE_FC (the PFD's dynamic nodes and the
+CYCLES periods (by a charge meter in the deck, charge_meter: the simulator integrates it); the period before it must agree within SETTLE_FC (the PFD's dynamic nodes and the
 replica amplifier settled). Q > 0 pumps vctl up (UP wins); X > 0 is the reference first (the
 ring late), so Q rises with X through the null.
 
@@ -53,9 +53,16 @@ COARSE_PS = (-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0)
 FINE_POINTS = 4            # skews inside the coarse pair that straddles the null
 SETTLE_FC = 0.05           # fC: the last two periods' charges agree within this (0.5 ps of phase
                            # at the gain of about 90 uA; the null is printed to 0.01 ps)
-TMAX_PS = 2.0              # largest time step: 5 ps moved the charge at +60 ps by 0.17 % (0.1 ps
-                           # of phase) against 2 ps, and stopped one run with 'timestep too small'
-                           # at a window edge in its third period (tt)
+TMAX_PS = T_OUT / 200 * 1e12   # largest time step, the loop runs' (7.8 ps). With ngspice's integ
+                           # of i(Vc) over the saved points, 5 ps moved the charge at +60 ps by
+                           # 0.17 % against 2 ps; the charge meter below integrates inside the
+                           # simulator, so the step need not sample the pulses
+# The charge meter: a current-controlled current source copies the current into vctl (gain 1)
+# onto CHARGE_C, which starts at 0 V (an .ic) and leaks through CHARGE_R (10 ms, a DC path only),
+# so v(nq) is the charge so far over CHARGE_C; read at the periods' quiet bounds, between the
+# edges. The simulator's own time-step control integrates it, as it does every capacitor.
+CHARGE_C = 10e-15          # F: 1.9 fC a period (+20 ps, tt) reads 0.19 V
+CHARGE_R = 1e12            # ohm
 
 
 class NullError(measure.MeasureError):
@@ -72,6 +79,7 @@ def skew_deck(env, skews_ps, vlock):
     tref = T_REF * 1e12
     t0 = T_EDGE0 * 1e12
     meas = []
+    ics = []
     for k, x in enumerate(skews_ps):
         t_r = t0 - x / 2.0
         t_f = t0 + x / 2.0
@@ -94,14 +102,12 @@ def skew_deck(env, skews_ps, vlock):
             "Rw{k} ws{k} w{k} 300".format(k=k, x=x, v=vlock, tr=t_r - EDGE_PS / 2, tf=t_f - EDGE_PS / 2,
                                           tw=t_w - EDGE_PS / 2, wr=w_r, wf=w_f, ww=w_w,
                                           e=EDGE_PS, tref=tref))
+        meter, ic = charge_meter(k, "Vc%d" % k)
+        lines.append(meter)
+        ics.append(ic)
         # whole periods centred on the edges: the last and the one before
-        a = t0 + (CYCLES - 2.5) * tref
-        b = t0 + (CYCLES - 1.5) * tref
-        c = t0 + (CYCLES - 0.5) * tref
-        meas.append("meas tran q%da integ i(Vc%d) from=%.3fp to=%.3fp" % (k, k, a, b))
-        meas.append("meas tran q%db integ i(Vc%d) from=%.3fp to=%.3fp" % (k, k, b, c))
-        meas.append('echo "q%d_a $&q%da"' % (k, k))
-        meas.append('echo "q%d_b $&q%db"' % (k, k))
+        bounds = [t0 + (CYCLES - m) * tref for m in (2.5, 1.5, 0.5)]
+        meas.extend(charge_meas(k, bounds))
         # the PFD's outputs in the last period (upb falls and rises, dn rises and falls, at half
         # the supply): the both-on width. upb and dn are the block's labelled inner nets.
         for name, node, edge in (("upon", "upb", "fall"), ("upoff", "upb", "rise"),
@@ -110,12 +116,11 @@ def skew_deck(env, skews_ps, vlock):
                         % (name, k, k, node, edge, CYCLES))
             meas.append('echo "%s%d_t $&%s%d"' % (name, k, name, k))
     tstop = (T_EDGE0 + (CYCLES - 0.5) * T_REF) * 1e12 + 10.0
-    # The charge integrals are over whole periods: ngspice's integ takes the current
-    # between time points, so the step is bounded by TMAX_PS (an edge's charge is resolved)
     return """* tv_pfdcp null: vctl held at {v:.4f} V, skews {sk} ps
 {pre}.options method=trap reltol=1e-4
 Vdd vdd 0 {{vdd}}
 {body}
+.ic {ic}
 .tran 1p {tstop:.0f}p 0 {tmax:g}p
 .control
 run
@@ -123,16 +128,44 @@ run
 .endc
 .end
 """.format(v=vlock, sk=" ".join("%g" % x for x in skews_ps), pre=spice.preamble(env),
-           body="\n".join(lines), tstop=tstop, tmax=TMAX_PS, meas="\n".join(meas))
+           body="\n".join(lines), tstop=tstop, tmax=TMAX_PS, meas="\n".join(meas),
+           ic=" ".join(ics))
 
 
-def read_charges(log, n):
-    """((q_a ...), (q_b ...)) of N copies from the echo lines 'q<k>_a value' of an ngspice LOG.
-    A missing, repeated or garbled value raises NullError."""
+def charge_meter(k, vsrc):
+    """(lines, ic) of meter K on the 0 V or fixed source VSRC (the current into vctl flows into
+    its + node): F<k> copies i(VSRC) onto node nq<k>, CHARGE_C to ground with CHARGE_R across
+    it; ic is the .ic term that starts it at 0 V."""
+    lines = ("* charge meter {k}: v(nq{k}) = the charge into vctl through {v} / {c:g} F\n"
+             "Fq{k} 0 nq{k} {v} 1\n"
+             "Cq{k} nq{k} 0 {c:g}\n"
+             "Rq{k} nq{k} 0 {r:g}".format(k=k, v=vsrc, c=CHARGE_C, r=CHARGE_R))
+    return lines, "v(nq%d)=0" % k
+
+
+def charge_meas(k, bounds_ps):
+    """The control lines that echo q<k>_a and q<k>_b, the charges (C) of meter K between the
+    three times BOUNDS_PS (ps, rising): v(nq<k>) read at each, the differences times CHARGE_C."""
+    a, b, c = bounds_ps
+    if not a < b < c:
+        raise ValueError("the bounds %r do not rise" % (bounds_ps,))
+    out = []
+    for tag, at in (("a", a), ("b", b), ("c", c)):
+        out.append("meas tran m%d%s find v(nq%d) at=%.3fp" % (k, tag, k, at))
+    out.append("let q%da = (m%db - m%da) * %g" % (k, k, k, CHARGE_C))
+    out.append("let q%db = (m%dc - m%db) * %g" % (k, k, k, CHARGE_C))
+    out.append('echo "q%d_a $&q%da"' % (k, k))
+    out.append('echo "q%d_b $&q%db"' % (k, k))
+    return out
+
+
+def _echo_values(log, wanted):
+    """{name: value} of the echo lines 'name value' of an ngspice LOG whose name WANTED(name)
+    accepts. A repeated, garbled or non-finite value raises NullError."""
     vals = {}
     for line in log.splitlines():
         parts = line.split()
-        if len(parts) == 2 and parts[0][:1] == "q" and parts[0][-2:] in ("_a", "_b"):
+        if len(parts) == 2 and wanted(parts[0]):
             if parts[0] in vals:
                 raise NullError("value %s given twice" % parts[0])
             try:
@@ -142,6 +175,13 @@ def read_charges(log, n):
             if not math.isfinite(v):
                 raise NullError("non-finite value on '%s'" % line)
             vals[parts[0]] = v
+    return vals
+
+
+def read_charges(log, n):
+    """((q_a ...), (q_b ...)) of N copies from the echo lines 'q<k>_a value' of an ngspice LOG.
+    A missing, repeated or garbled value raises NullError."""
+    vals = _echo_values(log, lambda name: name[:1] == "q" and name[-2:] in ("_a", "_b"))
     qa, qb = [], []
     for k in range(n):
         for name, out in (("q%d_a" % k, qa), ("q%d_b" % k, qb)):
@@ -154,21 +194,8 @@ def read_charges(log, n):
 def read_edges(log, k):
     """(up_on, up_off, dn_on, dn_off) of copy K, in s, from the echo lines 'upon<k>_t value' ...
     of an ngspice LOG. A missing, repeated or garbled value raises NullError."""
-    names = ("upon", "upoff", "dnon", "dnoff")
-    keys = ["%s%d_t" % (n, k) for n in names]
-    vals = {}
-    for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 2 and parts[0] in keys:
-            if parts[0] in vals:
-                raise NullError("value %s given twice" % parts[0])
-            try:
-                v = float(parts[1])
-            except ValueError:
-                raise NullError("garbled value on '%s'" % line) from None
-            if not math.isfinite(v):
-                raise NullError("non-finite value on '%s'" % line)
-            vals[parts[0]] = v
+    keys = ["%s%d_t" % (n, k) for n in ("upon", "upoff", "dnon", "dnoff")]
+    vals = _echo_values(log, lambda name: name in keys)
     for key in keys:
         if key not in vals:
             raise NullError("no value for %s (an output did not switch in the last period)" % key)

@@ -47,12 +47,15 @@ let pwv = (pup + pdn + abs(pup - pdn))/2
 meas dc mismatch_pct max mmv
 meas dc icp_ua avg icv
 meas dc pump_power_mw max pwv
-* both on: upb low, dn high (dc3); both off: upb high, dn low (dc4)
+* both on: upb low, dn high (dc3); both off: upb high, dn low (dc4); 50 mV steps (0.85 V
+* on the grid): under signoff's ngspice settings each point of a sweep takes gmin stepping, about
+* 700 iterations, so a sweep of 91 points costs 13 s of a deck's 60, for each of the 31 decks at
+* tt (the corner and the 30 mismatch samples)
 alter Vupb dc=0
-dc Vctl 0.4 1.3 0.01
+dc Vctl 0.4 1.3 0.05
 alter Vupb dc=$&vs
 alter Vdn dc=0
-dc Vctl 0.4 1.3 0.01
+dc Vctl 0.4 1.3 0.05
 let bustep = 1e3*abs(dc3.v(xp.bu) - dc4.v(xp.bu))
 let bdstep = 1e3*abs(dc3.v(xp.bd) - dc4.v(xp.bd))
 let buon = dc3.v(xp.bu)

@@ -190,7 +190,10 @@ def test_pd_pump_deck_window_and_pulses_as_the_loop_gives_them(tmp_path, x_ps):
     assert "xc vcap 0 tv_loopcap" in deck and "Vm vctl vcap 0" in deck
     assert ".ic v(vcap)=0.90000" in deck
     assert bl.PD_CYCLES == 5
-    assert "from=33250.000p to=45750.000p" in deck and "from=45750.000p to=58250.000p" in deck
+    # the meter on Vm read at the bounds of the last two periods, centred on the edges
+    assert "Fq0 0 nq0 Vm 1" in deck and "v(nq0)=0" in deck
+    for tag, at in (("a", "33250.000"), ("b", "45750.000"), ("c", "58250.000")):
+        assert "meas tran m0%s find v(nq0) at=%sp" % (tag, at) in deck
 
 
 def test_pd_pump_deck_refuses_a_reference_outside_the_window(tmp_path):

@@ -116,14 +116,16 @@ def test_deck_reference_first_for_a_positive_skew(tmp_path):
     assert mid - w1[0] == pytest.approx(pfdcp.WIN_OPEN * t_out, abs=0.002)     # %.3f ps in the deck
     assert w1[1] - mid == pytest.approx(pfdcp.WIN_CLOSE * t_out, abs=0.002)
     assert r1[1] == pytest.approx(w1[1], abs=0.002) and f1[1] == pytest.approx(w1[1], abs=0.002)   # fall at the close
-    # each integral spans one reference period centred on an edge, the last two of the run
-    spans = [(float(a), float(b)) for a, b in
-             re.findall(r"meas tran q1[ab] integ i\(Vc1\) from=([0-9.]+)p to=([0-9.]+)p", deck)]
-    assert len(spans) == 2
+    # each charge spans one reference period centred on an edge, the last two of the run: the
+    # meter on copy 1's vctl source read at three bounds
+    assert "Fq1 0 nq1 Vc1 1" in deck and "v(nq1)=0" in deck
+    at = [float(a) for a in re.findall(r"meas tran m1[abc] find v\(nq1\) at=([0-9.]+)p", deck)]
+    assert len(at) == 3
+    spans = [(at[0], at[1]), (at[1], at[2])]
     for a, b in spans:
         assert b - a == pytest.approx(pfdcp.T_REF / PS)
         assert ((a + b) / 2 - mid) % (pfdcp.T_REF / PS) == pytest.approx(0.0, abs=1e-6)
-    assert spans[0][1] == spans[1][0]
+    assert at[2] < float(re.search(r"^\.tran 1p ([0-9.]+)p", deck, re.M).group(1))
     assert "Vc1 vc1 0 0.87500" in deck
 
 
@@ -156,3 +158,40 @@ def test_both_on_bad_edges_fail():
         pfdcp.read_edges(EDGES + "upon0_t 2.2e-08\n", 0)                  # repeated
     with pytest.raises(pfdcp.NullError):
         pfdcp.read_edges(EDGES, 1)                                        # another copy's
+
+
+# ---- the charge meter (runs ngspice: a missing ngspice fails the test) ------------------------
+
+def _meter_log(tmp_path, bounds_ps):
+    """A known current through a 0 V source, read by the meter: +100 uA for 200 ps (20 fC) at
+    5 ns, then -50 uA for 100 ps (-5 fC) at 15 ns."""
+    from benches import spice
+    meter, ic = pfdcp.charge_meter(3, "Vm")
+    deck = """* charge meter known answer
+I1 0 x pwl(0 0 5n 0 5.001n 100u 5.201n 100u 5.202n 0 15n 0 15.001n -50u 15.101n -50u 15.102n 0)
+Vm x 0 0
+{meter}
+.ic {ic}
+.tran 1p 22n 0 50p
+.control
+run
+{meas}
+.endc
+.end
+""".format(meter=meter, ic=ic, meas="\n".join(pfdcp.charge_meas(3, bounds_ps)))
+    return spice.run(deck, tmp_path, "meter")
+
+
+def test_charge_meter_known_answer_and_sign(tmp_path):
+    qa, qb = pfdcp.read_charges(_meter_log(tmp_path, (1000.0, 11000.0, 21000.0)).replace(
+        "q3_", "q0_"), 1)
+    # within 1 %: a factor of 2, a lost sign or the periods swapped would be far off
+    assert qa[0] == pytest.approx(20e-15, rel=0.01)
+    assert qb[0] == pytest.approx(-5e-15, rel=0.01)
+
+
+def test_charge_meter_bounds_must_rise():
+    with pytest.raises(ValueError):
+        pfdcp.charge_meas(0, (11000.0, 1000.0, 21000.0))
+    with pytest.raises(ValueError):
+        pfdcp.charge_meas(0, (1000.0, 11000.0, 11000.0))

@@ -53,8 +53,13 @@ Reported, not bound. The PFD and pump, drawn as one block (tv_pfdcp: PFD, the UP
 pump, replica amplifier, the discharge node's follower, four MIM capacitors and three res_high_po
 resistors): 38,159 um2, 2,578 fF of extracted wiring capacitance (signoff's pex figures, {{RUN}},
 extracted layout); the UP and DN routes 39.76 and 39.88 um, the switch gates 11.49-13.89 um
-(`make layout`). The other analog blocks are not drawn; the loop capacitor's MIM array
-is about 1800 um2 by the architecture's estimate (not a drawn figure).
+(`make layout`). The other analog blocks are not drawn: their areas are estimates from their
+schematics' device footprints, scaled by the drawn block (MIM capacitors and resistors at their
+footprint, transistors at 6.41 times theirs, the drawn block's share), good to about a factor of
+two: line 7,590 um2, bias 10,945, ladder (tv_vcinit) 22,050, loop capacitor 2,261, mux 1,700,
+divider 1,631, lock window 912, output buffer 126, reference buffer 97; the analog blocks
+together about 85,000 um2 with the drawn 38,159 (the generated table "Area of the analog blocks",
+`make area`, on the schematics of this release).
 The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 45,771 um2 (die
 47,640 um2), standard cells 17,088 um2 (37 % of the core), 2,218 instances with 287 flops and 600
 tap cells (flow bench, `signoff sim` on commit 7a992de, routed layout).
