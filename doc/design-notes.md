@@ -1701,3 +1701,51 @@ shared slots): loop 1505 / 1595, model 1915 / 1230, supply 1733 / 2393, modes 22
 through at ff_cold, the settling run is on the default solver, the model's charge table is 9 runs
 of 5 periods (about 440 s of CPU a corner, in the model and loop benches both), and the block
 carries its follower. Listed (`ci_time`); not yet cut.
+
+## CI time after the redraw: the charge meter, the pump's sweeps, one supply run
+
+The run of ab31bf9 took 314 CPU-minutes; a 2-core machine would need over 150 minutes for it,
+past CI's 120. Each bench alone at tt on this machine (8 cores, two to four benches side by
+side; `signoff sim ... --corner C`), before and after each cut:
+
+1. **The PFD and pump's charge, integrated by the simulator.** The charge-table runs (9 a corner,
+   in the model and loop benches both, and in the fault's model run) and the null bench took the
+   charge as ngspice's `meas ... integ i(V)` over the saved points, so their time step was held at
+   2 ps to sample the pump's pulses: a run of the table took 50-63 s of CPU. Now a
+   current-controlled source copies the current into vctl onto 10 fF (`charge_meter` in
+   benches/pfdcp.py) and the charge is that node's voltage read at the periods' quiet bounds:
+   the simulator's own error control integrates it. Against the 2 ps runs (tt, extracted, one
+   deck of the table, +20 ps): 5 ps steps read the old way moved the charge by -0.003 fC, 10 ps
+   steps by +0.068 fC (3.6 %); read by the meter, 10 ps moved it by -0.007 fC and the loop runs'
+   7.8 ps by -0.002 / -0.003 / +0.002 fC at -80 / 0 / +80 ps (0.03 ps of phase), in 16 s of CPU
+   in place of 50. The table now runs at the loop runs' step (T_out / 200), the null bench too:
+   its null +0.331 / -7.545 / +8.239 ps at tt / ss_hot / ff_cold against +0.27 / -7.58 / +8.18
+   before, in 117-129 s of CPU a corner in place of 316-337. The meter has its known-answer test
+   (20 fC and -5 fC of known current pulses, to 1 %, with ngspice).
+2. **The pump bench's both-on and both-off sweeps at 50 mV.** In the pump deck as signoff runs
+   it (its .spiceinit, with the kit's `ngbehavior=hsa`) each point of the DC sweeps takes gmin
+   stepping, about 700 Newton iterations (`rusage`, the tt deck: 63,231 iterations for 91
+   points; the same deck without signoff's .spiceinit about as many, one mismatch sample far
+   fewer), so a sweep costs 13 s and a deck about 62 s; the row's 30 mismatch samples and the corner,
+   31 decks at tt, took 33 min of CPU (`signoff sim ... pump --corner tt`). The two sweeps for bu
+   and bd (both on, both off) now step 50 mV (0.85 V on the grid; their largest steps fell on
+   grid points, so bu_step_mv and bd_step_mv read the same): 20 min 16 s of CPU for the 31
+   decks. The mismatch sweeps keep 10 mV (the row's maximum over 0.4-1.3 V). Tried and not
+   kept: itl2 of 10 to 1000, gminsteps, srcsteps, rshunt, abstol, vntol: none brought the
+   iterations down (itl2 1000 took 266 s a deck). The cause in the circuit was not found (not
+   the vdis follower: replaced by an ideal follower in a copy, the iterations stayed).
+3. **The supply bench in one run** of 101 reference cycles (the restart cycle, 20 of lead-in, the
+   80 of the span) in place of two of 61 side by side: 21 cycles less of the whole transistor
+   loop (about 6 CPU-minutes); on many cores it ends later, on two sooner.
+4. **Tried and not kept: one ring period a point in the period table** (RING_COUNT 1 for 2): the
+   model bench at tt saved 48 s of 949, but the periods moved more than the 0.1 ps alternation
+   said: the search's frequencies by up to 0.3 %, the bandwidth 2.061 -> 2.014 MHz, beta_min
+   0.0531 -> 0.0557. Back at two.
+
+Bench CPU at tt after 1 and 2, alone: model 949 s (1230 in the CI run of ab31bf9, where the
+fault's copy runs it again), loop 1413 s (1595). A trap met on the way: the command benches'
+ngspice runs read the .spiceinit that benches/spice.py writes in each run folder (`num_threads=1`,
+`ng_nomodcheck`, `numdgt=10`), which takes the place of signoff's (with `ngbehavior=hsa`); signoff's
+own decks (pump, bias) read signoff's. The charge-table deck gave the same charges to the last
+digit under either; a deck with the kit's mismatch did not (sample 20 of the pump: 0.10 % against
+0.51 %), and only the signoff decks run mismatch.
