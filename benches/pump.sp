@@ -31,12 +31,14 @@ XP vddp 0 upb dn en ib_cp ib_op vctl tv_pump
 .options method=trap
 .csparam vs={vdd}
 .control
+* 20 mV steps, 46 points (10 mV gave the same worst of the 30 samples, 1.265755 %, and the
+* same corner figure at tt: each DC point takes about 700 Newton iterations here)
 * UP only: upb low, dn low
-dc Vctl 0.4 1.3 0.01
+dc Vctl 0.4 1.3 0.02
 * DN only: upb high, dn high
 alter Vupb dc=$&vs
 alter Vdn dc=$&vs
-dc Vctl 0.4 1.3 0.01
+dc Vctl 0.4 1.3 0.02
 let iup = dc1.i(vctl)
 let idn = -i(vctl)
 let mmv = 200*abs(iup - idn)/(iup + idn)

@@ -38,7 +38,7 @@ if not 1 <= WORKERS <= 8:
     raise RuntimeError("TERVANE_WORKERS must be 1 to 8")
 _WORKERS = threading.BoundedSemaphore(WORKERS)
 
-# Priority of a bench's runs for a slot (higher first): the supply bench's long run and the
+# Priority of a bench's runs for a slot (higher first): the supply bench's two long runs and the
 # loop bench's chain of runs set the sign-off run's end (the time table in doc/ci-time.md); the
 # drawn block's null runs beside the loop's (its own configuration), the model bench's chain and
 # the flow (one slot for minutes) next; every other bench fills the slots they leave.

@@ -16,9 +16,7 @@ only; the bench runs at any corner. Steps:
     0 ps within 2 ps. The loop settles a few ps from there (its settled error, the loop bench's
     settling run); the lead-in below takes up the difference, (1 - beta)^LEAD_CYC of it;
  3. the span, one whole ripple period (SPAN_CYC = 80 reference cycles, 640 output periods,
-    1 us), in HALVES runs of the whole tv_mdll on transistors (one as set: the restart cycle,
-    LEAD_CYC cycles of lead-in with the ripple on, then the span, from that preset; the seam
-    figures below are then not printed). With HALVES = 2, two runs side by side, each from that preset,
+    1 us), in two runs of the whole tv_mdll on transistors side by side, each from that preset,
     with RIPPLE_V of RIPPLE_HZ sine on vdd from t = 0 (every block's supply; the reference's pad
     source and the serializer's clkbuf_16 keep their own clean supplies), for the restart cycle,
     LEAD_CYC reference cycles of lead-in and half the span: the first run's sine starts at phase
@@ -28,8 +26,7 @@ only; the bench runs at any corner. Steps:
     cycles, each half after its own lead-in of LEAD_CYC cycles with the ripple on: the loop's
     state at a half's start differs from the one run's by (1 - beta)^LEAD_CYC of the lead-in's
     start (0.04 at tt), as the one run's own start does. One run would take 1 + 20 + 80 cycles
-    one after another; the two take 1 + 20 + 40 each, side by side: 122 cycles of CPU in place
-    of 101, which a machine of two cores pays in time (design notes, "CI time").
+    one after another; the two take 1 + 20 + 40 each, side by side (design notes, "CI time").
 Figures, of the span (edges: linear interpolation at half the nominal supply, the serializer's
 threshold on its clean supply):
   tie_pp_ps         clkout's rising edges of the joined span against the fitted 640 MHz grid
@@ -41,9 +38,9 @@ threshold on its clean supply):
   vctl_pp_mv        the control voltage over the span, peak to peak (the loop's correction);
   ripple_pp_mv      vdd at the block over the span, peak to peak (40 mV; the run fails when vdd
                     lies over 2 % of the amplitude off the sine asked for);
-  seam_vctl_mv      (HALVES > 1) vctl at the second half's start less vctl at the first
-                    half's end: the join's check (the lead-in's residue; zero for one unbroken run);
-  seam_edge_ps      (HALVES > 1) the edge at the join as the first half reads it less as the second does
+  seam_vctl_mv      vctl at the second half's start less vctl at the first half's end: the
+                    join's check (the lead-in's residue; zero for one unbroken run);
+  seam_edge_ps      the edge at the join as the first half reads it less as the second does
                     (seam_errors): the same check in time;
   grid_offset_ppm   the fitted grid's frequency against 8 x 80 MHz;
   edges_per_ref     fewest and most output edges a reference cycle over the span (8).
@@ -71,10 +68,7 @@ T_OUT = T_REF / N
 RIPPLE_HZ = 1e6            # the specification's stretch row: 1 MHz
 RIPPLE_V = 0.020           # V, amplitude: 20 mV, read as the sine's amplitude (40 mV peak to peak)
 SPAN_CYC = 80              # reference cycles measured: one whole ripple period (F_REF / RIPPLE_HZ)
-HALVES = 1                 # runs side by side, each a part of the span (k 360 / HALVES degrees):
-                           # one run of 101 cycles takes 21 fewer than two of 61 (the lead-in
-                           # is paid once), so on a machine of few cores it ends sooner; two
-                           # halves end sooner only where cores are spare
+HALVES = 2                 # runs side by side, each a part of the span (0 and 180 degrees)
 LEAD_CYC = 20              # reference cycles from the restart cycle's end to a run's part of the
                            # span: a start error and the ripple's own onset decay as
                            # (1 - beta)^k, 0.85^20 = 0.04 at tt (0.89^20 = 0.10 at ss_hot)

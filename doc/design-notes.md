@@ -1730,13 +1730,18 @@ side; `signoff sim ... --corner C`), before and after each cut:
    31 decks at tt, took 33 min of CPU (`signoff sim ... pump --corner tt`). The two sweeps for bu
    and bd (both on, both off) now step 50 mV (0.85 V on the grid; their largest steps fell on
    grid points, so bu_step_mv and bd_step_mv read the same): 20 min 16 s of CPU for the 31
-   decks. The mismatch sweeps keep 10 mV (the row's maximum over 0.4-1.3 V). Tried and not
+   decks. The mismatch sweeps then went from 10 to 20 mV steps: the same figures to the last
+   digit (tt 0.2592361 %, the worst of the 30 samples 1.265755 %, the smallest 0.13499 %, Icp
+   101.82 uA), 16 min 16 s of CPU for the 31 decks (beside the modes bench). Tried and not
    kept: itl2 of 10 to 1000, gminsteps, srcsteps, rshunt, abstol, vntol: none brought the
    iterations down (itl2 1000 took 266 s a deck). The cause in the circuit was not found (not
    the vdis follower: replaced by an ideal follower in a copy, the iterations stayed).
-3. **The supply bench in one run** of 101 reference cycles (the restart cycle, 20 of lead-in, the
-   80 of the span) in place of two of 61 side by side: 21 cycles less of the whole transistor
-   loop (about 6 CPU-minutes); on many cores it ends later, on two sooner.
+3. **Tried and not kept: the supply bench in one run** of 101 reference cycles (the restart
+   cycle, 20 of lead-in, the 80 of the span) in place of two of 61 side by side, 21 cycles less
+   of the whole transistor loop: tie_pp 218.18 ps (218.23 from the halves, the CI run of
+   ab31bf9), but 2496 s of CPU (2393 for the halves in that run): the long run took 22 s of CPU
+   a reference cycle against 17 in the halves (this machine, three to five benches beside it).
+   Back at two halves, which end sooner where cores are spare.
 4. **Tried and not kept: one ring period a point in the period table** (RING_COUNT 1 for 2): the
    model bench at tt saved 48 s of 949, but the periods moved more than the 0.1 ps alternation
    said: the search's frequencies by up to 0.3 %, the bandwidth 2.061 -> 2.014 MHz, beta_min
@@ -1749,3 +1754,35 @@ ngspice runs read the .spiceinit that benches/spice.py writes in each run folder
 own decks (pump, bias) read signoff's. The charge-table deck gave the same charges to the last
 digit under either; a deck with the kit's mismatch did not (sample 20 of the pump: 0.10 % against
 0.51 %), and only the signoff decks run mismatch.
+
+## The spur at ff_cold (stretch row spur_stretch): the analysis and three attempts
+
+The stretch row asks -40 dBc; the loop bench at ff_cold reads -39.50 dBc (the fresh-clone CI run
+of ab31bf9, the drawn block extracted). The spur follows the output's static offset: spo 8.48 /
+11.14 / 16.29 ps at tt / ss_hot / ff_cold gave -45.63 / -43.21 / -39.50 dBc, 20 log of the spo
+ratios within 0.5 dB, so -40 at ff_cold needs spo under about 15.4 ps there. The settled error
+is the block's null plus the mux's paths and the window's gates: +4.88 ps at tt (null -0.16 from
+the charge table), -5.79 at ss_hot (-7.6), +15.63 at ff_cold (+8.1): those add about +5, +1.8
+and +7.5 ps. The block's null spans 15.8 ps over the corners (-7.58 at ss_hot, +8.18 at
+ff_cold, extracted), and its row (the architecture's 10 ps share of the offset budget) bounds
+ss_hot from below: the null cannot move down far enough for ff_cold without leaving ss_hot at
+its bound.
+
+Attempts (each recorded with its runs):
+
+1. **The DN switch 14 um (SWN and SWNX), the only width that narrows the null's corner spread**
+   (design notes, "The null over corners"): the drawn null at ff_cold from +52.02 to +8.18 ps,
+   the spur at ff_cold from missed binding rows to -39.50 dBc. Kept; 0.5 dB short.
+2. **The reset path's gates about twice as strong** (the same section): the both-on width
+   down to 279-392 ps, but the null at ff_cold to +13.60 ps. Withdrawn.
+3. **XID1P 3.2 um for 3.25** (the whole null down about 1.4 ps; a copy of the tree, `signoff sim`
+   at each corner on this machine, 8 cores, beside three other benches): null -1.385 / -9.679 /
+   +6.709 ps (pfdcp bench, extracted); the loop at ff_cold spo 14.78 ps, spur -40.34 dBc (met),
+   agreement 16.39 %; at ss_hot spo 8.93 ps, spur -45.25 dBc, agreement 18.66 %. Not kept: the
+   null at ss_hot stands 0.32 ps inside its row's bound (10 ps), where 3.25 um leaves 2.4 ps; the
+   binding rows' smallest margin would fall from 18 % (spo at ff_cold, 3.7 of 20 ps) to 3 % (the
+   null at ss_hot), for a row that gates nothing.
+
+Out of reach with this block: meeting it needs the null's corner spread narrowed by about 2 ps
+more (the switch drivers' timing over process and temperature), or the mux's offset at ff_cold
+(+7.5 ps against +5 at tt) cut. Listed with its best figure (`spur_stretch_ff_cold`).
