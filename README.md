@@ -23,11 +23,11 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
                  loss of reference, registers (modes locked, holdover, bypass)
 ```
 
-Figures of the fresh-clone `.ci/run` of commit ab31bf9 (8 cores, empty HOME, beside a loop bench
-run for its first 15 minutes; 46 min 34 s, 314 min 29 s of CPU; both configurations SIGNOFF PASS,
-every planted fault caught).
+Figures of the fresh-clone `.ci/run` of commit fc26bcd (8 cores, empty HOME, nothing else
+running; 39 min 41 s, 272 min 45 s of CPU; both configurations SIGNOFF PASS, every planted fault
+caught).
 
-<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit ab31bf9; edit those, not this table -->
+<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit fc26bcd; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 221.6 | 145.2 | 351.5 | 48.5 MHz (ff_cold) | schematic |
@@ -35,28 +35,28 @@ every planted fault caught).
 | band_overlap | at least 10 % | 56 | 60.1 | 53.8 | 43.8 % (ff_cold) | schematic |
 | pump_mismatch | at most 3 % | 0.25924 | 0.89194 | 0.13244 | 2.1081 % (ss_hot) | schematic |
 | pump_mismatch_seeds | at most 3 % | 1.2658 (worst of 30 samples, 10) | - | - | 1.7342 % (tt, seed 10) | schematic |
-| spo | at most 20 ps | 8.478 | 11.143 | 16.287 | 3.713 ps (ff_cold) | extracted PFD and pump |
-| spur | at most -35 dBc | -45.63 | -43.21 | -39.5 | 4.5 dBc (ff_cold) | extracted PFD and pump |
-| jitter | at most 8 ps | 0.9426 | - | - | 7.0574 ps (tt) | model |
+| spo | at most 20 ps | 8.444 | 11.143 | 16.287 | 3.713 ps (ff_cold) | extracted PFD and pump |
+| spur | at most -35 dBc | -45.67 | -43.21 | -39.5 | 4.5 dBc (ff_cold) | extracted PFD and pump |
+| jitter | at most 8 ps | 0.9425 | - | - | 7.0575 ps (tt) | model |
 | lock_time | at most 25 us | 11.931 | 11.931 | 13.094 | 11.906 us (ff_cold) | model |
 | lock_time_50mhz | at most 25 us | 20.85 | 19.09 | 20.85 | 4.15 us (tt) | model |
 | lock_time_100mhz | at most 25 us | 10.425 | 9.545 | 9.545 | 14.575 us (tt) | model |
 | half_period | at least 40 % | 45.272 | 46.87 | 48.324 | 5.272 % (tt) | schematic |
 | power | at most 12 mW | 4.2439 | - | - | 7.7561 mW (tt) | extracted PFD and pump |
-| lock_tt | at most 2 ps | 0.015 | - | - | 1.985 ps (tt) | extracted PFD and pump |
-| lock_corners | at most 2 ps | 0.015 | 0.0055 | 0.0031 | 1.985 ps (tt) | extracted PFD and pump |
+| lock_tt | at most 2 ps | 0.0227 | - | - | 1.9773 ps (tt) | extracted PFD and pump |
+| lock_corners | at most 2 ps | 0.0227 | 0.0058 | 0.0076 | 1.9773 ps (tt) | extracted PFD and pump |
 | edge_count | 8 to 8 | 8 | 8 | 8 | 0 (tt) | extracted PFD and pump |
-| model_agreement | at most 20 % | 11.82 | 19.062 | 16.374 | 0.938 % (ss_hot) | extracted PFD and pump |
-| bandwidth | 1.6 to 2.4 MHz | 2.0664 | - | - | 0.3336 MHz (tt) | model |
-| loop_gain_max | at most 1 | 0.279 | 0.2476 | 0.5485 | 0.4515 (ff_cold) | model |
-| loop_gain_min | at least 0 | 0.0532 | 0.0541 | 0.0932 | 0.0532 (tt) | model |
+| model_agreement | at most 20 % | 11.83 | 19.133 | 16.341 | 0.867 % (ss_hot) | extracted PFD and pump |
+| bandwidth | 1.6 to 2.4 MHz | 2.0608 | - | - | 0.3392 MHz (tt) | model |
+| loop_gain_max | at most 1 | 0.2782 | 0.2473 | 0.543 | 0.457 (ff_cold) | model |
+| loop_gain_min | at least 0 | 0.0531 | 0.054 | 0.0923 | 0.0531 (tt) | model |
 | bias_startup | at most 1 us | 0.82107 | 0.83076 | 0.80364 | 0.16924 us (ss_hot) | schematic |
 | logic_bench | at most 0 | 0 | - | - | 0 (tt) | RTL and model |
 | logic_reset | at most 0 | 0 | - | - | 0 (tt) | RTL and model |
 | setup_slack | at least 0 ns | 0.1386 | - | - | 0.1386 ns (tt) | routed logic |
 | hold_slack | at least 0 ns | 0.0921 | - | - | 0.0921 ns (tt) | routed logic |
 | route_violations | at most 0 | 0 | - | - | 0 (tt) | routed logic |
-| spur_stretch (stretch) | at most -40 dBc | -45.63 | -43.21 | -39.5 | **missed by** 0.5 dBc (ff_cold) | extracted PFD and pump |
+| spur_stretch (stretch) | at most -40 dBc | -45.67 | -43.21 | -39.5 | **missed by** 0.5 dBc (ff_cold) | extracted PFD and pump |
 | supply_jitter (stretch) | at most 50 ps | 218.23 | - | - | **missed by** 168.23 ps (tt) | extracted PFD and pump |
 | div8_recovery | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |
 | lockwin_flags | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |
@@ -67,16 +67,18 @@ every planted fault caught).
 | window_close_late | at most 0.35 | 0.2953 | 0.3196 | 0.2809 | 0.0304 (ss_hot) | schematic |
 | range_high_margin (stretch) | at least 880 MHz | 1202.9 | 914.6 | 1655.5 | 34.6 MHz (ss_hot) | schematic |
 | range_low_margin (stretch) | at most 360 MHz | 221.6 | 145.2 | 351.5 | 8.5 MHz (ff_cold) | schematic |
+| ring_power (stretch) | at most 4.95 mW | 3.1504 | 2.5194 | 4.2511 | 0.6989 mW (ff_cold) | schematic |
 <!-- end of the results table -->
 
 "extracted PFD and pump": the loop, model and supply benches simulate the Magic extraction of
 the drawn PFD and pump (tv_pfdcp, `layout/`) with every other block's schematic. A figure marked
 "(bench stopped)" was printed before its bench stopped at that corner, so signoff did not judge
 it; the margin is the worst judged corner's. The drawn block's own row (`signoff/pfdcp.toml`):
-its null, within +-10 ps, is +0.27 / -7.58 / +8.18 ps at tt / ss_hot / ff_cold on the
+its null, within +-10 ps, is +0.331 / -7.545 / +8.239 ps at tt / ss_hot / ff_cold on the
 extraction (DRC clean, LVS match, its layout fault caught). Every signoff row is met; the
 project's own list `signoff/pending` holds the two stretch rows missed (supply ripple; the spur
-at ff_cold, 0.5 dB), the datasheet's undrawn areas and CI's time and CPU against their aims.
+at ff_cold, 0.5 dB), each with its analysis and three recorded attempts, and CI's time and CPU
+against their aims.
 The datasheet (`doc/datasheet.md`) carries the same
 figures with each row's words, power by block and the plots.
 

@@ -1786,3 +1786,23 @@ Attempts (each recorded with its runs):
 Out of reach with this block: meeting it needs the null's corner spread narrowed by about 2 ps
 more (the switch drivers' timing over process and temperature), or the mux's offset at ff_cold
 (+7.5 ps against +5 at tt) cut. Listed with its best figure (`spur_stretch_ff_cold`).
+
+## The fresh-clone CI run of fc26bcd
+
+`.ci/run` on a fresh clone of commit fc26bcd with an empty HOME, 8 cores, nothing else running:
+green, 39 min 41 s of wall time and 272 min 45 s of CPU (every child, user + system); `signoff
+run` SIGNOFF PASS for both configurations, faults 1 of 1 (layout) and 3 of 3 caught; the null
++0.331 / -7.545 / +8.239 ps at tt / ss_hot / ff_cold (charge meter, 7.8 ps steps). The loop
+rows: spo 8.444 / 11.143 / 16.287 ps (8.478 / 11.143 / 16.287 in the run of ab31bf9), spur
+-45.67 / -43.21 / -39.50 dBc (-45.63 / -43.21 / -39.50), agreement 11.83 / 19.13 / 16.34 %
+(11.82 / 19.06 / 16.37); the ring's power now printed at every
+corner (3.15 / 2.52 / 4.25 mW against the architecture's 4.95). Wall / CPU seconds at tt
+(doc/ci-time.md; wall includes the wait for the shared slots): loop 1207 / 1444, model 1475 /
+939, supply 1660 / 2617, modes 1905 / 527, pfdcp 222 / 124, line 1889 / 244, window 1690 / 104,
+div8 1486 / 87, power 1809 / 95, flow 519 / 401, logic 187 / 75, pump 175 (a deck bench: wall
+only). Against ab31bf9: 42 CPU-minutes less. The loop, model and fault-copy benches 21.7 less
+(the charge table), the null bench 10.3 less, the pump's decks about 17 less (measured alone:
+33 min of CPU for the 31 decks at tt before, 16 after); the power bench added 4.9 and the
+supply bench 3.7 (the same runs, more load).
+Still over 250 CPU-minutes: a 2-core machine would not land it in 120 minutes (listed,
+`ci_time`).
