@@ -1705,8 +1705,8 @@ carries its follower. Listed (`ci_time`); not yet cut.
 ## CI time after the redraw: the charge meter, the pump's sweeps, one supply run
 
 The run of ab31bf9 took 314 CPU-minutes; a 2-core machine would need over 150 minutes for it,
-past CI's 120. Each bench alone at tt on this machine (8 cores, two to four benches side by
-side; `signoff sim ... --corner C`), before and after each cut:
+past CI's 120. Each bench by itself (`signoff sim ... --corner C`) on this machine, 8 cores,
+with one to three other benches beside it, before and after each cut:
 
 1. **The PFD and pump's charge, integrated by the simulator.** The charge-table runs (9 a corner,
    in the model and loop benches both, and in the fault's model run) and the null bench took the
@@ -1747,8 +1747,9 @@ side; `signoff sim ... --corner C`), before and after each cut:
    said: the search's frequencies by up to 0.3 %, the bandwidth 2.061 -> 2.014 MHz, beta_min
    0.0531 -> 0.0557. Back at two.
 
-Bench CPU at tt after 1 and 2, alone: model 949 s (1230 in the CI run of ab31bf9, where the
-fault's copy runs it again), loop 1413 s (1595). A trap met on the way: the command benches'
+Bench CPU after 1 and 2 (`signoff sim`, beside two to three other benches): the model bench at
+tt 949 s (1230 in the CI run of ab31bf9), the loop bench at ff_cold 1465 s (1697), its figures
+as before (spo 16.287 ps, spur -39.50 dBc, agreement 16.34 %). A trap met on the way: the command benches'
 ngspice runs read the .spiceinit that benches/spice.py writes in each run folder (`num_threads=1`,
 `ng_nomodcheck`, `numdgt=10`), which takes the place of signoff's (with `ngbehavior=hsa`); signoff's
 own decks (pump, bias) read signoff's. The charge-table deck gave the same charges to the last
