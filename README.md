@@ -25,7 +25,8 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
 
 Figures of the fresh-clone `.ci/run` of commit fc26bcd (8 cores, empty HOME, nothing else
 running; 39 min 41 s, 272 min 45 s of CPU; both configurations SIGNOFF PASS, every planted fault
-caught).
+caught; a second run of the same code, commit bbd2ff2, gave the same figures in 44 min 19 s and
+308 min 43 s of CPU).
 
 <!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit fc26bcd; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |

@@ -1807,3 +1807,11 @@ only). Against ab31bf9: 42 CPU-minutes less. The loop, model and fault-copy benc
 supply bench 3.7 (the same runs, more load).
 Still over 250 CPU-minutes: a 2-core machine would not land it in 120 minutes (listed,
 `ci_time`).
+
+A second fresh-clone run, of bbd2ff2 (documents only after fc26bcd; empty HOME, 8 cores,
+nothing else running): green, every figure the same as fc26bcd's to the last digit (values.csv
+of both configurations), both configurations SIGNOFF PASS, faults 1 of 1 and 3 of 3 caught, but
+44 min 19 s and 308 min 43 s of CPU: each bench took 10-20 % more CPU than in the run of fc26bcd
+(supply 3142 s against 2617, loop at ff_cold 1839 against 1694, modes at tt 632 against 527),
+the same code on the same machine. The CPU figure of a whole run varies by that much here; the
+`ci_time` row quotes both.
