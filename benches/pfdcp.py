@@ -16,8 +16,9 @@ win closes (the mux's AND gates); every input from a source with EDGE_PS edges b
 vctl is held by a source at the corner's lock voltage (the corner's parameter vlock: where the
 ring's band for 640 MHz runs at 640 MHz, from the model bench at that corner), so the charge is
 the source's current integrated over one whole period, centred on the edges, in the last of
-CYCLES periods (by a charge meter in the deck, charge_meter: the simulator integrates it); the period before it must agree within SETTLE_FC (the PFD's dynamic nodes and the
-replica amplifier settled). Q > 0 pumps vctl up (UP wins); X > 0 is the reference first (the
+CYCLES periods (by a charge meter in the deck, charge_meter: the simulator integrates it); the
+period before it must agree within SETTLE_FC (the PFD's dynamic nodes and the replica amplifier
+settled). Q > 0 pumps vctl up (UP wins); X > 0 is the reference first (the
 ring late), so Q rises with X through the null.
 
 Two runs: COARSE skews, one copy each in one deck; then FINE_POINTS skews inside the pair of

@@ -107,7 +107,7 @@ footprint, transistors at 6.41 times theirs, the drawn block's share), good to a
 two: line 7,590 um2, bias 10,945, ladder (tv_vcinit) 22,050, loop capacitor 2,261, mux 1,700,
 divider 1,631, lock window 912, output buffer 126, reference buffer 97; the analog blocks
 together about 85,000 um2 with the drawn 38,159 (the generated table "Area of the analog blocks",
-`make area`, on the schematics of this release).
+`make area` on commit c01d869, whose schematics and layout this release keeps).
 The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 45,771 um2 (die
 47,640 um2), standard cells 17,088 um2 (37 % of the core), 2,218 instances with 287 flops and 600
 tap cells (flow bench, `signoff sim` on commit 7a992de, routed layout).

@@ -1715,7 +1715,8 @@ with one to three other benches beside it, before and after each cut:
    current-controlled source copies the current into vctl onto 10 fF (`charge_meter` in
    benches/pfdcp.py) and the charge is that node's voltage read at the periods' quiet bounds:
    the simulator's own error control integrates it. Against the 2 ps runs (tt, extracted, one
-   deck of the table, +20 ps): 5 ps steps read the old way moved the charge by -0.003 fC, 10 ps
+   deck of the table, +20 ps; ngspice run by hand on copies of the deck, 8 cores, five or six
+   runs at once beside the model bench): 5 ps steps read the old way moved the charge by -0.003 fC, 10 ps
    steps by +0.068 fC (3.6 %); read by the meter, 10 ps moved it by -0.007 fC and the loop runs'
    7.8 ps by -0.002 / -0.003 / +0.002 fC at -80 / 0 / +80 ps (0.03 ps of phase), in 16 s of CPU
    in place of 50. The table now runs at the loop runs' step (T_out / 200), the null bench too:
@@ -1754,7 +1755,10 @@ ngspice runs read the .spiceinit that benches/spice.py writes in each run folder
 `ng_nomodcheck`, `numdgt=10`), which takes the place of signoff's (with `ngbehavior=hsa`); signoff's
 own decks (pump, bias) read signoff's. The charge-table deck gave the same charges to the last
 digit under either; a deck with the kit's mismatch did not (sample 20 of the pump: 0.10 % against
-0.51 %), and only the signoff decks run mismatch.
+0.51 %), and only the signoff decks run mismatch. A first reading of the pump decks' cost
+blamed ngspice's default thread count and put `set num_threads=1` in the deck; signoff's
+.spiceinit already sets it, and a deck run by hand without that file misled the timing: taken
+back out before it was committed; the cost is the DC points' iterations (item 2).
 
 ## The spur at ff_cold (stretch row spur_stretch): the analysis and three attempts
 
