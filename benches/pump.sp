@@ -29,10 +29,26 @@ Vctl vctl 0 0.85
 XB vdd 0 en ib_cp ib_op tv_bias
 XP vddp 0 upb dn en ib_cp ib_op vctl tv_pump
 .options method=trap
+* Sweeps from point to point: under signoff's .spiceinit (ngbehavior=hsa, HSPICE compatibility)
+* ngspice-45 solves each point of a dc sweep as a cold operating point, and this circuit's cold
+* operating point needs dynamic gmin stepping, about 700 Newton iterations (plain Newton from
+* the initial junction voltages does not converge in 3000: the replica loop, op-amp, trim gate
+* a, replica node vx). A circuit that holds an event-driven (XSPICE) instance takes ngspice's
+* other dc path: each point starts from the one before, 3 iterations a point; the first three
+* points of each sweep still start cold. This digital pull-down is that instance; it drives a
+* node of its own and nothing else. The tt deck: 27 s of CPU before, 9 s after.
+Aevt evq evpd
+.model evpd d_pulldown
 .csparam vs={vdd}
 .control
+* The sweeps at reltol 1e-5: started from the point before, at ngspice's 1e-3 a point can be
+* accepted short of its solution (mismatch sample 29 at 1.3 V: 0.33798 % against 0.34101 %
+* from cold points; bu_step_mv at tt 0.32677 against 0.32686 at 1e-4). At 1e-5 the three
+* corners and 30 samples give the cold points' figures to 7 digits, but for four mismatch
+* figures 1e-5 % apart (two solutions, each kept at reltol 1e-7). The transient is back at 1e-3.
+option reltol=1e-5
 * 20 mV steps, 46 points (10 mV gave the same worst of the 30 samples, 1.265755 %, and the
-* same corner figure at tt: each DC point takes about 700 Newton iterations here)
+* same corner figure at tt)
 * UP only: upb low, dn low
 dc Vctl 0.4 1.3 0.02
 * DN only: upb high, dn high
@@ -50,9 +66,7 @@ meas dc mismatch_pct max mmv
 meas dc icp_ua avg icv
 meas dc pump_power_mw max pwv
 * both on: upb low, dn high (dc3); both off: upb high, dn low (dc4); 50 mV steps (0.85 V
-* on the grid): under signoff's ngspice settings each point of a sweep takes gmin stepping, about
-* 700 iterations, so a sweep of 91 points costs 13 s of a deck's 60, for each of the 31 decks at
-* tt (the corner and the 30 mismatch samples)
+* on the grid; their largest steps fall on grid points)
 alter Vupb dc=0
 dc Vctl 0.4 1.3 0.05
 alter Vupb dc=$&vs
@@ -68,6 +82,7 @@ meas dc bu_on_v find buon at=0.85
 meas dc bu_off_v find v(xp.bu) at=0.85
 meas dc bd_on_v find bdon at=0.85
 meas dc bd_off_v find v(xp.bd) at=0.85
+option reltol=1e-3
 * save from 39.5 ns: the fourth period, pulse and tail (the first three settle the nodes)
 tran 2p 52n 39.5n 5p
 let qv = integ(i(vctl))
