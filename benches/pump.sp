@@ -83,7 +83,9 @@ meas dc bu_off_v find v(xp.bu) at=0.85
 meas dc bd_on_v find bdon at=0.85
 meas dc bd_off_v find v(xp.bd) at=0.85
 option reltol=1e-3
-* save from 39.5 ns: the fourth period, pulse and tail (the first three settle the nodes)
+* save from 39.5 ns: the fourth period, pulse and tail (the first three settle the nodes, to
+* 0.6 % of the charge a period: periods 3, 4, 5 at tt gave -6.572, -6.529, -6.487e-16 C, about
+* 0.04 ps a period, in a run to 77 ns with these steps)
 tran 2p 52n 39.5n 5p
 let qv = integ(i(vctl))
 let nq = length(qv)
