@@ -10,8 +10,9 @@ inverse of the mean period over NPER periods after SKIP, from interpolated risin
 fbk at vdd/2.
 
 Run by signoff once a corner (`python3 -m benches.line`, SIGNOFF_* set): 16 bands x vctl 0.4
-and 1.3 V, at most WORKERS simulations at a time, one ngspice thread each, each in its own
-folder under $SIGNOFF_DIR. Prints fmin_mhz, fmax_mhz, overlap_min_pct and the band table; exits
+and 1.3 V, as four chains of points (even and odd bands at each vctl), each chain one ngspice
+session (the models loaded once), at most WORKERS at a time, one ngspice thread each, each
+point's vectors in its own folder under $SIGNOFF_DIR. Prints fmin_mhz, fmax_mhz, overlap_min_pct and the band table; exits
 non-zero when a simulation fails.
 
 The loop script uses ring_frequency() and ring_period_slope() for single points.
@@ -112,6 +113,14 @@ def _band(x):
 def ring_deck(env, band, vctl, tstop, tmax=TMAX):
     """The ring deck for one band and control voltage; writes fbk and i(Vdd) to ring.txt.
     TMAX: the largest time step (default TMAX; a rerun of a slow ring passes period / 200)."""
+    return ring_circuit(env, band, vctl).replace(
+        ".end\n", ".control\ntran %g %g 0 %g\nwrdata ring.txt v(fbk) i(Vdd)\n.endc\n.end\n"
+        % (tmax, tstop, tmax))
+
+
+def ring_circuit(env, band, vctl):
+    """The ring's circuit for one band and control voltage, with no analysis: the deck of a
+    session (ring_commands sets another point's band and vctl and runs it)."""
     if band not in BANDS:
         raise ValueError("band %r outside 0..15" % (band,))
     bits = "".join("Vb%d bs%d vss {%s}\nRb%d bs%d b%d 300\n"
@@ -142,31 +151,65 @@ Cw7 taps1 vss 10f
 Cw8 taps4 vss 10f
 * kick: one inconsistent stage so the ring starts at once
 .ic v(lin)=0 v(xline.s1)={vdd} v(xline.s2)=0 v(xline.s3)={vdd} v(xline.s4)=0 v(xline.s5)={vdd} v(fbk)={vdd}
-.control
-tran %g %g 0 %g
-wrdata ring.txt v(fbk) i(Vdd)
-.endc
 .end
-""" % (band, vctl, spice.preamble(env), vctl, bits, tmax, tstop, tmax)
+""" % (band, vctl, spice.preamble(env), vctl, bits)
 
 
-def ring_run(env, band, vctl, folder, slower=None):
+def ring_commands(env, band, vctl, tstop, tmax, out):
+    """The control lines that run one point in a session on ring_circuit's deck: the band's bit
+    sources and vctl set (alter; the same values the point's own deck would hold), the last
+    run's vectors dropped, the transient, fbk and i(Vdd) written to the file OUT."""
+    if band not in BANDS:
+        raise ValueError("band %r outside 0..15" % (band,))
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = ["alter vb%d %r" % (k, vdd if (band >> k) & 1 else 0.0) for k in range(4)]
+    lines += ["alter vctl %.6f" % vctl, "destroy all", "tran %g %g 0 %g" % (tmax, tstop, tmax),
+              "wrdata %s v(fbk) i(Vdd)" % Path(out).resolve()]
+    return "\n".join(lines)
+
+
+def rerun_length(c):
+    """(tstop, tmax) of the run after one whose rising crossings C (at least 3) were too few:
+    the first crossing and SKIP + NPER + 1 periods of the crossings' mean (the ring's period
+    within 0.1 %, so the crossing SKIP + NPER falls about a period before the end), whole
+    nanoseconds (a stop time a hair past a step point has made ngspice end in 'timestep too
+    small' at tstop); the step TMAX, or a period / 200 if longer (a slow ring needs no 5 ps
+    steps)."""
+    c = np.asarray(c, dtype=float)
+    if c.ndim != 1 or c.size < 3 or not np.all(np.isfinite(c)) or np.any(np.diff(c) <= 0):
+        raise ValueError("rerun_length: need at least 3 rising, finite crossings")
+    est = (c[-1] - c[0]) / (c.size - 1)
+    return math.ceil((c[0] + (SKIP + NPER + 1) * est) * 1e9) * 1e-9, max(TMAX, est / 200)
+
+
+def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
     """Simulate the ring at one point: returns (period s, mean supply power W of line + mux,
     the first rising crossing s). SLOWER: (period, first crossing) of a slower point at the same
     vctl (a band below), which shortens the first run to what this point needs, at most
-    TSTOP_FIRST: the first crossing and SKIP + NPER + 3 of its periods, 1.2 times, whole ns
-    (the time step stays TMAX, so the run's crossings are those of the full first run)."""
+    TSTOP_FIRST: the slower point's first crossing and SKIP + NPER + 1 of its periods, whole ns
+    (this point's period and first crossing are the slower's or less, so its crossing SKIP +
+    NPER falls at least a period before the end; the time step stays TMAX, so the run's
+    crossings are those of the full first run). SESSION: a spice.Session on ring_circuit's deck
+    that runs the point (ring_commands), else a deck of its own in FOLDER; either writes
+    FOLDER/ring.txt, the same file. FIRST: (tstop, tmax) of the first run, in place of those
+    (the window bench's rerun after its own short run, from rerun_length)."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
     tstop, tmax = TSTOP_FIRST, TMAX
-    if slower is not None:
+    if first is not None:
+        tstop, tmax = first
+    elif slower is not None:
         est, c0 = slower
-        tstop = min(TSTOP_FIRST, math.ceil((c0 + (SKIP + NPER + 3) * est * 1.2) * 1e9) * 1e-9)
+        tstop = min(TSTOP_FIRST, math.ceil((c0 + (SKIP + NPER + 1) * est) * 1e9) * 1e-9)
     for _ in range(TRIES):
         out = folder / "ring.txt"
         if out.exists():
             out.unlink()
-        spice.run(ring_deck(env, band, vctl, tstop, tmax), folder, "ring")
+        if session is None:
+            spice.run(ring_deck(env, band, vctl, tstop, tmax), folder, "ring")
+        else:
+            session.command(ring_commands(env, band, vctl, tstop, tmax, out))
         t, (v, i) = spice.read_wrdata(out, 2)
         c = crossings(t, v, vdd / 2)
         if c.size >= SKIP + NPER + 1:
@@ -174,12 +217,7 @@ def ring_run(env, band, vctl, folder, slower=None):
             m = (t >= t0) & (t <= t1)
             return (t1 - t0) / NPER, -vdd * np.trapezoid(i[m], t[m]) / (t1 - t0), float(c[0])
         if c.size >= 3:
-            est = (c[-1] - c[0]) / (c.size - 1)
-            # whole nanoseconds: a stop time a hair past a step point has made ngspice end in
-            # 'timestep too small' at tstop
-            tstop = math.ceil((c[0] + (SKIP + NPER + 3) * est * 1.2) * 1e9) * 1e-9
-            # at least 200 steps a period (a slow ring needs no 5 ps steps)
-            tmax = max(TMAX, est / 200)
+            tstop, tmax = rerun_length(c)
         else:
             tstop *= 4
     raise spice.SimError("ring in %s: too few cycles (%d rising crossings) at band %d, vctl %.3f V"
@@ -204,17 +242,22 @@ def band_table(env, root, workers=WORKERS):
     """Frequencies (Hz) of every band at VCTL_LO and VCTL_HI: list of (f_lo, f_hi) by code. Four
     chains of points (even and odd bands at each vctl), each band's first run as long as the
     band two below at its vctl says it needs (ring_run's SLOWER); the same chains whatever the
-    workers."""
+    workers. Each chain is one ngspice session (spice.Session, in root/chain_bBB_vVVV): the
+    kit's models load once a chain, not once a run; each point's vectors are in its own folder
+    (root/bBB_vVVV/ring.txt)."""
     root = Path(root)
     f = {}
 
     def chain(bands, v):
         slower = None
-        for b in bands:
-            period, _, c0 = ring_run(env, b, v, root / ("b%02d_v%03d" % (b, round(v * 100))),
-                                     slower)
-            f[(b, v)] = 1.0 / period
-            slower = (period, c0)
+        with spice.Session(ring_circuit(env, bands[0], v),
+                           root / ("chain_b%02d_v%03d" % (bands[0], round(v * 100))),
+                           "ring") as session:
+            for b in bands:
+                period, _, c0 = ring_run(env, b, v, root / ("b%02d_v%03d" % (b, round(v * 100))),
+                                         slower, session)
+                f[(b, v)] = 1.0 / period
+                slower = (period, c0)
 
     chains = [(BANDS[k::2], v) for v in (VCTL_LO, VCTL_HI) for k in (0, 1)]
     with ThreadPoolExecutor(max_workers=workers) as ex:

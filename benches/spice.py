@@ -101,6 +101,110 @@ def run(deck, folder, name, timeout_s=None, klu=True):
     return text
 
 
+class Session:
+    """One ngspice process on one deck for a chain of analyses of the same circuit, sent one
+    command at a time (`ngspice -p`, commands on its input): the deck is parsed and the kit's
+    models loaded once, where a batch run a point loads them again each time (about 2 s of CPU
+    of a line bench ring run's 5-6 at tt). A transient run in a session gives the same file as
+    the same run in a batch deck of its own (the ring deck, `alter` on its sources: the same
+    bytes, tests/test_spice.py).
+
+    Use as `with Session(deck, folder, name) as s: s.command("tran ...")`. The deck (no
+    .control block; KLU's lines under its title unless klu=False, for transient commands) is
+    FOLDER/NAME.sp, everything ngspice prints goes to FOLDER/NAME.log, and
+    the session's wall and CPU time is one line of FOLDER/NAME.log.time (timed()'s format). The
+    session holds one of the bench's WORKERS and one machine slot from start to end. Any error
+    line in a command's output (the deck's load is the first command), or ngspice ending before
+    a command's end, raises SimError; so does a non-zero exit."""
+
+    MARK = "@@tervane-session-done@@"
+
+    def __init__(self, deck, folder, name, klu=True):
+        self.folder = Path(folder)
+        self.name = name
+        # a session's deck holds no analysis (its commands run them): KLU's lines under the
+        # title unless the caller keeps the default solver, as run() gives a transient deck
+        if klu:
+            title, _, rest = deck.partition("\n")
+            deck = title + "\n" + KLU_LINES + rest
+        self.deck = deck
+        self._proc = self._log = self._hold = None
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                                "set numdgt=10\n")
+        sp = self.folder / (self.name + ".sp")
+        sp.write_text(self.deck)
+        self._hold = contextlib.ExitStack()
+        self._hold.enter_context(_WORKERS)
+        self._hold.enter_context(slot())
+        self._log = open(self.folder / (self.name + ".log"), "w")
+        self._t0 = time.monotonic()
+        self._proc = subprocess.Popen(["ngspice", "-p", sp.name], cwd=self.folder,
+                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                      stderr=subprocess.STDOUT, text=True, errors="replace")
+        try:
+            self.command("")                  # the deck's load: its errors raise here
+        except BaseException:
+            self.__exit__(None, None, None)
+            raise
+        return self
+
+    def command(self, text):
+        """Send TEXT (one or more control lines) and return what ngspice printed for it."""
+        if self._proc is None:
+            raise SimError("session %s: not started" % self.name)
+        try:
+            self._proc.stdin.write(text + "\necho " + self.MARK + "\n")
+            self._proc.stdin.flush()
+        except BrokenPipeError:
+            raise SimError("session %s in %s: ngspice has ended" % (self.name, self.folder)) from None
+        out = []
+        while True:
+            line = self._proc.stdout.readline()
+            if not line:
+                self._log.write("".join(out))
+                raise SimError("session %s in %s: ngspice ended during '%s'; see its log"
+                               % (self.name, self.folder, text.strip()[:60]))
+            end = line.rstrip()
+            if end.endswith(self.MARK) and not end.endswith("echo " + self.MARK):
+                break
+            out.append(line)
+        text_out = "".join(out)
+        self._log.write(text_out)
+        self._log.flush()
+        bad = _ERROR_LINE.search(text_out)
+        if bad:
+            line = text_out[bad.start():].lstrip().splitlines()[0]
+            raise SimError("ngspice reported '%s' in session %s in %s"
+                           % (line.strip(), self.name, self.folder))
+        return text_out
+
+    def __exit__(self, exc_type, exc, tb):
+        proc, self._proc = self._proc, None
+        try:
+            if proc is not None:
+                with contextlib.suppress(BrokenPipeError, OSError):
+                    proc.stdin.write("quit\n")
+                    proc.stdin.close()
+                _, status, usage = os.wait4(proc.pid, 0)
+                proc.returncode = os.waitstatus_to_exitcode(status)
+                proc.stdout.close()
+                with open(self.folder / (self.name + ".log.time"), "a") as f:
+                    f.write("wall_s %.3f cpu_s %.3f\n" % (time.monotonic() - self._t0,
+                                                         usage.ru_utime + usage.ru_stime))
+        finally:
+            if self._log is not None:
+                self._log.close()
+            if self._hold is not None:
+                self._hold.close()
+        if proc is not None and proc.returncode != 0 and exc_type is None:
+            raise SimError("ngspice exited %d in session %s in %s"
+                           % (proc.returncode, self.name, self.folder))
+        return False
+
+
 _TRAN = re.compile(r"^[ \t]*\.?tran\b", re.IGNORECASE | re.MULTILINE)
 _NOISE = re.compile(r"^[ \t]*\.?noise\b", re.IGNORECASE | re.MULTILINE)
 KLU_LINES = "* the runner's solver: KLU (a transient deck with no noise analysis)\n.options klu\n"

@@ -160,3 +160,35 @@ def test_period_window_brackets_count_periods():
     first = 0.3 / (2 * math.pi) * period
     assert t0 == pytest.approx(first + 3 * period, abs=period * 2e-3)
     assert t1 == pytest.approx(first + 13 * period, abs=period * 2e-3)
+
+
+def test_rerun_length_known_answer():
+    # crossings from 2.3 ns every 4.5 ns (a slow ring): 2.3 + 9 x 4.5 = 42.8 -> 43 ns, 22.5 ps
+    c = 2.3e-9 + 4.5e-9 * np.arange(5)
+    tstop, tmax = lb.rerun_length(c)
+    assert tstop == pytest.approx(43e-9) and tmax == pytest.approx(22.5e-12)
+    # a fast ring keeps the first runs' step; the stop time covers crossing SKIP + NPER
+    c = 0.5e-9 + 1.0e-9 * np.arange(4)
+    tstop, tmax = lb.rerun_length(c)
+    assert tmax == lb.TMAX and tstop == pytest.approx(10e-9)
+    assert tstop > c[0] + (lb.SKIP + lb.NPER) * 1.0e-9
+
+
+@pytest.mark.parametrize("c", [[1e-9, 2e-9], [1e-9, 3e-9, 2e-9], [1e-9, float("nan"), 3e-9], []])
+def test_rerun_length_garbled_crossings_raise(c):
+    with pytest.raises(ValueError):
+        lb.rerun_length(c)
+
+
+def test_ring_commands_set_the_points_band_and_vctl():
+    env = {"SIGNOFF_HEADER": "/h", "SIGNOFF_NETLIST": "/n", "SIGNOFF_VDD": "1.71"}
+    cmd = lb.ring_commands(env, 5, 0.4, 25e-9, 8e-12, "/x/ring.txt").splitlines()
+    assert cmd[:4] == ["alter vb0 1.71", "alter vb1 0.0", "alter vb2 1.71", "alter vb3 0.0"]
+    assert "alter vctl 0.400000" in cmd and "tran 8e-12 2.5e-08 0 8e-12" in cmd
+    assert cmd[-1] == "wrdata /x/ring.txt v(fbk) i(Vdd)"
+    # the deck of a point is the circuit with its analysis, the circuit the session's deck
+    deck = lb.ring_deck(env, 5, 0.4, 25e-9)
+    assert deck.startswith(lb.ring_circuit(env, 5, 0.4)[:-len(".end\n")])
+    assert ".control" not in lb.ring_circuit(env, 5, 0.4)
+    with pytest.raises(ValueError):
+        lb.ring_commands(env, 16, 0.4, 25e-9, 8e-12, "/x/ring.txt")

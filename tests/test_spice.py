@@ -164,3 +164,50 @@ def test_priority_by_bench(monkeypatch):
     assert spice.PRIORITY[spice.bench_name()] > spice.PRIORITY["loop"] > spice.PRIORITY["model"]
     monkeypatch.setattr("sys.argv", ["pytest"])
     assert spice.bench_name() == ""
+
+
+# ---- sessions (run ngspice: a missing ngspice fails the test) ---------------------------------
+
+RC = ("* an RC driven by a pulse, no analysis\nV1 a 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)\n"
+      "R1 a b 1k\nC1 b 0 1p\nVc c 0 0.5\nR2 c 0 1k\n.end\n")
+
+
+def _batch(tmp_path, name, value):
+    """The same point as a batch deck of its own (run()), its vectors' file's bytes."""
+    deck = RC.replace("Vc c 0 0.5", "Vc c 0 %g" % value).replace(
+        ".end\n", ".control\ntran 10p 12n 0 10p\nwrdata out.txt v(b) v(c)\n.endc\n.end\n")
+    spice.run(deck, tmp_path / name, "rc")
+    return (tmp_path / name / "out.txt").read_bytes()
+
+
+def test_a_session_runs_a_chain_and_gives_the_batch_runs_bytes(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    folder = tmp_path / "session"
+    with spice.Session(RC, folder, "rc") as s:
+        for k, value in enumerate((0.5, 0.8)):
+            out = s.command("alter vc %g\ndestroy all\ntran 10p 12n 0 10p\nwrdata %s v(b) v(c)"
+                            % (value, folder / ("p%d.txt" % k)))
+            assert "-> tran" in out
+    assert (folder / "rc.sp").read_text().splitlines()[2] == ".options klu"
+    assert (folder / "p0.txt").read_bytes() == _batch(tmp_path, "b0", 0.5)
+    assert (folder / "p1.txt").read_bytes() == _batch(tmp_path, "b1", 0.8)
+    words = (folder / "rc.log.time").read_text().split()
+    assert words[0] == "wall_s" and words[2] == "cpu_s" and len(words) == 4
+    assert float(words[3]) > 0
+    assert ".options klu" not in spice.Session(RC, folder, "x", klu=False).deck
+
+
+def test_a_session_fails_on_an_error_line_a_bad_deck_or_ngspice_ending(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    with pytest.raises(spice.SimError, match="no such command"):
+        with spice.Session(RC, tmp_path / "a", "rc") as s:
+            s.command("nosuchcommand 1 2")
+    with pytest.raises(spice.SimError, match="unknown subckt"):
+        with spice.Session(RC.replace("R2 c 0 1k", "X2 c 0 nosuch"), tmp_path / "b", "rc"):
+            pass
+    with pytest.raises(spice.SimError, match="ended"):
+        with spice.Session(RC, tmp_path / "c", "rc") as s:
+            s.command("quit")
+    # every session left its time, failed or not
+    for name in "abc":
+        assert (tmp_path / name / "rc.log.time").is_file()
