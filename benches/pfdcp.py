@@ -21,9 +21,13 @@ period before it must agree within SETTLE_FC (the PFD's dynamic nodes and the re
 settled). Q > 0 pumps vctl up (UP wins); X > 0 is the reference first (the
 ring late), so Q rises with X through the null.
 
-Two runs: COARSE skews, one copy each in one deck; then FINE_POINTS skews inside the pair of
-neighbours whose charges change sign, and the null by linear interpolation inside the finest
-pair that straddles zero. Prints null_ps (signed), gain_ua (the slope dQ/dX there), vlock_v and
+The skews: the COARSE ones, one deck each; then, on the fine grid of FINE_POINTS skews evenly
+inside the pair of neighbours whose charges change sign, the two ends of the grid's cell where
+the straight line through that pair's charges crosses zero (one run where an end is the coarse
+skew), and the rest of the grid between the straddling pair only if that cell does not straddle
+zero; the null by linear interpolation inside the pair that straddles zero, one cell of the
+grid (the pair that the whole grid gives: the same null and slope with one or two fine runs in
+place of four). Prints null_ps (signed), gain_ua (the slope dQ/dX there), vlock_v and
 both_on_ps (how long UP and DN are both on at zero skew: the PFD's reset pulse at its outputs).
 Any failed simulation, a missing or garbled value, charges that never change sign or fall with X,
 or a period that has not settled exits non-zero with no null printed.
@@ -51,7 +55,7 @@ CYCLES = 3                 # reference periods a run; the charge is the last one
                            # extracted block; the fourth moved the charge by at most 0.0021 fC,
                            # about 0.02 ps of null)
 COARSE_PS = (-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0)
-FINE_POINTS = 4            # skews inside the coarse pair that straddles the null
+FINE_POINTS = 4            # the fine grid: skews inside the coarse pair that straddles the null
 SETTLE_FC = 0.05           # fC: the last two periods' charges agree within this (0.5 ps of phase
                            # at the gain of about 90 uA; the null is printed to 0.01 ps)
 TMAX_PS = T_OUT / 200 * 1e12   # largest time step, the loop runs' (7.8 ps). With ngspice's integ
@@ -265,6 +269,45 @@ def fine_skews(lo, hi, n=FINE_POINTS):
     return [lo + (hi - lo) * (k + 1) / (n + 1) for k in range(n)]
 
 
+def fine_first(lo, hi, q_lo, q_hi, n=FINE_POINTS):
+    """The skews of the fine grid (fine_skews(LO, HI, N)) to run first: the two ends of the
+    grid's cell where the straight line through the coarse pair's charges (Q_LO below zero,
+    Q_HI zero or above) crosses zero, less an end that is a coarse skew (one run or two)."""
+    if not (math.isfinite(q_lo) and math.isfinite(q_hi)) or not q_lo < 0 <= q_hi:
+        raise NullError("the coarse pair's charges %r, %r do not straddle zero" % (q_lo, q_hi))
+    grid = [lo] + fine_skews(lo, hi, n) + [hi]
+    x = lo - q_lo * (hi - lo) / (q_hi - q_lo)
+    m = min(n, int((x - lo) / (hi - lo) * (n + 1)))
+    return [v for v in grid[m:m + 2] if v not in (lo, hi)]
+
+
+def fine_between(lo, hi, a, b, n=FINE_POINTS):
+    """The skews of the fine grid (fine_skews(LO, HI, N)) strictly between A and B: the ones
+    left to run when the pair that straddles the null after fine_first is wider than a cell."""
+    return [v for v in fine_skews(lo, hi, n) if a < v < b]
+
+
+def fine_grid_charges(lo, hi, q_lo, q_hi, charges):
+    """(skews, charges), rising skews (ps): the coarse pair LO, HI (charges Q_LO < 0 <= Q_HI)
+    and the fine grid's skews run, by CHARGES(skews, tag) -> charges: first fine_first's (tag
+    "fine"), then, when the pair that straddles zero is wider than one cell of the grid, the
+    grid's skews inside it (tag "fine_more"), so that the straddling pair is the one the whole
+    grid gives."""
+    measured = {lo: q_lo, hi: q_hi}
+    skews = fine_first(lo, hi, q_lo, q_hi)
+    for tag in ("fine", "fine_more"):
+        got = list(charges(skews, tag))
+        if len(got) != len(skews):
+            raise NullError("%d charges for %d skews" % (len(got), len(skews)))
+        measured.update(zip(skews, got))
+        xs = sorted(measured)
+        a, b = straddle(np.array(xs) * 1e-12, [measured[x] for x in xs])
+        skews = fine_between(lo, hi, xs[a], xs[b])
+        if not skews:
+            return xs, [measured[x] for x in xs]
+    raise NullError("the straddling pair is wider than a cell after every skew of the grid")
+
+
 def charges_at(env, skews_ps, vlock, folder):
     """(charges, widths): the charge (C) a period at each skew (ps), from the last period of one
     run, and the both-on width (s) of that period; NullError if
@@ -303,12 +346,14 @@ def main():
     log("coarse skews (ps) and charges a period (fC): "
         + ", ".join("%g %+.3f" % (x, q * 1e15) for x, q in zip(COARSE_PS, q1)))
     i, j = straddle(np.array(COARSE_PS) * 1e-12, q1)
-    fine = fine_skews(COARSE_PS[i], COARSE_PS[j])
-    q2, _ = charges_at(env, fine, vlock, folder / "fine")
-    log("fine skews (ps) and charges a period (fC): "
-        + ", ".join("%.2f %+.3f" % (x, q * 1e15) for x, q in zip(fine, q2)))
-    xs = [COARSE_PS[i]] + fine + [COARSE_PS[j]]
-    qs = [q1[i]] + list(q2) + [q1[j]]
+
+    def fine_charges(skews, tag):
+        q2, _ = charges_at(env, skews, vlock, folder / tag)
+        log("%s skews (ps) and charges a period (fC): " % tag.replace("_", ", ")
+            + ", ".join("%.2f %+.3f" % (x, q * 1e15) for x, q in zip(skews, q2)))
+        return q2
+
+    xs, qs = fine_grid_charges(COARSE_PS[i], COARSE_PS[j], q1[i], q1[j], fine_charges)
     null, gain = null_and_gain(np.array(xs) * 1e-12, qs)
     log("corner %s, vctl held at %.4f V: the null of tv_pfdcp at %+.3f ps (reference first > 0), "
         "slope %.2f uA" % (env["SIGNOFF_CORNER"], vlock, null * 1e12, gain * 1e6))

@@ -95,6 +95,30 @@ def test_fine_skews_inside_the_bracket():
         pfdcp.fine_skews(20.0, 0.0)
 
 
+
+def test_fine_first_runs_the_cell_where_the_coarse_line_crosses_zero():
+    # tt's coarse pair (0 ps -0.031 fC, 20 ps +1.821 fC): the line crosses at 0.33 ps, in the
+    # cell 0..4 ps, whose low end is the coarse skew: one run
+    assert pfdcp.fine_first(0.0, 20.0, -0.031e-15, 1.821e-15) == pytest.approx([4.0])
+    # a crossing at -7.6 ps between -20 and 0: the cell -8..-4, two runs
+    assert pfdcp.fine_first(-20.0, 0.0, -1.24e-15, 0.76e-15) == pytest.approx([-8.0, -4.0])
+    # near the high end: the cell 16..20, one run; the sign of the charges matters
+    assert pfdcp.fine_first(0.0, 20.0, -1.9e-15, 0.05e-15) == pytest.approx([16.0])
+    assert pfdcp.fine_first(0.0, 20.0, -0.05e-15, 1.9e-15) == pytest.approx([4.0])
+    # each skew run first is a point of the whole grid
+    for q in (-0.1, -0.5, -1.0, -1.5, -1.99):
+        got = pfdcp.fine_first(0.0, 20.0, q * 1e-15, (2 + q) * 1e-15)
+        assert all(any(abs(g - f) < 1e-12 for f in pfdcp.fine_skews(0.0, 20.0)) for g in got)
+    for bad in ((0.5e-15, 1e-15), (-1e-15, -0.5e-15), (float("nan"), 1e-15)):
+        with pytest.raises(NullError):
+            pfdcp.fine_first(0.0, 20.0, *bad)
+
+
+def test_fine_between_gives_the_rest_of_the_grid_inside_a_pair():
+    assert pfdcp.fine_between(0.0, 20.0, 4.0, 20.0) == pytest.approx([8.0, 12.0, 16.0])
+    assert pfdcp.fine_between(0.0, 20.0, 0.0, 4.0) == []
+    assert pfdcp.fine_between(-20.0, 0.0, -20.0, -8.0) == pytest.approx([-16.0, -12.0])
+
 def _pulse(deck, name):
     m = re.search(r"^%s \S+ 0 pulse\(0 \{vdd\} ([-0-9.]+)p ([0-9.]+)p [0-9.]+p ([0-9.]+)p"
                   % name, deck, re.MULTILINE)
@@ -195,3 +219,32 @@ def test_charge_meter_bounds_must_rise():
         pfdcp.charge_meas(0, (11000.0, 1000.0, 21000.0))
     with pytest.raises(ValueError):
         pfdcp.charge_meas(0, (1000.0, 11000.0, 11000.0))
+
+
+def _charges_of(q, runs):
+    def charges(skews, tag):
+        runs.append((tag, list(skews)))
+        return [q(x) for x in skews]
+    return charges
+
+
+def test_fine_grid_charges_give_the_whole_grids_pair_with_fewer_runs():
+    grid = [0.0] + pfdcp.fine_skews(0.0, 20.0) + [20.0]
+    # a straight line (tt's coarse pair): one fine run, the same pair as the whole grid
+    q = lambda x: (-0.031 + 0.0926 * x) * 1e-15
+    runs = []
+    xs, qs = pfdcp.fine_grid_charges(0.0, 20.0, q(0.0), q(20.0), _charges_of(q, runs))
+    assert runs == [("fine", [4.0])]
+    whole = pfdcp.null_and_gain(np.array(grid) * 1e-12, [q(x) for x in grid])
+    assert pfdcp.null_and_gain(np.array(xs) * 1e-12, qs) == pytest.approx(whole)
+    # a bent curve whose null sits off the coarse line's: the rest of the grid between the pair
+    q = lambda x: ((x / 20.0) ** 3 * 2.0 - 0.5) * 1e-15        # null at 12.6 ps, the line's 5 ps
+    runs = []
+    xs, qs = pfdcp.fine_grid_charges(0.0, 20.0, q(0.0), q(20.0), _charges_of(q, runs))
+    assert runs[0] == ("fine", [4.0, 8.0]) and runs[1] == ("fine_more", [12.0, 16.0])
+    whole = pfdcp.null_and_gain(np.array(grid) * 1e-12, [q(x) for x in grid])
+    assert pfdcp.null_and_gain(np.array(xs) * 1e-12, qs) == pytest.approx(whole)
+    assert 12.0e-12 < whole[0] < 16.0e-12
+    # a missing charge fails
+    with pytest.raises(NullError):
+        pfdcp.fine_grid_charges(0.0, 20.0, q(0.0), q(20.0), lambda s, t: [])
