@@ -38,3 +38,12 @@ export PRE_DETAIL_PLACE_TCL   = $(FLOW_ROOT)/flow/pad_conb.tcl
 export PRE_CTS_TCL            = $(FLOW_ROOT)/flow/pad_conb.tcl
 export PRE_GLOBAL_ROUTE_TCL   = $(FLOW_ROOT)/flow/pad_conb.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_ROOT)/flow/pad_conb.tcl
+
+# Detailed routing takes the pin access that global routing computed (pin_access in the stock
+# global_route.tcl, kept in the database) in place of computing it again (about 76 s of CPU of
+# the flow's 390, `signoff sim ... flow` on this machine): the stock arguments
+# (DETAILED_ROUTE_END_ITERATION's 64, verbose 1, a DRC report every 5 iterations) and
+# -no_pin_access. The flow's reports came out byte for byte the same (routing, DRC, timing;
+# the same 11070 vias). Not met yet: a diode from the antenna repair after detailed routing,
+# whose pins would then have no access computed (the repair found nothing to do so far)
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
