@@ -53,6 +53,11 @@ EDGE = 100e-12             # s, the reference source's 0-100 % edges
 R_SRC = 300                # ohm, the reference's source resistance
 NFBK = 3                   # fbk cycles before each window whose path delay is averaged
 NPER_T = 5                 # fbk periods before each window that give T
+RUN_PERIODS = (line.SKIP + line.NPER + 2) * 1.15   # a ring point's run, in periods of the
+                           # frequency it aims at (11.5; 14.3 before): the crossing line.SKIP +
+                           # line.NPER came 8.3-8.7 such periods after the start in the tuning's
+                           # points at tt (commit 908f576), so a ring up to 30 % slower than
+                           # aimed at still holds it
 
 
 # ---- measurement (pure functions) -------------------------------------------------------------
@@ -144,14 +149,15 @@ def largest_abs(x):
 
 def ring_freq(env, band, vctl, f_est, folder, session=None):
     """Free ring frequency (Hz) at one point: the line bench's ring deck, run only as long as
-    line.SKIP + line.NPER periods of F_EST need; when that falls short, once more as long as its
-    crossings say (line.rerun_length; line.ring_run, which starts at 25 ns, if it had fewer than
-    three). SESSION: a spice.Session on line.ring_circuit's deck that runs the points
-    (line.ring_commands), else a deck of its own in FOLDER."""
+    line.SKIP + line.NPER periods of F_EST need, with a margin (RUN_PERIODS); when that falls
+    short, once more as long as its crossings say (line.rerun_length; line.ring_run, which
+    starts at 25 ns, if it had fewer than three). SESSION: a spice.Session on
+    line.ring_circuit's deck that runs the points (line.ring_commands), else a deck of its own
+    in FOLDER."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
-    tstop = math.ceil((line.SKIP + line.NPER + 3) * 1.3 / f_est * 1e9) * 1e-9
+    tstop = math.ceil(RUN_PERIODS / f_est * 1e9) * 1e-9
     if session is None:
         spice.run(line.ring_deck(env, band, vctl, tstop), folder, "ring")
     else:
