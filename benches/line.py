@@ -40,6 +40,10 @@ WORKERS = spice.WORKERS  # simulations at a time (benches/spice.py: TERVANE_WORK
 TMAX = 8e-12           # s, largest time step of a first run: >= 100 steps a period up to 1.25 GHz
 TSTOP_FIRST = 25e-9    # s, first try: 9 periods down to 360 MHz; slower points are rerun longer
 TRIES = 4              # runs at most for one point
+PROBE_TMAX = 25e-12    # s, the step of a probe (a first run that TSTOP_FIRST bounds, in a session,
+                       # is told first: ring_run, probe_plan)
+PROBE_GUARD = 0.5e-9   # s, how near TSTOP_FIRST a probe's crossing SKIP + NPER may come and still
+                       # decide (the probe's crossings stood within 0.03 ns of the 8 ps run's)
 
 
 # ---- measurement (pure functions) -------------------------------------------------------------
@@ -182,6 +186,28 @@ def rerun_length(c):
     return math.ceil((c[0] + (SKIP + NPER + 1) * est) * 1e9) * 1e-9, max(TMAX, est / 200)
 
 
+def probe_plan(c):
+    """What a probe's rising crossings C (a TSTOP_FIRST run at PROBE_TMAX) say of the first run
+    at TMAX that TSTOP_FIRST bounds: ("first", tstop) when its crossing SKIP + NPER comes more
+    than PROBE_GUARD before TSTOP_FIRST: that run to one probe period past it, whole ns (the
+    same crossings as to TSTOP_FIRST); ("rerun", (tstop, tmax)) when it would come more than
+    PROBE_GUARD after TSTOP_FIRST (the first crossing and SKIP + NPER periods of the crossings'
+    mean): the run would fall short, so the rerun that follows it, from the probe's crossings
+    (rerun_length); ("full", None) otherwise: the first run to TSTOP_FIRST, as without a probe."""
+    c = np.asarray(c, dtype=float)
+    n = SKIP + NPER
+    if c.ndim != 1 or not np.all(np.isfinite(c)) or np.any(np.diff(c) <= 0):
+        raise ValueError("probe_plan: garbled crossings")
+    if c.size < 3:
+        return "full", None
+    est = (c[-1] - c[0]) / (c.size - 1)
+    if c.size > n and c[n] < TSTOP_FIRST - PROBE_GUARD:
+        return "first", min(TSTOP_FIRST, math.ceil((c[n] + est) * 1e9) * 1e-9)
+    if c.size <= n and c[0] + n * est > TSTOP_FIRST + PROBE_GUARD:
+        return "rerun", rerun_length(c)
+    return "full", None
+
+
 def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
     """Simulate the ring at one point: returns (period s, mean supply power W of line + mux,
     the first rising crossing s). SLOWER: (period, first crossing) of a slower point at the same
@@ -191,17 +217,34 @@ def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
     NPER falls at least a period before the end; the time step stays TMAX, so the run's
     crossings are those of the full first run). SESSION: a spice.Session on ring_circuit's deck
     that runs the point (ring_commands), else a deck of its own in FOLDER; either writes
-    FOLDER/ring.txt, the same file. FIRST: (tstop, tmax) of the first run, in place of those
-    (the window bench's rerun after its own short run, from rerun_length)."""
+    FOLDER/ring.txt, the same file. In a session, a first run that TSTOP_FIRST bounds is told
+    first by a probe, the same run at PROBE_TMAX (probe_plan): a point that the first run would
+    hold runs only to a probe period past its crossing SKIP + NPER; one that it would not goes
+    straight to the rerun, from the probe's crossings (their mean within about 0.1 % of the 8 ps
+    run's: the rerun's step moves as much); a point near the bound runs the first run. FIRST:
+    (tstop, tmax) of the first run, in place of those (the window bench's rerun after its own
+    short run, from rerun_length)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
     tstop, tmax = TSTOP_FIRST, TMAX
     if first is not None:
         tstop, tmax = first
-    elif slower is not None:
-        est, c0 = slower
-        tstop = min(TSTOP_FIRST, math.ceil((c0 + (SKIP + NPER + 1) * est) * 1e9) * 1e-9)
+    else:
+        if slower is not None:
+            est, c0 = slower
+            tstop = min(TSTOP_FIRST, math.ceil((c0 + (SKIP + NPER + 1) * est) * 1e9) * 1e-9)
+        if session is not None and tstop >= TSTOP_FIRST:
+            probe = folder / "probe.txt"
+            if probe.exists():
+                probe.unlink()
+            session.command(ring_commands(env, band, vctl, TSTOP_FIRST, PROBE_TMAX, probe))
+            t, (v, _) = spice.read_wrdata(probe, 2)
+            what, plan = probe_plan(crossings(t, v, vdd / 2))
+            if what == "first":
+                tstop = plan
+            elif what == "rerun":
+                tstop, tmax = plan
     for _ in range(TRIES):
         out = folder / "ring.txt"
         if out.exists():

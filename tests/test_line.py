@@ -192,3 +192,27 @@ def test_ring_commands_set_the_points_band_and_vctl():
     assert ".control" not in lb.ring_circuit(env, 5, 0.4)
     with pytest.raises(ValueError):
         lb.ring_commands(env, 16, 0.4, 25e-9, 8e-12, "/x/ring.txt")
+
+
+def test_probe_plan_known_answers():
+    # a 4.5 ns ring from 2.3 ns: crossing 8 at 38.3 ns, far past 25: straight to the rerun,
+    # as rerun_length has it from these crossings
+    c = 2.3e-9 + 4.5e-9 * np.arange(5)
+    assert lb.probe_plan(c) == ("rerun", lb.rerun_length(c))
+    # a 2.0 ns ring from 1 ns: crossing 8 at 17 ns: the first run to 19 ns
+    c = 1e-9 + 2.0e-9 * np.arange(12)
+    what, tstop = lb.probe_plan(c)
+    assert what == "first" and tstop == pytest.approx(19e-9)
+    # crossing 8 within the guard of 25 ns either side: the full first run
+    c = 1e-9 + 2.96e-9 * np.arange(9)           # crossing 8 at 24.68 ns
+    assert lb.probe_plan(c) == ("full", None)
+    c = 1e-9 + 3.05e-9 * np.arange(8)           # crossing 8 would come at 25.4 ns
+    assert lb.probe_plan(c) == ("full", None)
+    # too few crossings to tell: the full first run
+    assert lb.probe_plan([3e-9, 9e-9]) == ("full", None)
+
+
+@pytest.mark.parametrize("c", [[1e-9, 3e-9, 2e-9], [1e-9, float("nan"), 3e-9, 4e-9]])
+def test_probe_plan_garbled_crossings_raise(c):
+    with pytest.raises(ValueError):
+        lb.probe_plan(c)
