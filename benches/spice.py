@@ -101,6 +101,105 @@ def run(deck, folder, name, timeout_s=None, klu=True):
     return text
 
 
+class Session:
+    """One ngspice process (ngspice -p, its commands from this process) for a chain of
+    analyses of one circuit that differ by `alter` of its sources: the deck is read and its
+    cells expanded once (about 6-8 s of CPU for the ring of tv_mdll, a fifth of one of its
+    runs), where a batch run a point pays it again. On the ring decks a band's analysis after
+    another band's in one session wrote the same edges as its own batch run, to the last digit
+    (tt, bands 5 and 7; design notes, "CI time: the model bench").
+
+    A context manager: entering it takes a worker and a slot as run() does and starts ngspice
+    on FOLDER/NAME.sp (DECK, which has no .control section; KLU's lines added under its title
+    when KLU); `commands(text)` sends ngspice's commands and returns what ngspice wrote for
+    them; leaving it quits ngspice and adds the process's wall and CPU time to NAME.log.time
+    (one line: one run for the time table). Everything ngspice writes goes into NAME.log. A
+    command ngspice reports as an error (run()'s error lines), an exit, or output that ends
+    raises SimError."""
+
+    def __init__(self, deck, folder, name, klu=True):
+        self.folder = Path(folder)
+        self.name = name
+        self.deck = (deck.partition("\n")[0] + "\n" + KLU_LINES + deck.partition("\n")[2]
+                     if klu else deck)
+        self.proc = None
+        self.count = 0
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                                "set numdgt=10\n")
+        sp = self.folder / (self.name + ".sp")
+        sp.write_text(self.deck)
+        self.log_path = self.folder / (self.name + ".log")
+        self._held = contextlib.ExitStack()
+        self._held.enter_context(_WORKERS)
+        self._held.enter_context(slot())
+        self.t0 = time.monotonic()
+        self.log = open(self.log_path, "w")
+        try:
+            self.proc = subprocess.Popen(["ngspice", "-p", sp.name], cwd=self.folder,
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+            self.commands("")                  # the deck read: its errors raise here
+        except BaseException:
+            self._close()
+            raise
+        return self
+
+    def commands(self, text):
+        """Send TEXT (ngspice commands, a line each), wait until ngspice has done them, return
+        its output for them; SimError on an error line, or when ngspice ends."""
+        self.count += 1
+        mark = "@@done%d" % self.count
+        try:
+            self.proc.stdin.write(text.rstrip("\n") + "\necho %s\n" % mark)
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimError("ngspice ended before its commands; see %s" % self.log_path) from None
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                raise SimError("ngspice ended in a session's commands; see %s" % self.log_path)
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            out.append(line)
+        self.log.flush()
+        chunk = "".join(out)
+        bad = _ERROR_LINE.search(chunk)
+        if bad:
+            raise SimError("ngspice reported '%s' in %s; see %s"
+                           % (chunk[bad.start():].splitlines()[0].strip(), self.folder,
+                              self.log_path))
+        return chunk
+
+    def _close(self):
+        try:
+            if self.proc is not None:
+                with contextlib.suppress(BrokenPipeError, OSError, ValueError):
+                    self.proc.stdin.write("quit\n")
+                    self.proc.stdin.close()
+                rest = self.proc.stdout.read()
+                self.log.write(rest)
+                _, status, usage = os.wait4(self.proc.pid, 0)
+                self.proc.returncode = os.waitstatus_to_exitcode(status)
+                with open(str(self.log_path) + ".time", "a") as f:
+                    f.write("wall_s %.3f cpu_s %.3f\n" % (time.monotonic() - self.t0,
+                                                         usage.ru_utime + usage.ru_stime))
+        finally:
+            self.log.close()
+            self._held.close()
+
+    def __exit__(self, kind, value, tb):
+        self._close()
+        if kind is None and self.proc.returncode != 0:
+            raise SimError("ngspice exited %d at a session's end; see %s"
+                           % (self.proc.returncode, self.log_path))
+        return False
+
+
 _TRAN = re.compile(r"^[ \t]*\.?tran\b", re.IGNORECASE | re.MULTILINE)
 _NOISE = re.compile(r"^[ \t]*\.?noise\b", re.IGNORECASE | re.MULTILINE)
 KLU_LINES = "* the runner's solver: KLU (a transient deck with no noise analysis)\n.options klu\n"

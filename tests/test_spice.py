@@ -164,3 +164,48 @@ def test_priority_by_bench(monkeypatch):
     assert spice.PRIORITY[spice.bench_name()] > spice.PRIORITY["loop"] > spice.PRIORITY["model"]
     monkeypatch.setattr("sys.argv", ["pytest"])
     assert spice.bench_name() == ""
+
+
+# ---- a session: one ngspice process, analyses by command (runs ngspice) ------------------------
+
+RC = """* a session's deck: a pwl source into an RC of 1 ns
+V1 a 0 pwl(0 0 1n 0 1.1n 1)
+R1 a b 1k
+C1 b 0 1p
+.end
+"""
+
+
+def test_a_session_runs_altered_analyses_in_one_process(tmp_path, monkeypatch):
+    """Two transients in one ngspice: the second after `alter` of the pwl to a step of 2 V reads
+    twice the first's settled value (a lost alter or a swapped file fails); one line of time for
+    the session; KLU's lines in its deck."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    with spice.Session(RC, tmp_path, "rc") as s:
+        s.commands("tran 10p 12n 0 10p\nwrdata one.txt v(b)\ndestroy all")
+        s.commands("alter @v1[pwl] = [ 0 0 1e-9 0 1.1e-9 2 ]\ntran 10p 12n 0 10p\n"
+                   "wrdata two.txt v(b)")
+    _, (one,) = spice.read_wrdata(tmp_path / "one.txt", 1)
+    _, (two,) = spice.read_wrdata(tmp_path / "two.txt", 1)
+    assert one[-1] == pytest.approx(1.0, abs=1e-3)
+    assert two[-1] == pytest.approx(2.0, abs=2e-3)
+    assert len((tmp_path / "rc.log.time").read_text().splitlines()) == 1
+    assert ".options klu" in (tmp_path / "rc.sp").read_text()
+
+
+def test_a_session_command_that_fails_raises(tmp_path, monkeypatch):
+    """An error ngspice reports (a source that does not exist) raises SimError; the session
+    still ends and writes its time."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    with pytest.raises(spice.SimError):
+        with spice.Session(RC, tmp_path, "rc") as s:
+            s.commands("alter @v9[pwl] = [ 0 0 1e-9 1 ]\ntran 10p 2n 0 10p")
+    assert (tmp_path / "rc.log.time").is_file()
+
+
+def test_a_session_on_a_deck_that_does_not_load_raises(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    with pytest.raises(spice.SimError):
+        with spice.Session(RC.replace("R1 a b 1k", ".include /no/such/file.spice\nR1 a b 1k"),
+                           tmp_path, "rc"):
+            pass
