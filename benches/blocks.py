@@ -63,6 +63,7 @@ RING_COUNT = 2             # periods averaged (they alternate by about 0.1 ps)
                            # (one alone, tried: frequencies of the search moved up to 0.3 %,
                            # the bandwidth at tt 2.06 -> 2.01 MHz, and the model bench saved 5 %)
 RING_TRIES = 4
+RING_MARGIN = 1.08         # a segment's periods are its estimates times this (segment_lengths)
 SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
 FIRST_GUESS = 5.5e-9       # s, period guess of a chain's first band at 0.4 V (lengthened if
                            # short; tt band 0: 5.1 ns at 0.4 V)
@@ -179,7 +180,7 @@ def require_cells(env, cells):
 # ---- the ring: free-running period ----------------------------------------------------------
 
 def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save="v(fbk)",
-              out="ring.txt", mdll_text=None):
+              out="ring.txt", mdll_text=None, control=True):
     """The ring as tv_mdll builds it, control side removed and vctl set by a source.
 
     Every tv_mdll instance except the control-voltage cells is kept, with its wire loads, so the
@@ -190,7 +191,8 @@ def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save
     passes fbk); bias_en high; band bits, inj_en (low unless INJECT), align, bypass through
     300 ohm; clkout into a kit clkbuf_16 and 50 fF; div, q, early, late into small loads.
     VCTL_SRC: the source's value (a number or 'pwl(..)'); REF_SRC: the reference source's value
-    in place of the default. SAVE: the vectors written to OUT."""
+    in place of the default. SAVE: the vectors written to OUT. CONTROL False: no .control
+    section (a spice.Session's deck, whose analyses come as commands: ring_commands)."""
     ports, insts, caps = mdll_parts(mdll_text)
     keep = [x for x in insts if x[1] not in CONTROL_CELLS]
     used = set(n for x in keep for n in x[2])
@@ -240,15 +242,19 @@ Rrs refs refin 300
 {insts}
 {wires}
 .ic v({mux}.frc)={{vdd}}
-.control
-tran {tmax:g}p {tstop:g}n 0 {tmax:g}p
-wrdata {out} {save}
-.endc
-.end
-""".format(serializer=SERIALIZER_LOAD, band=band, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), kit=KIT_HD,
+{control}.end
+""".format(control=(".control\n%s.endc\n" % ring_commands(tstop, tmax, out, save)) if control
+           else "", serializer=SERIALIZER_LOAD, band=band, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), kit=KIT_HD,
            vsrc=vctl_src, rsrc=ref_src, statics="\n".join(lines),
            insts="\n".join(x[3] for x in keep), wires="\n".join(wires), mux=mux[0],
-           tmax=tmax * 1e12, tstop=tstop * 1e9, out=out, save=save)
+           )
+
+
+def ring_commands(tstop, tmax, out, save="v(fbk)"):
+    """The ring deck's analysis as ngspice commands: the transient to TSTOP at steps of at most
+    TMAX, then SAVE written to OUT."""
+    return "tran {tmax:g}p {tstop:g}n 0 {tmax:g}p\nwrdata {out} {save}\n".format(
+        tmax=tmax * 1e12, tstop=tstop * 1e9, out=out, save=save)
 
 
 def stepped_vctl(vgrid, seg_starts):
@@ -296,21 +302,57 @@ class SegmentShort(measure.MeasureError):
         self.edges = np.asarray(edges, dtype=float)
 
 
-def band_periods(env, band, vgrid, folder, guess):
+def segment_lengths(est):
+    """Each segment's length (s) for the estimated periods EST (one a point, in the run's order:
+    slower first): the step's ramp, then the period that holds the step (at most the point
+    before's, EST[i - 1]; the first segment's is the restart's, EST[0]) and the SKIP + COUNT
+    periods after it, all RING_MARGIN long. The edge counted last lay within 0.993 of those
+    periods at their measured lengths (tt, every point of the 16 bands), and an estimate
+    from the two slower bands of a chain lay at 0.968-1.068 of the measured period."""
+    e = [float(x) for x in est]
+    if not e or any(not (x > 0 and math.isfinite(x)) for x in e):
+        raise measure.MeasureError("segment lengths need positive period estimates, have %r" % (est,))
+    lens = []
+    for i, x in enumerate(e):
+        held = e[i - 1] if i else x
+        lens.append(SEG_RAMP + RING_MARGIN * (held + (RING_SKIP + RING_COUNT) * x))
+    return lens
+
+
+def band_estimate(guess, slower=None):
+    """The periods a band's segments are sized for: GUESS (the chain's previous band, slower,
+    so no shorter than the band's own), or where the band before that is known too (SLOWER),
+    GUESS moved on by the ratio between the two, GUESS^2 / SLOWER, where that is shorter."""
+    g = [float(x) for x in guess]
+    if slower is None:
+        return g
+    if len(slower) != len(g):
+        raise measure.MeasureError("%d slower periods for %d guesses" % (len(slower), len(g)))
+    return [min(a, a * a / float(b)) for a, b in zip(g, slower)]
+
+
+def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
     """Free-running period at BAND for every vgrid point (s), stepped runs in FOLDER.
 
-    GUESS: a period at each point no shorter than the real one (from a slower band); a segment
-    lasts (SKIP + COUNT + 1.6) guessed periods. When a segment holds too few edges, the segments
-    before it are kept and the rest runs again from it, lengthened from the edges it held (at
-    most RING_TRIES runs)."""
+    GUESS: a period at each point no shorter than the real one (from a slower band): the time
+    step is the shortest guess / RING_STEPS. EST: the periods the segments are sized for
+    (segment_lengths; GUESS when not given). SESSION: a spice.Session on a ring deck
+    (ring_deck, control False) whose band bits and vctl source the runs set by `alter`; without
+    one, each run is its own ngspice batch run. When a segment holds too few edges, the
+    segments before it are kept and the rest runs again from it, lengthened from the edges it
+    held (at most RING_TRIES runs)."""
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
     g = [float(x) for x in guess]
+    L = [float(x) for x in (guess if est is None else est)]
+    if len(L) != len(g) or len(g) != len(vgrid):
+        raise measure.MeasureError("%d guesses and %d estimates for %d points"
+                                   % (len(g), len(L), len(vgrid)))
     done = []
     for attempt in range(RING_TRIES):
         first = len(done)
         pts, gs = vgrid[first:], g[first:]
-        lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 1.6) * gi for gi in gs]
+        lens = segment_lengths(L[first:])
         starts = [T_RESTART + 0.2e-9]
         for ln in lens[:-1]:
             starts.append(starts[-1] + ln)
@@ -320,7 +362,17 @@ def band_periods(env, band, vgrid, folder, guess):
         tmax = min(gs) / RING_STEPS
         sub = folder / ("run%d" % attempt)
         out = sub / "ring.txt"
-        run(ring_deck(env, band, stepped_vctl(pts, starts), tstop, tmax), sub, "ring")
+        src = stepped_vctl(pts, starts)
+        if session is None:
+            run(ring_deck(env, band, src, tstop, tmax), sub, "ring")
+        else:
+            sub.mkdir(parents=True, exist_ok=True)
+            if out.exists():
+                out.unlink()
+            cmds = (ring_alters(band, pts, starts, env["SIGNOFF_VDD"])
+                    + ring_commands(tstop, tmax, os.path.relpath(out, session.folder)))
+            (sub / "ring.cmd").write_text(cmds)
+            session.commands(cmds + "destroy all\n")
         t, (fbk,) = spice.read_wrdata(out, 1)
         c = measure.crossings(t, fbk, vdd / 2, "rise", at_least=0)
         try:
@@ -329,13 +381,27 @@ def band_periods(env, band, vgrid, folder, guess):
             i, edges = short.index, short.edges
             if i > 0:
                 done += segment_periods(c, starts[:i], ends[:i])
-            est = float(np.mean(np.diff(edges))) if edges.size >= 2 else 2.5 * gs[i]
+            est_i = float(np.mean(np.diff(edges))) if edges.size >= 2 else 2.5 * L[first + i]
             # the short point and every later (faster) one get at least the estimate
-            g = [max(gj, 1.2 * est) if j >= first + i else gj for j, gj in enumerate(g)]
+            g = [max(gj, 1.2 * est_i) if j >= first + i else gj for j, gj in enumerate(g)]
+            L = [max(x, 1.2 * est_i) if j >= first + i else x for j, x in enumerate(L)]
             log("ring band %d: the %.3f V point held %d edges; the rest again, longer"
                 % (band, vgrid[first + i], edges.size))
     raise spice.SimError("ring at band %d: too few edges after %d runs in %s"
                          % (band, RING_TRIES, folder))
+
+
+def ring_alters(band, pts, starts, vdd):
+    """ngspice commands that set a ring session's deck to BAND (its band-bit sources, high at
+    VDD, the supply as signoff gives it) and to the stepped vctl of stepped_vctl(PTS, STARTS)
+    (its source Vctl, a pwl: the same numbers, nanoseconds written as e-9)."""
+    if band not in BANDS:
+        raise spice.SimError("no band %r" % (band,))
+    lines = ["alter V_b%d dc=%s" % (k, vdd if (band >> k) & 1 else "0") for k in range(4)]
+    src = stepped_vctl(pts, starts)
+    vals = [x[:-1] + "e-9" if x.endswith("n") else x for x in src[len("pwl("):-1].split()]
+    lines.append("alter @vctl[pwl] = [ %s ]" % " ".join(vals))
+    return "\n".join(lines) + "\n"
 
 
 def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
@@ -348,23 +414,32 @@ def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
 
 def period_table(env, folder, vgrid, workers=WORKERS):
     """T[band][i] at every band and vgrid[i]: two chains of bands (0, 2, 4, .. and 1, 3, ..), on
-    WORKERS threads, one stepped run a band, each run's segments and time step sized from the
-    chain's previous (slower) band."""
+    WORKERS threads, one ngspice session a chain (spice.Session on the ring deck) and one
+    stepped run a band in it, each run's time step sized from the chain's previous (slower)
+    band and its segments from the two before it (band_estimate)."""
     folder = Path(folder)
     table = [None] * len(BANDS)
 
-    def chain(bands):
+    def chain(name, bands):
         # the chain's first band: from FIRST_GUESS at the lowest vctl to 2/3 of it at the highest
         guess = list(np.linspace(FIRST_GUESS, FIRST_GUESS / 1.5, len(vgrid)))
-        for b in bands:
-            table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess)
-            guess = table[b]
+        rows = []
+        deck = ring_deck(env, bands[0], stepped_vctl(vgrid, [0.0] + [1e-9 * (k + 1) for k in
+                                                                   range(len(vgrid) - 1)]),
+                         1e-9, 1e-11, control=False)
+        with spice.Session(deck, folder / name, "ring") as session:
+            for b in bands:
+                est = band_estimate(guess, rows[-2] if len(rows) >= 2 else None)
+                table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess, est,
+                                        session)
+                rows.append(table[b])
+                guess = table[b]
 
     # always the same two chains, whatever the workers, so the time steps (from each chain's
     # previous band) and so the table do not depend on how many run at once
-    groups = [BANDS[0::2], BANDS[1::2]]
+    groups = [("chain0", BANDS[0::2]), ("chain1", BANDS[1::2])]
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        for f in [ex.submit(chain, g) for g in groups]:
+        for f in [ex.submit(chain, *g) for g in groups]:
             f.result()
     return table
 

@@ -120,6 +120,45 @@ def test_stepped_vctl_steps_at_the_starts():
         bl.stepped_vctl([0.4, 0.85], [0.0])
 
 
+def test_segment_lengths_hold_the_step_and_the_counted_periods():
+    """The first segment: the ramp and SKIP + COUNT + 1 periods of its own (the restart); a later
+    one: the ramp, the point before's period (the one that holds the step) and SKIP + COUNT of
+    its own, each RING_MARGIN long."""
+    m, k = bl.RING_MARGIN, bl.RING_SKIP + bl.RING_COUNT
+    got = bl.segment_lengths([4 * NS, 2 * NS])
+    assert got == pytest.approx([bl.SEG_RAMP + m * (k + 1) * 4 * NS,
+                                 bl.SEG_RAMP + m * (4 * NS + k * 2 * NS)], rel=1e-12)
+    assert 1.0 < m < 1.2 and k == 3
+    for bad in ([], [1 * NS, 0.0], [1 * NS, float("nan")], [1 * NS, -2 * NS]):
+        with pytest.raises(MeasureError):
+            bl.segment_lengths(bad)
+
+
+def test_band_estimate_moves_on_by_the_chains_ratio_never_past_the_guess():
+    """GUESS alone when no slower band is known; GUESS^2 / SLOWER where shorter (a band 5 %
+    faster than the last: 5 % under the guess); never over GUESS (a chain that slowed)."""
+    g = [2.0 * NS, 1.0 * NS]
+    assert bl.band_estimate(g) == pytest.approx(g)
+    assert bl.band_estimate(g, [2.1 * NS, 1.05 * NS]) == pytest.approx(
+        [2.0 * NS * 2.0 / 2.1, 1.0 * NS / 1.05], rel=1e-12)
+    assert bl.band_estimate(g, [1.9 * NS, 1.05 * NS]) == pytest.approx(
+        [2.0 * NS, 1.0 * NS / 1.05], rel=1e-12)
+    with pytest.raises(MeasureError):
+        bl.band_estimate(g, [2.1 * NS])
+
+
+def test_ring_alters_set_the_band_bits_and_the_stepped_vctl():
+    """Band 5 is b3..b0 = 0101: b0 and b2 at the supply; the pwl the deck's own stepped_vctl,
+    nanoseconds as e-9."""
+    got = bl.ring_alters(5, [0.4, 1.3], [0.5 * NS, 20 * NS], "1.62").splitlines()
+    assert got[:4] == ["alter V_b0 dc=1.62", "alter V_b1 dc=0", "alter V_b2 dc=1.62",
+                       "alter V_b3 dc=0"]
+    assert got[4] == ("alter @vctl[pwl] = [ 0 0.400000 20.0000e-9 0.400000 20.1000e-9 "
+                      "1.300000 ]")
+    with pytest.raises(SimError):
+        bl.ring_alters(16, [0.4], [0.5 * NS], "1.8")
+
+
 def test_vctl_grid_spans_range_and_ladder():
     assert bl.vctl_grid(0.3996, 1.3, 6) == pytest.approx([0.3996, 0.5797, 0.7598, 0.9398,
                                                           1.1199, 1.3], abs=1e-4)
