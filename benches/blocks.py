@@ -943,21 +943,22 @@ def search(period_fn, v_taps, f_target, mid_tap=32, tol=0.006):
 
 # ---- window and injection path ----------------------------------------------------------------
 
-def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2):
+def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6):
     """The ring of tv_mdll with injection on at VCTL (where the free ring runs at N f_ref), a
     reference at F_REF (pad source, 100 ps edges, 300 ohm) whose first rising edge restarts ring
-    and divider from the preset force flop; CYCLES reference cycles, time step T / 250. Returns
-    (t, ref, fbk, lin, win, record): record, the run's vectors by name as the lock window's
-    measurement reads them (benches/lockwin.py, REC_COLUMNS and t), so that the model bench
-    takes the lock window's tolerances at F_REF from this same run (its record deck is this
-    deck, one reference cycle and 1.5 periods long)."""
+    and divider from the preset force flop; CYCLES reference cycles and TAIL output periods,
+    time step T / 250: a window a cycle, around the ring's 8th edge after each reference edge.
+    Returns (t, ref, fbk, lin, win, record): record, the run's vectors by name as the lock
+    window's measurement reads them (benches/lockwin.py, REC_COLUMNS and t), so that the model
+    bench takes the lock window's tolerances at F_REF from this same run (its record deck is
+    this deck at one cycle and lockwin.REC_TAIL periods)."""
     from benches import lockwin
     t_ref = 1.0 / f_ref
     t_out = t_ref / N
     tr = 100e-12
     src = "pulse(0 {vdd} %gn %gp %gp %gp %gn)" % (T_RESTART * 1e9, tr * 1e12, tr * 1e12,
                                                  (t_ref / 2 - tr) * 1e12, t_ref * 1e9)
-    tstop = math.ceil((T_RESTART + cycles * t_ref + 0.6 * t_out) * 1e10) * 1e-10
+    tstop = math.ceil((T_RESTART + cycles * t_ref + tail * t_out) * 1e10) * 1e-10
     names = ["lin"] + list(lockwin.REC_COLUMNS)
     deck = ring_deck(env, band, "%.6f" % vctl, tstop, t_out / 250, ref_src=src, inject=True,
                      save=" ".join(lockwin.saved_vector(c) for c in names), out="win.txt")
@@ -974,7 +975,7 @@ def window_figures(env, t, ref, fbk, lin, win, t_out, wb):
     path ref->out less fbk->out. With WB None: the window by measure.window_edges at T_OUT and
     no path (None)."""
     h = float(env["SIGNOFF_VDD"]) / 2
-    r_fbk = measure.crossings(t, fbk, h, "rise", 2 * N)
+    r_fbk = measure.crossings(t, fbk, h, "rise", N)
     r_win = measure.crossings(t, win, h, "rise", 1)
     f_win = measure.crossings(t, win, h, "fall", 1)
     if wb is None:
@@ -983,8 +984,9 @@ def window_figures(env, t, ref, fbk, lin, win, t_out, wb):
     r_ref = measure.crossings(t, ref, h, "rise", 2)
     # the mux's out edge that follows fbk's rise: falling through an inverting mux, rising
     # through a non-inverting one (read from the run, not assumed)
-    out_edges = {e: measure.crossings(t, lin, h, e, 2 * N) for e in ("rise", "fall")}
-    sense = following_edge(r_fbk[:-N], out_edges["rise"], out_edges["fall"])
+    out_edges = {e: measure.crossings(t, lin, h, e, N) for e in ("rise", "fall")}
+    # every fbk edge but the last has a whole period after it, where both of out's edges follow
+    sense = following_edge(r_fbk[:-1], out_edges["rise"], out_edges["fall"])
     per = wb.periods_before(r_fbk, r_win)
     o, c = wb.window_fracs(r_win, f_win, r_fbk, per)
     d_ref, d_fbk = wb.window_paths(r_ref, r_fbk, out_edges[sense], r_win, f_win)
@@ -1012,10 +1014,11 @@ def following_edge(t_in_rise, t_out_rise, t_out_fall):
 WINDOW_REFS = (50e6, 80e6, 100e6)   # the window's references: 400, 640 and 800 MHz out
 
 
-def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS):
+def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycles=2, tail=0.6):
     """The window at 400, 640 and 800 MHz (REFS: the references, 80 MHz among them) and the
     injection path, in the ring as tv_mdll loads it
-    (window_in_ring: injection on, two reference cycles from the restart) at the band the search
+    (window_in_ring: injection on, CYCLES reference cycles from the restart and TAIL periods;
+    a window a cycle, the figures their means) at the band the search
     picks on PERIOD_FN and the vctl where the free ring runs at N f_ref (over VGRID), measured
     by benches/window.py's functions as the window bench measures them; the path is the 640 MHz
     run's. When window.py offers no such functions: the window by measure.window_edges and the
@@ -1037,7 +1040,8 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS):
 
     def one(pt):
         f_ref, band, v = pt
-        w = window_in_ring(env, band, v, Path(folder) / ("f%03d" % round(f_ref / 1e6)), f_ref)
+        w = window_in_ring(env, band, v, Path(folder) / ("f%03d" % round(f_ref / 1e6)), f_ref,
+                           cycles, tail)
         records[f_ref] = (band, v, w[5])
         return window_figures(env, *w[:5], t_out=1.0 / (N * f_ref), wb=wb)
 
@@ -1280,9 +1284,13 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         # the window's runs at 400, 640 and 800 MHz are the lock window's records too, and the
-        # charge table's runs take its window at 640 MHz
+        # charge table's runs take its window at 640 MHz: each the record deck's length, one
+        # reference cycle and lockwin.REC_TAIL periods, so one window a run (a second one, in
+        # runs of two cycles, read within 0.0001 T of the first, the path within 0.04 ps: tt,
+        # the bench's run on e5ce577)
         window, inject, win_about, records = window_params(env, folder / "window", period_fn,
-                                                           v_taps, vgrid)
+                                                           v_taps, vgrid, cycles=1,
+                                                           tail=lockwin.REC_TAIL)
         fq = pd_table(env, v_op, window, folder / "pdpump", ex)
         lockwin_section, lockwin_notes = lockwin.lockwin_params(env, folder / "lockwin", records)
         for note in lockwin_notes:

@@ -178,6 +178,7 @@ def tolerance(e, flag, side):
 
 TOL_REFS = (50e6, 80e6, 100e6)   # references for 400, 640 and 800 MHz out (the window's)
 REC_STEPS = 250         # the record's largest time step: T / 250 (the window-in-ring run's)
+REC_TAIL = 1.5          # output periods of the record after its reference cycle
 SPAN = 0.2              # offsets searched: |e| < 0.2 T, inside the window (opens >= 0.25 T before)
 RESOLUTION = 0.001      # a side's bracket at the end, fraction of T (0.2 / 2^8 = 0.0008: 8 runs,
                         # about 5 s each; the record, the model bench's window run, about 30 s)
@@ -283,7 +284,7 @@ def record_deck(env, band, vctl, f_ref):
     src = "pulse(0 {vdd} %gn %gp %gp %gp %gn)" % (blocks.T_RESTART * 1e9, EDGE_S * 1e12,
                                                  EDGE_S * 1e12, (t_ref / 2 - EDGE_S) * 1e12,
                                                  t_ref * 1e9)
-    tstop = math.ceil((blocks.T_RESTART + t_ref + 1.5 * t_out) * 1e10) * 1e-10
+    tstop = math.ceil((blocks.T_RESTART + t_ref + REC_TAIL * t_out) * 1e10) * 1e-10
     return blocks.ring_deck(env, band, "%.6f" % vctl, tstop, t_out / REC_STEPS, ref_src=src,
                             inject=True, out="rec.txt",
                             save=" ".join(saved_vector(c) for c in REC_COLUMNS))

@@ -588,7 +588,9 @@ def _fake_blocks(monkeypatch, calls):
             return 100e-6 * (x_ps - 3.0) * PS
         return 100e-6 * (-23.0) * PS + 80e-6 * (x_ps + 20.0) * PS
 
-    def window_params(env, folder, period_fn, v_taps, vgrid, refs=bl.WINDOW_REFS):
+    def window_params(env, folder, period_fn, v_taps, vgrid, refs=bl.WINDOW_REFS, cycles=2,
+                      tail=0.6):
+        calls.append(("window", cycles, tail))
         n = len(refs)
         return ({"freq_hz": [bl.N * f for f in refs], "open_frac": [0.31] * n,
                  "close_frac": [0.29] * n}, {"path_s": 1e-12}, "fake", {bl.F_REF: (11, 0.85, None)})
@@ -628,6 +630,12 @@ def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, 
     else:
         params, info = bl.measure_blocks(env, tmp_path)
     p = tm.Params.from_json(json.loads(json.dumps(params)))
+    # the loop bench's window runs two cycles; the model bench's, the lock window's record
+    # length: one cycle and REC_TAIL periods
+    assert [c for c in calls if c[0] == "window"] == (
+        [("window", 2, 0.6)] if which == "loop" else [("window", 1, bl.lockwin.REC_TAIL)])
+    calls[:] = [c for c in calls if c[0] != "window"]
+    assert bl.lockwin.REC_TAIL == 1.5
     assert sorted(x for x, _ in calls) == sorted(bl.PD_ERRORS_PS)
     assert bl.PD_ERRORS_PS[0] == -80.0 and bl.PD_ERRORS_PS[-1] == 80.0
     assert all(w == (0.31, 0.29) for _, w in calls)
