@@ -608,7 +608,10 @@ write pump_noise.raw all
 def pfd_deck(env, vctl):
     """The drawn PFD and pump (tv_pfdcp) with ref and fb rising together (lock), win around them;
     UP and DN read on the block's inner nets upb and dn (XD.upb, XD.dn: the schematic's names,
-    which the layout labels so that the extraction keeps them)."""
+    which the layout labels so that the extraction keeps them). Two edges, at 2 and 14.5 ns; the
+    run ends 1.5 ns after the second, whose pulses (about 0.46 ns) pfd_on_time reads (to 27 ns,
+    before, the same widths to the last digit: tt, the run of e5ce577's deck, 24.0 s of CPU
+    against 14.7)."""
     pfdcp = instance(env, "XD", "tv_pfdcp", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb",
                                              "win": "win", "en": "vdd", "ib_cp": "ib_cp",
                                              "ib_op": "ib_op", "vctl": "vctl"})
@@ -629,7 +632,7 @@ Cwf fb 0 5f
 %s
 %s
 .control
-tran 1p 27n 0 2p
+tran 1p 16n 0 2p
 wrdata pfd.txt v(XD.upb) v(XD.dn)
 .endc
 .end

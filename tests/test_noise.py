@@ -358,3 +358,20 @@ def test_jitter_at_corner_refuses_another_corners_parameters():
         nz.jitter_at_corner({"SIGNOFF_CORNER": "ff_cold"}, {"corner": "tt"}, "/nonexistent")
     with pytest.raises(SimError, match="corner"):
         nz.jitter_at_corner({"SIGNOFF_CORNER": "ff_cold"}, {}, "/nonexistent")
+
+
+def test_pfd_deck_ends_after_the_second_edges_pulses(tmp_path):
+    """The PFD's run holds its two reference edges (2 and 14.5 ns) and the second's both-on
+    pulses (about 0.5 ns), and no third edge (27 ns): pfd_on_time reads the second's."""
+    import re
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt tv_pfdcp vdd vss ref fb win en ib_cp ib_op vctl\n.ends\n"
+                     ".subckt tv_bias vdd vss en ib_cp ib_op\n.ends\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(cells),
+           "SIGNOFF_VDD": "1.8"}
+    deck = nz.pfd_deck(env, 0.85)
+    tstop = float(re.search(r"^tran 1p (\S+)n 0 2p$", deck, re.MULTILINE).group(1)) * 1e-9
+    edges = [float(x) * 1e-9 for x in re.search(r"^Vr rs 0 pulse\(0 \{vdd\} (\S+)n \S+ \S+ \S+ "
+                                                r"(\S+)n\)", deck, re.MULTILINE).groups()]
+    second = edges[0] + edges[1]
+    assert second + 1.0e-9 < tstop < edges[0] + 2 * edges[1]
