@@ -120,6 +120,7 @@ class Session:
     def __init__(self, deck, folder, name, klu=True):
         self.folder = Path(folder)
         self.name = name
+        self.klu = klu
         self.deck = (deck.partition("\n")[0] + "\n" + KLU_LINES + deck.partition("\n")[2]
                      if klu else deck)
         self.proc = None
@@ -175,6 +176,28 @@ class Session:
                               self.log_path))
         return chunk
 
+    def run_deck(self, deck, params):
+        """Run a batch deck's analysis in this session: DECK (a deck run() could run, with a
+        .control section and at most one .tran card) may differ from the session's own only in
+        comment lines and in the values of independent voltage sources, which are set by
+        `alter` (a DC value, or a pulse or pwl function of the session deck's kind); then its
+        .tran card as a command and its .control lines but `run`; then `destroy all`. Values
+        in braces are PARAMS' (names to numbers as text). Returns ngspice's output for them.
+        SimError on any other difference."""
+        mine, _, _ = split_deck(self.deck)
+        theirs, tran, control = split_deck(with_solver(deck) if self.klu else deck)
+        if len(mine) != len(theirs):
+            raise SimError("a deck of %d lines for a session's of %d" % (len(theirs), len(mine)))
+        cmds = []
+        for a, b in zip(mine, theirs):
+            if a == b or (a.startswith("*") and b.startswith("*")):
+                continue
+            cmds.append(alter_line(a, b, params))
+        if tran:
+            cmds.append(tran)
+        cmds += control
+        return self.commands("\n".join(cmds + ["destroy all"]))
+
     def _close(self):
         try:
             if self.proc is not None:
@@ -198,6 +221,73 @@ class Session:
             raise SimError("ngspice exited %d at a session's end; see %s"
                            % (self.proc.returncode, self.log_path))
         return False
+
+
+def split_deck(deck):
+    """(circuit lines, tran command, control lines) of a deck: its lines ('+' continuations
+    joined) without its .tran card and its .control section; the card as a command ('tran
+    ...', or '' when it has none); the section's lines but `run` (which runs the card)."""
+    circuit, control, tran, inside = [], [], "", False
+    logical = []
+    for line in deck.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    for line in logical:
+        low = line.strip().lower()
+        if low == ".control":
+            inside = True
+        elif low == ".endc":
+            inside = False
+        elif inside:
+            if low != "run":
+                control.append(line.strip())
+        elif low.startswith(".tran"):
+            if tran:
+                raise SimError("a deck with two .tran cards")
+            tran = line.strip()[1:]
+        else:
+            circuit.append(line)
+    return circuit, tran, control
+
+
+_SOURCE = re.compile(r"^(V\S*)\s+(\S+)\s+(\S+)\s+(?:dc\s+)?(\S+?|(?:pulse|pwl)\(.*\))\s*$",
+                     re.IGNORECASE)
+_SCALE = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3"}
+
+
+def alter_line(old, new, params):
+    """The `alter` command that turns the voltage source line OLD into NEW (the same name and
+    nodes): 'alter NAME dc=VALUE' for a DC value, 'alter @name[pulse] = [ .. ]' (or pwl) for a
+    function of OLD's kind; a value in braces is PARAMS' and a scale suffix (f, p, n, u, m) is
+    written as its power of ten. SimError on anything else."""
+    a, b = _SOURCE.match(old.strip()), _SOURCE.match(new.strip())
+    if not a or not b or a.groups()[:3] != b.groups()[:3]:
+        raise SimError("a session can't turn '%s' into '%s'" % (old.strip(), new.strip()))
+
+    def number(x):
+        if x.startswith("{") and x.endswith("}"):
+            if x[1:-1] in params:
+                return params[x[1:-1]]
+            x = x[1:-1]
+        if x and x[-1].lower() in _SCALE and x[:-1]:
+            x = x[:-1] + _SCALE[x[-1].lower()]
+        try:
+            float(x)
+        except ValueError:
+            raise SimError("a source value '%s' that is no number" % x) from None
+        return x
+    va, vb = a.group(4), b.group(4)
+    fa = va.split("(")[0].lower() if "(" in va else ""
+    fb = vb.split("(")[0].lower() if "(" in vb else ""
+    if fa != fb:
+        raise SimError("a session can't turn a %s source into a %s one: '%s'"
+                       % (fa or "DC", fb or "DC", new.strip()))
+    if not fb:
+        return "alter %s dc=%s" % (b.group(1), number(vb))
+    args = vb[vb.index("(") + 1:vb.rindex(")")].split()
+    return "alter @%s[%s] = [ %s ]" % (b.group(1).lower(), fb, " ".join(number(x) for x in args))
 
 
 _TRAN = re.compile(r"^[ \t]*\.?tran\b", re.IGNORECASE | re.MULTILINE)

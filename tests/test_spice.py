@@ -209,3 +209,50 @@ def test_a_session_on_a_deck_that_does_not_load_raises(tmp_path, monkeypatch):
         with spice.Session(RC.replace("R1 a b 1k", ".include /no/such/file.spice\nR1 a b 1k"),
                            tmp_path, "rc"):
             pass
+
+
+def test_split_deck_takes_the_tran_card_and_the_control_lines_but_run():
+    deck = ("* t\nV1 a 0 1\n.tran 1p 10n 0 2p\n.control\nrun\nmeas tran x find v(a) at=1n\n"
+            ".endc\n.end\n")
+    circuit, tran, control = spice.split_deck(deck)
+    assert circuit == ["* t", "V1 a 0 1", ".end"]
+    assert tran == "tran 1p 10n 0 2p"
+    assert control == ["meas tran x find v(a) at=1n"]
+    with pytest.raises(spice.SimError):
+        spice.split_deck(deck.replace(".end\n", ".tran 1p 2n\n.end\n"))
+
+
+def test_alter_line_sets_a_dc_value_or_a_function_of_the_same_kind():
+    p = {"vdd": "1.71"}
+    assert spice.alter_line("V_b0 s_b0 vss {0}", "V_b0 s_b0 vss {vdd}", p) == "alter V_b0 dc=1.71"
+    assert spice.alter_line("Vctl vctl vss 0.874931", "Vctl vctl vss 1.032100", p) == \
+        "alter Vctl dc=1.032100"
+    assert spice.alter_line("Vr rs 0 pulse(0 {vdd} 2015.000p 50p 50p 367.579p 12500p)",
+                            "Vr rs 0 pulse(0 {vdd} 1935.000p 50p 50p 447.579p 12500p)", p) == \
+        "alter @vr[pulse] = [ 0 1.71 1935.000e-12 50e-12 50e-12 447.579e-12 12500e-12 ]"
+    for old, new in (("V1 a 0 1", "V1 b 0 1"),                        # other nodes
+                     ("R1 a 0 1k", "R1 a 0 2k"),                      # not a source
+                     ("V1 a 0 1", "V1 a 0 pulse(0 1 1n 1p 1p 1n 2n)"),  # DC to a function
+                     ("V1 a 0 1", "V1 a 0 {nope}")):                  # no such value
+        with pytest.raises(spice.SimError):
+            spice.alter_line(old, new, p)
+
+
+def _rc_batch(amp):
+    return ("* rc, a step of %g V\nV1 a 0 pwl(0 0 1n 0 1.1n %g)\nR1 a b 1k\nC1 b 0 1p\n"
+            ".tran 10p 12n 0 10p\n.control\nrun\nmeas tran vend find v(b) at=11n\n.endc\n.end\n"
+            % (amp, amp))
+
+
+def test_a_session_runs_batch_decks_that_differ_in_a_source(tmp_path, monkeypatch):
+    """Two batch decks, steps of 1 and 2 V into the RC, in one session: each ends at its own
+    step (a lost alter or swapped order fails); a deck that differs in a resistor fails."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    circuit, _, _ = spice.split_deck(_rc_batch(1.0))
+    with spice.Session("\n".join(circuit) + "\n", tmp_path, "rc") as s:
+        one = spice.measured(s.run_deck(_rc_batch(1.0), {}), "vend")
+        two = spice.measured(s.run_deck(_rc_batch(2.0), {}), "vend")
+        with pytest.raises(spice.SimError):
+            s.run_deck(_rc_batch(1.0).replace("R1 a b 1k", "R1 a b 2k"), {})
+    assert one == pytest.approx(1.0, abs=1e-3)
+    assert two == pytest.approx(2.0, abs=2e-3)
