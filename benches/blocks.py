@@ -37,8 +37,9 @@ import json
 import math
 import os
 import re
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,7 +64,7 @@ RING_COUNT = 2             # periods averaged (they alternate by about 0.1 ps)
                            # (one alone, tried: frequencies of the search moved up to 0.3 %,
                            # the bandwidth at tt 2.06 -> 2.01 MHz, and the model bench saved 5 %)
 RING_TRIES = 4
-RING_MARGIN = 1.08         # a segment's periods are its estimates times this (segment_lengths)
+RING_MARGIN = 1.08         # the last segment's periods are its estimates times this
 SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
 FIRST_GUESS = 5.5e-9       # s, period guess of a chain's first band at 0.4 V (lengthened if
                            # short; tt band 0: 5.1 ns at 0.4 V)
@@ -98,6 +99,36 @@ def log(msg):
 def run(deck, folder, name, klu=True):
     """spice.run (at most WORKERS at a time in this process, whatever the threads)."""
     return spice.run(deck, folder, name, klu=klu)
+
+
+class DeckSession:
+    """Batch decks of one circuit, run one after another in one ngspice session
+    (spice.Session.run_deck: the decks may differ only in their sources' values), its deck the
+    first one's circuit, opened when the first deck comes and closed by `with`'s end: the
+    circuit read and expanded once for them all. Runs one deck at a time, whatever the threads
+    that call it."""
+
+    def __init__(self, env, folder, name, klu=True):
+        self.env, self.folder, self.name, self.klu = env, Path(folder), name, klu
+        self.session = None
+        self.lock = threading.Lock()
+
+    def run(self, deck):
+        with self.lock:
+            if self.session is None:
+                circuit, _, _ = spice.split_deck(deck)
+                self.session = spice.Session("\n".join(circuit) + "\n", self.folder, self.name,
+                                             klu=self.klu)
+                self.session.__enter__()
+            return self.session.run_deck(deck, {"vdd": self.env["SIGNOFF_VDD"]})
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, tb):
+        if self.session is not None:
+            self.session.__exit__(kind, value, tb)
+        return False
 
 
 # ---- netlist reading -------------------------------------------------------------------------
@@ -307,8 +338,11 @@ def segment_lengths(est):
     slower first): the step's ramp, then the period that holds the step (at most the point
     before's, EST[i - 1]; the first segment's is the restart's, EST[0]) and the SKIP + COUNT
     periods after it, all RING_MARGIN long. The edge counted last lay within 0.993 of those
-    periods at their measured lengths (tt, every point of the 16 bands), and an estimate
-    from the two slower bands of a chain lay at 0.968-1.068 of the measured period."""
+    periods at their measured lengths (tt, every point of the 16 bands, the bench's run on
+    e5ce577), and an estimate from the two slower bands of a chain (band_estimate) lay at
+    0.968-1.068 of the measured period. Only the last segment's end is set so (band_periods):
+    a step's time moves the readings after it by up to 0.18 % (design notes, "CI time: the
+    model bench")."""
     e = [float(x) for x in est]
     if not e or any(not (x > 0 and math.isfinite(x)) for x in e):
         raise measure.MeasureError("segment lengths need positive period estimates, have %r" % (est,))
@@ -335,8 +369,9 @@ def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
     """Free-running period at BAND for every vgrid point (s), stepped runs in FOLDER.
 
     GUESS: a period at each point no shorter than the real one (from a slower band): the time
-    step is the shortest guess / RING_STEPS. EST: the periods the segments are sized for
-    (segment_lengths; GUESS when not given). SESSION: a spice.Session on a ring deck
+    step is the shortest guess / RING_STEPS, and a segment lasts (SKIP + COUNT + 1.6) guessed
+    periods, but the last, which lasts as long as segment_lengths gives for EST (the periods
+    estimated: GUESS when not given), when that is shorter. SESSION: a spice.Session on a ring deck
     (ring_deck, control False) whose band bits and vctl source the runs set by `alter`; without
     one, each run is its own ngspice batch run. When a segment holds too few edges, the
     segments before it are kept and the rest runs again from it, lengthened from the edges it
@@ -352,7 +387,10 @@ def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
     for attempt in range(RING_TRIES):
         first = len(done)
         pts, gs = vgrid[first:], g[first:]
-        lens = segment_lengths(L[first:])
+        lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 1.6) * gi for gi in gs]
+        # no step follows the last segment, so its end moves no reading: it lasts only as long
+        # as its periods need (segment_lengths), when that is shorter
+        lens[-1] = min(lens[-1], segment_lengths(L[first:])[-1])
         starts = [T_RESTART + 0.2e-9]
         for ln in lens[:-1]:
             starts.append(starts[-1] + ln)
@@ -415,8 +453,8 @@ def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
 def period_table(env, folder, vgrid, workers=WORKERS):
     """T[band][i] at every band and vgrid[i]: two chains of bands (0, 2, 4, .. and 1, 3, ..), on
     WORKERS threads, one ngspice session a chain (spice.Session on the ring deck) and one
-    stepped run a band in it, each run's time step sized from the chain's previous (slower)
-    band and its segments from the two before it (band_estimate)."""
+    stepped run a band in it, each run's time step and segments sized from the chain's previous
+    (slower) band, its last segment's end from the two before it (band_estimate)."""
     folder = Path(folder)
     table = [None] * len(BANDS)
 
@@ -661,14 +699,23 @@ run
            meas="\n".join(pfdcp.charge_meas(0, (t_a, t_b, t_c))))
 
 
-def pd_charge(env, vctl, x_ps, window, folder):
+def pd_charge(env, vctl, x_ps, window, folder, session=None):
     """The charge a reference period (C) that the PFD and pump put on the loop capacitor at phase
     error X_PS (ps), vctl starting at VCTL, the window at 640 MHz from WINDOW (the parameters'
     window section): the last period's of PD_CYCLES. MeasureError when the last two periods
-    differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled."""
+    differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled. SESSION: a
+    DeckSession to run the deck in (its copy and ngspice's output for it left in FOLDER), else
+    its own batch run."""
     from benches import pfdcp
     o, c = window_at(window, N * F_REF)
-    out = run(pd_pump_deck(env, vctl, x_ps, o, c), folder, "pdpump")
+    deck = pd_pump_deck(env, vctl, x_ps, o, c)
+    if session is None:
+        out = run(deck, folder, "pdpump")
+    else:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "pdpump.sp").write_text(deck)
+        out = session.run(deck)
+        (Path(folder) / "pdpump.out").write_text(out)
     qa, qb = pfdcp.read_charges(out, 1)
     if not pfdcp.settled(qa, qb):
         raise measure.MeasureError("the PFD and pump at %+g ps: the last two periods' charges "
@@ -698,10 +745,33 @@ def charge_table(errors_s, charges_c):
         raise measure.MeasureError("PFD and pump: %s" % exc) from None
 
 
-def pd_table(env, vctl, window, folder, ex):
-    """Futures of the charge a period at every PD_ERRORS_PS, submitted to the pool EX."""
-    return [ex.submit(pd_charge, env, vctl, x, window, Path(folder) / ("x%+d" % int(x)))
-            for x in PD_ERRORS_PS]
+PD_SESSIONS = 2            # ngspice sessions of the charge table (DeckSession), each a share of
+                           # its errors one after another: the block read and expanded twice,
+                           # not nine times (about 2 s of CPU each); the same charges to the
+                           # last digit as batch runs (tt, -40 and +40 ps)
+
+
+def pd_table(env, vctl, window, folder, ex, sessions=PD_SESSIONS):
+    """Futures of the charge a period at every PD_ERRORS_PS (in its order): SESSIONS jobs on the
+    pool EX, job k running the errors k, k + SESSIONS, .. in one DeckSession (folder sessionK);
+    a failed run fails the futures of its job's errors still open."""
+    folder = Path(folder)
+    futs = {x: Future() for x in PD_ERRORS_PS}
+
+    def job(k, xs):
+        try:
+            with DeckSession(env, folder / ("session%d" % k), "pdpump") as ds:
+                for x in xs:
+                    futs[x].set_result(pd_charge(env, vctl, x, window,
+                                                 folder / ("x%+d" % int(x)), ds))
+        except BaseException as exc:
+            for x in xs:
+                if not futs[x].done():
+                    futs[x].set_exception(exc)
+
+    for k in range(sessions):
+        ex.submit(job, k, PD_ERRORS_PS[k::sessions])
+    return [futs[x] for x in PD_ERRORS_PS]
 
 
 # ---- ladder ------------------------------------------------------------------------------------
@@ -943,7 +1013,7 @@ def search(period_fn, v_taps, f_target, mid_tap=32, tol=0.006):
 
 # ---- window and injection path ----------------------------------------------------------------
 
-def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6):
+def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6, session=None):
     """The ring of tv_mdll with injection on at VCTL (where the free ring runs at N f_ref), a
     reference at F_REF (pad source, 100 ps edges, 300 ohm) whose first rising edge restarts ring
     and divider from the preset force flop; CYCLES reference cycles and TAIL output periods,
@@ -951,7 +1021,8 @@ def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6):
     Returns (t, ref, fbk, lin, win, record): record, the run's vectors by name as the lock
     window's measurement reads them (benches/lockwin.py, REC_COLUMNS and t), so that the model
     bench takes the lock window's tolerances at F_REF from this same run (its record deck is
-    this deck at one cycle and lockwin.REC_TAIL periods)."""
+    this deck at one cycle and lockwin.REC_TAIL periods). SESSION: a DeckSession to run it in
+    (the deck's copy left in FOLDER), else its own batch run."""
     from benches import lockwin
     t_ref = 1.0 / f_ref
     t_out = t_ref / N
@@ -960,9 +1031,17 @@ def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6):
                                                  (t_ref / 2 - tr) * 1e12, t_ref * 1e9)
     tstop = math.ceil((T_RESTART + cycles * t_ref + tail * t_out) * 1e10) * 1e-10
     names = ["lin"] + list(lockwin.REC_COLUMNS)
+    out = "win.txt" if session is None else os.path.relpath(Path(folder) / "win.txt",
+                                                            session.folder)
     deck = ring_deck(env, band, "%.6f" % vctl, tstop, t_out / 250, ref_src=src, inject=True,
-                     save=" ".join(lockwin.saved_vector(c) for c in names), out="win.txt")
-    run(deck, folder, "win")
+                     save=" ".join(lockwin.saved_vector(c) for c in names), out=out)
+    if session is None:
+        run(deck, folder, "win")
+    else:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "win.txt").unlink(missing_ok=True)
+        (Path(folder) / "win.sp").write_text(deck)
+        session.run(deck)
     t, vecs = spice.read_wrdata(Path(folder) / "win.txt", len(names))
     rec = dict(zip(names, vecs), t=t)
     return t, rec["ref"], rec["fbk"], rec["lin"], rec["win"], rec
@@ -1037,16 +1116,23 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycle
         points.append((f_ref, band, vctl_at(period_fn, band, 1.0 / (N * f_ref), vgrid[0], vgrid[-1])))
 
     records = {}
+    # more than one run: one ngspice session for them all, one run after another (the ring
+    # read and expanded once; the same edges as batch runs: design notes, "CI time: the model
+    # bench")
+    ds = DeckSession(env, Path(folder) / "session", "win") if len(points) > 1 else None
 
     def one(pt):
         f_ref, band, v = pt
         w = window_in_ring(env, band, v, Path(folder) / ("f%03d" % round(f_ref / 1e6)), f_ref,
-                           cycles, tail)
+                           cycles, tail, ds)
         records[f_ref] = (band, v, w[5])
         return window_figures(env, *w[:5], t_out=1.0 / (N * f_ref), wb=wb)
 
-    with ThreadPoolExecutor(max_workers=len(points)) as ex:
-        res = list(ex.map(one, points))
+    if ds is None:
+        res = [one(pt) for pt in points]
+    else:
+        with ds:
+            res = [one(pt) for pt in points]
     for (f_ref, band, v), (o, c, d) in zip(points, res):
         log("window at %.0f MHz (band %d, %.4f V): opens %.4f T before fbk, closes %.4f T after%s"
             % (N * f_ref / 1e6, band, v, o, c,
