@@ -16,6 +16,7 @@ tolerance, which the tolerance sweep measures instead).
 Every time is in seconds. A missing, garbled or inconsistent input raises MeasureError.
 """
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -290,10 +291,10 @@ def record_deck(env, band, vctl, f_ref):
                             save=" ".join(saved_vector(c) for c in REC_COLUMNS))
 
 
-def replay_deck(env, rec, seg, shifts, title):
+def replay_deck(env, rec, seg, shifts, title, out="rep.txt"):
     """Copies of tv_lockwin, one a shift: fbk, taps4 and win from the record REC (a dict of
     vectors with "t") over SEG = (ta, tb), ref the recorded reference moved by each shift.
-    Writes copy 0's cke, ckl and refe, then each copy's early and late, to rep.txt."""
+    Writes copy 0's cke, ckl and refe, then each copy's early and late, to OUT."""
     from benches import blocks
     ta, tb = seg
     lines = []
@@ -320,10 +321,10 @@ Vss vss 0 0
 .control
 save {save}
 tran {tmax:g}p {tstop:.4f}p 0 {tmax:g}p
-wrdata rep.txt {save}
+wrdata {out} {save}
 .endc
 .end
-""".format(title=title, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env),
+""".format(title=title, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), out=out,
            body="\n".join(lines), tmax=REPLAY_TMAX_S * 1e12, tstop=(tb - ta) * 1e12,
            save=" ".join(save))
 
@@ -456,6 +457,9 @@ def measure_tolerance(env, band, vctl, f_ref, folder, record=None):
     runs = [0]
     agree = [0.0]
     mids = [0]
+    # the runs after the first (two copies each, the first three) in one ngspice session: the
+    # cell read and expanded once (about 0.9 s of CPU a run)
+    later = blocks.DeckSession(env, folder / "session", "rep", klu=False)
 
     def read(targets):
         """The replay at TARGETS (offsets, s): (early, late) flags, one a target."""
@@ -467,10 +471,17 @@ def measure_tolerance(env, band, vctl, f_ref, folder, record=None):
         sub = folder / ("run%d" % runs[0])
         # the default solver: the flops sample at their metastable point here, which KLU's
         # rounding resolves otherwise (a late flag 44 ps later, tt, 640 MHz; design notes)
-        blocks.run(replay_deck(env, rec, (ta, tb), shifts,
-                               "%.0f MHz, band %d, %.4f V, run %d"
-                               % (blocks.N * f_ref / 1e6, band, vctl, runs[0])), sub, "rep",
-                   klu=False)
+        deck = replay_deck(env, rec, (ta, tb), shifts, "%.0f MHz, band %d, %.4f V, run %d"
+                           % (blocks.N * f_ref / 1e6, band, vctl, runs[0]),
+                           out="rep.txt" if first else os.path.relpath(sub / "rep.txt",
+                                                                       later.folder))
+        if first:
+            blocks.run(deck, sub, "rep", klu=False)
+        else:
+            sub.mkdir(parents=True, exist_ok=True)
+            (sub / "rep.txt").unlink(missing_ok=True)
+            (sub / "rep.sp").write_text(deck)
+            later.run(deck)
         tr, vr = spice.read_wrdata(sub / "rep.txt", 3 + 2 * len(shifts))
         # copy 0 against the ring's cell (the replay's times are the record's less ta): the
         # clocks in every run, the sampled reference and the flags in the first, where copy 0
@@ -495,7 +506,8 @@ def measure_tolerance(env, band, vctl, f_ref, folder, record=None):
             early, late = early[1:], late[1:]
         return early, late
 
-    ((te, we), (tl, wl)), n = bisect_sides(read, t_out, w["e"], ring_flags)
+    with later:
+        ((te, we), (tl, wl)), n = bisect_sides(read, t_out, w["e"], ring_flags)
     return {"early_frac": te, "early_bracket": we, "late_frac": tl, "late_bracket": wl,
             "e0_frac": w["e"] / t_out, "ring_flags": ring_flags, "agree_frac": agree[0],
             "runs": n, "mid_levels": mids[0]}
