@@ -125,6 +125,7 @@ class Session:
                      if klu else deck)
         self.proc = None
         self.count = 0
+        self.state = None
 
     def __enter__(self):
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -179,12 +180,15 @@ class Session:
     def run_deck(self, deck, params):
         """Run a batch deck's analysis in this session: DECK (a deck run() could run, with a
         .control section and at most one .tran card) may differ from the session's own only in
-        comment lines and in the values of independent voltage sources, which are set by
-        `alter` (a DC value, or a pulse or pwl function of the session deck's kind); then its
-        .tran card as a command and its .control lines but `run`; then `destroy all`. Values
+        comment lines and in the values of independent voltage sources, each that differs from
+        the circuit as the session's last deck left it set by `alter` (a DC value, or a pulse or
+        pwl function of the session deck's kind); then its .tran card as a command and its
+        .control lines but `run`; then `destroy all`. Values
         in braces are PARAMS' (names to numbers as text). Returns ngspice's output for them.
         SimError on any other difference."""
-        mine, _, _ = split_deck(self.deck)
+        # against the circuit as the session's last analysis left it, not its first deck: a
+        # source set by an earlier deck must be set back
+        mine = self.state if self.state is not None else split_deck(self.deck)[0]
         theirs, tran, control = split_deck(with_solver(deck) if self.klu else deck)
         if len(mine) != len(theirs):
             raise SimError("a deck of %d lines for a session's of %d" % (len(theirs), len(mine)))
@@ -196,6 +200,7 @@ class Session:
         if tran:
             cmds.append(tran)
         cmds += control
+        self.state = theirs
         return self.commands("\n".join(cmds + ["destroy all"]))
 
     def _close(self):

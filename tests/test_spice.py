@@ -252,7 +252,10 @@ def test_a_session_runs_batch_decks_that_differ_in_a_source(tmp_path, monkeypatc
     with spice.Session("\n".join(circuit) + "\n", tmp_path, "rc") as s:
         one = spice.measured(s.run_deck(_rc_batch(1.0), {}), "vend")
         two = spice.measured(s.run_deck(_rc_batch(2.0), {}), "vend")
+        # the session's own deck again: its source set back from the 2 V that the last left
+        back = spice.measured(s.run_deck(_rc_batch(1.0), {}), "vend")
         with pytest.raises(spice.SimError):
             s.run_deck(_rc_batch(1.0).replace("R1 a b 1k", "R1 a b 2k"), {})
     assert one == pytest.approx(1.0, abs=1e-3)
     assert two == pytest.approx(2.0, abs=2e-3)
+    assert back == pytest.approx(1.0, abs=1e-3)
