@@ -37,8 +37,9 @@ import json
 import math
 import os
 import re
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,7 @@ RING_COUNT = 2             # periods averaged (they alternate by about 0.1 ps)
                            # (one alone, tried: frequencies of the search moved up to 0.3 %,
                            # the bandwidth at tt 2.06 -> 2.01 MHz, and the model bench saved 5 %)
 RING_TRIES = 4
+RING_MARGIN = 1.08         # a segment's periods are its estimates times this (segment_lengths)
 SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
 FIRST_GUESS = 5.5e-9       # s, period guess of a chain's first band at 0.4 V (lengthened if
                            # short; tt band 0: 5.1 ns at 0.4 V)
@@ -97,6 +99,36 @@ def log(msg):
 def run(deck, folder, name, klu=True):
     """spice.run (at most WORKERS at a time in this process, whatever the threads)."""
     return spice.run(deck, folder, name, klu=klu)
+
+
+class DeckSession:
+    """Batch decks of one circuit, run one after another in one ngspice session
+    (spice.Session.run_deck: the decks may differ only in their sources' values), its deck the
+    first one's circuit, opened when the first deck comes and closed by `with`'s end: the
+    circuit read and expanded once for them all. Runs one deck at a time, whatever the threads
+    that call it."""
+
+    def __init__(self, env, folder, name, klu=True):
+        self.env, self.folder, self.name, self.klu = env, Path(folder), name, klu
+        self.session = None
+        self.lock = threading.Lock()
+
+    def run(self, deck):
+        with self.lock:
+            if self.session is None:
+                circuit, _, _ = spice.split_deck(deck)
+                self.session = spice.Session("\n".join(circuit) + "\n", self.folder, self.name,
+                                             klu=self.klu)
+                self.session.__enter__()
+            return self.session.run_deck(deck, {"vdd": self.env["SIGNOFF_VDD"]})
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, tb):
+        if self.session is not None:
+            self.session.__exit__(kind, value, tb)
+        return False
 
 
 # ---- netlist reading -------------------------------------------------------------------------
@@ -179,7 +211,7 @@ def require_cells(env, cells):
 # ---- the ring: free-running period ----------------------------------------------------------
 
 def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save="v(fbk)",
-              out="ring.txt", mdll_text=None):
+              out="ring.txt", mdll_text=None, control=True):
     """The ring as tv_mdll builds it, control side removed and vctl set by a source.
 
     Every tv_mdll instance except the control-voltage cells is kept, with its wire loads, so the
@@ -190,7 +222,8 @@ def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save
     passes fbk); bias_en high; band bits, inj_en (low unless INJECT), align, bypass through
     300 ohm; clkout into a kit clkbuf_16 and 50 fF; div, q, early, late into small loads.
     VCTL_SRC: the source's value (a number or 'pwl(..)'); REF_SRC: the reference source's value
-    in place of the default. SAVE: the vectors written to OUT."""
+    in place of the default. SAVE: the vectors written to OUT. CONTROL False: no .control
+    section (a spice.Session's deck, whose analyses come as commands: ring_commands)."""
     ports, insts, caps = mdll_parts(mdll_text)
     keep = [x for x in insts if x[1] not in CONTROL_CELLS]
     used = set(n for x in keep for n in x[2])
@@ -240,15 +273,19 @@ Rrs refs refin 300
 {insts}
 {wires}
 .ic v({mux}.frc)={{vdd}}
-.control
-tran {tmax:g}p {tstop:g}n 0 {tmax:g}p
-wrdata {out} {save}
-.endc
-.end
-""".format(serializer=SERIALIZER_LOAD, band=band, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), kit=KIT_HD,
+{control}.end
+""".format(control=(".control\n%s.endc\n" % ring_commands(tstop, tmax, out, save)) if control
+           else "", serializer=SERIALIZER_LOAD, band=band, corner=env["SIGNOFF_CORNER"], pre=spice.preamble(env), kit=KIT_HD,
            vsrc=vctl_src, rsrc=ref_src, statics="\n".join(lines),
            insts="\n".join(x[3] for x in keep), wires="\n".join(wires), mux=mux[0],
-           tmax=tmax * 1e12, tstop=tstop * 1e9, out=out, save=save)
+           )
+
+
+def ring_commands(tstop, tmax, out, save="v(fbk)"):
+    """The ring deck's analysis as ngspice commands: the transient to TSTOP at steps of at most
+    TMAX, then SAVE written to OUT."""
+    return "tran {tmax:g}p {tstop:g}n 0 {tmax:g}p\nwrdata {out} {save}\n".format(
+        tmax=tmax * 1e12, tstop=tstop * 1e9, out=out, save=save)
 
 
 def stepped_vctl(vgrid, seg_starts):
@@ -296,21 +333,68 @@ class SegmentShort(measure.MeasureError):
         self.edges = np.asarray(edges, dtype=float)
 
 
-def band_periods(env, band, vgrid, folder, guess):
+def segment_lengths(est):
+    """Each segment's length (s) for the estimated periods EST (one a point, in the run's order:
+    slower first): the step's ramp, then the period that holds the step (at most the point
+    before's, EST[i - 1]; the first segment's is the restart's, EST[0]) and the SKIP + COUNT
+    periods after it, all RING_MARGIN long. The edge counted last lay within 0.993 of those
+    periods at their measured lengths (tt, every point of the 16 bands, the bench's run on
+    e5ce577), and an estimate from the two slower bands of a chain (band_estimate) lay at
+    0.968-1.068 of the measured period."""
+    e = [float(x) for x in est]
+    if not e or any(not (x > 0 and math.isfinite(x)) for x in e):
+        raise measure.MeasureError("segment lengths need positive period estimates, have %r" % (est,))
+    lens = []
+    for i, x in enumerate(e):
+        held = e[i - 1] if i else x
+        lens.append(SEG_RAMP + RING_MARGIN * (held + (RING_SKIP + RING_COUNT) * x))
+    return lens
+
+
+def band_estimate(guess, slower=None):
+    """The periods a band's segments are sized for: GUESS (the chain's previous band, slower,
+    so no shorter than the band's own), or where the band before that is known too (SLOWER),
+    GUESS moved on by the ratio between the two, GUESS^2 / SLOWER, where that is shorter."""
+    g = [float(x) for x in guess]
+    if slower is None:
+        return g
+    if len(slower) != len(g):
+        raise measure.MeasureError("%d slower periods for %d guesses" % (len(slower), len(g)))
+    return [min(a, a * a / float(b)) for a, b in zip(g, slower)]
+
+
+def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
     """Free-running period at BAND for every vgrid point (s), stepped runs in FOLDER.
 
-    GUESS: a period at each point no shorter than the real one (from a slower band); a segment
-    lasts (SKIP + COUNT + 1.6) guessed periods. When a segment holds too few edges, the segments
-    before it are kept and the rest runs again from it, lengthened from the edges it held (at
-    most RING_TRIES runs)."""
+    GUESS: a period at each point no shorter than the real one (from a slower band): the time
+    step is the shortest guess / RING_STEPS. EST: the periods estimated (band_estimate), which
+    size the segments (segment_lengths); without it a segment lasts (SKIP + COUNT + 1.6) guessed
+    periods, and the last, which no step follows, as long as segment_lengths gives for GUESS
+    when that is shorter. A step's time moves the readings after it by up to 0.23 % (tt, band
+    11, the step's phase alone: design notes, "CI time: the model bench"), so either way a
+    reading stands within that of the other's. SESSION: a spice.Session on a ring deck
+    (ring_deck, control False) whose band bits and vctl source the runs set by `alter`; without
+    one, each run is its own ngspice batch run. When a segment holds too few edges, the
+    segments before it are kept and the rest runs again from it, lengthened from the edges it
+    held (at most RING_TRIES runs)."""
     folder = Path(folder)
     vdd = float(env["SIGNOFF_VDD"])
     g = [float(x) for x in guess]
+    L = [float(x) for x in (guess if est is None else est)]
+    if len(L) != len(g) or len(g) != len(vgrid):
+        raise measure.MeasureError("%d guesses and %d estimates for %d points"
+                                   % (len(g), len(L), len(vgrid)))
     done = []
     for attempt in range(RING_TRIES):
         first = len(done)
         pts, gs = vgrid[first:], g[first:]
-        lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 1.6) * gi for gi in gs]
+        if est is None:
+            lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 1.6) * gi for gi in gs]
+            # no step follows the last segment, so its end moves no reading: it lasts only as
+            # long as its periods need (segment_lengths), when that is shorter
+            lens[-1] = min(lens[-1], segment_lengths(L[first:])[-1])
+        else:
+            lens = segment_lengths(L[first:])
         starts = [T_RESTART + 0.2e-9]
         for ln in lens[:-1]:
             starts.append(starts[-1] + ln)
@@ -320,7 +404,17 @@ def band_periods(env, band, vgrid, folder, guess):
         tmax = min(gs) / RING_STEPS
         sub = folder / ("run%d" % attempt)
         out = sub / "ring.txt"
-        run(ring_deck(env, band, stepped_vctl(pts, starts), tstop, tmax), sub, "ring")
+        src = stepped_vctl(pts, starts)
+        if session is None:
+            run(ring_deck(env, band, src, tstop, tmax), sub, "ring")
+        else:
+            sub.mkdir(parents=True, exist_ok=True)
+            if out.exists():
+                out.unlink()
+            cmds = (ring_alters(band, pts, starts, env["SIGNOFF_VDD"])
+                    + ring_commands(tstop, tmax, os.path.relpath(out, session.folder)))
+            (sub / "ring.cmd").write_text(cmds)
+            session.commands(cmds + "destroy all\n")
         t, (fbk,) = spice.read_wrdata(out, 1)
         c = measure.crossings(t, fbk, vdd / 2, "rise", at_least=0)
         try:
@@ -329,13 +423,27 @@ def band_periods(env, band, vgrid, folder, guess):
             i, edges = short.index, short.edges
             if i > 0:
                 done += segment_periods(c, starts[:i], ends[:i])
-            est = float(np.mean(np.diff(edges))) if edges.size >= 2 else 2.5 * gs[i]
+            est_i = float(np.mean(np.diff(edges))) if edges.size >= 2 else 2.5 * L[first + i]
             # the short point and every later (faster) one get at least the estimate
-            g = [max(gj, 1.2 * est) if j >= first + i else gj for j, gj in enumerate(g)]
+            g = [max(gj, 1.2 * est_i) if j >= first + i else gj for j, gj in enumerate(g)]
+            L = [max(x, 1.2 * est_i) if j >= first + i else x for j, x in enumerate(L)]
             log("ring band %d: the %.3f V point held %d edges; the rest again, longer"
                 % (band, vgrid[first + i], edges.size))
     raise spice.SimError("ring at band %d: too few edges after %d runs in %s"
                          % (band, RING_TRIES, folder))
+
+
+def ring_alters(band, pts, starts, vdd):
+    """ngspice commands that set a ring session's deck to BAND (its band-bit sources, high at
+    VDD, the supply as signoff gives it) and to the stepped vctl of stepped_vctl(PTS, STARTS)
+    (its source Vctl, a pwl: the same numbers, nanoseconds written as e-9)."""
+    if band not in BANDS:
+        raise spice.SimError("no band %r" % (band,))
+    lines = ["alter V_b%d dc=%s" % (k, vdd if (band >> k) & 1 else "0") for k in range(4)]
+    src = stepped_vctl(pts, starts)
+    vals = [x[:-1] + "e-9" if x.endswith("n") else x for x in src[len("pwl("):-1].split()]
+    lines.append("alter @vctl[pwl] = [ %s ]" % " ".join(vals))
+    return "\n".join(lines) + "\n"
 
 
 def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
@@ -348,23 +456,34 @@ def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
 
 def period_table(env, folder, vgrid, workers=WORKERS):
     """T[band][i] at every band and vgrid[i]: two chains of bands (0, 2, 4, .. and 1, 3, ..), on
-    WORKERS threads, one stepped run a band, each run's segments and time step sized from the
-    chain's previous (slower) band."""
+    WORKERS threads, one ngspice session a chain (spice.Session on the ring deck) and one
+    stepped run a band in it, each run's time step sized from the chain's previous (slower)
+    band and its segments from the two before it (band_estimate)."""
     folder = Path(folder)
     table = [None] * len(BANDS)
 
-    def chain(bands):
+    def chain(name, bands):
         # the chain's first band: from FIRST_GUESS at the lowest vctl to 2/3 of it at the highest
         guess = list(np.linspace(FIRST_GUESS, FIRST_GUESS / 1.5, len(vgrid)))
-        for b in bands:
-            table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess)
-            guess = table[b]
+        rows = []
+        deck = ring_deck(env, bands[0], stepped_vctl(vgrid, [0.0] + [1e-9 * (k + 1) for k in
+                                                                   range(len(vgrid) - 1)]),
+                         1e-9, 1e-11, control=False)
+        with spice.Session(deck, folder / name, "ring") as session:
+            for b in bands:
+                # the chain's first band: FIRST_GUESS sizes it as before (no measured band to
+                # bound it); the next from the band before, then from the two before
+                est = band_estimate(guess, rows[-2] if len(rows) >= 2 else None) if rows else None
+                table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess, est,
+                                        session)
+                rows.append(table[b])
+                guess = table[b]
 
     # always the same two chains, whatever the workers, so the time steps (from each chain's
     # previous band) and so the table do not depend on how many run at once
-    groups = [BANDS[0::2], BANDS[1::2]]
+    groups = [("chain0", BANDS[0::2]), ("chain1", BANDS[1::2])]
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        for f in [ex.submit(chain, g) for g in groups]:
+        for f in [ex.submit(chain, *g) for g in groups]:
             f.result()
     return table
 
@@ -586,14 +705,23 @@ run
            meas="\n".join(pfdcp.charge_meas(0, (t_a, t_b, t_c))))
 
 
-def pd_charge(env, vctl, x_ps, window, folder):
+def pd_charge(env, vctl, x_ps, window, folder, session=None):
     """The charge a reference period (C) that the PFD and pump put on the loop capacitor at phase
     error X_PS (ps), vctl starting at VCTL, the window at 640 MHz from WINDOW (the parameters'
     window section): the last period's of PD_CYCLES. MeasureError when the last two periods
-    differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled."""
+    differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled. SESSION: a
+    DeckSession to run the deck in (its copy and ngspice's output for it left in FOLDER), else
+    its own batch run."""
     from benches import pfdcp
     o, c = window_at(window, N * F_REF)
-    out = run(pd_pump_deck(env, vctl, x_ps, o, c), folder, "pdpump")
+    deck = pd_pump_deck(env, vctl, x_ps, o, c)
+    if session is None:
+        out = run(deck, folder, "pdpump")
+    else:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "pdpump.sp").write_text(deck)
+        out = session.run(deck)
+        (Path(folder) / "pdpump.out").write_text(out)
     qa, qb = pfdcp.read_charges(out, 1)
     if not pfdcp.settled(qa, qb):
         raise measure.MeasureError("the PFD and pump at %+g ps: the last two periods' charges "
@@ -623,10 +751,33 @@ def charge_table(errors_s, charges_c):
         raise measure.MeasureError("PFD and pump: %s" % exc) from None
 
 
-def pd_table(env, vctl, window, folder, ex):
-    """Futures of the charge a period at every PD_ERRORS_PS, submitted to the pool EX."""
-    return [ex.submit(pd_charge, env, vctl, x, window, Path(folder) / ("x%+d" % int(x)))
-            for x in PD_ERRORS_PS]
+PD_SESSIONS = 2            # ngspice sessions of the charge table (DeckSession), each a share of
+                           # its errors one after another: the block read and expanded twice,
+                           # not nine times (about 2 s of CPU each); the same charges to the
+                           # last digit as batch runs (tt, -40 and +40 ps)
+
+
+def pd_table(env, vctl, window, folder, ex, sessions=PD_SESSIONS):
+    """Futures of the charge a period at every PD_ERRORS_PS (in its order): SESSIONS jobs on the
+    pool EX, job k running the errors k, k + SESSIONS, .. in one DeckSession (folder sessionK);
+    a failed run fails the futures of its job's errors still open."""
+    folder = Path(folder)
+    futs = {x: Future() for x in PD_ERRORS_PS}
+
+    def job(k, xs):
+        try:
+            with DeckSession(env, folder / ("session%d" % k), "pdpump") as ds:
+                for x in xs:
+                    futs[x].set_result(pd_charge(env, vctl, x, window,
+                                                 folder / ("x%+d" % int(x)), ds))
+        except BaseException as exc:
+            for x in xs:
+                if not futs[x].done():
+                    futs[x].set_exception(exc)
+
+    for k in range(sessions):
+        ex.submit(job, k, PD_ERRORS_PS[k::sessions])
+    return [futs[x] for x in PD_ERRORS_PS]
 
 
 # ---- ladder ------------------------------------------------------------------------------------
@@ -868,25 +1019,35 @@ def search(period_fn, v_taps, f_target, mid_tap=32, tol=0.006):
 
 # ---- window and injection path ----------------------------------------------------------------
 
-def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2):
+def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6, session=None):
     """The ring of tv_mdll with injection on at VCTL (where the free ring runs at N f_ref), a
     reference at F_REF (pad source, 100 ps edges, 300 ohm) whose first rising edge restarts ring
-    and divider from the preset force flop; CYCLES reference cycles, time step T / 250. Returns
-    (t, ref, fbk, lin, win, record): record, the run's vectors by name as the lock window's
-    measurement reads them (benches/lockwin.py, REC_COLUMNS and t), so that the model bench
-    takes the lock window's tolerances at F_REF from this same run (its record deck is this
-    deck, one reference cycle and 1.5 periods long)."""
+    and divider from the preset force flop; CYCLES reference cycles and TAIL output periods,
+    time step T / 250: a window a cycle, around the ring's 8th edge after each reference edge.
+    Returns (t, ref, fbk, lin, win, record): record, the run's vectors by name as the lock
+    window's measurement reads them (benches/lockwin.py, REC_COLUMNS and t), so that the model
+    bench takes the lock window's tolerances at F_REF from this same run (its record deck is
+    this deck at one cycle and lockwin.REC_TAIL periods). SESSION: a DeckSession to run it in
+    (the deck's copy left in FOLDER), else its own batch run."""
     from benches import lockwin
     t_ref = 1.0 / f_ref
     t_out = t_ref / N
     tr = 100e-12
     src = "pulse(0 {vdd} %gn %gp %gp %gp %gn)" % (T_RESTART * 1e9, tr * 1e12, tr * 1e12,
                                                  (t_ref / 2 - tr) * 1e12, t_ref * 1e9)
-    tstop = math.ceil((T_RESTART + cycles * t_ref + 0.6 * t_out) * 1e10) * 1e-10
+    tstop = math.ceil((T_RESTART + cycles * t_ref + tail * t_out) * 1e10) * 1e-10
     names = ["lin"] + list(lockwin.REC_COLUMNS)
+    out = "win.txt" if session is None else os.path.relpath(Path(folder) / "win.txt",
+                                                            session.folder)
     deck = ring_deck(env, band, "%.6f" % vctl, tstop, t_out / 250, ref_src=src, inject=True,
-                     save=" ".join(lockwin.saved_vector(c) for c in names), out="win.txt")
-    run(deck, folder, "win")
+                     save=" ".join(lockwin.saved_vector(c) for c in names), out=out)
+    if session is None:
+        run(deck, folder, "win")
+    else:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "win.txt").unlink(missing_ok=True)
+        (Path(folder) / "win.sp").write_text(deck)
+        session.run(deck)
     t, vecs = spice.read_wrdata(Path(folder) / "win.txt", len(names))
     rec = dict(zip(names, vecs), t=t)
     return t, rec["ref"], rec["fbk"], rec["lin"], rec["win"], rec
@@ -899,7 +1060,7 @@ def window_figures(env, t, ref, fbk, lin, win, t_out, wb):
     path ref->out less fbk->out. With WB None: the window by measure.window_edges at T_OUT and
     no path (None)."""
     h = float(env["SIGNOFF_VDD"]) / 2
-    r_fbk = measure.crossings(t, fbk, h, "rise", 2 * N)
+    r_fbk = measure.crossings(t, fbk, h, "rise", N)
     r_win = measure.crossings(t, win, h, "rise", 1)
     f_win = measure.crossings(t, win, h, "fall", 1)
     if wb is None:
@@ -908,8 +1069,9 @@ def window_figures(env, t, ref, fbk, lin, win, t_out, wb):
     r_ref = measure.crossings(t, ref, h, "rise", 2)
     # the mux's out edge that follows fbk's rise: falling through an inverting mux, rising
     # through a non-inverting one (read from the run, not assumed)
-    out_edges = {e: measure.crossings(t, lin, h, e, 2 * N) for e in ("rise", "fall")}
-    sense = following_edge(r_fbk[:-N], out_edges["rise"], out_edges["fall"])
+    out_edges = {e: measure.crossings(t, lin, h, e, N) for e in ("rise", "fall")}
+    # every fbk edge but the last has a whole period after it, where both of out's edges follow
+    sense = following_edge(r_fbk[:-1], out_edges["rise"], out_edges["fall"])
     per = wb.periods_before(r_fbk, r_win)
     o, c = wb.window_fracs(r_win, f_win, r_fbk, per)
     d_ref, d_fbk = wb.window_paths(r_ref, r_fbk, out_edges[sense], r_win, f_win)
@@ -937,10 +1099,11 @@ def following_edge(t_in_rise, t_out_rise, t_out_fall):
 WINDOW_REFS = (50e6, 80e6, 100e6)   # the window's references: 400, 640 and 800 MHz out
 
 
-def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS):
+def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycles=2, tail=0.6):
     """The window at 400, 640 and 800 MHz (REFS: the references, 80 MHz among them) and the
     injection path, in the ring as tv_mdll loads it
-    (window_in_ring: injection on, two reference cycles from the restart) at the band the search
+    (window_in_ring: injection on, CYCLES reference cycles from the restart and TAIL periods;
+    a window a cycle, the figures their means) at the band the search
     picks on PERIOD_FN and the vctl where the free ring runs at N f_ref (over VGRID), measured
     by benches/window.py's functions as the window bench measures them; the path is the 640 MHz
     run's. When window.py offers no such functions: the window by measure.window_edges and the
@@ -959,15 +1122,23 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS):
         points.append((f_ref, band, vctl_at(period_fn, band, 1.0 / (N * f_ref), vgrid[0], vgrid[-1])))
 
     records = {}
+    # more than one run: one ngspice session for them all, one run after another (the ring
+    # read and expanded once; the same edges as batch runs: design notes, "CI time: the model
+    # bench")
+    ds = DeckSession(env, Path(folder) / "session", "win") if len(points) > 1 else None
 
     def one(pt):
         f_ref, band, v = pt
-        w = window_in_ring(env, band, v, Path(folder) / ("f%03d" % round(f_ref / 1e6)), f_ref)
+        w = window_in_ring(env, band, v, Path(folder) / ("f%03d" % round(f_ref / 1e6)), f_ref,
+                           cycles, tail, ds)
         records[f_ref] = (band, v, w[5])
         return window_figures(env, *w[:5], t_out=1.0 / (N * f_ref), wb=wb)
 
-    with ThreadPoolExecutor(max_workers=len(points)) as ex:
-        res = list(ex.map(one, points))
+    if ds is None:
+        res = [one(pt) for pt in points]
+    else:
+        with ds:
+            res = [one(pt) for pt in points]
     for (f_ref, band, v), (o, c, d) in zip(points, res):
         log("window at %.0f MHz (band %d, %.4f V): opens %.4f T before fbk, closes %.4f T after%s"
             % (N * f_ref / 1e6, band, v, o, c,
@@ -1205,9 +1376,13 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         # the window's runs at 400, 640 and 800 MHz are the lock window's records too, and the
-        # charge table's runs take its window at 640 MHz
+        # charge table's runs take its window at 640 MHz: each the record deck's length, one
+        # reference cycle and lockwin.REC_TAIL periods, so one window a run (a second one, in
+        # runs of two cycles, read within 0.0001 T of the first, the path within 0.04 ps: tt,
+        # the bench's run on e5ce577)
         window, inject, win_about, records = window_params(env, folder / "window", period_fn,
-                                                           v_taps, vgrid)
+                                                           v_taps, vgrid, cycles=1,
+                                                           tail=lockwin.REC_TAIL)
         fq = pd_table(env, v_op, window, folder / "pdpump", ex)
         lockwin_section, lockwin_notes = lockwin.lockwin_params(env, folder / "lockwin", records)
         for note in lockwin_notes:

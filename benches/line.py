@@ -238,7 +238,7 @@ def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
             probe = folder / "probe.txt"
             if probe.exists():
                 probe.unlink()
-            session.command(ring_commands(env, band, vctl, TSTOP_FIRST, PROBE_TMAX, probe))
+            session.commands(ring_commands(env, band, vctl, TSTOP_FIRST, PROBE_TMAX, probe))
             t, (v, _) = spice.read_wrdata(probe, 2)
             what, plan = probe_plan(crossings(t, v, vdd / 2))
             if what == "first":
@@ -252,7 +252,7 @@ def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
         if session is None:
             spice.run(ring_deck(env, band, vctl, tstop, tmax), folder, "ring")
         else:
-            session.command(ring_commands(env, band, vctl, tstop, tmax, out))
+            session.commands(ring_commands(env, band, vctl, tstop, tmax, out))
         t, (v, i) = spice.read_wrdata(out, 2)
         c = crossings(t, v, vdd / 2)
         if c.size >= SKIP + NPER + 1:

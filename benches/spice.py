@@ -102,33 +102,32 @@ def run(deck, folder, name, timeout_s=None, klu=True):
 
 
 class Session:
-    """One ngspice process on one deck for a chain of analyses of the same circuit, sent one
-    command at a time (`ngspice -p`, commands on its input): the deck is parsed and the kit's
-    models loaded once, where a batch run a point loads them again each time (about 2 s of CPU
-    of a line bench ring run's 5-6 at tt). A transient run in a session gives the same file as
-    the same run in a batch deck of its own (the ring deck, `alter` on its sources: the same
-    bytes, tests/test_spice.py).
+    """One ngspice process (ngspice -p, its commands from this process) for a chain of
+    analyses of one circuit that differ by `alter` of its sources: the deck is read and its
+    cells expanded once (about 6-8 s of CPU for the ring of tv_mdll, a fifth of one of its
+    runs; about 2 s of a line bench ring run's 5-6 at tt), where a batch run a point pays it
+    again. On the ring decks a band's analysis after another band's in one session wrote the
+    same edges as its own batch run, to the last digit (tt, bands 5 and 7), and a transient in a
+    session the same file as the same run in a batch deck of its own (tests/test_spice.py;
+    design notes, "CI time on two cores").
 
-    Use as `with Session(deck, folder, name) as s: s.command("tran ...")`. The deck (no
-    .control block; KLU's lines under its title unless klu=False, for transient commands) is
-    FOLDER/NAME.sp, everything ngspice prints goes to FOLDER/NAME.log, and
-    the session's wall and CPU time is one line of FOLDER/NAME.log.time (timed()'s format). The
-    session holds one of the bench's WORKERS and one machine slot from start to end. Any error
-    line in a command's output (the deck's load is the first command), or ngspice ending before
-    a command's end, raises SimError; so does a non-zero exit."""
-
-    MARK = "@@tervane-session-done@@"
+    A context manager: entering it takes a worker and a slot as run() does and starts ngspice
+    on FOLDER/NAME.sp (DECK, which has no .control section; KLU's lines added under its title
+    when KLU); `commands(text)` sends ngspice's commands and returns what ngspice wrote for
+    them; leaving it quits ngspice and adds the process's wall and CPU time to NAME.log.time
+    (one line: one run for the time table). Everything ngspice writes goes into NAME.log. A
+    command ngspice reports as an error (run()'s error lines), an exit, or output that ends
+    raises SimError."""
 
     def __init__(self, deck, folder, name, klu=True):
         self.folder = Path(folder)
         self.name = name
-        # a session's deck holds no analysis (its commands run them): KLU's lines under the
-        # title unless the caller keeps the default solver, as run() gives a transient deck
-        if klu:
-            title, _, rest = deck.partition("\n")
-            deck = title + "\n" + KLU_LINES + rest
-        self.deck = deck
-        self._proc = self._log = self._hold = None
+        self.klu = klu
+        self.deck = (deck.partition("\n")[0] + "\n" + KLU_LINES + deck.partition("\n")[2]
+                     if klu else deck)
+        self.proc = None
+        self.count = 0
+        self.state = None
 
     def __enter__(self):
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -136,73 +135,166 @@ class Session:
                                                 "set numdgt=10\n")
         sp = self.folder / (self.name + ".sp")
         sp.write_text(self.deck)
-        self._hold = contextlib.ExitStack()
-        self._hold.enter_context(_WORKERS)
-        self._hold.enter_context(slot())
-        self._log = open(self.folder / (self.name + ".log"), "w")
-        self._t0 = time.monotonic()
-        self._proc = subprocess.Popen(["ngspice", "-p", sp.name], cwd=self.folder,
-                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                      stderr=subprocess.STDOUT, text=True, errors="replace")
+        self.log_path = self.folder / (self.name + ".log")
+        self._held = contextlib.ExitStack()
+        self._held.enter_context(_WORKERS)
+        self._held.enter_context(slot())
+        self.t0 = time.monotonic()
+        self.log = open(self.log_path, "w")
         try:
-            self.command("")                  # the deck's load: its errors raise here
+            self.proc = subprocess.Popen(["ngspice", "-p", sp.name], cwd=self.folder,
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+            self.commands("")                  # the deck read: its errors raise here
         except BaseException:
-            self.__exit__(None, None, None)
+            self._close()
             raise
         return self
 
-    def command(self, text):
-        """Send TEXT (one or more control lines) and return what ngspice printed for it."""
-        if self._proc is None:
-            raise SimError("session %s: not started" % self.name)
+    def commands(self, text):
+        """Send TEXT (ngspice commands, a line each), wait until ngspice has done them, return
+        its output for them; SimError on an error line, or when ngspice ends."""
+        self.count += 1
+        mark = "@@done%d" % self.count
         try:
-            self._proc.stdin.write(text + "\necho " + self.MARK + "\n")
-            self._proc.stdin.flush()
-        except BrokenPipeError:
-            raise SimError("session %s in %s: ngspice has ended" % (self.name, self.folder)) from None
+            self.proc.stdin.write(text.rstrip("\n") + "\necho %s\n" % mark)
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimError("ngspice ended before its commands; see %s" % self.log_path) from None
         out = []
         while True:
-            line = self._proc.stdout.readline()
+            line = self.proc.stdout.readline()
             if not line:
-                self._log.write("".join(out))
-                raise SimError("session %s in %s: ngspice ended during '%s'; see its log"
-                               % (self.name, self.folder, text.strip()[:60]))
-            end = line.rstrip()
-            if end.endswith(self.MARK) and not end.endswith("echo " + self.MARK):
+                raise SimError("ngspice ended in a session's commands; see %s" % self.log_path)
+            self.log.write(line)
+            if line.strip() == mark:
                 break
             out.append(line)
-        text_out = "".join(out)
-        self._log.write(text_out)
-        self._log.flush()
-        bad = _ERROR_LINE.search(text_out)
+        self.log.flush()
+        chunk = "".join(out)
+        bad = _ERROR_LINE.search(chunk)
         if bad:
-            line = text_out[bad.start():].lstrip().splitlines()[0]
-            raise SimError("ngspice reported '%s' in session %s in %s"
-                           % (line.strip(), self.name, self.folder))
-        return text_out
+            raise SimError("ngspice reported '%s' in %s; see %s"
+                           % (chunk[bad.start():].lstrip().splitlines()[0].strip(), self.folder,
+                              self.log_path))
+        return chunk
 
-    def __exit__(self, exc_type, exc, tb):
-        proc, self._proc = self._proc, None
+    def run_deck(self, deck, params):
+        """Run a batch deck's analysis in this session: DECK (a deck run() could run, with a
+        .control section and at most one .tran card) may differ from the session's own only in
+        comment lines and in the values of independent voltage sources, each that differs from
+        the circuit as the session's last deck left it set by `alter` (a DC value, or a pulse or
+        pwl function of the session deck's kind); then its .tran card as a command and its
+        .control lines but `run`; then `destroy all`. Values
+        in braces are PARAMS' (names to numbers as text). Returns ngspice's output for them.
+        SimError on any other difference."""
+        # against the circuit as the session's last analysis left it, not its first deck: a
+        # source set by an earlier deck must be set back
+        mine = self.state if self.state is not None else split_deck(self.deck)[0]
+        theirs, tran, control = split_deck(with_solver(deck) if self.klu else deck)
+        if len(mine) != len(theirs):
+            raise SimError("a deck of %d lines for a session's of %d" % (len(theirs), len(mine)))
+        cmds = []
+        for a, b in zip(mine, theirs):
+            if a == b or (a.startswith("*") and b.startswith("*")):
+                continue
+            cmds.append(alter_line(a, b, params))
+        if tran:
+            cmds.append(tran)
+        cmds += control
+        self.state = theirs
+        return self.commands("\n".join(cmds + ["destroy all"]))
+
+    def _close(self):
         try:
-            if proc is not None:
-                with contextlib.suppress(BrokenPipeError, OSError):
-                    proc.stdin.write("quit\n")
-                    proc.stdin.close()
-                _, status, usage = os.wait4(proc.pid, 0)
-                proc.returncode = os.waitstatus_to_exitcode(status)
-                proc.stdout.close()
-                with open(self.folder / (self.name + ".log.time"), "a") as f:
-                    f.write("wall_s %.3f cpu_s %.3f\n" % (time.monotonic() - self._t0,
+            if self.proc is not None:
+                with contextlib.suppress(BrokenPipeError, OSError, ValueError):
+                    self.proc.stdin.write("quit\n")
+                    self.proc.stdin.close()
+                rest = self.proc.stdout.read()
+                self.log.write(rest)
+                _, status, usage = os.wait4(self.proc.pid, 0)
+                self.proc.returncode = os.waitstatus_to_exitcode(status)
+                with open(str(self.log_path) + ".time", "a") as f:
+                    f.write("wall_s %.3f cpu_s %.3f\n" % (time.monotonic() - self.t0,
                                                          usage.ru_utime + usage.ru_stime))
         finally:
-            if self._log is not None:
-                self._log.close()
-            if self._hold is not None:
-                self._hold.close()
-        if proc is not None and proc.returncode != 0 and exc_type is None:
-            raise SimError("ngspice exited %d in session %s in %s"
-                           % (proc.returncode, self.name, self.folder))
+            self.log.close()
+            self._held.close()
+
+    def __exit__(self, kind, value, tb):
+        self._close()
+        if kind is None and self.proc.returncode != 0:
+            raise SimError("ngspice exited %d at a session's end; see %s"
+                           % (self.proc.returncode, self.log_path))
         return False
+
+
+def split_deck(deck):
+    """(circuit lines, tran command, control lines) of a deck: its lines ('+' continuations
+    joined) without its .tran card and its .control section; the card as a command ('tran
+    ...', or '' when it has none); the section's lines but `run` (which runs the card)."""
+    circuit, control, tran, inside = [], [], "", False
+    logical = []
+    for line in deck.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    for line in logical:
+        low = line.strip().lower()
+        if low == ".control":
+            inside = True
+        elif low == ".endc":
+            inside = False
+        elif inside:
+            if low != "run":
+                control.append(line.strip())
+        elif low.startswith(".tran"):
+            if tran:
+                raise SimError("a deck with two .tran cards")
+            tran = line.strip()[1:]
+        else:
+            circuit.append(line)
+    return circuit, tran, control
+
+
+_SOURCE = re.compile(r"^(V\S*)\s+(\S+)\s+(\S+)\s+(?:dc\s+)?(\S+?|(?:pulse|pwl)\(.*\))\s*$",
+                     re.IGNORECASE)
+_SCALE = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3"}
+
+
+def alter_line(old, new, params):
+    """The `alter` command that turns the voltage source line OLD into NEW (the same name and
+    nodes): 'alter NAME dc=VALUE' for a DC value, 'alter @name[pulse] = [ .. ]' (or pwl) for a
+    function of OLD's kind; a value in braces is PARAMS' and a scale suffix (f, p, n, u, m) is
+    written as its power of ten. SimError on anything else."""
+    a, b = _SOURCE.match(old.strip()), _SOURCE.match(new.strip())
+    if not a or not b or a.groups()[:3] != b.groups()[:3]:
+        raise SimError("a session can't turn '%s' into '%s'" % (old.strip(), new.strip()))
+
+    def number(x):
+        if x.startswith("{") and x.endswith("}"):
+            if x[1:-1] in params:
+                return params[x[1:-1]]
+            x = x[1:-1]
+        if x and x[-1].lower() in _SCALE and x[:-1]:
+            x = x[:-1] + _SCALE[x[-1].lower()]
+        try:
+            float(x)
+        except ValueError:
+            raise SimError("a source value '%s' that is no number" % x) from None
+        return x
+    va, vb = a.group(4), b.group(4)
+    fa = va.split("(")[0].lower() if "(" in va else ""
+    fb = vb.split("(")[0].lower() if "(" in vb else ""
+    if fa != fb:
+        raise SimError("a session can't turn a %s source into a %s one: '%s'"
+                       % (fa or "DC", fb or "DC", new.strip()))
+    if not fb:
+        return "alter %s dc=%s" % (b.group(1), number(vb))
+    args = vb[vb.index("(") + 1:vb.rindex(")")].split()
+    return "alter @%s[%s] = [ %s ]" % (b.group(1).lower(), fb, " ".join(number(x) for x in args))
 
 
 _TRAN = re.compile(r"^[ \t]*\.?tran\b", re.IGNORECASE | re.MULTILINE)

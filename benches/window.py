@@ -161,7 +161,7 @@ def ring_freq(env, band, vctl, f_est, folder, session=None):
     if session is None:
         spice.run(line.ring_deck(env, band, vctl, tstop), folder, "ring")
     else:
-        session.command(line.ring_commands(env, band, vctl, tstop, line.TMAX,
+        session.commands(line.ring_commands(env, band, vctl, tstop, line.TMAX,
                                            folder / "ring.txt"))
     t, (v, _) = spice.read_wrdata(folder / "ring.txt", 2)
     try:

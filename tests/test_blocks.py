@@ -120,6 +120,93 @@ def test_stepped_vctl_steps_at_the_starts():
         bl.stepped_vctl([0.4, 0.85], [0.0])
 
 
+def test_segment_lengths_hold_the_step_and_the_counted_periods():
+    """The first segment: the ramp and SKIP + COUNT + 1 periods of its own (the restart); a later
+    one: the ramp, the point before's period (the one that holds the step) and SKIP + COUNT of
+    its own, each RING_MARGIN long."""
+    m, k = bl.RING_MARGIN, bl.RING_SKIP + bl.RING_COUNT
+    got = bl.segment_lengths([4 * NS, 2 * NS])
+    assert got == pytest.approx([bl.SEG_RAMP + m * (k + 1) * 4 * NS,
+                                 bl.SEG_RAMP + m * (4 * NS + k * 2 * NS)], rel=1e-12)
+    assert 1.0 < m < 1.2 and k == 3
+    for bad in ([], [1 * NS, 0.0], [1 * NS, float("nan")], [1 * NS, -2 * NS]):
+        with pytest.raises(MeasureError):
+            bl.segment_lengths(bad)
+
+
+def test_band_estimate_moves_on_by_the_chains_ratio_never_past_the_guess():
+    """GUESS alone when no slower band is known; GUESS^2 / SLOWER where shorter (a band 5 %
+    faster than the last: 5 % under the guess); never over GUESS (a chain that slowed)."""
+    g = [2.0 * NS, 1.0 * NS]
+    assert bl.band_estimate(g) == pytest.approx(g)
+    assert bl.band_estimate(g, [2.1 * NS, 1.05 * NS]) == pytest.approx(
+        [2.0 * NS * 2.0 / 2.1, 1.0 * NS / 1.05], rel=1e-12)
+    assert bl.band_estimate(g, [1.9 * NS, 1.05 * NS]) == pytest.approx(
+        [2.0 * NS, 1.0 * NS / 1.05], rel=1e-12)
+    with pytest.raises(MeasureError):
+        bl.band_estimate(g, [2.1 * NS])
+
+
+def test_ring_alters_set_the_band_bits_and_the_stepped_vctl():
+    """Band 5 is b3..b0 = 0101: b0 and b2 at the supply; the pwl the deck's own stepped_vctl,
+    nanoseconds as e-9."""
+    got = bl.ring_alters(5, [0.4, 1.3], [0.5 * NS, 20 * NS], "1.62").splitlines()
+    assert got[:4] == ["alter V_b0 dc=1.62", "alter V_b1 dc=0", "alter V_b2 dc=1.62",
+                       "alter V_b3 dc=0"]
+    assert got[4] == ("alter @vctl[pwl] = [ 0 0.400000 20.0000e-9 0.400000 20.1000e-9 "
+                      "1.300000 ]")
+    with pytest.raises(SimError):
+        bl.ring_alters(16, [0.4], [0.5 * NS], "1.8")
+
+
+class _FakeRingSession:
+    """A ring session that writes fbk as a ring whose period at vctl v is PERIOD(v): each period
+    takes the vctl at the edge that starts it (the period that holds a step the old one)."""
+
+    def __init__(self, folder, period):
+        self.folder, self.period, self.trans = Path(folder), period, []
+
+    def commands(self, text):
+        import re
+        pwl = [float(x) for x in re.search(r"alter @vctl\[pwl\] = \[ (.*) \]", text).group(1).split()]
+        times, volts = pwl[0::2], pwl[1::2]
+        m = re.search(r"^tran (\S+)p (\S+)n 0", text, re.MULTILINE)
+        tstop = float(m.group(2)) * NS
+        self.trans.append(tstop)
+        out = re.search(r"^wrdata (\S+) v\(fbk\)", text, re.MULTILINE).group(1)
+        t, rows = bl.T_RESTART, []
+        t += self.period(np.interp(t, times, volts))
+        while t < tstop:
+            per = self.period(np.interp(t, times, volts))
+            rows += [(t - 1 * PS, 0.0), (t + 1 * PS, 1.8), (t + per / 2 - 1 * PS, 1.8),
+                     (t + per / 2 + 1 * PS, 0.0)]
+            t += per
+        rows = [(0.0, 0.0)] + [r for r in rows if r[0] < tstop]
+        np.savetxt(self.folder / out, [(a, b) for a, b in rows])
+        return ""
+
+
+def test_band_periods_in_a_session_reads_each_points_period(tmp_path):
+    """Periods of 2.0, 1.8 and 1.5 ns at three vctl: read back to 1e-9; segments sized from the
+    estimates (the first run's end is the sum of segment_lengths); an estimate 25 % short runs
+    the rest again, longer, and still reads them."""
+    per = {0.4: 2.0 * NS, 0.8: 1.8 * NS, 1.2: 1.5 * NS}
+    vg = [0.4, 0.8, 1.2]
+    env = {"SIGNOFF_VDD": "1.8"}
+    (tmp_path / "s").mkdir()
+    fake = _FakeRingSession(tmp_path / "s", lambda v: per[min(per, key=lambda k: abs(k - v))])
+    guess = [1.1 * per[v] for v in vg]
+    got = bl.band_periods(env, 3, vg, tmp_path / "b", guess, [per[v] for v in vg], fake)
+    assert got == pytest.approx([per[v] for v in vg], rel=1e-9)
+    lens = bl.segment_lengths([per[v] for v in vg])
+    assert len(fake.trans) == 1
+    assert fake.trans[0] == pytest.approx(bl.T_RESTART + 0.2 * NS + sum(lens), abs=0.2 * NS)
+    fake.trans.clear()
+    got = bl.band_periods(env, 3, vg, tmp_path / "c", guess, [0.75 * per[v] for v in vg], fake)
+    assert got == pytest.approx([per[v] for v in vg], rel=1e-9)
+    assert len(fake.trans) >= 2
+
+
 def test_vctl_grid_spans_range_and_ladder():
     assert bl.vctl_grid(0.3996, 1.3, 6) == pytest.approx([0.3996, 0.5797, 0.7598, 0.9398,
                                                           1.1199, 1.3], abs=1e-4)
@@ -543,13 +630,16 @@ def _fake_blocks(monkeypatch, calls):
     def period(band, v):
         return 1.5625e-9 * (1 + 0.04 * (11 - band)) * (1 - 0.3 * (v - 0.85))
 
-    def pd_charge(env, vctl, x_ps, window, folder):
+    def pd_charge(env, vctl, x_ps, window, folder, session=None):
+        assert isinstance(session, bl.DeckSession)          # the table's runs in sessions
         calls.append((x_ps, bl.window_at(window, 640e6)))
         if x_ps >= -20.0:
             return 100e-6 * (x_ps - 3.0) * PS
         return 100e-6 * (-23.0) * PS + 80e-6 * (x_ps + 20.0) * PS
 
-    def window_params(env, folder, period_fn, v_taps, vgrid, refs=bl.WINDOW_REFS):
+    def window_params(env, folder, period_fn, v_taps, vgrid, refs=bl.WINDOW_REFS, cycles=2,
+                      tail=0.6):
+        calls.append(("window", cycles, tail))
         n = len(refs)
         return ({"freq_hz": [bl.N * f for f in refs], "open_frac": [0.31] * n,
                  "close_frac": [0.29] * n}, {"path_s": 1e-12}, "fake", {bl.F_REF: (11, 0.85, None)})
@@ -589,6 +679,12 @@ def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, 
     else:
         params, info = bl.measure_blocks(env, tmp_path)
     p = tm.Params.from_json(json.loads(json.dumps(params)))
+    # the loop bench's window runs two cycles; the model bench's, the lock window's record
+    # length: one cycle and REC_TAIL periods
+    assert [c for c in calls if c[0] == "window"] == (
+        [("window", 2, 0.6)] if which == "loop" else [("window", 1, bl.lockwin.REC_TAIL)])
+    calls[:] = [c for c in calls if c[0] != "window"]
+    assert bl.lockwin.REC_TAIL == 1.5
     assert sorted(x for x, _ in calls) == sorted(bl.PD_ERRORS_PS)
     assert bl.PD_ERRORS_PS[0] == -80.0 and bl.PD_ERRORS_PS[-1] == 80.0
     assert all(w == (0.31, 0.29) for _, w in calls)

@@ -168,13 +168,13 @@ def test_priority_by_bench(monkeypatch):
 
 # ---- sessions (run ngspice: a missing ngspice fails the test) ---------------------------------
 
-RC = ("* an RC driven by a pulse, no analysis\nV1 a 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)\n"
+RC_PULSE = ("* an RC_PULSE driven by a pulse, no analysis\nV1 a 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)\n"
       "R1 a b 1k\nC1 b 0 1p\nVc c 0 0.5\nR2 c 0 1k\n.end\n")
 
 
 def _batch(tmp_path, name, value):
     """The same point as a batch deck of its own (run()), its vectors' file's bytes."""
-    deck = RC.replace("Vc c 0 0.5", "Vc c 0 %g" % value).replace(
+    deck = RC_PULSE.replace("Vc c 0 0.5", "Vc c 0 %g" % value).replace(
         ".end\n", ".control\ntran 10p 12n 0 10p\nwrdata out.txt v(b) v(c)\n.endc\n.end\n")
     spice.run(deck, tmp_path / name, "rc")
     return (tmp_path / name / "out.txt").read_bytes()
@@ -183,9 +183,9 @@ def _batch(tmp_path, name, value):
 def test_a_session_runs_a_chain_and_gives_the_batch_runs_bytes(tmp_path, monkeypatch):
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
     folder = tmp_path / "session"
-    with spice.Session(RC, folder, "rc") as s:
+    with spice.Session(RC_PULSE, folder, "rc") as s:
         for k, value in enumerate((0.5, 0.8)):
-            out = s.command("alter vc %g\ndestroy all\ntran 10p 12n 0 10p\nwrdata %s v(b) v(c)"
+            out = s.commands("alter vc %g\ndestroy all\ntran 10p 12n 0 10p\nwrdata %s v(b) v(c)"
                             % (value, folder / ("p%d.txt" % k)))
             assert "-> tran" in out
     assert (folder / "rc.sp").read_text().splitlines()[2] == ".options klu"
@@ -194,20 +194,114 @@ def test_a_session_runs_a_chain_and_gives_the_batch_runs_bytes(tmp_path, monkeyp
     words = (folder / "rc.log.time").read_text().split()
     assert words[0] == "wall_s" and words[2] == "cpu_s" and len(words) == 4
     assert float(words[3]) > 0
-    assert ".options klu" not in spice.Session(RC, folder, "x", klu=False).deck
+    assert ".options klu" not in spice.Session(RC_PULSE, folder, "x", klu=False).deck
 
 
 def test_a_session_fails_on_an_error_line_a_bad_deck_or_ngspice_ending(tmp_path, monkeypatch):
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
     with pytest.raises(spice.SimError, match="no such command"):
-        with spice.Session(RC, tmp_path / "a", "rc") as s:
-            s.command("nosuchcommand 1 2")
+        with spice.Session(RC_PULSE, tmp_path / "a", "rc") as s:
+            s.commands("nosuchcommand 1 2")
     with pytest.raises(spice.SimError, match="unknown subckt"):
-        with spice.Session(RC.replace("R2 c 0 1k", "X2 c 0 nosuch"), tmp_path / "b", "rc"):
+        with spice.Session(RC_PULSE.replace("R2 c 0 1k", "X2 c 0 nosuch"), tmp_path / "b", "rc"):
             pass
     with pytest.raises(spice.SimError, match="ended"):
-        with spice.Session(RC, tmp_path / "c", "rc") as s:
-            s.command("quit")
+        with spice.Session(RC_PULSE, tmp_path / "c", "rc") as s:
+            s.commands("quit")
     # every session left its time, failed or not
     for name in "abc":
         assert (tmp_path / name / "rc.log.time").is_file()
+
+# ---- a session: one ngspice process, analyses by command (runs ngspice) ------------------------
+
+RC = """* a session's deck: a pwl source into an RC of 1 ns
+V1 a 0 pwl(0 0 1n 0 1.1n 1)
+R1 a b 1k
+C1 b 0 1p
+.end
+"""
+
+
+def test_a_session_runs_altered_analyses_in_one_process(tmp_path, monkeypatch):
+    """Two transients in one ngspice: the second after `alter` of the pwl to a step of 2 V reads
+    twice the first's settled value (a lost alter or a swapped file fails); one line of time for
+    the session; KLU's lines in its deck."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    with spice.Session(RC, tmp_path, "rc") as s:
+        s.commands("tran 10p 12n 0 10p\nwrdata one.txt v(b)\ndestroy all")
+        s.commands("alter @v1[pwl] = [ 0 0 1e-9 0 1.1e-9 2 ]\ntran 10p 12n 0 10p\n"
+                   "wrdata two.txt v(b)")
+    _, (one,) = spice.read_wrdata(tmp_path / "one.txt", 1)
+    _, (two,) = spice.read_wrdata(tmp_path / "two.txt", 1)
+    assert one[-1] == pytest.approx(1.0, abs=1e-3)
+    assert two[-1] == pytest.approx(2.0, abs=2e-3)
+    assert len((tmp_path / "rc.log.time").read_text().splitlines()) == 1
+    assert ".options klu" in (tmp_path / "rc.sp").read_text()
+
+
+def test_a_session_command_that_fails_raises(tmp_path, monkeypatch):
+    """An error ngspice reports (a source that does not exist) raises SimError; the session
+    still ends and writes its time."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    with pytest.raises(spice.SimError):
+        with spice.Session(RC, tmp_path, "rc") as s:
+            s.commands("alter @v9[pwl] = [ 0 0 1e-9 1 ]\ntran 10p 2n 0 10p")
+    assert (tmp_path / "rc.log.time").is_file()
+
+
+def test_a_session_on_a_deck_that_does_not_load_raises(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    with pytest.raises(spice.SimError):
+        with spice.Session(RC.replace("R1 a b 1k", ".include /no/such/file.spice\nR1 a b 1k"),
+                           tmp_path, "rc"):
+            pass
+
+
+def test_split_deck_takes_the_tran_card_and_the_control_lines_but_run():
+    deck = ("* t\nV1 a 0 1\n.tran 1p 10n 0 2p\n.control\nrun\nmeas tran x find v(a) at=1n\n"
+            ".endc\n.end\n")
+    circuit, tran, control = spice.split_deck(deck)
+    assert circuit == ["* t", "V1 a 0 1", ".end"]
+    assert tran == "tran 1p 10n 0 2p"
+    assert control == ["meas tran x find v(a) at=1n"]
+    with pytest.raises(spice.SimError):
+        spice.split_deck(deck.replace(".end\n", ".tran 1p 2n\n.end\n"))
+
+
+def test_alter_line_sets_a_dc_value_or_a_function_of_the_same_kind():
+    p = {"vdd": "1.71"}
+    assert spice.alter_line("V_b0 s_b0 vss {0}", "V_b0 s_b0 vss {vdd}", p) == "alter V_b0 dc=1.71"
+    assert spice.alter_line("Vctl vctl vss 0.874931", "Vctl vctl vss 1.032100", p) == \
+        "alter Vctl dc=1.032100"
+    assert spice.alter_line("Vr rs 0 pulse(0 {vdd} 2015.000p 50p 50p 367.579p 12500p)",
+                            "Vr rs 0 pulse(0 {vdd} 1935.000p 50p 50p 447.579p 12500p)", p) == \
+        "alter @vr[pulse] = [ 0 1.71 1935.000e-12 50e-12 50e-12 447.579e-12 12500e-12 ]"
+    for old, new in (("V1 a 0 1", "V1 b 0 1"),                        # other nodes
+                     ("R1 a 0 1k", "R1 a 0 2k"),                      # not a source
+                     ("V1 a 0 1", "V1 a 0 pulse(0 1 1n 1p 1p 1n 2n)"),  # DC to a function
+                     ("V1 a 0 1", "V1 a 0 {nope}")):                  # no such value
+        with pytest.raises(spice.SimError):
+            spice.alter_line(old, new, p)
+
+
+def _rc_batch(amp):
+    return ("* rc, a step of %g V\nV1 a 0 pwl(0 0 1n 0 1.1n %g)\nR1 a b 1k\nC1 b 0 1p\n"
+            ".tran 10p 12n 0 10p\n.control\nrun\nmeas tran vend find v(b) at=11n\n.endc\n.end\n"
+            % (amp, amp))
+
+
+def test_a_session_runs_batch_decks_that_differ_in_a_source(tmp_path, monkeypatch):
+    """Two batch decks, steps of 1 and 2 V into the RC, in one session: each ends at its own
+    step (a lost alter or swapped order fails); a deck that differs in a resistor fails."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    circuit, _, _ = spice.split_deck(_rc_batch(1.0))
+    with spice.Session("\n".join(circuit) + "\n", tmp_path, "rc") as s:
+        one = spice.measured(s.run_deck(_rc_batch(1.0), {}), "vend")
+        two = spice.measured(s.run_deck(_rc_batch(2.0), {}), "vend")
+        # the session's own deck again: its source set back from the 2 V that the last left
+        back = spice.measured(s.run_deck(_rc_batch(1.0), {}), "vend")
+        with pytest.raises(spice.SimError):
+            s.run_deck(_rc_batch(1.0).replace("R1 a b 1k", "R1 a b 2k"), {})
+    assert one == pytest.approx(1.0, abs=1e-3)
+    assert two == pytest.approx(2.0, abs=2e-3)
+    assert back == pytest.approx(1.0, abs=1e-3)
