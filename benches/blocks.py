@@ -64,7 +64,7 @@ RING_COUNT = 2             # periods averaged (they alternate by about 0.1 ps)
                            # (one alone, tried: frequencies of the search moved up to 0.3 %,
                            # the bandwidth at tt 2.06 -> 2.01 MHz, and the model bench saved 5 %)
 RING_TRIES = 4
-RING_MARGIN = 1.08         # a segment's periods are its estimates times this (segment_lengths)
+RING_MARGIN = 1.08         # the last segment's periods are its estimates times this
 SEG_RAMP = 0.1e-9          # s, vctl's step from one point to the next
 FIRST_GUESS = 5.5e-9       # s, period guess of a chain's first band at 0.4 V (lengthened if
                            # short; tt band 0: 5.1 ns at 0.4 V)
@@ -340,7 +340,9 @@ def segment_lengths(est):
     periods after it, all RING_MARGIN long. The edge counted last lay within 0.993 of those
     periods at their measured lengths (tt, every point of the 16 bands, the bench's run on
     e5ce577), and an estimate from the two slower bands of a chain (band_estimate) lay at
-    0.968-1.068 of the measured period."""
+    0.968-1.068 of the measured period. Only the last segment's end is set so (band_periods):
+    a step's time moves the readings after it by up to 0.18 % (design notes, "CI time: the
+    model bench")."""
     e = [float(x) for x in est]
     if not e or any(not (x > 0 and math.isfinite(x)) for x in e):
         raise measure.MeasureError("segment lengths need positive period estimates, have %r" % (est,))
@@ -367,12 +369,9 @@ def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
     """Free-running period at BAND for every vgrid point (s), stepped runs in FOLDER.
 
     GUESS: a period at each point no shorter than the real one (from a slower band): the time
-    step is the shortest guess / RING_STEPS. EST: the periods estimated (band_estimate), which
-    size the segments (segment_lengths); without it a segment lasts (SKIP + COUNT + 1.6) guessed
-    periods, and the last, which no step follows, as long as segment_lengths gives for GUESS
-    when that is shorter. A step's time moves the readings after it by up to 0.23 % (tt, band
-    11, the step's phase alone: design notes, "CI time: the model bench"), so either way a
-    reading stands within that of the other's. SESSION: a spice.Session on a ring deck
+    step is the shortest guess / RING_STEPS, and a segment lasts (SKIP + COUNT + 1.6) guessed
+    periods, but the last, which lasts as long as segment_lengths gives for EST (the periods
+    estimated: GUESS when not given), when that is shorter. SESSION: a spice.Session on a ring deck
     (ring_deck, control False) whose band bits and vctl source the runs set by `alter`; without
     one, each run is its own ngspice batch run. When a segment holds too few edges, the
     segments before it are kept and the rest runs again from it, lengthened from the edges it
@@ -388,13 +387,10 @@ def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
     for attempt in range(RING_TRIES):
         first = len(done)
         pts, gs = vgrid[first:], g[first:]
-        if est is None:
-            lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 1.6) * gi for gi in gs]
-            # no step follows the last segment, so its end moves no reading: it lasts only as
-            # long as its periods need (segment_lengths), when that is shorter
-            lens[-1] = min(lens[-1], segment_lengths(L[first:])[-1])
-        else:
-            lens = segment_lengths(L[first:])
+        lens = [SEG_RAMP + (RING_SKIP + RING_COUNT + 1.6) * gi for gi in gs]
+        # no step follows the last segment, so its end moves no reading: it lasts only as long
+        # as its periods need (segment_lengths), when that is shorter
+        lens[-1] = min(lens[-1], segment_lengths(L[first:])[-1])
         starts = [T_RESTART + 0.2e-9]
         for ln in lens[:-1]:
             starts.append(starts[-1] + ln)
@@ -457,8 +453,8 @@ def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
 def period_table(env, folder, vgrid, workers=WORKERS):
     """T[band][i] at every band and vgrid[i]: two chains of bands (0, 2, 4, .. and 1, 3, ..), on
     WORKERS threads, one ngspice session a chain (spice.Session on the ring deck) and one
-    stepped run a band in it, each run's time step sized from the chain's previous (slower)
-    band and its segments from the two before it (band_estimate)."""
+    stepped run a band in it, each run's time step and segments sized from the chain's previous
+    (slower) band, its last segment's end from the two before it (band_estimate)."""
     folder = Path(folder)
     table = [None] * len(BANDS)
 
@@ -471,9 +467,7 @@ def period_table(env, folder, vgrid, workers=WORKERS):
                          1e-9, 1e-11, control=False)
         with spice.Session(deck, folder / name, "ring") as session:
             for b in bands:
-                # the chain's first band: FIRST_GUESS sizes it as before (no measured band to
-                # bound it); the next from the band before, then from the two before
-                est = band_estimate(guess, rows[-2] if len(rows) >= 2 else None) if rows else None
+                est = band_estimate(guess, rows[-2] if len(rows) >= 2 else None)
                 table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess, est,
                                         session)
                 rows.append(table[b])

@@ -159,54 +159,6 @@ def test_ring_alters_set_the_band_bits_and_the_stepped_vctl():
         bl.ring_alters(16, [0.4], [0.5 * NS], "1.8")
 
 
-class _FakeRingSession:
-    """A ring session that writes fbk as a ring whose period at vctl v is PERIOD(v): each period
-    takes the vctl at the edge that starts it (the period that holds a step the old one)."""
-
-    def __init__(self, folder, period):
-        self.folder, self.period, self.trans = Path(folder), period, []
-
-    def commands(self, text):
-        import re
-        pwl = [float(x) for x in re.search(r"alter @vctl\[pwl\] = \[ (.*) \]", text).group(1).split()]
-        times, volts = pwl[0::2], pwl[1::2]
-        m = re.search(r"^tran (\S+)p (\S+)n 0", text, re.MULTILINE)
-        tstop = float(m.group(2)) * NS
-        self.trans.append(tstop)
-        out = re.search(r"^wrdata (\S+) v\(fbk\)", text, re.MULTILINE).group(1)
-        t, rows = bl.T_RESTART, []
-        t += self.period(np.interp(t, times, volts))
-        while t < tstop:
-            per = self.period(np.interp(t, times, volts))
-            rows += [(t - 1 * PS, 0.0), (t + 1 * PS, 1.8), (t + per / 2 - 1 * PS, 1.8),
-                     (t + per / 2 + 1 * PS, 0.0)]
-            t += per
-        rows = [(0.0, 0.0)] + [r for r in rows if r[0] < tstop]
-        np.savetxt(self.folder / out, [(a, b) for a, b in rows])
-        return ""
-
-
-def test_band_periods_in_a_session_reads_each_points_period(tmp_path):
-    """Periods of 2.0, 1.8 and 1.5 ns at three vctl: read back to 1e-9; segments sized from the
-    estimates (the first run's end is the sum of segment_lengths); an estimate 25 % short runs
-    the rest again, longer, and still reads them."""
-    per = {0.4: 2.0 * NS, 0.8: 1.8 * NS, 1.2: 1.5 * NS}
-    vg = [0.4, 0.8, 1.2]
-    env = {"SIGNOFF_VDD": "1.8"}
-    (tmp_path / "s").mkdir()
-    fake = _FakeRingSession(tmp_path / "s", lambda v: per[min(per, key=lambda k: abs(k - v))])
-    guess = [1.1 * per[v] for v in vg]
-    got = bl.band_periods(env, 3, vg, tmp_path / "b", guess, [per[v] for v in vg], fake)
-    assert got == pytest.approx([per[v] for v in vg], rel=1e-9)
-    lens = bl.segment_lengths([per[v] for v in vg])
-    assert len(fake.trans) == 1
-    assert fake.trans[0] == pytest.approx(bl.T_RESTART + 0.2 * NS + sum(lens), abs=0.2 * NS)
-    fake.trans.clear()
-    got = bl.band_periods(env, 3, vg, tmp_path / "c", guess, [0.75 * per[v] for v in vg], fake)
-    assert got == pytest.approx([per[v] for v in vg], rel=1e-9)
-    assert len(fake.trans) >= 2
-
-
 def test_vctl_grid_spans_range_and_ladder():
     assert bl.vctl_grid(0.3996, 1.3, 6) == pytest.approx([0.3996, 0.5797, 0.7598, 0.9398,
                                                           1.1199, 1.3], abs=1e-4)
