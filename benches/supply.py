@@ -14,19 +14,29 @@ only; the bench runs at any corner. Steps:
  2. the preset, as the loop bench's lock run makes it (loop.preset: two-cycle runs of the whole
     transistor loop from the force flop's restart, secant on vctl) for a first injected error of
     0 ps within 2 ps. The loop settles a few ps from there (its settled error, the loop bench's
-    settling run); the lead-in below takes up the difference, (1 - beta)^LEAD_CYC of it;
+    settling run); the lead-in below takes up the difference;
  3. the span, one whole ripple period (SPAN_CYC = 80 reference cycles, 640 output periods,
     1 us), in two runs of the whole tv_mdll on transistors side by side, each from that preset,
     with RIPPLE_V of RIPPLE_HZ sine on vdd from t = 0 (every block's supply; the reference's pad
     source and the serializer's clkbuf_16 keep their own clean supplies), for the restart cycle,
-    LEAD_CYC reference cycles of lead-in and half the span: the first run's sine starts at phase
-    0, the second's at 180 degrees, so the second run's time t stands at the first's ripple and
-    reference phase of t + SPAN_CYC / 2 reference periods (half a ripple period, a whole number
-    of reference periods). Joined so, the two halves are the span of one run of LEAD_CYC + SPAN_CYC
-    cycles, each half after its own lead-in of LEAD_CYC cycles with the ripple on: the loop's
-    state at a half's start differs from the one run's by (1 - beta)^LEAD_CYC of the lead-in's
-    start (0.04 at tt), as the one run's own start does. One run would take 1 + 20 + 80 cycles
-    one after another; the two take 1 + 20 + 40 each, side by side (design notes, "CI time").
+    LEAD_CYC reference cycles of lead-in and half the span: the first run's sine starts at
+    ONSET_CYC reference cycles into its period (ONSET_CYC x 4.5 degrees), the second's 180
+    degrees on, so the second run's time t stands at the first's ripple and reference phase of
+    t + SPAN_CYC / 2 reference periods (half a ripple period, a whole number of reference
+    periods). Joined so, the two halves are the span of one run of LEAD_CYC + SPAN_CYC cycles,
+    each half after its own lead-in of LEAD_CYC cycles with the ripple on.
+    The lead-in's criterion: the loop's state at a half's start stands off the one run's (the
+    forced response's steady state) by no more than the lead-in of 20 cycles from an onset at
+    phase 0 left, 0.51 mV of vctl at tt (seam_vctl_mv, the baseline run of this bench on commit
+    e5ce577; the first half's 0.23 mV). A start disturbance D decays as (1 - beta)^k (0.85 a
+    cycle at tt). Started at phase 0 the forced response of vctl (28.4 mV amplitude, lagging the
+    ripple) stood 11.3 and 11.8 mV off the preset's vctl; started at ONSET_CYC = 5 (22.5
+    degrees) it passes within 0.1 and 1.8 mV of it (read from that run's settled span), so
+    LEAD_CYC = 8 leaves about as much as 20 did: D 0.85^8 = 0.27 D. Checked each run by
+    seam_vctl_mv and wrap_vctl_mv (the second and the first half's residue) and grid_offset_ppm
+    (the first half's in time: 1 ppm is 1 ps over the span). The two take 1 + 8 + 40 cycles
+    each, side by side; one run would take 1 + 8 + 80 one after another (design notes, "CI
+    time").
 Figures, of the span (edges: linear interpolation at half the nominal supply, the serializer's
 threshold on its clean supply):
   tie_pp_ps         clkout's rising edges of the joined span against the fitted 640 MHz grid
@@ -42,6 +52,9 @@ threshold on its clean supply):
                     join's check (the lead-in's residue; zero for one unbroken run);
   seam_edge_ps      the edge at the join as the first half reads it less as the second does
                     (seam_errors): the same check in time;
+  wrap_vctl_mv      vctl at the first half's start less vctl at the second half's end, one
+                    ripple period on at the same ripple and reference phase (vctl_seams): the
+                    first half's lead-in residue (in time it is grid_offset_ppm);
   grid_offset_ppm   the fitted grid's frequency against 8 x 80 MHz;
   edges_per_ref     fewest and most output edges a reference cycle over the span (8).
 The reading of "20 mV of 1 MHz ripple": 20 mV amplitude, 40 mV peak to peak, the stricter of
@@ -68,10 +81,13 @@ T_OUT = T_REF / N
 RIPPLE_HZ = 1e6            # the specification's stretch row: 1 MHz
 RIPPLE_V = 0.020           # V, amplitude: 20 mV, read as the sine's amplitude (40 mV peak to peak)
 SPAN_CYC = 80              # reference cycles measured: one whole ripple period (F_REF / RIPPLE_HZ)
-HALVES = 2                 # runs side by side, each a part of the span (0 and 180 degrees)
-LEAD_CYC = 20              # reference cycles from the restart cycle's end to a run's part of the
-                           # span: a start error and the ripple's own onset decay as
-                           # (1 - beta)^k, 0.85^20 = 0.04 at tt (0.89^20 = 0.10 at ss_hot)
+HALVES = 2                 # runs side by side, each a part of the span (180 degrees apart)
+ONSET_CYC = 5              # the first run's sine starts this many reference cycles into its
+                           # period (22.5 degrees): there the forced response of vctl passes
+                           # the preset's vctl (tt), so the ripple's onset starts no transient
+LEAD_CYC = 8               # reference cycles from the restart cycle's end to a run's part of the
+                           # span: the start's residue decays as (1 - beta)^k, 0.85^8 = 0.27 at
+                           # tt, of 0.1-1.8 mV of vctl (docstring, step 3)
 PRESET_TARGET = 0.0        # s, the preset's first injected error
 PRESET_TOL = 2e-12         # s, within this (the lead-in takes up the rest)
 RIPPLE_TOL = 0.02          # vdd at the block within 2 % of RIPPLE_V of the sine asked for, or the
@@ -209,6 +225,29 @@ def seam_errors(parts_edges, part_cycles, t_ref_period=T_REF):
             for k in range(1, len(parts_edges))]
 
 
+def onset_phases(onset=ONSET_CYC, halves=HALVES, span=SPAN_CYC):
+    """Each run's starting phase of the sine on vdd (degrees): the first ONSET reference cycles
+    into the ripple's period of SPAN reference cycles, each next one 360 / HALVES on."""
+    return [360.0 * (onset / span + k / halves) for k in range(halves)]
+
+
+def vctl_seams(starts, ends):
+    """vctl at each part's start less vctl at the part before's end (the joins: the later
+    part's lead-in residue), and vctl at the first part's start less vctl at the last part's
+    end, one ripple period on at the same ripple and reference phase (the wrap: the first
+    part's lead-in residue). STARTS, ENDS: each part's vctl at its first and last reference
+    edge (V). Returns (joins, wrap)."""
+    starts = [float(x) for x in starts]
+    ends = [float(x) for x in ends]
+    if len(starts) != len(ends) or len(starts) < 2:
+        raise measure.MeasureError("%d starts and %d ends of vctl: two parts or more, as many "
+                                   "of each" % (len(starts), len(ends)))
+    if not np.all(np.isfinite(starts + ends)):
+        raise measure.MeasureError("vctl at a part's start or end is not a number")
+    joins = [starts[k] - ends[k - 1] for k in range(1, len(starts))]
+    return joins, starts[0] - ends[-1]
+
+
 def main():
     t_wall = time.time()
     env = spice.signoff_env()
@@ -226,7 +265,7 @@ def main():
     print("preset_runs = %d" % len(pts))
     part = SPAN_CYC // HALVES
     n_cyc = LEAD_CYC + part + 1
-    phases = [360.0 * k / HALVES for k in range(HALVES)]
+    phases = onset_phases()
     with ThreadPoolExecutor(max_workers=HALVES) as ex:
         futs = [ex.submit(run_supply, env, band, v0, RIPPLE_V, folder / ("ripple%d" % k), n_cyc, ph)
                 for k, ph in enumerate(phases)]
@@ -249,8 +288,10 @@ def main():
                                   - min(r["vctl_min"] for r in parts)) * 1e3))
     print("ripple_pp_mv = %.3f" % ((max(r["vdd_max"] for r in parts)
                                     - min(r["vdd_min"] for r in parts)) * 1e3))
-    for k in range(1, HALVES):
-        print("seam_vctl_mv = %.3f" % ((parts[k]["vctl_start"] - parts[k - 1]["vctl_end"]) * 1e3))
+    joins, wrap = vctl_seams([r["vctl_start"] for r in parts], [r["vctl_end"] for r in parts])
+    for d in joins:
+        print("seam_vctl_mv = %.3f" % (d * 1e3))
+    print("wrap_vctl_mv = %.3f" % (wrap * 1e3))
     for d in seam_errors([r["edges"] for r in parts], part):
         print("seam_edge_ps = %.3f" % (d * 1e12))
     print("grid_offset_ppm = %.2f" % ((1.0 / te.period / (N * F_REF) - 1.0) * 1e6))

@@ -219,3 +219,33 @@ def test_the_seam_reads_the_same_edge_from_both_runs_in_either_sign():
     assert supply.seam_errors([first, second], 40) == [pytest.approx(0.0, abs=1e-18)]
     assert supply.seam_errors([first, second + 3 * PS], 40)[0] == pytest.approx(-3 * PS, abs=1e-18)
     assert supply.seam_errors([first, second - 2 * PS], 40)[0] == pytest.approx(2 * PS, abs=1e-18)
+
+
+def test_vctl_seams_read_each_join_and_the_wrap_in_their_signs():
+    """Two parts: the second starts 0.4 mV over the first's end (its lead-in residue), the first
+    starts 1.5 mV under the second's end one ripple period on (the first's residue)."""
+    joins, wrap = supply.vctl_seams([0.8635, 0.8704], [0.8700, 0.8650])
+    assert joins == [pytest.approx(0.4e-3, abs=1e-12)]
+    assert wrap == pytest.approx(-1.5e-3, abs=1e-12)
+    joins, wrap = supply.vctl_seams([0.86, 0.87, 0.88], [0.865, 0.875, 0.86])
+    assert joins == [pytest.approx(0.005, abs=1e-12), pytest.approx(0.005, abs=1e-12)]
+    assert wrap == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("starts, ends", [
+    ([0.86], [0.86]),                      # one part: no join
+    ([0.86, 0.87], [0.86]),                # a part's end missing
+    ([0.86, float("nan")], [0.86, 0.87]),  # garbled
+])
+def test_vctl_seams_bad_input_raises(starts, ends):
+    with pytest.raises(MeasureError):
+        supply.vctl_seams(starts, ends)
+
+
+def test_onset_phases_are_whole_reference_cycles_and_half_a_period_apart():
+    assert supply.onset_phases(5, 2, 80) == [pytest.approx(22.5), pytest.approx(202.5)]
+    assert supply.onset_phases(0, 2, 80) == [0.0, 180.0]
+    ph = supply.onset_phases()
+    cyc = ph[0] * supply.SPAN_CYC / 360.0
+    assert cyc == pytest.approx(round(cyc), abs=1e-12)       # the same reference-ripple phases
+    assert ph[1] - ph[0] == pytest.approx(180.0)
