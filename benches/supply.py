@@ -27,16 +27,19 @@ only; the bench runs at any corner. Steps:
     each half after its own lead-in of LEAD_CYC cycles with the ripple on.
     The lead-in's criterion: the loop's state at a half's start stands off the one run's (the
     forced response's steady state) by no more than the lead-in of 20 cycles from an onset at
-    phase 0 left, 0.51 mV of vctl at tt (seam_vctl_mv, the baseline run of this bench on commit
-    e5ce577; the first half's 0.23 mV). A start disturbance D decays as (1 - beta)^k (0.85 a
-    cycle at tt). Started at phase 0 the forced response of vctl (28.4 mV amplitude, lagging the
-    ripple) stood 11.3 and 11.8 mV off the preset's vctl; started at ONSET_CYC = 5 (22.5
-    degrees) it passes within 0.1 and 1.8 mV of it (read from that run's settled span), so
-    LEAD_CYC = 8 leaves about as much as 20 did: D 0.85^8 = 0.27 D. Checked each run by
-    seam_vctl_mv and wrap_vctl_mv (the second and the first half's residue) and grid_offset_ppm
-    (the first half's in time: 1 ppm is 1 ps over the span). The two take 1 + 8 + 40 cycles
-    each, side by side; one run would take 1 + 8 + 80 one after another (design notes, "CI
-    time").
+    phase 0 left: 0.505 mV of vctl at tt for the second half (seam_vctl_mv) and -0.225 mV for
+    the first (read off its waveforms), in the baseline run of this bench on commit e5ce577. A
+    start disturbance D decays as (1 - beta)^k (0.85 a cycle at tt). Started at phase 0 the
+    forced response of vctl (28.4 mV amplitude, lagging the ripple) stood 11.3 and 11.8 mV off
+    the vctl at the first injected edge; that run's settled span put the crossing 22.5 degrees
+    (5 reference cycles) on, so started at ONSET_CYC = 5 the halves start about 0.4 and 1.1 mV
+    off (a sine fitted to the settled span of the run with LEAD_CYC = 8, commit dacc1c7), and 8
+    cycles leave what 20 left: seam_vctl_mv 0.446 against 0.505, wrap_vctl_mv 0.162 against
+    -0.225, seam_edge_ps -0.040 against -0.063, grid_offset_ppm -0.13 against 0.12 (tt, each
+    bench run by `signoff sim`). Checked each run by seam_vctl_mv and wrap_vctl_mv (the second
+    and the first half's residue) and grid_offset_ppm (the first half's in time: 1 ppm is 1 ps
+    over the span). The two take 1 + 8 + 40 cycles each, side by side; one run would take
+    1 + 8 + 80 one after another (design notes, "CI time").
 Figures, of the span (edges: linear interpolation at half the nominal supply, the serializer's
 threshold on its clean supply):
   tie_pp_ps         clkout's rising edges of the joined span against the fitted 640 MHz grid
@@ -87,7 +90,7 @@ ONSET_CYC = 5              # the first run's sine starts this many reference cyc
                            # the preset's vctl (tt), so the ripple's onset starts no transient
 LEAD_CYC = 8               # reference cycles from the restart cycle's end to a run's part of the
                            # span: the start's residue decays as (1 - beta)^k, 0.85^8 = 0.27 at
-                           # tt, of 0.1-1.8 mV of vctl (docstring, step 3)
+                           # tt, of 0.4-1.1 mV of vctl (docstring, step 3)
 PRESET_TARGET = 0.0        # s, the preset's first injected error
 PRESET_TOL = 2e-12         # s, within this (the lead-in takes up the rest)
 RIPPLE_TOL = 0.02          # vdd at the block within 2 % of RIPPLE_V of the sine asked for, or the
