@@ -59,6 +59,10 @@ T0 = 2e-9                  # first reference edge (ramp start): releases the pre
 EDGE = 100e-12             # reference and control edges, 0-100 %
 R_SRC = 300                # source impedance of the reference and of every control
 TMAX = T_OUT / 200          # largest time step (7.8 ps at 640 MHz; the loop bench's)
+TMAX_BAND = T_OUT / 50      # the band search's: its runs give a period (a frequency figure: 50
+#                             steps a cycle), read only to pick the band nearest N f_ref; every
+#                             run that gives a time (the secant's first errors, the cases) is at
+#                             TMAX
 VC_MID = 0.85              # the band search's control voltage (middle of 0.4-1.3 V)
 WORKERS = spice.WORKERS    # ngspice processes at a time (benches/spice.py: TERVANE_WORKERS)
 CLK_Q = 0.3e-9             # the logic's clock-to-output after a reference edge
@@ -253,12 +257,12 @@ def tap_code(v, vdd):
 
 
 def deck(env, band, v0, rises, controls, tstop, stuck=None, code=None, title="modes",
-         ref_falls=None):
+         ref_falls=None, tmax=TMAX):
     """One run. CONTROLS: {name: (initial, [(t, level), ...])} for force, byp, inj_en, vc_en.
     CODE: the ladder's tap, or None for a run in which the ladder stays off: tv_vcinit is then
     left out (its one off gate on vctl is a load of well under 1 fF against the loop
     capacitor's 4 pF, and it halves the run's time). REF_FALLS: {k: t} fall times in place of
-    r_k + T_REF / 2."""
+    r_k + T_REF / 2. TMAX: the run's largest time step."""
     bits = ["vdd" if (band >> k) & 1 else "vss" for k in range(4)]
     if code is None:
         vci = "* the ladder stays off in this run: tv_vcinit left out"
@@ -329,7 +333,7 @@ wrdata modes.dat {cols}
 """.format(title=title, corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
            kit=KIT_HD, rsrc=R_SRC, src="\n".join(src), b0=bits[0], b1=bits[1], b2=bits[2],
            b3=bits[3], vci=vci,
-           rst=reset_gate_lines(), tstop=tstop * 1e9, tmax=TMAX * 1e12,
+           rst=reset_gate_lines(), tstop=tstop * 1e9, tmax=tmax * 1e12,
            cols=" ".join(PROBES.get(c, "v(%s)" % c) for c in COLUMNS))
 
 
@@ -363,10 +367,12 @@ def free_run(env, folder, band, v, period_only=False):
 
     first error = fbk's 8th rising edge after the restart less the next reference edge at the
     mux's pins (positive: the ring late, slow); the mean period of fbk's rising edges 2..8.
-    PERIOD_ONLY: a run of 0.6 reference periods, for the period alone (first error None)."""
+    PERIOD_ONLY: a run of 0.6 reference periods at TMAX_BAND, for the period alone (first error
+    None): the band search's."""
     rises = [T0, T0 + T_REF]
     tstop = T0 + (0.6 if period_only else 1.15) * T_REF
-    t, w = run_case(env, folder, deck(env, band, v, rises, {}, tstop, title="free ring"))
+    t, w = run_case(env, folder, deck(env, band, v, rises, {}, tstop, title="free ring",
+                                      tmax=TMAX_BAND if period_only else TMAX))
     vdd = float(env["SIGNOFF_VDD"])
     tr = edges(t, w, "ref", vdd, "rise", 1 if period_only else 2)
     tf = edges(t, w, "fbk", vdd, "rise")

@@ -213,6 +213,17 @@ def test_pwl_ramps():
     assert modes.pwl([], initial=1) == "pwl(0 {vdd})"
 
 
+def test_deck_time_step():
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    r = [modes.T0, modes.T0 + modes.T_REF]
+    text = modes.deck(env, 11, 0.86, r, {}, 1.6e-8)
+    assert ".tran 5p 16n 0 7.8125p" in text                  # 200 steps a cycle
+    text = modes.deck(env, 11, 0.86, r, {}, 9.5e-9, tmax=modes.TMAX_BAND)
+    assert ".tran 5p 9.5n 0 31.25p" in text                  # the band search's: 50 a cycle
+    assert modes.T_OUT / modes.TMAX == pytest.approx(200)
+    assert modes.T_OUT / modes.TMAX_BAND == pytest.approx(50)
+
+
 def test_tap_code():
     assert modes.tap_code(0.222 * 1.8, 1.8) == 0
     assert modes.tap_code((0.222 + 0.00794 * 31) * 1.8, 1.8) == 31
