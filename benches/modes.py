@@ -16,9 +16,8 @@ come from sources with 100 ps edges behind 300 ohm, timed from the bench's own r
 reference-domain logic would time them, between windows. Cases (r_k: the k-th reference rising
 edge; r_0 releases the force flop, preset by .ic, and restarts ring and divider):
   holdover       locked -> holdover (inj_en low, ladder on at the tap nearest vctl) -> align ->
-                 locked
-  holdover_early the same with the reference stepped 0.1 T early during holdover (design review
-                 R10): the exit goes through align
+                 locked, the reference stepped 0.1 T early during holdover (design review R10):
+                 the exit goes through align
   bypass         locked -> bypass (force flop set, then byp held; the ladder on) -> align ->
                  locked
   align_PP       the ring free (injection off) with the reference PP/100 of T out of phase, then
@@ -28,12 +27,18 @@ edge; r_0 releases the force flop, preset by .ic, and restarts ring and divider)
   stuck_low      in lock, the reference stops low
   flags          in lock, the reference stepped early and late by a few tolerances, beyond the
                  window's close, and back (the lock window's flags)
-  tol_early, tol_late  the reference stepped early (late) by growing steps, one a cycle: the
-                 lock window's tolerance on each side, as a fraction of T
+  tol_0          the reference stepped early by growing steps and back, one a cycle: the lock
+                 window's tolerance on each side, as a fraction of T
+in four runs: holdover, and bypass, each a run of its own with the ladder (both start from the
+preset vctl); align_00 to align_80 one after another and then stuck_high; flags, tol_0,
+align_90 and then stuck_low (each stuck reference after an align's release and a locked window,
+as the former runs of their own after the restart). Each case is read over its own stretch of
+its run (its half-periods also over the run's restart from the preset force flop, which its
+former run of its own began with).
 Figures: min_half_period_pct (narrowest half-period at clkout, over every case but flags and
 tol_*, which place the reference where no mode switch does, as a share of the locked period T);
 duty_min_pct, duty_max_pct (at clkout, in lock before any switch); lockwin_wrong_flags (cycles
-flagged wrongly or missed, flags and tol_* runs, judged cycles only); lockwin_tol_early_frac,
+flagged wrongly or missed, flags and tol_* cases, judged cycles only); lockwin_tol_early_frac,
 lockwin_tol_late_frac; align_window_misses; holdover_vctl_excursion_mv and
 bypass_vctl_excursion_mv (vctl's largest move while the ladder is on); and per-case figures. Any
 failed simulation or measurement exits non-zero.
@@ -435,6 +440,22 @@ def set_up_ring(env, folder):
 
 
 # ---- the cases -----------------------------------------------------------------------------------
+#
+# A run is a list of reference rising edges, the controls' changes, its end, and its parts: the
+# cases it holds, each with the stretch of the record that is its own ("span") and what the
+# reading needs (a restart's reference edge, a stop, the lock periods). Holdover and bypass are a
+# run each (the ladder on; their vctl must start from the same preset). The ring-only cases run
+# one after another in two runs, so that they share one restart and one lead-in: every align
+# phase and then the reference stuck high; the lock window's flag steps, its tolerance sweep and
+# then the reference stuck low.
+
+RESTART_END = T0 + T_REF / 2    # the run's restart: from t = 0 to the reference's first fall
+TAIL = 0.2      # reference periods from a run's last locked window to its end: that window closes
+#                 about 0.33 T after its reference edge and the injected edge's half-periods are
+#                 the locked ones again 1.5 T after it (holdover, tt, fc26bcd's bench: the
+#                 narrowest half-period starts 0.20 ns after the edge and ends 0.91 ns after it;
+#                 the next one, 51.98 %, ends 1.72 ns after it)
+
 
 def rises_from(phases):
     """Reference rising edges r_k = T0 + k T_REF + phase_k (phase in seconds)."""
@@ -455,8 +476,9 @@ def case_holdover(early_frac=0.1, n=HOLD_PERIODS):
     c = {"inj_en": (1, [(r[2] + T_REF / 2, 0), (r[4 + n] + CLK_Q, 1)]),
          "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[2 + n] + 0.75 * T_REF, 0)]),
          "force": (0, [(r[3 + n] + CLK_Q, 1), (r[4 + n] + CLK_Q, 0)])}
-    return r, c, r[5 + n] + 0.4 * T_REF, {"release": 4 + n, "lock": (1, 2), "exit_check": 3 + n,
-                                          "ladder": True}
+    tstop = r[5 + n] + TAIL * T_REF
+    return r, c, tstop, {"ladder": True, "parts": {"holdover": {
+        "span": (0.0, tstop), "release": 4 + n, "lock": (1, 2), "exit_check": 3 + n}}}
 
 
 def case_bypass():
@@ -470,76 +492,171 @@ def case_bypass():
          "vc_en": (0, [(r[2] + T_REF / 2, 1), (r[4] + 0.75 * T_REF, 0)]),
          "force": (0, [(r[3] + CLK_Q, 1), (r[5] + CLK_Q, 0)]),
          "byp": (0, [(r[3] + 0.75 * T_REF, 1), (r[4] + 0.75 * T_REF, 0)])}
-    return r, c, r[6] + 0.4 * T_REF, {"release": 5, "lock": (1, 2), "ladder": True}
+    tstop = r[6] + TAIL * T_REF
+    return r, c, tstop, {"ladder": True, "parts": {"bypass": {
+        "span": (0.0, tstop), "release": 5, "lock": (1, 2)}}}
 
 
-def case_align(pct):
-    """Align against an asynchronous reference (design review R7): the force flop's release at
-    r_0 restarts the ring free (injection off) and align is requested at once, for r_0..r_1;
-    the reference's first fall comes PCT % of T late (and every later edge with it), so the
-    ring's falling edge that sets the flop, and the release at r_1, meet the ring at that
-    phase; inj_en high with the request's end at r_1; the first window at r_2."""
+def add_align(r, falls, force, inj, pct, name, parts, start, inj_on=True):
+    """Append one align at PCT % of T to a run's reference edges R (design review R7, R10).
+
+    From the base edge r_b, R's last (the restart from the preset force flop, or a locked
+    window: the ring ran on the reference's grid up to it): the request from r_b + CLK_Q to
+    r_(b+1) + CLK_Q, injection off over it (inj_en low with the request where it was on); the
+    reference's fall after r_b comes d = PCT/100 T late, and every later edge with it, so the
+    ring's falling edge that sets the flop, and the release at r_(b+1), meet the ring at that
+    phase; inj_en high with the request's end (the divider retimes it to act between windows);
+    the first window at r_(b+2) = r_b + 2 T_REF + d. INJ_ON: injection on up to r_b. FALLS,
+    FORCE, INJ: the reference's falls by edge and the two controls' changes, added to. Adds the
+    part NAME to PARTS, its stretch from START to a quarter period after its first window;
+    returns that end."""
     d = pct / 100.0 * T_OUT
-    r = rises_from([0.0] + [d] * 3)
-    c = {"inj_en": (0, [(r[1] + CLK_Q, 1)]),
-         "force": (0, [(r[0] + CLK_Q, 1), (r[1] + CLK_Q, 0)])}
-    return r, c, r[2] + 0.45 * T_REF, {"release": 1, "falls": {0: r[0] + T_REF / 2 + d}}
+    b = len(r) - 1
+    if inj_on:
+        inj.append((r[b] + CLK_Q, 0))
+    force.append((r[b] + CLK_Q, 1))
+    falls[b] = r[b] + T_REF / 2 + d
+    r.append(r[b] + T_REF + d)                      # the release, r_(b+1)
+    force.append((r[b + 1] + CLK_Q, 0))
+    inj.append((r[b + 1] + CLK_Q, 1))
+    r.append(r[b + 1] + T_REF)                      # the first window, r_(b+2)
+    end = r[b + 2] + T_REF / 4
+    parts[name] = {"span": (start, end), "release": b + 1}
+    return end
 
 
-def case_stuck(level):
-    """Locked for 2 windows; the reference stops high at r_3 (or low after r_2's fall), and the
-    run goes on for 2 more windows (design review R6; loss of reference, which would mask
-    injection after 4 divided cycles, is the logic's and not in this bench)."""
-    r = rises_from([0.0] * 4)
-    if level == "low":
-        r = r[:3]
-    c = {"inj_en": (1, [])}
-    return r, c, T0 + 5.45 * T_REF, {"stuck": level}
+STUCK_HIGH_ALIGNS = ALIGN_PHASES[:-1]   # the aligns before the stuck-high stop
+STUCK_LOW_ALIGNS = ALIGN_PHASES[-1:]    # after the tolerance sweep, before the stuck-low stop
+
+
+def case_align_stuck_high(phases=STUCK_HIGH_ALIGNS):
+    """Align at each phase of PHASES in turn, then the reference stuck high (design review R6),
+    in one run with injection on only between an align's release and its next request.
+
+    The first align starts from the restart at r_0, injection off from the start (the former run
+    of its own to its first window); each next one from the previous one's first window
+    (add_align). Then, locked for 2 windows (the last align's first window and one more), the
+    reference stops high at the next rise, and the run goes on for 2 more reference periods and
+    the flags' reading (the former stuck-high run from its stop on)."""
+    r, falls, force, inj, parts = [T0], {}, [], [], {}
+    start = 0.0
+    for k, pct in enumerate(phases):
+        start = add_align(r, falls, force, inj, pct, "align_%02d" % pct, parts, start,
+                          inj_on=k > 0)
+    r.append(r[-1] + T_REF)                         # the second locked window
+    r.append(r[-1] + T_REF)                         # the reference rises and stays high
+    tstop = r[-1] + 2.45 * T_REF
+    parts["stuck_high"] = {"span": (start, tstop), "stuck": "high", "stop": len(r) - 1}
+    c = {"inj_en": (0, inj), "force": (0, force)}
+    return r, c, tstop, {"stuck": "high", "falls": falls, "parts": parts}
 
 
 FLAG_STEPS = (0, -0.15, -0.15, 0, 0.45, 0.30, 0.15, 0, 0)
-
-
-def case_flags():
-    """In lock, the reference's phase (fractions of T) per period: FLAG_STEPS. An injected step
-    moves the ring with it: -0.15 is one early cycle and the step back one late cycle of 0.15 T;
-    +0.45 lies past the window's close (not injected: the ring keeps its phase), +0.30 too, and
-    the steps back come in 0.15 T, a few tolerances each, as in track (a larger early step would
-    be injected at the window's opening and cut a half-period short: the architecture sends every
-    larger step through align). Each cycle is judged by its measured error e."""
-    r = rises_from([f * T_OUT for f in FLAG_STEPS])
-    return r, {"inj_en": (1, [])}, r[-1] + 0.45 * T_REF, {}
-
-
 TOL_STEPS = ((0.02, 0.04, 0.06, 0.08),)
 
 
-def case_tol(steps):
-    """In lock for one window, then for each step a: the reference a T early for one period and
-    back the next, so one cycle reads e = -a and the next +a (the injected edge takes the ring
-    along): both tolerances from one run."""
-    ph = [0.0, 0.0]
-    for a in steps:
-        ph += [-a * T_OUT, 0.0]
+def case_flags_tol_stuck_low(flag_steps=FLAG_STEPS, tol_steps=TOL_STEPS, phases=STUCK_LOW_ALIGNS):
+    """The lock window's flags and tolerances, aligns, and the reference stuck low, in one run,
+    injection on but over the aligns' requests.
+
+    flags: from the restart, the reference's phase (fractions of T) per period FLAG_STEPS. An
+    injected step moves the ring with it: -0.15 is one early cycle and the step back one late
+    cycle of 0.15 T; +0.45 lies past the window's close (not injected: the ring keeps its phase),
+    +0.30 too, and the steps back come in 0.15 T, a few tolerances each, as in track (a larger
+    early step would be injected at the window's opening and cut a half-period short: the
+    architecture sends every larger step through align). Each cycle is judged by its measured
+    error e.
+    tol_k: one period on the reference's grid (the ring locked to it by the window before),
+    then for each step a of TOL_STEPS[k]: the reference a T early for one period and back the
+    next, so one cycle reads e = -a and the next +a (the injected edge takes the ring along).
+    align_PP for each phase of PHASES (add_align), the first from the sweep's last window (the
+    step back: the ring follows the injected edge onto the grid), each next one from the
+    previous one's first window.
+    stuck_low: locked for 2 windows (the last align's first window and one more), the reference
+    stops low after the second one's fall, and the run goes on for 2 more windows and the flags'
+    reading (the former stuck-low run from its last window on)."""
+    ph = [f * T_OUT for f in flag_steps]
+    bounds = []
+    for steps in tol_steps:
+        bounds.append(len(ph))
+        ph.append(0.0)
+        for a in steps:
+            ph += [-a * T_OUT, 0.0]
     r = rises_from(ph)
-    return r, {"inj_en": (1, [])}, r[-1] + 0.45 * T_REF, {}
+    parts = {}
+    # each sweep's windows: those of its reference edges (a window opens about 0.3 T before the
+    # edge and closes 0.33 T after it); the last ends a quarter period after its last edge
+    edges_at = [0] + bounds + [len(r)]
+    names = ["flags"] + ["tol_%d" % k for k in range(len(tol_steps))]
+    for name, a, b in zip(names, edges_at[:-1], edges_at[1:]):
+        parts[name] = {"span": (0.0 if a == 0 else r[a] - T_REF / 2,
+                                r[b] - T_REF / 2 if b < len(r) else r[-1] + T_REF / 4),
+                       "flags": True}
+    start = r[-1] + T_REF / 4
+    falls, force, inj = {}, [], []
+    for pct in phases:
+        start = add_align(r, falls, force, inj, pct, "align_%02d" % pct, parts, start)
+    r.append(r[-1] + T_REF)                         # the second locked window, the last rise
+    tstop = r[-1] + 3.45 * T_REF
+    parts["stuck_low"] = {"span": (start, tstop), "stuck": "low", "stop": len(r) - 1}
+    c = {"inj_en": (1, inj), "force": (0, force)}
+    return r, c, tstop, {"stuck": "low", "falls": falls, "parts": parts}
 
 
 # ---- reading a run -------------------------------------------------------------------------------
 
-def read_flags(t, w, vdd):
+def read_flags(t, w, vdd, span=None):
     """(t_f, e, early, late) per complete window of the run (lockwin.armed_errors), the flags
     read 2 T after the window's close (after the samplers' update, long before the next
-    window)."""
+    window). SPAN (a, b): only the windows that close within it."""
     wr, wf = edges(t, w, "win", vdd, "rise", 1), edges(t, w, "win", vdd, "fall", 1)
     tf = edges(t, w, "fbk", vdd, "rise", 1)
     tr = edges(t, w, "ref", vdd, "rise", 0)
     t_f, e, t_close = lockwin.armed_errors(wr, wf, tf, tr, T_OUT)
     when = t_close + 2 * T_OUT
     keep = when < t[-1]
+    if span is not None:
+        keep &= (t_close >= span[0]) & (t_close < span[1])
     t_f, e, when = t_f[keep], e[keep], when[keep]
     return (t_f, e, lockwin.levels_at(t, w["early"], when, vdd),
             lockwin.levels_at(t, w["late"], when, vdd))
+
+
+def narrowest_over(t_rise, t_fall, spans, period):
+    """(share, time): narrowest_half_period over the crossings within each of SPANS [(a, b), ...]
+    in turn (never a half-period across the gap between two spans), the narrowest of them."""
+    if not spans:
+        raise MeasureError("no span to read")
+    best = None
+    for sp in spans:
+        x = narrowest_half_period(in_span(t_rise, sp), in_span(t_fall, sp), period)
+        if best is None or x[0] < best[0]:
+            best = x
+    return best
+
+
+def case_spans(part):
+    """The stretches over which a case's half-periods are read: its own, and the run's restart
+    from the preset force flop (up to the reference's first fall, the same in every run) where
+    its own starts later, as its former run of its own held both."""
+    a, b = part["span"]
+    return [(a, b)] if a <= 0.0 else [(0.0, RESTART_END), (a, b)]
+
+
+def in_span(x, span):
+    """The times of X within SPAN (a, b), a <= x < b."""
+    x = np.asarray(x, dtype=float)
+    return x[(x >= span[0]) & (x < span[1])]
+
+
+def stuck_times(r, part):
+    """(t_last, last_edge) of a stuck part: t_last, the reference rise at which it stops (high)
+    or the one it misses (low), from which the output's edges are counted a period at a time;
+    last_edge, the reference's last edge (that rise, or the last fall)."""
+    k = part["stop"]
+    if part["stuck"] == "high":
+        return r[k], r[k]
+    return r[k] + T_REF, r[k] + T_REF / 2
 
 
 def main():
@@ -556,38 +673,47 @@ def main():
     print("vlock_v = %.5f" % v0)
     print("kt_ns_per_v = %.4f" % (kt * 1e9))
 
-    cases = {"holdover": case_holdover(), "bypass": case_bypass(),
-             "stuck_high": case_stuck("high"), "stuck_low": case_stuck("low"),
-             "flags": case_flags()}
-    for k, steps in enumerate(TOL_STEPS):
-        cases["tol_%d" % k] = case_tol(steps)
-    for p in ALIGN_PHASES:
-        cases["align_%02d" % p] = case_align(p)
+    runs_def = {"holdover": case_holdover(), "bypass": case_bypass(),
+                "align_stuck_high": case_align_stuck_high(),
+                "flags_tol_stuck_low": case_flags_tol_stuck_low()}
+    # every case: (its run, its part)
+    cases = {}
+    for run, (_, _, _, meta) in runs_def.items():
+        for name, part in meta["parts"].items():
+            cases[name] = (run, part)
+    first = ["holdover", "bypass", "stuck_high", "stuck_low"]
+    cases = {n: cases[n] for n in first + [n for n in cases if n not in first]}
     t_sim = time.time()
 
-    def one(name):
-        r, c, tstop, meta = cases[name]
+    def one(run):
+        r, c, tstop, meta = runs_def[run]
         text = deck(env, band, v0, r, c, tstop, stuck=meta.get("stuck"),
-                    code=code if meta.get("ladder") else None, title=name,
+                    code=code if meta.get("ladder") else None, title=run,
                     ref_falls=meta.get("falls"))
-        return run_case(env, folder / name, text)
+        return run_case(env, folder / run, text)
 
-    # the longest runs first, so that two workers finish together
-    order = sorted(cases, key=lambda n: -(cases[n][2]))
+    # the longest runs first (a run with the ladder costs about twice a ring-only one a
+    # nanosecond), so that two workers finish together
+    order = sorted(runs_def, key=lambda n: -runs_def[n][2] * (2 if runs_def[n][3].get("ladder")
+                                                                   else 1))
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {n: ex.submit(one, n) for n in order}
         runs = {n: futs[n].result() for n in order}
     log("%d runs: %.0f s of wall time with %d ngspice processes" % (len(runs), time.time() - t_sim,
                                                                      WORKERS))
 
-    # half-periods at clkout over every mode-switch case
+    def rises(run):
+        return runs_def[run][0]
+
+    # half-periods at clkout over every mode-switch case, each over its own stretch of its run
+    # and the run's restart
     worst = (1e9, "")
-    for name in cases:
-        if name == "flags" or name.startswith("tol_"):
+    for name, (run, part) in cases.items():
+        if part.get("flags"):
             continue        # the reference placed where no mode switch puts it
-        t, w = runs[name]
-        share, at = narrowest_half_period(edges(t, w, "clkout", vdd, "rise", 2),
-                                          edges(t, w, "clkout", vdd, "fall", 2), T_OUT)
+        t, w = runs[run]
+        rr, ff = edges(t, w, "clkout", vdd, "rise", 2), edges(t, w, "clkout", vdd, "fall", 2)
+        share, at = narrowest_over(rr, ff, case_spans(part), T_OUT)
         log("%s: narrowest half-period at clkout %.2f %% of T, at %.3f ns" % (name, 100 * share,
                                                                              at * 1e9))
         print("hp_%s_pct = %.3f" % (name, 100 * share))
@@ -600,15 +726,16 @@ def main():
     lows, highs = [], []
     for name in ("holdover", "bypass"):
         t, w = runs[name]
-        r = cases[name][0]
-        a, b = r[cases[name][3]["lock"][0]], r[cases[name][3]["lock"][1] + 1]
+        r = rises(name)
+        lock = cases[name][1]["lock"]
+        a, b = r[lock[0]], r[lock[1] + 1]
         rr, ff = edges(t, w, "clkout", vdd, "rise", 2), edges(t, w, "clkout", vdd, "fall", 2)
         lo, hi = duty_pct(rr[(rr > a) & (rr < b)], ff[(ff > a) & (ff < b)])
         lows.append(lo)
         highs.append(hi)
     # the lock window's power, in lock (holdover run, reference periods 1..2: two windows)
     t, w = runs["holdover"]
-    r = cases["holdover"][0]
+    r = rises("holdover")
     p_lw = measure.mean_power(t, w["ilw"], vdd, r[1], r[3])
     print("lockwin_power_uw = %.3f" % (p_lw * 1e6))
     print("duty_min_pct = %.3f" % min(lows))
@@ -616,13 +743,13 @@ def main():
 
     # align: the first window after each restart holds the restart's 8th edge (R7)
     misses = 0
-    for name in cases:
-        if not (name.startswith("align_") or name in ("holdover", "bypass")):
+    for name, (run, part) in cases.items():
+        if "release" not in part:
             continue
-        t, w = runs[name]
-        meta = cases[name][3]
-        tr = edges(t, w, "ref", vdd, "rise", meta["release"] + 1)
-        t_rel = tr[meta["release"]]
+        t, w = runs[run]
+        k = part["release"]
+        tr = edges(t, w, "ref", vdd, "rise", k + 1)
+        t_rel = tr[k]
         holds, t8 = first_window_holds(t_rel, edges(t, w, "fbk", vdd, "rise", 1),
                                        edges(t, w, "win", vdd, "rise", 1),
                                        edges(t, w, "win", vdd, "fall", 1))
@@ -633,7 +760,7 @@ def main():
 
     # holdover exit: where the reference stood against the ring when the exit was requested
     t, w = runs["holdover"]
-    k = cases["holdover"][3]["exit_check"]
+    k = cases["holdover"][1]["exit_check"]
     tr = edges(t, w, "ref", vdd, "rise", k + 1)
     tf = edges(t, w, "fbk", vdd, "rise", 1)
     e_exit = float(measure.pair_errors(tr[k:k + 1], tf, T_OUT)[0])
@@ -644,7 +771,7 @@ def main():
     # vctl while the ladder is on (holdover, bypass): quantisation and the switching-on kick
     for name in ("holdover", "bypass"):
         t, w = runs[name]
-        on, off = [x for x, _ in cases[name][1]["vc_en"][1]]
+        on, off = [x for x, _ in runs_def[name][1]["vc_en"][1]]
         dv, t_x = vctl_excursion(t, w["vctl"], on, off)
         print("%s_vctl_excursion_mv = %.3f" % (name, dv * 1e3))
         log("%s: vctl moved at most %+.2f mV (at %.2f ns) while the ladder was on, %.2f-%.2f ns" % (
@@ -652,9 +779,10 @@ def main():
 
     # stuck reference: the ring keeps running (edges per reference period after the stop)
     for name in ("stuck_high", "stuck_low"):
-        t, w = runs[name]
+        run, part = cases[name]
+        t, w = runs[run]
         rr = edges(t, w, "clkout", vdd, "rise", 2)
-        t_last = T0 + 3 * T_REF
+        t_last, _ = stuck_times(rises(run), part)
         bounds = t_last + T_REF * np.arange(0, 3)
         counts = np.diff(np.searchsorted(rr, bounds))
         print("%s_edges_min = %d" % (name, int(counts.min())))
@@ -662,7 +790,7 @@ def main():
 
     # windows holding no fbk rising edge (runt windows), in every run
     runts = 0
-    for name in cases:
+    for name in runs_def:
         t, w = runs[name]
         wr, wf = edges(t, w, "win", vdd, "rise", 0), edges(t, w, "win", vdd, "fall", 0)
         if wr.size == 0 or wf.size == 0 or wf[-1] <= wr[0]:
@@ -679,8 +807,9 @@ def main():
     wrong, judged = 0, 0
     sweep = {}
     for name in ["flags"] + ["tol_%d" % k for k in range(len(TOL_STEPS))]:
-        t, w = runs[name]
-        _, e, early, late = read_flags(t, w, vdd)
+        run, part = cases[name]
+        t, w = runs[run]
+        _, e, early, late = read_flags(t, w, vdd, part["span"])
         log("%s: e/T and flags (E early, L late): %s" % (name, " ".join(
             "%+.3f%s%s" % (x / T_OUT, "E" if a else "", "L" if b else "")
             for x, a, b in zip(e, early, late))))
@@ -689,8 +818,10 @@ def main():
         sweep[name] = (e, early, late)
     # a stuck reference must read early (stuck high) or late (stuck low) at every window that
     # follows its last edge by over a period
-    for name, last_edge in (("stuck_high", T0 + 3 * T_REF), ("stuck_low", T0 + 2.5 * T_REF)):
-        t, w = runs[name]
+    for name in ("stuck_high", "stuck_low"):
+        run, part = cases[name]
+        t, w = runs[run]
+        _, last_edge = stuck_times(rises(run), part)
         t_f, e, early, late = read_flags(t, w, vdd)
         sel = t_f > last_edge + T_OUT
         want_e = name == "stuck_high"

@@ -264,18 +264,142 @@ def test_vctl_excursion_rejects_bad_input():
 
 def test_holdover_case_holds_the_ladder_past_its_enable_delay():
     r, c, tstop, meta = modes.case_holdover()
+    part = meta["parts"]["holdover"]
+    assert meta["ladder"] is True
     (t_on, up), (t_off, down) = c["vc_en"][1]
     assert (up, down) == (1, 0)
     assert t_off - t_on == pytest.approx((modes.HOLD_PERIODS + 0.25) * modes.T_REF)
     assert t_off - t_on > 60e-9                    # 33 ns to the gate's closing at ss_hot, then tau
     # the exit: the ladder off before the align request, the request's reference edge early
-    k = meta["exit_check"]
-    assert r[k] > t_off and meta["release"] == k + 1
+    k = part["exit_check"]
+    assert r[k] > t_off and part["release"] == k + 1
     assert r[k] - (modes.T0 + k * modes.T_REF) == pytest.approx(-0.1 * modes.T_OUT)
     assert r[k - 1] == pytest.approx(modes.T0 + (k - 1) * modes.T_REF)
     assert c["force"][1] == [(r[k] + modes.CLK_Q, 1), (r[k + 1] + modes.CLK_Q, 0)]
-    assert tstop == pytest.approx(r[k + 2] + 0.4 * modes.T_REF)
+    # the run ends TAIL after the locked window's reference edge, its span the whole run
+    assert tstop == pytest.approx(r[k + 2] + modes.TAIL * modes.T_REF)
+    assert part["span"] == (0.0, tstop)
     # one period of holdover gives the former case
     r1, c1, _, m1 = modes.case_holdover(n=1)
-    assert m1["exit_check"] == 4 and m1["release"] == 5
+    assert m1["parts"]["holdover"]["exit_check"] == 4 and m1["parts"]["holdover"]["release"] == 5
     assert c1["vc_en"][1][1][0] == pytest.approx(r1[3] + 0.75 * modes.T_REF)
+
+
+def test_tail_covers_the_last_window_and_its_half_periods():
+    # the window closes about 0.33 T after its edge; the narrowest half-period after the
+    # injection ends 0.91 ns after it, the next 1.72 ns after it (holdover, tt)
+    assert modes.TAIL * modes.T_REF > 1.72e-9 + 0.33 * modes.T_OUT
+    r, _, tstop, _ = modes.case_bypass()
+    assert tstop == pytest.approx(r[6] + modes.TAIL * modes.T_REF)
+
+
+# ---- the chained runs ------------------------------------------------------------------------------
+
+def test_align_chain_meets_the_ring_at_each_phase():
+    phases = (0, 40, 90)
+    r, c, tstop, meta = modes.case_align_stuck_high(phases)
+    parts, falls = meta["parts"], meta["falls"]
+    assert meta["stuck"] == "high" and "ladder" not in meta
+    assert list(parts) == ["align_00", "align_40", "align_90", "stuck_high"]
+    force, inj = c["force"], c["inj_en"]
+    assert force[0] == 0 and inj[0] == 0
+    for k, pct in enumerate(phases):
+        p = parts["align_%02d" % pct]
+        b, d = p["release"] - 1, pct / 100.0 * modes.T_OUT
+        assert b == 2 * k
+        # the reference's fall after the base edge, and the release, come d late on its grid
+        assert falls[b] == pytest.approx(r[b] + modes.T_REF / 2 + d)
+        assert r[b + 1] == pytest.approx(r[b] + modes.T_REF + d)
+        assert r[b + 2] == pytest.approx(r[b + 1] + modes.T_REF)
+        # the request over one reference period, injection off over it
+        assert force[1][2 * k] == (r[b] + modes.CLK_Q, 1)
+        assert force[1][2 * k + 1] == (r[b + 1] + modes.CLK_Q, 0)
+        assert (r[b + 1] + modes.CLK_Q, 1) in inj[1]
+        if k:
+            assert (r[b] + modes.CLK_Q, 0) in inj[1]
+        # the part's stretch holds the fall that sets the flop, the release and the first
+        # window; the request before it has no effect until that fall
+        a, e = p["span"]
+        assert r[b] + modes.CLK_Q < falls[b] and a < falls[b] < r[b + 1] < r[b + 2] < e
+    # the first align is the former run of its own: the restart at T0, the first fall T/2 later
+    assert r[0] == modes.T0 and falls[0] == pytest.approx(modes.T0 + modes.T_REF / 2)
+    assert parts["align_00"]["span"][0] == 0.0
+    # the spans tile the run; stuck high after two locked windows, 2.45 periods to the end
+    spans = [p["span"] for p in parts.values()]
+    assert all(x[1] == y[0] for x, y in zip(spans[:-1], spans[1:])) and spans[-1][1] == tstop
+    s = parts["stuck_high"]
+    assert s["stop"] == len(r) - 1 == 2 * len(phases) + 2
+    assert r[-1] - r[-3] == pytest.approx(2 * modes.T_REF)
+    assert tstop == pytest.approx(r[-1] + 2.45 * modes.T_REF)
+    assert modes.stuck_times(r, s) == (r[-1], r[-1])
+    # the reference's sources: it rises at the stop and stays high
+    ch = modes.ref_changes(r, stuck_high_at=s["stop"], falls=falls)
+    assert ch[-1] == (r[-1], 1) and ch[-2][1] == 0
+
+
+def test_flags_tolerance_align_and_stuck_low_chain():
+    r, c, tstop, meta = modes.case_flags_tol_stuck_low(flag_steps=(0, -0.15, 0),
+                                                       tol_steps=((0.02, 0.04),), phases=(90,))
+    parts, falls = meta["parts"], meta["falls"]
+    assert meta["stuck"] == "low"
+    assert list(parts) == ["flags", "tol_0", "align_90", "stuck_low"]
+    ph = [(x - modes.T0 - k * modes.T_REF) / modes.T_OUT for k, x in enumerate(r)]
+    # flags 0 -0.15 0; tol: one period on the grid, then -0.02 0 -0.04 0; the align's release
+    # and the two windows after it 0.9 T late on the grid
+    assert ph == pytest.approx([0, -0.15, 0, 0, -0.02, 0, -0.04, 0, 0.9, 0.9, 0.9], abs=1e-12)
+    assert parts["flags"]["span"] == (0.0, r[3] - modes.T_REF / 2)
+    assert parts["tol_0"]["span"] == (r[3] - modes.T_REF / 2, r[7] + modes.T_REF / 4)
+    assert parts["flags"]["flags"] and parts["tol_0"]["flags"]
+    # the align from the sweep's last window: injection on before it, off over the request
+    assert c["inj_en"] == (1, [(r[7] + modes.CLK_Q, 0), (r[8] + modes.CLK_Q, 1)])
+    assert c["force"] == (0, [(r[7] + modes.CLK_Q, 1), (r[8] + modes.CLK_Q, 0)])
+    assert falls == {7: pytest.approx(r[7] + modes.T_REF / 2 + 0.9 * modes.T_OUT)}
+    assert parts["align_90"] == {"span": (r[7] + modes.T_REF / 4, r[9] + modes.T_REF / 4),
+                                 "release": 8}
+    s = parts["stuck_low"]
+    assert s["stop"] == 10 and tstop == pytest.approx(r[10] + 3.45 * modes.T_REF)
+    assert s["span"] == (r[9] + modes.T_REF / 4, tstop)
+    # counted from the rise it misses; its last edge the last fall
+    assert modes.stuck_times(r, s) == (pytest.approx(r[10] + modes.T_REF),
+                                       pytest.approx(r[10] + modes.T_REF / 2))
+    ch = modes.ref_changes(r, stuck_low_after=s["stop"], falls=falls)
+    assert ch[-1] == (r[10] + modes.T_REF / 2, 0)
+    assert (falls[7], 0) in ch
+    # the bench's own: 9 flag periods, one on the grid, 8 tolerance periods, an align, one more
+    r, _, _, meta = modes.case_flags_tol_stuck_low()
+    assert len(r) == len(modes.FLAG_STEPS) + 1 + 2 * len(modes.TOL_STEPS[0]) + 2 + 1
+    # every align phase once over the two runs
+    both = list(modes.case_align_stuck_high()[3]["parts"]) + list(meta["parts"])
+    assert sorted(n for n in both if n.startswith("align_")) == sorted(
+        "align_%02d" % p for p in modes.ALIGN_PHASES)
+
+
+def test_narrowest_over_spans_never_across_a_gap():
+    T = modes.T_OUT
+    # crossings every half period: 0.5 T; in [4 T, 6 T) one high half of 0.3 T
+    r = np.arange(0, 12) * T
+    f = r + 0.5 * T
+    f[4] = 4.3 * T
+    share, at = modes.narrowest_over(r, f, [(0.0, 2.1 * T), (3.9 * T, 6.1 * T)], T)
+    assert share == pytest.approx(0.3) and at == pytest.approx(4 * T)
+    # the narrow half outside both spans is not read
+    share, _ = modes.narrowest_over(r, f, [(0.0, 2.1 * T), (6.9 * T, 9.1 * T)], T)
+    assert share == pytest.approx(0.5)
+    # the gap (2.1 T .. 6.9 T) is no half-period: a span ending on a rise and the next starting
+    # on a rise would be two rises in a row if merged
+    share, _ = modes.narrowest_over(r, f, [(0.0, 2.0 * T + 1e-15), (7.0 * T, 9.1 * T)], T)
+    assert share == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        modes.narrowest_over(r, f, [], T)
+
+
+def test_case_spans_add_the_restart():
+    assert modes.case_spans({"span": (0.0, 5e-8)}) == [(0.0, 5e-8)]
+    assert modes.case_spans({"span": (6e-8, 9e-8)}) == [(0.0, modes.RESTART_END), (6e-8, 9e-8)]
+    assert modes.RESTART_END == pytest.approx(modes.T0 + modes.T_REF / 2)
+
+
+def test_in_span():
+    x = np.array([1.0, 2.0, 3.0, 4.0])
+    assert list(modes.in_span(x, (2.0, 4.0))) == [2.0, 3.0]
+    assert modes.in_span(x, (5.0, 6.0)).size == 0
