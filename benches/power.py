@@ -47,8 +47,12 @@ R_SRC = 300                # source impedance of the reference and of every cont
 TMAX = T_OUT / 200         # largest time step (7.8 ps at 640 MHz; the loop and modes benches')
 MEAS_FROM = T0 + 2 * T_REF  # averaging starts at clkout's first rise after this (two windows in)
 N_MEAS = 2 * N             # output periods averaged: two whole reference periods
-TSTOP = T0 + 4.4 * T_REF   # the averaging window ends near T0 + 4.1 T_REF (clkout lags by the
-#                            line and buffer); the rest is margin
+TSTOP = MEAS_FROM + (N_MEAS + 1.5) * T_OUT   # the averaging window starts at most one output
+#                            period after MEAS_FROM (clkout lags by the line and buffer) and ends
+#                            N_MEAS periods later, at T0 + 4.125 T_REF at the latest; the run
+#                            goes on half a period past that (T0 + 4.19 T_REF; at tt, fc26bcd's
+#                            bench, the window ended at T0 + 4.03 T_REF). The reference's rise at
+#                            T0 + 4 T_REF, which closes the last counted cycle, lies inside.
 F_TOL = 0.002              # the averaged output frequency within 0.2 % of N f_ref (in lock the
 #                            mean period over whole reference periods is T_REF / N exactly)
 

@@ -23,6 +23,16 @@ def supply_current(t, mean, swing, phase=0.2):
     return mean * (1 + swing * np.sin(2 * np.pi * (t / T - phase)))
 
 
+def test_the_run_holds_the_latest_averaging_window():
+    # the window starts at clkout's first rise at or after MEAS_FROM (within one period) and
+    # spans N_MEAS periods: the run must hold its latest end and half a period more, and the
+    # reference's rise that closes the last counted cycle
+    latest_end = power.MEAS_FROM + (power.N_MEAS + 1) * power.T_OUT
+    assert power.TSTOP >= latest_end + 0.5 * power.T_OUT
+    assert power.TSTOP > power.T0 + 4 * power.T_REF + power.T_OUT
+    assert power.TSTOP < power.T0 + 4.4 * power.T_REF
+
+
 def test_whole_periods_span_n_periods_from_crossings():
     t, v = clock(20)
     from benches import measure
