@@ -29,10 +29,11 @@ edge; r_0 releases the force flop, preset by .ic, and restarts ring and divider)
                  window's close, and back (the lock window's flags)
   tol_0          the reference stepped early by growing steps and back, one a cycle: the lock
                  window's tolerance on each side, as a fraction of T
-in four runs: holdover, and bypass, each a run of its own with the ladder (both start from the
-preset vctl); align_00 to align_80 one after another and then stuck_high; flags, tol_0,
-align_90 and then stuck_low (each stuck reference after an align's release and a locked window,
-as the former runs of their own after the restart). Each case is read over its own stretch of
+in five runs: holdover, and bypass, each a run of its own with the ladder (both start from the
+preset vctl); align_00 to align_80 one after another and then stuck_high; flags (the ring is
+off the reference's grid at its end); tol_0, align_90 and then stuck_low (each stuck reference
+after an align's release and a locked window, as the former runs of their own after the
+restart). Each case is read over its own stretch of
 its run (its half-periods also over the run's restart from the preset force flop, which its
 former run of its own began with).
 Figures: min_half_period_pct (narrowest half-period at clkout, over every case but flags and
@@ -555,28 +556,37 @@ FLAG_STEPS = (0, -0.15, -0.15, 0, 0.45, 0.30, 0.15, 0, 0)
 TOL_STEPS = ((0.02, 0.04, 0.06, 0.08),)
 
 
-def case_flags_tol_stuck_low(flag_steps=FLAG_STEPS, tol_steps=TOL_STEPS, phases=STUCK_LOW_ALIGNS):
-    """The lock window's flags and tolerances, aligns, and the reference stuck low, in one run,
+def case_flags(steps=FLAG_STEPS):
+    """In lock, the reference's phase (fractions of T) per period: STEPS. An injected step
+    moves the ring with it: -0.15 is one early cycle and the step back one late cycle of 0.15 T;
+    +0.45 lies past the window's close (not injected: the ring keeps its phase), +0.30 too, and
+    the steps back come in 0.15 T, a few tolerances each, as in track (a larger early step would
+    be injected at the window's opening and cut a half-period short: the architecture sends every
+    larger step through align). Each cycle is judged by its measured error e. A run of its own:
+    the ring does not come back onto the reference's grid within the run (at tt the last two
+    periods on the grid read -0.19 T and -0.09 T; at ss_hot two early steps have thrown it into
+    runts), so no case can follow it."""
+    r = rises_from([f * T_OUT for f in steps])
+    tstop = r[-1] + 0.45 * T_REF
+    return r, {"inj_en": (1, [])}, tstop, {"parts": {"flags": {"span": (0.0, tstop),
+                                                               "flags": True}}}
+
+
+def case_tol_stuck_low(tol_steps=TOL_STEPS, phases=STUCK_LOW_ALIGNS):
+    """The lock window's tolerance sweeps, aligns, and the reference stuck low, in one run,
     injection on but over the aligns' requests.
 
-    flags: from the restart, the reference's phase (fractions of T) per period FLAG_STEPS. An
-    injected step moves the ring with it: -0.15 is one early cycle and the step back one late
-    cycle of 0.15 T; +0.45 lies past the window's close (not injected: the ring keeps its phase),
-    +0.30 too, and the steps back come in 0.15 T, a few tolerances each, as in track (a larger
-    early step would be injected at the window's opening and cut a half-period short: the
-    architecture sends every larger step through align). Each cycle is judged by its measured
-    error e.
-    tol_k: one period on the reference's grid (the ring locked to it by the window before),
-    then for each step a of TOL_STEPS[k]: the reference a T early for one period and back the
-    next, so one cycle reads e = -a and the next +a (the injected edge takes the ring along).
-    align_PP for each phase of PHASES (add_align), the first from the sweep's last window (the
-    step back: the ring follows the injected edge onto the grid), each next one from the
-    previous one's first window.
+    tol_k: in lock for one window (after the restart for the first, r_0 then r_1), then for each
+    step a of TOL_STEPS[k]: the reference a T early for one period and back the next, so one
+    cycle reads e = -a and the next +a (the injected edge takes the ring along): both tolerances
+    from one sweep. The first is the former run of its own up to its last window.
+    align_PP for each phase of PHASES (add_align), the first from the last sweep's last window
+    (the step back: the ring follows the injected edge onto the reference's grid), each next one
+    from the previous one's first window.
     stuck_low: locked for 2 windows (the last align's first window and one more), the reference
     stops low after the second one's fall, and the run goes on for 2 more windows and the flags'
     reading (the former stuck-low run from its last window on)."""
-    ph = [f * T_OUT for f in flag_steps]
-    bounds = []
+    ph, bounds = [0.0], []
     for steps in tol_steps:
         bounds.append(len(ph))
         ph.append(0.0)
@@ -586,13 +596,11 @@ def case_flags_tol_stuck_low(flag_steps=FLAG_STEPS, tol_steps=TOL_STEPS, phases=
     parts = {}
     # each sweep's windows: those of its reference edges (a window opens about 0.3 T before the
     # edge and closes 0.33 T after it); the last ends a quarter period after its last edge
-    edges_at = [0] + bounds + [len(r)]
-    names = ["flags"] + ["tol_%d" % k for k in range(len(tol_steps))]
-    for name, a, b in zip(names, edges_at[:-1], edges_at[1:]):
-        parts[name] = {"span": (0.0 if a == 0 else r[a] - T_REF / 2,
-                                r[b] - T_REF / 2 if b < len(r) else r[-1] + T_REF / 4),
-                       "flags": True}
-    start = r[-1] + T_REF / 4
+    ends = [r[k] - T_REF / 2 for k in bounds[1:]] + [r[-1] + T_REF / 4]
+    start = 0.0
+    for k, end in enumerate(ends):
+        parts["tol_%d" % k] = {"span": (start, end), "flags": True}
+        start = end
     falls, force, inj = {}, [], []
     for pct in phases:
         start = add_align(r, falls, force, inj, pct, "align_%02d" % pct, parts, start)
@@ -674,8 +682,8 @@ def main():
     print("kt_ns_per_v = %.4f" % (kt * 1e9))
 
     runs_def = {"holdover": case_holdover(), "bypass": case_bypass(),
-                "align_stuck_high": case_align_stuck_high(),
-                "flags_tol_stuck_low": case_flags_tol_stuck_low()}
+                "align_stuck_high": case_align_stuck_high(), "flags": case_flags(),
+                "tol_stuck_low": case_tol_stuck_low()}
     # every case: (its run, its part)
     cases = {}
     for run, (_, _, _, meta) in runs_def.items():

@@ -337,41 +337,53 @@ def test_align_chain_meets_the_ring_at_each_phase():
     assert ch[-1] == (r[-1], 1) and ch[-2][1] == 0
 
 
-def test_flags_tolerance_align_and_stuck_low_chain():
-    r, c, tstop, meta = modes.case_flags_tol_stuck_low(flag_steps=(0, -0.15, 0),
-                                                       tol_steps=((0.02, 0.04),), phases=(90,))
+def test_tolerance_align_and_stuck_low_chain():
+    r, c, tstop, meta = modes.case_tol_stuck_low(tol_steps=((0.02, 0.04),), phases=(90,))
     parts, falls = meta["parts"], meta["falls"]
     assert meta["stuck"] == "low"
-    assert list(parts) == ["flags", "tol_0", "align_90", "stuck_low"]
+    assert list(parts) == ["tol_0", "align_90", "stuck_low"]
     ph = [(x - modes.T0 - k * modes.T_REF) / modes.T_OUT for k, x in enumerate(r)]
-    # flags 0 -0.15 0; tol: one period on the grid, then -0.02 0 -0.04 0; the align's release
-    # and the two windows after it 0.9 T late on the grid
-    assert ph == pytest.approx([0, -0.15, 0, 0, -0.02, 0, -0.04, 0, 0.9, 0.9, 0.9], abs=1e-12)
-    assert parts["flags"]["span"] == (0.0, r[3] - modes.T_REF / 2)
-    assert parts["tol_0"]["span"] == (r[3] - modes.T_REF / 2, r[7] + modes.T_REF / 4)
-    assert parts["flags"]["flags"] and parts["tol_0"]["flags"]
+    # tol: the restart and one window on the grid, then -0.02 0 -0.04 0; the align's release and
+    # the two windows after it 0.9 T late on the grid
+    assert ph == pytest.approx([0, 0, -0.02, 0, -0.04, 0, 0.9, 0.9, 0.9], abs=1e-12)
+    assert parts["tol_0"] == {"span": (0.0, r[5] + modes.T_REF / 4), "flags": True}
     # the align from the sweep's last window: injection on before it, off over the request
-    assert c["inj_en"] == (1, [(r[7] + modes.CLK_Q, 0), (r[8] + modes.CLK_Q, 1)])
-    assert c["force"] == (0, [(r[7] + modes.CLK_Q, 1), (r[8] + modes.CLK_Q, 0)])
-    assert falls == {7: pytest.approx(r[7] + modes.T_REF / 2 + 0.9 * modes.T_OUT)}
-    assert parts["align_90"] == {"span": (r[7] + modes.T_REF / 4, r[9] + modes.T_REF / 4),
-                                 "release": 8}
+    assert c["inj_en"] == (1, [(r[5] + modes.CLK_Q, 0), (r[6] + modes.CLK_Q, 1)])
+    assert c["force"] == (0, [(r[5] + modes.CLK_Q, 1), (r[6] + modes.CLK_Q, 0)])
+    assert falls == {5: pytest.approx(r[5] + modes.T_REF / 2 + 0.9 * modes.T_OUT)}
+    assert parts["align_90"] == {"span": (r[5] + modes.T_REF / 4, r[7] + modes.T_REF / 4),
+                                 "release": 6}
     s = parts["stuck_low"]
-    assert s["stop"] == 10 and tstop == pytest.approx(r[10] + 3.45 * modes.T_REF)
-    assert s["span"] == (r[9] + modes.T_REF / 4, tstop)
+    assert s["stop"] == 8 and tstop == pytest.approx(r[8] + 3.45 * modes.T_REF)
+    assert s["span"] == (r[7] + modes.T_REF / 4, tstop)
     # counted from the rise it misses; its last edge the last fall
-    assert modes.stuck_times(r, s) == (pytest.approx(r[10] + modes.T_REF),
-                                       pytest.approx(r[10] + modes.T_REF / 2))
+    assert modes.stuck_times(r, s) == (pytest.approx(r[8] + modes.T_REF),
+                                       pytest.approx(r[8] + modes.T_REF / 2))
     ch = modes.ref_changes(r, stuck_low_after=s["stop"], falls=falls)
-    assert ch[-1] == (r[10] + modes.T_REF / 2, 0)
-    assert (falls[7], 0) in ch
-    # the bench's own: 9 flag periods, one on the grid, 8 tolerance periods, an align, one more
-    r, _, _, meta = modes.case_flags_tol_stuck_low()
-    assert len(r) == len(modes.FLAG_STEPS) + 1 + 2 * len(modes.TOL_STEPS[0]) + 2 + 1
+    assert ch[-1] == (r[8] + modes.T_REF / 2, 0)
+    assert (falls[5], 0) in ch
+    # two sweeps: each its own stretch, the second from one period on the grid
+    r, _, _, meta = modes.case_tol_stuck_low(tol_steps=((0.02,), (0.04,)), phases=(90,))
+    ph = [(x - modes.T0 - k * modes.T_REF) / modes.T_OUT for k, x in enumerate(r)]
+    assert ph[:6] == pytest.approx([0, 0, -0.02, 0, 0, -0.04], abs=1e-12)
+    assert meta["parts"]["tol_0"]["span"] == (0.0, r[4] - modes.T_REF / 2)
+    assert meta["parts"]["tol_1"]["span"] == (r[4] - modes.T_REF / 2, r[6] + modes.T_REF / 4)
+    # the bench's own: the former tolerance run's 10 periods, an align, one more
+    r, _, _, meta = modes.case_tol_stuck_low()
+    assert len(r) == 2 + 2 * len(modes.TOL_STEPS[0]) + 2 + 1
     # every align phase once over the two runs
     both = list(modes.case_align_stuck_high()[3]["parts"]) + list(meta["parts"])
     assert sorted(n for n in both if n.startswith("align_")) == sorted(
         "align_%02d" % p for p in modes.ALIGN_PHASES)
+
+
+def test_flags_run_alone():
+    r, c, tstop, meta = modes.case_flags((0, -0.15, 0))
+    assert c == {"inj_en": (1, [])} and "stuck" not in meta
+    assert meta["parts"] == {"flags": {"span": (0.0, tstop), "flags": True}}
+    assert r == pytest.approx([modes.T0, modes.T0 + modes.T_REF - 0.15 * modes.T_OUT,
+                               modes.T0 + 2 * modes.T_REF])
+    assert tstop == pytest.approx(r[-1] + 0.45 * modes.T_REF)
 
 
 def test_narrowest_over_spans_never_across_a_gap():
