@@ -33,9 +33,8 @@ in five runs: holdover, and bypass, each a run of its own with the ladder (both 
 preset vctl); align_00 to align_80 one after another and then stuck_high; flags (the ring is
 off the reference's grid at its end); tol_0, align_90 and then stuck_low (each stuck reference
 after an align's release and a locked window, as the former runs of their own after the
-restart). Each case is read over its own stretch of
-its run (its half-periods also over the run's restart from the preset force flop, which its
-former run of its own began with).
+restart). Each case is read over its own stretch of its run (its half-periods also over the
+run's restart from the preset force flop, which its former run of its own began with).
 Figures: min_half_period_pct (narrowest half-period at clkout, over every case but flags and
 tol_*, which place the reference where no mode switch does, as a share of the locked period T);
 duty_min_pct, duty_max_pct (at clkout, in lock before any switch); lockwin_wrong_flags (cycles
@@ -446,14 +445,17 @@ def set_up_ring(env, folder):
 # cases it holds, each with the stretch of the record that is its own ("span") and what the
 # reading needs (a restart's reference edge, a stop, the lock periods). Holdover and bypass are a
 # run each (the ladder on; their vctl must start from the same preset). The ring-only cases run
-# one after another in two runs, so that they share one restart and one lead-in: every align
-# phase and then the reference stuck high; the lock window's flag steps, its tolerance sweep and
-# then the reference stuck low.
+# one after another where a case leaves the ring on the reference's grid, so that they share one
+# restart and its lead-in: the aligns at 0-80 % and then the reference stuck high; the tolerance
+# sweep, the align at 90 % and then the reference stuck low. The flag steps leave the ring off
+# the grid and are a run of their own. A stuck reference ends its run. Loss of reference, which
+# would mask injection after 4 divided cycles, is the logic's and not in this bench (design
+# review R6).
 
 RESTART_END = T0 + T_REF / 2    # the run's restart: from t = 0 to the reference's first fall
 TAIL = 0.2      # reference periods from a run's last locked window to its end: that window closes
 #                 about 0.33 T after its reference edge and the injected edge's half-periods are
-#                 the locked ones again 1.5 T after it (holdover, tt, fc26bcd's bench: the
+#                 the locked ones again 1.5 T after it (holdover, tt, e5ce577's bench: the
 #                 narrowest half-period starts 0.20 ns after the edge and ends 0.91 ns after it;
 #                 the next one, 51.98 %, ends 1.72 ns after it)
 
