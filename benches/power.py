@@ -178,6 +178,10 @@ def deck(env, band, v0, tstop=TSTOP, mdll_text=None):
     return """* Tervane power bench: corner {corner}, band {band}, vctl {v0:.5f} V
 {pre}.include {kit}
 .options method=trap
+* the operating point: at ff_cold plain Newton does not converge in the default 100
+* iterations (nor in 3000); with 1000 a try, dynamic gmin stepping finishes where it failed
+* and true gmin or source stepping then took 3500-7100 iterations, 2.5-4.7 s a run
+.options itl1=1000
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 * each block's supply pin on its own net, its current sensed by a 0 V source

@@ -222,6 +222,9 @@ def test_deck_time_step():
     assert ".tran 5p 9.5n 0 31.25p" in text                  # the band search's: 50 a cycle
     assert modes.T_OUT / modes.TMAX == pytest.approx(200)
     assert modes.T_OUT / modes.TMAX_BAND == pytest.approx(50)
+    # trapezoidal integration (the repeat at reltol 1e-4 rewrites this line), the operating
+    # point's iteration limit
+    assert ".options method=trap\n" in text and ".options itl1=1000\n" in text
 
 
 def test_tap_code():

@@ -112,6 +112,9 @@ def test_every_block_on_its_own_sensed_supply(tmp_path):
     # the top level's reset gate on its own meter
     assert all("vdd " not in ln + " " or "vdd_rstgate" in ln
                for ln in text.splitlines() if ln.startswith("XMRP"))
+    # trapezoidal integration, the operating point's iteration limit, the run's end
+    assert ".options method=trap\n" in text and ".options itl1=1000\n" in text
+    assert ".tran 5p %gn 0 7.8125p" % (power.TSTOP * 1e9) in text
 
 
 def test_an_unknown_cell_in_the_top_level_stops_the_bench(tmp_path):
