@@ -23,6 +23,16 @@ def supply_current(t, mean, swing, phase=0.2):
     return mean * (1 + swing * np.sin(2 * np.pi * (t / T - phase)))
 
 
+def test_the_run_holds_the_latest_averaging_window():
+    # the window starts at clkout's first rise at or after MEAS_FROM (within one period) and
+    # spans N_MEAS periods: the run must hold its latest end and half a period more, and the
+    # reference's rise that closes the last counted cycle
+    latest_end = power.MEAS_FROM + (power.N_MEAS + 1) * power.T_OUT
+    assert power.TSTOP >= latest_end + 0.5 * power.T_OUT
+    assert power.TSTOP > power.T0 + 4 * power.T_REF + power.T_OUT
+    assert power.TSTOP < power.T0 + 4.4 * power.T_REF
+
+
 def test_whole_periods_span_n_periods_from_crossings():
     t, v = clock(20)
     from benches import measure
@@ -102,6 +112,9 @@ def test_every_block_on_its_own_sensed_supply(tmp_path):
     # the top level's reset gate on its own meter
     assert all("vdd " not in ln + " " or "vdd_rstgate" in ln
                for ln in text.splitlines() if ln.startswith("XMRP"))
+    # trapezoidal integration, the operating point's iteration limit, the run's end
+    assert ".options method=trap\n" in text and ".options itl1=1000\n" in text
+    assert ".tran 5p %gn 0 7.8125p" % (power.TSTOP * 1e9) in text
 
 
 def test_an_unknown_cell_in_the_top_level_stops_the_bench(tmp_path):
