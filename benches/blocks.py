@@ -506,6 +506,11 @@ echo "cap_f $&cap"
 
 PD_ERRORS_PS = tuple(float(x) for x in range(-80, 81, 20))   # the charge table's phase errors:
                            # the reference's rise this long before (+) or after (-) fbk's
+LOOP_PD_ERRORS_PS = tuple(x for x in PD_ERRORS_PS if x >= -20.0)   # the loop bench's: the
+                           # errors its runs and the model's tracking of them reach (the settled
+                           # error, the null, down to -7.6 ps at ss_hot; the step's start, up to
+                           # +66 ps at ff_cold) lie on the table's lines from -20 to +80 ps, which
+                           # three more points below -20 ps leave as they are (loop.table_span)
 PD_EDGE0 = 2e-9            # s, the first feedback edge of a table run
 PD_TMAX = T_REF / N / 200  # s, largest time step: the loop runs' (7.8 ps). The charge is the
                            # simulator's own integral (pfdcp.charge_meter), so the step needs no
@@ -623,10 +628,10 @@ def charge_table(errors_s, charges_c):
         raise measure.MeasureError("PFD and pump: %s" % exc) from None
 
 
-def pd_table(env, vctl, window, folder, ex):
-    """Futures of the charge a period at every PD_ERRORS_PS, submitted to the pool EX."""
+def pd_table(env, vctl, window, folder, ex, errors_ps=PD_ERRORS_PS):
+    """Futures of the charge a period at every error of ERRORS_PS, submitted to the pool EX."""
     return [ex.submit(pd_charge, env, vctl, x, window, Path(folder) / ("x%+d" % int(x)))
-            for x in PD_ERRORS_PS]
+            for x in errors_ps]
 
 
 # ---- ladder ------------------------------------------------------------------------------------
@@ -1074,7 +1079,8 @@ def pump_section(table, i_up, i_dn, leak, v_op, window):
                      "before and %.4f T after fbk (the window measured at 640 MHz), ref_pd and "
                      "fb_pd cut at its close; gain and null: the table's slope and zero; "
                      "leakage DC with pump and ladder off"
-                     % (v_op, i_up * 1e6, i_dn * 1e6, ", ".join("%+g" % x for x in PD_ERRORS_PS),
+                     % (v_op, i_up * 1e6, i_dn * 1e6,
+                        ", ".join("%+g" % round(x * 1e12, 6) for x in table.e),
                         o, c)}
 
 
@@ -1129,11 +1135,15 @@ def measure_loop_blocks(env, folder):
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
         window, inject, win_about, records = fw.result()
-        fq = pd_table(env, v_op, window, folder / "pdpump", ex)
+        fq = pd_table(env, v_op, window, folder / "pdpump", ex, LOOP_PD_ERRORS_PS)
         i_up, i_dn = fi.result()
         leak = fl.result()
         q = [f.result() for f in fq]
-    q_table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
+    q_table = charge_table(np.array(LOOP_PD_ERRORS_PS) * 1e-12, q)
+    if not q[0] < 0.0 < q[-1]:
+        raise measure.MeasureError("the PFD and pump's null lies outside the loop bench's charge "
+                                   "table (%+g to %+g ps): the table's points need widening"
+                                   % (LOOP_PD_ERRORS_PS[0], LOOP_PD_ERRORS_PS[-1]))
     info.update(i_up=i_up, i_dn=i_dn, charges=q, restart=restart_error(env, *records[F_REF][1:]))
     log("the window run's restart cycle at %.4f V: the ring's 8th edge %+.2f ps from the next "
         "reference edge" % (info["restart"][0], info["restart"][1] * 1e12))

@@ -100,9 +100,12 @@ def mdll_instance(band, inject=True, mdll_text=None):
     return blocks.instance("xdut", "tv_mdll", ports, conn), ports
 
 
-def loop_deck(env, band, v0, tstop, inject=True):
+def loop_deck(env, band, v0, tstop, inject=True, halt=None):
     """The whole MDLL on transistors, with the serializer load and a real reference source.
-    inject=False holds inj_en low: no window, so the ring runs free from the align restart."""
+    inject=False holds inj_en low: no window, so the ring runs free from the align restart.
+    HALT (s): the control block halts the run at the first time point past it and writes the
+    vectors there (spice.halt_control, for spice.run_halted); else it runs to TSTOP and writes
+    them."""
     _, insts, _ = blocks.mdll_parts()
     blocks.require_cells(env, [x[1] for x in insts])
     mux = [x[0] for x in insts if x[1] == "tv_mux"]
@@ -133,17 +136,15 @@ Cwout clkout 0 50f
 .tran 1p {tstop} 0 {tmax}
 * only the vectors read back are kept (every node's: 5 % slower, 16 % more memory; tt)
 .save {vectors}
-.control
-run
-wrdata loop.dat {vectors}
-.endc
-.end
+{control}.end
 """.format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
            root=blocks.ROOT, kit=KIT_HD, t0="%gn" % (T_START * 1e9),
            th="%gp" % (T_REF / 2 * 1e12 - 100), tref="%gn" % (T_REF * 1e9), loads=loads,
            inst=inst, mux=mux[0], tstop="%gn" % (tstop * 1e9),
            tmax="%gp" % (T_OUT / 200 * 1e12), inj_word="on" if inject else "off",
-           vectors=LOOP_VECTORS)
+           vectors=LOOP_VECTORS,
+           control=(".control\nrun\nwrdata loop.dat %s\n.endc\n" % LOOP_VECTORS if halt is None
+                    else spice.halt_control(halt, "wrdata loop.dat %s" % LOOP_VECTORS)))
 
 
 def first_errors(env, band, v0, cycles, folder):
@@ -178,6 +179,82 @@ def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=PRESET_T
         v0 = _secant(pts, target, kt)
     raise spice.SimError("no preset within %.1f ps of a %.1f ps first injected error after %d "
                          "runs" % (tol * 1e12, target * 1e12, tries))
+
+
+def tr_tstop(n_cyc=TR_CYC, tail=0.3 * T_REF):
+    """The end of a transistor run of N_CYC reference cycles after the restart: TAIL past its
+    last reference edge (the output edges that end its cycle)."""
+    return T_START + n_cyc * T_REF + tail
+
+
+PRESET_HALT = tr_tstop(2, PRESET_TAIL)   # a try's halt: the end of a two-cycle preset run
+
+
+def try_errors(env, t, vecs, cycles=2):
+    """The errors at each reference edge after the restart (s) of a run's first CYCLES cycles,
+    from its waveforms T, VECS (LOOP_VECTORS), as first_errors reads a preset run."""
+    half = float(env["SIGNOFF_VDD"]) / 2
+    t_ref = measure.crossings(t, vecs[0], half, "rise", at_least=cycles + 1)[1:cycles + 1]
+    t_fbk = measure.crossings(t, vecs[1], half, "rise")
+    return np.asarray(measure.pair_errors(t_ref, t_fbk, T_OUT), dtype=float)
+
+
+def start_try(env, band, v0, folder):
+    """A preset try that can go on to be a transistor run: the deck of the transistor runs
+    (TR_CYC cycles from the preset V0, injection and pump on) halted at PRESET_HALT, where a
+    two-cycle preset run ends (spice.run_halted). Up to the halt it is that run: the same deck
+    and time steps, the same first errors. Returns (the halted run, its errors e[0], the
+    restart cycle's, and e[1], the first injected cycle's); the caller resumes it (resume_run)
+    or ends it."""
+    run = spice.run_halted(loop_deck(env, band, v0, tr_tstop(), halt=PRESET_HALT), folder, "mdll")
+    try:
+        t, vecs = spice.read_wrdata(Path(folder) / "loop.dat", 6)
+        e = try_errors(env, t, vecs)
+    except BaseException:
+        run.end()
+        raise
+    return run, e
+
+
+def resume_run(run, folder, time_folder):
+    """A kept try (start_try) run on to the transistor run's TR_CYC cycles; its waveforms, read
+    from FOLDER. The run's time counts as a transistor run's (TIME_FOLDER/mdll.log.time: the
+    try's two cycles and the eight and more after them, one process)."""
+    t_sim = time.time()
+    run.resume("wrdata loop.dat %s" % LOOP_VECTORS, Path(time_folder) / "mdll.log.time")
+    log("transistor loop, %d reference cycles (the try in %s resumed past its halt): %.0f s of "
+        "wall time after the halt" % (TR_CYC, folder, time.time() - t_sim))
+    return spice.read_wrdata(Path(folder) / "loop.dat", 6)
+
+
+def try_until(env, band, kt, target, tol, folder, pts, tries=PRESET_TRIES):
+    """The preset of a transistor run: tries (start_try) from the points PTS [(v, e1)] of the
+    same function, each at _secant's step towards TARGET (s), until the first injected error is
+    within TOL (s) of it; a try that misses ends at its halt, the one that lands is kept.
+    Returns (v0, e1, points, the kept run): the points with this call's tries after PTS's."""
+    pts = list(pts)
+    if not pts:
+        raise measure.MeasureError("a preset's tries need an earlier point to step from")
+    for k in range(tries):
+        v0 = _secant(pts, target, kt)
+        run, e = start_try(env, band, v0, Path(folder) / ("try%d" % k))
+        pts.append((v0, float(e[1])))
+        log("preset %.5f V: restart cycle %.2f ps, first injected cycle %.2f ps (target %.2f)"
+            % (v0, e[0] * 1e12, e[1] * 1e12, target * 1e12))
+        if abs(e[1] - target) < tol:
+            return v0, float(e[1]), pts, run
+        run.end()
+    raise spice.SimError("no preset within %.1f ps of a %.1f ps first injected error after %d "
+                         "runs" % (tol * 1e12, target * 1e12, tries))
+
+
+def probe(env, band, v0, folder):
+    """A try (start_try) ended at its halt: its errors (e[0], e[1])."""
+    run, e = start_try(env, band, v0, folder)
+    run.end()
+    log("probe %.5f V: restart cycle %.2f ps, first injected cycle %.2f ps"
+        % (v0, e[0] * 1e12, e[1] * 1e12))
+    return e
 
 
 def first_guess(tm, p, band, v_op, kt, target, restart=None):
@@ -268,6 +345,22 @@ def settling(env, p, band, e_first, folder):
     return e, v0, n_cyc
 
 
+def table_span(params, runs):
+    """The runs [(name, errors in s)] whose errors leave the span of the parameters' charge
+    table (PARAMS, the loop bench's: from -20 to +80 ps), where the model would run on an end
+    segment's line past the points measured: a list of lines saying which and where (empty
+    when every error lies inside)."""
+    e = params["pump"]["table_error_s"]
+    lo, hi = float(e[0]), float(e[-1])
+    out = []
+    for name, x in runs:
+        x = np.asarray(x, dtype=float)
+        if x.size and (x.min() < lo or x.max() > hi):
+            out.append("%s: errors %.2f to %.2f ps, the charge table %.0f to %.0f ps"
+                       % (name, x.min() * 1e12, x.max() * 1e12, lo * 1e12, hi * 1e12))
+    return out
+
+
 def cycle_figures(t, ref, fbk, out, half):
     """(t_ref, errors, rising and falling output edges, edge counts) of a transistor run, the
     restart's reference edge dropped."""
@@ -323,9 +416,11 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
     # settling run (behavioural ring and divider) and ten reference cycles on transistors, here
     # two such runs side by side: the step of STEP_PS from the settled error (the correction's
     # sign, the model's agreement) and, from the settled error, the loop in lock (count, offset,
-    # spur, power). The settled error is the settling run's; until it is in, the step's preset
-    # steps towards the model's (its null) plus the step, and those tries seed the step's
-    # and the lock's presets.
+    # spur, power). Their presets' targets rest on the settled error, the settling run's. While
+    # it runs, two probes (tries ended at their halt) give the presets points to step from: the
+    # first at the model's vctl for its null plus the step (first_guess), the second at the
+    # model's for its null, less the first's miss; after it, each preset's tries are the
+    # transistor deck halted after two cycles, and the try that lands goes on as its run.
     step = STEP_PS * 1e-12
     e_model = p.pump_null + step
     with ThreadPoolExecutor(max_workers=2) as ex:
@@ -334,22 +429,28 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
         if offset is not None:
             log("first preset try %.5f V: the restart's offset %+.2f ps (the window run's "
                 "restart cycle against the model's free ring)" % (v_first, offset * 1e12))
-        v_step, e1_step, pts = preset(env, band, v_first, kt, e_model, PRESET_TOL_STEP,
-                                      folder / "step")
+        e_p = probe(env, band, v_first, folder / "preset" / "probe0")
+        miss = float(e_p[1]) - e_model
+        v_second, _ = first_guess(tm, p, band, v_op, kt, p.pump_null - miss, restart)
+        pts = [(v_first, float(e_p[1]))]
+        e_p = probe(env, band, v_second, folder / "preset" / "probe1")
+        pts.append((v_second, float(e_p[1])))
         e_a, v_a, n_a = f_settle.result()
         e_ss = measure.mean_last(e_a, last=10)
-        target = e_ss + step
-        if abs(e1_step - target) >= PRESET_TOL_STEP:
-            log("the settled error %+.2f ps stands %+.2f ps off the model's null: the step's "
-                "preset again, to %+.2f ps" % (e_ss * 1e12, (e_ss - p.pump_null) * 1e12,
-                                               target * 1e12))
-            v_step, e1_step, pts = preset(env, band, v_step, kt, target, PRESET_TOL_STEP,
-                                          folder / "step" / "settled", pts=pts)
-        f_step = ex.submit(run_loop, env, band, v_step, TR_CYC, folder / "step" / "mdll")
-        v_lock, e1_lock, pts = preset(env, band, v_step, kt, e_ss, PRESET_TOL_LOCK,
-                                      folder / "lock", pts=pts)
-        f_lock = ex.submit(run_loop, env, band, v_lock, TR_CYC, folder / "lock" / "mdll")
+        log("the settled error %+.2f ps (%+.2f ps off the model's null): the step's preset to "
+            "%+.2f ps, the lock's to the settled error" % (e_ss * 1e12,
+                                                         (e_ss - p.pump_null) * 1e12,
+                                                         (e_ss + step) * 1e12))
+        n_probe = len(pts)
+        v_step, e1_step, pts, run_s = try_until(env, band, kt, e_ss + step, PRESET_TOL_STEP,
+                                                folder / "step", pts)
+        f_step = ex.submit(resume_run, run_s, run_s.sp.parent, folder / "step" / "mdll")
+        v_lock, e1_lock, pts, run_l = try_until(env, band, kt, e_ss, PRESET_TOL_LOCK,
+                                                folder / "lock", pts)
+        f_lock = ex.submit(resume_run, run_l, run_l.sp.parent, folder / "lock" / "mdll")
         w_step, w_lock = f_step.result(), f_lock.result()
+    log("preset tries: %d probes and %d tries, %d of them ended at the halt, 2 run on as the "
+        "step and lock runs" % (n_probe, len(pts) - n_probe, len(pts) - 2))
     status = 0
     print("preset_runs = %d" % len(pts))
     print("pd_null_less_settled_ps = %.3f" % ((p.pump_null - e_ss) * 1e12))
@@ -412,6 +513,12 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
     print("model_error_pct = %.3f" % (100.0 * agree))
     log("model (edge-by-edge, blocks' parameters) vs transistors from the first injected cycle, "
         "ps: " + " ".join("%.2f/%.2f" % (a * 1e12, b * 1e12) for a, b in zip(e_mod, es)))
+
+    for line in table_span(params, [("the settling run", e_a), ("the model from the settling "
+                                    "run's start", e_mod_a), ("the step run", es),
+                                    ("the model from the step run's start", e_mod)]):
+        log("the model's comparison ran past its charge table: " + line)
+        status = 1
 
     # ---- the lock run on transistors: count, static offset, spur, power ----
     t, (ref, fbk, out, win, vctl, idd) = w_lock

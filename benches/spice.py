@@ -260,3 +260,136 @@ def measured(log, name):
     if not m:
         raise SimError("no value for %s in the log" % name)
     return float(m.group(1))
+
+
+# ---- a run halted partway and then resumed or ended (ngspice's pipe mode) --------------------
+
+HALT_MARK = "tervane-halted"    # the deck's control block echoes this once it has halted
+END_MARK = "tervane-ended"
+READY_MARK = "tervane-ready"    # run_halted's own, sent at the start: read once the deck is through
+_HALT_LINES = re.compile(r"^\s*(run )?simulation interrupted\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def halt_control(t_halt, commands):
+    """The control block of a deck run by run_halted: the transient halted at the first time
+    point past T_HALT (s; `stop when`), COMMANDS (e.g. wrdata of what the caller reads there),
+    then the mark that run_halted waits for."""
+    return ".control\nstop when time > %.6e\nrun\n%s\necho %s\n.endc\n" % (t_halt, commands,
+                                                                         HALT_MARK)
+
+
+class Halted:
+    """An ngspice run in pipe mode that its deck halted partway (halt_control), its worker and
+    slot still held. The caller reads what the deck wrote at the halt and then calls resume()
+    (the same transient runs on to its .tran's end: `resume` after the halt's breakpoint is
+    deleted, the waveforms the same as those of a run never halted) or end() (the run stops
+    there). Either way NAME.log.time gets the run's wall and CPU time, as timed() writes them."""
+
+    def __init__(self, proc, hold, log, out, t0, sp):
+        self.proc, self.hold, self.log, self.out, self.t0, self.sp = proc, hold, log, out, t0, sp
+        self.done = False
+
+    def _finish(self, commands, time_log=None):
+        """Send COMMANDS, read the rest of the output, reap the process, release its slot, add
+        the run's time line to TIME_LOG (default: beside the log); returns (exit code, the whole
+        log's text)."""
+        try:
+            if commands:
+                try:
+                    self.proc.stdin.write(commands)
+                    self.proc.stdin.flush()
+                except BrokenPipeError:
+                    pass
+            with contextlib.suppress(BrokenPipeError):
+                self.proc.stdin.close()
+            for line in self.proc.stdout:
+                self.out.write(line)
+            _, status, usage = os.wait4(self.proc.pid, 0)
+            self.proc.returncode = os.waitstatus_to_exitcode(status)
+            self.out.close()
+            time_log = Path(time_log or str(self.log) + ".time")
+            time_log.parent.mkdir(parents=True, exist_ok=True)
+            with open(time_log, "a") as f:
+                f.write("wall_s %.3f cpu_s %.3f\n" % (time.monotonic() - self.t0,
+                                                      usage.ru_utime + usage.ru_stime))
+        finally:
+            self.done = True
+            self.hold.close()
+        return self.proc.returncode, Path(self.log).read_text(errors="replace")
+
+    def resume(self, commands, time_log=None):
+        """Run on to the deck's end, then COMMANDS (e.g. wrdata of the whole run); returns the
+        log's text. SimError as run() raises it. TIME_LOG: where the run's time line goes, when
+        the run counts as another part than the halted ones beside it (the loop bench's kept
+        preset try: its transistor run)."""
+        code, text = self._finish("delete all\nresume\n%s\necho %s\nquit\n"
+                                  % (commands, END_MARK), time_log)
+        _check(code, _HALT_LINES.sub("", text, count=1), self.sp, self.log)
+        if END_MARK not in text:
+            raise SimError("ngspice did not finish the resumed run %s; see %s" % (self.sp, self.log))
+        return text
+
+    def end(self):
+        """Stop the run at its halt."""
+        if not self.done:
+            self._finish("quit\n")
+
+
+def _check(code, text, sp, log):
+    if code != 0:
+        raise SimError("ngspice exited %d on %s; see %s" % (code, sp, log))
+    bad = _ERROR_LINE.search(text)
+    if bad:
+        line = text[bad.start():].splitlines()[0]
+        raise SimError("ngspice reported '%s' on %s; see %s" % (line.strip(), sp, log))
+
+
+def run_halted(deck, folder, name, klu=True):
+    """Write DECK as FOLDER/NAME.sp (its control block from halt_control) and run ngspice on it in
+    pipe mode up to the halt, holding a worker and a slot as run() does. Returns a Halted run,
+    once the deck has written what it writes at the halt; SimError (the run ended) when ngspice
+    stopped before the halt or reported an error up to it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+    sp = folder / (name + ".sp")
+    sp.write_text(with_solver(deck) if klu else deck)
+    log = folder / (name + ".log")
+    hold = contextlib.ExitStack()
+    hold.enter_context(_WORKERS)
+    try:
+        hold.enter_context(slot())
+        t0 = time.monotonic()
+        out = open(log, "w")
+        proc = subprocess.Popen(["ngspice", "-p", sp.name], cwd=folder, stdin=subprocess.PIPE,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                bufsize=1)
+    except BaseException:
+        hold.close()
+        raise
+    run = Halted(proc, hold, log, out, t0, sp)
+    # read from the pipe once the deck's control block is through, halted or not (a deck that
+    # fails to load skips its control block): the output ends there, never waits on the pipe
+    proc.stdin.write("echo %s\n" % READY_MARK)
+    proc.stdin.flush()
+    text = []
+    for line in proc.stdout:
+        out.write(line)
+        text.append(line)
+        if line.strip() == READY_MARK:
+            break
+    out.flush()
+    text = "".join(text)
+    try:
+        if not re.search(r"^%s\s*$" % HALT_MARK, text, re.MULTILINE):
+            code, whole = run._finish("")
+            _check(code, whole, sp, log)
+            raise SimError("ngspice ended before the halt on %s; see %s" % (sp, log))
+        bad = _ERROR_LINE.search(_HALT_LINES.sub("", text, count=1))
+        if bad:
+            raise SimError("ngspice reported '%s' on %s; see %s"
+                           % (text[bad.start():].splitlines()[0].strip(), sp, log))
+    except BaseException:
+        run.end()
+        raise
+    return run

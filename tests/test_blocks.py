@@ -589,8 +589,11 @@ def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, 
     else:
         params, info = bl.measure_blocks(env, tmp_path)
     p = tm.Params.from_json(json.loads(json.dumps(params)))
-    assert sorted(x for x, _ in calls) == sorted(bl.PD_ERRORS_PS)
+    points = bl.LOOP_PD_ERRORS_PS if which == "loop" else bl.PD_ERRORS_PS
+    assert sorted(x for x, _ in calls) == sorted(points)
     assert bl.PD_ERRORS_PS[0] == -80.0 and bl.PD_ERRORS_PS[-1] == 80.0
+    assert bl.LOOP_PD_ERRORS_PS == (-20.0, 0.0, 20.0, 40.0, 60.0, 80.0)
+    assert [round(x * 1e12, 6) for x in params["pump"]["table_error_s"]] == list(points)
     assert all(w == (0.31, 0.29) for _, w in calls)
     assert p.pump_null == pytest.approx(3 * PS, rel=1e-9)
     assert p.pump_gain == pytest.approx(100e-6, rel=1e-9)
@@ -598,6 +601,63 @@ def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, 
     b = info["band"]
     assert p.ring_period[b][0] == pytest.approx(1.5625e-9 * (1 + 0.04 * (11 - b))
                                                 * (1 - 0.3 * (p.ring_vctl[0] - 0.85)), rel=1e-12)
+
+
+def test_the_loop_benchs_table_fails_when_the_null_lies_below_it(monkeypatch, tmp_path):
+    """The loop bench's charge table starts at -20 ps: a PFD and pump whose null lies at -25 ps
+    (every charge above zero there) fails the block measurements, not a table run off its end."""
+    _fake_blocks(monkeypatch, [])
+    monkeypatch.setattr(bl, "pd_charge", lambda env, vctl, x, window, folder:
+                        100e-6 * (x + 25.0) * PS)
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    with pytest.raises(MeasureError):
+        bl.measure_loop_blocks(env, tmp_path)
+
+
+def test_table_span_names_the_runs_past_the_charge_table():
+    params = {"pump": {"table_error_s": [x * PS for x in bl.LOOP_PD_ERRORS_PS]}}
+    inside = [("a", np.array([55.0, 30.0, 5.0, -7.6]) * PS)]
+    assert loop.table_span(params, inside) == []
+    out = loop.table_span(params, inside + [("b", np.array([85.0, 40.0]) * PS),
+                                            ("c", np.array([0.0, -21.0]) * PS)])
+    assert len(out) == 2 and out[0].startswith("b: errors 40.00 to 85.00 ps")
+    assert out[1].startswith("c: errors -21.00 to 0.00 ps")
+
+
+class _FakeRun:
+    """A halted try (spice.Halted) as the preset's tests see it: ended or kept."""
+
+    def __init__(self, folder, v0):
+        self.sp, self.v0, self.ended = Path(folder) / "mdll.sp", v0, False
+
+    def end(self):
+        self.ended = True
+
+
+def test_try_until_keeps_the_try_that_lands_and_ends_the_others(monkeypatch, tmp_path):
+    """e1 = -8 ps/mV (v - 0.87 V): from two probes (0.866 V, 32 ps; 0.8705 V, -4 ps) the secant
+    lands on 50 ps at 0.86375 V first time: that try is kept, nothing ended; a target the tries
+    can't reach within the count raises, every try ended."""
+    made = []
+
+    def start_try(env, band, v0, folder):
+        run = _FakeRun(folder, v0)
+        made.append(run)
+        return run, np.array([0.0, -8000.0 * (v0 - 0.87) * PS])
+    monkeypatch.setattr(loop, "start_try", start_try)
+    probes = [(0.866, 32 * PS), (0.8705, -4 * PS)]
+    v, e1, pts, run = loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, probes)
+    assert v == pytest.approx(0.86375, abs=1e-9) and e1 == pytest.approx(50 * PS, abs=1e-15)
+    assert run is made[0] and not run.ended and len(pts) == 3 and pts[:2] == probes
+    assert run.sp.parent == tmp_path / "try0"
+    made.clear()
+    monkeypatch.setattr(loop, "start_try", lambda env, band, v0, folder: (
+        made.append(_FakeRun(folder, v0)) or made[-1], np.array([0.0, 500 * PS])))
+    with pytest.raises(SimError):
+        loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, probes, tries=3)
+    assert len(made) == 3 and all(r.ended for r in made)
+    with pytest.raises(MeasureError):
+        loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, [])
 
 
 def _loop_waves(e, d=1 * PS, n_cyc=loop.TR_CYC):
@@ -630,41 +690,58 @@ def _loop_waves(e, d=1 * PS, n_cyc=loop.TR_CYC):
 
 def test_loop_runs_step_from_the_settled_error(monkeypatch, tmp_path, capsys):
     """The loop bench after its block runs, every simulation replaced: the model's null -0.6 ps
-    (the example), the settling run settling at +5 ps. The step's preset first aims at the
-    model's null + 50 ps, then, once the settled error is in, at +55 ps; the step run starts
-    there and falls at beta 0.15 towards +5 ps: the step applied +50 ps, the null less the
-    settled error -5.6 ps; the lock run at +5 ps."""
+    (the example), the settling run settling at +5 ps. Two probes while it runs: the first at
+    first_guess's vctl for the null + 50 ps, the second at its vctl for the null less the
+    first's miss; then the step's tries aim at +55 ps and the lock's at +5 ps, each kept try
+    resumed as its run. The step run falls at beta 0.15 towards +5 ps: the step applied +50 ps,
+    the null less the settled error -5.6 ps; the lock run at +5 ps."""
     import tervane_model as tm
     p = tm.Params.from_json(Path(__file__).parent / "cases" / "params_example_tt.json")
     params = p.to_dict()
+    params["pump"]["table_error_s"] = [x * PS for x in bl.LOOP_PD_ERRORS_PS]
+    params["pump"]["table_charge_c"] = [p.pump_charge(x * PS) for x in bl.LOOP_PD_ERRORS_PS]
     e_ss, beta = 5 * PS, 0.15
-    targets = []
+    targets, probes, resumed = [], [], []
+    band, v_op = 11, tm.lock_vctl(p, 11, loop.F_REF)
 
     def settling(env, p_, band, e_first, folder):
         assert e_first == pytest.approx(p.pump_null + 50 * PS, rel=1e-12)
         e = e_ss + (e_first - e_ss) * (1 - beta) ** np.arange(120)
         return e, tm.vctl_for_error(p, band, loop.F_REF, e_first), 120
 
-    def preset(env, band, v_guess, kt, target, tol, folder, pts=None, tries=8):
-        targets.append(target)
-        return target, target, list(pts or []) + [(target, target)]
+    def probe(env, band_, v0, folder):
+        probes.append((v0, folder.name))
+        return np.array([70 * PS, (58.0 if len(probes) == 1 else 2.0) * PS])
 
-    def run_loop(env, band, v0, n_cyc, folder, quiet=False, tail=0.0):
-        e = e_ss + (v0 - e_ss) * (1 - beta) ** np.arange(n_cyc)   # v0 is the preset's target
+    def try_until(env, band_, kt, target, tol, folder, pts, tries=8):
+        targets.append(target)
+        return target, target, list(pts) + [(target, target)], _FakeRun(folder / "try0", target)
+
+    def resume_run(run, folder, time_folder):
+        resumed.append((folder, time_folder.parent.name))
+        e = e_ss + (run.v0 - e_ss) * (1 - beta) ** np.arange(loop.TR_CYC)   # v0: the target
         return _loop_waves(np.concatenate(([-3 * PS], e[:-1])))
     monkeypatch.setattr(loop, "settling", settling)
-    monkeypatch.setattr(loop, "preset", preset)
-    monkeypatch.setattr(loop, "run_loop", run_loop)
+    monkeypatch.setattr(loop, "probe", probe)
+    monkeypatch.setattr(loop, "try_until", try_until)
+    monkeypatch.setattr(loop, "resume_run", resume_run)
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
-    status = loop.loop_runs(env, tmp_path, params, 11, tm.lock_vctl(p, 11, loop.F_REF), "test",
-                            0.0)
+    status = loop.loop_runs(env, tmp_path, params, band, v_op, "test", 0.0)
     out = capsys.readouterr().out
     fig = {}
     for line in out.splitlines():
         if " = " in line:
             k, v = line.split(" = ")
             fig.setdefault(k, float(v))
-    assert targets == pytest.approx([p.pump_null + 50 * PS, e_ss + 50 * PS, e_ss], rel=1e-12)
+    kt = abs(tm.line_gain(p, band, v_op))
+    miss = 58 * PS - (p.pump_null + 50 * PS)
+    assert [v for v, _ in probes] == pytest.approx(
+        [loop.first_guess(tm, p, band, v_op, kt, p.pump_null + 50 * PS)[0],
+         loop.first_guess(tm, p, band, v_op, kt, p.pump_null - miss)[0]], abs=1e-12)
+    assert [f for _, f in probes] == ["probe0", "probe1"]
+    assert targets == pytest.approx([e_ss + 50 * PS, e_ss], rel=1e-12)
+    assert resumed == [(tmp_path / "step" / "try0", "step"), (tmp_path / "lock" / "try0", "lock")]
+    assert fig["preset_runs"] == 4
     assert fig["step_applied_ps"] == pytest.approx(50.0, abs=1e-3)
     assert fig["pd_null_less_settled_ps"] == pytest.approx(-5.6, abs=1e-3)
     assert fig["step_first_error_ps"] == pytest.approx(55.0, abs=1e-3)

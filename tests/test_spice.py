@@ -164,3 +164,67 @@ def test_priority_by_bench(monkeypatch):
     assert spice.PRIORITY[spice.bench_name()] > spice.PRIORITY["loop"] > spice.PRIORITY["model"]
     monkeypatch.setattr("sys.argv", ["pytest"])
     assert spice.bench_name() == ""
+
+
+# ---- a run halted partway (runs ngspice: a missing ngspice fails the test) ---------------------
+
+HALT_DECK = """* an RC low-pass and an inverter's worth of nonlinearity, pulsed
+V1 a 0 pulse(0 1 1n 0.1n 0.1n 2n 4n)
+R1 a b 1k
+C1 b 0 1p
+M1 c b 0 0 nm w=1u l=0.2u
+R2 c vd 10k
+Vd vd 0 1
+.model nm nmos level=1
+.options method=trap reltol=1e-4
+.tran 1p 40n 0 5p
+.save v(b) v(c)
+{control}.end
+"""
+
+
+def _rows(path):
+    import numpy as np
+    return np.loadtxt(path, ndmin=2)
+
+
+def test_a_halted_run_resumed_gives_the_run_never_halted(tmp_path, monkeypatch):
+    """Halted at 9 ns and resumed, the transient writes the same rows, to the last digit, as the
+    same deck run through in batch mode; at the halt it had written the rows up to the first
+    time point past 9 ns; the run's time line goes where resume() is told."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    straight = HALT_DECK.format(control=".control\nrun\nwrdata out.dat v(b) v(c)\n.endc\n")
+    spice.run(straight, tmp_path / "straight", "rc")
+    deck = HALT_DECK.format(control=spice.halt_control(9e-9, "wrdata out.dat v(b) v(c)"))
+    run = spice.run_halted(deck, tmp_path / "halted", "rc")
+    at_halt = _rows(tmp_path / "halted" / "out.dat")
+    assert 9e-9 < at_halt[-1, 0] < 9.1e-9 and at_halt[-2, 0] <= 9e-9
+    run.resume("wrdata out.dat v(b) v(c)", tmp_path / "elsewhere" / "rc.log.time")
+    whole = _rows(tmp_path / "halted" / "out.dat")
+    ref = _rows(tmp_path / "straight" / "out.dat")
+    assert whole.shape == ref.shape and (whole == ref).all()
+    assert (whole[:len(at_halt)] == at_halt).all()
+    assert not (tmp_path / "halted" / "rc.log.time").exists()
+    line = (tmp_path / "elsewhere" / "rc.log.time").read_text()
+    assert line.startswith("wall_s ") and " cpu_s " in line
+
+
+def test_a_halted_run_ended_stops_there_and_times_itself(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    deck = HALT_DECK.format(control=spice.halt_control(5e-9, "wrdata out.dat v(b) v(c)"))
+    run = spice.run_halted(deck, tmp_path, "rc")
+    run.end()
+    assert _rows(tmp_path / "out.dat")[-1, 0] < 5.1e-9
+    assert len((tmp_path / "rc.log.time").read_text().splitlines()) == 1
+    run.end()                                   # a second end does nothing
+    assert len((tmp_path / "rc.log.time").read_text().splitlines()) == 1
+
+
+def test_a_halted_run_that_fails_before_its_halt_raises(tmp_path, monkeypatch):
+    """A deck naming a missing model stops before the halt: SimError, the run timed."""
+    monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
+    deck = HALT_DECK.replace("nm w=1u", "nowhere w=1u").format(
+        control=spice.halt_control(5e-9, "wrdata out.dat v(b) v(c)"))
+    with pytest.raises(spice.SimError):
+        spice.run_halted(deck, tmp_path, "rc")
+    assert (tmp_path / "rc.log.time").is_file()
