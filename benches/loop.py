@@ -12,9 +12,12 @@ names its run. Steps:
     taps, the ring's period rows of the bands the search visits for 640 MHz (four or five of
     sixteen), the loop capacitor, and at the band and control voltage the search picks the
     window and injection path at 640 MHz, the pump's currents, the leakage and the PFD and
-    pump's charge table (with that window; its gain and null); the parameters file params.json in $SIGNOFF_DIR, of scope "track"
-    (model/tervane_model/params.py). The other bands, the window at 400 and 800 MHz, the lock
-    window, the ladder's settling and the bias start-up are the model bench's alone;
+    pump's charge table (with that window; its gain and null) at the errors the loop's runs
+    reach, -20 to +80 ps (blocks.LOOP_PD_ERRORS_PS; table_span fails the bench when a run or
+    the model's tracking of it leaves them); the parameters file params.json in $SIGNOFF_DIR,
+    of scope "track" (model/tervane_model/params.py). The other bands, the window at 400 and
+    800 MHz, the lock window, the ladder's settling, the charge table below -20 ps and the bias
+    start-up are the model bench's alone;
  2. the settling run (benches/settle.py): PFD, pump, bias, loop capacitor and the mux on
     transistors, the ring and divider behavioural, fitted to this corner's block runs; from a
     first error STEP_PS past the model's null for 1 + SETTLE_SPAN / beta cycles of the blocks' loop gain (at least
@@ -24,7 +27,11 @@ names its run. Steps:
     model's null (the PFD and pump's charge table) less the settled error;
  3. two runs of the whole tv_mdll on transistors, ten reference cycles each after the force
     flop's restart, side by side, each from a preset found by steps on vctl until the first
-    injected cycle's error is its target (two-cycle runs, the secant): the step run, from
+    injected cycle's error is its target: the tries are the transistor run's own deck halted
+    after two cycles (start_try, ngspice's pipe mode), the one that lands resumed as its run,
+    the others ended; two probes (such tries, ended) made while the settling run runs give the
+    secant its first points (first_guess for the model's null plus the step, then for its
+    null less the first probe's miss). The step run, from
     STEP_PS past the settled error (edge counts, the correction's sign, the measured loop gain
     `beta`, the step applied `step_applied_ps`, the first injected error less the settled error,
     and the model's agreement `model_error_pct`: track() from the same first injected error, the
@@ -33,8 +40,8 @@ names its run. Steps:
     window, duty, lock_hold_pp_ps).
 The loop-gain figures over 400-800 MHz (bandwidth_mhz, beta_min, beta_max), the cold starts and
 the jitter estimate are the model bench's rows, on its full parameters; the loop bench prints
-the loop gain at its own band (beta_blocks) and the preset runs it took (preset_runs, both
-presets together). Figures are printed as
+the loop gain at its own band (beta_blocks) and the preset tries it took (preset_runs: the
+probes and both presets' tries, the two resumed as the runs among them). Figures are printed as
 'name = number'; everything else is plain text. A failed simulation or measurement, a loop gain
 outside 0..1, a correction of the wrong sign or an unsettled settling run exits non-zero; without
 the model package the bench exits non-zero (the settling run needs the model's ring table).

@@ -147,6 +147,8 @@ Bwin win vss V = {{vdd}} * (0.5 * (1 + tanh((v(ph) - {n} + {wo:.5f}) / {w})) + 0
 {insts}
 {wires}
 .ic v(vctl)={v0:.5f} v({mux}.frc)=0
+* only the vectors read back are kept (every node's: 27 % more memory, the same rows; tt)
+.save v(ref) v(fbk) v(win) v(vctl)
 .tran 1p {tstop}n 0 {tmax}p
 .control
 run
