@@ -456,8 +456,8 @@ def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
                                                 folder / "lock", pts)
         f_lock = ex.submit(resume_run, run_l, run_l.sp.parent, folder / "lock" / "mdll")
         w_step, w_lock = f_step.result(), f_lock.result()
-    log("preset tries: %d probes and %d tries, %d of them ended at the halt, 2 run on as the "
-        "step and lock runs" % (n_probe, len(pts) - n_probe, len(pts) - 2))
+    log("preset tries: %d probes and %d tries; %d runs ended at their halt (the probes among "
+        "them), 2 ran on as the step and lock runs" % (n_probe, len(pts) - n_probe, len(pts) - 2))
     status = 0
     print("preset_runs = %d" % len(pts))
     print("pd_null_less_settled_ps = %.3f" % ((p.pump_null - e_ss) * 1e12))

@@ -186,10 +186,14 @@ def run_settle(env, p, band, v0, n_cyc, folder):
     deck = settle_deck(env, band, v0, n_cyc, lambda v: tm.ring_period(p, band, v),
                        p.inject_path, open_frac, close_frac)
     t_sim = time.time()
-    # ngspice's default solver: with KLU this deck stopped ("timestep too small" at the
-    # behavioural ring's nodes, 1.7-2.4 ns in, ss_hot) once the drawn block carried its
-    # discharge follower; the default solver ran it through (loop bench at ss_hot, 864 s)
-    blocks.run(deck, folder, "settle", klu=False)
+    # KLU, as every transient deck (spice.with_solver). It had stopped this deck ("timestep too
+    # small" at the behavioural ring's nodes, 1.7-2.4 ns in, ss_hot) once the drawn block
+    # carried its discharge follower, with the ring's period then a node of its own; with the
+    # period inside the phase's expression it ran through: ss_hot, the loop bench's own deck of
+    # 70 cycles, the settled error, drift and residual within 0.0001 ps of the default solver's,
+    # 16 % less CPU beside it; tt, 52 cycles, within 0.005 ps; ff_cold, 52 cycles on the tt
+    # ring's table, through (design notes, "CI time")
+    blocks.run(deck, folder, "settle")
     blocks.log("settling run, %d reference cycles: %.0f s of wall time"
                % (n_cyc, time.time() - t_sim))
     t, vecs = spice.read_wrdata(Path(folder) / "settle.dat", 4)
