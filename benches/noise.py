@@ -91,7 +91,8 @@ KICK_FIRST = 12        # periods from the start to the first kick (the ring's st
 KICK_Q = 4e-15         # C, charge of a kick (about 3 % of the node's charge swing)
 KICK_PW = 4e-12        # s, top of the current pulse; rise and fall 2 ps each: dq = I (pw + 2 ps)
 KICK_TR = 2e-12
-KICK_STEPS = 150     # largest time step T / KICK_STEPS in the kick runs
+KICK_STEPS = 200     # largest time step T / KICK_STEPS in the kick runs (the design notes'
+                     # 200 steps a cycle for a jitter figure: the ISF gives jitter_rms_ps)
 LIN_TOL = 0.10         # half-charge run: least-squares ratio of its h to the full one within 1 +- 0.1
 N_BIAS = 24            # bias points of the cycle for the stage's .noise
 F_OFF = 1e6            # Hz, the offset of the L(f) terms

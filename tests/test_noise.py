@@ -375,3 +375,25 @@ def test_pfd_deck_ends_after_the_second_edges_pulses(tmp_path):
                                                 r"(\S+)n\)", deck, re.MULTILINE).groups()]
     second = edges[0] + edges[1]
     assert second + 1.0e-9 < tstop < edges[0] + 2 * edges[1]
+
+
+def test_kick_runs_step_at_200_a_cycle(tmp_path, monkeypatch):
+    """The kick transients give the ISF behind the jitter figure: their largest time step is
+    T / 200 (the design notes' rule for jitter figures), trapezoidal; a run that fails stops
+    the estimate."""
+    import re
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        raise SimError("no ngspice in this test")
+
+    monkeypatch.setattr(nz.spice, "run", fake_run)
+    monkeypatch.setattr(nz, "ring_core", lambda env, band, vctl, **kw: "* ring\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "c"),
+           "SIGNOFF_VDD": "1.8"}
+    with pytest.raises(SimError):
+        nz.kick_run(env, 11, 0.85, T, nz.KICK_Q, tmp_path)
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", decks[0], re.MULTILINE)
+    assert float(tran.group(3)) == pytest.approx(T / 200)
+    assert ".options method=trap" in decks[0]
