@@ -131,7 +131,7 @@ rows in `signoff/tervane.toml` and `signoff/pfdcp.toml`. Only a run whose last l
 | path | what |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `tv_mdll.spice` is the top level |
-| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, power, model, loop, supply, logic, flow; pfdcp, the drawn block's null), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner (KLU, run times, the machine's shared slots) and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
+| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, power, model, loop, supply, logic, flow; pfdcp, the drawn block's null), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner (KLU, run times, the machine's shared slots, one ngspice process for a chain of runs of one circuit, a run halted and resumed) and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
 | `model/` | `tervane_model`, the edge-by-edge model (numpy and scipy only), with its `pyproject.toml` and README |
 | `rtl/` | the logic, SystemVerilog, one module a file (`tv_logic` top) |
 | `flow/` | the logic's flow: `run.sh` (the kit's stock OpenROAD flow, sky130hd), `config.mk`, `constraint.sdc`, the flow's hooks |
