@@ -76,6 +76,20 @@ def preamble(env):
     return ".include %s\n.include %s\n" % (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+
+
+def _write_deck(deck, folder, name, klu):
+    """FOLDER (made), FOLDER/NAME.sp (DECK, with KLU's lines when KLU and it has a transient) and
+    FOLDER/NAME.log's path; the run's .spiceinit (one thread, no model check, 10 digits)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    sp = folder / (name + ".sp")
+    sp.write_text(with_solver(deck) if klu else deck)
+    return folder, sp, folder / (name + ".log")
+
+
 def run(deck, folder, name, timeout_s=None, klu=True):
     """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode, return the log text.
 
@@ -84,20 +98,10 @@ def run(deck, folder, name, timeout_s=None, klu=True):
     solver for a transient deck whose figure rests on a flop sampling at its metastable point
     (the lock window's replays: there KLU's rounding moved a late flag's rise by up to 44 ps).
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-    sp = folder / (name + ".sp")
-    sp.write_text(with_solver(deck) if klu else deck)
-    log = folder / (name + ".log")
+    folder, sp, log = _write_deck(deck, folder, name, klu)
     with _WORKERS, slot():
         code, text = timed(["ngspice", "-b", sp.name], folder, log, timeout_s=timeout_s)
-    if code != 0:
-        raise SimError("ngspice exited %d on %s; see %s" % (code, sp, log))
-    bad = _ERROR_LINE.search(text)
-    if bad:
-        line = text[bad.start():].splitlines()[0]
-        raise SimError("ngspice reported '%s' on %s; see %s" % (line.strip(), sp, log))
+    _check(code, text, sp, log)
     return text
 
 
@@ -131,8 +135,7 @@ class Session:
 
     def __enter__(self):
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                                "set numdgt=10\n")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
         sp = self.folder / (self.name + ".sp")
         sp.write_text(self.deck)
         self.log_path = self.folder / (self.name + ".log")
@@ -532,6 +535,7 @@ class Halted:
 
 
 def _check(code, text, sp, log):
+    """SimError for a run that exited non-zero or whose log TEXT holds an error line."""
     if code != 0:
         raise SimError("ngspice exited %d on %s; see %s" % (code, sp, log))
     bad = _ERROR_LINE.search(text)
@@ -545,12 +549,7 @@ def run_halted(deck, folder, name, klu=True):
     pipe mode up to the halt, holding a worker and a slot as run() does. Returns a Halted run,
     once the deck has written what it writes at the halt; SimError (the run ended) when ngspice
     stopped before the halt or reported an error up to it."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-    sp = folder / (name + ".sp")
-    sp.write_text(with_solver(deck) if klu else deck)
-    log = folder / (name + ".log")
+    folder, sp, log = _write_deck(deck, folder, name, klu)
     hold = contextlib.ExitStack()
     hold.enter_context(_WORKERS)
     try:
