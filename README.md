@@ -23,32 +23,34 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
                  loss of reference, registers (modes locked, holdover, bypass)
 ```
 
-Figures of the fresh-clone `.ci/run` of commit fc26bcd (8 cores, empty HOME, nothing else
-running; 39 min 41 s, 272 min 45 s of CPU; both configurations SIGNOFF PASS, every planted fault
-caught; a second run of the same code, commit bbd2ff2, gave the same figures in 44 min 19 s and
-308 min 43 s of CPU).
+Figures of the fresh-clone `.ci/run` of commit bf4442f (8 cores, empty HOME, nothing else
+running; 36 min 50 s, 234 min 05 s of CPU; both configurations SIGNOFF PASS, every planted fault
+caught). A fresh-clone run of 03ecc03 (the same benches but the noise estimate's step; three
+benches of `signoff sim` beside it for its first 25 minutes) gave the same figures but the
+jitter estimate's in 34 min 05 s and 205 min 14 s of CPU: this machine's CPU time for the same
+work moves by 10-30 % from run to run (design notes, "CI time on two cores").
 
-<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit fc26bcd; edit those, not this table -->
+<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit bf4442f; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 221.6 | 145.2 | 351.5 | 48.5 MHz (ff_cold) | schematic |
 | range_high | at least 800 MHz | 1202.9 | 914.6 | 1655.5 | 114.6 MHz (ss_hot) | schematic |
 | band_overlap | at least 10 % | 56 | 60.1 | 53.8 | 43.8 % (ff_cold) | schematic |
-| pump_mismatch | at most 3 % | 0.25924 | 0.89194 | 0.13244 | 2.1081 % (ss_hot) | schematic |
+| pump_mismatch | at most 3 % | 0.25924 | 0.89193 | 0.13244 | 2.1081 % (ss_hot) | schematic |
 | pump_mismatch_seeds | at most 3 % | 1.2658 (worst of 30 samples, 10) | - | - | 1.7342 % (tt, seed 10) | schematic |
-| spo | at most 20 ps | 8.444 | 11.143 | 16.287 | 3.713 ps (ff_cold) | extracted PFD and pump |
-| spur | at most -35 dBc | -45.67 | -43.21 | -39.5 | 4.5 dBc (ff_cold) | extracted PFD and pump |
-| jitter | at most 8 ps | 0.9425 | - | - | 7.0575 ps (tt) | model |
+| spo | at most 20 ps | 8.549 | 11.267 | 16.303 | 3.697 ps (ff_cold) | extracted PFD and pump |
+| spur | at most -35 dBc | -45.54 | -43.11 | -39.5 | 4.5 dBc (ff_cold) | extracted PFD and pump |
+| jitter | at most 8 ps | 0.9413 | - | - | 7.0587 ps (tt) | model |
 | lock_time | at most 25 us | 11.931 | 11.931 | 13.094 | 11.906 us (ff_cold) | model |
 | lock_time_50mhz | at most 25 us | 20.85 | 19.09 | 20.85 | 4.15 us (tt) | model |
 | lock_time_100mhz | at most 25 us | 10.425 | 9.545 | 9.545 | 14.575 us (tt) | model |
 | half_period | at least 40 % | 45.272 | 46.87 | 48.324 | 5.272 % (tt) | schematic |
 | power | at most 12 mW | 4.2439 | - | - | 7.7561 mW (tt) | extracted PFD and pump |
-| lock_tt | at most 2 ps | 0.0227 | - | - | 1.9773 ps (tt) | extracted PFD and pump |
-| lock_corners | at most 2 ps | 0.0227 | 0.0058 | 0.0076 | 1.9773 ps (tt) | extracted PFD and pump |
+| lock_tt | at most 2 ps | 0.0247 | - | - | 1.9753 ps (tt) | extracted PFD and pump |
+| lock_corners | at most 2 ps | 0.0247 | 0.0057 | 0.0146 | 1.9753 ps (tt) | extracted PFD and pump |
 | edge_count | 8 to 8 | 8 | 8 | 8 | 0 (tt) | extracted PFD and pump |
-| model_agreement | at most 20 % | 11.83 | 19.133 | 16.341 | 0.867 % (ss_hot) | extracted PFD and pump |
-| bandwidth | 1.6 to 2.4 MHz | 2.0608 | - | - | 0.3392 MHz (tt) | model |
+| model_agreement | at most 20 % | 11.811 | 19.417 | 16.429 | 0.583 % (ss_hot) | extracted PFD and pump |
+| bandwidth | 1.6 to 2.4 MHz | 2.0609 | - | - | 0.3391 MHz (tt) | model |
 | loop_gain_max | at most 1 | 0.2782 | 0.2473 | 0.543 | 0.457 (ff_cold) | model |
 | loop_gain_min | at least 0 | 0.0531 | 0.054 | 0.0923 | 0.0531 (tt) | model |
 | bias_startup | at most 1 us | 0.82107 | 0.83076 | 0.80364 | 0.16924 us (ss_hot) | schematic |
@@ -57,8 +59,8 @@ caught; a second run of the same code, commit bbd2ff2, gave the same figures in 
 | setup_slack | at least 0 ns | 0.1386 | - | - | 0.1386 ns (tt) | routed logic |
 | hold_slack | at least 0 ns | 0.0921 | - | - | 0.0921 ns (tt) | routed logic |
 | route_violations | at most 0 | 0 | - | - | 0 (tt) | routed logic |
-| spur_stretch (stretch) | at most -40 dBc | -45.67 | -43.21 | -39.5 | **missed by** 0.5 dBc (ff_cold) | extracted PFD and pump |
-| supply_jitter (stretch) | at most 50 ps | 218.23 | - | - | **missed by** 168.23 ps (tt) | extracted PFD and pump |
+| spur_stretch (stretch) | at most -40 dBc | -45.54 | -43.11 | -39.5 | **missed by** 0.5 dBc (ff_cold) | extracted PFD and pump |
+| supply_jitter (stretch) | at most 50 ps | 218.27 | - | - | **missed by** 168.27 ps (tt) | extracted PFD and pump |
 | div8_recovery | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |
 | lockwin_flags | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |
 | window_path | at most 3 ps | 1.17 | 2.73 | 2.76 | 0.24 ps (ff_cold) | schematic |

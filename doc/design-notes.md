@@ -1819,3 +1819,354 @@ of both configurations), both configurations SIGNOFF PASS, faults 1 of 1 and 3 o
 (supply 3142 s against 2617, loop at ff_cold 1839 against 1694, modes at tt 632 against 527),
 the same code on the same machine. The CPU figure of a whole run varies by that much here; the
 `ci_time` row quotes both.
+
+## CI time on two cores: the cuts, bench by bench
+
+The fresh-clone runs of fc26bcd, bbd2ff2 and e5ce577 took 272-310 CPU-minutes: on a 2-core
+machine that is 136-155 minutes, past CI's 120, so no work would land there. The cuts below ease
+no row, corner, seed run, fault, limit or time step (trapezoidal; 50 steps a cycle for a
+frequency figure, 200 for a time figure), and shorten no run below its own settling criterion.
+
+**How they were measured.** Before: each bench at tt on commit e5ce577 (`signoff sim
+signoff/tervane.toml BENCH --corner tt`, nine benches side by side, 8 cores, 00:28-01:00 UTC,
+load 8-17), CPU seconds of `bench.time`: loop 1447.5, model 952.8, supply 2839.2, modes 524.9,
+line 218.2, window 102.4, power 97.8, div8 92.4, the null bench 124.6; the pump deck 26.9 s.
+After: the same command on the commit named, with other benches beside it. CPU seconds on this
+machine move by 10-60 % with what runs beside them (the model bench on one commit took 895.8 s at
+01:27 and 673.7 s at 01:42), so where a single pair would mislead, the old and new code ran side
+by side, started together, or the work is counted (runs, time points, Newton iterations).
+
+### The runner: one ngspice process for a chain of runs
+
+Every ngspice run first reads its deck and expands the kit's device wrappers for each device
+(`rusage`: "Subckt and Param expansion time"): about 2 s of a line bench ring run's 5-6 at tt,
+6-8 s of a model bench ring run's 30-36, 3.7 s of a modes run (7.6 s with tv_vcinit's 313
+transistors), and 21-24 s of a whole-loop run (tv_mdll with the drawn PFD and pump). The kit's
+standard-cell library in the decks (only clkbuf_16 is used) costs about 1 s of that: cut down to
+the one cell, four runs each of the ring, loop and modes decks showed no saving beyond the load's
+noise; not changed. `spice.Session` (commits 06765d1, d14494c, 8dde58f, 0a2c9ca) keeps one
+`ngspice -p` process for a chain of analyses of one circuit: the bench sends `alter`, `tran` and
+`wrdata` and reads the answer up to an echoed mark; it holds one worker and one machine slot for
+its life, and its wall and CPU time are one line of NAME.log.time (one run in the time table).
+`Session.run_deck` runs a batch deck that differs from the session's circuit only in the values
+of voltage sources (DC, pulse or pwl), each that differs from the circuit as the last deck left
+it set by `alter`. A transient in a session gives the same file as the same deck run alone (the
+same bytes on the ring deck at 1.3 V; tests/test_spice.py on an RC). Met on the way: (1) a
+session's deck holds no `.tran`, so the runner's KLU lines were missing from the first try (the
+line bench's frequencies within 0.003 MHz, not the same digits): a session's deck now gets them
+unless its caller keeps the default solver; (2) a session first compared each deck with its first
+one, so a band bit that the 640 MHz window run had set stayed set in the 800 MHz run (6 fbk edges
+where 8 were needed: the model bench stopped, as it should); it now compares with the circuit as
+the last deck left it (0a2c9ca, with a test). (3) Two session classes were written for the line
+and the model benches; one was kept (the model bench's, with run_deck), which the line and
+window benches call; run() and the halted run below share one deck writer and one error check
+(89d1123).
+
+`spice.run_halted` (7c5f284): the loop bench's whole-loop deck run in pipe mode with `stop when
+time > T`: the bench reads the errors at the halt, then ends the run or resumes it to its end.
+Halted and resumed, the waveform is the same rows, to the last digit, as the deck run through
+(tests/test_spice.py, with ngspice).
+
+### The pump bench: a cold operating point at every sweep point
+
+Cause of the ~700 Newton iterations a DC point (design notes, "CI time after the redraw", item
+2): not the pump but how ngspice-45 runs a `dc` sweep under signoff's .spiceinit. With
+`ngbehavior=hsa` it solves every point as a cold operating point instead of starting from the
+point before (a diode deck: 6 iterations a point with hsa, 2.9 without; in the pump deck every
+point, even one where nothing changes, went through dynamic gmin stepping). This circuit's cold
+point needs gmin stepping: plain Newton does not converge (3000 iterations) because of the
+replica loop (op-amp, trim gate a, replica node vx): in copies cut down by hand, an ideal
+transconductor of 1e-3 S in its place failed as the pump does, 1e-5 S or the loop open converged
+in 23-28 iterations. A high-gain loop's cold start, not a circuit fault; so itl2, gminsteps,
+srcsteps, rshunt, abstol and vntol never helped. A circuit that holds an event-driven (XSPICE)
+instance takes ngspice's other dc path, where each point starts from the one before (the
+compatibility test is in the analog-only branch). The deck now holds one digital pull-down
+driving a node of its own (`Aevt evq evpd`, d_pulldown: in no block and between none), and the
+four sweeps run at reltol 1e-5, back to 1e-3 for the transient (started from the point before,
+a point can be accepted short of its solution at 1e-3: sample 29 at 1.3 V read 0.33798 % for
+0.34101; 1e-4 still moved bu_step_mv). Commit db1efb1. The tool's part is written down, not
+worked round: signoff's settings are unchanged, nothing is eased, and the figures are the cold
+points' to the seventh digit.
+
+Figures (`signoff sim ... pump --corner C --samples 0` and the 30 samples at tt, before and
+after): tt and ff_cold every DC figure the same to run.log's 7 digits; ss_hot's mismatch_pct
+0.8919365 / 0.8919261 and samples 12, 15, 25 in the 7th digit (two solutions of the same point,
+each kept when tightened: 1.04e-5 % at most); the row's worst of 30, 1.265755 % (sample 10), and
+the smallest, 0.13499 %, the same. pulse_offset_ps moved by at most 0.0116 ps (its resolution
+against its step: 0.013-0.019 ps; a printed figure, no row). CPU: tt 26.9 -> 9.2 s, ss_hot 21.6
+-> 8.6, ff_cold 41.9 -> 12.3; the 31 decks at tt 945.6 -> 289.7 s. The planted fault
+pump_opamp_inputs_swapped is still caught at every corner (22.4 / 44.1 / 26.5 % against 3; at tt
+40.1 % before: the faulty loop is bistable and the warm sweep stays on the other branch).
+Tried and not kept: `noopiter` (3 %), cheaper cold starts (gminsteps, gminfactor, itl2: at most
+18 %), `.nodeset` (25-33 of 40 cold points still stepped), other event-driven instances (the same),
+warm sweeps at reltol 1e-3 or 1e-4 (figures moved), the transient at 10-62.5 ps steps (the charge
+moved 0.5-1 %). Found: pulse_offset_ps has not settled by the fourth period (the charge drifts
+about 0.6 % a period, about 0.04 ps); the deck's comment says so.
+
+### The loop bench
+
+1. **The try that lands is the transistor run** (7c5f284). Each preset's last two-cycle run was
+   the first two cycles of its transistor run made again (tt: the step preset at 0.85481 V read
+   67.04 / 54.93 ps, the step run from the same restart 67.04, then 54.93). A try is now the
+   transistor run's own deck halted after two cycles, then ended or resumed as the step or lock
+   run.
+2. **Two probes while the settling run runs, then one try each** (7c5f284). The first probe at
+   the model's vctl for the null + 50 ps (as before), the second for the null less the first's
+   miss, so that the two straddle both targets; after the settling run each preset steps from
+   them by the unchanged rule (loop._secant, 8 tries at most, 2 ps and 1 ps). tt: probes 58.27 ps
+   (0.85420 V) and -0.84 ps (0.86388 V), the step's try 55.20 for 54.89 and the lock's 5.28 for
+   4.89 both kept: two-cycle runs 5 -> 2. ss_hot: 4 -> 3 (the lock's first try -9.84 for -5.79,
+   the bend of e1 there). The supply bench's preset is unchanged.
+3. **The loop bench's charge table from -20 to +80 ps** (6 runs, not 9; the model bench keeps
+   -80 to +80). The model's table is piecewise linear, so a charge depends only on the two points
+   around it, and the loop's runs and the model's tracks of them lie within -7.6 ps (the null at
+   ss_hot) and +66 ps (the step's start at ff_cold): the three lower points changed nothing the
+   bench prints. The block measurements fail when the null lies outside the table and the bench
+   fails when a run or a model track leaves it (loop.table_span; tests).
+4. **The settling run keeps only its four vectors** (.save; a87584a): the same rows, 512 -> 402 MB.
+5. **The settling run on KLU** (85d2d50): it went to the default solver (371ab65) when KLU
+   stopped it at the behavioural ring's nodes on an earlier deck; on today's deck it ran through
+   at tt and ss_hot, the settled error within 0.005 ps (ss_hot: 16 % less CPU than the default
+   solver beside it).
+
+Figures at tt (e5ce577 -> 85d2d50): every block figure, settle_cycles 52, settle_first_error_ps,
+settle_beta, power, the window, edges 8 / 8 the same; through the solver settle_error_ps 4.891 ->
+4.896, drift_last10_ps -0.0204 -> -0.0243, lock_residual_ps 0.0227 -> 0.0247 (limit 2),
+settle_model_error_pct 11.163 -> 11.186; within the step preset's 2 ps (it lands on another vctl)
+step_first_error_ps 54.934 -> 55.250, beta 0.1433 -> 0.1430, model_error_pct 11.830 -> 11.811;
+within the lock preset's 1 ps lock_start_error_ps 5.079 -> 5.279, spo_ps 8.444 -> 8.549, spur
+-45.67 -> -45.54 dBc. ss_hot (a87584a, against the CI run of fc26bcd): spo 11.143 -> 11.267 ps,
+spur -43.21 -> -43.11 dBc, residual 0.0058 both, model_agreement 19.133 -> 19.417 % (limit 20:
+it moves about 0.3 % with where the step preset lands inside its 2 ps, as before). CPU at tt:
+1447.5 -> 1076.7 s, of which about 11 % is the lighter load (the same unchanged runs cost that
+much less): about 17-19 % at equal load; parts at tt, runs / CPU s: two-cycle runs 5 / 310 -> 2 /
+117, charge table 9 / 140 -> 6 / 106.
+
+Not cut: the settling run's length. Its criterion (T7) is 5 / beta of its measured gain, or a
+move under 0.2 ps over its last 10 cycles; it runs 1 + 8 / beta of the blocks' gain (52 cycles at
+tt, where T7 needs 29). But lock_residual_ps, the rows lock_tt and lock_corners, is the decay's
+own peak-to-peak over the last ten cycles: at 39 cycles it would read about 0.21 ps, not 0.023.
+Tried and not kept: PD_CYCLES 5 -> 4 (the charge at +80 ps still moves 0.013 fC, 0.14 ps, from the
+fourth period to the fifth); a quadratic step for the tries (70 tries against 77 over 27 cases
+offline); the behavioural ring's pwl over +-0.05 V (no CPU difference).
+
+### The model bench
+
+1. **The ring table in two sessions a corner** (one a chain of bands, 0, 2, .. and 1, 3, ..; the
+   band bits and the stepped vctl set by `alter`; 0acb9bd, 2e2b943), and its last segment ending
+   when its periods are in (no step follows it): the same table, every period equal to e5ce577's
+   to 0.00001 ps (bands 0, 5, 11 and 15 compared), 2.4 % fewer points.
+2. **The charge table in two sessions, the window's three runs in one, the lock window's replays
+   after the first in one session a frequency** (the replays on the default solver, as their
+   batch runs): the same charges to 7 digits, the same replay waveforms.
+3. **The window runs one reference cycle and 1.5 periods** (lockwin.REC_TAIL, the lock window's
+   record length), not two cycles and 0.6: one window a frequency (91f9641). The two windows of a
+   two-cycle run read within 0.0001 T of each other (640 MHz: opening 0.31192 / 0.31187 T,
+   closing 0.29289 / 0.29281), the path 1.131 / 1.121 ps.
+4. **The noise estimate's PFD run ends 1.5 ns after its second edge** (16 ns, not 27; the third
+   edge fell at the old end): the same UP and DN widths to the last digit (8b5d09a).
+
+Figures at tt (`signoff sim ... model --corner tt` on the merged tree, commit 3b09342, against
+e5ce577): lock times 11.931 / 20.850 / 10.425 us, beta_640 0.1619, beta_min 0.0531, beta_max
+0.2782, search residual 0.3779 %, vlock 0.8749 V, jitter 0.9425 ps, icp, leakage, capacitor,
+ladder and bias start-up the same; bandwidth 2.0608 -> 2.0609 MHz, pd_gain 92.179 -> 92.183 uA,
+pd_null -0.157 -> -0.159 ps, inject_path 1.126 -> 1.131 ps (the one-cycle window, which the
+charge table takes). CPU 952.8 -> 681.9 s (and, the old and new code side by side with the
+segment sizing below still in, 924.7 -> 673.7 s at tt and 802.6 -> 571.0 s at ss_hot); ngspice processes 68 -> 27.
+
+Tried and not kept: **the segments of a chain's later bands sized from an estimate** (8fdb1cb,
+reverted in a330dad): 12 % fewer ring points, but the bandwidth at tt moved 2.0608 -> 2.0162 MHz,
+beta_640 0.1619 -> 0.1584. Cause: a reading depends on where the vctl step falls in the ring's
+cycle, by up to 0.23 % (band 11 at tt, seven runs by hand with the steps moved by -0.6 to +1.0 ns:
+bandwidth 2.0163-2.0747 MHz from that alone; the second and third periods after a step still
+settle: band 7, +1.37 %, then +0.12 %, -0.12 %). 2.0162 lies at that spread's edge; the one-period
+trial of "CI time after the redraw" (2.014) just past it. So RING_COUNT's and RING_SKIP's comments
+("alternate by about 0.1 ps", "within 0.01 %") understate the table's resolution, which is about
+0.2 % (the bandwidth's about 1.5 %): found, not changed here. Also not kept: four charge-table
+periods (the criterion, the last two within 0.05 fC, would hold by 0.034-0.037 fC), `.options
+bypass=1` (21 % less CPU a ring run, periods moved by up to 1.2 ps), `.save` of the read vectors
+only, more offsets a replay run (no CPU saved).
+
+The planted fault loopcap_four_units (fails spec:bandwidth) stays on the model bench: the
+bandwidth row is the model bench's alone; the loop and supply benches, which also hold
+tv_loopcap, are longer, and no row of the modes or power benches reads the capacitor. It shrinks
+with the bench.
+
+### The supply bench: the ripple's onset where vctl's forced response passes the preset
+
+The two halves ran 1 + 20 + 40 reference cycles (restart, lead-in, half the span); the lead-in's
+criterion was relative, (1 - beta)^k, 0.04 at tt. What it took up was mostly the ripple's own
+onset: vctl's forced response over the span is 28.4 mV in amplitude and lags the ripple, so at
+the first injected edge it stood 11.3 and 11.8 mV off the preset's vctl (about 90 ps of phase a
+cycle), and 0.505 mV remained at the join after 20 cycles. Now (dacc1c7) the first half's sine
+starts 5 reference cycles (22.5 degrees) into its period, where the forced response passes the
+preset's vctl, the second 180 degrees on: a whole number of reference cycles, so the ripple meets
+the reference edges at the same phases and the settled span is the same waveform shifted by five
+cycles. The halves start about 0.4 and 1.1 mV off, ten times less, and the lead-in is 8 cycles
+(0.85^8 = 0.27 of 1.1 mV against 0.04 of 11.8). The criterion is now absolute, no more residue
+at a half's start than the 20-cycle lead-in left, and is read every run: seam_vctl_mv (second
+half), wrap_vctl_mv (new: the first half's), seam_edge_ps and grid_offset_ppm. Figures at tt
+(e5ce577 -> dacc1c7): tie_pp_ps 218.231 -> 218.266 (resolution about 1 ps), tie_rms_ps 46.788 ->
+46.762, err_pp_ps 215.377 -> 215.26, vctl_pp_mv 58.954 -> 58.716 (about 0.5 mV), seam_vctl_mv
+0.505 -> 0.446, wrap_vctl_mv (-0.225 read off the waveforms) -> 0.162, seam_edge_ps -0.063 ->
+-0.040, grid_offset_ppm 0.12 -> -0.13, 8 edges a cycle, preset -0.099 ps in 3 runs. The ripple
+runs' points 205,926 -> 165,719 (-19.6 %); bench CPU 2839 -> 2684 s measured, under a heavier
+load (the identical preset and operating-point decks took 34 % and 19 % more): about 2340 s at
+the baseline's CPU a point, -17.5 %. Not kept: a 6-cycle lead-in (0.62 mV at the join, over
+0.505); a 5 ps preset tolerance (one run less, three lead-in cycles more).
+
+The whole-loop deck's solver settings (on a 2.2-cycle preset deck of the baseline, Newton
+iterations and edges against the deck as it is): reltol 1e-3 -13.5 % iterations but edges moved
+0.27 ps; bypass=1 0.48 ps; trtol=10 0.19 ps; vntol=1e-5 -3 % (inside the run-to-run spread);
+abstol 1e-10 no gain. None kept: `loop_deck`'s `.options` and `.tran` lines are unchanged. Its
+largest step, T_out / 200 = 7.8125 ps, is at the rule and sets the step almost everywhere (7.46
+ps a point on average).
+
+### The modes and power benches
+
+1. **The band search's runs at 50 steps a cycle** (a3daf16): each gives the free ring's period,
+   read only to choose the band nearest 640 MHz (a frequency figure); the secant's runs and every
+   case stay at 200. The same bands tried and chosen at the three corners (11 / 13 / 7).
+2. **The ring-only cases in three runs, not ten** (7a7cf42, 29c6c49): the aligns at 0-80 % one
+   after another, each from the previous one's first window, then the reference stuck high; the
+   flags steps alone (they leave the ring off the reference's grid, and in runts at ss_hot); the
+   tolerance sweep from the restart, then the align at 90 %, then stuck low. Each case is read
+   over its own stretch and the run's restart, which each former run began with. Each chained
+   align's own release read the same half-period as in its former run (47.862 / 47.860 / 47.867 /
+   47.865 / 47.864 %).
+3. **Holdover and bypass end 0.2 reference periods after their last window, the power run at T0 +
+   4.19 reference periods** (its averaging window ends by T0 + 4.125): the records up to the new
+   ends are the same, so are the figures.
+4. **The operating point's iteration limit at 1000** (77210d7): at ff_cold nearly every run's point
+   failed plain Newton and dynamic gmin stepping and ended in true gmin or source stepping
+   (3500-7100 iterations, 2.5-4.7 s); with 1000 tries dynamic gmin stepping finishes (2150
+   iterations, 3.3 s less on the worst deck). A limit on tries, not a tolerance; at tt a point
+   converges in 51 iterations and nothing changes.
+
+Figures: every figure the same to its last digit at the three corners but hp_stuck_high 47.693
+-> 47.697, hp_stuck_low 47.693 -> 47.698, hp_align_90 47.856 -> 47.858 % at tt (and the like at
+ss_hot and ff_cold, at most 0.007), and the ss_hot tolerances in ps by 0.01 (brackets 31 and 89
+ps). The half-periods' resolution, measured by hand at half the step (3.9 ps): 0.21 % of T for
+the lock window's narrowest (47.693 -> 47.901), 0.012 % for the restart's; the row
+(min_half_period 45.272, holdover) did not move. CPU, old and new code started together (load
+5-8): modes 507.7 -> 434.9 / 453.3 -> 404.6 / 530.2 -> 434.3 s at tt / ss_hot / ff_cold, power 84.3
+-> 75.1 / 82.4 -> 75.3 / 92.3 -> 86.1. Not cut: holdover and bypass (now 41 % of the bench): their
+lengths are their criteria (two locked windows, 5.25 periods with the ladder, the exit), and one
+run holding both would move the second's starting vctl by 1.5-5.8 mV against a figure read to
+0.001 mV. Not kept: flags and the sweep in one run (the late tolerance 0.0753 -> 0.0755 T), stuck
+low straight after the sweep (47.553 %), `.options bypass=1` (49 mV at edges).
+
+### The line, window, divider, null and flow benches
+
+1. **The line bench's four chains as sessions** (06765d1), a first run lasting the slower point's
+   first crossing and SKIP + NPER + 1 of its periods, a rerun its own first crossing and SKIP +
+   NPER + 1 periods of the failed run's crossings' mean (the ninth crossing falls inside the run
+   by construction; steps unchanged); and **a 25 ps probe before a first run that 25 ns bounds**
+   (1450cef): a point whose ninth crossing comes well before 25 ns runs at 8 ps to a period past
+   it, one well after goes straight to its rerun from the probe's crossings. Time points tt
+   101.5 k -> 92.7 k, ss_hot 127 k -> 97 k, ff_cold 69 k -> 75 k. fmin / fmax / overlap 221.6 /
+   1202.9 MHz / 56.0 %, 145.2 / 914.6 / 60.1, 351.5 / 1655.5 / 53.8 at tt / ss_hot / ff_cold, as
+   in the CI run of fc26bcd; the eight rerun points at tt moved -0.016 to +0.030 MHz (fmin
+   221.622 -> 221.640), band 6's low end 322.161 -> 322.144 (printed 322.2 -> 322.1, the band table
+   only). CPU at tt 218.2 -> 156.1 s, ss_hot 200.8 -> 173.7.
+2. **The null bench runs the fine cell where the coarse pair's line crosses zero first** (one or
+   two runs), the rest of the fine grid only when that cell does not straddle (9899508): 11 -> 8
+   runs at tt, 124.6 -> 84.9 s; null +0.331 / -7.545 / +8.239 ps, gain and both-on the same.
+3. **The window bench's ring points as sessions, 11.5 periods of the aimed frequency** (908f576,
+   19284f1; the ninth crossing came at 8.3-8.7): every figure and line the same; 102.4 -> 74.9 s.
+4. **The divider's deck at 50 steps a clock** (1f6136b; its checks are periods and a high time to
+   0.05 clock): states_failing 0, high times 4.02535 -> 4.02574..4.02604 clocks; 92.4 -> 74.1 s.
+5. **The flow computes the pin access once** (e705894: detailed routing takes global routing's,
+   `-no_pin_access` with the stock arguments): the same routed design, reports byte for byte but
+   the worst-path image; 390.1 -> 322.6 s. Not met yet: a diode inserted by the antenna repair
+   after detailed routing (none so far) would be routed with no access computed for its pins
+   (flow/config.mk says so).
+
+Not cut: the logic bench and its fault copy (13 cases wait LOCK_BOUND = 4000 reference cycles for
+a lock that never comes: a check's own bound); the null bench's coarse skews at +-40 and +-60 ps
+(the check that the charge rises through zero once stands on them). Not kept: the null bench's
+runs as sessions (each transient redoes the operating point: 83.4 against 84.9 s), the window runs
+at T_out / 200 (the path moved 0.22 ps against its 0.01), the divider's dividers in fewer decks
+(a deck's cost grows faster than its dividers), the flow on one thread (the same CPU).
+
+Found, not fixed: the line bench's readings depend on the time step at the rows' printed
+resolution (band 15 at 1.3 V: 1202.94 / 1201.00 / 1198.30 MHz at 8 / 12 / 16 ps; band 0 at 0.4 V
+221.750 at 8 ps, 221.621 at 22.5, its rerun's step), so the printed 0.1 MHz is finer than the
+reading; the margins are far larger.
+
+### Two findings of the cuts mended or tried elsewhere
+
+- **The noise estimate's kick runs at T / 200** (726696f): they stepped at T / 150 (KICK_STEPS),
+  under the notes' 200 steps a cycle for a jitter figure (found while reading the model bench).
+  Now at the rule, with a test that fails at 150. `signoff sim ... model --corner tt`, the old and
+  new code started together: jitter_rms_ps 0.9425 -> 0.9413 ps (limit 8): the ring's thermal
+  term 0.353 -> 0.348 ps, its flicker term 0.196 -> 0.199, L(1 MHz) -2.7 % and +2.9 %, the kick
+  run's fitted f0 643.139 -> 643.233 MHz; every other figure the same. The kick runs took 5 s more.
+- **The operating point's iteration limit elsewhere: not kept.** The other decks that run the
+  ring or the whole loop fail plain Newton at ff_cold too, but there dynamic gmin stepping already
+  finishes at the default 100 tries, so 1000 only adds 900 failing iterations: by hand at ff_cold
+  (`rusage all`), the line bench's session ring 388 -> 1288 operating-point iterations, the model
+  bench's ring table band 0 912 -> 1812, the window, injection, lock-window, settling and loop
+  decks 377-1098 -> 1277-1998, the divider's 573 -> 2373; the line bench at ff_cold with it,
+  beside the unchanged bench, 135.9 -> 146.4 CPU s, the same figures. So it stays in the modes
+  and power decks alone, where it saves the true-gmin fall-through.
+
+### The fresh-clone CI runs of 03ecc03 and bf4442f, and two cores
+
+Two fresh-clone `.ci/run`s with an empty HOME on 8 cores, both green, `signoff run` SIGNOFF PASS
+for both configurations, every planted fault caught (the layout's; the pump's, the loop
+capacitor's and the logic's):
+
+- commit 03ecc03 (every cut above but the noise estimate's step; three benches of `signoff sim`
+  at ff_cold, the loop, window and divider, beside it for its first 25 minutes): **34 min 05 s,
+  205 min 14 s of CPU**;
+- commit bf4442f (all of the above; nothing else running): **36 min 50 s, 234 min 05 s of CPU**.
+  doc/ci-time.md is this run's.
+
+The two runs gave the same figures but the jitter estimate's (0.9425 and 0.9413 ps: the kick
+runs' step) and the same work in each bench, yet every bench took 5-30 % more CPU in the second
+(supply 2170 -> 2643 s, modes 1300 -> 1657 over the three corners, the model bench's fault copy
+717 -> 941): on this machine the CPU time of the same work moves that much from run to run, as
+the runs of fc26bcd and bbd2ff2 showed (272 and 309 CPU-minutes). Bench CPU over the three
+corners, CPU-minutes, the CI run of fc26bcd -> 03ecc03 / bf4442f: loop 75.9 -> 56.9 / 64.5,
+model 46.6 -> 37.6 / 39.5 and its fault copy 16.5 -> 12.0 / 15.7, supply 43.6 -> 36.2 / 44.1,
+modes 26.8 -> 21.7 / 27.6, line 12.1 -> 8.1 / 8.0, flow 6.7 -> 5.6 / 5.4, the null bench 6.1 ->
+4.4 / 4.8, window 5.6 -> 4.6 / 4.7, power 4.9 -> 4.4 / 5.2, div8 4.2 -> 3.6 / 4.2; the pump's 31
+decks at tt about 16 -> about 5 (signoff runs them at once, outside the project's slots, so the
+time table gives their summed wall time: 5285 -> 1648 / 1594 s).
+
+Every row's figure against the CI run of fc26bcd: the same to the printed digit but pump_mismatch
+at ss_hot 0.89194 -> 0.89193 % (the sweep from point to point, 1e-5 %); spo 8.444 / 11.143 /
+16.287 -> 8.549 / 11.267 / 16.303 ps and the spur with it (-45.67 / -43.21 / -39.50 -> -45.54 /
+-43.11 / -39.50 dBc), within the lock preset's 1 ps start (the loop's tries land on another
+vctl); model_agreement 11.83 / 19.133 / 16.341 -> 11.811 / 19.417 / 16.429 %, within the step
+preset's 2 ps (it moves about 0.3 % with the landing); lock_tt and lock_corners 0.0227 / 0.0058 /
+0.0076 -> 0.0247 / 0.0057 / 0.0146 ps (the settling run on KLU: the solvers' rounding moves the
+decay's last ten cycles by about 0.01 ps; the settled error 15.63 ps at ff_cold either way);
+bandwidth 2.0608 -> 2.0609 MHz (the one-cycle window); supply_jitter 218.23 -> 218.27 ps
+(resolution about 1 ps); jitter 0.9425 -> 0.9413 ps (the kick runs at the rule's step, not a
+cut). The null bench's three nulls the same.
+
+**Not met: 200 CPU-minutes and 30 minutes.** The rows' part of a run is bound by its CPU over 8
+cores (about 190 CPU-minutes in the run of 03ecc03: 24 minutes), and the planted faults follow the
+rows (the model bench's copy at tt, 6-8 minutes of wall with its two ring-table chains), so the
+wall time follows the CPU time. What remains is mostly fixed by the rows' own criteria: the loop
+bench's two transistor runs (21-23 CPU-minutes over three corners, the specification's ten
+cycles each), its settling runs (13, their length the lock rows' own), the supply bench's two
+halves of 49 whole-loop cycles (the 80-cycle span the floor), the model bench's ring table of 16
+bands (21-24 with the fault copy) and the whole-loop runs' 21-24 s of device expansion each.
+Listed (`ci_time`).
+
+**Two cores.** Not run there (a run would take about 100-120 minutes, more than was left). The
+estimate: on 2 cores the slots are always full while the rows run (every bench starts at once and
+takes a slot a run), so the rows take their CPU time over two; no chain of runs is longer (the
+longest, the supply bench's: operating point, three tries and a ripple run, about 25 minutes on
+a free core); the faults' part likewise (the model bench's copy runs two ring chains side by
+side); the set-up (environment, tests, the model package, the layout) about a minute. So about
+half the whole CPU time plus a minute: 104 minutes for the run of 03ecc03, 118 for bf4442f's,
+at or past the 110 aimed at and under CI's 120 only at the lower figure. The bench time-outs
+(signoff/tervane.toml, signoff/pfdcp.toml) went from 100 to 110 minutes, above the rows' part on 2
+cores (about 95-110 minutes at those figures) and under CI's 120; the logic bench, which takes no
+slot, keeps its 30. Commits after bf4442f: 89d1123 (the runner's run() and halted run share one
+deck writer and one error check; the tests pass, no CI run of its own before the landing's) and
+documents.
