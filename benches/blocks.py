@@ -101,33 +101,33 @@ def run(deck, folder, name, klu=True):
     return spice.run(deck, folder, name, klu=klu)
 
 
-class DeckSession:
-    """Batch decks of one circuit, run one after another in one ngspice session
-    (spice.Session.run_deck: the decks may differ only in their sources' values), its deck the
+class DeckPipe:
+    """Batch decks of one circuit, run one after another in one ngspice pipe
+    (spice.Pipe.run_deck: the decks may differ only in their sources' values), its deck the
     first one's circuit, opened when the first deck comes and closed by `with`'s end: the
     circuit read and expanded once for them all. Runs one deck at a time, whatever the threads
     that call it."""
 
     def __init__(self, env, folder, name, klu=True):
         self.env, self.folder, self.name, self.klu = env, Path(folder), name, klu
-        self.session = None
+        self.pipe = None
         self.lock = threading.Lock()
 
     def run(self, deck):
         with self.lock:
-            if self.session is None:
+            if self.pipe is None:
                 circuit, _, _ = spice.split_deck(deck)
-                self.session = spice.Session("\n".join(circuit) + "\n", self.folder, self.name,
+                self.pipe = spice.Pipe("\n".join(circuit) + "\n", self.folder, self.name,
                                              klu=self.klu)
-                self.session.__enter__()
-            return self.session.run_deck(deck, {"vdd": self.env["SIGNOFF_VDD"]})
+                self.pipe.__enter__()
+            return self.pipe.run_deck(deck, {"vdd": self.env["SIGNOFF_VDD"]})
 
     def __enter__(self):
         return self
 
     def __exit__(self, kind, value, tb):
-        if self.session is not None:
-            self.session.__exit__(kind, value, tb)
+        if self.pipe is not None:
+            self.pipe.__exit__(kind, value, tb)
         return False
 
 
@@ -223,7 +223,7 @@ def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save
     300 ohm; clkout into a kit clkbuf_16 and 50 fF; div, q, early, late into small loads.
     VCTL_SRC: the source's value (a number or 'pwl(..)'); REF_SRC: the reference source's value
     in place of the default. SAVE: the vectors written to OUT. CONTROL False: no .control
-    section (a spice.Session's deck, whose analyses come as commands: ring_commands)."""
+    section (a spice.Pipe's deck, whose analyses come as commands: ring_commands)."""
     ports, insts, caps = mdll_parts(mdll_text)
     keep = [x for x in insts if x[1] not in CONTROL_CELLS]
     used = set(n for x in keep for n in x[2])
@@ -365,13 +365,13 @@ def band_estimate(guess, slower=None):
     return [min(a, a * a / float(b)) for a, b in zip(g, slower)]
 
 
-def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
+def band_periods(env, band, vgrid, folder, guess, est=None, pipe=None):
     """Free-running period at BAND for every vgrid point (s), stepped runs in FOLDER.
 
     GUESS: a period at each point no shorter than the real one (from a slower band): the time
     step is the shortest guess / RING_STEPS, and a segment lasts (SKIP + COUNT + 1.6) guessed
     periods, but the last, which lasts as long as segment_lengths gives for EST (the periods
-    estimated: GUESS when not given), when that is shorter. SESSION: a spice.Session on a ring deck
+    estimated: GUESS when not given), when that is shorter. PIPE: a spice.Pipe on a ring deck
     (ring_deck, control False) whose band bits and vctl source the runs set by `alter`; without
     one, each run is its own ngspice batch run. When a segment holds too few edges, the
     segments before it are kept and the rest runs again from it, lengthened from the edges it
@@ -401,16 +401,16 @@ def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
         sub = folder / ("run%d" % attempt)
         out = sub / "ring.txt"
         src = stepped_vctl(pts, starts)
-        if session is None:
+        if pipe is None:
             run(ring_deck(env, band, src, tstop, tmax), sub, "ring")
         else:
             sub.mkdir(parents=True, exist_ok=True)
             if out.exists():
                 out.unlink()
             cmds = (ring_alters(band, pts, starts, env["SIGNOFF_VDD"])
-                    + ring_commands(tstop, tmax, os.path.relpath(out, session.folder)))
+                    + ring_commands(tstop, tmax, os.path.relpath(out, pipe.folder)))
             (sub / "ring.cmd").write_text(cmds)
-            session.commands(cmds + "destroy all\n")
+            pipe.commands(cmds + "destroy all\n")
         t, (fbk,) = spice.read_wrdata(out, 1)
         c = measure.crossings(t, fbk, vdd / 2, "rise", at_least=0)
         try:
@@ -430,7 +430,7 @@ def band_periods(env, band, vgrid, folder, guess, est=None, session=None):
 
 
 def ring_alters(band, pts, starts, vdd):
-    """ngspice commands that set a ring session's deck to BAND (its band-bit sources, high at
+    """ngspice commands that set a ring pipe's deck to BAND (its band-bit sources, high at
     VDD, the supply as signoff gives it) and to the stepped vctl of stepped_vctl(PTS, STARTS)
     (its source Vctl, a pwl: the same numbers, nanoseconds written as e-9)."""
     if band not in BANDS:
@@ -452,7 +452,7 @@ def vctl_grid(v_tap0, v_tap63, points=VCTL_POINTS):
 
 def period_table(env, folder, vgrid, workers=WORKERS):
     """T[band][i] at every band and vgrid[i]: two chains of bands (0, 2, 4, .. and 1, 3, ..), on
-    WORKERS threads, one ngspice session a chain (spice.Session on the ring deck) and one
+    WORKERS threads, one ngspice pipe a chain (spice.Pipe on the ring deck) and one
     stepped run a band in it, each run's time step and segments sized from the chain's previous
     (slower) band, its last segment's end from the two before it (band_estimate)."""
     folder = Path(folder)
@@ -465,11 +465,11 @@ def period_table(env, folder, vgrid, workers=WORKERS):
         deck = ring_deck(env, bands[0], stepped_vctl(vgrid, [0.0] + [1e-9 * (k + 1) for k in
                                                                    range(len(vgrid) - 1)]),
                          1e-9, 1e-11, control=False)
-        with spice.Session(deck, folder / name, "ring") as session:
+        with spice.Pipe(deck, folder / name, "ring") as pipe:
             for b in bands:
                 est = band_estimate(guess, rows[-2] if len(rows) >= 2 else None)
                 table[b] = band_periods(env, b, vgrid, folder / ("band%02d" % b), guess, est,
-                                        session)
+                                        pipe)
                 rows.append(table[b])
                 guess = table[b]
 
@@ -704,22 +704,22 @@ run
            meas="\n".join(pfdcp.charge_meas(0, (t_a, t_b, t_c))))
 
 
-def pd_charge(env, vctl, x_ps, window, folder, session=None):
+def pd_charge(env, vctl, x_ps, window, folder, pipe=None):
     """The charge a reference period (C) that the PFD and pump put on the loop capacitor at phase
     error X_PS (ps), vctl starting at VCTL, the window at 640 MHz from WINDOW (the parameters'
     window section): the last period's of PD_CYCLES. MeasureError when the last two periods
-    differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled. SESSION: a
-    DeckSession to run the deck in (its copy and ngspice's output for it left in FOLDER), else
+    differ by more than pfdcp.SETTLE_FC, or a value is missing or garbled. PIPE: a
+    DeckPipe to run the deck in (its copy and ngspice's output for it left in FOLDER), else
     its own batch run."""
     from benches import pfdcp
     o, c = window_at(window, N * F_REF)
     deck = pd_pump_deck(env, vctl, x_ps, o, c)
-    if session is None:
+    if pipe is None:
         out = run(deck, folder, "pdpump")
     else:
         Path(folder).mkdir(parents=True, exist_ok=True)
         (Path(folder) / "pdpump.sp").write_text(deck)
-        out = session.run(deck)
+        out = pipe.run(deck)
         (Path(folder) / "pdpump.out").write_text(out)
     qa, qb = pfdcp.read_charges(out, 1)
     if not pfdcp.settled(qa, qb):
@@ -750,22 +750,22 @@ def charge_table(errors_s, charges_c):
         raise measure.MeasureError("PFD and pump: %s" % exc) from None
 
 
-PD_SESSIONS = 2            # ngspice sessions of the charge table (DeckSession), each a share of
+PD_PIPES = 2            # ngspice pipes of the charge table (DeckPipe), each a share of
                            # its errors one after another: the block read and expanded twice,
                            # not nine times (about 2 s of CPU each); the same charges to the
                            # last digit as batch runs (tt, -40 and +40 ps)
 
 
-def pd_table(env, vctl, window, folder, ex, errors_ps=PD_ERRORS_PS, sessions=PD_SESSIONS):
-    """Futures of the charge a period at every error of ERRORS_PS (in its order): SESSIONS jobs on the
-    pool EX, job k running the errors k, k + SESSIONS, .. in one DeckSession (folder sessionK);
+def pd_table(env, vctl, window, folder, ex, errors_ps=PD_ERRORS_PS, pipes=PD_PIPES):
+    """Futures of the charge a period at every error of ERRORS_PS (in its order): PIPES jobs on the
+    pool EX, job k running the errors k, k + PIPES, .. in one DeckPipe (folder pipeK);
     a failed run fails the futures of its job's errors still open."""
     folder = Path(folder)
     futs = {x: Future() for x in errors_ps}
 
     def job(k, xs):
         try:
-            with DeckSession(env, folder / ("session%d" % k), "pdpump") as ds:
+            with DeckPipe(env, folder / ("pipe%d" % k), "pdpump") as ds:
                 for x in xs:
                     futs[x].set_result(pd_charge(env, vctl, x, window,
                                                  folder / ("x%+d" % int(x)), ds))
@@ -774,8 +774,8 @@ def pd_table(env, vctl, window, folder, ex, errors_ps=PD_ERRORS_PS, sessions=PD_
                 if not futs[x].done():
                     futs[x].set_exception(exc)
 
-    for k in range(sessions):
-        ex.submit(job, k, list(errors_ps)[k::sessions])
+    for k in range(pipes):
+        ex.submit(job, k, list(errors_ps)[k::pipes])
     return [futs[x] for x in errors_ps]
 
 
@@ -1018,7 +1018,7 @@ def search(period_fn, v_taps, f_target, mid_tap=32, tol=0.006):
 
 # ---- window and injection path ----------------------------------------------------------------
 
-def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6, session=None):
+def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6, pipe=None):
     """The ring of tv_mdll with injection on at VCTL (where the free ring runs at N f_ref), a
     reference at F_REF (pad source, 100 ps edges, 300 ohm) whose first rising edge restarts ring
     and divider from the preset force flop; CYCLES reference cycles and TAIL output periods,
@@ -1026,7 +1026,7 @@ def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6, ses
     Returns (t, ref, fbk, lin, win, record): record, the run's vectors by name as the lock
     window's measurement reads them (benches/lockwin.py, REC_COLUMNS and t), so that the model
     bench takes the lock window's tolerances at F_REF from this same run (its record deck is
-    this deck at one cycle and lockwin.REC_TAIL periods). SESSION: a DeckSession to run it in
+    this deck at one cycle and lockwin.REC_TAIL periods). PIPE: a DeckPipe to run it in
     (the deck's copy left in FOLDER), else its own batch run."""
     from benches import lockwin
     t_ref = 1.0 / f_ref
@@ -1036,17 +1036,17 @@ def window_in_ring(env, band, vctl, folder, f_ref=F_REF, cycles=2, tail=0.6, ses
                                                  (t_ref / 2 - tr) * 1e12, t_ref * 1e9)
     tstop = math.ceil((T_RESTART + cycles * t_ref + tail * t_out) * 1e10) * 1e-10
     names = ["lin"] + list(lockwin.REC_COLUMNS)
-    out = "win.txt" if session is None else os.path.relpath(Path(folder) / "win.txt",
-                                                            session.folder)
+    out = "win.txt" if pipe is None else os.path.relpath(Path(folder) / "win.txt",
+                                                            pipe.folder)
     deck = ring_deck(env, band, "%.6f" % vctl, tstop, t_out / 250, ref_src=src, inject=True,
                      save=" ".join(lockwin.saved_vector(c) for c in names), out=out)
-    if session is None:
+    if pipe is None:
         run(deck, folder, "win")
     else:
         Path(folder).mkdir(parents=True, exist_ok=True)
         (Path(folder) / "win.txt").unlink(missing_ok=True)
         (Path(folder) / "win.sp").write_text(deck)
-        session.run(deck)
+        pipe.run(deck)
     t, vecs = spice.read_wrdata(Path(folder) / "win.txt", len(names))
     rec = dict(zip(names, vecs), t=t)
     return t, rec["ref"], rec["fbk"], rec["lin"], rec["win"], rec
@@ -1121,10 +1121,10 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycle
         points.append((f_ref, band, vctl_at(period_fn, band, 1.0 / (N * f_ref), vgrid[0], vgrid[-1])))
 
     records = {}
-    # more than one run: one ngspice session for them all, one run after another (the ring
+    # more than one run: one ngspice pipe for them all, one run after another (the ring
     # read and expanded once; the same edges as batch runs: design notes, "CI time: the model
     # bench")
-    ds = DeckSession(env, Path(folder) / "session", "win") if len(points) > 1 else None
+    ds = DeckPipe(env, Path(folder) / "pipe", "win") if len(points) > 1 else None
 
     def one(pt):
         f_ref, band, v = pt

@@ -32,7 +32,7 @@ STEPS = 50           # largest time step tc / STEPS (31.25 ps at 640 MHz): the d
                      # time in whole clocks). One deck (states 0 4 8 12, tt): 107 s at ngspice's
                      # default largest step (tstep, 2 ps) with the sparse solver, 86 s with KLU,
                      # 32 s with KLU and tc / 100; q3's high time read 4.02532 and 4.02536
-                     # clocks. At tc / 100 -> tc / 50 (by hand, the same deck, one machine):
+                     # clocks. At tc / 100 -> tc / 50 (the same deck run alone, one machine):
                      # 19.1 -> 15.0 s of CPU; the bench at tt 92 -> 74 s of CPU, the 16 high
                      # times 4.02535..4.02536 -> 4.02574..4.02604 clocks, the periods 8 and 16
                      # clocks within 0.00001 as before (the check's tolerance 0.05 clock)

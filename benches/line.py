@@ -11,7 +11,7 @@ fbk at vdd/2.
 
 Run by signoff once a corner (`python3 -m benches.line`, SIGNOFF_* set): 16 bands x vctl 0.4
 and 1.3 V, as four chains of points (even and odd bands at each vctl), each chain one ngspice
-session (the models loaded once), at most WORKERS at a time, one ngspice thread each, each
+pipe (the models loaded once), at most WORKERS at a time, one ngspice thread each, each
 point's vectors in its own folder under $SIGNOFF_DIR. Prints fmin_mhz, fmax_mhz, overlap_min_pct and the band table; exits
 non-zero when a simulation fails.
 
@@ -40,7 +40,7 @@ WORKERS = spice.WORKERS  # simulations at a time (benches/spice.py: TERVANE_WORK
 TMAX = 8e-12           # s, largest time step of a first run: >= 100 steps a period up to 1.25 GHz
 TSTOP_FIRST = 25e-9    # s, first try: 9 periods down to 360 MHz; slower points are rerun longer
 TRIES = 4              # runs at most for one point
-PROBE_TMAX = 25e-12    # s, the step of a probe (a first run that TSTOP_FIRST bounds, in a session,
+PROBE_TMAX = 25e-12    # s, the step of a probe (a first run that TSTOP_FIRST bounds, in a pipe,
                        # is told first: ring_run, probe_plan)
 PROBE_GUARD = 0.5e-9   # s, how near TSTOP_FIRST a probe's crossing SKIP + NPER may come and still
                        # decide (the probe's crossings stood within 0.03 ns of the 8 ps run's)
@@ -124,7 +124,7 @@ def ring_deck(env, band, vctl, tstop, tmax=TMAX):
 
 def ring_circuit(env, band, vctl):
     """The ring's circuit for one band and control voltage, with no analysis: the deck of a
-    session (ring_commands sets another point's band and vctl and runs it)."""
+    pipe (ring_commands sets another point's band and vctl and runs it)."""
     if band not in BANDS:
         raise ValueError("band %r outside 0..15" % (band,))
     bits = "".join("Vb%d bs%d vss {%s}\nRb%d bs%d b%d 300\n"
@@ -160,7 +160,7 @@ Cw8 taps4 vss 10f
 
 
 def ring_commands(env, band, vctl, tstop, tmax, out):
-    """The control lines that run one point in a session on ring_circuit's deck: the band's bit
+    """The control lines that run one point in a pipe on ring_circuit's deck: the band's bit
     sources and vctl set (alter; the same values the point's own deck would hold), the last
     run's vectors dropped, the transient, fbk and i(Vdd) written to the file OUT."""
     if band not in BANDS:
@@ -208,16 +208,16 @@ def probe_plan(c):
     return "full", None
 
 
-def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
+def ring_run(env, band, vctl, folder, slower=None, pipe=None, first=None):
     """Simulate the ring at one point: returns (period s, mean supply power W of line + mux,
     the first rising crossing s). SLOWER: (period, first crossing) of a slower point at the same
     vctl (a band below), which shortens the first run to what this point needs, at most
     TSTOP_FIRST: the slower point's first crossing and SKIP + NPER + 1 of its periods, whole ns
     (this point's period and first crossing are the slower's or less, so its crossing SKIP +
     NPER falls at least a period before the end; the time step stays TMAX, so the run's
-    crossings are those of the full first run). SESSION: a spice.Session on ring_circuit's deck
+    crossings are those of the full first run). PIPE: a spice.Pipe on ring_circuit's deck
     that runs the point (ring_commands), else a deck of its own in FOLDER; either writes
-    FOLDER/ring.txt, the same file. In a session, a first run that TSTOP_FIRST bounds is told
+    FOLDER/ring.txt, the same file. In a pipe, a first run that TSTOP_FIRST bounds is told
     first by a probe, the same run at PROBE_TMAX (probe_plan): a point that the first run would
     hold runs only to a probe period past its crossing SKIP + NPER; one that it would not goes
     straight to the rerun, from the probe's crossings (their mean within about 0.1 % of the 8 ps
@@ -234,11 +234,11 @@ def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
         if slower is not None:
             est, c0 = slower
             tstop = min(TSTOP_FIRST, math.ceil((c0 + (SKIP + NPER + 1) * est) * 1e9) * 1e-9)
-        if session is not None and tstop >= TSTOP_FIRST:
+        if pipe is not None and tstop >= TSTOP_FIRST:
             probe = folder / "probe.txt"
             if probe.exists():
                 probe.unlink()
-            session.commands(ring_commands(env, band, vctl, TSTOP_FIRST, PROBE_TMAX, probe))
+            pipe.commands(ring_commands(env, band, vctl, TSTOP_FIRST, PROBE_TMAX, probe))
             t, (v, _) = spice.read_wrdata(probe, 2)
             what, plan = probe_plan(crossings(t, v, vdd / 2))
             if what == "first":
@@ -249,10 +249,10 @@ def ring_run(env, band, vctl, folder, slower=None, session=None, first=None):
         out = folder / "ring.txt"
         if out.exists():
             out.unlink()
-        if session is None:
+        if pipe is None:
             spice.run(ring_deck(env, band, vctl, tstop, tmax), folder, "ring")
         else:
-            session.commands(ring_commands(env, band, vctl, tstop, tmax, out))
+            pipe.commands(ring_commands(env, band, vctl, tstop, tmax, out))
         t, (v, i) = spice.read_wrdata(out, 2)
         c = crossings(t, v, vdd / 2)
         if c.size >= SKIP + NPER + 1:
@@ -285,7 +285,7 @@ def band_table(env, root, workers=WORKERS):
     """Frequencies (Hz) of every band at VCTL_LO and VCTL_HI: list of (f_lo, f_hi) by code. Four
     chains of points (even and odd bands at each vctl), each band's first run as long as the
     band two below at its vctl says it needs (ring_run's SLOWER); the same chains whatever the
-    workers. Each chain is one ngspice session (spice.Session, in root/chain_bBB_vVVV): the
+    workers. Each chain is one ngspice pipe (spice.Pipe, in root/chain_bBB_vVVV): the
     kit's models load once a chain, not once a run; each point's vectors are in its own folder
     (root/bBB_vVVV/ring.txt)."""
     root = Path(root)
@@ -293,12 +293,12 @@ def band_table(env, root, workers=WORKERS):
 
     def chain(bands, v):
         slower = None
-        with spice.Session(ring_circuit(env, bands[0], v),
+        with spice.Pipe(ring_circuit(env, bands[0], v),
                            root / ("chain_b%02d_v%03d" % (bands[0], round(v * 100))),
-                           "ring") as session:
+                           "ring") as pipe:
             for b in bands:
                 period, _, c0 = ring_run(env, b, v, root / ("b%02d_v%03d" % (b, round(v * 100))),
-                                         slower, session)
+                                         slower, pipe)
                 f[(b, v)] = 1.0 / period
                 slower = (period, c0)
 

@@ -457,9 +457,9 @@ def measure_tolerance(env, band, vctl, f_ref, folder, record=None):
     runs = [0]
     agree = [0.0]
     mids = [0]
-    # the runs after the first (two copies each, the first three) in one ngspice session: the
+    # the runs after the first (two copies each, the first three) in one ngspice pipe: the
     # cell read and expanded once (about 0.9 s of CPU a run)
-    later = blocks.DeckSession(env, folder / "session", "rep", klu=False)
+    later = blocks.DeckPipe(env, folder / "pipe", "rep", klu=False)
 
     def read(targets):
         """The replay at TARGETS (offsets, s): (early, late) flags, one a target."""

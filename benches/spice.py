@@ -105,14 +105,14 @@ def run(deck, folder, name, timeout_s=None, klu=True):
     return text
 
 
-class Session:
+class Pipe:
     """One ngspice process (ngspice -p, its commands from this process) for a chain of
     analyses of one circuit that differ by `alter` of its sources: the deck is read and its
     cells expanded once (about 6-8 s of CPU for the ring of tv_mdll, a fifth of one of its
     runs; about 2 s of a line bench ring run's 5-6 at tt), where a batch run a point pays it
-    again. On the ring decks a band's analysis after another band's in one session wrote the
+    again. On the ring decks a band's analysis after another band's in one pipe wrote the
     same edges as its own batch run, to the last digit (tt, bands 5 and 7), and a transient in a
-    session the same file as the same run in a batch deck of its own (tests/test_spice.py;
+    pipe the same file as the same run in a batch deck of its own (tests/test_spice.py;
     design notes, "CI time on two cores").
 
     A context manager: entering it takes a worker and a slot as run() does and starts ngspice
@@ -168,7 +168,7 @@ class Session:
         while True:
             line = self.proc.stdout.readline()
             if not line:
-                raise SimError("ngspice ended in a session's commands; see %s" % self.log_path)
+                raise SimError("ngspice ended in a pipe's commands; see %s" % self.log_path)
             self.log.write(line)
             if line.strip() == mark:
                 break
@@ -183,20 +183,20 @@ class Session:
         return chunk
 
     def run_deck(self, deck, params):
-        """Run a batch deck's analysis in this session: DECK (a deck run() could run, with a
-        .control section and at most one .tran card) may differ from the session's own only in
+        """Run a batch deck's analysis in this pipe: DECK (a deck run() could run, with a
+        .control section and at most one .tran card) may differ from the pipe's own only in
         comment lines and in the values of independent voltage sources, each that differs from
-        the circuit as the session's last deck left it set by `alter` (a DC value, or a pulse or
-        pwl function of the session deck's kind); then its .tran card as a command and its
+        the circuit as the pipe's last deck left it set by `alter` (a DC value, or a pulse or
+        pwl function of the pipe deck's kind); then its .tran card as a command and its
         .control lines but `run`; then `destroy all`. Values
         in braces are PARAMS' (names to numbers as text). Returns ngspice's output for them.
         SimError on any other difference."""
-        # against the circuit as the session's last analysis left it, not its first deck: a
+        # against the circuit as the pipe's last analysis left it, not its first deck: a
         # source set by an earlier deck must be set back
         mine = self.state if self.state is not None else split_deck(self.deck)[0]
         theirs, tran, control = split_deck(with_solver(deck) if self.klu else deck)
         if len(mine) != len(theirs):
-            raise SimError("a deck of %d lines for a session's of %d" % (len(theirs), len(mine)))
+            raise SimError("a deck of %d lines for a pipe's of %d" % (len(theirs), len(mine)))
         cmds = []
         for a, b in zip(mine, theirs):
             if a == b or (a.startswith("*") and b.startswith("*")):
@@ -228,7 +228,7 @@ class Session:
     def __exit__(self, kind, value, tb):
         self._close()
         if kind is None and self.proc.returncode != 0:
-            raise SimError("ngspice exited %d at a session's end; see %s"
+            raise SimError("ngspice exited %d at a pipe's end; see %s"
                            % (self.proc.returncode, self.log_path))
         return False
 
@@ -274,7 +274,7 @@ def alter_line(old, new, params):
     written as its power of ten. SimError on anything else."""
     a, b = _SOURCE.match(old.strip()), _SOURCE.match(new.strip())
     if not a or not b or a.groups()[:3] != b.groups()[:3]:
-        raise SimError("a session can't turn '%s' into '%s'" % (old.strip(), new.strip()))
+        raise SimError("a pipe can't turn '%s' into '%s'" % (old.strip(), new.strip()))
 
     def number(x):
         if x.startswith("{") and x.endswith("}"):
@@ -292,7 +292,7 @@ def alter_line(old, new, params):
     fa = va.split("(")[0].lower() if "(" in va else ""
     fb = vb.split("(")[0].lower() if "(" in vb else ""
     if fa != fb:
-        raise SimError("a session can't turn a %s source into a %s one: '%s'"
+        raise SimError("a pipe can't turn a %s source into a %s one: '%s'"
                        % (fa or "DC", fb or "DC", new.strip()))
     if not fb:
         return "alter %s dc=%s" % (b.group(1), number(vb))

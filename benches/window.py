@@ -12,7 +12,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST. For each reference of REFS (50, 80, 100 MH
     this corner; the band from bands 0 and 15 at VC_MID (period about linear in the code), then
     vctl by secant steps until the free ring runs at 8 f_ref within TUNE_TOL, moving to the
     next band when the control range ends (each point a transient, interpolated crossings; the
-    points of one reference one ngspice session, spice.Session, and bands 0 and 15 another);
+    points of one reference one ngspice pipe, spice.Pipe, and bands 0 and 15 another);
  2. the window run: the ring closed through the mux, tv_div8 on its taps, injection enabled
     (inj_en high), the force flop preset (.ic) so the line is held on the low reference, and the
     reference's first rising edge (a source through 300 ohm with 100 ps edges) restarts ring and
@@ -147,21 +147,21 @@ def largest_abs(x):
 
 # ---- simulation ---------------------------------------------------------------------------------
 
-def ring_freq(env, band, vctl, f_est, folder, session=None):
+def ring_freq(env, band, vctl, f_est, folder, pipe=None):
     """Free ring frequency (Hz) at one point: the line bench's ring deck, run only as long as
     line.SKIP + line.NPER periods of F_EST need, with a margin (RUN_PERIODS); when that falls
     short, once more as long as its crossings say (line.rerun_length; line.ring_run, which
-    starts at 25 ns, if it had fewer than three). SESSION: a spice.Session on
+    starts at 25 ns, if it had fewer than three). PIPE: a spice.Pipe on
     line.ring_circuit's deck that runs the points (line.ring_commands), else a deck of its own
     in FOLDER."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
     tstop = math.ceil(RUN_PERIODS / f_est * 1e9) * 1e-9
-    if session is None:
+    if pipe is None:
         spice.run(line.ring_deck(env, band, vctl, tstop), folder, "ring")
     else:
-        session.commands(line.ring_commands(env, band, vctl, tstop, line.TMAX,
+        pipe.commands(line.ring_commands(env, band, vctl, tstop, line.TMAX,
                                            folder / "ring.txt"))
     t, (v, _) = spice.read_wrdata(folder / "ring.txt", 2)
     try:
@@ -169,7 +169,7 @@ def ring_freq(env, band, vctl, f_est, folder, session=None):
     except ValueError:
         c = line.crossings(t, v, vdd / 2)
         first = line.rerun_length(c) if c.size >= 3 else None
-        return 1.0 / line.ring_run(env, band, vctl, folder / "long", session=session,
+        return 1.0 / line.ring_run(env, band, vctl, folder / "long", pipe=pipe,
                                    first=first)[0]
 
 
@@ -184,21 +184,21 @@ def tune_ring(env, f_target, ends, folder):
     """(band, vctl, f): a band and control voltage at which the free ring (line bench deck) runs
     at F_TARGET within TUNE_TOL, from ENDS = (f of band 0, f of band 15) at VC_MID. vctl by
     secant steps on ln f (first slope 0.5 / V); a band whose vctl would leave VC_LO..VC_HI hands
-    over to its neighbour. SimError when none converges. The points are one ngspice session
-    (FOLDER/session), each point's vectors in FOLDER/rNN."""
+    over to its neighbour. SimError when none converges. The points are one ngspice pipe
+    (FOLDER/pipe), each point's vectors in FOLDER/rNN."""
     folder = Path(folder)
     band = band_guess(ends[0], ends[1], f_target)
-    with spice.Session(line.ring_circuit(env, band, VC_MID), folder / "session", "ring") as s:
+    with spice.Pipe(line.ring_circuit(env, band, VC_MID), folder / "pipe", "ring") as s:
         return _tune(env, f_target, band, folder, s)
 
 
-def _tune(env, f_target, band, folder, session):
-    """tune_ring's search from BAND, its points run in SESSION."""
+def _tune(env, f_target, band, folder, pipe):
+    """tune_ring's search from BAND, its points run in PIPE."""
     runs = [0]
 
     def freq(b, v, f_est):
         runs[0] += 1
-        return ring_freq(env, b, v, f_est, folder / ("r%02d" % runs[0]), session)
+        return ring_freq(env, b, v, f_est, folder / ("r%02d" % runs[0]), pipe)
 
     tried = set()
     while 0 <= band <= 15 and band not in tried:
@@ -311,8 +311,8 @@ def main():
     try:
         env = spice.signoff_env()
         root = Path(env["SIGNOFF_DIR"]) / "window"
-        # bands 0 and 15 at VC_MID: one session, one point after the other
-        with spice.Session(line.ring_circuit(env, 0, VC_MID), root / "ends", "ring") as s:
+        # bands 0 and 15 at VC_MID: one pipe, one point after the other
+        with spice.Pipe(line.ring_circuit(env, 0, VC_MID), root / "ends", "ring") as s:
             ends = [ring_freq(env, b, VC_MID, 600e6, root / ("end%02d" % b), s) for b in (0, 15)]
         with ThreadPoolExecutor(max_workers=WORKERS) as ex:
             res = list(ex.map(lambda f: point(env, f, ends, root), REFS))

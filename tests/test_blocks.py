@@ -582,8 +582,8 @@ def _fake_blocks(monkeypatch, calls):
     def period(band, v):
         return 1.5625e-9 * (1 + 0.04 * (11 - band)) * (1 - 0.3 * (v - 0.85))
 
-    def pd_charge(env, vctl, x_ps, window, folder, session=None):
-        assert isinstance(session, bl.DeckSession)          # the table's runs in sessions
+    def pd_charge(env, vctl, x_ps, window, folder, pipe=None):
+        assert isinstance(pipe, bl.DeckPipe)          # the table's runs in pipes
         calls.append((x_ps, bl.window_at(window, 640e6)))
         if x_ps >= -20.0:
             return 100e-6 * (x_ps - 3.0) * PS

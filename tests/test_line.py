@@ -186,7 +186,7 @@ def test_ring_commands_set_the_points_band_and_vctl():
     assert cmd[:4] == ["alter vb0 1.71", "alter vb1 0.0", "alter vb2 1.71", "alter vb3 0.0"]
     assert "alter vctl 0.400000" in cmd and "tran 8e-12 2.5e-08 0 8e-12" in cmd
     assert cmd[-1] == "wrdata /x/ring.txt v(fbk) i(Vdd)"
-    # the deck of a point is the circuit with its analysis, the circuit the session's deck
+    # the deck of a point is the circuit with its analysis, the circuit the pipe's deck
     deck = lb.ring_deck(env, 5, 0.4, 25e-9)
     assert deck.startswith(lb.ring_circuit(env, 5, 0.4)[:-len(".end\n")])
     assert ".control" not in lb.ring_circuit(env, 5, 0.4)

@@ -166,7 +166,7 @@ def test_priority_by_bench(monkeypatch):
     assert spice.bench_name() == ""
 
 
-# ---- sessions (run ngspice: a missing ngspice fails the test) ---------------------------------
+# ---- pipes (run ngspice: a missing ngspice fails the test) ---------------------------------
 
 RC_PULSE = ("* an RC driven by a pulse, no analysis\nV1 a 0 pulse(0 1 1n 0.1n 0.1n 2n 5n)\n"
       "R1 a b 1k\nC1 b 0 1p\nVc c 0 0.5\nR2 c 0 1k\n.end\n")
@@ -180,10 +180,10 @@ def _batch(tmp_path, name, value):
     return (tmp_path / name / "out.txt").read_bytes()
 
 
-def test_a_session_runs_a_chain_and_gives_the_batch_runs_bytes(tmp_path, monkeypatch):
+def test_a_pipe_runs_a_chain_and_gives_the_batch_runs_bytes(tmp_path, monkeypatch):
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
-    folder = tmp_path / "session"
-    with spice.Session(RC_PULSE, folder, "rc") as s:
+    folder = tmp_path / "pipe"
+    with spice.Pipe(RC_PULSE, folder, "rc") as s:
         for k, value in enumerate((0.5, 0.8)):
             out = s.commands("alter vc %g\ndestroy all\ntran 10p 12n 0 10p\nwrdata %s v(b) v(c)"
                             % (value, folder / ("p%d.txt" % k)))
@@ -194,27 +194,27 @@ def test_a_session_runs_a_chain_and_gives_the_batch_runs_bytes(tmp_path, monkeyp
     words = (folder / "rc.log.time").read_text().split()
     assert words[0] == "wall_s" and words[2] == "cpu_s" and len(words) == 4
     assert float(words[3]) > 0
-    assert ".options klu" not in spice.Session(RC_PULSE, folder, "x", klu=False).deck
+    assert ".options klu" not in spice.Pipe(RC_PULSE, folder, "x", klu=False).deck
 
 
-def test_a_session_fails_on_an_error_line_a_bad_deck_or_ngspice_ending(tmp_path, monkeypatch):
+def test_a_pipe_fails_on_an_error_line_a_bad_deck_or_ngspice_ending(tmp_path, monkeypatch):
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
     with pytest.raises(spice.SimError, match="no such command"):
-        with spice.Session(RC_PULSE, tmp_path / "a", "rc") as s:
+        with spice.Pipe(RC_PULSE, tmp_path / "a", "rc") as s:
             s.commands("nosuchcommand 1 2")
     with pytest.raises(spice.SimError, match="unknown subckt"):
-        with spice.Session(RC_PULSE.replace("R2 c 0 1k", "X2 c 0 nosuch"), tmp_path / "b", "rc"):
+        with spice.Pipe(RC_PULSE.replace("R2 c 0 1k", "X2 c 0 nosuch"), tmp_path / "b", "rc"):
             pass
     with pytest.raises(spice.SimError, match="ended"):
-        with spice.Session(RC_PULSE, tmp_path / "c", "rc") as s:
+        with spice.Pipe(RC_PULSE, tmp_path / "c", "rc") as s:
             s.commands("quit")
-    # every session left its time, failed or not
+    # every pipe left its time, failed or not
     for name in "abc":
         assert (tmp_path / name / "rc.log.time").is_file()
 
-# ---- a session: one ngspice process, analyses by command (runs ngspice) ------------------------
+# ---- a pipe: one ngspice process, analyses by command (runs ngspice) ------------------------
 
-RC = """* a session's deck: a pwl source into an RC of 1 ns
+RC = """* a pipe's deck: a pwl source into an RC of 1 ns
 V1 a 0 pwl(0 0 1n 0 1.1n 1)
 R1 a b 1k
 C1 b 0 1p
@@ -222,12 +222,12 @@ C1 b 0 1p
 """
 
 
-def test_a_session_runs_altered_analyses_in_one_process(tmp_path, monkeypatch):
+def test_a_pipe_runs_altered_analyses_in_one_process(tmp_path, monkeypatch):
     """Two transients in one ngspice: the second after `alter` of the pwl to a step of 2 V reads
     twice the first's settled value (a lost alter or a swapped file fails); one line of time for
-    the session; KLU's lines in its deck."""
+    the pipe; KLU's lines in its deck."""
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
-    with spice.Session(RC, tmp_path, "rc") as s:
+    with spice.Pipe(RC, tmp_path, "rc") as s:
         s.commands("tran 10p 12n 0 10p\nwrdata one.txt v(b)\ndestroy all")
         s.commands("alter @v1[pwl] = [ 0 0 1e-9 0 1.1e-9 2 ]\ntran 10p 12n 0 10p\n"
                    "wrdata two.txt v(b)")
@@ -239,20 +239,20 @@ def test_a_session_runs_altered_analyses_in_one_process(tmp_path, monkeypatch):
     assert ".options klu" in (tmp_path / "rc.sp").read_text()
 
 
-def test_a_session_command_that_fails_raises(tmp_path, monkeypatch):
-    """An error ngspice reports (a source that does not exist) raises SimError; the session
+def test_a_pipe_command_that_fails_raises(tmp_path, monkeypatch):
+    """An error ngspice reports (a source that does not exist) raises SimError; the pipe
     still ends and writes its time."""
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
     with pytest.raises(spice.SimError):
-        with spice.Session(RC, tmp_path, "rc") as s:
+        with spice.Pipe(RC, tmp_path, "rc") as s:
             s.commands("alter @v9[pwl] = [ 0 0 1e-9 1 ]\ntran 10p 2n 0 10p")
     assert (tmp_path / "rc.log.time").is_file()
 
 
-def test_a_session_on_a_deck_that_does_not_load_raises(tmp_path, monkeypatch):
+def test_a_pipe_on_a_deck_that_does_not_load_raises(tmp_path, monkeypatch):
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
     with pytest.raises(spice.SimError):
-        with spice.Session(RC.replace("R1 a b 1k", ".include /no/such/file.spice\nR1 a b 1k"),
+        with spice.Pipe(RC.replace("R1 a b 1k", ".include /no/such/file.spice\nR1 a b 1k"),
                            tmp_path, "rc"):
             pass
 
@@ -290,15 +290,15 @@ def _rc_batch(amp):
             % (amp, amp))
 
 
-def test_a_session_runs_batch_decks_that_differ_in_a_source(tmp_path, monkeypatch):
-    """Two batch decks, steps of 1 and 2 V into the RC, in one session: each ends at its own
+def test_a_pipe_runs_batch_decks_that_differ_in_a_source(tmp_path, monkeypatch):
+    """Two batch decks, steps of 1 and 2 V into the RC, in one pipe: each ends at its own
     step (a lost alter or swapped order fails); a deck that differs in a resistor fails."""
     monkeypatch.delenv("TERVANE_SLOTS_DIR", raising=False)
     circuit, _, _ = spice.split_deck(_rc_batch(1.0))
-    with spice.Session("\n".join(circuit) + "\n", tmp_path, "rc") as s:
+    with spice.Pipe("\n".join(circuit) + "\n", tmp_path, "rc") as s:
         one = spice.measured(s.run_deck(_rc_batch(1.0), {}), "vend")
         two = spice.measured(s.run_deck(_rc_batch(2.0), {}), "vend")
-        # the session's own deck again: its source set back from the 2 V that the last left
+        # the pipe's own deck again: its source set back from the 2 V that the last left
         back = spice.measured(s.run_deck(_rc_batch(1.0), {}), "vend")
         with pytest.raises(spice.SimError):
             s.run_deck(_rc_batch(1.0).replace("R1 a b 1k", "R1 a b 2k"), {})

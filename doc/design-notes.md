@@ -1844,20 +1844,20 @@ Every ngspice run first reads its deck and expands the kit's device wrappers for
 transistors), and 21-24 s of a whole-loop run (tv_mdll with the drawn PFD and pump). The kit's
 standard-cell library in the decks (only clkbuf_16 is used) costs about 1 s of that: cut down to
 the one cell, four runs each of the ring, loop and modes decks showed no saving beyond the load's
-noise; not changed. `spice.Session` (commits 06765d1, d14494c, 8dde58f, 0a2c9ca) keeps one
+noise; not changed. `spice.Pipe` (commits 06765d1, d14494c, 8dde58f, 0a2c9ca) keeps one
 `ngspice -p` process for a chain of analyses of one circuit: the bench sends `alter`, `tran` and
 `wrdata` and reads the answer up to an echoed mark; it holds one worker and one machine slot for
 its life, and its wall and CPU time are one line of NAME.log.time (one run in the time table).
-`Session.run_deck` runs a batch deck that differs from the session's circuit only in the values
+`Pipe.run_deck` runs a batch deck that differs from the pipe's circuit only in the values
 of voltage sources (DC, pulse or pwl), each that differs from the circuit as the last deck left
-it set by `alter`. A transient in a session gives the same file as the same deck run alone (the
+it set by `alter`. A transient in a pipe gives the same file as the same deck run alone (the
 same bytes on the ring deck at 1.3 V; tests/test_spice.py on an RC). Met on the way: (1) a
-session's deck holds no `.tran`, so the runner's KLU lines were missing from the first try (the
-line bench's frequencies within 0.003 MHz, not the same digits): a session's deck now gets them
-unless its caller keeps the default solver; (2) a session first compared each deck with its first
+pipe's deck holds no `.tran`, so the runner's KLU lines were missing from the first try (the
+line bench's frequencies within 0.003 MHz, not the same digits): a pipe's deck now gets them
+unless its caller keeps the default solver; (2) a pipe first compared each deck with its first
 one, so a band bit that the 640 MHz window run had set stayed set in the 800 MHz run (6 fbk edges
 where 8 were needed: the model bench stopped, as it should); it now compares with the circuit as
-the last deck left it (0a2c9ca, with a test). (3) Two session classes were written for the line
+the last deck left it (0a2c9ca, with a test). (3) Two pipe classes were written for the line
 and the model benches; one was kept (the model bench's, with run_deck), which the line and
 window benches call; run() and the halted run below share one deck writer and one error check
 (89d1123).
@@ -1875,7 +1875,7 @@ Cause of the ~700 Newton iterations a DC point (design notes, "CI time after the
 point before (a diode deck: 6 iterations a point with hsa, 2.9 without; in the pump deck every
 point, even one where nothing changes, went through dynamic gmin stepping). This circuit's cold
 point needs gmin stepping: plain Newton does not converge (3000 iterations) because of the
-replica loop (op-amp, trim gate a, replica node vx): in copies cut down by hand, an ideal
+replica loop (op-amp, trim gate a, replica node vx): in cut-down copies of the deck, an ideal
 transconductor of 1e-3 S in its place failed as the pump does, 1e-5 S or the loop open converged
 in 23-28 iterations. A high-gain loop's cold start, not a circuit fault; so itl2, gminsteps,
 srcsteps, rshunt, abstol and vntol never helped. A circuit that holds an event-driven (XSPICE)
@@ -1952,12 +1952,12 @@ offline); the behavioural ring's pwl over +-0.05 V (no CPU difference).
 
 ### The model bench
 
-1. **The ring table in two sessions a corner** (one a chain of bands, 0, 2, .. and 1, 3, ..; the
+1. **The ring table in two pipes a corner** (one a chain of bands, 0, 2, .. and 1, 3, ..; the
    band bits and the stepped vctl set by `alter`; 0acb9bd, 2e2b943), and its last segment ending
    when its periods are in (no step follows it): the same table, every period equal to e5ce577's
    to 0.00001 ps (bands 0, 5, 11 and 15 compared), 2.4 % fewer points.
-2. **The charge table in two sessions, the window's three runs in one, the lock window's replays
-   after the first in one session a frequency** (the replays on the default solver, as their
+2. **The charge table in two pipes, the window's three runs in one, the lock window's replays
+   after the first in one pipe a frequency** (the replays on the default solver, as their
    batch runs): the same charges to 7 digits, the same replay waveforms.
 3. **The window runs one reference cycle and 1.5 periods** (lockwin.REC_TAIL, the lock window's
    record length), not two cycles and 0.6: one window a frequency (91f9641). The two windows of a
@@ -1977,7 +1977,7 @@ segment sizing below still in, 924.7 -> 673.7 s at tt and 802.6 -> 571.0 s at ss
 Tried and not kept: **the segments of a chain's later bands sized from an estimate** (8fdb1cb,
 reverted in a330dad): 12 % fewer ring points, but the bandwidth at tt moved 2.0608 -> 2.0162 MHz,
 beta_640 0.1619 -> 0.1584. Cause: a reading depends on where the vctl step falls in the ring's
-cycle, by up to 0.23 % (band 11 at tt, seven runs by hand with the steps moved by -0.6 to +1.0 ns:
+cycle, by up to 0.23 % (band 11 at tt, seven runs of its deck with the steps moved by -0.6 to +1.0 ns:
 bandwidth 2.0163-2.0747 MHz from that alone; the second and third periods after a step still
 settle: band 7, +1.37 %, then +0.12 %, -0.12 %). 2.0162 lies at that spread's edge; the one-period
 trial of "CI time after the redraw" (2.014) just past it. So RING_COUNT's and RING_SKIP's comments
@@ -2046,7 +2046,7 @@ ps a point on average).
 Figures: every figure the same to its last digit at the three corners but hp_stuck_high 47.693
 -> 47.697, hp_stuck_low 47.693 -> 47.698, hp_align_90 47.856 -> 47.858 % at tt (and the like at
 ss_hot and ff_cold, at most 0.007), and the ss_hot tolerances in ps by 0.01 (brackets 31 and 89
-ps). The half-periods' resolution, measured by hand at half the step (3.9 ps): 0.21 % of T for
+ps). The half-periods' resolution, measured on copies of the decks at half the step (3.9 ps): 0.21 % of T for
 the lock window's narrowest (47.693 -> 47.901), 0.012 % for the restart's; the row
 (min_half_period 45.272, holdover) did not move. CPU, old and new code started together (load
 5-8): modes 507.7 -> 434.9 / 453.3 -> 404.6 / 530.2 -> 434.3 s at tt / ss_hot / ff_cold, power 84.3
@@ -2058,7 +2058,7 @@ low straight after the sweep (47.553 %), `.options bypass=1` (49 mV at edges).
 
 ### The line, window, divider, null and flow benches
 
-1. **The line bench's four chains as sessions** (06765d1), a first run lasting the slower point's
+1. **The line bench's four chains as pipes** (06765d1), a first run lasting the slower point's
    first crossing and SKIP + NPER + 1 of its periods, a rerun its own first crossing and SKIP +
    NPER + 1 periods of the failed run's crossings' mean (the ninth crossing falls inside the run
    by construction; steps unchanged); and **a 25 ps probe before a first run that 25 ns bounds**
@@ -2072,7 +2072,7 @@ low straight after the sweep (47.553 %), `.options bypass=1` (49 mV at edges).
 2. **The null bench runs the fine cell where the coarse pair's line crosses zero first** (one or
    two runs), the rest of the fine grid only when that cell does not straddle (9899508): 11 -> 8
    runs at tt, 124.6 -> 84.9 s; null +0.331 / -7.545 / +8.239 ps, gain and both-on the same.
-3. **The window bench's ring points as sessions, 11.5 periods of the aimed frequency** (908f576,
+3. **The window bench's ring points as pipes, 11.5 periods of the aimed frequency** (908f576,
    19284f1; the ninth crossing came at 8.3-8.7): every figure and line the same; 102.4 -> 74.9 s.
 4. **The divider's deck at 50 steps a clock** (1f6136b; its checks are periods and a high time to
    0.05 clock): states_failing 0, high times 4.02535 -> 4.02574..4.02604 clocks; 92.4 -> 74.1 s.
@@ -2085,7 +2085,7 @@ low straight after the sweep (47.553 %), `.options bypass=1` (49 mV at edges).
 Not cut: the logic bench and its fault copy (13 cases wait LOCK_BOUND = 4000 reference cycles for
 a lock that never comes: a check's own bound); the null bench's coarse skews at +-40 and +-60 ps
 (the check that the charge rises through zero once stands on them). Not kept: the null bench's
-runs as sessions (each transient redoes the operating point: 83.4 against 84.9 s), the window runs
+runs as pipes (each transient redoes the operating point: 83.4 against 84.9 s), the window runs
 at T_out / 200 (the path moved 0.22 ps against its 0.01), the divider's dividers in fewer decks
 (a deck's cost grows faster than its dividers), the flow on one thread (the same CPU).
 
@@ -2104,8 +2104,8 @@ reading; the margins are far larger.
   run's fitted f0 643.139 -> 643.233 MHz; every other figure the same. The kick runs took 5 s more.
 - **The operating point's iteration limit elsewhere: not kept.** The other decks that run the
   ring or the whole loop fail plain Newton at ff_cold too, but there dynamic gmin stepping already
-  finishes at the default 100 tries, so 1000 only adds 900 failing iterations: by hand at ff_cold
-  (`rusage all`), the line bench's session ring 388 -> 1288 operating-point iterations, the model
+  finishes at the default 100 tries, so 1000 only adds 900 failing iterations: on copies of the decks at ff_cold
+  (`rusage all`), the line bench's pipe ring 388 -> 1288 operating-point iterations, the model
   bench's ring table band 0 912 -> 1812, the window, injection, lock-window, settling and loop
   decks 377-1098 -> 1277-1998, the divider's 573 -> 2373; the line bench at ff_cold with it,
   beside the unchanged bench, 135.9 -> 146.4 CPU s, the same figures. So it stays in the modes
