@@ -28,7 +28,9 @@ running; 36 min 50 s, 234 min 05 s of CPU; both configurations SIGNOFF PASS, eve
 caught). A fresh-clone run of 03ecc03 (the same benches but the noise estimate's step; three
 benches of `signoff sim` beside it for its first 25 minutes) gave the same figures but the
 jitter estimate's in 34 min 05 s and 205 min 14 s of CPU: this machine's CPU time for the same
-work moves by 10-30 % from run to run (design notes, "CI time on two cores").
+work moves by 10-30 % from run to run (design notes, "CI time on two cores"). The final code,
+commit 4ef3892, gave the same figures in a fresh-clone run with `make loop` beside it for 20
+minutes: 41 min 39 s, 257 min 59 s of CPU.
 
 <!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit bf4442f; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |

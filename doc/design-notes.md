@@ -2121,7 +2121,11 @@ capacitor's and the logic's):
   at ff_cold, the loop, window and divider, beside it for its first 25 minutes): **34 min 05 s,
   205 min 14 s of CPU**;
 - commit bf4442f (all of the above; nothing else running): **36 min 50 s, 234 min 05 s of CPU**.
-  doc/ci-time.md is this run's.
+  doc/ci-time.md is this run's;
+- commit 4ef3892 (the final code: bf4442f with the runner's shared deck writer and the Pipe
+  names; `make loop` from another fresh clone with an empty HOME beside it for its first 20
+  minutes, which ran through in 19 min 31 s with every loop row met at tt): **41 min 39 s, 257
+  min 59 s of CPU**, every figure of both configurations the same as bf4442f's (values.csv).
 
 The two runs gave the same figures but the jitter estimate's (0.9425 and 0.9413 ps: the kick
 runs' step) and the same work in each bench, yet every bench took 5-30 % more CPU in the second
