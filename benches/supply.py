@@ -36,8 +36,8 @@ only; the bench runs at any corner. Steps:
     off (a sine fitted to the settled span of the run with LEAD_CYC = 8, commit dacc1c7), and 8
     cycles leave what 20 left: seam_vctl_mv 0.446 against 0.505, wrap_vctl_mv 0.162 against
     -0.225, seam_edge_ps -0.040 against -0.063, grid_offset_ppm -0.13 against 0.12 (tt, each
-    bench run by `signoff sim`). Checked each run by seam_vctl_mv and wrap_vctl_mv (the second
-    and the first half's residue) and grid_offset_ppm (the first half's in time: 1 ppm is 1 ps
+    bench run by `signoff sim`). Held each run: the bench fails when seam_vctl_mv or wrap_vctl_mv
+    (the second and the first half's residue) lies past LEAD_RESIDUE_V; grid_offset_ppm (the first half's in time: 1 ppm is 1 ps
     over the span). The two take 1 + 8 + 40 cycles each, side by side; one run would take
     1 + 8 + 80 one after another (design notes, "CI time").
 Figures, of the span (edges: linear interpolation at half the nominal supply, the serializer's
@@ -91,6 +91,10 @@ ONSET_CYC = 5              # the first run's sine starts this many reference cyc
 LEAD_CYC = 8               # reference cycles from the restart cycle's end to a run's part of the
                            # span: the start's residue decays as (1 - beta)^k, 0.85^8 = 0.27 at
                            # tt, of 0.4-1.1 mV of vctl (docstring, step 3)
+LEAD_RESIDUE_V = 0.505e-3  # V, the lead-in's criterion held every run: no join or wrap of vctl
+                           # (seam_vctl_mv, wrap_vctl_mv) further off than the 20-cycle lead-in
+                           # from phase 0 left (0.505 mV at tt, e5ce577's run; docstring, step 3;
+                           # tt's figure, the row's one corner: at another corner it may fail)
 PRESET_TARGET = 0.0        # s, the preset's first injected error
 PRESET_TOL = 2e-12         # s, within this (the lead-in takes up the rest)
 RIPPLE_TOL = 0.02          # vdd at the block within 2 % of RIPPLE_V of the sine asked for, or the
@@ -251,6 +255,13 @@ def vctl_seams(starts, ends):
     return joins, starts[0] - ends[-1]
 
 
+def lead_in_settled(joins, wrap, bound=LEAD_RESIDUE_V):
+    """The lead-in's criterion: every join and the wrap of vctl (V) within BOUND of zero.
+    Returns the list of (name, value) that are not; a value that is not a number is not."""
+    named = [("seam_vctl_mv %d" % (k + 1), d) for k, d in enumerate(joins)] + [("wrap_vctl_mv", wrap)]
+    return [(n, d) for n, d in named if not (np.isfinite(d) and abs(d) <= bound)]
+
+
 def main():
     t_wall = time.time()
     env = spice.signoff_env()
@@ -300,6 +311,10 @@ def main():
     print("grid_offset_ppm = %.2f" % ((1.0 / te.period / (N * F_REF) - 1.0) * 1e6))
     print("edges_per_ref = %d" % counts.min())
     print("edges_per_ref = %d" % counts.max())
+    for name, d in lead_in_settled(joins, wrap):
+        log("%s = %.3f mV: the lead-in left more of the ripple's onset than its criterion, %.3f mV "
+            "(the span is not the settled one)" % (name, d * 1e3, LEAD_RESIDUE_V * 1e3))
+        status = 1
     if counts.min() != N or counts.max() != N:
         log("a reference cycle of the span holds other than %d output edges: not in lock" % N)
         status = 1

@@ -249,3 +249,16 @@ def test_onset_phases_are_whole_reference_cycles_and_half_a_period_apart():
     cyc = ph[0] * supply.SPAN_CYC / 360.0
     assert cyc == pytest.approx(round(cyc), abs=1e-12)       # the same reference-ripple phases
     assert ph[1] - ph[0] == pytest.approx(180.0)
+
+
+def test_lead_in_settled_holds_each_join_and_the_wrap_to_the_20_cycle_residue():
+    b = supply.LEAD_RESIDUE_V
+    assert b == pytest.approx(0.505e-3)
+    # the run of dacc1c7 (0.446 and 0.162 mV) holds; a residue in either sign past the bound fails
+    assert supply.lead_in_settled([0.446e-3], 0.162e-3) == []
+    assert [n for n, _ in supply.lead_in_settled([0.6e-3], 0.1e-3)] == ["seam_vctl_mv 1"]
+    assert [n for n, _ in supply.lead_in_settled([0.1e-3], -0.6e-3)] == ["wrap_vctl_mv"]
+    assert len(supply.lead_in_settled([-0.51e-3, 0.2e-3], 0.51e-3)) == 2
+    # a twice-too-large residue (the 20-cycle run's seam doubled) fails, and so does a NaN
+    assert supply.lead_in_settled([2 * 0.505e-3], 0.0) != []
+    assert supply.lead_in_settled([float("nan")], 0.0) != []

@@ -2012,7 +2012,10 @@ half), wrap_vctl_mv (new: the first half's), seam_edge_ps and grid_offset_ppm. F
 -0.040, grid_offset_ppm 0.12 -> -0.13, 8 edges a cycle, preset -0.099 ps in 3 runs. The ripple
 runs' points 205,926 -> 165,719 (-19.6 %); bench CPU 2839 -> 2684 s measured, under a heavier
 load (the identical preset and operating-point decks took 34 % and 19 % more): about 2340 s at
-the baseline's CPU a point, -17.5 %. Not kept: a 6-cycle lead-in (0.62 mV at the join, over
+the baseline's CPU a point, -17.5 %. At the review of the cuts the criterion was found printed but not held: the
+bench now fails when seam_vctl_mv or wrap_vctl_mv lies past 0.505 mV (supply.lead_in_settled,
+with tests; the run of bf4442f read 0.446 and 0.162; not yet run in a bench run of its own).
+Not kept: a 6-cycle lead-in (0.62 mV at the join, over
 0.505); a 5 ps preset tolerance (one run less, three lead-in cycles more).
 
 The whole-loop deck's solver settings (on a 2.2-cycle preset deck of the baseline, Newton
