@@ -2,8 +2,9 @@
 #   make loop     the main job: the whole transistor loop at the typical corner, with its figures
 #   make flow     the logic through the stock OpenROAD flow, then its slack at slow and fast
 #   make layout   the drawn block tv_pfdcp (PFD and pump) from its Magic script, GDS in build/layout
-#   make check    what CI runs: the tests, then the whole sign-off of every configuration in
-#                 signoff/ (tervane.toml, pfdcp.toml), then the pending list
+#   make check    what CI runs: the tests and the model package beside the whole sign-off of
+#                 every configuration in signoff/ (tervane.toml, pfdcp.toml), then the pending
+#                 list; it fails when any of them fails
 # Every Python target first makes the project's own environment (build/venv: numpy, scipy,
 # matplotlib, pytest, cocotb from the Python package registry) and puts it first on PATH, so the
 # benches that signoff starts as 'python3 -m benches.NAME' find their packages on any machine.
@@ -32,7 +33,11 @@ $(VENV)/.done:
 
 venv: $(VENV)/.done
 
-check: test model-package signoff pending
+# the tests and the model package run while the sign-off's benches start (about a minute of
+# wall time less than one after another); the pending list is printed after all three
+check:
+	$(MAKE) --no-print-directory -j3 test model-package signoff
+	@$(MAKE) --no-print-directory pending
 
 test: venv
 	$(PY) -m pytest -q tests
@@ -58,11 +63,12 @@ model-package:
 # start every bench run at once (-j SIGNOFF_JOBS: more than the configuration's runs) and the
 # slots stay full without two processes a core; the drawn block's DRC, LVS and extraction take
 # its -j (SLOTS) beside them. A bench runs up to BENCH_WORKERS of its own ngspice runs at once
-# where the slots allow (the model bench alone in the faults' runs at the end: its runs at the
-# operating point side by side).
+# where the slots allow: while every bench runs the slots bound them all, and in the faults' runs
+# at the end, where the model bench runs nearly alone, its runs at the operating point (window,
+# charge table, lock window, noise) all go side by side.
 SLOTS         ?= $(JOBS)
 SIGNOFF_JOBS  ?= 64
-BENCH_WORKERS ?= 4
+BENCH_WORKERS ?= 8
 signoff: venv layout
 	rm -rf build/slots && mkdir -p build/slots build/signoff
 	@fail=""; pids=""; \

@@ -6,8 +6,10 @@ give the model's parameters file (the contract in model/README.md), `params.json
 $SIGNOFF_DIR:
 
 - ring: the free-running output period T(band, vctl) of the ring as it sits in tv_mdll (mux,
-  line, and every block that loads them there: divider, PFD gates, output buffer with the
-  serializer's input, lock window if present), restarted from the force flop as align does,
+  line, and every block that loads them there: divider, the mux's PFD gates, output buffer
+  with the serializer's input, lock window if present; the PFD and pump and the bias, whose
+  inputs stand still while the ring runs free, left out), restarted from the force flop as
+  align does,
   for all 16 bands at VCTL_POINTS control voltages spanning 0.4-1.3 V and the ladder's reach
   (the tuning curve's foot is in the grid: design review, T3);
 - pump: Icp (DC, UP then DN, with tv_bias: the pump's schematic, tv_pump, its switches held)
@@ -33,6 +35,7 @@ Sense (architecture, section 1): higher vctl, faster line; the reference first, 
 Every time is in seconds, voltage in volts, current in amperes, capacitance in farads.
 A failed simulation or measurement raises spice.SimError or measure.MeasureError.
 """
+import contextlib
 import json
 import math
 import os
@@ -75,11 +78,18 @@ ROOT = Path(__file__).resolve().parent.parent
 MDLL = ROOT / "spice" / "tv_mdll.spice"
 KIT_HD = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
           / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-# the control-voltage side of tv_mdll: left out of the ring deck, where a source sets vctl. The
-# drawn PFD and pump (tv_pfdcp) stay, with tv_bias feeding the pump's bias ports: the PFD's
-# gates load the mux as in the loop, and the pump (cp_en low) is off; the block can't be split
-# once its extraction stands in for it.
+# the control-voltage side of tv_mdll: left out of the ring deck, where a source sets vctl.
 CONTROL_CELLS = ("tv_loopcap", "tv_vcinit")
+# left out of the free ring's deck (injection off) too: the drawn PFD and pump (tv_pfdcp, whole:
+# the block can't be split once its extraction stands in for it) and tv_bias, which feeds only
+# the pump. With inj_en low the divider holds armb high and win low, so the mux's PFD gates
+# (ref_pd = ref AND win, fb_pd = fbk AND win, inside tv_mux and kept) hold both PFD inputs low,
+# and the pump (cp_en low) is off on the source-held vctl: the block sees no edge and takes no
+# charge from the ring. Left out, the free ring's period moved +4.9 fs in 2120 ps (2.3 ppm; tt,
+# band 8 at 0.85 V, five periods) and its run took 45 % less CPU. A deck with injection on
+# (the window's and the lock window's) keeps both: there win and the PFD gates switch, and the
+# PFD's win input loads win.
+IDLE_CELLS = ("tv_pfdcp", "tv_bias")
 
 
 
@@ -214,9 +224,10 @@ def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save
               out="ring.txt", mdll_text=None, control=True):
     """The ring as tv_mdll builds it, control side removed and vctl set by a source.
 
-    Every tv_mdll instance except the control-voltage cells is kept, with its wire loads, so the
-    line sees the divider, the PFD gates, the lock window and the output buffer it drives in the
-    loop. Ports: refin from a pad source (100 ps edges behind 300 ohm; by default low until
+    Every tv_mdll instance except the control-voltage cells (CONTROL_CELLS) is kept, with its
+    wire loads, so the line sees the divider, the mux's PFD gates, the lock window and the
+    output buffer it drives in the loop; without INJECT the PFD and pump and the bias
+    (IDLE_CELLS) are left out as well, whose inputs then stand still. Ports: refin from a pad source (100 ps edges behind 300 ohm; by default low until
     T_RESTART and then held high: the force flop, preset, holds the line, the reference's rise
     restarts ring and divider as align does, and held high the flop stays clear, so the mux
     passes fbk); bias_en high; band bits, inj_en (low unless INJECT), align, bypass through
@@ -225,7 +236,8 @@ def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save
     in place of the default. SAVE: the vectors written to OUT. CONTROL False: no .control
     section (a spice.Pipe's deck, whose analyses come as commands: ring_commands)."""
     ports, insts, caps = mdll_parts(mdll_text)
-    keep = [x for x in insts if x[1] not in CONTROL_CELLS]
+    left_out = CONTROL_CELLS + (() if inject else IDLE_CELLS)
+    keep = [x for x in insts if x[1] not in left_out]
     used = set(n for x in keep for n in x[2])
     for need in ("vctl", "fbk", "ref"):
         if need not in used:
@@ -750,10 +762,12 @@ def charge_table(errors_s, charges_c):
         raise measure.MeasureError("PFD and pump: %s" % exc) from None
 
 
-PD_PIPES = 2            # ngspice pipes of the charge table (DeckPipe), each a share of
-                           # its errors one after another: the block read and expanded twice,
-                           # not nine times (about 2 s of CPU each); the same charges to the
-                           # last digit as batch runs (tt, -40 and +40 ps)
+PD_PIPES = 3            # ngspice pipes of the charge table (DeckPipe), each a share of
+                           # its errors one after another: the block read and expanded three
+                           # times, not nine (about 2 s of CPU each); the same charges to the
+                           # last digit as batch runs (tt, -40 and +40 ps). Three, not two: the
+                           # table follows the window at 640 MHz on the model bench's longest
+                           # chain of runs at the operating point (three errors a pipe)
 
 
 def pd_table(env, vctl, window, folder, ex, errors_ps=PD_ERRORS_PS, pipes=PD_PIPES):
@@ -1098,7 +1112,8 @@ def following_edge(t_in_rise, t_out_rise, t_out_fall):
 WINDOW_REFS = (50e6, 80e6, 100e6)   # the window's references: 400, 640 and 800 MHz out
 
 
-def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycles=2, tail=0.6):
+def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycles=2, tail=0.6,
+                  first=None):
     """The window at 400, 640 and 800 MHz (REFS: the references, 80 MHz among them) and the
     injection path, in the ring as tv_mdll loads it
     (window_in_ring: injection on, CYCLES reference cycles from the restart and TAIL periods;
@@ -1106,7 +1121,10 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycle
     picks on PERIOD_FN and the vctl where the free ring runs at N f_ref (over VGRID), measured
     by benches/window.py's functions as the window bench measures them; the path is the 640 MHz
     run's. When window.py offers no such functions: the window by measure.window_edges and the
-    path from the line bench's static mux match check, said so. Returns (window, inject, about)."""
+    path from the line bench's static mux match check, said so. The 640 MHz run comes first;
+    FIRST, when given, is called with its window (a window section of that frequency alone)
+    before the other runs, so that a caller starts what needs only it (the charge table).
+    Returns (window, inject, about, records)."""
     try:
         from benches import window as wb          # the window bench's measurements
         if not all(hasattr(wb, f) for f in ("periods_before", "window_fracs", "window_paths")):
@@ -1133,11 +1151,15 @@ def window_params(env, folder, period_fn, v_taps, vgrid, refs=WINDOW_REFS, cycle
         records[f_ref] = (band, v, w[5])
         return window_figures(env, *w[:5], t_out=1.0 / (N * f_ref), wb=wb)
 
-    if ds is None:
-        res = [one(pt) for pt in points]
-    else:
-        with ds:
-            res = [one(pt) for pt in points]
+    # the 640 MHz run first (FIRST waits for it alone); the figures in REFS' order
+    order = sorted(range(len(points)), key=lambda i: points[i][0] != F_REF)
+    res = [None] * len(points)
+    with (ds if ds is not None else contextlib.nullcontext()):
+        for i in order:
+            res[i] = one(points[i])
+            if first is not None and points[i][0] == F_REF:
+                first({"freq_hz": [N * F_REF], "open_frac": [res[i][0]],
+                       "close_frac": [res[i][1]]})
     for (f_ref, band, v), (o, c, d) in zip(points, res):
         log("window at %.0f MHz (band %d, %.4f V): opens %.4f T before fbk, closes %.4f T after%s"
             % (N * f_ref / 1e6, band, v, o, c,
@@ -1337,11 +1359,11 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
 
     Phase 1, at most WORKERS ngspice runs at a time: the ladder's taps (first: they set the
     period table's grid), then its step, the loop capacitor, the bias start-up and the ring's
-    period table. Phase 2, at the 640 MHz operating point that the search picks on the table:
-    the window and injection path, the lock window's tolerances (400, 640, 800 MHz), the pump's
-    DC currents, the leakage, and the PFD and pump's charge table (with the window at 640 MHz,
-    so after the window's runs); with NOISE, then
-    benches/noise.py's measure_noise at that point. info holds the operating point, the
+    period table. Phase 2, at the 640 MHz operating point that the search picks on the table,
+    side by side: the window and injection path, the lock window's tolerances (400, 640, 800
+    MHz), the pump's DC currents, the leakage, and the PFD and pump's charge table (with the
+    window at 640 MHz, so after that window's run); with NOISE,
+    benches/noise.py's measure_noise at that point beside them. info holds the operating point, the
     measured figures for the log, and info["noise_error"] when the noise measurement failed
     (params then has no "noise")."""
     folder = Path(folder)
@@ -1376,30 +1398,34 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     info.update(band=band, tap=tap, f_tap=f_tap, v_op=v_op, interp=interp)
     log("640 MHz: the search picks band %d, tap %d (%.2f MHz); the free ring runs at 640 MHz at "
         "%.4f V (%s)" % (band, tap, f_tap / 1e6, v_op, interp))
-    with ThreadPoolExecutor(max_workers=len(PD_ERRORS_PS) + 2) as ex:
+    with ThreadPoolExecutor(max_workers=len(PD_ERRORS_PS) + 3) as ex:
         fi = ex.submit(pump_currents, env, v_op, folder / "pump")
         fl = ex.submit(vctl_leak, env, v_op, folder / "leak")
+        # the noise inputs need only the band and vctl: beside the rest (benches/noise.py runs
+        # up to its own WORKERS at a time; every run here waits for the bench's WORKERS)
+        fn = ex.submit(noise_at, env, folder / "noise", band, v_op) if noise else None
+        fq = []
         # the window's runs at 400, 640 and 800 MHz are the lock window's records too, and the
-        # charge table's runs take its window at 640 MHz: each the record deck's length, one
-        # reference cycle and lockwin.REC_TAIL periods, so one window a run (a second one, in
-        # runs of two cycles, read within 0.0001 T of the first, the path within 0.04 ps: tt,
-        # the bench's run on e5ce577)
-        window, inject, win_about, records = window_params(env, folder / "window", period_fn,
-                                                           v_taps, vgrid, cycles=1,
-                                                           tail=lockwin.REC_TAIL)
-        fq = pd_table(env, v_op, window, folder / "pdpump", ex)
+        # charge table's runs take its window at 640 MHz, so they start once that run is read:
+        # each the record deck's length, one reference cycle and lockwin.REC_TAIL periods, so
+        # one window a run (a second one, in runs of two cycles, read within 0.0001 T of the
+        # first, the path within 0.04 ps: tt, the bench's run on e5ce577)
+        window, inject, win_about, records = window_params(
+            env, folder / "window", period_fn, v_taps, vgrid, cycles=1, tail=lockwin.REC_TAIL,
+            first=lambda w640: fq.extend(pd_table(env, v_op, w640, folder / "pdpump", ex)))
+        if len(fq) != len(PD_ERRORS_PS):
+            raise spice.SimError("the window at 640 MHz did not start the charge table")
         lockwin_section, lockwin_notes = lockwin.lockwin_params(env, folder / "lockwin", records)
         for note in lockwin_notes:
             log(note)
         i_up, i_dn = fi.result()
         leak = fl.result()
         q = [f.result() for f in fq]
-    if noise:
-        # after the pool: benches/noise.py runs up to its own WORKERS (2) at a time
-        try:
-            info["noise"] = noise_at(env, folder / "noise", band, v_op)
-        except Exception as exc:                  # reported; the jitter figure then fails
-            info["noise_error"] = "%s: %s" % (type(exc).__name__, exc)
+        if fn is not None:
+            try:
+                info["noise"] = fn.result()
+            except Exception as exc:              # reported; the jitter figure then fails
+                info["noise_error"] = "%s: %s" % (type(exc).__name__, exc)
     q_table = charge_table(np.array(PD_ERRORS_PS) * 1e-12, q)
     info.update(i_up=i_up, i_dn=i_dn, charges=q)
     params = {
@@ -1428,7 +1454,8 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
 
 def noise_at(env, folder, band, vctl):
     """benches/noise.py's measure_noise at BAND and VCTL (ImportError when the module is
-    missing). Run alone: it holds up to its own WORKERS ngspice runs."""
+    missing). Its runs wait for this process's WORKERS with the rest (measure_blocks runs it
+    beside the operating point's other measurements)."""
     from benches import noise as nb
     if getattr(nb, "WORKERS", 1) > WORKERS:
         raise spice.SimError("benches/noise.py runs %d ngspice processes at a time, over %d"

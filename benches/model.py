@@ -134,13 +134,13 @@ def run_model(env, folder, params, info, jitter=True, lock=True):
 
 
 def lock_times(folder, params):
-    """The three cold starts, two at a time; prints each lock time. Returns the failed names."""
+    """The three cold starts side by side; prints each lock time. Returns the failed names."""
     if not COLDSTART.is_file():
         log("lock times not run: tb/coldstart.py is missing (the logic's cold-start runner)")
         return [k for k, _ in LOCK_REFS]
     path = Path(folder) / "params.json"
     failed = []
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=len(LOCK_REFS)) as ex:
         jobs = [(name, f, ex.submit(coldstart, path, f, Path(folder) / ("coldstart_%.0fmhz" % (f / 1e6))))
                 for name, f in LOCK_REFS]
         for name, f, job in jobs:

@@ -47,6 +47,38 @@ def test_mdll_parts_names_cells_and_nets():
     assert caps == [(["fbk", "vss"], "Cw1 fbk vss 4f")]
 
 
+def _ring_env(tmp_path):
+    """signoff's environment for a ring deck on the project's own tv_mdll: a netlist that
+    defines every cell tv_mdll instantiates (empty bodies: the deck is only written)."""
+    _, insts, _ = bl.mdll_parts()
+    net = tmp_path / "cells.spice"
+    net.write_text("".join(".subckt %s a\n.ends\n" % c for c in sorted(set(x[1] for x in insts))))
+    (tmp_path / "h.spice").write_text("* header\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(net),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+
+
+def _cells_of(deck):
+    return set(line.split()[-1] for line in deck.splitlines()
+               if line[:1] in "xX" and line.split()[-1].startswith("tv_"))
+
+
+def test_free_ring_deck_leaves_out_the_idle_pfd_pump_and_bias(tmp_path):
+    """Injection off: the PFD and pump and the bias are left out with the control cells (their
+    inputs stand still), the mux with its PFD gates, divider, lock window and buffers stay, and
+    the pump's enable source goes with them; injection on: both are back."""
+    env = _ring_env(tmp_path)
+    free = bl.ring_deck(env, 8, "0.85", 10e-9, 15e-12)
+    inj = bl.ring_deck(env, 8, "0.85", 10e-9, 15e-12, inject=True)
+    assert _cells_of(free) == {"tv_refbuf", "tv_mux", "tv_line", "tv_div8", "tv_lockwin",
+                               "tv_outbuf"}
+    assert _cells_of(inj) == _cells_of(free) | {"tv_pfdcp", "tv_bias"}
+    assert "V_cp_en" not in free and "V_cp_en" in inj
+    assert "V_inj_en s_inj_en vss {0}" in free and "V_inj_en s_inj_en vss {vdd}" in inj
+    # the mux still drives ref_pd and fb_pd (its own gates), into nothing of the PFD's
+    assert " ref_pd fb_pd " in [x for x in free.splitlines() if x.split()[-1] == "tv_mux"][0]
+
+
 def test_subckt_missing_or_unclosed_raises():
     with pytest.raises(SimError):
         bl.subckt(MDLL, "tv_none")
@@ -590,9 +622,11 @@ def _fake_blocks(monkeypatch, calls):
         return 100e-6 * (-23.0) * PS + 80e-6 * (x_ps + 20.0) * PS
 
     def window_params(env, folder, period_fn, v_taps, vgrid, refs=bl.WINDOW_REFS, cycles=2,
-                      tail=0.6):
+                      tail=0.6, first=None):
         calls.append(("window", cycles, tail))
         n = len(refs)
+        if first is not None:
+            first({"freq_hz": [bl.N * bl.F_REF], "open_frac": [0.31], "close_frac": [0.29]})
         return ({"freq_hz": [bl.N * f for f in refs], "open_frac": [0.31] * n,
                  "close_frac": [0.29] * n}, {"path_s": 1e-12}, "fake", {bl.F_REF: (11, 0.85, None)})
     monkeypatch.setattr(bl, "ladder_taps", lambda env, folder: list(np.linspace(0.4, 1.3, 64)))
@@ -796,3 +830,49 @@ def test_loop_runs_step_from_the_settled_error(monkeypatch, tmp_path, capsys):
     assert fig["settle_error_ps"] == pytest.approx(5.0, abs=1e-3)
     assert fig["model_error_pct"] >= 0 and fig["edges_per_ref"] == 8
     assert status == 0, out
+
+
+def test_window_params_runs_640_mhz_first_and_hands_it_on(monkeypatch, tmp_path):
+    """The window's runs: 640 MHz first, FIRST called with its window alone before the 400 and
+    800 MHz runs, the figures returned in the references' order (400, 640, 800 MHz), each run's
+    own; without FIRST the same figures."""
+    seen = []
+    fracs = {50e6: (0.30, 0.27), 80e6: (0.31, 0.29), 100e6: (0.35, 0.21)}
+
+    def fake_window(env, band, v, folder, f_ref, cycles, tail, pipe):
+        seen.append(("run", f_ref))
+        return (f_ref, None, None, None, None, {"f": f_ref})
+
+    def fake_figures(env, f_ref, ref, fbk, lin, win, t_out, wb):
+        o, c = fracs[f_ref]
+        return o, c, 1e-12 * f_ref / 80e6
+
+    class FakePipe:
+        def __init__(self, *a, **k):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *a):
+            return False
+
+    monkeypatch.setattr(bl, "window_in_ring", fake_window)
+    monkeypatch.setattr(bl, "window_figures", fake_figures)
+    monkeypatch.setattr(bl, "search", lambda fn, taps, f: (int(f // 100e6), 32, f))
+    monkeypatch.setattr(bl, "vctl_at", lambda fn, band, p, lo, hi: 0.8)
+    monkeypatch.setattr(bl, "DeckPipe", FakePipe)
+    env = {"SIGNOFF_VDD": "1.8"}
+    first = lambda w: seen.append(("first", w))                           # noqa: E731
+    window, inject, _, records = bl.window_params(env, tmp_path, None, [0.4] * 64, [0.4, 1.3],
+                                                  first=first)
+    assert [s[0] for s in seen] == ["run", "first", "run", "run"]
+    assert seen[0] == ("run", 80e6) and [s[1] for s in seen[2:]] == [50e6, 100e6]
+    assert seen[1][1] == {"freq_hz": [640e6], "open_frac": [0.31], "close_frac": [0.29]}
+    assert window == {"freq_hz": [400e6, 640e6, 800e6], "open_frac": [0.30, 0.31, 0.35],
+                      "close_frac": [0.27, 0.29, 0.21]}
+    assert inject["path_s"] == pytest.approx(1e-12)
+    assert sorted(records) == [50e6, 80e6, 100e6]
+    seen.clear()
+    again = bl.window_params(env, tmp_path, None, [0.4] * 64, [0.4, 1.3])
+    assert again[0] == window and [s[0] for s in seen] == ["run", "run", "run"]

@@ -99,10 +99,10 @@ From the repository's root; every Python target first makes the project's enviro
   cycles of the whole loop on transistors twice, from the step and from the settled error. It draws
   the PFD and pump first (`make layout`) and prints each figure with its run. `make loop
   CORNER=ss_hot` runs it at another corner.
-- `.ci/run` (what CI runs: `make check`, the tools checked first) runs the Python tests, the model
-  package's install and worked example, `signoff run` on both configurations in `signoff/` side
-  by side, whole, the pending list, and the time table of the run; it prints its wall and CPU time
-  at the end.
+- `.ci/run` (what CI runs: `make check`, the tools checked first) runs the Python tests and the
+  model package's install and worked example beside `signoff run` on both configurations in
+  `signoff/` side by side, whole, then the pending list and the time table of the run; it prints
+  its wall and CPU time at the end.
 
 One bench at one corner while designing: `make BENCH CORNER=ss_hot`, BENCH one of `line`,
 `window`, `modes`, `model`, `loop`, `supply`, `pump`, `bias`, `div8`, `power`, `logic`, `flow`;
