@@ -34,7 +34,8 @@ $(VENV)/.done:
 venv: $(VENV)/.done
 
 # the tests and the model package run while the sign-off's benches start (about a minute of
-# wall time less than one after another); the pending list is printed after all three
+# wall time less than one after another); the pending list is printed after all three. The
+# sign-off and the flow it runs get none of this make's -j (MAKEFLAGS cleared)
 check:
 	$(MAKE) --no-print-directory -j3 test model-package signoff
 	@$(MAKE) --no-print-directory pending
@@ -74,7 +75,7 @@ signoff: venv layout
 	@fail=""; pids=""; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  j=$(SIGNOFF_JOBS); [ "$$n" = pfdcp ] && j=$(SLOTS); \
-	  TERVANE_SLOTS_DIR=$(abspath build/slots) TERVANE_SLOTS=$(SLOTS) TERVANE_WORKERS=$(BENCH_WORKERS) \
+	  MAKEFLAGS= MFLAGS= TERVANE_SLOTS_DIR=$(abspath build/slots) TERVANE_SLOTS=$(SLOTS) TERVANE_WORKERS=$(BENCH_WORKERS) \
 	    signoff run $$c -j $$j > build/signoff/$$n.log 2>&1 & pids="$$pids $$!:$$c"; done; \
 	for pc in $$pids; do wait $${pc%%:*} || fail="$$fail $${pc#*:}"; done; \
 	for c in $(CONFIGS); do echo "---- signoff run $$c ----"; cat build/signoff/$$(basename $$c .toml).log; done; \

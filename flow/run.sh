@@ -16,5 +16,8 @@ WORK=${1:-$ROOT/build/flow}
 [ $# -gt 0 ] && shift
 mkdir -p "$WORK"
 WORK=$(cd "$WORK" && pwd)
+# the stock flow runs its steps one after another: a calling make's -j and jobserver (`make -j3
+# check`) must not reach it (with them it asked for 2_1_floorplan.sdc before writing it)
+unset MAKEFLAGS MFLAGS MAKELEVEL
 exec make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" FLOW_ROOT="$ROOT" \
   WORK_HOME="$WORK" NUM_CORES="${NUM_CORES:-2}" "$@"

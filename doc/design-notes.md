@@ -2177,3 +2177,63 @@ cores (about 95-110 minutes at those figures) and under CI's 120; the logic benc
 slot, keeps its 30. Commits after bf4442f: 89d1123 (the runner's run() and halted run share one
 deck writer and one error check; the tests pass, no CI run of its own before the landing's) and
 documents.
+
+### The free ring without the idle PFD and pump; the model bench's operating point side by side
+
+Where a step of the decks went (ngspice's `rusage`, one run alone, tt, 12 ns of the ring at band
+8 and 0.85 V from the model bench's ring deck; 14 ns of the lock run's whole-loop deck):
+
+- the ring deck, 4153 equations: 5.2 s of analysis; 2.8 s without tv_pfdcp and tv_bias (2650
+  equations), 1.2 s with the ring, mux and buffers alone. The drawn block's extraction (291
+  devices, its fingers one device each, and 657 capacitors) was 45 % of every free ring run.
+- the whole-loop deck, 6025 equations: 22.2 s; 16.9 s without tv_vcinit (the disabled ladder's
+  313 transistors and 123 resistors), 75 % of it the devices' load. Not cut: the specification
+  holds every analog block as transistors in the closed loop.
+- before the first step, ngspice's subcircuit and parameter expansion grows with the square of
+  the deck's devices: 2.3 s for the drawn block alone, 5.9 s for two copies, 22 s for four;
+  15 s for the whole loop (2.7 s without tv_pfdcp and tv_vcinit), the same with tv_mdll's
+  instances written out flat or the kit's cell library cut to the one cell used. Each
+  whole-loop process pays it once (the halted tries resume; `spice.Pipe` chains runs).
+
+The cuts (commit d684f50):
+
+1. **The free ring's deck leaves out tv_pfdcp and tv_bias** (`blocks.IDLE_CELLS`; the ring
+   table of the model bench, the search's band rows of the loop and supply benches). With
+   injection off the divider holds win low, so the mux's own PFD gates (kept) hold ref_pd and
+   fb_pd low, and the pump (cp_en low) sits off on the source-held vctl: the block sees no edge
+   and takes no charge. Left out, the period at tt, band 8, 0.85 V moved +4.9 fs in 2120 ps (2.3
+   ppm, five periods), and the run took 45 % less CPU. A deck with injection on (the window,
+   the lock window's records) keeps both. The model bench's two table chains at tt: 98 s each,
+   alone, against 228-232 s in the faults' part of the CI run of 4ef3892.
+2. **The model bench's operating point side by side**: the window at 640 MHz runs first and the
+   charge table starts as soon as it is read (`window_params(first=...)`), the 400 and 800 MHz
+   windows after it in their pipe; the noise inputs run beside them, not after; the charge
+   table in three pipes, not two; the three cold starts at once. `make signoff` lets a bench run
+   eight of its own runs at once (BENCH_WORKERS, was 4): while every bench runs, the machine's
+   slots bound them all; in the faults' part the model bench's copy runs nearly alone. The model
+   bench at tt alone: 193 s of wall time, 610 s of CPU (its copy in the faults' part of the run of
+   4ef3892: 422 s, 941 s).
+3. **`make check` runs the tests and the model package beside the sign-off** (`make -j3 test
+   model-package signoff`, then the pending list): about a minute less before the benches start.
+
+Figures (`signoff sim ... --corner tt`, each bench alone or two side by side, commit d684f50's
+tree, against the CI run of 4ef3892): model bench: the same to the printed digit but pd_null
+-0.159 -> -0.160 ps, bandwidth 2.0609 -> 2.0608 MHz, search residual 0.3779 -> 0.3785 %; its
+ring table moved -219 to +419 ppm, more than the deck's 2.3 ppm because each band's segments are
+sized from the band before (a vctl step's time moves the readings after it by up to 0.23 %:
+"The model bench" above; the table's resolution about 0.2 %). Loop bench: spo, spur, power,
+edges, window and duty the same; model_error 11.811 -> 11.810 %, step_applied 50.354 -> 50.356 ps,
+settled error 4.896 -> 4.894 ps, pd_gain 92.172 -> 92.173 uA, inject_path 1.123 -> 1.124 ps,
+lock_residual 0.0247 -> 0.0132 ps and drift_last10 -0.0243 -> -0.0175 ps (the decay's last ten
+cycles, whose resolution is about 0.01 ps: the settling run above); CPU 1108 s, 726 s of wall.
+Supply bench: every figure the same (tie_pp 218.266 ps; the search's bands 8, 10, 11, 12 and
+the preset's vctl 0.86377 V); its band rows 79 s against 188 s, the bench 2258 s of CPU, 1306 s
+of wall.
+
+Met on the way: **the flow failed under `make -j3 check`** (the fresh-clone CI run of d684f50,
+exit 2, every other row met). Cause: make passes its -j and jobserver to every child through
+MAKEFLAGS, and the flow bench's `flow/run.sh` runs the stock flow's make, which then ran its
+steps side by side and asked for `2_1_floorplan.sdc` before writing it. Fix: `flow/run.sh`
+clears MAKEFLAGS, MFLAGS and MAKELEVEL before the flow's make (whoever calls it), and the
+Makefile's sign-off recipe starts signoff with MAKEFLAGS empty; the flow bench run by `signoff
+sim` with MAKEFLAGS=-j3 then ran through.
