@@ -23,16 +23,14 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
                  loss of reference, registers (modes locked, holdover, bypass)
 ```
 
-Figures of the fresh-clone `.ci/run` of commit bf4442f (8 cores, empty HOME, nothing else
-running; 36 min 50 s, 234 min 05 s of CPU; both configurations SIGNOFF PASS, every planted fault
-caught). A fresh-clone run of 03ecc03 (the same benches but the noise estimate's step; three
-benches of `signoff sim` beside it for its first 25 minutes) gave the same figures but the
-jitter estimate's in 34 min 05 s and 205 min 14 s of CPU: this machine's CPU time for the same
-work moves by 10-30 % from run to run (design notes, "CI time on two cores"). The final code,
-commit 4ef3892, gave the same figures in a fresh-clone run with `make loop` beside it for 20
-minutes: 41 min 39 s, 257 min 59 s of CPU.
+Figures of the fresh-clone `.ci/run` of commit 1b24996 (8 cores, empty HOME, nothing else
+running; 27 min 44 s, 201 min 31 s of CPU; both configurations SIGNOFF PASS, every planted fault
+caught). The fresh-clone run of d684f50 before it failed: the flow stopped under make's -j
+(mended in 1b24996), every other row met, in 28 min 52 s and 207 min 38 s (design notes, "The
+free ring without the idle PFD and pump"). This machine's CPU time for the same work moves by 10-30 % from run to run
+(design notes, "CI time on two cores").
 
-<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit bf4442f; edit those, not this table -->
+<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 1b24996; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 221.6 | 145.2 | 351.5 | 48.5 MHz (ff_cold) | schematic |
@@ -40,28 +38,28 @@ minutes: 41 min 39 s, 257 min 59 s of CPU.
 | band_overlap | at least 10 % | 56 | 60.1 | 53.8 | 43.8 % (ff_cold) | schematic |
 | pump_mismatch | at most 3 % | 0.25924 | 0.89193 | 0.13244 | 2.1081 % (ss_hot) | schematic |
 | pump_mismatch_seeds | at most 3 % | 1.2658 (worst of 30 samples, 10) | - | - | 1.7342 % (tt, seed 10) | schematic |
-| spo | at most 20 ps | 8.549 | 11.267 | 16.303 | 3.697 ps (ff_cold) | extracted PFD and pump |
-| spur | at most -35 dBc | -45.54 | -43.11 | -39.5 | 4.5 dBc (ff_cold) | extracted PFD and pump |
+| spo | at most 20 ps | 8.549 | 11.226 | 16.285 | 3.715 ps (ff_cold) | extracted PFD and pump |
+| spur | at most -35 dBc | -45.54 | -43.14 | -39.51 | 4.51 dBc (ff_cold) | extracted PFD and pump |
 | jitter | at most 8 ps | 0.9413 | - | - | 7.0587 ps (tt) | model |
 | lock_time | at most 25 us | 11.931 | 11.931 | 13.094 | 11.906 us (ff_cold) | model |
 | lock_time_50mhz | at most 25 us | 20.85 | 19.09 | 20.85 | 4.15 us (tt) | model |
 | lock_time_100mhz | at most 25 us | 10.425 | 9.545 | 9.545 | 14.575 us (tt) | model |
 | half_period | at least 40 % | 45.272 | 46.87 | 48.324 | 5.272 % (tt) | schematic |
 | power | at most 12 mW | 4.2439 | - | - | 7.7561 mW (tt) | extracted PFD and pump |
-| lock_tt | at most 2 ps | 0.0247 | - | - | 1.9753 ps (tt) | extracted PFD and pump |
-| lock_corners | at most 2 ps | 0.0247 | 0.0057 | 0.0146 | 1.9753 ps (tt) | extracted PFD and pump |
+| lock_tt | at most 2 ps | 0.0132 | - | - | 1.9868 ps (tt) | extracted PFD and pump |
+| lock_corners | at most 2 ps | 0.0132 | 0.0054 | 0.0112 | 1.9868 ps (tt) | extracted PFD and pump |
 | edge_count | 8 to 8 | 8 | 8 | 8 | 0 (tt) | extracted PFD and pump |
-| model_agreement | at most 20 % | 11.811 | 19.417 | 16.429 | 0.583 % (ss_hot) | extracted PFD and pump |
-| bandwidth | 1.6 to 2.4 MHz | 2.0609 | - | - | 0.3391 MHz (tt) | model |
-| loop_gain_max | at most 1 | 0.2782 | 0.2473 | 0.543 | 0.457 (ff_cold) | model |
-| loop_gain_min | at least 0 | 0.0531 | 0.054 | 0.0923 | 0.0531 (tt) | model |
+| model_agreement | at most 20 % | 11.81 | 19.473 | 16.454 | 0.527 % (ss_hot) | extracted PFD and pump |
+| bandwidth | 1.6 to 2.4 MHz | 2.0608 | - | - | 0.3392 MHz (tt) | model |
+| loop_gain_max | at most 1 | 0.2782 | 0.2473 | 0.5449 | 0.4551 (ff_cold) | model |
+| loop_gain_min | at least 0 | 0.0531 | 0.054 | 0.0919 | 0.0531 (tt) | model |
 | bias_startup | at most 1 us | 0.82107 | 0.83076 | 0.80364 | 0.16924 us (ss_hot) | schematic |
 | logic_bench | at most 0 | 0 | - | - | 0 (tt) | RTL and model |
 | logic_reset | at most 0 | 0 | - | - | 0 (tt) | RTL and model |
 | setup_slack | at least 0 ns | 0.1386 | - | - | 0.1386 ns (tt) | routed logic |
 | hold_slack | at least 0 ns | 0.0921 | - | - | 0.0921 ns (tt) | routed logic |
 | route_violations | at most 0 | 0 | - | - | 0 (tt) | routed logic |
-| spur_stretch (stretch) | at most -40 dBc | -45.54 | -43.11 | -39.5 | **missed by** 0.5 dBc (ff_cold) | extracted PFD and pump |
+| spur_stretch (stretch) | at most -40 dBc | -45.54 | -43.14 | -39.51 | **missed by** 0.49 dBc (ff_cold) | extracted PFD and pump |
 | supply_jitter (stretch) | at most 50 ps | 218.27 | - | - | **missed by** 168.27 ps (tt) | extracted PFD and pump |
 | div8_recovery | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |
 | lockwin_flags | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |

@@ -22,8 +22,8 @@ worst corner and its margin are those of the corners where the bench ran to its 
 
 {{ROWS}}
 
-Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.42 of 20 %; it moves about 0.3 % with where the step preset lands inside its 2 ps), the window's path
-difference and closing (the table), the logic's hold slack (0.092 ns), spo at ff_cold (16.30 of
+Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.47 of 20 %; it moves about 0.3 % with where the step preset lands inside its 2 ps), the window's path
+difference and closing (the table), the logic's hold slack (0.092 ns), spo at ff_cold (16.29 of
 20 ps). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.5 against -40 dBc)
 and on supply ripple are missed: the spur follows the loop's settled error there (+15.6 ps), the
 ripple the ring's period against vdd (-1.57 ps/mV; the supply note).

@@ -2237,3 +2237,38 @@ steps side by side and asked for `2_1_floorplan.sdc` before writing it. Fix: `fl
 clears MAKEFLAGS, MFLAGS and MAKELEVEL before the flow's make (whoever calls it), and the
 Makefile's sign-off recipe starts signoff with MAKEFLAGS empty; the flow bench run by `signoff
 sim` with MAKEFLAGS=-j3 then ran through.
+
+### The fresh-clone CI runs of d684f50 and 1b24996
+
+Fresh-clone `.ci/run`s with an empty HOME on 8 cores, nothing else running:
+
+- commit d684f50: **failed** (exit 2): the flow stopped under `make -j3 check` (above); every
+  other row met, both configurations' planted faults caught; 28 min 52 s, 207 min 38 s of CPU.
+- commit 1b24996 (the mend): green, both configurations SIGNOFF PASS, every planted fault caught
+  (the layout's 1 of 1; the pump's, the loop capacitor's and the logic's 3 of 3): **27 min 44 s,
+  201 min 31 s of CPU**. The rows' part took 24.4 minutes, the planted faults' 178 s (the model
+  bench's copy at tt 171 s of wall, 532 s of CPU; 493 s and 941 s in the run of bf4442f). doc/ci-time.md, the README's
+  table and the datasheet are this run's.
+
+Bench CPU over the three corners, CPU-minutes, the CI run of bf4442f -> 1b24996 (d684f50): loop
+64.5 -> 61.5 (62.0), model 39.5 -> 28.0 (27.2) and its fault copy 15.7 -> 8.9 (9.8), supply
+44.1 -> 38.9 (42.6), modes 27.6 -> 21.3 (30.3: the same work), line 8.0 -> 8.5, flow 5.4 -> 5.7,
+the null bench 4.8 -> 4.6, window 4.7 -> 4.1, power 5.2 -> 4.4, div8 4.2 -> 3.3; the pump's 31
+decks at tt about 6 (a `signoff sim` of them alone: 342 s of CPU in 57 s; the time table gives
+their summed wall time, 1594 -> 2099 s, which grows with the machine's load at the run's start).
+
+Every row's figure against the CI run of 4ef3892 (bf4442f's figures): the same to the printed
+digit but bandwidth 2.0609 -> 2.0608 MHz; beta_max at ff_cold 0.5430 -> 0.5449 and beta_min
+0.0923 -> 0.0919 (the ring table's segments, resolution about 0.2 %, the loop gain's about 1.5 %
+with the bandwidth's); spo at ss_hot and ff_cold 11.267 / 16.303 -> 11.226 / 16.285 ps and the
+spur with it (-43.11 / -39.50 -> -43.14 / -39.51 dBc), within the lock preset's 1 ps start;
+model_agreement 11.811 / 19.417 / 16.429 -> 11.810 / 19.473 / 16.454 %, within the step preset's
+2 ps (about 0.3 %); lock_tt and lock_corners 0.0247 / 0.0057 / 0.0146 -> 0.0132 / 0.0054 /
+0.0112 ps (the decay's last ten cycles, about 0.01 ps); supply_jitter 218.266 ps the same. The
+null bench's three nulls the same.
+
+**The aim: 30 minutes met, 200 CPU-minutes missed by 1.5.** Both bounds of the rows' part now
+sit near 24-25 minutes: the CPU over 8 cores, and the supply bench's chain (operating point,
+three preset tries and the two ripple halves side by side: its 1423 s of wall time ended the rows'
+part). What is left of the CPU is mostly fixed by the rows' own criteria, as listed in the run of
+bf4442f above; the model bench, which was its largest part not so fixed, fell by a third.
