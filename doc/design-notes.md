@@ -2272,3 +2272,15 @@ sit near 24-25 minutes: the CPU over 8 cores, and the supply bench's chain (oper
 three preset tries and the two ripple halves side by side: its 1423 s of wall time ended the rows'
 part). What is left of the CPU is mostly fixed by the rows' own criteria, as listed in the run of
 bf4442f above; the model bench, which was its largest part not so fixed, fell by a third.
+
+**Two cores, measured.** A fresh clone of 1b24996 run by `taskset -c 0,1 .ci/run` (empty HOME;
+`nproc` 2, so two slots; nothing else on those two cores, the other six idle but for a test run
+and a few short commands): green, both configurations SIGNOFF PASS, every planted fault caught,
+every figure of both configurations the same as the 8-core run's (values.csv), in **94 min 19 s
+and 186 min 22 s of CPU**: the rows' part about 86 minutes, the faults' 460 s. The estimate from
+the 8-core run (half its CPU plus a minute) said about 102: the same work took 7.5 % less CPU two
+at a time than eight at a time (the supply bench 1742 against 2334 s; the loop bench 3111 against
+3690), as the runs beside other work above suggested. Every bench ended under its 110-minute
+time-out: the benches that fill the slots wait longest (modes 78-86 minutes, power 78-82, window
+71-72, div8 68-70, the flow 53; the supply bench, first in the slots, 20.5). So on two cores the
+run lands 26 minutes inside CI's 120, and 16 inside the 110 aimed at.
