@@ -2284,3 +2284,7 @@ at a time than eight at a time (the supply bench 1742 against 2334 s; the loop b
 time-out: the benches that fill the slots wait longest (modes 78-86 minutes, power 78-82, window
 71-72, div8 68-70, the flow 53; the supply bench, first in the slots, 20.5). So on two cores the
 run lands 26 minutes inside CI's 120, and 16 inside the 110 aimed at.
+
+`make loop` from a fresh clone of 3343941 with an empty HOME (nothing else running): exit 0 in
+12 min 45 s, every loop row met at tt with the CI run's figures (spo 8.549 ps, spur -45.54 dBc,
+lock 0.0132 ps, model agreement 11.81 %, power 4.2439 mW).
