@@ -27,8 +27,8 @@ Figures of the fresh-clone `.ci/run` of commit 1b24996 (8 cores, empty HOME, not
 running; 27 min 44 s, 201 min 31 s of CPU; both configurations SIGNOFF PASS, every planted fault
 caught). The fresh-clone run of d684f50 before it failed: the flow stopped under make's -j
 (mended in 1b24996), every other row met, in 28 min 52 s and 207 min 38 s (design notes, "The
-free ring without the idle PFD and pump"). Pinned to 2 cores (`taskset -c 0,1`), a fresh clone of
-1b24996 gave the same figures in 94 min 19 s and 186 min 22 s of CPU. This machine's CPU time for the same work moves by 10-30 % from run to run
+free ring without the idle PFD and pump"). Pinned to 2 cores (`taskset -c 0,1`; nothing else on those
+cores), a fresh clone of 1b24996 gave the same figures in 94 min 19 s and 186 min 22 s of CPU. This machine's CPU time for the same work moves by 10-30 % from run to run
 (design notes, "CI time on two cores").
 
 <!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 1b24996; edit those, not this table -->

@@ -2191,9 +2191,10 @@ Where a step of the decks went (ngspice's `rusage`, one run alone, tt, 12 ns of 
   holds every analog block as transistors in the closed loop.
 - before the first step, ngspice's subcircuit and parameter expansion grows with the square of
   the deck's devices: 2.3 s for the drawn block alone, 5.9 s for two copies, 22 s for four;
-  15 s for the whole loop (2.7 s without tv_pfdcp and tv_vcinit), the same with tv_mdll's
-  instances written out flat or the kit's cell library cut to the one cell used. Each
-  whole-loop process pays it once (the halted tries resume; `spice.Pipe` chains runs).
+  15 s for the whole loop (2.7 s without tv_pfdcp and tv_vcinit); no shorter with tv_mdll's
+  instances written out flat (15.1 s) or the kit's cell library cut to the one cell used (18.4 s,
+  beside other runs). Each whole-loop process pays it once (a halted try resumed as its run
+  pays it once).
 
 The cuts (commit d684f50):
 
@@ -2211,13 +2212,13 @@ The cuts (commit d684f50):
    table in three pipes, not two; the three cold starts at once. `make signoff` lets a bench run
    eight of its own runs at once (BENCH_WORKERS, was 4): while every bench runs, the machine's
    slots bound them all; in the faults' part the model bench's copy runs nearly alone. The model
-   bench at tt alone: 193 s of wall time, 610 s of CPU (its copy in the faults' part of the run of
-   4ef3892: 422 s, 941 s).
+   bench at tt alone on 8 cores: 193 s of wall time, 610 s of CPU (its copy in the faults' part of
+   the run of 4ef3892: 422 s, 832 s).
 3. **`make check` runs the tests and the model package beside the sign-off** (`make -j3 test
    model-package signoff`, then the pending list): about a minute less before the benches start.
 
-Figures (`signoff sim ... --corner tt`, each bench alone or two side by side, commit d684f50's
-tree, against the CI run of 4ef3892): model bench: the same to the printed digit but pd_null
+Figures (`signoff sim ... --corner tt` on 8 cores, commit d684f50's tree, against the CI run of
+4ef3892; the model bench alone, then the loop and supply benches side by side with nothing else): model bench: the same to the printed digit but pd_null
 -0.159 -> -0.160 ps, bandwidth 2.0609 -> 2.0608 MHz, search residual 0.3779 -> 0.3785 %; its
 ring table moved -219 to +419 ppm, more than the deck's 2.3 ppm because each band's segments are
 sized from the band before (a vctl step's time moves the readings after it by up to 0.23 %:
