@@ -20,7 +20,7 @@ JOBS    ?= $(shell nproc)
 SWEEP_JOBS ?= 2
 PIPPKGS := numpy scipy matplotlib pytest cocotb
 
-.PHONY: all venv check test model-package datasheet area signoff pending time-table layout layout-plot loop line pump bias div8 window modes model supply logic power pfdcp \
+.PHONY: all venv check test model-package datasheet area signoff pending time-table layout layout-plot loop line pump bias div8 window modes model supply logic pfdcp \
         flow plots sweeps sweep-pump sweep-lock crossings clean
 
 all: check
@@ -111,7 +111,7 @@ time-table: venv
 # One bench at one corner, while designing (CORNER=tt|ss_hot|ff_cold). The benches that simulate
 # the drawn PFD and pump (tv_pfdcp among their cells: loop, model, supply) make its layout first,
 # as the drawn block's own bench does.
-loop line pump bias div8 window modes model supply logic power: venv
+loop line pump bias div8 window modes model supply logic: venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 loop model supply: layout
 

@@ -94,7 +94,7 @@ IDLE_CELLS = ("tv_pfdcp", "tv_bias")
 
 
 # The serializer's clock input as the output's load, on its own supply (not counted in any
-# block's power), and 50 fF of wire: the ring decks of this module and of the power bench.
+# block's power), and 50 fF of wire: the ring decks of this module and of the modes bench's power run.
 SERIALIZER_LOAD = """* the serializer's clock input on its own supply, plus 50 fF of wire
 Vser vser 0 {vdd}
 xser clkout vss vss vser vser serck sky130_fd_sc_hd__clkbuf_16

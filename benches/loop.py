@@ -88,6 +88,7 @@ BRACKET_IN = 0.05          # a preset step inside a bracket keeps this share of 
 DRIFT_PS = 0.2             # settled: the error moves less than this over the last 10 cycles
 T_START = 2e-9             # first reference rising edge: releases the force flop and the divider
 KIT_HD = blocks.KIT_HD
+LOOP_OPTIONS = ".options method=trap reltol=1e-4\n"   # the whole-loop deck's solver line
 LOOP_VECTORS = "v(xdut.ref) v(xdut.fbk) v(clkout) v(xdut.win) v(xdut.vctl) i(Vdd)"
 
 
@@ -124,8 +125,7 @@ def loop_deck(env, band, v0, tstop, inject=True, halt=None):
     return """* Tervane loop at {corner}: band {band}, vctl preset {v0:.4f} V
 {pre}.include {root}/spice/tv_mdll.spice
 .include {kit}
-.options method=trap reltol=1e-4
-Vdd vdd 0 {{vdd}}
+{options}Vdd vdd 0 {{vdd}}
 * the reference: an 80 MHz source with 100 ps edges behind 300 ohms (a pad driver), and its own supply
 Vsrc refsrc 0 pulse(0 {{vdd}} {t0} 100p 100p {th} {tref})
 Rsrc refsrc refin 300
@@ -149,7 +149,7 @@ Cwout clkout 0 50f
            th="%gp" % (T_REF / 2 * 1e12 - 100), tref="%gn" % (T_REF * 1e9), loads=loads,
            inst=inst, mux=mux[0], tstop="%gn" % (tstop * 1e9),
            tmax="%gp" % (T_OUT / 200 * 1e12), inj_word="on" if inject else "off",
-           vectors=LOOP_VECTORS,
+           vectors=LOOP_VECTORS, options=LOOP_OPTIONS,
            control=(".control\nrun\nwrdata loop.dat %s\n.endc\n" % LOOP_VECTORS if halt is None
                     else spice.halt_control(halt, "wrdata loop.dat %s" % LOOP_VECTORS)))
 

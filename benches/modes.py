@@ -40,10 +40,12 @@ tol_*, which place the reference where no mode switch does, as a share of the lo
 duty_min_pct, duty_max_pct (at clkout, in lock before any switch); lockwin_wrong_flags (cycles
 flagged wrongly or missed, flags and tol_* cases, judged cycles only); lockwin_tol_early_frac,
 lockwin_tol_late_frac; align_window_misses; holdover_vctl_excursion_mv and
-bypass_vctl_excursion_mv (vctl's largest move while the ladder is on); and per-case figures. Any
-failed simulation or measurement exits non-zero.
+bypass_vctl_excursion_mv (vctl's largest move while the ladder is on); and per-case figures.
+Beside the cases, from the same band and vctl, the ring's power by block in lock with vctl held
+by a source (benches/power.py: power_*_mw, power_sum_mw for the project's row ring_power; a
+bench of its own before, which set the ring up again). Any failed simulation or measurement
+exits non-zero.
 """
-import os
 import re
 import sys
 import time
@@ -52,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lockwin, measure, spice
+from benches import lockwin, measure, power, spice
 from benches.loop import KIT_HD
 from benches.measure import MeasureError
 
@@ -710,11 +712,16 @@ def main():
     # nanosecond), so that two workers finish together
     order = sorted(runs_def, key=lambda n: -runs_def[n][2] * (2 if runs_def[n][3].get("ladder")
                                                                    else 1))
+    # the ring's power by block from the same band and vctl (benches/power.py), beside the cases
     with ThreadPoolExecutor(WORKERS) as ex:
         futs = {n: ex.submit(one, n) for n in order}
+        f_power = ex.submit(power.measure_power, env, folder / "power", band, v0)
         runs = {n: futs[n].result() for n in order}
-    log("%d runs: %.0f s of wall time with %d ngspice processes" % (len(runs), time.time() - t_sim,
-                                                                     WORKERS))
+        power_figures = f_power.result()
+    log("%d runs and the power run: %.0f s of wall time with %d ngspice processes"
+        % (len(runs), time.time() - t_sim, WORKERS))
+    for name, text in power_figures:
+        print("%s = %s" % (name, text))
 
     def rises(run):
         return runs_def[run][0]

@@ -1,6 +1,6 @@
-"""The `power` bench: the power of each block of the ring, on transistors, at one corner.
-
-Run by signoff once a corner (python3 -m benches.power). One ngspice transient through
+"""The power of each block of the ring, on transistors, at one corner: a part of the `modes`
+bench (benches/modes.py), which runs it from its own band and vctl beside its mode cases and
+prints its figures (measure_power). One ngspice transient through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the ring as spice/tv_mdll.spice wires it, the pump side
 left out: tv_refbuf fed an 80 MHz reference (a pulse source with 100 ps edges behind 300 ohm),
 tv_mux, tv_line, tv_div8, tv_lockwin, tv_outbuf into the serializer's input (a kit
@@ -15,26 +15,25 @@ source that senses its current, so a block's figure is what its own supply pin d
 charge of the nodes it drives (its loads in the ring included) and its crowbar and leakage. The
 serializer's buffer is the chip's and is not counted.
 
-Band and control voltage: as the modes bench takes them (benches.modes.set_up_ring: the band
-nearest 640 MHz at 0.85 V by binary search, then vctl by secant steps until the free ring's 8th
-rising edge lands within 2 ps of the next reference edge). The run starts with the force flop
+Band and control voltage: the modes bench's (benches.modes.set_up_ring: the band nearest 640
+MHz at 0.85 V by binary search, then vctl by secant steps until the free ring's 8th rising edge
+lands within 2 ps of the next reference edge), set up once for both. The run starts with the force flop
 preset: the reference's first rise restarts ring and divider, injection on from the first window.
 The average is taken from the first rising crossing of clkout after the second reference period
 over N_MEAS whole output periods (two reference periods), both ends interpolated crossings.
 
-Prints power_line_mw, power_mux_mw, power_div_mw, power_lockwin_mw, power_outbuf_mw,
+Figures: power_line_mw, power_mux_mw, power_div_mw, power_lockwin_mw, power_outbuf_mw,
 power_refbuf_mw, power_sum_mw (their sum), power_rstgate_mw (the top level's reset gate, static
-in lock), and band, vctl_v, f_out_mhz, edges_min, edges_max (output rising edges a reference
-period over the averaging window), lock_error_max_ps. Exits non-zero when a simulation or a
-measurement fails, or when the ring does not run at 8 edges a reference period.
+in lock), and power_f_out_mhz, power_edges_min, power_edges_max (output rising edges a reference
+period over the averaging window), power_lock_error_max_ps. The modes bench fails when the run or
+a measurement fails, or when the ring does not run at 8 edges a reference period.
 """
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, measure, modes, spice
+from benches import blocks, measure, spice
 from benches.measure import MeasureError
 
 N = 8
@@ -122,7 +121,7 @@ def ring_parts(env, mdll_text=None):
     unknown = sorted(set(x[1] for x in insts if x[1].lower().startswith("tv_")
                          and x[1] not in BLOCKS and x[1] not in LEFT_OUT))
     if unknown:
-        raise spice.SimError("tv_mdll holds cells the power bench does not meter: %s"
+        raise spice.SimError("tv_mdll holds cells the power run does not meter: %s"
                              % ", ".join(unknown))
     keep = [x for x in insts if x[1] not in LEFT_OUT]
     missing = sorted(set(BLOCKS) - set(x[1] for x in keep))
@@ -175,7 +174,7 @@ def deck(env, band, v0, tstop=TSTOP, mdll_text=None):
     caps.append("C_win_pfd win vss 8f")
     meters = "\n".join("Vm_%s vdd vdd_%s 0" % (m, m) for m in METERS)
     cols = ["v(ref)", "v(fbk)", "v(clkout)"] + ["i(Vm_%s)" % m for m in METERS]
-    return """* Tervane power bench: corner {corner}, band {band}, vctl {v0:.5f} V
+    return """* Tervane power run (modes bench): corner {corner}, band {band}, vctl {v0:.5f} V
 {pre}.include {kit}
 .options method=trap
 * the operating point: at ff_cold plain Newton does not converge in the default 100
@@ -212,57 +211,45 @@ wrdata power.dat {cols}
            tstop=tstop * 1e9, tmax=TMAX * 1e12, cols=" ".join(cols)), cols
 
 
-def main():
-    t_wall = time.time()
-    env = spice.signoff_env()
+def measure_power(env, folder, band, v0):
+    """The power run at BAND with vctl held at V0 (the modes bench's band and vctl) in FOLDER:
+    [(figure, text)] in print order. Raises SimError or MeasureError when the run or a
+    measurement fails, or when the ring does not run at 8 edges a reference period."""
     vdd = float(env["SIGNOFF_VDD"])
-    folder = Path(env["SIGNOFF_DIR"]) / "power"
-    band, v0, _ = modes.set_up_ring(env, folder / "setup")
-    log("band %d, vctl %.5f V (the modes bench's set-up), %.0f s" % (band, v0, time.time() - t_wall))
-    print("band = %d" % band)
-    print("vctl_v = %.5f" % v0)
-
+    folder = Path(folder)
     text, cols = deck(env, band, v0)
     t_sim = time.time()
-    spice.run(text, folder / "ring", "power")
-    t, vecs = spice.read_wrdata(folder / "ring" / "power.dat", len(cols))
+    spice.run(text, folder, "power")
+    t, vecs = spice.read_wrdata(folder / "power.dat", len(cols))
     log("power run: %.0f s" % (time.time() - t_sim))
     w = dict(zip(cols, vecs))
+    out = []
 
     half = vdd / 2
     out_r = measure.crossings(t, w["v(clkout)"], half, "rise", N_MEAS + 1)
     t0, t1 = whole_periods(out_r, MEAS_FROM, N_MEAS)
     f_out = N_MEAS / (t1 - t0)
-    print("f_out_mhz = %.3f" % (f_out * 1e-6))
+    out.append(("power_f_out_mhz", "%.3f" % (f_out * 1e-6)))
     if abs(f_out * T_OUT - 1) > F_TOL:
-        raise spice.SimError("the ring runs at %.2f MHz over the averaging window, not %.0f MHz"
-                             % (f_out * 1e-6, 1e-6 / T_OUT))
+        raise spice.SimError("the ring runs at %.2f MHz over the power run's averaging window, "
+                             "not %.0f MHz" % (f_out * 1e-6, 1e-6 / T_OUT))
     ref_r = measure.crossings(t, w["v(ref)"], half, "rise", 4)
     fbk_r = measure.crossings(t, w["v(fbk)"], half, "rise", N_MEAS)
     refs = ref_r[(ref_r > t0 - T_REF) & (ref_r < t1 + T_REF)]
     counts = measure.edges_per_ref(out_r, refs, delay=T_OUT / 4)
     inside = refs[(refs >= t0) & (refs <= t1)]
     e = measure.pair_errors(inside, fbk_r, T_OUT)
-    print("edges_min = %d" % counts.min())
-    print("edges_max = %d" % counts.max())
-    print("lock_error_max_ps = %.3f" % (np.max(np.abs(e)) * 1e12))
+    out.append(("power_edges_min", "%d" % counts.min()))
+    out.append(("power_edges_max", "%d" % counts.max()))
+    out.append(("power_lock_error_max_ps", "%.3f" % (np.max(np.abs(e)) * 1e12)))
     if counts.min() != N or counts.max() != N:
-        raise spice.SimError("%d-%d output edges a reference period, not %d" % (
+        raise spice.SimError("the power run: %d-%d output edges a reference period, not %d" % (
             counts.min(), counts.max(), N))
 
     p = block_powers(t, {m: w["i(Vm_%s)" % m] for m in METERS}, vdd, t0, t1)
     for m in SUMMED:
-        print("power_%s_mw = %.4f" % (m, p[m] * 1e3))
-    print("power_sum_mw = %.4f" % (sum(p[m] for m in SUMMED) * 1e3))
-    print("power_rstgate_mw = %.6f" % (p["rstgate"] * 1e3))
-    log("averaged over %d output periods, %.4f-%.4f ns" % (N_MEAS, t0 * 1e9, t1 * 1e9))
-    log("power bench wall time %.0f s" % (time.time() - t_wall))
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, measure.MeasureError) as exc:
-        print("power bench failed: %s" % str(exc).replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+        out.append(("power_%s_mw" % m, "%.4f" % (p[m] * 1e3)))
+    out.append(("power_sum_mw", "%.4f" % (sum(p[m] for m in SUMMED) * 1e3)))
+    out.append(("power_rstgate_mw", "%.6f" % (p["rstgate"] * 1e3)))
+    log("power: averaged over %d output periods, %.4f-%.4f ns" % (N_MEAS, t0 * 1e9, t1 * 1e9))
+    return out

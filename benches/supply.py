@@ -105,6 +105,12 @@ SAVE = "wrdata supply.dat %s\n" % VECTORS
 # only these vectors are kept in ngspice's memory: with every node saved, one 101-cycle run held
 # 5.5 GB (tt, the first run of this bench)
 KEEP = ".save %s\n" % VECTORS
+# ngspice's default reltol (1e-3) in the ripple runs, where the loop bench's runs take 1e-4 for
+# its sub-picosecond figures (lock residual, spo): this bench's are read to about 1 ps (tie_pp_ps)
+# and 0.5 mV (vctl_pp_mv). At tt against 1e-4: tie_pp_ps 218.266 -> 218.242, seam_vctl_mv 0.446 ->
+# 0.439, wrap_vctl_mv 0.162 -> 0.156; 12.9 % fewer Newton iterations (a 2.2-cycle loop deck).
+# The time step is the loop deck's, T_out / 200. The preset's runs stay the loop bench's deck.
+SUPPLY_OPTIONS = ".options method=trap\n"
 
 
 def swap(text, old, new):
@@ -121,7 +127,8 @@ def supply_deck(env, band, v0, n_cyc, ripple_v, phase_deg=0.0):
     load, the 80 MHz pad source, the preset and the force flop's restart) for N_CYC reference
     cycles after the restart, vdd a RIPPLE_V sine at RIPPLE_HZ about the corner's supply from
     t = 0 starting at PHASE_DEG (none when RIPPLE_V is 0), the vectors of this bench saved alone
-    and written to supply.dat (the runner adds KLU, as to every transient deck)."""
+    and written to supply.dat, at ngspice's default reltol (SUPPLY_OPTIONS; the runner adds KLU,
+    as to every transient deck)."""
     tstop = loop.T_START + n_cyc * T_REF + 0.3 * T_REF
     deck = loop.loop_deck(env, band, v0, tstop)
     if ripple_v:
@@ -136,6 +143,7 @@ def supply_deck(env, band, v0, n_cyc, ripple_v, phase_deg=0.0):
     if len(old) != 1:
         raise spice.SimError("the loop deck holds %d wrdata lines, expected 1" % len(old))
     deck = swap(deck, ".save %s\n" % loop.LOOP_VECTORS, KEEP)
+    deck = swap(deck, loop.LOOP_OPTIONS, SUPPLY_OPTIONS)
     return deck.replace(old[0], SAVE)
 
 

@@ -50,8 +50,8 @@ configuration's layouts (`signoff run`, not `signoff sim --schematic`).
 
 At its line {{POWER_ROWS}} (inside the power table) it writes the power by block of the same
 run: the whole analog top level from the row `power` of values.csv; the line, mux, divider,
-lock window, output and reference buffers and their sum from the power bench's log at each
-corner (SPEC/power/CORNER/command.log beside values.csv, its 'name = number' lines); the logic
+lock window, output and reference buffers and their sum from the modes bench's log at each
+corner (its power run; SPEC/modes/CORNER/command.log beside values.csv, its 'name = number' lines); the logic
 from the flow bench's log (SPEC/flow/*/command.log, power_logic_mw: an estimate from OpenSTA's
 default switching activity). values.csv holds the rows' figures alone, and the power by block is
 no row (the specification bounds only the whole), so the bench's printed figures are read from
@@ -365,7 +365,7 @@ def and_list(words):
     return words[0] if len(words) < 2 else "%s and %s" % (", ".join(words[:-1]), words[-1])
 
 
-# The power bench's figures, in table order: (figure, block)
+# The modes bench's power figures (its power run), in table order: (figure, block)
 POWER_BLOCKS = (("power_line_mw", "line (tv_line: five starved stages, band capacitors, taps)"),
                 ("power_mux_mw", "mux (tv_mux: select, PFD gates, force flop)"),
                 ("power_div_mw", "divider (tv_div8: TSPC Johnson /8, window)"),
@@ -373,7 +373,7 @@ POWER_BLOCKS = (("power_line_mw", "line (tv_line: five starved stages, band capa
                 ("power_outbuf_mw", "output buffer (tv_outbuf) into the serializer's input"),
                 ("power_refbuf_mw", "reference buffer (tv_refbuf) at 80 MHz"),
                 ("power_sum_mw", "the six above together"))
-POWER_SOURCE = "power bench, schematic"
+POWER_SOURCE = "modes bench (its power run), schematic"
 LOGIC_SOURCE = ("flow bench: OpenSTA's report_power on the routed logic with extracted "
                 "parasitics, typical Liberty (tt, 1.8 V, 25 C), clocks at 80 MHz; an estimate "
                 "from the tool's default switching activity, not a simulated one")
@@ -430,10 +430,10 @@ def power_rows(values, spec_dir, top_from="schematic"):
         out.append("| whole analog top level in lock (limit 12 mW at tt) | not measured in this "
                    "run | | | loop bench |")
     names = [n for n, _ in POWER_BLOCKS]
-    per = {c: bench_figures(Path(spec_dir) / "power" / c / "command.log", names) for c in CORNERS}
+    per = {c: bench_figures(Path(spec_dir) / "modes" / c / "command.log", names) for c in CORNERS}
     if all(v is None for v in per.values()):
         out.append("| line, mux, divider, lock window, output and reference buffers | not "
-                   "measured in this run | | | power bench |")
+                   "measured in this run | | | modes bench (its power run) |")
     else:
         for n, label in POWER_BLOCKS:
             cells = []

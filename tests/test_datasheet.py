@@ -104,7 +104,7 @@ def test_power_rows_read_the_run_folder():
     assert "| 0.0147 mW |" in ref
     logic = [ln for ln in lines if ln.startswith("| logic ")][0]
     assert "| 3.22 mW |" in logic and "estimate" in logic and "default switching activity" in logic
-    assert sum(1 for ln in lines if "power bench, schematic" in ln) == 7
+    assert sum(1 for ln in lines if "modes bench (its power run), schematic" in ln) == 7
 
 
 def test_power_rows_of_a_run_without_the_benches_say_so(tmp_path):
@@ -113,8 +113,8 @@ def test_power_rows_of_a_run_without_the_benches_say_so(tmp_path):
 
 
 def test_a_power_figure_that_is_garbled_or_printed_twice_stops_it(tmp_path):
-    (tmp_path / "power" / "tt").mkdir(parents=True)
-    log = tmp_path / "power" / "tt" / "command.log"
+    (tmp_path / "modes" / "tt").mkdir(parents=True)
+    log = tmp_path / "modes" / "tt" / "command.log"
     log.write_text("power_line_mw = 2.4O\n")
     with pytest.raises(ValueError, match="not a number"):
         gd.power_rows({}, tmp_path)

@@ -1,4 +1,4 @@
-"""The power bench's measurements and wiring (benches/power.py): the averaging window of whole
+"""The power run's measurements and wiring (benches/power.py, a part of the modes bench): the averaging window of whole
 output periods from interpolated crossings, each block's mean power from its sensed supply, and
 every block of tv_mdll's ring on a supply of its own."""
 import numpy as np

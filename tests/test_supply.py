@@ -170,6 +170,13 @@ def test_deck_puts_the_ripple_on_vdd_only(env):
     assert "Vdd vdd 0 {vdd}\n" in quiet and "sin(" not in quiet
 
 
+def test_the_ripple_runs_take_the_default_reltol_and_the_loop_bench_keeps_its_own(env):
+    deck = supply.supply_deck(env, 11, 0.87, 3, 0.02)
+    assert "\n.options method=trap\n" in deck and "reltol" not in deck
+    loop_deck = supply.loop.loop_deck(env, 11, 0.87, 40e-9)
+    assert "\n.options method=trap reltol=1e-4\n" in loop_deck
+
+
 def _pm_edges(t0, n_edges, amp, phase=0.0):
     """Output edges of a loop in lock with a sine phase modulation of AMP at RIPPLE_HZ: edge k at
     t0 + k T_OUT + AMP sin(2 pi f (t0 + k T_OUT) + PHASE)."""

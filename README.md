@@ -104,7 +104,8 @@ From the repository's root; every Python target first makes the project's enviro
   its wall and CPU time at the end.
 
 One bench at one corner while designing: `make BENCH CORNER=ss_hot`, BENCH one of `line`,
-`window`, `modes`, `model`, `loop`, `supply`, `pump`, `bias`, `div8`, `power`, `logic`, `flow`;
+`window`, `modes` (with the ring's power by block), `model`, `loop`, `supply`, `pump`, `bias`,
+`div8`, `logic`, `flow`;
 `make pfdcp` for the drawn block's null. Outside CI: `make crossings`, `make sweep-pump`,
 `make sweep-lock` (reports in `doc/`), `make datasheet`, `make layout-plot`, `make time-table`.
 
@@ -134,7 +135,7 @@ rows in `signoff/tervane.toml` and `signoff/pfdcp.toml`. Only a run whose last l
 | path | what |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `tv_mdll.spice` is the top level |
-| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes, power, model, loop, supply, logic, flow; pfdcp, the drawn block's null), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner (KLU, run times, the machine's shared slots, one ngspice process for a chain of runs of one circuit, a run halted and resumed) and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
+| `benches/` | plain ngspice decks (pump, bias), the command benches as a Python package (`python3 -m benches.NAME`: line, window, div8, modes (with `power.py`, the ring's power by block), model, loop, supply, logic, flow; pfdcp, the drawn block's null), the block measurements (`blocks.py`), the noise estimate's inputs (`noise.py`), the ngspice runner (KLU, run times, the machine's shared slots, one ngspice process for a chain of runs of one circuit, a run halted and resumed) and the measurements; `benches/dev/` bring-up decks (not sign-off benches) |
 | `model/` | `tervane_model`, the edge-by-edge model (numpy and scipy only), with its `pyproject.toml` and README |
 | `rtl/` | the logic, SystemVerilog, one module a file (`tv_logic` top) |
 | `flow/` | the logic's flow: `run.sh` (the kit's stock OpenROAD flow, sky130hd), `config.mk`, `constraint.sdc`, the flow's hooks |

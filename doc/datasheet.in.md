@@ -30,7 +30,7 @@ ripple the ring's period against vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block
 
-Figures of {{RUN}}, unless the source names another run. The power bench runs the ring as the
+Figures of {{RUN}}, unless the source names another run. The modes bench's power run takes the ring as the
 top level wires it (line, mux, divider, lock window, output buffer into the serializer's input,
 reference buffer fed 80 MHz), in lock at 640 MHz with vctl held by a source and the pump side
 left out, each block's supply pin on a source of its own, averaged over two reference periods
