@@ -23,15 +23,16 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
                  loss of reference, registers (modes locked, holdover, bypass)
 ```
 
-Figures of the fresh-clone `.ci/run` of commit 1b24996 (8 cores, empty HOME, nothing else
-running; 27 min 44 s, 201 min 31 s of CPU; both configurations SIGNOFF PASS, every planted fault
-caught). The fresh-clone run of d684f50 before it failed: the flow stopped under make's -j
-(mended in 1b24996), every other row met, in 28 min 52 s and 207 min 38 s (design notes, "The
-free ring without the idle PFD and pump"). Pinned to 2 cores (`taskset -c 0,1`; nothing else on those
-cores), a fresh clone of 1b24996 gave the same figures in 94 min 19 s and 186 min 22 s of CPU. This machine's CPU time for the same work moves by 10-30 % from run to run
-(design notes, "CI time on two cores").
+Figures of the fresh-clone `.ci/run` of commit 39023e4 (8 cores, empty HOME, nothing else
+running; 29 min 25 s, 212 min 32 s of CPU; both configurations SIGNOFF PASS, every planted fault
+caught). Its figures are those of the run of 1b24996 (27 min 44 s, 201 min 31 s) but
+supply_jitter, 218.266 -> 218.242 ps (design notes, "The ring's power inside the modes bench");
+the benches it did not change took 3-25 % more CPU than in that run (this machine's speed moves
+from hour to hour). Pinned to 2 cores (`taskset -c 0,1`; nothing else on those cores), a fresh
+clone of 1b24996 gave the same figures in 94 min 19 s and 186 min 22 s of CPU (design notes, "CI
+time on two cores").
 
-<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 1b24996; edit those, not this table -->
+<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 39023e4; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 221.6 | 145.2 | 351.5 | 48.5 MHz (ff_cold) | schematic |
@@ -61,7 +62,7 @@ cores), a fresh clone of 1b24996 gave the same figures in 94 min 19 s and 186 mi
 | hold_slack | at least 0 ns | 0.0921 | - | - | 0.0921 ns (tt) | routed logic |
 | route_violations | at most 0 | 0 | - | - | 0 (tt) | routed logic |
 | spur_stretch (stretch) | at most -40 dBc | -45.54 | -43.14 | -39.51 | **missed by** 0.49 dBc (ff_cold) | extracted PFD and pump |
-| supply_jitter (stretch) | at most 50 ps | 218.27 | - | - | **missed by** 168.27 ps (tt) | extracted PFD and pump |
+| supply_jitter (stretch) | at most 50 ps | 218.24 | - | - | **missed by** 168.24 ps (tt) | extracted PFD and pump |
 | div8_recovery | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |
 | lockwin_flags | at most 0 | 0 | 0 | 0 | 0 (tt) | schematic |
 | window_path | at most 3 ps | 1.17 | 2.73 | 2.76 | 0.24 ps (ff_cold) | schematic |

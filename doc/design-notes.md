@@ -2289,3 +2289,71 @@ run lands 26 minutes inside CI's 120, and 16 inside the 110 aimed at.
 `make loop` from a fresh clone of 3343941 with an empty HOME (nothing else running): exit 0 in
 12 min 45 s, every loop row met at tt with the CI run's figures (spo 8.549 ps, spur -45.54 dBc,
 lock 0.0132 ps, model agreement 11.81 %, power 4.2439 mW).
+
+### The ring's power inside the modes bench; the supply bench's ripple runs at the default reltol
+
+Two cuts (commit 39023e4), each with what it moved:
+
+1. **The ring's power by block is a run of the modes bench.** The power bench set the ring up
+   again as the modes bench does (`modes.set_up_ring`: the band search's four runs and the
+   secant's four, 59 of its 85 s of CPU at tt in the CI run of 1b24996) and then made one power
+   run; its band and vctl were the modes bench's own to the last digit. The power run
+   (`power.measure_power`) now runs inside the modes bench from that bench's band and vctl,
+   beside its five case runs, and the modes bench prints its figures (power_*_mw, power_sum_mw
+   for the project's row ring_power, now `modes.power_sum_mw`; power_f_out_mhz, power_edges_min
+   and _max, power_lock_error_max_ps, renamed so as not to meet the modes bench's own). The
+   datasheet's power table reads the modes bench's log. At tt (`signoff sim ... modes --corner
+   tt`, commit 39023e4's tree, against the CI run of 1b24996): every modes figure and every
+   power figure the same to the printed digit (band 11, vlock 0.86304 V, power_sum_mw 3.1504).
+   It saves the second set-up of the ring at each corner and one bench's start.
+2. **The supply bench's ripple runs at ngspice's default reltol (1e-3)**, where the loop bench's
+   whole-loop deck takes 1e-4 for its sub-picosecond figures (lock residual, spo): the supply
+   bench's figures are read to about 1 ps (tie_pp_ps) and 0.5 mV (vctl_pp_mv); the time step
+   stays the loop deck's T_out / 200 and the preset's runs the loop bench's deck. Work, counted
+   (ngspice's `rusage` on a 2.2-cycle whole-loop deck at tt, the same deck at both tolerances):
+   13383 against 15373 Newton iterations (-12.9 %), 3618 against 4003 time points (none
+   rejected against 252). Figures at tt (`signoff sim ... supply --corner tt` beside the modes
+   bench, against the CI run of 1b24996): tie_pp_ps 218.266 -> 218.242, tie_rms_ps 46.762 ->
+   46.748, err_pp_ps 215.265 -> 215.185, vctl_pp_mv 58.716 -> 58.710, seam_vctl_mv 0.446 ->
+   0.439, wrap_vctl_mv 0.162 -> 0.156 (the lead-in's criterion, 0.505 mV, held with more room),
+   seam_edge_ps -0.040 -> -0.022, grid_offset_ppm -0.13, 8 edges a cycle; the preset the same
+   (0.86377 V, -0.099 ps, 3 runs). A test holds the two decks' solver lines.
+
+**The machine's own speed moves.** The same 2.2-cycle deck took 39.5 s of CPU alone at 14:03
+UTC and 72.5 s (two at once, nothing else running) at 14:43; its expansion, deterministic work,
+12.8 s beside two other runs shortly after noon and 16.2 s alone at 14:44. Eight copies at once at 14:03
+took 44-56 s each (+24 % on average against one alone). So a CPU time on this machine carries
+both the load beside it and the host's speed at that hour; work is compared here by counts
+(iterations, time points, runs) or by runs side by side.
+
+**Where a whole-loop run's CPU goes, once more** (one 2.2-cycle deck at tt, three runs at once,
+`rusage`): 41.5 s of CPU with tv_mdll as it is, 25.5 s without tv_vcinit (4123 equations
+against 6025; its subcircuit expansion 4.9 s against 12.8), 36.4 s with the ladder's 122
+res_high_po units as plain resistors (a measurement only). The disabled ladder is about 39 % of
+every whole-loop run, mostly its 313 transistors (64 tap and 8 group gates, their two decoders);
+it stays: the specification holds every analog block as transistors in the closed loop. The
+expansion grows with the square of the kit's device instances (1000 nfets in a flat deck 8.2 s,
+2000 26.8 s; 2000 in eight subcircuits 47.1 s; 4000 resistors 0.01 s): each instance of the
+kit's transistor gets its own copy of its binned model card, whose parameters follow the
+instance's w and nf, and the copies are looked up by name (`perf`: a third of the time in
+strncmp). Not worked round.
+
+### The fresh-clone CI run of 39023e4
+
+A fresh-clone `.ci/run` with an empty HOME on 8 cores, nothing else running (14:49-15:19 UTC):
+green, both configurations SIGNOFF PASS, every planted fault caught (1 of 1; 3 of 3), **29 min
+25 s, 212 min 32 s of CPU**. Every figure of both configurations the same as in the run of
+1b24996 but supply_jitter, 218.266 -> 218.242 ps (the ripple runs' reltol, above). The rows'
+part took 25.8 minutes, the faults' 193 s (the model bench's copy 186 s of wall, 594 s of CPU).
+doc/ci-time.md, the README's table and the datasheet are this run's.
+
+Bench CPU over the three corners, CPU-minutes, 1b24996 -> 39023e4: modes with the power run
+25.4 (modes 21.3 and power 4.4 before), supply 38.9 -> 38.6 (its ripple runs 2044 -> 1975 s while
+its preset tries, unchanged decks, took 217 -> 257 s), and the benches not changed: loop 61.5
+-> 65.2, model 28.0 -> 31.4 and its fault copy 8.9 -> 9.9, line 8.5 -> 8.8, flow 5.7 -> 7.1, window
+4.1 -> 4.6, div8 3.3 -> 3.8. The same work took 3-25 % more CPU than in the run of 1b24996 that
+morning (the machine's speed above), so the cuts' saving, about 6 CPU-minutes at the speed of the run of
+1b24996 (the power bench's set-up, 55-72 s a corner, and about 12 % of the ripple runs), is not
+seen in the total: **the 200 CPU-minutes missed by 12.5, the 30 minutes met by 35 s**; listed
+(`ci_time`). Not run again: another run of the same work measures the host's hour, not the
+design.
