@@ -2357,3 +2357,7 @@ morning (the machine's speed above), so the cuts' saving, about 6 CPU-minutes at
 seen in the total: **the 200 CPU-minutes missed by 12.5, the 30 minutes met by 35 s**; listed
 (`ci_time`). Not run again: another run of the same work measures the host's hour, not the
 design.
+
+`make loop` from a fresh clone of 161dbcd with an empty HOME (nothing else running, 15:24-15:37
+UTC): ran through in 12 min 44 s (18 min 9 s of CPU), every loop row met at tt with the CI runs'
+figures (spo 8.549 ps, spur -45.54 dBc, lock 0.0132 ps, model agreement 11.81 %, power 4.2439 mW).
