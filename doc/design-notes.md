@@ -2320,7 +2320,7 @@ Two cuts (commit 39023e4), each with what it moved:
    (0.86377 V, -0.099 ps, 3 runs). A test holds the two decks' solver lines.
 
 **The machine's own speed moves.** The same 2.2-cycle deck took 39.5 s of CPU alone at 14:03
-UTC and 72.5 s (two at once, nothing else running) at 14:43; its expansion, deterministic work,
+UTC, 72.5 s (two at once, nothing else running) at 14:43 and 66.6 s alone at 15:38; its expansion, deterministic work,
 12.8 s beside two other runs shortly after noon and 16.2 s alone at 14:44. Eight copies at once at 14:03
 took 44-56 s each (+24 % on average against one alone). So a CPU time on this machine carries
 both the load beside it and the host's speed at that hour; work is compared here by counts
