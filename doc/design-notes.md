@@ -2345,7 +2345,10 @@ green, both configurations SIGNOFF PASS, every planted fault caught (1 of 1; 3 o
 25 s, 212 min 32 s of CPU**. Every figure of both configurations the same as in the run of
 1b24996 but supply_jitter, 218.266 -> 218.242 ps (the ripple runs' reltol, above). The rows'
 part took 25.8 minutes, the faults' 193 s (the model bench's copy 186 s of wall, 594 s of CPU).
-doc/ci-time.md, the README's table and the datasheet are this run's.
+doc/ci-time.md, the README's table and the datasheet are this run's. The modes bench's log at
+each corner, every 'name = number' line (43 a corner, the power run's included) against the
+modes and power benches' logs of the run of 1b24996 (the power figures under their former
+names): the same at tt, ss_hot and ff_cold.
 
 Bench CPU over the three corners, CPU-minutes, 1b24996 -> 39023e4: modes with the power run
 25.4 (modes 21.3 and power 4.4 before), supply 38.9 -> 38.6 (its ripple runs 2044 -> 1975 s while
