@@ -2358,8 +2358,11 @@ its preset tries, unchanged decks, took 217 -> 257 s), and the benches not chang
 morning (the machine's speed above), so the cuts' saving, about 6 CPU-minutes at the speed of the run of
 1b24996 (the power bench's set-up, 55-72 s a corner, and about 12 % of the ripple runs), is not
 seen in the total: **the 200 CPU-minutes missed by 12.5, the 30 minutes met by 35 s**; listed
-(`ci_time`). Not run again: another run of the same work measures the host's hour, not the
-design.
+(`ci_time`). Run once more on a fresh clone of d5ac892 (the same code, documents after it; empty
+HOME, 8 cores, nothing else running, 15:39-16:09 UTC, when the probe deck above took 66.6 s alone):
+green, both configurations SIGNOFF PASS, every planted fault caught, every row's figure the same
+as the run of 39023e4 (values.csv), **30 min 07 s and 214 min 25 s of CPU**: the 30 minutes
+missed by 7 s, the 200 CPU-minutes by 14.4.
 
 `make loop` from a fresh clone of 161dbcd with an empty HOME (nothing else running, 15:24-15:37
 UTC): ran through in 12 min 44 s (18 min 9 s of CPU), every loop row met at tt with the CI runs'
