@@ -90,6 +90,20 @@ CONTROL_CELLS = ("tv_loopcap", "tv_vcinit")
 # (the window's and the lock window's) keeps both: there win and the PFD gates switch, and the
 # PFD's win input loads win.
 IDLE_CELLS = ("tv_pfdcp", "tv_bias")
+# tv_vcinit's tap selects, as the logic drives them: one-hot tsel0..7 (the tap within its group,
+# the code's bits 2..0) and one-hot gsel0..7 (the group, bits 5..3).
+LADDER_SELECTS = tuple("tsel%d" % k for k in range(8)) + tuple("gsel%d" % k for k in range(8))
+
+
+def ladder_selects(code, hi="vdd", lo="0"):
+    """The ladder's select pins for tap CODE (0..63): {pin: HI or LO}, exactly one tsel and one
+    gsel at HI (tsel<code mod 8>, gsel<code div 8>)."""
+    if not (isinstance(code, int) and 0 <= code <= 63):
+        raise ValueError("the ladder's code is 0..63, not %r" % (code,))
+    sel = {p: lo for p in LADDER_SELECTS}
+    sel["tsel%d" % (code & 7)] = hi
+    sel["gsel%d" % (code >> 3)] = hi
+    return sel
 
 
 
@@ -251,8 +265,7 @@ def ring_deck(env, band, vctl_src, tstop, tmax, ref_src=None, inject=False, save
                "bypass": "0", "vc_en": "0", "cp_en": "0"}
     for k in range(4):
         statics["b%d" % k] = "vdd" if (band >> k) & 1 else "0"
-    for k in range(6):
-        statics["t%d" % k] = "0"
+    statics.update(ladder_selects(0))    # the ladder is left out; its selects held at code 0
     loads = {"div": "10f", "q0": "5f", "q1": "5f", "q2": "5f", "q3": "5f", "early": "5f",
              "late": "5f"}
     for p in ports:
@@ -587,9 +600,7 @@ def vctl_leak(env, vctl, folder):
                                             "win": "0", "en": "0", "ib_cp": "ibcp",
                                             "ib_op": "ibop", "vctl": "vctl"}),
         cell_line(env, "xv", "tv_vcinit", dict({"vdd": "vdd", "vss": "0", "en": "0",
-                                                 "vctl": "vctl"},
-                                                **{"t%d" % k: ("vdd" if k == 5 else "0")
-                                                   for k in range(6)})),
+                                                 "vctl": "vctl"}, **ladder_selects(32))),
         cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
     ]
     deck = """* leakage off vctl, pump and ladder off, at vctl = {v:.4f} V
@@ -797,14 +808,15 @@ def pd_table(env, vctl, window, folder, ex, errors_ps=PD_ERRORS_PS, pipes=PD_PIP
 
 def ladder_taps(env, folder):
     """tv_vcinit's 64 tap voltages onto vctl (DC, en high, vctl loaded by tv_loopcap only), code
-    t5..t0 = 0..63, one operating point a code in one ngspice run."""
+    0..63 (its one-hot selects from sources, set for each code), one operating point a code in
+    one ngspice run."""
     vdd = float(env["SIGNOFF_VDD"])
     conn = {"vdd": "vdd", "vss": "0", "en": "en", "vctl": "vctl"}
-    conn.update({"t%d" % k: "t%d" % k for k in range(6)})
+    conn.update({p: p for p in LADDER_SELECTS})
     ctrl = []
     for code in range(64):
-        for k in range(6):
-            ctrl.append("alter Vt%d dc=%g" % (k, vdd if (code >> k) & 1 else 0.0))
+        for p, level in sorted(ladder_selects(code, hi=vdd, lo=0.0).items()):
+            ctrl.append("alter V%s dc=%g" % (p, level))
         ctrl.append("op")
         ctrl.append("let vt = v(vctl)")
         ctrl.append('echo "tap%02d_v $&vt"' % code)
@@ -819,7 +831,7 @@ Ven en 0 {vdd}
 .endc
 .end
 """.format(pre=spice.preamble(env), vdd=vdd,
-           src="\n".join("Vt%d t%d 0 0" % (k, k) for k in range(6)),
+           src="\n".join("V%s %s 0 0" % (p, p) for p in LADDER_SELECTS),
            lad=cell_line(env, "xv", "tv_vcinit", conn),
            cap=cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),
            ctrl="\n".join(ctrl))
@@ -867,7 +879,7 @@ def ladder_tau(env, v_from, folder):
     settle_tau of the step from en's rise, over 400 ns."""
     vdd = float(env["SIGNOFF_VDD"])
     conn = {"vdd": "vdd", "vss": "0", "en": "en", "vctl": "vctl"}
-    conn.update({"t%d" % k: "vdd" for k in range(6)})
+    conn.update(ladder_selects(63))
     lines = [
         cell_line(env, "xv", "tv_vcinit", conn),
         cell_line(env, "xc", "tv_loopcap", {"vctl": "vctl", "vss": "0"}),

@@ -101,8 +101,7 @@ def mdll_instance(band, inject=True, mdll_text=None):
             "bypass": "0", "div": "div", "early": "early", "late": "late"}
     for k in range(4):
         conn["b%d" % k] = "vdd" if (band >> k) & 1 else "0"
-    for k in range(6):
-        conn["t%d" % k] = "0"
+    conn.update(blocks.ladder_selects(0))        # the ladder off (vc_en low), at code 0
     for k in range(4):
         conn["q%d" % k] = "q%d" % k
     return blocks.instance("xdut", "tv_mdll", ports, conn), ports

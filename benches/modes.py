@@ -54,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lockwin, measure, power, spice
+from benches import blocks, lockwin, measure, power, spice
 from benches.loop import KIT_HD
 from benches.measure import MeasureError
 
@@ -92,7 +92,7 @@ PORTS = {
     "tv_div8": "vdd vss tap1 tap2 rstb inj_en win div q0 q1 q2 q3",
     "tv_lockwin": "vdd vss ref fbk taps4 win early late",
     "tv_outbuf": "vdd vss in out",
-    "tv_vcinit": "vdd vss en t0 t1 t2 t3 t4 t5 vctl",
+    "tv_vcinit": "vdd vss en %s vctl" % " ".join(blocks.LADDER_SELECTS),
     "tv_loopcap": "vctl vss",
 }
 COLUMNS = ("ref", "fbk", "clkout", "win", "early", "late", "frcb", "vctl", "ilw")
@@ -276,8 +276,8 @@ def deck(env, band, v0, rises, controls, tstop, stuck=None, code=None, title="mo
         if "vc_en" in controls:
             raise spice.SimError("a run without the ladder cannot switch vc_en")
     else:
-        tb = ["vdd" if (code >> k) & 1 else "vss" for k in range(6)]
-        vci = "xvci  vdd vss vc_en %s vctl tv_vcinit" % " ".join(tb)
+        sel = blocks.ladder_selects(code, hi="vdd", lo="vss")
+        vci = "xvci  vdd vss vc_en %s vctl tv_vcinit" % " ".join(sel[p] for p in blocks.LADDER_SELECTS)
     kw = {}
     if stuck == "high":
         kw["stuck_high_at"] = len(rises) - 1

@@ -113,8 +113,7 @@ def settle_deck(env, band, v0, n_cyc, period_fn, d, open_frac, close_frac):
     statics = {"bias_en": "vdd", "cp_en": "vdd", "vc_en": "0", "align": "0", "bypass": "0"}
     for k in range(4):
         statics["b%d" % k] = "vdd" if (band >> k) & 1 else "0"
-    for k in range(6):
-        statics["t%d" % k] = "0"
+    statics.update(blocks.ladder_selects(0))    # tv_vcinit is left out; its selects at code 0
     lines = []
     for n_ in sorted(used):
         if n_ in ("vdd", "vss") or n_ in driven:

@@ -3,12 +3,14 @@
 
 A sky130_fd_pr__res_high_po string from vdd to vss, on only while en is high (a PMOS in series at
 the top, an NMOS at the bottom), with 64 taps over 0.4-1.3 V at 1.8 V. CMOS transmission gates
-pass the tap chosen by t5..t0 (t0 the LSB) onto vctl: a one-hot gate of eight onto a group bus
-(decoded from t2..t0), a one-hot gate of eight onto the root (from t5..t3), and one enable gate
-onto vctl, so with en low vctl sees a single off transmission gate. Make before break: en turns
-the ladder on at once and the enable gate only after a delay (a res_high_po RC, so it tracks the
-ladder's own settling), once ladder, buses and root stand at the tap; en low opens the gate at
-once.
+pass the chosen tap onto vctl: a gate of eight onto a group bus (one-hot select tsel0..tsel7 from
+the logic, the tap within its group: code bits 2..0), a gate of eight onto the root (one-hot
+gsel0..gsel7, the group: code bits 5..3), and one enable gate onto vctl, so with en low vctl sees
+a single off transmission gate. The logic (tv_seq) decodes the code and drives each select
+straight from a flop; the block holds only a local inverter a select for the gates' PMOS halves.
+Make before break: en turns the ladder on at once and the enable gate only after a delay (a
+res_high_po RC, so it tracks the ladder's own settling), once ladder, buses and root stand at the
+tap; en low opens the gate at once.
 
     python3 scripts/gen_vcinit.py            # writes spice/tv_vcinit.spice
     python3 scripts/gen_vcinit.py --stdout   # prints it
@@ -35,9 +37,9 @@ N_TOP = 35 - 2                      # units from the top switch down to tap 63
 # enable switches: about two units (160 ohm) each when on
 SW_N = dict(w=5.0, l=0.15)
 SW_P = dict(w=21.0, l=0.15)
-# Selection in two decoded levels and a series enable gate: 64 gates at the taps (one-hot on
-# t2..t0) onto 8 group buses, 8 gates (one-hot on t5..t3) onto the root node, one gate (en) onto
-# vctl. Three gates in series, not six: a CMOS gate at mid-rail (0.85 V) is weak in both halves
+# Selection in two one-hot levels and a series enable gate: 64 gates at the taps (tsel0..7, the
+# code's bits 2..0) onto 8 group buses, 8 gates (gsel0..7, bits 5..3) onto the root node, one gate
+# (en) onto vctl. Three gates in series, not six: a CMOS gate at mid-rail (0.85 V) is weak in both halves
 # (body effect), and a six-deep binary tree of 2/4 um gates measured 11 kohm there at tt.
 TG_TAP = dict(wn=6.0, wp=12.0, l=0.15)
 TG_GRP = dict(wn=12.0, wp=24.0, l=0.15)
@@ -51,7 +53,7 @@ TG_GRP = dict(wn=12.0, wp=24.0, l=0.15)
 # leaves its taps, buses and root near 1.13 V at tt. Closing the enable gate together with the
 # ladder's switches shared that charge with the loop capacitor before the ladder had settled
 # (the ladder's slowest mode, about 4.4 ns at tt, through 3-4 pF of resistor body, tap-gate
-# junctions and the eight group buses that t2..t0 hang on it): vctl kicked +49 mV at code 32 and
+# junctions and the eight group buses that the tap selects hang on it): vctl kicked +49 mV at code 32 and
 # +111 mV at code 0 at tt (deck vcinit_kick.sp). So the gate closes only after a delay: a pfet
 # (gate enb) charges node dly through a res_high_po (R_DLY, the ladder's material, so the delay
 # follows the ladder's resistance over corners) onto an nfet gate capacitor (C_DLY); three
@@ -79,9 +81,13 @@ INV_G1 = dict(wn=0.84, wp=1.68)        # s -> sb, the first of gn's two inverter
 TG_G1 = dict(wn=0.84, wp=1.68, l=0.15) # s -> sp, gp's path (gates tied on), as INV_G1's delay
 INV_GN = dict(wn=2.0, wp=4.0)          # sb -> gn: the enable nfet and the dummy pfet (about 70 fF)
 INV_GP = dict(wn=3.0, wp=4.0)          # sp -> gp: the enable pfet and the dummy nfet (about 100 fF)
-# logic: input inverters, NAND3 + inverter for each one-hot line
-INV_SIZE = dict(wn=0.84, wp=1.68)       # a one-hot line drives 8 gates (or 16 for t's literals)
-NAND3_SIZE = dict(wn=1.26, wp=0.84)     # three in series: 1.5x the inverter's NMOS
+# Selects: the logic decodes the code and drives each one-hot select straight from a flop, so a
+# code change moves each select once and no decode glitch reaches a gate (the decoders, 142
+# transistors here before, cost every whole-loop run about as much CPU as the rest of the block;
+# design review W6). A select drives its gates' NFETs itself; one local inverter a select drives
+# the PFETs (a tap select: the PFETs of eight tap gates, 96 um; a group select: one group gate's,
+# 24 um), the size of the decoders' output inverters, which drove the same gates.
+INV_SIZE = dict(wn=0.84, wp=1.68)
 # Wire estimates (Cw*, removed once drawn): metal 1 / 2 at 0.16 fF/um (a 0.14 um wire over
 # substrate with one neighbour at 0.3 um, from the kit's Magic tech file; the line's header gives
 # the sums). Lengths from a floor plan of the ladder as 8 rows of 8 taps (about 8 um a unit), the
@@ -91,8 +97,8 @@ L_LADDER = 8      # um, unit to unit and into its tap gate (each ladder node)
 L_BUS = 70        # um, a group bus along its row of eight tap gates and to its group gate
 L_ROOT = 70       # um, the root along the eight group gates to the enable gate
 L_VCTL = 50       # um, the enable gate to the block's vctl pin
-L_ONEHOT = 70     # um, a one-hot line (and its complement) along the eight gates it drives
-L_LITERAL = 40    # um, a t bit or its complement to its decoder's NAND3s
+L_ONEHOT = 70     # um, a select (and its complement) along the gates it drives from the pin
+L_PIN = 40        # um, en from its pin to its inverter and switch
 L_LOCAL = 3       # um, a gate's inner node
 L_GATE = 20       # um, the delay's drivers to the enable gate's nfet and pfet
 
@@ -114,15 +120,6 @@ def tgate(name, a, b, gn, gp, size):
 def inv(name, a, y, size):
     return [mos("XN" + name, y, a, "vss", "vss", "nfet", size["wn"], 0.15),
             mos("XP" + name, y, a, "vdd", "vdd", "pfet", size["wp"], 0.15)]
-
-
-def nand3(name, a, b, c, y, size):
-    return [mos("XN%sa" % name, y, a, "x%s1" % name, "vss", "nfet", size["wn"], 0.15),
-            mos("XN%sb" % name, "x%s1" % name, b, "x%s2" % name, "vss", "nfet", size["wn"], 0.15),
-            mos("XN%sc" % name, "x%s2" % name, c, "vss", "vss", "nfet", size["wn"], 0.15),
-            mos("XP%sa" % name, y, a, "vdd", "vdd", "pfet", size["wp"], 0.15),
-            mos("XP%sb" % name, y, b, "vdd", "vdd", "pfet", size["wp"], 0.15),
-            mos("XP%sc" % name, y, c, "vdd", "vdd", "pfet", size["wp"], 0.15)]
 
 
 def nor2(name, a, b, y, size):
@@ -150,18 +147,6 @@ def enable_delay(out):
     out.extend(inv("I_gp", "senp", "gp", INV_GP))
 
 
-def decoder(prefix, bits, out):
-    """3-to-8 one-hot: line <prefix><k> high (and <prefix>b<k> low) when bits read k."""
-    lines = []
-    for k in range(8):
-        lit = [bits[i] if (k >> i) & 1 else bits[i] + "b" for i in range(3)]
-        lines += nand3("D%s%d" % (prefix, k), lit[0], lit[1], lit[2], "%sb%d" % (prefix, k),
-                       NAND3_SIZE)
-        lines += inv("D%s%di" % (prefix, k), "%sb%d" % (prefix, k), "%s%d" % (prefix, k),
-                     INV_SIZE)
-    out.extend(lines)
-
-
 def res(name, a, b):
     return ("%s %s %s vss sky130_fd_pr__res_high_po w=%g l=%g m=%d"
             % (name, a, b, UNIT_W, UNIT_L, UNIT_M))
@@ -175,24 +160,19 @@ def cw(name, node, length_um):
 def wires(ladder_nodes):
     """Wire estimates of every node that a wire joins (static nodes too)."""
     out = ["* --- wire estimates (see the script's C_PER_UM and lengths): ladder nodes %d um, group"
-           " buses %d um, root %d um, vctl %d um, one-hot lines %d um, bits %d um, inner nodes %d um"
-           % (L_LADDER, L_BUS, L_ROOT, L_VCTL, L_ONEHOT, L_LITERAL, L_LOCAL)]
+           " buses %d um, root %d um, vctl %d um, selects %d um, en %d um, inner nodes %d um"
+           % (L_LADDER, L_BUS, L_ROOT, L_VCTL, L_ONEHOT, L_PIN, L_LOCAL)]
     for n in ladder_nodes:
         out.append(cw(n, n, L_LADDER))
     for g in range(8):
         out.append(cw("bus%d" % g, "bus%d" % g, L_BUS))
     out.append(cw("root", "root", L_ROOT))
     out.append(cw("vctl", "vctl", L_VCTL))
-    for pre in ("lo", "hi"):
+    for pre in ("tsel", "gsel"):
         for k in range(8):
             out.append(cw("%s%d" % (pre, k), "%s%d" % (pre, k), L_ONEHOT))
             out.append(cw("%sb%d" % (pre, k), "%sb%d" % (pre, k), L_ONEHOT))
-            out.append(cw("x%s%d" % (pre, k), "xD%s%d1" % (pre, k), L_LOCAL))
-            out.append(cw("y%s%d" % (pre, k), "xD%s%d2" % (pre, k), L_LOCAL))
-    for k in range(NBITS):
-        out.append(cw("t%d" % k, "t%d" % k, L_LITERAL))
-        out.append(cw("t%db" % k, "t%db" % k, L_LITERAL))
-    out.append(cw("en", "en", L_LITERAL))
+    out.append(cw("en", "en", L_PIN))
     out.append(cw("enb", "enb", L_ONEHOT))
     for n in ("dlr", "dly", "dl1", "dl2", "dlyb", "xN_s1", "sen", "senb", "senp"):
         out.append(cw(n, n, L_LOCAL))
@@ -206,9 +186,11 @@ def netlist():
     w = out.append
     w("* tv_vcinit: GENERATED by scripts/gen_vcinit.py; edit the script, not this file.")
     w("* vctl preset for the band and tap search: res_high_po ladder 0.4-1.3 V (at 1.8 V; taps are")
-    w("* fixed fractions of vdd), 64 taps, code t5..t0 (t0 LSB; 0 -> 0.4 V, 63 -> 1.3 V, 14.3 mV a")
+    w("* fixed fractions of vdd), 64 taps, code 0..63 (0 -> 0.4 V, 63 -> 1.3 V, 14.3 mV a")
     w("* step), the chosen tap passed onto vctl through three CMOS transmission gates while en is")
-    w("* high (tap gate, one of 64, by t2..t0; group gate, one of 8, by t5..t3; enable gate).")
+    w("* high (tap gate, one of 64, by the one-hot tsel0..7: the code's bits 2..0; group gate, one")
+    w("* of 8, by the one-hot gsel0..7: bits 5..3; enable gate). The logic decodes the code and")
+    w("* drives each select from a flop; a local inverter a select drives the gates' PFETs.")
     w("* Make before break: en high turns the ladder on at once and closes the enable gate a")
     w("* res_high_po RC delay later (24 ns at tt), once ladder, buses and root stand at the tap;")
     w("* half-size dummies on vctl take back the enable gate's channel charge. en low opens the")
@@ -229,13 +211,14 @@ def netlist():
     w("* deck vcinit.sp: the block note. Wire estimates (Cw*, at the end) add about %.0f fF in all."
       % (sum(float(x.split()[-1][:-1]) for x in wires(["n"] * (N_TOP + N_BOT + NTAPS + 1))[1:])))
     ntg = 2 * (NTAPS + 8 + 1)
-    nlog = 2 * 7 + 2 * 8 * (6 + 2)
+    nlog = 2 + 2 * 16                   # en's inverter, one inverter a select
     ndly = 3 + 2 * 3 + 4 + 2 * 4        # RC pair and capacitor, three inverters, NOR2, drivers
     ndum = 2 if TG_DUM else 0
-    w("* Transistors: %d (gates %d, dummies %d, enable switches 2, decoders and inverters %d,"
+    w("* Transistors: %d (gates %d, dummies %d, enable switches 2, en's and the selects' inverters %d,"
       % (ntg + ndum + 2 + nlog + ndly, ntg, ndum, nlog))
     w("* enable delay and drivers %d with its gate capacitor)." % ndly)
-    w(".subckt tv_vcinit vdd vss en t0 t1 t2 t3 t4 t5 vctl")
+    w(".subckt tv_vcinit vdd vss en %s" % " ".join("tsel%d" % k for k in range(8)))
+    w("+ %s vctl" % " ".join("gsel%d" % k for k in range(8)))
     w("* --- enable switches, two units' resistance each when on")
     w(mos("XMSP", "ltop", "enb", "vdd", "vdd", "pfet", SW_P["w"], SW_P["l"]))
     w(mos("XMSN", "lbot", "en", "vss", "vss", "nfet", SW_N["w"], SW_N["l"]))
@@ -245,22 +228,21 @@ def netlist():
     nodes += ["lb%d" % i for i in range(1, N_BOT)] + ["lbot"]
     for i in range(len(nodes) - 1):
         w(res("XR%d" % i, nodes[i], nodes[i + 1]))
-    w("* --- control: complements, and two 3-to-8 one-hot decoders (lo: t2..t0, hi: t5..t3)")
+    w("* --- control: en's complement, and each one-hot select's complement for its gates' PFETs")
     out.extend(inv("I_en", "en", "enb", INV_SIZE))
-    for k in range(NBITS):
-        out.extend(inv("I_t%d" % k, "t%d" % k, "t%db" % k, INV_SIZE))
-    decoder("lo", ["t0", "t1", "t2"], out)
-    decoder("hi", ["t3", "t4", "t5"], out)
-    w("* --- tap gates: tap 8g+k onto bus g when t2..t0 = k; wn=%g wp=%g l=%g"
+    for pre in ("tsel", "gsel"):
+        for k in range(8):
+            out.extend(inv("I_%s%d" % (pre, k), "%s%d" % (pre, k), "%sb%d" % (pre, k), INV_SIZE))
+    w("* --- tap gates: tap 8g+k onto bus g while tsel<k> is high; wn=%g wp=%g l=%g"
       % (TG_TAP["wn"], TG_TAP["wp"], TG_TAP["l"]))
     for g in range(8):
         for k in range(8):
             out.extend(tgate("T%d" % (8 * g + k), "tap%d" % (8 * g + k), "bus%d" % g,
-                             "lo%d" % k, "lob%d" % k, TG_TAP))
-    w("* --- group gates: bus g onto the root when t5..t3 = g; wn=%g wp=%g l=%g"
+                             "tsel%d" % k, "tselb%d" % k, TG_TAP))
+    w("* --- group gates: bus g onto the root while gsel<g> is high; wn=%g wp=%g l=%g"
       % (TG_GRP["wn"], TG_GRP["wp"], TG_GRP["l"]))
     for g in range(8):
-        out.extend(tgate("G%d" % g, "bus%d" % g, "root", "hi%d" % g, "hib%d" % g, TG_GRP))
+        out.extend(tgate("G%d" % g, "bus%d" % g, "root", "gsel%d" % g, "gselb%d" % g, TG_GRP))
     w("* --- enable gate: the root onto vctl while gn is high (gp low), the only path onto vctl;")
     w("* nfet w=%g l=%g, pfet w=%g l=%g (long: leakage; narrow: channel charge)"
       % (TG_EN["wn"], TG_EN["ln"], TG_EN["wp"], TG_EN["lp"]))

@@ -6,9 +6,11 @@
 *
 * Ports: supplies; refin (reference from the pad or the PHY's clock tree); clkout (to the
 * serializer); bias_en (bias on; the pump needs it; while it is low the divider is held in
-* reset); b0..b3 (band, 15 = fastest); vc_en, t0..t5 (the control-voltage ladder: on during the
-* search, and in holdover and bypass, where the logic holds vc_en and the tap so that the ladder
-* drives vctl with the pump off); cp_en (pump on); inj_en (injection on); align (force request:
+* reset); b0..b3 (band, 15 = fastest); vc_en, tsel0..tsel7, gsel0..gsel7 (the control-voltage
+* ladder: on during the search, and in holdover and bypass, where the logic holds vc_en and the
+* tap so that the ladder drives vctl with the pump off; the tap as two one-hot selects, each from
+* a flop of the logic: tsel the tap within its group, the code's bits 2..0, gsel the group, bits
+* 5..3); cp_en (pump on); inj_en (injection on); align (force request:
 * hold the line on the reference until its next rising edge, which restarts ring and divider in
 * phase); bypass (active high: the mux's select held on, the output is the reference through
 * line and buffer; the logic switches it between windows, with the force flop set); div, q0..q3
@@ -18,8 +20,9 @@
 * reads the counts through synchronisers).
 * The logic keeps vc_en and cp_en from being on together (the ladder and the pump would fight
 * on vctl); every block here allows vc_en with the pump off.
-.subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en inj_en
-+ align bypass div q0 q1 q2 q3 early late
+.subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en
++ tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7
++ cp_en inj_en align bypass div q0 q1 q2 q3 early late
 xref  vdd vss refin ref tv_refbuf
 xmux  vdd vss ref fbk win align bypass lin ref_pd fb_pd frcb tv_mux
 xline vdd vss lin fbk tap1 tap2 taps1 taps4 vctl b0 b1 b2 b3 tv_line
@@ -28,7 +31,8 @@ xlw   vdd vss ref fbk taps4 win early late tv_lockwin
 xbias vdd vss bias_en ib_cp ib_op tv_bias
 xpfdcp vdd vss ref_pd fb_pd win cp_en ib_cp ib_op vctl tv_pfdcp
 xcap  vctl vss tv_loopcap
-xvci  vdd vss vc_en t0 t1 t2 t3 t4 t5 vctl tv_vcinit
+xvci  vdd vss vc_en tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7
++ gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7 vctl tv_vcinit
 xout  vdd vss fbk clkout tv_outbuf
 * The divider's reset (second design review, S2): rstd = frcb AND bias_en, so the divider is held
 * in 0000 while the bias is off and released by align's restart as before. NAND2 then inverter;

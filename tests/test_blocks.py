@@ -449,10 +449,30 @@ def test_settled_by_drift_or_by_cycles():
         loop.settled(e[:10], 0.2)
 
 
-MDLL_PORTS = """.subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en
-+ inj_en align bypass div q0 q1 q2 q3 early late
+MDLL_PORTS = """.subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en
++ tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7
++ cp_en inj_en align bypass div q0 q1 q2 q3 early late
 .ends tv_mdll
 """
+
+
+def test_ladder_selects_one_hot_by_code():
+    sel = bl.ladder_selects(37)                      # 37 = 100 101: group 4, tap 5 within it
+    assert [p for p, v in sel.items() if v == "vdd"] == ["tsel5", "gsel4"]
+    assert sorted(sel) == sorted(bl.LADDER_SELECTS) and len(sel) == 16
+    assert bl.ladder_selects(5)["tsel5"] == "vdd" and bl.ladder_selects(5)["gsel0"] == "vdd"
+    assert bl.ladder_selects(40)["gsel5"] == "vdd" and bl.ladder_selects(40)["tsel0"] == "vdd"
+    seen = set()
+    for code in range(64):
+        s = bl.ladder_selects(code, hi=1, lo=0)
+        t = [k for k in range(8) if s["tsel%d" % k]]
+        g = [k for k in range(8) if s["gsel%d" % k]]
+        assert len(t) == 1 and len(g) == 1 and 8 * g[0] + t[0] == code
+        seen.add((t[0], g[0]))
+    assert len(seen) == 64
+    for bad in (-1, 64, 3.0, None):
+        with pytest.raises(ValueError):
+            bl.ladder_selects(bad)
 
 
 def test_mdll_instance_by_port_names():
@@ -464,6 +484,9 @@ def test_mdll_instance_by_port_names():
     assert [conn["b%d" % k] for k in range(4)] == ["vdd", "vdd", "0", "vdd"]   # 11 = 1011
     assert conn["inj_en"] == "vdd" and conn["cp_en"] == "vdd" and conn["vc_en"] == "0"
     assert conn["align"] == "0" and conn["bypass"] == "0" and conn["vss"] == "0"
+    # the ladder off at code 0: tap 0 of group 0 selected, as the logic leaves it
+    assert [p for p in ports if p[1:4] == "sel" and conn[p] == "vdd"] == ["tsel0", "gsel0"]
+    assert all(conn["tsel%d" % k] == "0" and conn["gsel%d" % k] == "0" for k in range(1, 8))
     off, _ = loop.mdll_instance(4, inject=False, mdll_text=MDLL_PORTS)
     conn = dict(zip(ports, off.split()[1:-1]))
     assert conn["inj_en"] == "0" and conn["b2"] == "vdd" and conn["b0"] == "0"
