@@ -113,7 +113,7 @@ class Pipe:
     again. On the ring decks a band's analysis after another band's in one pipe wrote the
     same edges as its own batch run, to the last digit (tt, bands 5 and 7), and a transient in a
     pipe the same file as the same run in a batch deck of its own (tests/test_spice.py;
-    design notes, "CI time on two cores").
+    design notes, "CI time").
 
     A context manager: entering it takes a worker and a slot as run() does and starts ngspice
     on FOLDER/NAME.sp (DECK, which has no .control section; KLU's lines added under its title

@@ -26,11 +26,11 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
 Figures of the fresh-clone `.ci/run` of commit 39023e4 (8 cores, empty HOME, nothing else
 running; 29 min 25 s, 212 min 32 s of CPU; both configurations SIGNOFF PASS, every planted fault
 caught). Its figures are those of the run of 1b24996 (27 min 44 s, 201 min 31 s) but
-supply_jitter, 218.266 -> 218.242 ps (design notes, "The ring's power inside the modes bench");
+supply_jitter, 218.266 -> 218.242 ps (design notes, "CI time");
 the benches it did not change took 3-25 % more CPU than in that run (this machine's speed moves
 from hour to hour). Pinned to 2 cores (`taskset -c 0,1`; nothing else on those cores), a fresh
 clone of 1b24996 gave the same figures in 94 min 19 s and 186 min 22 s of CPU (design notes, "CI
-time on two cores").
+time").
 
 <!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 39023e4; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
@@ -116,8 +116,8 @@ One bench at one corner while designing: `make BENCH CORNER=ss_hot`, BENCH one o
   margin and source; power and area by block; ports; plots. `doc/integration.md`: power-up, the
   start-up sequence, modes, registers, what the chip provides.
 - `signoff/pending`: every row not met and every part not built, with its reason; CI prints it.
-- `doc/design-notes.md`: every failure met, with its cause and fix, and each fresh-clone CI run's
-  account (load, bench times, figures that are no row); `doc/ci-time.md`: where the run's time
+- `doc/design-notes.md`: every failure met, with its cause and fix, and one note on CI's
+  time (the cuts and what each moved); `doc/ci-time.md`: where the run's time
   went, bench by bench and part by part; `doc/review.md`: each design-review finding with its
   test, corner and status; `doc/notes/`: the block notes.
 - `model/README.md`: the model's equations, its parameters file and a worked example.

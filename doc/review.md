@@ -30,7 +30,7 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | T1 injected edge waits on the select at ss_hot | the revised window (opens 0.25-0.45 T before, closes 0.2-0.35 T after; the select settled before either edge); `window` bench, rows `window_path` (<= 3 ps), window edges; `spo`, `spur`, `model_agreement` at ss_hot | every corner, 400/640/800 MHz | window fixed: `window_path` 1.17 / 2.73 / 2.76 ps (window bench, commit c869f4d, with the mux's latch). At ss_hot on the revised window: spo 7.65 ps, spur -46.6 dBc, model_agreement 7.8 % (loop bench, schematic; the first milestone's 35.1 ps, -32.4 dBc, 60.6 %) With the PFD and pump drawn and extracted (tv_pfdcp, layout of commit 564c0ad): spo 5.71 ps, spur -47.56 dBc, model_agreement 46.97 % at ss_hot (`make loop CORNER=ss_hot`); at ff_cold the loop bench stops (the block's null +51.97 ps), open in the pending list with three recorded attempts on the block's null |
 | T2 the ring has no wire loads | `Cw*` estimates (length x the metal's fF/um) at every wired node of tv_line, tv_mux, tv_div8, tv_vcinit, tv_lockwin; line rows; stretch rows `range_high_margin` (880 MHz), `range_low_margin` (360 MHz) | every corner | fixed: wire estimates in; range 221.6-1202.9 / 145.2-914.6 / 351.5-1655.5 MHz, overlap >= 53.8 %; margins 880 and 360 MHz met (line bench, schematic) |
 | T3 the line gain has a flat foot and a wide spread | ring period table over 0.4-1.3 V at every band (model bench); the search emulated on it; rows `loop_gain_min`, `loop_gain_max`, `bandwidth`, lock-time rows at 50 and 100 MHz | every corner | guarded: beta 0.050-0.523 over 400-800 MHz at every corner, bandwidth 1.94 MHz at tt (model bench) |
-| T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | timed: the whole `.ci/run` on a fresh clone took 29 min 59 s (commit 368a1a6) and, with the flow and supply benches added, 62 min 26 s (commit b8ec284), on 8 cores with nothing else running; the supply bench (37 min, started 16 minutes in) is the longest pole; each bench's time at tt is in the README. With the PFD and pump extracted in the loop: 80 min 40 s (commit 3291e69, fresh clone, 8 cores, nothing else running), the supply bench (42 min) again the longest pole. Over the specification's aim of 30 minutes: open. With the cuts of the design notes' "CI time" (design review U7): 30 min 26 s and 209 min 42 s of CPU (commit 33ab27d, fresh clone, 8 cores, nothing else running); each bench's time in doc/ci-time.md; over the 30-minute aim: listed (`ci_time`); 27 min 44 s and 201 min 31 s on a fresh clone of 1b24996 (8 cores, nothing else running; doc/ci-time.md is this run's); 29 min 25 s and 212 min 32 s on a fresh clone of 39023e4 (8 cores, nothing else running; doc/ci-time.md is this run's): the 30 minutes met by 35 s, the 200 CPU-minutes missed, the machine's speed moving from hour to hour (design notes, "The fresh-clone CI run of 39023e4") |
+| T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | timed: the whole `.ci/run` on a fresh clone took 29 min 59 s (commit 368a1a6) and, with the flow and supply benches added, 62 min 26 s (commit b8ec284), on 8 cores with nothing else running; the supply bench (37 min, started 16 minutes in) is the longest pole; each bench's time at tt is in the README. With the PFD and pump extracted in the loop: 80 min 40 s (commit 3291e69, fresh clone, 8 cores, nothing else running), the supply bench (42 min) again the longest pole. Over the specification's aim of 30 minutes: open. With the cuts of the design notes' "CI time" (design review U7): 30 min 26 s and 209 min 42 s of CPU (commit 33ab27d, fresh clone, 8 cores, nothing else running); each bench's time in doc/ci-time.md; over the 30-minute aim: listed (`ci_time`); 27 min 44 s and 201 min 31 s on a fresh clone of 1b24996 (8 cores, nothing else running; doc/ci-time.md is this run's); 29 min 25 s and 212 min 32 s on a fresh clone of 39023e4 (8 cores, nothing else running; doc/ci-time.md is this run's): the 30 minutes met by 35 s, the 200 CPU-minutes missed, the machine's speed moving from hour to hour (design notes, "CI time") |
 | T5 folders hide the architecture | the architecture's section 6 folders: `benches/` (command benches, runner, measurements), `model/tervane_model/` (numpy and scipy only), one `doc/` | - | done; to be read at the next review |
 | T6 the main command needs numpy on the machine | make's Python targets make `build/venv` first (numpy, scipy, matplotlib, pytest, cocotb) and put it first on PATH | - | done: `make loop` from a fresh clone with an empty HOME makes its environment first |
 | T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step and ten from the settled error | every corner | fixed: settled at every corner (55 / 76 / 50 cycles, drift -0.005 / -0.019 / -0.063 ps, residual 0.003 / 0.019 / 0.049 ps, tt / ss_hot / ff_cold, schematic). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |
@@ -40,9 +40,9 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | U4 the model's PFD and pump from a deck unlike the loop | the model bench measures the block's charge a period over -80..+80 ps with the loop's window into the loop capacitor (a table the model interpolates); the model and loop benches print the model's null less the settled error (pd_null_less_settled_ps); row `model_agreement` | tt, ss_hot, ff_cold | fixed: the model's null less the transistor loop's settled error -0.67 ps at ss_hot and -7.57 ps at ff_cold; `model_agreement` 19.06 % at ss_hot (42.96 % before) and 16.37 % at ff_cold (bench stopped before), met, the ss_hot margin thin (loop bench, `signoff sim` at each corner on the tree of commit 371ab65, PFD and pump extracted) |
 | U5 the loop bench's step is absolute | the step run starts 50 ps from the settled error; the agreement is the largest difference over the step applied, printed (step_applied_ps); measurement tests with a negative step | tt, ss_hot, ff_cold | fixed: the step run starts 50 ps from the settled error (-5.79 / +15.63 ps at ss_hot / ff_cold): applied steps 49.42 / 50.00 ps, correction of the right sign, the loop bench runs through at ff_cold (the same runs) |
 | U6 the datasheet contradicts the README | scripts/gen_datasheet.py reads a stopped corner's figures from its bench's log, marks them "(bench stopped)", and says what is drawn (tests/test_datasheet.py on tests/cases/datasheet_run_stopped, with the loop bench stopped at ff_cold); the README's table is written by the same script (--readme) | tt, ss_hot, ff_cold | fixed: the datasheet and README's table of the run of 33ab27d give spo, spur, the lock times, edge_count, lock_corners, model_agreement and the loop gains at tt and ss_hot, ff_cold marked stopped; the status names tv_pfdcp as drawn |
-| U7 CI two to three times its aim | the time table (scripts/time_table.py, doc/ci-time.md; every ngspice run's own time beside its log); `.ci/run` prints its wall and CPU time; the cuts, each with what it moved (design notes, "CI time") | - | cut: 30 min 26 s and 209 min 42 s of CPU on 8 cores (commit 33ab27d; 33 min 34 s and 231 min 12 s for 91e32c5; 75 min 16 s and about 450 before, commit 468cbc4); every row, corner, seed run and fault still runs; over the 30-minute aim: listed (`ci_time`); after the redraw 46 min 34 s and 314 min 29 s (fresh clone of ab31bf9, a loop bench beside it for 15 minutes): over again; the charge meter (charge table and null at the loop runs' step) and the pump bench's coarser sweeps brought it to 39 min 41 s and 272 min 45 s (fresh clone of fc26bcd, 8 cores, nothing else running; design notes, "CI time after the redraw"), and 44 min 19 s and 308 min 43 s for the same code again (fresh clone of bbd2ff2): over 250 CPU-minutes, listed (`ci_time`); with the cuts of the design notes' "CI time on two cores" (one ngspice process for a chain of runs, the pump's sweeps from point to point, the loop's tries as its runs, the supply's ripple onset and lead-in, shorter runs elsewhere): 36 min 50 s and 234 min 05 s (fresh clone of bf4442f, nothing else running) and 34 min 05 s and 205 min 14 s (03ecc03, three benches beside it for 25 minutes): the same work's CPU moves 10-30 % run to run here; over the 30 minutes and 200 CPU-minutes aimed at, listed (`ci_time`); with the free ring's deck without the idle PFD and pump and the model bench's runs at the operating point side by side (design notes, "The free ring without the idle PFD and pump"): 27 min 44 s and 201 min 31 s (fresh clone of 1b24996, 8 cores, nothing else running; the run of d684f50 before it failed, its flow stopped by make's -j, mended): the 30 minutes met, the 200 CPU-minutes missed by 1.5, listed (`ci_time`); on 2 cores (the same commit, `taskset -c 0,1`): 94 min 19 s, 186 min 22 s, the same figures; with the ring's power run inside the modes bench and the supply bench's ripple runs at the default reltol (design notes, "The ring's power inside the modes bench"): 29 min 25 s and 212 min 32 s (fresh clone of 39023e4, 8 cores, nothing else running), the same figures but supply_jitter 218.242 ps, the benches not changed 3-25 % slower than in the run of 1b24996: listed (`ci_time`) |
+| U7 CI two to three times its aim | the time table (scripts/time_table.py, doc/ci-time.md; every ngspice run's own time beside its log); `.ci/run` prints its wall and CPU time; the cuts, each with what it moved (design notes, "CI time") | - | cut: 30 min 26 s and 209 min 42 s of CPU on 8 cores (commit 33ab27d; 33 min 34 s and 231 min 12 s for 91e32c5; 75 min 16 s and about 450 before, commit 468cbc4); every row, corner, seed run and fault still runs; over the 30-minute aim: listed (`ci_time`); after the redraw 46 min 34 s and 314 min 29 s (fresh clone of ab31bf9, a loop bench beside it for 15 minutes): over again; the charge meter (charge table and null at the loop runs' step) and the pump bench's coarser sweeps brought it to 39 min 41 s and 272 min 45 s (fresh clone of fc26bcd, 8 cores, nothing else running; design notes, "CI time"), and 44 min 19 s and 308 min 43 s for the same code again (fresh clone of bbd2ff2): over 250 CPU-minutes, listed (`ci_time`); with the cuts of the design notes' "CI time" (one ngspice process for a chain of runs, the pump's sweeps from point to point, the loop's tries as its runs, the supply's ripple onset and lead-in, shorter runs elsewhere): 36 min 50 s and 234 min 05 s (fresh clone of bf4442f, nothing else running) and 34 min 05 s and 205 min 14 s (03ecc03, three benches beside it for 25 minutes): the same work's CPU moves 10-30 % run to run here; over the 30 minutes and 200 CPU-minutes aimed at, listed (`ci_time`); with the free ring's deck without the idle PFD and pump and the model bench's runs at the operating point side by side (design notes, "CI time"): 27 min 44 s and 201 min 31 s (fresh clone of 1b24996, 8 cores, nothing else running; the run of d684f50 before it failed, its flow stopped by make's -j, mended): the 30 minutes met, the 200 CPU-minutes missed by 1.5, listed (`ci_time`); on 2 cores (the same commit, `taskset -c 0,1`): 94 min 19 s, 186 min 22 s, the same figures; with the ring's power run inside the modes bench and the supply bench's ripple runs at the default reltol (design notes, "CI time"): 29 min 25 s and 212 min 32 s (fresh clone of 39023e4, 8 cores, nothing else running), the same figures but supply_jitter 218.242 ps, the benches not changed 3-25 % slower than in the run of 1b24996: listed (`ci_time`) |
 | U8 the front documents are hard to read | the README as what, diagram, run, table (from line 30), use, where to read more; the pending rows that follow from the null name it in one line with their own figures; runs described by what ran | - | done; to be read at the next review |
-| U9 the main command fails on a fresh clone | every make target that simulates the drawn block draws its layout first; tests/test_make.py (`make -n` of each such target in a clean tree, the layout step before signoff); `make loop` from a fresh clone with an empty HOME | tt | fixed: `make loop` ran through on a fresh clone of 893b2e5 with an empty HOME in 10 min 27 s (design notes, "The fresh-clone CI run of 91e32c5"), and again on a fresh clone of e4530fb (the redrawn block, its layout drawn first) with an empty HOME: every loop row met at tt (spo 8.444 ps, spur -45.67 dBc, model_agreement 11.83 %), beside four other benches |
+| U9 the main command fails on a fresh clone | every make target that simulates the drawn block draws its layout first; tests/test_make.py (`make -n` of each such target in a clean tree, the layout step before signoff); `make loop` from a fresh clone with an empty HOME | tt | fixed: `make loop` ran through on a fresh clone of 893b2e5 with an empty HOME in 10 min 27 s (design notes, "CI time"), and again on a fresh clone of e4530fb (the redrawn block, its layout drawn first) with an empty HOME: every loop row met at tt (spo 8.444 ps, spur -45.67 dBc, model_agreement 11.83 %), beside four other benches |
 | U10 the layout script a general channel router | read at the next review; DRC, LVS and the null on the extraction | - | fixed: `layout/tv_pfdcp.tcl` places every device and writes every wire of the block (480 lines); `layout/draw.tcl` keeps only small helpers (303 lines, 827 before): no track assignment, packing or slot search; DRC clean, LVS match (`signoff run signoff/pfdcp.toml --only drc,lvs` on commit 91a0737) |
 | V1 the ring's top end will not survive its layout (ss_hot) | line bench rows `range_high` (800 MHz) and stretch `range_high_margin` (880 MHz), on the schematic with wire estimates | tt, ss_hot, ff_cold | open: the ring is not drawn. On the schematic with the estimates as written, 914.6 MHz at ss_hot (fresh-clone CI run of fc26bcd); the review's own runs give 1068.0 MHz bare and 803.4 MHz with the estimates doubled, and the search's top tap at 1.71 V is 1.237 V. No run of an extracted ring exists |
 | V2 the drawn block's both-on time and spo without mismatch | the null bench prints `both_on_ps` (signoff/pfdcp.toml, extracted); row `spo` on the loop without mismatch | tt, ss_hot, ff_cold (640 MHz only) | open: both-on 404 / 474 / 347 ps on the extraction (null bench, design notes "The null over corners"); no bench measures the null at 800 MHz, and spo is not run with the pump's worst seeds |
