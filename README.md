@@ -16,11 +16,12 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
             |             |   ref_pd, fb_pd                                   | tap1, tap2 (window)
             |             |      v                                            v
             |             |    [pfd] -upb/dn-> [pump] -> vctl <- [loopcap]  [div8: TSPC Johnson /8]
-            |             |                      ^ ib_cp, ib_op  ^ t[5:0]     | win, div, q[3:0]
+            |             |                      ^ ib_cp, ib_op  ^ tsel, gsel | win, div, q[3:0]
             |             +----------------------|---------------|------------+
             |                                 [bias]        [vcinit ladder]     [lockwin] -> early, late
             +--> [tv_logic (RTL)]: sequencer and search, counter on div, lock detector,
-                 loss of reference, registers (modes locked, holdover, bypass)
+                 loss of reference, registers (modes locked, holdover, bypass), the ladder's
+                 one-hot tap and group selects (tsel[7:0], gsel[7:0]), each from a flop
 ```
 
 Figures of the fresh-clone `.ci/run` of commit 39023e4 (8 cores, empty HOME, nothing else

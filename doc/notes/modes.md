@@ -27,8 +27,9 @@ flags, tolerance), with known-answer tests in `tests/test_modes.py`.
   - loads: ref and fbk each see one equal 0.84/1.68 um inverter (the mux's pins stay matched);
     win one minimum inverter; taps4 one 0.84/1.68 um inverter. Wire estimates Cw* (length x
     about 0.1 fF/um of metal 1): 2 fF on ref, fbk and win, 1 fF on each clock.
-- `tv_mdll` ports: `vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en t0 t1 t2 t3 t4 t5 cp_en inj_en
-  align bypass div q0 q1 q2 q3 early late`. bypass drives tv_mux's byp; the divider's reset is
+- `tv_mdll` ports: `vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en tsel0..tsel7 gsel0..gsel7
+  cp_en inj_en align bypass div q0 q1 q2 q3 early late` (tsel, gsel: the ladder's tap as two
+  one-hot selects, each from a flop of the logic: the tap within its group, the group). bypass drives tv_mux's byp; the divider's reset is
   rstd = frcb AND bias_en (NAND2 and inverter in the top level, second design review S2), so the
   divider is held in 0000 while the bias is off; xlw is the lock window on ref, fbk, taps4, win.
   Holdover and bypass (second design review S4): the transistor side lets vc_en drive vctl from
