@@ -13,7 +13,9 @@ corners). In $SIGNOFF_DIR/flow (build/flow when run by hand), emptied first:
      the same two views the flow repaired with (flow/config.mk says why these two);
   3. route violations from the flow's detailed-routing log: its last DRC count and the antenna
      check after it (violating nets), with the DRC report checked against the count;
-  4. the logic's power, an estimate: OpenSTA's report_power on the same routed netlist and
+  4. the ladder's 16 one-hot selects (tsel, gsel) in the routed netlist: each from its own flop
+     through one-input cells only (buffers), no gate after the flop (select_drivers);
+  5. the logic's power, an estimate: OpenSTA's report_power on the same routed netlist and
      parasitics at the typical Liberty (sky130_fd_sc_hd__tt_025C_1v80), with the SDC's four
      clocks (ref_clk, div, early, late) set to the 80 MHz reference's period, 12.5 ns (div is
      the line divided by 8, 80 MHz at 640 MHz), and the tool's default switching activity on
@@ -22,9 +24,10 @@ corners). In $SIGNOFF_DIR/flow (build/flow when run by hand), emptied first:
      own, after the two above, which it does not touch.
 Prints setup_slack_slow_ns, hold_slack_fast_ns, route_violations, then setup_slack_fast_ns,
 hold_slack_slow_ns, drc_violations, antenna_nets, antenna_pins, core_area_um2, cell_area_um2,
-instances, power_logic_mw, power_logic_internal_mw, power_logic_switching_mw,
+instances, select_ports_from_flops, power_logic_mw, power_logic_internal_mw, power_logic_switching_mw,
 power_logic_leakage_mw. Exits non-zero when the flow or a timing run fails, a report or log it reads is
-missing or garbled, the parasitics leave a net unannotated, or the SDC names nothing.
+missing or garbled, the parasitics leave a net unannotated, the SDC names nothing, or a
+select of the ladder is not straight from a flop.
 """
 import json
 import os
@@ -208,6 +211,60 @@ def power_report(text):
     if abs(sum(g[3] for g in groups.values()) - tot) > tol:
         raise BenchError("report_power's groups do not add up to its Total %g" % tot)
     return {"internal": internal, "switching": switching, "leakage": leakage, "total": tot}
+
+
+# The ladder's selects (design review W6): each straight from its own flop, so that no decode
+# glitch reaches the ladder's gates. The flow may buffer a port (buffers, delay cells,
+# inverters: one input each, no glitch), never put a gate of two inputs or more after the flop.
+SELECT_PORTS = tuple("tsel[%d]" % k for k in range(8)) + tuple("gsel[%d]" % k for k in range(8))
+_OUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
+_POWER_PINS = {"VPWR", "VGND", "VPB", "VNB"}
+_INST = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|\S+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
+_CONN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+
+
+def _net(name):
+    return name.strip().lstrip("\\").strip()
+
+
+def select_drivers(netlist, ports=SELECT_PORTS):
+    """The routed netlist (6_final.v) -> {port: [cell types, from the port back to its flop]}.
+    Each port must be driven by a flop (a kit df* cell) through cells of one input only
+    (buffers, delay cells, inverters), each port its own flop; a port driven through a gate of
+    more inputs, by no cell, by no flop within 8 cells, or by another port's flop, raises."""
+    drivers, n_inst, flops = {}, 0, {}
+    for ctype, name, body in _INST.findall(netlist):
+        n_inst += 1
+        pins = {p: _net(n) for p, n in _CONN.findall(body)}
+        for p, n in pins.items():
+            if p in _OUT_PINS and n:
+                drivers[n] = (ctype[len("sky130_fd_sc_hd__"):], name.strip(), pins)
+    if not n_inst:
+        raise BenchError("the routed netlist holds no kit cell")
+    out = {}
+    for port in ports:
+        chain, net = [], port
+        for _ in range(8):
+            d = drivers.get(net)
+            if d is None:
+                raise BenchError("select %s: no cell drives net %s in the routed netlist" % (port, net))
+            ctype, name, pins = d
+            chain.append(ctype)
+            if re.match(r"(df|edf|sdf)", ctype):
+                if name.strip() in flops:
+                    raise BenchError("selects %s and %s come from one flop (%s)"
+                                     % (flops[name.strip()], port, name.strip()))
+                flops[name.strip()] = port
+                break
+            inputs = set(pins) - _OUT_PINS - _POWER_PINS
+            if inputs != {"A"}:
+                raise BenchError("select %s passes through %s (%s, inputs %s) after its flop"
+                                 % (port, name, ctype, ", ".join(sorted(inputs))))
+            net = pins["A"]
+        else:
+            raise BenchError("select %s: no flop within 8 cells of the port (%s)" % (port, " <- ".join(chain)))
+        out[port] = chain
+    return out
 
 
 def clock_periods(text):
@@ -395,6 +452,8 @@ def main():
     n_drc, ant_nets, ant_pins = route_counts((logs / "5_2_route.log").read_text())
     drc_report_agrees((reps / "5_route_drc.rpt").read_text(), n_drc)
     core, cells, count = area((logs / "6_report.json").read_text())
+    sel = select_drivers((res / "6_final.v").read_text())
+    log("selects (routed netlist): %s" % "; ".join("%s <- %s" % (p, " <- ".join(c)) for p, c in sel.items()))
 
     slack = {n: time_corner(n, str(f), folder) for n, f in libs}
     pw = logic_power(str(power_lib), folder)
@@ -410,6 +469,7 @@ def main():
     print("core_area_um2 = %.1f" % core)
     print("cell_area_um2 = %.1f" % cells)
     print("instances = %d" % count)
+    print("select_ports_from_flops = %d" % len(sel))
     # an estimate from the tool's default switching activity (see the module's text, step 4)
     print("power_logic_mw = %.4f" % (pw["total"] * 1e3))
     print("power_logic_internal_mw = %.4f" % (pw["internal"] * 1e3))

@@ -3,7 +3,8 @@
 Run once by signoff (python3 -m benches.logic; no_corners: the corners enter through the model's
 parameters, one file a corner from CORNER_PARAMS below). In $SIGNOFF_DIR/logic (build/logic when
 run by hand):
-  1. the reset test (tb/tv_reset_tb.sv, Icarus): outputs of tv_logic still X or Z after reset;
+  1. the reset test (tb/tv_reset_tb.sv, Icarus): output bits of tv_logic (38, the ladder's 16
+     one-hot selects among them) still X or Z after reset;
   2. tv_logic built once for cocotb (tb/run.py), then the bench's cases (tb/test_logic.py) in two
      simulations side by side; each case writes one record of its checks.
 Prints failures (failed checks of every case, a case that did not run or crashed counted as a
@@ -22,9 +23,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 CASES = ("cold_start", "count_sign", "cal_fail", "lor_high", "lor_low", "holdover", "bypass",
-         "reset_search", "registers", "count_states", "count_ties", "lol", "ring_stopped")
+         "reset_search", "registers", "count_states", "count_ties", "lol", "ring_stopped",
+         "select_codes", "select_search")
 # two simulations side by side, about equal in length
-PARTS = (("cold_start", "holdover", "count_states", "lol"),
+PARTS = (("cold_start", "holdover", "count_states", "lol", "select_codes", "select_search"),
          ("count_sign", "cal_fail", "lor_high", "lor_low", "bypass", "reset_search", "registers",
           "count_ties", "ring_stopped"))
 # the model's parameters at each corner: the first is the typical one (all cases); the others
@@ -33,7 +35,7 @@ PARTS = (("cold_start", "holdover", "count_states", "lol"),
 CORNER_PARAMS = (("tt", "tests/cases/params_tt.json"),
                  ("ss_hot", "tests/cases/params_ss_hot.json"),
                  ("ff_cold", "tests/cases/params_ff_cold.json"))
-RESET_OUTPUT_BITS = 28
+RESET_OUTPUT_BITS = 38
 
 
 class BenchError(Exception):
@@ -48,7 +50,7 @@ def log(msg):
 
 def parse_reset(text):
     """reset_unknown_outputs from the reset test's output; it must also report every output bit
-    checked (reset_outputs_checked = 28)."""
+    checked (reset_outputs_checked = 38)."""
     got = re.findall(r"^reset_unknown_outputs = (\S+)\s*$", text, re.MULTILINE)
     chk = re.findall(r"^reset_outputs_checked = (\S+)\s*$", text, re.MULTILINE)
     if len(got) != 1 or len(chk) != 1:

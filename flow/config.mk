@@ -24,6 +24,12 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 
 # Small block: a third of the core in cells, room for the hold buffers of the fast corner
 export CORE_UTILIZATION = 30
+# 2 um between core and die (the flow's default is 1 um). The power grid's met4 straps fall
+# every 27.14 um from the core's corner, and one that lands on the core's edge reaches 0.34 um
+# past it with its via stacks to the met1 rails (met2 and met3 pads); the pins on the die's edge
+# are met3 (left, right) and met2 (top, bottom), 0.8 um long. With 1 um a pin beside such a
+# pad is under met3's 0.3 um spacing and the router cannot move either (the flow note, failure 7)
+export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
 export TNS_END_PERCENT  = 100
 # hold repaired to 0.1 ns over the limit, setup to 0.1 ns, at both corners in the flow's own timing

@@ -56,10 +56,10 @@ set ctl_win [get_ports {cp_en inj_en bypass}]
 set_output_delay -clock ref_clk -max 2.0 $ctl_win
 set_output_delay -clock ref_clk -min 0.0 $ctl_win
 # The slow settings (the bias's and the ladder's enables, the band's capacitors, the ladder's
-# tap) move analog nodes that settle over cycles (the sequencer waits 4 cycles after a band
-# change, 16 after a tap change): settled by the next reference rise, 0.5 ns for the wire and
-# the block's input gate.
-set ctl_slow [get_ports {bias_en b[*] vc_en t[*]}]
+# tap and group selects, one-hot) move analog nodes that settle over cycles (the sequencer waits
+# 4 cycles after a band change, 16 after a tap change): settled by the next reference rise,
+# 0.5 ns for the wire and the block's input gate.
+set ctl_slow [get_ports {bias_en b[*] vc_en tsel[*] gsel[*]}]
 set_output_delay -clock ref_clk -max 0.5 $ctl_slow
 set_output_delay -clock ref_clk -min 0.0 $ctl_slow
 # align: from ref_clk's rise (tv_seq); the mux's force flop sets on a ring falling edge while

@@ -6,6 +6,9 @@
 // synchroniser; rst_n asserts all of them at once, with no clock.
 // inj_en and cp_en are masked by the loss-of-reference flag with no clock in the path, so the
 // mask acts at once from the divided-line side even with the reference stopped.
+// The ladder's tap (code 0..63, 0.4-1.3 V) leaves as two one-hot selects, tsel (code[2:0]) and
+// gsel (code[5:3]), each bit from its own flop on the reference's fall (tv_seq); the register
+// read (TAP) and the search use the code itself.
 module tv_logic (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -20,7 +23,8 @@ module tv_logic (
   output logic       bias_en,
   output logic [3:0] b,
   output logic       vc_en,
-  output logic [5:0] t,
+  output logic [7:0] tsel,      // the ladder's tap within its group, one-hot (code[2:0])
+  output logic [7:0] gsel,      // the ladder's group of 8 taps, one-hot (code[5:3])
   output logic       cp_en,
   output logic       inj_en,
   output logic       align,
@@ -71,8 +75,8 @@ module tv_logic (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .mode(mode), .restart(restart), .state(state),
     .err8(err8), .ev_lol(ev_lol), .ev_lor(ev_lor), .run(run), .meas(meas), .ready(ready),
     .done(done), .count(count), .ld_en(ld_en), .ld_lock(ld_lock), .ld_lost(ld_lost),
-    .lor_arm(lor_arm), .lor_seen(lor_seen), .bias_en(bias_en), .b(b), .vc_en(vc_en), .t(t),
-    .b_code(b_code), .t_code(t_code),
+    .lor_arm(lor_arm), .lor_seen(lor_seen), .bias_en(bias_en), .b(b), .vc_en(vc_en), .tsel(tsel),
+    .gsel(gsel), .b_code(b_code), .t_code(t_code),
     .cp_en(cp_q), .inj_en(inj_q), .bypass(bypass), .align(align), .locked(locked), .lol(lol),
     .cal_fail(cal_fail));
 

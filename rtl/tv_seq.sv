@@ -27,6 +27,10 @@
 // SEARCH restarts the search (MAX_TMO in a row: CALFAIL); in CHECK it goes to SEARCH.
 // The controls of the analog blocks are retimed on the reference's falling edge, mid-way between
 // windows in lock, so every switch acts between windows; align is taken from the rising edge.
+// The ladder's tap goes out decoded (the vctl ladder's two 3-to-8 decoders are here, not in
+// tv_vcinit): tsel, one-hot, the tap within its group of 8 (code[2:0]), and gsel, one-hot, the
+// group (code[5:3]), each bit its own falling-edge flop with nothing after it, so a code change
+// moves each select once, on that edge, and no decode glitch reaches the ladder's gates.
 module tv_seq #(
   parameter int M           = 64,
   parameter int BIAS_CYC    = 104,
@@ -62,9 +66,10 @@ module tv_seq #(
   output logic        bias_en,
   output logic [3:0]  b,
   output logic        vc_en,
-  output logic [5:0]  t,
-  output logic [3:0]  b_code,        // b and t as held on the rising edge, for the register read
-  output logic [5:0]  t_code,
+  output logic [7:0]  tsel,          // ladder tap within its group: tsel[k] when code[2:0] == k
+  output logic [7:0]  gsel,          // ladder group: gsel[g] when code[5:3] == g
+  output logic [3:0]  b_code,        // band and tap code as held on the rising edge, for the
+  output logic [5:0]  t_code,        // register read and the search
   output logic        cp_en,
   output logic        inj_en,
   output logic        bypass,
@@ -456,12 +461,19 @@ module tv_seq #(
   assign t_code = t_r;
 
   // ---------------- controls, retimed on the falling edge (between windows) ----------------
+  // The tap code t_r decoded before the flops: each of the 16 selects is a flop's output
+  // straight to the port (one-hot each kind; reset: tap 32, tsel[0] and gsel[4]).
+  logic [7:0] tsel_d, gsel_d;
+  assign tsel_d = 8'd1 << t_r[2:0];
+  assign gsel_d = 8'd1 << t_r[5:3];
+
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       bias_en <= 1'b0;
       b       <= 4'd8;
       vc_en   <= 1'b0;
-      t       <= 6'd32;
+      tsel    <= 8'b0000_0001;
+      gsel    <= 8'b0001_0000;
       cp_en   <= 1'b0;
       inj_en  <= 1'b0;
       bypass  <= 1'b0;
@@ -469,7 +481,8 @@ module tv_seq #(
       bias_en <= bias_r;
       b       <= b_r;
       vc_en   <= vc_r;
-      t       <= t_r;
+      tsel    <= tsel_d;
+      gsel    <= gsel_d;
       cp_en   <= cp_r;
       inj_en  <= inj_r;
       bypass  <= byp_r;

@@ -5,6 +5,13 @@ input pin at its time (1 ps resolution); after the RTL has settled, its outputs 
 controls at that same instant, so the next event is computed with them. Events of one instant
 (the divider's q and div) are applied together.
 
+The ladder's tap leaves the logic as two one-hot selects, tsel[7:0] (the tap within its group,
+code[2:0]) and gsel[7:0] (the group, code[5:3]); the harness decodes them back into the model's
+tap code (`tap` in the outputs read), and a select word that is not exactly one-hot (none or two
+high, or X/Z) at any event is a violation and leaves the model's tap where it was. At every
+reference fall the selects must also decode to the code the sequencer held (u_seq.t_r), and a
+select may move only in the instant of a reference fall (or of the reset's assertion).
+
 `Checks` collects the self-checks of one case: each check passes or fails and says why; a failed
 check is counted, never dropped. `Loop` is one run of the model and the RTL from a reset.
 """
@@ -22,12 +29,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 from tervane_model import Mdll, Params, ring_period, JOHNSON_CYCLE  # noqa: E402
 from gate import gate_count  # noqa: E402
+from selects import decode_tap, one_hot_index  # noqa: E402
 
-# RTL output -> model control
-CONTROLS = (("bias_en", "bias_en"), ("b", "band"), ("vc_en", "vc_en"), ("t", "tap"),
+# RTL output -> model control ("tap": decoded from the one-hot selects tsel and gsel)
+CONTROLS = (("bias_en", "bias_en"), ("b", "band"), ("vc_en", "vc_en"), ("tap", "tap"),
             ("cp_en", "cp_en"), ("inj_en", "inj_en"), ("align", "align"), ("bypass", "bypass"))
+SELECTS = ("tsel", "gsel")
 STATUS = ("locked", "lol", "lor", "cal_fail", "reg_rdata")
-OUTPUTS = tuple(o for o, _ in CONTROLS) + STATUS
+OUTPUTS = tuple(o for o, _ in CONTROLS if o != "tap") + SELECTS + STATUS
 
 # sequencer states (tv_seq)
 ST = {1: "BIAS", 2: "SEARCH", 3: "CALFAIL", 4: "ALIGN", 5: "TRACK", 6: "LOCKED", 7: "HOLD",
@@ -99,6 +108,8 @@ class Loop:
         self._cnt_open = None
         self.now_ps = None         # the simulator's instant (ps) of the step being driven
         self._rose = False         # a reference rise was driven in this step
+        self._fell = False         # a reference fall was driven in this step
+        self._rst_edge = False     # this read follows the reset's assertion
         self._busy = 0
         self.rst_n = 0
         self.mode_rtl = 0
@@ -107,6 +118,8 @@ class Loop:
         self.last_q = 0
         self.t_last_q = None
         self.last_ev = None
+        self.codes_at_fall = set()  # tap codes the selects carried at reference falls (checked)
+        self.sel_changes = 0       # instants at which a select word changed
 
     # ---- pins ------------------------------------------------------------------------------
 
@@ -132,6 +145,7 @@ class Loop:
                 self.t_ref_rise = t
                 self._rose = True
             else:
+                self._fell = True
                 self._reg_phase()
         elif name == "q":
             d.q.value = val
@@ -203,6 +217,7 @@ class Loop:
                 new[name] = None
                 if self.rst_n:
                     self._violate("output %s unknown (%s)" % (name, v), t)
+        self._check_selects(t, new)
         for o, ctl in CONTROLS:
             v = new[o]
             if v is not None and self.out.get(o) != v and ctl not in self.override:
@@ -229,6 +244,31 @@ class Loop:
         for h in self.hooks:
             h(self, t)
 
+    def _check_selects(self, t, new):
+        """The ladder's selects at this event: each word exactly one-hot (X/Z counted too),
+        decoded into new["tap"] (None when either is not one-hot: the model's tap is left
+        alone); a change only in the instant of a reference fall or of reset; at a reference
+        fall, the code the sequencer holds (u_seq.t_r), which a fall does not move."""
+        for name in SELECTS:
+            if one_hot_index(new[name]) is None:
+                self._violate("select %s not one-hot (none or two high, or X/Z)" % name, t)
+        new["tap"] = decode_tap(new["tsel"], new["gsel"])
+        fall, self._fell = self._fell, False
+        moved = [n for n in SELECTS if n in self.out and self.out[n] != new[n]]
+        if moved:
+            self.sel_changes += 1
+            if not (fall or self._rst_edge):
+                self._violate("a select moved outside a reference fall", t)
+        if fall and self.rst_n:
+            try:
+                held = int(self.dut.u_seq.t_r.value)
+            except ValueError:
+                held = None
+            if held is None or new["tap"] != held:
+                self._violate("selects at a reference fall do not carry the sequencer's code", t)
+            else:
+                self.codes_at_fall.add(held)
+
     def _violate(self, what, t):
         n, t1 = self.violations.get(what, (0, t))
         self.violations[what] = (n + 1, t1)
@@ -250,6 +290,7 @@ class Loop:
         await self._goto(t)
         self.now_ps = get_sim_time("ps")
         self._rose = False
+        self._fell = False
         self._apply(t, name, val)
         while True:
             e2 = self.m.next_event(until=t + 0.4e-12)
@@ -308,7 +349,9 @@ class Loop:
         self.dut.rst_n.value = 0
         self.rst_n = 0
         await ReadOnly()
+        self._rst_edge = True
         self._read_outputs(self.m.t)
+        self._rst_edge = False
 
     async def write(self, addr, data):
         self._writes.append((addr, data))
@@ -356,7 +399,9 @@ class Loop:
             self.c.check("invariant: " + what, False, "%d times, first at %.3f us" % (n, t1 * 1e6))
         if not self.violations:
             self.c.check("invariants (lor, cal_fail and bypass mask injection and pump; ladder "
-                         "and pump never together; no unknown output)", True)
+                         "and pump never together; no unknown output; the ladder's selects "
+                         "one-hot each at every event, moved only at reference falls, and at "
+                         "each fall the sequencer's code)", True)
 
     def report_counts(self):
         """Every count of tv_count against the ring edges the bench saw between the gate's edges."""

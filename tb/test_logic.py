@@ -22,8 +22,19 @@ R6, R10, S4, S5):
   ring_stopped     the divided line does not run: every count handshake times out, the search
                    restarts, cal_fail after four in a row, no hang; once the line runs, a
                    restart locks (S4)
+  select_codes     the ladder's selects at every tap code 0..63: in holdover (where nothing
+                   moves the code), the sequencer's code register (u_seq.t_r) set to each code
+                   by the bench; at the next reference fall exactly tsel[code % 8] and
+                   gsel[code / 8] high, the TAP register reads the code, the model's ladder
+                   takes it; then the held code back and lock again (design review W6)
+  select_search    whole searches from reset (band, then tap) at 50, 80 and 100 MHz: at every
+                   event one select of each kind high, no select moved but at a reference fall,
+                   at most one tsel and one gsel bit falling and one rising a change, every fall
+                   carrying the sequencer's code; the codes visited listed (W6)
 Every count that tv_count makes in any case is compared with the ring edges the bench saw between
-the gate's two reference edges, and the output invariants are watched at every event.
+the gate's two reference edges, and the output invariants are watched at every event (among
+them the ladder's selects: one-hot each, moved only at reference falls, decoding at each fall to
+the sequencer's code; tb/harness.py).
 
 Environment: TV_PARAMS (parameter files, os.pathsep-separated; the first is the typical one),
 TV_RESULTS (a JSON-lines file, one record a case), TV_CASES (optional: names to run),
@@ -34,8 +45,10 @@ import os
 import random
 
 import cocotb
+from cocotb.triggers import Timer
 
 from harness import Checks, JIDX, Loop, ST_CODE, TARGET, load_params
+from selects import encode_tap
 
 PARAM_FILES = [f for f in os.environ.get("TV_PARAMS", "").split(os.pathsep) if f]
 RESULTS = os.environ.get("TV_RESULTS", "results.jsonl")
@@ -394,17 +407,17 @@ async def mode_case(dut, c, mode, hold_s):
     if not ok:
         return
     switch_hook(L)
-    band0, tap0 = L.out["b"], L.out["t"]
+    band0, tap0 = L.out["b"], L.out["tap"]
     await L.write(A_CTRL, mode)
     got = await L.run(until=lambda s: s.st == st_name, ref_cycles=8)
     await L.run(ref_cycles=2)
     o = L.out
     c.check("locked -> %s" % name, got, "state %s" % L.st)
     c.check("%s: injection and pump off, ladder on at the held band and tap" % name,
-            o["inj_en"] == 0 and o["cp_en"] == 0 and o["vc_en"] == 1 and (o["b"], o["t"]) == (band0, tap0)
+            o["inj_en"] == 0 and o["cp_en"] == 0 and o["vc_en"] == 1 and (o["b"], o["tap"]) == (band0, tap0)
             and o["locked"] == 0,
             "inj %s cp %s vc %s band %s tap %s (held %s %s)" % (o["inj_en"], o["cp_en"], o["vc_en"],
-                                                               o["b"], o["t"], band0, tap0))
+                                                               o["b"], o["tap"], band0, tap0))
     c.check("%s: bypass output %s" % (name, "high" if mode == MODE_BYPASS else "low"),
             o["bypass"] == (1 if mode == MODE_BYPASS else 0))
     n_div = [0]
@@ -466,10 +479,11 @@ async def reset_search(dut):
         await L.reset()
         await L.run(ref_cycles=3)
         o = L.out
-        c.check("reset: every control off, codes at mid-range",
+        c.check("reset: every control off, codes at mid-range (band 8; tap 32: tsel[0], gsel[4])",
                 (o["bias_en"], o["vc_en"], o["cp_en"], o["inj_en"], o["align"], o["bypass"],
-                 o["locked"], o["cal_fail"], o["b"], o["t"]) == (0, 0, 0, 0, 0, 0, 0, 0, 8, 32),
-                str({k: o[k] for k in ("bias_en", "vc_en", "cp_en", "inj_en", "b", "t")}))
+                 o["locked"], o["cal_fail"], o["b"], o["tap"], o["tsel"], o["gsel"]) ==
+                (0, 0, 0, 0, 0, 0, 0, 0, 8, 32, 0x01, 0x10),
+                str({k: o[k] for k in ("bias_en", "vc_en", "cp_en", "inj_en", "b", "tap", "tsel", "gsel")}))
         await L.run(until=lambda s: s.m.ref == 0)
         await L.release()
         ok = await lock(L)
@@ -490,7 +504,7 @@ async def registers(dut):
         L, ok = await locked_loop(dut, c, p, 80e6, seed=71)
         if not ok:
             return
-        band0, tap0 = L.out["b"], L.out["t"]
+        band0, tap0 = L.out["b"], L.out["tap"]
         for a in (5, 6, 7):
             await L.write(a, 0xFF)
             c.check("unknown address %d reads 0 after a write" % a, await L.read(a) == 0)
@@ -711,3 +725,125 @@ async def ring_stopped(dut):
         L.report_violations()
         L.report_counts()
     await case(dut, "ring_stopped", body)
+
+
+# ---------------- the ladder's one-hot selects (design review W6) ----------------
+
+@cocotb.test()
+async def select_codes(dut):
+    if not wanted("select_codes"):
+        return
+    async def body(c):
+        # No register sets the tap (TAP is read-only) and a search visits only the codes its
+        # trials need, so every code is set here in the sequencer's code register itself, in
+        # holdover, where no transition writes it; the selects, the register read and the
+        # model's ladder must follow it through the logic's own falling-edge flops.
+        p = params()[0]
+        L, ok = await locked_loop(dut, c, p, 80e6, seed=121)
+        if not ok:
+            return
+        await L.write(A_CTRL, MODE_HOLD)
+        got = await L.run(until=lambda s: s.st == "HOLD", ref_cycles=8)
+        if not c.check("locked -> holdover before the sweep", got, "state %s" % L.st):
+            return
+        await L.run(ref_cycles=4)
+        band0, tap0 = L.out["b"], L.out["tap"]
+        t_r = dut.u_seq.t_r
+        bad_sel, bad_reg, bad_model, wrong_time = [], [], [], []
+        # the codes in an order that changes the group and the tap within it in every way
+        # (both kinds at once, one kind only): ascending, then descending by 9 (mod 64)
+        order = list(range(64)) + [(63 - 9 * k) % 64 for k in range(64)]
+        for n, code in enumerate(order):
+            # into the reference's high half, then the code set between two edges
+            r0 = L.ref_rises
+            await L.run(until=lambda s: s.ref_rises > r0, ref_cycles=2)
+            await Timer(1, "ps")                     # out of the read-only phase of the step
+            t_r.value = code
+            before = (L.out["tsel"], L.out["gsel"])
+            # nothing moves until the fall
+            await L.step()
+            if L.m.ref == 1 and (L.out["tsel"], L.out["gsel"]) != before:
+                wrong_time.append(code)
+            await L.run(until=lambda s: s.m.ref == 0, ref_cycles=2)
+            want = encode_tap(code)
+            if (L.out["tsel"], L.out["gsel"]) != want:
+                bad_sel.append((code, L.out["tsel"], L.out["gsel"]))
+            if L.m.tap != code:
+                bad_model.append((code, L.m.tap))
+            if n < 64 and code in (0, 7, 8, 31, 32, 55, 56, 63):
+                r = await L.read(A_TAP)
+                if r != code:
+                    bad_reg.append((code, r))
+        c.check("every code 0..63 (128 settings): exactly tsel[code % 8] and gsel[code / 8] "
+                "high after the next reference fall", not bad_sel,
+                "first wrong: code %d tsel 0x%02x gsel 0x%02x" % bad_sel[0] if bad_sel else "")
+        c.check("the model's ladder takes every code from the selects", not bad_model,
+                "first wrong: code %d model tap %s" % bad_model[0] if bad_model else "")
+        c.check("no select moves before the reference falls", not wrong_time,
+                "codes %s" % wrong_time[:4])
+        c.check("the TAP register reads the code (0, 7, 8, 31, 32, 55, 56, 63)", not bad_reg,
+                "first wrong: code %d read %s" % bad_reg[0] if bad_reg else "")
+        c.figure("select_codes_checked", len(set(order)))
+        # the held code back, the ladder settled, then out of holdover through the count check
+        r0 = L.ref_rises
+        await L.run(until=lambda s: s.ref_rises > r0, ref_cycles=2)
+        await Timer(1, "ps")
+        t_r.value = tap0
+        await L.run(ref_cycles=40)
+        c.check("the held band and tap back on the ladder", (L.out["b"], L.out["tap"]) == (band0, tap0),
+                "band %s tap %s, held %s %s" % (L.out["b"], L.out["tap"], band0, tap0))
+        await L.write(A_CTRL, MODE_LOCKED)
+        ok = await lock(L)
+        c.check("locks again after the sweep", ok, "state %s" % L.st)
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "select_codes", body)
+
+
+@cocotb.test()
+async def select_search(dut):
+    if not wanted("select_search"):
+        return
+    async def body(c):
+        p = params()[0]
+        visited = set()
+        for f_ref, seed in ((50e6, 131), (80e6, 132), (100e6, 133)):
+            tag = "%.0f MHz" % (f_ref / 1e6)
+            L = Loop(dut, p, f_ref, seed=seed, checks=c)
+            seen = {"events": 0, "bad": [], "multi": [], "codes": []}
+
+            def hook(s, t, seen=seen):
+                seen["events"] += 1
+                for n in ("tsel", "gsel"):
+                    v = s.out.get(n)
+                    if v is None or v == 0 or v & (v - 1):
+                        seen["bad"].append((t, n, v))
+                prev = getattr(s, "_sel_prev", None)
+                now = (s.out.get("tsel"), s.out.get("gsel"))
+                if prev is not None and now != prev:
+                    # one code change: in each word at most one bit falls and one rises
+                    for a, b in zip(prev, now):
+                        if a is not None and b is not None and bin(a ^ b).count("1") > 2:
+                            seen["multi"].append((t, a, b))
+                    seen["codes"].append(s.out.get("tap"))
+                s._sel_prev = now
+            L.hooks.append(hook)
+            await L.start()
+            ok = await lock(L)
+            c.check("a whole search from reset locks (%s)" % tag, ok, "state %s" % L.st)
+            visited |= L.codes_at_fall
+            c.check("every event of the search one tsel and one gsel high (%s, %d events)"
+                    % (tag, seen["events"]), not seen["bad"],
+                    "first: %.3f us %s = %s" % (seen["bad"][0][0] * 1e6, seen["bad"][0][1],
+                                                seen["bad"][0][2]) if seen["bad"] else "")
+            c.check("each code change moves one select bit off and one on per kind (%s, %d changes)"
+                    % (tag, len(seen["codes"])), not seen["multi"],
+                    "first: %.3f us 0x%02x -> 0x%02x" % ((seen["multi"][0][0] * 1e6,) + seen["multi"][0][1:])
+                    if seen["multi"] else "")
+            c.check("the search changed the tap (%s)" % tag, len(seen["codes"]) >= 3,
+                    "%d changes" % len(seen["codes"]))
+            c.figure("select_changes %s" % tag, len(seen["codes"]))
+            c.figure("codes_at_falls %s" % tag, " ".join(str(x) for x in sorted(L.codes_at_fall)))
+            L.report_violations()
+        c.figure("codes_visited", len(visited))
+    await case(dut, "select_search", body)

@@ -3,6 +3,7 @@
 // Two phases, summed: the inputs from the analog side (div, q, early, late) driven low, and the
 // same inputs left unknown (a divider and lock window not yet running at power-up). The register
 // port is driven in both (reg_rdata is a read of reg_addr). Prints each unknown bit by name.
+// The ladder's selects (tsel, gsel: one-hot, one flop a bit) are among the outputs counted.
 `timescale 1ns / 1ps
 module tv_reset_tb;
   logic       ref_clk = 1'b0;
@@ -13,16 +14,16 @@ module tv_reset_tb;
   wire  [7:0] reg_rdata;
   wire        bias_en, vc_en, cp_en, inj_en, align, bypass, locked, lol, lor, cal_fail;
   wire  [3:0] b;
-  wire  [5:0] t;
+  wire  [7:0] tsel, gsel;
 
   tv_logic dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .div(div), .q(q), .early(early), .late(late),
     .reg_wr(reg_wr), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .bias_en(bias_en), .b(b), .vc_en(vc_en), .t(t), .cp_en(cp_en), .inj_en(inj_en),
+    .bias_en(bias_en), .b(b), .vc_en(vc_en), .tsel(tsel), .gsel(gsel), .cp_en(cp_en), .inj_en(inj_en),
     .align(align), .bypass(bypass), .locked(locked), .lol(lol), .lor(lor), .cal_fail(cal_fail));
 
-  localparam int NOUT = 8 + 1 + 4 + 1 + 6 + 1 + 1 + 1 + 1 + 1 + 1 + 1 + 1;
-  wire [NOUT-1:0] outs = {reg_rdata, bias_en, b, vc_en, t, cp_en, inj_en, align, bypass,
+  localparam int NOUT = 8 + 1 + 4 + 1 + 8 + 8 + 1 + 1 + 1 + 1 + 1 + 1 + 1 + 1;
+  wire [NOUT-1:0] outs = {reg_rdata, bias_en, b, vc_en, tsel, gsel, cp_en, inj_en, align, bypass,
                           locked, lol, lor, cal_fail};
   string names [NOUT];
 
@@ -42,11 +43,12 @@ module tv_reset_tb;
 
   initial begin
     // bit positions of outs, MSB first as concatenated above
-    for (int i = 0; i < 8; i++) names[20+i] = $sformatf("reg_rdata[%0d]", i);
-    names[19] = "bias_en";
-    for (int i = 0; i < 4; i++) names[15+i] = $sformatf("b[%0d]", i);
-    names[14] = "vc_en";
-    for (int i = 0; i < 6; i++) names[8+i] = $sformatf("t[%0d]", i);
+    for (int i = 0; i < 8; i++) names[30+i] = $sformatf("reg_rdata[%0d]", i);
+    names[29] = "bias_en";
+    for (int i = 0; i < 4; i++) names[25+i] = $sformatf("b[%0d]", i);
+    names[24] = "vc_en";
+    for (int i = 0; i < 8; i++) names[16+i] = $sformatf("tsel[%0d]", i);
+    for (int i = 0; i < 8; i++) names[8+i] = $sformatf("gsel[%0d]", i);
     names[7] = "cp_en"; names[6] = "inj_en"; names[5] = "align"; names[4] = "bypass";
     names[3] = "locked"; names[2] = "lol"; names[1] = "lor"; names[0] = "cal_fail";
 

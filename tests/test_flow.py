@@ -156,3 +156,41 @@ def test_garbled_missing_or_doubled_power_report_fails():
         flow.power_report(no_total)
     with pytest.raises(flow.BenchError, match="no clock table"):
         flow.clock_periods("")
+
+
+# ---- the ladder's selects in the routed netlist -------------------------------------------
+
+def _select_netlist(extra="", drop=None, gate_on=None, share=None):
+    """A routed netlist in the flow's form: each select port buffered from its own flop."""
+    lines = ["module tv_logic (tsel, gsel);", " output [7:0] tsel;", " output [7:0] gsel;"]
+    for k, port in enumerate(flow.SELECT_PORTS):
+        if port == drop:
+            continue
+        q = "net%d" % k
+        if port == share:               # buffered from tsel[0]'s flop
+            lines.append(" sky130_fd_sc_hd__clkdlybuf4s15_1 output%d (.A(net0),\n    .X(%s));" % (k, port))
+            continue
+        lines.append(" sky130_fd_sc_hd__clkdlybuf4s15_1 output%d (.A(%s),\n    .X(%s));" % (k, q, port))
+        if port == gate_on:             # a gate between the flop and the port's buffer
+            lines.append(" sky130_fd_sc_hd__and2_1 _g%d_ (.A(%s_q),\n    .B(en),\n    .X(%s));" % (k, q, q))
+            q = q + "_q"
+        lines.append(" sky130_fd_sc_hd__dfrtn_1 \\u_seq.%s$_DFF_NN0_  (.D(d%d),\n    .Q(%s),\n"
+                     "    .RESET_B(rst),\n    .CLK_N(clk));" % (port, k, q))
+    return "\n".join(lines + [extra, "endmodule", ""])
+
+
+def test_selects_straight_from_flops():
+    got = flow.select_drivers(_select_netlist())
+    assert sorted(got) == sorted(flow.SELECT_PORTS)
+    assert all(c == ["clkdlybuf4s15_1", "dfrtn_1"] for c in got.values())
+
+
+@pytest.mark.parametrize("kw", [{"gate_on": "gsel[3]"}, {"drop": "tsel[5]"}, {"share": "gsel[7]"}])
+def test_select_through_a_gate_undriven_or_shared_fails(kw):
+    with pytest.raises(flow.BenchError):
+        flow.select_drivers(_select_netlist(**kw))
+
+
+def test_select_check_on_an_empty_netlist_fails():
+    with pytest.raises(flow.BenchError):
+        flow.select_drivers("module tv_logic ();\nendmodule\n")

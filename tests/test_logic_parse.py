@@ -17,19 +17,22 @@ def rec(case, oks, figures=None):
 # ---- reset test ---------------------------------------------------------------------------
 
 def test_reset_count_read():
-    out = "unknown after reset (inputs low): bypass\nreset_outputs_checked = 28\nreset_unknown_outputs = 2\n"
+    out = ("unknown after reset (inputs low): bypass\nunknown after reset (inputs low): gsel[4]\n"
+           "reset_outputs_checked = 38\nreset_unknown_outputs = 2\n")
     assert logic.parse_reset(out) == 2
-    assert logic.parse_reset("reset_outputs_checked = 28\nreset_unknown_outputs = 0\n") == 0
+    assert logic.parse_reset("reset_outputs_checked = 38\nreset_unknown_outputs = 0\n") == 0
 
 
 @pytest.mark.parametrize("out", [
     "",                                                                   # nothing printed
-    "reset_outputs_checked = 28\n",                                       # no count
+    "reset_outputs_checked = 38\n",                                       # no count
     "reset_unknown_outputs = 0\n",                                        # bits checked missing
-    "reset_outputs_checked = 28\nreset_unknown_outputs = x\n",            # garbled
-    "reset_outputs_checked = 28\nreset_unknown_outputs = -1\n",           # negative
+    "reset_outputs_checked = 38\nreset_unknown_outputs = x\n",            # garbled
+    "reset_outputs_checked = 38\nreset_unknown_outputs = -1\n",           # negative
     "reset_outputs_checked = 14\nreset_unknown_outputs = 0\n",            # half the outputs
-    "reset_outputs_checked = 28\nreset_unknown_outputs = 0\nreset_unknown_outputs = 0\n",  # twice
+    "reset_outputs_checked = 28\nreset_unknown_outputs = 0\n",            # without the selects (t[5:0])
+    "reset_outputs_checked = 38\nreset_unknown_outputs = 39\n",           # more unknown than checked
+    "reset_outputs_checked = 38\nreset_unknown_outputs = 0\nreset_unknown_outputs = 0\n",  # twice
 ])
 def test_reset_count_bad(out):
     with pytest.raises(BenchError):
