@@ -203,12 +203,15 @@ def netlist():
       % (N_TOP, N_BOT))
     w("* each switch stands for two units. The ladder is near 10 kohm: its Thevenin resistance")
     w("* (at most a quarter of that) plus three gates in series settles 3.6 pF within 100 ns.")
-    w("* Deck vcinit_kick.sp (schematic; vctl on tv_loopcap preset to the tap, codes 0, 32, 63):")
-    w("* vctl moves at most 2.5 mV (tt), 2.3 (ss_hot), 3.5 (ff_cold) when en rises, against a half")
-    w("* step of 6.8-7.5 mV (+111 mV at code 0 and +49 mV at code 32 at tt before make before")
-    w("* break); at most 4.5 mV when en falls (ff_cold, code 0); time constant into the loop")
-    w("* capacitor 23 ns at tt (15 ff_cold, 34 ss_hot). Taps, settling, current and leakage of the")
-    w("* deck vcinit.sp: the block note. Wire estimates (Cw*, at the end) add about %.0f fF in all."
+    w("* Deck vcinit_kick.sp at tt, ss_hot and ff_cold on the cell of c2cbc49 (schematic; vctl on")
+    w("* tv_loopcap preset to the tap, codes 0, 32, 63, the selects static): vctl moves at most")
+    w("* 2.5 mV (tt, code 63), 2.3 (ss_hot, code 63), 3.5 (ff_cold, code 63) when en rises, against")
+    w("* a half step of 6.8-7.5 mV (+111 mV at code 0 and +49 mV at code 32 at tt before make")
+    w("* before break); at most 4.5 mV when en falls (ff_cold, code 0); time constant into the loop")
+    w("* capacitor 23.0 ns at tt (14.6 ff_cold, 33.5 ss_hot). The cell with its own decoders (of")
+    w("* 29b284b) gave the same figures, to 0.1 mV and 0.1 ns. Taps, settling, current and leakage")
+    w("* of the deck vcinit.sp: the block note. Wire estimates (Cw*, at the end) add about %.0f fF"
+      " in all."
       % (sum(float(x.split()[-1][:-1]) for x in wires(["n"] * (N_TOP + N_BOT + NTAPS + 1))[1:])))
     ntg = 2 * (NTAPS + 8 + 1)
     nlog = 2 + 2 * 16                   # en's inverter, one inverter a select

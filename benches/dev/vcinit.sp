@@ -3,9 +3,13 @@
 *  B: code 31, vctl preset to 0: settling to mid-range, where the gates are weakest.
 *  C: code 63, vctl preset to 0: settling up to the top tap (the largest upward step).
 *  D: en high throughout, the code stepped from 0 to 63 at 100 ns: a search trial's tap change
-*     (no enable delay in it), settling from the bits' crossing of vsup/2.
+*     (no enable delay in it), settling from the selects' crossing of vsup/2.
 *  L1-L3: en low, vctl held at 0.4, 0.85 and 1.3 V by sources: leakage onto vctl.
-* en rises at 1 ns through 300 ohm with a 100 ps edge; code bits are static, through 300 ohm.
+* The code reaches the block as the logic drives it, one-hot: tsel<k> high for bits 2..0 = k,
+* gsel<g> high for bits 5..3 = g (code = 8 g + k), the other fourteen low.
+* en rises at 1 ns through 300 ohm with a 100 ps edge; the selects are static (but D's), through
+* 300 ohm, each instance's on its own pair of nodes (h<case>, l<case>), as each ladder's selects
+* come from its own flops.
 * Tap voltages are read at 400 ns (settled); the ladder current is the average over 300-400 ns
 * (a point value rings under trapezoidal integration: 146 and 188 uA at 400 and 300 ns at tt).
 * Settling time (A-C): from en's crossing of vsup/2 to vctl within 0.5 LSB (7.1 mV) of its final
@@ -23,29 +27,55 @@ Ren sen en 300
 Vhi shi 0 {vsup}
 Rhi shi hi 300
 Rlo 0 lo 300
-* A: code 0
+* A: code 0 (tsel0, gsel0)
 VddA vddA 0 {vsup}
-XA vddA 0 en lo lo lo lo lo lo vcA tv_vcinit
+XA vddA 0 en ha la la la la la la la
++ ha la la la la la la la vcA tv_vcinit
+Rha shi ha 300
+Rla 0 la 300
 XCA vcA 0 tv_loopcap
-* B: code 31 = 011111
+* B: code 31 = 8*3 + 7 (tsel7, gsel3)
 VddB vddB 0 {vsup}
-XB vddB 0 en hi hi hi hi hi lo vcB tv_vcinit
+XB vddB 0 en lb lb lb lb lb lb lb hb
++ lb lb lb hb lb lb lb lb vcB tv_vcinit
+Rhb shi hb 300
+Rlb 0 lb 300
 XCB vcB 0 tv_loopcap
-* C: code 63
+* C: code 63 = 8*7 + 7 (tsel7, gsel7)
 VddC vddC 0 {vsup}
-XC vddC 0 en hi hi hi hi hi hi vcC tv_vcinit
+XC vddC 0 en lc lc lc lc lc lc lc hc
++ lc lc lc lc lc lc lc hc vcC tv_vcinit
+Rhc shi hc 300
+Rlc 0 lc 300
 XCC vcC 0 tv_loopcap
-* D: code 0 then 63 from 100 ns, en high
+* D: code 0 then 63 from 100 ns, en high: tsel0 and gsel0 (cdn) fall as tsel7 and gsel7 (cd)
+*  rise, the same edge and source resistance, as the logic's flops switch them on one clock edge
 VddD vddD 0 {vsup}
 Vcd scd 0 pulse(0 {vsup} 100n 100p 100p 1u 2u)
 Rcd scd cd 300
-XD vddD 0 hi cd cd cd cd cd cd vcD tv_vcinit
+Vcdn scdn 0 pulse({vsup} 0 100n 100p 100p 1u 2u)
+Rcdn scdn cdn 300
+XD vddD 0 hi cdn ld ld ld ld ld ld cd
++ cdn ld ld ld ld ld ld cd vcD tv_vcinit
+Rld 0 ld 300
 XCD vcD 0 tv_loopcap
 * leakage, en low, codes 63, 0 and 21
 VddL vddL 0 {vsup}
-XL1 vddL 0 lo hi hi hi hi hi hi vl1 tv_vcinit
-XL2 vddL 0 lo lo lo lo lo lo lo vl2 tv_vcinit
-XL3 vddL 0 lo hi lo hi lo hi lo vl3 tv_vcinit
+* code 63 (tsel7, gsel7)
+XL1 vddL 0 lo ll1 ll1 ll1 ll1 ll1 ll1 ll1 hl1
++ ll1 ll1 ll1 ll1 ll1 ll1 ll1 hl1 vl1 tv_vcinit
+Rhl1 shi hl1 300
+Rll1 0 ll1 300
+* code 0 (tsel0, gsel0)
+XL2 vddL 0 lo hl2 ll2 ll2 ll2 ll2 ll2 ll2 ll2
++ hl2 ll2 ll2 ll2 ll2 ll2 ll2 ll2 vl2 tv_vcinit
+Rhl2 shi hl2 300
+Rll2 0 ll2 300
+* code 21 = 8*2 + 5 (tsel5, gsel2)
+XL3 vddL 0 lo ll3 ll3 ll3 ll3 ll3 hl3 ll3 ll3
++ ll3 ll3 hl3 ll3 ll3 ll3 ll3 ll3 vl3 tv_vcinit
+Rhl3 shi hl3 300
+Rll3 0 ll3 300
 Vl1 vl1 0 0.4
 Vl2 vl2 0 0.85
 Vl3 vl3 0 1.3

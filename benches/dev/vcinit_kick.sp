@@ -9,8 +9,14 @@
 *                 capacitor, from the decay of its error between 45 and 85 ns.
 *  The tap voltages come from static copies (R0, R32, R63: en high, no load), so the presets are
 *  exact at every corner. The operating point is taken with en low and vctl held at the preset:
-*  the floating ladder, buses and root of a long lock. The tap code is static, as the logic
-*  holds it (tv_seq keeps t through lock and holdover).
+*  the floating ladder, buses and root of a long lock. The code reaches the block as the logic
+*  drives it, one-hot: tsel<k> high for bits 2..0 = k, gsel<g> high for bits 5..3 = g
+*  (code = 8 g + k), the other fourteen low, each select tied high or low through 300 ohm and
+*  static, as the logic holds them (tv_seq keeps the code through lock and holdover). Each
+*  instance has its own pair of select nodes, as each ladder's selects come from its own flops:
+*  the selects drive the tap and group gates directly, and on one pair shared by every instance
+*  the code-32 reference copy dipped 1.0-1.8 mV (tt, ss_hot, ff_cold, schematic) as the other
+*  instances' ladders switched on.
 *  en rises at 2 ns and falls at 102 ns, 100 ps edges through 300 ohm (the modes bench's
 *  control sources); run to 150 ns.
 * Figures (mV unless named): float_root_mv, float_bus4_mv, float_tap32_mv: K32's root, group
@@ -28,38 +34,63 @@
 Vdd vdd 0 {vsup}
 Ven sen 0 pulse(0 {vsup} 2n 100p 100p 100n 1u)
 Ren sen en 300
+* the selects: each instance's on its own pair, h<case> (from shi through 300 ohm) and l<case>
+* (300 ohm to ground)
 Vhi shi 0 {vsup}
-Rhi shi hi 300
-Rlo 0 lo 300
 * preset release: the ideal switches open at 1 ns (an ideal switch holds no charge)
 Vpre spre 0 pulse({vsup} 0 1n 10p 10p 1u 2u)
 .model swpre sw vt={vsup/2} vh=0 ron=1 roff=1e15
-* static references: en high, the tap onto an unloaded pin
+* static references: en high, the tap onto an unloaded pin; codes 0 (tsel0, gsel0), 32 (tsel0,
+* gsel4) and 63 (tsel7, gsel7)
 VddR vddR 0 {vsup}
-XR0 vddR 0 vddR lo lo lo lo lo lo vr0 tv_vcinit
-XR32 vddR 0 vddR lo lo lo lo lo hi vr32 tv_vcinit
-XR63 vddR 0 vddR hi hi hi hi hi hi vr63 tv_vcinit
+XR0 vddR 0 vddR hr0 lr0 lr0 lr0 lr0 lr0 lr0 lr0
++ hr0 lr0 lr0 lr0 lr0 lr0 lr0 lr0 vr0 tv_vcinit
+Rhr0 shi hr0 300
+Rlr0 0 lr0 300
+XR32 vddR 0 vddR hr32 lr32 lr32 lr32 lr32 lr32 lr32 lr32
++ lr32 lr32 lr32 lr32 hr32 lr32 lr32 lr32 vr32 tv_vcinit
+Rhr32 shi hr32 300
+Rlr32 0 lr32 300
+XR63 vddR 0 vddR lr63 lr63 lr63 lr63 lr63 lr63 lr63 hr63
++ lr63 lr63 lr63 lr63 lr63 lr63 lr63 hr63 vr63 tv_vcinit
+Rhr63 shi hr63 300
+Rlr63 0 lr63 300
 * one step: (code 63 - code 0) / 63
 Elsb lsb 0 vol='(v(vr63)-v(vr0))/63'
-* K0: code 0
-XK0 vdd 0 en lo lo lo lo lo lo vk0 tv_vcinit
+* K0: code 0 (tsel0, gsel0)
+XK0 vdd 0 en hk0 lk0 lk0 lk0 lk0 lk0 lk0 lk0
++ hk0 lk0 lk0 lk0 lk0 lk0 lk0 lk0 vk0 tv_vcinit
+Rhk0 shi hk0 300
+Rlk0 0 lk0 300
 XCK0 vk0 0 tv_loopcap
 SK0 vk0 vr0 spre 0 swpre
-* K32: code 32 = 100000
-XK32 vdd 0 en lo lo lo lo lo hi vk32 tv_vcinit
+* K32: code 32 = 8*4 + 0 (tsel0, gsel4)
+XK32 vdd 0 en hk32 lk32 lk32 lk32 lk32 lk32 lk32 lk32
++ lk32 lk32 lk32 lk32 hk32 lk32 lk32 lk32 vk32 tv_vcinit
+Rhk32 shi hk32 300
+Rlk32 0 lk32 300
 XCK32 vk32 0 tv_loopcap
 SK32 vk32 vr32 spre 0 swpre
-* K63: code 63
-XK63 vdd 0 en hi hi hi hi hi hi vk63 tv_vcinit
+* K63: code 63 = 8*7 + 7 (tsel7, gsel7)
+XK63 vdd 0 en lk63 lk63 lk63 lk63 lk63 lk63 lk63 hk63
++ lk63 lk63 lk63 lk63 lk63 lk63 lk63 hk63 vk63 tv_vcinit
+Rhk63 shi hk63 300
+Rlk63 0 lk63 300
 XCK63 vk63 0 tv_loopcap
 SK63 vk63 vr63 spre 0 swpre
-* H32: code 32, half a step above
-XH32 vdd 0 en lo lo lo lo lo hi vh32 tv_vcinit
+* H32: code 32 (tsel0, gsel4), half a step above
+XH32 vdd 0 en hh32 lh32 lh32 lh32 lh32 lh32 lh32 lh32
++ lh32 lh32 lh32 lh32 hh32 lh32 lh32 lh32 vh32 tv_vcinit
+Rhh32 shi hh32 300
+Rlh32 0 lh32 300
 XCH32 vh32 0 tv_loopcap
 Eh32 ph32 0 vol='v(vr32)+0.5*v(lsb)'
 SH32 vh32 ph32 spre 0 swpre
-* S32: code 32, one step above
-XS32 vdd 0 en lo lo lo lo lo hi vs32 tv_vcinit
+* S32: code 32 (tsel0, gsel4), one step above
+XS32 vdd 0 en hs32 ls32 ls32 ls32 ls32 ls32 ls32 ls32
++ ls32 ls32 ls32 ls32 hs32 ls32 ls32 ls32 vs32 tv_vcinit
+Rhs32 shi hs32 300
+Rls32 0 ls32 300
 XCS32 vs32 0 tv_loopcap
 Es32 ps32 0 vol='v(vr32)+v(lsb)'
 SS32 vs32 ps32 spre 0 swpre
