@@ -33,7 +33,7 @@ view, 5 % derate, both clocks at 100 MHz (flow bench; the flow note gives its co
 | clkout | out | the 8x clock |
 | bias_en | in | bias on; while low, the divider is held in reset |
 | b0..b3 | in | the line's band (15 fastest) |
-| vc_en, t0..t5 | in | the control-voltage ladder on vctl and its tap (0.4-1.3 V at 1.8 V, 64 taps) |
+| vc_en, tsel0..tsel7, gsel0..gsel7 | in | the control-voltage ladder on vctl and its tap (0.4-1.3 V at 1.8 V, 64 taps): tap code 8 g + k selected by gsel<g> (the group) and tsel<k> (the tap within it), one-hot each |
 | cp_en, inj_en | in | pump on; injection on |
 | align | in | hold the line on the reference until its next rise: ring and divider restart in phase |
 | bypass | in | the reference passes through line and buffer to clkout |
@@ -41,7 +41,9 @@ view, 5 % derate, both clocks at 100 MHz (flow bench; the flow note gives its co
 | early, late | out | the lock window's flags, one pulse a dirty reference period |
 
 The logic drives every input above but `refin`; the chip connects `tv_logic`'s outputs of the same
-names to them and `div`, `q`, `early`, `late` back. vc_en and cp_en are never high together.
+names to them (`tsel[k]` to `tsel<k>`, `gsel[g]` to `gsel<g>`) and `div`, `q`, `early`, `late` back.
+vc_en and cp_en are never high together. Each select is its own flop's output (the logic's flow
+adds a buffer only): keep them as wires to the ladder, with no logic between.
 
 ## Power-up and start-up
 
@@ -87,7 +89,7 @@ the ladder onto vctl moves vctl by at most 5.8 mV (modes bench), under half a ta
 | 0 | CTRL | RW | [1:0] mode: 0 locked, 1 holdover, 2 bypass; 3 is reserved and leaves the mode unchanged. [7] write 1: search again (clears cal_fail). Other bits read 0 |
 | 1 | STATUS | R, W1C | [0] locked, [1] lol (sticky), [2] lor (sticky), [3] cal_fail, [7:4] state; write 1 to bit 1 or 2 to clear it |
 | 2 | BAND | R | [3:0] band in use |
-| 3 | TAP | R | [5:0] ladder tap in use |
+| 3 | TAP | R | [5:0] ladder tap in use (the code; the ladder sees it as tsel and gsel) |
 | 4 | COUNT | R | last count less 512, two's complement, saturated at +-127 |
 | 5-7 | - | - | read 0; writes ignored |
 

@@ -25,6 +25,7 @@ final report with extraction (`6_final.v`, `6_final.spef`, `6_final.odb`, `6_fin
 | `SKIP_CTS_REPAIR_TIMING = 1`, `POST_CTS_TCL = flow/post_cts.tcl` | after the tree: `clock_tree_built` set, the SDC read again (its clocks propagated), `repair_timing` at both corners, legalisation. The flow no longer has `SDC_FILE` then: the path goes as `TV_SDC` |
 | `PRE_*_TCL = flow/pad_conb.tcl` | a site of padding each side of the tie cell `conb_1` before every legalisation (the kit's npc.2 rule beside some cells; not checked by the router) |
 | `ADDER_MAP_FILE :=` | no full-adder cells for adders (see failure 2 below) |
+| `CORE_MARGIN = 2` | 2 um between core and die (the flow's default 1 um): a met4 power strap that lands on the core's edge reaches 0.34 um past it with its via stacks (met2 and met3 pads), and a pin on the die's edge beside one is under met3's spacing (failure 7) |
 
 ## The constraints (flow/constraint.sdc)
 
@@ -58,9 +59,9 @@ final report with extraction (`6_final.v`, `6_final.spef`, `6_final.odb`, `6_fin
 - **Outputs** (10 fF each). The controls retimed on `ref_clk`'s fall: those acting within a window
   (`cp_en`, `inj_en`, `bypass`) are settled 2 ns before the next reference rise (the window opens
   up to 0.45 of an output period, 0.56 ns at 800 MHz, before it; the rest is the blocks' input
-  gates); the slow settings (`bias_en`, `b`, `vc_en`, `t`: enables, band capacitors and the ladder's
-  tap, which the sequencer lets settle 4 or 16 cycles) by the next rise, 0.5 ns for wire and input
-  gate. `align` (from the rise) is settled 1 ns before the reference falls (the mux's force flop
+  gates); the slow settings (`bias_en`, `b`, `vc_en`, and `tsel`, `gsel`: enables, band capacitors and
+  the ladder's one-hot tap and group selects, which the sequencer lets settle 4 or 16 cycles) by
+  the next rise, 0.5 ns for wire and input gate. `align` (from the rise) is settled 1 ns before the reference falls (the mux's force flop
   arms while the reference is low). Status and `reg_rdata` to the chip's logic: 3 ns (30 %).
 - **Derate.** `set_timing_derate -early 0.95` and `-late 1.05` on cells and nets, in the SDC (so
   the flow repairs with it) and set again by the bench before timing.
@@ -76,7 +77,10 @@ derate. A run fails on any `Error` or `Warning` line (a name in the SDC that mat
 clock trees, 2 tie cells' unused outputs). Its endpoint tables give the worst slack, checked
 against `report_worst_slack`. Route violations: the detailed router's last count (DRT-0199) in
 `5_2_route.log` plus the antenna check's violating nets after it (ANT-0002), the router's DRC
-report checked against the count. Area: the final report's metrics (`6_report.json`).
+report checked against the count. Area: the final report's metrics (`6_report.json`). The
+ladder's 16 selects (`tsel`, `gsel`; the design review, W6) in the routed netlist `6_final.v`:
+each port must reach its own flop through cells of one input only (the flow's port buffer), no
+gate after the flop, or the bench fails; it prints `select_ports_from_flops`.
 Tests: `tests/test_flow.py` on excerpts in `tests/cases/flow_*`.
 
 ## The run
@@ -106,9 +110,48 @@ Detailed routing: 673 violations after the first pass, 0 after the sixth; antenn
 0 nets, 0 pins (no diodes). The count's sample paths at the slow view, against their 1.70 ns
 bound: the coarse counters' keep 1.03 ns or more (`u_count.u_g.s1[0]` the least), q's 2.33 ns.
 
+## The run on the larger logic (design review W6)
+
+The tap code's 6 outputs `t` became the ladder's 16 one-hot selects `tsel`, `gsel` (the logic
+note), 10 more outputs and 10 more flops. `signoff sim signoff/tervane.toml flow --corner tt` on
+commit c828f83 (24 December 2026, 21:02-21:06 UTC; 4 min 03 s wall, 5 min 50 s of user CPU,
+NUM_CORES = 2; the machine's 8 cores shared, load about 1.5):
+
+```
+flow tt: setup_slack_slow_ns=0.1089, hold_slack_fast_ns=0.1028, route_violations=0, setup_slack_fast_ns=1.4795, hold_slack_slow_ns=0.1822, drc_violations=0, antenna_nets=0, antenna_pins=0, core_area_um2=46754, cell_area_um2=17438, instances=2204, select_ports_from_flops=16, power_logic_mw=3.3674, power_logic_internal_mw=2.2385, power_logic_switching_mw=1.1289, power_logic_leakage_mw=8e-06
+row setup_slack, met: 0.1089 ns (at least 0) at tt
+row hold_slack, met: 0.1028 ns (at least 0) at tt
+row route_violations, met: 0 (at most 0) at tt
+```
+
+| figure (extracted layout, 5 % derate) | 7a992de (output t) | c828f83 (tsel, gsel) |
+|---|---|---|
+| worst setup slack, slow | 0.1386 ns (`cp_en`) | 0.1089 ns (`cp_en`, the same 2 ns output delay) |
+| worst hold slack, fast | 0.0921 ns (`u_lockdet.u_l.s1[0]` reset) | 0.1028 ns (`u_lor.u_arm.s1` reset) |
+| worst setup slack, fast | 1.4657 ns | 1.4795 ns |
+| worst hold slack, slow | 0.1432 ns | 0.1822 ns |
+| route violations (DRC + antenna nets) | 0 | 0 (DRC 718, 265, 238, 6, 0 over the router's passes) |
+| core / die | 45,771 / 47,640 um² | 46,754 / 49,357 um² (2 um margin) |
+| cells | 17,088 um², 2,218 instances | 17,438 um², 2,204 instances |
+
+The selects at the slow view: setup slack 1.150 ns (`tsel[0]`) to 1.704 ns against their 0.5 ns
+output delay; the two set flops (`tsel[0]`, `gsel[4]`: code 32 at reset, `dfstp` with the clock
+inverted) arrive last. All 16 ports arrive 7.70-8.25 ns after the reference's rise at the slow
+view (the fall at 5 ns): the selects of one code change are apart by up to 0.55 ns there, with
+the SDC's 10 fF a port, a skew that the ladder's make-before-break has to take (the analog
+side's; not judged here). In the routed netlist
+each select is its own flop (14 `dfrtn_1`, 2 `dfstp_1`) through the flow's port buffer
+(`clkdlybuf4s15_1`) alone. The logic's power at 80 MHz, tt view, default activity (an estimate
+that errs high, the bench's step 5): 3.367 mW, 2.239 internal, 1.129 switching.
+
 ## Area (for the datasheet)
 
-From the same run's final report: core 45,771 um² (die 47,640 um²), cells 17,088 um² (37 % of
+From the run of c828f83 above: core 46,754 um² (die 49,357 um²), cells 17,438 um² (37 % of the
+core) in 2,204 instances: 297 flops, 1,034 multi-input gates, 42 inverters, 150 buffers of
+timing repair, 50 clock buffers and 24 clock inverters, 607 tap cells (759 um²); fill not
+counted. Synthesis alone: 14,279 um² in cells.
+
+With the output `t`, from the final report of the run of 7a992de (above): core 45,771 um² (die 47,640 um²), cells 17,088 um² (37 % of
 the core) in 2,218 instances: 287 flops, 1,074 multi-input gates, 35 inverters, 151 buffers of
 timing repair, 46 clock buffers and 25 clock inverters, 600 tap cells (751 um²); fill not
 counted. Synthesis alone (before repair and the tree, sized at the typical view): 14,031 um² in
@@ -149,3 +192,14 @@ Each is also in the design notes, section "The logic's flow".
 6. **The bench failed on its own checks twice**: `lor` had no output delay once taken out of the
    status group (`check_setup` warning; now timed on `div`), and 34 drivers had no parasitics, all
    without loads (the annotation check now counts only drivers with loads).
+7. **Seven routing violations that the router could not clear**, on the larger logic (the 16
+   selects, review W6), first run: 797 DRC violations after the first pass, then 7 (at times 8,
+   9 or 14) from the seventh count to the thirtieth; stopped in the 36th pass (the flow allows
+   64). Each was met3 spacing between a
+   pin on the die's right edge (`tsel[1]`, `tsel[2]`, `gsel[1]`, `gsel[4]`, `gsel[5]`,
+   `reg_addr[2]`, `b[1]`) and VDD. Cause: the core grew with the cells (right edge at 218.96 um,
+   was 217.12) and the platform's met4 straps, every 27.14 um from the core's corner, now put one
+   at 217.70-219.30 um, on the core's edge; its via stacks to the met1 rails leave met2 and met3
+   pads there, 0.075 um from the 0.8 um pins at 219.365 um (the old core ended before that strap).
+   Fix (flow): `CORE_MARGIN = 2`: the pads end 1.1 um inside the die's edge; met. A fixed
+   margin, not the pins kept off one edge, so the next change of size cannot bring it back.

@@ -16,11 +16,21 @@ come from the event model (`tervane_model.Mdll`) with the RTL in Icarus 13, not 
 | early, late | in | the lock window's pulses (one a window cycle at most), asynchronous to ref_clk |
 | reg_wr, reg_addr[2:0], reg_wdata[7:0] | in | register write port, sampled on ref_clk's rise |
 | reg_rdata[7:0] | out | register read, a combinational read of reg_addr |
-| bias_en, b[3:0], vc_en, t[5:0], cp_en, inj_en, bypass | out | the analog blocks' controls, retimed on ref_clk's fall (mid-way between windows in lock) |
+| bias_en, b[3:0], vc_en, tsel[7:0], gsel[7:0], cp_en, inj_en, bypass | out | the analog blocks' controls, retimed on ref_clk's fall (mid-way between windows in lock); tsel and gsel: the ladder's tap, one-hot each (below) |
 | align | out | the align request, high from one ref_clk rise to the next |
 | locked, lol, lor, cal_fail | out | status: locked; lost lock (from a loss of lock until lock again); no reference (tv_lor's flag, live); calibration failed |
 
 inj_en and cp_en are ANDed with tv_lor's flag after their flops: the mask has no clock in its path.
+
+**The ladder's selects (the design review, W6).** The tap code (0..63, 0.4-1.3 V) leaves the
+logic decoded, as the ladder's two 3-to-8 decoders once in `tv_vcinit` did: `tsel[k]` high when
+code[2:0] == k (the tap within its group of 8), `gsel[g]` high when code[5:3] == g (the group).
+The decode sits before the falling-edge flops that retime the other controls, and each of the 16
+selects is its own flop's output with no gate after it, so a code change moves each select once,
+on the reference's fall, and no decode glitch reaches a ladder gate (the ladder's
+make-before-break handles the flops' own skew). Reset: code 32, `tsel[0]` and `gsel[4]` (two
+set flops, the other 14 cleared). The rising-edge code (`t_code`, `u_seq.t_r`) stays for the
+search and the register read (TAP).
 
 ## Sequence (tv_seq)
 
@@ -126,7 +136,11 @@ built once and the cocotb cases in two simulations side by side, the RTL closed 
 failed cocotb test with no failed check is a failure; a simulation that cannot run or a garbled
 result exits non-zero. What benches/logic.py reads is tested in tests/test_logic_parse.py.
 Watched at every event of every case: injection and pump never on with lor, cal_fail or bypass;
-ladder and pump never on together; no output unknown after the reset; and every count of tv_count
+ladder and pump never on together; no output unknown after the reset; the ladder's selects exactly
+one-hot each (none or two high, or X/Z, is a violation, and the model's tap is then left where
+it was; otherwise the harness decodes them into the model's tap code, tb/selects.py), moved only
+in the instant of a reference fall or of reset, and at each fall carrying the sequencer's code
+(`u_seq.t_r`); and every count of tv_count
 equals the ring edges that the bench drove between the gate's two reference edges, by the rule of
 tb/gate.py: an edge driven in the instant (the simulator's picosecond) of a reference rise is before
 that rise's sample, at the opening A (not counted) as at the close B (counted). Its known answers
@@ -216,6 +230,36 @@ abc, no placement): 1293 cells, 12 553 um2 of cells. The OpenROAD flow is not ru
 Planted fault: tests/faults/logic_search_compare_inverted.patch (the search's compare inverted),
 aimed at the row logic_bench. Run on a patched copy outside the bench, tb/coldstart.py at 80 MHz (tt) did
 not lock in 4000 reference cycles (still searching) and exited 1.
+
+## The selects' run (design review W6)
+
+`signoff sim signoff/tervane.toml logic --corner tt` on commit c828f83 (24 December 2026,
+21:01 UTC, 47.5 s wall, 2 simulations side by side; the machine's 8 cores shared, load about 1.5):
+15 cases, 450 checks, failures = 0, reset_unknown_outputs = 0 (38 output bits checked, the 16
+selects among them); rows logic_bench and logic_reset met. Model with the RTL, measured
+parameters. Every figure of the 13 earlier cases (lock times, relock, lor delays) is the same as
+the same command's on 29b284b, the RTL with the 6-bit output t (13 cases, 425 checks, 0 failures,
+46.0 s). The two cases added:
+
+| case | checks | failed | what it covers |
+|---|---|---|---|
+| select_codes | 10 | 0 | every code 0..63, ascending and then descending by 9 (128 settings, every kind of step): after a lock at 80 MHz and in holdover, where no transition writes it, the bench sets the sequencer's code register `u_seq.t_r` between two reference edges; no select moves before the fall, after it exactly `tsel[code % 8]` and `gsel[code / 8]` are high and the model's ladder takes the code; the TAP register reads 0, 7, 8, 31, 32, 55, 56, 63; the held code back, lock again |
+| select_search | 15 | 0 | whole searches from reset at 50, 80 and 100 MHz (tt): at every event (9275-10826 a search) one tsel and one gsel high; each code change one bit off and one on in each word, at a reference fall; codes at the falls 32 33 34 36 40 48 (50 and 80 MHz), 32 40 44 45 46 48 (100 MHz) |
+
+No register sets the tap, and a search visits only its trials' codes (9 codes in these three
+searches, more with a band retried: cal_fail's), so the exhaustive mapping is select_codes's,
+through the code register set by the bench; in every other case the harness checks at each
+reference fall that the selects carry the code the search holds. Checked once on copies outside
+the bench, not kept: a tsel flop held on with the next code (two high), gsel's decode from
+code[3:5] in place of code[5:3], and the selects from the rising edge: each failed both cases
+(3 to 11 failed checks a case); the reset test counted 16 unknown bits with gsel's reset removed;
+and the planted fault (the search's compare inverted) on a patched copy: failures = 25 over all
+15 cases.
+
+Synthesis (`yosys -p "read_slang rtl/*.sv; synth -top tv_logic"`, no latch; no warning but ABC's note, as before, that
+one of its networks is combinational): 1568
+generic cells and 297 flops, against 1534 and 287 for the RTL of 29b284b (34 cells more: the 16
+select flops in place of the 6 of t, and the two decoders). The flow's figures are the flow note's.
 
 ## Open
 
