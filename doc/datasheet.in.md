@@ -23,8 +23,8 @@ worst corner and its margin are those of the corners where the bench ran to its 
 {{ROWS}}
 
 Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.47 of 20 %; it moves about 0.3 % with where the step preset lands inside its 2 ps), the window's path
-difference and closing (the table), the logic's hold slack (0.092 ns), spo at ff_cold (16.29 of
-20 ps). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.5 against -40 dBc)
+difference and closing (the table), the logic's setup slack (0.109 ns), spo at ff_cold (16.28
+of 20 ps). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.5 against -40 dBc)
 and on supply ripple are missed: the spur follows the loop's settled error there (+15.6 ps), the
 ripple the ring's period against vdd (-1.57 ps/mV; the supply note).
 
@@ -45,7 +45,7 @@ flags pulse only off lock); no simulated activity stands behind it.
 {{POWER_ROWS}}
 | pump with its op-amp, the larger of its two DC states (UP on, DN on) over 0.4-1.3 V | 0.85 mW (at 1.06 V) | - | - | pump bench, schematic |
 | bias, after start-up | 0.057 mW | - | - | bias bench, schematic |
-| ladder (tv_vcinit), on during search and holds only | 0.33 mW (181 uA) | - | - | the small-blocks note's vcinit deck on commit 30a7f57, schematic |
+| ladder (tv_vcinit), on during search and holds only | 0.33 mW (181 uA) | - | - | the small-blocks note's vcinit deck on the cell of commit c2cbc49 (181.24 uA; 181.25 on the decoder cell of 29b284b), schematic |
 
 ## Area by block
 
@@ -56,13 +56,16 @@ extracted layout); the UP and DN routes 39.76 and 39.88 um, the switch gates 11.
 (`make layout`). The other analog blocks are not drawn: their areas are estimates from their
 schematics' device footprints, scaled by the drawn block (MIM capacitors and resistors at their
 footprint, transistors at 6.41 times theirs, the drawn block's share), good to about a factor of
-two: line 7,590 um2, bias 10,945, ladder (tv_vcinit) 22,050, loop capacitor 2,261, mux 1,700,
-divider 1,631, lock window 912, output buffer 126, reference buffer 97; the analog blocks
-together about 85,000 um2 with the drawn 38,159 (the generated table "Area of the analog blocks",
-`make area` on commit c01d869, whose schematics and layout this release keeps).
-The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 45,771 um2 (die
-47,640 um2), standard cells 17,088 um2 (37 % of the core), 2,218 instances with 287 flops and 600
-tap cells (flow bench, `signoff sim` on commit 7a992de, routed layout).
+two: line 7,590 um2, bias 10,945, ladder (tv_vcinit, its decoders in the logic) 20,717, loop
+capacitor 2,261, mux 1,700, divider 1,631, lock window 912, output buffer 126, reference buffer
+97; the analog blocks together about 84,000 um2 with the drawn 38,159 (the generated table "Area
+of the analog blocks", `make area` on commit 1fb7b64, whose schematics and layout this release
+keeps).
+The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 46,754 um2 (die
+49,357 um2 with a 2 um core margin), standard cells 17,438 um2 (37 % of the core), 2,204
+instances with 297 flops, the ladder's sixteen selects among them (flow bench: core, cells and
+instances in {{RUN}}; the die and the flops from the flow bench's run of commit c828f83, the flow
+note; routed layout).
 
 ## Pins
 

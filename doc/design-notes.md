@@ -249,6 +249,19 @@ cause, fix)"; decks in `benches/dev/`.
     30a7f57): at most 2.5 / 2.3 / 3.5 mV closing (tt / ss_hot / ff_cold), 4.5 mV opening, under
     half a step. Cost: the time constant into the loop capacitor +10 % (23 ns at tt), the tap step
     110 ns at ss_hot and 213 ns at the ss_cold crossing (open, in the block note).
+12. **Kick deck on the one-hot selects: a kick that was the deck's, not the cell's** (design
+    review W6: tv_vcinit takes tsel0..7 and gsel0..7 from the logic's flops, its decoders gone;
+    `vcinit_kick.sp` on the cell of c2cbc49). With every instance's selects tied to one shared
+    `hi` / `lo` pair behind 300 ohm, kick_k32 read 1.12 / 1.83 / 1.04 mV and over_h32 the same
+    (tt / ss_hot / ff_cold) against 0.79 / 0.82 / 1.00 and 0.81 / 0.41 / 0.24 on the decoder cell
+    of 29b284b, peaking at 4.3 ns, 30 ns before the enable gate closes. Cause: the code-32
+    reference copy itself moved 1.1-1.8 mV: the shared `hi` node dipped 6.5-9.9 mV when the
+    other instances' ladders switched on, because the selects now reach the tap and group gates'
+    channels directly (the decoders had buffered them). Fix, in the deck: each instance's
+    selects on their own 300 ohm pair, as each select comes from its own flop. Then every kick,
+    exit, overshoot and time constant within its resolution of the decoder cell's; the tap step
+    0.5-0.8 ns shorter (the decoders' delay gone) and the off current 4-7x lower (their leakage
+    gone) (commit e9fb7bb, schematic; the block note has the table).
 
 ## Measurements
 
@@ -579,6 +592,16 @@ of commit 7a992de (setup 0.139 ns slow, hold 0.092 ns fast, 0 route violations):
    setup). Fix: from the count's margin of two ring periods: 1.5 ring periods (1.70 ns) each.
 6. **The flow bench failed its own checks**: `lor` without an output delay (now timed on div), and
    34 drivers without parasitics, all without loads (the check counts only drivers with loads).
+7. **Seven routing violations the router could not clear, on the larger logic** (the ladder's
+   sixteen one-hot selects from their own flops in place of the 6-bit tap, design review W6;
+   `signoff sim signoff/tervane.toml flow` on the logic of c828f83 before the fix). 797 DRC
+   violations after the first pass, then 7 (at times 8, 9 or 14) up to the 36th pass, when it was
+   stopped: met3 spacing between pins on the die's right edge (`tsel[1]`, `tsel[2]`, `gsel[1]`,
+   `gsel[4]`, `gsel[5]`, `reg_addr[2]`, `b[1]`) and VDD. Cause: the core grew with the cells (its
+   right edge at 218.96 um, 217.12 before), so the platform's met4 power straps (every 27.14 um)
+   put one on the core's edge, at 217.70-219.30 um, its via pads 0.075 um from the edge pins at
+   219.365 um. Fix: `CORE_MARGIN = 2` in `flow/config.mk`: setup 0.1089 ns at the slow view, hold
+   0.1028 ns at the fast, 0 route violations (flow bench, c828f83, routed layout).
 
 ## Sweeps
 
@@ -998,8 +1021,9 @@ holds the cuts made to CI's work, what each moved, and what a later designer nee
 
 Where it stands: 75 min 16 s and about 450 CPU-minutes on 8 cores before the cuts (fresh clone of
 468cbc4; design review U7); 29 min 25 s and 212 min 32 s after them (39023e4), 30 min 07 s and 214
-min 25 s for the same code again (d5ac892), against aims of 30 minutes and 200 CPU-minutes
-(listed, `ci_time`). Pinned to 2 cores (`taskset -c 0,1`, 1b24996): 94 min 19 s and 186 min 22 s,
+min 25 s for the same code again (d5ac892); 28 min 50 s and 207 min 33 s with the ladder's
+decoders in the logic (1f4f866, below), against aims of 30 minutes and 200 CPU-minutes (listed,
+`ci_time`). Pinned to 2 cores (`taskset -c 0,1`, 1b24996): 94 min 19 s and 186 min 22 s,
 the same figures, under CI's 120 minutes, the rows' part about 86 minutes (about half the CPU
 time), every bench under its 110-minute time-out. `make loop` from a fresh clone (design review
 U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd.
@@ -1017,9 +1041,13 @@ U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd.
   its own copy of its binned model card, looked up by name (`perf`: a third of the time in
   strncmp). Not worked round; a process pays it once (the pipes below).
 - **The disabled ladder's share of a whole-loop run**: 41.5 s against 25.5 s of CPU on a 2.2-cycle
-  whole-loop deck at tt, with and without tv_vcinit (`rusage`; 6025 against 4123 equations). About
-  39 % of every whole-loop run, mostly its 313 transistors (tap and group gates, two decoders). It
-  stays: the specification holds every analog block as transistors in the closed loop.
+  whole-loop deck at tt, with and without tv_vcinit (`rusage`; 6025 against 4123 equations): about
+  39 % of every whole-loop run, its 313 transistors (tap and group gates, two decoders) and 122
+  res_high_po units (each a kit subcircuit of two resistors and two parasitic capacitors with
+  their own model cards; 36.4 s with plain resistors in their place, a measurement only). The
+  block stays: the specification holds every analog block as transistors in the closed loop. Its
+  decoders moved into the logic (design review W6; "The ladder's decoders in the logic", below):
+  205 transistors, 5431 equations.
 - **Time steps**: trapezoidal; 50 steps a cycle at least for a frequency figure, 200 for a time
   figure (jitter, phase). No cut eases a row, corner, seed run, fault, limit or time step, or
   shortens a run below its own settling criterion.
@@ -1131,6 +1159,44 @@ U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd.
    289.7 CPU s; signoff's settings unchanged; the planted fault still caught. Not kept: itl2,
    gminsteps, srcsteps, rshunt, abstol, vntol, `.nodeset`. Found: pulse_offset_ps has not settled
    by the fourth period (0.04 ps); the deck says so.
+
+### The ladder's decoders in the logic (design review W6)
+
+tv_vcinit's two 3-to-8 decoders and their inverters (142 of its 313 transistors) moved into the
+logic: `tv_seq` drives sixteen one-hot selects (tsel0..7, gsel0..7), each from a falling-edge
+flop; the block keeps the ladder, the gates, the make-before-break delay and the dummies, with one
+local inverter a select for the gates' PFETs (205 transistors; commits c2cbc49, c828f83).
+
+1. **Counted.** The 2.2-cycle whole-loop deck at tt (the loop bench's preset deck, band 11, vctl
+   0.8638 V, `benches/dev/loop_cpu.py` on signoff's header and cell netlists of 29b284b and of the
+   change): 6025 -> 5431 equations, the same 15429 Newton iterations and 3998 time points, every
+   saved vector the same within 6e-8 (V, A). Each kit transistor brings five equations (the model's
+   source and drain resistances and its body network, rbodymod = 1), and the deck's CPU follows
+   the equations: without tv_vcinit at all (a measurement only) 4123.
+2. **Timed side by side** (CPU s, one thread each). Alternately, before / after, three each:
+   20:10-20:17 UTC with one or two bring-up runs beside them, 83.4 / 69.1, 81.6 / 69.7, 70.8 /
+   76.3 (medians 81.6 / 69.7, -15 %); 21:11-21:17 with nothing else running, 66.6 / 45.9, 65.9 /
+   61.5, 74.7 / 60.2 (medians 66.6 / 60.2, -10 %). Before and after at the same time, three
+   pairs, nothing else running (21:19-21:23): 81.7 / 72.1, 94.8 / 65.6, 67.7 / 59.9 (-12 %, -31 %,
+   -12 %). The same deck without tv_vcinit ran at 39.0 s beside an after run of 45.9 s. This
+   machine's speed moved 30 % within minutes, so the saving is about 12 % of a whole-loop run,
+   known to a few per cent. Two further measurements (each beside an after run, two sets): the
+   tap gates' PFETs removed (a proxy for one-device tap gates) -2.6 and -8.3 %; the ladder's
+   units as plain resistors -0.5 and +13 %. Neither is worth a redesign of the ladder: not taken.
+3. **In CI** (fresh-clone runs of 39023e4 and 1f4f866, each bench's CPU over its corners, CPU
+   minutes): loop 65.2 -> 59.5 and supply 38.6 -> 33.9 (their whole-loop runs: supply's ripple
+   runs 1975 -> 1754 s, preset tries 257 -> 196 s), while the benches not changed took more
+   (model 31.4 -> 32.4, its fault copy 9.9 -> 11.8, line 8.8 -> 9.9, window 4.6 -> 5.4, div8 3.8
+   -> 4.2) and the logic bench with its two new cases 1.4 -> 1.8 (fault copy 1.7 -> 2.5); modes
+   25.4 -> 25.0, flow 7.1 -> 6.0. The run: 212 min 32 s -> 207 min 33 s of CPU, 29 min 25 s -> 28
+   min 50 s. **The 200 CPU-minutes missed by 7.5**; at 39023e4's speed of the unchanged benches
+   about 202.
+4. **Figures.** Every row of both configurations the same within its resolution: spo 8.549 /
+   11.226 / 16.285 -> 8.550 / 11.226 / 16.282 ps, spur at ff_cold -39.51 -> -39.50 dBc,
+   model_agreement at ff_cold 16.454 -> 16.447 % (the step run's preset lands within its 2 ps),
+   half_period 45.272 / 46.870 -> 45.271 / 46.868 % (resolution 0.21 % of T), supply_jitter
+   218.24 ps unchanged; the logic's rows from its new routing (setup 0.1386 -> 0.1089 ns, hold
+   0.0921 -> 0.1028 ns). The ladder's kick and settling decks: "Small blocks", item 12.
 
 ### The modes, line, window, divider and flow benches
 

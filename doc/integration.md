@@ -21,8 +21,9 @@ that the same bench measured). The block notes in `doc/notes/` hold the detail.
 The logic (`rtl/tv_logic.sv`, SystemVerilog) is delivered as RTL for the chip's own flow; its clock
 pins are `ref_clk` (the reference, 100 MHz at most) and `div` (the divided line, 100 MHz at most,
 asynchronous to `ref_clk`). Through the kit's stock OpenROAD flow (sky130hd) it
-routes clean with 0.139 ns of setup slack at the slow view and 0.092 ns of hold slack at the fast
-view, 5 % derate, both clocks at 100 MHz (flow bench; the flow note gives its constraints).
+routes clean with 0.109 ns of setup slack at the slow view and 0.103 ns of hold slack at the fast
+view, 5 % derate, both clocks at 100 MHz (flow bench in the fresh-clone CI run of commit 1f4f866;
+the flow note gives its constraints).
 
 ## Pins of the analog top level (`spice/tv_mdll.spice`)
 

@@ -1,7 +1,9 @@
 # Tervane review table
 
 Each finding of the design review of the architecture (R1-R10), of its second round (S1-S6), of
-the review of the first milestone (T1-T7) and of the third (U1-U10), with the test or run that
+the review of the first milestone (T1-T7), of the third (U1-U10), of the review after the
+specification was signed off (V1-V8) and of the review of the regulated-ring plan and the CI cuts
+(W1-W6), with the test or run that
 guards it, the corners it runs at, and its status. Figures of the R, S and T rows are from the
 run each status names (schematic unless it says model or extracted); those of the U rows from
 the run each names (U6-U9: the fresh-clone CI runs of commits 91e32c5 and 33ab27d, the same
@@ -52,3 +54,9 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | V6 smaller faults found in the files | - | - | open: tv_line's bias copy, the three stale comments, the null bench's window timing at tt for every corner, signoff/pfdcp.toml's vlock values, the crossings without the null, and the redrawn block's substrate ring are as the review found them |
 | V7 the lock rows' source reads as the whole transistor loop | the lock rows' source in the README and the datasheet (scripts/gen_datasheet.py) | - | open: `lock_tt` and `lock_corners` still print "extracted PFD and pump" although they are the settling run's residual (ring and divider behavioural); the transistor run's drift gates nothing |
 | V8 the transistor loop at the top of the range at ss_hot | none in the project's benches yet (the review's run: the loop bench at ss_hot with a 100 MHz reference) | ss_hot | open: not reproduced or mended here; no bench runs the loop at 400 or 800 MHz |
+| W1 a rail set from tv_bias's reference moves the wrong way for the range | none yet: the ring runs on vdd; the rail's range rows at the control voltages the search reaches (ss_hot band 15, ff_cold band 0) come with the rail | tt, ss_hot, ff_cold | open: not built (the ring's rail, architecture section 7: vdd's own low-passed mean less 60-80 mV) |
+| W2 a pass device kept out of triode costs the top of the range | none yet: the rail's supply ratio at 1 MHz and its phase margin come with the rail | tt, ss_hot, ff_cold | open: not built |
+| W3 no fixed stand-in load holds the rail across the force flop's hold and release | none yet: the first window's error after a release, bands 0 and 15, 400 and 800 MHz, comes with the rail | tt, ss_hot, ff_cold | open: not built (tv_ldo, the earlier attempt, is not in tv_mdll) |
+| W4 level shifters on the ring's edges but not on the reference | the window and lock-window rows (`window_*`, `lockwin_flags`) at 400, 640 and 800 MHz, which hold today's ring on vdd with no shifter | tt, ss_hot, ff_cold | open: not built; no shifter in the design; the rows are to be run on the rail when it is built |
+| W5 the design notes are a diary | `doc/design-notes.md`: one short note a failure (what failed, cause, fix, the run); CI's time in one note of cuts, the table in `doc/ci-time.md` from scripts/time_table.py; run-by-run records left to the commit history | - | fixed: 181 KB over about 2,400 lines -> about 92 KB, one short note a failure, the CI note's cuts with what each moved (commit 79fc7b5 and the notes on the decoders' move) |
+| W6 the vctl ladder's decoders are half its transistors | `tv_vcinit` takes one-hot selects (tsel0..7, gsel0..7), each from a falling-edge flop of `tv_seq` (313 -> 205 transistors); cocotb cases `select_codes` (every code 0-63 picks its tap) and `select_search` (whole searches at 50, 80, 100 MHz: never two selects of one kind high), the harness's one-hot check at every event in every case, the reset test on 38 output bits; the flow bench's check that each select comes straight from its own flop; the ladder's kick and settling decks at codes 0, 32, 63 | logic bench; flow; kick and settling decks tt, ss_hot, ff_cold | built: the logic bench 15 cases, 450 checks, 0 failures, reset_unknown_outputs 0 on 38 bits; flow setup 0.1089 ns, hold 0.1028 ns, 0 route violations, 16 selects each from its own flop (fresh-clone CI run of 1f4f866, routed logic); the kick and settling decks within their resolution of the decoder cell at codes 0, 32, 63, the tap step 0.5-0.8 ns shorter (commit e9fb7bb, schematic); a whole-loop deck 6025 -> 5431 equations, about 12 % less CPU side by side (design notes, "CI time"); CI 212 min 32 s -> 207 min 33 s of CPU (fresh-clone runs of 39023e4 and 1f4f866): still 7.5 over the 200, listed (`ci_time`) |

@@ -266,5 +266,5 @@ select flops in place of the 6 of t, and the two decoders). The flow's figures a
 - The measured parameter files were copied from block-measurement runs made through a bring-up
   driver (their 'about'), not from a sign-off run of the model bench; they are refreshed by
   scripts/take_params.py when that run is made.
-- The flow's constraints (the clocks div, early and late; the synchronisers; the max-delay on the
-  sampled counters) belong with the flow script, not yet written.
+- (Closed: the flow's constraints, the clocks div, early and late, the synchronisers and the
+  max-delays on the sampled counters, are written in `flow/constraint.sdc`; the flow note.)
