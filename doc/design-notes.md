@@ -1159,6 +1159,16 @@ U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd.
    289.7 CPU s; signoff's settings unchanged; the planted fault still caught. Not kept: itl2,
    gminsteps, srcsteps, rshunt, abstol, vntol, `.nodeset`. Found: pulse_offset_ps has not settled
    by the fourth period (0.04 ps); the deck says so.
+3. **Not cut, measured on d1bd67e at tt unless named** (schematic blocks, the drawn tv_pfdcp
+   extracted): the charge table in four periods, not five. The last two periods' charges agree
+   within 0.033 fC at every error and the three corners (limit 0.05), but in the planted fault
+   loopcap_four_units's copy (four capacitor units, vctl moving 9/4 as far a period) they differ
+   by 0.0615 fC at +80 ps: the model bench would stop on an unsettled table there instead of
+   reading the bandwidth that catches the fault. The pump bench's transient through a charge
+   meter: at the deck's 5 ps step the meter reads what the saved points' integral reads
+   (pulse_offset_ps -6.411 against -6.412), but the deck's CPU falls only at a longer step, where
+   the figure moves with the step (7.8 ps -6.492, 10 ps -6.442, 20 ps -6.350 with 5.2 in place of
+   8.8 CPU s a deck, 50 ps -6.262); 33 decks a CI run.
 
 ### The ladder's decoders in the logic (design review W6)
 
@@ -1215,3 +1225,9 @@ local inverter a select for the gates' PFETs (205 transistors; commits c2cbc49, 
    diode after detailed routing would have no pin access (flow/config.mk).
 4. **Not cut**: holdover and bypass (their lengths are their criteria), the null bench's coarse
    skews, the logic bench's LOCK_BOUND waits (a check's own bound).
+5. **Not cut, measured on d1bd67e at tt**: the line bench's mean over two periods in place of
+   six. The ring has not settled two periods after its kick: the mean of the next two would read
+   up to 4.4e-4 low (band 14 at 0.4 V, 803.8 MHz: 0.35 MHz, against a printed 0.1 MHz), of four
+   1.5e-4. The flow's time is its routing: of about 380 CPU s, global routing 110 and detailed
+   routing 199 (718 violations after its first pass, 6 after its fourth); its settings stay, the
+   setup and hold slack (0.109 and 0.103 ns) being thin.
