@@ -2,15 +2,17 @@
 """Write spice/tv_vcinit.spice: the vctl preset ladder of the band and tap search.
 
 A sky130_fd_pr__res_high_po string from vdd to vss, on only while en is high (a PMOS in series at
-the top, an NMOS at the bottom), with 64 taps over 0.4-1.3 V at 1.8 V. CMOS transmission gates
-pass the chosen tap onto vctl: a gate of eight onto a group bus (one-hot select tsel0..tsel7 from
-the logic, the tap within its group: code bits 2..0), a gate of eight onto the root (one-hot
+the top, an NMOS at the bottom), with 64 taps over 0.4-1.3 V at 1.8 V. Pass gates take the
+chosen tap onto vctl: a gate of eight onto a group bus (one-hot select tsel0..tsel7 from the
+logic, the tap within its group: code bits 2..0), a gate of eight onto the root (one-hot
 gsel0..gsel7, the group: code bits 5..3), and one enable gate onto vctl, so with en low vctl sees
-a single off transmission gate. The logic (tv_seq) decodes the code and drives each select
-straight from a flop; the block holds only a local inverter a select for the gates' PMOS halves.
-Make before break: en turns the ladder on at once and the enable gate only after a delay (a
-res_high_po RC, so it tracks the ladder's own settling), once ladder, buses and root stand at the
-tap; en low opens the gate at once.
+a single off transmission gate. The tap and group gates are CMOS transmission gates but in groups
+0-1 (taps 0-15, up to 0.61 V at tt), where an nfet alone passes the tap. The logic (tv_seq)
+decodes the code and drives each select straight from a flop; the block holds only a local
+inverter a select for the gates' PMOS halves. Make before break: en turns the ladder on at once
+and the enable gate only after a delay (a res_high_po RC, so it tracks the ladder's own
+settling), once ladder, buses and root stand at the tap; en low opens the gate at once, and the
+ladder's switches go off only once it is open.
 
     python3 scripts/gen_vcinit.py            # writes spice/tv_vcinit.spice
     python3 scripts/gen_vcinit.py --stdout   # prints it
@@ -43,6 +45,24 @@ SW_P = dict(w=21.0, l=0.15)
 # (body effect), and a six-deep binary tree of 2/4 um gates measured 11 kohm there at tt.
 TG_TAP = dict(wn=6.0, wp=12.0, l=0.15)
 TG_GRP = dict(wn=12.0, wp=24.0, l=0.15)
+# Gates of one device (design review W6: each kit transistor costs every whole-loop run its
+# expansion, five equations and a BSIM4 evaluation a Newton iteration). Groups 0-1 (taps 0-15,
+# 0.40-0.61 V at tt) pass through an nfet alone, which has 1.2 V or more of gate drive there.
+# Wide, because a lone nfet also loses the pfet's help on a large swing down onto its tap (the
+# pair's pfet, its source on vctl's side, is fully on then): with 7 / 14 um nfets code 15 settled
+# from the supply 8 ns later than the pair at tt and 16 ns at ss_hot; at 14 / 36 um within
+# -2.3..+2.5 ns of the pair at code 15 and 1.4-4.8 ns sooner at codes 0-8 (tt, ss_hot, ff_cold,
+# the crossings), the CMOS codes up to 0.7 ns later (the nfets' junctions on ladder, buses and
+# root), and the floating ladder lower with en low (their junctions to the substrate).
+# Group 2 too (code 23, 0.73 V) would need wider still: at 14 / 36 um code 23 came 7 ns (tt) and
+# 14 ns (ss_hot) later. No groups of a pfet alone: a lone pfet conducts only while its source,
+# the tap (which sags under the swing's current through the ladder's 2-2.5 kohm), stays well above
+# its threshold, and from vctl at 0 V it starved: code 48 with 13 / 26 um pfets alone settled in
+# 246 ns against the pair's 163 at tt, and 1 us after en stood at 420 mV of its 1029 mV tap at
+# the ss 1.71 V -40 C crossing (the pair: 994 mV).
+GROUP_GATES = ("n", "n", "np", "np", "np", "np", "np", "np")
+TG_TAP_N = dict(wn=14.0, l=0.15)       # a tap gate of groups 0-1, its nfet alone
+TG_GRP_N = dict(wn=36.0, l=0.15)       # the group gates of groups 0-1
 # The enable gate is the only path onto vctl (its dummies, below, have source and drain on vctl).
 # Longer channels cut its subthreshold leakage: with l=0.15 (nfet 10, pfet 20 um) it leaked
 # 0.8-2 nA onto vctl at ss_hot, and a 60 um l=0.15 pfet 53-75 nA at ff 125 C. The pfet's
@@ -81,12 +101,22 @@ INV_G1 = dict(wn=0.84, wp=1.68)        # s -> sb, the first of gn's two inverter
 TG_G1 = dict(wn=0.84, wp=1.68, l=0.15) # s -> sp, gp's path (gates tied on), as INV_G1's delay
 INV_GN = dict(wn=2.0, wp=4.0)          # sb -> gn: the enable nfet and the dummy pfet (about 70 fF)
 INV_GP = dict(wn=3.0, wp=4.0)          # sp -> gp: the enable pfet and the dummy nfet (about 100 fF)
+# Break before the ladder goes off. With the ladder's switches on en, en low turned the bottom
+# switch off half a nanosecond before the enable gate opened; the top switch's current went on
+# charging the ladder from the bottom up, the low taps rose (the root at code 0: +16 mV in 0.4 ns
+# at tt) and vctl with them: an exit of +2.3 mV at code 0 at tt, +4.8 mV at ff_cold (deck
+# vcinit_kick.sp). So the switches take lon = en OR NOT gp = NAND(enb, gp): on with en at once
+# (make), off only once gp has risen and the enable gate is open (gn falls at the same instant).
+# The NAND hangs on gp, not gn: on gn a NOR input moved the gate's closing skew 70 ps at tt.
+NAND_L = dict(wn=0.84, wp=0.84)        # lon = NAND(enb, gp): the bottom switch's gate
+INV_L = dict(wn=0.84, wp=1.68)         # lonb = NOT lon: the top switch's gate
 # Selects: the logic decodes the code and drives each one-hot select straight from a flop, so a
 # code change moves each select once and no decode glitch reaches a gate (the decoders, 142
 # transistors here before, cost every whole-loop run about as much CPU as the rest of the block;
 # design review W6). A select drives its gates' NFETs itself; one local inverter a select drives
-# the PFETs (a tap select: the PFETs of eight tap gates, 96 um; a group select: one group gate's,
-# 24 um), the size of the decoders' output inverters, which drove the same gates.
+# the PFETs (a tap select: the PFETs of the six CMOS groups' tap gates, 72 um; a group select of
+# groups 2-7: one group gate's, 24 um; gsel0 and gsel1 drive nfets alone and have none), the
+# size of the decoders' output inverters, which drove the same gates.
 INV_SIZE = dict(wn=0.84, wp=1.68)
 # Wire estimates (Cw*, removed once drawn): metal 1 / 2 at 0.16 fF/um (a 0.14 um wire over
 # substrate with one neighbour at 0.3 um, from the kit's Magic tech file; the line's header gives
@@ -117,6 +147,22 @@ def tgate(name, a, b, gn, gp, size):
             mos("XP" + name, a, gp, b, "vdd", "pfet", size["wp"], lp)]
 
 
+def pass_gate(name, a, b, gn, gp, kind, size):
+    """A gate of KIND: "np" a CMOS transmission gate, "n" its nfet alone (gate gn); SIZE holds
+    wn, wp (for "np") and l."""
+    if kind not in ("np", "n"):
+        raise ValueError("gate kind %r" % kind)
+    out = [mos("XN" + name, a, gn, b, "vss", "nfet", size["wn"], size["l"])]
+    if kind == "np":
+        out.append(mos("XP" + name, a, gp, b, "vdd", "pfet", size["wp"], size["l"]))
+    return out
+
+
+def gsel_inverted(g):
+    """Group G's select needs its local inverter: its group gate has a pfet."""
+    return "p" in GROUP_GATES[g]
+
+
 def inv(name, a, y, size):
     return [mos("XN" + name, y, a, "vss", "vss", "nfet", size["wn"], 0.15),
             mos("XP" + name, y, a, "vdd", "vdd", "pfet", size["wp"], 0.15)]
@@ -127,6 +173,13 @@ def nor2(name, a, b, y, size):
             mos("XN%sb" % name, y, b, "vss", "vss", "nfet", size["wn"], 0.15),
             mos("XP%sa" % name, "x%s1" % name, a, "vdd", "vdd", "pfet", size["wp"], 0.15),
             mos("XP%sb" % name, y, b, "x%s1" % name, "vdd", "pfet", size["wp"], 0.15)]
+
+
+def nand2(name, a, b, y, size):
+    return [mos("XN%sa" % name, y, a, "x%s1" % name, "vss", "nfet", size["wn"], 0.15),
+            mos("XN%sb" % name, "x%s1" % name, b, "vss", "vss", "nfet", size["wn"], 0.15),
+            mos("XP%sa" % name, y, a, "vdd", "vdd", "pfet", size["wp"], 0.15),
+            mos("XP%sb" % name, y, b, "vdd", "vdd", "pfet", size["wp"], 0.15)]
 
 
 def enable_delay(out):
@@ -171,10 +224,12 @@ def wires(ladder_nodes):
     for pre in ("tsel", "gsel"):
         for k in range(8):
             out.append(cw("%s%d" % (pre, k), "%s%d" % (pre, k), L_ONEHOT))
-            out.append(cw("%sb%d" % (pre, k), "%sb%d" % (pre, k), L_ONEHOT))
+            if pre == "tsel" or gsel_inverted(k):
+                out.append(cw("%sb%d" % (pre, k), "%sb%d" % (pre, k), L_ONEHOT))
     out.append(cw("en", "en", L_PIN))
     out.append(cw("enb", "enb", L_ONEHOT))
-    for n in ("dlr", "dly", "dl1", "dl2", "dlyb", "xN_s1", "sen", "senb", "senp"):
+    for n in ("dlr", "dly", "dl1", "dl2", "dlyb", "xN_s1", "sen", "senb", "senp", "xA_l1", "lon",
+              "lonb"):
         out.append(cw(n, n, L_LOCAL))
     out.append(cw("gn", "gn", L_GATE))
     out.append(cw("gp", "gp", L_GATE))
@@ -187,70 +242,94 @@ def netlist():
     w("* tv_vcinit: GENERATED by scripts/gen_vcinit.py; edit the script, not this file.")
     w("* vctl preset for the band and tap search: res_high_po ladder 0.4-1.3 V (at 1.8 V; taps are")
     w("* fixed fractions of vdd), 64 taps, code 0..63 (0 -> 0.4 V, 63 -> 1.3 V, 14.3 mV a")
-    w("* step), the chosen tap passed onto vctl through three CMOS transmission gates while en is")
-    w("* high (tap gate, one of 64, by the one-hot tsel0..7: the code's bits 2..0; group gate, one")
-    w("* of 8, by the one-hot gsel0..7: bits 5..3; enable gate). The logic decodes the code and")
-    w("* drives each select from a flop; a local inverter a select drives the gates' PFETs.")
+    w("* step), the chosen tap passed onto vctl through three gates in series while en is high")
+    w("* (tap gate, one of 64, by the one-hot tsel0..7: the code's bits 2..0; group gate, one of 8,")
+    w("* by the one-hot gsel0..7: bits 5..3; enable gate): CMOS transmission gates, but the tap and")
+    w("* group gates of groups %s (taps 0-%d), an nfet alone. The logic decodes the code and drives"
+      % (", ".join(str(g) for g in range(8) if GROUP_GATES[g] == "n"),
+         8 * sum(1 for k in GROUP_GATES if k == "n") - 1))
+    w("* each select from a flop; a local inverter a select drives the gates' PFETs.")
     w("* Make before break: en high turns the ladder on at once and closes the enable gate a")
     w("* res_high_po RC delay later (24 ns at tt), once ladder, buses and root stand at the tap;")
     w("* half-size dummies on vctl take back the enable gate's channel charge. en low opens the")
-    w("* gate within 0.6 ns and turns the ladder's PMOS (top) and NMOS (bottom) switches off, so it")
-    w("* draws no current: vctl then sees one off gate and the two dummies (source and drain on")
-    w("* vctl).")
+    w("* gate within 0.5 ns, and only then are the ladder's PMOS (top) and NMOS (bottom) switches")
+    w("* turned off (lon = NAND(enb, gp)), so it draws no current: vctl then sees one off gate and")
+    w("* the two dummies (source and drain on vctl).")
     w("* Ladder: %d identical units, each m=%d parallel w=%g l=%g um segments (79 ohm at tt):"
       % (N_TOP + N_BOT + NTAPS - 1, UNIT_M, UNIT_W, UNIT_L))
     w("* %d from the top switch to tap 63, 63 between taps, %d from tap 0 to the bottom switch;"
       % (N_TOP, N_BOT))
-    w("* each switch stands for two units. The ladder is near 10 kohm: its Thevenin resistance")
-    w("* (at most a quarter of that) plus three gates in series settles 3.6 pF within 100 ns.")
-    w("* Deck vcinit_kick.sp at tt, ss_hot and ff_cold on the cell of c2cbc49 (schematic; vctl on")
-    w("* tv_loopcap preset to the tap, codes 0, 32, 63, the selects static): vctl moves at most")
-    w("* 2.5 mV (tt, code 63), 2.3 (ss_hot, code 63), 3.5 (ff_cold, code 63) when en rises, against")
-    w("* a half step of 6.8-7.5 mV (+111 mV at code 0 and +49 mV at code 32 at tt before make")
-    w("* before break); at most 4.5 mV when en falls (ff_cold, code 0); time constant into the loop")
-    w("* capacitor 23.0 ns at tt (14.6 ff_cold, 33.5 ss_hot). The cell with its own decoders (of")
-    w("* 29b284b) gave the same figures, to 0.1 mV and 0.1 ns. Taps, settling, current and leakage")
-    w("* of the deck vcinit.sp: the block note. Wire estimates (Cw*, at the end) add about %.0f fF"
-      " in all."
+    w("* each switch stands for two units. The ladder is near 10 kohm; its Thevenin resistance is")
+    w("* at most a quarter of that.")
+    w("* Decks on this cell (schematic; vctl on tv_loopcap preset to the tap, codes 0, 15, 16, 32,")
+    w("* 47, 48, 63, the selects static): vcinit_kick_fine.sp (20 ps step), vctl moves at most 2.8 mV")
+    w("* (tt), 2.6 (ss_hot), 3.5 (ff_cold), 2.1 (ss 1.71 V -40 C), 3.7 (ff 1.71 V 125 C, code 63)")
+    w("* when en rises, against a half step of 6.7-7.5 mV (+111 mV at code 0 and +49 mV at code 32")
+    w("* at tt before make before break); vcinit_kick.sp, at most 0.5 mV when en falls (ff 1.71 V")
+    w("* 125 C, code 63; 4.8 mV at ff_cold, code 0, with the switches on en) and a time constant")
+    w("* into the loop capacitor of 23.1 ns at tt (14.7 ff_cold, 33.6 ss_hot). Taps, settling,")
+    w("* current and leakage of the deck vcinit.sp: the block note. Wire estimates (Cw*, at the end)")
+    w("* add about %.0f fF in all."
       % (sum(float(x.split()[-1][:-1]) for x in wires(["n"] * (N_TOP + N_BOT + NTAPS + 1))[1:])))
-    ntg = 2 * (NTAPS + 8 + 1)
-    nlog = 2 + 2 * 16                   # en's inverter, one inverter a select
-    ndly = 3 + 2 * 3 + 4 + 2 * 4        # RC pair and capacitor, three inverters, NOR2, drivers
+    gates, logic = [], []
+    logic.extend(inv("I_en", "en", "enb", INV_SIZE))
+    for k in range(8):
+        logic.extend(inv("I_tsel%d" % k, "tsel%d" % k, "tselb%d" % k, INV_SIZE))
+    for g in range(8):
+        if gsel_inverted(g):
+            logic.extend(inv("I_gsel%d" % g, "gsel%d" % g, "gselb%d" % g, INV_SIZE))
+    for g in range(8):
+        size = TG_TAP if GROUP_GATES[g] == "np" else TG_TAP_N
+        gates.append("* group %d: tap gates %s" % (g, ", ".join(
+            "%s=%g" % (key, v) for key, v in size.items())))
+        for k in range(8):
+            gates.extend(pass_gate("T%d" % (8 * g + k), "tap%d" % (8 * g + k), "bus%d" % g,
+                                   "tsel%d" % k, "tselb%d" % k, GROUP_GATES[g], size))
+    grp = []
+    for g in range(8):
+        size = TG_GRP if GROUP_GATES[g] == "np" else TG_GRP_N
+        grp.append("* group %d: %s" % (g, ", ".join("%s=%g" % (key, v) for key, v in size.items())))
+        grp.extend(pass_gate("G%d" % g, "bus%d" % g, "root", "gsel%d" % g, "gselb%d" % g,
+                             GROUP_GATES[g], size))
+    swdrv = nand2("A_l", "enb", "gp", "lon", NAND_L) + inv("I_l", "lon", "lonb", INV_L)
+    dly = []
+    enable_delay(dly)
+
+    def nmos(lines):
+        return sum(1 for x in lines if x.startswith("X") and "_01v8 " in x)
+    ndly, ndrv, nlog = nmos(dly), nmos(swdrv), nmos(logic)
     ndum = 2 if TG_DUM else 0
-    w("* Transistors: %d (gates %d, dummies %d, enable switches 2, en's and the selects' inverters %d,"
-      % (ntg + ndum + 2 + nlog + ndly, ntg, ndum, nlog))
-    w("* enable delay and drivers %d with its gate capacitor)." % ndly)
+    ntg = nmos(gates + grp) + 2         # the tap and group gates, the enable gate
+    w("* Transistors: %d (gates %d, dummies %d, ladder switches 2 and their drive %d, en's and the"
+      % (ntg + ndum + 2 + ndrv + nlog + ndly, ntg, ndum, ndrv))
+    w("* selects' inverters %d, enable delay and drivers %d with its gate capacitor)." % (nlog, ndly))
     w(".subckt tv_vcinit vdd vss en %s" % " ".join("tsel%d" % k for k in range(8)))
     w("+ %s vctl" % " ".join("gsel%d" % k for k in range(8)))
     w("* --- enable switches, two units' resistance each when on")
-    w(mos("XMSP", "ltop", "enb", "vdd", "vdd", "pfet", SW_P["w"], SW_P["l"]))
-    w(mos("XMSN", "lbot", "en", "vss", "vss", "nfet", SW_N["w"], SW_N["l"]))
+    w(mos("XMSP", "ltop", "lonb", "vdd", "vdd", "pfet", SW_P["w"], SW_P["l"]))
+    w(mos("XMSN", "lbot", "lon", "vss", "vss", "nfet", SW_N["w"], SW_N["l"]))
+    w("* their gates: on with en, off once the enable gate is open (lon = NAND(enb, gp))")
+    out.extend(swdrv)
     w("* --- ladder: top end, taps 63..0, bottom end (body terminal on vss)")
     nodes = ["ltop"] + ["lt%d" % i for i in range(1, N_TOP)] + ["tap%d" % k
                                                                 for k in range(NTAPS - 1, -1, -1)]
     nodes += ["lb%d" % i for i in range(1, N_BOT)] + ["lbot"]
     for i in range(len(nodes) - 1):
         w(res("XR%d" % i, nodes[i], nodes[i + 1]))
-    w("* --- control: en's complement, and each one-hot select's complement for its gates' PFETs")
-    out.extend(inv("I_en", "en", "enb", INV_SIZE))
-    for pre in ("tsel", "gsel"):
-        for k in range(8):
-            out.extend(inv("I_%s%d" % (pre, k), "%s%d" % (pre, k), "%sb%d" % (pre, k), INV_SIZE))
-    w("* --- tap gates: tap 8g+k onto bus g while tsel<k> is high; wn=%g wp=%g l=%g"
-      % (TG_TAP["wn"], TG_TAP["wp"], TG_TAP["l"]))
-    for g in range(8):
-        for k in range(8):
-            out.extend(tgate("T%d" % (8 * g + k), "tap%d" % (8 * g + k), "bus%d" % g,
-                             "tsel%d" % k, "tselb%d" % k, TG_TAP))
-    w("* --- group gates: bus g onto the root while gsel<g> is high; wn=%g wp=%g l=%g"
-      % (TG_GRP["wn"], TG_GRP["wp"], TG_GRP["l"]))
-    for g in range(8):
-        out.extend(tgate("G%d" % g, "bus%d" % g, "root", "gsel%d" % g, "gselb%d" % g, TG_GRP))
+    w("* --- control: en's complement, and the complement of each select whose gates have PFETs")
+    w("* (every tsel; gsel of groups %s)" % ", ".join(str(g) for g in range(8) if gsel_inverted(g)))
+    out.extend(logic)
+    w("* --- tap gates: tap 8g+k onto bus g while tsel<k> is high; groups %s"
+      % ", ".join("%d %s" % (g, {"np": "CMOS", "n": "NMOS", "p": "PMOS"}[GROUP_GATES[g]])
+                  for g in range(8)))
+    out.extend(gates)
+    w("* --- group gates: bus g onto the root while gsel<g> is high")
+    out.extend(grp)
     w("* --- enable gate: the root onto vctl while gn is high (gp low), the only path onto vctl;")
     w("* nfet w=%g l=%g, pfet w=%g l=%g (long: leakage; narrow: channel charge)"
       % (TG_EN["wn"], TG_EN["ln"], TG_EN["wp"], TG_EN["lp"]))
     w("* --- make before break: the enable gate closes a delay after the ladder switches on")
-    enable_delay(out)
+    out.extend(dly)
     out.extend(tgate("E", "root", "vctl", "gn", "gp", TG_EN))
     if TG_DUM:
         w("* --- dummies: wn=%g wp=%g (the enable gate's lengths), source and drain on vctl"

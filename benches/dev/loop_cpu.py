@@ -7,8 +7,10 @@ Writes the loop bench's preset deck (benches.loop.loop_deck of the tree DIR: the
 on transistors from the force flop's restart, 2 reference cycles and the preset's tail, about
 2.2 cycles at 80 MHz) with signoff's header H and cell netlist C (the files a `signoff sim` of
 the loop bench writes under build/signoff/tervane.sim.loop/spec/loop/CORNER: header.spice and
-cells.spice), runs it in RUN with ngspice in batch mode, one thread, and prints the child's CPU
-time (user + system, the reaped child's) and ngspice's own count of equations, iterations and time
+cells.spice; without a loop run, the same two files built as scripts/crossings.py builds a
+crossing's, by header_text and netlist_text, for the corner and the tree's schematics), runs it
+in RUN with ngspice in batch mode, one thread, and prints the child's CPU time (user + system,
+the reaped child's, and each alone) and ngspice's own count of equations, iterations and time
 points. Exits non-zero when ngspice fails or prints no count. The same deck on the same machine
 at another hour costs another CPU time: compare only runs made alternately, side by side.
 """
@@ -77,6 +79,8 @@ def main():
             raise SystemExit("ngspice printed no '%s'; see %s" % (label, a.dir / "ngspice.log"))
         counts[key] = int(m.group(1))
     print("cpu_s = %.2f" % cpu)
+    print("user_s = %.2f" % (after.children_user - before.children_user))
+    print("system_s = %.2f" % (after.children_system - before.children_system))
     for key, v in counts.items():
         print("%s = %d" % (key, v))
     return 0

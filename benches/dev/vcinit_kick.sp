@@ -3,11 +3,14 @@
 *  Cases (one tv_vcinit and one tv_loopcap each; vctl preset, then left floating from 1 ns):
 *   K0, K32, K63: codes 0, 32 (the modes bench's holdover tap at tt) and 63, vctl preset to
 *                 the tap's own voltage, so any move of vctl is the block's, not quantisation.
+*   K15, K16:     the same at the taps each side of the split between the groups whose tap
+*                 and group gates are an nfet alone (0-1) and the CMOS pairs (2-7).
+*   K47, K48:     the same at codes 47 and 48 (the CMOS pair near its weakest, 0.9-1.1 V).
 *   H32:          code 32, vctl preset half a step above its tap (the worst quantisation):
 *                 vctl must go to the tap without overshoot.
 *   S32:          code 32, vctl preset one step above its tap: the time constant into the loop
 *                 capacitor, from the decay of its error between 45 and 85 ns.
-*  The tap voltages come from static copies (R0, R32, R63: en high, no load), so the presets are
+*  The tap voltages come from static copies (R<code>: en high, no load), so the presets are
 *  exact at every corner. The operating point is taken with en low and vctl held at the preset:
 *  the floating ladder, buses and root of a long lock. The code reaches the block as the logic
 *  drives it, one-hot: tsel<k> high for bits 2..0 = k, gsel<g> high for bits 5..3 = g
@@ -20,7 +23,8 @@
 *  en rises at 2 ns and falls at 102 ns, 100 ps edges through 300 ohm (the modes bench's
 *  control sources); run to 150 ns.
 * Figures (mV unless named): float_root_mv, float_bus4_mv, float_tap32_mv: K32's root, group
-*  bus 4 and tap 32 at the operating point (en low); kick_<case>_mv: the largest |vctl - tap|
+*  bus 4 and tap 32 at the operating point (en low), float_root_k15_mv and float_root_k48_mv
+*  the roots of K15 and K48 there; kick_<case>_mv: the largest |vctl - tap|
 *  from en's rise to its fall (K cases); k32_peak_mv, k32_trough_mv: its signed extremes at code
 *  32; over_h32_mv: H32's largest excursion above its start or below its tap (0: straight to
 *  the tap); exit_<case>_mv: vctl 40 ns after en's fall less vctl just before it (what the
@@ -55,6 +59,26 @@ XR63 vddR 0 vddR lr63 lr63 lr63 lr63 lr63 lr63 lr63 hr63
 + lr63 lr63 lr63 lr63 lr63 lr63 lr63 hr63 vr63 tv_vcinit
 Rhr63 shi hr63 300
 Rlr63 0 lr63 300
+* code 15 = 8*1 + 7 (tsel7, gsel1)
+XR15 vddR 0 vddR lr15 lr15 lr15 lr15 lr15 lr15 lr15 hr15
++ lr15 hr15 lr15 lr15 lr15 lr15 lr15 lr15 vr15 tv_vcinit
+Rhr15 shi hr15 300
+Rlr15 0 lr15 300
+* code 16 = 8*2 + 0 (tsel0, gsel2)
+XR16 vddR 0 vddR hr16 lr16 lr16 lr16 lr16 lr16 lr16 lr16
++ lr16 lr16 hr16 lr16 lr16 lr16 lr16 lr16 vr16 tv_vcinit
+Rhr16 shi hr16 300
+Rlr16 0 lr16 300
+* code 47 = 8*5 + 7 (tsel7, gsel5)
+XR47 vddR 0 vddR lr47 lr47 lr47 lr47 lr47 lr47 lr47 hr47
++ lr47 lr47 lr47 lr47 lr47 hr47 lr47 lr47 vr47 tv_vcinit
+Rhr47 shi hr47 300
+Rlr47 0 lr47 300
+* code 48 = 8*6 + 0 (tsel0, gsel6)
+XR48 vddR 0 vddR hr48 lr48 lr48 lr48 lr48 lr48 lr48 lr48
++ lr48 lr48 lr48 lr48 lr48 lr48 hr48 lr48 vr48 tv_vcinit
+Rhr48 shi hr48 300
+Rlr48 0 lr48 300
 * one step: (code 63 - code 0) / 63
 Elsb lsb 0 vol='(v(vr63)-v(vr0))/63'
 * K0: code 0 (tsel0, gsel0)
@@ -78,6 +102,34 @@ Rhk63 shi hk63 300
 Rlk63 0 lk63 300
 XCK63 vk63 0 tv_loopcap
 SK63 vk63 vr63 spre 0 swpre
+* K15: code 15 = 8*1 + 7 (tsel7, gsel1)
+XK15 vdd 0 en lk15 lk15 lk15 lk15 lk15 lk15 lk15 hk15
++ lk15 hk15 lk15 lk15 lk15 lk15 lk15 lk15 vk15 tv_vcinit
+Rhk15 shi hk15 300
+Rlk15 0 lk15 300
+XCK15 vk15 0 tv_loopcap
+SK15 vk15 vr15 spre 0 swpre
+* K16: code 16 = 8*2 + 0 (tsel0, gsel2)
+XK16 vdd 0 en hk16 lk16 lk16 lk16 lk16 lk16 lk16 lk16
++ lk16 lk16 hk16 lk16 lk16 lk16 lk16 lk16 vk16 tv_vcinit
+Rhk16 shi hk16 300
+Rlk16 0 lk16 300
+XCK16 vk16 0 tv_loopcap
+SK16 vk16 vr16 spre 0 swpre
+* K47: code 47 = 8*5 + 7 (tsel7, gsel5)
+XK47 vdd 0 en lk47 lk47 lk47 lk47 lk47 lk47 lk47 hk47
++ lk47 lk47 lk47 lk47 lk47 hk47 lk47 lk47 vk47 tv_vcinit
+Rhk47 shi hk47 300
+Rlk47 0 lk47 300
+XCK47 vk47 0 tv_loopcap
+SK47 vk47 vr47 spre 0 swpre
+* K48: code 48 = 8*6 + 0 (tsel0, gsel6)
+XK48 vdd 0 en hk48 lk48 lk48 lk48 lk48 lk48 lk48 lk48
++ lk48 lk48 lk48 lk48 lk48 lk48 hk48 lk48 vk48 tv_vcinit
+Rhk48 shi hk48 300
+Rlk48 0 lk48 300
+XCK48 vk48 0 tv_loopcap
+SK48 vk48 vr48 spre 0 swpre
 * H32: code 32 (tsel0, gsel4), half a step above
 XH32 vdd 0 en hh32 lh32 lh32 lh32 lh32 lh32 lh32 lh32
 + lh32 lh32 lh32 lh32 hh32 lh32 lh32 lh32 vh32 tv_vcinit
@@ -99,7 +151,9 @@ op
 let float_root_mv = v(xk32.root)*1e3
 let float_bus4_mv = v(xk32.bus4)*1e3
 let float_tap32_mv = v(xk32.tap32)*1e3
-print float_root_mv float_bus4_mv float_tap32_mv
+let float_root_k15_mv = v(xk15.root)*1e3
+let float_root_k48_mv = v(xk48.root)*1e3
+print float_root_mv float_bus4_mv float_tap32_mv float_root_k15_mv float_root_k48_mv
 tran 200p 150n
 let vh = vs/2
 meas tran ten when v(en)=$&vh rise=1
@@ -108,6 +162,10 @@ meas tran lsb_v find v(lsb) at=1n
 let dk0 = v(vk0) - v(vr0)
 let dk32 = v(vk32) - v(vr32)
 let dk63 = v(vk63) - v(vr63)
+let dk15 = v(vk15) - v(vr15)
+let dk16 = v(vk16) - v(vr16)
+let dk47 = v(vk47) - v(vr47)
+let dk48 = v(vk48) - v(vr48)
 let dh32 = v(vh32) - v(vr32)
 let ds32 = v(vs32) - v(vr32)
 meas tran k0max max dk0 from=$&ten to=$&toff
@@ -116,6 +174,14 @@ meas tran k32max max dk32 from=$&ten to=$&toff
 meas tran k32min min dk32 from=$&ten to=$&toff
 meas tran k63max max dk63 from=$&ten to=$&toff
 meas tran k63min min dk63 from=$&ten to=$&toff
+meas tran k15max max dk15 from=$&ten to=$&toff
+meas tran k15min min dk15 from=$&ten to=$&toff
+meas tran k16max max dk16 from=$&ten to=$&toff
+meas tran k16min min dk16 from=$&ten to=$&toff
+meas tran k47max max dk47 from=$&ten to=$&toff
+meas tran k47min min dk47 from=$&ten to=$&toff
+meas tran k48max max dk48 from=$&ten to=$&toff
+meas tran k48min min dk48 from=$&ten to=$&toff
 meas tran h32max max dh32 from=$&ten to=$&toff
 meas tran h32min min dh32 from=$&ten to=$&toff
 meas tran h32start find dh32 at=$&ten
@@ -133,10 +199,22 @@ meas tran x32a find v(vk32) at=$&tb
 meas tran x32b find v(vk32) at=$&ta
 meas tran x63a find v(vk63) at=$&tb
 meas tran x63b find v(vk63) at=$&ta
+meas tran x15a find v(vk15) at=$&tb
+meas tran x15b find v(vk15) at=$&ta
+meas tran x16a find v(vk16) at=$&tb
+meas tran x16b find v(vk16) at=$&ta
+meas tran x47a find v(vk47) at=$&tb
+meas tran x47b find v(vk47) at=$&ta
+meas tran x48a find v(vk48) at=$&tb
+meas tran x48b find v(vk48) at=$&ta
 let lsb_mv = lsb_v*1e3
 let kick_k0_mv = max(abs(k0max), abs(k0min))*1e3
 let kick_k32_mv = max(abs(k32max), abs(k32min))*1e3
 let kick_k63_mv = max(abs(k63max), abs(k63min))*1e3
+let kick_k15_mv = max(abs(k15max), abs(k15min))*1e3
+let kick_k16_mv = max(abs(k16max), abs(k16min))*1e3
+let kick_k47_mv = max(abs(k47max), abs(k47min))*1e3
+let kick_k48_mv = max(abs(k48max), abs(k48min))*1e3
 let k32_peak_mv = k32max*1e3
 let k32_trough_mv = k32min*1e3
 let over_h32_mv = max(h32max - h32start, -h32min)*1e3
@@ -144,6 +222,10 @@ let over_h32_mv = max(over_h32_mv, 0)
 let exit_k0_mv = (x0b - x0a)*1e3
 let exit_k32_mv = (x32b - x32a)*1e3
 let exit_k63_mv = (x63b - x63a)*1e3
+let exit_k15_mv = (x15b - x15a)*1e3
+let exit_k16_mv = (x16b - x16a)*1e3
+let exit_k47_mv = (x47b - x47a)*1e3
+let exit_k48_mv = (x48b - x48a)*1e3
 let tau_ns = 40/ln(e45/e85)
 let delay_ns = (gnon - ten)*1e9
 let skew_on_ps = (gpon - gnon)*1e12
@@ -153,6 +235,8 @@ print lsb_mv kick_k0_mv kick_k32_mv kick_k63_mv k32_peak_mv k32_trough_mv
 print over_h32_mv tau_ns
 print delay_ns skew_on_ps skew_off_ps open_ns
 print exit_k0_mv exit_k32_mv exit_k63_mv
-wrdata vcinit_kick.dat v(en) dk0 dk32 dk63 dh32 v(xk32.root) v(xk0.root) v(xk63.root) v(xk32.gn) v(xk32.gp)
+print kick_k15_mv kick_k16_mv kick_k47_mv kick_k48_mv
+print exit_k15_mv exit_k16_mv exit_k47_mv exit_k48_mv
+wrdata vcinit_kick.dat v(en) dk0 dk32 dk63 dh32 v(xk32.root) v(xk0.root) v(xk63.root) v(xk32.gn) v(xk32.gp) dk15 dk16 dk47 dk48
 .endc
 .end
