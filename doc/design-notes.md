@@ -262,6 +262,24 @@ cause, fix)"; decks in `benches/dev/`.
     exit, overshoot and time constant within its resolution of the decoder cell's; the tap step
     0.5-0.8 ns shorter (the decoders' delay gone) and the off current 4-7x lower (their leakage
     gone) (commit e9fb7bb, schematic; the block note has the table).
+13. **tv_vcinit: a lone pfet starves from below** (one-device gates, first split: groups 6-7 a
+    pfet alone; from vctl at 0 V code 48 at 420 mV of its 1029 mV tap 1 us after en at the ss
+    1.71 V -40 C crossing, 246 against 163 ns at tt). Cause: the pfet's source, the tap, sags
+    under the swing's current through the ladder to near the pfet's threshold; the pair's nfet
+    carried that swing. Fix: no pfet-alone groups.
+14. **tv_vcinit: lone nfets too narrow** (7 / 14 um: code 15 from the supply 8 ns later at tt,
+    16 ns at ss_hot; groups 0-2 alone, code 23 21 ns later at tt). Cause: mirrored, the tap rises
+    and takes the nfet's gate drive. Fix: nfets alone in groups 0-1 only, 14 / 36 um: code 15
+    within -2.3..+2.5 ns of the pair.
+15. **tv_vcinit: the ladder went off before the enable gate opened** (exit +2.3 mV at code 0 at
+    tt, +4.8 mV at ff_cold). Cause: the switches on en; the bottom one went off 0.4-0.6 ns before
+    the gate opened and the low taps rose under vctl. Fix (a6043ab): the switches on NAND(enb, gp)
+    and its complement, off once the gate is open: -0.1..-0.3 mV at code 0, at most 0.51 mV over
+    the codes. A NOR on gn instead moved the closing skew 83 ps (tt).
+16. **Kick deck: 200 ps step too coarse at ff_cold** (kick_k63 4.87 against 2.88 mV at 20 ps, the
+    cell of d1bd67e). Fix: `vcinit_kick_fine.sp`, the closing at 20 ps, for comparisons. Also the
+    settling deck's 1 us read: codes 47 and 48 at the ss_cold crossing 34-36 mV short of their taps
+    then (the CMOS pairs' dead zone; both cells); static copies now print the shortfall.
 
 ## Measurements
 
@@ -1047,7 +1065,8 @@ U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd.
   their own model cards; 36.4 s with plain resistors in their place, a measurement only). The
   block stays: the specification holds every analog block as transistors in the closed loop. Its
   decoders moved into the logic (design review W6; "The ladder's decoders in the logic", below):
-  205 transistors, 5431 equations.
+  205 transistors, 5431 equations; then one-device gates in groups 0-1 ("The ladder's
+  one-device gates", below): 189 transistors.
 - **Time steps**: trapezoidal; 50 steps a cycle at least for a frequency figure, 200 for a time
   figure (jitter, phase). No cut eases a row, corner, seed run, fault, limit or time step, or
   shortens a run below its own settling criterion.
@@ -1207,6 +1226,30 @@ local inverter a select for the gates' PFETs (205 transistors; commits c2cbc49, 
    half_period 45.272 / 46.870 -> 45.271 / 46.868 % (resolution 0.21 % of T), supply_jitter
    218.24 ps unchanged; the logic's rows from its new routing (setup 0.1386 -> 0.1089 ns, hold
    0.0921 -> 0.1028 ns). The ladder's kick and settling decks: "Small blocks", item 12.
+
+### The ladder's one-device gates (design review W6)
+
+Cause: each kit transistor costs every whole-loop run its expansion and five equations, each
+evaluated every Newton iteration. Fix (a6043ab): where one device conducts well the tap and group
+gates are that device alone: groups 0-1 (taps 0-15, 0.40-0.61 V at tt) an nfet alone, 14 / 36 um,
+with no gsel inverter; the other six groups stay CMOS. The ladder's switches gained a drive (a
+NAND and an inverter) that keeps them on until the enable gate is open, which the exit needed
+("Small blocks", item 15): 205 -> 189 transistors. A split with pfet-alone groups at the top
+(154 transistors) failed the settling (items 13 and 14); the kick, exit, leakage and settling of
+both cells side by side are in the block note.
+
+1. **Counted.** The 2.2-cycle whole-loop deck at tt (band 11, vctl 0.8638 V,
+   `benches/dev/loop_cpu.py` on a tt header and the loop bench's cells from each tree's
+   schematics, built as scripts/crossings.py builds a crossing's: d1bd67e and a6043ab): 4771 ->
+   4692 equations (-1.7 %), 15457 -> 15524 Newton iterations (the operating point's), the same
+   14648 transient iterations and 4003 time points.
+2. **Timed side by side** (user CPU s, one thread each, alternately before / after, three each,
+   twice; 04:04-04:12 UTC and 04:12-04:19 UTC, the machine loaded otherwise, load average 8-16 on
+   its 8 cores): 60.08 / 61.51, 72.07 / 76.41, 80.33 / 73.21; 61.84 / 64.73, 58.88 / 58.41, 66.50 /
+   84.40. Medians of the six 64.2 / 69.0 s, fastest 58.88 / 58.41 s: the machine's spread (up to 40
+   % between runs) hides the change, which the count puts near 1.7 % of a whole-loop run, about 1.5
+   CPU-minutes of CI's whole-loop runs (an estimate from the loop and supply benches' share). Not
+   enough alone for the 200 CPU-minutes.
 
 ### The modes, line, window, divider and flow benches
 
