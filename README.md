@@ -24,16 +24,20 @@ refin -> [refbuf] -ref-> [mux] -lin-> [line: 5 starved inverters, band caps] -+-
                  one-hot tap and group selects (tsel[7:0], gsel[7:0]), each from a flop
 ```
 
-Figures of the fresh-clone `.ci/run` of commit 1f4f866 (8 cores, empty HOME, nothing else
-running; 28 min 50 s, 207 min 33 s of CPU; both configurations SIGNOFF PASS, every planted fault
-caught), the first with the ladder's decoders in the logic (design review W6). Every figure is
-that of the run of 39023e4 (29 min 25 s, 212 min 32 s) within its resolution (design notes, "CI
-time": spo and spur to 0.003 ps and 0.01 dB, half-periods to 0.002 %; the logic's slack from its
-new routing). Pinned to 2 cores (`taskset -c 0,1`; nothing else on those cores), a fresh clone of
+Figures of the fresh-clone `.ci/run` of commit a6043ab (8 cores, empty HOME; 38 min 26 s, 267 min
+48 s of CPU; both configurations SIGNOFF PASS, every planted fault caught), the ladder with
+one-device gates in its two lowest groups (design review W6). For about its first ten minutes
+bring-up runs of the ladder's CPU comparison (one to three ngspice processes) ran beside it, and
+the benches that did not change took 9-70 % more CPU than in the run of 1f4f866 (28 min 50 s,
+207 min 33 s; design notes, "CI time"): the machine's speed, not the code, so this run's times do
+not compare with earlier ones. Every figure is that of the run of 1f4f866 within its resolution
+(spo to 0.001 ps, half_period at ss_hot 46.868 -> 46.834 % against a resolution of 0.21 % of T,
+model_agreement at ff_cold 16.447 -> 16.501 %, which moves about 0.3 % with where the step preset
+lands). Pinned to 2 cores (`taskset -c 0,1`; nothing else on those cores), a fresh clone of
 1b24996 gave the same figures in 94 min 19 s and 186 min 22 s of CPU (design notes, "CI time");
 not repeated on this code.
 
-<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit 1f4f866; edit those, not this table -->
+<!-- results table: written by scripts/gen_datasheet.py --readme from the figures of the fresh-clone CI run of commit a6043ab; edit those, not this table -->
 | row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 221.6 | 145.2 | 351.5 | 48.5 MHz (ff_cold) | schematic |
@@ -41,18 +45,18 @@ not repeated on this code.
 | band_overlap | at least 10 % | 56 | 60.1 | 53.8 | 43.8 % (ff_cold) | schematic |
 | pump_mismatch | at most 3 % | 0.25924 | 0.89193 | 0.13244 | 2.1081 % (ss_hot) | schematic |
 | pump_mismatch_seeds | at most 3 % | 1.2658 (worst of 30 samples, 10) | - | - | 1.7342 % (tt, seed 10) | schematic |
-| spo | at most 20 ps | 8.55 | 11.226 | 16.282 | 3.718 ps (ff_cold) | extracted PFD and pump |
+| spo | at most 20 ps | 8.549 | 11.227 | 16.282 | 3.718 ps (ff_cold) | extracted PFD and pump |
 | spur | at most -35 dBc | -45.55 | -43.14 | -39.5 | 4.5 dBc (ff_cold) | extracted PFD and pump |
 | jitter | at most 8 ps | 0.9413 | - | - | 7.0587 ps (tt) | model |
 | lock_time | at most 25 us | 11.931 | 11.931 | 13.094 | 11.906 us (ff_cold) | model |
 | lock_time_50mhz | at most 25 us | 20.85 | 19.09 | 20.85 | 4.15 us (tt) | model |
 | lock_time_100mhz | at most 25 us | 10.425 | 9.545 | 9.545 | 14.575 us (tt) | model |
-| half_period | at least 40 % | 45.271 | 46.868 | 48.324 | 5.271 % (tt) | schematic |
+| half_period | at least 40 % | 45.272 | 46.834 | 48.324 | 5.272 % (tt) | schematic |
 | power | at most 12 mW | 4.2439 | - | - | 7.7561 mW (tt) | extracted PFD and pump |
 | lock_tt | at most 2 ps | 0.0132 | - | - | 1.9868 ps (tt) | extracted PFD and pump |
 | lock_corners | at most 2 ps | 0.0132 | 0.0054 | 0.0112 | 1.9868 ps (tt) | extracted PFD and pump |
 | edge_count | 8 to 8 | 8 | 8 | 8 | 0 (tt) | extracted PFD and pump |
-| model_agreement | at most 20 % | 11.81 | 19.473 | 16.447 | 0.527 % (ss_hot) | extracted PFD and pump |
+| model_agreement | at most 20 % | 11.802 | 19.471 | 16.501 | 0.529 % (ss_hot) | extracted PFD and pump |
 | bandwidth | 1.6 to 2.4 MHz | 2.0608 | - | - | 0.3392 MHz (tt) | model |
 | loop_gain_max | at most 1 | 0.2782 | 0.2473 | 0.5449 | 0.4551 (ff_cold) | model |
 | loop_gain_min | at least 0 | 0.0531 | 0.054 | 0.0919 | 0.0531 (tt) | model |

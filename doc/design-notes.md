@@ -1041,7 +1041,11 @@ Where it stands: 75 min 16 s and about 450 CPU-minutes on 8 cores before the cut
 468cbc4; design review U7); 29 min 25 s and 212 min 32 s after them (39023e4), 30 min 07 s and 214
 min 25 s for the same code again (d5ac892); 28 min 50 s and 207 min 33 s with the ladder's
 decoders in the logic (1f4f866, below), against aims of 30 minutes and 200 CPU-minutes (listed,
-`ci_time`). Pinned to 2 cores (`taskset -c 0,1`, 1b24996): 94 min 19 s and 186 min 22 s,
+`ci_time`); 38 min 26 s and 267 min 48 s with the ladder's one-device gates (a6043ab), at an
+hour when the benches not changed took 9-70 % more CPU than in the run of 1f4f866 (div8 4.2 -> 7.1,
+line 9.9 -> 11.2, window 5.4 -> 6.7, flow 6.0 -> 6.5 CPU-minutes) and with bring-up runs beside
+it for its first ten minutes: not a measurement of the change (which counts 4771 -> 4692
+equations in a whole-loop deck, about 1.7 %). Pinned to 2 cores (`taskset -c 0,1`, 1b24996): 94 min 19 s and 186 min 22 s,
 the same figures, under CI's 120 minutes, the rows' part about 86 minutes (about half the CPU
 time), every bench under its 110-minute time-out. `make loop` from a fresh clone (design review
 U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd.
