@@ -56,6 +56,8 @@ EOT
 } > "$dir/netlist.inc"
 printf 'set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n' > "$dir/.spiceinit"
 cp "$deck" "$dir/deck.sp"
+# circuit files a deck includes by name (NAME.inc beside the decks)
+for inc in "$(dirname "$deck")"/*.inc; do if [ -f "$inc" ]; then cp "$inc" "$dir/"; fi; done
 cd "$dir"
 rc=0
 ngspice -b deck.sp > deck.log 2>&1 || rc=$?

@@ -1049,7 +1049,8 @@ equations in a whole-loop deck, about 1.7 %). Pinned to 2 cores (`taskset -c 0,1
 the same figures, under CI's 120 minutes, the rows' part about 86 minutes (about half the CPU
 time), every bench under its 110-minute time-out. `make loop` from a fresh clone (design review
 U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd, 18 min 34 s on 8af8f78 (26 min 55 s of
-CPU, at the slow hour of the CI run of a6043ab; every loop row met at tt, spo 8.549 ps, spur
+CPU, 8 cores, beside it for about a minute the Python tests and the duplicates tool, at the
+slow hour of the CI run of a6043ab; every loop row met at tt, spo 8.549 ps, spur
 -45.55 dBc, model_agreement 11.802 %).
 
 **What a later designer needs.**

@@ -59,4 +59,4 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | W3 no fixed stand-in load holds the rail across the force flop's hold and release | none yet: the first window's error after a release, bands 0 and 15, 400 and 800 MHz, comes with the rail | tt, ss_hot, ff_cold | open: not built (tv_ldo, the earlier attempt, is not in tv_mdll) |
 | W4 level shifters on the ring's edges but not on the reference | the window and lock-window rows (`window_*`, `lockwin_flags`) at 400, 640 and 800 MHz, which hold today's ring on vdd with no shifter | tt, ss_hot, ff_cold | open: not built; no shifter in the design; the rows are to be run on the rail when it is built |
 | W5 the design notes are a diary | `doc/design-notes.md`: one short note a failure (what failed, cause, fix, the run); CI's time in one note of cuts, the table in `doc/ci-time.md` from scripts/time_table.py; run-by-run records left to the commit history | - | fixed: 181 KB over about 2,400 lines -> about 92 KB, one short note a failure, the CI note's cuts with what each moved (commit 79fc7b5 and the notes on the decoders' move) |
-| W6 the vctl ladder's decoders are half its transistors | `tv_vcinit` takes one-hot selects (tsel0..7, gsel0..7), each from a falling-edge flop of `tv_seq` (313 -> 205 transistors); cocotb cases `select_codes` (every code 0-63 picks its tap) and `select_search` (whole searches at 50, 80, 100 MHz: never two selects of one kind high), the harness's one-hot check at every event in every case, the reset test on 38 output bits; the flow bench's check that each select comes straight from its own flop; the ladder's kick and settling decks at codes 0, 32, 63 | logic bench; flow; kick and settling decks tt, ss_hot, ff_cold | built: the logic bench 15 cases, 450 checks, 0 failures, reset_unknown_outputs 0 on 38 bits; flow setup 0.1089 ns, hold 0.1028 ns, 0 route violations, 16 selects each from its own flop (fresh-clone CI run of 1f4f866, routed logic); the kick and settling decks within their resolution of the decoder cell at codes 0, 32, 63, the tap step 0.5-0.8 ns shorter (commit e9fb7bb, schematic); a whole-loop deck 6025 -> 5431 equations, about 12 % less CPU side by side (design notes, "CI time"); CI 212 min 32 s -> 207 min 33 s of CPU (fresh-clone runs of 39023e4 and 1f4f866): still 7.5 over the 200, listed (`ci_time`); then the tap and group gates of groups 0-1 an nfet alone, with a drive that keeps the ladder's switches on until the enable gate is open (a6043ab): 205 -> 189 transistors, a whole-loop deck 4771 -> 4692 equations on the schematics, its CPU within the machine's spread side by side (design notes, "CI time"), the exit at code 0 +4.8 -> -0.3 mV at ff_cold (schematic; the block note) |
+| W6 the vctl ladder's decoders are half its transistors | `tv_vcinit` takes one-hot selects (tsel0..7, gsel0..7), each from a falling-edge flop of `tv_seq` (313 -> 205 transistors); cocotb cases `select_codes` (every code 0-63 picks its tap) and `select_search` (whole searches at 50, 80, 100 MHz: never two selects of one kind high), the harness's one-hot check at every event in every case, the reset test on 38 output bits; the flow bench's check that each select comes straight from its own flop; the ladder's kick and settling decks at codes 0, 32, 63 | logic bench; flow; kick and settling decks tt, ss_hot, ff_cold | built: the logic bench 15 cases, 450 checks, 0 failures, reset_unknown_outputs 0 on 38 bits; flow setup 0.1089 ns, hold 0.1028 ns, 0 route violations, 16 selects each from its own flop (fresh-clone CI run of 1f4f866, routed logic); the kick and settling decks within their resolution of the decoder cell at codes 0, 32, 63, the tap step 0.5-0.8 ns shorter (commit e9fb7bb, schematic); a whole-loop deck 6025 -> 5431 equations, about 12 % less CPU side by side (design notes, "CI time"); CI 212 min 32 s -> 207 min 33 s of CPU (fresh-clone runs of 39023e4 and 1f4f866): still 7.5 over the 200, listed (`ci_time`); then the tap and group gates of groups 0-1 an nfet alone, with a drive that keeps the ladder's switches on until the enable gate is open (a6043ab): 205 -> 189 transistors, a whole-loop deck 4771 -> 4692 equations on the schematics, its CPU within the machine's spread side by side (design notes, "CI time"), the exit at code 0 +4.8 -> -0.3 mV at ff_cold (schematic; the block note); the fresh-clone CI run of a6043ab green, every row as before within its resolution, 38 min 26 s and 267 min 48 s of CPU at a slow hour with bring-up runs beside its start (not comparable; `ci_time` stays listed); the ladder's 100 ns settling missed at every corner for some code in both cells, listed (`vcinit_settling`) |

@@ -227,7 +227,7 @@ move (the decoders had isolated the shared bits from the gates).
 **Lone nfets in groups 0-1, and the switches off after the gate** (the cell of a6043ab against
 that of d1bd67e, the decks of a6043ab run on both, side by side, schematic: `vcinit_kick.sp`
 for the floating voltage, the exit and the time constant; `vcinit_kick_fine.sp`, the same
-circuit to 45 ns at a 20 ps step, for the kick, the overshoot and the closing skew). After /
+circuit (both include `vcinit_kick.inc`) to 45 ns at a 20 ps step, for the kick, the overshoot and the closing skew). After /
 before:
 
 | figure | tt | ss_hot | ff_cold | ss_cold (crossing) | ff_hot (crossing) |
