@@ -136,6 +136,23 @@ def pair_errors(t_ref, t_fbk, t_out_nominal):
     return e
 
 
+def held_errors(t_ref, t_fbk, t_out_nominal):
+    """Phase error per reference rising edge for a run that may lose lock: pair_errors' e[k] =
+    t_fbk[j] - t_ref[k] (the nearest feedback rising edge), where a cycle whose nearest edge lies
+    half an output period or more away (its edge missing: the loop out of lock) reads +-T/2 with
+    the sign of that nearest edge, the largest error defined. Returns (e, the number of such
+    cycles). Missing or garbled input raises MeasureError."""
+    t_ref = _times(t_ref, "t_ref", 1)
+    t_fbk = _times(t_fbk, "t_fbk", 1)
+    half = _scalar(t_out_nominal, "t_out_nominal", positive=True) / 2
+    j = np.searchsorted(t_fbk, t_ref)
+    before = t_fbk[np.clip(j - 1, 0, t_fbk.size - 1)]
+    after = t_fbk[np.clip(j, 0, t_fbk.size - 1)]
+    e = np.where(np.abs(after - t_ref) < np.abs(before - t_ref), after, before) - t_ref
+    lost = np.abs(e) >= half
+    return np.where(lost, np.sign(e) * half, e), int(np.count_nonzero(lost))
+
+
 def residual_pp(e, last=10):
     """Peak-to-peak of the last LAST errors: max(e[-last:]) - min(e[-last:])."""
     last = _count(last, "last", 2)

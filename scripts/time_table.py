@@ -65,7 +65,7 @@ def part_of(rel):
         return "block measurements: %s" % (rel[1] if len(rel) > 2 else "other")
     if top == "settle":
         return "settling run"
-    if top in ("step", "lock"):
+    if top in ("entry", "step", "lock"):     # step and lock: the transistor runs of older logs
         return "transistor runs" if rel[1] == "mdll" else "preset tries"
     if top == "preset":
         return "preset tries"

@@ -739,44 +739,122 @@ class _FakeRun:
         self.ended = True
 
 
-def test_try_until_keeps_the_try_that_lands_and_ends_the_others(monkeypatch, tmp_path):
-    """e1 = -8 ps/mV (v - 0.87 V): from two probes (0.866 V, 32 ps; 0.8705 V, -4 ps) the secant
-    lands on 50 ps at 0.86375 V first time: that try is kept, nothing ended; a target the tries
-    can't reach within the count raises, every try ended."""
-    made = []
+@pytest.mark.parametrize("code", [None, 33])
+def test_try_until_keeps_the_try_that_lands_and_ends_the_others(monkeypatch, tmp_path, code):
+    """The aimed error e[AIM] = -8 ps/mV (v - 0.87 V): from two probes (0.866 V, 32 ps; 0.8705
+    V, -4 ps) the secant lands on 50 ps at 0.86375 V first time: that try is kept, nothing
+    ended, and the run's kind (CODE: None, the step run's deck; a ladder code, the entry run's)
+    reaches every try; a target the tries can't reach within the count raises, every try ended."""
+    made, codes = [], []
 
-    def start_try(env, band, v0, folder):
+    def start_try(env, band, v0, folder, code_=None):
         run = _FakeRun(folder, v0)
         made.append(run)
-        return run, np.array([0.0, -8000.0 * (v0 - 0.87) * PS])
+        codes.append(code_)
+        e = np.full(loop.AIM + 1, 77 * PS)      # the restart cycle: not the one aimed at
+        e[loop.AIM] = -8000.0 * (v0 - 0.87) * PS
+        return run, e
     monkeypatch.setattr(loop, "start_try", start_try)
     probes = [(0.866, 32 * PS), (0.8705, -4 * PS)]
-    v, e1, pts, run = loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, probes)
+    v, e1, pts, run = loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, probes, code=code)
     assert v == pytest.approx(0.86375, abs=1e-9) and e1 == pytest.approx(50 * PS, abs=1e-15)
     assert run is made[0] and not run.ended and len(pts) == 3 and pts[:2] == probes
-    assert run.sp.parent == tmp_path / "try0"
+    assert run.sp.parent == tmp_path / "try0" and codes == [code]
     made.clear()
-    monkeypatch.setattr(loop, "start_try", lambda env, band, v0, folder: (
-        made.append(_FakeRun(folder, v0)) or made[-1], np.array([0.0, 500 * PS])))
+    monkeypatch.setattr(loop, "start_try", lambda env, band, v0, folder, code_=None: (
+        made.append(_FakeRun(folder, v0)) or made[-1], np.full(loop.AIM + 1, 500 * PS)))
     with pytest.raises(SimError):
-        loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, probes, tries=3)
+        loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, probes, tries=3, code=code)
     assert len(made) == 3 and all(r.ended for r in made)
     with pytest.raises(MeasureError):
-        loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, [])
+        loop.try_until({}, 11, 0.8e-9, 50 * PS, 2 * PS, tmp_path, [], code=code)
 
 
-def _loop_waves(e, d=1 * PS, n_cyc=loop.TR_CYC):
+def test_nearest_tap_picks_the_closest_code_and_refuses_a_garbled_ladder():
+    taps = np.linspace(0.4, 1.3, 64)
+    step = taps[1] - taps[0]
+    assert loop.nearest_tap(taps, taps[33] + 0.4 * step) == 33
+    assert loop.nearest_tap(taps, taps[33] + 0.6 * step) == 34
+    assert loop.nearest_tap(taps, 0.0) == 0 and loop.nearest_tap(taps, 1.8) == 63
+    for bad in (taps[:63], taps[::-1], np.where(np.arange(64) == 5, np.nan, taps)):
+        with pytest.raises(MeasureError):
+            loop.nearest_tap(bad, 0.85)
+
+
+def test_entry_deck_drives_the_controls_as_the_sequencer_does(tmp_path):
+    """The entry deck: align's buffer input falls CLK_Q after the restart's rising edge; vc_en's
+    falls and inj_en's and cp_en's rise CLK_Q after the next reference fall; each control through
+    its own kit buf_2 onto tv_mdll's pin of that name; the ladder's selects for the code given;
+    the force flop and vctl preset; the halt where asked."""
+    import re
+    header, cells = tmp_path / "h.spice", tmp_path / "c.spice"
+    header.write_text("* header\n")
+    cells.write_text("".join(".subckt %s a\n.ends\n" % c for c in
+                             ("tv_refbuf", "tv_mux", "tv_line", "tv_div8", "tv_lockwin", "tv_bias",
+                              "tv_pfdcp", "tv_loopcap", "tv_vcinit", "tv_outbuf")))
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells), "SIGNOFF_CORNER": "tt"}
+    deck = loop.entry_deck(env, 11, 42, 0.8638, loop.tr_tstop(loop.ENTRY_CYC), halt=loop.PRESET_HALT)
+
+    def step_at(name):
+        m = re.search(r"^V%s %s_d 0 pwl\(0 (\S+) ([0-9.e+-]+)n \S+ [0-9.e+-]+n (\S+)\)$"
+                      % (name, name), deck, re.MULTILINE)
+        assert m, name
+        assert re.search(r"^xb%s %s_d 0 0 vlog vlog %s sky130_fd_sc_hd__buf_2$"
+                         % (name, name, name), deck, re.MULTILINE), name
+        return float(m.group(2)) * 1e-9, m.group(1), m.group(3)
+    t_rel = loop.T_START + loop.CLK_Q
+    t_trk = loop.T_START + loop.T_REF / 2 + loop.CLK_Q
+    assert step_at("align") == (pytest.approx(t_rel, abs=1e-15), "{vdd}", "0")
+    assert step_at("vc_en") == (pytest.approx(t_trk, abs=1e-15), "{vdd}", "0")
+    assert step_at("inj_en") == (pytest.approx(t_trk, abs=1e-15), "0", "{vdd}")
+    assert step_at("cp_en") == (pytest.approx(t_trk, abs=1e-15), "0", "{vdd}")
+    inst = [l for l in deck.splitlines() if l.startswith("xdut ")][0].split()
+    ports, _, _ = bl.mdll_parts()
+    pin = dict(zip(ports, inst[1:-1]))
+    assert pin["tsel2"] == "vdd" and pin["gsel5"] == "vdd"       # code 42 = 8 * 5 + 2
+    assert sum(pin[p] == "vdd" for p in bl.LADDER_SELECTS) == 2
+    for name in ("align", "vc_en", "inj_en", "cp_en"):
+        assert pin[name] == name
+    assert pin["bypass"] == "0" and pin["bias_en"] == "vdd"
+    assert [pin["b%d" % k] for k in range(4)] == ["vdd", "vdd", "0", "vdd"]   # band 11
+    assert ".ic v(xdut.vctl)=0.86380 v(xdut.xmux.frc)={vdd}" in deck
+    assert "stop when time > %.6e" % loop.PRESET_HALT in deck
+
+
+def test_entry_guess_puts_two_free_cycles_and_the_restart_on_the_target():
+    """The first window sees ENTRY_FREE free cycles and the restart's offset: 2 e_free(v) + delta
+    = target, for an offset of either sign; without a restart, 2 e_free(v) = target."""
+    tm = bl.model_module()
+    p = tm.Params.from_json(Path(__file__).parent / "cases" / "params_example_tt.json")
+    band, f = 11, bl.F_REF
+    v_op = tm.vctl_for_error(p, band, f, 0.0)
+
+    def e_free(v):
+        return 8 * tm.ring_period(p, band, v) - 1 / f + p.inject_path
+    got = {}
+    for delta in (-80 * PS, +30 * PS):
+        restart = (v_op, e_free(v_op) + delta)
+        v, offset = loop.entry_guess(tm, p, band, v_op, 0.8e-9, 50 * PS, restart)
+        assert offset == pytest.approx(delta, abs=1e-16)
+        assert loop.ENTRY_FREE * e_free(v) + delta == pytest.approx(50 * PS, abs=1e-15)
+        got[delta] = v
+    assert got[30 * PS] > got[-80 * PS]
+    v, offset = loop.entry_guess(tm, p, band, v_op, 0.8e-9, 50 * PS)
+    assert offset is None and loop.ENTRY_FREE * e_free(v) == pytest.approx(50 * PS, abs=1e-15)
+
+
+def _loop_waves(e, d=1 * PS, n_cyc=loop.ENTRY_CYC, drop=None):
     """Waveforms (t, [ref, fbk, out, win, vctl, idd]) of a loop whose error at reference edge
     k + 1 is e[k] (s): ring edges j = 1..8 after each injected edge at t_k + d, evenly, the 8th
     e[k] after the next reference edge; out follows fbk; the window 0.31 T before to 0.29 T after
     each 8th edge; the ring runs on for 3 periods after the last; every edge 20 ps from 0 to
-    1.8 V."""
+    1.8 V. DROP: (cycle k, edge j) of a ring edge left out, a cycle with a missing pulse."""
     t_ref = loop.T_START + loop.T_REF * np.arange(n_cyc + 1)
     rises, win_r, win_f = [], [], []
     for k in range(n_cyc):
         per = (loop.T_REF + e[k] - d) / loop.N
         edges = t_ref[k] + d + per * np.arange(1, loop.N + 1)
-        rises += list(edges)
+        rises += [x for j, x in enumerate(edges, 1) if (k, j) != drop]
         win_r.append(edges[-1] - 0.31 * per)
         win_f.append(edges[-1] + 0.29 * per)
     rises += list(edges[-1] + per * np.arange(1, 4))     # the ring runs on past the last edge
@@ -793,13 +871,14 @@ def _loop_waves(e, d=1 * PS, n_cyc=loop.TR_CYC):
     return t, [ref, fbk, fbk.copy(), win, np.full(t.size, 0.9), np.full(t.size, -2.3e-3)]
 
 
-def test_loop_runs_step_from_the_settled_error(monkeypatch, tmp_path, capsys):
+def _entry_bench(monkeypatch, tmp_path, capsys, e_of_run, drop=None):
     """The loop bench after its block runs, every simulation replaced: the model's null -0.6 ps
-    (the example), the settling run settling at +5 ps. Two probes while it runs: the first at
-    first_guess's vctl for the null + 50 ps, the second at its vctl for the null less the
-    first's miss; then the step's tries aim at +55 ps and the lock's at +5 ps, each kept try
-    resumed as its run. The step run falls at beta 0.15 towards +5 ps: the step applied +50 ps,
-    the null less the settled error -5.6 ps; the lock run at +5 ps."""
+    (the example), the settling run settling at +5 ps at beta 0.15; two probes of each run while
+    it runs, then the step run's and the entry run's tries both aiming at +55 ps, each kept try
+    resumed as its run: the step run falls at beta 0.15 towards +5 ps from its first injected
+    cycle; the entry run's errors (one a reference edge after the restart) E_OF_RUN(target)
+    gives, DROP a ring edge left out (_loop_waves). Returns (status, figures, the output,
+    targets, resumed)."""
     import tervane_model as tm
     p = tm.Params.from_json(Path(__file__).parent / "cases" / "params_example_tt.json")
     params = p.to_dict()
@@ -814,18 +893,22 @@ def test_loop_runs_step_from_the_settled_error(monkeypatch, tmp_path, capsys):
         e = e_ss + (e_first - e_ss) * (1 - beta) ** np.arange(120)
         return e, tm.vctl_for_error(p, band, loop.F_REF, e_first), 120
 
-    def probe(env, band_, v0, folder):
-        probes.append((v0, folder.name))
-        return np.array([70 * PS, (58.0 if len(probes) == 1 else 2.0) * PS])
+    def probe(env, band_, v0, folder, code=None):
+        probes.append((v0, code, folder.name))
+        e = np.full(loop.AIM + 1, 30 * PS)
+        e[loop.AIM] = (58.0 if len(probes) % 2 == 1 else 2.0) * PS
+        return e
 
-    def try_until(env, band_, kt, target, tol, folder, pts, tries=8):
-        targets.append(target)
+    def try_until(env, band_, kt, target, tol, folder, pts, tries=8, code=None):
+        targets.append((folder.name, target))
         return target, target, list(pts) + [(target, target)], _FakeRun(folder / "try0", target)
 
-    def resume_run(run, folder, time_folder):
-        resumed.append((folder, time_folder.parent.name))
-        e = e_ss + (run.v0 - e_ss) * (1 - beta) ** np.arange(loop.TR_CYC)   # v0: the target
-        return _loop_waves(np.concatenate(([-3 * PS], e[:-1])))
+    def resume_run(run, folder, time_folder, n_cyc):
+        resumed.append((folder, time_folder.parent.name, n_cyc))
+        if n_cyc == loop.TR_CYC:                 # the step run
+            e = e_ss + (run.v0 - e_ss) * (1 - beta) ** np.arange(loop.TR_CYC)
+            return _loop_waves(np.concatenate(([-3 * PS], e[:-1])), n_cyc=loop.TR_CYC)
+        return _loop_waves(e_of_run(run.v0, e_ss, beta), drop=drop)
     monkeypatch.setattr(loop, "settling", settling)
     monkeypatch.setattr(loop, "probe", probe)
     monkeypatch.setattr(loop, "try_until", try_until)
@@ -837,22 +920,82 @@ def test_loop_runs_step_from_the_settled_error(monkeypatch, tmp_path, capsys):
     for line in out.splitlines():
         if " = " in line:
             k, v = line.split(" = ")
-            fig.setdefault(k, float(v))
+            fig.setdefault(k, []).append(float(v))
     kt = abs(tm.line_gain(p, band, v_op))
     miss = 58 * PS - (p.pump_null + 50 * PS)
-    assert [v for v, _ in probes] == pytest.approx(
-        [loop.first_guess(tm, p, band, v_op, kt, p.pump_null + 50 * PS)[0],
-         loop.first_guess(tm, p, band, v_op, kt, p.pump_null - miss)[0]], abs=1e-12)
-    assert [f for _, f in probes] == ["probe0", "probe1"]
-    assert targets == pytest.approx([e_ss + 50 * PS, e_ss], rel=1e-12)
-    assert resumed == [(tmp_path / "step" / "try0", "step"), (tmp_path / "lock" / "try0", "lock")]
-    assert fig["preset_runs"] == 4
-    assert fig["step_applied_ps"] == pytest.approx(50.0, abs=1e-3)
-    assert fig["pd_null_less_settled_ps"] == pytest.approx(-5.6, abs=1e-3)
-    assert fig["step_first_error_ps"] == pytest.approx(55.0, abs=1e-3)
-    assert fig["settle_error_ps"] == pytest.approx(5.0, abs=1e-3)
-    assert fig["model_error_pct"] >= 0 and fig["edges_per_ref"] == 8
+    want = []
+    for guess in (loop.first_guess, loop.entry_guess):
+        want += [guess(tm, p, band, v_op, kt, p.pump_null + 50 * PS)[0],
+                 guess(tm, p, band, v_op, kt, p.pump_null - miss)[0]]
+    assert [v for v, _, _ in probes] == pytest.approx(want, abs=1e-12)
+    code = loop.nearest_tap(params["ladder"]["v_tap_v"], want[2])
+    assert [c for _, c, _ in probes] == [None, None, code, code]
+    assert [f for _, _, f in probes] == ["step_probe0", "step_probe1", "entry_probe0",
+                                         "entry_probe1"]
+    return status, fig, out, targets, resumed
+
+
+def _settling_from(target, e_ss, beta):
+    """An entry run's errors: the restart cycle (-3 ps), then from the first window at TARGET
+    towards E_SS at BETA a cycle, ENTRY_HOLD of them."""
+    e = e_ss + (target - e_ss) * (1 - beta) ** np.arange(loop.ENTRY_HOLD)
+    return np.concatenate(([-3 * PS] * loop.FIRST_WIN, e))
+
+
+def test_loop_runs_the_step_and_entry_runs_from_the_settled_error(monkeypatch, tmp_path, capsys):
+    """Both presets aim at the settled error + 50 ps; each kept try is resumed as its run. The
+    step run's first injected cycle is the step (applied +50 ps, the null less the settled
+    error -5.6 ps), falling at beta 0.15; the entry run from its first window at +55 ps: 8 edges
+    in every cycle, the largest error of its 64 cycles the first, 55 ps, none lost, settled at
+    its end."""
+    status, fig, out, targets, resumed = _entry_bench(monkeypatch, tmp_path, capsys,
+                                                      _settling_from)
+    assert sorted(targets) == [("entry", pytest.approx(55 * PS, rel=1e-12)),
+                               ("step", pytest.approx(55 * PS, rel=1e-12))]
+    assert sorted(resumed) == [(tmp_path / "entry" / "try0", "entry", loop.ENTRY_CYC),
+                               (tmp_path / "step" / "try0", "step", loop.TR_CYC)]
+    assert fig["preset_runs"] == [6]
+    assert fig["step_applied_ps"] == pytest.approx([50.0], abs=1e-3)
+    assert fig["pd_null_less_settled_ps"] == pytest.approx([-5.6], abs=1e-3)
+    assert fig["step_first_error_ps"] == pytest.approx([55.0], abs=1e-3)
+    assert fig["entry_error_max_ps"] == pytest.approx([55.0], abs=1e-3)
+    assert fig["entry_cycles"] == [loop.ENTRY_HOLD] and fig["entry_lost_cycles"] == [0]
+    assert fig["edges_per_ref"] == [8, 8]
+    assert abs(fig["entry_drift_last10_ps"][0]) < 0.01
+    assert fig["settle_error_ps"] == pytest.approx([5.0], abs=1e-3)
+    assert fig["model_error_pct"][0] >= 0 and fig["beta"] == pytest.approx([0.15], abs=1e-3)
     assert status == 0, out
+
+
+def test_loop_runs_flags_an_entry_that_runs_away(monkeypatch, tmp_path, capsys):
+    """An entry run that holds its first 30 windows and then runs away (+20 ps a cycle from the
+    settled error, one cycle at 450 ps): the largest error of the 64 is the runaway's, 685 ps,
+    its drift over the last ten 200 ps, no cycle lost (each has an edge within half a period);
+    the output is then no whole multiple of the reference, so the spur's measurement fails the
+    bench (MeasureError), those figures out."""
+    def runaway(target, e_ss, beta):
+        e = _settling_from(target, e_ss, beta)
+        k = loop.FIRST_WIN + 30
+        e[k:] = e_ss + 20 * PS * np.arange(1, e.size - k + 1)
+        e[-5] = 450 * PS
+        return e
+    with pytest.raises(MeasureError):
+        _entry_bench(monkeypatch, tmp_path, capsys, runaway)
+    out = capsys.readouterr().out
+    assert "entry_error_max_ps = 685.000" in out
+    assert "entry_drift_last10_ps = 200.0000" in out
+    assert "entry_lost_cycles = 0\n" in out
+
+
+def test_loop_runs_counts_a_missing_edge_before_it_fails(monkeypatch, tmp_path, capsys):
+    """A ring edge missing in the entry run's 40th cycle: the fewest edges in a cycle reads 7 and
+    the largest error is printed; then the offset's count of 8 periods a cycle fails the bench
+    (MeasureError), the entry's figures already out."""
+    with pytest.raises(MeasureError):
+        _entry_bench(monkeypatch, tmp_path, capsys, _settling_from, drop=(40, 3))
+    out = capsys.readouterr().out
+    assert "edges_per_ref = 7\nedges_per_ref = 8\n" in out
+    assert "entry_error_max_ps = 55.000" in out
 
 
 def test_window_params_runs_640_mhz_first_and_hands_it_on(monkeypatch, tmp_path):

@@ -448,3 +448,29 @@ def test_model_agreement_divides_by_the_step_applied_not_by_50_ps():
 def test_model_agreement_bad_input_or_no_step_fails(model, meas, e_ss):
     with pytest.raises(MeasureError):
         ms.model_agreement(model, meas, e_ss, 25e-12)
+
+
+def test_held_errors_reads_a_lost_cycle_as_half_a_period_either_way():
+    """Feedback edges 3 ps late and 7 ps early, then a cycle with its edge 900 ps late (T/2 is
+    781.25 ps at 640 MHz) and one 900 ps early: those read +T/2 and -T/2, two lost; the rest as
+    pair_errors gives them."""
+    t_out = 1 / 640e6
+    t_ref = np.array([10e-9, 22.5e-9, 35e-9, 47.5e-9])
+    t_fbk = np.concatenate((t_ref + np.array([3e-12, -7e-12, 900e-12, -900e-12]),
+                            [60e-9]))
+    t_fbk = np.sort(t_fbk)
+    e, lost = ms.held_errors(t_ref, t_fbk, t_out)
+    assert lost == 2
+    assert e[:2] == pytest.approx([3e-12, -7e-12], abs=1e-18)
+    assert e[2:] == pytest.approx([t_out / 2, -t_out / 2], abs=1e-18)
+    e2, lost2 = ms.held_errors(t_ref[:2], t_fbk, t_out)
+    assert lost2 == 0 and e2 == pytest.approx(ms.pair_errors(t_ref[:2], t_fbk, t_out))
+
+
+def test_held_errors_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        ms.held_errors([], [1e-9], 1.5e-9)
+    with pytest.raises(MeasureError):
+        ms.held_errors([1e-9], [2e-9, 1e-9], 1.5e-9)
+    with pytest.raises(MeasureError):
+        ms.held_errors([1e-9], [1e-9], 0.0)
