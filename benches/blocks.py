@@ -29,7 +29,9 @@ $SIGNOFF_DIR:
   reference's offset at which the flag starts, from benches/lockwin.py's lockwin_params (a
   window of the ring as tv_mdll builds it, replayed into copies of the cell with the reference
   moved, bisected to 0.001 T);
-- bias: the time from bias_en's rise until the pump's current is within 5 % of its final value.
+- bias: the time from bias_en's rise until the pump's current is within 5 % of its final value;
+  the pump's start: the time from cp_en's rise (the bias running) until its UP and DN currents
+  both stay within PUMP_START_TOL of their final values, at tap 32's voltage.
 
 Sense (architecture, section 1): higher vctl, faster line; the reference first, UP, vctl up.
 Every time is in seconds, voltage in volts, current in amperes, capacitance in farads.
@@ -997,6 +999,132 @@ wrdata bias.txt i(Vc)
     return settle_time(tm, im, tm[0]) + (tm[0] - t_en)
 
 
+# ---- the pump's start from cp_en ---------------------------------------------------------------
+
+PUMP_START_TOL = 0.005     # each side within 0.5 % of its final current: an UP/DN imbalance of x
+                           # moves the static offset by about x times the both-on time (348-474
+                           # ps on the drawn block), so 0.5 % moves it by about 2 ps (4 ps with the
+                           # two sides off in opposite senses): under the smallest margin of the
+                           # spo row (3.7 of 20 ps, ff_cold) and at the lock rows' 2 ps, where 5 %
+                           # would be 20 ps, the whole spo row
+PUMP_START_RUN = 4e-6      # s, the record: the last side within 0.5 % 1.19-1.94 us after cp_en,
+                           # both within 0.1 % from 1.30-2.13 us (tt, ss_hot, ff_cold and the ss
+                           # 1.71 V -40 C and ff 1.89 V 125 C crossings at tap 32, 10 us records,
+                           # benches/dev/pump_start.py), so settle_time's tail (the last 0.2 us)
+                           # holds within its 0.1 %
+PUMP_EN_AT = 2e-9          # s, the buffer's input steps here, in PUMP_EN_EDGE
+PUMP_EN_EDGE = 100e-12
+PUMP_EARLY_S = 0.4e-6      # s after cp_en: each side's current then, for the log
+PUMP_BOX_S = 10e-9         # s, the currents' means (box_mean: the sources' trap ringing)
+
+
+def pump_start_deck(env, vctl):
+    """The deck of pump_startup at VCTL: writes pumpstart.txt (cp_en, i(Vc1), i(Vc2))."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = []
+    for k, (upb, dn, side) in enumerate((("0", "0", "UP on (upb low, dn low)"),
+                                         ("vdd", "vdd", "DN on (upb high, dn high)")), 1):
+        lines.append("* %s, its own tv_bias running from the operating point" % side)
+        lines.append(cell_line(env, "xb%d" % k, "tv_bias", {
+            "vdd": "vdd", "vss": "0", "en": "vdd", "ib_cp": "ibcp%d" % k, "ib_op": "ibop%d" % k}))
+        lines.append(cell_line(env, "xp%d" % k, "tv_pump", {
+            "vdd": "vdd", "vss": "0", "upb": upb, "dn": dn, "en": "cp_en",
+            "ib_cp": "ibcp%d" % k, "ib_op": "ibop%d" % k, "vctl": "vc%d" % k}))
+        lines.append("Vc%d vc%d 0 %.5f" % (k, k, vctl))
+    return """* the pump's start from cp_en at vctl = {v:.4f} V, tv_bias already running
+{pre}.include {kit}
+.options method=trap
+Vdd vdd 0 {vdd}
+* cp_en: a kit buf_2 on its own supply, its input stepping at {t0:g} ns in {edge:g} ps
+Vbuf vbuf 0 {vdd}
+Vcpa cpa 0 pwl(0 0 {t0:g}n 0 {t1:g}n {vdd})
+xbuf cpa 0 0 vbuf vbuf cp_en sky130_fd_sc_hd__buf_2
+{body}
+.control
+tran 1n {tstop:g}u 0 2n
+wrdata pumpstart.txt v(cp_en) i(Vc1) i(Vc2)
+.endc
+.end
+""".format(v=vctl, pre=spice.preamble(env), kit=KIT_HD, vdd=vdd, t0=PUMP_EN_AT * 1e9,
+           t1=(PUMP_EN_AT + PUMP_EN_EDGE) * 1e9, edge=PUMP_EN_EDGE * 1e12,
+           body="\n".join(lines), tstop=PUMP_START_RUN * 1e6)
+
+
+def enable_rise(t, v, vdd):
+    """The one mid-supply rising crossing of an enable V (interpolated): MeasureError unless V
+    rises through VDD / 2 exactly once and never falls back."""
+    vdd = measure._scalar(vdd, "vdd", positive=True)
+    rises = measure.crossings(t, v, vdd / 2, "rise", at_least=0)
+    falls = measure.crossings(t, v, vdd / 2, "fall", at_least=0)
+    if rises.size != 1 or falls.size != 0:
+        raise measure.MeasureError("cp_en rises %d and falls %d times through %g V, not once "
+                                   "and never" % (rises.size, falls.size, vdd / 2))
+    return float(rises[0])
+
+
+def pump_start_figures(t, v_en, i_vc1, i_vc2, vdd, tol=PUMP_START_TOL, early=PUMP_EARLY_S):
+    """The pump's start from a pump_startup record: T, cp_en (V_EN), the currents of the sources
+    Vc1 (UP side) and Vc2 (DN side) as ngspice gives them (positive into the source's + node
+    from the circuit: UP pushes current into vc1, DN draws it out of vc2). Returns a dict:
+    t_en_s, cp_en's mid-crossing (enable_rise); up_s and dn_s, each side's time from it until
+    its PUMP_BOX_S means stay within TOL of their final value (settle_time); start_s, the later
+    of the two; up_early_a and dn_early_a, each side's current EARLY after cp_en (its means,
+    interpolated). MeasureError on a final current of the wrong sign, a side already within TOL
+    at its first mean (the pump on before cp_en), a record that has not settled, or bad input."""
+    t = measure._times(t, "t", 3)
+    t_en = enable_rise(t, v_en, vdd)
+    out = {"t_en_s": t_en}
+    for side, x in (("up", measure._array(i_vc1, "i_up", 3)),
+                    ("dn", -measure._array(i_vc2, "i_dn", 3))):
+        if x.size != t.size:
+            raise measure.MeasureError("t and the %s current differ in length (%d, %d)"
+                                       % (side, t.size, x.size))
+        tm, xm = box_mean(t, x, PUMP_BOX_S)
+        if not t_en < tm[0] < t_en + early < tm[-1]:
+            raise measure.MeasureError("cp_en rises at %.4g s, outside the record's first mean "
+                                       "(%.4g s) or too late in it" % (t_en, tm[0]))
+        if np.mean(xm[-10:]) <= 0:
+            raise measure.MeasureError("the pump's %s current ends at %.3g A: the wrong sign"
+                                       % (side.upper(), np.mean(xm[-10:])))
+        ts = settle_time(tm, xm, tm[0], tol=tol)
+        if ts == 0.0:
+            raise measure.MeasureError("the pump's %s current stood within %g of its final "
+                                       "value from the record's first mean: it did not start "
+                                       "from cp_en" % (side.upper(), tol))
+        out[side + "_s"] = ts + (tm[0] - t_en)
+        out[side + "_early_a"] = float(np.interp(t_en + early, tm, xm))
+    out["start_s"] = max(out["up_s"], out["dn_s"])
+    return out
+
+
+def pump_startup(env, folder, vctl, tol=PUMP_START_TOL):
+    """The pump's start from cp_en (architecture, section 2: cp_en rises at the search's start,
+    the bias already running): the time (s) from cp_en's mid-crossing until both the UP and the
+    DN current stay within TOL of their final values, as pump_start_figures gives it with its
+    other figures (a dict: start_s, up_s, dn_s, up_early_a, dn_early_a, t_en_s).
+
+    Two copies of the pump's schematic, tv_pump (its switch inputs are inner nets of the drawn
+    block tv_pfdcp, which a held UP or DN needs), each fed by its own tv_bias, en high from the
+    operating point: one with UP held on (upb low, dn low), one with DN held on (upb high, dn
+    high), each output held at VCTL by a source. Both pumps' en is one net, cp_en, driven by a
+    kit sky130_fd_sc_hd__buf_2 on its own supply whose input steps at PUMP_EN_AT in
+    PUMP_EN_EDGE; cp_en's crossing is read from the buffer's output. PUMP_START_RUN of record,
+    time step at most 2 ns (bias_startup's), both currents in PUMP_BOX_S means. A missing or
+    garbled record raises SimError."""
+    run(pump_start_deck(env, vctl), folder, "pumpstart")
+    t, (v_en, i1, i2) = spice.read_wrdata(Path(folder) / "pumpstart.txt", 3)
+    return pump_start_figures(t, v_en, i1, i2, float(env["SIGNOFF_VDD"]), tol)
+
+
+def pump_start_log(vctl, f, tol=PUMP_START_TOL):
+    """The log's line of pump_startup's figures F at VCTL."""
+    return ("the pump's start from cp_en at %.4f V (tv_bias running): UP within %g %% of its "
+            "final current %.3f us after cp_en, DN %.3f us: usable %.3f us after cp_en; %.3g us "
+            "after cp_en UP carries %.2f uA, DN %.2f uA"
+            % (vctl, 100 * tol, f["up_s"] * 1e6, f["dn_s"] * 1e6, f["start_s"] * 1e6,
+               PUMP_EARLY_S * 1e6, f["up_early_a"] * 1e6, f["dn_early_a"] * 1e6))
+
+
 # ---- the search, as the architecture's section 2 runs it ---------------------------------------
 
 def sar(trial_fast, bits):
@@ -1370,14 +1498,15 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
     """Every block measurement at this corner; returns (params dict, info dict).
 
     Phase 1, at most WORKERS ngspice runs at a time: the ladder's taps (first: they set the
-    period table's grid), then its step, the loop capacitor, the bias start-up and the ring's
-    period table. Phase 2, at the 640 MHz operating point that the search picks on the table,
-    side by side: the window and injection path, the lock window's tolerances (400, 640, 800
-    MHz), the pump's DC currents, the leakage, and the PFD and pump's charge table (with the
-    window at 640 MHz, so after that window's run); with NOISE,
-    benches/noise.py's measure_noise at that point beside them. info holds the operating point, the
-    measured figures for the log, and info["noise_error"] when the noise measurement failed
-    (params then has no "noise")."""
+    period table's grid), then its step, the loop capacitor, the bias start-up, the pump's start
+    from cp_en (at tap 32's voltage) and the ring's period table. Phase 2, at the 640 MHz
+    operating point that the search picks on the table, side by side: the window and injection
+    path, the lock window's tolerances (400, 640, 800 MHz), the pump's DC currents, the leakage,
+    and the PFD and pump's charge table (with the window at 640 MHz, so after that window's
+    run); with NOISE, benches/noise.py's measure_noise at that point beside them. info holds the
+    operating point, the measured figures for the log (the pump's start: pump_startup's figures,
+    info["pump_start"]), and info["noise_error"] when the noise measurement failed (params then
+    has no "noise")."""
     folder = Path(folder)
     info = {}
     v_taps = ladder_taps(env, folder / "ladder")
@@ -1386,15 +1515,18 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         % (v_taps[0], v_taps[32], v_taps[-1], ", ".join("%.3f" % v for v in vgrid)))
     results = {}
     # threads wait on the WORKERS ngspice slots (run()), so at most WORKERS runs at a time
-    with ThreadPoolExecutor(max_workers=4) as ex:
+    with ThreadPoolExecutor(max_workers=5) as ex:
         jobs = {
             "tau": ex.submit(ladder_tau, env, v_taps[0], folder / "ladder_step"),
             "cap": ex.submit(loop_capacitance, env, folder / "cap"),
             "bias": ex.submit(bias_startup, env, folder / "bias"),
+            "pump_start": ex.submit(pump_startup, env, folder / "pump_start", v_taps[32]),
             "table": ex.submit(period_table, env, folder / "ring", vgrid, workers),
         }
         for k, f in jobs.items():
             results[k] = f.result()
+    log(pump_start_log(v_taps[32], results["pump_start"]))
+    info["pump_start"] = results["pump_start"]
     table = results["table"]
     cap = results["cap"]
     tm = model_module()
@@ -1457,7 +1589,7 @@ def measure_blocks(env, folder, workers=WORKERS, noise=False):
         "window": dict(window, about=win_about),
         "inject": inject,
         "lockwin": lockwin_section,
-        "bias": {"startup_s": results["bias"]},
+        "bias": bias_section(results),
     }
     if "noise" in info:
         params["noise"] = dict(info["noise"])
@@ -1487,7 +1619,13 @@ def provisional(env, vgrid, table, v_taps, results, cap):
             "window": {"freq_hz": [640e6], "open_frac": [0.3], "close_frac": [0.3]},
             "inject": {"path_s": 0.0},
             "lockwin": {"tol_early_frac": LOCKWIN_TOL, "tol_late_frac": LOCKWIN_TOL},
-            "bias": {"startup_s": results["bias"]}}
+            "bias": bias_section(results)}
+
+
+def bias_section(results):
+    """The parameters file's bias section from measure_blocks' phase-1 RESULTS: the bias
+    start-up from bias_en and the pump's start from cp_en (pump_startup's start_s)."""
+    return {"startup_s": results["bias"], "pump_startup_s": results["pump_start"]["start_s"]}
 
 
 def write_params(params, folder):
@@ -1525,7 +1663,8 @@ def print_params(params):
                                  zip(w["freq_hz"], w["open_frac"], w["close_frac"])))
     log("  injection path %+.2f ps" % (params["inject"]["path_s"] * 1e12))
     if "bias" in params:
-        log("  bias start-up %.1f ns" % (params["bias"]["startup_s"] * 1e9))
+        log("  bias start-up %.1f ns; the pump's start from cp_en %.3f us"
+            % (params["bias"]["startup_s"] * 1e9, params["bias"]["pump_startup_s"] * 1e6))
     if "lockwin" in params:
         lw = params["lockwin"]
         log("  lock window: " + "; ".join("%.0f MHz early %.4f T, late %.4f T" % (f / 1e6, a, b)

@@ -24,11 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 CASES = ("cold_start", "count_sign", "cal_fail", "lor_high", "lor_low", "holdover", "bypass",
          "reset_search", "registers", "count_states", "count_ties", "lol", "ring_stopped",
-         "select_codes", "select_search")
+         "select_codes", "select_search", "pump_settle")
 # two simulations side by side, about equal in length
 PARTS = (("cold_start", "holdover", "count_states", "lol", "select_codes", "select_search"),
          ("count_sign", "cal_fail", "lor_high", "lor_low", "bypass", "reset_search", "registers",
-          "count_ties", "ring_stopped"))
+          "count_ties", "ring_stopped", "pump_settle"))
 # the model's parameters at each corner: the first is the typical one (all cases); the others
 # add the cold starts. Each file is a block-measurement run's parameters at that corner, copied
 # by scripts/take_params.py (its 'about' names the run).

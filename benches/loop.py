@@ -43,8 +43,9 @@ names its run. Steps:
       controls as tv_seq drives them, each through a kit buf_2 on the logic's own supply: the
       force flop set by align's cycle (preset) and released by the reference's rising edge at
       T_START, align falling CLK_Q after it; on the next reference fall vc_en falls (the ladder,
-      on until then at the tap nearest the first guess, lets vctl go), inj_en rises and cp_en
-      rises, as tv_seq raises it at the entry to TRACK. inj_en's retiming in tv_div8 leaves the window at the first
+      on until then at the tap nearest the first guess, lets vctl go) and inj_en rises; cp_en
+      high throughout, as tv_seq raises it at the start of the search, CP_SETTLE reference
+      cycles or more before. inj_en's retiming in tv_div8 leaves the window at the first
       reference edge after the restart unarmed, so the ring runs free ENTRY_FREE cycles and the
       first window, at the second edge, sees their error: the aimed one. The run then lasts
       ENTRY_HOLD reference cycles from that window (the lock detector's clean count), long
@@ -220,8 +221,11 @@ def entry_deck(env, band, code, v0, tstop, halt=None):
     its reference edge with a 100 ps edge: align high until CLK_Q after the reference's rising
     edge at T_START, which releases the force flop (preset set by .ic, as align's cycle leaves
     it) and the divider; at the next reference fall vc_en falls (the ladder, on at tap CODE until
-    then, lets vctl go) and inj_en rises; cp_en rises on that same fall, as tv_seq raises it at
-    the entry to TRACK. bias_en, the band, the ladder's selects and bypass are static (rails).
+    then, lets vctl go) and inj_en rises. cp_en is high from the operating point: tv_seq raises
+    it at the start of the search and enters TRACK no sooner than CP_SETTLE reference cycles
+    later (3.2 us at 100 MHz, the fastest reference), past the pump's start at every corner (the
+    model bench's pump_start_us, row pump_start), so the pump here starts settled, as it does
+    there. bias_en, the band, the ladder's selects and bypass are static (rails).
     vctl is preset to V0 (.ic). HALT (s): the run halts there (spice.halt_control); else it runs
     to TSTOP. The vectors are loop_deck's."""
     ports, insts, _ = blocks.mdll_parts()
@@ -246,7 +250,7 @@ def entry_deck(env, band, code, v0, tstop, halt=None):
         a, b = ("0", "{vdd}") if rise else ("{vdd}", "0")
         return "pwl(0 %s %.6gn %s %.6gn %s)" % (a, t * 1e9, a, (t + 100e-12) * 1e9, b)
     drives = [("align", step(t_align, False)), ("vc_en", step(t_track, False)),
-              ("inj_en", step(t_track, True)), ("cp_en", step(t_track, True))]
+              ("inj_en", step(t_track, True)), ("cp_en", "dc {vdd}")]
     ctl = "\n".join("V%s %s_d 0 %s\nxb%s %s_d 0 0 vlog vlog %s sky130_fd_sc_hd__buf_2"
                     % (n, n, w, n, n, n) for n, w in drives)
     return """* Tervane's entry to TRACK at {corner}: band {band}, ladder tap {code}, vctl preset {v0:.4f} V
@@ -265,7 +269,7 @@ Cwout clkout 0 50f
 {loads}
 * the logic's controls as tv_seq drives them at the end of ALIGN, each through a kit buf_2 on
 * the logic's own supply: align falls after the restart's rising edge; on the next fall vc_en
-* falls, inj_en and cp_en rise
+* falls and inj_en rises; cp_en high since the search began, CP_SETTLE cycles or more before
 Vlog vlog 0 {{vdd}}
 {ctl}
 {inst}

@@ -4,7 +4,8 @@ Run by signoff once a corner (python3 -m benches.model), every block as transist
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic until a block is drawn). Steps:
  1. the block measurements of benches/blocks.py (ring period table of all 16 bands, pump, leakage,
     loop capacitor, PFD and pump gain and null, ladder, window and injection path, the lock
-    window's early and late tolerances at 400, 640 and 800 MHz, bias start-up)
+    window's early and late tolerances at 400, 640 and 800 MHz, bias start-up, the pump's start
+    from cp_en)
     and the noise estimate's inputs (benches/noise.py) at the 640 MHz operating point; the model's
     parameters file, params.json in $SIGNOFF_DIR, printed;
  2. the search of the architecture (section 2) emulated on the model's ring: the band by
@@ -217,6 +218,7 @@ def print_block_figures(params, info):
         print("ladder_tau_ns = %.3f" % (params["ladder"]["tau_s"] * 1e9))
     if "bias" in params:
         print("bias_startup_ns = %.2f" % (params["bias"]["startup_s"] * 1e9))
+        print("pump_start_us = %.4g" % (params["bias"]["pump_startup_s"] * 1e6))
     print("inject_path_ps = %.3f" % (params["inject"]["path_s"] * 1e12))
     print("band = %d" % info["band"])
     print("vlock_v = %.4f" % info["v_op"])

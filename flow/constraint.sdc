@@ -49,9 +49,10 @@ set_input_delay -clock ref_clk -min 0.0 $reg_in
 
 # ---- Outputs -------------------------------------------------------------------------------
 # The analog controls, retimed on ref_clk's fall (tv_seq), mid-way between windows in lock.
-# Those that act within a window (the pump's enable, injection, the mux's bypass select) are
-# settled 2 ns before the next reference rise: ahead of the window's opening (up to 0.45 of an
-# output period, 0.56 ns at 800 MHz, before it) and of the blocks' own input gates.
+# Those that act within a window (injection, the mux's bypass select) are settled 2 ns before
+# the next reference rise: ahead of the window's opening (up to 0.45 of an output period, 0.56
+# ns at 800 MHz, before it) and of the blocks' own input gates. The pump's bias enable (cp_en)
+# keeps that bound, though it rises CP_SETTLE reference cycles or more before any window.
 set ctl_win [get_ports {cp_en inj_en bypass}]
 set_output_delay -clock ref_clk -max 2.0 $ctl_win
 set_output_delay -clock ref_clk -min 0.0 $ctl_win
@@ -110,15 +111,15 @@ set_max_delay $count_max -from [get_ports {q[*]}] \
 # q has no other load; a synchroniser takes either value
 set_false_path -hold -from [get_ports {q[*]}]
 
-# The loss-of-reference mask (tv_lor's flag, launched by div's rise) reaches inj_en, cp_en and
-# lor through gates only (no clock in the path). tv_div8 retimes inj_en on q3's rise, which is
-# div's own rise, so the mask has a divided period there; cp_en turns the pump's mirrors off (a
-# level); the chip's logic synchronises lor. Each keeps a crossing's bound from div's pin, with
-# the port's output delay (above) inside it; lor is timed from div with none (its consumer is a
-# synchroniser).
+# The loss-of-reference mask (tv_lor's flag, launched by div's rise) reaches inj_en and lor
+# through gates only (no clock in the path). tv_div8 retimes inj_en on q3's rise, which is div's
+# own rise, so the mask has a divided period there; the chip's logic synchronises lor. Each keeps
+# a crossing's bound from div's pin, with the port's output delay (above) inside it; lor is timed
+# from div with none (its consumer is a synchroniser). cp_en, the pump's bias, is not masked: a
+# falling-edge flop's output like the other controls.
 set_output_delay -clock div 0.0 [get_ports lor]
-set_max_delay $cross_max -from [get_clocks div] -to [get_ports {inj_en cp_en lor}]
-set_false_path -hold -from [get_clocks div] -to [get_ports {inj_en cp_en lor}]
+set_max_delay $cross_max -from [get_clocks div] -to [get_ports {inj_en lor}]
+set_false_path -hold -from [get_clocks div] -to [get_ports {inj_en lor}]
 
 # rst_n: asynchronous assertion; release is synchronised in each domain (tv_rst_sync), and the
 # lock window's Gray counters are reset from it directly (a release next to a pulse gives a

@@ -4,8 +4,10 @@
 // divided line (div: the search's edge counter, loss of reference); the lock window's pulses
 // (early, late: two small Gray counters in tv_lockdet). Each domain leaves reset through its own
 // synchroniser; rst_n asserts all of them at once, with no clock.
-// inj_en and cp_en are masked by the loss-of-reference flag with no clock in the path, so the
-// mask acts at once from the divided-line side even with the reference stopped.
+// inj_en is masked by the loss-of-reference flag with no clock in the path, so the mask acts
+// at once from the divided-line side even with the reference stopped (tv_div8 retimes inj_en at
+// its next q3 rise: at most the window already armed opens once more). cp_en, the pump's bias, is
+// not masked: with inj_en low no window opens, so the pump's switches stay open.
 // The ladder's tap (code 0..63, 0.4-1.3 V) leaves as two one-hot selects, tsel (code[2:0]) and
 // gsel (code[5:3]), each bit from its own flop on the reference's fall (tv_seq); the register
 // read (TAP) and the search use the code itself.
@@ -47,7 +49,7 @@ module tv_logic (
   logic        restart, ev_lol, ev_lor, lol_sticky, lor_sticky;
   logic [3:0]  state;
   logic [7:0]  err8;
-  logic        cp_q, inj_q;
+  logic        inj_q;
   logic [3:0]  b_code;
   logic [5:0]  t_code;
 
@@ -77,10 +79,9 @@ module tv_logic (
     .done(done), .count(count), .ld_en(ld_en), .ld_lock(ld_lock), .ld_lost(ld_lost),
     .lor_arm(lor_arm), .lor_seen(lor_seen), .bias_en(bias_en), .b(b), .vc_en(vc_en), .tsel(tsel),
     .gsel(gsel), .b_code(b_code), .t_code(t_code),
-    .cp_en(cp_q), .inj_en(inj_q), .bypass(bypass), .align(align), .locked(locked), .lol(lol),
+    .cp_en(cp_en), .inj_en(inj_q), .bypass(bypass), .align(align), .locked(locked), .lol(lol),
     .cal_fail(cal_fail));
 
   assign inj_en = inj_q & ~lor_flag;
-  assign cp_en  = cp_q & ~lor_flag;
   assign lor    = lor_flag;
 endmodule

@@ -7,9 +7,11 @@
 // so it is seen every period. With `arm` high (synchronised), two such periods in a row set the
 // flag: the flag rises on the 5th divided rising edge after the last reference edge (two of them
 // spent in the synchroniser), i.e. after 4 whole divided cycles with no reference edge.
-// The flag masks injection and the pump at once (tv_logic gates inj_en and cp_en with it, no
-// clock in the path) and stays set until the reference domain lowers `arm`, which it does only
-// once it has seen the flag and taken the relock path (tv_seq: search again, then align, track).
+// The flag masks injection at once (tv_logic gates inj_en with it, no clock in the path; tv_div8
+// retimes inj_en at its next q3 rise, so at most the window already armed opens once more) and
+// stays set until the reference domain lowers `arm`, which it does only once it has seen the
+// flag and taken the relock path (tv_seq: search again, then align, track). The pump's bias
+// (cp_en) stays on: with injection off no window opens and the pump's switches stay open.
 // With the reference stopped the reference domain has no clock, so arm stays high and the flag
 // holds. The divided line stopped (align's hold, bypass) counts nothing.
 module tv_lor #(

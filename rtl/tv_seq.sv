@@ -2,7 +2,7 @@
 //
 //   BIAS    bias_en, ladder at its middle tap; wait BIAS_CYC reference cycles (>= 1 us at
 //           100 MHz, the fastest reference), then SEARCH.
-//   SEARCH  pump and injection off, ladder on. Binary search of the 4-bit band with the ladder at
+//   SEARCH  injection off, ladder on. Binary search of the 4-bit band with the ladder at
 //           tap 32, then of the 6-bit tap, each trial a count of ring edges over M reference
 //           cycles (tv_count) against 8 M; a trial that reads fast clears its bit (the band's last
 //           trial, if kept, serves as the tap search's first: the same codes). The nearest of
@@ -10,19 +10,30 @@
 //           always among the trials). If the band's taps do not reach the target (slow at tap 63
 //           or fast at tap 0 by more than TOL edges), the next band that way is searched, one way
 //           only; past band 15 or 0, CALFAIL.
-//   ALIGN   ladder on at the kept tap for SETTLE_TAP cycles, then the align request for one
-//           reference cycle (rising edge to rising edge: the mux's force flop sets on a ring
-//           falling edge while the reference is low and the next rising edge releases it).
-//   TRACK   ladder off, pump and injection on, lock detector on; LOCKED after 64 clean cycles;
-//           back to SEARCH if not locked in TRACK_TMO cycles.
+//   ALIGN   ladder on at the kept tap; once cp_en has been high CP_SETTLE reference cycles
+//           without a break, SETTLE_TAP cycles, then the align request for one reference cycle
+//           (rising edge to rising edge: the mux's force flop sets on a ring falling edge while
+//           the reference is low and the next rising edge releases it). After a search the
+//           CP_SETTLE wait is long over; it holds on CALFAIL -> BYPASS -> CHECK -> ALIGN.
+//   TRACK   ladder off and injection on (vc_en falls and inj_en rises on the same reference
+//           fall), lock detector on; LOCKED after 64 clean cycles; back to SEARCH if not locked
+//           in TRACK_TMO cycles.
 //   LOCKED  locked; 4 dirty cycles in a row: lol, SEARCH. Loss of reference seen: SEARCH (the
 //           relock path). Mode holdover -> HOLD, bypass -> BYPASS.
-//   HOLD    injection and pump off, ladder on at the held tap and band (second design review, S4).
-//   BYPASS  bypass (the reference through line and buffer), ladder on at the held tap.
+//   HOLD    injection off, ladder on at the held tap and band (second design review, S4).
+//   BYPASS  bypass (the reference through line and buffer), injection off, ladder on at the
+//           held tap.
 //   CHECK   leaving HOLD or BYPASS: one count with the held codes; within TOL edges of 8 M:
 //           ALIGN, else SEARCH (the design review, R10).
-//   CALFAIL no band and tap bracket the target: injection and pump off, ladder at tap 32;
-//           waits for a register restart (or bypass), and stays responsive.
+//   CALFAIL no band and tap bracket the target: cal_fail, injection off, ladder at tap 32;
+//           waits for a register restart (or bypass, which clears cal_fail), and stays
+//           responsive.
+// The pump's bias (cp_en) is on from the start of every SEARCH through ALIGN, TRACK, LOCKED,
+// HOLD, BYPASS and CHECK, and off only in reset, BIAS and CALFAIL, so it has settled before its
+// switches act (the design review, V3): with inj_en low no window opens and the switches stay
+// open. cp_cnt counts the reference cycles since cp_en rose (saturating at CP_SETTLE, cleared
+// while it is low); CP_SETTLE at 100 MHz, the fastest reference, must exceed the pump's start
+// (the model's bias.pump_startup_s) at every corner.
 // Every count handshake is timed out (second design review, S4): a wait for the counters in
 // SEARCH restarts the search (MAX_TMO in a row: CALFAIL); in CHECK it goes to SEARCH.
 // The controls of the analog blocks are retimed on the reference's falling edge, mid-way between
@@ -39,7 +50,8 @@ module tv_seq #(
   parameter int RDY_TMO     = 128,
   parameter int TRACK_TMO   = 1000,
   parameter int TOL         = 3,     // edges in 8 M: 3 / 512 = 0.59 %
-  parameter int MAX_TMO     = 4
+  parameter int MAX_TMO     = 4,
+  parameter int CP_SETTLE   = 320    // cp_en's cycles before ALIGN counts (3.2 us at 100 MHz)
 ) (
   input  logic        ref_clk,
   input  logic        ref_rst_n,
@@ -154,6 +166,9 @@ module tv_seq #(
   logic [5:0]  t_r, tap_res, best_tap, best_now;
   logic [12:0] best_err;
   logic        bias_r, vc_r, cp_r, inj_r, byp_r;
+  localparam int CPW = $clog2(CP_SETTLE + 1);
+  logic [CPW-1:0] cp_cnt;              // reference cycles since cp_r rose, saturating
+  logic        cp_settled;
   logic [3:0]  band_next;
   logic [5:0]  tap_next;
   logic        reuse, trial_done;
@@ -176,7 +191,7 @@ module tv_seq #(
     b_r      <= 4'd8;
     t_r      <= 6'd32;
     vc_r     <= 1'b1;
-    cp_r     <= 1'b0;
+    cp_r     <= 1'b1;
     inj_r    <= 1'b0;
     byp_r    <= 1'b0;
     run      <= 1'b1;
@@ -217,7 +232,7 @@ module tv_seq #(
     st      <= ST_ALIGN;
     cnt     <= '0;
     vc_r    <= 1'b1;
-    cp_r    <= 1'b0;
+    cp_r    <= 1'b1;
     inj_r   <= 1'b0;
     byp_r   <= 1'b0;
     run     <= 1'b0;
@@ -227,7 +242,7 @@ module tv_seq #(
   task automatic enter_hold();
     st      <= ST_HOLD;
     vc_r    <= 1'b1;
-    cp_r    <= 1'b0;
+    cp_r    <= 1'b1;
     inj_r   <= 1'b0;
     byp_r   <= 1'b0;
     run     <= 1'b1;
@@ -239,19 +254,20 @@ module tv_seq #(
   task automatic enter_bypass();
     st      <= ST_BYPASS;
     vc_r    <= 1'b1;
-    cp_r    <= 1'b0;
+    cp_r    <= 1'b1;
     inj_r   <= 1'b0;
     byp_r   <= 1'b1;
     run     <= 1'b1;
     ld_en   <= 1'b0;
     lor_arm <= 1'b0;
     locked  <= 1'b0;
+    cal_fail <= 1'b0;                  // leaving CALFAIL (bypass is its one way out but a restart)
   endtask
 
   task automatic enter_check();
     st       <= ST_CHECK;
     vc_r     <= 1'b1;
-    cp_r     <= 1'b0;
+    cp_r     <= 1'b1;
     inj_r    <= 1'b0;
     byp_r    <= 1'b0;
     run      <= 1'b1;
@@ -388,14 +404,13 @@ module tv_seq #(
             end
           end
 
-          ST_ALIGN: begin
+          ST_ALIGN: if (cp_settled) begin
             cnt <= cnt + 10'd1;
             if (cnt == 10'(SETTLE_TAP)) align <= 1'b1;
             if (cnt == 10'(SETTLE_TAP + 1)) begin
               st    <= ST_TRACK;
               cnt   <= '0;
               vc_r  <= 1'b0;
-              cp_r  <= 1'b1;
               inj_r <= 1'b1;
               ld_en <= 1'b1;
             end
@@ -453,6 +468,14 @@ module tv_seq #(
         endcase
       end
     end
+  end
+
+  // reference cycles since cp_r rose (the pump's bias on), saturating at CP_SETTLE
+  assign cp_settled = (cp_cnt == CPW'(CP_SETTLE));
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)       cp_cnt <= '0;
+    else if (!cp_r)       cp_cnt <= '0;
+    else if (!cp_settled) cp_cnt <= cp_cnt + CPW'(1);
   end
 
   // the band and tap in use as the rising-edge domain holds them: the register read takes these,

@@ -10,7 +10,7 @@
 * ladder: on during the search, and in holdover and bypass, where the logic holds vc_en and the
 * tap so that the ladder drives vctl with the pump off; the tap as two one-hot selects, each from
 * a flop of the logic: tsel the tap within its group, the code's bits 2..0, gsel the group, bits
-* 5..3); cp_en (pump on); inj_en (injection on); align (force request:
+* 5..3); cp_en (the pump's bias on); inj_en (injection on); align (force request:
 * hold the line on the reference until its next rising edge, which restarts ring and divider in
 * phase); bypass (active high: the mux's select held on, the output is the reference through
 * line and buffer; the logic switches it between windows, with the force flop set); div, q0..q3
@@ -18,8 +18,14 @@
 * flags: a pulse from the window's close to the next window's opening in each reference period
 * whose armed edge was early or late, in the ring's domain: the logic counts the pulses and
 * reads the counts through synchronisers).
-* The logic keeps vc_en and cp_en from being on together (the ladder and the pump would fight
-* on vctl); every block here allows vc_en with the pump off.
+* cp_en turns on the pump's bias only (its references, mirrors and op-amps, about 1.8 us to
+* settle from the rails): the pump's switches act only inside a window, and no window opens while
+* inj_en is low (tv_div8 arms it from its retimed inj_en), so with cp_en high and inj_en low the
+* pump's currents run through its discharge paths and vctl sees no current from it. The logic
+* raises cp_en at the start of the search and keeps it through the modes, and enters TRACK
+* (inj_en high, vc_en low, on one reference fall) no sooner than CP_SETTLE reference cycles after
+* cp_en's rise; it keeps vc_en and inj_en from being on together (the ladder and the pump would
+* fight on vctl).
 .subckt tv_mdll vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en
 + tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 gsel0 gsel1 gsel2 gsel3 gsel4 gsel5 gsel6 gsel7
 + cp_en inj_en align bypass div q0 q1 q2 q3 early late

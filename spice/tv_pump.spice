@@ -24,7 +24,10 @@
 *   1.60 % at ss_hot.
 * Bias: ib_cp sinks 9.6 uA (tt) from the input diode MPI; ib_op sinks the op-amp's bias through
 *   MEO. en low: both bias inputs opened, every mirror and cascode gate pulled off: no current
-*   (3 nA at tt), vctl floating.
+*   (3 nA at tt), vctl floating. From en's rise the bias starts from those rails (vbnc and vbpc
+*   each carry a 1.8 pF MIM fed by 10 uA), DN before UP: the logic raises en (cp_en) at the start
+*   of the search, with no window and so both switches open, and lets the switches act no sooner
+*   than CP_SETTLE reference cycles later (model bench: pump_start_us).
 * Supply current 0.47 mA at tt with the op-amp (0.85 mW; 1.08 mW at ff_cold, of which the
 *   op-amp 0.25 mW; before the follower XOPF, which adds up to 0.25 mW): UP and DN mirrors
 *   run all the time, through switch or discharge path, plus replica, references, op-amps.

@@ -12,6 +12,12 @@ high, or X/Z) at any event is a violation and leaves the model's tap where it wa
 reference fall the selects must also decode to the code the sequencer held (u_seq.t_r), and a
 select may move only in the instant of a reference fall (or of the reset's assertion).
 
+The outputs' invariants, at every event: injection off while lor is flagged and in bypass;
+injection and the pump's bias (cp_en) off in cal_fail, from the first reference fall after its
+rise (cal_fail rises on a reference rise, the controls follow on the fall); the ladder (vc_en)
+and injection never on together; inj_en rising only once cp_en has been high without a break for the parameters'
+bias.pump_startup_s (model time).
+
 `Checks` collects the self-checks of one case: each check passes or fails and says why; a failed
 check is counted, never dropped. `Loop` is one run of the model and the RTL from a reset.
 """
@@ -120,6 +126,9 @@ class Loop:
         self.last_ev = None
         self.codes_at_fall = set()  # tap codes the selects carried at reference falls (checked)
         self.sel_changes = 0       # instants at which a select word changed
+        self.t_cp_rise = None      # model time of cp_en's last rise (None while cp_en is low)
+        self._cf_fall = False      # a reference fall seen since cal_fail rose
+        self.cp_before_inj = []    # (t, cp_en high for (s)) at each rise of inj_en
 
     # ---- pins ------------------------------------------------------------------------------
 
@@ -217,6 +226,7 @@ class Loop:
                 new[name] = None
                 if self.rst_n:
                     self._violate("output %s unknown (%s)" % (name, v), t)
+        fell = self._fell                # a reference fall in this step (_check_selects takes it)
         self._check_selects(t, new)
         for o, ctl in CONTROLS:
             v = new[o]
@@ -225,7 +235,7 @@ class Loop:
         for name, v in new.items():
             if self.out.get(name) != v:
                 self.changes.append((t, name, v))
-        self.out = new
+        prev, self.out = self.out, new
         st = int(d.u_seq.st.value)
         if st != self.state:
             self.state = st
@@ -233,16 +243,37 @@ class Loop:
         self._monitor_count(t)
         # invariants of the logic's outputs
         o = new
-        if o["lor"] and (o["inj_en"] or o["cp_en"]):
-            self._violate("injection or pump on while lor is flagged", t)
-        if o["cal_fail"] and (o["inj_en"] or o["cp_en"]):
-            self._violate("injection or pump on in cal_fail", t)
-        if o["vc_en"] and o["cp_en"]:
-            self._violate("ladder and pump on together", t)
-        if o["bypass"] and (o["inj_en"] or o["cp_en"]):
-            self._violate("injection or pump on in bypass", t)
+        if o["lor"] and o["inj_en"]:
+            self._violate("injection on while lor is flagged", t)
+        # cal_fail rises on a reference rise, the controls follow on the next fall
+        if o["cal_fail"] != 1:
+            self._cf_fall = False
+        elif fell:
+            self._cf_fall = True
+        if o["cal_fail"] and self._cf_fall and (o["inj_en"] or o["cp_en"]):
+            self._violate("injection or pump on in cal_fail (from the reference fall after its "
+                          "rise)", t)
+        if o["vc_en"] and o["inj_en"]:
+            self._violate("ladder and injection on together", t)
+        if o["bypass"] and o["inj_en"]:
+            self._violate("injection on in bypass", t)
+        self._check_pump_start(t, prev, o)
         for h in self.hooks:
             h(self, t)
+
+    def _check_pump_start(self, t, prev, o):
+        """inj_en rises only once cp_en has been high without a break for the parameters'
+        bias.pump_startup_s (model time): the pump's bias settled before its switches act."""
+        if o["cp_en"] != 1:
+            self.t_cp_rise = None
+        elif prev.get("cp_en") != 1:
+            self.t_cp_rise = t
+        if o["inj_en"] == 1 and prev.get("inj_en") != 1:
+            on = None if self.t_cp_rise is None else t - self.t_cp_rise
+            self.cp_before_inj.append((t, on))
+            if on is None or on < self.p.pump_startup:
+                self._violate("injection on before cp_en has been high bias.pump_startup_s "
+                              "(%.2f us)" % (self.p.pump_startup * 1e6), t)
 
     def _check_selects(self, t, new):
         """The ladder's selects at this event: each word exactly one-hot (X/Z counted too),
@@ -398,10 +429,11 @@ class Loop:
         for what, (n, t1) in sorted(self.violations.items()):
             self.c.check("invariant: " + what, False, "%d times, first at %.3f us" % (n, t1 * 1e6))
         if not self.violations:
-            self.c.check("invariants (lor, cal_fail and bypass mask injection and pump; ladder "
-                         "and pump never together; no unknown output; the ladder's selects "
-                         "one-hot each at every event, moved only at reference falls, and at "
-                         "each fall the sequencer's code)", True)
+            self.c.check("invariants (lor, cal_fail and bypass mask injection, cal_fail the "
+                         "pump too; ladder and injection never together; injection only once "
+                         "cp_en has been high bias.pump_startup_s; no unknown output; the "
+                         "ladder's selects one-hot each at every event, moved only at reference "
+                         "falls, and at each fall the sequencer's code)", True)
 
     def report_counts(self):
         """Every count of tv_count against the ring edges the bench saw between the gate's edges."""

@@ -17,7 +17,7 @@ if str(ROOT / "tb") not in sys.path:
     sys.path.insert(0, str(ROOT / "tb"))      # the runner hands sys.path to the simulator's Python
 CASES = ("cold_start", "count_sign", "cal_fail", "lor_high", "lor_low", "holdover", "bypass",
          "reset_search", "registers", "count_states", "count_ties", "lol", "ring_stopped",
-         "select_codes", "select_search")
+         "select_codes", "select_search", "pump_settle")
 
 
 def sources():

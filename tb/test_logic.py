@@ -3,22 +3,27 @@
 Cases (each counts its own failed checks; the architecture, section 2; the design reviews R2,
 R6, R10, S4, S5):
   cold_start       from power-up at 50, 80 and 100 MHz at every corner's parameters: locked,
-                   the search's residual within +-0.6 % of N f_ref, lock time printed
+                   the search's residual within +-0.6 % of N f_ref, lock time printed; the
+                   pump's bias (cp_en) on from the search's start to lock without a break
   count_sign       a ring 0.5 % and 1.6 % fast and slow read with the right sign by the count
                    (holdover exit's count check: 0.5 % aligns, 1.6 % searches again) (R2)
   cal_fail         references the ring cannot reach (too high, too low): cal_fail, injection and
-                   pump off, the logic still answers and a restart searches again
-  lor_high, lor_low  the reference stuck high / low in lock: lor, injection and pump masked in
-                   the same instant, the reference back at a seeded random phase, align, relock (R6)
-  holdover         locked -> holdover (100 us) -> locked, through the exit's count check (R10, S4)
-  bypass           locked -> bypass -> locked, through the exit's count check
-  reset_search     a reset in the middle of the search, then lock
+                   the pump's bias off, the logic still answers and a restart searches again
+                   (cp_en on in the search, off again in cal_fail)
+  lor_high, lor_low  the reference stuck high / low in lock: lor, injection masked in the same
+                   instant, the reference back at a seeded random phase, align, relock; the
+                   pump's bias on throughout (R6)
+  holdover         locked -> holdover (100 us) -> locked, through the exit's count check, the
+                   pump's bias on throughout (R10, S4)
+  bypass           locked -> bypass -> locked, through the exit's count check, likewise
+  reset_search     a reset in the middle of the search (the pump's bias on there), then lock
   registers        unknown addresses and reserved values written: ignored, read back 0
   count_states     counts opened at all 8 Johnson states, each exact (S5)
   count_ties       known answers: the exit check's count with a ring edge on a gate edge or 1 ps
                    before or after it (at A, at B, at both), for each of the 8 Johnson edges;
                    the RTL and the bench each read the answer (S5)
-  lol              the reference steps 5 % in lock: loss of lock, lol, search, lock again
+  lol              the reference steps 5 % in lock: loss of lock, lol, search, lock again,
+                   the pump's bias on throughout
   ring_stopped     the divided line does not run: every count handshake times out, the search
                    restarts, cal_fail after four in a row, no hang; once the line runs, a
                    restart locks (S4)
@@ -31,10 +36,17 @@ R6, R10, S4, S5):
                    event one select of each kind high, no select moved but at a reference fall,
                    at most one tsel and one gsel bit falling and one rising a change, every fall
                    carrying the sequencer's code; the codes visited listed (W6)
+  pump_settle      cal_fail (the divided line held: the search's counts time out), then bypass
+                   (cp_en rises) with the reference set where the held codes count within 0.6 %,
+                   then the locked mode: CHECK, then ALIGN waits until cp_en has been high
+                   CP_SETTLE reference cycles; inj_en rises CP_SETTLE + SETTLE_TAP + 2 cycles
+                   after cp_en (vc_en falling in the same instant), and the loop locks;
+                   CP_SETTLE at 100 MHz exceeds every corner's bias.pump_startup_s (V3)
 Every count that tv_count makes in any case is compared with the ring edges the bench saw between
 the gate's two reference edges, and the output invariants are watched at every event (among
-them the ladder's selects: one-hot each, moved only at reference falls, decoding at each fall to
-the sequencer's code; tb/harness.py).
+them inj_en rising only once cp_en has been high bias.pump_startup_s, and the ladder's selects:
+one-hot each, moved only at reference falls, decoding at each fall to the sequencer's code;
+tb/harness.py).
 
 Environment: TV_PARAMS (parameter files, os.pathsep-separated; the first is the typical one),
 TV_RESULTS (a JSON-lines file, one record a case), TV_CASES (optional: names to run),
@@ -110,6 +122,12 @@ def residual_hook(L):
     L.hooks.append(hook)
 
 
+def cp_changes(L, t0, t1=None):
+    """cp_en's changes (t, value) from model time t0 (to t1)."""
+    return [(t, v) for t, n, v in L.changes
+            if n == "cp_en" and t >= t0 and (t1 is None or t <= t1)]
+
+
 async def lock(L, bound=LOCK_BOUND):
     return await L.run(until=lambda s: s.out.get("locked") == 1 or s.out.get("cal_fail") == 1,
                        ref_cycles=bound) and L.out.get("locked") == 1
@@ -177,6 +195,17 @@ async def cold_start_one(dut, c, p, f_ref, seed):
             c.figure("search_residual_pct %s" % tag, round(res * 100, 3))
         c.check("no cal_fail and no loss of lock on the way (%s)" % tag,
                 not any(n in ("cal_fail", "lol") and v for _, n, v in L.changes))
+        t_srch = L.first_state_after("SEARCH", L.t_release)
+        cps = cp_changes(L, L.t_release)
+        T_ref = 1.0 / L.m.f_ref_hz
+        c.check("the pump's bias on from the search's start to lock, no break (%s)" % tag,
+                t_srch is not None and len(cps) == 1 and cps[0][1] == 1
+                and t_srch <= cps[0][0] <= t_srch + T_ref,
+                "search at %s us, cp_en changes %s" % (
+                    None if t_srch is None else round(t_srch * 1e6, 4),
+                    [(round(t * 1e6, 4), v) for t, v in cps[:4]]))
+        if L.cp_before_inj and L.cp_before_inj[-1][1] is not None:
+            c.figure("cp_to_inj_us %s" % tag, round(L.cp_before_inj[-1][1] * 1e6, 3))
         await stay_locked(L, c, 200, "after cold start (%s)" % tag)
     if rows:
         with open(os.environ["TV_TRACE"], "w") as f:
@@ -266,8 +295,10 @@ async def cal_fail(dut):
                     "state %s" % L.st)
             if not got:
                 continue
-            c.check("cal_fail with injection and pump off (%s)" % tag,
-                    L.out["inj_en"] == 0 and L.out["cp_en"] == 0)
+            await L.run(until=lambda s: s.m.ref == 0, ref_cycles=2)   # the controls follow on the fall
+            c.check("cal_fail with injection and the pump's bias off from the next reference fall (%s)"
+                    % tag, L.out["inj_en"] == 0 and L.out["cp_en"] == 0,
+                    "inj_en %s cp_en %s" % (L.out["inj_en"], L.out["cp_en"]))
             n0 = len(L.changes)
             await L.run(ref_cycles=300)
             on = [(t, n, v) for t, n, v in L.changes[n0:] if n in ("inj_en", "cp_en", "locked") and v]
@@ -277,11 +308,17 @@ async def cal_fail(dut):
             c.check("status reads cal_fail in its safe state (%s)" % tag,
                     (status & 0x08) and (status >> 4) == ST_CODE["CALFAIL"] and not status & 1,
                     "status 0x%02x" % status)
+            t_rs = L.m.t
             await L.write(A_CTRL, 0x80)                     # restart: search again
             again = await L.run(until=lambda s: s.st == "SEARCH", ref_cycles=8)
             back = await L.run(until=lambda s: s.out.get("cal_fail") == 1, ref_cycles=6000)
             c.check("answers a restart: searches again and returns to cal_fail (%s)" % tag,
                     again and back, "state %s" % L.st)
+            await L.run(ref_cycles=2)
+            cps = cp_changes(L, t_rs)
+            c.check("the pump's bias on in the search again, off in cal_fail (%s)" % tag,
+                    [v for _, v in cps] == [1, 0] and L.out["cp_en"] == 0,
+                    "cp_en changes %s" % [(round(t * 1e6, 3), v) for t, v in cps[:4]])
             L.report_violations()
             L.report_counts()
     await case(dut, "cal_fail", body)
@@ -312,8 +349,8 @@ async def lor_case(dut, c, level, seed):
             else "no flag %.2f us after the stop" % ((L.m.t - t_stop) * 1e6))
     if "lor" in seen:
         t_lor, inj, cp = seen["lor"]
-        c.check("injection and pump masked in the instant lor rises (stuck %s)" % level,
-                inj == 0 and cp == 0, "inj_en %s cp_en %s" % (inj, cp))
+        c.check("injection masked in the instant lor rises, the pump's bias kept on (stuck %s)"
+                % level, inj == 0 and cp == 1, "inj_en %s cp_en %s" % (inj, cp))
         t_div = 1.0 / f0
         c.figure("lor_delay_div_cycles stuck %s" % level, round((t_lor - t_last_ref) / t_div, 2))
         c.check("lor within 6 divided cycles of the last reference edge (stuck %s)" % level,
@@ -321,8 +358,8 @@ async def lor_case(dut, c, level, seed):
     n0 = len(L.changes)
     hold = rng.uniform(10.0, 40.0) / f0
     await L.run(t_max=hold)
-    on = [(t, n) for t, n, v in L.changes[n0:] if n in ("inj_en", "cp_en") and v]
-    c.check("injection and pump stay masked while the reference is stuck %s" % level, not on)
+    on = [(t, n) for t, n, v in L.changes[n0:] if n == "inj_en" and v]
+    c.check("injection stays masked while the reference is stuck %s" % level, not on)
     c.check("lor held while the reference is stuck %s" % level, L.out.get("lor") == 1)
     # the reference returns at a seeded random phase: its grid moved on at a slightly other rate
     L.m.f_ref_hz = f0 * (1.0 + rng.uniform(-0.02, 0.02))
@@ -345,6 +382,9 @@ async def lor_case(dut, c, level, seed):
             "state %s, search at %s, align at %s" % (L.st, srch, aligned.get("align")))
     if ok:
         c.figure("relock_time_us stuck %s" % level, round((L.m.t - t_back) * 1e6, 3))
+        cps = cp_changes(L, t_stop)
+        c.check("the pump's bias on from the stop through the relock, no break (stuck %s)" % level,
+                not cps and L.out.get("cp_en") == 1, "cp_en changes %s" % cps[:4])
         c.check("lor cleared after relock (stuck %s)" % level, L.out.get("lor") == 0)
         status = await L.read(A_STATUS)
         c.check("status keeps the sticky lor bit (stuck %s)" % level, bool(status & 0x04),
@@ -408,13 +448,14 @@ async def mode_case(dut, c, mode, hold_s):
         return
     switch_hook(L)
     band0, tap0 = L.out["b"], L.out["tap"]
+    t_mode = L.m.t
     await L.write(A_CTRL, mode)
     got = await L.run(until=lambda s: s.st == st_name, ref_cycles=8)
     await L.run(ref_cycles=2)
     o = L.out
     c.check("locked -> %s" % name, got, "state %s" % L.st)
-    c.check("%s: injection and pump off, ladder on at the held band and tap" % name,
-            o["inj_en"] == 0 and o["cp_en"] == 0 and o["vc_en"] == 1 and (o["b"], o["tap"]) == (band0, tap0)
+    c.check("%s: injection off, the pump's bias on, ladder on at the held band and tap" % name,
+            o["inj_en"] == 0 and o["cp_en"] == 1 and o["vc_en"] == 1 and (o["b"], o["tap"]) == (band0, tap0)
             and o["locked"] == 0,
             "inj %s cp %s vc %s band %s tap %s (held %s %s)" % (o["inj_en"], o["cp_en"], o["vc_en"],
                                                                o["b"], o["tap"], band0, tap0))
@@ -440,6 +481,9 @@ async def mode_case(dut, c, mode, hold_s):
             ok and chk is not None and al is not None and al > chk and (sr is None or sr > al),
             "check %s align %s search %s, state %s" % (chk, al, sr, L.st))
     c.check("%s exit count within 0.6 %%" % name, abs(err) <= 3, "count less target %+d" % err)
+    cps = cp_changes(L, t_mode)
+    c.check("the pump's bias on from lock through %s and back to lock, no break" % name,
+            not cps and L.out.get("cp_en") == 1, "cp_en changes %s" % cps[:4])
     check_between_windows(L, c, name)
     await stay_locked(L, c, 100, "after leaving %s" % name)
     L.report_violations()
@@ -475,6 +519,8 @@ async def reset_search(dut):
         await L.run(until=lambda s: s.st == "SEARCH", ref_cycles=400)
         await L.run(ref_cycles=300)                          # some trials into the search
         c.check("in the search before the reset", L.st == "SEARCH", "state %s" % L.st)
+        c.check("the pump's bias on in the search", L.out.get("cp_en") == 1 and
+                L.out.get("inj_en") == 0, "cp_en %s inj_en %s" % (L.out.get("cp_en"), L.out.get("inj_en")))
         await L.run(until=lambda s: s.m.ref == 0)
         await L.reset()
         await L.run(ref_cycles=3)
@@ -674,6 +720,9 @@ async def lol(dut):
             ok = await lock(L)
             c.check("locks again at the new reference", ok, "state %s" % L.st)
             if ok:
+                cps = cp_changes(L, t_step)
+                c.check("the pump's bias on through the loss of lock and the relock, no break",
+                        not cps and L.out.get("cp_en") == 1, "cp_en changes %s" % cps[:4])
                 c.check("lol output cleared once locked again", L.out.get("lol") == 0)
                 status = await L.read(A_STATUS)
                 c.check("status keeps the sticky lol bit", bool(status & 0x02), "status 0x%02x" % status)
@@ -710,7 +759,8 @@ async def ring_stopped(dut):
             n0 = len(L.changes)
             await L.run(ref_cycles=200)
             on = [(t, n) for t, n, v in L.changes[n0:] if n in ("inj_en", "cp_en", "locked") and v]
-            c.check("injection, pump and locked stay off with the line stopped", not on)
+            c.check("injection, the pump's bias and locked stay off in cal_fail with the line "
+                    "stopped", not on)
             status = await L.read(A_STATUS)
             c.check("answers its registers in cal_fail", (status >> 4) == ST_CODE["CALFAIL"],
                     "status 0x%02x" % status)
@@ -847,3 +897,95 @@ async def select_search(dut):
             L.report_violations()
         c.figure("codes_visited", len(visited))
     await case(dut, "select_search", body)
+
+
+# ---------------- the pump's bias before its switches (design review V3) ----------------
+
+@cocotb.test()
+async def pump_settle(dut):
+    if not wanted("pump_settle"):
+        return
+    async def body(c):
+        # cal_fail takes the pump's bias off; bypass raises it again, and a short bypass then the
+        # locked mode reach ALIGN (through the exit's count check) before cp_en has been high
+        # CP_SETTLE reference cycles: the one path on which ALIGN's wait holds.
+        p = params()[0]
+        cp_settle = int(dut.u_seq.CP_SETTLE.value)
+        settle_tap = int(dut.u_seq.SETTLE_TAP.value)
+        worst = max(q.pump_startup for q in params())
+        c.check("CP_SETTLE at 100 MHz, the fastest reference, exceeds the pump's start at every "
+                "corner's parameters", cp_settle / 100e6 > worst,
+                "%d cycles = %.2f us at 100 MHz against bias.pump_startup_s up to %.2f us"
+                % (cp_settle, cp_settle / 100e6 * 1e6, worst * 1e6))
+        L = Loop(dut, p, 80e6, seed=141, checks=c)
+        L.hold_control("bypass", 1)          # the divided line held: the search's counts time out
+        mark = {}
+
+        def hook(s, t):
+            o = s.out
+            if o.get("cp_en") == 1 and "cp" not in mark and s.st == "BYPASS":
+                mark["cp"] = (t, s.ref_rises)
+            if "cp" in mark and s.st == "ALIGN" and "align" not in mark:
+                mark["align"] = (t, s.ref_rises)
+            if "cp" in mark and o.get("inj_en") == 1 and "inj" not in mark:
+                mark["inj"] = (t, s.ref_rises)
+        L.hooks.append(hook)
+        await L.start()
+        got = await L.run(until=lambda s: s.out.get("cal_fail") == 1, ref_cycles=3000)
+        if not c.check("cal_fail with the divided line held", got, "state %s" % L.st):
+            return
+        await L.run(ref_cycles=2)
+        c.check("cal_fail: injection and the pump's bias off",
+                L.out["inj_en"] == 0 and L.out["cp_en"] == 0,
+                "inj_en %s cp_en %s" % (L.out["inj_en"], L.out["cp_en"]))
+        L.release_control("bypass")          # the line runs again, free, at the held codes
+        await L.run(ref_cycles=40)           # the ladder at tap 32 settles (tau ~ 20 ns)
+        band, tap = L.out["b"], L.out["tap"]
+        # the reference where the held codes count 0.1 % fast: the exit's check aligns
+        f_ref = L.ring_freq() / (p.n * 1.001)
+        L.m.f_ref_hz = f_ref
+        tag = "band %d tap %d, %.2f MHz" % (band, tap, f_ref / 1e6)
+        await L.write(A_CTRL, MODE_BYPASS)
+        got = await L.run(until=lambda s: s.st == "BYPASS", ref_cycles=8)
+        await L.run(ref_cycles=2)
+        c.check("cal_fail -> bypass: the pump's bias on, injection off (%s)" % tag,
+                got and L.out["cp_en"] == 1 and L.out["inj_en"] == 0 and "cp" in mark,
+                "state %s cp_en %s inj_en %s" % (L.st, L.out["cp_en"], L.out["inj_en"]))
+        await L.run(ref_cycles=20)
+        t_exit = L.m.t
+        await L.write(A_CTRL, MODE_LOCKED)
+        ok = await lock(L)
+        chk = L.first_state_after("CHECK", t_exit)
+        al = L.first_state_after("ALIGN", t_exit)
+        sr = L.first_state_after("SEARCH", t_exit)
+        c.check("bypass -> locked through the count check and align, no search (%s)" % tag,
+                ok and chk is not None and al is not None and al > chk and sr is None,
+                "check %s align %s search %s, state %s" % (chk, al, sr, L.st))
+        if not ("cp" in mark and "align" in mark and "inj" in mark):
+            c.check("cp_en's rise, ALIGN and inj_en's rise seen", False, str(sorted(mark)))
+        else:
+            (t_cp, r_cp), (t_al, r_al), (t_inj, r_inj) = mark["cp"], mark["align"], mark["inj"]
+            c.figure("cp_to_align_ref_cycles", r_al - r_cp)
+            c.figure("cp_to_inj_ref_cycles", r_inj - r_cp)
+            c.figure("cp_to_inj_us", round((t_inj - t_cp) * 1e6, 3))
+            c.check("ALIGN entered before cp_en had been high CP_SETTLE cycles (the wait holds)",
+                    r_al - r_cp < cp_settle, "%d reference cycles, CP_SETTLE %d" % (r_al - r_cp, cp_settle))
+            c.check("inj_en rises no earlier than CP_SETTLE reference cycles after cp_en",
+                    r_inj - r_cp >= cp_settle and t_inj - t_cp >= cp_settle / f_ref,
+                    "%d cycles, %.3f us" % (r_inj - r_cp, (t_inj - t_cp) * 1e6))
+            want = cp_settle + settle_tap + 2
+            c.check("inj_en rises CP_SETTLE + SETTLE_TAP + 2 = %d reference cycles after cp_en" % want,
+                    r_inj - r_cp == want, "%d cycles" % (r_inj - r_cp))
+            vc = [t for t, n, v in L.changes if n == "vc_en" and v == 0 and t >= t_exit]
+            c.check("vc_en falls in the instant inj_en rises (the entry to TRACK)",
+                    bool(vc) and vc[0] == t_inj,
+                    "vc_en fell at %s us, inj_en rose at %.4f us" % (
+                        round(vc[0] * 1e6, 4) if vc else None, t_inj * 1e6))
+            cps = cp_changes(L, t_cp)
+            c.check("the pump's bias on from bypass to lock, no break", ok and cps == [(t_cp, 1)],
+                    "cp_en changes %s" % [(round(t * 1e6, 3), v) for t, v in cps[:4]])
+        if ok:
+            await stay_locked(L, c, 100, "after cal_fail and bypass (%s)" % tag)
+        L.report_violations()
+        L.report_counts()
+    await case(dut, "pump_settle", body)

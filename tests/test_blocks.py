@@ -361,6 +361,171 @@ def test_settle_time_bad_input_raises():
         bl.settle_time(t, 1.0 + t, 0.0)
 
 
+# ---- the pump's start from cp_en -----------------------------------------------------------------
+
+US = 1e-6
+T_EN = 2.75 * NS     # cp_en's mid-crossing in _start_record (a ramp from 2.0 to 3.5 ns), off its
+                     # samples
+
+
+def _start_record(up=(0.8 * US, 100 * NS), dn=(0.2 * US, 200 * NS), i_up=100e-6, i_dn=90e-6,
+                  tstop=4 * US):
+    """A pump_startup record at 0.5 ns steps: cp_en (1.8 V) rising linearly from 2.0 to 3.5 ns,
+    so its mid-crossing lies at 2.75 ns, off the samples; each side's current zero until (delay,
+    tau) after it, then rising to its final value with TAU; i(Vc1) = +UP, i(Vc2) = -DN, as ngspice
+    gives the two sources' currents."""
+    t = np.arange(0, int(round(tstop / (0.5 * NS))) + 1) * 0.5 * NS
+    v_en = np.clip((t - 2.0 * NS) / (1.5 * NS), 0.0, 1.0) * 1.8
+
+    def side(delay, tau, final):
+        s = T_EN + delay
+        return np.where(t < s, 0.0, final * (1.0 - np.exp(-np.maximum(t - s, 0.0) / tau)))
+    return t, v_en, side(*up, i_up), -side(*dn, i_dn)
+
+
+def test_enable_rise_interpolates_the_mid_crossing():
+    t, v_en, _, _ = _start_record(tstop=100 * NS)
+    assert bl.enable_rise(t, v_en, 1.8) == pytest.approx(T_EN, abs=1e-15)
+    # a supply of 1.71 V: the crossing of 0.855 V on the same ramp of 1.8 V
+    assert bl.enable_rise(t, v_en, 1.71) == pytest.approx(2.0 * NS + 1.5 * NS * 0.475, abs=1e-15)
+
+
+@pytest.mark.parametrize("bad", ["falls", "never", "twice", "drops_back"])
+def test_enable_rise_refuses_a_swapped_missing_or_repeated_edge(bad):
+    t, v_en, _, _ = _start_record(tstop=100 * NS)
+    if bad == "falls":
+        v_en = 1.8 - v_en
+    elif bad == "never":
+        v_en = np.zeros(t.size)
+    elif bad == "twice":
+        v_en = np.where((t > 40 * NS) & (t < 60 * NS), 0.0, v_en)
+    else:
+        v_en = np.where(t > 60 * NS, 0.0, v_en)
+    with pytest.raises(MeasureError, match="cp_en"):
+        bl.enable_rise(t, v_en, 1.8)
+
+
+def test_pump_start_known_answer_the_later_side_in_both_orders():
+    """To 0.5 %: delay + tau ln 200 from cp_en. UP 0.8 us + 100 ns ln 200 = 1.3298 us, DN 0.2 us +
+    200 ns ln 200 = 1.2597 us: UP's; swapped, DN's. Each side's current 0.4 us after cp_en: UP
+    none yet, DN 90 uA (1 - e^-1) = 56.89 uA."""
+    a = 0.8 * US + 100 * NS * math.log(200)
+    b = 0.2 * US + 200 * NS * math.log(200)
+    f = bl.pump_start_figures(*_start_record(), 1.8)
+    assert f["t_en_s"] == pytest.approx(T_EN, abs=1e-15)
+    assert f["up_s"] == pytest.approx(a, rel=1e-3)
+    assert f["dn_s"] == pytest.approx(b, rel=1e-3)
+    assert f["start_s"] == f["up_s"]
+    assert f["up_early_a"] == pytest.approx(0.0, abs=1e-12)
+    assert f["dn_early_a"] == pytest.approx(90e-6 * (1 - math.exp(-1)), rel=2e-3)
+    g = bl.pump_start_figures(*_start_record(up=(0.2 * US, 200 * NS), dn=(0.8 * US, 100 * NS)), 1.8)
+    assert g["up_s"] == pytest.approx(b, rel=1e-3) and g["dn_s"] == pytest.approx(a, rel=1e-3)
+    assert g["start_s"] == g["dn_s"]
+    assert g["up_early_a"] == pytest.approx(100e-6 * (1 - math.exp(-1)), rel=2e-3)
+    assert g["dn_early_a"] == pytest.approx(0.0, abs=1e-12)
+    # to 5 %: tau ln 20
+    h = bl.pump_start_figures(*_start_record(), 1.8, tol=0.05)
+    assert h["start_s"] == pytest.approx(0.8 * US + 100 * NS * math.log(20), rel=1e-3)
+    assert bl.PUMP_START_TOL == 0.005 and bl.PUMP_EARLY_S == 0.4 * US
+
+
+def test_pump_start_counts_from_cp_en_not_from_the_buffers_input():
+    """cp_en 1 ns later moves nothing relative to it: the times are from its crossing."""
+    t, v_en, i1, i2 = _start_record()
+    f = bl.pump_start_figures(t, v_en, i1, i2, 1.8)
+    late = np.interp(t - 1 * NS, t, v_en)
+    shift = lambda x: np.interp(t - 1 * NS, t, x)        # noqa: E731
+    g = bl.pump_start_figures(t, late, shift(i1), shift(i2), 1.8)
+    assert g["t_en_s"] == pytest.approx(T_EN + 1 * NS, abs=1e-15)
+    assert g["start_s"] == pytest.approx(f["start_s"], abs=0.05 * NS)
+
+
+@pytest.mark.parametrize("which", ["up", "dn"])
+def test_pump_start_refuses_a_current_of_the_wrong_sign(which):
+    t, v_en, i1, i2 = _start_record()
+    if which == "up":
+        i1 = -i1
+    else:
+        i2 = -i2                      # DN's source then carries current into vc2: UP's sense
+    with pytest.raises(MeasureError, match="wrong sign"):
+        bl.pump_start_figures(t, v_en, i1, i2, 1.8)
+
+
+def test_pump_start_refuses_an_unsettled_record_and_a_pump_on_before_cp_en():
+    with pytest.raises(MeasureError, match="not settled"):
+        bl.pump_start_figures(*_start_record(dn=(0.2 * US, 2 * US)), 1.8)
+    t, v_en, i1, i2 = _start_record()
+    with pytest.raises(MeasureError, match="did not start"):
+        bl.pump_start_figures(t, v_en, np.full(t.size, 100e-6), i2, 1.8)
+
+
+def test_pump_start_refuses_garbled_or_missing_input():
+    t, v_en, i1, i2 = _start_record()
+    for args in ((t, v_en, np.r_[i1[:-1], np.nan], i2), (t, v_en, i1, i2[:-1]),
+                 (t, v_en, None, i2), (t, None, i1, i2), (t[::-1], v_en, i1, i2),
+                 (t, v_en, i1, ["x"] * t.size)):
+        with pytest.raises(MeasureError):
+            bl.pump_start_figures(*args, 1.8)
+    with pytest.raises(MeasureError):
+        bl.pump_start_figures(t, v_en, i1, i2, "1.8 V")
+    # cp_en rising after the early reading's time: no start to read
+    with pytest.raises(MeasureError):
+        bl.pump_start_figures(t, np.where(t > 1 * US, 1.8, 0.0), i1, i2, 1.8)
+
+
+def _pump_env(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt tv_bias vdd vss en ib_cp ib_op\n.ends\n"
+                   ".subckt tv_pump vdd vss upb dn en ib_cp ib_op vctl\n.ends\n")
+    (tmp_path / "h.spice").write_text("* header\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(net),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+
+
+def test_pump_start_deck_one_cp_en_from_a_kit_buffer_two_held_sides(tmp_path):
+    deck = bl.pump_start_deck(_pump_env(tmp_path), 0.8569)
+    lines = deck.splitlines()
+    inst = {x.split()[0]: x.split()[1:] for x in lines if x[:1] == "x"}
+    # tv_bias: vdd vss en ib_cp ib_op; tv_pump: vdd vss upb dn en ib_cp ib_op vctl
+    assert inst["xb1"] == ["vdd", "0", "vdd", "ibcp1", "ibop1", "tv_bias"]
+    assert inst["xb2"] == ["vdd", "0", "vdd", "ibcp2", "ibop2", "tv_bias"]
+    assert inst["xp1"] == ["vdd", "0", "0", "0", "cp_en", "ibcp1", "ibop1", "vc1", "tv_pump"]
+    assert inst["xp2"] == ["vdd", "0", "vdd", "vdd", "cp_en", "ibcp2", "ibop2", "vc2", "tv_pump"]
+    # buf_2: A VGND VNB VPB VPWR X, on its own supply; its input steps at 2 ns in 100 ps
+    assert inst["xbuf"] == ["cpa", "0", "0", "vbuf", "vbuf", "cp_en", "sky130_fd_sc_hd__buf_2"]
+    assert "Vbuf vbuf 0 1.8" in lines and "Vcpa cpa 0 pwl(0 0 2n 0 2.1n 1.8)" in lines
+    assert "Vc1 vc1 0 0.85690" in lines and "Vc2 vc2 0 0.85690" in lines
+    assert ".include %s" % bl.KIT_HD in lines
+    assert "tran 1n 4u 0 2n" in lines
+    assert "wrdata pumpstart.txt v(cp_en) i(Vc1) i(Vc2)" in lines
+
+
+@pytest.mark.parametrize("record", [None, "0 0 0 1\n1e-9 1 1e-9 2\n", "garbled\n"])
+def test_pump_startup_fails_on_a_missing_or_garbled_record(monkeypatch, tmp_path, record):
+    def fake_run(deck, folder, name, klu=True):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if record is not None:
+            (Path(folder) / "pumpstart.txt").write_text(record)
+        return ""
+    monkeypatch.setattr(bl, "run", fake_run)
+    with pytest.raises(SimError):
+        bl.pump_startup(_pump_env(tmp_path), tmp_path / "run", 0.85)
+
+
+def test_pump_startup_reads_the_record_it_wrote(monkeypatch, tmp_path):
+    t, v_en, i1, i2 = _start_record()
+
+    def fake_run(deck, folder, name, klu=True):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "pumpstart.txt", np.column_stack((t, v_en, t, i1, t, i2)))
+        return ""
+    monkeypatch.setattr(bl, "run", fake_run)
+    f = bl.pump_startup(_pump_env(tmp_path), tmp_path / "run", 0.85)
+    assert f["start_s"] == pytest.approx(0.8 * US + 100 * NS * math.log(200), rel=1e-3)
+    assert "UP within 0.5 % of its final current 1.330 us after cp_en, DN 1.260 us" \
+        in bl.pump_start_log(0.85, f)
+
+
 # ---- the search ----------------------------------------------------------------------------------
 
 def _ring(band, v):
@@ -660,6 +825,12 @@ def _fake_blocks(monkeypatch, calls):
                         [[period(b, v) for v in vgrid] for b in bl.BANDS])
     monkeypatch.setattr(bl, "ladder_tau", lambda env, v, folder: 20e-9)
     monkeypatch.setattr(bl, "bias_startup", lambda env, folder: 1e-6)
+
+    def pump_startup(env, folder, vctl):
+        calls.append(("pump_start", vctl))
+        return {"start_s": 1.937e-6, "up_s": 1.937e-6, "dn_s": 1.933e-6, "up_early_a": 0.0,
+                "dn_early_a": 1.24e-6, "t_en_s": 2.31e-9}
+    monkeypatch.setattr(bl, "pump_startup", pump_startup)
     monkeypatch.setattr(bl, "window_params", window_params)
     monkeypatch.setattr(bl, "restart_error", lambda env, vctl, rec: (vctl, 10 * PS))
     monkeypatch.setattr(bl, "pump_currents", lambda env, v, folder: (101e-6, 99e-6))
@@ -692,7 +863,16 @@ def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, 
     # length: one cycle and REC_TAIL periods
     assert [c for c in calls if c[0] == "window"] == (
         [("window", 2, 0.6)] if which == "loop" else [("window", 1, bl.lockwin.REC_TAIL)])
-    calls[:] = [c for c in calls if c[0] != "window"]
+    # the pump's start from cp_en: the model bench's alone, at tap 32's voltage
+    assert [c for c in calls if c[0] == "pump_start"] == (
+        [] if which == "loop" else [("pump_start", pytest.approx(np.linspace(0.4, 1.3, 64)[32]))])
+    if which == "model":
+        assert params["bias"] == {"startup_s": 1e-6, "pump_startup_s": 1.937e-6}
+        assert p.pump_startup == 1.937e-6 and p.bias_startup == 1e-6
+        assert info["pump_start"]["dn_early_a"] == 1.24e-6
+    else:
+        assert "bias" not in params
+    calls[:] = [c for c in calls if c[0] not in ("window", "pump_start")]
     assert bl.lockwin.REC_TAIL == 1.5
     points = bl.LOOP_PD_ERRORS_PS if which == "loop" else bl.PD_ERRORS_PS
     assert sorted(x for x, _ in calls) == sorted(points)
@@ -706,6 +886,27 @@ def test_block_measurements_write_a_file_the_model_reads(monkeypatch, tmp_path, 
     b = info["band"]
     assert p.ring_period[b][0] == pytest.approx(1.5625e-9 * (1 + 0.04 * (11 - b))
                                                 * (1 - 0.3 * (p.ring_vctl[0] - 0.85)), rel=1e-12)
+
+
+def test_the_pump_start_is_printed_as_a_figure_and_carried_provisionally(monkeypatch, tmp_path,
+                                                                         capsys):
+    """The model bench prints pump_start_us to 4 significant digits (1.937e-6 s: 1.937, not
+    1937 or 0.001937), once; the parameters' log names it in words; the provisional parameters
+    carry the measured start."""
+    from benches import model
+    _fake_blocks(monkeypatch, [])
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    params, info = bl.measure_blocks(env, tmp_path)
+    capsys.readouterr()
+    model.print_block_figures(params, info)
+    figs = [x for x in capsys.readouterr().out.splitlines() if x.startswith("pump_start_us")]
+    assert figs == ["pump_start_us = 1.937"]
+    bl.print_params(params)
+    out = capsys.readouterr().out
+    assert "the pump's start from cp_en 1.937 us" in out and "=" not in out
+    prov = bl.provisional(env, [0.4, 1.3], [[1e-9, 1e-9]] * 16, list(np.linspace(0.4, 1.3, 64)),
+                          {"tau": 2e-8, "bias": 1e-6, "pump_start": {"start_s": 1.5e-6}}, 4e-12)
+    assert prov["bias"] == {"startup_s": 1e-6, "pump_startup_s": 1.5e-6}
 
 
 def test_the_loop_benchs_table_fails_when_the_null_lies_below_it(monkeypatch, tmp_path):
@@ -783,7 +984,8 @@ def test_nearest_tap_picks_the_closest_code_and_refuses_a_garbled_ladder():
 
 def test_entry_deck_drives_the_controls_as_the_sequencer_does(tmp_path):
     """The entry deck: align's buffer input falls CLK_Q after the restart's rising edge; vc_en's
-    falls and inj_en's and cp_en's rise CLK_Q after the next reference fall; each control through
+    falls and inj_en's rises CLK_Q after the next reference fall; cp_en's is high from the
+    operating point (the sequencer raised it at the search's start); each control through
     its own kit buf_2 onto tv_mdll's pin of that name; the ladder's selects for the code given;
     the force flop and vctl preset; the halt where asked."""
     import re
@@ -807,7 +1009,8 @@ def test_entry_deck_drives_the_controls_as_the_sequencer_does(tmp_path):
     assert step_at("align") == (pytest.approx(t_rel, abs=1e-15), "{vdd}", "0")
     assert step_at("vc_en") == (pytest.approx(t_trk, abs=1e-15), "{vdd}", "0")
     assert step_at("inj_en") == (pytest.approx(t_trk, abs=1e-15), "0", "{vdd}")
-    assert step_at("cp_en") == (pytest.approx(t_trk, abs=1e-15), "0", "{vdd}")
+    assert re.search(r"^Vcp_en cp_en_d 0 dc \{vdd\}$", deck, re.MULTILINE)
+    assert "xbcp_en cp_en_d 0 0 vlog vlog cp_en sky130_fd_sc_hd__buf_2" in deck
     inst = [l for l in deck.splitlines() if l.startswith("xdut ")][0].split()
     ports, _, _ = bl.mdll_parts()
     pin = dict(zip(ports, inst[1:-1]))

@@ -93,3 +93,18 @@ def test_junit_pass_and_fail():
 def test_junit_bad(xml):
     with pytest.raises(BenchError):
         logic.parse_junit(xml)
+
+
+def test_pump_start_row_is_the_sequencers_wait_at_100_mhz():
+    """The row pump_start (signoff/tervane.toml) bounds the pump's start by the logic's wait:
+    CP_SETTLE reference cycles (rtl/tv_seq.sv's default) at 100 MHz, the fastest reference."""
+    import re
+    import tomllib
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    m = re.findall(r"parameter\s+int\s+CP_SETTLE\s*=\s*(\d+)", (root / "rtl/tv_seq.sv").read_text())
+    assert len(m) == 1
+    rows = [r for r in tomllib.loads((root / "signoff/tervane.toml").read_text())["spec"]
+            if r["name"] == "pump_start"]
+    assert len(rows) == 1 and rows[0]["unit"] == "us"
+    assert rows[0]["max"] == pytest.approx(int(m[0]) / 100e6 * 1e6, rel=1e-12)

@@ -58,6 +58,7 @@ def test_params_reads_the_example_and_round_trips(tmp_path):
     assert p.n == 8 and p.cap == 4.05e-12 and p.ring_period.shape == (16, 10)
     assert len(p.ladder_v) == 64 and p.ladder_v[0] == 0.4 and p.ladder_v[-1] == 1.3
     assert p.window_fracs(640e6) == (0.35, 0.28)
+    assert (p.bias_startup, p.pump_startup) == (0.85e-6, 1.8e-6)
     out = tmp_path / "p.json"
     p.to_json(out)
     q = Params.from_json(out)
@@ -89,6 +90,10 @@ def test_params_garbled_file_fails():
     (lambda d: d.update(cap=4e-12), "unknown key"),
     (lambda d: d["noise"].pop("pump_on_s"), "noise.pump_on_s"),
     (lambda d: d.update(n=8.0), "'n'"),
+    (lambda d: d["bias"].pop("pump_startup_s"), r"bias.pump_startup_s' missing"),
+    (lambda d: d["bias"].update(pump_startup_s=-1e-6), "bias.pump_startup_s' = -1e-06 must be >= 0"),
+    (lambda d: d["bias"].update(pump_startup_s="1.8u"), "bias.pump_startup_s' must be a number"),
+    (lambda d: d["bias"].update(pump_start_s=1.8e-6), "unknown key"),
 ])
 def test_params_garbled_content_fails(edit, key):
     d = example_dict()
@@ -453,25 +458,76 @@ def test_ladder_settles_with_tau():
     assert m.vctl == approx(0.97143, abs=1e-4)
 
 
-def test_leakage_discharges_vctl_while_the_pump_is_off():
-    """leak 1 nA on 4.05 pF: dv/dt = -0.2469136 V/ms, so 1.0 V falls to 0.9997530864 V in 1 us; with the
-    pump on (bias started) vctl holds between windows."""
+@pytest.mark.parametrize("t_bias, t_cp, t_ready", [
+    (1e-6, 1e-6, 2.8e-6),        # together: the pump's own start (1.8 us) is the later
+    (0.0, 1e-6, 2.8e-6),         # bias running 1 us before cp_en: cp_en + 1.8 us
+    (1e-6, 0.0, 1.85e-6),        # cp_en 1 us before bias_en: bias_en + 0.85 us
+])
+def test_leakage_discharges_vctl_until_the_pump_is_usable(t_bias, t_cp, t_ready):
+    """leak 1 nA on 4.05 pF: dv/dt = -0.2469136 V/ms, so 1.0 V falls by 2.469136e-4 V a us. The
+    pump is usable from max(t_bias + 0.85 us, t_cp + 1.8 us) (bias.startup_s, bias.pump_startup_s
+    of the example): vctl leaks until then and holds after it (no window: injection off). Each
+    order of bias_en and cp_en gives its own instant: 2.8, 2.8 and 1.85 us."""
     p = linear(leak=1e-9)
+    assert (p.bias_startup, p.pump_startup) == (0.85e-6, 1.8e-6)
     m = Mdll(p, F_REF, vctl0=1.0)
-    m.advance_to(1e-6)
-    assert m.vctl == approx(1.0 - 2.469136e-4, abs=1e-9)
-    m.bias_en, m.cp_en = 1, 1
-    m.advance_to(1e-6 + p.bias_startup)
+    for t, ctl in sorted([(t_bias, "bias_en"), (t_cp, "cp_en")]):
+        m.advance_to(t)
+        setattr(m, ctl, 1)
+    m.advance_to(t_ready)
     v1 = m.vctl
-    assert v1 == approx(1.0 - 2.469136e-4 * (1 + p.bias_startup / 1e-6), abs=1e-9)
-    m.advance_to(3e-6)
+    assert v1 == approx(1.0 - 2.469136e-4 * t_ready / 1e-6, abs=1e-9)
+    m.advance_to(4e-6)
     assert m.vctl == v1
 
 
+TABLE = {"table_error_s": [-80e-12, 0.0, 80e-12], "table_charge_c": [-8e-15, 0.5e-15, 9e-15],
+         "icp_a": 100e-6, "leak_a": 0.0}
+
+
+@pytest.mark.parametrize("cp_break, t_ready", [
+    (None, 1.8e-6),                      # cp_en raised at 0: usable 1.8 us later
+    ((0.5e-6, 0.525e-6), 2.325e-6),      # low from 0.5 to 0.525 us: the start begins again
+])
+def test_pump_charges_only_once_cp_en_has_been_high_for_its_start(cp_break, t_ready):
+    """Track from 50 ps late (band 11, 80 MHz, no leakage; the bias started long before) with
+    cp_en raised at 0: every window before the pump is usable charges nothing (the error stays
+    50 ps, vctl stays), from t_ready = 1.8 us after cp_en's last rise on; a break in cp_en starts
+    the wait again (0.525 + 1.8 = 2.325 us). The reference rises at 6.25 ns + k 12.5 ns, so the
+    charges fall 6.25 ns away from t_ready either side. The first window after it puts the
+    table's charge: Q(50 ps) = 0.5 fC + 50/80 x 8.5 fC = 5.8125 fC, vctl up by 5.8125 fC /
+    4.05 pF = 1.43519 mV. With cp_en low again the next four windows charge nothing."""
+    d = example_dict()
+    d["pump"] = dict(TABLE)
+    p = Params.from_json(d).replace(**{"pump.leak_a": 0.0})
+    assert p.pump_charge(50 * PS) == approx(5.8125e-15, rel=1e-9)
+    v0 = tm.vctl_for_error(p, 11, F_REF, 50 * PS)
+    m = Mdll(p, F_REF)
+    m.preset_track(11, v0, 50 * PS)
+    m.cp_en = 0
+    m.cp_en = 1                          # the pump's bias from its rails now (t = 0)
+    if cp_break:
+        m.advance_to(cp_break[0])
+        m.cp_en = 0
+        m.advance_to(cp_break[1])
+        m.cp_en = 1
+    m.advance_to(t_ready)
+    e = [x[1] for x in m.errors]
+    assert len(e) == round(t_ready * F_REF) and all(abs(x - 50 * PS) < 1e-15 for x in e)
+    assert m.vctl == v0
+    m.advance_to(t_ready + T_REF)
+    assert len(m.errors) == len(e) + 1 and m.errors[-1][1] == approx(50 * PS, abs=1e-15)
+    assert m.vctl - v0 == approx(1.43519e-3, rel=1e-5)
+    v1, n = m.vctl, len(m.errors)
+    m.cp_en = 0                          # the pump's bias off: the next windows charge nothing
+    m.advance_to(t_ready + 5 * T_REF)
+    assert len(m.errors) == n + 4 and m.vctl == v1
+
+
 def test_pump_acts_only_after_the_bias_start_up():
-    """Track from 50 ps late with bias_en raised at the preset: windows before start-up (0.85 us,
-    68 windows at 80 MHz) charge nothing (the error stays 50 ps, vctl only leaks); then it
-    converges."""
+    """Track from 50 ps late with bias_en raised at the preset (cp_en high long before): windows
+    before start-up (0.85 us, 68 windows at 80 MHz) charge nothing (the error stays 50 ps, vctl
+    only leaks); then it converges."""
     p = Params.from_json(EXAMPLE).replace(**{"pump.leak_a": 0.0})
     v0 = tm.vctl_for_error(p, 11, F_REF, 50 * PS)
     m = Mdll(p, F_REF)
@@ -603,13 +659,14 @@ def test_params_garbled_lockwin_fails(lw, key):
 
 def test_align_holds_the_line_and_restarts_on_the_reference():
     """align held through one reference cycle: the line and divider stop (q = 0) at a line fall
-    while the reference is low; the next reference rise is edge 0; with injection and pump on
-    after it, the first window's own edge lies 8 T + d after that rise."""
+    while the reference is low; the next reference rise is edge 0; with injection on after it
+    (the pump's bias on from the start), the first window's own edge lies 8 T + d after that
+    rise."""
     p = Params.from_json(EXAMPLE)
     band = 11
     v = tm.lock_vctl(p, band, F_REF)
     m = Mdll(p, F_REF, vctl0=v)
-    m.bias_en, m.band = 1, band
+    m.bias_en, m.cp_en, m.band = 1, 1, band
     m.advance_to(2e-6)
     rises = []
     state = 0
@@ -620,7 +677,7 @@ def test_align_holds_the_line_and_restarts_on_the_reference():
             if state == 0:
                 m.align, state = 1, 1
             elif state == 1:
-                m.align, m.inj_en, m.cp_en, state = 0, 1, 1, 2
+                m.align, m.inj_en, state = 0, 1, 2
         if n == "q" and state == 1 and m._frc:
             assert x == 0
     release = rises[1]
@@ -695,12 +752,12 @@ def test_injection_enable_is_retimed_on_the_entry_to_1111():
     cycle (8 periods) later than that cycle's 0000 entry."""
     p = Params.from_json(EXAMPLE)
     m = Mdll(p, F_REF, vctl0=tm.lock_vctl(p, 11, F_REF))
-    m.set(bias_en=1, band=11)
+    m.set(bias_en=1, cp_en=1, band=11)
     m.advance_to(1e-6)
     while True:
         t, n, x = m.next_event()
         if n == "q" and x == 14:
-            m.set(inj_en=1, cp_en=1)
+            m.set(inj_en=1)
             break
     first_zero = None
     while not m.errors:

@@ -18,14 +18,19 @@ Inside it the mux passes the reference in place of fbk:
 
 PFD, clipped to the window and reset at its close: e = t_f - t_ref_pd, t_ref_pd the reference's
 rise clipped to [t_open, t_close]; charge Q(e) onto C once both edges are in (at the close if the
-reference never came), while cp_en and the bias has started: the parameters' charge table,
-linear between its points and on its end slopes outside (pump.py), or Q = G (e - e0) from a file
-without one. vctl: pulled to the
-ladder's tap with tau while vc_en; held between windows while the pump is on; discharged by
-leak_a otherwise. Lock window, with its two tolerances at 1/T (te, tl: the parameters' table,
-linear in frequency): early when the reference is already high te T before t_f, late when it
-is still low tl T after; each flag a pulse from the late sample, t_f + tl T, lasting 4 ring
-periods.
+reference never came), while the pump is usable: the parameters' charge table, linear between its
+points and on its end slopes outside (pump.py), or Q = G (e - e0) from a file without one. The
+pump is usable from
+
+    t_ready = max(t_bias_en + bias.startup_s, t_cp_en + bias.pump_startup_s)
+
+t_bias_en and t_cp_en the last rises of bias_en and cp_en, each held high since (the pump's bias
+restarts from its rails at every rise of cp_en); a window before t_ready charges nothing.
+vctl: pulled to the ladder's tap with tau while vc_en; held between windows while the pump is
+usable; discharged by leak_a otherwise (before t_ready too). Lock window, with its two
+tolerances at 1/T (te, tl: the parameters' table, linear in frequency): early when the
+reference is already high te T before t_f, late when it is still low tl T after; each flag a
+pulse from the late sample, t_f + tl T, lasting 4 ring periods.
 Align: with align high, the first line fall (at the divider's clock) that finds the reference
 low sets the force flop: the line and divider are held; the next reference rise releases both
 and is the line's edge 0. Bypass: the output follows the reference; ring and divider held.
@@ -140,7 +145,8 @@ class Mdll:
         # vctl: anchored value, evolved by the present controls
         self._tv = 0.0
         self._v = float(vctl0)
-        self._t_bias = None
+        self._t_bias = None     # bias_en's last rise (None while low)
+        self._t_cp = None       # cp_en's last rise (None while low)
         # reference: a running grid under the actual level, plus a pending forced transition
         half = 0.5 / self._f_ref
         self._g_t = half if ref_phase_s is None else float(ref_phase_s)
@@ -232,6 +238,8 @@ class Mdll:
                 self._t_bias = None
                 self._inj_r = False
                 self._set_q(now, 0)
+        elif name == "cp_en":
+            self._t_cp = now if v else None
         elif name == "bypass":
             if v:
                 self._gen += 1            # ring and divider held; the window (if any) dropped
@@ -245,7 +253,10 @@ class Mdll:
     # ---- vctl ---------------------------------------------------------------------------------
 
     def _ready_at(self):
-        return None if self._t_bias is None else self._t_bias + self.p.bias_startup
+        """t_ready: the instant from which the pump charges (None while bias_en or cp_en is low)."""
+        if self._t_bias is None or self._t_cp is None:
+            return None
+        return max(self._t_bias + self.p.bias_startup, self._t_cp + self.p.pump_startup)
 
     def _v_at(self, t):
         p = self.p
@@ -256,8 +267,9 @@ class Mdll:
             vt = p.ladder_v[self._tap]
             return vt + (v - vt) * math.exp(-(t - tv) / p.ladder_tau)
         t_hold = INF
-        if self._cp_en and self._t_bias is not None:
-            t_hold = max(tv, self._ready_at())
+        r = self._ready_at()
+        if r is not None:
+            t_hold = max(tv, r)
         t_leak_end = min(t, t_hold)
         if t_leak_end > tv:
             v -= p.leak / p.cap * (t_leak_end - tv)
@@ -278,7 +290,7 @@ class Mdll:
 
     def _pump_on(self, t):
         r = self._ready_at()
-        return bool(self._cp_en) and r is not None and t >= r
+        return r is not None and t >= r
 
     # ---- reference ----------------------------------------------------------------------------
 
@@ -500,7 +512,7 @@ class Mdll:
     # ---- presets ------------------------------------------------------------------------------
 
     def preset_track(self, band, vctl, e_s):
-        """Put the model in track now (bias started, injection and pump on, band and vctl set)
+        """Put the model in track now (bias and pump started, injection on, band and vctl set)
         with the ring's own edge e_s after the reference's next rise at the first window."""
         now = self.t
         self._gen += 1
@@ -510,6 +522,7 @@ class Mdll:
         self._bias_en, self._cp_en, self._inj_en, self._vc_en = 1, 1, 1, 0
         self._align = self._bypass = 0
         self._t_bias = now - self.p.bias_startup
+        self._t_cp = now - self.p.pump_startup
         self._v, self._tv = float(vctl), now
         T = self._tab.period(self._band, self._v)
         self._grid_catch_up(now + 2 * T)

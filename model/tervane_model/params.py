@@ -32,7 +32,13 @@ number, or a file that is not JSON raises ParamsError naming the file and the ke
                                    or lists by frequency with
     lockwin.freq_hz[j]             (optional) the frequencies of those lists, ascending
                                    (an older file's single lockwin.tol_frac is read as both)
-    bias.startup_s                 pump usable this long after bias_en rises
+    bias.startup_s                 pump usable this long after bias_en rises (cp_en already
+                                   high)
+    bias.pump_startup_s            pump usable this long after cp_en rises (tv_bias already
+                                   running): its mirrors, references, op-amp and follower bias
+                                   settled. The model's pump charges once both hold: bias_en
+                                   high for startup_s and cp_en high, without a break, for
+                                   pump_startup_s
     noise.{f0_hz, ring_thermal_l1mhz, ring_flicker_l1mhz, pump_white_a2_hz, pump_flicker_a2,
            pump_on_s, refbuf_sigma_s, outbuf_sigma_s}   (optional) the jitter estimate's inputs
     scope                          (optional) "full" (the default: every key above) or "track":
@@ -65,7 +71,7 @@ SECTIONS = {
     "ladder": ("v_tap_v", "tau_s"),
     "window": ("freq_hz", "open_frac", "close_frac"),
     "inject": ("path_s",),
-    "bias": ("startup_s",),
+    "bias": ("startup_s", "pump_startup_s"),
     "noise": NOISE_KEYS,
 }
 PUMP_TABLE = ("table_error_s", "table_charge_c")   # the pump's optional charge table
@@ -235,7 +241,7 @@ class Params:
 
         if track:
             self.lw_freq = self.lw_early = self.lw_late = None
-            self.bias_startup = None
+            self.bias_startup = self.pump_startup = None
         else:
             self._lockwin_and_bias(where, d)
 
@@ -307,6 +313,7 @@ class Params:
 
         s = _section(where, d, "bias")
         self.bias_startup = _num(where, "bias.startup_s", s["startup_s"], lo=0)
+        self.pump_startup = _num(where, "bias.pump_startup_s", s["pump_startup_s"], lo=0)
 
     # ---- reading and writing ------------------------------------------------------------------
 
@@ -353,7 +360,7 @@ class Params:
         else:
             d["ladder"]["tau_s"] = self.ladder_tau
             d["lockwin"] = self._lockwin_dict()
-            d["bias"] = {"startup_s": self.bias_startup}
+            d["bias"] = {"startup_s": self.bias_startup, "pump_startup_s": self.pump_startup}
         if self.about is not None:
             d["about"] = self.about
         if self.noise is not None:

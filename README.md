@@ -98,12 +98,11 @@ From the repository's root; every Python target first makes the project's enviro
 (`build/venv`, from the Python package registry), so a machine needs no numpy of its own.
 
 - `make loop` runs the main job at the typical corner: the block measurements that the loop
-  takes, then the loop from a 50 ps step in two runs (the specification's sign-off section allows
-  them where a transistor run until settled would take over 30 minutes a corner): a settling run
-  with the ring and divider behavioural, fitted to the block runs, until settled; and ten reference
-  cycles of the whole loop on transistors twice, from the step and from the settled error. It draws
-  the PFD and pump first (`make layout`) and prints each figure with its run. `make loop
-  CORNER=ss_hot` runs it at another corner.
+  takes, then the loop from a 50 ps step in two runs: a settling run with the ring and divider
+  behavioural, fitted to the block runs, until settled; and the entry run, the whole loop on
+  transistors from the end of ALIGN into TRACK with its controls as the logic drives them, 64
+  reference cycles from its first injected one. It draws the PFD and pump first (`make layout`)
+  and prints each figure with its run. `make loop CORNER=ss_hot` runs it at another corner.
 - `.ci/run` (what CI runs: `make check`, the tools checked first) runs the Python tests and the
   model package's install and worked example beside `signoff run` on both configurations in
   `signoff/` side by side, whole, then the pending list and the time table of the run; it prints

@@ -28,6 +28,7 @@ the last note ("CI time"); where a run's time went is doc/ci-time.md (scripts/ti
 - The ring on the revised window: wire estimates, one-gate ends, replica taps.
 - The second milestone's sign-off run: noise at ff_cold, the lock window's pulses.
 - The loop in two runs: the settling run and the transistor runs.
+- The entry to TRACK: the pump's bias from the search (design review V3).
 - The lock window's tolerances in the model: the replay.
 - Failures met in the fresh-clone CI runs: time-outs, a pending key, ff_cold stops, make's -j.
 - The logic's flow: setup and hold on the routed layout.
@@ -528,6 +529,50 @@ bring-up runs at tt). Figures and methods are in the loop note.
 5. **The first preset step missed by 74 ps** (the table's 0.8728 V gave -24.07 ps against 50):
    the table's ring runs with the control side a source, from a restart, at a step of a hundredth
    of the period. The secant's second step came within 5.2 ps, its third within 0.2 ps.
+
+## The entry to TRACK: the pump's bias from the search (design review V3)
+
+Met on the loop bench's entry run (the whole tv_mdll on transistors from the end of ALIGN into
+TRACK, tv_seq's controls through kit buf_2 cells; the PFD and pump extracted, the rest
+schematic; `signoff sim` at each corner, 65 reference cycles) and the pump-start measurement
+(benches/blocks.py, pump_startup; schematic pump).
+
+1. **The loop lost lock at every entry to TRACK.** With cp_en rising with inj_en on the entry's
+   reference fall (tv_seq as it was), the entry run lost lock at its 43rd (tt), 41st (ss_hot:
+   the error grew from about the 30th cycle to 776.8 ps, 7 edges in a cycle) and 33rd (ff_cold)
+   reference cycle; a scratch deck of the same circuit at tt held about 28 cycles, then vctl
+   ran from 0.864 to 0.766 V and a cycle held 4 edges. Cause: cp_en gates the pump's whole bias,
+   and the logic took it low in every state but TRACK and LOCKED, so every entry restarted the
+   bias from its rails: from cp_en's rise the DN side carries 1.2-48 uA 0.4 us later while UP
+   carries none, and both come within 0.5 % of their currents only after 1.19 (ff_cold) to
+   1.94 us (ss_hot) (pump_startup, tap 32; 1.43-1.67 us at the ss 1.71 V -40 C and ff 1.89 V
+   125 C crossings, benches/dev/pump_start.py). Every both-on pulse sank charge with nothing
+   sourced, vctl ran down and injection was lost. Fix: cp_en is the pump's bias alone and rises
+   at the start of every search (its switches stay open: no window opens while inj_en is low);
+   it stays on through the modes and falls only in reset, BIAS and CALFAIL; ALIGN waits until
+   cp_en has been high CP_SETTLE = 320 reference cycles (3.2 us at 100 MHz; after a search long
+   since, so the lock times do not move: 11.931 us at ss_hot and 13.094 us at ff_cold, model
+   bench on this change, as before; the logic bench's cold starts on the tt parameters too); the
+   loss-of-reference flag masks inj_en alone. Row pump_start holds the measured start under the
+   wait; the logic bench's case pump_settle and its invariant (inj_en rises only once cp_en has
+   been high bias.pump_startup_s) guard the wait, with the planted fault
+   logic_cp_settle_skipped. With cp_en on from the search the entry run held at every corner:
+   largest error 55.4 / 45.7 / 65.7 ps (the first window's, the preset), 8 edges in every cycle,
+   settled at its end (drift over the last ten 0.0001 / 0.0047 / 0.0401 ps): spo 9.365 / 13.475 /
+   16.777 ps, spur -44.62 / -41.43 / -39.24 dBc.
+2. **The entry run's preset on its first injected cycle did not steer** (ss_hot: -30.78 and
+   -30.57 ps at 0.8812 and 0.8793 V). Cause: the first window corrects two free cycles' error,
+   so the first injected cycle's error barely moves with vctl once the pump acts there. Fix: the
+   preset aims at the first window's error (the two free cycles', smooth in vctl): every corner
+   landed on its first try.
+3. **The model did not follow the entry run's first correction** (ss_hot: 26.9 % over the first
+   ten windows, the row's limit 20 %; tt 12.6 %: the first window's correction of two free
+   cycles is larger on transistors than in the model). Not mended in the model: the step run
+   (one free cycle, preset 50 ps from the settled error) stays for the model's agreement, the
+   correction's sign and the loop gain; the entry run gives the rows of held lock.
+4. **cal_fail stayed high through bypass and into lock** on the path CALFAIL -> bypass -> locked,
+   where the pump's bias now runs again from bypass on. Fix: entering bypass clears cal_fail
+   (logic bench, case pump_settle).
 
 ## The lock window's tolerances in the model
 

@@ -35,7 +35,8 @@ the flow note gives its constraints).
 | bias_en | in | bias on; while low, the divider is held in reset |
 | b0..b3 | in | the line's band (15 fastest) |
 | vc_en, tsel0..tsel7, gsel0..gsel7 | in | the control-voltage ladder on vctl and its tap (0.4-1.3 V at 1.8 V, 64 taps): tap code 8 g + k selected by gsel<g> (the group) and tsel<k> (the tap within it), one-hot each |
-| cp_en, inj_en | in | pump on; injection on |
+| cp_en | in | the charge pump's bias on (its references, mirrors and op-amps); its switches act only inside a window |
+| inj_en | in | injection on: the divider opens a window once a reference period, in which the mux injects the reference and the PFD drives the pump's switches |
 | align | in | hold the line on the reference until its next rise: ring and divider restart in phase |
 | bypass | in | the reference passes through line and buffer to clkout |
 | div, q0..q3 | out | divided clock and Johnson state, for the logic's counter |
@@ -43,7 +44,12 @@ the flow note gives its constraints).
 
 The logic drives every input above but `refin`; the chip connects `tv_logic`'s outputs of the same
 names to them (`tsel[k]` to `tsel<k>`, `gsel[g]` to `gsel<g>`) and `div`, `q`, `early`, `late` back.
-vc_en and cp_en are never high together. Each select is its own flop's output (the logic's flow
+vc_en and inj_en are never high together (the ladder and the pump would fight on vctl). cp_en
+rises at the start of the search and stays high but in BIAS, CALFAIL and reset; inj_en rises no
+sooner than 320 reference cycles after it (CP_SETTLE in `rtl/tv_seq.sv`, 3.2 us at 100 MHz). A
+chip that drives these pins from its own logic must keep that order: the pump's bias takes up to
+1.94 us from cp_en's rise to come within 0.5 % of its currents, DN before UP (model bench,
+schematic pump, `pump_start_us`). Each select is its own flop's output (the logic's flow
 adds a buffer only): keep them as wires to the ladder, with no logic between.
 
 ## Power-up and start-up
@@ -53,14 +59,18 @@ adds a buffer only): keep them as wires to the ladder, with no logic between.
 2. `rst_n` high: BIAS. `bias_en` rises, the ladder drives vctl at tap 32, band 8, for 104 reference
    cycles (1.04 us at 100 MHz, 2.08 us at 50 MHz). The bias reaches 5 % of its final current 0.80-0.83
    us after a 1 us supply ramp (bias bench, three corners).
-3. SEARCH: a binary search of the band at tap 32, then of the tap, each trial a count of ring edges
-   over 64 reference cycles against 512; the nearest tap is kept. The search's residual is at most
+3. SEARCH: `cp_en` rises: the pump's bias starts with its switches open (no window opens while
+   `inj_en` is low), its currents through the discharge paths. A binary search of the band at tap
+   32, then of the tap, each trial a count of ring edges over 64 reference cycles against 512; the
+   nearest tap is kept. The search's residual is at most
    0.38 / 0.50 / 0.44 % of frequency over 400-800 MHz (tt / ss_hot / ff_cold, model bench).
    No band and tap bracket the target: CALFAIL (`cal_fail` high, status state 3), safe and waiting.
-4. ALIGN: the ladder holds the kept tap for 16 cycles, then `align` for one reference cycle restarts
-   ring and divider on the reference's edge.
-5. TRACK: the ladder off, pump and injection on; after 64 clean reference cycles (no lock-window
-   flag), LOCKED (`locked` high).
+4. ALIGN: once `cp_en` has been high 320 reference cycles (after a search, long since), the
+   ladder holds the kept tap for 16 cycles, then `align` for one reference cycle restarts ring and
+   divider on the reference's edge.
+5. TRACK: on the next reference fall the ladder lets go (`vc_en` low) and injection starts
+   (`inj_en` high), the pump settled; after 64 clean reference cycles (no lock-window flag),
+   LOCKED (`locked` high).
 
 Lock time from reset's release, the RTL around the model (model bench, fresh-clone CI run of
 b8ec284): 11.93 / 11.93 / 13.08 us at 80 MHz, 20.85 / 19.09 / 20.85 us at 50 MHz and 10.43 / 9.55 /
@@ -73,8 +83,8 @@ spur -65.7 / -46.6 / -40.4 dBc, power 4.14 mW at tt (loop bench); loop bandwidth
 
 | mode | enter | while in it | leave |
 |---|---|---|---|
-| locked (0) | the default after start-up; write 0 | pump and injection on; lock detector running | write 1 or 2 |
-| holdover (1) | write 1 | injection and pump off; the ladder holds vctl at the kept band and tap; the ring runs free | write 0: one count with the held codes (CHECK), then ALIGN and TRACK if within 3 edges of 512, else a new SEARCH |
+| locked (0) | the default after start-up; write 0 | injection on, the pump's switches in each window; lock detector running | write 1 or 2 |
+| holdover (1) | write 1 | injection off (the pump's bias stays on, its switches open); the ladder holds vctl at the kept band and tap; the ring runs free | write 0: one count with the held codes (CHECK), then ALIGN and TRACK if within 3 edges of 512, else a new SEARCH |
 | bypass (2) | write 2 | the reference passes to clkout through the line and output buffer; the ladder holds vctl | write 0, as holdover's exit; write 1: holdover |
 
 A mode write acts between windows: the state changes on a reference rise and the controls follow
@@ -100,8 +110,9 @@ State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 
 
 - **Loss of reference** (`lor`): the divided clock watches a toggle of the reference; two divided
   periods without a change set the flag, 4.23 (reference stuck high) and 4.62 (stuck low) divided
-  cycles after the last reference edge (logic bench). Injection and pump are masked at once, by
-  gates with no clock in their path; the ring runs on (a reference stuck high is not injected: the
+  cycles after the last reference edge (logic bench). Injection is masked at once, by gates with
+  no clock in their path (the divider retimes it, so at most the window already armed opens once
+  more); the pump's bias stays on, its switches open without a window; the ring runs on (a reference stuck high is not injected: the
   mux passes the reference only if it was low when the window opened), and the lock window flags
   the periods early or late. When the reference returns, the logic relocks through a new search:
   10.64 us after its return (logic bench, tt parameters, fresh-clone CI run of b8ec284).
@@ -109,7 +120,9 @@ State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 
   LOCKED: the logic returns to SEARCH; `lol` stays set in STATUS until cleared.
 - **Calibration failure** (`cal_fail`): no band and tap bracket the target (a reference out of
   range), or a ring that does not run (four handshake time-outs in a row). The outputs stay safe
-  (pump and injection off); write CTRL bit 7 to search again.
+  (the pump's bias and injection off); write CTRL bit 7 to search again, or 2 for bypass, which
+  clears `cal_fail` (leaving bypass for the locked mode then waits in ALIGN until `cp_en` has been
+  high 320 cycles).
 
 ## Known limits
 

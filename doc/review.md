@@ -48,7 +48,7 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | U10 the layout script a general channel router | read at the next review; DRC, LVS and the null on the extraction | - | fixed: `layout/tv_pfdcp.tcl` places every device and writes every wire of the block (480 lines); `layout/draw.tcl` keeps only small helpers (303 lines, 827 before): no track assignment, packing or slot search; DRC clean, LVS match (`signoff run signoff/pfdcp.toml --only drc,lvs` on commit 91a0737) |
 | V1 the ring's top end will not survive its layout (ss_hot) | line bench rows `range_high` (800 MHz) and stretch `range_high_margin` (880 MHz), on the schematic with wire estimates | tt, ss_hot, ff_cold | open: the ring is not drawn. On the schematic with the estimates as written, 914.6 MHz at ss_hot (fresh-clone CI run of fc26bcd); the review's own runs give 1068.0 MHz bare and 803.4 MHz with the estimates doubled, and the search's top tap at 1.71 V is 1.237 V. No run of an extracted ring exists |
 | V2 the drawn block's both-on time and spo without mismatch | the null bench prints `both_on_ps` (signoff/pfdcp.toml, extracted); row `spo` on the loop without mismatch | tt, ss_hot, ff_cold (640 MHz only) | open: both-on 404 / 474 / 347 ps on the extraction (null bench, design notes "The null over corners"); no bench measures the null at 800 MHz, and spo is not run with the pump's worst seeds |
-| V3 the pump's bias starts with injection | none yet: the loop bench and the settling run hold cp_en high from the operating point; the modes bench has no pump; the model takes the pump as ready | - | open: not built (no separate bias enable, no transistor run from cp_en's rise) |
+| V3 the pump's bias starts with injection | loop bench's entry run; rows track_entry, pump_start; logic case pump_settle | tt, ss_hot, ff_cold | fixed: cp_en from the search, TRACK 320 cycles later; lock held at every corner |
 | V4 the drawn block's supplies are thin spines fed from one corner | none yet: the extraction carries capacitance only, and the layout script prints no supply drop | - | open: not built |
 | V5 the ring switches on vdd | stretch row `supply_jitter` (supply bench) | tt | open, listed (`supply_jitter_stretch`): 218.23 ps against 50 (fresh-clone CI run of fc26bcd); the regulated rail not built |
 | V6 smaller faults found in the files | - | - | open: tv_line's bias copy, the three stale comments, the null bench's window timing at tt for every corner, signoff/pfdcp.toml's vlock values, the crossings without the null, and the redrawn block's substrate ring are as the review found them |

@@ -42,7 +42,7 @@ Inside the window the mux passes the reference in place of fbk (d = inject.path_
 
 The PFD sees e = t_f - t_ref_pd (positive when the reference comes first: the ring is slow) and
 is reset at the close; once both edges are in, the pump puts Q(e) onto C, vctl += Q(e) / C
-(while cp_en, once the bias has started). Q(e) is the parameters' charge table (`pump.py`), the
+(once the pump is usable, below). Q(e) is the parameters' charge table (`pump.py`), the
 charge a reference period measured at phase errors e_0 < e_1 < ... with the loop's window:
 
     Q(e) = Q_i + (e - e_i) (Q_{i+1} - Q_i) / (e_{i+1} - e_i)     for e_i <= e <= e_{i+1}
@@ -59,9 +59,17 @@ So with the reference inside the window, cycle after cycle (the architecture, se
 
 The loop settles on the pump's null e0; the ring's period then is (T_ref + e0 - d) / N.
 
+The pump is usable from
+
+    t_ready = max(t_bias_en + bias.startup_s, t_cp_en + bias.pump_startup_s)
+
+t_bias_en and t_cp_en the last rises of bias_en and cp_en (the pump's bias), each held high since:
+a window before t_ready charges nothing, and cp_en's fall ends it (its next rise starts the wait
+again: the pump's bias restarts from its rails).
+
 Between windows vctl is pulled to the ladder's tap, vctl -> v_tap + (vctl - v_tap) exp(-t / tau),
-while vc_en; held while the pump is on; and discharged at leak_a / C otherwise (also while
-cp_en waits for the bias start-up). vctl stays within 0..vdd.
+while vc_en; held while the pump is usable; and discharged at leak_a / C otherwise (before
+t_ready too). vctl stays within 0..vdd.
 
 Lock window, with its two tolerances at the ring's frequency 1/T,
 
@@ -104,7 +112,9 @@ that is not JSON raises `ParamsError` naming the file and the key.
   "lockwin":{"freq_hz": [400e6, 640e6, 800e6], "tol_early_frac": [..], "tol_late_frac": [..]},
             # early: the reference high tol_early*T before fbk's rise; late: still low tol_late*T
             # after it; freq_hz may be left out, with two numbers that hold at every frequency
-  "bias":   {"startup_s": t},    # pump usable this long after bias_en rises
+  "bias":   {"startup_s": t1, "pump_startup_s": t2},
+            # pump usable t1 after bias_en rises (cp_en already high), t2 after cp_en rises
+            # (tv_bias already running)
   "noise":  {"f0_hz": 640e6, "ring_thermal_l1mhz": a, "ring_flicker_l1mhz": b,
              "pump_white_a2_hz": w, "pump_flicker_a2": k, "pump_on_s": ton,
              "refbuf_sigma_s": s1, "outbuf_sigma_s": s2} }
@@ -205,10 +215,11 @@ m.next_event()                          # (6.25e-09, 'ref', 1)
 m.next_event()                          # (7.03e-09, 'q', 1) ...
 ```
 
-A cold start is the logic's: raise `bias_en`, search band and tap with `vc_en` on and injection
-off (counting `div` edges against `ref`), then `align` for one reference cycle, then `inj_en` and
-`cp_en` with `vc_en` off. A scripted driver of that order (not kept; band and tap set by hand)
-ran 20 us at 80 MHz as 19,189 events (12,792 divider states) in 0.17 s on this machine, and at
+A cold start is the logic's: raise `bias_en`; raise `cp_en` (the pump's bias, its switches open:
+no window opens without `inj_en`) and search band and tap with `vc_en` on and injection off
+(counting `div` edges against `ref`); then `align` for one reference cycle, once `cp_en` has been
+high the pump's start; then `inj_en` with `vc_en` off. A scripted driver (not kept; band and tap
+set by hand, `cp_en` raised with `inj_en`) ran 20 us at 80 MHz as 19,189 events (12,792 divider states) in 0.17 s on this machine, and at
 50 MHz as 11,993 events in 0.10 s; `jitter()` with `by_source` takes about 1 s.
 
 ## What the model does not hold
@@ -221,8 +232,9 @@ ran 20 us at 80 MHz as 19,189 events (12,792 divider states) in 0.17 s on this m
   block's charge tends to Icp times the width); it lands on C at once when both edges are in.
 - The lock window's flags are pulses from the late sample (t_f + tl T), not from the window's
   close to the next opening as tv_lockwin's are, and they switch sharply at each tolerance, where
-  the cell's flag, not yet resolved, spreads over about a picosecond of offset. vctl ripple, the
-  pump's settling after cp_en, supply noise, duty cycle and half-periods are not modelled;
-  outside the table's vctl range the ring is held.
+  the cell's flag, not yet resolved, spreads over about a picosecond of offset. The pump's start
+  is a step at t_ready: nothing before it, the whole table after (a half-started pump, DN on
+  before UP, is not modelled). vctl ripple, supply noise, duty cycle and half-periods are not
+  modelled; outside the table's vctl range the ring is held.
 - Noise: c and h from f0 are kept at every band; the ring's noise enters as period noise (no
   phase dependence inside a period); the reference source is noiseless.

@@ -48,16 +48,18 @@ final report with extraction (`6_final.v`, `6_final.spef`, `6_final.odb`, `6_fin
   sampling flop's setup included (`set_max_delay` from `div` to the D pins of `u_g`'s and `u_h`'s
   first flops; from the `q` pins, timed as inputs of `div` with no delay, to `u_q`'s). The other
   half period is the flops' aperture.
-- **The loss-of-reference mask.** `tv_lor`'s flag reaches `inj_en`, `cp_en` and `lor` through gates
-  only; `tv_div8` retimes `inj_en` on q3's rise, which is div's own rise, `cp_en` turns the pump's
-  mirrors off, and the chip synchronises `lor`: a crossing's 5 ns bound from div's pin, output delay
-  inside (`lor`: timed on `div` with none).
+- **The loss-of-reference mask.** `tv_lor`'s flag reaches `inj_en` and `lor` through gates only;
+  `tv_div8` retimes `inj_en` on q3's rise, which is div's own rise, and the chip synchronises
+  `lor`: a crossing's 5 ns bound from div's pin, output delay inside (`lor`: timed on `div` with
+  none). `cp_en`, the pump's bias, is not masked: a falling-edge flop's output like the other
+  controls.
 - **Inputs.** `reg_wr`, `reg_addr`, `reg_wdata`: the chip's register port on `ref_clk`'s rise, 3 ns
   (30 %) max, 0 min. `rst_n`: asynchronous assertion, released through `tv_rst_sync` (and directly
   on the Gray counters, where a release beside a pulse gives one dirty cycle at most): timed from
   its pin, a 5 ns bound to every reset pin, no hold. Drive: a kit `buf_2` on every input.
 - **Outputs** (10 fF each). The controls retimed on `ref_clk`'s fall: those acting within a window
-  (`cp_en`, `inj_en`, `bypass`) are settled 2 ns before the next reference rise (the window opens
+  (`inj_en`, `bypass`, and `cp_en`, the pump's bias, which rises CP_SETTLE cycles or more before
+  any window but keeps that bound) are settled 2 ns before the next reference rise (the window opens
   up to 0.45 of an output period, 0.56 ns at 800 MHz, before it; the rest is the blocks' input
   gates); the slow settings (`bias_en`, `b`, `vc_en`, and `tsel`, `gsel`: enables, band capacitors and
   the ladder's one-hot tap and group selects, which the sequencer lets settle 4 or 16 cycles) by

@@ -20,7 +20,8 @@ come from the event model (`tervane_model.Mdll`) with the RTL in Icarus 13, not 
 | align | out | the align request, high from one ref_clk rise to the next |
 | locked, lol, lor, cal_fail | out | status: locked; lost lock (from a loss of lock until lock again); no reference (tv_lor's flag, live); calibration failed |
 
-inj_en and cp_en are ANDed with tv_lor's flag after their flops: the mask has no clock in its path.
+inj_en is ANDed with tv_lor's flag after its flop: the mask has no clock in its path. cp_en
+(the pump's bias) is not masked: with inj_en low no window opens and the pump's switches stay open.
 
 **The ladder's selects (the design review, W6).** The tap code (0..63, 0.4-1.3 V) leaves the
 logic decoded, as the ladder's two 3-to-8 decoders once in `tv_vcinit` did: `tsel[k]` high when
@@ -36,15 +37,28 @@ search and the register read (TAP).
 
 | state (code) | controls | leaves to |
 |---|---|---|
-| BIAS (1) | bias_en, ladder on at tap 32, band 8 | SEARCH after 104 reference cycles (1.04 us at 100 MHz, the fastest reference; 2.08 us at 50 MHz) |
-| SEARCH (2) | ladder on, pump and injection off | ALIGN (or HOLD/BYPASS if that mode is set); CALFAIL |
-| CALFAIL (3) | cal_fail; ladder on at tap 32; pump, injection off | SEARCH on a restart command; BYPASS if that mode is set |
-| ALIGN (4) | ladder on at the kept tap for 16 cycles, then align for one reference cycle | TRACK |
-| TRACK (5) | ladder off; pump, injection, lock detector on | LOCKED after 64 clean cycles; SEARCH on loss of reference or after 1000 cycles unlocked |
+| BIAS (1) | bias_en, ladder on at tap 32, band 8; the pump's bias off | SEARCH after 104 reference cycles (1.04 us at 100 MHz, the fastest reference; 2.08 us at 50 MHz) |
+| SEARCH (2) | ladder on, the pump's bias on, injection off | ALIGN (or HOLD/BYPASS if that mode is set); CALFAIL |
+| CALFAIL (3) | cal_fail; ladder on at tap 32; the pump's bias and injection off | SEARCH on a restart command; BYPASS if that mode is set (cal_fail cleared) |
+| ALIGN (4) | ladder on at the kept tap; after the pump's settling wait (below), 16 cycles, then align for one reference cycle | TRACK |
+| TRACK (5) | ladder off and injection on (vc_en falls and inj_en rises on one reference fall); lock detector on | LOCKED after 64 clean cycles; SEARCH on loss of reference or after 1000 cycles unlocked |
 | LOCKED (6) | locked | SEARCH after 4 dirty cycles in a row (lol) or on loss of reference; HOLD, BYPASS by mode |
-| HOLD (7) | injection and pump off; ladder on at the held band and tap | CHECK (mode locked), BYPASS |
-| BYPASS (8) | bypass; injection and pump off; ladder on at the held tap | CHECK (mode locked), HOLD |
-| CHECK (9) | one count with the held codes, injection and pump off | ALIGN within 3 edges of 512 (0.59 %), else SEARCH |
+| HOLD (7) | injection off; ladder on at the held band and tap | CHECK (mode locked), BYPASS |
+| BYPASS (8) | bypass; injection off; ladder on at the held tap | CHECK (mode locked), HOLD |
+| CHECK (9) | one count with the held codes, injection off | ALIGN within 3 edges of 512 (0.59 %), else SEARCH |
+
+**The pump's bias (the design review, V3).** tv_pump's `en` (cp_en) gates the pump's whole bias:
+its input diode, both self-biased cascode references, the trim sink, the op-amp's and the
+follower's bias. cp_en is high from the start of every SEARCH through ALIGN, TRACK, LOCKED, HOLD,
+BYPASS and CHECK, and low only in reset, BIAS and CALFAIL, so the bias settles with the pump's
+switches open (with inj_en low tv_div8 arms no window, and tv_pfd holds UP and DN off while win
+is low) and is running before the entry to TRACK. A saturating counter of reference cycles since
+cp_en rose (`u_seq.cp_cnt`, cleared while it is low) holds ALIGN's count until it reaches
+CP_SETTLE = 320 (3.2 us at 100 MHz, the fastest reference; 6.4 us at 50 MHz), a parameter of
+tv_seq that must exceed the pump's start (the model's `bias.pump_startup_s`) at every corner.
+After a search the wait is long over (from cp_en's rise to inj_en's, 7.8-17.4 us in the cold
+starts below); it holds on CALFAIL -> BYPASS -> CHECK -> ALIGN, where inj_en rises CP_SETTLE +
+16 + 2 reference cycles after cp_en.
 
 **Search.** Binary search of the band with the ladder at tap 32, then of the tap in that band,
 each trial a count of ring edges over M = 64 reference cycles against 8 M = 512. A trial that
@@ -65,10 +79,11 @@ cycles goes to SEARCH. No state waits on the divided line without a bound.
 
 **Modes** are taken from the register between windows: the state changes on a reference rise
 and the controls follow on the next fall. A mode written during a search acts when the search
-ends. On loss of reference the logic does not enter holdover: the mask holds injection and pump
-off at once while the reference is gone (the reference domain has no clock then), and once the
-reference is back the relock path runs (search, align, track); the ladder is not driven while
-the reference is absent.
+ends. On loss of reference the logic does not enter holdover: the mask holds injection off at
+once while the reference is gone (the reference domain has no clock then; tv_div8 retimes inj_en
+at its next q3 rise, so at most the window already armed opens once more), the pump's bias stays
+on, and once the reference is back the relock path runs (search, align, track); the ladder is not
+driven while the reference is absent.
 
 ## The count (tv_count; the design review R2, the second design review S5)
 
@@ -135,8 +150,11 @@ built once and the cocotb cases in two simulations side by side, the RTL closed 
 `tervane_model.Mdll`. Each case counts its failed checks; an exception, a missing case or a
 failed cocotb test with no failed check is a failure; a simulation that cannot run or a garbled
 result exits non-zero. What benches/logic.py reads is tested in tests/test_logic_parse.py.
-Watched at every event of every case: injection and pump never on with lor, cal_fail or bypass;
-ladder and pump never on together; no output unknown after the reset; the ladder's selects exactly
+Watched at every event of every case: injection never on with lor or bypass; injection and the
+pump's bias off in cal_fail, from the reference fall after its rise (cal_fail rises on a
+reference rise, the controls follow on the fall); ladder and injection never on together; inj_en
+rising only once cp_en has been high, without a break, for the parameters' bias.pump_startup_s
+(model time); no output unknown after the reset; the ladder's selects exactly
 one-hot each (none or two high, or X/Z, is a violation, and the model's tap is then left where
 it was; otherwise the harness decodes them into the model's tap code, tb/selects.py), moved only
 in the instant of a reference fall or of reset, and at each fall carrying the sequencer's code
@@ -261,10 +279,47 @@ one of its networks is combinational): 1568
 generic cells and 297 flops, against 1534 and 287 for the RTL of 29b284b (34 cells more: the 16
 select flops in place of the 6 of t, and the two decoders). The flow's figures are the flow note's.
 
+## The pump's bias from the search: its run (the design review, V3)
+
+`signoff sim signoff/tervane.toml logic` on the tree of this change (parent 0d86022; CP_SETTLE
+320, cp_en unmasked, cal_fail cleared on leaving CALFAIL for bypass; 2 simulations side by side,
+the machine's 8 cores shared): 16 cases, 481 checks, failures = 0, reset_unknown_outputs = 0 (38
+output bits); rows logic_bench and logic_reset met. Model with the RTL; the parameter files are
+the model bench's at each corner on the same tree (scripts/take_params.py; `bias.pump_startup_s`
+1.503 / 1.937 / 1.194 us at tt / ss_hot / ff_cold). Every lock time is that of the
+table of 1b684c9 above to its digits, and so are the relock after a lost reference
+(10.641 / 10.642 us), the lor delays (4.23 / 4.62 divided cycles), lol (8 reference cycles) and
+the lock after a reset (11.931 us): after a search cp_en has long been high. From cp_en's rise to
+inj_en's in the cold starts: 17.44 / 9.80 / 8.72 us at 50 / 80 / 100 MHz (tt), 15.68 / 9.80 /
+7.84 us (ss_hot), 17.44 / 10.90 / 7.84 us (ff_cold).
+
+| case | checks | failed | what it covers |
+|---|---|---|---|
+| pump_settle | 14 | 0 | CP_SETTLE at 100 MHz (3.20 us) over every corner's bias.pump_startup_s (1.94 us at most); cal_fail with the divided line held (the search's counts time out), injection and the pump's bias off; bypass: cp_en rises; the reference set 0.1 % under the held codes' ring (band 8, tap 32: 59.08 MHz at tt); locked mode: CHECK, ALIGN 113 reference cycles after cp_en's rise, inj_en 338 = 320 + 16 + 2 cycles (5.721 us) after it, vc_en falling in the same instant; lock, held 100 cycles; cp_en without a break from bypass to lock (inj_en 5.726 us after cp_en's rise on the parameters above) |
+
+The other cases check the pump's bias on where it is: from the search's start to
+lock in every cold start, through the loss of reference and its relock, through holdover and
+bypass and back, through a loss of lock; in the search before a reset; on again in the search
+after a restart from cal_fail and off in cal_fail.
+
+Planted faults, each on a patched copy outside the repository, the same command: the search's
+compare inverted gave failures = 25, reset_unknown_outputs = 0; ALIGN's wait taken as met as soon
+as cp_en is on (tests/faults/logic_cp_settle_skipped.patch) gave failures = 2, both in pump_settle
+(inj_en 131 reference cycles, 2.219 us, after cp_en's rise); row logic_bench missed each time.
+
+Synthesis (`yosys -p "read_slang rtl/*.sv; synth -top tv_logic"`, no latch; no warning but
+ABC's note that one of its networks is combinational): 1610 generic cells and 306 flops (cp_cnt's
+9 among them). The flow, `signoff sim signoff/tervane.toml flow` on the same tree (NUM_CORES
+2): worst setup slack 0.1572 ns at the slow Liberty (`inj_en`, output; `cp_en`, a flop's output
+alone, 0.2516 ns), worst hold slack 0.1102 ns at the fast one (`u_lor.miss[1]`, its reset), 0
+route violations, 0 DRC, no antenna net; 2363 instances, 18,383 um2 of cells; 3.5066 mW (default
+activity). Rows setup_slack, hold_slack and route_violations met.
+
 ## Open
 
-- The measured parameter files were copied from block-measurement runs made through a bring-up
-  driver (their 'about'), not from a sign-off run of the model bench; they are refreshed by
-  scripts/take_params.py when that run is made.
+- The measured parameter files were copied from `signoff sim` runs of the model bench (their
+  'about'), not from a whole sign-off run; scripts/take_params.py refreshes them from one. The
+  hand-written example (params_example_tt.json) carries `bias.pump_startup_s` = 1.8 us, said so
+  in its 'about'.
 - (Closed: the flow's constraints, the clocks div, early and late, the synchronisers and the
   max-delays on the sampled counters, are written in `flow/constraint.sdc`; the flow note.)

@@ -51,15 +51,16 @@ the RTL's own (tb/coldstart.py around the model's Mdll, the one source of the se
 and 100 MHz. jitter_rms_ps is the model's estimate from the noise inputs, at the 640 MHz band and
 lock vctl, printed with each source alone and labelled an estimate.
 
-## The loop run: a settling run and two transistor runs
+## The loop run: a settling run, a step run and the entry run
 
 The specification's sign-off section asks for the closed loop on transistors, from preset codes
 and voltages with a phase error, run until settled; where that takes over 30 minutes a corner,
 two runs serve in its place: a settling run with behavioural oscillator and dividers fitted to
 their benches at that corner, and ten reference cycles on transistors alone, started in lock,
-showing the right count and a correction of the right sign. The whole tv_mdll deck runs about a
-minute a reference cycle on a loaded machine (tt: 11 cycles in 630 s at a load of about 6), and
-T7's 5 / beta is 30-55 cycles, so every corner takes the two runs (benches/loop.py):
+showing the right count and a correction of the right sign. The loop bench makes both and, on
+transistors, a third: the entry run, the whole loop from the end of ALIGN into TRACK for 64
+reference cycles from its first window, long enough to settle (T7's 5 / beta is 30-45 cycles at
+the measured loop gains) and to hold the lock detector's 64 clean cycles (benches/loop.py):
 
 - **Settling run** (benches/settle.py): tv_mdll's mux, PFD, pump with its op-amp, bias and loop
   capacitor as transistors with their wire loads; the reference an ideal 50 ps edge at the mux;
@@ -71,27 +72,45 @@ T7's 5 / beta is 30-55 cycles, so every corner takes the two runs (benches/loop.
   gain (at least 30, at most 160); T7 is then judged on its own measured loop gain (5 / beta
   cycles past the first, or a move under 0.2 ps over the last 10), and an unsettled run fails
   the bench. lock_residual_ps (rows lock_tt, lock_corners) is its peak-to-peak error over the
-  last 10 cycles; settle_model_error_pct compares the model's track() from the same state.
+  last 10 cycles; settle_model_error_pct compares the model's track() from the same state; its
+  settled error is the other two runs' preset target less the step.
   The ladder (tv_vcinit), disabled in lock, is left out: its 412 devices tripled the run's time
   (6 cycles in 116 s against 36 s), and with it in the first six errors differed by at most
   0.12 ps (tt, on the example parameters of tests/cases).
 - **Step run**: the whole tv_mdll on transistors (serializer load, real reference source),
-  preset so that its first injected cycle's error is 50 ps, then ten reference cycles: the
-  edge count, the correction's sign (the error's distance from the settling run's settled
-  error shrinks, and no step over 0.5 ps points away from it), the measured loop gain `beta`,
-  and model_error_pct: the model's track() from the same first injected error, the largest
-  difference over the ten cycles as a share of the 50 ps step.
-- **Lock run**: the same deck preset so that its first injected cycle's error is the settling
-  run's settled error, then ten reference cycles: the edge count, the static offset (spo: the
-  injected cycle's period error, mean of the ten), the spur, the power, the window, the duty
-  and lock_hold_pp_ps (its peak-to-peak error over the ten, printed for the record).
+  pump and injection on from the operating point, preset so that its first injected cycle's
+  error is 50 ps past the settled error, then ten reference cycles: the edge count, the
+  correction's sign (the error's distance from the settling run's settled error shrinks, and no
+  step over 0.5 ps points away from it), the measured loop gain `beta`, and model_error_pct:
+  the model's track() from the same first injected error, the largest difference over the ten
+  cycles as a share of the step applied.
+- **Entry run** (the shared design review's V3): the whole tv_mdll on transistors, its controls
+  as tv_seq drives them, each through a kit buf_2 on the logic's own supply whose input steps
+  0.2 ns after its reference edge: the force flop preset set (align's cycle) and released by
+  the reference's rise at 2 ns, align falling after it; on the next reference fall vc_en falls
+  (the ladder, on until then at the tap nearest the preset, lets vctl go) and inj_en rises;
+  cp_en high from the operating point, as tv_seq has held it since the search began, CP_SETTLE
+  = 320 reference cycles or more before (row pump_start: the pump's start is 1.19-1.94 us at
+  the three corners against 3.2 us at 100 MHz). inj_en's retiming in tv_div8 (on q3's rise,
+  about 0.36 T before that fall) leaves the first window after the restart unarmed: the ring
+  runs free two reference cycles and the first window, at the second edge, sees their error.
+  Preset so that it is the settled error plus 50 ps, the run then lasts 64 cycles from that
+  window. Over the whole run: the output's rising edges in every reference cycle (with the step
+  run's: edges_per_ref, row edge_count) and the largest |error| of the 64 cycles
+  (entry_error_max_ps, row track_entry: within the lock window's 0.05 T; a cycle with no
+  feedback edge within half a period reads half a period, entry_lost_cycles counts them). From
+  its last ten: the static offset (spo: the injected cycle's period error, mean of the ten),
+  the spur, the power, the window, the duty, lock_hold_pp_ps (peak-to-peak error) and
+  entry_drift_last10_ps. The model's agreement is not judged on it: its first window corrects
+  two free cycles' error and the transistors' first correction there is larger than the
+  model's (ss_hot: 26.9 % on the first ten windows, bring-up run of the entry run's
+  development; the step run's first window corrects one).
 
-The presets: two-cycle runs of the same deck with injection and pump on, from the force flop's
-restart; the second cycle is the first injected one. The first step uses the table's line gain,
-the later ones a secant (four runs at most, 1 ps). The restart cycle is not the loop's own (its
-edge leaves through the force flop's path, not the window's: at tt the restart cycle read 51.80
-ps and the first injected one 49.83 ps at the same vctl, with the pump's first correction of
-about -7.5 ps between them), so neither the figures nor the model's comparison use it.
+The presets: runs of each deck halted two reference cycles after the restart (the step run's
+first injected cycle, the entry run's first window), two probes of each while the settling run
+runs and then tries (a secant; at most eight, 2 ps); the try that lands runs on as the run. The
+restart cycle is not the loop's own (its edge leaves through the force flop's path, not the
+window's), so neither the figures nor the model's comparison use it.
 
 A first-order loop leaves e0 (1 - beta)^k of the step after k cycles; at beta 0.16 and the
 single run of 30 cycles that CI made at the second milestone's sign-off, the last 10 cycles still

@@ -33,8 +33,9 @@ flags, tolerance), with known-answer tests in `tests/test_modes.py`.
   rstd = frcb AND bias_en (NAND2 and inverter in the top level, second design review S2), so the
   divider is held in 0000 while the bias is off; xlw is the lock window on ref, fbk, taps4, win.
   Holdover and bypass (second design review S4): the transistor side lets vc_en drive vctl from
-  the ladder with the pump off; the logic holds vc_en and the tap and keeps vc_en and cp_en from
-  being on together.
+  the ladder with the pump's switches open (no window while inj_en is low; the pump's bias,
+  cp_en, stays on from the search); the logic holds vc_en and the tap and keeps vc_en and inj_en
+  from being on together.
 
 ## The modes bench
 

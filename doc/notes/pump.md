@@ -78,6 +78,38 @@ The op-amp's share of the power is 0.12-0.25 mW (scratch op-amp runs with tv_bia
 67-131 uA), so the pump without it is at most 0.82 mW (ff_cold). Wall time of the bench at tt: 12 s (one run, `-j 1`);
 the 30-seed run at tt took 3 min 57 s on 2 cores.
 
+### The pump's start from cp_en (`benches/dev/pump_start.py`), schematic
+
+The model bench measures it at each corner (`pump_startup` in `benches/blocks.py`; the
+parameters' `bias.pump_startup_s`, the figure `pump_start_us`): two copies of tv_pump, each fed
+by its own tv_bias running from the operating point, one with UP held on (upb low, dn low) and
+one with DN held on (upb high, dn high), each output held at the ladder's tap 32 by a source;
+both pumps' en is one net, cp_en, from a kit sky130_fd_sc_hd__buf_2 whose input steps at 2 ns in
+100 ps. 4 us at steps of at most 2 ns, both currents in 10 ns means; the start is the time from
+cp_en's mid-crossing (read from the buffer's output: 237-362 ps after its input's) until both
+currents stay within 0.5 % of their final values. 0.5 %: an UP/DN imbalance of x moves the
+static offset by about x times the both-on time (348-474 ps on the drawn block), so about 2 ps.
+Bring-up run `build/venv/bin/python3 benches/dev/pump_start.py`: at tt with the header and cells
+of a `signoff sim` of the loop bench, at the other corners the crossings driver's header and the
+cells from `spice/`; start in us after cp_en, currents in uA.
+
+| corner (vctl at tap 32) | UP to 5 / 1 / 0.5 % | DN to 5 / 1 / 0.5 % | UP, DN 0.4 us after cp_en | UP, DN final |
+|---|---|---|---|---|
+| tt (0.857 V) | 1.361 / 1.446 / 1.503 | 1.274 / 1.440 / 1.501 | 0.0, 10.3 | 101.9, 102.0 |
+| ss_hot (0.817 V) | 1.748 / 1.862 / 1.937 | 1.584 / 1.844 / 1.932 | 0.0, 1.2 | 83.3, 83.6 |
+| ff_cold (0.897 V) | 1.081 / 1.151 / 1.194 | 1.033 / 1.147 / 1.191 | 0.0, 48.0 | 122.7, 122.8 |
+| ss_cold crossing: ss, 1.71 V, -40 C, R and C high (0.812 V) | 1.571 / 1.627 / 1.665 | 1.447 / 1.609 / 1.664 | 0.0, 0.4 | 99.1, 99.2 |
+| ff_hot_1v89: ff, 1.89 V, 125 C, R and C low (0.909 V) | 1.233 / 1.359 / 1.428 | 1.161 / 1.351 / 1.425 | 0.0, 15.5 | 99.7, 99.9 |
+
+DN starts first; UP carries nothing (under 0.05 uA) for the first 0.4 us and, at tt, until
+about 0.9 us, then overshoots its final current by 13-23 % (DN by 6-8 %) before both settle
+together: at 0.5 % the two sides lie within 5 ns of each other, so the pump is usable 1.19 us
+(ff_cold) to 1.94 us (ss_hot) after cp_en rises. What sets UP's late start was not probed. Both
+currents stay within 0.1 % of their final values from 1.30-2.13 us (the same runs with 10 us
+records), which sets the record's 4 us. The model bench at tt (`signoff sim
+signoff/tervane.toml model --corner tt`, 528 s) measured the same 1.503 us and printed
+`pump_start_us` 1.503; it was not run at ss_hot or ff_cold.
+
 ### Bias bench (`benches/bias.sp`), schematic
 
 | run | startup_us | iref_ua | iop_ua | bias_power_mw | iref_supply_pct (1.71-1.89 V) |
@@ -197,8 +229,7 @@ First cut; not re-run on the current sizes.
 - **pump_power_mw 1.08 mW at ff_cold** with the op-amp (first cut 1.07); the pump alone is under
   the 1 mW budget, the op-amp's share is at most 0.25 mW.
 - **Not re-run since the cascodes changed:** the replica loop's phase margin (scratch AC
-  deck), en-low leakage, and the pump's own settling after en (the 1.8 pF cascode-gate caps
-  charge through the 10 uA references: about 0.2 us, estimate).
+  deck) and en-low leakage.
 - **pulse_offset_ps over seeds:** -17.2 to 9.1 ps at tt (the pump bench's ideal 200 ps pulses).
 - **Bias start-up at the slow-cold crossing:** 0.999 us against the 1 us row (met by 1 ns).
 - Icp follows tv_bias: 79 uA at ss_hot, 120 uA at ff_cold (the loop model takes the measured
