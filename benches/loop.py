@@ -134,21 +134,26 @@ def mdll_instance(band, inject=True, mdll_text=None):
     return blocks.instance("xdut", "tv_mdll", ports, conn), ports
 
 
-def loop_deck(env, band, v0, tstop, inject=True, halt=None):
-    """The whole MDLL on transistors, with the serializer load and a real reference source.
-    inject=False holds inj_en low: no window, so the ring runs free from the align restart.
-    HALT (s): the control block halts the run at the first time point past it and writes the
-    vectors there (spice.halt_control, for spice.run_halted); else it runs to TSTOP and writes
-    them."""
-    _, insts, _ = blocks.mdll_parts()
+def _mdll_parts_checked(env):
+    """tv_mdll's ports and its one tv_mux instance's name, the cells it uses checked against
+    signoff's netlist of this run."""
+    ports, insts, _ = blocks.mdll_parts()
     blocks.require_cells(env, [x[1] for x in insts])
     mux = [x[0] for x in insts if x[1] == "tv_mux"]
     if len(mux) != 1:
         raise spice.SimError("tv_mdll holds %d tv_mux instances, expected 1" % len(mux))
-    inst, ports = mdll_instance(band, inject)
+    return ports, mux[0]
+
+
+def _mdll_deck(env, title, controls, inst, ports, mux, v0, ic_words, tstop, halt):
+    """The whole-loop deck of loop_deck and entry_deck: TITLE, the corner and cells, tv_mdll's
+    instance INST with the serializer load, the logic's loads and a real reference source,
+    CONTROLS (the lines on the controls), the preset (vctl V0, the force flop set: IC_WORDS
+    says why), the transient to TSTOP or halted at HALT (spice.halt_control), LOOP_VECTORS
+    written to loop.dat."""
     loads = "\n".join("C_%s %s 0 %s" % (p, p, "10f" if p == "div" else "5f")
                       for p in ("div", "q0", "q1", "q2", "q3", "early", "late") if p in ports)
-    return """* Tervane loop at {corner}: band {band}, vctl preset {v0:.4f} V
+    return """* {title}
 {pre}.include {root}/spice/tv_mdll.spice
 .include {kit}
 {options}Vdd vdd 0 {{vdd}}
@@ -162,22 +167,35 @@ Cser serck 0 20f
 Cwout clkout 0 50f
 * the logic's inputs: divided clock, state, lock-window flags
 {loads}
-* static controls: bias on, band {band}, ladder off, pump on, injection {inj_word}, no align, no bypass
+{controls}
 {inst}
-* preset: vctl, and the force flop set (line held on the reference, divider in reset)
+* preset: vctl, and the force flop set{ic_words} (line held on the reference, divider in reset)
 .ic v(xdut.vctl)={v0:.5f} v(xdut.{mux}.frc)={{vdd}}
 .tran 1p {tstop} 0 {tmax}
 * only the vectors read back are kept (every node's: 5 % slower, 16 % more memory; tt)
 .save {vectors}
 {control}.end
-""".format(corner=env["SIGNOFF_CORNER"], band=band, v0=v0, pre=spice.preamble(env),
-           root=blocks.ROOT, kit=KIT_HD, t0="%gn" % (T_START * 1e9),
-           th="%gp" % (T_REF / 2 * 1e12 - 100), tref="%gn" % (T_REF * 1e9), loads=loads,
-           inst=inst, mux=mux[0], tstop="%gn" % (tstop * 1e9),
-           tmax="%gp" % (T_OUT / 200 * 1e12), inj_word="on" if inject else "off",
-           vectors=LOOP_VECTORS, options=LOOP_OPTIONS,
+""".format(title=title, pre=spice.preamble(env), root=blocks.ROOT, kit=KIT_HD,
+           t0="%gn" % (T_START * 1e9), th="%gp" % (T_REF / 2 * 1e12 - 100),
+           tref="%gn" % (T_REF * 1e9), loads=loads, controls=controls, inst=inst, mux=mux,
+           v0=v0, ic_words=ic_words, tstop="%gn" % (tstop * 1e9),
+           tmax="%gp" % (T_OUT / 200 * 1e12), vectors=LOOP_VECTORS, options=LOOP_OPTIONS,
            control=(".control\nrun\nwrdata loop.dat %s\n.endc\n" % LOOP_VECTORS if halt is None
                     else spice.halt_control(halt, "wrdata loop.dat %s" % LOOP_VECTORS)))
+
+
+def loop_deck(env, band, v0, tstop, inject=True, halt=None):
+    """The whole MDLL on transistors, with the serializer load and a real reference source.
+    inject=False holds inj_en low: no window, so the ring runs free from the align restart.
+    HALT (s): the control block halts the run at the first time point past it and writes the
+    vectors there (spice.halt_control, for spice.run_halted); else it runs to TSTOP and writes
+    them."""
+    _, mux = _mdll_parts_checked(env)
+    inst, ports = mdll_instance(band, inject)
+    return _mdll_deck(
+        env, "Tervane loop at %s: band %d, vctl preset %.4f V" % (env["SIGNOFF_CORNER"], band, v0),
+        "* static controls: bias on, band %d, ladder off, pump on, injection %s, no align, no "
+        "bypass" % (band, "on" if inject else "off"), inst, ports, mux, v0, "", tstop, halt)
 
 
 def first_errors(env, band, v0, cycles, folder):
@@ -228,11 +246,7 @@ def entry_deck(env, band, code, v0, tstop, halt=None):
     there. bias_en, the band, the ladder's selects and bypass are static (rails).
     vctl is preset to V0 (.ic). HALT (s): the run halts there (spice.halt_control); else it runs
     to TSTOP. The vectors are loop_deck's."""
-    ports, insts, _ = blocks.mdll_parts()
-    blocks.require_cells(env, [x[1] for x in insts])
-    mux = [x[0] for x in insts if x[1] == "tv_mux"]
-    if len(mux) != 1:
-        raise spice.SimError("tv_mdll holds %d tv_mux instances, expected 1" % len(mux))
+    ports, mux = _mdll_parts_checked(env)
     conn = {"vdd": "vdd", "vss": "0", "refin": "refin", "clkout": "clkout", "bias_en": "vdd",
             "vc_en": "vc_en", "cp_en": "cp_en", "inj_en": "inj_en", "align": "align",
             "bypass": "0", "div": "div", "early": "early", "late": "late"}
@@ -241,8 +255,6 @@ def entry_deck(env, band, code, v0, tstop, halt=None):
         conn["q%d" % k] = "q%d" % k
     conn.update(blocks.ladder_selects(code))
     inst = blocks.instance("xdut", "tv_mdll", ports, conn)
-    loads = "\n".join("C_%s %s 0 %s" % (p, p, "10f" if p == "div" else "5f")
-                      for p in ("div", "q0", "q1", "q2", "q3", "early", "late") if p in ports)
     t_align = T_START + CLK_Q                 # align falls after the release's rising edge
     t_track = T_START + T_REF / 2 + CLK_Q     # the entry to TRACK: the next reference fall
 
@@ -251,40 +263,16 @@ def entry_deck(env, band, code, v0, tstop, halt=None):
         return "pwl(0 %s %.6gn %s %.6gn %s)" % (a, t * 1e9, a, (t + 100e-12) * 1e9, b)
     drives = [("align", step(t_align, False)), ("vc_en", step(t_track, False)),
               ("inj_en", step(t_track, True)), ("cp_en", "dc {vdd}")]
-    ctl = "\n".join("V%s %s_d 0 %s\nxb%s %s_d 0 0 vlog vlog %s sky130_fd_sc_hd__buf_2"
-                    % (n, n, w, n, n, n) for n, w in drives)
-    return """* Tervane's entry to TRACK at {corner}: band {band}, ladder tap {code}, vctl preset {v0:.4f} V
-{pre}.include {root}/spice/tv_mdll.spice
-.include {kit}
-{options}Vdd vdd 0 {{vdd}}
-* the reference: an 80 MHz source with 100 ps edges behind 300 ohms (a pad driver), and its own supply
-Vsrc refsrc 0 pulse(0 {{vdd}} {t0} 100p 100p {th} {tref})
-Rsrc refsrc refin 300
-* the serializer's clock input: a kit clkbuf_16 on its own supply, plus 50 fF of wire
-Vser vser 0 {{vdd}}
-xser clkout 0 0 vser vser serck sky130_fd_sc_hd__clkbuf_16
-Cser serck 0 20f
-Cwout clkout 0 50f
-* the logic's inputs: divided clock, state, lock-window flags
-{loads}
-* the logic's controls as tv_seq drives them at the end of ALIGN, each through a kit buf_2 on
-* the logic's own supply: align falls after the restart's rising edge; on the next fall vc_en
-* falls and inj_en rises; cp_en high since the search began, CP_SETTLE cycles or more before
-Vlog vlog 0 {{vdd}}
-{ctl}
-{inst}
-* preset: vctl, and the force flop set by align's cycle (line held on the reference, divider in reset)
-.ic v(xdut.vctl)={v0:.5f} v(xdut.{mux}.frc)={{vdd}}
-.tran 1p {tstop} 0 {tmax}
-.save {vectors}
-{control}.end
-""".format(corner=env["SIGNOFF_CORNER"], band=band, code=code, v0=v0, pre=spice.preamble(env),
-           root=blocks.ROOT, kit=KIT_HD, t0="%gn" % (T_START * 1e9),
-           th="%gp" % (T_REF / 2 * 1e12 - 100), tref="%gn" % (T_REF * 1e9), loads=loads,
-           ctl=ctl, inst=inst, mux=mux[0], tstop="%gn" % (tstop * 1e9),
-           tmax="%gp" % (T_OUT / 200 * 1e12), vectors=LOOP_VECTORS, options=LOOP_OPTIONS,
-           control=(".control\nrun\nwrdata loop.dat %s\n.endc\n" % LOOP_VECTORS if halt is None
-                    else spice.halt_control(halt, "wrdata loop.dat %s" % LOOP_VECTORS)))
+    controls = ("* the logic's controls as tv_seq drives them at the end of ALIGN, each through a "
+                "kit buf_2 on\n* the logic's own supply: align falls after the restart's rising "
+                "edge; on the next fall vc_en\n* falls and inj_en rises; cp_en high since the "
+                "search began, CP_SETTLE cycles or more before\nVlog vlog 0 {vdd}\n"
+                + "\n".join("V%s %s_d 0 %s\nxb%s %s_d 0 0 vlog vlog %s sky130_fd_sc_hd__buf_2"
+                            % (n, n, w, n, n, n) for n, w in drives))
+    return _mdll_deck(
+        env, "Tervane's entry to TRACK at %s: band %d, ladder tap %d, vctl preset %.4f V"
+        % (env["SIGNOFF_CORNER"], band, code, v0), controls, inst, ports, mux, v0,
+        " by align's cycle", tstop, halt)
 
 
 def nearest_tap(v_taps, v):

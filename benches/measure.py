@@ -111,6 +111,18 @@ def crossings(t, v, level, edge, at_least=1):
     return tx
 
 
+def _nearest_errors(t_ref, t_fbk, t_out_nominal):
+    """(t_fbk[j] - t_ref[k] for the feedback rising edge nearest each reference edge, half the
+    nominal output period), the inputs checked."""
+    t_ref = _times(t_ref, "t_ref", 1)
+    t_fbk = _times(t_fbk, "t_fbk", 1)
+    half = _scalar(t_out_nominal, "t_out_nominal", positive=True) / 2
+    j = np.searchsorted(t_fbk, t_ref)
+    before = t_fbk[np.clip(j - 1, 0, t_fbk.size - 1)]
+    after = t_fbk[np.clip(j, 0, t_fbk.size - 1)]
+    return np.where(np.abs(after - t_ref) < np.abs(before - t_ref), after, before) - t_ref, half
+
+
 def pair_errors(t_ref, t_fbk, t_out_nominal):
     """Phase error per reference rising edge: e[k] = t_fbk[j] - t_ref[k].
 
@@ -120,13 +132,8 @@ def pair_errors(t_ref, t_fbk, t_out_nominal):
     and the cycle raises MeasureError naming it: a phase error further than T/2 is not defined.
     e > 0: the ring's edge is late (ring slow; the PFD pumps UP).
     """
-    t_ref = _times(t_ref, "t_ref", 1)
-    t_fbk = _times(t_fbk, "t_fbk", 1)
-    half = _scalar(t_out_nominal, "t_out_nominal", positive=True) / 2
-    j = np.searchsorted(t_fbk, t_ref)
-    before = t_fbk[np.clip(j - 1, 0, t_fbk.size - 1)]
-    after = t_fbk[np.clip(j, 0, t_fbk.size - 1)]
-    e = np.where(np.abs(after - t_ref) < np.abs(before - t_ref), after, before) - t_ref
+    e, half = _nearest_errors(t_ref, t_fbk, t_out_nominal)
+    t_ref = np.asarray(t_ref, dtype=float)
     bad = np.flatnonzero(np.abs(e) >= half)
     if bad.size:
         k = bad[0]
@@ -142,13 +149,7 @@ def held_errors(t_ref, t_fbk, t_out_nominal):
     half an output period or more away (its edge missing: the loop out of lock) reads +-T/2 with
     the sign of that nearest edge, the largest error defined. Returns (e, the number of such
     cycles). Missing or garbled input raises MeasureError."""
-    t_ref = _times(t_ref, "t_ref", 1)
-    t_fbk = _times(t_fbk, "t_fbk", 1)
-    half = _scalar(t_out_nominal, "t_out_nominal", positive=True) / 2
-    j = np.searchsorted(t_fbk, t_ref)
-    before = t_fbk[np.clip(j - 1, 0, t_fbk.size - 1)]
-    after = t_fbk[np.clip(j, 0, t_fbk.size - 1)]
-    e = np.where(np.abs(after - t_ref) < np.abs(before - t_ref), after, before) - t_ref
+    e, half = _nearest_errors(t_ref, t_fbk, t_out_nominal)
     lost = np.abs(e) >= half
     return np.where(lost, np.sign(e) * half, e), int(np.count_nonzero(lost))
 

@@ -439,6 +439,16 @@ def check_between_windows(L, c, what):
             if bad else "")
 
 
+async def exit_to_locked(L):
+    """Write the locked mode and wait for lock: (locked, and the first CHECK, ALIGN and SEARCH
+    after the write, None where none came)."""
+    t_exit = L.m.t
+    await L.write(A_CTRL, MODE_LOCKED)
+    ok = await lock(L)
+    return (ok, L.first_state_after("CHECK", t_exit), L.first_state_after("ALIGN", t_exit),
+            L.first_state_after("SEARCH", t_exit))
+
+
 async def mode_case(dut, c, mode, hold_s):
     p = params()[0]
     name = {MODE_HOLD: "holdover", MODE_BYPASS: "bypass"}[mode]
@@ -470,12 +480,7 @@ async def mode_case(dut, c, mode, hold_s):
     if mode == MODE_BYPASS:
         c.check("bypass: divider held", L.m.q == 0 and L.m.div == 0, "q %d" % L.m.q)
     c.check("%s held for %.0f us" % (name, hold_s * 1e6), L.st == st_name, "state %s" % L.st)
-    t_exit = L.m.t
-    await L.write(A_CTRL, MODE_LOCKED)
-    ok = await lock(L)
-    chk = L.first_state_after("CHECK", t_exit)
-    al = L.first_state_after("ALIGN", t_exit)
-    sr = L.first_state_after("SEARCH", t_exit)
+    ok, chk, al, sr = await exit_to_locked(L)
     err = s8(await L.read(A_COUNT))
     c.check("%s -> locked through the count check, then align" % name,
             ok and chk is not None and al is not None and al > chk and (sr is None or sr > al),
@@ -953,11 +958,7 @@ async def pump_settle(dut):
                 "state %s cp_en %s inj_en %s" % (L.st, L.out["cp_en"], L.out["inj_en"]))
         await L.run(ref_cycles=20)
         t_exit = L.m.t
-        await L.write(A_CTRL, MODE_LOCKED)
-        ok = await lock(L)
-        chk = L.first_state_after("CHECK", t_exit)
-        al = L.first_state_after("ALIGN", t_exit)
-        sr = L.first_state_after("SEARCH", t_exit)
+        ok, chk, al, sr = await exit_to_locked(L)
         c.check("bypass -> locked through the count check and align, no search (%s)" % tag,
                 ok and chk is not None and al is not None and al > chk and sr is None,
                 "check %s align %s search %s, state %s" % (chk, al, sr, L.st))
