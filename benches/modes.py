@@ -20,6 +20,16 @@ edge; r_0 releases the force flop, preset by .ic, and restarts ring and divider)
                  the exit goes through align
   bypass         locked -> bypass (force flop set, then byp held; the ladder on) -> align ->
                  locked
+  bypass_from_lock
+                 locked -> bypass as tv_seq enters it (on one reference fall inj_en low, the
+                 ladder on and byp high together, no align request) -> its exit as tv_seq
+                 drives it (byp low on a fall, the ring free, align for one reference period,
+                 inj_en high and the ladder off on the next fall) -> a locked window
+  bypass_from_hold_PP
+                 locked -> holdover -> the reference PP/100 of T late -> bypass as tv_seq
+                 enters it, the free ring PP % of T later in its cycle than from lock -> the
+                 same exit -> a locked window (PP 10, 20, 40, 70; phase 0 is
+                 bypass_from_lock's)
   align_PP       the ring free (injection off) with the reference PP/100 of T out of phase, then
                  an align request of one reference period (design review R7): every half-period
                  >= 40 %, and the first window holds fbk's 8th rising edge after the restart
@@ -29,12 +39,14 @@ edge; r_0 releases the force flop, preset by .ic, and restarts ring and divider)
                  window's close, and back (the lock window's flags)
   tol_0          the reference stepped early by growing steps and back, one a cycle: the lock
                  window's tolerance on each side, as a fraction of T
-in five runs: holdover, and bypass, each a run of its own with the ladder (both start from the
-preset vctl); align_00 to align_80 one after another and then stuck_high; flags (the ring is
-off the reference's grid at its end); tol_0, align_90 and then stuck_low (each stuck reference
-after an align's release and a locked window, as the former runs of their own after the
-restart). Each case is read over its own stretch of its run (its half-periods also over the
-run's restart from the preset force flop, which its former run of its own began with).
+in six runs: holdover, and bypass, each a run of its own with the ladder (both start from the
+preset vctl); bypass_from_lock and bypass_from_hold_10 to _70 one after another, each from the
+previous one's locked window, a run with the ladder; align_00 to align_80 one after another and
+then stuck_high; flags (the ring is off the reference's grid at its end); tol_0, align_90 and
+then stuck_low (each stuck reference after an align's release and a locked window, as the
+former runs of their own after the restart). Each case is read over its own stretch of its
+run (its half-periods also over the run's restart from the preset force flop, which its former
+run of its own began with).
 Figures: min_half_period_pct (narrowest half-period at clkout, over every case but flags and
 tol_*, which place the reference where no mode switch does, as a share of the locked period T);
 duty_min_pct, duty_max_pct (at clkout, in lock before any switch); lockwin_wrong_flags (cycles
@@ -450,7 +462,9 @@ def set_up_ring(env, folder):
 # A run is a list of reference rising edges, the controls' changes, its end, and its parts: the
 # cases it holds, each with the stretch of the record that is its own ("span") and what the
 # reading needs (a restart's reference edge, a stop, the lock periods). Holdover and bypass are a
-# run each (the ladder on; their vctl must start from the same preset). The ring-only cases run
+# run each (the ladder on; their vctl must start from the same preset); the bypass entries as
+# tv_seq drives them one run with the ladder, each from the previous one's locked window (an
+# align's release restarts ring and divider on the grid). The ring-only cases run
 # one after another where a case leaves the ring on the reference's grid, so that they share one
 # restart and its lead-in: the aligns at 0-80 % and then the reference stuck high; the tolerance
 # sweep, the align at 90 % and then the reference stuck low. The flag steps leave the ring off
@@ -532,6 +546,92 @@ def add_align(r, falls, force, inj, pct, name, parts, start, inj_on=True):
     end = r[b + 2] + T_REF / 4
     parts[name] = {"span": (start, end), "release": b + 1}
     return end
+
+
+def add_bypass(r, falls, ch, name, parts, start, pct=None, hold=1):
+    """Append one bypass, entered and left as tv_seq drives it, to a run's reference edges R.
+
+    tv_seq's controls come from its falling-edge flops (CLK_Q after the reference's fall): from
+    the base edge r_b, R's last (a locked window), on r_b's fall:
+    - PCT None, bypass from lock (enter_bypass): inj_en low, the ladder on (vc_en) and byp high
+      together, with no align request; byp rises on fall e = b;
+    - PCT given, bypass from holdover: inj_en low and the ladder on (enter_hold); r_(b+1) on the
+      grid (the divider retimed inj_en before the fall, so its window is still armed); the
+      reference's fall after r_(b+1) and every later edge PCT/100 T late, so the free ring meets
+      byp, high on that fall (e = b + 1), PCT % of T later in its cycle than from lock.
+    Bypass for HOLD reference periods; byp low on the fall of r_(e+HOLD) (enter_check: the
+    ladder stays on, injection off); align for one reference period from r_(e+HOLD+1) to
+    r_(e+HOLD+2) (rise to rise; the free ring counts over r_(e+HOLD)..r_(e+HOLD+1) here, its
+    CHECK and ALIGN waits in the logic); inj_en high and the ladder off on the fall of
+    r_(e+HOLD+2) (ALIGN -> TRACK), after the divider's retiming at its entry to S4 about
+    3.6 T after the release, so the first window is at r_(e+HOLD+4) and holds fbk's 16th rising
+    edge after the release, one locked window. FALLS, CH ({control: [(t, level)]}): added to.
+    Adds the part NAME to PARTS, its stretch from START to a quarter period after that window;
+    returns that end."""
+    b = len(r) - 1
+    t_in = r[b] + T_REF / 2 + CLK_Q
+    ch["inj_en"].append((t_in, 0))
+    ch["vc_en"].append((t_in, 1))
+    d = 0.0
+    if pct is None:
+        e = b
+    else:
+        d = pct / 100.0 * T_OUT
+        r.append(r[b] + T_REF)                      # r_(b+1), on the grid
+        e = b + 1
+        falls[e] = r[e] + T_REF / 2 + d
+    ch["byp"].append((r[e] + T_REF / 2 + d + CLK_Q, 1))
+    r.append(r[e] + T_REF + d)                      # bypass: r_(e+1) .. r_(e+HOLD)
+    for _ in range(hold - 1):
+        r.append(r[-1] + T_REF)
+    ch["byp"].append((r[-1] + T_REF / 2 + CLK_Q, 0))
+    r.append(r[-1] + T_REF)                         # r_(e+HOLD+1): the align request
+    ch["force"].append((r[-1] + CLK_Q, 1))
+    r.append(r[-1] + T_REF)                         # r_(e+HOLD+2): align's release
+    k_rel = len(r) - 1
+    ch["force"].append((r[-1] + CLK_Q, 0))
+    ch["inj_en"].append((r[-1] + T_REF / 2 + CLK_Q, 1))
+    ch["vc_en"].append((r[-1] + T_REF / 2 + CLK_Q, 0))
+    r.append(r[-1] + T_REF)                         # free: its window not yet armed
+    r.append(r[-1] + T_REF)                         # the locked window
+    end = r[-1] + T_REF / 4
+    parts[name] = {"span": (start, end), "release": k_rel, "edge": 2 * N}
+    return end
+
+
+BYPASS_PHASES = (10, 20, 40, 70)   # bypass from holdover: the ring's phase at byp's rise, % of
+# T later than from lock (phase 0 is bypass_from_lock's). A select that turns to the low reference
+# as byp rises can cut only the line's low half (lin low from fbk's rise for about T/2): the
+# phases sample it 0.1 T apart and the high half at two points. With byp straight into the
+# select, clkout's half-period fell below 40 % at every corner only for byp 0.4-0.6 ns after the
+# reference's fall starts, 0.1-0.3 ns after the bench's CLK_Q (scratch runs of the free ring with
+# byp in 0.05-0.1 ns steps: 15-18 % at 0.4 ns, 29-30 % at 0.5, 38 % at 0.6, 44.5-45 % at 0.7; at
+# 0.3 ns, 0.35 at ff_cold, the line swallowed the runt): phases 0.25 T apart missed it at tt and
+# ss_hot
+BYPASS_LOCK_HOLD = 2              # reference periods of bypass entered from lock
+BYPASS_HOLD_HOLD = 1              # and from holdover (the entry's phase is what each case is for)
+
+
+def case_bypass_entries(phases=BYPASS_PHASES):
+    """Bypass from lock, then from holdover at each phase of PHASES, in one run with the ladder,
+    every control as tv_seq drives it (add_bypass).
+
+    From the restart at r_0 and two locked windows (r_1, r_2): bypass_from_lock on r_2's fall,
+    held BYPASS_LOCK_HOLD periods; then bypass_from_hold_PP for each phase of PHASES, each from
+    the previous one's locked window, held BYPASS_HOLD_HOLD periods. The run ends TAIL after the
+    last locked window, the last part's stretch with it."""
+    r, falls, parts = [T0, T0 + T_REF, T0 + 2 * T_REF], {}, {}
+    ch = {"inj_en": [], "vc_en": [], "byp": [], "force": []}
+    start = add_bypass(r, falls, ch, "bypass_from_lock", parts, 0.0, hold=BYPASS_LOCK_HOLD)
+    for pct in phases:
+        start = add_bypass(r, falls, ch, "bypass_from_hold_%02d" % pct, parts, start, pct=pct,
+                           hold=BYPASS_HOLD_HOLD)
+    tstop = r[-1] + TAIL * T_REF
+    last = list(parts)[-1]
+    parts[last]["span"] = (parts[last]["span"][0], tstop)
+    c = {"inj_en": (1, ch["inj_en"]), "vc_en": (0, ch["vc_en"]), "byp": (0, ch["byp"]),
+         "force": (0, ch["force"])}
+    return r, c, tstop, {"ladder": True, "falls": falls, "parts": parts}
 
 
 STUCK_HIGH_ALIGNS = ALIGN_PHASES[:-1]   # the aligns before the stuck-high stop
@@ -690,6 +790,7 @@ def main():
     print("kt_ns_per_v = %.4f" % (kt * 1e9))
 
     runs_def = {"holdover": case_holdover(), "bypass": case_bypass(),
+                "bypass_entries": case_bypass_entries(),
                 "align_stuck_high": case_align_stuck_high(), "flags": case_flags(),
                 "tol_stuck_low": case_tol_stuck_low()}
     # every case: (its run, its part)
@@ -762,7 +863,9 @@ def main():
     print("duty_min_pct = %.3f" % min(lows))
     print("duty_max_pct = %.3f" % max(highs))
 
-    # align: the first window after each restart holds the restart's 8th edge (R7)
+    # align: the first window after each restart holds the restart's 8th edge (R7); after the
+    # bypass cases' align, whose inj_en comes on the fall after the release as tv_seq raises it,
+    # the 16th
     misses = 0
     for name, (run, part) in cases.items():
         if "release" not in part:
@@ -771,11 +874,12 @@ def main():
         k = part["release"]
         tr = edges(t, w, "ref", vdd, "rise", k + 1)
         t_rel = tr[k]
-        holds, t8 = first_window_holds(t_rel, edges(t, w, "fbk", vdd, "rise", 1),
-                                       edges(t, w, "win", vdd, "rise", 1),
-                                       edges(t, w, "win", vdd, "fall", 1))
-        log("%s: restart at %.3f ns, 8th edge %.3f ns, first window %s it" % (
-            name, t_rel * 1e9, t8 * 1e9, "holds" if holds else "MISSES"))
+        n = part.get("edge", N)
+        holds, t_n = first_window_holds(t_rel, edges(t, w, "fbk", vdd, "rise", 1),
+                                        edges(t, w, "win", vdd, "rise", 1),
+                                        edges(t, w, "win", vdd, "fall", 1), n)
+        log("%s: restart at %.3f ns, edge %d %.3f ns, first window %s it" % (
+            name, t_rel * 1e9, n, t_n * 1e9, "holds" if holds else "MISSES"))
         misses += 0 if holds else 1
     print("align_window_misses = %d" % misses)
 

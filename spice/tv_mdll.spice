@@ -12,8 +12,11 @@
 * a flop of the logic: tsel the tap within its group, the code's bits 2..0, gsel the group, bits
 * 5..3); cp_en (the pump's bias on); inj_en (injection on); align (force request:
 * hold the line on the reference until its next rising edge, which restarts ring and divider in
-* phase); bypass (active high: the mux's select held on, the output is the reference through
-* line and buffer; the logic switches it between windows, with the force flop set); div, q0..q3
+* phase); bypass (active high: the output is the reference through line and buffer; it acts
+* through the mux's force flop, which sets on the ring's next falling edge while the reference is
+* low and holds the line on the reference, the divider in reset, until the reference's first rise
+* after bypass falls, which restarts ring and divider in phase as align's release does; the
+* logic changes it on the reference's fall); div, q0..q3
 * (divided clock and Johnson state, for the logic's counter); early, late (the lock window's
 * flags: a pulse from the window's close to the next window's opening in each reference period
 * whose armed edge was early or late, in the ring's domain: the logic counts the pulses and

@@ -708,6 +708,57 @@ def test_bypass_holds_the_divider_and_passes_the_reference():
     assert sum(1 for t, n, x in evs if n == "q") > 50
 
 
+def _in_bypass_at(edge, after):
+    """The example's model at band 11 and its lock vctl, in bypass for 4 reference periods, then
+    at the reference's next EDGE (1 rise, 0 fall): returns (m, t_edge, v) with m stopped AFTER
+    seconds after that edge (no event in between)."""
+    p = Params.from_json(EXAMPLE)
+    v = tm.lock_vctl(p, 11, F_REF)
+    m = Mdll(p, F_REF, vctl0=v)
+    m.bias_en, m.band = 1, 11
+    m.advance_to(1e-6)
+    m.bypass = 1
+    m.advance_to(1e-6 + 4 * T_REF)
+    while True:
+        t, n, x = m.next_event()
+        if n == "ref" and x == edge:
+            break
+    assert m.advance_to(t + after) == []
+    return m, t, v
+
+
+def test_bypass_exit_with_the_reference_low_restarts_at_the_next_rise():
+    """bypass falls 0.3 ns after a reference fall: ring and divider stay held (no q event) until
+    the reference's next rise, 6.25 ns after that fall, which is edge 0 as align's release: the
+    divider's first clock (state 1000) d + T/2 after it."""
+    m, t_f, v = _in_bypass_at(0, 0.3e-9)
+    m.bypass = 0
+    evs = m.advance_to(t_f + T_REF)
+    t_r = next(t for t, n, x in evs if n == "ref" and x == 1)
+    assert t_r - t_f == approx(0.5 * T_REF, rel=1e-9)
+    qs = [(t, x) for t, n, x in evs if n == "q"]
+    T = tm.ring_period(m.p, 11, v)
+    assert qs[0][0] - t_r == approx(m.p.inject_path + T / 2, rel=1e-6) and qs[0][1] == 1
+    assert all(t > t_r for t, x in qs) and [x for t, x in qs] == [1, 3, 7, 15]
+
+
+def test_bypass_exit_with_the_reference_high_restarts_at_once():
+    """bypass falls while the reference is high: the flop clears at once. 0.3 ns after the rise
+    (fbk still high, the line's edge the rise's own, d after it): the first clock d + T/2 after
+    the rise; 3 ns after it (fbk fallen): the line's next edge now, its clock at once. Both before
+    the reference's next fall, 6.25 ns after the rise."""
+    for after in (0.3e-9, 3e-9):
+        m, t_r, v = _in_bypass_at(1, after)
+        m.bypass = 0
+        evs = m.advance_to(t_r + T_REF)
+        t_f = next(t for t, n, x in evs if n == "ref" and x == 0)
+        q0 = next(t for t, n, x in evs if n == "q")
+        T = tm.ring_period(m.p, 11, v)
+        want = m.p.inject_path + T / 2 if after < 1e-9 else after
+        assert q0 - t_r == approx(want, rel=1e-6), after
+        assert q0 < t_f and t_f - t_r == approx(0.5 * T_REF, rel=1e-9)
+
+
 def test_event_api_time_order_under_changing_controls():
     """A cold start driven by hand (ladder, band steps, align, track, stuck reference, frequency
     change, holdover): time never goes back, every name is one of the five, values are in range,

@@ -81,6 +81,18 @@ def test_first_window_holds_the_eighth_edge():
                                     [0.4 * T, 8.8 * T])[0] is True
 
 
+def test_first_window_holds_the_sixteenth_edge_after_a_late_inj_en():
+    # the bypass cases' align: inj_en comes after the divider's retiming, so the first window
+    # surrounds fbk's 16th rising edge after the release; around the 8th it is a miss
+    fbk = np.arange(1, 30) * T
+    assert modes.first_window_holds(0.0, fbk, [15.7 * T], [16.3 * T], 16) == (
+        True, pytest.approx(16 * T))
+    assert modes.first_window_holds(0.0, fbk, [7.7 * T], [8.3 * T], 16)[0] is False
+    assert modes.first_window_holds(0.0, fbk, [15.7 * T], [16.3 * T], 8)[0] is False
+    with pytest.raises(MeasureError):
+        modes.first_window_holds(0.0, fbk[:12], [15.7 * T], [16.3 * T], 16)
+
+
 def test_first_window_holds_rejects_short_records():
     with pytest.raises(MeasureError):
         modes.first_window_holds(0.0, np.arange(1, 6) * T, [7.7 * T], [8.3 * T])
@@ -418,3 +430,85 @@ def test_in_span():
     x = np.array([1.0, 2.0, 3.0, 4.0])
     assert list(modes.in_span(x, (2.0, 4.0))) == [2.0, 3.0]
     assert modes.in_span(x, (5.0, 6.0)).size == 0
+
+
+# ---- the bypass entries as tv_seq drives them -------------------------------------------------------
+
+def test_bypass_from_lock_controls_as_tv_seq_drives_them():
+    r, c, tstop, meta = modes.case_bypass_entries(phases=())
+    T_REF, Q = modes.T_REF, modes.CLK_Q
+    assert meta["ladder"] is True and meta["falls"] == {}
+    # the restart and two locked windows, 2 periods of bypass, the check, align, a free period
+    # and the locked window: every edge on the grid
+    assert r == pytest.approx([modes.T0 + k * T_REF for k in range(9)])
+    # on r_2's fall inj_en low, the ladder on and byp high together, no align request
+    fall = lambda k: r[k] + T_REF / 2 + Q
+    assert c["inj_en"] == (1, [(fall(2), 0), (fall(6), 1)])
+    assert c["vc_en"] == (0, [(fall(2), 1), (fall(6), 0)])
+    assert c["byp"] == (0, [(fall(2), 1), (fall(4), 0)])
+    # align rise to rise r_5 .. r_6, after byp's fall (enter_check), inj_en after its end
+    assert c["force"] == (0, [(r[5] + Q, 1), (r[6] + Q, 0)])
+    assert c["force"][1][0][0] > c["byp"][1][1][0]
+    p = meta["parts"]["bypass_from_lock"]
+    # the first window after align's release at r_6 is r_8's: fbk's 16th rising edge
+    assert p["release"] == 6 and p["edge"] == 2 * modes.N
+    assert p["span"] == (0.0, tstop) and tstop == pytest.approx(r[8] + modes.TAIL * T_REF)
+
+
+def test_bypass_from_hold_meets_the_ring_at_each_phase():
+    r, c, tstop, meta = modes.case_bypass_entries(phases=(25, 75))
+    T_REF, T, Q = modes.T_REF, modes.T_OUT, modes.CLK_Q
+    parts, falls = meta["parts"], meta["falls"]
+    assert list(parts) == ["bypass_from_lock", "bypass_from_hold_25", "bypass_from_hold_75"]
+    # each segment: 6 periods from the previous locked window, the grid moved by its phase
+    ph = [(x - modes.T0 - k * T_REF) / T for k, x in enumerate(r)]
+    assert ph == pytest.approx([0] * 10 + [0.25] * 6 + [1.0] * 5, abs=1e-12)
+    assert len(r) == 9 + 2 * 6
+    byp, inj, vc, force = c["byp"][1], c["inj_en"][1], c["vc_en"][1], c["force"][1]
+    for k, (pct, b) in enumerate(((25, 8), (75, 14))):
+        d = pct / 100.0 * T
+        e = b + 1
+        # holdover on the locked window's fall: inj_en low, the ladder on, byp still low
+        assert inj[2 + 2 * k] == (r[b] + T_REF / 2 + Q, 0)
+        assert vc[2 + 2 * k] == (r[b] + T_REF / 2 + Q, 1)
+        # r_(b+1) on the previous grid (its window armed before the fall), its fall d late
+        assert r[e] == pytest.approx(r[b] + T_REF)
+        assert falls[e] == pytest.approx(r[e] + T_REF / 2 + d)
+        # byp high CLK_Q after that fall, low on the next one (one period of bypass)
+        assert byp[2 + 2 * k] == (pytest.approx(falls[e] + Q), 1)
+        assert byp[3 + 2 * k] == (pytest.approx(r[e + 1] + T_REF / 2 + Q), 0)
+        # align r_(e+2) .. r_(e+3), inj_en high and the ladder off on the next fall
+        assert force[2 + 2 * k] == (r[e + 2] + Q, 1)
+        assert force[3 + 2 * k] == (r[e + 3] + Q, 0)
+        assert inj[3 + 2 * k] == (r[e + 3] + T_REF / 2 + Q, 1)
+        assert vc[3 + 2 * k] == (r[e + 3] + T_REF / 2 + Q, 0)
+        p = parts["bypass_from_hold_%02d" % pct]
+        assert p["release"] == e + 3 and p["edge"] == 2 * modes.N
+        # the part's stretch: from the previous one's end to a quarter period after its window
+        assert p["span"][1] == pytest.approx(tstop if k else r[e + 5] + T_REF / 4)
+        assert p["span"][0] < r[b] + T_REF / 2 < byp[2 + 2 * k][0] < r[e + 5] < p["span"][1]
+    # the controls alternate and each source starts at its initial level
+    for name, (init, ch) in c.items():
+        levels = [lv for _, lv in ch]
+        assert levels == [1 - init, init] * (len(levels) // 2), name
+        assert all(t2 > t1 for (t1, _), (t2, _) in zip(ch[:-1], ch[1:])), name
+    # the spans tile the run; the last ends with it, TAIL after its locked window
+    spans = [p["span"] for p in parts.values()]
+    assert spans[0][0] == 0.0 and spans[-1][1] == tstop
+    assert all(x[1] == y[0] for x, y in zip(spans[:-1], spans[1:]))
+    assert tstop == pytest.approx(r[-1] + modes.TAIL * T_REF)
+    # the reference's source: the moved fall lands in the changes
+    ch = modes.ref_changes(r, falls=falls)
+    assert (falls[9], 0) in ch and (falls[15], 0) in ch
+
+
+def test_bypass_entries_in_the_bench():
+    r, _, _, meta = modes.case_bypass_entries()
+    names = ["bypass_from_lock"] + ["bypass_from_hold_%02d" % p for p in modes.BYPASS_PHASES]
+    assert list(meta["parts"]) == names
+    assert len(modes.BYPASS_PHASES) >= 4 and max(modes.BYPASS_PHASES) < 100
+    # none is a flags case: every one enters min_half_period_pct
+    assert not any(p.get("flags") for p in meta["parts"].values())
+    # each phase's delay, and the bypass ahead of it, in order on the run's grid
+    ph = [(x - modes.T0 - k * modes.T_REF) / modes.T_OUT for k, x in enumerate(r)]
+    assert ph[-1] == pytest.approx(sum(modes.BYPASS_PHASES) / 100.0)

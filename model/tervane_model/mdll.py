@@ -33,7 +33,12 @@ reference is already high te T before t_f, late when it is still low tl T after;
 pulse from the late sample, t_f + tl T, lasting 4 ring periods.
 Align: with align high, the first line fall (at the divider's clock) that finds the reference
 low sets the force flop: the line and divider are held; the next reference rise releases both
-and is the line's edge 0. Bypass: the output follows the reference; ring and divider held.
+and is the line's edge 0. Bypass: the output follows the reference; ring and divider held (the
+mux's force flop, set from bypass's rise and kept set through the reference's high halves).
+Leaving it with the reference low (the logic changes bypass on the reference's fall) leaves the
+flop set, and the next reference rise releases ring and divider as align's release does (edge
+0); with the reference high the flop clears at once: the line's next edge comes from fbk, half a
+period on, or from the reference's last rise if that comes later.
 """
 import heapq
 import math
@@ -334,7 +339,7 @@ class Mdll:
         if len(h) > 32:
             del h[:16]
         if v == 1:
-            if self._frc:                             # align's release: edge 0
+            if self._frc:                  # the force flop's release (align, bypass): edge 0
                 self._frc = False
                 self._restart(t + self.p.inject_path, t)
             else:
@@ -372,20 +377,19 @@ class Mdll:
         self._push(te + T / 2, _P_INT, "clk", (te, T))
 
     def _leave_bypass(self, now):
+        """bypass falls. Reference low: the force flop stays set (its clear is held off only
+        while bypass and the flop are both high, and acts with the reference's rise), so the
+        next reference rise releases ring and divider (_take_ref: edge 0). Reference high: the
+        clear acts at once; the line had followed the reference (its edge at the last rise, d
+        later), and fbk's level takes over: the ring's own next rising edge T after that edge,
+        or half a period on if fbk has already fallen (a short half-period: the logic never
+        changes bypass while the reference is high)."""
+        if not self.ref:
+            self._frc = True
+            return
         T = self._period(now)
-        d = self.p.inject_path
-        last_rise = last_fall = -INF
-        for t, v in reversed(self._hist):
-            if v == 1 and last_rise == -INF:
-                last_rise = t
-            if v == 0 and last_fall == -INF:
-                last_fall = t
-            if last_rise > -INF and last_fall > -INF:
-                break
-        if self.ref:
-            te = max(last_rise + d, now - T / 2)
-        else:
-            te = max(last_fall + d + T / 2, now)
+        last_rise = next((t for t, v in reversed(self._hist) if v == 1), -INF)
+        te = max(last_rise + self.p.inject_path, now - T / 2)
         self._push(te + T / 2, _P_INT, "clk", (te, T))
 
     def _clock(self, tc, te, T_prev):

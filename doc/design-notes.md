@@ -14,7 +14,8 @@ the last note ("CI time"); where a run's time went is doc/ci-time.md (scripts/ti
 
 - Loop integration: the first milestone's transistor loop (window timing, restart, loop gain).
 - Pump and bias: tv_bias's start-up and stability; tv_pump's matching and short-pulse charge.
-- Line and mux: tuning range and gain, path match, duty, the restart's first period.
+- Line and mux: tuning range and gain, path match, duty, the restart's first period, bypass
+  through the force flop.
 - Divider and window: the window's timing, at ss_hot and at 1 GHz.
 - PFD: the reset pulse, the output skew over corners.
 - Small blocks: tv_refbuf, tv_outbuf, tv_vcinit (settling, leakage, the kick at holdover entry).
@@ -177,6 +178,20 @@ From the ring's note, "Failures met (symptom, cause, fix)" and "(window and rest
 15. **The line bench's readings depend on the time step at the rows' printed resolution** (found,
     not fixed): band 15 at 1.3 V 1202.94 / 1201.00 / 1198.30 MHz at 8 / 12 / 16 ps. The printed
     0.1 MHz is finer than the reading; the margins are far larger.
+16. **tv_mux: entering bypass as the logic does cut an output half-period to 23.8 %** (`signoff
+    sim` modes bench, schematic, bypass_from_hold_10, the ring meeting byp 0.1 T later than from
+    lock: 23.79 / 25.14 / 25.57 % at tt / ss_hot / ff_cold; at 0.2 T 37.05 / 38.92 / 38.45 %; row
+    half_period missed at every corner). Cause: byp went straight into the select, so the line
+    turned to the low reference at whatever phase the ring was in; tv_seq raises byp on a reference
+    fall with no align request, and a turn in the line's low half cut it short. The bench's bypass
+    case set the force flop first (47.48 % at tt); the entry from lock as tv_seq makes it, 0.3 ns
+    after the fall, cut a runt that the line swallowed (0.1 ns later: 18 %, scratch sweep), and
+    holdover phases 0.25 T apart missed the band at tt and ss_hot. Fix: byp acts through the force
+    flop as align does (D = force OR byp; clear = ref AND NOT (byp AND frc) by a NOR2 whose series
+    PMOS, 2.1 / 3.36 um, keep it as fast, 98.3 against 100.9 ps at tt; the select's byp devices
+    tied), so the exit releases at the next reference rise. After: 40.93 / 44.35 / 48.32 % (each
+    case's first window after its align; up to it 45.4 % or more); window bench the same to the
+    printed digit; line bench fmax at tt 1202.9 -> 1203.0 MHz.
 
 ## Divider and window
 

@@ -82,7 +82,10 @@ lasting 4 ring periods. Align: with align high, the first line fall (at the divi
 reference low sets the force flop: line and divider are held (q = 0000); the next reference rise
 releases both and is the line's edge 0 (t_e = t_ref + d), so the window surrounds the 8th rising
 edge after it. Bypass: the output follows the reference, ring and divider are held (q = 0, div =
-0); on leaving it the ring runs on from the reference's last edge. A reference stuck high acts as
+0; the mux's force flop). Left with the reference low, as the logic leaves it (on the reference's
+fall), the flop holds them until the reference's next rise, edge 0 as align's release; left with
+the reference high, the flop clears at once and the ring runs on from the reference's last rise
+(or from half a period on, if fbk had already fallen). A reference stuck high acts as
 an early one (injected at each opening, UP), stuck low as a late one (the line's edge at each
 close, DN), each bounded by the window.
 

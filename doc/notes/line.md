@@ -30,10 +30,12 @@ All figures are **schematic** (hand-written SPICE with junction areas and the wi
   two-inverter buffer skewed for its rise (1.26/2.1, 1.26/8.82 um).
 - `tv_mux vdd vss ref fbk win force byp out ref_pd fb_pd frcb`: the select is two tristate
   inverters onto out (out = NOT ref while sel, NOT fbk while selb; data device at the rail, select
-  device at out; NMOS 7.5 um, PMOS 13 um, two in series each), sel = win OR frc OR byp from selb =
-  NOR3 (make before break at every release), PFD gates ref_pd = ref AND win, fb_pd = fbk AND win
-  (identical NAND + inverter at the mux pins), the force flop as before (master-slave on fbk's
-  fall, cleared while ref is high, frcb for the divider's reset).
+  device at out; NMOS 7.5 um, PMOS 13 um, two in series each), sel = (win AND ok) OR frc from
+  selb (make before break at every release; ok, the reference-low latch: design notes, "The
+  reference-low latch in the mux"), PFD gates ref_pd = ref AND win, fb_pd = fbk AND win
+  (identical NAND + inverter at the mux pins), and the force flop (master-slave on fbk's fall,
+  D = force OR byp, cleared while clr = ref AND NOT (byp AND frc) is high, frcb for the
+  divider's reset), which serves align and bypass alike: see "Bypass through the force flop".
 - Wire estimates: metal 1 / 2 at 0.16 fF/um (0.14 um wire with one neighbour at 0.3 um, from the
   kit's Magic tech file: met1 25.78 aF/um2, 40.57 aF/um fringe an edge, sidewall 44 aF/um /
   (s + 0.25 um); met2 17.5, 37.76, 50 / (s + 0.3)), lengths from a floor plan of stage cells of
@@ -123,6 +125,54 @@ line bench, `python3 -m benches.line --mux` code, scratch run at tt on the trist
 NMOS) the two paths differ by +0.18 ps (rising input) and -0.06 ps (falling). On the chip the
 reference comes from tv_refbuf: its edge at the mux pin should be like fbk's at every corner
 (about 60-70 ps 20-80 % at tt) for this figure to hold there.
+
+### Bypass through the force flop, schematic
+
+Bypass (byp, the top level's bypass) acts through the mux's force flop, the mechanism that
+align uses, and not through the select: sel = (win AND ok) OR frc. The flop's D is force OR byp
+(a NOR2 and an inverter before the master's clocked inverter), and its asynchronous clear is
+clr = ref AND NOT (byp AND frc) = NOR(refb, bh), with bh = byp AND frc from an inverter on byp
+and a NOR2 on frcb. With byp high the flop sets on the ring's first falling edge while the
+reference is low, where out rises as fbk's fall makes it and then holds NOT ref; with byp and
+frc high the clear is held off, so the line carries the reference (out = NOT ref) through its
+high halves, and the divider stays in reset (frcb low). The logic lowers byp on a reference
+fall: the clear then acts at the next reference rise, with fbk high, as align's release does,
+and ring and divider restart in phase. A byp that fell while the reference is high would release
+at once with fbk low (a short half-period); the logic never does so. The select gate keeps its
+devices and sizes: the NOR3's third pair is tied (XMN19c's gate to vss, off; XMP19c's to vss,
+on, the pull-up's series device at the rail), so selb's load and pull-up are those the window's
+timing was set with.
+
+- The release (scratch deck, not kept: the modes bench's ring restarted from the preset flop,
+  band and vctl of the modes runs, injection off; interpolated crossings at vdd/2). clr rises
+  98.3 / 133.2 / 74.4 ps after ref at the mux pin (tt / ss_hot / ff_cold), where one 0.84 um
+  inverter's clr rose 100.9 / 134.1 / 78.8 ps; frc falls 236.6 / 346.6 / 172.5 ps after ref
+  (243.9 / 353.1 / 181.4). The ring's first edges after the release move by at most 0.4 ps: the
+  8th rising edge less the next reference edge -0.05 / +0.31 / -0.34 ps (+0.25 / +0.21 / -0.17).
+  The NOR's PMOS (refb's at clr / bh's at the rail) are the smallest tried that keep clr as
+  fast: at tt 1.68 / 1.68 um gave clr at 112.5 ps (frc 264.1), 2.52 / 2.52 um 102.9 ps, 2.1 /
+  3.36 um (these) 98.3 ps, 2.52 / 3.78 um 97.2 ps.
+- byp's rise against the ring's phase (scratch deck, not kept: the same ring free from the
+  restart, byp rising 0.3 to 1.4 ns after the reference source's fall starts, 0.05-0.4 ns apart,
+  one short run a point; the ring's fbk rises 0.15-0.21 ns after that start): the narrowest
+  half-period at clkout is the ring's own at every point, 48.0 / 47.4 / 48.7 % of T (tt / ss_hot
+  / ff_cold), where a select that followed byp at once gave 15.3-18.0 % at 0.4 ns, 29.4-30.2 % at
+  0.5 ns, 37.7-37.9 % at 0.6 ns and 44.5-44.9 % at 0.7 ns at the three corners, and the ring's
+  own from 0.8 ns on and at 0.3 ns (0.35 ns at ff_cold), where the line swallowed the runt.
+- The window bench (`signoff sim signoff/tervane.toml window --corner C`, schematic, on this
+  mux): path_diff_ps 1.17 / 2.73 / 2.76, open_frac_min 0.3173 / 0.2920 / 0.3272, open_frac_max
+  0.3465 / 0.3424 / 0.3535, close_frac_min 0.2619 / 0.2746 / 0.2557, close_frac_max 0.2953 /
+  0.3196 / 0.2809 (tt / ss_hot / ff_cold): every figure that of the fresh-clone CI run of
+  commit a6043ab on the mux with byp in the select (the README's table) to the printed digit.
+- The line bench at tt (`signoff sim signoff/tervane.toml line --corner tt`, schematic, on this
+  mux): fmin 221.6 MHz, fmax 1203.0 MHz, overlap 56.0 %; the same bench on the mux with byp in
+  the select, run beside it, read every band end the same but five, each 0.1 MHz lower, the
+  printed digit (fmax 1202.9, band 15 from 918.2, band 14 to 1097.6, band 12 to 855.4, band 9
+  from 416.9 MHz): the pins' flop inverters (refb, fbkb) drive 2.52 um of gate each where they
+  drove 1.26. The mux's power in lock rose 3.6 / 3.4 / 3.9 uW (tt / ss_hot / ff_cold; modes
+  bench: 0.248 / 0.236 / 0.262 mW against its 0.3 mW budget), fbkb's added gate toggling at
+  640 MHz.
+- The modes bench's bypass cases as the logic drives them: the modes note.
 
 ### Tap timing and power
 
@@ -246,5 +296,6 @@ On the present circuit (wire estimates, one-gate ends, replica window taps):
   present mux (its code was brought to the inverting mux: out high while held, falling at the
   release). The force flop's release in the window bench (every run starts from it) restarts
   the ring at every corner.
-- The line's ports changed (taps1, taps4); tv_mux gained byp: the top level ties byp to 0 until
-  the logic drives it.
+- tv_mux's byp is the top level's bypass port, driven by the logic's falling-edge flop; a byp
+  that falls while the reference is high would release the flop at once with fbk low (a short
+  half-period): no bench drives it so, and the logic never does.

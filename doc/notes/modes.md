@@ -29,7 +29,9 @@ flags, tolerance), with known-answer tests in `tests/test_modes.py`.
     about 0.1 fF/um of metal 1): 2 fF on ref, fbk and win, 1 fF on each clock.
 - `tv_mdll` ports: `vdd vss refin clkout bias_en b0 b1 b2 b3 vc_en tsel0..tsel7 gsel0..gsel7
   cp_en inj_en align bypass div q0 q1 q2 q3 early late` (tsel, gsel: the ladder's tap as two
-  one-hot selects, each from a flop of the logic: the tap within its group, the group). bypass drives tv_mux's byp; the divider's reset is
+  one-hot selects, each from a flop of the logic: the tap within its group, the group). bypass
+  drives tv_mux's byp, which acts through the mux's force flop (the ring note, "Bypass through
+  the force flop"); the divider's reset is
   rstd = frcb AND bias_en (NAND2 and inverter in the top level, second design review S2), so the
   divider is held in 0000 while the bias is off; xlw is the lock window on ref, fbk, taps4, win.
   Holdover and bypass (second design review S4): the transistor side lets vc_en drive vctl from
@@ -47,6 +49,22 @@ control voltage at which the free ring's 8th edge meets the next reference edge 
 and the ladder drives it in holdover and bypass. The logic is not in the bench: force (align),
 byp, inj_en and vc_en come from sources with 100 ps edges through 300 ohm, timed from the
 bench's own reference between windows. "Locked" in this bench is injection at a held vctl.
+
+Bypass as tv_seq drives it (cases bypass_from_lock and bypass_from_hold_PP, one run with the
+ladder, each from the previous one's locked window): tv_seq's controls come from its
+falling-edge flops, CLK_Q (0.3 ns) after the reference source's fall starts (the mux's ref pin
+falls 0.16-0.20 ns after that). Entry from lock (enter_bypass): on one fall inj_en low, vc_en
+high and byp high together, with no align request; bypass held 2 reference periods. Entry from
+holdover: inj_en low and vc_en high on the locked window's fall, the next reference edge on the
+grid (its window was armed before the fall), then every edge PP % of T late, and byp high on
+the moved fall: the free ring meets byp PP % of T later in its cycle than from lock (PP 10, 20,
+40, 70; phase 0 is the lock case's); bypass held 1 period. Exit, each: byp low on a fall
+(enter_check: the ladder stays on, injection off), align for one reference period (rise to
+rise) from the next rise, inj_en high and vc_en low on the fall after the align's end (ALIGN
+-> TRACK). The divider retimes inj_en at its entry to 1111, about 3.6 T after the release and
+before that fall, so the first window after the release holds fbk's 16th rising edge, not its
+8th (the bench checks it; align_window_misses counts it). The older bypass case (force flop set
+by an align request first, byp at 3/4 of that period) stays as it was.
 
 Figures of the bench (rows: half_period, min 40 %, from the specification; lockwin_flags,
 max 0, the project's):
@@ -123,6 +141,44 @@ the stop early. The stuck-low ss_hot count of 7 is a free-running ring drifting 
 reference's grid. The ladder's switch-on moves vctl by at most 5.8 mV (under half a tap step,
 14.3 mV at tt) where it moved 32 mV before.
 
+## Runs with bypass through the force flop and the bypass cases as tv_seq drives them
+
+tv_mux with bypass acting through its force flop (the ring note, "Bypass through the force
+flop") and the bench with the cases bypass_from_lock and bypass_from_hold_10 to _70 (above).
+Runs: `signoff sim signoff/tervane.toml modes --corner C`, schematic, two ngspice processes
+(TERVANE_WORKERS=2), one corner at a time, on the tree of these changes over commit 0d86022;
+678 / 808 / 835 s wall (tt / ss_hot / ff_cold), beside at most one other ngspice process of
+this tree and other work on the machine.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctl for 640 MHz, Kt | 11, 0.86302 V, 0.991 ns/V | 13, 0.87422 V, 0.954 ns/V | 7, 0.84985 V, 0.998 ns/V |
+| narrowest half-period at clkout (% of T): holdover / bypass (force flop set first) | 45.28 / 47.69 | 46.83 / 47.24 | 48.32 / 48.32 |
+| bypass_from_lock | 43.25 | 46.54 | 48.32 |
+| bypass_from_hold_10 / _20 / _40 / _70 | 41.62 / 41.12 / 40.97 / 40.93 | 45.52 / 44.92 / 44.56 / 44.35 | 48.54 / 48.54 / 48.54 / 48.54 |
+| the same five, up to each one's first window after its align (bypass's entry and exit) | 47.69; 45.94 / 45.53 / 45.42 / 45.39 | 47.24; 47.27 / 47.27 / 47.04 / 46.88 | 48.32; 48.54 (each) |
+| align at 6 phases incl. the reference 0.1 T early | 47.86 | 47.26 | 48.59 |
+| reference stuck high / stuck low | 47.70 / 47.70 | 47.26 / 47.26 | 48.34 / 48.34 |
+| min_half_period_pct (row half_period, min 40) | 40.93, met (bypass_from_hold_70) | 44.35, met (bypass_from_hold_70) | 48.32, met (holdover) |
+| first window after each restart holds its 8th edge (16th after the bypass cases' align) | 13 of 13 | 13 of 13 | 13 of 13 |
+| windows holding no fbk edge (all runs) | 0 | 1 (flags run) | 0 |
+| lockwin_wrong_flags (row lockwin_flags, max 0); tolerances early / late (T) | 0; 0.055 / 0.075 | 0; 0.090 / 0.079 | 0; 0.031 / 0.049 |
+| vctl's largest move while the ladder is on, holdover / bypass (mV) | -5.83 / -1.46 | -2.17 / +0.69 | +1.92 / -2.22 |
+| duty at clkout in lock (%) | 47.90-48.11 | 47.42-47.99 | 48.51-48.76 |
+| mux power / ring's blocks' power, in lock (mW; row ring_power, max 4.95) | 0.248 / 3.154 | 0.236 / 2.523 | 0.262 / 4.255 |
+| the bypass cases' run: CPU (s) / the other five runs' together | 472 / 555 | 614 / 738 | 637 / 754 |
+
+"Up to each one's first window": the same records read from each case's start to 1 ns before its
+first window after the align (a scratch reading, not a bench figure; at tt the same run repeated
+by a scratch script, the same to the printed digit): bypass's entry, its hold and its exit lie
+there, and the narrowest there is the ring's own half-period or, from holdover, the holdover's
+last window before the entry (45.4-45.9 % at tt, 46.9-47.0 % at ss_hot: the ladder has moved vctl
+for a period). The cases' own narrowest is at that first window: tv_seq raises inj_en on the fall
+after the align's end, after the divider's entry to 1111, so the ring runs 16 periods free from
+the release at the ladder's tap and the reference came 0.07 T early at tt (0.03 T at ss_hot, none
+at ff_cold) and was injected as it came. The other align cases raise inj_en with the request's
+end, one period sooner.
+
 ## Design failures met
 
 See the design notes, section "Modes, the lock window and the modes bench".
@@ -148,9 +204,23 @@ See the design notes, section "Modes, the lock window and the modes bench".
   This bench's own tt sweep (on the ring before 64aa155, steps of 0.02 T) read clean at 0.045 T
   and flagged at 0.059 T early, clean at 0.060 T and flagged at 0.084 T late: the late figure
   lies inside, the early one at the bracket's edge.
+- **The first window after an align, as tv_seq times inj_en, is the half-period row's thinnest
+  point at tt.** tv_seq raises inj_en on the reference's fall after the align's end; tv_div8
+  retimes it at its entry to 1111, about 3.6 T after the release, before that fall, so the first
+  window holds fbk's 16th rising edge, not its 8th, and the ring runs 16 periods free at the
+  ladder's tap. In the bypass cases the reference was then 0.07 T early at tt (40.93 %), 0.03 T
+  at ss_hot (44.35 %), not early at ff_cold. A tap at the search's limit (0.6 % of frequency)
+  would put it about 0.1 T early (about 38 %). The bench's other align cases (holdover, bypass,
+  align_PP) raise inj_en with the request's end and see the 8th edge. Not changed here: it is
+  tv_seq's (or tv_div8's) timing, not the mux's.
 - **Not run:** 400 and 800 MHz; mismatch seeds; the pump in the loop (vctl held); the logic; the
-  PFD (capacitor estimates on its inputs); a holdover longer than 5.25 reference periods.
+  PFD (capacitor estimates on its inputs); a holdover longer than 5.25 reference periods; bypass
+  from CALFAIL or from the search; a byp that changes while the reference is high (the logic
+  never does; the ring note says what it would do).
 - **Wall time:** about 16.5 minutes a corner with 2 ngspice processes in the first runs (12
   transients of 2.5-8.5 reference periods at 25-30 s a period, and a sequential set-up of
   about 3.5 minutes); 4.6-4.8 minutes a corner in the runs on commit c869f4d (the same 12
-  transients in 231-241 s).
+  transients in 231-241 s); 11.3-13.9 minutes a corner in the runs with the bypass cases, on a
+  busier machine: their run (32.4 reference periods with the ladder) took 472-637 s of CPU, the
+  bench's other five runs 555-754 s together, so it is the bench's longest run and sets its
+  wall time.
