@@ -164,6 +164,38 @@ def cell(row, entries, corner, note="-"):
     return note
 
 
+# The run that makes a row's figure, by its figure (BENCH.NAME); a figure not named here is its
+# bench's one run ("the line bench", ...). The loop bench's figures come from two runs
+# (benches/loop.py): the settling run, with the ring and divider behavioural, and the entry run,
+# the whole loop on transistors from the end of ALIGN into TRACK, 64 reference cycles from its
+# first window.
+RUNS = {
+    "loop.spo_ps": "entry run, its last 10 of 64 cycles (whole loop on transistors)",
+    "loop.spur_dbc": "entry run, its last 10 of 64 cycles (whole loop on transistors)",
+    "loop.power_mw": "entry run, its last 10 of 64 cycles (whole loop on transistors)",
+    "loop.edges_per_ref": "entry run, every cycle (whole loop on transistors)",
+    "loop.entry_error_max_ps": "entry run, its 64 cycles (whole loop on transistors)",
+    "loop.model_error_pct": "entry run's first 10 windows against the model",
+    "loop.lock_residual_ps": "settling run, its last 10 cycles: ring and divider behavioural",
+    "supply.tie_pp_ps": "supply bench: whole loop on transistors with 1 MHz ripple",
+    "model.lock_time_us": "model bench: the RTL around the model",
+    "model.lock_time_50mhz_us": "model bench: the RTL around the model",
+    "model.lock_time_100mhz_us": "model bench: the RTL around the model",
+    "model.jitter_rms_ps": "model bench: an estimate from .noise and impulse sensitivities",
+}
+
+
+def run_words(row):
+    """The run that makes ROW's figure: RUNS, else its bench ("BENCH bench")."""
+    fig = row.get("figure", "")
+    if fig in RUNS:
+        return RUNS[fig]
+    bench = fig.partition(".")[0]
+    if not bench:
+        raise ValueError("row %s names no figure" % row.get("name"))
+    return "%s bench" % bench
+
+
 def row_parts(r, values, notes):
     """What both tables take of a row: (name, its judged entries, its cells at the three
     corners, the sources of its figures, whether any corner has a note in place of a judged
@@ -180,26 +212,27 @@ def table(rows, values, notes=None):
     """The rows' table. values: {row: entries}, the judged figures; notes: {row: {corner: text}}
     for corners with no judged figure ("55.67 (bench stopped)", "not printed"), with under "from"
     the netlist words of those figures."""
-    head = ["| row | limit | tt | ss_hot | ff_cold | worst at | margin there | from |",
-            "|---|---|---|---|---|---|---|---|"]
+    head = ["| row | limit | tt | ss_hot | ff_cold | worst at | margin there | from | run |",
+            "|---|---|---|---|---|---|---|---|---|"]
     out = []
     for r in rows:
         name, entries, cells, kinds, said = row_parts(r, values, notes)
         about = r.get("about", "").replace("|", "\\|")
         if not entries and not said:
-            out.append("| %s: %s | %s | not measured | | | | | |" % (name, about, limit_text(r)))
+            out.append("| %s: %s | %s | not measured | | | | | | %s |" % (name, about, limit_text(r),
+                                                                         run_words(r)))
             continue
         kinds = ", ".join(sorted(kinds))
         if not entries:
-            out.append("| %s: %s | %s | %s | %s | %s | none judged | | %s |" % (
-                name, about, limit_text(r), cells[0], cells[1], cells[2], kinds))
+            out.append("| %s: %s | %s | %s | %s | %s | none judged | | %s | %s |" % (
+                name, about, limit_text(r), cells[0], cells[1], cells[2], kinds, run_words(r)))
             continue
         w = worst(r, entries)
         m = margin(r, w[1])
-        out.append("| %s: %s | %s | %s | %s | %s | %s | %s%s%s | %s |" % (
+        out.append("| %s: %s | %s | %s | %s | %s | %s | %s%s%s | %s | %s |" % (
             name, about, limit_text(r), cells[0], cells[1], cells[2], w[0],
             "" if m >= 0 else "**missed by** ", fmt(abs(m)),
-            (" " + r["unit"]) if r.get("unit") else "", kinds))
+            (" " + r["unit"]) if r.get("unit") else "", kinds, run_words(r)))
     return "\n".join(head + out)
 
 
@@ -219,8 +252,8 @@ def short_from(words):
 def readme_table(rows, values, notes=None):
     """The README's compact table: | row | limit | tt | ss_hot | ff_cold | margin | from |, the
     margin at the worst judged corner (or the miss), the source in a word or two."""
-    head = ["| row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from |",
-            "|---|---|---|---|---|---|---|"]
+    head = ["| row | limit | tt | ss_hot | ff_cold | margin (worst corner) | from | run |",
+            "|---|---|---|---|---|---|---|---|"]
     out = []
     for r in rows:
         name, entries, cells, kinds, said = row_parts(r, values, notes)
@@ -233,8 +266,9 @@ def readme_table(rows, values, notes=None):
                                      w[0].replace(" sample ", ", seed "))
         else:
             mtext = "none judged" if said else "not measured"
-        out.append("| %s | %s | %s | %s | %s | %s | %s |"
-                   % (name, limit_text(r), cells[0], cells[1], cells[2], mtext, src))
+        out.append("| %s | %s | %s | %s | %s | %s | %s | %s |"
+                   % (name, limit_text(r), cells[0], cells[1], cells[2], mtext, src,
+                      run_words(r)))
     return "\n".join(head + out)
 
 
@@ -424,7 +458,8 @@ def power_rows(values, spec_dir, top_from="schematic"):
     top = {e[0]: e[1] for e in values.get("power", [])}
     if top:
         out.append("| whole analog top level in lock, output buffer and its load (limit 12 mW at "
-                   "tt) | %s | %s | %s | loop bench, lock run, %s (row `power`) |"
+                   "tt) | %s | %s | %s | loop bench, the entry run's last 10 cycles, %s (row "
+                   "`power`) |"
                    % (tuple(mw(top[c]) if c in top else "-" for c in CORNERS) + (top_from,)))
     else:
         out.append("| whole analog top level in lock (limit 12 mW at tt) | not measured in this "
@@ -452,6 +487,42 @@ def power_rows(values, spec_dir, top_from="schematic"):
     return "\n".join(out)
 
 
+LOOP_RUN_FIGURES = ("band", "entry_drift_last10_ps", "lock_hold_pp_ps", "settle_error_ps",
+                    "drift_last10_ps")
+
+
+def loop_runs_text(spec_dir):
+    """The paragraph under the rows on the loop bench's two runs at each corner, from its logs in
+    the run's folder (SPEC/loop/CORNER/command.log): the band the search picks (the offset is
+    read there), and how still each run was over the ten cycles its figures take: the entry
+    run's move (entry_drift_last10_ps) and spread (lock_hold_pp_ps), the settling run's move
+    (drift_last10_ps). A corner whose log is missing or lacks a figure says so."""
+    per = {c: bench_figures(Path(spec_dir) / "loop" / c / "command.log", LOOP_RUN_FIGURES)
+           for c in CORNERS}
+
+    def col(name, fmt_):
+        out = []
+        for c in CORNERS:
+            f = per[c]
+            out.append("-" if f is None else (fmt_ % f[name] if name in f else "not printed"))
+        return " / ".join(out)
+    if all(v is None for v in per.values()):
+        return "The loop bench's runs: not measured in this run."
+    return ("The loop bench's figures come from two runs at each corner (tt / ss_hot / ff_cold), "
+            "in the band the search picks (%s): the offset grows where the loop sits at a lower "
+            "control voltage in another band. The entry run, the whole loop on transistors from "
+            "the end of ALIGN into TRACK (its controls as the logic drives them), gives spo, spur "
+            "and power over its last 10 of 64 cycles, over which its error moved %s ps (first to "
+            "last) and spanned %s ps (peak to peak); edge_count over every cycle; track_entry over "
+            "its 64 cycles; the model's agreement over its first 10 windows. The settling run, "
+            "with the ring and divider behavioural and the rest on transistors, gives lock_tt "
+            "and lock_corners, its residual over its last 10 cycles, over which it moved %s ps; "
+            "it settles at %s ps."
+            % (col("band", "band %d"), col("entry_drift_last10_ps", "%.3f"),
+               col("lock_hold_pp_ps", "%.3f"), col("drift_last10_ps", "%.4f"),
+               col("settle_error_ps", "%.2f")))
+
+
 def main(argv):
     readme = "--readme" in argv
     argv = [a for a in argv if a != "--readme"]
@@ -467,9 +538,10 @@ def main(argv):
         raise ValueError("figures of rows not in the configuration: %s" % ", ".join(stray))
     tmpl = (ROOT / "doc/datasheet.in.md").read_text()
     if (tmpl.count("{{ROWS}}") != 1 or tmpl.count("{{RUN}}") < 1
-            or tmpl.count("{{POWER_ROWS}}") != 1 or tmpl.count("{{STATUS}}") != 1):
+            or tmpl.count("{{POWER_ROWS}}") != 1 or tmpl.count("{{STATUS}}") != 1
+            or tmpl.count("{{LOOP_RUNS}}") != 1):
         raise ValueError("doc/datasheet.in.md needs one {{ROWS}} line, one {{POWER_ROWS}} line, "
-                         "one {{STATUS}} and a {{RUN}}")
+                         "one {{STATUS}}, one {{LOOP_RUNS}} and a {{RUN}}")
     spec_dir = Path(argv[1]).parent
     judged, notes = read_rows(rows, values, spec_dir, benches, cells)
     if readme:
@@ -494,7 +566,8 @@ def main(argv):
             "of %s; edit those, not this file. -->\n" % argv[2])
     text = head + tmpl.replace("{{RUN}}", argv[2]).replace("{{ROWS}}", table(rows, judged, notes)) \
         .replace("{{POWER_ROWS}}", power_rows(values, spec_dir, top_from)) \
-        .replace("{{STATUS}}", status(cells, benches))
+        .replace("{{STATUS}}", status(cells, benches)) \
+        .replace("{{LOOP_RUNS}}", loop_runs_text(spec_dir))
     out = Path(argv[3]) if len(argv) == 4 else ROOT / "doc/datasheet.md"
     out.write_text(text)
     print("wrote %s (%d rows, %d with judged figures, %d read from bench logs)"

@@ -11,9 +11,10 @@ spec = importlib.util.spec_from_file_location("gen_datasheet", ROOT / "scripts/g
 gd = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gd)
 
-MAX = {"name": "spo", "max": 20, "unit": "ps"}
-MIN = {"name": "half_period", "min": 40, "unit": "%"}
-BAND = {"name": "bandwidth", "min": 1.6, "max": 2.4, "unit": "MHz"}
+MAX = {"name": "spo", "max": 20, "unit": "ps", "figure": "loop.spo_ps"}
+MIN = {"name": "half_period", "min": 40, "unit": "%", "figure": "modes.min_half_period_pct"}
+BAND = {"name": "bandwidth", "min": 1.6, "max": 2.4, "unit": "MHz", "figure": "model.bandwidth_mhz"}
+SPO_RUN = "entry run, its last 10 of 64 cycles (whole loop on transistors)"
 
 
 def e(where, v):
@@ -166,21 +167,23 @@ def test_a_stopped_corner_costs_that_corner_only(stopped_sheet, name, cells):
     # ff_cold's 55.67 ps would be the worst (missed by 35.67) if it counted
     line = row_line(stopped_sheet, name)
     assert cells in line
-    assert line.endswith("| %s |" % EXTRACTED)
+    assert line.endswith("| %s | %s |" % (EXTRACTED, gd.run_words(ROWS[name])))
 
 
 def test_the_rows_in_values_csv_stand_and_say_what_is_drawn(stopped_sheet):
-    assert "| 0.0268 | - | - | tt | 1.9732 ps | %s |" % EXTRACTED in row_line(stopped_sheet,
-                                                                          "lock_tt")
-    assert "| 4.2544 | - | - | tt | 7.7456 mW | %s |" % EXTRACTED in row_line(stopped_sheet,
-                                                                           "power")
+    assert ("| 0.0268 | - | - | tt | 1.9732 ps | %s | settling run, its last 10 cycles: ring and "
+            "divider behavioural |" % EXTRACTED) in row_line(stopped_sheet, "lock_tt")
+    assert "| 4.2544 | - | - | tt | 7.7456 mW | %s | %s |" % (EXTRACTED, SPO_RUN) in row_line(
+        stopped_sheet, "power")
     # the line bench holds no drawn cell; the model's rows name their blocks
     assert row_line(stopped_sheet, "range_low").endswith("| 221.6 | 145.2 | 351.5 | ff_cold | "
-                                                         "48.5 MHz | schematic |")
-    assert row_line(stopped_sheet, "jitter").endswith("| model (blocks: %s) |" % EXTRACTED)
+                                                         "48.5 MHz | schematic | line bench |")
+    assert row_line(stopped_sheet, "jitter").endswith(
+        "| model (blocks: %s) | model bench: an estimate from .noise and impulse "
+        "sensitivities |" % EXTRACTED)
     # no model bench log in the run: its rows that values.csv lacks are not measured
     assert "| not measured |" in row_line(stopped_sheet, "lock_time")
-    assert "loop bench, lock run, %s (row `power`)" % EXTRACTED in stopped_sheet
+    assert "loop bench, the entry run's last 10 cycles, %s (row `power`)" % EXTRACTED in stopped_sheet
 
 
 def test_the_status_names_the_drawn_block(stopped_sheet):
@@ -278,7 +281,7 @@ def test_the_readme_table_is_written_between_its_markers(tmp_path):
     assert "old table" not in text and "the figures of the stopped run" in text
     spo = [ln for ln in text.splitlines() if ln.startswith("| spo |")]
     assert spo == ["| spo | at most 20 ps | 13.76 | 5.71 | 55.67 (bench stopped) | 6.24 ps (tt) "
-                   "| extracted PFD and pump |"]
+                   "| extracted PFD and pump | %s |" % SPO_RUN]
     agree = [ln for ln in text.splitlines() if ln.startswith("| model_agreement |")][0]
     assert "| **missed by** 26.97 % (ss_hot) |" in agree
 
@@ -290,9 +293,38 @@ def test_the_readme_table_needs_its_markers(tmp_path):
         gd.main(["gen_datasheet.py", str(STOPPED / "values.csv"), "x", "--readme", str(readme)])
 
 
+def test_each_row_names_its_run():
+    """The loop bench's figures name their run (settling or entry), the others their bench; a row
+    with no figure stops it."""
+    assert gd.run_words(MAX) == SPO_RUN
+    assert gd.run_words({"name": "lock_tt", "figure": "loop.lock_residual_ps"}).startswith(
+        "settling run")
+    assert gd.run_words(MIN) == "modes bench"
+    with pytest.raises(ValueError):
+        gd.run_words({"name": "spo"})
+
+
 def test_every_source_has_its_short_word():
     assert gd.short_from("model (blocks: schematic)") == "model"
     assert gd.short_from(EXTRACTED) == "extracted PFD and pump"
     assert gd.short_from("schematic") == "schematic"
     with pytest.raises(ValueError):
         gd.short_from("a source nobody wrote")
+
+
+def test_the_loop_runs_paragraph_reads_each_corners_log(tmp_path):
+    """Each corner's band and stillness figures from its loop log, in corner order; a missing
+    corner reads '-', a missing figure 'not printed', no log at all says so, a garbled figure
+    stops it."""
+    write_log(tmp_path, "tt", "band = 11\nentry_drift_last10_ps = -0.0120\nlock_hold_pp_ps = "
+                              "0.0400\ndrift_last10_ps = -0.0175\nsettle_error_ps = 4.894\n")
+    write_log(tmp_path, "ff_cold", "band = 6\nentry_drift_last10_ps = 0.2500\n")
+    text = gd.loop_runs_text(tmp_path)
+    assert "(band 11 / - / band 6)" in text
+    assert "moved -0.012 / - / 0.250 ps (first to last)" in text
+    assert "spanned 0.040 / - / not printed ps" in text
+    assert "it settles at 4.89 / - / not printed ps" in text
+    assert gd.loop_runs_text(tmp_path / "none") == "The loop bench's runs: not measured in this run."
+    write_log(tmp_path, "ss_hot", "band = 13\nlock_hold_pp_ps = 1.2.3\n")
+    with pytest.raises(ValueError):
+        gd.loop_runs_text(tmp_path)

@@ -22,6 +22,8 @@ worst corner and its margin are those of the corners where the bench ran to its 
 
 {{ROWS}}
 
+{{LOOP_RUNS}}
+
 Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.47 of 20 %; it moves about 0.3 % with where the step preset lands inside its 2 ps), the window's path
 difference and closing (the table), the logic's setup slack (0.109 ns), spo at ff_cold (16.28
 of 20 ps). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.5 against -40 dBc)

@@ -75,9 +75,12 @@ adds a buffer only): keep them as wires to the ladder, with no logic between.
 Lock time from reset's release, the RTL around the model (model bench, fresh-clone CI run of
 b8ec284): 11.93 / 11.93 / 13.08 us at 80 MHz, 20.85 / 19.09 / 20.85 us at 50 MHz and 10.43 / 9.55 /
 9.55 us at 100 MHz (tt / ss_hot / ff_cold; the specification's limit 25 us); every reference from 50
-to 100 MHz in 5 MHz steps locks within 20.85 us (the lock-time sweep). In lock: static offset 1.03 / 7.65 / 14.82 ps, reference
-spur -65.7 / -46.6 / -40.4 dBc, power 4.14 mW at tt (loop bench); loop bandwidth 1.94 MHz at tt
-(model); random jitter 0.93 ps rms at tt, 10 kHz-40 MHz (model, an estimate).
+to 100 MHz in 5 MHz steps locks within 20.85 us (the lock-time sweep). In lock: the static
+offset, reference spur, power, loop bandwidth and random jitter (an estimate) are the datasheet's
+rows spo, spur, power, bandwidth and jitter, each with the run that made it (doc/datasheet.md,
+"Rows"): spo, spur and power are the loop bench's entry run (the whole loop on transistors,
+the PFD and pump extracted) over the last 10 of its 64 reference cycles, settled, at the band the
+search picks.
 
 ## Modes (register CTRL, bits 1:0)
 
