@@ -536,7 +536,7 @@ def main():
 
 
 def loop_runs(env, folder, params, band, v_op, interp, t_wall, restart=None):
-    """Everything after the block measurements: the settling run, the step and lock runs on
+    """Everything after the block measurements: the settling run, the step and entry runs on
     transistors, their figures and the comparison with the model. Returns the exit status."""
     vdd = float(env["SIGNOFF_VDD"])
     half = vdd / 2

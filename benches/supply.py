@@ -11,7 +11,7 @@ only; the bench runs at any corner. Steps:
     asks for it (blocks.BandRows, the model's PCHIP interpolation of the row): four or five
     band runs in place of sixteen. The free ring runs at 640 MHz at v_op in that band; the line
     gain there is the row's slope;
- 2. the preset, as the loop bench's lock run makes it (loop.preset: two-cycle runs of the whole
+ 2. the preset (loop.preset: two-cycle runs of the whole
     transistor loop from the force flop's restart, secant on vctl) for a first injected error of
     0 ps within 2 ps. The loop settles a few ps from there (its settled error, the loop bench's
     settling run); the lead-in below takes up the difference;

@@ -133,12 +133,19 @@ def fmt(v):
     return ("%.5g" % v) if abs(v) < 1e5 else ("%.0f" % v)
 
 
+# Figures that a bench holding a drawn cell measures on a cell's own schematic: the model bench's
+# pump start runs tv_pump by name (benches/blocks.py, pump_startup), not the drawn tv_pfdcp.
+SCHEMATIC_FIGURES = ("model.pump_start_us",)
+
+
 def kind(row, netlist):
     """Where a figure comes from: the model's rows run the model on blocks simulated from the
     named netlist."""
     k = KIND.get(netlist, netlist)
     if row.get("figure", "").startswith("flow."):
         return "the logic's routed layout"
+    if row.get("figure") in SCHEMATIC_FIGURES:
+        return "schematic"
     if netlist != "configured" and "(model" in row.get("about", ""):
         return "model (blocks: %s)" % k
     return k
@@ -165,17 +172,18 @@ def cell(row, entries, corner, note="-"):
 
 
 # The run that makes a row's figure, by its figure (BENCH.NAME); a figure not named here is its
-# bench's one run ("the line bench", ...). The loop bench's figures come from two runs
-# (benches/loop.py): the settling run, with the ring and divider behavioural, and the entry run,
-# the whole loop on transistors from the end of ALIGN into TRACK, 64 reference cycles from its
-# first window.
+# bench's one run ("the line bench", ...). The loop bench's figures come from three runs
+# (benches/loop.py): the settling run, with the ring and divider behavioural; the step run, the
+# whole loop on transistors for ten cycles from a 50 ps step; and the entry run, the whole loop
+# on transistors from the end of ALIGN into TRACK, 64 reference cycles from its first window.
 RUNS = {
     "loop.spo_ps": "entry run, its last 10 of 64 cycles (whole loop on transistors)",
     "loop.spur_dbc": "entry run, its last 10 of 64 cycles (whole loop on transistors)",
     "loop.power_mw": "entry run, its last 10 of 64 cycles (whole loop on transistors)",
-    "loop.edges_per_ref": "entry run, every cycle (whole loop on transistors)",
+    "loop.edges_per_ref": "step run's last 10 cycles and entry run's every cycle (whole loop "
+                          "on transistors)",
     "loop.entry_error_max_ps": "entry run, its 64 cycles (whole loop on transistors)",
-    "loop.model_error_pct": "entry run's first 10 windows against the model",
+    "loop.model_error_pct": "step run's 10 cycles (whole loop on transistors) against the model",
     "loop.lock_residual_ps": "settling run, its last 10 cycles: ring and divider behavioural",
     "supply.tie_pp_ps": "supply bench: whole loop on transistors with 1 MHz ripple",
     "model.lock_time_us": "model bench: the RTL around the model",
@@ -508,18 +516,19 @@ def loop_runs_text(spec_dir):
         return " / ".join(out)
     if all(v is None for v in per.values()):
         return "The loop bench's runs: not measured in this run."
-    return ("The loop bench's figures come from two runs at each corner (tt / ss_hot / ff_cold), "
+    return ("The loop bench's figures come from three runs at each corner (tt / ss_hot / ff_cold), "
             "in the band the search picks (%s): the offset grows where the loop sits at a lower "
             "control voltage in another band. The entry run, the whole loop on transistors from "
             "the end of ALIGN into TRACK (its controls as the logic drives them), gives spo, spur "
             "and power over its last 10 of 64 cycles, over which its error moved %s ps (first to "
-            "last) and spanned %s ps (peak to peak); edge_count over every cycle; track_entry over "
-            "its 64 cycles; the model's agreement over its first 10 windows. The settling run, "
-            "with the ring and divider behavioural and the rest on transistors, gives lock_tt "
-            "and lock_corners, its residual over its last 10 cycles, over which it moved %s ps; "
-            "it settles at %s ps."
-            % (col("band", "band %d"), col("entry_drift_last10_ps", "%.3f"),
-               col("lock_hold_pp_ps", "%.3f"), col("drift_last10_ps", "%.4f"),
+            "last) and spanned %s ps (peak to peak); track_entry over its 64 cycles; edge_count "
+            "over every cycle of it and the last 10 of the step run. The step run, the whole loop "
+            "on transistors for ten cycles from a 50 ps step, gives the model's agreement. The "
+            "settling run, with the ring and divider behavioural and the rest on transistors, "
+            "gives lock_tt and lock_corners, its residual over its last 10 cycles, over which it "
+            "moved %s ps; it settles at %s ps."
+            % (col("band", "band %d"), col("entry_drift_last10_ps", "%.4f"),
+               col("lock_hold_pp_ps", "%.4f"), col("drift_last10_ps", "%.4f"),
                col("settle_error_ps", "%.2f")))
 
 

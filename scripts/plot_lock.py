@@ -3,13 +3,14 @@ them: its extraction once drawn; the other blocks schematic).
 
 Generates doc/img/lock_tt.png from a loop bench run's log (signoff sim of the loop bench at tt,
 or the bench's command.log in a signoff run): the settling run (ring and divider behavioural,
-PFD, pump and loop capacitor on transistors) and the model's track() from the same state; the
-entry run on the whole transistor deck, from the end of ALIGN into TRACK, its first ten windows
-(from a first window 50 ps past the settled error) with the model's track from that error, and
-its 64 cycles from the first window. Every number comes from the log lines the bench writes
-("model (...) vs the settling run, ps: m/s ...", "model (...) vs transistors from the first
-window, ps: m/t ...", "entry run (transistors), errors per reference cycle, ps: restart cycle x,
-then from the first window ..."). The figure's title names the log it was made from.
+PFD, pump and loop capacitor on transistors) and the model's track() from the same state, the
+step run on the whole transistor deck (ten cycles from a first injected error 50 ps past the
+settled error) with the model's track from that error, and the entry run on the whole
+transistor deck, from the end of ALIGN into TRACK, its 64 cycles from its first window. Every
+number comes from the log lines the bench writes ("model (...) vs the settling run, ps: m/s
+...", "model (...) vs transistors from the first injected cycle, ps: m/t ...", "entry run
+(transistors), errors per reference cycle, ps: restart cycle x, then from the first window
+..."). The figure's title names the log it was made from.
 Usage: python3 scripts/plot_lock.py [COMMAND_LOG [RUN]]
        (default build/signoff/tervane.sim.loop/spec/loop/tt/command.log; RUN, the run's name for
        the title, such as "fresh-clone CI of commit X", defaults to the log's path)
@@ -40,7 +41,7 @@ def main():
     log = path.read_text()
     m_set, e_set = pairs(log, "model (edge-by-edge, blocks' parameters) vs the settling run")
     m_stp, e_stp = pairs(log, "model (edge-by-edge, blocks' parameters) vs transistors from "
-                              "the first window")
+                              "the first injected cycle")
     lk = re.findall(r"^entry run \(transistors\), errors per reference cycle, ps: restart "
                     r"cycle \S+, then from the first window (.*)$", log, re.MULTILINE)
     if len(lk) != 1:
@@ -50,9 +51,8 @@ def main():
     a1.plot(range(len(e_set)), e_set, "-", lw=1.2,
             label="settling run (ring, divider behavioural; PFD, pump, C transistors)")
     a1.plot(range(len(m_set)), m_set, "--", lw=1, label="edge-by-edge model, same state")
-    a1.plot(range(len(e_stp)), e_stp, "o", ms=4, label="entry run, whole loop on transistors")
-    a1.plot(range(len(m_stp)), m_stp, "s", ms=3, mfc="none",
-            label="model from the entry run's first window")
+    a1.plot(range(len(e_stp)), e_stp, "o", ms=4, label="step run, whole loop on transistors")
+    a1.plot(range(len(m_stp)), m_stp, "s", ms=3, mfc="none", label="model from the step run's first error")
     a1.axhline(0, color="k", lw=0.6)
     a1.set_xlabel("reference cycle")
     a1.set_ylabel("phase error e[k] (ps)")

@@ -321,10 +321,16 @@ def test_the_loop_runs_paragraph_reads_each_corners_log(tmp_path):
     write_log(tmp_path, "ff_cold", "band = 6\nentry_drift_last10_ps = 0.2500\n")
     text = gd.loop_runs_text(tmp_path)
     assert "(band 11 / - / band 6)" in text
-    assert "moved -0.012 / - / 0.250 ps (first to last)" in text
-    assert "spanned 0.040 / - / not printed ps" in text
+    assert "moved -0.0120 / - / 0.2500 ps (first to last)" in text
+    assert "spanned 0.0400 / - / not printed ps" in text
     assert "it settles at 4.89 / - / not printed ps" in text
     assert gd.loop_runs_text(tmp_path / "none") == "The loop bench's runs: not measured in this run."
     write_log(tmp_path, "ss_hot", "band = 13\nlock_hold_pp_ps = 1.2.3\n")
     with pytest.raises(ValueError):
         gd.loop_runs_text(tmp_path)
+
+
+def test_the_pump_start_reads_schematic_though_its_bench_holds_the_drawn_block():
+    row = {"name": "pump_start", "figure": "model.pump_start_us", "about": "(transistors, ...)"}
+    assert gd.kind(row, EXTRACTED) == "schematic"
+    assert gd.kind({"name": "x", "figure": "model.other", "about": ""}, EXTRACTED) == EXTRACTED

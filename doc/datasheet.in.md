@@ -24,11 +24,14 @@ worst corner and its margin are those of the corners where the bench ran to its 
 
 {{LOOP_RUNS}}
 
-Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.47 of 20 %; it moves about 0.3 % with where the step preset lands inside its 2 ps), the window's path
-difference and closing (the table), the logic's setup slack (0.109 ns), spo at ff_cold (16.28
-of 20 ps). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.5 against -40 dBc)
-and on supply ripple are missed: the spur follows the loop's settled error there (+15.6 ps), the
-ripple the ring's period against vdd (-1.57 ps/mV; the supply note).
+Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.75 of 20 %; it moves about 0.3 %
+with where the step preset lands inside its 2 ps), the half-period at tt (40.93 of 40 %: the
+first window after an align, which the logic times at fbk's 16th edge, not its 8th; listed in
+`signoff/pending` as entry_first_window), the window's path difference and closing (the table),
+the logic's setup slack (0.157 ns), spo at ff_cold (16.76 of 20 ps, in band 6, where the search
+puts the loop). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.22 against
+-40 dBc) and on supply ripple are missed: the spur follows the loop's settled error there (+15.6
+ps), the ripple the ring's period against vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block
 
@@ -58,16 +61,14 @@ extracted layout); the UP and DN routes 39.76 and 39.88 um, the switch gates 11.
 (`make layout`). The other analog blocks are not drawn: their areas are estimates from their
 schematics' device footprints, scaled by the drawn block (MIM capacitors and resistors at their
 footprint, transistors at 6.41 times theirs, the drawn block's share), good to about a factor of
-two: line 7,590 um2, bias 10,945, ladder (tv_vcinit, its decoders in the logic) 20,717, loop
-capacitor 2,261, mux 1,700, divider 1,631, lock window 912, output buffer 126, reference buffer
+two: line 7,590 um2, bias 10,945, ladder (tv_vcinit, its decoders in the logic) 20,180, loop
+capacitor 2,261, mux 1,869, divider 1,631, lock window 912, output buffer 126, reference buffer
 97; the analog blocks together about 84,000 um2 with the drawn 38,159 (the generated table "Area
-of the analog blocks", `make area` on commit 1fb7b64, whose schematics and layout this release
-keeps).
-The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 46,754 um2 (die
-49,357 um2 with a 2 um core margin), standard cells 17,438 um2 (37 % of the core), 2,204
-instances with 297 flops, the ladder's sixteen selects among them (flow bench: core, cells and
-instances in {{RUN}}; the die and the flops from the flow bench's run of commit c828f83, the flow
-note; routed layout).
+of the analog blocks", doc/area.md, `make area` on the schematics and layout of this release).
+The logic through the kit's stock OpenROAD flow (sky130hd; the flow note): core 48,849 um2,
+standard cells 18,383 um2 (38 % of the core), 2,363 instances, the ladder's sixteen selects
+among them (flow bench in {{RUN}}; routed layout); 306 flops by yosys's synthesis of the RTL
+(the logic note).
 
 ## Pins
 

@@ -4,9 +4,10 @@ For the chip team that places Tervane, the multiplying DLL of a serial-link PHY'
 (SKY130, 640 MHz from 80 MHz; 400-800 MHz from 50-100 MHz, N = 8). It says what Tervane needs
 from the chip, how it starts, its modes and registers, what it does when the reference or the
 lock is lost, and its known limits. Figures name their run; unless a line says otherwise they are
-from the whole `.ci/run` on a fresh clone of commit 368a1a6 (`signoff run`, schematic: hand-written
-SPICE with estimated wire loads, no layout yet; "model" is the edge-by-edge model on the blocks
-that the same bench measured). The block notes in `doc/notes/` hold the detail.
+from the whole `.ci/run` on a fresh clone of commit a62be6e (`signoff run`: the PFD and pump
+drawn and extracted, every other block a hand-written schematic with estimated wire loads;
+"model" is the edge-by-edge model on the blocks that the same bench measured). The block notes in
+`doc/notes/` hold the detail.
 
 ## What the chip provides
 
@@ -21,8 +22,8 @@ that the same bench measured). The block notes in `doc/notes/` hold the detail.
 The logic (`rtl/tv_logic.sv`, SystemVerilog) is delivered as RTL for the chip's own flow; its clock
 pins are `ref_clk` (the reference, 100 MHz at most) and `div` (the divided line, 100 MHz at most,
 asynchronous to `ref_clk`). Through the kit's stock OpenROAD flow (sky130hd) it
-routes clean with 0.109 ns of setup slack at the slow view and 0.103 ns of hold slack at the fast
-view, 5 % derate, both clocks at 100 MHz (flow bench in the fresh-clone CI run of commit 1f4f866;
+routes clean with 0.157 ns of setup slack at the slow view and 0.110 ns of hold slack at the fast
+view, 5 % derate, both clocks at 100 MHz (flow bench in the fresh-clone CI run of commit a62be6e;
 the flow note gives its constraints).
 
 ## Pins of the analog top level (`spice/tv_mdll.spice`)
@@ -72,10 +73,10 @@ adds a buffer only): keep them as wires to the ladder, with no logic between.
    (`inj_en` high), the pump settled; after 64 clean reference cycles (no lock-window flag),
    LOCKED (`locked` high).
 
-Lock time from reset's release, the RTL around the model (model bench, fresh-clone CI run of
-b8ec284): 11.93 / 11.93 / 13.08 us at 80 MHz, 20.85 / 19.09 / 20.85 us at 50 MHz and 10.43 / 9.55 /
-9.55 us at 100 MHz (tt / ss_hot / ff_cold; the specification's limit 25 us); every reference from 50
-to 100 MHz in 5 MHz steps locks within 20.85 us (the lock-time sweep). In lock: the static
+Lock time from reset's release, the RTL around the model (model bench): 11.93 / 11.93 / 13.08 us
+at 80 MHz, 20.85 / 19.09 / 20.93 us at 50 MHz and 10.43 / 9.55 / 9.55 us at 100 MHz (tt / ss_hot /
+ff_cold; the specification's limit 25 us); every reference from 50 to 100 MHz in 5 MHz steps
+locked within 20.85 us in the lock-time sweep (commit 91a5ce4, not repeated on this release). In lock: the static
 offset, reference spur, power, loop bandwidth and random jitter (an estimate) are the datasheet's
 rows spo, spur, power, bandwidth and jitter, each with the run that made it (doc/datasheet.md,
 "Rows"): spo, spur and power are the loop bench's entry run (the whole loop on transistors,
@@ -91,10 +92,17 @@ search picks.
 | bypass (2) | write 2 | the reference passes to clkout through the line and output buffer; the ladder holds vctl | write 0, as holdover's exit; write 1: holdover |
 
 A mode write acts between windows: the state changes on a reference rise and the controls follow
-on the next fall. A mode written during a search acts when the search ends. Every switch keeps
-the output's half-periods whole: the narrowest over holdover, bypass, align at six request phases
-and a stuck reference is 45.3 / 46.9 / 48.3 % of the period (modes bench; limit 40 %). Switching
-the ladder onto vctl moves vctl by at most 5.8 mV (modes bench), under half a tap step.
+on the next fall. A mode written during a search acts when the search ends. Bypass acts through
+the mux's force flop, as align does: the line turns to the reference on the ring's first falling
+edge while the reference is low, and leaving bypass releases ring and divider at the next
+reference rise, in phase; the divider is held in reset through bypass. `bypass` must change while
+the reference is low (the logic changes it on the reference's fall). Every switch keeps the
+output's half-periods whole: the narrowest over holdover, bypass (from lock and from holdover at
+four ring phases, with the logic's timing), align at six request phases and a stuck reference is
+40.9 / 44.3 / 48.3 % of the period (modes bench; limit 40 %): at tt the first window after an
+align, which the logic times at fbk's 16th edge (the ring runs two reference periods free at the
+ladder's tap; see Known limits). Switching the ladder onto vctl moves vctl by at most 5.8 mV (modes
+bench, an earlier run), under half a tap step.
 
 ## Registers
 
@@ -129,15 +137,21 @@ State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 
 
 ## Known limits
 
-- Every figure is from schematics with estimated wire loads: no block is drawn yet. The PFD and
-  pump layout, with its extraction back in the loop, is the third milestone's.
-- The static offset at ff_cold (14.8 ps of the 20 ps limit) follows the PFD and pump's null there;
-  the window's path difference is 2.73 / 2.76 ps of 3 at ss_hot / ff_cold: the thinnest margins.
+- Only the PFD and pump are drawn (their extraction is in the loop's runs); every other block is
+  a schematic with estimated wire loads.
+- The static offset at ff_cold (16.8 ps of the 20 ps limit, in band 6, where the search puts the
+  loop) follows the PFD and pump's null there; the window's path difference is 2.73 / 2.76 ps of
+  3 at ss_hot / ff_cold: with the half-period at tt, the thinnest margins.
+- The first window after an align comes at fbk's 16th rising edge (the logic raises inj_en on the
+  reference fall after align ends and the divider retimes it before that fall), so the ring runs
+  two reference periods free at the search's tap and its residual counts twice: the half-period
+  there is 40.9 % at tt in the modes bench; at the search's 0.6 % limit it would be about 38 %
+  (estimate). Open (`signoff/pending`, entry_first_window).
 - The lock window's tolerances are gate delays (0.056 / 0.090 / 0.031 T early and 0.075 / 0.079 /
   0.049 T late at 640 MHz, modes bench): a reference error smaller than these is not flagged.
 - Holdover drifts with the ladder's and pump's leakage onto the loop capacitor; the ladder's
   leakage with its enable low is +391 pA at ss_hot (bring-up deck, small-blocks note); holdover
   longer than 5.25 reference periods is not simulated on transistors.
-- Supply ripple: 20 mV (amplitude) of 1 MHz on vdd moves the output 226 ps peak to peak at tt
+- Supply ripple: 20 mV (amplitude) of 1 MHz on vdd moves the output 218 ps peak to peak at tt
   (supply bench; the specification's stretch goal is 50 ps): give Tervane a quiet supply.
 - Not yet run: mismatch beyond the pump's seeds (30 in CI, 300 in the sweep).

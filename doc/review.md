@@ -21,7 +21,7 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | R6 pump on after loss of reference | PFD reset at each window close (`tv_pfd`); `tv_lor` masks injection and pump at once (cocotb cases `lor_high`, `lor_low`); modes bench: the reference stuck high and stuck low on transistors | logic bench; modes bench every corner | fixed: logic part (flag 4.2-4.6 divided cycles after the last edge, mask in the same instant, relock); transistor part by the mux's reference-low latch (a reference high when the window opened is not injected): stuck high and stuck low keep 47.3 % or more and 8 edges a period, flagged early / late (modes bench, commit c869f4d; 14 % at tt before the latch) |
 | R7 align timed by reference-domain logic | force flop in `tv_mux`; modes bench: align at six request phases against an asynchronous reference, the first window holds the restart's 8th edge | modes bench, every corner | guarded: `align_window_misses` 0 and half-periods of 47.9 / 47.3 / 48.6 % or more at the six align phases (modes bench, schematic) |
 | R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded: lock at 50 MHz in 20.85 / 19.09 / 20.85 us, at 100 MHz in 10.43 / 9.55 / 9.55 us (run of b8ec284); every reference from 50 to 100 MHz in 5 MHz steps locks within 20.85 us (lock-time sweep, commit 91a5ce4) (model bench, the RTL around the model) |
-| R9 no half-period budget | modes bench: duty at the serializer's load in lock, row `half_period`; loop bench duty | every corner | guarded: row `half_period` met, 45.27 / 46.87 / 48.32 % over every mode switch and both stuck references; duty in lock 47.4-48.8 % (modes bench, commit c869f4d) |
+| R9 no half-period budget | modes bench, row `half_period`, bypass entries with the logic's timing | every corner | guarded: 40.93 / 44.35 / 48.32 % (CI run of a62be6e); bypass through the force flop (23.79 % before) |
 | R10 holdover exit with an early edge | cocotb case `holdover` (100 us, exit through the count check and align); modes bench align with the reference 0.1 T early | logic bench; modes bench every corner | guarded: the exit goes through the count check and align in the RTL; on transistors the align at 0.1 T early keeps every half-period at 47.9 / 47.3 / 48.6 % or more, and the holdover case's exit found the reference 0.19 / 0.12 / 0.10 T early (modes bench) |
 | S1 lock sampler blind to dirty cycles | `tv_lockwin`: early on a ring edge a stage before fbk, late on fbk's rise, once a window, pulses counted by `tv_lockdet`; row `lockwin_flags` (modes bench: reference early and late by several tolerances, and in lock) | every corner | guarded: row `lockwin_flags` 0 at every corner (modes bench, commit c869f4d; the stuck-high miss at tt and ff_cold went with the mux's latch, R6). Both tolerances are gate delays that do not scale with T: the model takes them by frequency from the model bench's measurement |
 | S2 divider not reset before the search | self-correcting Johnson feedback; row `div8_recovery` (all 16 states); the divider held in reset while bias_en is low (tv_mdll: rstb = frcb AND bias_en) | every corner | fixed: both parts built; `div8_recovery` 0 at every corner (div8 bench) |
@@ -35,7 +35,7 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | T4 CI time and its quoted figures | `.ci/run` timed on a fresh clone, with the machine's cores and its load | - | timed: the whole `.ci/run` on a fresh clone took 29 min 59 s (commit 368a1a6) and, with the flow and supply benches added, 62 min 26 s (commit b8ec284), on 8 cores with nothing else running; the supply bench (37 min, started 16 minutes in) is the longest pole; each bench's time at tt is in the README. With the PFD and pump extracted in the loop: 80 min 40 s (commit 3291e69, fresh clone, 8 cores, nothing else running), the supply bench (42 min) again the longest pole. Over the specification's aim of 30 minutes: open. With the cuts of the design notes' "CI time" (design review U7): 30 min 26 s and 209 min 42 s of CPU (commit 33ab27d, fresh clone, 8 cores, nothing else running); each bench's time in doc/ci-time.md; over the 30-minute aim: listed (`ci_time`); 27 min 44 s and 201 min 31 s on a fresh clone of 1b24996 (8 cores, nothing else running; doc/ci-time.md is this run's); 29 min 25 s and 212 min 32 s on a fresh clone of 39023e4 (8 cores, nothing else running; doc/ci-time.md is this run's): the 30 minutes met by 35 s, the 200 CPU-minutes missed, the machine's speed moving from hour to hour (design notes, "CI time") |
 | T5 folders hide the architecture | the architecture's section 6 folders: `benches/` (command benches, runner, measurements), `model/tervane_model/` (numpy and scipy only), one `doc/` | - | done; to be read at the next review |
 | T6 the main command needs numpy on the machine | make's Python targets make `build/venv` first (numpy, scipy, matplotlib, pytest, cocotb) and put it first on PATH | - | done: `make loop` from a fresh clone with an empty HOME makes its environment first |
-| T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step and ten from the settled error | every corner | fixed: settled at every corner (55 / 76 / 50 cycles, drift -0.005 / -0.019 / -0.063 ps, residual 0.003 / 0.019 / 0.049 ps, tt / ss_hot / ff_cold, schematic). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |
+| T7 the loop run is not run until settled | loop bench in two runs (specification, sign-off: a corner would take over 30 min on transistors): the settling run (ring and divider behavioural, fitted to the corner's block runs) lasts 1 + 8 / beta of the blocks' gain and fails unless 5 / beta of its measured gain have passed or the error moves under 0.2 ps over 10 cycles; prints `drift_last10_ps`; then ten transistor cycles from the step, and the entry run's 64 on transistors, settled | every corner | fixed: settled at every corner (55 / 76 / 50 cycles, drift -0.005 / -0.019 / -0.063 ps, residual 0.003 / 0.019 / 0.049 ps, tt / ss_hot / ff_cold, schematic). The earlier "slow drift" was the first-order decay of a run shorter than 5 / beta of the measured gain (design notes, "The loop in two runs") |
 | U1 drivers about 200 um from the switches | the layout script prints the routes of upb, dn, the dummies, the switch gates (upbi, up, dni, dnbi), cu, cd, bu and bd; row `pfdcp_null` on the extraction (signoff/pfdcp.toml) | tt, ss_hot, ff_cold | fixed: the drivers face the switches across one channel; switch gates 13.49 / 13.49 / 13.89 / 11.49 um (200-225 before), upb / dn 39.76 / 39.88 um (102.16 / 102.30); null +0.27 / -7.58 / +8.18 (tt / ss_hot / ff_cold; `signoff sim signoff/pfdcp.toml pfdcp` on commit 91a0737) ps (extracted; +15.16 / -15.34 / +52.02 before); the PFD left at its sizes, the DN driver re-sized on the extraction (design notes, "The null over corners") |
 | U2 both-on pulse changes over the corners | the null bench prints the both-on width (both_on_ps); the reset delay swept at three corners (probe deck, schematic; design notes, "The null over corners") | tt, ss_hot, ff_cold | analysed: at a fixed corner the null does not follow the both-on width (202-381 ps at tt moved the charge by 0.08 fC); the switch drivers' pulse widths set it and its spread, fixed by the DN switch at 14 um and the DN chain's XID1P. Open: the both-on pulse on the drawn block is 404 / 474 / 347 (tt / ss_hot / ff_cold, the same runs) ps, longer than the window's 354 ps at 800 MHz at tt and ss_hot (the window's close ends it); a faster reset moved the ff_cold null to +13.60 ps, withdrawn |
 | U3 discharge paths to the opposite rails | the pump bench prints bu and bd with both switches on and both off (bu_step_mv, bd_step_mv); the null at 0.5, 0.9 and 1.2 V at tt (design notes) | pump bench every corner; null sweep tt | fixed: both discharge paths into vdis, held at vctl by a follower; bu / bd move 0.33 / 5.3 mV at most over 0.4-1.3 V (15.0 / 9.4 mV into the rails), the null over 0.5-1.2 V moves 5.7 ps (18.2 ps into the rails) (tt, schematic) |
@@ -52,7 +52,7 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | V4 the drawn block's supplies are thin spines fed from one corner | none yet: the extraction carries capacitance only, and the layout script prints no supply drop | - | open: not built |
 | V5 the ring switches on vdd | stretch row `supply_jitter` (supply bench) | tt | open, listed (`supply_jitter_stretch`): 218.23 ps against 50 (fresh-clone CI run of fc26bcd); the regulated rail not built |
 | V6 smaller faults found in the files | - | - | open: tv_line's bias copy, the three stale comments, the null bench's window timing at tt for every corner, signoff/pfdcp.toml's vlock values, the crossings without the null, and the redrawn block's substrate ring are as the review found them |
-| V7 the lock rows' source reads as the whole transistor loop | the lock rows' source in the README and the datasheet (scripts/gen_datasheet.py) | - | open: `lock_tt` and `lock_corners` still print "extracted PFD and pump" although they are the settling run's residual (ring and divider behavioural); the transistor run's drift gates nothing |
+| V7 the lock rows' source reads as the whole transistor loop | the datasheet's and README's run column (scripts/gen_datasheet.py) | - | fixed: each row names its run; lock rows the settling run's, spo and spur the entry run's, settled |
 | V8 the transistor loop at the top of the range at ss_hot | none in the project's benches yet (the review's run: the loop bench at ss_hot with a 100 MHz reference) | ss_hot | open: not reproduced or mended here; no bench runs the loop at 400 or 800 MHz |
 | W1 a rail set from tv_bias's reference moves the wrong way for the range | none yet: the ring runs on vdd; the rail's range rows at the control voltages the search reaches (ss_hot band 15, ff_cold band 0) come with the rail | tt, ss_hot, ff_cold | open: not built (the ring's rail, architecture section 7: vdd's own low-passed mean less 60-80 mV) |
 | W2 a pass device kept out of triode costs the top of the range | none yet: the rail's supply ratio at 1 MHz and its phase margin come with the rail | tt, ss_hot, ff_cold | open: not built |

@@ -36,9 +36,9 @@ its operating point at any corner (`signoff sim --corner`; not run at ss_hot or 
    of 368a1a6 (free ring at 640 MHz at 0.875 V there); here at 0.8739 V, line gain 0.881 ns/V.
 2. **Preset**: the loop bench's `loop.preset` (two-cycle runs of the whole transistor loop from
    the force flop's restart, secant on vctl) for a first injected error of 0 ps within 2 ps: at tt
-   three runs, 0.86420 V, -0.01 ps. The loop bench's lock run aims at the settling run's error
-   (-0.97 ps at tt in the fresh-clone CI run of 368a1a6), which needs its block measurements and
-   settling run (about 770 s of its wall time); here the lead-in takes up the difference.
+   three runs, 0.86420 V, -0.01 ps. The loop bench's presets aim at the settling run's error,
+   which needs its block measurements and settling run (about 770 s of its wall time); here the
+   lead-in takes up the difference.
 3. **Two runs side by side**, the loop bench's whole-loop deck (`loop.loop_deck`: tv_mdll on
    transistors, the 80 MHz pad source behind 300 ohm, the serializer's load, time step at most
    T_out / 200, trapezoidal, reltol 1e-4) with KLU and only the five vectors it reads saved, from
