@@ -32,9 +32,10 @@ the end of ALIGN into TRACK for 64 reference cycles at each corner. That run tak
 the loop bench's 66 CPU-minutes a corner, and the modes bench's bypass cases about 10 of its 23:
 CI is twice its 200 CPU-minutes and 30 minutes (`signoff/pending`, ci_time), and on 2 cores it
 would not land within 120 minutes (estimate; not run: the last 2-core run was of 1b24996, 94 min
-19 s and 186 min 22 s of CPU). spo, spur and power are now the entry run's settled figures
-(9.360 / 13.464 / 16.761 ps, against 8.549 / 11.227 / 16.282 from ten cycles preset at the
-settling run's error before); half_period at tt is 40.926 %, the new bypass cases' first window
+19 s and 186 min 22 s of CPU). spo, spur and power are now the entry run's settled figures, in
+the band the search picks (11 / 13 / 6; the offset grows where the loop sits at a lower control
+voltage in another band): 9.360 / 13.464 / 16.761 ps, against 8.549 / 11.227 / 16.282 from ten
+cycles preset at the settling run's error before; half_period at tt is 40.926 %, the new bypass cases' first window
 after align (`signoff/pending`, entry_first_window). The "run" column names the run of each
 figure; the datasheet says how still each of the loop bench's runs was over the cycles its
 figures take.
