@@ -13,6 +13,8 @@ reference fall the selects must also decode to the code the sequencer held (u_se
 select may move only in the instant of a reference fall (or of the reset's assertion).
 
 The outputs' invariants, at every event: injection off while lor is flagged and in bypass;
+bypass changing only in the instant of a reference fall (tv_mux's force flop takes it while the
+reference is low);
 injection and the pump's bias (cp_en) off in cal_fail, from the first reference fall after its
 rise (cal_fail rises on a reference rise, the controls follow on the fall); the ladder (vc_en)
 and injection never on together; inj_en rising only once cp_en has been high without a break for the parameters'
@@ -257,6 +259,10 @@ class Loop:
             self._violate("ladder and injection on together", t)
         if o["bypass"] and o["inj_en"]:
             self._violate("injection on in bypass", t)
+        # tv_mux takes bypass through its force flop, which needs it to change while the
+        # reference is low: only in the instant of a reference fall (or of reset)
+        if "bypass" in prev and prev["bypass"] != o["bypass"] and not (fell or self._rst_edge):
+            self._violate("bypass changed outside a reference fall", t)
         self._check_pump_start(t, prev, o)
         for h in self.hooks:
             h(self, t)
@@ -430,7 +436,8 @@ class Loop:
             self.c.check("invariant: " + what, False, "%d times, first at %.3f us" % (n, t1 * 1e6))
         if not self.violations:
             self.c.check("invariants (lor, cal_fail and bypass mask injection, cal_fail the "
-                         "pump too; ladder and injection never together; injection only once "
+                         "pump too; bypass changes only at a reference fall; ladder and "
+                         "injection never together; injection only once "
                          "cp_en has been high bias.pump_startup_s; no unknown output; the "
                          "ladder's selects one-hot each at every event, moved only at reference "
                          "falls, and at each fall the sequencer's code)", True)
