@@ -6,7 +6,7 @@ architecture, section 5; the logic's notes, "The logic: tv_logic and its bench")
 | file | what |
 |---|---|
 | `gate.py` | the count tv_count must read over a gate, from the instants the bench drove the ring's edges: an edge in the instant of a reference rise is before that rise's sample (tests/test_gate.py) |
-| `harness.py` | the loop: each `tervane_model.Mdll` event drives an input pin of the RTL at its time (1 ps), and after the RTL settles its outputs set the model's controls at that instant (the ladder's tap decoded from the one-hot selects `tsel`, `gsel`); a monitor of every tv_count count; the output invariants, among them inj_en rising only once cp_en has been high without a break for the parameters' bias.pump_startup_s, and the selects: exactly one-hot each at every event (none or two high, or X/Z, is a violation and leaves the model's tap alone), moved only in the instant of a reference fall (or reset), and at each fall carrying the sequencer's code `u_seq.t_r`; `Checks`, one case's self-checks |
+| `harness.py` | the loop: each `tervane_model.Mdll` event drives an input pin of the RTL at its time (1 ps), and after the RTL settles its outputs set the model's controls at that instant (the ladder's tap decoded from the one-hot selects `tsel`, `gsel`); a monitor of every tv_count count; the output invariants, among them inj_en rising only once cp_en has been high without a break for the parameters' bias.pump_startup_s, bypass changing only in the instant of a reference fall, and the selects: exactly one-hot each at every event (none or two high, or X/Z, is a violation and leaves the model's tap alone), moved only in the instant of a reference fall (or reset), and at each fall carrying the sequencer's code `u_seq.t_r`; `Checks`, one case's self-checks |
 | `selects.py` | the ladder's tap code from `tsel` (code[2:0]) and `gsel` (code[5:3]), and back (tests/test_selects.py) |
 | `test_logic.py` | the cases (cocotb tests), each writing one JSON record of its checks and figures |
 | `run.py` | builds tv_logic for Icarus (cocotb's Python runner) and runs cases in a folder |

@@ -152,7 +152,9 @@ failed cocotb test with no failed check is a failure; a simulation that cannot r
 result exits non-zero. What benches/logic.py reads is tested in tests/test_logic_parse.py.
 Watched at every event of every case: injection never on with lor or bypass; injection and the
 pump's bias off in cal_fail, from the reference fall after its rise (cal_fail rises on a
-reference rise, the controls follow on the fall); ladder and injection never on together; inj_en
+reference rise, the controls follow on the fall); bypass changing only in the instant of a
+reference fall (tv_mux's force flop takes it while the reference is low); ladder and injection
+never on together; inj_en
 rising only once cp_en has been high, without a break, for the parameters' bias.pump_startup_s
 (model time); no output unknown after the reset; the ladder's selects exactly
 one-hot each (none or two high, or X/Z, is a violation, and the model's tap is then left where
