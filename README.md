@@ -90,13 +90,14 @@ the drawn PFD and pump (tv_pfdcp, `layout/`) with every other block's schematic.
 "(bench stopped)" was printed before its bench stopped at that corner, so signoff did not judge
 it; the margin is the worst judged corner's. The drawn block's own row (`signoff/pfdcp.toml`):
 its null, within +-10 ps, is +0.331 / -7.545 / +8.239 ps at tt / ss_hot / ff_cold on the
-extraction (DRC clean, LVS match, its layout fault caught). Every signoff row is met; the
-project's own list `signoff/pending` holds the two stretch rows missed (supply ripple; the spur
-at ff_cold, 0.78 dB), each with its analysis and three recorded attempts, CI's time and CPU
-against their aims, and the open items (the first window after align, the drawn block's supply
-drop, the ladder's settling).
-The datasheet (`doc/datasheet.md`) carries the same
-figures with each row's words, power by block and the plots.
+extraction (DRC clean, LVS match, its layout fault caught). Every signoff row is met in the
+benches' cases; half_period fails after an align whose held codes leave the ring slow within the
+exit count's tolerance (entry_first_window). The project's own list `signoff/pending` holds the
+two stretch rows missed (supply ripple; the spur at ff_cold, 0.78 dB), each with its analysis
+and three recorded attempts, CI's time and CPU against their aims, and the open items (the first
+window after align, the drawn block's supply drop, the ladder's settling). The datasheet
+(`doc/datasheet.md`) carries the same figures with each row's words, power by block and the
+plots.
 
 ## Use
 

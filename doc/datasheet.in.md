@@ -22,6 +22,9 @@ worst corner and its margin are those of the corners where the bench ran to its 
 
 {{ROWS}}
 
+Under the half_period row: met in the benches' cases; half_period fails after an align whose
+held codes leave the ring slow within the exit count's tolerance (entry_first_window).
+
 {{LOOP_RUNS}}
 
 Thinnest margins in {{RUN}}: the model's agreement at ss_hot (19.75 of 20 %; it moves about 0.3 %
@@ -29,9 +32,10 @@ with where the step preset lands inside its 2 ps), the half-period at tt (40.93 
 first window after an align, which the logic times at fbk's 16th edge, not its 8th; listed in
 `signoff/pending` as entry_first_window), the window's path difference and closing (the table),
 the logic's setup slack (0.157 ns), spo at ff_cold (16.76 of 20 ps, in band 6, where the search
-puts the loop). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.22 against
--40 dBc) and on supply ripple are missed: the spur follows the loop's settled error there (+15.6
-ps), the ripple the ring's period against vdd (-1.57 ps/mV; the supply note).
+puts the loop). Every signoff row is met in the benches' cases (half_period: the note under the
+table). The stretch rows on the spur at ff_cold (-39.22 against -40 dBc) and on supply ripple
+are missed: the spur follows the loop's settled error there (+15.6 ps), the ripple the ring's
+period against vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block
 

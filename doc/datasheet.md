@@ -64,6 +64,9 @@ worst corner and its margin are those of the corners where the bench ran to its 
 | track_entry: Largest \|error\| over the 64 reference cycles from the first window after the entry to TRACK, the whole loop on transistors, controls as tv_seq drives them (transistors, loop bench's entry run) | at most 78 ps | 55.5 | 45.616 | 65.549 | ff_cold | 12.451 ps | extracted layout (tv_pfdcp) with schematics | entry run, its 64 cycles (whole loop on transistors) |
 | pump_start: Time from cp_en's rise (tv_bias running) until the pump's UP and DN currents both stay within 0.5 % of their final values, against the logic's wait of CP_SETTLE = 320 reference cycles at 100 MHz (transistors, the pump's schematic, model bench's block measurements) | at most 3.2 us | 1.503 | 1.937 | 1.194 | ss_hot | 1.263 us | schematic | model bench |
 
+Under the half_period row: met in the benches' cases; half_period fails after an align whose
+held codes leave the ring slow within the exit count's tolerance (entry_first_window).
+
 The loop bench's figures come from three runs at each corner (tt / ss_hot / ff_cold), in the band the search picks (band 11 / band 13 / band 6): the offset grows where the loop sits at a lower control voltage in another band. The entry run, the whole loop on transistors from the end of ALIGN into TRACK (its controls as the logic drives them), gives spo, spur and power over its last 10 of 64 cycles, over which its error moved 0.0004 / 0.0038 / 0.0151 ps (first to last) and spanned 0.0003 / 0.0036 / 0.0661 ps (peak to peak); track_entry over its 64 cycles; edge_count over every cycle of it and the last 10 of the step run. The step run, the whole loop on transistors for ten cycles from a 50 ps step, gives the model's agreement. The settling run, with the ring and divider behavioural and the rest on transistors, gives lock_tt and lock_corners, its residual over its last 10 cycles, over which it moved -0.0156 / -0.0016 / -0.0138 ps; it settles at 4.90 / -5.79 / 15.64 ps.
 
 Thinnest margins in the fresh-clone CI run of commit a62be6e: the model's agreement at ss_hot (19.75 of 20 %; it moves about 0.3 %
@@ -71,9 +74,10 @@ with where the step preset lands inside its 2 ps), the half-period at tt (40.93 
 first window after an align, which the logic times at fbk's 16th edge, not its 8th; listed in
 `signoff/pending` as entry_first_window), the window's path difference and closing (the table),
 the logic's setup slack (0.157 ns), spo at ff_cold (16.76 of 20 ps, in band 6, where the search
-puts the loop). Every signoff row is met. The stretch rows on the spur at ff_cold (-39.22 against
--40 dBc) and on supply ripple are missed: the spur follows the loop's settled error there (+15.6
-ps), the ripple the ring's period against vdd (-1.57 ps/mV; the supply note).
+puts the loop). Every signoff row is met in the benches' cases (half_period: the note under the
+table). The stretch rows on the spur at ff_cold (-39.22 against -40 dBc) and on supply ripple
+are missed: the spur follows the loop's settled error there (+15.6 ps), the ripple the ring's
+period against vdd (-1.57 ps/mV; the supply note).
 
 ## Power by block
 

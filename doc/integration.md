@@ -97,12 +97,13 @@ the mux's force flop, as align does: the line turns to the reference on the ring
 edge while the reference is low, and leaving bypass releases ring and divider at the next
 reference rise, in phase; the divider is held in reset through bypass. `bypass` must change while
 the reference is low (the logic changes it on the reference's fall). Every switch keeps the
-output's half-periods whole: the narrowest over holdover, bypass (from lock and from holdover at
-four ring phases, with the logic's timing), align at six request phases and a stuck reference is
-40.9 / 44.3 / 48.3 % of the period (modes bench; limit 40 %): at tt the first window after an
-align, which the logic times at fbk's 16th edge (the ring runs two reference periods free at the
-ladder's tap; see Known limits). Switching the ladder onto vctl moves vctl by at most 5.8 mV (modes
-bench, an earlier run), under half a tap step.
+output's half-periods whole, except the first window after an align whose held codes leave the
+ring slow, which fails (Known limits): the narrowest over holdover, bypass (from lock and from
+holdover at four ring phases, with the logic's timing), align at six request phases and a stuck
+reference is 40.9 / 44.3 / 48.3 % of the period (modes bench; limit 40 %): at tt the first
+window after an align, which the logic times at fbk's 16th edge (the ring runs two reference
+periods free at the ladder's tap; see Known limits). Switching the ladder onto vctl moves vctl
+by at most 5.8 mV (modes bench, an earlier run), under half a tap step.
 
 ## Registers
 
@@ -145,8 +146,9 @@ State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 
 - The first window after an align comes at fbk's 16th rising edge (the logic raises inj_en on the
   reference fall after align ends and the divider retimes it before that fall), so the ring runs
   two reference periods free at the search's tap and its residual counts twice: the half-period
-  there is 40.9 % at tt in the modes bench; at the search's 0.6 % limit it would be about 38 %
-  (estimate). Open (`signoff/pending`, entry_first_window).
+  there is 40.9 % at tt in the modes bench; with the ring slower by less than the exit count's
+  tolerance (3 edges in 512), it falls below 40 % at tt and ss_hot: the half_period row fails
+  there. Open (`signoff/pending`, entry_first_window).
 - The lock window's tolerances are gate delays (0.056 / 0.090 / 0.031 T early and 0.075 / 0.079 /
   0.049 T late at 640 MHz, modes bench): a reference error smaller than these is not flagged.
 - Holdover drifts with the ladder's and pump's leakage onto the loop capacitor; the ladder's

@@ -21,7 +21,7 @@ extracted, the rest schematic. A row of the specification named here is judged b
 | R6 pump on after loss of reference | PFD reset at each window close (`tv_pfd`); `tv_lor` masks injection and pump at once (cocotb cases `lor_high`, `lor_low`); modes bench: the reference stuck high and stuck low on transistors | logic bench; modes bench every corner | fixed: logic part (flag 4.2-4.6 divided cycles after the last edge, mask in the same instant, relock); transistor part by the mux's reference-low latch (a reference high when the window opened is not injected): stuck high and stuck low keep 47.3 % or more and 8 edges a period, flagged early / late (modes bench, commit c869f4d; 14 % at tt before the latch) |
 | R7 align timed by reference-domain logic | force flop in `tv_mux`; modes bench: align at six request phases against an asynchronous reference, the first window holds the restart's 8th edge | modes bench, every corner | guarded: `align_window_misses` 0 and half-periods of 47.9 / 47.3 / 48.6 % or more at the six align phases (modes bench, schematic) |
 | R8 range searched at one preset | `tv_vcinit` ladder over 0.4-1.3 V; rows `lock_time_50mhz`, `lock_time_100mhz` (model bench with the RTL) | every corner | guarded: lock at 50 MHz in 20.85 / 19.09 / 20.85 us, at 100 MHz in 10.43 / 9.55 / 9.55 us (run of b8ec284); every reference from 50 to 100 MHz in 5 MHz steps locks within 20.85 us (lock-time sweep, commit 91a5ce4) (model bench, the RTL around the model) |
-| R9 no half-period budget | modes bench, row `half_period`, bypass entries with the logic's timing | every corner | guarded: 40.93 / 44.35 / 48.32 % (CI run of a62be6e); bypass through the force flop (23.79 % before) |
+| R9 no half-period budget | modes bench, row `half_period`, bypass with the logic's timing | every corner | guarded in its cases: 40.93 / 44.35 / 48.32 % (CI run of a62be6e); listed: fails after an align with slow held codes (entry_first_window) |
 | R10 holdover exit with an early edge | cocotb case `holdover` (100 us, exit through the count check and align); modes bench align with the reference 0.1 T early | logic bench; modes bench every corner | guarded: the exit goes through the count check and align in the RTL; on transistors the align at 0.1 T early keeps every half-period at 47.9 / 47.3 / 48.6 % or more, and the holdover case's exit found the reference 0.19 / 0.12 / 0.10 T early (modes bench) |
 | S1 lock sampler blind to dirty cycles | `tv_lockwin`: early on a ring edge a stage before fbk, late on fbk's rise, once a window, pulses counted by `tv_lockdet`; row `lockwin_flags` (modes bench: reference early and late by several tolerances, and in lock) | every corner | guarded: row `lockwin_flags` 0 at every corner (modes bench, commit c869f4d; the stuck-high miss at tt and ff_cold went with the mux's latch, R6). Both tolerances are gate delays that do not scale with T: the model takes them by frequency from the model bench's measurement |
 | S2 divider not reset before the search | self-correcting Johnson feedback; row `div8_recovery` (all 16 states); the divider held in reset while bias_en is low (tv_mdll: rstb = frcb AND bias_en) | every corner | fixed: both parts built; `div8_recovery` 0 at every corner (div8 bench) |
