@@ -109,9 +109,10 @@ From the repository's root; every Python target first makes the project's enviro
   behavioural, fitted to the block runs, until settled; ten reference cycles of the whole loop on
   transistors from the step (the model's agreement); and the entry run, the whole loop on
   transistors from the end of ALIGN into TRACK with its controls as the logic drives them, 64
-  reference cycles from its first window (58 min wall at tt in the CI run of a62be6e, the other
-  benches beside it; 41 min 50 s alone from a fresh clone of 97d6617 with an empty HOME). It draws the PFD and pump first (`make layout`) and prints
-  each figure with its run. `make loop CORNER=ss_hot` runs it at another corner.
+  reference cycles from its first window (58 min wall at tt in the CI run of a62be6e on 8 cores,
+  the other benches beside it; 41 min 50 s from a fresh clone of 97d6617 with an empty HOME, 8
+  cores, nothing else running). It draws the PFD and pump first (`make layout`) and prints each
+  figure with its run. `make loop CORNER=ss_hot` runs it at another corner.
 - `.ci/run` (what CI runs: `make check`, the tools checked first) runs the Python tests and the
   model package's install and worked example beside `signoff run` on both configurations in
   `signoff/` side by side, whole, then the pending list and the time table of the run; it prints

@@ -1112,10 +1112,10 @@ U9): 10 min 27 s on 893b2e5, 12 min 44 s on 161dbcd, 18 min 34 s on 8af8f78 (26 
 CPU, 8 cores, beside it for about a minute the Python tests and the duplicates tool, at the
 slow hour of the CI run of a6043ab; every loop row met at tt, spo 8.549 ps, spur
 -45.55 dBc, model_agreement 11.802 %); with the entry run, 41 min 50 s on 97d6617 (53 min 31 s
-of CPU, 8 cores, empty HOME, nothing else running; every loop row met at tt with the figures
-of a62be6e's CI run: spo 9.36 ps, spur -44.63 dBc, track_entry 55.5 ps, model_agreement
-11.801 %). With the loop bench's entry run (64 reference cycles of
-the whole loop on transistors at each corner: the shared design review's V3) and the modes
+of CPU, 8 cores, empty HOME, nothing else running, the PFD and pump extracted; every loop row
+met at tt with the figures of a62be6e's CI run: spo 9.36 ps, spur -44.63 dBc, track_entry
+55.5 ps, model_agreement 11.801 %). With the loop bench's entry run (64 reference cycles of the
+whole loop on transistors at each corner: the shared design review's V3) and the modes
 bench's bypass cases with the logic's timing: 68 min 49 s and 438 min 50 s (fresh clone of
 a62be6e, 8 cores, empty HOME, nothing else running); the entry run took 1990-2541 s of CPU a
 corner, the longest single run 43 minutes of one core, the bypass cases 553-588 s. On 2 cores

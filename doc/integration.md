@@ -146,9 +146,9 @@ State codes: 1 BIAS, 2 SEARCH, 3 CALFAIL, 4 ALIGN, 5 TRACK, 6 LOCKED, 7 HOLD, 8 
 - The first window after an align comes at fbk's 16th rising edge (the logic raises inj_en on the
   reference fall after align ends and the divider retimes it before that fall), so the ring runs
   two reference periods free at the search's tap and its residual counts twice: the half-period
-  there is 40.9 % at tt in the modes bench; with the ring slower by less than the exit count's
-  tolerance (3 edges in 512), it falls below 40 % at tt and ss_hot: the half_period row fails
-  there. Open (`signoff/pending`, entry_first_window).
+  there is 40.9 % at tt in the modes bench, at the search's tap; with the ring slower by less
+  than the exit count's tolerance (3 edges in 512), it falls below 40 % at tt and ss_hot: the
+  half_period row fails there. Open (`signoff/pending`, entry_first_window).
 - The lock window's tolerances are gate delays (0.056 / 0.090 / 0.031 T early and 0.075 / 0.079 /
   0.049 T late at 640 MHz, modes bench): a reference error smaller than these is not flagged.
 - Holdover drifts with the ladder's and pump's leakage onto the loop capacitor; the ladder's

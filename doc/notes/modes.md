@@ -205,16 +205,16 @@ See the design notes, section "Modes, the lock window and the modes bench".
   and flagged at 0.059 T early, clean at 0.060 T and flagged at 0.084 T late: the late figure
   lies inside, the early one at the bracket's edge.
 - **The first window after an align, as tv_seq times inj_en, is the half-period row's thinnest
-  point at tt, and fails it with slow held codes.** tv_seq raises inj_en on the reference's fall after the align's end; tv_div8
-  retimes it at its entry to 1111, about 3.6 T after the release, before that fall, so the first
-  window holds fbk's 16th rising edge, not its 8th, and the ring runs 16 periods free at the
-  ladder's tap. In the bypass cases the reference was then 0.07 T early at tt (40.93 %), 0.03 T
-  at ss_hot (44.35 %), not early at ff_cold. Held codes that leave the ring slower than the
-  reference by less than the exit count's 3 edges in 512 cut that first half-period below 40 %
-  at tt and ss_hot: the half_period row fails there (`signoff/pending`, entry_first_window).
-  The bench's other align cases (holdover, bypass, align_PP) raise inj_en with the request's
-  end and see the 8th edge. Not changed here: it is tv_seq's (or tv_div8's) timing, not the
-  mux's.
+  point at tt, and fails it with slow held codes.** tv_seq raises inj_en on the reference's fall
+  after the align's end; tv_div8 retimes it at its entry to 1111, about 3.6 T after the release,
+  before that fall, so the first window holds fbk's 16th rising edge, not its 8th, and the ring
+  runs 16 periods free at the ladder's tap. In the bypass cases the reference was then 0.07 T
+  early at tt (40.93 %), 0.03 T at ss_hot (44.35 %), not early at ff_cold. Held codes that leave
+  the ring slower than at the search's tap, still within the exit count's 3 edges in 512, cut that
+  first half-period below 40 % at tt and ss_hot: the half_period row fails there
+  (`signoff/pending`, entry_first_window); no case of this bench runs such codes. The bench's
+  other align cases (holdover, bypass, align_PP) raise inj_en with the request's end and see the
+  8th edge. Not changed here: it is tv_seq's (or tv_div8's) timing, not the mux's.
 - **Not run:** 400 and 800 MHz; mismatch seeds; the pump in the loop (vctl held); the logic; the
   PFD (capacitor estimates on its inputs); a holdover longer than 5.25 reference periods; bypass
   from CALFAIL or from the search; a byp that changes while the reference is high (the logic
